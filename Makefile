@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# Makefile   Blare build: netlists, wire loads, logic
+# ---------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+ROOT    := $(abspath .)
+BUILD   := build
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+XSCHEM  := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+CELLS      := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
+ASSEMBLIES := $(basename $(notdir $(wildcard spice/*.spice)))
+WIRES      := single double
+wire_factor = $(if $(filter double,$(1)),2,1)
+
+RAW_NETS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+WIRE_NETS := $(foreach w,$(WIRES),$(CELLS:%=$(BUILD)/netlist/$(w)/%.sp) $(ASSEMBLIES:%=$(BUILD)/netlist/$(w)/%.spice))
+
+.PHONY: all netlist logic clean
+all: netlist logic
+
+netlist: $(WIRE_NETS)
+
+.SECONDARY: $(RAW_NETS)
+
+# ---------------------------------------------------------------------------
+# Schematics to SPICE
+# ---------------------------------------------------------------------------
+# xschem needs its own folder in HOME, and staggered starts to netlist reliably.
+$(BUILD)/xschem/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/blare/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@cd $(@D) && $(XSCHEM) -o $(ROOT)/$(@D) -N $*.spice $(ROOT)/$< >$*.log 2>&1 || { cat $*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Wire loads
+# ---------------------------------------------------------------------------
+define wire_rules
+$(BUILD)/netlist/$(1)/%.sp: $(BUILD)/xschem/%.spice tools/wireload.py
+	@mkdir -p $$(@D)
+	$(PYTHON) tools/wireload.py --factor $(call wire_factor,$(1)) $$< $$@
+
+$(BUILD)/netlist/$(1)/%.spice: spice/%.spice tools/wireload.py
+	@mkdir -p $$(@D)
+	$(PYTHON) tools/wireload.py --factor $(call wire_factor,$(1)) $$< $$@
+endef
+$(foreach w,$(WIRES),$(eval $(call wire_rules,$(w))))
+
+clean:
+	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Sign-off and tests
+# ---------------------------------------------------------------------------
+.PHONY: test pytest signoff lock
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@mkdir -p $(BUILD)
+	signoff run signoff/blare.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo; echo "CPU time by bench run (seconds):"; \
+	grep -H '^cpu_s' build/signoff/blare/spec/*/*/command.log | sed 's|build/signoff/blare/spec/||;s|/command.log:cpu_s =| |' || echo "no bench printed its CPU time"; \
+	echo; tail -n 1 $(BUILD)/signoff.log; \
+	exit $$status
+
+test: pytest signoff
+
+# The whole 96-cycle run takes about two CPU hours, twice the time-out that
+# CI's short run has, so it goes through a configuration with doubled patience.
+lock: all
+	@mkdir -p $(BUILD)
+	printf 'include  = "signoff/blare.toml"\nname     = "blare-long"\npatience = 2\n' > $(BUILD)/lock_long.toml
+	BLARE_LOCK_CYCLES=96 signoff sim $(BUILD)/lock_long.toml lock --corner typical
+
+# ---------------------------------------------------------------------------
+# Logic
+# ---------------------------------------------------------------------------
+RTL_WRAPPER := rtl/blare_cosim.sv
+RTL_CORE    := $(filter-out $(RTL_WRAPPER),$(sort $(wildcard rtl/*.sv)))
+
+.PHONY: lint loop_behavioural
+logic: $(BUILD)/logic/blare_cosim.vvp
+
+$(BUILD)/logic/blare_cosim.vvp: $(RTL_WRAPPER) $(RTL_CORE)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(RTL_WRAPPER) $(RTL_CORE)
+
+lint:
+	verilator --lint-only -Wall --top-module blare_cosim $(RTL_WRAPPER) $(RTL_CORE)
+	verilator --lint-only -Wall --top-module blare_logic $(RTL_CORE)
+
+loop_behavioural: logic
+	$(PYTHON) benches/lock/loop_behavioural.py

@@ -1,0 +1,249 @@
+# ---------------------------------------------------------------------------
+# measure.py   TDC linearity, loop lock and supply power figures
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from typing import NamedTuple
+
+import numpy as np
+
+
+# ---------------------------------------------------------------------------
+# Input checks
+# ---------------------------------------------------------------------------
+
+def _finite_vector(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{what} must be one-dimensional")
+    if len(array) == 0:
+        raise ValueError(f"{what} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} holds a non-finite value")
+    return array
+
+
+def _increasing_vector(values, what):
+    array = _finite_vector(values, what)
+    stalled = np.diff(array) <= 0
+    if np.any(stalled):
+        index = int(np.argmax(stalled)) + 1
+        raise ValueError(f"{what} does not strictly increase at index {index}")
+    return array
+
+
+def _integer_codes(values):
+    array = np.asarray(values)
+    if array.dtype.kind in "iu":
+        return array.astype(np.int64)
+    if array.dtype.kind != "f":
+        raise ValueError(f"codes must be integers, not {array.dtype}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("codes hold a non-finite value")
+    if np.any(array != np.round(array)):
+        raise ValueError("codes hold a non-integer value")
+    return array.astype(np.int64)
+
+
+def _positive(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is not a number: {value!r}") from None
+    if not (np.isfinite(number) and number > 0):
+        raise ValueError(f"{what} must be positive and finite, not {value!r}")
+    return number
+
+
+def _count(value, what, low, high=None):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{what} must be a whole number, not {value!r}")
+    if value < low:
+        raise ValueError(f"{what} is {value}, below {low}")
+    if high is not None and value > high:
+        raise ValueError(f"{what} is {value}, above {high}")
+    return int(value)
+
+
+# ---------------------------------------------------------------------------
+# TDC code density
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Linearity:
+    step_ps: float
+    codes: np.ndarray
+    widths_ps: np.ndarray
+    dnl: np.ndarray
+    inl: np.ndarray
+    worst_dnl: float
+    worst_inl: float
+    missing_codes: tuple
+
+
+def dnl_inl(inputs_ps, codes, code_min=None, code_max=None):
+    """DNL and INL in LSB from a ramp of input intervals and its codes.
+
+    Every code between the lowest and highest code seen is interior. The two
+    end codes are cut off by the ramp, so they are dropped. A missing interior
+    code has zero width and DNL -1, and is listed in missing_codes.
+
+    INL is end-point INL: inl[k] is the upper transition of codes[k] against
+    the line through the lower transition of the first interior code and the
+    upper transition of the last, so the last value is zero.
+    """
+    inputs = _increasing_vector(inputs_ps, "input ramp")
+    codes = _integer_codes(codes)
+    if codes.ndim != 1:
+        raise ValueError("codes must be one-dimensional")
+    if len(codes) != len(inputs):
+        raise ValueError(f"{len(inputs)} inputs but {len(codes)} codes")
+    if code_min is not None and code_max is not None and code_min > code_max:
+        raise ValueError(f"code range [{code_min}, {code_max}] is empty")
+    if code_min is not None and codes.min() < code_min:
+        raise ValueError(f"code {codes.min()} is below the range minimum {code_min}")
+    if code_max is not None and codes.max() > code_max:
+        raise ValueError(f"code {codes.max()} is above the range maximum {code_max}")
+
+    low, high = int(codes.min()), int(codes.max())
+    interior = np.arange(low + 1, high)
+    if len(interior) < 3:
+        raise ValueError(f"{len(interior)} interior codes between {low} and {high}, at least 3 are needed")
+
+    # input span owned by each sample
+    edges = np.concatenate(([inputs[0]], (inputs[:-1] + inputs[1:]) / 2, [inputs[-1]]))
+    spans = np.diff(edges)
+
+    # code widths without the end codes
+    widths = np.bincount(codes - low, weights=spans, minlength=high - low + 1)[1:-1]
+    step = widths.mean()
+    if step <= 0:
+        raise ValueError("no interior code was hit")
+
+    dnl = widths / step - 1
+    inl = np.cumsum(dnl)
+    missing = tuple(int(code) for code in interior[widths == 0])
+    return Linearity(
+        step_ps=float(step),
+        codes=interior,
+        widths_ps=widths,
+        dnl=dnl,
+        inl=inl,
+        worst_dnl=float(np.max(np.abs(dnl))),
+        worst_inl=float(np.max(np.abs(inl))),
+        missing_codes=missing,
+    )
+
+
+# ---------------------------------------------------------------------------
+# REF and FB edge pairing
+# ---------------------------------------------------------------------------
+
+class EdgeErrors(NamedTuple):
+    errors: np.ndarray
+    slips: int
+
+
+def edge_errors(ref_rise, fb_rise, period):
+    """Errors fb - ref, one per REF rising edge, and the count of slips.
+
+    Each REF edge takes the nearest free FB edge within half a period. A REF
+    edge left without one gets NaN and counts as a slip, and so does an FB
+    edge that no REF edge takes. FB edges outside the first and last REF
+    windows lie beyond the observed run and are ignored.
+    """
+    ref = _increasing_vector(ref_rise, "REF edges")
+    fb = _increasing_vector(fb_rise, "FB edges")
+    half = _positive(period, "period") / 2
+
+    errors = np.full(len(ref), np.nan)
+    taken = np.zeros(len(fb), dtype=bool)
+    for k, edge in enumerate(ref):
+        first = np.searchsorted(fb, edge - half, side="left")
+        last = np.searchsorted(fb, edge + half, side="right")
+        free = [j for j in range(first, last) if not taken[j]]
+        if free:
+            nearest = min(free, key=lambda j: abs(fb[j] - edge))
+            taken[nearest] = True
+            errors[k] = fb[nearest] - edge
+
+    observed = (fb >= ref[0] - half) & (fb <= ref[-1] + half)
+    slips = int(np.count_nonzero(np.isnan(errors)) + np.count_nonzero(observed & ~taken))
+    return EdgeErrors(errors, slips)
+
+
+# ---------------------------------------------------------------------------
+# Lock figures
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LockFigures:
+    residual: float
+    static: float
+    settle_index: int
+    locked: bool
+
+
+def lock_figures(errors, tail=32, *, bound, slips=0):
+    """Residual, static error, settling cycle and lock from per-cycle errors.
+
+    The figures and bound are in the units of errors. NaN marks a cycle with
+    no FB edge. Before the tail it only stops the lock, but in the tail the
+    residual is undefined, so it raises. settle_index is len(errors) when the
+    last error is itself outside the bound.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("errors are not numeric") from None
+    if errors.ndim != 1 or len(errors) == 0:
+        raise ValueError("errors must be a non-empty one-dimensional sequence")
+    if np.any(np.isinf(errors)):
+        raise ValueError("errors hold an infinite value")
+    tail = _count(tail, "tail", 1, len(errors))
+    slips = _count(slips, "slips", 0)
+    bound = _positive(bound, "bound")
+
+    last = errors[-tail:]
+    if np.any(np.isnan(last)):
+        raise ValueError(f"an FB edge is missing in the last {tail} cycles")
+    static = float(last.mean())
+    residual = float(np.max(np.abs(last - static)))
+
+    # NaN compares false, so a missing edge counts as outside
+    outside = ~(np.abs(errors - static) <= bound)
+    settle_index = int(np.flatnonzero(outside)[-1]) + 1 if np.any(outside) else 0
+
+    locked = settle_index <= len(errors) - tail and slips == 0 and not np.any(np.isnan(errors))
+    return LockFigures(residual=residual, static=static, settle_index=settle_index, locked=bool(locked))
+
+
+# ---------------------------------------------------------------------------
+# Supply power
+# ---------------------------------------------------------------------------
+
+def average_power(t, v, i, t_start, t_stop, branch_current=True):
+    """Mean power over [t_start, t_stop] by the trapezoidal rule.
+
+    With branch_current, i is an ngspice source current, which flows into the
+    positive terminal, and the power the source delivers is -v*i. Otherwise
+    i flows out of the supply into the load and the power is v*i. The product
+    is interpolated linearly at both window ends.
+    """
+    t = _increasing_vector(t, "time")
+    v = _finite_vector(v, "voltage")
+    i = _finite_vector(i, "current")
+    if not len(t) == len(v) == len(i):
+        raise ValueError(f"{len(t)} times, {len(v)} voltages and {len(i)} currents")
+    t_start, t_stop = float(t_start), float(t_stop)
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window [{t_start}, {t_stop}] is empty or outside the waveform [{t[0]}, {t[-1]}]")
+
+    power = -v * i if branch_current else v * i
+    inside = (t > t_start) & (t < t_stop)
+    window_t = np.concatenate(([t_start], t[inside], [t_stop]))
+    window_power = np.concatenate(([np.interp(t_start, t, power)], power[inside], [np.interp(t_stop, t, power)]))
+    return float(np.trapezoid(window_power, window_t) / (t_stop - t_start))

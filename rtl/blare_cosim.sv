@@ -1,0 +1,185 @@
+// ---------------------------------------------------------------------------
+// blare_cosim.sv   ngspice d_cosim wrapper of the loop logic
+// ---------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+module blare_cosim (
+  input  logic [27:0] sense,
+
+  // The 99 output elements leave through four ports of 17 to 32 bits. The
+  // ngspice co-simulation shims cannot carry a port wider than 32 bits, and
+  // under Verilator the declared order holds only within one width class.
+  output logic [24:0] drive_0,
+  output logic [24:0] drive_1,
+  output logic [24:0] drive_2,
+  output logic [23:0] drive_3
+);
+
+  localparam int IN_LAST  = 27;
+  localparam int OUT_LAST = 98;
+
+  // ---------------------------------------------------------------------------
+  // Presets
+  // ---------------------------------------------------------------------------
+  // Defaults hold the loop open at mid codes with the DCO and divider running.
+  // Each can be replaced from the d_cosim model line, sim_args=["blare_cosim.vvp"
+  // "+medium=131" ...], as a decimal integer in the register's own units.
+  logic [2:0]  divider_select  = 3'd2;
+  logic [4:0]  coarse_preset   = 5'd16;
+  logic [7:0]  medium_preset   = 8'd128;
+  logic [22:0] fine_start      = 23'd2097152;
+  logic [17:0] kp              = 18'd17920;
+  logic [17:0] ki              = 18'd210;
+  logic [21:0] medium_step     = 22'd1310720;
+  logic [5:0]  offset          = 6'd6;
+  logic [9:0]  lock_cycles     = 10'd64;
+  logic        loop_enable     = 1'b0;
+  logic        dco_enable      = 1'b1;
+  logic        divider_release = 1'b1;
+
+  int unsigned failures = 0;
+
+  function automatic int unsigned preset(input string name, input int unsigned value,
+                                         input int unsigned maximum);
+    int unsigned given;
+    if (!$value$plusargs({name, "=%d"}, given))
+      return value;
+    if (given > maximum) begin
+      $display("blare_cosim: error: %s=%0d is above %0d", name, given, maximum);
+      failures++;
+      return value;
+    end
+    return given;
+  endfunction
+
+  initial begin
+    divider_select  = 3'(preset("divider_select", divider_select, 4));
+    coarse_preset   = 5'(preset("coarse", coarse_preset, 31));
+    medium_preset   = 8'(preset("medium", medium_preset, 255));
+    fine_start      = 23'(preset("fine_start", fine_start, 64 << 16));
+    kp              = 18'(preset("kp", kp, (1 << 18) - 1));
+    ki              = 18'(preset("ki", ki, (1 << 18) - 1));
+    medium_step     = 22'(preset("medium_step", medium_step, (1 << 22) - 1));
+    offset          = 6'(preset("offset", offset, 63));
+    lock_cycles     = 10'(preset("lock_cycles", lock_cycles, 1023));
+    loop_enable     = 1'(preset("loop_enable", loop_enable, 1));
+    dco_enable      = 1'(preset("dco_enable", dco_enable, 1));
+    divider_release = 1'(preset("divider_release", divider_release, 1));
+    $display("blare_cosim: presets divider_select=%0d coarse=%0d medium=%0d fine_start=%0d kp=%0d ki=%0d medium_step=%0d offset=%0d lock_cycles=%0d loop_enable=%0d dco_enable=%0d divider_release=%0d",
+             divider_select, coarse_preset, medium_preset, fine_start, kp, ki,
+             medium_step, offset, lock_cycles, loop_enable, dco_enable, divider_release);
+    if (failures != 0)
+      $fatal(1, "blare_cosim: %0d bad presets", failures);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Input vector
+  // ---------------------------------------------------------------------------
+  // Element k of the d_cosim input list is sense[27 - k]. Every element but
+  // the reset arrives through a kit inverter and is inverted back here, so
+  // the logic clocks on the falling edge of element 0.
+  logic        ckr;
+  logic        reset_n;
+  logic        sign;
+  logic [15:0] samples;
+  logic [2:0]  lap;
+  logic        done;
+  logic [4:0]  phase;
+
+  assign ckr  = ~sense[IN_LAST - 0];
+  assign sign = ~sense[IN_LAST - 1];
+  for (genvar i = 0; i < 16; i++) begin : g_samples
+    assign samples[i] = ~sense[IN_LAST - 2 - i];
+  end
+  for (genvar i = 0; i < 3; i++) begin : g_lap
+    assign lap[i] = ~sense[IN_LAST - 18 - i];
+  end
+  assign done = ~sense[IN_LAST - 21];
+  for (genvar i = 0; i < 5; i++) begin : g_phase
+    assign phase[i] = ~sense[IN_LAST - 22 - i];
+  end
+  assign reset_n = sense[IN_LAST - 27];
+
+  // ---------------------------------------------------------------------------
+  // Logic
+  // ---------------------------------------------------------------------------
+  logic              enable;
+  logic [4:0]        coarse_code;
+  logic [7:0]        medium_code;
+  logic [63:0]       fine_thermometer;
+  logic [2:0]        select;
+  logic              divider_reset_n;
+  logic signed [7:0] code;
+  logic [6:0]        fine_code;
+  logic              lock;
+  logic              loss_of_lock;
+
+  blare_logic logic_top (
+    .ckr              (ckr),
+    .reset_n          (reset_n),
+    .sign             (sign),
+    .samples          (samples),
+    .lap              (lap),
+    .done             (done),
+    .phase            (phase),
+    .divider_select   (divider_select),
+    .coarse_preset    (coarse_preset),
+    .medium_preset    (medium_preset),
+    .fine_start       (fine_start),
+    .kp               (kp),
+    .ki               (ki),
+    .medium_step      (medium_step),
+    .offset           (offset),
+    .lock_cycles      (lock_cycles),
+    .loop_enable      (loop_enable),
+    .dco_enable       (dco_enable),
+    .divider_release  (divider_release),
+    .enable           (enable),
+    .coarse_code      (coarse_code),
+    .medium_code      (medium_code),
+    .fine_thermometer (fine_thermometer),
+    .select           (select),
+    .divider_reset_n  (divider_reset_n),
+    .code             (code),
+    .fine_code        (fine_code),
+    .lock             (lock),
+    .loss_of_lock     (loss_of_lock)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Output vector
+  // ---------------------------------------------------------------------------
+  // Element k of the d_cosim output list is drive[98 - k]. Elements 0 to 81
+  // drive kit inverters and carry complements, elements 82 to 98 are
+  // observation bits in true polarity.
+  logic [OUT_LAST:0] drive;
+
+  assign drive[OUT_LAST - 0] = ~enable;
+  for (genvar i = 0; i < 5; i++) begin : g_coarse
+    assign drive[OUT_LAST - 1 - i] = ~coarse_code[i];
+  end
+  for (genvar i = 0; i < 8; i++) begin : g_medium
+    assign drive[OUT_LAST - 6 - i] = ~medium_code[i];
+  end
+  for (genvar i = 0; i < 64; i++) begin : g_fine
+    assign drive[OUT_LAST - 14 - i] = ~fine_thermometer[i];
+  end
+  for (genvar i = 0; i < 3; i++) begin : g_select
+    assign drive[OUT_LAST - 78 - i] = ~select[i];
+  end
+  assign drive[OUT_LAST - 81] = ~divider_reset_n;
+  assign drive[OUT_LAST - 82] = lock;
+  assign drive[OUT_LAST - 83] = loss_of_lock;
+  for (genvar i = 0; i < 8; i++) begin : g_code
+    assign drive[OUT_LAST - 84 - i] = code[i];
+  end
+  for (genvar i = 0; i < 7; i++) begin : g_fine_code
+    assign drive[OUT_LAST - 92 - i] = fine_code[i];
+  end
+
+  assign drive_0 = drive[98:74];
+  assign drive_1 = drive[73:49];
+  assign drive_2 = drive[48:24];
+  assign drive_3 = drive[23:0];
+
+endmodule

@@ -1,0 +1,216 @@
+# ---------------------------------------------------------------------------
+# bench_cosim.py   cocotb cases of the d_cosim wrapper and logic top
+# ---------------------------------------------------------------------------
+import cocotb
+from cocotb.triggers import Timer
+
+import logic_reference as reference
+
+# Presets given as plusargs by the runner, in the wrapper's units
+PRESETS = {
+    "coarse": 21,
+    "medium": 165,
+    "fine_start": 19 * reference.ONE + reference.ONE // 2,
+    "divider_select": 3,
+    "divider_release": 0,
+    "dco_enable": 1,
+    "loop_enable": 1,
+    "offset": 5,
+    "kp": reference.ONE // 4,
+    "ki": reference.ONE // 64,
+    "medium_step": 20 * reference.ONE,
+    "lock_cycles": 4,
+}
+PLUSARGS = [f"+{name}={value}" for name, value in PRESETS.items()]
+
+SENSE = (["CKR", "SIGN"] + [f"Q{i}" for i in range(16)] + [f"LAP{i}" for i in range(3)] + ["DONE"]
+         + [f"PH{i}" for i in range(5)] + ["RESET_N"])
+DRIVE = (["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + [f"F{i}" for i in range(64)]
+         + ["S0", "S1", "S2", "RSTB", "LOCK", "LOL"] + [f"CODE{i}" for i in range(8)]
+         + [f"FINE{i}" for i in range(7)])
+OBSERVED = 82
+HALF_PERIOD = 1600
+
+
+class Interface:
+    """Drives the input vector by pin name and reads the output vector."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.levels = {name: 0 for name in SENSE}
+        self.levels["RESET_N"] = 0
+
+    def set(self, **levels):
+        for name, level in levels.items():
+            if name not in self.levels:
+                raise KeyError(name)
+            self.levels[name] = level
+
+    def conversion(self, sign, raw, done=1):
+        self.set(SIGN=sign, DONE=done)
+        samples = reference.samples_for(raw)
+        for i in range(16):
+            self.levels[f"Q{i}"] = (samples >> i) & 1
+        for i in range(3):
+            self.levels[f"LAP{i}"] = (min(raw // 16, 7) >> i) & 1
+
+    def apply(self):
+        # every element but the reset arrives through an inverter
+        word = 0
+        for k, name in enumerate(SENSE):
+            element = self.levels[name] if name == "RESET_N" else 1 - self.levels[name]
+            word |= element << (len(SENSE) - 1 - k)
+        self.dut.sense.value = word
+
+    def elements(self):
+        parts = [self.dut.drive_0.value, self.dut.drive_1.value, self.dut.drive_2.value, self.dut.drive_3.value]
+        text = "".join(str(part) for part in parts)
+        assert len(text) == len(DRIVE)
+        assert all(bit in "01" for bit in text), f"unknown output element in {text}"
+        return [int(bit) for bit in text]
+
+    def pins(self):
+        elements = self.elements()
+        return {name: (element if k >= OBSERVED else 1 - element)
+                for k, (name, element) in enumerate(zip(DRIVE, elements))}
+
+    def word(self, prefix, width, signed=False):
+        pins = self.pins()
+        value = sum(pins[f"{prefix}{i}"] << i for i in range(width))
+        if signed and value >= 1 << (width - 1):
+            value -= 1 << width
+        return value
+
+    async def settle(self):
+        self.apply()
+        await Timer(HALF_PERIOD // 2, unit="ps")
+
+    async def ckr_edge(self):
+        """One reference cycle: CKR falls, then rises, as REFB does."""
+        self.set(CKR=0)
+        await self.settle()
+        self.set(CKR=1)
+        await self.settle()
+
+
+async def start(dut):
+    pins = Interface(dut)
+    pins.set(CKR=1, RESET_N=0)
+    await pins.settle()
+    pins.set(RESET_N=1)
+    await pins.settle()
+    return pins
+
+
+def thermometer(fine):
+    return {f"F{i}": int(i < fine) for i in range(64)}
+
+
+@cocotb.test()
+async def reset_leaves_no_unknown_output(dut):
+    dut.sense.value = 0
+    await Timer(1, unit="ps")
+    pins = Interface(dut)
+    pins.elements()
+    pins.set(CKR=1, RESET_N=0)
+    await pins.settle()
+    pins.elements()
+    pins.set(RESET_N=1)
+    await pins.settle()
+    for _ in range(6):
+        await pins.ckr_edge()
+        pins.elements()
+
+
+@cocotb.test()
+async def presets_reach_their_elements(dut):
+    pins = Interface(dut)
+    pins.set(CKR=1, RESET_N=0)
+    await pins.settle()
+    # reset stops the DCO and holds the divider
+    expected = {"EN": 0, "RSTB": 0, "LOCK": 0, "LOL": 0}
+    expected.update({f"C{i}": (21 >> i) & 1 for i in range(5)})
+    expected.update({f"M{i}": (165 >> i) & 1 for i in range(8)})
+    expected.update(thermometer(19))
+    expected.update({f"S{i}": (3 >> i) & 1 for i in range(3)})
+    expected.update({f"CODE{i}": 0 for i in range(8)})
+    expected.update({f"FINE{i}": (19 >> i) & 1 for i in range(7)})
+    assert pins.pins() == expected
+
+    # complements on the elements that drive kit inverters
+    elements = pins.elements()
+    assert elements[DRIVE.index("EN")] == 1
+    assert elements[DRIVE.index("C0")] == 0 and elements[DRIVE.index("C1")] == 1
+    assert elements[DRIVE.index("F18")] == 0 and elements[DRIVE.index("F19")] == 1
+    assert elements[DRIVE.index("FINE0")] == 1
+
+    # released, the DCO runs and the divider follows its preset
+    pins.set(RESET_N=1)
+    await pins.settle()
+    assert pins.pins()["EN"] == 1
+    assert pins.pins()["RSTB"] == PRESETS.get("divider_release", 1)
+
+
+@cocotb.test()
+async def latency_is_one_and_a_half_cycles(dut):
+    pins = await start(dut)
+    model = reference.Filter(kp=PRESETS["kp"], ki=PRESETS["ki"], medium_step=PRESETS["medium_step"],
+                             integral=PRESETS["fine_start"], medium=PRESETS["medium"])
+
+    # REF edge 0: the conversion is held until CKR, but that edge only starts the loop
+    pins.conversion(1, 21)
+    await pins.ckr_edge()
+    assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (0, 19)
+
+    # its code lands on the next CKR edge, 1.5 cycles after REF, and moves
+    # fine to 19.5 + 16/64 + 16/4 = 23.75
+    pins.conversion(0, 12)
+    await pins.ckr_edge()
+    assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (16, 23)
+    model.step(16)
+
+    # and so on, one update a cycle
+    previous = -7
+    for sign, raw in [(1, 9), (0, 0), (1, 40), (1, 47), (0, 30)]:
+        pins.conversion(sign, raw)
+        await pins.ckr_edge()
+        medium, fine = model.step(previous)
+        assert pins.word("CODE", 8, signed=True) == previous
+        assert pins.word("FINE", 7) == fine
+        assert pins.word("M", 8) == medium
+        assert {name: pins.pins()[name] for name in thermometer(fine)} == thermometer(fine)
+        previous = reference.decode(sign, reference.samples_for(raw), raw // 16, 1, PRESETS["offset"])
+
+
+@cocotb.test()
+async def sensed_elements_in_order(dut):
+    pins = await start(dut)
+    await pins.ckr_edge()
+    for raw in list(range(48)) + [47, 0]:
+        for sign in (0, 1):
+            pins.conversion(sign, raw)
+            await pins.ckr_edge()
+            pins.conversion(0, 0, done=0)
+            await pins.ckr_edge()
+            expected = raw - 5 if sign else 5 - raw
+            assert pins.word("CODE", 8, signed=True) == expected, f"raw {raw} sign {sign}"
+
+    # DONE low is full scale with the arbiter's sign
+    for sign in (0, 1):
+        pins.conversion(sign, 20, done=0)
+        await pins.ckr_edge()
+        await pins.ckr_edge()
+        assert pins.word("CODE", 8, signed=True) == (48 if sign else -48)
+
+
+@cocotb.test()
+async def reset_element_is_active_low(dut):
+    pins = await start(dut)
+    await pins.ckr_edge()
+    for _ in range(4):
+        pins.conversion(1, 40)
+        await pins.ckr_edge()
+    assert pins.word("FINE", 7) != 19
+    pins.set(RESET_N=0)
+    await pins.settle()
+    assert (pins.word("M", 8), pins.word("FINE", 7), pins.word("CODE", 8)) == (165, 19, 0)

@@ -112,7 +112,7 @@ def _edges(values, what, minimum=1):
 
 
 def cycle_counts(clock_rises, events):
-    """Clock rising edges in each interval (events[k], events[k + 1]]."""
+    """Clock rising edges in each interval [events[k], events[k + 1])."""
     clock = _edges(clock_rises, "clock edges", 2)
     events = _edges(events, "events", 2)
     if events[0] < clock[0] or events[-1] > clock[-1]:

@@ -24,6 +24,10 @@
 * launches FB. RSTB low holds the counter in k = 6, p = 2 (PH = 8) with TC
 * low. The first CK rising edge that finds RSTB high starts cycle 0, TC rises
 * after the second, and retime launches the first FB on the third.
+*
+* The swallow select is decoded from the program counter state, so there is
+* no separate swallow register. The counter's first stages and the swallow
+* select are ratioed against a one-fin pull-up and draw current while low.
 
 .subckt divider CK REF S0 S1 S2 RSTB TC PH0 PH1 PH2 PH3 PH4 VDD VSS
 

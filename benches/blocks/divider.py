@@ -27,6 +27,13 @@ RESET_REF_EDGES = 2
 SPARE_CAPTURES = 3
 AMBIGUOUS = 0.15
 
+# REF offsets from the sampling CK edge, for the capture sweep at the real REF rate
+SWEEP_OFFSETS = (-12e-12, -6e-12, 0.0, 6e-12, 12e-12, 18e-12)
+SWEEP_SWALLOW = 4
+SWEEP_EDGE = 8
+REF_PERIOD = 3.2e-9
+LOGIC_SAMPLE = 1.6e-9
+
 
 def clock_hz(corner):
     process = corner.split("_")[0]
@@ -51,7 +58,7 @@ def simulate(env, swallow, frequency):
     step = ref_step(ratio)
     vdd = env["vdd"]
 
-    # REF lands a quarter period after a clock edge; RSTB rises mid-period
+    # REF lands a quarter period after a clock edge, RSTB early in a period
     ref_delay = (RESET_REF_EDGES + REF_AFTER_EDGE) * period - REFBUF_DELAY - REF_EDGE / 2
     release_edge = RESET_REF_EDGES + step + step // 2
     release = (release_edge + 0.2) * period
@@ -136,6 +143,42 @@ def check(waves, swallow, frequency, vdd):
 
 
 # ---------------------------------------------------------------------------
+# Capture close to the sampling edge
+# ---------------------------------------------------------------------------
+
+def capture_sweep(env, frequency):
+    """Worst distance of a PH level from its rail when the logic reads it.
+
+    REF is stepped across the falling CK edge that samples it, where the
+    latch window is shortest, and PH is read 1.6 ns after REF as the logic
+    does.
+    """
+    period = 1 / frequency
+    vdd = env["vdd"]
+    worst = 0.0
+    for step, offset in enumerate(SWEEP_OFFSETS):
+        falling = (SWEEP_EDGE + 0.5) * period + 7.5e-12
+        ref_delay = falling + offset - REFBUF_DELAY - REF_EDGE / 2
+        stop = ref_delay + REF_EDGE + LOGIC_SAMPLE + 0.1e-9
+        values = {
+            "HEADER": env["header"], "NETLIST": env["netlist"], "FOLDER": clockpath.leaf_folder(env["netlist"]),
+            "PERIOD": f"{period:.6e}", "REF_PERIOD": f"{REF_PERIOD:.6e}", "REF_DELAY": f"{ref_delay:.6e}",
+            "S0_IN": f"{vdd * (1 - (SWEEP_SWALLOW & 1)):.4f}", "S1_IN": f"{vdd * (1 - (SWEEP_SWALLOW >> 1 & 1)):.4f}",
+            "S2_IN": f"{vdd * (1 - (SWEEP_SWALLOW >> 2 & 1)):.4f}", "RELEASE": f"{period:.6e}",
+            "STOP": f"{stop:.6e}", "STEP": f"{period / POINTS_PER_CYCLE:.4e}",
+            "POWER_FROM": f"{ref_delay:.6e}", "NAME": f"divider_sweep{step}",
+        }
+        clockpath.run(env, f"divider_sweep{step}", clockpath.fill(TEMPLATE, values))
+        waves = clockpath.waves(env, f"divider_sweep{step}", VECTORS)
+        ref = crossings(*waves["REF"], vdd / 2, "rise")
+        if len(ref) != 1:
+            raise clockpath.BenchError(f"REF rose {len(ref)} times in capture sweep run {step}")
+        levels = [float(np.interp(ref[0] + LOGIC_SAMPLE, *waves[f"PH{bit}"])) for bit in range(5)]
+        worst = max(worst, max(min(abs(level), abs(vdd - level)) for level in levels))
+    return worst
+
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
@@ -167,6 +210,8 @@ def bench():
         ("reset_first_fb_edge", worst([r["first_fb"] for r in results.values()], 3)),
         ("power_uw", max(powers) * 1e6),
     ]
+    if not env["args"].swallow:
+        figures.append(("ph_rail_error_mv", capture_sweep(env, frequency) * 1e3))
     clockpath.report(figures)
 
 

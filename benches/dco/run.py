@@ -162,7 +162,7 @@ def write_deck(path, env, points, kit_driven, cycles, row_budget):
                 "end",
             ]
         lines += [
-            f"let stop = period * (next + {SKIP_CYCLES + 1})",
+            f"let stop = period * (next + {SKIP_CYCLES + 0.5})",
             'set tstop = "$&stop"',
             'set counted = "$&next"',
         ]

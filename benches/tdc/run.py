@@ -50,13 +50,14 @@ class Frame:
 SHORT = Frame(1.5e-9, 1.15e-9, 1.17e-9, 1.46e-9)
 LONG = Frame(2.0e-9, 1.35e-9, 1.37e-9, 1.93e-9)
 
-# step that keeps the edge timing within about 0.2 ps; 4 ps gives 0.5 ps errors
+# A 2 ps step keeps edge timing within 0.2 ps of a 1 ps run, where 4 ps
+# moves code edges by up to 0.6 ps.
 MAX_STEP = "2p"
 
 LSB_GUESS_PS = {"typical": 2.3, "slow": 3.4, "fast": 1.5}
 
 GAIN_POINTS = 8
-FINE_CONVERSIONS = 112
+FINE_CONVERSIONS = 96
 FULL_CONVERSIONS = 24
 
 
@@ -132,7 +133,7 @@ def conversion_deck(env, errors, raw, frame_kind):
     return template.substitute(
         header=env["header"], netlist=env["netlist"], folder=env["folder"],
         ref_pwl=ref, fb_pwl=fb, rst_pwl=rst, loads="\n".join(loads),
-        step=MAX_STEP, stop=f"{(len(errors) + 1) * frame_kind.length * 1e9:.3f}n", raw=raw)
+        step=MAX_STEP, stop=f"{(len(errors) + 1) * frame_kind.length * 1e9:.3f}n", raw=raw, options="$options")
 
 
 def simulate(deck_text, folder, name):
@@ -144,15 +145,23 @@ def simulate(deck_text, folder, name):
     log = folder / f"{name}.log"
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    deck.write_text(deck_text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    trouble = re.search(r"(?im)^.*(error|aborted|timestep too small|fatal).*$", text)
-    if done.returncode != 0 or trouble:
+
+    # A rare step failure at the fast corner clears with a tighter charge
+    # tolerance, which costs about 2.5 times the run time, so it is the retry.
+    for options in ("", "chgtol=1e-17"):
+        deck.write_text(Template(deck_text).safe_substitute(options=options))
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        trouble = re.search(r"(?im)^.*(error|aborted|timestep too small|fatal).*$", text)
+        if done.returncode == 0 and not trouble:
+            return read_raw(raw)
         line = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        raise RuntimeError(f"{deck}: {line}")
-    return read_raw(raw)
+        if not options and "timestep too small" in line.lower():
+            print(f"tdc bench: {deck.name} stopped on a short step, rerun with chgtol=1e-17", file=sys.stderr)
+            continue
+        break
+    raise RuntimeError(f"{deck}: {line}")
 
 
 # ---------------------------------------------------------------------------
@@ -377,8 +386,8 @@ def main():
             return 0
 
         # fine ramp: two laps of raw codes on the positive side, one on the negative
-        fine_errors = stratified(-(18 - offset) * step, (34 - offset) * step, FINE_CONVERSIONS, rng) * 1e-12
-        fine = convert(env, fine_errors, "fine", args.workers)
+        low, high = -(18 - offset) * step, (34 - offset) * step
+        fine = convert(env, stratified(low, high, FINE_CONVERSIONS, rng) * 1e-12, "fine", args.workers)
 
         # full ramp past full scale, inside the frame
         reach = min(1.3 * full_scale(offset) * step * 1e-12, ERROR_LIMIT)
@@ -393,9 +402,11 @@ def main():
 
     from blare.measure import dnl_inl
 
-    fine_sorted = sorted(fine, key=lambda row: row["error_ps"])
-    codes = [signed_code(_conversion(row), offset) for row in fine_sorted]
-    linearity = dnl_inl([row["error_ps"] for row in fine_sorted], codes)
+    # gain conversions inside the fine ramp add to its density
+    inside = [row for row in measured["rows"] if low <= row["error_ps"] <= high]
+    dense = sorted(inside + fine, key=lambda row: row["error_ps"])
+    codes = [signed_code(_conversion(row), offset) for row in dense]
+    linearity = dnl_inl([row["error_ps"] for row in dense], codes)
 
     rows = measured["rows"] + fine + full
     range_lsb, saturation_ok = saturation(full, offset, linearity.step_ps)

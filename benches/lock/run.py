@@ -137,21 +137,9 @@ def loop_gains(dco, tdc):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def vector(names, prefix="", suffix=""):
-    lines, line = [], "+ ["
-    for name in names:
-        word = f"{prefix}{name}{suffix}"
-        if len(line) + len(word) > 90:
-            lines.append(line.rstrip())
-            line = "+ "
-        line += word + " "
-    lines.append(line.rstrip() + "]")
-    return lines
-
-
-def logic_arguments(presets):
-    words = ['"blare_cosim.vvp"'] + [f'"+{name}={value}"' for name, value in presets.items()]
-    lines, line = [], "+ sim_args=["
+def bracketed(words, opening="+ ["):
+    """SPICE continuation lines holding a bracketed list, wrapped at 90 columns."""
+    lines, line = [], opening
     for word in words:
         if len(line) + len(word) > 90:
             lines.append(line.rstrip())
@@ -159,6 +147,15 @@ def logic_arguments(presets):
         line += word + " "
     lines.append(line.rstrip() + "]")
     return lines
+
+
+def vector(names, prefix=""):
+    return bracketed([f"{prefix}{name}" for name in names])
+
+
+def logic_arguments(presets):
+    words = ['"blare_cosim.vvp"'] + [f'"+{name}={value}"' for name, value in presets.items()]
+    return bracketed(words, "+ sim_args=[")
 
 
 def write_deck(path, env, presets, ref_delay, reset_release, stop, kick):

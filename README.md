@@ -18,7 +18,37 @@ REF_IN -> refbuf -REF-> +-------+  SIGN, Q[15:0], LAP[2:0], DONE
 
 Every figure below names the run that made it. All come from schematics (leaf cells netlisted by xschem, 0.15 fF of estimated wire on every local net); nothing is drawn or extracted yet. The table is filled from the runs listed in section 4.
 
-RESULTS_TABLE
+The table gives each row of the specification that this build measures, with its worst figure over the corners and temperatures that the row covers. The figures come from the CI run of `signoff run signoff/blare.toml` on a clean clone of this build (the dco, tdc and lock benches), all on schematics.
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| dco_fmin | ≤ 4.375 GHz | 3.53 GHz | fast, −40 °C | dco bench, schematic | met |
+| dco_fmax | ≥ 5.625 GHz | 23.5 GHz | slow, 125 °C | dco bench, schematic | met |
+| dco_band_overlap | ≥ 30 % | 1487 % | fast, −40 °C | dco bench, schematic | met |
+| tdc_step | ≤ 4 ps | 3.32 ps (2.27 typical, 1.61 fast) | slow | tdc bench, schematic | met |
+| tdc_dnl_nominal (stretch) | ≤ 1 LSB | 1.89 LSB (0.57 typical, 0.76 slow) | fast | tdc bench, schematic | missed, gates nothing |
+| lock_typical | lock flag set and held | not measured | typical | lock bench, 24 cycles in CI | open (pending) |
+| lock_typical_residual | ≤ 15 ps | not measured | typical | lock bench, 24 cycles in CI | open (pending) |
+| power | ≤ 32 mW | 1.86 mW | typical | lock bench, schematic | met, but from a run that did not lock |
+
+Every other row (TDC DNL under mismatch, jitter, bandwidth, peaking, lock time, the temperature ramp, settle and inlock, the model agreement, the logic bench, the reset test and the flow) belongs to a part that is not built yet and stands on the pending list. No planted fault is written yet.
+
+The lock bench in CI runs the whole loop on transistors with the logic co-simulated through d_cosim, from preset codes and a phase step of about 40 ps, for 24 reference cycles. In this build the loop does not settle. The phase error at the TDC falls from 40.0 ps to −4.5 ps in four cycles and then runs away at about −43 ps a cycle, with no slip of the divider count and no loss-of-lock flag, to −688 ps after 24 cycles. The codes that reach the logic do not follow the error: −8 for a feedback edge 38 ps late, then full scale +48 on every cycle while the feedback edge leads, so the filter keeps raising the frequency. The same TDC gives the right transfer curve in its own bench, so the fault lies in the whole deck's timing or wiring around the TDC and is open (doc/notes/lock-wrong-codes.md). The plot doc/plots/lock_transient.png shows this run.
+
+The remaining figures of the benches are given below for the typical corner unless stated. They come from the same CI run.
+
+| Figure | Value |
+|---|---|
+| DCO fine step | 0.73 MHz (0.39 fast −40 °C to 1.29 slow 125 °C) |
+| DCO medium step | 15.5 MHz, r = 21.3 fine steps (20.5 to 22.3 over the corners) |
+| DCO frequency of coarse 31, medium 128 | 6.8 GHz slow 125 °C to 16.7 GHz fast −40 °C |
+| TDC offset code at zero error | 7 (10 slow, 4 fast) |
+| TDC usable range | ±41 LSB (37.6 slow, 42.9 fast) |
+| TDC worst conversion time | 0.54 ns (0.81 ns slow) |
+| TDC saturation past full scale | right sign, no latch, at every corner |
+| Loop phase gain of one fine code | 0.201 LSB a reference cycle |
+
+The block benches in benches/blocks (divider, retime, refbuf, outbuf) ran outside CI at typical, slow and fast and at four crossings of the ranges. The divider counts N = 14 to 18 exactly at 7.3 GHz at slow, the retime flop keeps 52 ps of setup margin at slow, and the output buffer's duty-cycle error is 0.19 % at typical (0.62 % slow) with 20 to 80 % edges of 9.0 ps.
 
 ## 2 Set-up
 
@@ -50,4 +80,15 @@ The table lists where each part lives.
 
 ## 4 Runs
 
-RUNS_SECTION
+The table lists the runs behind the figures and what each costs.
+
+| Run | What it simulates | CPU |
+|---|---|---|
+| dco bench | every coarse code at three medium and fine settings, fine and medium steps, at each corner at −40 and 125 °C | 4 to 6 min a run |
+| tdc bench | a fine ramp over two laps and a full-range ramp past full scale, both signs, 2 ps maximum step, four workers | about 20 min a corner |
+| lock bench (CI) | DCO code search and TDC gain at the corner, open-loop starts of the whole deck to trim the fine code and place REF about 40 ps ahead of FB, then 24 closed-loop cycles, 3 ps maximum step | 41 min in the CI run |
+| make lock | the same with 96 closed-loop cycles | about two hours, not completed in this build |
+
+The whole deck holds about 950 devices and costs about 21 CPU seconds a simulated nanosecond, which is why CI runs only the first 24 cycles (doc/notes/lock-run-cost.md). No noise is simulated in any run, so none of them gives random jitter.
+
+The design review and its status are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.

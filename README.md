@@ -33,7 +33,7 @@ The table gives each row of the specification that this build measures, with its
 
 Every other row (TDC DNL under mismatch, jitter, bandwidth, peaking, lock time, the temperature ramp, settle and inlock, the model agreement, the logic bench, the reset test and the flow) belongs to a part that is not built yet and stands on the pending list. No planted fault is written yet.
 
-The lock bench in CI runs the whole loop on transistors with the logic co-simulated through d_cosim, from preset codes and a phase step of about 40 ps, for 24 reference cycles. In this build the loop does not settle. The phase error at the TDC falls from 40.0 ps to −4.5 ps in four cycles and then runs away at about −43 ps a cycle, with no slip of the divider count and no loss-of-lock flag, to −688 ps after 24 cycles. The codes that reach the logic do not follow the error: −8 for a feedback edge 38 ps late, then full scale +48 on every cycle while the feedback edge leads, so the filter keeps raising the frequency. The same TDC gives the right transfer curve in its own bench, so the fault lies in the whole deck's timing or wiring around the TDC and is open (doc/notes/lock-wrong-codes.md). The plot doc/plots/lock_transient.png shows this run.
+The lock bench in CI runs the whole loop on transistors with the logic co-simulated through d_cosim, from preset codes and a phase step of about 40 ps, for 24 reference cycles. In this build the loop does not settle. The phase error at the TDC falls from 40.0 ps to −4.5 ps in four cycles and then runs away at about −43 ps a cycle, with no slip of the divider count and no loss-of-lock flag, to −688 ps after 24 cycles. The codes that reach the logic do not follow the error: −8 for a feedback edge 38 ps late, then full scale +48 on every cycle while the feedback edge leads, so the filter keeps raising the frequency. A rerun that saved the TDC's outputs traced this to tdc_reset, which gives a full RST pulse only on the first CKR edge of a 3.2 ns cycle, so the TDC is never cleared after its first conversion. The fix is open (doc/notes/lock-wrong-codes.md). The plot doc/plots/lock_transient.png shows this run.
 
 The remaining figures of the benches are given below for the typical corner unless stated. They come from the same CI run.
 

@@ -348,8 +348,6 @@ def reference_delay(data, vdd):
     period = float(np.median(np.diff(fb[1:])))
     target = fb[-1] - PHASE_STEP - buffer_delay
     delay = target - np.floor((target - T_REF) / T_REF) * T_REF
-    while delay >= 2 * T_REF:
-        delay -= T_REF
     return delay, period, buffer_delay
 
 

@@ -6,17 +6,17 @@
 module blare_cosim (
   input  logic [27:0] sense,
 
-  // The 99 output elements leave through four ports of 17 to 32 bits. The
+  // The 102 output elements leave through four ports of 17 to 32 bits. The
   // ngspice co-simulation shims cannot carry a port wider than 32 bits, and
   // under Verilator the declared order holds only within one width class.
-  output logic [24:0] drive_0,
-  output logic [24:0] drive_1,
+  output logic [25:0] drive_0,
+  output logic [25:0] drive_1,
   output logic [24:0] drive_2,
-  output logic [23:0] drive_3
+  output logic [24:0] drive_3
 );
 
   localparam int IN_LAST  = 27;
-  localparam int OUT_LAST = 98;
+  localparam int OUT_LAST = 101;
 
   // ---------------------------------------------------------------------------
   // Presets
@@ -33,6 +33,9 @@ module blare_cosim (
   logic [21:0] medium_step     = 22'd1310720;
   logic [5:0]  offset          = 6'd6;
   logic [9:0]  lock_cycles     = 10'd64;
+  logic [5:0]  lock_bound      = 6'd4;
+  logic [5:0]  loss_bound      = 6'd24;
+  logic [4:0]  missed_limit    = 5'd4;
   logic        loop_enable     = 1'b0;
   logic        dco_enable      = 1'b1;
   logic        divider_release = 1'b1;
@@ -62,12 +65,18 @@ module blare_cosim (
     medium_step     = 22'(preset("medium_step", medium_step, (1 << 22) - 1));
     offset          = 6'(preset("offset", offset, 63));
     lock_cycles     = 10'(preset("lock_cycles", lock_cycles, 1023));
+    lock_bound      = 6'(preset("lock_bound", lock_bound, 63));
+    loss_bound      = 6'(preset("loss_bound", loss_bound, 63));
+    missed_limit    = 5'(preset("missed_limit", missed_limit, 16));
     loop_enable     = 1'(preset("loop_enable", loop_enable, 1));
     dco_enable      = 1'(preset("dco_enable", dco_enable, 1));
     divider_release = 1'(preset("divider_release", divider_release, 1));
-    $display("blare_cosim: presets divider_select=%0d coarse=%0d medium=%0d fine_start=%0d kp=%0d ki=%0d medium_step=%0d offset=%0d lock_cycles=%0d loop_enable=%0d dco_enable=%0d divider_release=%0d",
+    $display({"blare_cosim: presets divider_select=%0d coarse=%0d medium=%0d fine_start=%0d",
+              " kp=%0d ki=%0d medium_step=%0d offset=%0d lock_cycles=%0d loop_enable=%0d",
+              " dco_enable=%0d divider_release=%0d lock_bound=%0d loss_bound=%0d missed_limit=%0d"},
              divider_select, coarse_preset, medium_preset, fine_start, kp, ki,
-             medium_step, offset, lock_cycles, loop_enable, dco_enable, divider_release);
+             medium_step, offset, lock_cycles, loop_enable, dco_enable, divider_release,
+             lock_bound, loss_bound, missed_limit);
     if (failures != 0)
       $fatal(1, "blare_cosim: %0d bad presets", failures);
   end
@@ -110,9 +119,19 @@ module blare_cosim (
   logic [2:0]        select;
   logic              divider_reset_n;
   logic signed [7:0] code;
+  logic [1:0]        capture_class;
   logic [6:0]        fine_code;
+  logic              rail;
   logic              lock;
   logic              loss_of_lock;
+
+  // The capture counts are for the register block, which is not built yet.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0]       count_valid;
+  logic [15:0]       count_saturated;
+  logic [15:0]       count_none;
+  logic [15:0]       count_corrupt;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   blare_logic logic_top (
     .ckr              (ckr),
@@ -131,6 +150,9 @@ module blare_cosim (
     .medium_step      (medium_step),
     .offset           (offset),
     .lock_cycles      (lock_cycles),
+    .lock_bound       (lock_bound),
+    .loss_bound       (loss_bound),
+    .missed_limit     (missed_limit),
     .loop_enable      (loop_enable),
     .dco_enable       (dco_enable),
     .divider_release  (divider_release),
@@ -141,16 +163,22 @@ module blare_cosim (
     .select           (select),
     .divider_reset_n  (divider_reset_n),
     .code             (code),
+    .capture_class    (capture_class),
     .fine_code        (fine_code),
+    .rail             (rail),
     .lock             (lock),
-    .loss_of_lock     (loss_of_lock)
+    .loss_of_lock     (loss_of_lock),
+    .count_valid      (count_valid),
+    .count_saturated  (count_saturated),
+    .count_none       (count_none),
+    .count_corrupt    (count_corrupt)
   );
 
   // ---------------------------------------------------------------------------
   // Output vector
   // ---------------------------------------------------------------------------
-  // Element k of the d_cosim output list is drive[98 - k]. Elements 0 to 81
-  // drive kit inverters and carry complements, elements 82 to 98 are
+  // Element k of the d_cosim output list is drive[101 - k]. Elements 0 to
+  // 81 drive kit inverters and carry complements, elements 82 to 101 are
   // observation bits in true polarity.
   logic [OUT_LAST:0] drive;
 
@@ -176,10 +204,14 @@ module blare_cosim (
   for (genvar i = 0; i < 7; i++) begin : g_fine_code
     assign drive[OUT_LAST - 92 - i] = fine_code[i];
   end
+  for (genvar i = 0; i < 2; i++) begin : g_class
+    assign drive[OUT_LAST - 99 - i] = capture_class[i];
+  end
+  assign drive[OUT_LAST - 101] = rail;
 
-  assign drive_0 = drive[98:74];
-  assign drive_1 = drive[73:49];
-  assign drive_2 = drive[48:24];
-  assign drive_3 = drive[23:0];
+  assign drive_0 = drive[101:76];
+  assign drive_1 = drive[75:50];
+  assign drive_2 = drive[49:25];
+  assign drive_3 = drive[24:0];
 
 endmodule

@@ -7,6 +7,7 @@ module blare_loop_filter (
   input  logic              clock,
   input  logic              reset_n,
   input  logic              run,
+  input  logic              update,
   input  logic signed [7:0] code,
   input  logic [17:0]       kp,
   input  logic [17:0]       ki,
@@ -14,7 +15,8 @@ module blare_loop_filter (
   input  logic [22:0]       fine_start,
   input  logic [7:0]        medium_start,
   output logic [7:0]        medium_code,
-  output logic [6:0]        fine_code
+  output logic [6:0]        fine_code,
+  output logic              rail
 );
 
   localparam int FRACTION   = 16;
@@ -70,10 +72,13 @@ module blare_loop_filter (
   assign held      = wide_t'({1'b0, clip_integral(sum)});
   assign control   = held + wide_t'({1'b0, kp}) * code_wide;
 
-  // medium carry
-  assign carry_up   = (fine_of(control) > 7'(BAND_HIGH)) && (medium_state != 8'(MEDIUM_MAX));
-  assign carry_down = (fine_of(control) < 7'(BAND_LOW)) && (medium_state != 8'd0);
+  // The medium carry is decided on the integrator alone, so a large code
+  // of alternating sign cannot move the medium code on every cycle through
+  // the proportional path.
+  assign carry_up   = (fine_of(held) > 7'(BAND_HIGH)) && (medium_state != 8'(MEDIUM_MAX));
+  assign carry_down = (fine_of(held) < 7'(BAND_LOW)) && (medium_state != 8'd0);
 
+  // Captures of no conversion or corrupt ones leave every state in place.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       integral     <= 23'(32) << FRACTION;
@@ -83,17 +88,19 @@ module blare_loop_filter (
       integral     <= clip_integral(wide_t'({1'b0, fine_start}));
       medium_state <= medium_start;
       fine_state   <= fine_of(wide_t'({1'b0, fine_start}));
-    end else if (carry_up) begin
-      integral     <= clip_integral(held - step_wide);
-      medium_state <= medium_state + 8'd1;
-      fine_state   <= fine_of(control - step_wide);
-    end else if (carry_down) begin
-      integral     <= clip_integral(held + step_wide);
-      medium_state <= medium_state - 8'd1;
-      fine_state   <= fine_of(control + step_wide);
-    end else begin
-      integral     <= held[22:0];
-      fine_state   <= fine_of(control);
+    end else if (update) begin
+      if (carry_up) begin
+        integral     <= clip_integral(held - step_wide);
+        medium_state <= medium_state + 8'd1;
+        fine_state   <= fine_of(control - step_wide);
+      end else if (carry_down) begin
+        integral     <= clip_integral(held + step_wide);
+        medium_state <= medium_state - 8'd1;
+        fine_state   <= fine_of(control + step_wide);
+      end else begin
+        integral     <= held[22:0];
+        fine_state   <= fine_of(control);
+      end
     end
   end
 
@@ -101,5 +108,9 @@ module blare_loop_filter (
   // holds its preset codes from time zero, before the first CKR edge.
   assign medium_code = run ? medium_state : medium_start;
   assign fine_code   = run ? fine_state : fine_of(wide_t'({1'b0, fine_start}));
+
+  // both banks at the same end
+  assign rail = (medium_code == 8'(MEDIUM_MAX) && fine_code == 7'(FINE_MAX)) ||
+                (medium_code == 8'd0 && fine_code == 7'd0);
 
 endmodule

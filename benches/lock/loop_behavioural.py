@@ -43,7 +43,8 @@ TAIL = 32
 # the CKR and logic delays after that edge until the next update.
 SAMPLE_DELAY = 1.5 * REF_PERIOD + 0.8e-9
 
-OBSERVED = ["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)] + [f"FINE{i}" for i in range(7)]
+OBSERVED = (["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)] + [f"FINE{i}" for i in range(7)]
+            + ["CLASS0", "CLASS1", "RAIL"])
 VECTORS = ["REF", "FB"] + OBSERVED
 
 FAILURE_PATTERNS = [
@@ -209,6 +210,8 @@ def observe(folder):
         "slips": pairs.slips,
         "codes": sample_word(waves, "CODE", 8, when, signed=True),
         "fines": sample_word(waves, "FINE", 7, when),
+        "classes": sample_word(waves, "CLASS", 2, when),
+        "rail": np.interp(when, *waves["RAIL"]) > VDD / 2,
         "lock": np.interp(when, *waves["LOCK"]) > VDD / 2,
         "loss": np.interp(when, *waves["LOL"]) > VDD / 2,
     }
@@ -218,13 +221,13 @@ def check(observed, offset):
     """Prints the error sequence and returns the figures of the run."""
     errors, codes, fines, lock = observed["errors"], observed["codes"], observed["fines"], observed["lock"]
     mismatches = 0
-    print("cycle  error_ps  code  expected  fine  lock")
-    for k, (error, code, fine, locked) in enumerate(zip(errors, codes, fines, lock)):
+    print("cycle  error_ps  code  class  expected  fine  lock")
+    for k, (error, code, kind, fine, locked) in enumerate(zip(errors, codes, observed["classes"], fines, lock)):
         expected = None if np.isnan(error) else expected_code(error, offset)
         if expected is not None and expected != code:
             mismatches += 1
         shown = "-" if expected is None else str(expected)
-        print(f"{k:5d}  {error * 1e12:8.3f}  {code:4d}  {shown:>8}  {fine:4d}  {int(locked):4d}")
+        print(f"{k:5d}  {error * 1e12:8.3f}  {code:4d}  {kind:5d}  {shown:>8}  {fine:4d}  {int(locked):4d}")
 
     figures = measure.lock_figures(errors * 1e12, TAIL, bound=SETTLE_BOUND * 1e12, slips=observed["slips"])
     return {
@@ -234,6 +237,8 @@ def check(observed, offset):
         "static_error_ps": figures.static,
         "slips": observed["slips"],
         "code_mismatches": mismatches,
+        "invalid_captures": int(np.count_nonzero(observed["classes"])),
+        "rail_cycles": int(np.count_nonzero(observed["rail"])),
         "lock_cycle": int(np.argmax(lock)) if lock.any() else -1,
         "locked": int(bool(lock[-1]) and figures.locked),
         "loss_of_lock": int(observed["loss"].any()),
@@ -267,7 +272,7 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     good = (results["locked"] == 1 and results["loss_of_lock"] == 0 and results["slips"] == 0
-            and results["code_mismatches"] == 0)
+            and results["code_mismatches"] == 0 and results["invalid_captures"] == 0)
     return 0 if good else 1
 
 

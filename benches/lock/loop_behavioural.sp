@@ -59,7 +59,7 @@ ALOGIC
 + d_F50_N d_F51_N d_F52_N d_F53_N d_F54_N d_F55_N d_F56_N d_F57_N d_F58_N d_F59_N
 + d_F60_N d_F61_N d_F62_N d_F63_N d_S0_N d_S1_N d_S2_N d_RSTB_N d_LOCK d_LOL d_CODE0
 + d_CODE1 d_CODE2 d_CODE3 d_CODE4 d_CODE5 d_CODE6 d_CODE7 d_FINE0 d_FINE1 d_FINE2
-+ d_FINE3 d_FINE4 d_FINE5 d_FINE6]
++ d_FINE3 d_FINE4 d_FINE5 d_FINE6 d_CLASS0 d_CLASS1 d_RAIL]
 + logic_model
 ADRIVE
 + [d_EN_N d_C0_N d_C1_N d_C2_N d_C3_N d_C4_N d_M0_N d_M1_N d_M2_N d_M3_N d_M4_N d_M5_N
@@ -71,14 +71,14 @@ ADRIVE
 + d_F50_N d_F51_N d_F52_N d_F53_N d_F54_N d_F55_N d_F56_N d_F57_N d_F58_N d_F59_N
 + d_F60_N d_F61_N d_F62_N d_F63_N d_S0_N d_S1_N d_S2_N d_RSTB_N d_LOCK d_LOL d_CODE0
 + d_CODE1 d_CODE2 d_CODE3 d_CODE4 d_CODE5 d_CODE6 d_CODE7 d_FINE0 d_FINE1 d_FINE2
-+ d_FINE3 d_FINE4 d_FINE5 d_FINE6]
++ d_FINE3 d_FINE4 d_FINE5 d_FINE6 d_CLASS0 d_CLASS1 d_RAIL]
 + [EN_N C0_N C1_N C2_N C3_N C4_N M0_N M1_N M2_N M3_N M4_N M5_N M6_N M7_N F0_N F1_N F2_N
 + F3_N F4_N F5_N F6_N F7_N F8_N F9_N F10_N F11_N F12_N F13_N F14_N F15_N F16_N F17_N
 + F18_N F19_N F20_N F21_N F22_N F23_N F24_N F25_N F26_N F27_N F28_N F29_N F30_N F31_N
 + F32_N F33_N F34_N F35_N F36_N F37_N F38_N F39_N F40_N F41_N F42_N F43_N F44_N F45_N
 + F46_N F47_N F48_N F49_N F50_N F51_N F52_N F53_N F54_N F55_N F56_N F57_N F58_N F59_N
 + F60_N F61_N F62_N F63_N S0_N S1_N S2_N RSTB_N LOCK LOL CODE0 CODE1 CODE2 CODE3 CODE4
-+ CODE5 CODE6 CODE7 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6]
++ CODE5 CODE6 CODE7 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 CLASS0 CLASS1 RAIL]
 + to_analog
 
 * ---------------------------------------------------------------------------
@@ -124,14 +124,14 @@ ASTANDOUT
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
-.save v(REF) v(FB) v(LOCK) v(LOL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6)
+.save v(REF) v(FB) v(LOCK) v(LOL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(CLASS0) v(CLASS1) v(RAIL)
 .tran 4p 480n 0 4p
 
 .control
 run
 * Event-driven steps can lie closer than the default six digits resolve.
 set numdgt=15
-wrdata loop_behavioural.dat v(REF) v(FB) v(LOCK) v(LOL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6)
+wrdata loop_behavioural.dat v(REF) v(FB) v(LOCK) v(LOL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(CLASS0) v(CLASS1) v(RAIL)
 .endc
 
 .end

@@ -166,7 +166,7 @@ module loop_behavioural_standin (
         samples = 16'd1 << position;
         if (raw > 0)
           samples = samples | (16'd1 << ((position + 15) % 16));
-        lap = (raw / 16 > 7) ? 3'd7 : 3'(raw / 16);
+        lap = (raw >= 16 * FULL_LAPS) ? 3'(FULL_LAPS) : 3'(raw / 16);
         done = raw < 16 * FULL_LAPS;
         phase = phase_count[4:0];
         publish = NEVER;

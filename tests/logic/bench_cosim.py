@@ -1,25 +1,31 @@
 # ---------------------------------------------------------------------------
 # bench_cosim.py   cocotb cases of the d_cosim wrapper and logic top
 # ---------------------------------------------------------------------------
+import random
+
 import cocotb
 from cocotb.triggers import Timer
 
-import logic_reference as reference
+from blare import logic
+from blare.logic import ONE, samples_for
 
 # Presets given as plusargs by the runner, in the wrapper's units
 PRESETS = {
     "coarse": 21,
     "medium": 165,
-    "fine_start": 19 * reference.ONE + reference.ONE // 2,
+    "fine_start": 19 * ONE + ONE // 2,
     "divider_select": 3,
     "divider_release": 0,
     "dco_enable": 1,
     "loop_enable": 1,
     "offset": 5,
-    "kp": reference.ONE // 4,
-    "ki": reference.ONE // 64,
-    "medium_step": 20 * reference.ONE,
+    "kp": ONE // 4,
+    "ki": ONE // 64,
+    "medium_step": 20 * ONE,
     "lock_cycles": 4,
+    "lock_bound": 3,
+    "loss_bound": 20,
+    "missed_limit": 5,
 }
 PLUSARGS = [f"+{name}={value}" for name, value in PRESETS.items()]
 
@@ -27,7 +33,7 @@ SENSE = (["CKR", "SIGN"] + [f"Q{i}" for i in range(16)] + [f"LAP{i}" for i in ra
          + [f"PH{i}" for i in range(5)] + ["RESET_N"])
 DRIVE = (["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + [f"F{i}" for i in range(64)]
          + ["S0", "S1", "S2", "RSTB", "LOCK", "LOL"] + [f"CODE{i}" for i in range(8)]
-         + [f"FINE{i}" for i in range(7)])
+         + [f"FINE{i}" for i in range(7)] + ["CLASS0", "CLASS1", "RAIL"])
 OBSERVED = 82
 HALF_PERIOD = 1600
 
@@ -46,13 +52,15 @@ class Interface:
                 raise KeyError(name)
             self.levels[name] = level
 
-    def conversion(self, sign, raw, done=1):
+    def conversion(self, sign, raw):
+        self.capture(sign, samples_for(raw), raw // 16, 1)
+
+    def capture(self, sign, samples, lap, done):
         self.set(SIGN=sign, DONE=done)
-        samples = reference.samples_for(raw)
         for i in range(16):
             self.levels[f"Q{i}"] = (samples >> i) & 1
         for i in range(3):
-            self.levels[f"LAP{i}"] = (min(raw // 16, 7) >> i) & 1
+            self.levels[f"LAP{i}"] = (lap >> i) & 1
 
     def apply(self):
         # every element but the reset arrives through an inverter
@@ -135,6 +143,7 @@ async def presets_reach_their_elements(dut):
     expected.update({f"S{i}": (3 >> i) & 1 for i in range(3)})
     expected.update({f"CODE{i}": 0 for i in range(8)})
     expected.update({f"FINE{i}": (19 >> i) & 1 for i in range(7)})
+    expected.update({"CLASS0": 0, "CLASS1": 1, "RAIL": 0})
     assert pins.pins() == expected
 
     # complements on the elements that drive kit inverters
@@ -154,24 +163,30 @@ async def presets_reach_their_elements(dut):
 @cocotb.test()
 async def latency_is_one_and_a_half_cycles(dut):
     pins = await start(dut)
-    model = reference.Filter(kp=PRESETS["kp"], ki=PRESETS["ki"], medium_step=PRESETS["medium_step"],
-                             integral=PRESETS["fine_start"], medium=PRESETS["medium"])
+    model = logic.Filter(kp=PRESETS["kp"], ki=PRESETS["ki"], medium_step=PRESETS["medium_step"],
+                         integral=PRESETS["fine_start"], medium=PRESETS["medium"])
 
     # REF edge 0: the conversion is held until CKR, but that edge only starts the loop
     pins.conversion(1, 21)
     await pins.ckr_edge()
     assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (0, 19)
 
-    # its code lands on the next CKR edge, 1.5 cycles after REF, and moves
-    # fine to 19.5 + 16/64 + 16/4 = 23.75
+    # No TDC reset preceded the first capture, so its code is shown but the
+    # filter holds.
     pins.conversion(0, 12)
     await pins.ckr_edge()
-    assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (16, 23)
-    model.step(16)
+    assert (pins.word("CODE", 8, signed=True), pins.word("CLASS", 2), pins.word("FINE", 7)) == (16, 0, 19)
+
+    # The second lands on the next CKR edge, 1.5 cycles after its REF edge,
+    # and moves fine to 19.5 - 7/64 - 7/4 = 17.64.
+    pins.conversion(1, 9)
+    await pins.ckr_edge()
+    assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (-7, 17)
+    model.step(-7)
 
     # and so on, one update a cycle
-    previous = -7
-    for sign, raw in [(1, 9), (0, 0), (1, 40), (1, 47), (0, 30)]:
+    previous = 4
+    for sign, raw in [(0, 5), (1, 40), (1, 47), (0, 30), (1, 5)]:
         pins.conversion(sign, raw)
         await pins.ckr_edge()
         medium, fine = model.step(previous)
@@ -179,28 +194,51 @@ async def latency_is_one_and_a_half_cycles(dut):
         assert pins.word("FINE", 7) == fine
         assert pins.word("M", 8) == medium
         assert {name: pins.pins()[name] for name in thermometer(fine)} == thermometer(fine)
-        previous = reference.decode(sign, reference.samples_for(raw), raw // 16, 1, PRESETS["offset"])
+        previous = logic.classify(sign, samples_for(raw), raw // 16, 1, PRESETS["offset"]).code
 
 
 @cocotb.test()
 async def sensed_elements_in_order(dut):
     pins = await start(dut)
     await pins.ckr_edge()
-    for raw in list(range(48)) + [47, 0]:
+    for raw in list(range(5, 48)) + [47, 5]:
         for sign in (0, 1):
             pins.conversion(sign, raw)
             await pins.ckr_edge()
-            pins.conversion(0, 0, done=0)
+            pins.capture(0, 0, 7, 0)
             await pins.ckr_edge()
             expected = raw - 5 if sign else 5 - raw
-            assert pins.word("CODE", 8, signed=True) == expected, f"raw {raw} sign {sign}"
+            assert (pins.word("CODE", 8, signed=True), pins.word("CLASS", 2)) == (expected, 0), \
+                f"raw {raw} sign {sign}"
 
-    # DONE low is full scale with the arbiter's sign
-    for sign in (0, 1):
-        pins.conversion(sign, 20, done=0)
+    # each class on its two elements
+    words = [((1, 0, 3, 0), 48, 1), ((0, 0, 0, 1), -48, 1), ((1, 0, 7, 0), 0, 2), ((1, 0b1001, 1, 1), 0, 3)]
+    for word, code, number in words:
+        pins.capture(*word)
         await pins.ckr_edge()
         await pins.ckr_edge()
-        assert pins.word("CODE", 8, signed=True) == (48 if sign else -48)
+        assert (pins.word("CODE", 8, signed=True), pins.word("CLASS", 2)) == (code, number), f"{word}"
+
+
+@cocotb.test()
+async def random_captures_match_the_copy(dut):
+    pins = await start(dut)
+    model = logic.Logic(**{name: PRESETS[name] for name in vars(logic.Registers()) if name in PRESETS})
+    generator = random.Random(11)
+    for k in range(600):
+        raw = max(0, min(47, 5 + round(generator.gauss(0, 4))))
+        word = (generator.getrandbits(1), samples_for(raw), raw // 16, 1)
+        if generator.random() < 0.15:
+            word = generator.choice([(1, 0, 3, 0), (0, 0, 4, 0), (1, 0, 7, 0), (0, 0, 0, 1),
+                                     (1, generator.getrandbits(16), generator.randrange(8), generator.getrandbits(1))])
+        pins.capture(*word)
+        await pins.ckr_edge()
+        model.edge(*word)
+        got = (pins.word("M", 8), pins.word("FINE", 7), pins.word("CODE", 8, signed=True), pins.word("CLASS", 2),
+               pins.pins()["LOCK"], pins.pins()["LOL"], pins.pins()["RAIL"])
+        expected = (model.medium, model.fine, model.code, model.capture_class, int(model.lock),
+                    int(model.loss_of_lock), int(model.rail))
+        assert got == expected, f"edge {k} word {word}: {got}, copy {expected}"
 
 
 @cocotb.test()

@@ -6,14 +6,14 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
-import logic_reference as reference
-
-ONE = reference.ONE
+from blare import logic
+from blare.logic import ONE
 
 
 async def start(dut, *, kp, ki, step, fine_start, medium_start=128):
     dut.clock.value = 0
     dut.run.value = 0
+    dut.update.value = 1
     dut.code.value = 0
     dut.kp.value = kp
     dut.ki.value = ki
@@ -29,7 +29,7 @@ async def start(dut, *, kp, ki, step, fine_start, medium_start=128):
     await tick(dut)
     dut.run.value = 1
     await Timer(1, unit="ns")
-    return reference.Filter(kp=kp, ki=ki, medium_step=step, integral=fine_start, medium=medium_start)
+    return logic.Filter(kp=kp, ki=ki, medium_step=step, integral=fine_start, medium=medium_start)
 
 
 async def tick(dut):
@@ -40,17 +40,20 @@ async def tick(dut):
     return int(dut.medium_code.value), int(dut.fine_code.value)
 
 
-async def apply(dut, code):
+async def apply(dut, code, update=1):
     dut.code.value = code
+    dut.update.value = update
     await Timer(1, unit="ns")
     return await tick(dut)
 
 
-async def follow(dut, model, codes):
-    for k, code in enumerate(codes):
-        got = await apply(dut, code)
-        expected = model.step(code)
-        assert got == expected, f"cycle {k} code {code}: medium, fine {got}, expected {expected}"
+async def follow(dut, model, codes, updates=None):
+    updates = updates or [1] * len(codes)
+    for k, (code, update) in enumerate(zip(codes, updates)):
+        got = await apply(dut, code, update)
+        expected = model.step(code, update=bool(update))
+        assert got == expected, f"cycle {k} code {code} update {update}: medium, fine {got}, expected {expected}"
+        assert int(dut.rail.value) == logic.at_rail(*expected), f"cycle {k}: rail {dut.rail.value}"
 
 
 @cocotb.test()
@@ -75,26 +78,74 @@ async def step_response_matches_reference(dut):
 
 @cocotb.test()
 async def carry_up_with_r(dut):
-    # 55.5 + 8/16 + 2 = 58 leaves the band, so medium rises and fine drops by r
-    await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=55 * ONE + ONE // 2)
-    medium, fine = await apply(dut, 8)
-    assert medium == 129
-    assert fine == 58 - 20 - 1
-    model = await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=55 * ONE + ONE // 2)
-    await follow(dut, model, [8] * 60)
+    # I' = 56.5 + 8/16 = 57 leaves the band, so medium rises and both the
+    # integrator and fine drop by r: fine = floor(57 + 2 - 20.5) = 38
+    model = await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=56 * ONE + ONE // 2)
+    assert await apply(dut, 8) == (129, 38)
+    assert model.step(8) == (129, 38)
+    assert model.integral == 36 * ONE + ONE // 2
+    model = await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=56 * ONE + ONE // 2)
+    await follow(dut, model, [8] * 120)
     assert model.medium >= 130
 
 
 @cocotb.test()
 async def carry_down_with_r(dut):
-    # 8.5 - 8/16 - 2 = 6 leaves the band, so medium falls and fine rises by r
-    await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=8 * ONE + ONE // 2)
-    medium, fine = await apply(dut, -8)
-    assert medium == 127
-    assert fine == 6 + 20
-    model = await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=8 * ONE + ONE // 2)
-    await follow(dut, model, [-8] * 60)
+    # I' = 7.5 - 8/16 = 7 leaves the band, so medium falls and fine rises by
+    # r: fine = floor(7 - 2 + 20.5) = 25
+    await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=7 * ONE + ONE // 2)
+    assert await apply(dut, -8) == (127, 25)
+    model = await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE + ONE // 2, fine_start=7 * ONE + ONE // 2)
+    await follow(dut, model, [-8] * 120)
     assert model.medium <= 126
+
+
+@cocotb.test()
+async def proportional_excursion_does_not_carry(dut):
+    # u = 50 + 40/16 + 10 = 62.5 and u = 10.5 - 40/16 - 10 = -2 leave the
+    # band, I' = 52.5 and 8 do not, so medium holds
+    await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE, fine_start=50 * ONE)
+    assert await apply(dut, 40) == (128, 62)
+    await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE, fine_start=10 * ONE + ONE // 2)
+    assert await apply(dut, -40) == (128, 0)
+
+
+@cocotb.test()
+async def alternating_full_scale_does_not_chatter(dut):
+    # Kp = 0.35 moves u by 16.8 codes at +-48. Deciding on u, I = 42 would
+    # carry up on +48 and down again on -48 on every cycle.
+    kp, ki = 22938, 210
+    codes = [48, -48] * 40
+    model = await start(dut, kp=kp, ki=ki, step=20 * ONE, fine_start=42 * ONE)
+    await follow(dut, model, codes)
+    assert model.medium == 128
+
+    # with I' itself past the band, one carry and no more
+    model = await start(dut, kp=kp, ki=ki, step=20 * ONE, fine_start=56 * ONE + 58000)
+    mediums = []
+    for code in codes:
+        mediums.append((await apply(dut, code))[0])
+        assert (mediums[-1], int(dut.fine_code.value)) == model.step(code)
+    assert mediums == [129] * len(codes)
+
+
+@cocotb.test()
+async def hold_keeps_every_state(dut):
+    # updates held for sixteen cycles of large codes, then the first update
+    # gives exactly the answer of an unheld filter
+    model = await start(dut, kp=ONE // 4, ki=ONE // 64, step=20 * ONE, fine_start=32 * ONE)
+    assert await apply(dut, 10) == (128, 34)
+    model.step(10)
+    for code in (48, -48, 30, 7) * 4:
+        assert await apply(dut, code, update=0) == (128, 34)
+    assert await apply(dut, 0) == (128, 32)
+    assert model.step(0) == (128, 32)
+    await follow(dut, model, [5, -3])
+
+    # and the same around a carry
+    model = await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE, fine_start=56 * ONE + ONE // 2)
+    await follow(dut, model, [48, 8, -48, 8, 8], updates=[0, 0, 0, 0, 1])
+    assert model.medium == 129
 
 
 @cocotb.test()
@@ -103,11 +154,24 @@ async def medium_and_fine_clip(dut):
     model = await start(dut, kp=ONE, ki=ONE // 8, step=20 * ONE, fine_start=60 * ONE, medium_start=255)
     await follow(dut, model, [48] * 20)
     assert (model.medium, model.fine) == (255, 64)
+    assert int(dut.rail.value) == 1
 
     # and none below its bottom, fine stops at 0
     model = await start(dut, kp=ONE, ki=ONE // 8, step=20 * ONE, fine_start=4 * ONE, medium_start=0)
     await follow(dut, model, [-48] * 20)
     assert (model.medium, model.fine) == (0, 0)
+    assert int(dut.rail.value) == 1
+
+
+@cocotb.test()
+async def rail_needs_both_banks_at_one_end(dut):
+    for medium, fine_start, codes, rail in [(255, 60, [48] * 4, 1), (0, 4, [-48] * 4, 1),
+                                            (255, 20, [-48], 0), (0, 40, [48], 0),
+                                            (254, 50, [48], 0), (1, 10, [-48], 0)]:
+        await start(dut, kp=ONE, ki=0, step=20 * ONE, fine_start=fine_start * ONE, medium_start=medium)
+        for code in codes:
+            await apply(dut, code)
+        assert int(dut.rail.value) == rail, f"medium {medium} fine {int(dut.fine_code.value)}"
 
 
 @cocotb.test()

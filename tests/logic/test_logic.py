@@ -9,30 +9,76 @@ from pathlib import Path
 import pytest
 from cocotb_tools.runner import get_results, get_runner
 
+import bench_captures
 import bench_cosim
+import bench_cosim_rail
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 WRAPPER = ROOT / "rtl" / "blare_cosim.sv"
+CAPTURES = sorted((ROOT / "tests" / "cases").glob("tdc_captures_*.csv"))
 
 BENCHES = [
-    ("blare_tdc_decode", "bench_decode", 7, []),
-    ("blare_loop_filter", "bench_filter", 7, []),
-    ("blare_lock_detect", "bench_lock_detect", 7, []),
-    ("blare_cosim", "bench_cosim", 5, bench_cosim.PLUSARGS),
+    ("blare_tdc_decode", "bench_decode", 10, []),
+    ("blare_loop_filter", "bench_filter", 11, []),
+    ("blare_lock_detect", "bench_lock_detect", 11, []),
+    ("blare_logic", "bench_logic", 7, []),
+    ("blare_cosim", "bench_cosim", 6, bench_cosim.PLUSARGS),
+    ("blare_cosim", "bench_cosim_rail", 1, bench_cosim_rail.PLUSARGS),
 ]
+
+
+def run_bench(folder, toplevel, module, plusargs=(), environment=None):
+    assert RTL, "no SystemVerilog sources in rtl/"
+    path = os.pathsep.join(filter(None, [str(HERE), str(ROOT), os.environ.get("PYTHONPATH")]))
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel=toplevel, build_dir=folder, always=True, timescale=("1ps", "1ps"))
+    results = runner.test(hdl_toplevel=toplevel, test_module=module, build_dir=folder, test_dir=folder,
+                          plusargs=list(plusargs), extra_env={"PYTHONPATH": path, **(environment or {})})
+    return get_results(results)
 
 
 @pytest.mark.parametrize("toplevel, module, cases, plusargs", BENCHES, ids=[bench[1] for bench in BENCHES])
 def test_bench(tmp_path, toplevel, module, cases, plusargs):
-    assert RTL, "no SystemVerilog sources in rtl/"
-    path = os.pathsep.join(filter(None, [str(HERE), os.environ.get("PYTHONPATH")]))
-    runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel=toplevel, build_dir=tmp_path, always=True, timescale=("1ps", "1ps"))
-    results = runner.test(hdl_toplevel=toplevel, test_module=module, build_dir=tmp_path, test_dir=tmp_path,
-                          plusargs=list(plusargs), extra_env={"PYTHONPATH": path})
-    assert get_results(results) == (cases, 0)
+    assert run_bench(tmp_path, toplevel, module, plusargs) == (cases, 0)
+
+
+# ---------------------------------------------------------------------------
+# Words captured by the TDC bench
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("path", CAPTURES or [None], ids=[path.name for path in CAPTURES] or ["absent"])
+def test_captured_words(tmp_path, path):
+    if path is None:
+        pytest.skip("no tests/cases/tdc_captures_*.csv to compare")
+    assert bench_captures.captured_words(path)
+    assert run_bench(tmp_path, "blare_tdc_decode", "bench_captures", environment={"BLARE_CAPTURES": str(path)}) \
+        == (1, 0)
+
+
+def test_capture_rows_in_both_forms():
+    named = {"sign": "1", "samples": "0x0030", "lap": "1", "done": "1"}
+    bits = {"SIGN": "0", "DONE": "1", **{f"Q{i}": str(int(i in (4, 5))) for i in range(16)},
+            "LAP0": "1", "LAP1": "0", "LAP2": "0"}
+    assert bench_captures.capture_of(named) == (1, 0x30, 1, 1)
+    assert bench_captures.capture_of(bits) == (0, 0x30, 1, 1)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "sign,samples,lap,done\n",
+    "sign,samples,lap,done\n1,0x30,1\n",
+    "sign,samples,lap,done\n1,0x30,8,1\n",
+    "sign,samples,lap,done\n2,0x30,1,1\n",
+    "sign,samples,lap,done\n1,lots,1,1\n",
+    "sign,lap,done\n1,1,1\n",
+    "sign,samples,lap,done\n1,0x30,1,1,0\n",
+])
+def test_garbled_capture_file_fails(tmp_path, text):
+    path = tmp_path / "tdc_captures_bad.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        bench_captures.captured_words(path)
 
 
 # ---------------------------------------------------------------------------
@@ -62,19 +108,22 @@ def test_defaults_hold_the_loop_open_at_mid_codes(wrapper):
     assert presets(text) == {
         "divider_select": 2, "coarse": 16, "medium": 128, "fine_start": 32 << 16, "kp": 17920, "ki": 210,
         "medium_step": 20 << 16, "offset": 6, "lock_cycles": 64, "loop_enable": 0, "dco_enable": 1,
-        "divider_release": 1,
+        "divider_release": 1, "lock_bound": 4, "loss_bound": 24, "missed_limit": 4,
     }
 
 
 def test_plusargs_replace_presets(wrapper):
-    status, text = start(wrapper, "+medium=131", "+kp=1000", "+loop_enable=1", "+fine_start=4194304")
+    status, text = start(wrapper, "+medium=131", "+kp=1000", "+loop_enable=1", "+fine_start=4194304",
+                         "+lock_bound=2", "+loss_bound=63", "+missed_limit=16")
     assert status == 0, text
     values = presets(text)
     assert (values["medium"], values["kp"], values["loop_enable"], values["fine_start"]) == (131, 1000, 1, 64 << 16)
-    assert (values["coarse"], values["ki"]) == (16, 210)
+    assert (values["lock_bound"], values["loss_bound"], values["missed_limit"]) == (2, 63, 16)
+    assert (values["coarse"], values["ki"], values["lock_cycles"]) == (16, 210, 64)
 
 
-@pytest.mark.parametrize("plusarg", ["+coarse=32", "+fine_start=4194305", "+divider_select=5", "+loop_enable=2"])
+@pytest.mark.parametrize("plusarg", ["+coarse=32", "+fine_start=4194305", "+divider_select=5", "+loop_enable=2",
+                                     "+lock_bound=64", "+loss_bound=64", "+missed_limit=17"])
 def test_out_of_range_preset_stops_the_run(wrapper, plusarg):
     status, text = start(wrapper, plusarg)
     assert status != 0

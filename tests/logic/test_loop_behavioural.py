@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import logic_reference as reference
+from blare import logic
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "benches" / "lock" / "loop_behavioural.py"
@@ -120,16 +120,19 @@ def test_behavioural_loop_settles_and_locks(tmp_path):
     presets, figures = bench.run(tmp_path / "run")
     observed = bench.observe(tmp_path / "run")
 
-    # the first errors follow the 40 ps step and the preset 0.4 MHz offset
-    assert observed["errors"][:3] * 1e12 == pytest.approx([40.000, 40.256, 39.393], abs=2e-3)
+    # The first errors follow the 40 ps step and the preset 0.4 MHz offset,
+    # 0.256 ps a cycle, until the second capture moves the DCO.
+    assert observed["errors"][:3] * 1e12 == pytest.approx([40.000, 40.256, 40.512], abs=2e-3)
     assert figures["code_mismatches"] == 0
+    assert figures["invalid_captures"] == 0 and figures["rail_cycles"] == 0
     assert figures["slips"] == 0
     assert figures["settle_cycles"] < 40
     assert abs(figures["static_error_ps"]) < 2.5
     assert figures["locked"] == 1 and figures["loss_of_lock"] == 0
 
-    # every fine code is the reference filter's answer to the codes seen
-    model = reference.Filter(kp=presets["kp"], ki=presets["ki"], medium_step=presets["medium_step"],
-                             integral=presets["fine_start"], medium=presets["medium"])
-    expected = [model.step(int(code))[1] for code in observed["codes"]]
+    # every fine code is the Python filter's answer to the codes seen, the
+    # first capture after start skipped
+    model = logic.Filter(kp=presets["kp"], ki=presets["ki"], medium_step=presets["medium_step"],
+                         integral=presets["fine_start"], medium=presets["medium"])
+    expected = [model.step(int(code), update=k > 0)[1] for k, code in enumerate(observed["codes"])]
     assert list(observed["fines"]) == expected

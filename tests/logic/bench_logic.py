@@ -1,0 +1,239 @@
+# ---------------------------------------------------------------------------
+# bench_logic.py   cocotb cases of the logic top against its Python copy
+# ---------------------------------------------------------------------------
+import dataclasses
+import random
+
+import cocotb
+from cocotb.triggers import Timer
+
+from blare import logic
+from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, samples_for
+
+PORTS = {
+    "divider_select": "divider_select", "coarse": "coarse_preset", "medium": "medium_preset",
+    "fine_start": "fine_start", "kp": "kp", "ki": "ki", "medium_step": "medium_step", "offset": "offset",
+    "lock_cycles": "lock_cycles", "lock_bound": "lock_bound", "loss_bound": "loss_bound",
+    "missed_limit": "missed_limit", "loop_enable": "loop_enable",
+}
+COUNTS = {VALID: "count_valid", SATURATED: "count_saturated", NONE: "count_none", CORRUPT: "count_corrupt"}
+
+# Known answers below use these gains: Kp = 0.25, Ki = 1/64, fine from 32.
+GAINS = {"kp": ONE // 4, "ki": ONE // 64, "medium_step": 20 * ONE, "fine_start": 32 * ONE, "offset": 5,
+         "lock_cycles": 4}
+
+LATCHED = (1, 0, 0, 1)
+IDLE = (1, 0, 7, 0)
+TWO_GROUPS = (1, (1 << 3) | (0b11 << 9), 0, 1)
+
+
+def word(sign, raw):
+    return sign, samples_for(raw), raw // 16, 1
+
+
+class Bench:
+    """Drives blare_logic and its Python copy edge by edge."""
+
+    def __init__(self, dut, **registers):
+        self.dut = dut
+        self.model = logic.Logic(**registers)
+
+    def write(self, **registers):
+        for name, value in registers.items():
+            setattr(self.model.registers, name, value)
+        self.drive_registers()
+
+    def drive_registers(self):
+        for name, port in PORTS.items():
+            getattr(self.dut, port).value = getattr(self.model.registers, name)
+
+    async def reset(self):
+        dut = self.dut
+        dut.ckr.value = 0
+        dut.dco_enable.value = 1
+        dut.divider_release.value = 1
+        dut.phase.value = 0
+        self.drive(0, 0, 0, 0)
+        self.drive_registers()
+        dut.reset_n.value = 0
+        await Timer(2, unit="ns")
+        dut.reset_n.value = 1
+        await Timer(2, unit="ns")
+        self.model.reset()
+        self.check("reset")
+
+    def drive(self, sign, samples, lap, done):
+        self.dut.sign.value = sign
+        self.dut.samples.value = samples
+        self.dut.lap.value = lap
+        self.dut.done.value = done
+
+    async def edge(self, capture):
+        self.drive(*capture)
+        await Timer(1, unit="ns")
+        self.dut.ckr.value = 1
+        await Timer(2, unit="ns")
+        self.dut.ckr.value = 0
+        await Timer(1, unit="ns")
+        self.model.edge(*capture)
+        return self.check(capture)
+
+    async def edges(self, captures):
+        return [await self.edge(capture) for capture in captures]
+
+    def outputs(self):
+        dut = self.dut
+        for name in ["medium_code", "fine_code", "code", "capture_class", "rail", "lock", "loss_of_lock",
+                     *COUNTS.values()]:
+            assert getattr(dut, name).value.is_resolvable, f"{name} is {getattr(dut, name).value}"
+        return {
+            "medium": int(dut.medium_code.value), "fine": int(dut.fine_code.value),
+            "code": dut.code.value.to_signed(), "kind": logic.KINDS[int(dut.capture_class.value)],
+            "rail": bool(dut.rail.value), "lock": bool(dut.lock.value), "loss_of_lock": bool(dut.loss_of_lock.value),
+            **{kind: int(getattr(dut, port).value) for kind, port in COUNTS.items()},
+        }
+
+    def expected(self):
+        model = self.model
+        return {
+            "medium": model.medium, "fine": model.fine, "code": model.code, "kind": model.kind,
+            "rail": model.rail, "lock": model.lock, "loss_of_lock": model.loss_of_lock, **model.counts,
+        }
+
+    def check(self, context):
+        got = self.outputs()
+        expected = self.expected()
+        assert got == expected, f"after {context}: RTL {got}, copy {expected}"
+        return got
+
+
+@cocotb.test()
+async def first_capture_after_reset_is_ignored(dut):
+    bench = Bench(dut, **GAINS, loop_enable=1)
+    await bench.reset()
+
+    # The first edge starts the loop. The capture it took, code +16, is
+    # shown on the next edge but moves nothing and is counted nowhere.
+    await bench.edge(word(1, 21))
+    state = await bench.edge(word(1, 9))
+    assert (state["code"], state["kind"], state["fine"]) == (16, VALID, 32)
+    assert sum(state[kind] for kind in COUNTS) == 0
+
+    # the second capture, code +4, is the first update: 32 + 4/64 + 1
+    state = await bench.edge(word(1, 5))
+    assert (state["code"], state["fine"], state[VALID]) == (4, 33, 1)
+
+
+@cocotb.test()
+async def first_capture_after_enable_is_ignored(dut):
+    bench = Bench(dut, **GAINS, loop_enable=0)
+    await bench.reset()
+    await bench.edges([word(1, 40)] * 5)
+
+    for _ in range(2):
+        bench.write(loop_enable=1)
+        await bench.edge(word(1, 40))
+        state = await bench.edge(word(0, 15))
+        assert (state["code"], state["fine"]) == (35, 32)
+        state = await bench.edge(word(1, 5))
+        assert (state["code"], state["fine"]) == (-10, 29)
+
+        # stopping shows the presets again, and the next start skips again
+        await bench.edges([word(1, 40)] * 3)
+        bench.write(loop_enable=0)
+        await bench.edges([word(1, 40)] * 3)
+        assert bench.outputs()["fine"] == 32
+
+
+@cocotb.test()
+async def filter_holds_on_none_and_corrupt(dut):
+    # none, corrupt of every kind and raw below the offset
+    captures = [IDLE, TWO_GROUPS, (1, (0b11 << 8) | (0b11 << 2), 1, 1), (1, samples_for(3), 5, 0),
+                (1, samples_for(20), 1, 0), (0, samples_for(3), 3, 1), (1, 0xFFFF, 1, 1), word(1, 4)]
+    bench = Bench(dut, **GAINS, loop_enable=1)
+    await bench.reset()
+    await bench.edges([word(1, 5), word(1, 15)])
+    state = await bench.edge(captures[0])
+    assert state["fine"] == 34
+
+    # Each edge shows the capture given one edge before.
+    for capture in captures[1:] + [word(1, 5)]:
+        state = await bench.edge(capture)
+        assert (state["medium"], state["fine"]) == (128, 34) and state["kind"] in (NONE, CORRUPT), f"{capture}"
+    state = await bench.edge(word(1, 5))
+    assert (state["kind"], state["code"], state["fine"]) == (VALID, 0, 32)
+    assert (state[NONE], state[CORRUPT]) == (1, 7)
+
+
+@cocotb.test()
+async def saturated_captures_drive_the_filter(dut):
+    # the latched-ring word and LAP 3 both move fine by 48 / 64 + 12
+    bench = Bench(dut, **GAINS, loop_enable=1)
+    await bench.reset()
+    await bench.edges([LATCHED, LATCHED])
+    state = await bench.edge((0, 0, 3, 0))
+    assert (state["kind"], state["code"], state["fine"]) == (SATURATED, 48, 44)
+    state = await bench.edge(word(1, 5))
+    assert (state["kind"], state["code"], state["fine"]) == (SATURATED, -48, 20)
+    assert state[SATURATED] == 2
+
+
+@cocotb.test()
+async def counts_saturate(dut):
+    bench = Bench(dut, **GAINS, loop_enable=1)
+    await bench.reset()
+    await bench.edges([word(1, 5)] * 3)
+    dut.count_valid.value = 0xFFFE
+    bench.model.counts[VALID] = 0xFFFE
+    await Timer(1, unit="ns")
+    states = await bench.edges([word(1, 5)] * 3)
+    assert [state[VALID] for state in states] == [0xFFFF] * 3
+
+    # reset clears every count
+    await bench.reset()
+    assert bench.outputs()[VALID] == 0
+
+
+@cocotb.test()
+async def lock_registers_reach_the_detector(dut):
+    bench = Bench(dut, **GAINS, loop_enable=1, lock_bound=1, loss_bound=6, missed_limit=2)
+    await bench.reset()
+    states = await bench.edges([word(1, 5)] * 2 + [word(1, 6), word(0, 5), word(1, 5), word(0, 4)])
+    assert [state["lock"] for state in states] == [False, False, False, False, False, True]
+    state = await bench.edge(word(1, 12))
+    assert (state["lock"], state["loss_of_lock"]) == (True, False)
+    state = await bench.edge(word(1, 5))
+    assert (state["lock"], state["loss_of_lock"]) == (False, True)
+
+
+@cocotb.test()
+async def random_stimulus_matches_the_copy(dut):
+    generator = random.Random(5)
+    bench = Bench(dut, **GAINS, loop_enable=1)
+    await bench.reset()
+    for k in range(4000):
+        if k % 500 == 0:
+            registers = {
+                "kp": generator.randrange(ONE // 20, ONE), "ki": generator.randrange(0, ONE // 16),
+                "medium_step": generator.randrange(16 * ONE, 28 * ONE), "offset": generator.randrange(0, 12),
+                "medium": generator.choice([0, 1, 128, 254, 255]), "fine_start": generator.randrange(0, 64 * ONE),
+                "lock_cycles": generator.randrange(0, 20), "lock_bound": generator.randrange(0, 8),
+                "loss_bound": generator.randrange(4, 40), "missed_limit": generator.randrange(0, 17),
+            }
+            bench.write(**registers)
+        if generator.random() < 0.01:
+            bench.write(loop_enable=1 - bench.model.registers.loop_enable)
+        if generator.random() < 0.002:
+            await bench.reset()
+
+        roll = generator.random()
+        if roll < 0.75:
+            raw = max(0, min(47, bench.model.registers.offset + round(generator.gauss(0, 6))))
+            capture = word(generator.getrandbits(1), raw)
+        elif roll < 0.9:
+            capture = generator.choice([LATCHED, IDLE, TWO_GROUPS, (1, 0, 3, 0), (0, 0, 4, 0), (0, 0, 0, 1)])
+        else:
+            capture = (generator.getrandbits(1), generator.getrandbits(16), generator.randrange(8),
+                       generator.getrandbits(1))
+        await bench.edge(capture)
+    dut._log.info(f"counts at the end: {bench.model.counts}, registers {dataclasses.asdict(bench.model.registers)}")

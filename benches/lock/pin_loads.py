@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# pin_loads.py   Kit pin loads and drives for the lock deck
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from blare import waveform  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Stimulus and bounds
+# ---------------------------------------------------------------------------
+BRIDGE_EDGE    = 20e-12      # t_rise of the lock deck's to_analog bridge
+HOLD_CURRENT   = 1e-6
+FIRST_EDGE     = 100e-12
+SECOND_EDGE    = 400e-12
+CLOCK_PERIOD   = 200e-12
+CLOCK_EDGE     = 15e-12      # 0 to 100 %, about the 9 ps 20 to 80 % edge of outbuf
+CLOCK_SKIP     = 3
+CLOCK_CYCLES   = 3
+STOP           = FIRST_EDGE + (CLOCK_SKIP + CLOCK_CYCLES) * CLOCK_PERIOD
+MAX_STEP       = 0.5e-12
+FLOPS_PER_SIDE = 4
+MIN_GATE_DELAY = 1e-12       # XSPICE gates need a positive delay
+CHARGE_SPREAD  = 0.1
+CHECK_DELAY    = 2e-12       # a doubled R or C misses these by far
+CHECK_EDGE     = 0.2
+
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                        r"no such command|Unable to open|^Too (few|many) parameters")
+
+
+class PinLoadError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Measurement arithmetic
+# ---------------------------------------------------------------------------
+def delivered_charge(t, current, start, stop):
+    """Charge that a voltage source delivers between two times, from its ngspice branch current."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or len(t) < 2:
+        raise PinLoadError("time and current must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))) or np.any(np.diff(t) <= 0):
+        raise PinLoadError("current waveform holds a non-finite value or a time that does not increase")
+    if not t[0] <= start < stop <= t[-1]:
+        raise PinLoadError(f"window {start * 1e12:.1f} to {stop * 1e12:.1f} ps lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+
+    # ngspice's branch current flows into the positive terminal
+    return -float(np.trapezoid(np.interp(times, t, current), times))
+
+
+def pin_capacitance(rise_charge, fall_charge, swing):
+    """Capacitance from the charges of a rising and a falling full swing."""
+    if not swing > 0:
+        raise PinLoadError(f"swing {swing} V is not positive")
+    if not (rise_charge > 0 and fall_charge < 0):
+        raise PinLoadError(f"rise charge {rise_charge:.4g} C and fall charge {fall_charge:.4g} C do not have "
+                           "the signs of a pin charged and discharged; edges swapped?")
+    size = (rise_charge - fall_charge) / 2
+    if abs(rise_charge + fall_charge) > CHARGE_SPREAD * size:
+        raise PinLoadError(f"rise charge {rise_charge:.4g} C and fall charge {fall_charge:.4g} C differ by more "
+                           f"than {CHARGE_SPREAD:.0%}")
+    return size / swing
+
+
+def first_crossing(t, v, level, edge, after):
+    times = waveform.crossings(t, v, level, edge)
+    later = times[times > after]
+    if not len(later):
+        raise PinLoadError(f"no {edge} crossing of {level:.4g} V after {after * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def transition_time(t, v, vdd, edge, after):
+    """20 to 80 % time of the first edge of one sense after a time."""
+    if edge == "rise":
+        low = first_crossing(t, v, 0.2 * vdd, "rise", after)
+        return first_crossing(t, v, 0.8 * vdd, "rise", low) - low
+    if edge == "fall":
+        high = first_crossing(t, v, 0.8 * vdd, "fall", after)
+        return first_crossing(t, v, 0.2 * vdd, "fall", high) - high
+    raise PinLoadError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+
+def inverter_delay(t, v_in, v_out, vdd, input_edge, after):
+    """50 % delay from an input edge to the opposite output edge that follows it."""
+    opposite = {"rise": "fall", "fall": "rise"}
+    if input_edge not in opposite:
+        raise PinLoadError(f"edge must be 'rise' or 'fall', not {input_edge!r}")
+    start = first_crossing(t, v_in, vdd / 2, input_edge, after)
+    return first_crossing(t, v_out, vdd / 2, opposite[input_edge], start) - start
+
+
+def ramp_response(ramp, tau):
+    """50 % delay after the ramp's midpoint and 20 to 80 % edge of a linear ramp through an RC."""
+    if not (ramp >= 0 and tau > 0):
+        raise PinLoadError(f"ramp {ramp} s and time constant {tau} s must be non-negative and positive")
+    length = ramp / tau
+
+    def level(x):
+        if length == 0:
+            return -math.expm1(-x)
+        if x <= length:
+            return (x + math.expm1(-x)) / length
+        return 1 - (-math.expm1(-length)) / length * math.exp(-(x - length))
+
+    def at(share):
+        return brentq(lambda x: level(x) - share, 0, length + 60, xtol=1e-12)
+
+    return (at(0.5) - length / 2) * tau, (at(0.8) - at(0.2)) * tau
+
+
+def hold_resistance(v_source, v_sink, current=HOLD_CURRENT):
+    """Output resistance of a held pin from its voltages with a small current pushed in and pulled out."""
+    if not current > 0:
+        raise PinLoadError(f"hold current {current} A is not positive")
+    resistance = (v_source - v_sink) / (2 * current)
+    if not resistance > 0:
+        raise PinLoadError(f"pin moved {(v_source - v_sink) * 1e3:.4g} mV against the current; probes swapped?")
+    return resistance
+
+
+def ramp_length(edge, tau):
+    """Bridge ramp that gives a 20 to 80 % edge through an RC of time constant tau."""
+    if not tau > 0:
+        raise PinLoadError(f"time constant {tau} s is not positive")
+    if not edge > math.log(4) * tau * (1 + 1e-9):
+        raise PinLoadError(f"edge {edge * 1e12:.3g} ps is faster than the {tau * 1e12:.3g} ps RC alone allows")
+    longest = 1.01 * edge / 0.6
+    return brentq(lambda ramp: ramp_response(ramp, tau)[1] - edge, 0, longest, xtol=longest * 1e-9)
+
+
+def gate_delay(delay, tau, ramp, lead=BRIDGE_EDGE / 2):
+    """Digital delay ahead of the ramp that restores a driver's delay from the digital event."""
+    added = lead + delay - ramp / 2 - ramp_response(ramp, tau)[0]
+    if added < MIN_GATE_DELAY:
+        raise PinLoadError(f"the ramp and resistance alone are {(-added) * 1e12:.3g} ps slower than the driver")
+    return added
+
+
+def relative_error(value, reference):
+    if not reference > 0:
+        raise PinLoadError(f"reference {reference} is not positive")
+    return abs(value - reference) / reference
+
+
+# ---------------------------------------------------------------------------
+# Lock deck lines
+# ---------------------------------------------------------------------------
+def wrapped(words, width=90):
+    """A bracketed SPICE vector on continuation lines."""
+    lines, line = [], "+ ["
+    for word in words:
+        if len(line) + len(word) > width:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += word + " "
+    return lines + [line.rstrip() + "]"]
+
+
+def pin_models(figures, vdd):
+    return [
+        f".model pin_in d_inverter rise_delay={figures['inv_input_delay_rise_ps']:.3f}p "
+        f"fall_delay={figures['inv_input_delay_fall_ps']:.3f}p input_load=1f",
+        f".model pin_out d_inverter rise_delay={figures['pin_gate_delay_rise_ps']:.3f}p "
+        f"fall_delay={figures['pin_gate_delay_fall_ps']:.3f}p input_load=1f",
+        f".model to_pin dac_bridge out_low=0 out_high={vdd} out_undef={vdd}",
+        f"+ t_rise={figures['pin_bridge_rise_ps']:.3f}p t_fall={figures['pin_bridge_fall_ps']:.3f}p input_load=1f",
+    ]
+
+
+def pin_cell_lines(figures, inputs, outputs, vdd):
+    """Lines that replace the kit inverters at the logic pins.
+
+    The deck's input bridge then reads each input pin itself into d_NAME, and
+    the logic keeps its complemented vectors d_NAME_N in both directions.
+    """
+    if not inputs or not outputs:
+        raise PinLoadError("no input or no output pins given")
+    return pin_models(figures, vdd) + [
+        *[f"CPIN_{name} {name} 0 {figures['inv_input_cap_ff']:.4f}f" for name in inputs],
+        *[f"AIN_{name} d_{name} d_{name}_N pin_in" for name in inputs],
+        *[f"AOUT_{name} d_{name}_N d_{name} pin_out" for name in outputs],
+        *[f"RPIN_{name} {name}_D {name} {figures['pin_source_res_ohm']:.0f}" for name in outputs],
+        "APIN",
+        *wrapped([f"d_{name}" for name in outputs]),
+        *wrapped([f"{name}_D" for name in outputs]),
+        "+ to_pin",
+    ]
+
+
+def serializer_lines(figures, sides=("P", "N")):
+    """Lines that replace the serializer flip-flops on OUTP and OUTN."""
+    clock = FLOPS_PER_SIDE * figures["flop_clock_cap_ff"]
+    return [f"CFLOP_{side} OUT{side} 0 {clock:.4f}f" for side in sides]
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def pwl(vdd, first, second, edge, rising):
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [(0, low), (first, low), (first + edge, high), (second, high), (second + edge, low)]
+    return "PWL(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def clock_source(vdd, inverted=False):
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    high_time = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    return (f"PULSE({low:.4g} {high:.4g} {FIRST_EDGE:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+            f"{high_time:.6e} {CLOCK_PERIOD:.6e})")
+
+
+def header(env, title):
+    return [
+        f"* {title}",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        ".options method=trap klu rshunt=1e10",
+        "",
+        "VDD VDD 0 {vdd}",
+    ]
+
+
+def tail(stem, vectors):
+    return [
+        "",
+        f".tran {MAX_STEP:.3e} {STOP:.6e} 0 {MAX_STEP:.3e}",
+        ".control",
+        "run",
+        "set numdgt=15",
+        f"wrdata {stem}.dat " + " ".join(vectors),
+        "rusage totiter traniter tranpoints trantime",
+        ".endc",
+        ".end",
+    ]
+
+
+MEASURE_VECTORS = ["v(in)", "i(vin)", "v(in_y)", "v(drive)", "v(pin)", "v(load)", "i(vload)", "v(clock)",
+                   "i(vclock)", "v(hold_low_source)", "v(hold_low_sink)", "v(hold_high_source)", "v(hold_high_sink)"]
+
+
+def measure_deck(env, vdd):
+    return header(env, "Blare kit pin loads") + [
+        "",
+        "* inverter A pin, output on its wire",
+        f"VIN IN 0 {pwl(vdd, FIRST_EDGE, SECOND_EDGE, BRIDGE_EDGE, True)}",
+        "XINV_IN 0 VDD IN IN_Y INVx1_ASAP7_75t_R",
+        "CW_IN_Y IN_Y 0 {0.15f*cap_scale}",
+        "",
+        "* inverter driving a fine switch gate",
+        f"VDRIVE DRIVE 0 {pwl(vdd, FIRST_EDGE, SECOND_EDGE, BRIDGE_EDGE, False)}",
+        "XINV_OUT 0 VDD DRIVE PIN INVx1_ASAP7_75t_R",
+        "CW_PIN PIN 0 {0.15f*cap_scale}",
+        "XFINE_PIN 0 PIN VDD dco_fine",
+        "",
+        "* inverter outputs held low and high, a small current pushed in and pulled out",
+        "VHIGH HIGH 0 {vdd}",
+        *[f"XHOLD_{level}_{way} 0 VDD {source} HOLD_{level}_{way} INVx1_ASAP7_75t_R"
+          for level, source in (("LOW", "HIGH"), ("HIGH", "0")) for way in ("SOURCE", "SINK")],
+        *[f"IHOLD_{level}_SOURCE 0 HOLD_{level}_SOURCE {HOLD_CURRENT:g}" for level in ("LOW", "HIGH")],
+        *[f"IHOLD_{level}_SINK HOLD_{level}_SINK 0 {HOLD_CURRENT:g}" for level in ("LOW", "HIGH")],
+        "",
+        "* the same load from a ramp",
+        f"VLOAD LOAD 0 {pwl(vdd, FIRST_EDGE, SECOND_EDGE, BRIDGE_EDGE, True)}",
+        "CW_LOAD LOAD 0 {0.15f*cap_scale}",
+        "XFINE_LOAD 0 LOAD VDD dco_fine",
+        "",
+        "* flip-flop clock pin at 5 GHz, D held low",
+        f"VCLOCK CLOCK 0 {clock_source(vdd)}",
+        "XFLOP 0 VDD CLOCK 0 QN DFFHQNx1_ASAP7_75t_R",
+        "CQN QN 0 {1f*cap_scale}",
+    ] + tail("pin_loads", MEASURE_VECTORS)
+
+
+CHECK_VECTORS = ["v(real)", "v(kept)", "v(sense_real)", "v(sense_kept)", "v(outp_real)", "v(outp_kept)"]
+
+
+def check_deck(env, vdd, figures):
+    lines = header(env, "Blare kit pin load check") + [
+        "",
+        "* digital event",
+        f"VSTIM STIM 0 {pwl(vdd, FIRST_EDGE, SECOND_EDGE, 10e-12, True)}",
+        f".model stimulus adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        "ASTIM [STIM] [d_stim] stimulus",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd}",
+        f"+ t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p input_load=1f",
+        *pin_models(figures, vdd),
+        "",
+        "* output pin through the kit inverter",
+        "ABRIDGE [d_stim] [REAL_N] to_analog",
+        "CW_REAL_N REAL_N 0 {0.15f*cap_scale}",
+        "XINV_REAL 0 VDD REAL_N REAL INVx1_ASAP7_75t_R",
+        "CW_REAL REAL 0 {0.15f*cap_scale}",
+        "XFINE_REAL 0 REAL VDD dco_fine",
+        "",
+        "* output pin through its replacement",
+        "AOUT_KEPT d_stim d_KEPT pin_out",
+        "APIN [d_KEPT] [KEPT_D] to_pin",
+        f"RPIN_KEPT KEPT_D KEPT {figures['pin_source_res_ohm']:.0f}",
+        "CW_KEPT KEPT 0 {0.15f*cap_scale}",
+        "XFINE_KEPT 0 KEPT VDD dco_fine",
+        "",
+        "* input pin on a kit inverter and on its capacitance",
+        f"VSENSE SENSE 0 {pwl(vdd, FIRST_EDGE, SECOND_EDGE, BRIDGE_EDGE, False)}",
+        "XDRIVE_REAL 0 VDD SENSE SENSE_REAL INVx1_ASAP7_75t_R",
+        "CW_SENSE_REAL SENSE_REAL 0 {0.15f*cap_scale}",
+        "XINV_SENSE 0 VDD SENSE_REAL SENSE_REAL_N INVx1_ASAP7_75t_R",
+        "CW_SENSE_REAL_N SENSE_REAL_N 0 {0.15f*cap_scale}",
+        "XDRIVE_KEPT 0 VDD SENSE SENSE_KEPT INVx1_ASAP7_75t_R",
+        "CW_SENSE_KEPT SENSE_KEPT 0 {0.15f*cap_scale}",
+        f"CPIN_SENSE SENSE_KEPT 0 {figures['inv_input_cap_ff']:.4f}f",
+        "",
+        "* output buffer on the flip-flops and on their capacitance",
+        "* OUTN carries the capacitance in both copies to halve the cost of the check.",
+        f"VCKP CKP 0 {clock_source(vdd)}",
+        f"VCKN CKN 0 {clock_source(vdd, inverted=True)}",
+    ]
+    for kind in ("REAL", "KEPT"):
+        lines.append(f"XOUTBUF_{kind} CKP CKN OUTP_{kind} OUTN_{kind} VDD 0 outbuf")
+        for side in "PN":
+            net = f"OUT{side}_{kind}"
+            lines += [f"CLOAD_{side}_{kind} {net} 0 {{5f*cap_scale}}", f"CW_{side}_{kind} {net} 0 {{0.15f*cap_scale}}"]
+        lines += serializer_lines(figures, [f"N_{kind}"] + (["P_KEPT"] if kind == "KEPT" else []))
+    for index in range(FLOPS_PER_SIDE):
+        lines += [f"XFLOP_{index} 0 VDD OUTP_REAL 0 QN_{index} DFFHQNx1_ASAP7_75t_R",
+                  f"CQN_{index} QN_{index} 0 {{1f*cap_scale}}"]
+    return lines + tail("pin_check", CHECK_VECTORS)
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+
+
+def simulate(folder, stem, lines, vectors):
+    deck = folder / f"{stem}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    with open(folder / f"{stem}.log", "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    return results(folder, stem, vectors, done.returncode)
+
+
+def results(folder, stem, vectors, returncode):
+    """Waveforms of a finished run, or an error naming what is wrong with it."""
+    log = Path(folder) / f"{stem}.log"
+    if not log.is_file():
+        raise PinLoadError(f"no log {log}")
+    bad = log_errors(log.read_text(errors="replace"))
+    if returncode != 0 or bad:
+        raise PinLoadError(f"ngspice failed on {stem}.sp: {bad[:3] or returncode}; see {log}")
+    try:
+        data = waveform.read_wrdata(Path(folder) / f"{stem}.dat", vectors)
+    except ValueError as error:
+        raise PinLoadError(f"{stem}.sp: {error}") from None
+    end = data[vectors[0]][0][-1]
+    if end < 0.999 * STOP:
+        raise PinLoadError(f"{stem}.sp stopped at {end * 1e12:.1f} ps of {STOP * 1e12:.1f} ps; see {log}")
+    return data
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise PinLoadError(f"environment lacks {', '.join(missing)}")
+    env = {name: os.environ[name] for name in names}
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not Path(env[name]).is_file():
+            raise PinLoadError(f"{name} names a missing file {env[name]}")
+    try:
+        env["vdd"] = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise PinLoadError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']!r}") from None
+    return env
+
+
+def vectors_of(data, names):
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise PinLoadError(f"the run holds no {', '.join(missing)}")
+    t = data[names[0]][0]
+    for name in names:
+        if len(data[name][0]) != len(t) or np.any(data[name][0] != t):
+            raise PinLoadError(f"{name} has a time scale of its own")
+    return t, {name: data[name][1] for name in names}
+
+
+def pin_figures(data, vdd):
+    t, traces = vectors_of(data, MEASURE_VECTORS)
+
+    # inverter input pin
+    settle = SECOND_EDGE - FIRST_EDGE
+    windows = [(FIRST_EDGE - 10e-12, SECOND_EDGE - 10e-12), (SECOND_EDGE - 10e-12, SECOND_EDGE + settle - 10e-12)]
+    input_charges = [delivered_charge(t, traces["i(vin)"], *window) for window in windows]
+    load_charges = [delivered_charge(t, traces["i(vload)"], *window) for window in windows]
+    figures = {
+        "inv_input_cap_ff": pin_capacitance(*input_charges, vdd) * 1e15,
+        "inv_input_delay_rise_ps": inverter_delay(t, traces["v(in)"], traces["v(in_y)"], vdd, "fall", 0) * 1e12,
+        "inv_input_delay_fall_ps": inverter_delay(t, traces["v(in)"], traces["v(in_y)"], vdd, "rise", 0) * 1e12,
+        "fine_gate_load_ff": pin_capacitance(*load_charges, vdd) * 1e15,
+    }
+
+    # inverter output pin
+    # The resistance is the cell's hold resistance, because one fitted to the edge alone holds the
+    # DCO bank gates too weakly and moved the DCO by 8.6 MHz in the lock deck. The bridge ramp and
+    # a digital delay then restore the edge and the delay.
+    delays = {"rise": inverter_delay(t, traces["v(drive)"], traces["v(pin)"], vdd, "fall", 0),
+              "fall": inverter_delay(t, traces["v(drive)"], traces["v(pin)"], vdd, "rise", 0)}
+    edges = {"rise": transition_time(t, traces["v(pin)"], vdd, "rise", 0),
+             "fall": transition_time(t, traces["v(pin)"], vdd, "fall", 0)}
+    for level in ("low", "high"):
+        figures[f"inv_hold_{level}_ohm"] = hold_resistance(traces[f"v(hold_{level}_source)"][-1],
+                                                           traces[f"v(hold_{level}_sink)"][-1])
+    resistance = (figures["inv_hold_low_ohm"] + figures["inv_hold_high_ohm"]) / 2
+    tau = resistance * figures["fine_gate_load_ff"] * 1e-15
+    figures["pin_source_res_ohm"] = resistance
+    for edge in ("rise", "fall"):
+        ramp = ramp_length(edges[edge], tau)
+        figures[f"inv_output_delay_{edge}_ps"] = delays[edge] * 1e12
+        figures[f"inv_output_edge_{edge}_ps"] = edges[edge] * 1e12
+        figures[f"pin_bridge_{edge}_ps"] = ramp * 1e12
+        figures[f"pin_gate_delay_{edge}_ps"] = gate_delay(delays[edge], tau, ramp) * 1e12
+
+    # flip-flop clock pin over whole cycles
+    start = FIRST_EDGE + CLOCK_SKIP * CLOCK_PERIOD - 5e-12
+    rise, fall = [], []
+    for cycle in range(CLOCK_CYCLES):
+        edge = start + cycle * CLOCK_PERIOD
+        rise.append(delivered_charge(t, traces["i(vclock)"], edge, edge + CLOCK_PERIOD / 2))
+        fall.append(delivered_charge(t, traces["i(vclock)"], edge + CLOCK_PERIOD / 2, edge + CLOCK_PERIOD))
+    figures["flop_clock_cap_ff"] = pin_capacitance(float(np.mean(rise)), float(np.mean(fall)), vdd) * 1e15
+    return figures
+
+
+def compare(t, real, kept, vdd, edges, after):
+    """Largest 50 % time difference and largest relative 20 to 80 % edge difference of two nets."""
+    delay, edge_error = 0.0, 0.0
+    for edge in ("rise", "fall"):
+        real_times = waveform.crossings(t, real, vdd / 2, edge)
+        kept_times = waveform.crossings(t, kept, vdd / 2, edge)
+        real_times, kept_times = real_times[real_times > after], kept_times[kept_times > after]
+        if len(real_times) < edges or len(kept_times) < edges:
+            raise PinLoadError(f"check shows {len(real_times)} and {len(kept_times)} {edge} edges, expected {edges}")
+        delay = max(delay, float(np.max(np.abs(kept_times[:edges] - real_times[:edges]))))
+        for moment in real_times[:edges]:
+            begin = moment - CLOCK_PERIOD / 4
+            edge_error = max(edge_error, relative_error(transition_time(t, kept, vdd, edge, begin),
+                                                        transition_time(t, real, vdd, edge, begin)))
+    return delay, edge_error
+
+
+def check_figures(data, vdd):
+    t, traces = vectors_of(data, CHECK_VECTORS)
+    after_clock = FIRST_EDGE + CLOCK_SKIP * CLOCK_PERIOD - 5e-12
+    pairs = {
+        "output": (traces["v(real)"], traces["v(kept)"], 1, 0),
+        "input": (traces["v(sense_real)"], traces["v(sense_kept)"], 1, 0),
+        "clock": (traces["v(outp_real)"], traces["v(outp_kept)"], CLOCK_CYCLES, after_clock),
+    }
+    figures = {}
+    for name, (real, kept, edges, after) in pairs.items():
+        delay, edge = compare(t, real, kept, vdd, edges, after)
+        figures[f"check_{name}_delay_ps"] = delay * 1e12
+        figures[f"check_{name}_edge_pct"] = edge * 100
+        if delay > CHECK_DELAY or edge > CHECK_EDGE:
+            raise PinLoadError(f"the {name} replacement misses the kit part by {delay * 1e12:.2f} ps in delay and "
+                               f"{edge:.0%} in edge, beyond {CHECK_DELAY * 1e12:g} ps and {CHECK_EDGE:.0%}")
+    return figures
+
+
+def measure(env, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    figures = pin_figures(simulate(folder, "pin_loads", measure_deck(env, vdd), MEASURE_VECTORS), vdd)
+    figures |= check_figures(simulate(folder, "pin_check", check_deck(env, vdd, figures), CHECK_VECTORS), vdd)
+    return figures
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Kit pin loads and drives for the lock deck at the SIGNOFF corner")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    parser.add_argument("--out", default="pin_loads.json", help="figures file, in the run folder")
+    args = parser.parse_args()
+    try:
+        env = environment()
+        figures = measure(env, args.dir)
+    except PinLoadError as error:
+        print(f"pin loads: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu_seconds()
+    (Path(args.dir) / args.out).write_text(json.dumps(figures, indent=2) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

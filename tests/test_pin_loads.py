@@ -1,0 +1,420 @@
+# ---------------------------------------------------------------------------
+# test_pin_loads.py   Tests of the kit pin load arithmetic
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("pin_loads", ROOT / "benches" / "lock" / "pin_loads.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+pins = load()
+VDD = 0.7
+PS = 1e-12
+FF = 1e-15
+
+
+def ramp(t, start, edge, rising=True):
+    share = np.clip((t - start) / edge, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+def rc_edge(t, start, tau, rising=True):
+    share = -np.expm1(-np.maximum(t - start, 0) / tau)
+    return VDD * (share if rising else 1 - share)
+
+
+def source_current(t, v, capacitance):
+    """ngspice branch current of a source that drives a linear capacitance."""
+    return -capacitance * np.gradient(v, t)
+
+
+def filtered_ramp(t, ramp_length, tau):
+    """A unit ramp through an RC, integrated exactly step by step on the grid."""
+    out = np.zeros_like(t)
+    drive = np.clip(t / ramp_length, 0, 1) if ramp_length > 0 else (t >= 0).astype(float)
+    for k in range(1, len(t)):
+        decay = math.exp(-(t[k] - t[k - 1]) / tau)
+        slope = (drive[k] - drive[k - 1]) / (t[k] - t[k - 1])
+        out[k] = drive[k] - slope * tau + (out[k - 1] - drive[k - 1] + slope * tau) * decay
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Charge and capacitance
+# ---------------------------------------------------------------------------
+
+def test_charge_of_a_linear_capacitance():
+    t = np.linspace(0, 200 * PS, 2001)
+    v = ramp(t, 50 * PS, 20 * PS)
+    charge = pins.delivered_charge(t, source_current(t, v, 0.5 * FF), 10 * PS, 150 * PS)
+    assert charge == pytest.approx(0.35e-15, rel=1e-3)
+
+
+def test_charge_window_between_samples():
+    t = np.linspace(0, 200 * PS, 201)
+    current = np.full_like(t, -1e-6)
+    assert pins.delivered_charge(t, current, 10.5 * PS, 20.25 * PS) == pytest.approx(9.75e-18, rel=1e-9)
+
+
+def test_charge_rejects_bad_input():
+    t = np.linspace(0, 200 * PS, 201)
+    current = np.zeros_like(t)
+    with pytest.raises(pins.PinLoadError, match="outside"):
+        pins.delivered_charge(t, current, 100 * PS, 300 * PS)
+    garbled = current.copy()
+    garbled[50] = np.nan
+    with pytest.raises(pins.PinLoadError, match="non-finite"):
+        pins.delivered_charge(t, garbled, 0, 100 * PS)
+    with pytest.raises(pins.PinLoadError, match="one length"):
+        pins.delivered_charge(t, current[:-1], 0, 100 * PS)
+
+
+def test_capacitance_from_both_edges():
+    assert pins.pin_capacitance(0.35e-15, -0.35e-15, VDD) == pytest.approx(0.5e-15)
+    assert pins.pin_capacitance(0.36e-15, -0.34e-15, VDD) == pytest.approx(0.5e-15)
+
+
+def test_capacitance_rejects_swapped_edges():
+    with pytest.raises(pins.PinLoadError, match="swapped"):
+        pins.pin_capacitance(-0.35e-15, 0.35e-15, VDD)
+    with pytest.raises(pins.PinLoadError, match="swapped"):
+        pins.pin_capacitance(0.35e-15, 0.35e-15, VDD)
+
+
+def test_capacitance_rejects_unequal_edges_in_both_orders():
+    with pytest.raises(pins.PinLoadError, match="differ"):
+        pins.pin_capacitance(0.7e-15, -0.35e-15, VDD)
+    with pytest.raises(pins.PinLoadError, match="differ"):
+        pins.pin_capacitance(0.35e-15, -0.7e-15, VDD)
+
+
+def test_capacitance_rejects_no_swing():
+    with pytest.raises(pins.PinLoadError, match="swing"):
+        pins.pin_capacitance(0.35e-15, -0.35e-15, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Edges and delays
+# ---------------------------------------------------------------------------
+
+def test_transition_of_an_rc_step():
+    t = np.linspace(0, 100 * PS, 20001)
+    tau = 3 * PS
+    expected = pytest.approx(tau * math.log(4), rel=1e-4)
+    assert pins.transition_time(t, rc_edge(t, 10 * PS, tau), VDD, "rise", 0) == expected
+    assert pins.transition_time(t, rc_edge(t, 10 * PS, tau, False), VDD, "fall", 0) == expected
+    assert pins.transition_time(t, rc_edge(t, 10 * PS, 2 * tau), VDD, "rise", 0) != expected
+
+
+def test_transition_takes_the_edge_after_the_time():
+    t = np.linspace(0, 400 * PS, 40001)
+    v = np.where(t < 200 * PS, rc_edge(t, 10 * PS, 2 * PS), rc_edge(t, 200 * PS, 5 * PS, False))
+    v = np.maximum(v, rc_edge(t, 300 * PS, 4 * PS) * (t > 300 * PS))
+    assert pins.transition_time(t, v, VDD, "rise", 0) == pytest.approx(2 * PS * math.log(4), rel=1e-3)
+    assert pins.transition_time(t, v, VDD, "rise", 100 * PS) == pytest.approx(4 * PS * math.log(4), rel=1e-3)
+
+
+def test_transition_without_the_edge_fails():
+    t = np.linspace(0, 100 * PS, 1001)
+    with pytest.raises(pins.PinLoadError, match="no fall"):
+        pins.transition_time(t, rc_edge(t, 10 * PS, 3 * PS), VDD, "fall", 0)
+    with pytest.raises(pins.PinLoadError, match="edge must"):
+        pins.transition_time(t, rc_edge(t, 10 * PS, 3 * PS), VDD, "up", 0)
+
+
+def inverter_pair():
+    t = np.linspace(0, 700 * PS, 70001)
+    v_in = np.where(t < 300 * PS, ramp(t, 100 * PS, 20 * PS), ramp(t, 400 * PS, 20 * PS, False))
+    # output falls 7 ps and rises 9 ps after the input's midpoint
+    v_out = np.where(t < 300 * PS, ramp(t, 115 * PS, 4 * PS, False), ramp(t, 417 * PS, 4 * PS))
+    return t, v_in, v_out
+
+
+def test_inverter_delay_pairs_opposite_edges():
+    t, v_in, v_out = inverter_pair()
+    assert pins.inverter_delay(t, v_in, v_out, VDD, "rise", 0) == pytest.approx(7 * PS, abs=0.02 * PS)
+    assert pins.inverter_delay(t, v_in, v_out, VDD, "fall", 0) == pytest.approx(9 * PS, abs=0.02 * PS)
+
+
+def test_inverter_delay_without_an_output_edge_fails():
+    t, v_in, _ = inverter_pair()
+    with pytest.raises(pins.PinLoadError, match="no fall"):
+        pins.inverter_delay(t, v_in, np.full_like(t, VDD), VDD, "rise", 0)
+    with pytest.raises(pins.PinLoadError, match="edge must"):
+        pins.inverter_delay(t, v_in, v_in, VDD, "both", 0)
+
+
+# ---------------------------------------------------------------------------
+# Ramp through a resistance
+# ---------------------------------------------------------------------------
+
+def test_ramp_response_limits():
+    tau = 3 * PS
+    delay, edge = pins.ramp_response(0.0, tau)
+    assert delay == pytest.approx(tau * math.log(2), rel=1e-9)
+    assert edge == pytest.approx(tau * math.log(4), rel=1e-9)
+    delay, edge = pins.ramp_response(20 * PS, 0.01 * PS)
+    assert delay == pytest.approx(0.01 * PS, rel=1e-3)
+    assert edge == pytest.approx(12 * PS, rel=1e-3)
+
+
+@pytest.mark.parametrize("ramp_length, tau", [(2 * PS, 3 * PS), (20 * PS, 3 * PS), (2 * PS, 0.5 * PS)])
+def test_ramp_response_against_integration(ramp_length, tau):
+    t = np.linspace(0, ramp_length + 40 * tau, 200001)
+    y = filtered_ramp(t, ramp_length, tau)
+
+    def at(share):
+        return float(np.interp(share, y, t))
+
+    delay, edge = pins.ramp_response(ramp_length, tau)
+    assert delay == pytest.approx(at(0.5) - ramp_length / 2, abs=1e-3 * PS)
+    assert edge == pytest.approx(at(0.8) - at(0.2), abs=1e-3 * PS)
+
+
+def test_ramp_length_round_trip():
+    tau = 0.5 * PS
+    for length in (0.5 * PS, 7.5 * PS, 20 * PS):
+        edge = pins.ramp_response(length, tau)[1]
+        assert pins.ramp_length(edge, tau) == pytest.approx(length, rel=1e-6)
+    assert pins.ramp_length(8 * PS, tau) == pytest.approx(2 * pins.ramp_length(4 * PS, tau), rel=0.1)
+
+
+def test_ramp_length_rejects_an_edge_faster_than_the_resistance():
+    with pytest.raises(pins.PinLoadError, match="faster"):
+        pins.ramp_length(0.6 * PS, 0.5 * PS)
+    with pytest.raises(pins.PinLoadError, match="not positive"):
+        pins.ramp_length(4 * PS, 0.0)
+
+
+def test_hold_resistance():
+    assert pins.hold_resistance(2e-3, -2e-3, 1e-6) == pytest.approx(2000)
+    assert pins.hold_resistance(0.7027, 0.6973, 1e-6) == pytest.approx(2700)
+    with pytest.raises(pins.PinLoadError, match="swapped"):
+        pins.hold_resistance(-2e-3, 2e-3, 1e-6)
+    with pytest.raises(pins.PinLoadError, match="not positive"):
+        pins.hold_resistance(2e-3, -2e-3, 0.0)
+
+
+def test_gate_delay_restores_the_driver_delay():
+    tau = 3 * PS
+    t = np.linspace(0, 200 * PS, 200001)
+    lag = float(np.interp(0.5, filtered_ramp(t, 2 * PS, tau), t)) - 1 * PS
+    assert pins.gate_delay(7 * PS, tau, 2 * PS, lead=10 * PS) == pytest.approx(16 * PS - lag, abs=1e-3 * PS)
+    assert pins.gate_delay(9 * PS, tau, 2 * PS, lead=10 * PS) == pytest.approx(18 * PS - lag, abs=1e-3 * PS)
+
+
+def test_gate_delay_rejects_a_resistance_slower_than_the_driver():
+    with pytest.raises(pins.PinLoadError, match="slower than the driver"):
+        pins.gate_delay(1 * PS, 30 * PS, 2 * PS, lead=10 * PS)
+
+
+# ---------------------------------------------------------------------------
+# Figures from a known run
+# ---------------------------------------------------------------------------
+
+def synthetic_run(c_in=0.6 * FF, c_load=0.2 * FF, c_clock=0.47 * FF, tau_rise=3 * PS, tau_fall=2.5 * PS,
+                  hold_low=2000.0, hold_high=2700.0):
+    t = np.arange(0, pins.STOP + 0.05 * PS, 0.05 * PS)
+    first, second, bridge = pins.FIRST_EDGE, pins.SECOND_EDGE, pins.BRIDGE_EDGE
+    v_in = np.where(t < 300 * PS, ramp(t, first, bridge), ramp(t, second, bridge, False))
+    v_in_y = np.where(t < 300 * PS, ramp(t, first + 12 * PS, 4 * PS, False), ramp(t, second + 14 * PS, 4 * PS))
+    drive = VDD - v_in
+    pin = np.where(t < 300 * PS, rc_edge(t, first + 12 * PS, tau_rise), rc_edge(t, second + 13 * PS, tau_fall, False))
+    clock = np.zeros_like(t)
+    for cycle in range(8):
+        start = first + cycle * pins.CLOCK_PERIOD
+        clock += ramp(t, start, pins.CLOCK_EDGE) - ramp(t, start + pins.CLOCK_PERIOD / 2, pins.CLOCK_EDGE)
+    clock = np.clip(clock, 0, VDD)
+    columns = {
+        "v(in)": v_in, "i(vin)": source_current(t, v_in, c_in), "v(in_y)": v_in_y, "v(drive)": drive,
+        "v(pin)": pin, "v(load)": v_in, "i(vload)": source_current(t, v_in, c_load), "v(clock)": clock,
+        "i(vclock)": source_current(t, clock, c_clock),
+    }
+    current = pins.HOLD_CURRENT
+    for level, rail, resistance in (("low", 0.0, hold_low), ("high", VDD, hold_high)):
+        columns[f"v(hold_{level}_source)"] = np.full_like(t, rail + resistance * current)
+        columns[f"v(hold_{level}_sink)"] = np.full_like(t, rail - resistance * current)
+    return {name: (t, values) for name, values in columns.items()}
+
+
+def test_figures_of_a_known_run():
+    figures = pins.pin_figures(synthetic_run(), VDD)
+    assert figures["inv_input_cap_ff"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["fine_gate_load_ff"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["flop_clock_cap_ff"] == pytest.approx(0.47, rel=1e-3)
+    assert figures["inv_input_delay_fall_ps"] == pytest.approx(4.0, abs=0.02)
+    assert figures["inv_input_delay_rise_ps"] == pytest.approx(6.0, abs=0.02)
+    assert figures["inv_output_edge_rise_ps"] == pytest.approx(3 * math.log(4), rel=1e-3)
+    assert figures["inv_output_edge_fall_ps"] == pytest.approx(2.5 * math.log(4), rel=1e-3)
+    assert figures["inv_output_delay_rise_ps"] == pytest.approx(2 + 3 * math.log(2), abs=0.02)
+    assert figures["inv_output_delay_fall_ps"] == pytest.approx(3 + 2.5 * math.log(2), abs=0.02)
+    assert figures["inv_hold_low_ohm"] == pytest.approx(2000)
+    assert figures["inv_hold_high_ohm"] == pytest.approx(2700)
+    assert figures["pin_source_res_ohm"] == pytest.approx(2350)
+
+
+def test_pin_model_restores_the_edges_and_delays():
+    figures = pins.pin_figures(synthetic_run(), VDD)
+    tau = 2350 * 0.2 * FF
+    for edge, tau_edge, delay in (("rise", 3 * PS, 2 * PS), ("fall", 2.5 * PS, 3 * PS)):
+        ramp_length = figures[f"pin_bridge_{edge}_ps"] * PS
+        lag, width = pins.ramp_response(ramp_length, tau)
+        assert width == pytest.approx(tau_edge * math.log(4), rel=1e-6)
+        total = figures[f"pin_gate_delay_{edge}_ps"] * PS + ramp_length / 2 + lag
+        assert total == pytest.approx(pins.BRIDGE_EDGE / 2 + delay + tau_edge * math.log(2), abs=0.02 * PS)
+    assert figures["pin_bridge_rise_ps"] > 1.1 * figures["pin_bridge_fall_ps"]
+
+
+def test_figures_follow_the_hold_and_the_load():
+    light = pins.pin_figures(synthetic_run(), VDD)
+    weak = pins.pin_figures(synthetic_run(hold_low=4000.0, hold_high=5400.0), VDD)
+    heavy = pins.pin_figures(synthetic_run(c_load=0.4 * FF), VDD)
+    assert weak["pin_source_res_ohm"] == pytest.approx(2 * light["pin_source_res_ohm"])
+    assert heavy["fine_gate_load_ff"] == pytest.approx(2 * light["fine_gate_load_ff"], rel=1e-3)
+    assert weak["pin_bridge_rise_ps"] < light["pin_bridge_rise_ps"]
+
+
+def test_figures_reject_a_missing_vector():
+    run = synthetic_run()
+    del run["i(vclock)"]
+    with pytest.raises(pins.PinLoadError, match="i\\(vclock\\)"):
+        pins.pin_figures(run, VDD)
+
+
+def test_figures_reject_a_pin_that_never_switches():
+    run = synthetic_run()
+    t, _ = run["v(pin)"]
+    run["v(pin)"] = (t, np.zeros_like(t))
+    with pytest.raises(pins.PinLoadError, match="no rise"):
+        pins.pin_figures(run, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Check of a replacement
+# ---------------------------------------------------------------------------
+
+def test_compare_reads_a_shift_and_a_slower_edge():
+    t = np.linspace(0, 700 * PS, 70001)
+    real = np.where(t < 300 * PS, rc_edge(t, 100 * PS, 3 * PS), rc_edge(t, 400 * PS, 3 * PS, False))
+    kept = np.where(t < 300 * PS, rc_edge(t, 101.5 * PS, 3 * PS), rc_edge(t, 400 * PS, 3.6 * PS, False))
+    delay, edge = pins.compare(t, real, kept, VDD, 1, 0)
+    assert delay == pytest.approx(1.5 * PS, abs=0.01 * PS)
+    assert edge == pytest.approx(0.2, rel=1e-3)
+    assert pins.compare(t, real, real, VDD, 1, 0) == (0.0, 0.0)
+
+
+def test_compare_fails_on_a_missing_edge():
+    t = np.linspace(0, 700 * PS, 7001)
+    real = rc_edge(t, 100 * PS, 3 * PS)
+    with pytest.raises(pins.PinLoadError, match="fall edges"):
+        pins.compare(t, real, real, VDD, 1, 0)
+
+
+# ---------------------------------------------------------------------------
+# Runs and lock deck lines
+# ---------------------------------------------------------------------------
+
+def finished_run(folder, stop=None, log="Transient analysis time = 1.0\n"):
+    t = np.linspace(0, stop or pins.STOP, 11)
+    rows = [f"{time:.6e} {0.1:.6e} {time:.6e} {0.2:.6e}" for time in t]
+    (folder / "run.dat").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_results_of_a_finished_run(tmp_path):
+    finished_run(tmp_path)
+    data = pins.results(tmp_path, "run", ["v(a)", "v(b)"], 0)
+    assert data["v(b)"][1][0] == pytest.approx(0.2)
+
+
+def test_results_reject_failed_runs(tmp_path):
+    finished_run(tmp_path, log="Error: unknown subckt: INVx1_ASAP7_75t_R\n")
+    with pytest.raises(pins.PinLoadError, match="unknown subckt"):
+        pins.results(tmp_path, "run", ["v(a)", "v(b)"], 0)
+    finished_run(tmp_path, log="doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(pins.PinLoadError, match="Timestep"):
+        pins.results(tmp_path, "run", ["v(a)", "v(b)"], 0)
+    finished_run(tmp_path)
+    with pytest.raises(pins.PinLoadError, match="failed"):
+        pins.results(tmp_path, "run", ["v(a)", "v(b)"], 1)
+
+
+def test_results_reject_a_short_or_missing_run(tmp_path):
+    finished_run(tmp_path, stop=pins.STOP / 2)
+    with pytest.raises(pins.PinLoadError, match="stopped"):
+        pins.results(tmp_path, "run", ["v(a)", "v(b)"], 0)
+    (tmp_path / "run.dat").unlink()
+    with pytest.raises(pins.PinLoadError, match="no such"):
+        pins.results(tmp_path, "run", ["v(a)", "v(b)"], 0)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(pins.PinLoadError, match="no log"):
+        pins.results(tmp_path, "run", ["v(a)", "v(b)"], 0)
+
+
+def test_results_reject_garbled_data(tmp_path):
+    finished_run(tmp_path)
+    text = (tmp_path / "run.dat").read_text().replace("e-01", "x-01", 1)
+    (tmp_path / "run.dat").write_text(text)
+    with pytest.raises(pins.PinLoadError, match="unparsed"):
+        pins.results(tmp_path, "run", ["v(a)", "v(b)"], 0)
+
+
+FIGURES = {
+    "inv_input_cap_ff": 0.6154, "inv_input_delay_rise_ps": 7.0, "inv_input_delay_fall_ps": 6.3,
+    "pin_gate_delay_rise_ps": 13.2, "pin_gate_delay_fall_ps": 12.8, "pin_bridge_rise_ps": 7.53,
+    "pin_bridge_fall_ps": 6.51, "pin_source_res_ohm": 2345.3, "flop_clock_cap_ff": 0.4698,
+}
+
+
+def test_pin_cell_lines():
+    lines = pins.pin_cell_lines(FIGURES, ["SIGN"], ["F0", "F1"], VDD)
+    assert "CPIN_SIGN SIGN 0 0.6154f" in lines
+    assert "AIN_SIGN d_SIGN d_SIGN_N pin_in" in lines
+    assert "AOUT_F1 d_F1_N d_F1 pin_out" in lines
+    assert "RPIN_F0 F0_D F0 2345" in lines
+    assert lines[-3:] == ["+ [d_F0 d_F1]", "+ [F0_D F1_D]", "+ to_pin"]
+    assert any("rise_delay=13.200p fall_delay=12.800p" in line for line in lines)
+    assert "+ t_rise=7.530p t_fall=6.510p input_load=1f" in lines
+
+
+def test_pin_cell_lines_need_every_figure():
+    for name in set(FIGURES) - {"flop_clock_cap_ff"}:
+        partial = {key: value for key, value in FIGURES.items() if key != name}
+        with pytest.raises(KeyError):
+            pins.pin_cell_lines(partial, ["SIGN"], ["F0"], VDD)
+
+
+def test_serializer_lines_hold_four_flops_a_side():
+    assert pins.serializer_lines(FIGURES) == ["CFLOP_P OUTP 0 1.8792f", "CFLOP_N OUTN 0 1.8792f"]
+
+
+def test_environment_needs_the_corner(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    assert pins.environment()["vdd"] == pytest.approx(0.7)
+    monkeypatch.setenv("SIGNOFF_VDD", "0,7")
+    with pytest.raises(pins.PinLoadError, match="not a number"):
+        pins.environment()
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(pins.PinLoadError, match="SIGNOFF_VDD"):
+        pins.environment()
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    netlist.unlink()
+    with pytest.raises(pins.PinLoadError, match="missing file"):
+        pins.environment()

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {sets VMID near 0.65 VDD} -70 50 0 0 0.2 0.2 {}
-C {blare/res.sym} 0 0 0 0 {name=R1 value=\{1400k*res_scale\}}
+T {VMID at 0.65 VDD, stiff against the banks} -70 50 0 0 0.2 0.2 {}
+C {blare/res.sym} 0 0 0 0 {name=R1 value=\{1.4k*res_scale\}}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=VMID}
-T {sets VMID near 0.65 VDD} 250 50 0 0 0.2 0.2 {}
-C {blare/res.sym} 320 0 0 0 {name=R2 value=\{2600k*res_scale\}}
+T {VMID at 0.65 VDD, stiff against the banks} 250 50 0 0 0.2 0.2 {}
+C {blare/res.sym} 320 0 0 0 {name=R2 value=\{2.6k*res_scale\}}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=VMID}
 C {lab_pin.sym} 320 30 0 1 {name=l4 lab=VSS}
 T {holds VMID against bank kick} 570 50 0 0 0.2 0.2 {}

@@ -18,11 +18,11 @@ C {lab_pin.sym} 660 -30 0 1 {name=l5 lab=A0}
 C {lab_pin.sym} 620 0 0 0 {name=l6 lab=M0}
 C {lab_pin.sym} 660 30 0 1 {name=l7 lab=B0}
 C {lab_pin.sym} 660 0 0 1 {name=l8 lab=VDD}
-T {bias only, far above the bank impedance} 890 50 0 0 0.2 0.2 {}
+T {bias, settles the inner node within 1 ns} 890 50 0 0 0.2 0.2 {}
 C {blare/res.sym} 960 0 0 0 {name=R1 value=\{2000k*res_scale\}}
 C {lab_pin.sym} 960 -30 0 1 {name=l9 lab=A0}
 C {lab_pin.sym} 960 30 0 1 {name=l10 lab=VMID}
-T {bias only, far above the bank impedance} 1210 50 0 0 0.2 0.2 {}
+T {bias, settles the inner node within 1 ns} 1210 50 0 0 0.2 0.2 {}
 C {blare/res.sym} 1280 0 0 0 {name=R2 value=\{2000k*res_scale\}}
 C {lab_pin.sym} 1280 -30 0 1 {name=l11 lab=B0}
 C {lab_pin.sym} 1280 30 0 1 {name=l12 lab=VMID}
@@ -40,12 +40,12 @@ C {lab_pin.sym} 340 190 0 1 {name=l17 lab=A1}
 C {lab_pin.sym} 300 220 0 0 {name=l18 lab=M1}
 C {lab_pin.sym} 340 250 0 1 {name=l19 lab=B1}
 C {lab_pin.sym} 340 220 0 1 {name=l20 lab=VDD}
-T {bias only, far above the bank impedance} 570 270 0 0 0.2 0.2 {}
-C {blare/res.sym} 640 220 0 0 {name=R3 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 570 270 0 0 0.2 0.2 {}
+C {blare/res.sym} 640 220 0 0 {name=R3 value=\{1370k*res_scale\}}
 C {lab_pin.sym} 640 190 0 1 {name=l21 lab=A1}
 C {lab_pin.sym} 640 250 0 1 {name=l22 lab=VMID}
-T {bias only, far above the bank impedance} 890 270 0 0 0.2 0.2 {}
-C {blare/res.sym} 960 220 0 0 {name=R4 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 890 270 0 0 0.2 0.2 {}
+C {blare/res.sym} 960 220 0 0 {name=R4 value=\{1370k*res_scale\}}
 C {lab_pin.sym} 960 190 0 1 {name=l23 lab=B1}
 C {lab_pin.sym} 960 250 0 1 {name=l24 lab=VMID}
 T {bit 2, weight 4} 1210 270 0 0 0.2 0.2 {}
@@ -62,12 +62,12 @@ C {lab_pin.sym} 20 410 0 1 {name=l29 lab=A2}
 C {lab_pin.sym} -20 440 0 0 {name=l30 lab=M2}
 C {lab_pin.sym} 20 470 0 1 {name=l31 lab=B2}
 C {lab_pin.sym} 20 440 0 1 {name=l32 lab=VDD}
-T {bias only, far above the bank impedance} 250 490 0 0 0.2 0.2 {}
-C {blare/res.sym} 320 440 0 0 {name=R5 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 250 490 0 0 0.2 0.2 {}
+C {blare/res.sym} 320 440 0 0 {name=R5 value=\{742k*res_scale\}}
 C {lab_pin.sym} 320 410 0 1 {name=l33 lab=A2}
 C {lab_pin.sym} 320 470 0 1 {name=l34 lab=VMID}
-T {bias only, far above the bank impedance} 570 490 0 0 0.2 0.2 {}
-C {blare/res.sym} 640 440 0 0 {name=R6 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 570 490 0 0 0.2 0.2 {}
+C {blare/res.sym} 640 440 0 0 {name=R6 value=\{742k*res_scale\}}
 C {lab_pin.sym} 640 410 0 1 {name=l35 lab=B2}
 C {lab_pin.sym} 640 470 0 1 {name=l36 lab=VMID}
 T {bit 3, weight 8} 890 490 0 0 0.2 0.2 {}
@@ -84,12 +84,12 @@ C {lab_pin.sym} 1620 410 0 1 {name=l41 lab=A3}
 C {lab_pin.sym} 1580 440 0 0 {name=l42 lab=M3}
 C {lab_pin.sym} 1620 470 0 1 {name=l43 lab=B3}
 C {lab_pin.sym} 1620 440 0 1 {name=l44 lab=VDD}
-T {bias only, far above the bank impedance} -70 710 0 0 0.2 0.2 {}
-C {blare/res.sym} 0 660 0 0 {name=R7 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} -70 710 0 0 0.2 0.2 {}
+C {blare/res.sym} 0 660 0 0 {name=R7 value=\{383k*res_scale\}}
 C {lab_pin.sym} 0 630 0 1 {name=l45 lab=A3}
 C {lab_pin.sym} 0 690 0 1 {name=l46 lab=VMID}
-T {bias only, far above the bank impedance} 250 710 0 0 0.2 0.2 {}
-C {blare/res.sym} 320 660 0 0 {name=R8 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 250 710 0 0 0.2 0.2 {}
+C {blare/res.sym} 320 660 0 0 {name=R8 value=\{383k*res_scale\}}
 C {lab_pin.sym} 320 630 0 1 {name=l47 lab=B3}
 C {lab_pin.sym} 320 690 0 1 {name=l48 lab=VMID}
 T {bit 4, weight 16} 570 710 0 0 0.2 0.2 {}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 1300 630 0 1 {name=l53 lab=A4}
 C {lab_pin.sym} 1260 660 0 0 {name=l54 lab=M4}
 C {lab_pin.sym} 1300 690 0 1 {name=l55 lab=B4}
 C {lab_pin.sym} 1300 660 0 1 {name=l56 lab=VDD}
-T {bias only, far above the bank impedance} 1530 710 0 0 0.2 0.2 {}
-C {blare/res.sym} 1600 660 0 0 {name=R9 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 1530 710 0 0 0.2 0.2 {}
+C {blare/res.sym} 1600 660 0 0 {name=R9 value=\{201k*res_scale\}}
 C {lab_pin.sym} 1600 630 0 1 {name=l57 lab=A4}
 C {lab_pin.sym} 1600 690 0 1 {name=l58 lab=VMID}
-T {bias only, far above the bank impedance} -70 930 0 0 0.2 0.2 {}
-C {blare/res.sym} 0 880 0 0 {name=R10 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} -70 930 0 0 0.2 0.2 {}
+C {blare/res.sym} 0 880 0 0 {name=R10 value=\{201k*res_scale\}}
 C {lab_pin.sym} 0 850 0 1 {name=l59 lab=B4}
 C {lab_pin.sym} 0 910 0 1 {name=l60 lab=VMID}
 T {bit 5, weight 32} 250 930 0 0 0.2 0.2 {}
@@ -128,12 +128,12 @@ C {lab_pin.sym} 980 850 0 1 {name=l65 lab=A5}
 C {lab_pin.sym} 940 880 0 0 {name=l66 lab=M5}
 C {lab_pin.sym} 980 910 0 1 {name=l67 lab=B5}
 C {lab_pin.sym} 980 880 0 1 {name=l68 lab=VDD}
-T {bias only, far above the bank impedance} 1210 930 0 0 0.2 0.2 {}
-C {blare/res.sym} 1280 880 0 0 {name=R11 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 1210 930 0 0 0.2 0.2 {}
+C {blare/res.sym} 1280 880 0 0 {name=R11 value=\{102k*res_scale\}}
 C {lab_pin.sym} 1280 850 0 1 {name=l69 lab=A5}
 C {lab_pin.sym} 1280 910 0 1 {name=l70 lab=VMID}
-T {bias only, far above the bank impedance} 1530 930 0 0 0.2 0.2 {}
-C {blare/res.sym} 1600 880 0 0 {name=R12 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 1530 930 0 0 0.2 0.2 {}
+C {blare/res.sym} 1600 880 0 0 {name=R12 value=\{102k*res_scale\}}
 C {lab_pin.sym} 1600 850 0 1 {name=l71 lab=B5}
 C {lab_pin.sym} 1600 910 0 1 {name=l72 lab=VMID}
 T {bit 6, weight 64} -70 1150 0 0 0.2 0.2 {}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 660 1070 0 1 {name=l77 lab=A6}
 C {lab_pin.sym} 620 1100 0 0 {name=l78 lab=M6}
 C {lab_pin.sym} 660 1130 0 1 {name=l79 lab=B6}
 C {lab_pin.sym} 660 1100 0 1 {name=l80 lab=VDD}
-T {bias only, far above the bank impedance} 890 1150 0 0 0.2 0.2 {}
-C {blare/res.sym} 960 1100 0 0 {name=R13 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 890 1150 0 0 0.2 0.2 {}
+C {blare/res.sym} 960 1100 0 0 {name=R13 value=\{51.2k*res_scale\}}
 C {lab_pin.sym} 960 1070 0 1 {name=l81 lab=A6}
 C {lab_pin.sym} 960 1130 0 1 {name=l82 lab=VMID}
-T {bias only, far above the bank impedance} 1210 1150 0 0 0.2 0.2 {}
-C {blare/res.sym} 1280 1100 0 0 {name=R14 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 1210 1150 0 0 0.2 0.2 {}
+C {blare/res.sym} 1280 1100 0 0 {name=R14 value=\{51.2k*res_scale\}}
 C {lab_pin.sym} 1280 1070 0 1 {name=l83 lab=B6}
 C {lab_pin.sym} 1280 1130 0 1 {name=l84 lab=VMID}
 T {bit 7, weight 128} 1530 1150 0 0 0.2 0.2 {}
@@ -172,12 +172,12 @@ C {lab_pin.sym} 340 1290 0 1 {name=l89 lab=A7}
 C {lab_pin.sym} 300 1320 0 0 {name=l90 lab=M7}
 C {lab_pin.sym} 340 1350 0 1 {name=l91 lab=B7}
 C {lab_pin.sym} 340 1320 0 1 {name=l92 lab=VDD}
-T {bias only, far above the bank impedance} 570 1370 0 0 0.2 0.2 {}
-C {blare/res.sym} 640 1320 0 0 {name=R15 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 570 1370 0 0 0.2 0.2 {}
+C {blare/res.sym} 640 1320 0 0 {name=R15 value=\{25.7k*res_scale\}}
 C {lab_pin.sym} 640 1290 0 1 {name=l93 lab=A7}
 C {lab_pin.sym} 640 1350 0 1 {name=l94 lab=VMID}
-T {bias only, far above the bank impedance} 890 1370 0 0 0.2 0.2 {}
-C {blare/res.sym} 960 1320 0 0 {name=R16 value=\{2000k*res_scale\}}
+T {bias, settles the inner node within 1 ns} 890 1370 0 0 0.2 0.2 {}
+C {blare/res.sym} 960 1320 0 0 {name=R16 value=\{25.7k*res_scale\}}
 C {lab_pin.sym} 960 1290 0 1 {name=l95 lab=B7}
 C {lab_pin.sym} 960 1350 0 1 {name=l96 lab=VMID}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=P}

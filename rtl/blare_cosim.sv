@@ -39,6 +39,7 @@ module blare_cosim (
   logic        loop_enable     = 1'b0;
   logic        dco_enable      = 1'b1;
   logic        divider_release = 1'b1;
+  logic [9:0]  loop_start      = 10'd0;
 
   int unsigned failures = 0;
 
@@ -71,12 +72,14 @@ module blare_cosim (
     loop_enable     = 1'(preset("loop_enable", loop_enable, 1));
     dco_enable      = 1'(preset("dco_enable", dco_enable, 1));
     divider_release = 1'(preset("divider_release", divider_release, 1));
+    loop_start      = 10'(preset("loop_start", loop_start, 1023));
     $display({"blare_cosim: presets divider_select=%0d coarse=%0d medium=%0d fine_start=%0d",
               " kp=%0d ki=%0d medium_step=%0d offset=%0d lock_cycles=%0d loop_enable=%0d",
-              " dco_enable=%0d divider_release=%0d lock_bound=%0d loss_bound=%0d missed_limit=%0d"},
+              " dco_enable=%0d divider_release=%0d lock_bound=%0d loss_bound=%0d missed_limit=%0d",
+              " loop_start=%0d"},
              divider_select, coarse_preset, medium_preset, fine_start, kp, ki,
              medium_step, offset, lock_cycles, loop_enable, dco_enable, divider_release,
-             lock_bound, loss_bound, missed_limit);
+             lock_bound, loss_bound, missed_limit, loop_start);
     if (failures != 0)
       $fatal(1, "blare_cosim: %0d bad presets", failures);
   end
@@ -133,6 +136,21 @@ module blare_cosim (
   logic [15:0]       count_corrupt;
   /* verilator lint_on UNUSEDSIGNAL */
 
+  // Delayed loop start
+  // The loop closes loop_start CKR edges after reset release, so a run can
+  // let the DCO settle before the first capture acts.
+  logic [9:0] start_count;
+  logic       loop_started;
+
+  always_ff @(posedge ckr or negedge reset_n) begin
+    if (!reset_n)
+      start_count <= '0;
+    else if (start_count != loop_start)
+      start_count <= start_count + 10'd1;
+  end
+
+  assign loop_started = loop_enable && (start_count == loop_start);
+
   blare_logic logic_top (
     .ckr              (ckr),
     .reset_n          (reset_n),
@@ -153,7 +171,7 @@ module blare_cosim (
     .lock_bound       (lock_bound),
     .loss_bound       (loss_bound),
     .missed_limit     (missed_limit),
-    .loop_enable      (loop_enable),
+    .loop_enable      (loop_started),
     .dco_enable       (dco_enable),
     .divider_release  (divider_release),
     .enable           (enable),

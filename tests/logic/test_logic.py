@@ -12,6 +12,7 @@ from cocotb_tools.runner import get_results, get_runner
 import bench_captures
 import bench_cosim
 import bench_cosim_rail
+import bench_cosim_start
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -26,6 +27,7 @@ BENCHES = [
     ("blare_logic", "bench_logic", 7, []),
     ("blare_cosim", "bench_cosim", 6, bench_cosim.PLUSARGS),
     ("blare_cosim", "bench_cosim_rail", 1, bench_cosim_rail.PLUSARGS),
+    ("blare_cosim", "bench_cosim_start", 1, bench_cosim_start.PLUSARGS),
 ]
 
 
@@ -108,7 +110,7 @@ def test_defaults_hold_the_loop_open_at_mid_codes(wrapper):
     assert presets(text) == {
         "divider_select": 2, "coarse": 16, "medium": 128, "fine_start": 32 << 16, "kp": 17920, "ki": 210,
         "medium_step": 20 << 16, "offset": 6, "lock_cycles": 64, "loop_enable": 0, "dco_enable": 1,
-        "divider_release": 1, "lock_bound": 4, "loss_bound": 24, "missed_limit": 4,
+        "divider_release": 1, "lock_bound": 4, "loss_bound": 24, "missed_limit": 4, "loop_start": 0,
     }
 
 

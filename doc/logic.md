@@ -174,11 +174,14 @@ The preset registers live in the wrapper. Each is read at time zero from a plusa
 | lock_bound       | lock_bound      | LSB, 0 to 63                 | 4                  |
 | loss_bound       | loss_bound      | LSB, 0 to 63                 | 24                 |
 | missed_limit     | missed_limit    | captures in 16, 0 to 16      | 4                  |
+| loop_start       | wrapper only    | CKR edges, 0 to 1023         | 0                  |
+
+loop_start belongs to the wrapper alone. It holds loop_enable low for that many CKR edges after reset release, so that a whole-loop run can let the DCO settle before the loop closes. With loop_start K the loop starts on edge K + 1, and the first update comes on edge K + 3.
 
 The presets line names them in the order of the table, for example
 
 ```
-blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4
+blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4 loop_start=0
 ```
 
 The default gains suit a loop gain g of 0.26 LSB per fine code and cycle (1 MHz fine step, 2.5 ps LSB, N = 16), where Kp g = 0.07 and Ki g = (Kp g)^2 / 6. A bench that runs at a corner sets the gains from its own measured g. For example, the behavioural loop deck starts the loop at mid codes with a TDC offset of 5:

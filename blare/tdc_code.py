@@ -1,73 +1,11 @@
 # ---------------------------------------------------------------------------
-# tdc_code.py   TDC output decoding and ngspice binary raw reading
+# tdc_code.py   ngspice binary raw reading for the TDC bench
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-STAGES = 16
-LAPS_FULL = 3
-
-
-# ---------------------------------------------------------------------------
-# Output decoding
-# ---------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Conversion:
-    sign: int
-    position: int
-    lap: int
-    done: int
-    raw: int
-    valid: bool
-
-
-def position(samplers):
-    """Stage where the pulse died: Q[i] high and Q[i+1] low, wrapping.
-
-    Several such stages are ORed, as the fat-tree encoder does, and the
-    pattern is then marked invalid. No high sampler gives 0, also invalid.
-    """
-    bits = [int(bit) for bit in samplers]
-    if len(bits) != STAGES or any(bit not in (0, 1) for bit in bits):
-        raise ValueError(f"samplers must be {STAGES} bits of 0 or 1, not {samplers!r}")
-    ends = [i for i in range(STAGES) if bits[i] and not bits[(i + 1) % STAGES]]
-    value = 0
-    for index in ends:
-        value |= index
-    return value, len(ends) == 1
-
-
-def decode(sign, samplers, lap_bits, done):
-    """Raw code 16*LAP + position from one capture of the TDC outputs."""
-    if sign not in (0, 1) or done not in (0, 1):
-        raise ValueError(f"sign and done must be 0 or 1, not {sign!r} and {done!r}")
-    if len(lap_bits) != 3 or any(bit not in (0, 1) for bit in lap_bits):
-        raise ValueError(f"lap must be three bits, LSB first, not {lap_bits!r}")
-    lap = lap_bits[0] + 2 * lap_bits[1] + 4 * lap_bits[2]
-    stage, single = position(samplers)
-    return Conversion(sign, stage, lap, done, STAGES * lap + stage, single)
-
-
-def full_scale(offset):
-    """Magnitude of the saturated code, one beyond the largest raw code."""
-    return STAGES * LAPS_FULL - offset
-
-
-def signed_code(conversion, offset):
-    """Mid-tread code: sign * (raw - offset), full scale when DONE is low."""
-    if not isinstance(offset, (int, np.integer)) or isinstance(offset, bool):
-        raise ValueError(f"offset must be an integer, not {offset!r}")
-    magnitude = full_scale(offset) if not conversion.done else conversion.raw - offset
-    return magnitude if conversion.sign else -magnitude
-
-
-# ---------------------------------------------------------------------------
-# ngspice binary raw files
-# ---------------------------------------------------------------------------
 
 def read_raw(path):
     """Real vectors of an ngspice binary raw file as {lower-case name: array}."""

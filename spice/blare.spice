@@ -10,7 +10,7 @@
 
 * reference path
 Xrefbuf  REF_IN REF REFB VDD_REF VSS refbuf
-Xreset   REFB RST VDD_TDC VSS tdc_reset
+Xreset   REFB RSTB RST RSTN VDD_TDC VSS tdc_reset
 
 * oscillator
 Xdco     EN C0 C1 C2 C3 C4 M0 M1 M2 M3 M4 M5 M6 M7
@@ -23,7 +23,7 @@ Xdivider CKP REF S0 S1 S2 RSTB TC PH0 PH1 PH2 PH3 PH4 VDD_DIV VSS divider
 Xretime  TC CKP FB VDD_DIV VSS retime
 
 * phase detector
-Xtdc     REF FB RST SIGN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 LAP0 LAP1 LAP2 DONE VDD_TDC VSS tdc
+Xtdc     REF FB RST RSTN SIGN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 LAP0 LAP1 LAP2 DONE VDD_TDC VSS tdc
 
 * output
 Xoutbuf  CKP CKN OUTP OUTN VDD_OUT VSS outbuf

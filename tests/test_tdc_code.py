@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_tdc_code.py   TDC decoding, raw reading and bench figures
+# test_tdc_code.py   Raw reading and TDC bench figures
 # ---------------------------------------------------------------------------
 
 import importlib.util
@@ -8,13 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from blare.tdc_code import decode, full_scale, position, read_raw, signed_code
+from blare.logic import samples_for
+from blare.tdc_code import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def samplers(*high):
-    return [1 if i in high else 0 for i in range(16)]
+OFFSET = 7
+STEP = 2.0
 
 
 def bench():
@@ -22,67 +21,6 @@ def bench():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-# ---------------------------------------------------------------------------
-# Sampler position
-# ---------------------------------------------------------------------------
-
-def test_position_takes_the_furthest_of_two():
-    assert position(samplers(5, 6)) == (6, True)
-    assert position(samplers(9)) == (9, True)
-
-
-def test_position_wraps_from_15_to_0():
-    assert position(samplers(15, 0)) == (0, True)
-    assert position(samplers(14, 15)) == (15, True)
-
-
-def test_position_marks_broken_patterns():
-    assert position(samplers(2, 9)) == (2 | 9, False)
-    assert position(samplers()) == (0, False)
-
-
-@pytest.mark.parametrize("bad", [[0] * 15, [0] * 15 + [2], "0101"])
-def test_position_rejects_garbled_samplers(bad):
-    with pytest.raises(ValueError):
-        position(bad)
-
-
-# ---------------------------------------------------------------------------
-# Raw and signed codes
-# ---------------------------------------------------------------------------
-
-def test_raw_code_counts_laps_lsb_first():
-    assert decode(1, samplers(3, 4), (1, 0, 0), 1).raw == 20
-    assert decode(1, samplers(3, 4), (0, 1, 0), 1).raw == 36
-    assert decode(1, samplers(3, 4), (1, 1, 0), 1).raw == 52
-
-
-def test_signed_code_is_mid_tread():
-    offset = 7
-    assert signed_code(decode(1, samplers(9, 10), (0, 0, 0), 1), offset) == 3
-    assert signed_code(decode(0, samplers(9, 10), (0, 0, 0), 1), offset) == -3
-    assert signed_code(decode(0, samplers(6, 7), (0, 0, 0), 1), offset) == 0
-    assert signed_code(decode(1, samplers(0, 1), (0, 1, 0), 1), offset) == 26
-
-
-def test_signed_code_saturates_with_the_sign_when_not_done():
-    assert full_scale(7) == 41
-    assert signed_code(decode(1, samplers(4), (1, 1, 0), 0), 7) == 41
-    assert signed_code(decode(0, samplers(4), (1, 1, 0), 0), 7) == -41
-
-
-@pytest.mark.parametrize("args", [(2, samplers(1), (0, 0, 0), 1), (1, samplers(1), (0, 0), 1),
-                                  (1, samplers(1), (0, 0, 3), 1), (1, samplers(1), (0, 0, 0), None)])
-def test_decode_rejects_garbled_outputs(args):
-    with pytest.raises(ValueError):
-        decode(*args)
-
-
-def test_signed_code_needs_an_integer_offset():
-    with pytest.raises(ValueError):
-        signed_code(decode(1, samplers(3), (0, 0, 0), 1), 7.5)
 
 
 # ---------------------------------------------------------------------------
@@ -120,49 +58,133 @@ def test_read_raw_rejects_short_and_missing_files(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Bench figures
+# Captured words
 # ---------------------------------------------------------------------------
 
-def row(error_ps, sign, laps, done, clean=True):
-    lap = laps[0] + 2 * laps[1] + 4 * laps[2]
-    return {"error_ps": error_ps, "sign": sign, "lap": lap, "done": done,
-            "samplers": "".join(map(str, samplers(5, 6))), "reset_clean": clean}
+def word(error_ps, raw=None, sign=None, samples=None, lap=None, done=None):
+    """A capture of a 2 ps TDC with offset 7: raw codes to 47, then LAP 3."""
+    sign = int(error_ps > 0) if sign is None else sign
+    if raw is None:
+        raw = OFFSET + int(abs(error_ps) // STEP)
+    if raw < 48:
+        samples = samples_for(raw) if samples is None else samples
+        lap = raw // 16 if lap is None else lap
+        done = 1 if done is None else done
+    else:
+        samples = samples_for(raw % 16) if samples is None else samples
+        lap = 3 if lap is None else lap
+        done = 0 if done is None else done
+    return {"ramp": "fine", "error_ps": error_ps, "sign": sign, "samples": samples, "lap": lap, "done": done,
+            "reset_clean": True}
 
 
-def ramp(flip=False, clean=True):
-    # offset 7: in range up to 10 ps on each side, saturated beyond
+def ramp(positive=82.0, negative=82.0):
+    """Valid codes up to raw 47 (80 ps), saturated from positive and negative ps on."""
     rows = []
-    for error in (2.0, 6.0, 10.0, 14.0, 18.0):
-        done = 0 if error > 12 else 1
-        rows.append(row(error, 1, (0, 0, 0), done))
-        rows.append(row(-error, 0, (0, 0, 0), done, clean))
-    if flip:
-        rows[-1]["sign"] = 1
+    for size in np.arange(1.0, 160.0, 1.5):
+        for side, edge in ((1, positive), (-1, negative)):
+            rows.append(word(side * size, raw=48 if size >= edge else min(47, OFFSET + int(size // STEP))))
     return rows
 
 
-def test_saturation_known_range():
-    range_lsb, ok = bench().saturation(ramp(), 7, 2.0)
-    assert ok == 1
-    assert range_lsb == pytest.approx(6.0)
+# ---------------------------------------------------------------------------
+# Bench figures
+# ---------------------------------------------------------------------------
+
+def test_judge_passes_a_clean_ramp():
+    assert bench().judge(ramp(), OFFSET, STEP) == ([], [], [])
 
 
-def test_saturation_catches_a_wrong_sign_and_a_latched_line():
+def test_judge_counts_corrupt_and_backward_codes_inside_the_range():
+    rows = ramp()
+    rows[10]["samples"] = samples_for(20 % 16) | samples_for(9)
+    rows[20]["lap"] = 7
+    near = [row for row in rows if 30 < row["error_ps"] < 40]
+    near[1]["samples"] = samples_for(OFFSET + 2)
+    invalid, wrong, backward = bench().judge(rows, OFFSET, STEP)
+    assert len(invalid) == 2
+    assert wrong == []
+    assert [row["error_ps"] for row in backward] == [34.0]
+
+
+def test_judge_catches_a_wrong_sign_and_a_latched_ring_read_as_a_code():
+    rows = ramp()
+    far = [row for row in rows if row["error_ps"] > 120]
+    far[0]["sign"] = 0
+    far[1].update(samples=samples_for(OFFSET), lap=0, done=1)
+    invalid, wrong, backward = bench().judge(rows, OFFSET, STEP)
+    assert invalid == [] and backward == []
+    assert len(wrong) == 2
+
+
+def test_judge_takes_a_latched_ring_as_saturated():
+    rows = ramp()
+    for row in rows:
+        if abs(row["error_ps"]) > 120:
+            row.update(samples=0, lap=0, done=1)
+    assert bench().judge(rows, OFFSET, STEP) == ([], [], [])
+
+
+def test_reach_is_the_nearer_side_in_either_order():
     tdc = bench()
-    assert tdc.saturation(ramp(flip=True), 7, 2.0)[1] == 0
-    assert tdc.saturation(ramp(clean=False), 7, 2.0)[1] == 0
+    shorter_negative = tdc.reach(ramp(positive=100.0, negative=85.0), OFFSET, STEP)
+    shorter_positive = tdc.reach(ramp(positive=85.0, negative=100.0), OFFSET, STEP)
+    assert shorter_negative == pytest.approx(shorter_positive)
+    assert shorter_negative == pytest.approx(84.25 / STEP)
 
 
-def test_saturation_needs_both_sides():
-    rows = [r for r in ramp() if r["error_ps"] > 0]
-    range_lsb, ok = bench().saturation(rows, 7, 2.0)
-    assert ok == 0
+def test_reach_needs_saturation_on_both_sides():
+    rows = [row for row in ramp() if row["error_ps"] < 0 or row["error_ps"] < 80]
+    with pytest.raises(ValueError):
+        bench().reach(rows, OFFSET, STEP)
 
 
-def test_first_crossing_interpolates_rising_edges_only():
+def test_smallest_raw_takes_the_least_near_zero_in_either_order():
+    tdc = bench()
+    rows = [word(-1.0, raw=9), word(0.5, raw=8), word(30.0, raw=5)]
+    assert tdc.smallest_raw(rows, 4.0) == 8
+    assert tdc.smallest_raw(rows[::-1], 4.0) == 8
+
+
+def test_smallest_raw_fails_without_a_valid_conversion():
+    with pytest.raises(RuntimeError):
+        bench().smallest_raw([word(0.5, samples=0, lap=7, done=0)], 4.0)
+
+
+def test_resolution_is_the_widest_gap_in_lsb():
+    errors = [-10.0, -9.0, -6.0, 0.0, 1.0, 2.0, 50.0]
+    assert bench().resolution(errors, 2.0, 5) == pytest.approx(3.0)
+    assert bench().resolution(errors, 2.0, 30) == pytest.approx(24.0)
+
+
+def test_dealt_workers_each_run_an_ascending_ramp():
+    shares = bench().dealt([5.0, -1.0, 3.0, 0.0, 2.0], 2)
+    assert [list(share) for share in shares] == [[-1.0, 2.0, 5.0], [0.0, 3.0]]
+
+
+def test_grid_spaces_points_from_the_phase():
+    assert list(bench().grid(0.0, 10.0, 5, 0.5)) == pytest.approx([1.0, 3.0, 5.0, 7.0, 9.0])
+    assert list(bench().grid(-4.0, 0.0, 2, 0.25)) == pytest.approx([-3.5, -1.5])
+
+
+def test_split_puts_the_conversions_near_zero_in_one_run():
+    shares = bench().split([-9.0, 4.0, -1.0, 30.0, 2.0, -40.0, 7.0], 2.0, 3)
+    assert [list(share) for share in shares] == [[-1.0, 2.0, 4.0], [-40.0, 7.0], [-9.0, 30.0]]
+
+
+def test_crossing_interpolates_the_chosen_edge():
     tdc = bench()
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     v = np.array([0.0, 0.7, 0.0, 0.0, 0.7])
-    assert tdc.first_crossing(t, v, 0.35, 0.0) == pytest.approx(0.5)
-    assert tdc.first_crossing(t, v, 0.35, 1.5) == pytest.approx(3.5)
-    assert tdc.first_crossing(t, v, 0.35, 4.5) is None
+    assert tdc.crossing(t, v, 0.35, 0.0) == pytest.approx(0.5)
+    assert tdc.crossing(t, v, 0.35, 1.5) == pytest.approx(3.5)
+    assert tdc.crossing(t, v, 0.35, 0.0, rising=False) == pytest.approx(1.5)
+    assert tdc.crossing(t, v, 0.35, 4.5) is None
+
+
+@pytest.mark.parametrize("bad", [{"samples": 1 << 16}, {"lap": 8}, {"sign": 2}])
+def test_judge_rejects_garbled_words(bad):
+    rows = ramp()
+    rows[3].update(bad)
+    with pytest.raises(ValueError):
+        bench().judge(rows, OFFSET, STEP)

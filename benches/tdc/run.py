@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# run.py   TDC code-density bench and gain measurement
+# run.py   TDC code-density bench at the reference rate
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -10,7 +10,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
@@ -20,45 +19,44 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from blare.tdc_code import decode, full_scale, read_raw, signed_code  # noqa: E402
+from blare.logic import FULL_SCALE, SATURATED, VALID, classify  # noqa: E402
+from blare.tdc_code import read_raw  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 OUTPUTS = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
 
 # ---------------------------------------------------------------------------
-# Frame timing, seconds from the start of each frame
+# Stimulus timing
 # ---------------------------------------------------------------------------
-EDGE = 40e-12
-REF_RISE = 0.18e-9
-REF_HIGH = 0.70e-9
-FB_HIGH = 0.20e-9
-ERROR_LIMIT = 0.16e-9
-START_HOLD = 0.5e-9
+PERIOD       = 3.2e-9
+EDGE         = 40e-12
+FIRST_REF    = 1.0e-9
+HOLD_RELEASE = 0.45e-9
+FULL_REACH   = 1.5e-9
 
+# FB is high for two DCO cycles at 5 GHz, as the divider and retime flop give
+# it, so near the full reach it is still high during RST.
+FB_HIGH = 0.4e-9
 
-class Frame:
-    def __init__(self, length, sample, rst_rise, rst_fall):
-        self.length = length
-        self.sample = sample
-        self.rst_rise = rst_rise
-        self.rst_fall = rst_fall
-        self.settled = rst_fall + 0.03e-9
-
-
-# The full ramp gets longer frames: a saturated pulse needs three laps before
-# LAP reads 3, and up to one more lap under RST before the line is clear.
-SHORT = Frame(1.5e-9, 1.15e-9, 1.17e-9, 1.46e-9)
-LONG = Frame(2.0e-9, 1.35e-9, 1.37e-9, 1.93e-9)
-
-# A 2 ps step keeps edge timing within 0.2 ps of a 1 ps run, where 4 ps
-# moves code edges by up to 0.6 ps.
+# A 2 ps step keeps pulse widths within 0.25 ps of a 1 ps run.
 MAX_STEP = "2p"
 
-LSB_GUESS_PS = {"typical": 2.3, "slow": 3.4, "fast": 1.5}
+LSB_GUESS_PS = {"typical": 2.3, "slow": 3.4, "fast": 1.6, "slow_cold": 3.2}
 
-GAIN_POINTS = 8
-FINE_CONVERSIONS = 96
-FULL_CONVERSIONS = 24
+# conversions and their split
+GAIN_CONVERSIONS  = 12
+LOCK_CODES        = 16
+LOCK_SPACING_LSB  = 0.6
+OUTER_SPACING_LSB = 0.9
+FULL_CONVERSIONS  = 16
+NEAR_LSB          = 3
+WORKER_LIMIT      = 300
+
+# Conversions within NEAR_LSB of zero error run with a tighter charge
+# tolerance, about 1.4 times the run time. At fast both edge latches pull the
+# start node of the pulse generator down at once, and ngspice then stops on a
+# short step (it names node ref_in).
+CAREFUL = "chgtol=1e-17"
 
 
 # ---------------------------------------------------------------------------
@@ -106,37 +104,38 @@ def pwl(points):
     return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
 
 
-def stimulus(errors, frame_kind):
-    high = "{vdd}"
-    ref = [(0, 0)]
-    fb = [(0, 0)]
-    rst = [(0, 0), (50e-12, high), (START_HOLD, high), (START_HOLD + EDGE, 0)]
-    for k, error in enumerate(errors):
-        frame = (k + 1) * frame_kind.length
-        ref_edge = frame + REF_RISE
-        fb_edge = ref_edge + error
-        ref += [(ref_edge, 0), (ref_edge + EDGE, high), (ref_edge + REF_HIGH, high), (ref_edge + REF_HIGH + EDGE, 0)]
-        fb += [(fb_edge, 0), (fb_edge + EDGE, high), (fb_edge + FB_HIGH, high), (fb_edge + FB_HIGH + EDGE, 0)]
-        rst += [(frame + frame_kind.rst_rise, 0), (frame + frame_kind.rst_rise + EDGE, high),
-                (frame + frame_kind.rst_fall, high), (frame + frame_kind.rst_fall + EDGE, 0)]
-    return pwl(ref), pwl(fb), pwl(rst)
+def pulses(starts, width):
+    points = [(0, 0)]
+    for start in starts:
+        points += [(start, 0), (start + EDGE, "{vdd}"), (start + width, "{vdd}"), (start + width + EDGE, 0)]
+    return pwl(points)
 
 
-def conversion_deck(env, errors, raw, frame_kind):
-    ref, fb, rst = stimulus(errors, frame_kind)
+def reference_edges(count):
+    return FIRST_REF + PERIOD * np.arange(count)
+
+
+def stop_time(count):
+    return FIRST_REF + PERIOD * (count - 1) + 2.1e-9
+
+
+def conversion_deck(env, errors, raw):
+    """Back-to-back conversions, one a reference period, after a start-up hold."""
+    refs = reference_edges(len(errors))
+    hold = pwl([(0, "{vdd}"), (HOLD_RELEASE, "{vdd}"), (HOLD_RELEASE + EDGE, 0)])
     loads = []
     for name in OUTPUTS:
         loads += [f"Cwire{name} {name} 0 {{0.15f*cap_scale}}",
                   f"Xload{name} 0 vdd {name} logic{name} INVx1_ASAP7_75t_R",
                   f"Cbridge{name} logic{name} 0 {{0.15f*cap_scale}}"]
     template = Template((HERE / "conversions.sp").read_text())
-    return template.substitute(
+    return template.safe_substitute(
         header=env["header"], netlist=env["netlist"], folder=env["folder"],
-        ref_pwl=ref, fb_pwl=fb, rst_pwl=rst, loads="\n".join(loads),
-        step=MAX_STEP, stop=f"{(len(errors) + 1) * frame_kind.length * 1e9:.3f}n", raw=raw, options="$options")
+        ref_pwl=pulses(refs, PERIOD / 2), fb_pwl=pulses(refs + np.asarray(errors), FB_HIGH), hold_pwl=hold,
+        loads="\n".join(loads), step=MAX_STEP, stop=f"{stop_time(len(errors)) * 1e9:.4f}n", raw=raw)
 
 
-def simulate(deck_text, folder, name):
+def simulate(deck_text, folder, name, careful=False):
     folder.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SPICE_USERINIT_DIR"):
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
@@ -146,9 +145,8 @@ def simulate(deck_text, folder, name):
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
 
-    # A rare step failure at the fast corner clears with a tighter charge
-    # tolerance, which costs about 2.5 times the run time, so it is the retry.
-    for options in ("", "chgtol=1e-17"):
+    # any other run that stops on a short step is rerun once with the tolerance
+    for options in ((CAREFUL,) if careful else ("", CAREFUL)):
         deck.write_text(Template(deck_text).safe_substitute(options=options))
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
@@ -158,7 +156,8 @@ def simulate(deck_text, folder, name):
             return read_raw(raw)
         line = trouble[0].strip() if trouble else f"exit code {done.returncode}"
         if not options and "timestep too small" in line.lower():
-            print(f"tdc bench: {deck.name} stopped on a short step, rerun with chgtol=1e-17", file=sys.stderr)
+            print(f"tdc bench: {deck.name} stopped on a short step, rerun with {CAREFUL}", file=sys.stderr)
+            log.replace(folder / f"{name}.short.log")
             continue
         break
     raise RuntimeError(f"{deck}: {line}")
@@ -172,12 +171,14 @@ def level(waves, name, when, vdd):
     return int(np.interp(when, waves["time"], waves[f"v({name.lower()})"]) > vdd / 2)
 
 
-def first_crossing(t, v, threshold, start):
-    after = np.flatnonzero((t[1:] >= start) & (v[:-1] < threshold) & (v[1:] >= threshold))
+def crossing(t, v, threshold, start, rising=True):
+    sign = 1 if rising else -1
+    values, threshold = sign * v, sign * threshold
+    after = np.flatnonzero((t[1:] >= start) & (values[:-1] < threshold) & (values[1:] >= threshold))
     if len(after) == 0:
         return None
     i = after[0]
-    return t[i] + (threshold - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+    return t[i] + (threshold - values[i]) / (values[i + 1] - values[i]) * (t[i + 1] - t[i])
 
 
 def last_change(waves, start, stop, vdd):
@@ -193,53 +194,73 @@ def last_change(waves, start, stop, vdd):
     return latest
 
 
-def capture(waves, errors, vdd, ramp, frame_kind):
+def capture(waves, errors, vdd, ramp):
+    """One row a conversion: the word the logic registers on the rise of CKR."""
     t = waves["time"]
-    if t[-1] < (len(errors) + 1) * frame_kind.length * 0.999:
+    if t[-1] < stop_time(len(errors)) * 0.999:
         raise RuntimeError(f"{ramp} run stopped at {t[-1] * 1e9:.3f} ns")
+
+    # RST held while HOLDN is low
+    held = HOLD_RELEASE - 50e-12
+    if not (np.interp(held, t, waves["v(rst)"]) > 0.9 * vdd and np.interp(held, t, waves["v(rstn)"]) < 0.1 * vdd):
+        raise RuntimeError(f"{ramp} run: RST is not held while HOLDN is low")
+
     rows = []
-    for k, error in enumerate(errors):
-        frame = (k + 1) * frame_kind.length
-        when = frame + frame_kind.sample
-        samplers = [level(waves, f"Q{i}", when, vdd) for i in range(16)]
-        laps = [level(waves, f"LAP{i}", when, vdd) for i in range(3)]
-        conversion = decode(level(waves, "SIGN", when, vdd), samplers, laps, level(waves, "DONE", when, vdd))
+    for k, (error, ref_start) in enumerate(zip(errors, reference_edges(len(errors)))):
+        ref_edge = crossing(t, waves["v(ref)"], vdd / 2, ref_start)
+        fb_edge = crossing(t, waves["v(fb)"], vdd / 2, ref_start + error - 0.15e-9)
+        clock = crossing(t, waves["v(refb)"], vdd / 2, ref_start + 1.0e-9)
+        if ref_edge is None or fb_edge is None or clock is None:
+            raise RuntimeError(f"{ramp} conversion {k}: no REF, FB or CKR edge")
 
-        # edges at the TDC pins
-        ref_edge = first_crossing(t, waves["v(ref)"], vdd / 2, frame)
-        fb_edge = first_crossing(t, waves["v(fb)"], vdd / 2, frame + REF_RISE - ERROR_LIMIT - 0.02e-9)
-        if ref_edge is None or fb_edge is None:
-            raise RuntimeError(f"{ramp} frame {k}: no REF or FB edge")
-        changed = last_change(waves, frame, when, vdd)
-        busy = (changed - max(ref_edge, fb_edge)) if changed is not None else float("nan")
+        samples = sum(level(waves, f"Q{i}", clock, vdd) << i for i in range(16))
+        lap = sum(level(waves, f"LAP{i}", clock, vdd) << i for i in range(3))
+        sign = level(waves, "SIGN", clock, vdd)
+        done = level(waves, "DONE", clock, vdd)
+        changed = last_change(waves, min(ref_edge, fb_edge), clock, vdd)
+        busy = changed - max(ref_edge, fb_edge) if changed is not None else float("nan")
 
-        # every output back in its reset state before the next frame
-        rested = [level(waves, name, frame + frame_kind.settled, vdd) for name in OUTPUTS]
-        clean = rested == [1] + [0] * 16 + [1, 1, 1, 0]
+        # reset pulse, full rail, and every output at rest before it ends
+        rst_up = crossing(t, waves["v(rst)"], vdd / 2, clock)
+        rst_down = crossing(t, waves["v(rst)"], vdd / 2, rst_up, rising=False) if rst_up else None
+        release = crossing(t, waves["v(rstn)"], vdd / 2, rst_up) if rst_up else None
+        if rst_up is None or rst_down is None or release is None:
+            raise RuntimeError(f"{ramp} conversion {k}: no RST pulse after CKR")
+        pulse = (t >= rst_up) & (t <= rst_down)
+        full_rail = (waves["v(rst)"][pulse].max() > 0.9 * vdd and waves["v(rstn)"][pulse].min() < 0.1 * vdd)
+        rested = [level(waves, name, release - 5e-12, vdd) for name in OUTPUTS]
+        clean = full_rail and rested == [1] + [0] * 16 + [1, 1, 1, 0]
 
-        rows.append({"ramp": ramp, "error_ps": error * 1e12, "sign": conversion.sign, "lap": conversion.lap,
-                     "position": conversion.position, "done": conversion.done, "raw": conversion.raw,
-                     "valid": conversion.valid, "conversion_ns": busy * 1e9, "reset_clean": clean,
-                     "samplers": "".join(map(str, samplers))})
+        rows.append({"ramp": ramp, "error_ps": (fb_edge - ref_edge) * 1e12, "sign": sign, "samples": samples,
+                     "lap": lap, "done": done, "conversion_ns": busy * 1e9, "reset_clean": clean,
+                     "rst_start_ns": (rst_up - clock) * 1e9, "rst_end_ns": (rst_down - clock) * 1e9})
     return rows
+
+
+def decoded(row, offset):
+    return classify(row["sign"], row["samples"], row["lap"], row["done"], offset)
 
 
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def convert(env, errors, name, workers, frame_kind=SHORT):
-    """Run errors (seconds) split over workers, in parallel, each in its own folder."""
-    shares = [list(part) for part in np.array_split(np.asarray(errors), workers) if len(part)]
+def convert(env, shares, name, workers, careful=()):
+    """Each share (seconds, in order) is one run in its own folder, workers at a time.
+
+    The shares whose index is in careful run with the tighter tolerance.
+    """
+    if len(shares) > 4 or any(len(share) > WORKER_LIMIT for share in shares):
+        raise RuntimeError(f"{name}: more than 4 runs or {WORKER_LIMIT} conversions a run")
 
     def one(index):
-        share = shares[index]
+        if not len(shares[index]):
+            return []
         tag = f"{name}{index}"
-        raw = f"{tag}.raw"
-        waves = simulate(conversion_deck(env, share, raw, frame_kind), env["dir"] / tag, tag)
-        return capture(waves, share, env["vdd"], name, frame_kind)
+        waves = simulate(conversion_deck(env, shares[index], f"{tag}.raw"), env["dir"] / tag, tag, index in careful)
+        return capture(waves, shares[index], env["vdd"], name)
 
-    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+    with ThreadPoolExecutor(max_workers=min(workers, len(shares))) as pool:
         parts = list(pool.map(one, range(len(shares))))
     return [row for part in parts for row in part]
 
@@ -250,20 +271,38 @@ def stratified(low, high, count, rng):
     return low + (np.arange(count) + rng.uniform(0.05, 0.95, count)) * width
 
 
-def gain(env, workers, rng):
-    guess = LSB_GUESS_PS.get(env["corner"], 2.5) * 1e-12
-    side = stratified(1.5 * guess, 14 * guess, GAIN_POINTS, rng)
-    errors = np.concatenate(([0.0], side, -side))
-    rows = convert(env, errors, "gain", workers)
+def grid(low, high, count, phase):
+    """count evenly spaced points over [low, high], each phase of a space on."""
+    width = (high - low) / count
+    return low + (np.arange(count) + phase) * width
 
-    zero = rows[0]
-    if not zero["done"] or not zero["valid"]:
-        raise RuntimeError(f"no clean conversion at zero error: {zero}")
-    offset = int(zero["raw"])
-    used = [row for row in rows[1:] if row["done"] and row["valid"]]
-    if len(used) < GAIN_POINTS:
-        raise RuntimeError(f"only {len(used)} clean conversions around zero")
-    codes = np.array([signed_code(_conversion(row), offset) for row in used], dtype=float)
+
+def dealt(errors, workers):
+    """Deal sorted errors round the workers, so each runs a ramp."""
+    ordered = np.sort(np.asarray(errors))
+    return [ordered[index::workers] for index in range(workers)]
+
+
+def split(errors, lsb, workers):
+    """The conversions near zero in one run, the rest dealt round the others."""
+    errors = np.asarray(errors)
+    near = np.abs(errors) <= NEAR_LSB * lsb
+    return [np.sort(errors[near])] + dealt(errors[~near], max(workers - 1, 1))
+
+
+def gain(env, workers, rng):
+    """Step and offset from a short ramp around zero error."""
+    guess = LSB_GUESS_PS.get(env["corner"], 2.5) * 1e-12
+    near = np.array([-0.9, -0.3, 0.3, 0.9]) * guess
+    side = stratified(2 * guess, 14 * guess, (GAIN_CONVERSIONS - len(near)) // 2, rng)
+    shares = split(np.concatenate((near, side, -side)), guess, workers)
+    rows = convert(env, shares, "gain", workers, careful=(0,))
+    offset = smallest_raw(rows, 2 * guess * 1e12)
+
+    used = [row for row in rows if decoded(row, offset).kind == VALID]
+    if len(used) < GAIN_CONVERSIONS // 2:
+        raise RuntimeError(f"only {len(used)} valid conversions of {len(rows)} around zero")
+    codes = np.array([decoded(row, offset).code for row in used], dtype=float)
     inputs = np.array([row["error_ps"] for row in used])
     slope = np.polyfit(inputs, codes, 1)[0]
     if slope <= 0:
@@ -271,79 +310,139 @@ def gain(env, workers, rng):
     return {"step_ps": 1 / slope, "offset_code": offset, "rows": rows}
 
 
-def _conversion(row):
-    return decode(row["sign"], [int(bit) for bit in row["samplers"]],
-                  [(row["lap"] >> k) & 1 for k in range(3)], row["done"])
+def smallest_raw(rows, within_ps):
+    """The smallest raw code around zero error, as the logic trims its offset."""
+    raws = [decoded(row, 0).raw for row in rows
+            if abs(row["error_ps"]) <= within_ps and decoded(row, 0).kind == VALID]
+    if not raws:
+        raise RuntimeError("no valid conversion around zero error")
+    return min(raws)
 
 
-def reset_pulse(env):
-    ckr = [(0, 0)]
-    for cycle in range(3):
-        base = cycle * 3.2e-9
-        ckr += [(base + 1.6e-9, 0), (base + 1.6e-9 + EDGE, "{vdd}"), (base + 3.2e-9, "{vdd}"), (base + 3.2e-9 + EDGE, 0)]
-    template = Template((HERE / "reset.sp").read_text())
-    deck = template.substitute(header=env["header"], netlist=env["netlist"], folder=env["folder"],
-                               ckr_pwl=pwl(ckr), step="4p", stop="9.6n", raw="reset.raw")
-    waves = simulate(deck, env["dir"] / "reset", "reset")
-    t, ckr_wave, rst_wave = waves["time"], waves["v(ckr)"], waves["v(rst)"]
-    half = env["vdd"] / 2
-    starts, ends = [], []
-    for cycle in (1, 2):
-        rise = first_crossing(t, ckr_wave, half, cycle * 3.2e-9 + 1.5e-9)
-        up = first_crossing(t, rst_wave, half, rise)
-        down = first_crossing(t, -rst_wave, -half, up) if up is not None else None
-        if rise is None or up is None or down is None:
-            raise RuntimeError("tdc_reset gave no RST pulse")
-        starts.append(up - rise)
-        ends.append(down - rise)
-    return max(starts), max(ends)
+def sweep(env, workers, rng, step_ps, offset):
+    """Fine ramp over two laps on both signs, with the full ramp dealt in between."""
+    lsb = step_ps * 1e-12
+    reach = (2 * 16 + 2 - offset) * lsb
+    inner = (LOCK_CODES + 0.5) * lsb
+    middle = int(np.ceil(2 * inner / (LOCK_SPACING_LSB * lsb)))
+    side = int(np.ceil((reach - inner) / (OUTER_SPACING_LSB * lsb)))
+
+    # One seeded phase for the three grids keeps their joins no wider than a space.
+    phase = rng.uniform(0.05, 0.95)
+    fine = split(np.concatenate((grid(-reach, -inner, side, phase), grid(-inner, inner, middle, phase),
+                                 grid(inner, reach, side, phase))), lsb, workers)
+
+    # Half the full ramp brackets full scale, the rest reaches FB edges in RST.
+    bracket = FULL_CONVERSIONS // 4
+    far = FULL_CONVERSIONS // 2 - bracket - 1
+    scale = (FULL_SCALE + 4 - offset) * lsb
+    full_side = np.concatenate((stratified(reach, scale, bracket, rng), stratified(scale, FULL_REACH, far, rng),
+                                [FULL_REACH]))
+    full = [[]] + dealt(np.concatenate((-full_side, full_side)), len(fine) - 1)
+
+    # Each full-ramp conversion is followed by a fine one, which shows that
+    # the reset after a saturated or latched conversion left the TDC clear.
+    shares, kinds = [], []
+    for fine_share, full_share in zip(fine, full):
+        share, kind = [], []
+        for index, error in enumerate(fine_share):
+            share.append(error)
+            kind.append("fine")
+            if index < len(full_share):
+                share.append(full_share[index])
+                kind.append("full")
+        shares.append(share)
+        kinds += kind
+    rows = convert(env, shares, "sweep", workers, careful=(0,))
+    for row, kind in zip(rows, kinds):
+        row["ramp"] = kind
+    return rows, reach * 1e12
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-def saturation(rows, offset, step_ps):
-    """Usable range in LSB and whether codes past it saturate cleanly."""
-    scale = full_scale(offset)
-    ok = True
+def judge(rows, offset, step_ps):
+    """Invalid conversions inside the range, wrong ones outside it, and codes that run backwards.
+
+    Inside (46 - offset) LSB a conversion must be valid, past (49 - offset)
+    LSB it must be saturated with the sign of the error, and in between it
+    may be either.
+    """
+    inner = (FULL_SCALE - 2 - offset) * step_ps
+    outer = (FULL_SCALE + 1 - offset) * step_ps
+    invalid, wrong = [], []
+    for row in rows:
+        capture = decoded(row, offset)
+        size = abs(row["error_ps"])
+        right = capture.kind == SATURATED and (capture.code > 0) == (row["error_ps"] > 0)
+        if size < inner and capture.kind != VALID:
+            invalid.append(row)
+        elif inner <= size < outer and capture.kind != VALID and not right:
+            invalid.append(row)
+        elif size >= outer and not right:
+            wrong.append(row)
+
+    # valid codes that fall as the error rises
+    ordered = sorted((row for row in rows if decoded(row, offset).kind == VALID and abs(row["error_ps"]) < outer),
+                     key=lambda row: row["error_ps"])
+    codes = [decoded(row, offset).code for row in ordered]
+    backward = [row for row, before, after in zip(ordered[1:], codes, codes[1:]) if after < before]
+    return invalid, wrong, backward
+
+
+def reach(rows, offset, step_ps):
+    """Usable range in LSB: the edge between valid and saturated codes, the nearer side."""
     edges = []
     for side in (1, -1):
         ordered = sorted((row for row in rows if np.sign(row["error_ps"]) == side), key=lambda row: abs(row["error_ps"]))
-        codes = [signed_code(_conversion(row), offset) for row in ordered]
-        saturated = [abs(code) == scale and (code > 0) == (side > 0) for code in codes]
-        if not any(saturated):
-            ok = False
-            continue
-        first = saturated.index(True)
-        ok &= all(saturated[first:])
-        inside = [abs(row["error_ps"]) for row, sat in zip(ordered, saturated) if not sat]
-        reach = (max(inside) + abs(ordered[first]["error_ps"])) / 2 if inside else abs(ordered[first]["error_ps"])
-        edges.append(reach)
-    ok &= all(row["reset_clean"] for row in rows)
-    return (min(edges) / step_ps if edges else float("nan")), int(ok)
+        kinds = [decoded(row, offset).kind for row in ordered]
+        if SATURATED not in kinds:
+            raise ValueError(f"no saturated conversion on the {'positive' if side > 0 else 'negative'} side")
+        first = kinds.index(SATURATED)
+        inside = [abs(row["error_ps"]) for row, kind in zip(ordered, kinds) if kind == VALID]
+        last = max((size for size in inside if size < abs(ordered[first]["error_ps"])), default=0.0)
+        edges.append((last + abs(ordered[first]["error_ps"])) / 2)
+    return min(edges) / step_ps
+
+
+def resolution(errors, step_ps, limit):
+    """Largest gap between ramp points within limit LSB, in LSB."""
+    inside = np.sort([error for error in errors if abs(error) <= limit * step_ps])
+    return float(np.max(np.diff(inside)) / step_ps) if len(inside) > 1 else float("nan")
 
 
 def write_outputs(env, rows, offset, linearity):
-    lines = ["ramp,error_ps,sign,lap,position,done,raw,code,valid,conversion_ns,samplers"]
+    lines = ["ramp,error_ps,sign,samples,lap,done,kind,raw,code,conversion_ns,reset_clean"]
     for row in rows:
-        code = signed_code(_conversion(row), offset)
-        lines.append(f"{row['ramp']},{row['error_ps']:.4f},{row['sign']},{row['lap']},{row['position']},{row['done']},"
-                     f"{row['raw']},{code},{int(row['valid'])},{row['conversion_ns']:.4f},{row['samplers']}")
+        capture = decoded(row, offset)
+        lines.append(f"{row['ramp']},{row['error_ps']:.4f},{row['sign']},0x{row['samples']:04x},{row['lap']},"
+                     f"{row['done']},{capture.kind},{'' if capture.raw is None else capture.raw},{capture.code},"
+                     f"{row['conversion_ns']:.4f},{int(row['reset_clean'])}")
     (env["dir"] / "tdc_transfer.csv").write_text("\n".join(lines) + "\n")
+
+    # captured words for the logic's cases, one line each
+    words = [f"# tdc bench, corner {env['corner']}, offset register {offset}",
+             "sign,samples,lap,done,error_ps,kind"]
+    for row in sorted(rows, key=lambda row: row["error_ps"]):
+        words.append(f"{row['sign']},0x{row['samples']:04x},{row['lap']},{row['done']},{row['error_ps']:.3f},"
+                     f"{decoded(row, offset).kind}")
+    (env["dir"] / f"tdc_captures_{env['corner']}.csv").write_text("\n".join(words) + "\n")
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), height_ratios=[2, 1])
-    for ramp, style in (("full", "o"), ("fine", ".")):
+    for ramp, style in (("full", "o"), ("fine", "."), ("gain", "x")):
         chosen = [row for row in rows if row["ramp"] == ramp]
-        top.plot([row["error_ps"] for row in chosen], [signed_code(_conversion(row), offset) for row in chosen],
+        top.plot([row["error_ps"] for row in chosen], [decoded(row, offset).code for row in chosen],
                  style, markersize=3, label=f"{ramp} ramp")
-    top.set_xlabel("FB - REF (ps)")
+    top.set_xscale("symlog", linthresh=150)
+    top.set_xlabel("FB - REF at the TDC pins (ps)")
     top.set_ylabel("code (LSB)")
-    top.set_title(f"TDC transfer, {env['corner']}, step {linearity.step_ps:.2f} ps")
+    top.set_title(f"TDC transfer, {env['corner']}, schematic, step {linearity.step_ps:.2f} ps")
     top.grid(alpha=0.3)
     top.legend(loc="upper left")
     bottom.bar(linearity.codes, linearity.dnl, width=0.8)
@@ -371,7 +470,6 @@ def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     rng = np.random.default_rng(env["seed"])
-    started = time.time()
 
     try:
         measured = gain(env, args.workers, rng)
@@ -384,50 +482,63 @@ def main():
             print(f"offset_code = {offset}")
             print(f"cpu_s = {cpu_seconds():.1f}")
             return 0
-
-        # fine ramp: two laps of raw codes on the positive side, one on the negative
-        low, high = -(18 - offset) * step, (34 - offset) * step
-        fine = convert(env, stratified(low, high, FINE_CONVERSIONS, rng) * 1e-12, "fine", args.workers)
-
-        # full ramp past full scale, inside the frame
-        reach = min(1.3 * full_scale(offset) * step * 1e-12, ERROR_LIMIT)
-        half = FULL_CONVERSIONS // 2
-        side = stratified(0.5 * reach, reach, half, rng)
-        full = convert(env, np.concatenate((-side[::-1], side)), "full", args.workers, LONG)
-
-        rst_start, rst_end = reset_pulse(env)
+        swept, span = sweep(env, args.workers, rng, step, offset)
     except RuntimeError as error:
         print(f"tdc bench: {error}", file=sys.stderr)
         return 1
 
     from blare.measure import dnl_inl
 
-    # gain conversions inside the fine ramp add to its density
-    inside = [row for row in measured["rows"] if low <= row["error_ps"] <= high]
-    dense = sorted(inside + fine, key=lambda row: row["error_ps"])
-    codes = [signed_code(_conversion(row), offset) for row in dense]
-    linearity = dnl_inl([row["error_ps"] for row in dense], codes)
+    # valid conversions of the fine span, gain ramp included
+    rows = measured["rows"] + swept
+    try:
+        offset = min(offset, smallest_raw(rows, 2 * step))
+    except RuntimeError as error:
+        print(f"tdc bench: {error}", file=sys.stderr)
+        return 1
+    dense = sorted((row for row in rows if abs(row["error_ps"]) <= span and decoded(row, offset).kind == VALID),
+                   key=lambda row: row["error_ps"])
+    try:
+        linearity = dnl_inl([row["error_ps"] for row in dense], [decoded(row, offset).code for row in dense])
+    except ValueError as error:
+        print(f"tdc bench: {error}", file=sys.stderr)
+        return 1
 
-    rows = measured["rows"] + fine + full
-    range_lsb, saturation_ok = saturation(full, offset, linearity.step_ps)
-    in_range = [row["conversion_ns"] for row in rows if row["done"] and np.isfinite(row["conversion_ns"])]
-    invalid = sum(1 for row in rows if row["done"] and not row["valid"])
-    if invalid:
-        print(f"tdc bench: {invalid} captures with more than one sampler edge", file=sys.stderr)
+    try:
+        invalid, wrong, backward = judge(rows, offset, linearity.step_ps)
+        range_lsb = reach(rows, offset, linearity.step_ps)
+    except ValueError as error:
+        print(f"tdc bench: {error}", file=sys.stderr)
+        return 1
+    unclean = [row for row in rows if not row["reset_clean"]]
+    busy = [row["conversion_ns"] for row in rows if decoded(row, offset).kind == VALID]
+    fine_errors = [row["error_ps"] for row in rows if abs(row["error_ps"]) <= span]
 
     write_outputs(env, rows, offset, linearity)
     print(f"step_ps = {linearity.step_ps:.4f}")
     print(f"dnl_lsb = {linearity.worst_dnl:.4f}")
     print(f"inl_lsb = {linearity.worst_inl:.4f}")
+    print(f"dnl_resolution_lsb = {resolution(fine_errors, linearity.step_ps, LOCK_CODES):.3f}")
+    print(f"dnl_resolution_outer_lsb = {resolution(fine_errors, linearity.step_ps, span / linearity.step_ps):.3f}")
+    print(f"missing_codes = {len(linearity.missing_codes)}")
     print(f"offset_code = {offset}")
     print(f"range_lsb = {range_lsb:.2f}")
-    print(f"saturation_ok = {saturation_ok}")
-    print(f"conversion_ns = {max(in_range):.4f}")
-    print(f"rst_start_ns = {rst_start * 1e9:.4f}")
-    print(f"rst_end_ns = {rst_end * 1e9:.4f}")
+    print(f"saturation_ok = {int(not wrong)}")
+    print(f"invalid_conversions = {len(invalid)}")
+    print(f"reset_failures = {len(unclean)}")
+    print(f"backward_codes = {len(backward)}")
+    print(f"conversion_ns = {max(busy):.4f}")
+    print(f"rst_start_ns = {min(row['rst_start_ns'] for row in rows):.4f}")
+    print(f"rst_end_ns = {max(row['rst_end_ns'] for row in rows):.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"tdc bench: {len(rows)} conversions in {time.time() - started:.0f} s", file=sys.stderr)
-    return 0
+    for row in invalid + wrong + unclean + backward:
+        capture = decoded(row, offset)
+        late = " below the code before it" if row in backward else ""
+        print(f"tdc bench: {row['ramp']} conversion at {row['error_ps']:.2f} ps reads {capture.kind} {capture.code}{late}"
+              f" (samples 0x{row['samples']:04x}, LAP {row['lap']}, DONE {row['done']}, reset clean"
+              f" {int(row['reset_clean'])})", file=sys.stderr)
+    print(f"tdc bench: {len(rows)} conversions", file=sys.stderr)
+    return 1 if invalid or wrong or unclean else 0
 
 
 def cpu_seconds():

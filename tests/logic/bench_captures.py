@@ -10,13 +10,17 @@ from bench_decode import matches_copy
 
 
 def captured_words(path):
-    """(sign, samples, lap, done) of every row of a TDC capture file."""
+    """(sign, samples, lap, done) of every row of a TDC capture file, after its leading comment lines."""
     with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
+        lines = stream.read().splitlines()
+    comments = 0
+    while comments < len(lines) and lines[comments].startswith("#"):
+        comments += 1
+    rows = list(csv.DictReader(lines[comments:]))
     if not rows:
         raise ValueError(f"{path}: no rows")
     words = []
-    for number, row in enumerate(rows, start=2):
+    for number, row in enumerate(rows, start=comments + 2):
         try:
             words.append(capture_of(row))
         except (KeyError, TypeError, ValueError) as error:

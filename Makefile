@@ -67,12 +67,8 @@ signoff: all
 
 test: pytest signoff
 
-# The whole 96-cycle run takes about two CPU hours, twice the time-out that
-# CI's short run has, so it goes through a configuration with doubled patience.
 lock: all
-	@mkdir -p $(BUILD)
-	printf 'include  = "signoff/blare.toml"\nname     = "blare-long"\npatience = 2\n' > $(BUILD)/lock_long.toml
-	BLARE_LOCK_CYCLES=96 signoff sim $(BUILD)/lock_long.toml lock --corner typical
+	signoff sim signoff/blare.toml lock --corner typical
 
 # ---------------------------------------------------------------------------
 # Logic

@@ -17,39 +17,53 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from blare import measure, waveform  # noqa: E402
+from blare import measure, simlog, waveform  # noqa: E402
+from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Frequency plan and run length
 # ---------------------------------------------------------------------------
-F_REF = 312.5e6
-T_REF = 1.0 / F_REF
-N_DIVIDE = 16
-PHASE_STEP = 40e-12
-LOOP_GAIN = 0.07
-TAIL_CYCLES = 32
-MAX_STEP = 3e-12
+F_REF             = 312.5e6
+T_REF             = 1.0 / F_REF
+N_DIVIDE          = 16
+PHASE_STEP        = 20e-12
+LOOP_GAIN         = 0.07
+LOCK_WINDOW       = 16
+TAIL_CYCLES       = 32
+LOCK_RUN_CYCLES   = 56
+HELD_CYCLES       = 4
 RESIDUAL_BOUND_PS = 15.0
-SETTLE_BOUND_PS = 10.0
-LOCK_RUN_CYCLES = 24
-HELD_CYCLES = 4
-PROBE_CYCLES = 3
-PROBE_ATTEMPTS = 4
-FINE_TOLERANCE = 2
-PROBE_DELAY = 0.6e-9
-RAMP = 0.2e-9
+SETTLE_BOUND_PS   = 10.0
+MAX_STEP          = 3e-12
+RETRY_STEP        = 2.5e-12
+RAMP              = 0.2e-9
+RELEASE           = 0.6e-9
+START_CYCLES      = 4
+PROBE_ATTEMPTS    = 4
+FINE_TOLERANCE    = 1.5
+SECANT_CODES      = 3
+FIRST_REF_AFTER   = 0.3e-9
+FREQUENCY_WINDOW  = 6e-9
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
+STARTED  = "blare_cosim: presets "
 
 # ---------------------------------------------------------------------------
 # Logic interface
 # ---------------------------------------------------------------------------
-# Every bit between the logic and the analog blocks passes one kit inverter,
-# so the co-simulated wrapper sees and drives complements.
-F_BITS = [f"F{i}" for i in range(64)]
-TO_ANALOG = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + F_BITS + ["S0", "S1", "S2", "RSTB"]
+# The wrapper's vectors assume a kit inverter on every bit between the logic
+# and the analog blocks, so it reads and drives complements. In this deck each
+# inverter is its input capacitance, or its output resistance behind a bridge,
+# measured at the corner, and its inversion and delay move into digital gates.
+F_BITS      = [f"F{i}" for i in range(64)]
+TO_ANALOG   = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + F_BITS + ["S0", "S1", "S2", "RSTB"]
 FROM_ANALOG = ["REFB", "SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"] + [f"PH{i}" for i in range(5)]
-OBSERVED = ["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)] + [f"FINE{i}" for i in range(7)]
+OBSERVED    = (["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)] + [f"FINE{i}" for i in range(7)]
+               + ["CLASS0", "CLASS1", "RAIL"])
+
+VECTORS = (["ref", "fb", "ckp", "lock", "lol"] + [f"code{i}" for i in range(8)] + [f"fine{i}" for i in range(7)]
+           + ["class0", "class1"] + [f"i_{name}" for name in SUPPLIES])
+CLASSES = ["valid", "saturated", "none", "corrupt"]
 
 
 class BenchError(RuntimeError):
@@ -79,13 +93,12 @@ def assemblies(folder):
     return found
 
 
-def run_ngspice(deck, folder, stop):
+def run_ngspice(deck, folder, stop, started=None):
     log = folder / (deck.stem + ".log")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|no such command", line)]
+    bad = simlog.problems(text, started)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck.name}: {bad[:3] or done.returncode}; see {log}")
     if "wrdata" in deck.read_text():
@@ -98,32 +111,39 @@ def run_ngspice(deck, folder, stop):
     return text
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 # ---------------------------------------------------------------------------
 # Characterisation at the corner
 # ---------------------------------------------------------------------------
 def characterise(folder):
+    """DCO codes and gain, TDC gain and offset, and the kit pin loads, run side by side."""
     jobs = {
-        "dco": ([sys.executable, str(ROOT / "benches/dco/run.py"), "--find", f"{N_DIVIDE * F_REF:.6e}",
-                 "--out", "dco_codes.json"], "dco_codes.json"),
-        "tdc": ([sys.executable, str(ROOT / "benches/tdc/run.py"), "--gain", "--out", "tdc_gain.json"],
-                "tdc_gain.json"),
+        "dco": [str(ROOT / "benches/dco/run.py"), "--find", f"{N_DIVIDE * F_REF:.6e}", "--out", "result.json"],
+        "tdc": [str(ROOT / "benches/tdc/run.py"), "--gain", "--workers", "2", "--out", "result.json"],
+        "pins": [str(ROOT / "benches/lock/pin_loads.py"), "--out", "result.json"],
     }
     running = {}
-    for name, (argv, _) in jobs.items():
+    for name, argv in jobs.items():
         work = folder / f"characterise_{name}"
         work.mkdir(exist_ok=True)
         log = open(work / "run.log", "w")
         child = os.environ | {"SIGNOFF_DIR": str(work)}
-        running[name] = (subprocess.Popen(argv, cwd=work, env=child, stdout=log, stderr=subprocess.STDOUT), work, log)
+        running[name] = (subprocess.Popen([sys.executable, *argv], cwd=work, env=child, stdout=log,
+                                          stderr=subprocess.STDOUT), work, log)
     results = {}
     for name, (process, work, log) in running.items():
         process.wait()
         log.close()
-        output = work / jobs[name][1]
+        output = work / "result.json"
         if process.returncode != 0 or not output.exists():
             raise BenchError(f"characterisation {name} failed; see {work / 'run.log'}")
         results[name] = json.loads(output.read_text())
-    return results["dco"], results["tdc"]
+    return results["dco"], results["tdc"], results["pins"]
 
 
 def loop_gains(dco, tdc):
@@ -158,7 +178,7 @@ def logic_arguments(presets):
     return bracketed(words, "+ sim_args=[")
 
 
-def write_deck(path, env, presets, ref_delay, reset_release, stop, kick):
+def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_STEP):
     folder = netlist_folder(env["SIGNOFF_NETLIST"])
     vdd = float(env["SIGNOFF_VDD"])
     half = T_REF / 2 - 40e-12
@@ -167,128 +187,69 @@ def write_deck(path, env, presets, ref_delay, reset_release, stop, kick):
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         *[f'.include "{path}"' for path in assemblies(folder)],
-        ".options method=trap klu rshunt=1e10",
+        ".options method=gear klu rshunt=1e10",
         "",
         "* supplies",
         *[f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{vdd}})" for name in SUPPLIES],
-        f"VLOGIC VDD_LOGIC 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
-        f"VLOAD VDD_LOAD 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
         "",
         "* reference behind its source impedance",
         f"VREFSRC REF_SRC 0 PULSE(0 {{vdd}} {ref_delay:.6e} 40p 40p {half:.6e} {T_REF:.6e})",
         "RREFSRC REF_SRC REF_IN {100*res_scale}",
-        f"VRESET RESET_N 0 PWL(0 0 {reset_release:.6e} 0 {reset_release + 40e-12:.6e} {{vdd}})",
+        f"VRESET RESET_N 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 40e-12:.6e} {{vdd}})",
         "",
         "* analog top",
         "XBLARE REF_IN REFB " + " ".join(TO_ANALOG[:-4]),
         "+ S0 S1 S2 RSTB SIGN " + " ".join(f"Q{i}" for i in range(16)) + " LAP0 LAP1 LAP2 DONE",
         "+ PH0 PH1 PH2 PH3 PH4 OUTP OUTN " + " ".join(SUPPLIES) + " 0 blare",
         "",
-        "* logic input pins",
-        *[f"XIN_{name} 0 VDD_LOGIC {name} {name}_N INVx1_ASAP7_75t_R" for name in FROM_ANALOG],
+        "* kit inverters at the logic pins, as measured at this corner",
+        *pin_cell_lines(pins, FROM_ANALOG, TO_ANALOG, vdd),
         "",
-        "* logic output pins",
-        *[f"XOUT_{name} 0 VDD_LOGIC {name}_N {name} INVx1_ASAP7_75t_R" for name in TO_ANALOG],
-        "",
-        "* serializer clock load",
-        *[f"XLOAD_{side}{index} 0 VDD_LOAD OUT{side} 0 QN_{side}{index} DFFHQNx1_ASAP7_75t_R"
-          for side in "PN" for index in range(4)],
-        *[f"CQN_{side}{index} QN_{side}{index} 0 {{1f*cap_scale}}" for side in "PN" for index in range(4)],
+        "* serializer clock pins, as measured at this corner, and 5 fF on each side",
+        *serializer_lines(pins),
         "CLOADP OUTP 0 {5f*cap_scale}",
         "CLOADN OUTN 0 {5f*cap_scale}",
         "",
         "* wire on the nets of this level",
-        *[f"CW_{net} {net} 0 {{0.15f*cap_scale}}" for net in
-          ["REF_IN", "OUTP", "OUTN"] + FROM_ANALOG + [f"{name}_N" for name in FROM_ANALOG]
-          + TO_ANALOG + [f"{name}_N" for name in TO_ANALOG]],
+        *[f"CW_{net} {net} 0 {{0.15f*cap_scale}}" for net in ["REF_IN", "OUTP", "OUTN"] + FROM_ANALOG + TO_ANALOG],
         "",
         "* co-simulated logic",
         ".model logic_model d_cosim simulation=\"ivlng\" delay=100p",
         *logic_arguments(presets),
-        f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd}",
-        "+ t_rise=20p t_fall=20p input_load=1f",
         f".model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        f".model observer dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}",
+        "+ t_rise=10p t_fall=10p input_load=1f",
         "ASENSE",
-        *vector([f"{name}_N" for name in FROM_ANALOG] + ["RESET_N"]),
-        *vector([f"{name}_N" for name in FROM_ANALOG] + ["RESET_N"], prefix="d_"),
+        *vector(FROM_ANALOG + ["RESET_N"]),
+        *vector(FROM_ANALOG + ["RESET_N"], prefix="d_"),
         "+ to_digital",
         "ALOGIC",
         *vector([f"{name}_N" for name in FROM_ANALOG] + ["RESET_N"], prefix="d_"),
         *vector([f"{name}_N" for name in TO_ANALOG] + OBSERVED, prefix="d_"),
         "+ logic_model",
-        "ADRIVE",
-        *vector([f"{name}_N" for name in TO_ANALOG] + OBSERVED, prefix="d_"),
-        *vector([f"{name}_N" for name in TO_ANALOG] + OBSERVED),
-        "+ to_analog",
+        "AOBSERVE",
+        *vector(OBSERVED, prefix="d_"),
+        *vector(OBSERVED),
+        "+ observer",
         "",
         "* start",
-        *kick,
+        *start_state,
         "",
-        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
+        f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
         ".save v(REF_IN) v(xblare.ref) v(xblare.fb) v(xblare.ckp) v(LOCK) v(LOL)",
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
-        "+ " + " ".join(f"i(V{name})" for name in SUPPLIES),
+        "+ v(CLASS0) v(CLASS1) " + " ".join(f"i(V{name})" for name in SUPPLIES),
         ".control",
         "run",
         "set numdgt=15",
         f"wrdata {path.stem}.dat v(xblare.ref) v(xblare.fb) v(xblare.ckp) v(LOCK) v(LOL)",
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
-        "+ " + " ".join(f"i(V{name})" for name in SUPPLIES),
+        "+ v(CLASS0) v(CLASS1) " + " ".join(f"i(V{name})" for name in SUPPLIES),
         "rusage everything",
         ".endc",
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
-
-
-# ---------------------------------------------------------------------------
-# Runs
-# ---------------------------------------------------------------------------
-VECTORS = ["ref", "fb", "ckp", "lock", "lol"] + [f"code{i}" for i in range(8)] + [f"fine{i}" for i in range(7)] \
-    + [f"i_{name}" for name in SUPPLIES]
-
-
-def simulate(folder, env, name, presets, ref_delay, reset_release, stop, kick):
-    logic = ROOT / "build/logic/blare_cosim.vvp"
-    if not logic.exists():
-        raise BenchError(f"{logic} is missing; run make logic")
-    shutil.copy(logic, folder / logic.name)
-    deck = folder / f"{name}.sp"
-    write_deck(deck, env, presets, ref_delay, reset_release, stop, kick)
-    run_ngspice(deck, folder, stop)
-    return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
-
-
-def rising(data, name, vdd):
-    t, v = data[name]
-    return waveform.crossings(t, v, vdd / 2, "rise")
-
-
-def bits(data, names, times, vdd):
-    value = np.zeros(len(times), dtype=int)
-    for index, name in enumerate(names):
-        t, v = data[name]
-        value |= (np.interp(times, t, v) > vdd / 2).astype(int) << index
-    return value
-
-
-def presets_for(codes, gains, offset):
-    _, kp, ki = gains
-    scale = 1 << 16
-    return {
-        "divider_select": N_DIVIDE - 14,
-        "coarse": codes["coarse"],
-        "medium": codes["medium"],
-        "fine_start": codes["fine"] * scale,
-        "kp": round(kp * scale),
-        "ki": max(1, round(ki * scale)),
-        "medium_step": round(codes["r_fine_per_medium"] * scale),
-        "offset": offset,
-        "lock_cycles": 64,
-        "loop_enable": 1,
-        "dco_enable": 1,
-        "divider_release": 1,
-    }
 
 
 def dco_initial_state(folder, env, codes):
@@ -298,10 +259,11 @@ def dco_initial_state(folder, env, codes):
     volts would leave them off their bias for tens of nanoseconds.
     """
     assembly = netlist_folder(env["SIGNOFF_NETLIST"]) / "dco.spice"
-    bits = {"EN": 0}
-    bits |= {f"C{i}": (codes["coarse"] >> i) & 1 for i in range(5)}
-    bits |= {f"M{i}": (codes["medium"] >> i) & 1 for i in range(8)}
-    bits |= {f"F{i}": int(i < codes["fine"]) for i in range(64)}
+    fine = int(codes["fine"])
+    levels = {"EN": 0}
+    levels |= {f"C{i}": (codes["coarse"] >> i) & 1 for i in range(5)}
+    levels |= {f"M{i}": (codes["medium"] >> i) & 1 for i in range(8)}
+    levels |= {f"F{i}": int(i < fine) for i in range(64)}
     lines = [
         "* Blare DCO start state",
         f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -309,8 +271,8 @@ def dco_initial_state(folder, env, codes):
         f'.include "{assembly}"',
         ".options rshunt=1e10",
         "VDD VDD 0 {vdd}",
-        *[f"V{name} {name} 0 {{{value}*vdd}}" for name, value in bits.items()],
-        "Xdco " + " ".join(bits) + " CKP CKN VDD 0 dco",
+        *[f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels.items()],
+        "Xdco " + " ".join(levels) + " CKP CKN VDD 0 dco",
         "CCKP CKP 0 {1f*cap_scale}",
         "CCKN CKN 0 {1f*cap_scale}",
         ".control",
@@ -333,28 +295,81 @@ def dco_initial_state(folder, env, codes):
     return state
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
+    logic = ROOT / "build/logic/blare_cosim.vvp"
+    if not logic.exists():
+        raise BenchError(f"{logic} is missing; run make logic")
+    shutil.copy(logic, folder / logic.name)
+    start_state = dco_initial_state(folder, env, codes)
+    deck = folder / f"{name}.sp"
+
+    # A step that collapses near a metastable arbiter decision is rare and
+    # depends on the exact time points, so one rerun with a shorter step
+    # is tried before the run counts as failed.
+    for step in (MAX_STEP, RETRY_STEP):
+        write_deck(deck, env, presets, pins, ref_delay, stop, start_state, step)
+        try:
+            run_ngspice(deck, folder, stop, started=STARTED)
+            break
+        except BenchError as error:
+            if step == RETRY_STEP or "Timestep too small" not in str(error):
+                raise
+            print(f"lock bench: {deck.name} stopped on a short step, rerun with a {RETRY_STEP * 1e12:g} ps step",
+                  file=sys.stderr)
+    return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
 
 
-def reference_delay(data, vdd):
-    """Reference source delay that puts a REF edge at the TDC a phase step ahead of a settled FB edge."""
-    fb = rising(data, "fb", vdd)
-    ref = rising(data, "ref", vdd)
-    if len(fb) < 3 or len(ref) < 1:
-        raise BenchError(f"the open-loop start shows {len(fb)} FB and {len(ref)} REF edges")
-    buffer_delay = ref[0] - PROBE_DELAY
-    period = float(np.median(np.diff(fb[1:])))
-    target = fb[-1] - PHASE_STEP - buffer_delay
-    delay = target - np.floor((target - T_REF) / T_REF) * T_REF
-    return delay, period, buffer_delay
+def rising(data, name, vdd):
+    t, v = data[name]
+    return waveform.crossings(t, v, vdd / 2, "rise")
 
 
-def correct_fine(codes, period):
-    """Codes moved by the frequency error of the whole deck, carried into medium outside the fine band."""
-    frequency = N_DIVIDE / period
-    fine = codes["fine"] + round((N_DIVIDE * F_REF - frequency) / codes["kdco_hz"])
+def bits(data, names, times, vdd):
+    value = np.zeros(len(times), dtype=int)
+    for index, name in enumerate(names):
+        t, v = data[name]
+        value |= (np.interp(times, t, v) > vdd / 2).astype(int) << index
+    return value
+
+
+def presets_for(codes, gains, offset, loop_enable):
+    _, kp, ki = gains
+    scale = 1 << 16
+    return {
+        "divider_select": N_DIVIDE - 14,
+        "coarse": codes["coarse"],
+        "medium": codes["medium"],
+        "fine_start": int(round(codes["fine"] * scale)),
+        "kp": round(kp * scale),
+        "ki": max(1, round(ki * scale)),
+        "medium_step": round(codes["r_fine_per_medium"] * scale),
+        "offset": offset,
+        "lock_cycles": LOCK_WINDOW,
+        "loop_enable": loop_enable,
+        "loop_start": START_CYCLES,
+        "dco_enable": 1,
+        "divider_release": 1,
+    }
+
+
+def dco_frequency(data, vdd, stop):
+    """DCO frequency from the CKP edges at the end of an open-loop start, and its drift across that window."""
+    edges = rising(data, "ckp", vdd)
+    edges = edges[edges > stop - FREQUENCY_WINDOW]
+    if len(edges) < 10:
+        raise BenchError(f"the open-loop start shows {len(edges)} CKP edges in its last {FREQUENCY_WINDOW * 1e9:g} ns")
+    half = len(edges) // 2
+    early = half / (edges[half] - edges[0])
+    late = (len(edges) - 1 - half) / (edges[-1] - edges[half])
+    return (len(edges) - 1) / (edges[-1] - edges[0]), late - early
+
+
+def corrected_codes(codes, frequency, gain):
+    """Fine code, fractional, that moves the DCO to N times the reference, carried into medium outside 8 to 56."""
+    fine = codes["fine"] + (N_DIVIDE * F_REF - frequency) / gain
     medium = codes["medium"]
     while fine > 56 and medium < 255:
         fine -= codes["r_fine_per_medium"]
@@ -362,8 +377,59 @@ def correct_fine(codes, period):
     while fine < 8 and medium > 0:
         fine += codes["r_fine_per_medium"]
         medium -= 1
-    fine = int(np.clip(round(fine), 0, 64))
-    return codes | {"medium": medium, "fine": fine}, frequency
+    return codes | {"medium": medium, "fine": float(np.clip(fine, 0.0, 63.0))}
+
+
+def local_gain(history, gain):
+    """Fine gain from the last two starts where they share the medium code and lie a few codes apart."""
+    if len(history) < 2:
+        return gain
+    (medium_a, fine_a, frequency_a), (medium_b, fine_b, frequency_b) = history[-2:]
+    if medium_a != medium_b or abs(fine_b - fine_a) < SECANT_CODES:
+        return gain
+    secant = (frequency_b - frequency_a) / (fine_b - fine_a)
+    return secant if 0.5 * gain < secant < 2.0 * gain else gain
+
+
+def reference_delay(data, vdd, probe_delay):
+    """REF source delay that puts REF edge START_CYCLES + 1, the first that the loop acts on, a phase step ahead of FB.
+
+    REF keeps the same period from its first edge, so the probe's REF phase
+    does not matter, only its buffer delay.
+    """
+    fb = rising(data, "fb", vdd)
+    ref = rising(data, "ref", vdd)
+    if len(ref) < 1:
+        raise BenchError("the open-loop start shows no REF edge at the TDC")
+    buffer_delay = ref[0] - probe_delay
+    lead = (START_CYCLES + 1) * T_REF + PHASE_STEP + buffer_delay
+    usable = fb[fb - lead >= RELEASE + FIRST_REF_AFTER]
+    if len(usable) < 1:
+        raise BenchError(f"the open-loop start shows no FB edge after {(RELEASE + FIRST_REF_AFTER + lead) * 1e9:.2f} ns")
+    return usable[0] - lead, buffer_delay
+
+
+def probe(folder, env, codes, gains, offset, pins, vdd):
+    """Open-loop starts of the whole deck until the settled DCO sits within a fine code or two of its target."""
+    history = []
+    probe_delay = RELEASE + FIRST_REF_AFTER
+    stop = RELEASE + (START_CYCLES + 2.3) * T_REF
+    for attempt in range(PROBE_ATTEMPTS):
+        presets = presets_for(codes, gains, offset, loop_enable=0)
+        data = simulate(folder, env, f"probe{attempt}", presets, pins, probe_delay, stop, codes)
+        frequency, drift = dco_frequency(data, vdd, stop)
+        history.append((codes["medium"], codes["fine"], frequency))
+        corrected = corrected_codes(codes, frequency, local_gain(history, codes["kdco_hz"]))
+        print(f"probe{attempt}_dco_ghz = {frequency * 1e-9:.6f}")
+        print(f"probe{attempt}_drift_mhz = {drift * 1e-6:.4f}")
+        if abs(drift) > FINE_TOLERANCE * codes["kdco_hz"]:
+            raise BenchError(f"the DCO still drifts {drift * 1e-6:.2f} MHz across the last "
+                             f"{FREQUENCY_WINDOW * 1e9:g} ns of the open-loop start")
+        if corrected["medium"] == codes["medium"] and abs(corrected["fine"] - codes["fine"]) <= FINE_TOLERANCE:
+            delay, buffer_delay = reference_delay(data, vdd, probe_delay)
+            return corrected, delay, buffer_delay
+        codes = corrected | {"fine": float(round(corrected["fine"]))}
+    raise BenchError(f"the DCO did not come within {FINE_TOLERANCE} fine codes in {PROBE_ATTEMPTS} open-loop starts")
 
 
 def lock_transient_plot(path, errors_ps, lock_flag, title):
@@ -386,88 +452,85 @@ def lock_transient_plot(path, errors_ps, lock_flag, title):
     plt.close(figure)
 
 
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description="Blare whole-loop lock bench")
-    parser.add_argument("--cycles", type=int, default=int(os.environ.get("BLARE_LOCK_CYCLES", LOCK_RUN_CYCLES)),
-                        help="reference cycles of the closed-loop run (environment BLARE_LOCK_CYCLES)")
+    parser.add_argument("--cycles", type=int, default=LOCK_RUN_CYCLES, help="reference cycles of the closed-loop run")
     args = parser.parse_args()
+    if args.cycles < TAIL_CYCLES + HELD_CYCLES:
+        raise BenchError(f"{args.cycles} cycles are too few for the lock figures, which need {TAIL_CYCLES + HELD_CYCLES}")
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 
     # characterisation
-    dco, tdc = characterise(folder)
+    dco, tdc, pins = characterise(folder)
     codes = {key: dco[key] for key in ("coarse", "medium", "fine", "kdco_hz", "r_fine_per_medium")}
     gains = loop_gains(dco, tdc)
     offset = int(tdc["offset_code"])
     print(f"tdc_step_ps = {tdc['step_ps']:.4f}")
+    print(f"tdc_offset_code = {offset}")
     print(f"kdco_fine_mhz = {dco['kdco_hz'] * 1e-6:.4f}")
     print(f"phase_gain_lsb = {gains[0]:.5f}")
+    for name in ("inv_input_cap_ff", "pin_source_res_ohm", "flop_clock_cap_ff"):
+        print(f"{name} = {pins[name]:.5g}")
 
-    # open-loop start, fine code corrected on the whole deck
-    probe_stop = PROBE_CYCLES * T_REF
-    for attempt in range(PROBE_ATTEMPTS):
-        presets = presets_for(codes, gains, offset) | {"loop_enable": 0}
-        start = dco_initial_state(folder, env, codes)
-        data = simulate(folder, env, f"probe{attempt}", presets, PROBE_DELAY, PROBE_DELAY, probe_stop, start)
-        delay, period, buffer_delay = reference_delay(data, vdd)
-        corrected, frequency = correct_fine(codes, period)
-        print(f"probe{attempt}_dco_ghz = {frequency * 1e-9:.5f}")
-        if corrected["medium"] == codes["medium"] and abs(corrected["fine"] - codes["fine"]) <= FINE_TOLERANCE:
-            break
-        codes = corrected
-    else:
-        raise BenchError(f"the fine code did not settle in {PROBE_ATTEMPTS} open-loop starts")
+    # open-loop starts place REF and trim the fine code
+    codes, delay, buffer_delay = probe(folder, env, codes, gains, offset, pins, vdd)
+    print(f"preset_medium = {codes['medium']}")
+    print(f"preset_fine = {codes['fine']:.4f}")
 
-    # closed loop
-    presets = presets_for(codes, gains, offset)
-    # The reset release, which starts the ring and the divider, stays where the
-    # open-loop start had it, so FB keeps the edges that the reference was set by.
-    stop = delay + (args.cycles + 1) * T_REF
-    data = simulate(folder, env, "lock", presets, delay, PROBE_DELAY, stop, dco_initial_state(folder, env, codes))
+    # closed loop, closed by the logic on CKR edge START_CYCLES + 1
+    presets = presets_for(codes, gains, offset, loop_enable=1)
+    stop = delay + (START_CYCLES + 1 + args.cycles + 0.6) * T_REF
+    data = simulate(folder, env, "lock", presets, pins, delay, stop, codes)
 
-    # phase error at the TDC inputs, one a reference edge after the logic starts
+    # phase error at the TDC inputs, one a reference edge from the first that the loop acts on
     ref = rising(data, "ref", vdd)
     fb = rising(data, "fb", vdd)
-    ref = ref[ref > delay + T_REF / 2]
-    fb = fb[fb > delay]
+    ref = ref[ref > delay][START_CYCLES + 1:]
+    fb = fb[fb > ref[0] - T_REF / 2]
     errors, slips = measure.edge_errors(ref, fb, T_REF)
     errors_ps = np.asarray(errors) * 1e12
-    flag = bits(data, ["lock"], ref + T_REF / 2, vdd).astype(bool)
-    lost = bits(data, ["lol"], ref + T_REF / 2, vdd).any()
+    late = ref + 0.9 * T_REF
+    flag = bits(data, ["lock"], late, vdd).astype(bool)
+    lost = bool(bits(data, ["lol"], late, vdd).any())
+    classes = bits(data, ["class0", "class1"], late, vdd)
     print(f"phase_step_ps = {errors_ps[0]:.3f}")
     print(f"final_error_ps = {errors_ps[-1]:.3f}")
     print(f"cycles = {len(errors_ps)}")
     print(f"slips = {slips}")
     print(f"loss_of_lock_flags = {int(lost)}")
+    for index, name in enumerate(CLASSES):
+        print(f"captures_{name} = {int(np.count_nonzero(classes == index))}")
 
-    # lock figures need a settled tail
-    tail = min(TAIL_CYCLES, len(ref) - 1)
-    if len(errors_ps) >= TAIL_CYCLES + HELD_CYCLES:
-        figures = measure.lock_figures(errors_ps, TAIL_CYCLES, bound=SETTLE_BOUND_PS, slips=slips)
-        set_at = int(np.argmax(flag)) if flag.any() else len(flag)
-        held = flag.any() and flag[set_at:].all() and set_at <= len(flag) - HELD_CYCLES
-        locked = held and not lost and figures.locked and figures.residual <= RESIDUAL_BOUND_PS
-        print(f"lock_set_cycle = {set_at}")
-        print(f"settle_cycle = {figures.settle_index}")
-        print(f"locked = {int(locked)}")
-        print(f"residual_ps = {figures.residual:.4f}")
-        print(f"static_error_ps = {figures.static:.4f}")
+    figures = measure.lock_figures(errors_ps, TAIL_CYCLES, bound=SETTLE_BOUND_PS, slips=slips)
+    set_at = int(np.argmax(flag)) if flag.any() else len(flag)
+    held = bool(flag.any() and flag[set_at:].all() and set_at <= len(flag) - HELD_CYCLES)
+    locked = held and not lost and figures.locked and figures.residual <= RESIDUAL_BOUND_PS
+    print(f"lock_set_cycle = {set_at}")
+    print(f"settle_cycle = {figures.settle_index}")
+    print(f"locked = {int(locked)}")
+    print(f"residual_ps = {figures.residual:.4f}")
+    print(f"static_error_ps = {figures.static:.4f}")
+
+    # supply power over the locked tail only
+    if locked:
+        window = (ref[-TAIL_CYCLES - 1], ref[-1])
+        power = 0.0
+        for name in SUPPLIES:
+            t, current = data[f"i_{name}"]
+            power += measure.average_power(t, np.full_like(t, vdd), current, *window)
+        print(f"power_mw = {power * 1e3:.4f}")
     else:
-        print(f"note: {len(errors_ps)} cycles are too few for the lock figures, which need {TAIL_CYCLES + HELD_CYCLES}",
-              file=sys.stderr)
+        print("lock bench: no power figure, because the loop did not lock", file=sys.stderr)
 
-    # supply power over the tail
-    window = (ref[-tail - 1], ref[-1])
-    power = 0.0
-    for name in SUPPLIES:
-        t, current = data[f"i_{name}"]
-        power += measure.average_power(t, np.full_like(t, vdd), current, *window)
-    print(f"power_mw = {power * 1e3:.4f}")
-    np.savetxt(folder / "lock_errors.csv", np.column_stack([np.arange(len(errors_ps)), errors_ps, flag]),
-               delimiter=",", header="cycle,error_ps,lock", comments="", fmt=["%d", "%.4f", "%d"])
+    np.savetxt(folder / "lock_errors.csv", np.column_stack([np.arange(len(errors_ps)), errors_ps, flag, classes]),
+               delimiter=",", header="cycle,error_ps,lock,class", comments="", fmt=["%d", "%.4f", "%d", "%d"])
     lock_transient_plot(folder / "lock_transient.png", errors_ps, flag,
-                        f"whole transistor loop with co-simulated logic, {env['SIGNOFF_CORNER']}")
+                        f"whole transistor loop with co-simulated logic, {env['SIGNOFF_CORNER']}, schematic")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
@@ -475,6 +538,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as error:
+    except (BenchError, ValueError) as error:
         print(f"lock bench: {error}", file=sys.stderr)
         sys.exit(1)

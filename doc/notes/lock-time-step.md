@@ -1,3 +1,5 @@
 # Time step of the whole-loop deck
 
-At a 4 ps maximum step the whole deck stopped with "timestep too small" about 7 ns into the open-loop start, at a stack node of the TDC coupling gate. With a 3 ps maximum step (67 points a DCO cycle) trapezoidal integration ran the same start cleanly, and so did Gear at 4 ps. The lock deck keeps trapezoidal integration and a 3 ps step, which costs about 10 % more CPU than Gear.
+At a 4 ps maximum step the whole deck stopped with "timestep too small" about 7 ns into the open-loop start, at a stack node of the TDC coupling gate. With a 3 ps maximum step (67 points a DCO cycle) trapezoidal integration ran that start cleanly.
+
+Once the loop held FB within about 3 ps of REF, the first closed-loop run at typical with the gate-reset TDC stopped at 100.8 ns with "timestep too small, cause unrecorded", on the REF edge of the thirtieth reference cycle. Newton had converged, so the step was cut by the truncation error estimate, which trapezoidal integration drives down when the arbiter resolves two edges a few picoseconds apart. The same deck ran past 112 ns with Gear integration at 3 ps (5.5 CPU-s a nanosecond) and with trapezoidal integration at 2.5 ps (6.3 CPU-s a nanosecond). The lock deck now uses Gear at 3 ps, and a run that still stops on a short step is rerun once at 2.5 ps, with a line on stderr that says so.

@@ -33,14 +33,14 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - critical
      - A recirculating pulse longer than its lap latches the ring, so only about 46 of 128 codes could convert.
      - 48 codes in three laps of 16 stages. A stage delays about six LSB and shrinks one, and LAP reaching 3 or DONE low saturates the code with the arbiter's sign.
-     - tdc bench ramp past full scale at every corner (figure saturation_ok), row tdc_step.
-     - covered
+     - tdc bench ramp past full scale to +-1.5 ns at every corner: every capture past full scale saturated with the arbiter's sign, or the bench fails. Row tdc_step.
+     - fixed; shown at typical, slow and fast by the tdc bench in CI, and at slow-cold outside CI (doc/notes)
    * - R4
      - critical
      - A 3:1 coarse bank cannot cover the 1.96 PVT spread, the capacitor spread and the output span, so the search ends on code 0 or 31.
      - The coarse bank covers at least 4:1 with the medium bank at mid code.
-     - Rows dco_fmin and dco_fmax at -40 and 125 C at every corner.
-     - covered
+     - Rows dco_fmin and dco_fmax at -40 and 125 C at every corner, and the crossing runs outside CI.
+     - rows met at every corner in CI; the crossing runs are open (pending corner_crossings)
    * - R5
      - critical
      - A medium bank of +-15 % cannot follow the temperature drift, so the loop slips near 103 C at ff, N = 14.
@@ -64,13 +64,13 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - In a sign-magnitude TDC the zero code is two LSB wide, so its DNL is +1 before mismatch.
      - Mid-tread code with an integer offset register and an offset pulse half an LSB off a code edge (see S4), fins sized for 0.15 LSB sigma.
      - tdc bench ramp with codes on both sides of zero (row tdc_dnl_nominal), row tdc_dnl_mismatch.
-     - covered for the nominal curve, open for mismatch (tdc_mismatch bench)
+     - open: the nominal DNL misses 1 LSB at fast (stretch row tdc_dnl_nominal) and the tdc_mismatch bench is not built
    * - R9
      - major
      - A conversion at the reference rate lasts 3.2 ns, so the planned TDC minutes buy less than one conversion a code.
      - Conversions spaced 1.5 ns apart, at most 300 to a worker, the model takes only gain, offset and range from a short ramp.
-     - Each bench prints its CPU time (cpu_s), and the CI run lists them.
-     - covered
+     - Each bench prints its CPU time (cpu_s), the CI run lists them, and no single run exceeds 30 minutes.
+     - CPU times are printed; conversions now run at the reference period, as the loop runs them, and the tdc bench's CPU time a corner is given in the results record
    * - S1
      - major
      - At slow with N = 18 the medium binary search tries code 192 and drives the DCO to 8 or 9 GHz, beyond the divider's 7.3 GHz. The divider drops edges, the count reads low and the search climbs to 255.
@@ -95,3 +95,104 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The decoder forms the mid-tread code sign (raw - offset) with an integer offset register, so the zero code and its neighbours are one LSB wide.
      - Decoder cases in the logic tests, tdc bench DNL across zero. Bandwidth measured with a small signal and noise present is for the model bench.
      - fixed in the decoder, bandwidth check open (model)
+
+
+2 Findings of the first-loop review
+===================================
+
+The first transistor loop was reviewed as built: its netlists, benches, logic, measurement code and CI. The findings below give the failing case, the fix and its status in this build. The status names the run or test that shows it, and a finding not yet closed stands on the pending list.
+
+.. list-table:: First-loop review findings
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - L1
+     - critical
+     - The lock row could not be met in CI: 24 cycles were run, the figures needed 36 and the lock flag 64 consecutive cycles.
+     - The lock window is a register, programmed to 16. The phase step is 20 ps. The deck's cost is cut (L2) and the loop closes four cycles after the start, so settling and the 32-cycle tail run in about 30 CPU-minutes.
+     - fixed: the lock bench in CI prints locked, residual_ps and cpu_s (results record)
+   * - L2
+     - critical
+     - The kit pin inverters and the serializer flip-flops, with their parasitic networks, took most of the deck's cost.
+     - In the lock deck they are replaced by their input capacitance, hold resistance and delays, measured at the corner against the real cells by benches/lock/pin_loads.py, which also checks each replacement.
+     - fixed: cost by part in doc/notes/lock-run-cost.md, 4.7 CPU-s a nanosecond with both replaced
+   * - L3
+     - critical
+     - Keepers whose sources were RST joined RST to ground after a capture that set sampler 9 (LIMIT), so the TDC stuck. The first capture after start had no reset before it.
+     - Reset through gates only in the arbiter and the samplers, LIMIT removed, RST held while the logic holds the divider in reset, and the logic ignores the first capture after reset or enable.
+     - fixed: tdc bench through refbuf and tdc_reset at every corner, whole-deck lock run, cocotb cases of the first capture; doc/notes/lock-wrong-codes.md corrected
+   * - L4
+     - critical
+     - The decoder accepted any sampler pattern, and DONE low meant both saturated and no conversion.
+     - Every capture is classed valid, saturated, no conversion or corrupt; the filter holds on the last two, and every class is counted.
+     - fixed: cocotb cases of every class and of the captured sampler words
+   * - L5
+     - critical
+     - A ring latched past full scale left no sampler set, which decoded to a small code of the wrong sign.
+     - That word is saturated with the arbiter's sign, and RST clears a latched ring from two points of the lap.
+     - fixed: tdc bench to +-1.5 ns at every corner, cocotb case of the latched-ring word
+   * - L6
+     - major
+     - The lock bench printed power from a run that did not lock, and a co-simulation error left frozen outputs and figures.
+     - Power is measured over the locked tail only; every simulation log is checked for error lines and for the logic's presets line.
+     - fixed: tests/test_simlog.py with planted error lines
+   * - L7
+     - major
+     - The tdc bench did not drive the TDC through the loop's reset path, and invalid conversions stayed in the data.
+     - The bench drives refbuf and tdc_reset at the reference period, fails on any invalid conversion inside the range and reports missing codes and its DNL resolution.
+     - partly fixed: the DNL resolution of 0.2 LSB over the codes used in lock is not reached (pending tdc_dnl_resolution)
+   * - L8
+     - major
+     - The bench's Python decoder and the RTL disagreed.
+     - blare/logic.py is the bit-true copy of the RTL, compared with it in cocotb.
+     - fixed: the tdc bench classes every capture with blare/logic.py, and the cocotb benches compare it with the RTL on every captured word
+   * - L9
+     - major
+     - The medium carry chattered on alternating full-scale codes, and r was a fixed preset.
+     - The carry is decided on the integrator and a rail flag is added.
+     - partly fixed: r is not yet re-estimated after a carry (pending medium_step_update)
+   * - L10
+     - major
+     - The samplers are static set and clear latches, not the TSPC flops that the specification names.
+     - TSPC samplers with a keeper and a gate-only reset.
+     - open (pending tdc_sampler_tspc)
+   * - L11
+     - major
+     - The offset pulse comes from a device charging a fixed capacitor, so its fraction of an LSB, and the zero-code width, move with the corner.
+     - Offset delay from line stages, and the zero-code width in the model.
+     - open (pending tdc_offset_line_stages)
+   * - L12
+     - major
+     - The DCO banks span 36 to 1 in range and the medium bank far more than a coarse step.
+     - Fit the model to every medium step and let the ramp rows judge; re-proportion the banks if they fail.
+     - open (pending dco_bank_proportions); the bank bias was changed for settling (doc/notes/dco-bank-settling.md)
+   * - L13
+     - major
+     - No result was recorded in the repository.
+     - tools/results.py writes doc/results.md from signoff's report, with the commit that it ran on.
+     - fixed: doc/results.md
+   * - L14
+     - major
+     - This record called items covered that were not.
+     - Criteria restored and statuses made true, and this table added.
+     - fixed
+   * - L15
+     - major
+     - The DNL extractor accepts a code that runs backwards inside the ramp.
+     - Such a code is an error naming its input, and the bench counts such conversions.
+     - partly fixed: the tdc bench counts such codes (backward_codes); the extractor does not reject them yet (pending dnl_backwards_codes)
+   * - L16
+     - minor
+     - .ci/run stopped on a missing tool that Debian packages, and did not check the kit or ivlng.
+     - Missing tools are installed with apt, and a missing kit or shim fails with a clear message.
+     - fixed: .ci/run
+   * - L17
+     - minor
+     - Some measurement tests miss orders and inputs.
+     - Add them.
+     - open (pending measure_test_orders)

@@ -70,6 +70,11 @@ test: pytest signoff
 lock: all
 	signoff sim signoff/blare.toml lock --corner typical
 
+# Results record of the last whole run, for the commit it ran on
+.PHONY: record
+record:
+	$(PYTHON) tools/results.py --report $(BUILD)/signoff/blare --commit $$(git rev-parse --short HEAD) --out doc/results.md
+
 # ---------------------------------------------------------------------------
 # Logic
 # ---------------------------------------------------------------------------

@@ -87,7 +87,9 @@ class Linearity:
 def dnl_inl(inputs_ps, codes, code_min=None, code_max=None):
     """DNL and INL in LSB from a ramp of input intervals and its codes.
 
-    Every code between the lowest and highest code seen is interior. The two
+    The codes must not fall as the input rises: a code that runs back below
+    the one before it is an error that names its input. Every code between
+    the lowest and highest code seen is interior. The two
     end codes are cut off by the ramp, so they are dropped. A missing interior
     code has zero width and DNL -1, and is listed in missing_codes.
 
@@ -107,6 +109,11 @@ def dnl_inl(inputs_ps, codes, code_min=None, code_max=None):
         raise ValueError(f"code {codes.min()} is below the range minimum {code_min}")
     if code_max is not None and codes.max() > code_max:
         raise ValueError(f"code {codes.max()} is above the range maximum {code_max}")
+    falls = np.flatnonzero(np.diff(codes) < 0)
+    if len(falls):
+        k = int(falls[0])
+        raise ValueError(f"code {codes[k + 1]} at input {inputs[k + 1]:g} ps runs back below code {codes[k]}"
+                         f" at {inputs[k]:g} ps ({len(falls)} such falls in the ramp)")
 
     low, high = int(codes.min()), int(codes.max())
     interior = np.arange(low + 1, high)
@@ -136,6 +143,24 @@ def dnl_inl(inputs_ps, codes, code_min=None, code_max=None):
         worst_inl=float(np.max(np.abs(inl))),
         missing_codes=missing,
     )
+
+
+def fitted_step(inputs_ps, codes):
+    """LSB in ps from the least-squares slope of code against input interval.
+
+    A slope that is not positive means the code falls as the error rises,
+    which is a swapped sign, so it raises.
+    """
+    inputs = _finite_vector(inputs_ps, "input intervals")
+    codes = _finite_vector(codes, "codes")
+    if len(codes) != len(inputs):
+        raise ValueError(f"{len(inputs)} inputs but {len(codes)} codes")
+    if len(inputs) < 3 or np.ptp(inputs) == 0:
+        raise ValueError("a slope needs at least three conversions at two or more intervals")
+    slope = np.polyfit(inputs, codes, 1)[0]
+    if not slope > 0:
+        raise ValueError(f"code falls with the error (slope {slope:.4g} codes/ps)")
+    return float(1 / slope)
 
 
 # ---------------------------------------------------------------------------
@@ -219,6 +244,33 @@ def lock_figures(errors, tail=32, *, bound, slips=0):
 
     locked = settle_index <= len(errors) - tail and slips == 0 and not np.any(np.isnan(errors))
     return LockFigures(residual=residual, static=static, settle_index=settle_index, locked=bool(locked))
+
+
+class LockFlag(NamedTuple):
+    set_at: int
+    held: bool
+
+
+def lock_flag_held(flag, held_cycles):
+    """Cycle at which the lock flag first sets, and whether it is held.
+
+    flag holds the lock flag once a reference cycle, 0 or 1. It is held when
+    it sets, never drops after that, and is set in at least the last
+    held_cycles cycles. set_at is len(flag) when it never sets.
+    """
+    try:
+        flag = np.asarray(flag, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("lock flag is not numeric") from None
+    if flag.ndim != 1 or len(flag) == 0:
+        raise ValueError("lock flag must be a non-empty one-dimensional sequence")
+    if not np.all((flag == 0) | (flag == 1)):
+        raise ValueError("lock flag holds a value other than 0 or 1")
+    held_cycles = _count(held_cycles, "held_cycles", 1, len(flag))
+    flag = flag.astype(bool)
+    set_at = int(np.argmax(flag)) if flag.any() else len(flag)
+    held = bool(flag.any() and flag[set_at:].all() and set_at <= len(flag) - held_cycles)
+    return LockFlag(set_at=set_at, held=held)
 
 
 # ---------------------------------------------------------------------------

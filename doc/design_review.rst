@@ -185,7 +185,7 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
      - major
      - The DNL extractor accepts a code that runs backwards inside the ramp.
      - Such a code is an error naming its input, and the bench counts such conversions.
-     - partly fixed: the tdc bench counts such codes (backward_codes); the extractor does not reject them yet (pending dnl_backwards_codes)
+     - fixed: the extractor refuses a code that runs back below the one before it and names its input (tests/test_measure.py, both ends of the ramp); the tdc bench prints backward_codes and fails when one falls inside the span of its DNL
    * - L16
      - minor
      - .ci/run stopped on a missing tool that Debian packages, and did not check the kit or ivlng.
@@ -194,5 +194,5 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
    * - L17
      - minor
      - Some measurement tests miss orders and inputs.
-     - Add them.
-     - open (pending measure_test_orders)
+     - Add them. The lock-held logic and the TDC bench's slope fit move into blare/measure.py so that they can be tested.
+     - fixed: tests/test_measure.py (worst INL of either sign, the farther FB edge first and either order of two candidates, lock_flag_held, fitted_step), tests/test_dco.py (frequency_range out of order) and tests/test_dco_levels.py (the dco bench's code-to-bit levels)

@@ -77,6 +77,14 @@ def test_range():
     assert high == pytest.approx(4.0e9 + 31 * MID_STEP + 150e6)
 
 
+def test_range_in_any_order():
+    # the lowest and highest points sit in the middle of the table
+    rows = [(9, 128, 32, 5.0e9), (2, 0, 0, 3.1e9), (20, 255, 64, 9.7e9), (30, 128, 32, 9.0e9), (0, 255, 64, 3.5e9)]
+    for order in (rows, rows[::-1]):
+        low, high = dco.frequency_range(dco.tuning_table(order))
+        assert (low, high) == (pytest.approx(3.1e9), pytest.approx(9.7e9))
+
+
 def test_code_step_either_order():
     table = dco.tuning_table([(5, 120, 32, 5.00e9), (5, 136, 32, 5.24e9)])
     assert dco.code_step(table, (5, 120, 32), (5, 136, 32)) == pytest.approx(15e6)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from blare.measure import average_power, dnl_inl, edge_errors, lock_figures
+from blare.measure import average_power, dnl_inl, edge_errors, fitted_step, lock_figures, lock_flag_held
 
 GRID_PS = 0.01
 LSB_POINTS = 300
@@ -79,6 +79,32 @@ def test_worst_dnl_either_end_either_sign(position, sign):
     assert result.dnl[other] == pytest.approx((1 - 0.2 * sign) / step - 1, abs=1e-9)
     assert result.worst_dnl == pytest.approx(abs((1 + 0.6 * sign) / step - 1), abs=1e-9)
     assert int(np.argmax(np.abs(result.dnl))) == position
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_inl_either_sign(sign):
+    # a wide code early lifts the INL, a narrow one later brings it back
+    widths = np.ones(20)
+    widths[4] = 1 + 0.8 * sign
+    widths[14] = 1 - 0.3 * sign
+    result = dnl_inl(*ramp(widths))
+
+    step = 1 + 0.5 * sign / 20
+    peak = 5 * (1 / step - 1) + 0.8 * sign / step
+    assert result.inl[4] == pytest.approx(peak, abs=1e-9)
+    assert result.worst_inl == pytest.approx(abs(peak), abs=1e-9)
+    assert int(np.argmax(np.abs(result.inl))) == 4
+    assert np.sign(result.inl[4]) == sign
+
+
+@pytest.mark.parametrize("where", [3, 20])
+def test_code_running_back_is_refused(where):
+    inputs, codes = ramp(np.ones(12))
+    crossing = int(np.flatnonzero(codes == where // 3 + 2)[0])
+    codes = codes.copy()
+    codes[crossing + 5] -= 1
+    with pytest.raises(ValueError, match=f"at input {inputs[crossing + 5]:g} ps runs back"):
+        dnl_inl(inputs, codes)
 
 
 def test_missing_code_reported():
@@ -181,6 +207,22 @@ def test_edge_errors_extra_fb_edge():
     fb = np.sort(np.append(REF + 3e-12, REF[4] + 0.4 * PERIOD))
     errors, slips = edge_errors(REF, fb, PERIOD)
     assert errors == pytest.approx(np.full(10, 3e-12), abs=1e-18)
+    assert slips == 1
+
+
+def test_edge_errors_extra_fb_edge_farther_first():
+    # the extra edge comes before the true one and is farther from REF
+    fb = np.sort(np.append(REF + 3e-12, REF[4] - 0.4 * PERIOD))
+    errors, slips = edge_errors(REF, fb, PERIOD)
+    assert errors == pytest.approx(np.full(10, 3e-12), abs=1e-18)
+    assert slips == 1
+
+
+@pytest.mark.parametrize("near, far", [(2e-12, -9e-12), (-2e-12, 9e-12)])
+def test_edge_errors_nearest_of_two_either_order(near, far):
+    fb = np.sort(np.concatenate((REF + near, [REF[6] + far])))
+    errors, slips = edge_errors(REF, fb, PERIOD)
+    assert errors == pytest.approx(np.full(10, near), abs=1e-18)
     assert slips == 1
 
 
@@ -293,6 +335,79 @@ def test_lock_figures_missing_edge_before_tail():
 def test_lock_figures_garbled_input(errors, tail, bound, slips):
     with pytest.raises(ValueError):
         lock_figures(errors, tail=tail, bound=bound, slips=slips)
+
+
+# ---------------------------------------------------------------------------
+# lock_flag_held
+# ---------------------------------------------------------------------------
+
+def test_lock_flag_set_and_held():
+    flag = [0] * 10 + [1] * 20
+    assert lock_flag_held(flag, 4) == (10, True)
+
+
+def test_lock_flag_dropped_after_setting():
+    flag = [0] * 10 + [1] * 8 + [0] + [1] * 11
+    set_at, held = lock_flag_held(flag, 4)
+    assert set_at == 10
+    assert not held
+
+
+@pytest.mark.parametrize("flag, set_at", [([0] * 30, 30), ([0] * 27 + [1] * 3, 27)])
+def test_lock_flag_never_or_too_late(flag, set_at):
+    assert lock_flag_held(flag, 4) == (set_at, False)
+
+
+def test_lock_flag_exactly_held_cycles():
+    assert lock_flag_held([0] * 26 + [1] * 4, 4) == (26, True)
+
+
+def test_lock_flag_boolean_input():
+    assert lock_flag_held(np.array([False, True, True, True]), 3) == (1, True)
+
+
+@pytest.mark.parametrize(
+    "flag, held_cycles",
+    [([], 4), ([0, 1, 2, 1], 2), ([0, 1, np.nan, 1], 2), ([[0, 1], [1, 1]], 1), ([0, 1, 1], 0), ([0, 1, 1], 4),
+     ([0, 1, 1], 1.5), (["a", "b"], 1)],
+)
+def test_lock_flag_garbled_input(flag, held_cycles):
+    with pytest.raises(ValueError):
+        lock_flag_held(flag, held_cycles)
+
+
+# ---------------------------------------------------------------------------
+# fitted_step
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lsb", [2.2, 4.4])
+def test_fitted_step_known_answer(lsb):
+    inputs = np.linspace(-33, 33, 661)
+    codes = np.floor(inputs / lsb) + 7
+    assert fitted_step(inputs, codes) == pytest.approx(lsb, rel=0.01)
+
+
+def test_fitted_step_order_of_conversions():
+    inputs = np.linspace(-20, 20, 201)
+    codes = np.floor(inputs / 2.5)
+    order = np.random.default_rng(3).permutation(len(inputs))
+    assert fitted_step(inputs[order], codes[order]) == pytest.approx(fitted_step(inputs, codes), rel=1e-12)
+
+
+def test_fitted_step_refuses_swapped_sign():
+    inputs = np.linspace(-20, 20, 201)
+    with pytest.raises(ValueError, match="falls"):
+        fitted_step(inputs, -np.floor(inputs / 2.5))
+
+
+@pytest.mark.parametrize(
+    "inputs, codes",
+    [([], []), ([1.0, 2.0], [0, 1]), ([1.0, 2.0, 3.0], [0, 1]), ([1.0, 1.0, 1.0], [0, 1, 2]),
+     ([1.0, np.nan, 3.0], [0, 1, 2]), ([1.0, 2.0, 3.0], ["a", "b", "c"]), ([1.0, 2.0, 3.0], [0, 0, 0])],
+)
+def test_fitted_step_garbled_input(inputs, codes):
+    with pytest.raises(ValueError):
+        fitted_step(inputs, codes)
 
 
 # ---------------------------------------------------------------------------

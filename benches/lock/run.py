@@ -507,8 +507,7 @@ def main():
         print(f"captures_{name} = {int(np.count_nonzero(classes == index))}")
 
     figures = measure.lock_figures(errors_ps, TAIL_CYCLES, bound=SETTLE_BOUND_PS, slips=slips)
-    set_at = int(np.argmax(flag)) if flag.any() else len(flag)
-    held = bool(flag.any() and flag[set_at:].all() and set_at <= len(flag) - HELD_CYCLES)
+    set_at, held = measure.lock_flag_held(flag, HELD_CYCLES)
     locked = held and not lost and figures.locked and figures.residual <= RESIDUAL_BOUND_PS
     print(f"lock_set_cycle = {set_at}")
     print(f"settle_cycle = {figures.settle_index}")

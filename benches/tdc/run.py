@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from blare.logic import FULL_SCALE, SATURATED, VALID, classify  # noqa: E402
+from blare.measure import dnl_inl, fitted_step  # noqa: E402
 from blare.tdc_code import read_raw  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -302,12 +303,11 @@ def gain(env, workers, rng):
     used = [row for row in rows if decoded(row, offset).kind == VALID]
     if len(used) < GAIN_CONVERSIONS // 2:
         raise RuntimeError(f"only {len(used)} valid conversions of {len(rows)} around zero")
-    codes = np.array([decoded(row, offset).code for row in used], dtype=float)
-    inputs = np.array([row["error_ps"] for row in used])
-    slope = np.polyfit(inputs, codes, 1)[0]
-    if slope <= 0:
-        raise RuntimeError(f"code falls with the error (slope {slope:.3f} codes/ps)")
-    return {"step_ps": 1 / slope, "offset_code": offset, "rows": rows}
+    try:
+        step = fitted_step([row["error_ps"] for row in used], [decoded(row, offset).code for row in used])
+    except ValueError as error:
+        raise RuntimeError(f"gain ramp: {error}") from None
+    return {"step_ps": step, "offset_code": offset, "rows": rows}
 
 
 def smallest_raw(rows, within_ps):
@@ -384,12 +384,15 @@ def judge(rows, offset, step_ps):
         elif size >= outer and not right:
             wrong.append(row)
 
-    # valid codes that fall as the error rises
-    ordered = sorted((row for row in rows if decoded(row, offset).kind == VALID and abs(row["error_ps"]) < outer),
-                     key=lambda row: row["error_ps"])
-    codes = [decoded(row, offset).code for row in ordered]
-    backward = [row for row, before, after in zip(ordered[1:], codes, codes[1:]) if after < before]
+    backward = runs_back([row for row in rows if abs(row["error_ps"]) < outer], offset)
     return invalid, wrong, backward
+
+
+def runs_back(rows, offset):
+    """Valid conversions whose code falls below the one before it as the error rises."""
+    ordered = sorted((row for row in rows if decoded(row, offset).kind == VALID), key=lambda row: row["error_ps"])
+    codes = [decoded(row, offset).code for row in ordered]
+    return [row for row, before, after in zip(ordered[1:], codes, codes[1:]) if after < before]
 
 
 def reach(rows, offset, step_ps):
@@ -487,8 +490,6 @@ def main():
         print(f"tdc bench: {error}", file=sys.stderr)
         return 1
 
-    from blare.measure import dnl_inl
-
     # valid conversions of the fine span, gain ramp included
     rows = measured["rows"] + swept
     try:
@@ -501,7 +502,9 @@ def main():
     try:
         linearity = dnl_inl([row["error_ps"] for row in dense], [decoded(row, offset).code for row in dense])
     except ValueError as error:
+        # a code that runs back leaves the DNL undefined, so the count is printed and the bench fails
         print(f"tdc bench: {error}", file=sys.stderr)
+        print(f"backward_codes = {len(runs_back(dense, offset))}")
         return 1
 
     try:

@@ -26,6 +26,17 @@ def _finite_vector(values, what):
     return array
 
 
+def _cycle_sequence(values, what):
+    """One value a reference cycle; NaN and infinity are left to the caller."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} are not numeric") from None
+    if array.ndim != 1 or len(array) == 0:
+        raise ValueError(f"{what} must be a non-empty one-dimensional sequence")
+    return array
+
+
 def _increasing_vector(values, what):
     array = _finite_vector(values, what)
     stalled = np.diff(array) <= 0
@@ -220,12 +231,7 @@ def lock_figures(errors, tail=32, *, bound, slips=0):
     residual is undefined, so it raises. settle_index is len(errors) when the
     last error is itself outside the bound.
     """
-    try:
-        errors = np.asarray(errors, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError("errors are not numeric") from None
-    if errors.ndim != 1 or len(errors) == 0:
-        raise ValueError("errors must be a non-empty one-dimensional sequence")
+    errors = _cycle_sequence(errors, "errors")
     if np.any(np.isinf(errors)):
         raise ValueError("errors hold an infinite value")
     tail = _count(tail, "tail", 1, len(errors))
@@ -258,12 +264,7 @@ def lock_flag_held(flag, held_cycles):
     it sets, never drops after that, and is set in at least the last
     held_cycles cycles. set_at is len(flag) when it never sets.
     """
-    try:
-        flag = np.asarray(flag, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError("lock flag is not numeric") from None
-    if flag.ndim != 1 or len(flag) == 0:
-        raise ValueError("lock flag must be a non-empty one-dimensional sequence")
+    flag = _cycle_sequence(flag, "lock flag")
     if not np.all((flag == 0) | (flag == 1)):
         raise ValueError("lock flag holds a value other than 0 or 1")
     held_cycles = _count(held_cycles, "held_cycles", 1, len(flag))

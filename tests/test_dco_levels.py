@@ -2,22 +2,11 @@
 # test_dco_levels.py   Tests of the dco bench's code-to-bit levels
 # ---------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from bench_module import load
 
-
-def load():
-    spec = importlib.util.spec_from_file_location("dco_bench", ROOT / "benches" / "dco" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-levels = load().levels
+levels = load("dco_bench", "benches", "dco", "run.py").levels
 
 
 def test_levels_known_point():

@@ -2,24 +2,15 @@
 # test_pin_loads.py   Tests of the kit pin load arithmetic
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from bench_module import load
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("pin_loads", ROOT / "benches" / "lock" / "pin_loads.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pins = load()
+pins = load("pin_loads", "benches", "lock", "pin_loads.py")
 VDD = 0.7
 PS = 1e-12
 FF = 1e-15

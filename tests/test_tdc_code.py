@@ -2,25 +2,18 @@
 # test_tdc_code.py   Raw reading and TDC bench figures
 # ---------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from blare.logic import samples_for
 from blare.tdc_code import read_raw
-
-ROOT = Path(__file__).resolve().parents[1]
+from bench_module import load
 OFFSET = 7
 STEP = 2.0
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("tdc_bench", ROOT / "benches" / "tdc" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("tdc_bench", "benches", "tdc", "run.py")
 
 
 # ---------------------------------------------------------------------------

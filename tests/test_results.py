@@ -22,6 +22,12 @@ def test_every_row_and_printed_figure_is_recorded():
     assert "not a figure" not in text
 
 
+def test_stretch_row_takes_its_status_from_the_note():
+    text = record(CASE, "0123abc", "signoff/blare.toml")
+    assert ("| static_phase_error | typical | 3.9164 | ps | schematic "
+            "| stretch row, missed on the schematic: 3.9164 ps (at most 3) at typical |") in text
+
+
 def test_rows_keep_the_order_of_the_report():
     text = record(CASE, "0123abc", "signoff/blare.toml")
     assert text.index("| dco_fmin |") < text.index("| lock_typical |")

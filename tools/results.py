@@ -54,11 +54,23 @@ def read_values(folder):
     return rows
 
 
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (.+)$")
+
+
 def row_status(report):
-    """Status and pending reason of each spec item, by row and place."""
+    """Status and pending reason of each spec item, by row and place.
+
+    A stretch row is not an item: signoff says how it went in a note that
+    starts "stretch row NAME,", and the rest of that note is its status.
+    """
+    spec = report["checks"].get("spec", {})
     status = {}
-    for item in report["checks"].get("spec", {}).get("items", []):
+    for item in spec.get("items", []):
         status[item["name"]] = (item.get("status", ""), item.get("pending", ""))
+    for note in spec.get("notes", []):
+        match = STRETCH_NOTE.match(str(note))
+        if match and match[1] not in status:
+            status[match[1]] = (f"stretch row, {match[2]}", "")
     return status
 
 

@@ -92,4 +92,6 @@ The review of the first loop measured 193, 133, 133 and 85 CPU-s for the first f
 
 ## 5 Lock bench length
 
-A lock run of 58 reference cycles is 186 ns. At the median rate of the replaced deck it takes 15 CPU-minutes, and 23 at the highest rate seen, so it fits the 35 CPU-minutes of the lock run with both replacements. The open-loop starts of the bench (9.6 ns each, one to four) add 1 to 5 CPU-minutes at the same rates. With one replacement only, the same run takes 25 to 27 CPU-minutes at the median and 35 at the highest rate, and as it stands 45 at the median and 52 at the highest, so the lock bench must use both. These rates are from open-loop runs. A closed loop switches fine bits once a reference cycle, which was not timed.
+A lock run of 58 reference cycles is 186 ns. At the median rate of the replaced deck it takes 15 CPU-minutes, and 23 at the highest rate seen, so it fits the 35 CPU-minutes of the lock run with both replacements. The open-loop starts of the bench (9.6 ns each, one to four) add 1 to 5 CPU-minutes at the same rates. With one replacement only, the same run takes 25 to 27 CPU-minutes at the median and 35 at the highest rate, and as it stands 45 at the median and 52 at the highest, so the lock bench must use both. These rates are from open-loop runs with trapezoidal integration.
+
+The lock bench as it runs in CI (gear integration, 3 ps maximum step, both replacements) was timed in the CI run of commit 6ad6845 at typical. Its closed-loop run covers 198.7 ns, 57 reference cycles after the start, and ngspice reported 1,100 s of analysis: 67,531 accepted and 1,219 rejected time points, 260,501 Newton iterations (3.9 a point) on 1,998 equations, which is 5.5 CPU-s a nanosecond. Each open-loop start of 20.8 ns took about 154 s (7.4 CPU-s a nanosecond, the start-up transient included). The whole bench, with the DCO and TDC characterisation, the pin loads and two starts, printed cpu_s = 1607, within the 35 CPU-minutes set above.

@@ -42,6 +42,24 @@ def _code(value, what, count):
     return int(value)
 
 
+def bank_levels(coarse, medium, fine, enable=1):
+    """Logic level of every DCO control input, in the order of the DCO's ports.
+
+    EN, then coarse C0 to C4 and medium M0 to M7 in binary with bit 0 first,
+    then the fine bank F0 to F63 as a thermometer: F0 to F(fine-1) are set.
+    """
+    coarse = _code(coarse, "coarse", COARSE_CODES)
+    medium = _code(medium, "medium", MEDIUM_CODES)
+    fine = _code(fine, "fine", FINE_CODES)
+    if enable not in (0, 1):
+        raise ValueError(f"enable must be 0 or 1, not {enable!r}")
+    levels = {"EN": int(enable)}
+    levels |= {f"C{i}": (coarse >> i) & 1 for i in range(5)}
+    levels |= {f"M{i}": (medium >> i) & 1 for i in range(8)}
+    levels |= {f"F{i}": int(i < fine) for i in range(FINE_CODES - 1)}
+    return levels
+
+
 def _frequency(value):
     try:
         number = float(value)

@@ -195,4 +195,4 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
      - minor
      - Some measurement tests miss orders and inputs.
      - Add them. The lock-held logic and the TDC bench's slope fit move into blare/measure.py so that they can be tested.
-     - fixed: tests/test_measure.py (worst INL of either sign, the farther FB edge first and either order of two candidates, lock_flag_held, fitted_step), tests/test_dco.py (frequency_range out of order) and tests/test_dco_levels.py (the dco bench's code-to-bit levels)
+     - fixed: tests/test_measure.py (worst INL of either sign, the farther FB edge first and either order of two candidates, lock_flag_held, fitted_step), tests/test_dco.py (frequency_range out of order, and bank_levels, the code-to-bit levels that the dco and lock benches share)

@@ -235,3 +235,39 @@ def test_log_garbled_measure_fails():
     text = log_entry(0, (3, 128, 32), 100e-12, 1100e-12).replace("tb = 1.1", "tb = x1.1")
     with pytest.raises(ValueError):
         dco.parse_log(text, [(3, 128, 32)], 0.5)
+
+
+# ---------------------------------------------------------------------------
+# Control levels
+# ---------------------------------------------------------------------------
+
+def test_levels_known_point():
+    bits = dco.bank_levels(5, 130, 3)
+    assert list(bits)[:3] == ["EN", "C0", "C1"]
+    assert bits["EN"] == 1
+    assert [bits[f"C{i}"] for i in range(5)] == [1, 0, 1, 0, 0]
+    assert [bits[f"M{i}"] for i in range(8)] == [0, 1, 0, 0, 0, 0, 0, 1]
+    assert [bits[f"F{i}"] for i in range(64)] == [1] * 3 + [0] * 61
+    assert len(bits) == 1 + 5 + 8 + 64
+
+
+@pytest.mark.parametrize("coarse, medium", [(1, 128), (16, 1)])
+def test_levels_least_bit_first(coarse, medium):
+    # a single set bit lands on the lowest or the highest wire, never mirrored
+    bits = dco.bank_levels(coarse, medium, 0)
+    assert sum(bits[f"C{i}"] << i for i in range(5)) == coarse
+    assert sum(bits[f"M{i}"] << i for i in range(8)) == medium
+
+
+@pytest.mark.parametrize("fine", [0, 1, 63, 64])
+def test_levels_fine_is_thermometer(fine):
+    bits = dco.bank_levels(0, 0, fine, enable=0)
+    assert bits["EN"] == 0
+    assert all(bits[f"F{i}"] == int(i < fine) for i in range(64))
+
+
+@pytest.mark.parametrize("coarse, medium, fine, enable",
+                         [(32, 0, 0, 1), (0, 256, 0, 1), (0, 0, 65, 1), (0, 0, 41.4, 1), (-1, 0, 0, 1), (0, 0, 0, 2)])
+def test_levels_refuse_codes_out_of_range(coarse, medium, fine, enable):
+    with pytest.raises(ValueError):
+        dco.bank_levels(coarse, medium, fine, enable)

@@ -94,12 +94,7 @@ def assembly(netlist):
 # ---------------------------------------------------------------------------
 
 def levels(point):
-    coarse, medium, fine = point
-    bits = {"EN": 1}
-    bits.update({f"C{i}": (coarse >> i) & 1 for i in range(5)})
-    bits.update({f"M{i}": (medium >> i) & 1 for i in range(8)})
-    bits.update({f"F{i}": int(i < fine) for i in range(64)})
-    return bits
+    return dco.bank_levels(*point)
 
 
 def source(bit):

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from blare import measure, simlog, waveform  # noqa: E402
+from blare.dco import bank_levels  # noqa: E402
 from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -259,11 +260,7 @@ def dco_initial_state(folder, env, codes):
     volts would leave them off their bias for tens of nanoseconds.
     """
     assembly = netlist_folder(env["SIGNOFF_NETLIST"]) / "dco.spice"
-    fine = int(codes["fine"])
-    levels = {"EN": 0}
-    levels |= {f"C{i}": (codes["coarse"] >> i) & 1 for i in range(5)}
-    levels |= {f"M{i}": (codes["medium"] >> i) & 1 for i in range(8)}
-    levels |= {f"F{i}": int(i < fine) for i in range(64)}
+    levels = bank_levels(codes["coarse"], codes["medium"], int(codes["fine"]), enable=0)
     lines = [
         "* Blare DCO start state",
         f'.include "{env["SIGNOFF_HEADER"]}"',

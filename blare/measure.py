@@ -300,3 +300,79 @@ def average_power(t, v, i, t_start, t_stop, branch_current=True):
     window_t = np.concatenate(([t_start], t[inside], [t_stop]))
     window_power = np.concatenate(([np.interp(t_start, t, power)], power[inside], [np.interp(t_stop, t, power)]))
     return float(np.trapezoid(window_power, window_t) / (t_stop - t_start))
+
+
+# ---------------------------------------------------------------------------
+# Loop response and jitter
+# ---------------------------------------------------------------------------
+
+class ClosedLoop(NamedTuple):
+    bandwidth: float
+    peaking_db: float
+
+
+def closed_loop_figures(frequencies, transfer):
+    """-3 dB bandwidth and peaking of a jitter transfer measured at rising frequencies.
+
+    The bandwidth is the first crossing of -3 dB above the lowest tone,
+    interpolated in log frequency between the two tones that bracket it.
+    Peaking is the largest gain in dB, and zero when the gain never exceeds
+    one. The lowest tone must lie above -3 dB and some tone below it.
+    """
+    frequencies = _increasing_vector(frequencies, "frequencies")
+    transfer = np.asarray(transfer)
+    if transfer.shape != frequencies.shape:
+        raise ValueError(f"{len(frequencies)} frequencies but {transfer.size} transfer values")
+    if frequencies[0] <= 0:
+        raise ValueError("frequencies must be positive")
+    gain = _finite_vector(np.abs(transfer), "transfer magnitude")
+    if np.any(gain <= 0):
+        raise ValueError("transfer magnitude must be positive")
+    decibels = 20 * np.log10(gain)
+    if decibels[0] < -3:
+        raise ValueError(f"the lowest tone at {frequencies[0]:g} Hz is already {decibels[0]:.2f} dB down")
+    below = np.flatnonzero(decibels < -3)
+    if len(below) == 0:
+        raise ValueError(f"the transfer stays above -3 dB up to {frequencies[-1]:g} Hz")
+    i = int(below[0])
+    share = (-3 - decibels[i - 1]) / (decibels[i] - decibels[i - 1])
+    logs = np.log10(frequencies[i - 1:i + 1])
+    bandwidth = 10 ** (logs[0] + share * (logs[1] - logs[0]))
+    return ClosedLoop(bandwidth=float(bandwidth), peaking_db=float(max(decibels.max(), 0.0)))
+
+
+def integrated_jitter(frequencies, density, low, high):
+    """RMS jitter from a one-sided density in s^2/Hz, integrated from low to high Hz.
+
+    The density is interpolated linearly at both band edges, which must lie
+    inside the frequencies given.
+    """
+    frequencies = _increasing_vector(frequencies, "frequencies")
+    density = _finite_vector(density, "density")
+    if len(density) != len(frequencies):
+        raise ValueError(f"{len(frequencies)} frequencies but {len(density)} density values")
+    if np.any(density < 0):
+        raise ValueError("density must not be negative")
+    low, high = float(low), float(high)
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    inside = (frequencies > low) & (frequencies < high)
+    grid = np.concatenate(([low], frequencies[inside], [high]))
+    values = np.interp(grid, frequencies, density)
+    return float(np.sqrt(np.trapezoid(values, grid)))
+
+
+def model_error_pct(model_errors, measured_errors, step):
+    """Largest per-cycle deviation of the model from the measurement, in % of the phase step.
+
+    Both sequences hold one error a reference cycle from the same first cycle
+    and must be of equal length, and step is the phase step in their units.
+    """
+    model = _finite_vector(model_errors, "model errors")
+    measured = _finite_vector(measured_errors, "measured errors")
+    if len(model) != len(measured):
+        raise ValueError(f"{len(model)} model errors but {len(measured)} measured errors")
+    step = float(step)
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError(f"phase step must be finite and non-zero, not {step!r}")
+    return float(100 * np.max(np.abs(model - measured)) / abs(step))

@@ -1,0 +1,254 @@
+# ---------------------------------------------------------------------------
+# model_plant.py   DCO, TDC and divider of the loop model
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from numba import njit
+
+from blare.clocking import phase_codes
+from blare.dco import COARSE_CODES, FINE_CODES, MEDIUM_CODES
+from blare.logic import FULL_SCALE, LAP_LAST, STAGES
+
+MEDIUM_BITS = 8
+COARSE_BITS = 5
+TEMPERATURES = (-40.0, 25.0, 125.0)
+
+
+# ---------------------------------------------------------------------------
+# Temperature axis
+# ---------------------------------------------------------------------------
+def temperature_fit(temperatures, values):
+    """Coefficients c0, c1, c2 of the polynomial through one to three (T, value) points, per column.
+
+    One point gives a constant and two a straight line.
+    """
+    temperatures = np.asarray(temperatures, dtype=float)
+    values = np.asarray(values, dtype=float)
+    count = len(temperatures)
+    if temperatures.ndim != 1 or not 1 <= count <= 3 or len(set(temperatures)) != count:
+        raise ValueError(f"one to three distinct temperatures are needed, not {temperatures}")
+    if values.shape[0] != count or not np.all(np.isfinite(values)):
+        raise ValueError("one finite value a temperature is needed")
+    vandermonde = np.vander(temperatures, count, increasing=True)
+    fitted = np.linalg.solve(vandermonde, values.reshape(count, -1))
+    coefficients = np.zeros((3, fitted.shape[1]))
+    coefficients[:count] = fitted
+    return coefficients.reshape((3,) + values.shape[1:])
+
+
+@njit(cache=False)
+def at_temperature(coefficients, temperature):
+    return coefficients[0] + temperature * (coefficients[1] + temperature * coefficients[2])
+
+
+# ---------------------------------------------------------------------------
+# DCO
+# ---------------------------------------------------------------------------
+# The ring's period is close to linear in its load, so each bank bit adds a
+# fixed period at a given coarse code, supply and temperature. The medium
+# bits are measured one by one, so the step at every medium code, the major
+# carries included, comes from the circuit.
+
+@dataclass(frozen=True)
+class DcoBand:
+    coarse: int
+    base: np.ndarray
+    medium: np.ndarray
+    fine: np.ndarray
+
+    @classmethod
+    def from_periods(cls, coarse, temperatures, periods):
+        """Band of one coarse code from periods at each temperature.
+
+        periods[i] maps (medium, fine) to the period in s at temperatures[i]
+        and holds medium 0 and every single medium bit at fine 32, and fine 0
+        and 64 at medium 128.
+        """
+        base, medium, fine = [], [], []
+        for table in periods:
+            step = (table[(128, FINE_CODES - 1)] - table[(128, 0)]) / (FINE_CODES - 1)
+            zero = table[(0, 32)]
+            medium.append([table[(1 << bit, 32)] - zero for bit in range(MEDIUM_BITS)])
+            fine.append(step)
+            base.append(zero - 32 * step)
+        if not all(np.all(np.asarray(row) < 0) for row in medium) or not all(step < 0 for step in fine):
+            raise ValueError(f"coarse {coarse}: a bank bit does not shorten the period")
+        return cls(coarse=int(coarse), base=temperature_fit(temperatures, base), medium=temperature_fit(temperatures, medium),
+                   fine=temperature_fit(temperatures, fine))
+
+    def coefficients(self):
+        """One row a temperature coefficient: base, medium bits 0 to 7, fine."""
+        return np.column_stack([self.base, self.medium, self.fine])
+
+    def period(self, medium, fine, temperature):
+        return band_period(self.coefficients(), medium, fine, temperature)
+
+    def frequency(self, medium, fine, temperature):
+        return 1.0 / self.period(medium, fine, temperature)
+
+    def medium_step(self, medium, fine, temperature):
+        """Frequency step of medium code medium to medium + 1."""
+        return self.frequency(medium + 1, fine, temperature) - self.frequency(medium, fine, temperature)
+
+    def fine_gain(self, medium, fine, temperature):
+        return self.frequency(medium, fine + 1, temperature) - self.frequency(medium, fine, temperature)
+
+
+@njit(cache=False)
+def band_period(coefficients, medium, fine, temperature):
+    period = at_temperature(coefficients[:, 0], temperature)
+    for bit in range(MEDIUM_BITS):
+        if (medium >> bit) & 1:
+            period += at_temperature(coefficients[:, 1 + bit], temperature)
+    return period + fine * at_temperature(coefficients[:, 1 + MEDIUM_BITS], temperature)
+
+
+@dataclass(frozen=True)
+class CoarseBank:
+    """Period of every coarse code at medium 128 and fine 32, at one temperature."""
+    temperature: float
+    base: float
+    bits: np.ndarray
+
+    @classmethod
+    def from_periods(cls, temperature, periods):
+        """periods maps coarse code 0 and each single coarse bit to its period in s."""
+        bits = np.array([periods[1 << bit] - periods[0] for bit in range(COARSE_BITS)])
+        if not np.all(bits < 0):
+            raise ValueError("a coarse bit does not shorten the period")
+        return cls(temperature=float(temperature), base=float(periods[0]), bits=bits)
+
+    def frequency(self, coarse):
+        period = self.base + sum(self.bits[bit] for bit in range(COARSE_BITS) if (coarse >> bit) & 1)
+        return 1.0 / period
+
+    def nearest(self, target):
+        """Coarse code whose mid point lies nearest the target, as the band search leaves it."""
+        return min(range(COARSE_CODES), key=lambda code: abs(self.frequency(code) - target))
+
+
+# ---------------------------------------------------------------------------
+# TDC
+# ---------------------------------------------------------------------------
+# A pulse of |error - zero| plus the offset pulse survives floor(|error -
+# zero|/step + offset) stages, where zero is the error at which the arbiter
+# changes its decision. The offset is not a whole number of LSB, so with the
+# integer offset register the zero code is 2 (1 - frac offset) LSB wide.
+
+@dataclass(frozen=True)
+class TdcCurve:
+    step: np.ndarray
+    offset: np.ndarray
+    zero: np.ndarray
+
+    @classmethod
+    def from_points(cls, temperatures, steps, offsets, zeros):
+        steps, offsets = np.asarray(steps, dtype=float), np.asarray(offsets, dtype=float)
+        if not np.all(steps > 0) or not np.all(offsets > 0):
+            raise ValueError("TDC step and offset pulse must be positive")
+        return cls(step=temperature_fit(temperatures, steps), offset=temperature_fit(temperatures, offsets),
+                   zero=temperature_fit(temperatures, zeros))
+
+    @classmethod
+    def constant(cls, step, offset, zero=0.0):
+        return cls.from_points([25.0], [step], [offset], [zero])
+
+    def coefficients(self):
+        return np.column_stack([self.step, self.offset, self.zero])
+
+    def zero_code_width(self, temperature):
+        """Width of code 0 in LSB with the register at floor(offset)."""
+        offset = float(at_temperature(self.offset, temperature))
+        return 2.0 * (1.0 - (offset - math.floor(offset)))
+
+    def register(self, temperature):
+        return int(math.floor(float(at_temperature(self.offset, temperature))))
+
+
+@njit(cache=False)
+def tdc_raw(error, step, offset):
+    """Raw code of a conversion, FULL_SCALE or more when it saturates."""
+    raw = math.floor(abs(error) / step + offset)
+    return min(raw, FULL_SCALE)
+
+
+@njit(cache=False)
+def tdc_word(error, step, offset):
+    """Arbiter sign, sampler word, LAP and DONE of one conversion.
+
+    The furthest sampler and the one behind it are set, as the line leaves
+    them. Past full scale the counter reaches LAP 3 and DONE stays low.
+    """
+    sign = 1 if error >= 0.0 else 0
+    raw = tdc_raw(error, step, offset)
+    if raw >= FULL_SCALE:
+        return sign, 0, LAP_LAST + 1, 0
+    position = raw % STAGES
+    samples = 1 << position
+    if raw > 0:
+        samples |= 1 << ((position - 1) % STAGES)
+    return sign, samples, raw // STAGES, 1
+
+
+# ---------------------------------------------------------------------------
+# Divider
+# ---------------------------------------------------------------------------
+def phase_table(swallow):
+    return np.array(phase_codes(swallow), dtype=np.int64)
+
+
+@njit(cache=False)
+def divider_capture(count, ratio, table):
+    """PH code and 4-bit wrap count captured on the DCO edge of the given count."""
+    wraps = count // ratio
+    return table[count - wraps * ratio], wraps % 16
+
+
+# ---------------------------------------------------------------------------
+# DCO noise
+# ---------------------------------------------------------------------------
+# Fractional frequency noise a reference cycle: white (L = a/f^2) and flicker
+# (L = b/f^3), the latter as a bank of first-order sections whose corners are
+# spaced a third of a decade apart and whose sum is scaled to the target at
+# 1 MHz.
+
+FLICKER_LOW_HZ   = 300.0
+FLICKER_PER_DECADE = 3
+FLICKER_CHECK_HZ = 1e6
+
+
+@dataclass(frozen=True)
+class DcoNoise:
+    white: float
+    poles: np.ndarray
+    gains: np.ndarray
+
+    @classmethod
+    def from_phase_noise(cls, thermal, flicker, frequency, period):
+        """thermal = a and flicker = b of L(f) = a/f^2 + b/f^3 in 1/Hz, at DCO frequency, sampled each period."""
+        if thermal < 0 or flicker < 0:
+            raise ValueError("phase noise coefficients must not be negative")
+        white = math.sqrt(thermal / (frequency ** 2 * period))
+        nyquist = 0.5 / period
+        decades = math.log10(nyquist / FLICKER_LOW_HZ)
+        corners = FLICKER_LOW_HZ * 10.0 ** (np.arange(int(decades * FLICKER_PER_DECADE) + 1) / FLICKER_PER_DECADE)
+        poles = np.exp(-2 * np.pi * corners * period)
+        if flicker == 0:
+            return cls(white=white, poles=poles, gains=np.zeros_like(poles))
+        unit = flicker_density(poles, np.ones_like(poles), FLICKER_CHECK_HZ, period)
+        target = 2 * flicker / (frequency ** 2 * FLICKER_CHECK_HZ)
+        return cls(white=white, poles=poles, gains=np.full_like(poles, math.sqrt(target / unit)))
+
+    @classmethod
+    def silent(cls):
+        return cls(white=0.0, poles=np.zeros(1), gains=np.zeros(1))
+
+
+def flicker_density(poles, gains, frequency, period):
+    """One-sided density in 1/Hz of the section bank, each section driven by unit white noise."""
+    z = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float)[..., None] * period)
+    sections = (np.asarray(gains) ** 2) * (1 - np.asarray(poles) ** 2) / np.abs(1 - np.asarray(poles) * z) ** 2
+    return 2 * period * sections.sum(axis=-1)

@@ -1,0 +1,256 @@
+# ---------------------------------------------------------------------------
+# test_model.py   Tests of the loop model against blare.logic and theory
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+from scipy.signal import welch
+
+from blare import logic, measure, model_linear, model_loop
+from blare import model_logic as compiled
+from blare.model_plant import DcoBand, DcoNoise, TdcCurve, flicker_density, tdc_word, temperature_fit
+
+from bench_module import load
+
+F0 = 16 * model_loop.F_REFERENCE
+FINE_GAIN = 0.69e6
+
+
+def plant_for(step, offset=7.4, noise=None, ratio=16, fine=32.3, fine_gain=FINE_GAIN):
+    band = model_loop.linear_band(ratio * model_loop.F_REFERENCE, fine_gain, 22 * fine_gain, 128, fine)
+    plant = model_loop.Plant(band=band, tdc=TdcCurve.constant(step, offset), ratio=ratio)
+    return plant if noise is None else model_loop.replace(plant, noise=noise)
+
+
+def nominal_g(step, ratio=16, fine_gain=FINE_GAIN):
+    return fine_gain * model_loop.T_REFERENCE ** 2 / (ratio * step)
+
+
+# ---------------------------------------------------------------------------
+# Compiled logic against blare.logic
+# ---------------------------------------------------------------------------
+
+def random_word(rng):
+    choice = rng.integers(6)
+    sign = int(rng.integers(2))
+    if choice <= 2:
+        raw = int(rng.integers(0, 48))
+        return sign, logic.samples_for(raw), raw // 16, 1
+    if choice == 3:
+        return sign, int(rng.integers(0, 1 << 16)), int(rng.integers(0, 3)), int(rng.integers(2))
+    if choice == 4:
+        return sign, 0, int(rng.integers(3, 5)), 0
+    return sign, int(rng.integers(0, 1 << 16)), int(rng.integers(0, 8)), int(rng.integers(2))
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_compiled_logic_is_bit_true(seed):
+    rng = np.random.default_rng(seed)
+    registers = logic.Registers(kp=int(rng.integers(0, 40000)), ki=int(rng.integers(0, 2000)),
+                                medium_step=int(rng.integers(10, 30)) * model_loop.SCALE,
+                                offset=int(rng.integers(0, 12)), lock_cycles=int(rng.integers(1, 20)),
+                                medium=int(rng.integers(0, 256)), fine_start=int(rng.integers(0, 65)) << 16,
+                                loop_enable=1)
+    python = logic.Logic(registers)
+    array = compiled.registers_array(registers)
+    state = compiled.new_state(registers)
+    for cycle in range(4000):
+        if cycle % 997 == 500:
+            registers.loop_enable ^= 1
+            array[compiled.LOOP_ENABLE] = registers.loop_enable
+        word = random_word(rng) if rng.random() < 0.3 else (1, logic.samples_for(int(rng.integers(0, 12))), 0, 1)
+        python.edge(*word)
+        compiled.edge(state, array, *word)
+        assert compiled.medium(state, array) == python.medium, cycle
+        assert compiled.fine(state, array) == python.fine, cycle
+        assert state[compiled.LOCK] == python.lock, cycle
+        assert state[compiled.LOSS] == python.loss_of_lock, cycle
+        assert state[compiled.CODE] == python.code, cycle
+        assert state[compiled.KIND] == python.capture_class, cycle
+    assert [state[compiled.TALLY + i] for i in range(4)] == [python.counts[kind] for kind in logic.KINDS]
+
+
+def test_compiled_loop_matches_python_loop():
+    plant = plant_for(2.3e-12)
+    registers = model_loop.loop_registers(nominal_g(2.3e-12), 22, 128, 32.3, 7)
+    fast = model_loop.run(plant, registers, 400, [25.0], start_error=30e-12)
+    slow = model_loop.python_run(plant, registers, 400, 25.0, start_error=30e-12)
+    assert np.array_equal(fast.fine, slow.fine)
+    assert np.array_equal(fast.medium, slow.medium)
+    assert np.array_equal(fast.kind, slow.kind)
+    assert np.max(np.abs(fast.errors - slow.errors)) < 1e-18
+
+
+# ---------------------------------------------------------------------------
+# Plant
+# ---------------------------------------------------------------------------
+
+def test_tdc_word_decodes_to_floor_of_error_plus_offset():
+    step, offset = 2.0e-12, 7.3
+    for error_ps, code in [(0.0, 0), (1.3, 0), (1.5, 1), (-1.3, 0), (-1.5, -1), (20.0, 10), (-20.0, -10)]:
+        word = tdc_word(error_ps * 1e-12, step, offset)
+        assert logic.classify(*word, 7).code == code, error_ps
+
+
+def test_tdc_word_saturates_with_the_sign():
+    assert logic.classify(*tdc_word(200e-12, 2e-12, 7.3), 7) == logic.Capture(logic.SATURATED, None, 48)
+    assert logic.classify(*tdc_word(-200e-12, 2e-12, 7.3), 7) == logic.Capture(logic.SATURATED, None, -48)
+
+
+@pytest.mark.parametrize("offset, width", [(7.5, 1.0), (7.2, 1.6), (7.9, 0.2)])
+def test_zero_code_width(offset, width):
+    step = 2e-12
+    errors = np.linspace(-5e-12, 5e-12, 10001)
+    codes = np.array([logic.classify(*tdc_word(e, step, offset), 7).code for e in errors])
+    measured = np.count_nonzero(codes == 0) * (errors[1] - errors[0]) / step
+    assert measured == pytest.approx(width, abs=0.01)
+    assert TdcCurve.constant(step, offset).zero_code_width(25.0) == pytest.approx(width)
+
+
+def polynomial(coefficients, t):
+    return coefficients[0] + t * coefficients[1] + t * t * coefficients[2]
+
+
+def test_temperature_fit_through_its_points():
+    coefficients = temperature_fit([-40, 25, 125], [1.0, 2.0, 5.0])
+    assert [polynomial(coefficients, t) for t in (-40, 25, 125)] == pytest.approx([1.0, 2.0, 5.0])
+    line = temperature_fit([-40, 125], [1.0, 4.3])
+    assert polynomial(line, 25.0) == pytest.approx(1.0 + 3.3 * 65 / 165)
+    assert polynomial(temperature_fit([25], [2.0]), 100.0) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        temperature_fit([25, 25, 125], [1.0, 2.0, 5.0])
+    with pytest.raises(ValueError):
+        temperature_fit([25, 125], [1.0, np.nan])
+
+
+def test_dco_band_from_bit_periods():
+    base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) for b in range(8)]
+    table = {(0, 32): base + 32 * fine}
+    table |= {(1 << b, 32): base + bits[b] + 32 * fine for b in range(8)}
+    table |= {(128, 0): base + bits[7], (128, 64): base + bits[7] + 64 * fine}
+    band = DcoBand.from_periods(3, [-40, 25, 125], [table] * 3)
+    assert band.period(0b10100101, 17, 60.0) == pytest.approx(base + bits[0] + bits[2] + bits[5] + bits[7] + 17 * fine)
+    assert band.medium_step(127, 32, 0.0) > 0
+    broken = dict(table) | {(4, 32): base + 1e-12 + 32 * fine}
+    with pytest.raises(ValueError):
+        DcoBand.from_periods(3, [-40, 25, 125], [broken] * 3)
+
+
+def test_white_dco_noise_level():
+    thermal = 10 ** (-90 / 10) * 1e12
+    noise = DcoNoise.from_phase_noise(thermal, 0.0, F0, model_loop.T_REFERENCE)
+    samples = noise.white * np.random.default_rng(4).normal(size=1 << 18)
+    frequencies, density = welch(samples, fs=model_loop.F_REFERENCE, nperseg=4096)
+    inside = (frequencies > 1e6) & (frequencies < 100e6)
+    assert np.mean(density[inside]) == pytest.approx(2 * thermal / F0 ** 2, rel=0.03)
+
+
+def test_flicker_bank_follows_one_over_f():
+    flicker = 1e3
+    noise = DcoNoise.from_phase_noise(0.0, flicker, F0, model_loop.T_REFERENCE)
+    frequencies = np.logspace(4, 7, 31)
+    density = flicker_density(noise.poles, noise.gains, frequencies, model_loop.T_REFERENCE)
+    target = 2 * flicker / (F0 ** 2 * frequencies)
+    assert np.max(np.abs(10 * np.log10(density / target))) < 1.0
+
+
+# ---------------------------------------------------------------------------
+# Loop against the linear response
+# ---------------------------------------------------------------------------
+
+def test_linear_loop_at_the_plan_gains():
+    frequencies = np.logspace(5, 8, 3000)
+    figures = measure.closed_loop_figures(frequencies, model_linear.closed_loop(frequencies, 1.0, 0.07, 0.07 ** 2 / 6))
+    assert figures.bandwidth == pytest.approx(4.77e6, rel=0.01)
+    assert figures.peaking_db == pytest.approx(0.99, abs=0.03)
+
+
+# A TDC step and a fine step far below the tone leave the loop linear.
+FINE_STEP_SMALL = 15.6e3
+TDC_STEP_SMALL  = 0.05e-12
+
+
+def test_time_domain_transfer_matches_linear_response():
+    step = TDC_STEP_SMALL
+    plant = plant_for(step, offset=7.5, fine_gain=FINE_STEP_SMALL)
+    g = nominal_g(step, fine_gain=FINE_STEP_SMALL)
+    registers = model_loop.loop_registers(g, 22, 128, 32.3, 7)
+    tones, response, _ = model_loop.transfer(plant, registers, [0.5e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 12e6],
+                                             0.5e-12, 1 << 14, 2000, 25.0)
+    kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE
+    expected = model_linear.closed_loop(tones, g, kp, ki)
+    assert np.max(np.abs(np.abs(response) / np.abs(expected) - 1)) < 0.05
+    measured = measure.closed_loop_figures(tones, response)
+    dense = np.logspace(5, 8, 3000)
+    linear = measure.closed_loop_figures(dense, model_linear.closed_loop(dense, g, kp, ki))
+    assert measured.bandwidth == pytest.approx(linear.bandwidth, rel=0.07)
+    assert measured.peaking_db == pytest.approx(linear.peaking_db, abs=0.3)
+
+
+def test_time_domain_jitter_of_white_dco_noise():
+    step = TDC_STEP_SMALL
+    thermal = 10 ** (-100 / 10) * 1e12
+    noise = DcoNoise.from_phase_noise(thermal, 0.0, F0, model_loop.T_REFERENCE)
+    plant = plant_for(step, offset=7.5, noise=noise, fine_gain=FINE_STEP_SMALL)
+    g = nominal_g(step, fine_gain=FINE_STEP_SMALL)
+    registers = model_loop.loop_registers(g, 22, 128, 32.3, 7)
+    result = model_loop.run(plant, registers, 2000 + (1 << 17), [25.0], seed=3)
+    frequencies, density = welch(result.outputs[2000:], fs=model_loop.F_REFERENCE, nperseg=1 << 15)
+    measured = measure.integrated_jitter(frequencies[1:], density[1:], 1e5, 100e6)
+
+    kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE
+    grid = np.logspace(5, 8, 4000)
+    shaped = 2 * thermal / grid ** 2 / (2 * math.pi * F0) ** 2 * np.abs(model_linear.error_transfer(grid, g, kp, ki)) ** 2
+    expected = measure.integrated_jitter(grid, shaped, 1e5, 100e6)
+    assert measured == pytest.approx(expected, rel=0.1)
+
+
+def test_gain_measurement_sees_the_mean_slope():
+    step = 2.3e-12
+    plant = plant_for(step)
+    assert model_loop.measured_gain(plant, 128, 25.0, 7) == pytest.approx(nominal_g(step), rel=0.05)
+
+
+def test_phase_step_errors_start_at_the_step_and_settle():
+    g = nominal_g(2.3e-12)
+    kp = 0.07 / g
+    errors = model_loop.phase_step_errors({"kdco_hz": FINE_GAIN, "r_fine_per_medium": 22.0},
+                                          {"step_ps": 2.3, "offset_code": 7}, 16, {"medium": 128, "fine": 32.0},
+                                          (g, kp, kp ** 2 * g / 6), 20e-12, 60)
+    assert len(errors) == 60
+    assert errors[0] == pytest.approx(20e-12, abs=1e-15)
+    assert np.all(np.diff(errors[:20]) <= 1e-15)
+    assert np.max(np.abs(errors[30:])) < 1.5 * 2.3e-12
+
+
+# ---------------------------------------------------------------------------
+# TDC fit of the bench
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("zero", [-1.3e-12, 0.4e-12])
+def test_bench_tdc_fit_recovers_step_offset_and_zero(zero):
+    bench = load("model_bench", "benches", "model", "run.py")
+    step, offset = 2.31e-12, 7.37
+    errors = bench.tdc_errors(2.3e-12) + zero
+    signs = (errors > zero).astype(int)
+    raws = np.floor(np.abs(errors - zero) / step + offset)
+    fitted_step, fitted_offset, fitted_zero, margin = bench.fit_tdc(errors, signs, raws)
+    assert fitted_step == pytest.approx(step, rel=0.03)
+    assert fitted_offset == pytest.approx(offset, abs=0.15)
+    assert fitted_zero == pytest.approx(zero, abs=0.4e-12)
+    assert margin >= 0
+
+
+def test_bench_tdc_fit_refuses_bad_conversions():
+    bench = load("model_bench", "benches", "model", "run.py")
+    errors = bench.tdc_errors(2.3e-12)
+    signs = (errors > 0).astype(int)
+    raws = np.floor(np.abs(errors) / 2.3e-12 + 7.4)
+    with pytest.raises(bench.BenchError):
+        bench.fit_tdc(errors[:3], signs[:3], raws[:3])
+    with pytest.raises(bench.BenchError):
+        bench.fit_tdc(errors, np.ones(len(errors), dtype=int), raws)
+    with pytest.raises(bench.BenchError):
+        bench.fit_tdc(errors, 1 - signs, raws)

@@ -94,6 +94,13 @@ def test_tdc_word_decodes_to_floor_of_error_plus_offset():
         assert logic.classify(*word, 7).code == code, error_ps
 
 
+def test_tdc_word_is_the_word_of_blare_logic():
+    step = 1e-12
+    for raw in range(48):
+        sign, samples, lap, done = tdc_word((raw + 0.5) * step, step, 0.0)
+        assert (sign, samples, lap, done) == (1, logic.samples_for(raw), raw // 16, 1)
+
+
 def test_tdc_word_saturates_with_the_sign():
     assert logic.classify(*tdc_word(200e-12, 2e-12, 7.3), 7) == logic.Capture(logic.SATURATED, None, 48)
     assert logic.classify(*tdc_word(-200e-12, 2e-12, 7.3), 7) == logic.Capture(logic.SATURATED, None, -48)

@@ -1,0 +1,45 @@
+# Blare loop model
+
+## 1 Design
+
+The loop model steps the PLL one reference edge at a time. Its parameters come from the DCO and TDC decks that the model bench (benches/model/run.py) runs at the corner, supply and temperatures of its own run, and the logic is the project's one decoder and filter. blare/model_loop.py holds the loop, blare/model_plant.py the DCO, TDC and divider, blare/model_logic.py the compiled copy of the logic and blare/model_linear.py the linear response.
+
+Reference cycle k is the segment between CKR edges k - 1/2 and k + 1/2, and it holds REF edge k. Within a segment the DCO runs at the frequency of the codes that the logic drove on the edge that opened it, times one plus its fractional frequency noise, so the divider's counted phase θ grows linearly. FB edge k is the DCO edge at θ = N·k, and the error e(k) = FB(k) - REF(k) is taken from the segment's phase. The TDC turns the error into the sampler word that the circuit leaves, and the logic registers that word on the CKR edge that closes the segment and decodes it one edge later. A conversion therefore moves the DCO codes exactly 1.5 reference cycles after its REF edge. The fine code is an integer and the TDC output is a code, so fine-code and TDC quantisation come out of the stepping itself.
+
+## 2 Blocks
+
+The table gives the equations of each block.
+
+| Block | Model | Source of the parameters |
+|---|---|---|
+| DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | periods of medium 0, each medium bit alone, and fine 0 and 64, at -40, 25 and 125 °C, polynomial in temperature |
+| Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32 | coarse 0 and each coarse bit alone at the calibration temperature |
+| TDC | raw = floor(\|e - e0\|/Δ + τ), sign of e - e0, saturated at raw 48 | eight conversions at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
+| Divider | FB at θ = N·k, PH and the 4-bit wrap count from the count of the DCO edge after REF, counted frequency limited to its top frequency | phase_codes of blare/clocking.py |
+| Logic | blare.logic.Logic, or its compiled copy for long runs | the RTL, through the bit-true Python copy |
+| DCO noise | y(k) = white + flicker fractional frequency a reference cycle, L(f) = a/f² + b/f³ | the phase noise characterisation at typical and nominal supply, otherwise white noise at the plan's DCO budget of 1.2 ps |
+| Reference | 50 fs rms white on each REF edge | the refbuf budget |
+
+The ring's period is close to linear in its load, so the period of a medium code is the sum of its bits. A check at typical, 0.665 V and coarse 23 gave the steps 135 to 136 and 151 to 152 within 3 % of the sum and the step 143 to 144 within 11 %, against a 22 % spread of the steps themselves. The binary medium bank's step therefore changes with the code, as in the circuit, and the carries of the model see the step of the code that they cross.
+
+The TDC's offset pulse τ is not a whole number of LSB, and the integer offset register holds floor(τ). The zero code is then 2(1 - frac τ) LSB wide, which sets the small-signal gain in lock. The arbiter's decision point e0 lies about 1.2 ps before equal pin edges, which moves only the locked phase. The fit takes the step, offset and zero that leave the widest range of offsets consistent with all eight codes, and prints the worst misfit as `tdc_fit_margin_lsb`, negative where no line explains every code.
+
+## 3 Runs
+
+Each run starts from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target at the calibration temperature. The gain g is measured as step 6 of the start-up sequence measures it, from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step.
+
+The table lists the runs.
+
+| Run | Conditions | Figures |
+|---|---|---|
+| Jitter transfer | N = 16 at the corner temperature, REF phase-modulated by 1 ps at 20 tones from 0.3 to 20 MHz, 32,768 cycles a tone after 3,000 cycles of settling, noise on | `bandwidth_mhz`, `peaking_db`, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop with the measured g |
+| Temperature ramp | N = 14, 16 and 18, calibrated at -40 °C, 5,000 cycles held, then -40 to 125 to -40 °C at 10 °C/ms (10.3 million cycles) | `ramp_slips`, `ramp_lol_flags`, `ramp_peak_error_ps`, the worst of the three |
+| Jitter | typical corner and nominal supply, N = 16, 262,144 cycles after 3,000 | `jitter_ps` from 10 kHz to 100 MHz, and the phase noise by source |
+
+The transfer and the ramp run at the supply ends, and the jitter run at nominal supply. The transfer is demodulated on the FB phase of each tone's last 32,768 cycles, and the bandwidth is the first crossing of -3 dB. The linear loop is G(z) = g (Kp + Ki/(1 - z⁻¹)) (z⁻² + z⁻³)/2 / (1 - z⁻¹), which gives 4.8 MHz and 1.0 dB at Kp·g = 0.07. The phase noise plot shows the output density of the time-domain run with every source on, and each source through the linear loop.
+
+Long runs use the compiled copy of the logic, which the tests hold equal to blare.logic on every output of every edge of random words, and the whole compiled loop equal to the loop on blare.logic. Short runs, such as the phase step of the lock and inlock benches (`phase_step_errors`), use blare.logic itself.
+
+## 4 Limits of the model
+
+The retime and divider delays are constants, which move only the locked phase, and are set to zero. The divider's top frequency is not simulated by this bench, so the counted frequency is not limited. The cold start needs the start-up sequencer in blare.logic and is not run. The DCO noise of the transfer runs at the supply ends comes from the plan's budget, because the phase noise characterisation runs at typical and nominal supply only. Every noise figure is an estimate, since ngspice's devices are silent in transient.

@@ -10,7 +10,7 @@ from numba import njit
 
 from blare import logic
 from blare import model_logic as compiled
-from blare.model_plant import DcoNoise, TdcCurve, band_period, at_temperature, tdc_word
+from blare.model_plant import DcoNoise, TdcCurve, at_temperature, band_period, tdc_convert
 
 F_REFERENCE = 312.5e6
 T_REFERENCE = 1.0 / F_REFERENCE
@@ -102,9 +102,7 @@ def kernel(band, tdc, ratio, divider_top, feedback_delay, white, poles, gains, r
         offset = reference_offsets[k % len(reference_offsets)] + reference_jitter * np.random.normal()
         error = feedback_error(theta, counted, k, ratio, offset, feedback_delay)
         seen, turns = wrapped(error)
-        step = at_temperature(tdc[:, 0], temperature)
-        pulse = at_temperature(tdc[:, 1], temperature)
-        sign, samples, lap, done = tdc_word(seen - at_temperature(tdc[:, 2], temperature), step, pulse)
+        sign, samples, lap, done = tdc_convert(seen, tdc, temperature)
         compiled.edge(state, registers, sign, samples, lap, done)
         theta += counted * T_REFERENCE
 
@@ -178,8 +176,7 @@ def python_run(plant, registers, cycles, temperature, start_error=0.0, reference
             theta = -frequency * (0.5 * T_REFERENCE + start_error - plant.feedback_delay)
         error = feedback_error(theta, frequency, k, plant.ratio, offsets[k % len(offsets)], plant.feedback_delay)
         seen, _ = wrapped(error)
-        word = tdc_word(seen - at_temperature(tdc[:, 2], temperature), at_temperature(tdc[:, 0], temperature),
-                        at_temperature(tdc[:, 1], temperature))
+        word = tdc_convert(seen, tdc, temperature)
         unit.edge(*word)
         theta += frequency * T_REFERENCE
         errors.append(error)
@@ -235,8 +232,7 @@ def plant_step(plant, temperature):
 
 def words(plant, result, temperature):
     tdc = plant.tdc.coefficients()
-    step, pulse, zero = (at_temperature(tdc[:, i], temperature) for i in range(3))
-    return [tdc_word(wrapped(error)[0] - zero, step, pulse) for error in result.errors]
+    return [tdc_convert(wrapped(error)[0], tdc, temperature) for error in result.errors]
 
 
 def loop_registers(g, r, medium, fine_start, offset, **values):

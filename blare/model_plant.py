@@ -135,37 +135,44 @@ class CoarseBank:
 # ---------------------------------------------------------------------------
 # A pulse of |error - zero| plus the offset pulse survives floor(|error -
 # zero|/step + offset) stages, where zero is the error at which the arbiter
-# changes its decision. The offset is not a whole number of LSB, so with the
-# integer offset register the zero code is 2 (1 - frac offset) LSB wide.
+# changes its decision. The offset pulse of a late and an early FB edge take
+# different paths, so each sign has its own. Neither is a whole number of
+# LSB, so with the integer offset register at the smaller one the zero code
+# is (1 - frac late) + (1 - frac early) LSB wide when both floor alike.
 
 @dataclass(frozen=True)
 class TdcCurve:
     step: np.ndarray
-    offset: np.ndarray
+    late: np.ndarray
+    early: np.ndarray
     zero: np.ndarray
 
     @classmethod
-    def from_points(cls, temperatures, steps, offsets, zeros):
-        steps, offsets = np.asarray(steps, dtype=float), np.asarray(offsets, dtype=float)
-        if not np.all(steps > 0) or not np.all(offsets > 0):
-            raise ValueError("TDC step and offset pulse must be positive")
-        return cls(step=temperature_fit(temperatures, steps), offset=temperature_fit(temperatures, offsets),
-                   zero=temperature_fit(temperatures, zeros))
+    def from_points(cls, temperatures, steps, lates, earlies, zeros):
+        steps = np.asarray(steps, dtype=float)
+        if not np.all(steps > 0) or not np.all(np.asarray(lates) > 0) or not np.all(np.asarray(earlies) > 0):
+            raise ValueError("TDC step and offset pulses must be positive")
+        return cls(step=temperature_fit(temperatures, steps), late=temperature_fit(temperatures, lates),
+                   early=temperature_fit(temperatures, earlies), zero=temperature_fit(temperatures, zeros))
 
     @classmethod
-    def constant(cls, step, offset, zero=0.0):
-        return cls.from_points([25.0], [step], [offset], [zero])
+    def constant(cls, step, late, early=None, zero=0.0):
+        return cls.from_points([25.0], [step], [late], [late if early is None else early], [zero])
 
     def coefficients(self):
-        return np.column_stack([self.step, self.offset, self.zero])
+        return np.column_stack([self.step, self.late, self.early, self.zero])
 
-    def zero_code_width(self, temperature):
-        """Width of code 0 in LSB with the register at floor(offset)."""
-        offset = float(at_temperature(self.offset, temperature))
-        return 2.0 * (1.0 - (offset - math.floor(offset)))
+    def offsets(self, temperature):
+        return float(at_temperature(self.late, temperature)), float(at_temperature(self.early, temperature))
 
     def register(self, temperature):
-        return int(math.floor(float(at_temperature(self.offset, temperature))))
+        """The offset register after trim, the smallest raw code at zero error."""
+        return int(math.floor(min(self.offsets(temperature))))
+
+    def zero_code_width(self, temperature):
+        """Width of code 0 in LSB with the register trimmed."""
+        register = self.register(temperature)
+        return sum(max(0.0, register + 1 - offset) for offset in self.offsets(temperature))
 
 
 @njit(cache=False)
@@ -176,14 +183,14 @@ def tdc_raw(error, step, offset):
 
 
 @njit(cache=False)
-def tdc_word(error, step, offset):
-    """Arbiter sign, sampler word, LAP and DONE of one conversion.
+def tdc_word(error, step, late, early):
+    """Arbiter sign, sampler word, LAP and DONE of one conversion, error measured from the arbiter's zero.
 
     The furthest sampler and the one behind it are set, as the line leaves
     them. Past full scale the counter reaches LAP 3 and DONE stays low.
     """
     sign = 1 if error >= 0.0 else 0
-    raw = tdc_raw(error, step, offset)
+    raw = tdc_raw(error, step, late if sign else early)
     if raw >= FULL_SCALE:
         return sign, 0, LAP_LAST + 1, 0
     position = raw % STAGES
@@ -191,6 +198,13 @@ def tdc_word(error, step, offset):
     if raw > 0:
         samples |= 1 << ((position - 1) % STAGES)
     return sign, samples, raw // STAGES, 1
+
+
+@njit(cache=False)
+def tdc_convert(error, tdc, temperature):
+    """The word of a conversion from the curve's coefficients at a temperature."""
+    return tdc_word(error - at_temperature(tdc[:, 3], temperature), at_temperature(tdc[:, 0], temperature),
+                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature))
 
 
 # ---------------------------------------------------------------------------

@@ -90,30 +90,40 @@ def test_compiled_loop_matches_python_loop():
 def test_tdc_word_decodes_to_floor_of_error_plus_offset():
     step, offset = 2.0e-12, 7.3
     for error_ps, code in [(0.0, 0), (1.3, 0), (1.5, 1), (-1.3, 0), (-1.5, -1), (20.0, 10), (-20.0, -10)]:
-        word = tdc_word(error_ps * 1e-12, step, offset)
+        word = tdc_word(error_ps * 1e-12, step, offset, offset)
         assert logic.classify(*word, 7).code == code, error_ps
+
+
+def test_tdc_word_takes_the_offset_of_its_sign():
+    step = 2.0e-12
+    assert logic.classify(*tdc_word(0.3e-12, step, 7.3, 8.2), 7).code == 0
+    assert logic.classify(*tdc_word(-0.3e-12, step, 7.3, 8.2), 7).code == -1
+    assert logic.classify(*tdc_word(-0.3e-12, step, 8.2, 7.3), 7).code == 0
+    assert logic.classify(*tdc_word(0.3e-12, step, 8.2, 7.3), 7).code == 1
 
 
 def test_tdc_word_is_the_word_of_blare_logic():
     step = 1e-12
     for raw in range(48):
-        sign, samples, lap, done = tdc_word((raw + 0.5) * step, step, 0.0)
+        sign, samples, lap, done = tdc_word((raw + 0.5) * step, step, 0.0, 0.0)
         assert (sign, samples, lap, done) == (1, logic.samples_for(raw), raw // 16, 1)
 
 
 def test_tdc_word_saturates_with_the_sign():
-    assert logic.classify(*tdc_word(200e-12, 2e-12, 7.3), 7) == logic.Capture(logic.SATURATED, None, 48)
-    assert logic.classify(*tdc_word(-200e-12, 2e-12, 7.3), 7) == logic.Capture(logic.SATURATED, None, -48)
+    assert logic.classify(*tdc_word(200e-12, 2e-12, 7.3, 7.3), 7) == logic.Capture(logic.SATURATED, None, 48)
+    assert logic.classify(*tdc_word(-200e-12, 2e-12, 7.3, 7.3), 7) == logic.Capture(logic.SATURATED, None, -48)
 
 
-@pytest.mark.parametrize("offset, width", [(7.5, 1.0), (7.2, 1.6), (7.9, 0.2)])
-def test_zero_code_width(offset, width):
+@pytest.mark.parametrize("late, early, width", [(7.5, 7.5, 1.0), (7.2, 7.2, 1.6), (7.9, 7.9, 0.2), (7.3, 8.4, 0.7),
+                                                (8.4, 7.3, 0.7), (7.3, 7.8, 0.9)])
+def test_zero_code_width(late, early, width):
     step = 2e-12
+    curve = TdcCurve.constant(step, late, early)
     errors = np.linspace(-5e-12, 5e-12, 10001)
-    codes = np.array([logic.classify(*tdc_word(e, step, offset), 7).code for e in errors])
+    codes = np.array([logic.classify(*tdc_word(e, step, late, early), curve.register(25.0)).code for e in errors])
     measured = np.count_nonzero(codes == 0) * (errors[1] - errors[0]) / step
     assert measured == pytest.approx(width, abs=0.01)
-    assert TdcCurve.constant(step, offset).zero_code_width(25.0) == pytest.approx(width)
+    assert curve.zero_code_width(25.0) == pytest.approx(width)
 
 
 def polynomial(coefficients, t):
@@ -236,27 +246,33 @@ def test_phase_step_errors_start_at_the_step_and_settle():
 # TDC fit of the bench
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("zero", [-1.3e-12, 0.4e-12])
-def test_bench_tdc_fit_recovers_step_offset_and_zero(zero):
+@pytest.mark.parametrize("zero, late, early", [(-1.3e-12, 7.37, 7.81), (0.4e-12, 7.62, 7.12)])
+def test_bench_tdc_fit_recovers_step_offsets_and_zero(zero, late, early):
     bench = load("model_bench", "benches", "model", "run.py")
-    step, offset = 2.31e-12, 7.37
-    errors = bench.tdc_errors(2.3e-12) + zero
+    step = 2.31e-12
+    errors = np.concatenate(bench.tdc_errors(2.3e-12)) + zero
     signs = (errors > zero).astype(int)
-    raws = np.floor(np.abs(errors - zero) / step + offset)
-    fitted_step, fitted_offset, fitted_zero, margin = bench.fit_tdc(errors, signs, raws)
+    raws = np.floor(np.abs(errors - zero) / step + np.where(signs == 1, late, early))
+    fit = bench.fit_tdc(errors, signs, raws)
+    fitted_step, fitted_late, fitted_early, fitted_zero, margin = fit
     assert fitted_step == pytest.approx(step, rel=0.03)
-    assert fitted_offset == pytest.approx(offset, abs=0.15)
-    assert fitted_zero == pytest.approx(zero, abs=0.4e-12)
+    assert fitted_late == pytest.approx(late, abs=0.35)
+    assert fitted_early == pytest.approx(early, abs=0.35)
+    assert fitted_zero == pytest.approx(zero, abs=0.5e-12)
     assert margin >= 0
+    truth = TdcCurve.constant(step, late, early, zero)
+    fitted = TdcCurve.constant(*fit[:4])
+    assert fitted.register(25.0) == truth.register(25.0)
+    assert fitted.zero_code_width(25.0) == pytest.approx(truth.zero_code_width(25.0), abs=0.25)
 
 
 def test_bench_tdc_fit_refuses_bad_conversions():
     bench = load("model_bench", "benches", "model", "run.py")
-    errors = bench.tdc_errors(2.3e-12)
+    errors = np.concatenate(bench.tdc_errors(2.3e-12))
     signs = (errors > 0).astype(int)
     raws = np.floor(np.abs(errors) / 2.3e-12 + 7.4)
     with pytest.raises(bench.BenchError):
-        bench.fit_tdc(errors[:3], signs[:3], raws[:3])
+        bench.fit_tdc(errors[:3], signs[:3], raws[:2])
     with pytest.raises(bench.BenchError):
         bench.fit_tdc(errors, np.ones(len(errors), dtype=int), raws)
     with pytest.raises(bench.BenchError):

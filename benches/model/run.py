@@ -29,9 +29,8 @@ WORKERS          = 2
 DCO_CYCLES       = 3
 TDC_TEMPERATURES = (-40.0, 125.0)
 LSB_GUESS_PS     = {"typical": 2.3, "slow": 3.4, "fast": 1.6}
-TDC_FRACTIONS    = (np.arange(8) + 0.5) / 8
-TDC_WHOLE_LSB    = (0, 1, 3, 7, 0, 2, 5, 9)
-TDC_NEAR_LSB     = 3
+TDC_NEAR_LSB     = (-0.9, -0.55, -0.2, 0.15, 0.5, 0.85)
+TDC_FAR_LSB      = (3.3, -5.6, 9.45, -12.7)
 TDC_GRID         = 2001
 TDC_ZEROS        = 40
 
@@ -152,57 +151,60 @@ def dco_bands(tables, chosen, temperatures):
 # TDC at both ends of the ramp
 # ---------------------------------------------------------------------------
 def tdc_errors(guess):
-    """Errors whose fractions of an LSB are spread evenly, alternately late and early."""
-    sizes = (np.array(TDC_WHOLE_LSB) + TDC_FRACTIONS) * guess
-    return sizes * np.where(np.arange(len(sizes)) % 2 == 0, 1.0, -1.0)
+    """Close steps across the arbiter's zero, which fix it and the zero code, and four far ones for the step."""
+    return np.array(TDC_NEAR_LSB) * guess, np.array(TDC_FAR_LSB) * guess
 
 
 def fit_tdc(errors, signs, raws):
-    """Step, offset pulse in LSB, arbiter zero and fit margin that explain every conversion.
+    """Step, late and early offset pulses in LSB, arbiter zero and fit margin that explain every conversion.
 
     A conversion reads raw = floor(|e - zero|/step + offset) with the sign
-    of e - zero. The signs bound the zero. For each zero and step the raw
-    codes leave a range of offsets, and the widest range wins, its offset
-    taken at the middle. A negative width is the worst misfit in LSB.
+    of e - zero and the offset of that sign. The signs bound the zero. For
+    each zero and step the raw codes of each sign leave a range of offsets,
+    and the widest narrower range wins, each offset taken at the middle of
+    its range. A negative width is the worst misfit in LSB.
     """
     errors = np.asarray(errors, dtype=float)
     signs = np.asarray(signs)
     raws = np.asarray(raws, dtype=float)
-    if not len(errors) == len(signs) == len(raws) or len(errors) < 4:
-        raise BenchError(f"{len(errors)} conversions, {len(signs)} signs and {len(raws)} codes; at least 4 are needed")
-    if signs.all() or not signs.any():
-        raise BenchError("the conversions do not reach both sides of the arbiter")
-    below, above = errors[signs == 0].max(), errors[signs == 1].min()
+    if not len(errors) == len(signs) == len(raws):
+        raise BenchError(f"{len(errors)} conversions, {len(signs)} signs and {len(raws)} codes")
+    late = signs == 1
+    if min(np.count_nonzero(late), np.count_nonzero(~late)) < 2:
+        raise BenchError("the fit needs two conversions or more on each side of the arbiter")
+    below, above = errors[~late].max(), errors[late].min()
     if below >= above:
         raise BenchError(f"the arbiter takes both sides between {above * 1e12:.3f} and {below * 1e12:.3f} ps")
 
-    best = (-np.inf, 0.0, 0.0, 0.0)
+    best = (-np.inf,)
     for zero in np.linspace(below, above, TDC_ZEROS + 2)[1:-1]:
         sizes = np.abs(errors - zero)
         slope = np.polyfit(sizes, raws, 1)[0]
         if not slope > 0:
             raise BenchError("the raw code does not rise with the error")
         steps = np.linspace(0.7, 1.4, TDC_GRID) / slope
-        low = np.max(raws[None, :] - sizes[None, :] / steps[:, None], axis=1)
-        high = np.min(raws[None, :] + 1 - sizes[None, :] / steps[:, None], axis=1)
-        width = high - low
+        ranges = []
+        for side in (late, ~late):
+            low = np.max(raws[side][None, :] - sizes[side][None, :] / steps[:, None], axis=1)
+            high = np.min(raws[side][None, :] + 1 - sizes[side][None, :] / steps[:, None], axis=1)
+            ranges.append((low, high))
+        width = np.minimum(*(high - low for low, high in ranges))
         widest = np.flatnonzero(width >= width.max() - 1e-9)
         index = int(widest[len(widest) // 2])
         if width[index] > best[0] + 1e-9:
-            best = (float(width[index]), steps[index], 0.5 * (low[index] + high[index]), zero)
-    width, step, offset, zero = best
-    return step, offset, zero, width
+            offsets = [0.5 * (low[index] + high[index]) for low, high in ranges]
+            best = (float(width[index]), steps[index], *offsets, zero)
+    width, step, late_offset, early_offset, zero = best
+    return step, late_offset, early_offset, zero, width
 
 
 def tdc_run(env, tdc_bench, temperature):
-    guess = LSB_GUESS_PS.get(env["corner"], 2.5) * 1e-12
-    errors = tdc_errors(guess)
-    near = np.abs(errors) <= TDC_NEAR_LSB * guess
+    near, far = tdc_errors(LSB_GUESS_PS.get(env["corner"], 2.5) * 1e-12)
     local = tdc_bench.environment() | {"header": temperature_header(env, temperature),
                                        "dir": env["dir"] / f"tdc_{temperature:+.0f}"}
     local["dir"].mkdir(exist_ok=True)
     try:
-        rows = tdc_bench.convert(local, [np.sort(errors[near]), np.sort(errors[~near])], "gain", 1, careful=(0,))
+        rows = tdc_bench.convert(local, [near, np.sort(far)], "gain", 1, careful=(0,))
     except RuntimeError as error:
         raise BenchError(f"TDC at {temperature:g} C: {error}") from None
     captures = [logic.classify(row["sign"], row["samples"], row["lap"], row["done"], 0) for row in rows]
@@ -214,7 +216,7 @@ def tdc_run(env, tdc_bench, temperature):
 
 
 def tdc_curve(temperatures, fits):
-    return TdcCurve.from_points(temperatures, *([fit[i] for fit in fits] for i in range(3)))
+    return TdcCurve.from_points(temperatures, *([fit[i] for fit in fits] for i in range(4)))
 
 
 def characterise(env, select, dco_temperatures, tdc_temperatures):
@@ -365,9 +367,10 @@ def main():
         select, dco_temperatures, tdc_temperatures = RAMP_LOW, TEMPERATURES, TDC_TEMPERATURES
     bank, bands, choice, fits = characterise(env, select, dco_temperatures, tdc_temperatures)
     tdc = tdc_curve(tdc_temperatures, fits)
-    for t, (step, offset, zero, margin) in zip(tdc_temperatures, fits):
+    for t, (step, late, early, zero, margin) in zip(tdc_temperatures, fits):
         print(f"tdc_step_ps_{label(t)} = {step * 1e12:.4f}")
-        print(f"tdc_offset_lsb_{label(t)} = {offset:.3f}")
+        print(f"tdc_offset_late_lsb_{label(t)} = {late:.3f}")
+        print(f"tdc_offset_early_lsb_{label(t)} = {early:.3f}")
         print(f"tdc_zero_ps_{label(t)} = {zero * 1e12:.3f}")
         print(f"tdc_fit_margin_lsb_{label(t)} = {margin:.3f}")
     for ratio in RATIOS:

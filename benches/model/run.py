@@ -262,9 +262,12 @@ def measured_noise(env, codes, frequency):
         raise BenchError("no DCO phase noise characterisation (blare.phase_noise) to give jitter_ps") from None
     folder = env["dir"] / "phase_noise"
     folder.mkdir(exist_ok=True)
-    result = phase_noise.characterise(folder, os.environ.copy(), codes)
     offsets = np.array([1e5, 1e6, 1e7])
-    level = 10 ** (np.asarray(phase_noise.phase_noise_dbc_hz(result, offsets), dtype=float) / 10)
+    try:
+        result = phase_noise.characterise(folder, os.environ.copy(), codes)
+        level = 10 ** (np.asarray(phase_noise.phase_noise_dbc_hz(result, offsets), dtype=float) / 10)
+    except phase_noise.NoiseError as error:
+        raise BenchError(f"DCO phase noise: {error}") from None
     basis = np.column_stack([1 / offsets ** 2, 1 / offsets ** 3])
     (thermal, flicker), *_ = np.linalg.lstsq(basis / level[:, None], np.ones(3), rcond=None)
     thermal, flicker = max(thermal, 0.0), max(flicker, 0.0)

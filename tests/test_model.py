@@ -277,3 +277,21 @@ def test_bench_tdc_fit_refuses_bad_conversions():
         bench.fit_tdc(errors, np.ones(len(errors), dtype=int), raws)
     with pytest.raises(bench.BenchError):
         bench.fit_tdc(errors, 1 - signs, raws)
+
+
+def test_bench_jitter_follows_the_linear_sum_when_the_dco_dominates(tmp_path):
+    bench = load("model_bench", "benches", "model", "run.py")
+    thermal = 10 ** (-80 / 10) * 1e12
+    flicker = 3e5 * thermal
+    noise = DcoNoise.from_phase_noise(thermal, flicker, F0, model_loop.T_REFERENCE)
+    plant = model_loop.replace(plant_for(2.3e-12, offset=7.6, noise=noise), reference_jitter=50e-15)
+    g = nominal_g(2.3e-12)
+    registers = model_loop.loop_registers(g, 22, 128, 32.3, 7)
+    frequencies, density = bench.jitter_run(plant, registers, 25.0)
+    jitter = measure.integrated_jitter(frequencies, density, *bench.JITTER_BAND)
+    sources = bench.sources_by_transfer(frequencies, plant, registers, g, thermal, flicker, 25.0)
+    linear = math.sqrt(sum(measure.integrated_jitter(frequencies, values, *bench.JITTER_BAND) ** 2
+                           for values in sources.values()))
+    assert jitter == pytest.approx(linear, rel=0.1)
+    bench.noise_plot(tmp_path / "noise.png", frequencies, density, sources, F0, "test")
+    assert (tmp_path / "noise.png").stat().st_size > 0

@@ -51,6 +51,7 @@ JITTER_SEGMENT   = 1 << 16
 JITTER_BAND      = (10e3, 100e6)
 REFERENCE_JITTER = 50e-15
 PLAN_DCO_JITTER  = 1.2e-12
+PLOT_RANGE_DB    = 70
 SEED             = 1
 NOMINAL_VDD      = 0.70
 
@@ -322,10 +323,12 @@ def noise_plot(path, frequencies, density, sources, f0, title):
         return 10 * np.log10(np.maximum(values, 1e-300) * (2 * math.pi * f0) ** 2 / 2)
 
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
-    axis.semilogx(frequencies, dbc(density), color="0.6", lw=0.6, label="time-domain model, all sources")
+    total = dbc(density)
+    axis.semilogx(frequencies, total, color="0.6", lw=0.6, label="time-domain model, all sources")
     for name, values in sources.items():
         axis.semilogx(frequencies, dbc(values), lw=1.0, label=name)
     axis.set_xlim(*JITTER_BAND)
+    axis.set_ylim(np.max(total) - PLOT_RANGE_DB, np.max(total) + 10)
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(title, fontsize=9)

@@ -1,0 +1,21 @@
+# Ramp phase error at the medium bank's binary carries
+
+The temperature ramp of the model misses the specification's 25 ps peak phase error. Every excursion beyond about 13 ps starts at a medium carry across a multiple of eight (135 to 136, 151 to 152), where bits 0 to 2 switch off and bit 3 switches on.
+
+## 1 Cause
+
+The medium bank is binary, and its low bits are slightly heavier than their binary share. At typical, 0.665 V, 25 °C and coarse 23 the bits shorten the period by 0.634, 1.234, 2.50 and 5.11 ps (bits 0 to 3), so the step from code 7 to 8 within each group of sixteen is 0.74 ps against a mean step of 0.63 ps. A direct simulation of the codes confirmed it: 0.826 ps for 135 to 136 and 0.831 ps for 151 to 152 against 0.674 ps for the average step of the bank, and 0.68 ps for 143 to 144. The logic moves the integrator back by one r, the mean step in fine codes, so each such carry leaves about 20 % of a medium step, four to five fine codes, as a frequency error. The phase then ramps at about 2 ps a cycle until the integrator has taken up the error, which with Kp·g = 0.07 takes tens of cycles.
+
+Re-estimating r after each carry does not remove it, since the carries across a multiple of eight are one in eight and the carry before each of them saw an ordinary step.
+
+## 2 Attempts
+
+The table records each attempt on this row. Every figure comes from the model fitted to the schematic blocks at the corner by the model bench.
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 1 | none, the model as built, r fixed at the calibrated code | `signoff sim signoff/blare.toml model --corner typical --at vdd=0.665` on commit 4ec94aa | 38.1 ps at N = 18 (carries 151 to 152 and 135 to 136), 21.2 ps at N = 14, 19.8 ps at N = 16, no slip and no loss-of-lock flag |
+
+## 3 Fix
+
+The fix lies in the DCO. The medium bank's steps must agree to a few percent along the codes that the ramp crosses, for example by trimming the unit sizes of bits 0 to 3 to a binary ratio or by making the medium bank unary or segmented, as the first-loop review proposed for its top bits. A logic that kept one r for each of the four carry positions modulo sixteen would also remove the error, at the cost of four registers and their estimates.

@@ -83,7 +83,8 @@ def bench_module(name, *parts):
 
 
 def write_fit(path, bands, choice, tdc):
-    fit = {"choice": choice, "tdc": tdc.coefficients().tolist(),
+    fit = {"choice": {ratio: coarse for ratio, coarse in choice.items() if coarse in bands},
+           "tdc": tdc.coefficients().tolist(),
            "bands": {str(coarse): band.coefficients().tolist() for coarse, band in bands.items()}}
     path.write_text(json.dumps(fit, indent=1) + "\n")
 
@@ -220,13 +221,13 @@ def tdc_curve(temperatures, fits):
     return TdcCurve.from_points(temperatures, *([fit[i] for fit in fits] for i in range(4)))
 
 
-def characterise(env, select, dco_temperatures, tdc_temperatures):
-    """Coarse bank at the calibration temperature, then the bands in use and the TDC, two decks at a time."""
+def characterise(env, select, dco_temperatures, tdc_temperatures, ratios):
+    """Coarse bank at the calibration temperature, then the bands of the given ratios and the TDC, two decks at a time."""
     dco_bench = bench_module("dco_bench", "benches", "dco", "run.py")
     tdc_bench = bench_module("tdc_bench", "benches", "tdc", "run.py")
     bank = dco_bank(env, dco_bench, select)
     choice = {ratio: bank.nearest(ratio * model_loop.F_REFERENCE) for ratio in RATIOS}
-    chosen = sorted(set(choice.values()))
+    chosen = sorted({choice[ratio] for ratio in ratios})
     points = [point for coarse in chosen for point in band_points(coarse)]
 
     jobs = [lambda t=t: dco_run(dco_bench, env, t, f"dco_bands_{t:+.0f}", points) for t in dco_temperatures]
@@ -368,10 +369,11 @@ def main():
 
     # characterisation: the whole ramp at the supply ends, the corner temperature alone for jitter
     if nominal:
-        select, dco_temperatures, tdc_temperatures = temperature, (temperature,), (temperature,)
+        plan = temperature, (temperature,), (temperature,), (TRANSFER_RATIO,)
     else:
-        select, dco_temperatures, tdc_temperatures = RAMP_LOW, TEMPERATURES, TDC_TEMPERATURES
-    bank, bands, choice, fits = characterise(env, select, dco_temperatures, tdc_temperatures)
+        plan = RAMP_LOW, TEMPERATURES, TDC_TEMPERATURES, RATIOS
+    bank, bands, choice, fits = characterise(env, *plan)
+    tdc_temperatures = plan[2]
     tdc = tdc_curve(tdc_temperatures, fits)
     for t, (step, late, early, zero, margin) in zip(tdc_temperatures, fits):
         print(f"tdc_step_ps_{label(t)} = {step * 1e12:.4f}")

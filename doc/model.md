@@ -14,7 +14,7 @@ The table gives the equations of each block.
 |---|---|---|
 | DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | periods of medium 0, each medium bit alone, and fine 0 and 64, at -40, 25 and 125 °C, polynomial in temperature |
 | Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32 | coarse 0 and each coarse bit alone at the calibration temperature |
-| TDC | raw = floor(\|e - e0\|/Δ + τ), sign of e - e0, τ of that sign, saturated at raw 48 | ten conversions at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
+| TDC | raw = floor(\|e - e0\|/Δ + τ), sign of e - e0, τ of that sign, saturated at raw 48 | fifteen conversions at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
 | Divider | FB at θ = N·k, PH and the 4-bit wrap count from the count of the DCO edge after REF, counted frequency limited to its top frequency | phase_codes of blare/clocking.py |
 | Logic | blare.logic.Logic, or its compiled copy for long runs | the RTL, through the bit-true Python copy |
 | DCO noise | y(k) = white + flicker fractional frequency a reference cycle, L(f) = a/f² + b/f³ | the phase noise characterisation at typical and nominal supply, otherwise white noise at the plan's DCO budget of 1.2 ps |
@@ -22,7 +22,7 @@ The table gives the equations of each block.
 
 The ring's period is close to linear in its load, so the period of a medium code is the sum of its bits. A check at typical, 0.665 V and coarse 23 gave the steps 135 to 136 and 151 to 152 within 3 % of the sum and the step 143 to 144 within 11 %, against a 22 % spread of the steps themselves. The binary medium bank's step therefore changes with the code, as in the circuit, and the carries of the model see the step of the code that they cross.
 
-The offset pulse of a late FB edge (τ+) and of an early one (τ-) take different paths, and neither is a whole number of LSB. The offset register is trimmed to the smallest raw code at zero error, floor(min(τ+, τ-)), so code 0 covers (R + 1 - τ+) LSB of late errors and (R + 1 - τ-) LSB of early ones, where R is the register and a negative share counts as none. This zero-code width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 4 ps before equal edges at the TDC pins, which moves only the locked phase. Six conversions 0.35 LSB apart across e0 fix it and the zero code, and four conversions out to 13 LSB fix the step. The fit takes the step, zero and offsets that leave the widest range of offsets consistent with all ten codes, and prints the worst misfit as `tdc_fit_margin_lsb`, negative where no set of values explains every code.
+The offset pulse of a late FB edge (τ+) and of an early one (τ-) take different paths, and neither is a whole number of LSB. The offset register is trimmed to the smallest raw code at zero error, floor(min(τ+, τ-)), so code 0 covers (R + 1 - τ+) LSB of late errors and (R + 1 - τ-) LSB of early ones, where R is the register and a negative share counts as none. This zero-code width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 4 ps before equal edges at the TDC pins, which moves only the locked phase. Eleven conversions 0.2 LSB apart across e0 fix it and the zero code, and four conversions out to 13 LSB fix the step. The fit takes the step, zero and offsets that leave the widest range of offsets consistent with all fifteen codes, and prints the worst misfit as `tdc_fit_margin_lsb`, negative where no set of values explains every code.
 
 ## 3 Runs
 

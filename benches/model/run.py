@@ -293,6 +293,13 @@ def setup(bands, choice, tdc, ratio, temperature, noise=None):
     return plant, registers, g, r
 
 
+def phase_gain(plant, registers, temperature):
+    """g of the mean TDC slope, K Tref^2 / (N step), at the calibrated codes."""
+    fine_gain = plant.frequency(registers.medium, 33, temperature) - plant.frequency(registers.medium, 32, temperature)
+    step = float(at_temperature(plant.tdc.step, temperature))
+    return fine_gain * model_loop.T_REFERENCE ** 2 / (plant.ratio * step)
+
+
 def transfer_figures(plant, registers, temperature):
     tones, response, _ = model_loop.transfer(plant, registers, TONES_HZ, TONE_AMPLITUDE, TONE_CYCLES, TONE_SETTLE,
                                              temperature, seed=SEED)
@@ -348,7 +355,7 @@ def sources_by_transfer(frequencies, plant, registers, g, thermal, flicker, temp
     passed = np.abs(model_linear.closed_loop(frequencies, g, kp, ki)) ** 2
     rejected = np.abs(model_linear.error_transfer(frequencies, g, kp, ki)) ** 2
     step = float(at_temperature(plant.tdc.step, temperature))
-    fine_gain = abs(plant.frequency(registers.medium, 33, temperature) - plant.frequency(registers.medium, 32, temperature))
+    fine_gain = plant.frequency(registers.medium, 33, temperature) - plant.frequency(registers.medium, 32, temperature)
     accumulate = 1 / np.abs(1 - np.exp(-2j * np.pi * frequencies * period)) ** 2
     return {
         "DCO": 2 * (thermal / frequencies ** 2 + flicker / frequencies ** 3) / (2 * math.pi * f0) ** 2 * rejected,
@@ -407,7 +414,9 @@ def main():
     tones, response, figures = transfer_figures(plant, registers, temperature)
     kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE
     dense = np.logspace(5, 8, 3000)
-    linear = measure.closed_loop_figures(dense, model_linear.closed_loop(dense, g, kp, ki))
+    mean_gain = phase_gain(plant, registers, temperature)
+    linear = measure.closed_loop_figures(dense, model_linear.closed_loop(dense, mean_gain, kp, ki))
+    print(f"g_mean_slope_lsb = {mean_gain:.5f}")
     print(f"bandwidth_mhz = {figures.bandwidth / 1e6:.4f}")
     print(f"peaking_db = {figures.peaking_db:.4f}")
     print(f"linear_bandwidth_mhz = {linear.bandwidth / 1e6:.4f}")

@@ -35,7 +35,7 @@ TDC_GRID         = 2001
 TDC_ZEROS        = 40
 
 TONES_HZ         = (0.3e6, 0.6e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 9e6,
-                    10e6, 12e6, 15e6, 20e6)
+                    10e6, 12e6, 15e6, 20e6, 25e6, 30e6, 40e6, 50e6, 70e6)
 TONE_AMPLITUDE   = 1e-12
 TONE_CYCLES      = 1 << 15
 TONE_SETTLE      = 3000
@@ -430,7 +430,8 @@ def main():
         print(f"jitter_ps = {jitter * 1e12:.4f}")
         sources = sources_by_transfer(frequencies, plant, registers, g, thermal, flicker, temperature)
         noise_plot(env["dir"] / "phase_noise_by_source.png", frequencies, density, sources, f0,
-                   f"Output phase noise, model fitted at {env['corner']} (schematic), N = {TRANSFER_RATIO}, {source}")
+                   f"Output phase noise, model fitted at {env['corner']} (schematic), N = {TRANSFER_RATIO}\n"
+                   f"sources through the linear loop, {source}")
     else:
         # temperature ramp from calibration at its start, the worst of the three ratios
         ramps = [ramp_figures(bands, choice, tdc, ratio) for ratio in RATIOS]

@@ -32,7 +32,7 @@ The table lists the runs.
 
 | Run | Conditions | Figures |
 |---|---|---|
-| Jitter transfer | N = 16 at the corner temperature, REF phase-modulated by 1 ps at 20 tones from 0.3 to 20 MHz, 32,768 cycles a tone after 3,000 cycles of settling, noise on | `bandwidth_mhz`, `peaking_db`, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
+| Jitter transfer | N = 16 at the corner temperature, REF phase-modulated by 1 ps at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, noise on | `bandwidth_mhz`, `peaking_db`, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
 | Temperature ramp | N = 14, 16 and 18, calibrated at -40 °C, 5,000 cycles held, then -40 to 125 to -40 °C at 10 °C/ms (10.3 million cycles) | `ramp_slips`, `ramp_lol_flags`, `ramp_peak_error_ps`, the worst of the three |
 | Jitter | typical corner and nominal supply, N = 16, 262,144 cycles after 3,000 | `jitter_ps` from 10 kHz to 100 MHz, and the phase noise by source |
 

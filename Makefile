@@ -62,6 +62,7 @@ signoff: all
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	echo; echo "CPU time by bench run (seconds):"; \
 	grep -H '^cpu_s' build/signoff/blare/spec/*/*/command.log | sed 's|build/signoff/blare/spec/||;s|/command.log:cpu_s =| |' || echo "no bench printed its CPU time"; \
+	cat build/signoff/blare/spec/*/*/command.log 2>/dev/null | awk '/^cpu_s =/ {total += $$3} END {printf "total %.0f CPU-s (%.2f CPU-hours)\n", total, total / 3600}'; \
 	echo; tail -n 1 $(BUILD)/signoff.log; \
 	exit $$status
 

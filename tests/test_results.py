@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.results import RecordError, record
+from tools.results import RecordError, cpu_table, record
 
 CASE = Path(__file__).parent / "cases" / "results"
 
@@ -55,3 +55,24 @@ def test_garbled_input_fails(tmp_path, broken, text):
     (copy / broken).write_text(text)
     with pytest.raises(RecordError):
         record(copy, "0123abc", "signoff/blare.toml")
+
+
+def test_cpu_time_is_held_to_each_budget_and_summed():
+    runs = [("lock", "typical", [("cpu_s", 2500.0)]), ("dco", "fast_temp_125", [("fmax_ghz", 9.0), ("cpu_s", 100.0)]),
+            ("logic", "typical", [("failures", 0.0)])]
+    rows, total = cpu_table(runs)
+    assert rows == [("lock", "typical", 2500.0, 2400.0, False), ("dco", "fast_temp_125", 100.0, 360.0, True)]
+    assert total == 2600.0
+    rows, total = cpu_table(runs[::-1])
+    assert [row[0] for row in rows] == ["dco", "lock"] and total == 2600.0
+
+
+@pytest.mark.parametrize("figures", [[], [("cpu_s", 1.0), ("cpu_s", 2.0)]])
+def test_a_simulating_run_without_one_cpu_time_fails(figures):
+    with pytest.raises(RecordError):
+        cpu_table([("tdc", "slow", figures)])
+
+
+def test_the_record_sums_the_cpu_time():
+    text = record(CASE, "0123abc", "signoff/blare.toml")
+    assert "| lock | typical | 1148 | 2400 | yes |" in text

@@ -12,6 +12,17 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
+# CPU budget of one run of each simulating bench, in CPU-minutes
+CPU_BUDGET_MIN = {
+    "dco":          6,
+    "tdc":          30,
+    "tdc_mismatch": 45,
+    "lock":         40,
+    "model":        15,
+    "settle":       20,
+    "inlock":       15,
+}
+
 
 class RecordError(ValueError):
     pass
@@ -87,6 +98,23 @@ def bench_figures(folder):
     return runs
 
 
+def cpu_table(runs):
+    """CPU seconds of each bench run against its budget, and the sum over runs.
+
+    A simulating bench that printed no cpu_s, or printed it twice, is an error.
+    """
+    rows = []
+    for bench, run, figures in runs:
+        seconds = [value for name, value in figures if name == "cpu_s"]
+        if bench not in CPU_BUDGET_MIN:
+            continue
+        if len(seconds) != 1:
+            raise RecordError(f"bench run {bench}/{run} printed cpu_s {len(seconds)} times, not once")
+        budget = CPU_BUDGET_MIN[bench] * 60.0
+        rows.append((bench, run, seconds[0], budget, seconds[0] <= budget))
+    return rows, sum(row[2] for row in rows)
+
+
 # ---------------------------------------------------------------------------
 # Writing
 # ---------------------------------------------------------------------------
@@ -124,9 +152,17 @@ def record(folder, commit, configuration):
     lines += ["", "## 2 Bench figures", "",
               "The table gives every figure that each bench run printed, judged or not, with its run folder.", "",
               "| Bench | Run | Figure | Value |", "|---|---|---|---|"]
-    for bench, run, figures in bench_figures(folder):
+    runs = bench_figures(folder)
+    for bench, run, figures in runs:
         for name, value in figures:
             lines.append(f"| {bench} | {run} | {name} | {value:.6g} |")
+    budgets, total = cpu_table(runs)
+    lines += ["", "## 3 CPU time", "",
+              "The table gives the CPU time that each simulating bench run printed, against its budget a run.", "",
+              "| Bench | Run | CPU s | Budget s | Within |", "|---|---|---|---|---|"]
+    for bench, run, seconds, budget, within in budgets:
+        lines.append(f"| {bench} | {run} | {seconds:.0f} | {budget:.0f} | {'yes' if within else 'no'} |")
+    lines += ["", f"The runs took {total:.0f} CPU-seconds ({total / 3600:.2f} CPU-hours) in all."]
     return "\n".join(lines) + "\n"
 
 

@@ -76,6 +76,11 @@ lock: all
 record:
 	$(PYTHON) tools/results.py --report $(BUILD)/signoff/blare --commit $$(git rev-parse --short HEAD) --out doc/results.md
 
+# Block benches at the crossing corners, outside CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) tools/crossings.py --commit $$(git rev-parse --short HEAD) --out doc/crossings.md
+
 # ---------------------------------------------------------------------------
 # Logic
 # ---------------------------------------------------------------------------

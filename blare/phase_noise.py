@@ -755,6 +755,8 @@ def characterise(folder, env, codes):
         "isf_rms": float(np.sqrt(np.mean([fit["rms"][node] ** 2 for node in RING_NODES]))),
         "isf_dc": float(np.mean([fit["dc"][node] for node in RING_NODES])),
         "isf_residual_rms": fit["residual_rms"],
+        "isf_fourier": {"mean": fit["mean"], "cosines": [float(x) for x in fit["cosines"]],
+                        "sines": [float(x) for x in fit["sines"]]},
         "kicks": len(plan),
         "kick_charge_fc": KICK_CHARGE * 1e15,
         "kick_nonlinearity": nonlinearity,

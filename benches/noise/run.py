@@ -41,6 +41,11 @@ def plot(path, result):
     for node in phase_noise.RING_NODES:
         samples = [sample for sample in result["isf_samples"] if sample["node"] == node]
         left.plot([s["phase_cycles"] for s in samples], [s["isf"] for s in samples], "o", markersize=3, label=node)
+    phases = np.linspace(0, 1, 201)
+    shape = result["isf_fourier"]
+    mean = shape["mean"] + sum(a * np.cos(2 * np.pi * h * phases) + b * np.sin(2 * np.pi * h * phases)
+                               for h, (a, b) in enumerate(zip(shape["cosines"], shape["sines"]), start=1))
+    left.plot(phases, mean, "k-", linewidth=0.8, label="fit")
     left.axhline(0, color="grey", linewidth=0.6)
     left.set_xlabel("phase from the node's rising edge (cycles)")
     left.set_ylabel("ISF")
@@ -48,7 +53,12 @@ def plot(path, result):
     left.grid(True, linewidth=0.3)
 
     offsets = np.logspace(3, 8, 51)
-    right.semilogx(offsets, phase_noise.phase_noise_dbc_hz(result, offsets))
+    right.semilogx(offsets, phase_noise.phase_noise_dbc_hz(result, offsets), label="total")
+    right.semilogx(offsets, 10 * np.log10(result["thermal_coefficient_hz"] / offsets ** 2), "--", linewidth=0.8,
+                   label="thermal, 1/f^2")
+    right.semilogx(offsets, 10 * np.log10(result["flicker_coefficient_hz2"] / offsets ** 3), ":", linewidth=0.8,
+                   label="flicker, 1/f^3")
+    right.legend(fontsize=7)
     right.set_xlabel("offset (Hz)")
     right.set_ylabel("L(f) (dBc/Hz)")
     right.grid(True, which="both", linewidth=0.3)

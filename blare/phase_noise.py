@@ -37,6 +37,18 @@ FLICKER_AT_HZ   = 1e4
 MIN_SWING       = 0.7
 TABLE_OFFSETS   = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 
+# Reference buffer: rising REF edges, kicks at two nodes every cycle
+BUFFER_NODES    = ("ref_in_b", "ref")
+BUFFER_PERIOD   = 300e-12
+BUFFER_DELAY    = 100e-12
+BUFFER_EDGE     = 40e-12
+BUFFER_SOURCE   = 100.0
+BUFFER_OFFSETS  = tuple(-10e-12 + 2e-12 * k for k in range(30))
+BUFFER_CHARGE   = 0.01e-15
+BUFFER_WINDOW   = (-15e-12, 70e-12, 2.5e-12)
+REFERENCE_HZ    = 312.5e6
+JITTER_BAND     = (1e4, 1e8)
+
 # Thermal noise of 1 S at 400 K, far above any ring node's
 NODE_NOISE_LIMIT = 4 * BOLTZMANN * 400 * 1.0
 
@@ -704,6 +716,25 @@ def _kick_results(folder, plan, period, vdd, charge=KICK_CHARGE, width=KICK_WIDT
     return nodes, phases, values, shifts, capacitance, nonlinearity
 
 
+def lock_codes(codes):
+    """(coarse, medium, fine) from a sequence or a mapping with those keys; a fractional fine code is rounded."""
+    if isinstance(codes, dict):
+        try:
+            codes = (codes["coarse"], codes["medium"], codes["fine"])
+        except KeyError as missing:
+            raise NoiseError(f"codes lack {missing}") from None
+    codes = tuple(codes)
+    if len(codes) != 3:
+        raise NoiseError(f"expected coarse, medium and fine codes, not {codes!r}")
+    coarse, medium, fine = codes
+    try:
+        fine = int(round(float(fine)))
+    except (TypeError, ValueError):
+        raise NoiseError(f"fine code is not a number: {fine!r}") from None
+    dco.bank_levels(coarse, medium, fine)
+    return int(coarse), int(medium), fine
+
+
 def characterise(folder, env, codes):
     """DCO phase noise at the given coarse, medium and fine codes, estimated from kicks and .noise.
 
@@ -716,8 +747,7 @@ def characterise(folder, env, codes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run = settings(env)
-    codes = tuple(int(code) for code in codes)
-    dco.bank_levels(*codes)
+    codes = lock_codes(codes)
     vdd = run["vdd"]
 
     # pilot: period, node offsets and snapshots
@@ -775,3 +805,245 @@ def characterise(folder, env, codes):
                        zip(TABLE_OFFSETS, phase_noise_dbc_hz(result, TABLE_OFFSETS))]
     result["cpu_s"] = cpu_seconds() - start_cpu
     return result
+
+
+# ---------------------------------------------------------------------------
+# Reference buffer
+# ---------------------------------------------------------------------------
+
+def buffer_nets(name):
+    return {"ref_in": f"{name}_in", "ref_in_b": f"x{name}.ref_in_b", "ref": f"{name}_ref", "refb": f"{name}_refb"}
+
+
+def buffer_lines(name, loads=True):
+    """refbuf behind its own 100 ohm from the shared source, with the loads of the refbuf bench."""
+    nets = buffer_nets(name)
+    lines = [
+        f"R{name}_source ref_source {nets['ref_in']} {{{BUFFER_SOURCE:g}*res_scale}}",
+        f"X{name} {nets['ref_in']} {nets['ref']} {nets['refb']} VDD 0 refbuf",
+    ]
+    if not loads:
+        return lines
+    return lines + [
+        f"N{name}_tdc_p1 {name}_tdc1 {nets['ref']} VDD VDD pmos_lvt l=20n nfin=4",
+        f"N{name}_tdc_n1 {name}_tdc1 {nets['ref']} 0 0 nmos_lvt l=20n nfin=4",
+        f"N{name}_tdc_p2 {name}_tdc2 {nets['ref']} VDD VDD pmos_lvt l=20n nfin=4",
+        f"N{name}_tdc_n2 {name}_tdc2 {nets['ref']} 0 0 nmos_lvt l=20n nfin=4",
+        f"X{name}_sync {nets['ref']} 0 {name}_enable {name}_enable_b VDD 0 div_sync",
+        f"N{name}_reset_p {name}_reset {nets['refb']} VDD VDD pmos_lvt l=20n nfin=2",
+        f"N{name}_reset_n {name}_reset {nets['refb']} 0 0 nmos_lvt l=20n nfin=2",
+        f"X{name}_clock 0 VDD {nets['refb']} {name}_clock INVx1_ASAP7_75t_R",
+    ]
+
+
+def buffer_plan():
+    """Node and start time of every buffer kick, one a cycle from the second REF_IN edge."""
+    plan = []
+    for k, (node, offset) in enumerate((node, offset) for offset in BUFFER_OFFSETS for node in BUFFER_NODES):
+        plan.append((node, BUFFER_DELAY + (k + 1) * BUFFER_PERIOD + offset))
+    return plan
+
+
+def buffer_kick_deck(env, plan, charge=BUFFER_CHARGE, width=KICK_WIDTH):
+    """Three copies of refbuf on one source, two of them kicked by q and 2 q before their REF edges.
+
+    The source runs at BUFFER_PERIOD rather than the reference period,
+    since every node of the buffer settles within a quarter of it.
+    """
+    stop = plan[-1][1] + 3 * BUFFER_PERIOD
+    saved = [f"v({buffer_nets('ref')[node]})" for node in ("ref_in", "ref_in_b", "ref", "refb")]
+    saved += [f"v({buffer_nets(name)['ref']})" for name, _ in KICKED]
+    lines = [
+        "Reference buffer timing sensitivity from charge kicks",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        "",
+        "Vsupply VDD 0 {vdd}",
+        "",
+        f"* reference with {BUFFER_EDGE * 1e12:.3g} ps edges, behind {BUFFER_SOURCE:g} ohm in each copy",
+        f"Vref ref_source 0 PULSE(0 {{vdd}} {BUFFER_DELAY:.4e} {BUFFER_EDGE:.4e} {BUFFER_EDGE:.4e} "
+        f"{BUFFER_PERIOD / 2 - BUFFER_EDGE:.4e} {BUFFER_PERIOD:.4e})",
+        "",
+        "* reference copy",
+        *buffer_lines("ref"),
+        "",
+    ]
+    for name, multiple in KICKED:
+        nets = buffer_nets(name)
+        peak = 2.0 * multiple * charge / width
+        lines += [f"* copy kicked by {multiple * charge * 1e18:.3g} aC triangles {width * 1e12:.3g} ps wide",
+                  *buffer_lines(name)]
+        for node in BUFFER_NODES:
+            points = ["0 0"]
+            for target, start in plan:
+                if target == node:
+                    points += [f"{start:.6e} 0", f"{start + width / 2:.6e} {peak:.6e}", f"{start + width:.6e} 0"]
+            lines.append(f"Ikick_{name}_{node} 0 {nets[node]} PWL(")
+            lines += [f"+ {point}" for point in points]
+            lines.append("+ )")
+        lines.append("")
+
+    # The synchroniser's dynamic nodes float at DC, as in the refbuf bench.
+    lines += [
+        ".options method=trap rshunt=1e10",
+        f".save {' '.join(saved)}",
+        "",
+        ".control",
+        f"tran 0.1p {stop:.6e} 0 {MAX_STEP:.3e}",
+        f"wrdata buffer_kicks.dat {' '.join(saved)}",
+        'echo "buffer_kicks complete"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def buffer_shifts(reference_edges, kicked_edges, starts):
+    """Delay that each kick gives the first kicked edge after it, in seconds.
+
+    The buffer forgets a kick within a cycle, so the lag of the kicked
+    copy at that edge is the kick's own. The copies must agree again at
+    the last edge, after the kicks have stopped.
+    """
+    reference = _increasing(reference_edges, "reference edges")
+    kicked = _increasing(kicked_edges, "kicked edges")
+    if len(reference) != len(kicked):
+        raise NoiseError(f"{len(reference)} reference edges but {len(kicked)} kicked edges")
+    lag = kicked - reference
+    starts = np.asarray(starts, dtype=float)
+    if reference[-1] <= starts.max() + BUFFER_PERIOD:
+        raise NoiseError("no edge follows the kicks a cycle after the last one")
+    if abs(lag[-1]) > 1e-15:
+        raise NoiseError(f"the copies still part by {lag[-1] * 1e15:.3g} fs after the kicks")
+    shifts = []
+    for start in starts:
+        after = np.flatnonzero(reference > start)
+        if len(after) == 0:
+            raise NoiseError(f"buffer kick at {start * 1e9:.4f} ns has no edge after it")
+        shifts.append(lag[after[0]])
+    return np.array(shifts)
+
+
+def buffer_noise_deck(env, voltages):
+    """refbuf with REF_IN, its inner node, REF and REFB held, stepped through the snapshots of a REF edge."""
+    nets = buffer_nets("dut")
+    held = ("ref_in", "ref_in_b", "ref", "refb")
+    count = len(voltages["ref"])
+    lines = [
+        "Reference buffer noise at bias points across its REF edge",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        "",
+        "Vsupply VDD 0 {vdd}",
+        f"Xdut {nets['ref_in']} {nets['ref']} {nets['refb']} VDD 0 refbuf",
+        *[f"Vhold_{node} {nets[node]} 0 dc {voltages[node][0]:.6f}" for node in held],
+        *[f"Hsense_{node} sense_{node} 0 Vhold_{node} 1" for node in BUFFER_NODES],
+        "",
+        "* .noise needs an input; this one drives nothing",
+        "Vnoise noise_in 0 dc 0 ac 1",
+        "Rnoise noise_in 0 1k",
+        "",
+        ".options sparse itl1=500",
+        "",
+        ".control",
+        "set filetype=ascii",
+    ]
+    points, start, stop = NOISE_SWEEP
+    for index in range(count):
+        lines += [f"alter Vhold_{node} dc = {voltages[node][index]:.6f}" for node in held]
+        for node in BUFFER_NODES:
+            lines += [
+                f"noise v(sense_{node}) Vnoise dec {points} {start:.3e} {stop:.3e} 1",
+                "setplot noise1",
+                f"write buffer_noise_{index}_{node}.raw all",
+                "destroy all",
+            ]
+    lines += ['echo "buffer_noise complete"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def buffer_jitter_variance(times, sensitivity, white, flicker, band=JITTER_BAND, reference_hz=REFERENCE_HZ):
+    """White and flicker variance in s^2 of one edge, from sensitivities in s/C on a time grid.
+
+    sensitivity maps each node to its delay per injected charge at each
+    time of times. white and flicker map each node to (sources, times)
+    arrays in A^2/Hz and A^2 (density K/f), single-sided. White noise gives
+    the integral of h^2 S / 2 over the edge, folded into the first Nyquist
+    zone of the reference and cut to the band. Flicker gives a slow delay
+    of amplitude (integral of h sqrt(K))^2 a unit of ln f, over the band.
+    """
+    times = _increasing(times, "snapshot times")
+    white_variance = 0.0
+    flicker_variance = 0.0
+    for node, values in sensitivity.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != times.shape:
+            raise NoiseError(f"sensitivity of node {node} must have one value a snapshot")
+        for what, table in (("white", white), ("flicker", flicker)):
+            array = np.asarray(table.get(node, np.empty((0, 0))), dtype=float)
+            if array.ndim != 2 or array.shape[1] != len(times) or np.any(array < 0):
+                raise NoiseError(f"{what} noise of node {node} must be non-negative, sources by {len(times)} times")
+        white_variance += float(np.sum(np.trapezoid(values ** 2 * np.asarray(white[node]) / 2, times, axis=1)))
+        amplitude = np.trapezoid(values * np.sqrt(np.asarray(flicker[node])), times, axis=1)
+        flicker_variance += float(np.sum(amplitude ** 2))
+    low, high = band
+    white_variance *= min((high - low) / (reference_hz / 2), 1.0)
+    return white_variance, flicker_variance * math.log(high / low)
+
+
+def reference_buffer_jitter(folder, env):
+    """Additive jitter of REF's rising edge through refbuf, in fs, estimated from kicks and .noise."""
+    start_cpu = cpu_seconds()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run = settings(env)
+    vdd = run["vdd"]
+
+    plan = buffer_plan()
+    run_deck(folder, "buffer_kicks", buffer_kick_deck(run, plan), env)
+    held = ("ref_in", "ref_in_b", "ref", "refb")
+    names = [f"reference_{node}" for node in held] + [f"{name}_ref" for name, _ in KICKED]
+    waves = waveform.read_wrdata(folder / "buffer_kicks.dat", names)
+    reference = rising_edges(*waves["reference_ref"], vdd)
+    starts = np.array([start for _, start in plan])
+    single = buffer_shifts(reference, rising_edges(*waves["single_ref"], vdd), starts)
+    double = buffer_shifts(reference, rising_edges(*waves["double_ref"], vdd), starts)
+    delay_per_charge = (2.0 * single - double / 2.0) / BUFFER_CHARGE
+
+    # kick times and snapshots from the REF_IN edge of their cycle
+    inputs = waveform.crossings(*waves["reference_ref_in"], 0.5 * vdd, "rise")
+    edge_starts = inputs - BUFFER_EDGE / 2
+    kick_offsets = np.array([start + KICK_WIDTH / 2 - edge_starts[np.argmin(np.abs(edge_starts - start))]
+                             for start in starts])
+    first, last, step = BUFFER_WINDOW
+    grid = np.arange(first, last + step / 2, step)
+    snapshot = edge_starts[-2] + grid
+    times = waves["reference_ref"][0]
+    voltages = {node: np.interp(snapshot, times, waves[f"reference_{node}"][1]) for node in held}
+
+    run_deck(folder, "buffer_noise", buffer_noise_deck(run, voltages), env)
+    white, flicker, sensitivity = {}, {}, {}
+    for node in BUFFER_NODES:
+        per_snapshot = []
+        for index in range(len(grid)):
+            path = folder / f"buffer_noise_{index}_{node}.raw"
+            per_snapshot.append(device_noise(read_ascii_raw(path)))
+            path.unlink()
+        names = sorted(set().union(*per_snapshot))
+        white[node] = np.array([[snap.get(name, (0.0, 0.0))[0] for snap in per_snapshot] for name in names])
+        flicker[node] = np.array([[snap.get(name, (0.0, 0.0))[1] for snap in per_snapshot] for name in names])
+        mine = np.array([target == node for target, _ in plan])
+        order = np.argsort(kick_offsets[mine])
+        sensitivity[node] = np.interp(grid, kick_offsets[mine][order], delay_per_charge[mine][order], left=0.0, right=0.0)
+    white_variance, flicker_variance = buffer_jitter_variance(grid, sensitivity, white, flicker)
+    return {
+        "refbuf_white_jitter_fs": math.sqrt(white_variance) * 1e15,
+        "refbuf_flicker_jitter_fs": math.sqrt(flicker_variance) * 1e15,
+        "refbuf_jitter_fs": math.sqrt(white_variance + flicker_variance) * 1e15,
+        "refbuf_kicks": len(plan),
+        "refbuf_snapshots": len(grid),
+        "refbuf_samples": [{"node": node, "offset_ps": float(offset * 1e12), "delay_per_charge_s_per_c": float(value)}
+                           for (node, _), offset, value in zip(plan, kick_offsets, delay_per_charge)],
+        "cpu_s": cpu_seconds() - start_cpu,
+    }

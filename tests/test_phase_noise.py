@@ -327,6 +327,15 @@ def test_settings_need_the_environment(tmp_path):
                      "SIGNOFF_VDD": "0.7"})
 
 
+def test_lock_codes_from_sequence_or_mapping():
+    assert pn.lock_codes((21, 129, 41)) == (21, 129, 41)
+    assert pn.lock_codes({"coarse": 21, "medium": 129, "fine": 41.37, "kdco_hz": 7e5}) == (21, 129, 41)
+    with pytest.raises(NoiseError, match="lack"):
+        pn.lock_codes({"coarse": 21, "medium": 129})
+    with pytest.raises(ValueError, match="outside"):
+        pn.lock_codes((32, 129, 41))
+
+
 # ---------------------------------------------------------------------------
 # Pilot cycle
 # ---------------------------------------------------------------------------
@@ -349,3 +358,53 @@ def test_pilot_cycle_rejects_a_stalled_ring():
     waves = {node: (times, np.full_like(times, 0.35)) for node in pn.RING_NODES}
     with pytest.raises(NoiseError, match="rising edges"):
         pn.pilot_cycle(waves, 0.7)
+
+
+# ---------------------------------------------------------------------------
+# Reference buffer
+# ---------------------------------------------------------------------------
+
+def test_buffer_white_jitter_known_answer():
+    # h = 10 ps/fC for 20 ps on a 1e-22 A^2/Hz source: (1e4)^2 * 0.5e-22 * 20e-12 = 1e-25 s^2,
+    # 316 fs over the whole first Nyquist zone of the reference
+    times = np.linspace(0, 40e-12, 81)
+    inside = (times >= 10e-12) & (times <= 30e-12)
+    sensitivity = {"ref": np.where(inside, 1e4, 0.0)}
+    white = {"ref": np.where(inside, 1e-22, 0.0)[None, :]}
+    flicker = {"ref": np.zeros((1, len(times)))}
+    variance, flicker_variance = pn.buffer_jitter_variance(times, sensitivity, white, flicker,
+                                                           band=(1.0, 156.25e6), reference_hz=312.5e6)
+    assert variance == pytest.approx(1e-25, rel=0.03)
+    assert flicker_variance == 0.0
+
+    # a band of 1e4 to 1e8 Hz keeps 0.64 of it
+    banded, _ = pn.buffer_jitter_variance(times, sensitivity, white, flicker)
+    assert banded == pytest.approx(variance * (1e8 - 1e4) / 156.25e6, rel=1e-9)
+
+
+def test_buffer_flicker_jitter_known_answer():
+    # h sqrt(K) integrates to 1e4 * 1e-8 * 20e-12 = 2e-15 s; times ln(1e4) over the band
+    times = np.linspace(0, 40e-12, 401)
+    inside = (times >= 10e-12) & (times <= 30e-12)
+    sensitivity = {"ref": np.where(inside, 1e4, 0.0)}
+    flicker = {"ref": np.where(inside, 1e-16, 0.0)[None, :]}
+    _, variance = pn.buffer_jitter_variance(times, sensitivity, {"ref": np.zeros((1, len(times)))}, flicker)
+    assert variance == pytest.approx((2e-15) ** 2 * math.log(1e4), rel=0.02)
+
+
+@pytest.mark.parametrize("delays", [(150e-15, -40e-15), (-40e-15, 150e-15)])
+def test_buffer_shifts_known_answer_both_orders(delays):
+    reference = 100e-12 + pn.BUFFER_PERIOD * np.arange(6)
+    kicked = reference.copy()
+    starts = reference[[1, 2]] - 20e-12
+    kicked[[1, 2]] += delays
+    assert pn.buffer_shifts(reference, kicked, starts) == pytest.approx(delays, abs=1e-20)
+
+
+def test_buffer_shifts_need_copies_that_agree_again():
+    reference = 100e-12 + pn.BUFFER_PERIOD * np.arange(6)
+    kicked = reference + 5e-15
+    with pytest.raises(NoiseError, match="part"):
+        pn.buffer_shifts(reference, kicked, reference[[1, 2]] - 20e-12)
+    with pytest.raises(NoiseError, match="edges but"):
+        pn.buffer_shifts(reference, reference[:-1], reference[[1, 2]] - 20e-12)

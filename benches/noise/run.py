@@ -80,11 +80,12 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         codes = tuple(args.codes) if args.codes else lock_point(folder)
         result = phase_noise.characterise(folder / "phase_noise", dict(os.environ), codes)
+        buffer = phase_noise.reference_buffer_jitter(folder / "reference_buffer", dict(os.environ))
     except (phase_noise.NoiseError, ValueError) as error:
         print(f"noise bench: {error}", file=sys.stderr)
         sys.exit(1)
 
-    (folder / "phase_noise.json").write_text(json.dumps(result, indent=2) + "\n")
+    (folder / "phase_noise.json").write_text(json.dumps(result | {"reference_buffer": buffer}, indent=2) + "\n")
     plot(folder / "phase_noise.png", result)
     figures = [
         ("coarse", codes[0]),
@@ -101,7 +102,13 @@ def main():
         ("characterise_cpu_s", result["cpu_s"]),
     ]
     figures += [(f"l_dbc_hz_{offset:.0e}".replace("+0", "").replace("+", ""), level) for offset, level in result["table"]]
-    figures.append(("cpu_s", phase_noise.cpu_seconds()))
+    figures += [
+        ("refbuf_white_jitter_fs", buffer["refbuf_white_jitter_fs"]),
+        ("refbuf_flicker_jitter_fs", buffer["refbuf_flicker_jitter_fs"]),
+        ("refbuf_jitter_fs", buffer["refbuf_jitter_fs"]),
+        ("refbuf_cpu_s", buffer["cpu_s"]),
+        ("cpu_s", phase_noise.cpu_seconds()),
+    ]
     print("# estimate from kicks and .noise: ngspice has no periodic noise analysis and its devices are silent in transient")
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -56,4 +56,4 @@ The pilot samples the ring about 2.2 ns after its start. The DCO bench's notes s
 
 `blare.phase_noise.reference_buffer_jitter` estimates the additive jitter of the rising REF edge through refbuf in the same way. Three refbuf copies with the loads of the refbuf bench hang on one 40 ps edged source, each behind its own 100 Ω. The source runs at 300 ps rather than 3.2 ns, because every node of the buffer settles within a quarter of that. Kicks of 10 aC and 20 aC go to the inner node and to REF once a cycle, at 30 offsets 2 ps apart from 10 ps before the input edge starts, and give the delay per charge h(t) of each node. The noise deck holds REF_IN, the inner node, REF and REFB at 35 snapshots 2.5 ps apart across the edge. The white variance is the integral of h² S_white / 2, of which the 10 kHz to 100 MHz band keeps 0.64 of the reference's first Nyquist zone. The flicker variance is the square of the integral of h √K times ln(10⁴).
 
-The same run gave 77.0 fs of white and 3.0 fs of flicker jitter, 77.1 fs in all, for 22 s of CPU time. This exceeds the 50 fs that the plan budgets for refbuf. The inner node, which the two-fin first stage drives while the 40 ps input edge crosses, gives 74.6 fs of white jitter, and REF gives 19.2 fs. The 0.1 ps that the jitter budget gives the reference still holds.
+The same run gave 77.0 fs of white and 3.0 fs of flicker jitter, 77.1 fs in all, for 22 s of CPU time. This exceeds the 50 fs that the plan budgets for refbuf. A development rerun of the same decks, which gave the same 77.1 fs, split the white jitter into 74.6 fs from the inner node, which the two-fin first stage drives while the 40 ps input edge crosses, and 19.2 fs from REF. The 0.1 ps that the jitter budget gives the reference still holds.

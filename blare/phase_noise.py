@@ -742,7 +742,15 @@ def characterise(folder, env, codes):
     folder with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and returns plain
     numbers. Densities are single-sided, L(f) is in dBc/Hz at the DCO
     output, L(f) = thermal_coefficient_hz / f^2 + flicker_coefficient_hz2 / f^3.
+    Every failure raises NoiseError.
     """
+    try:
+        return _characterise(folder, env, codes)
+    except ValueError as error:
+        raise NoiseError(str(error)) from error
+
+
+def _characterise(folder, env, codes):
     start_cpu = cpu_seconds()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -993,7 +1001,17 @@ def buffer_jitter_variance(times, sensitivity, white, flicker, band=JITTER_BAND,
 
 
 def reference_buffer_jitter(folder, env):
-    """Additive jitter of REF's rising edge through refbuf, in fs, estimated from kicks and .noise."""
+    """Additive jitter of REF's rising edge through refbuf, in fs, estimated from kicks and .noise.
+
+    Every failure raises NoiseError.
+    """
+    try:
+        return _reference_buffer_jitter(folder, env)
+    except ValueError as error:
+        raise NoiseError(str(error)) from error
+
+
+def _reference_buffer_jitter(folder, env):
     start_cpu = cpu_seconds()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -408,3 +409,60 @@ def test_buffer_shifts_need_copies_that_agree_again():
         pn.buffer_shifts(reference, kicked, reference[[1, 2]] - 20e-12)
     with pytest.raises(NoiseError, match="edges but"):
         pn.buffer_shifts(reference, reference[:-1], reference[[1, 2]] - 20e-12)
+
+
+# ---------------------------------------------------------------------------
+# Runs that fail
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    """Header, cells and dco.spice files, and an ngspice on PATH that runs the script given to it."""
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "dco_stage.sp").write_text("* stage\n")
+    (tmp_path / "cells" / "dco.spice").write_text("* dco\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "cells" / "dco_stage.sp"}"\n')
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_VDD": "0.7"}
+
+    def simulator(body):
+        path = tools / "ngspice"
+        path.write_text("#!/bin/sh\n" + body)
+        path.chmod(0o755)
+
+    return tmp_path, env, simulator
+
+
+@pytest.mark.parametrize("body, match", [
+    ("echo 'No. of Data Rows : 7'\n", "did not reach its end"),
+    ("echo 'pilot complete'\nexit 3\n", "exited with 3"),
+    ("echo 'doAnalyses: Too many iterations without convergence'\necho 'pilot complete'\n", "failed"),
+    ("echo 'pilot complete'\n", "no such wrdata file"),
+    ("echo 'pilot complete'\necho '0 0 1e-12' > pilot.dat\n", "columns"),
+])
+def test_characterise_fails_on_a_bad_run(fake_kit, body, match):
+    folder, env, simulator = fake_kit
+    simulator(body)
+    with pytest.raises(NoiseError, match=match):
+        pn.characterise(folder / "run", env, (21, 128, 23))
+
+
+def test_characterise_fails_without_its_files(fake_kit):
+    folder, env, simulator = fake_kit
+    simulator("echo 'pilot complete'\n")
+    with pytest.raises(NoiseError, match="missing file"):
+        pn.characterise(folder / "run", env | {"SIGNOFF_HEADER": str(folder / "absent.spice")}, (21, 128, 23))
+    (folder / "cells" / "dco.spice").unlink()
+    with pytest.raises(NoiseError, match="no dco.spice"):
+        pn.characterise(folder / "run", env, (21, 128, 23))
+
+
+def test_reference_buffer_jitter_fails_on_a_stopped_run(fake_kit):
+    folder, env, simulator = fake_kit
+    simulator("echo 'Error: unknown subckt: refbuf'\necho 'buffer_kicks complete'\n")
+    with pytest.raises(NoiseError, match="failed"):
+        pn.reference_buffer_jitter(folder / "run", env)

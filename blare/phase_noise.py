@@ -670,13 +670,13 @@ def cpu_seconds():
 # Characterisation
 # ---------------------------------------------------------------------------
 
-def _snapshot_noise(folder, count):
-    """White and flicker of each node's sources, (sources, snapshots), from the noise raw files."""
+def _snapshot_noise(folder, stem, nodes, count):
+    """White and flicker of each node's sources, (sources, snapshots), from the raw files, which are then removed."""
     white, flicker = {}, {}
-    for node in RING_NODES:
+    for node in nodes:
         per_snapshot = []
         for index in range(count):
-            path = folder / f"noise_{index}_{node}.raw"
+            path = folder / f"{stem}_{index}_{node}.raw"
             per_snapshot.append(device_noise(read_ascii_raw(path)))
             path.unlink()
         names = sorted(set().union(*per_snapshot))
@@ -771,7 +771,7 @@ def _characterise(folder, env, codes):
         run_deck(folder, "noise", noise_deck(run, codes, voltages), env)
     finally:
         finish_deck(folder, "kicks", kicks)
-    white, flicker = _snapshot_noise(folder, len(snapshot_phases))
+    white, flicker = _snapshot_noise(folder, "noise", RING_NODES, len(snapshot_phases))
     nodes, phases, values, shifts, capacitance, nonlinearity = _kick_results(folder, plan, period, vdd)
 
     # ISF at every snapshot, as phase sensitivity in rad/C
@@ -1041,16 +1041,9 @@ def _reference_buffer_jitter(folder, env):
     voltages = {node: np.interp(snapshot, times, waves[f"reference_{node}"][1]) for node in held}
 
     run_deck(folder, "buffer_noise", buffer_noise_deck(run, voltages), env)
-    white, flicker, sensitivity = {}, {}, {}
+    white, flicker = _snapshot_noise(folder, "buffer_noise", BUFFER_NODES, len(grid))
+    sensitivity = {}
     for node in BUFFER_NODES:
-        per_snapshot = []
-        for index in range(len(grid)):
-            path = folder / f"buffer_noise_{index}_{node}.raw"
-            per_snapshot.append(device_noise(read_ascii_raw(path)))
-            path.unlink()
-        names = sorted(set().union(*per_snapshot))
-        white[node] = np.array([[snap.get(name, (0.0, 0.0))[0] for snap in per_snapshot] for name in names])
-        flicker[node] = np.array([[snap.get(name, (0.0, 0.0))[1] for snap in per_snapshot] for name in names])
         mine = np.array([target == node for target, _ in plan])
         order = np.argsort(kick_offsets[mine])
         sensitivity[node] = np.interp(grid, kick_offsets[mine][order], delay_per_charge[mine][order], left=0.0, right=0.0)

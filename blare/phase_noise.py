@@ -590,6 +590,12 @@ def phase_noise_dbc_hz(result, offsets_hz):
     return 10.0 * np.log10(thermal / offsets ** 2 + flicker / offsets ** 3)
 
 
+def frequency_noise_hz2_hz(result, offsets_hz):
+    """Single-sided density of the DCO's frequency deviation in Hz^2/Hz, f^2 S_phi = 2 f^2 L(f)."""
+    offsets = np.asarray(offsets_hz, dtype=float)
+    return 2.0 * offsets ** 2 * 10.0 ** (phase_noise_dbc_hz(result, offsets) / 10.0)
+
+
 def period_jitter(thermal, frequency):
     """rms period jitter in s of the 1/f^2 part, L(f) = thermal / f^2, at carrier frequency."""
     return math.sqrt(thermal / frequency ** 3)

@@ -98,6 +98,11 @@ def test_phase_noise_table_adds_flicker():
     assert levels[1] == pytest.approx(10 * math.log10(100 / 4e10 * 2), abs=1e-9)
 
 
+def test_frequency_noise_is_white_and_flicker_fm():
+    result = {"thermal_coefficient_hz": 100.0, "flicker_coefficient_hz2": 100.0 * 2e5}
+    assert pn.frequency_noise_hz2_hz(result, [1e6, 2e5]) == pytest.approx([200 * 1.2, 400], rel=1e-9)
+
+
 @pytest.mark.parametrize("result", [
     {},
     {"thermal_coefficient_hz": 100.0},

@@ -14,7 +14,7 @@ The ring runs with the loads of the DCO tuning bench (four kit-sized inverters o
 
 A kick is a 2 ps triangular current pulse. Its shift is the lag of the kicked CKP edges at the last edge before the next kick less the lag at the last edge before it. The shifts of the 1 fC and 2 fC rings are combined as 2 s(q) − s(2q)/2, which cancels the square term of the response. The ISF value is Γ = −2π (shift / T) q_max / q, with q_max = C V_DD, so an advance counts positive. One ISF shape in six harmonics, with a DC term of each node's own, is fitted to the 48 values against the phase from each node's own rising edge. Edge times are refined on the cubic through the four samples around each crossing.
 
-The white density of a device is its total less its flicker part at 1 GHz, and its flicker coefficient K is the flicker density times the frequency at 10 kHz. Each device is an independent source at the node whose holding source carries its current. With s = Γ / q_max the phase sensitivity at each snapshot, the thermal coefficient is the sum over devices of the cycle mean of s² S_white, divided by 8π². The flicker coefficient is the sum over devices of the square of the cycle mean of s √K, divided by 8π². Then L(f) = thermal / f² + flicker / f³, the 1/f³ corner is flicker / thermal, and the rms period jitter of the 1/f² part is √(thermal / f0³).
+The white density of a device is its total less its flicker part at 1 GHz, and its flicker coefficient K is the flicker density times the frequency at 10 kHz. Each device is an independent source at the node whose holding source carries its current. With s = Γ / q_max the phase sensitivity at each snapshot, the thermal coefficient is the sum over devices of the cycle mean of s² S_white, divided by 8π². The flicker coefficient is the sum over devices of the square of the cycle mean of s √K, divided by 8π². Then L(f) = thermal / f² + flicker / f³, the 1/f³ corner is flicker / thermal, and the rms period jitter of the 1/f² part is √(thermal / f0³). The density of the frequency deviation is 2 f² L(f), that is 2 thermal + 2 flicker / f in Hz²/Hz, and `phase_noise_dbc_hz` and `frequency_noise_hz2_hz` give both from the coefficients.
 
 ## 2 Figures at typical
 

@@ -4,7 +4,7 @@ The DCO's free-running phase noise is estimated from its impulse sensitivity fun
 
 ## 1 Method
 
-The ring runs with the loads of the DCO tuning bench (four kit-sized inverters on CKP, one and the ckload dummy on CKN), trapezoidal integration and a 1 ps maximum step. Three decks are run.
+The ring runs with the loads of the DCO tuning bench (four two-fin inverters on CKP, one two-fin inverter and the ckload dummy on CKN), trapezoidal integration and a 1 ps maximum step. Three decks are run.
 
 | Deck | What it holds | What it gives |
 |---|---|---|
@@ -18,7 +18,7 @@ The white density of a device is its total less its flicker part at 1 GHz, and i
 
 ## 2 Figures at typical
 
-The figures below come from `signoff sim signoff/blare.toml noise --corner typical` on commit 66cb7eb, on the schematic netlists with estimated wire loads. The code search gave coarse 21, medium 128 and fine 23, and the pilot ran at 4.9935 GHz.
+The figures below come from `signoff sim signoff/blare.toml noise --corner typical` on commit 66cb7eb, which still carried a development bench entry for benches/noise/run.py, on the schematic netlists with estimated wire loads. The code search gave coarse 21, medium 128 and fine 23, and the pilot ran at 4.9935 GHz.
 
 | Figure | Value |
 |---|---|

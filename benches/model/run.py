@@ -257,23 +257,28 @@ def budget_noise(plant, registers, g):
 
 
 def measured_noise(env, codes, frequency):
-    """Thermal and flicker coefficients from the DCO's own phase noise at the lock point."""
-    try:
-        from blare import phase_noise
-    except ImportError:
-        raise BenchError("no DCO phase noise characterisation (blare.phase_noise) to give jitter_ps") from None
+    """DCO thermal and flicker coefficients at the lock point, and the reference buffer's jitter a REF edge.
+
+    The buffer's figure is its jitter from 10 kHz to 100 MHz. Taken as
+    white, it is scaled to the whole first Nyquist zone of the reference.
+    """
+    from blare import phase_noise
+
     folder = env["dir"] / "phase_noise"
     folder.mkdir(exist_ok=True)
     offsets = np.array([1e5, 1e6, 1e7])
     try:
         result = phase_noise.characterise(folder, os.environ.copy(), codes)
         level = 10 ** (np.asarray(phase_noise.phase_noise_dbc_hz(result, offsets), dtype=float) / 10)
+        buffer = phase_noise.reference_buffer_jitter(folder, os.environ.copy())
     except phase_noise.NoiseError as error:
-        raise BenchError(f"DCO phase noise: {error}") from None
+        raise BenchError(f"phase noise: {error}") from None
     basis = np.column_stack([1 / offsets ** 2, 1 / offsets ** 3])
     (thermal, flicker), *_ = np.linalg.lstsq(basis / level[:, None], np.ones(3), rcond=None)
     thermal, flicker = max(thermal, 0.0), max(flicker, 0.0)
-    return thermal, flicker, DcoNoise.from_phase_noise(thermal, flicker, frequency, model_loop.T_REFERENCE)
+    share = (JITTER_BAND[1] - JITTER_BAND[0]) / (model_loop.F_REFERENCE / 2)
+    reference = buffer["refbuf_jitter_fs"] * 1e-15 / math.sqrt(share)
+    return thermal, flicker, DcoNoise.from_phase_noise(thermal, flicker, frequency, model_loop.T_REFERENCE), reference
 
 
 # ---------------------------------------------------------------------------
@@ -361,7 +366,7 @@ def sources_by_transfer(frequencies, plant, registers, g, thermal, flicker, temp
         "DCO": 2 * (thermal / frequencies ** 2 + flicker / frequencies ** 3) / (2 * math.pi * f0) ** 2 * rejected,
         "TDC quantisation": 2 * period * step ** 2 / 12 * passed,
         "fine-code quantisation": 2 * period * (fine_gain / f0 * period) ** 2 / 12 * accumulate * rejected,
-        "reference": 2 * period * REFERENCE_JITTER ** 2 * passed,
+        "reference": 2 * period * plant.reference_jitter ** 2 * passed,
     }
 
 
@@ -401,14 +406,16 @@ def main():
 
     if nominal:
         codes = (choice[TRANSFER_RATIO], registers.medium, 32)
-        thermal, flicker, noise = measured_noise(env, codes, f0)
-        source = "DCO noise from its own characterisation"
+        thermal, flicker, noise, reference = measured_noise(env, codes, f0)
+        source = "DCO and refbuf noise from their own characterisation"
     else:
         thermal, noise = budget_noise(plant, registers, g)
-        flicker = 0.0
+        flicker, reference = 0.0, REFERENCE_JITTER
         source = "DCO noise at the plan's budget"
-    plant = model_loop.replace(plant, noise=noise)
+    plant = model_loop.replace(plant, noise=noise, reference_jitter=reference)
     print(f"dco_thermal_dbc_1mhz = {10 * math.log10(thermal / 1e12):.2f}")
+    print(f"dco_flicker_corner_mhz = {flicker / thermal / 1e6:.4f}")
+    print(f"reference_jitter_fs = {reference * 1e15:.2f}")
 
     # jitter transfer, time domain with the noise on, and the linear loop
     tones, response, figures = transfer_figures(plant, registers, temperature)

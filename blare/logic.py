@@ -115,6 +115,17 @@ def classify(sign, samples, lap, done, offset):
     return Capture(VALID, raw, raw - offset if sign else offset - raw)
 
 
+def converted_raw(samples, lap, done):
+    """Raw code of a capture with one group in the first three laps, else None.
+
+    The offset trim reads it whatever the offset register holds.
+    """
+    if lap > LAP_LAST or not done:
+        return None
+    ends = group_ends(samples)
+    return STAGES * lap + ends[0] if len(ends) == 1 else None
+
+
 # ---------------------------------------------------------------------------
 # PI filter with medium carry
 # ---------------------------------------------------------------------------
@@ -143,22 +154,32 @@ class Filter:
     def __post_init__(self):
         self.integral = clip_integral(self.integral)
         self.fine = fine_of(self.integral)
+        self.control = 0
+        self.carry = 0
 
     def step(self, code, update=True):
-        """One CKR edge of the running filter; update low holds every state."""
+        """One CKR edge of the running filter; update low holds every state.
+
+        Afterwards carry is +1 or -1 when the edge carried the medium code and
+        control holds u before any carry.
+        """
+        self.carry = 0
         if not update:
             return self.medium, self.fine
 
         held = clip_integral(self.integral + self.ki * code)
         control = held + self.kp * code
+        self.control = control
 
         # The carry is decided on the integrator, so the proportional path
         # cannot move the medium code back and forth on alternate cycles.
         if fine_of(held) > BAND_HIGH and self.medium < MEDIUM_MAX:
+            self.carry = 1
             self.medium += 1
             self.integral = clip_integral(held - self.medium_step)
             self.fine = fine_of(control - self.medium_step)
         elif fine_of(held) < BAND_LOW and self.medium > 0:
+            self.carry = -1
             self.medium -= 1
             self.integral = clip_integral(held + self.medium_step)
             self.fine = fine_of(control + self.medium_step)
@@ -213,15 +234,409 @@ class LockDetect:
         return self.lock, self.loss_of_lock
 
 
+
+
 # ---------------------------------------------------------------------------
-# Logic top
+# Medium step r after each carry
 # ---------------------------------------------------------------------------
+STEP_SETTLE = 32
+STEP_MAX = (1 << 22) - 1
+
+
+@dataclass
+class MediumStep:
+    medium_step: int = 20 * ONE
+    armed: bool = False
+    upward: bool = False
+    settled: int = 0
+    control_before: int = 0
+
+    def clear(self):
+        self.armed, self.upward, self.settled, self.control_before = False, False, 0, 0
+
+    def step(self, load, load_step, track, update, carry, control, bound):
+        """One CKR edge. carry is +1, -1 or 0 and control is u before any carry."""
+        if load or not track:
+            if load:
+                self.medium_step = load_step
+            self.clear()
+        elif carry:
+            self.armed, self.upward, self.settled, self.control_before = True, carry > 0, 0, control
+        elif update and self.armed:
+            if self.settled == STEP_SETTLE - 1:
+                jump = self.control_before - control if self.upward else control - self.control_before
+                change = (jump - self.medium_step) >> 1
+                stepped = self.medium_step + max(-bound, min(bound, change))
+                self.medium_step = min(max(stepped, 0), STEP_MAX)
+                self.armed = False
+            self.settled = (self.settled + 1) % STEP_SETTLE
+        return self.medium_step
+
+
+# ---------------------------------------------------------------------------
+# Offset trim in lock
+# ---------------------------------------------------------------------------
+TRIM_CYCLES = 256
+RAW_NONE = 127
+
+
+@dataclass
+class OffsetTrim:
+    locked_count: int = 0
+    smallest: int = RAW_NONE
+    offset_trimmed: int = 0
+    trimmed: bool = False
+
+    def clear(self):
+        self.locked_count, self.smallest, self.offset_trimmed, self.trimmed = 0, RAW_NONE, 0, False
+
+    def offset(self, register):
+        return self.offset_trimmed if self.trimmed else register
+
+    def step(self, run, enable, take, lock, raw):
+        """One CKR edge; raw is the converted raw code or None."""
+        if not run or not enable:
+            self.clear()
+            return
+        if self.trimmed or not take:
+            return
+        if not lock:
+            self.locked_count, self.smallest = 0, RAW_NONE
+            return
+        smallest = raw if raw is not None and raw < self.smallest else self.smallest
+        if self.locked_count == TRIM_CYCLES - 1 and smallest <= OFFSET_MAX:
+            self.offset_trimmed, self.trimmed = smallest, True
+        self.locked_count = (self.locked_count + 1) % TRIM_CYCLES
+        self.smallest = smallest
+
+
+# ---------------------------------------------------------------------------
+# Divider phase
+# ---------------------------------------------------------------------------
+PHASE_CYCLE = {7: 0, 1: 1, 2: 2, 4: 3, 5: 4, 3: 5, 0: 6}
+PHASE_STEP = {0b00: 0, 0b11: 1, 0b01: 2}
+
+
+def cycle_length(k, select):
+    s0, s1, s2 = select in (1, 3), select in (2, 3), select == 4
+    return 2 + (s0 and k == 1) + (s1 and k in (3, 6)) + (s2 and k in (1, 3, 4, 6))
+
+
+def phase_count(phase, select):
+    """DCO-cycle count c of a PH code, or None for a code the divider never gives."""
+    k = PHASE_CYCLE.get(phase & 7)
+    p = PHASE_STEP.get(phase >> 3)
+    if k is None or p is None or p >= cycle_length(k, select):
+        return None
+    return (sum(cycle_length(j, select) for j in range(k)) + p - 2) % (14 + select)
+
+
+_PHASE_TABLE = {(select, phase): phase_count(phase, select) for select in range(8) for phase in range(32)}
+
+
+# ---------------------------------------------------------------------------
+# Start-up sequencer
+# ---------------------------------------------------------------------------
+IDLE, ENABLE, COARSE, MEDIUM, CHECK, RESTART, CLOSE = 0, 1, 2, 3, 4, 5, 6
+MEASURE_G, MEASURE_R, GAINS, ACQUIRE, LOCKED = 7, 8, 9, 10, 11
+PRESETS, OPEN, FAILED = 12, 13, 15
+STATES = {IDLE: "idle", ENABLE: "enable", COARSE: "coarse", MEDIUM: "medium", CHECK: "check",
+          RESTART: "restart", CLOSE: "close", MEASURE_G: "measure_g", MEASURE_R: "measure_r",
+          GAINS: "gains", ACQUIRE: "acquire", LOCKED: "locked", PRESETS: "presets", OPEN: "open",
+          FAILED: "failed"}
+
+TOO_SLOW, TOO_FAST, NO_CONVERSION, MEASUREMENT, NO_LOCK, PHASE_CODE = 1, 2, 3, 4, 5, 6
+FAILURES = {0: "none", TOO_SLOW: "too_slow", TOO_FAST: "too_fast", NO_CONVERSION: "no_conversion",
+            MEASUREMENT: "measurement", NO_LOCK: "no_lock", PHASE_CODE: "phase_code"}
+
+ENABLE_CYCLES = 16
+WINDOW_SKIP = 4
+WINDOW_LAST = 35
+RESTART_CYCLES = 4
+VALID_RUN = 32
+CENTRED = 8
+CLOSE_BOUND = 511
+SEGMENT_START = 3
+SEGMENT_LAST = 11
+ATTEMPTS = 3
+DIVIDE_LAST = 31
+ACQUIRE_BOUND = 1023
+MEDIUM_LOW = 96
+FINE_STEP = 4
+KP_NUMERATOR = 1174405
+KI_NUMERATOR = 13701
+STEP_CORRECTION = 8 * ONE
+COUNT_WRAP = 1 << 10
+
+_CLOSED = (CLOSE, MEASURE_G, MEASURE_R, GAINS, ACQUIRE, LOCKED)
+
+
+def _wrap16(value):
+    value &= 0xFFFF
+    return value - (1 << 16) if value & 0x8000 else value
+
+
+@dataclass
+class Sequencer:
+    state: int = IDLE
+    failure: int = 0
+    enable: bool = False
+    divider_release: bool = False
+    coarse: int = 16
+    medium: int = 128
+    step_count: int = 0
+    search_bit: int = 0
+    search: int = 0
+    medium_first: int = 0
+    second: bool = False
+    cycles: int = 0
+    count_before: int = 0
+    wrap_before: int = 0
+    valid_run: int = 0
+    measured_g: bool = False
+    attempts: int = 0
+    lower_first: bool = False
+    segment: int = 0
+    code_start: int = 0
+    g_sum: int = 0
+    r_sum: int = 0
+    quotient: int = 0
+    fine_offset: int = 0
+    medium_offset: int = 0
+    kp: int = 0
+    ki: int = 0
+    step_load: bool = False
+    step_value: int = 0
+    g_measured: int = 0
+
+    # state decodes
+    @property
+    def closed(self):
+        return self.state in _CLOSED
+
+    @property
+    def use_phase(self):
+        return self.state == CLOSE
+
+    @property
+    def hold(self):
+        return self.state in (MEASURE_G, MEASURE_R, GAINS)
+
+    @property
+    def detect(self):
+        return self.state in (ACQUIRE, LOCKED)
+
+    @staticmethod
+    def phase_drive(phase, select):
+        """Whether PH can drive the filter, and the code it gives."""
+        count = _PHASE_TABLE[(select, phase)]
+        if count is None or count == 0:
+            return False, 0
+        ratio = 14 + select
+        late = ratio - count if count > ratio >> 1 else -count
+        return True, 511 if late >= 8 else -511 if late <= -8 else late * 64
+
+    def step(self, go, select, phase, wrap, take, kind, code, lock, medium_whole, kp_start, ki_start,
+             integral_fine=32):
+        """One CKR edge with the held PH and wrap count and the decoded capture."""
+        count = _PHASE_TABLE[(select, phase)]
+        known = count is not None
+        count = count or 0
+        ratio = 14 + select
+        difference = _wrap16(((wrap - self.wrap_before) % 16) * ratio + count - self.count_before)
+        frequency = _wrap16(self.cycles + difference)
+        target = ratio << 5
+        slow = frequency < target
+        valid = kind == VALID
+
+        self.count_before = count
+        self.wrap_before = wrap
+        self.step_load = False
+        step_count = self.step_count
+        self.step_count = (step_count + 1) % COUNT_WRAP
+
+        if not go:
+            self.state, self.failure, self.enable, self.divider_release = IDLE, 0, False, False
+            self.coarse, self.medium, self.step_count = 16, 128, 0
+            self.fine_offset, self.medium_offset = 0, 0
+            self.kp, self.ki, self.g_measured = kp_start, ki_start, 0
+            return
+
+        state = self.state
+        if state == IDLE:
+            self.state, self.enable, self.step_count = ENABLE, True, 0
+
+        elif state == ENABLE:
+            if step_count == ENABLE_CYCLES - 1:
+                self.state, self.divider_release = COARSE, True
+                self.search, self.search_bit, self.coarse, self.step_count = 0, 4, 16, 0
+
+        elif state in (COARSE, MEDIUM, CHECK):
+            self.cycles = 0 if step_count < WINDOW_SKIP else frequency
+            if step_count >= WINDOW_SKIP - 1 and not known:
+                self.state, self.failure = FAILED, PHASE_CODE
+            elif step_count == WINDOW_LAST:
+                self._decide(slow, frequency, target)
+
+        elif state == RESTART:
+            if step_count == 1:
+                self.divider_release = True
+            if step_count == RESTART_CYCLES - 1:
+                self.state, self.valid_run, self.step_count = CLOSE, 0, 0
+                self.measured_g, self.attempts = False, 0
+
+        elif state == CLOSE:
+            before = self.valid_run
+            centred = valid and abs(code) <= CENTRED
+            if take:
+                self.valid_run = (before + 1) % 32 if centred else 0
+            if take and centred and before == VALID_RUN - 1:
+                self.segment, self.step_count = 0, 0
+                if self.measured_g:
+                    # the integrator may move by a code on this edge
+                    up = integral_fine >= medium_whole + 2
+                    self.state, self.r_sum, self.lower_first = MEASURE_R, 0, not up
+                    self.fine_offset = _wrap7(-medium_whole if up else medium_whole)
+                    self.medium_offset = 1 if up else -1
+                else:
+                    self.lower_first = code < 0
+                    sign = -1 if code < 0 else 1
+                    self.state, self.g_sum, self.fine_offset = MEASURE_G, 0, sign * FINE_STEP
+            elif step_count == CLOSE_BOUND:
+                self.state, self.failure = FAILED, NO_CONVERSION
+
+        elif state in (MEASURE_G, MEASURE_R):
+            if step_count >= SEGMENT_START and not (take and valid):
+                self.fine_offset, self.medium_offset, self.step_count = 0, 0, 0
+                if self.attempts == ATTEMPTS - 1:
+                    self.state, self.failure = FAILED, MEASUREMENT
+                else:
+                    self.state, self.valid_run, self.measured_g = CLOSE, 0, False
+                    self.attempts += 1
+            elif step_count == SEGMENT_START:
+                self.code_start = code
+            elif step_count == SEGMENT_LAST:
+                self._end_segment(state, code, medium_whole)
+
+        elif state == GAINS:
+            if step_count == 0 and not 16 <= self.g_sum <= 1023:
+                self.state, self.failure = FAILED, MEASUREMENT
+            elif step_count < DIVIDE_LAST:
+                if step_count == 0:
+                    self.quotient = (1 << 30) // self.g_sum
+            else:
+                self._set_gains(medium_whole)
+
+        elif state == ACQUIRE:
+            if lock:
+                self.state = LOCKED
+            elif step_count == ACQUIRE_BOUND:
+                self.state, self.failure = FAILED, NO_LOCK
+
+    def _decide(self, slow, frequency, target):
+        self.step_count = 0
+        trial = self.search | (1 << self.search_bit)
+        kept = trial if slow else self.search
+        if self.state == COARSE:
+            self.search = kept
+            if self.search_bit == 0:
+                self.state, self.coarse, self.search, self.search_bit = MEDIUM, kept & 31, 0, 5
+                self.medium, self.second = MEDIUM_LOW + 32, False
+            else:
+                self.search_bit -= 1
+                self.coarse = (kept | (1 << self.search_bit)) & 31
+        elif self.state == MEDIUM:
+            self.search = kept
+            if self.search_bit != 0:
+                self.search_bit -= 1
+                self.medium = MEDIUM_LOW + (kept | (1 << self.search_bit))
+            elif not self.second and self.coarse != 31:
+                self.medium_first, self.second = kept, True
+                self.coarse, self.search, self.search_bit = self.coarse + 1, 0, 5
+                self.medium = MEDIUM_LOW + 32
+            else:
+                self.state = CHECK
+                if self.second and abs(self.medium_first - 32) <= abs(kept - 32):
+                    self.coarse -= 1
+                    self.medium = MEDIUM_LOW + self.medium_first
+                else:
+                    self.medium = MEDIUM_LOW + kept
+        elif frequency * 50 < target * 49:
+            self.state, self.failure = FAILED, TOO_SLOW
+        elif frequency * 50 > target * 51:
+            self.state, self.failure = FAILED, TOO_FAST
+        else:
+            self.state, self.divider_release = RESTART, False
+
+    def _end_segment(self, state, code, medium_whole):
+        self.step_count = 0
+        segment = self.segment
+        self.segment = (segment + 1) % 4
+        slope = self.code_start - code
+        negative = bool(segment & 1) != self.lower_first
+        if state == MEASURE_G:
+            self.g_sum = _wrap12(self.g_sum - 2 * slope if negative else self.g_sum + 2 * slope)
+        else:
+            self.r_sum = _wrap12(self.r_sum - slope if negative else self.r_sum + slope)
+        if segment != 3 and state == MEASURE_G:
+            self.fine_offset = _wrap7(-self.fine_offset)
+        elif segment != 3:
+            odd = bool(segment & 1)
+            self.fine_offset = _wrap7(medium_whole if self.lower_first else -medium_whole) if odd else 0
+            self.medium_offset = (-1 if self.lower_first else 1) if odd else 0
+        elif state == MEASURE_G:
+            self.state, self.valid_run, self.measured_g = CLOSE, 0, True
+            self.fine_offset, self.medium_offset = 0, 0
+        else:
+            self.state, self.fine_offset, self.medium_offset, self.quotient = GAINS, 0, 0, 0
+
+    def _set_gains(self, medium_whole):
+        self.state, self.step_count = ACQUIRE, 0
+        self.g_measured = self.g_sum
+        self.kp = (self.quotient * KP_NUMERATOR) >> 30
+        self.ki = (self.quotient * KI_NUMERATOR) >> 30
+        change = (self.r_sum * self.quotient) >> 10
+        whole = (medium_whole << FRACTION) + max(-STEP_CORRECTION, min(STEP_CORRECTION, change))
+        self.step_load, self.step_value = True, min(max(whole, 0), STEP_MAX)
+
+
+def _wrap12(value):
+    value &= 0xFFF
+    return value - (1 << 12) if value & 0x800 else value
+
+
+def _wrap7(value):
+    value &= 0x7F
+    return value - (1 << 7) if value & 0x40 else value
+
+
+# ---------------------------------------------------------------------------
+# Registers
+# ---------------------------------------------------------------------------
+MODE_SEQUENCER, MODE_CLOSED, MODE_OPEN = 0, 1, 2
+FINE_MID = 32 * ONE
+
+ADDRESSES = {
+    "control": 0, "divider_select": 1, "coarse": 2, "medium": 3, "fine_start": 4, "kp": 5, "ki": 6,
+    "medium_step": 7, "offset": 8, "lock_cycles": 9, "lock_bound": 10, "loss_bound": 11, "missed_limit": 12,
+    "start_delay": 13, "kp_start": 14, "ki_start": 15, "step_bound": 16,
+    "status": 20, "g_measured": 21, "r_measured": 22, "kp_used": 23, "ki_used": 24, "offset_used": 25,
+    "count_valid": 26, "count_saturated": 27, "count_none": 28, "count_corrupt": 29,
+}
+CONTROL_BITS = ("start", "mode", "dco_enable", "divider_release", "trim_enable")
+
+
 @dataclass
 class Registers:
+    start: int = 0
+    mode: int = MODE_SEQUENCER
+    dco_enable: int = 0
+    divider_release: int = 0
+    trim_enable: int = 1
     divider_select: int = 2
     coarse: int = 16
     medium: int = 128
-    fine_start: int = 32 * ONE
+    fine_start: int = FINE_MID
     kp: int = 17920
     ki: int = 210
     medium_step: int = 20 * ONE
@@ -230,69 +645,203 @@ class Registers:
     lock_bound: int = LOCK_BOUND
     loss_bound: int = LOSS_BOUND
     missed_limit: int = MISSED_LIMIT
-    loop_enable: int = 0
+    start_delay: int = 0
+    kp_start: int = 10000
+    ki_start: int = 320
+    step_bound: int = ONE
+
+    @property
+    def control(self):
+        return (self.start | self.mode << 1 | self.dco_enable << 3 | self.divider_release << 4
+                | self.trim_enable << 5)
+
+    @control.setter
+    def control(self, word):
+        self.start, self.mode = word & 1, (word >> 1) & 3
+        self.dco_enable, self.divider_release, self.trim_enable = (word >> 3) & 1, (word >> 4) & 1, (word >> 5) & 1
+
+    @property
+    def loop_enable(self):
+        """Closed loop from the presets, started: the wrapper's loop_enable."""
+        return int(self.mode == MODE_CLOSED and bool(self.start))
+
+    @loop_enable.setter
+    def loop_enable(self, value):
+        self.mode, self.start = (MODE_CLOSED, 1) if value else (MODE_OPEN, 0)
+
+    def writes(self):
+        """Address and data of every writable register, the control word last."""
+        names = [name for name, address in ADDRESSES.items() if 0 < address < 20]
+        return [(ADDRESSES[name], getattr(self, name)) for name in names] + [(0, self.control)]
 
 
+# ---------------------------------------------------------------------------
+# Logic top
+# ---------------------------------------------------------------------------
 class Logic:
-    """blare_logic edge by edge: input register, decode, filter, lock, counts."""
+    """blare_logic edge by edge: registers, sequencer, decode, filter, lock, trim, counts.
+
+    Register values are read at each edge, as the RTL's register port holds
+    them between CKR edges. reset() is the loop reset, which leaves the
+    registers alone.
+    """
 
     def __init__(self, registers=None, **values):
+        loop_enable = values.pop("loop_enable", None)
         self.registers = registers or Registers(**values)
+        if loop_enable is not None:
+            self.registers.loop_enable = loop_enable
         self.reset()
 
     def reset(self):
         self.held = (0, 0, 0, 0)
+        self.phase_held = 0
+        self.wrap_held = 0
+        self.start_sync = (0, 0)
+        self.delay_count = 0
         self.running = False
         self.primed = False
+        self.sequencer = Sequencer()
         self.filter = self._loaded_filter()
+        self.step_tracker = MediumStep()
         self.detect = LockDetect()
+        self.trim = OffsetTrim()
         self.code = 0
         self.kind = NONE
         self.counts = dict.fromkeys(KINDS, 0)
 
+    # combinational decodes of the registers and the sequencer state
+    @property
+    def sequenced(self):
+        return self.registers.mode == MODE_SEQUENCER
+
+    @property
+    def sequence_codes(self):
+        return self.sequenced and self.sequencer.state != IDLE
+
+    def _start_values(self):
+        r = self.registers
+        if self.sequence_codes:
+            return FINE_MID, self.sequencer.medium
+        return r.fine_start, r.medium
+
     def _loaded_filter(self):
-        r = self.registers
-        return Filter(kp=r.kp, ki=r.ki, medium_step=r.medium_step, integral=r.fine_start, medium=r.medium)
+        fine_start, medium = self._start_values()
+        return Filter(kp=self.kp, ki=self.ki, medium_step=self.step_tracker.medium_step if hasattr(self, "step_tracker")
+                      else self.registers.medium_step, integral=fine_start, medium=medium)
 
-    def edge(self, sign, samples, lap, done):
-        """One rising CKR edge that registers the given TDC outputs."""
+    def edge(self, sign, samples, lap, done, phase=0, wrap=0):
+        """One rising CKR edge that registers the TDC outputs, PH and the wrap count."""
         r = self.registers
-        capture = classify(*self.held, r.offset)
+        sequencer = self.sequencer
+        sequenced = self.sequenced
 
+        # decode of the held capture
+        offset = self.trim.offset(r.offset)
+        capture = classify(*self.held, offset)
+        raw = converted_raw(*self.held[1:])
+        go = bool(self.start_sync[1]) and self.delay_count == r.start_delay
+        take = self.running and self.primed
+
+        closing = sequencer.closed if sequenced else (r.mode == MODE_CLOSED and go)
+        detecting = self.running and (not sequenced or sequencer.detect)
+        kp, ki = self.kp, self.ki
+
+        # filter drive
+        update, filter_code = False, capture.code
+        if take and not (sequenced and sequencer.hold):
+            usable, phase_code = Sequencer.phase_drive(self.phase_held, r.divider_select)
+            if capture.kind == VALID:
+                update = True
+            elif sequenced and sequencer.use_phase and usable:
+                update, filter_code = True, phase_code
+            elif capture.kind == SATURATED:
+                update = True
+
+        # loop state
+        step_load, step_value = sequencer.step_load, sequencer.step_value
+        integral_fine = fine_of(self.filter.integral)
+        lock = self.detect.lock
         if not self.running:
             self.filter = self._loaded_filter()
-            self.detect.stop()
-            self.code, self.kind = 0, NONE
+            carry, control = 0, 0
         else:
-            # The capture of the edge that started the loop had no TDC reset
-            # before it, so nothing takes it.
-            take = self.primed
-            self.filter.kp, self.filter.ki, self.filter.medium_step = r.kp, r.ki, r.medium_step
-            self.filter.step(capture.code, update=take and capture.kind in (VALID, SATURATED))
+            self.filter.kp, self.filter.ki = kp, ki
+            self.filter.medium_step = self.step_tracker.medium_step
+            self.filter.step(filter_code, update=update)
+            carry, control = self.filter.carry, self.filter.control
+        self.step_tracker.step(not self.running or step_load, step_value if step_load else r.medium_step,
+                               detecting, update, carry, control, r.step_bound)
+
+        if detecting:
             self.detect.lock_cycles, self.detect.lock_bound = r.lock_cycles, r.lock_bound
             self.detect.loss_bound, self.detect.missed_limit = r.loss_bound, r.missed_limit
             self.detect.step(capture, take)
-            if take:
-                self.counts[capture.kind] = min(self.counts[capture.kind] + 1, TALLY_MAX)
-            self.code, self.kind = capture.code, capture.kind
+        else:
+            self.detect.stop()
+        self.trim.step(detecting, r.trim_enable, take, lock, raw)
 
-        self.primed = self.running
-        self.running = bool(r.loop_enable)
+        sequencer.step(go and sequenced, r.divider_select, self.phase_held, self.wrap_held, take, capture.kind,
+                       capture.code, lock, r.medium_step >> FRACTION, r.kp_start, r.ki_start, integral_fine)
+
+        if not self.running:
+            self.code, self.kind = 0, NONE
+        else:
+            self.code, self.kind = capture.code, capture.kind
+        if take:
+            self.counts[capture.kind] = min(self.counts[capture.kind] + 1, TALLY_MAX)
+
+        # input register and start
         self.held = (sign, samples, lap, done)
+        self.phase_held, self.wrap_held = phase, wrap
+        self.start_sync = (r.start, self.start_sync[0])
+        if self.delay_count < r.start_delay:
+            self.delay_count += 1
+        self.primed = self.running
+        self.running = closing
         return self
 
     # outputs
     @property
+    def enable(self):
+        return bool(self.sequencer.enable if self.sequenced else self.registers.dco_enable)
+
+    @property
+    def divider_reset_n(self):
+        return bool(self.sequencer.divider_release if self.sequenced else self.registers.divider_release)
+
+    @property
+    def coarse(self):
+        return self.sequencer.coarse if self.sequence_codes else self.registers.coarse
+
+    @property
+    def select(self):
+        return self.registers.divider_select
+
+    def _filter_codes(self):
+        if self.running:
+            return self.filter.medium, self.filter.fine
+        fine_start, medium = self._start_values()
+        return medium, fine_of(fine_start)
+
+    @property
     def medium(self):
-        return self.filter.medium if self.running else self.registers.medium
+        medium, _ = self._filter_codes()
+        if self.sequenced and self.sequencer.hold:
+            medium += self.sequencer.medium_offset
+        return min(max(medium, 0), MEDIUM_MAX)
 
     @property
     def fine(self):
-        return self.filter.fine if self.running else fine_of(self.registers.fine_start)
+        _, fine = self._filter_codes()
+        if self.sequenced and self.sequencer.hold:
+            integral = self.filter.integral if self.running else self._start_values()[0]
+            fine = fine_of(integral) + self.sequencer.fine_offset
+        return min(max(fine, 0), FINE_MAX)
 
     @property
     def rail(self):
-        return at_rail(self.medium, self.fine)
+        return at_rail(*self._filter_codes())
 
     @property
     def capture_class(self):
@@ -305,3 +854,55 @@ class Logic:
     @property
     def loss_of_lock(self):
         return self.detect.loss_of_lock
+
+    @property
+    def state(self):
+        if self.sequenced:
+            return self.sequencer.state
+        if self.registers.mode == MODE_CLOSED:
+            return PRESETS if self.running else IDLE
+        return OPEN
+
+    @property
+    def failure(self):
+        return self.sequencer.failure
+
+    @property
+    def g_measured(self):
+        return self.sequencer.g_measured
+
+    @property
+    def r_measured(self):
+        return self.step_tracker.medium_step
+
+    @property
+    def kp(self):
+        return self.sequencer.kp if self.sequenced else self.registers.kp
+
+    @property
+    def ki(self):
+        return self.sequencer.ki if self.sequenced else self.registers.ki
+
+    @property
+    def offset(self):
+        return self.trim.offset(self.registers.offset)
+
+    @property
+    def trimmed(self):
+        return self.trim.trimmed
+
+    def read(self, address):
+        """Register port read-back."""
+        r = self.registers
+        status = (self.state | self.failure << 4 | int(self.lock) << 8 | int(self.loss_of_lock) << 9
+                  | int(self.rail) << 10 | int(self.trimmed) << 11)
+        values = {
+            "status": status, "g_measured": self.g_measured, "r_measured": self.r_measured, "kp_used": self.kp,
+            "ki_used": self.ki, "offset_used": self.offset, "count_valid": self.counts[VALID],
+            "count_saturated": self.counts[SATURATED], "count_none": self.counts[NONE],
+            "count_corrupt": self.counts[CORRUPT], "control": r.control,
+        }
+        for name, where in ADDRESSES.items():
+            if where == address:
+                return values[name] if name in values else getattr(r, name)
+        return 0

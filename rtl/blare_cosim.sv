@@ -4,7 +4,7 @@
 `timescale 1ps/1ps
 
 module blare_cosim (
-  input  logic [27:0] sense,
+  input  logic [31:0] sense,
 
   // The 102 output elements leave through four ports of 17 to 32 bits. The
   // ngspice co-simulation shims cannot carry a port wider than 32 bits, and
@@ -15,7 +15,7 @@ module blare_cosim (
   output logic [24:0] drive_3
 );
 
-  localparam int IN_LAST  = 27;
+  localparam int IN_LAST  = 31;
   localparam int OUT_LAST = 101;
 
   // ---------------------------------------------------------------------------
@@ -40,6 +40,11 @@ module blare_cosim (
   logic        dco_enable      = 1'b1;
   logic        divider_release = 1'b1;
   logic [9:0]  loop_start      = 10'd0;
+  logic        sequencer       = 1'b0;
+  logic        trim            = 1'b1;
+  logic [17:0] kp_start        = 18'd10000;
+  logic [17:0] ki_start        = 18'd320;
+  logic [21:0] step_bound      = 22'd65536;
 
   int unsigned failures = 0;
 
@@ -55,6 +60,23 @@ module blare_cosim (
     end
     return given;
   endfunction
+
+  // ---------------------------------------------------------------------------
+  // Register loading
+  // ---------------------------------------------------------------------------
+  // The presets are written into the logic's registers at time zero, with
+  // zero-delay pulses of the register clock, so the DCO sees the preset
+  // codes before the first CKR edge, as it did when they were ports.
+  localparam int WRITES = 17;
+
+  logic        register_clock      = 1'b0;
+  logic        register_reset_n    = 1'b1;
+  logic        register_write      = 1'b0;
+  logic [4:0]  register_address    = '0;
+  logic [31:0] register_write_data = '0;
+  logic [4:0]  addresses [WRITES];
+  logic [31:0] values    [WRITES];
+  logic [1:0]  mode;
 
   initial begin
     divider_select  = 3'(preset("divider_select", divider_select, 4));
@@ -73,21 +95,49 @@ module blare_cosim (
     dco_enable      = 1'(preset("dco_enable", dco_enable, 1));
     divider_release = 1'(preset("divider_release", divider_release, 1));
     loop_start      = 10'(preset("loop_start", loop_start, 1023));
+    sequencer       = 1'(preset("sequencer", sequencer, 1));
+    trim            = 1'(preset("trim", trim, 1));
+    kp_start        = 18'(preset("kp_start", kp_start, (1 << 18) - 1));
+    ki_start        = 18'(preset("ki_start", ki_start, (1 << 18) - 1));
+    step_bound      = 22'(preset("step_bound", step_bound, (1 << 22) - 1));
     $display({"blare_cosim: presets divider_select=%0d coarse=%0d medium=%0d fine_start=%0d",
               " kp=%0d ki=%0d medium_step=%0d offset=%0d lock_cycles=%0d loop_enable=%0d",
               " dco_enable=%0d divider_release=%0d lock_bound=%0d loss_bound=%0d missed_limit=%0d",
-              " loop_start=%0d"},
+              " loop_start=%0d sequencer=%0d trim=%0d kp_start=%0d ki_start=%0d step_bound=%0d"},
              divider_select, coarse_preset, medium_preset, fine_start, kp, ki,
              medium_step, offset, lock_cycles, loop_enable, dco_enable, divider_release,
-             lock_bound, loss_bound, missed_limit, loop_start);
+             lock_bound, loss_bound, missed_limit, loop_start, sequencer, trim, kp_start,
+             ki_start, step_bound);
     if (failures != 0)
       $fatal(1, "blare_cosim: %0d bad presets", failures);
+
+    // sequencer, closed loop from the presets, or open loop
+    mode = sequencer ? 2'd0 : loop_enable ? 2'd1 : 2'd2;
+
+    addresses = '{5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7, 5'd8, 5'd9, 5'd10, 5'd11, 5'd12,
+                  5'd13, 5'd14, 5'd15, 5'd16, 5'd0};
+    values    = '{32'(divider_select), 32'(coarse_preset), 32'(medium_preset), 32'(fine_start),
+                  32'(kp), 32'(ki), 32'(medium_step), 32'(offset), 32'(lock_cycles),
+                  32'(lock_bound), 32'(loss_bound), 32'(missed_limit), 32'(loop_start),
+                  32'(kp_start), 32'(ki_start), 32'(step_bound),
+                  32'({trim, divider_release, dco_enable, mode, sequencer | loop_enable})};
+
+    register_reset_n = 1'b0;
+    #0 register_reset_n = 1'b1;
+    for (int k = 0; k < WRITES; k++) begin
+      register_address    = addresses[k];
+      register_write_data = values[k];
+      register_write      = 1'b1;
+      #0 register_clock = 1'b1;
+      #0 register_clock = 1'b0;
+    end
+    register_write = 1'b0;
   end
 
   // ---------------------------------------------------------------------------
   // Input vector
   // ---------------------------------------------------------------------------
-  // Element k of the d_cosim input list is sense[27 - k]. Every element but
+  // Element k of the d_cosim input list is sense[31 - k]. Every element but
   // the reset arrives through a kit inverter and is inverted back here, so
   // the logic clocks on the falling edge of element 0.
   logic        ckr;
@@ -97,6 +147,7 @@ module blare_cosim (
   logic [2:0]  lap;
   logic        done;
   logic [4:0]  phase;
+  logic [3:0]  wrap;
 
   assign ckr  = ~sense[IN_LAST - 0];
   assign sign = ~sense[IN_LAST - 1];
@@ -110,7 +161,10 @@ module blare_cosim (
   for (genvar i = 0; i < 5; i++) begin : g_phase
     assign phase[i] = ~sense[IN_LAST - 22 - i];
   end
-  assign reset_n = sense[IN_LAST - 27];
+  for (genvar i = 0; i < 4; i++) begin : g_wrap
+    assign wrap[i] = ~sense[IN_LAST - 27 - i];
+  end
+  assign reset_n = sense[IN_LAST - 31];
 
   // ---------------------------------------------------------------------------
   // Logic
@@ -128,68 +182,62 @@ module blare_cosim (
   logic              lock;
   logic              loss_of_lock;
 
-  // The capture counts are for the register block, which is not built yet.
+  // Status and counts are read through the register port, which no deck uses.
   /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0]       register_read_data;
+  logic [3:0]        state;
+  logic [2:0]        failure;
+  logic [11:0]       g_measured;
+  logic [21:0]       r_measured;
+  logic [17:0]       kp_used;
+  logic [17:0]       ki_used;
+  logic [5:0]        offset_used;
+  logic              trimmed;
   logic [15:0]       count_valid;
   logic [15:0]       count_saturated;
   logic [15:0]       count_none;
   logic [15:0]       count_corrupt;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  // Delayed loop start
-  // The loop closes loop_start CKR edges after reset release, so a run can
-  // let the DCO settle before the first capture acts.
-  logic [9:0] start_count;
-  logic       loop_started;
-
-  always_ff @(posedge ckr or negedge reset_n) begin
-    if (!reset_n)
-      start_count <= '0;
-    else if (start_count != loop_start)
-      start_count <= start_count + 10'd1;
-  end
-
-  assign loop_started = loop_enable && (start_count == loop_start);
-
   blare_logic logic_top (
-    .ckr              (ckr),
-    .reset_n          (reset_n),
-    .sign             (sign),
-    .samples          (samples),
-    .lap              (lap),
-    .done             (done),
-    .phase            (phase),
-    .divider_select   (divider_select),
-    .coarse_preset    (coarse_preset),
-    .medium_preset    (medium_preset),
-    .fine_start       (fine_start),
-    .kp               (kp),
-    .ki               (ki),
-    .medium_step      (medium_step),
-    .offset           (offset),
-    .lock_cycles      (lock_cycles),
-    .lock_bound       (lock_bound),
-    .loss_bound       (loss_bound),
-    .missed_limit     (missed_limit),
-    .loop_enable      (loop_started),
-    .dco_enable       (dco_enable),
-    .divider_release  (divider_release),
-    .enable           (enable),
-    .coarse_code      (coarse_code),
-    .medium_code      (medium_code),
-    .fine_thermometer (fine_thermometer),
-    .select           (select),
-    .divider_reset_n  (divider_reset_n),
-    .code             (code),
-    .capture_class    (capture_class),
-    .fine_code        (fine_code),
-    .rail             (rail),
-    .lock             (lock),
-    .loss_of_lock     (loss_of_lock),
-    .count_valid      (count_valid),
-    .count_saturated  (count_saturated),
-    .count_none       (count_none),
-    .count_corrupt    (count_corrupt)
+    .ckr                 (ckr),
+    .reset_n             (reset_n),
+    .sign                (sign),
+    .samples             (samples),
+    .lap                 (lap),
+    .done                (done),
+    .phase               (phase),
+    .wrap                (wrap),
+    .register_clock      (register_clock),
+    .register_reset_n    (register_reset_n),
+    .register_write      (register_write),
+    .register_address    (register_address),
+    .register_write_data (register_write_data),
+    .register_read_data  (register_read_data),
+    .enable              (enable),
+    .coarse_code         (coarse_code),
+    .medium_code         (medium_code),
+    .fine_thermometer    (fine_thermometer),
+    .select              (select),
+    .divider_reset_n     (divider_reset_n),
+    .code                (code),
+    .capture_class       (capture_class),
+    .fine_code           (fine_code),
+    .rail                (rail),
+    .lock                (lock),
+    .loss_of_lock        (loss_of_lock),
+    .state               (state),
+    .failure             (failure),
+    .g_measured          (g_measured),
+    .r_measured          (r_measured),
+    .kp_used             (kp_used),
+    .ki_used             (ki_used),
+    .offset_used         (offset_used),
+    .trimmed             (trimmed),
+    .count_valid         (count_valid),
+    .count_saturated     (count_saturated),
+    .count_none          (count_none),
+    .count_corrupt       (count_corrupt)
   );
 
   // ---------------------------------------------------------------------------

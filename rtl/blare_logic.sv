@@ -1,57 +1,57 @@
 // ---------------------------------------------------------------------------
-// blare_logic.sv   Loop logic top: decode, filter, lock
+// blare_logic.sv   Loop logic top: registers, sequencer, loop
 // ---------------------------------------------------------------------------
 `timescale 1ps/1ps
 
 module blare_logic (
-  input  logic              ckr,
-  input  logic              reset_n,
+  input  logic               ckr,
+  input  logic               reset_n,
 
   // TDC and divider
-  input  logic              sign,
-  input  logic [15:0]       samples,
-  input  logic [2:0]        lap,
-  input  logic              done,
-  input  logic [4:0]        phase,
+  input  logic               sign,
+  input  logic [15:0]        samples,
+  input  logic [2:0]         lap,
+  input  logic               done,
+  input  logic [4:0]         phase,
+  input  logic [3:0]         wrap,
 
-  // presets
-  input  logic [2:0]        divider_select,
-  input  logic [4:0]        coarse_preset,
-  input  logic [7:0]        medium_preset,
-  input  logic [22:0]       fine_start,
-  input  logic [17:0]       kp,
-  input  logic [17:0]       ki,
-  input  logic [21:0]       medium_step,
-  input  logic [5:0]        offset,
-  input  logic [9:0]        lock_cycles,
-  input  logic [5:0]        lock_bound,
-  input  logic [5:0]        loss_bound,
-  input  logic [4:0]        missed_limit,
-  input  logic              loop_enable,
-  input  logic              dco_enable,
-  input  logic              divider_release,
+  // register port
+  input  logic               register_clock,
+  input  logic               register_reset_n,
+  input  logic               register_write,
+  input  logic [4:0]         register_address,
+  input  logic [31:0]        register_write_data,
+  output logic [31:0]        register_read_data,
 
   // DCO and divider
-  output logic              enable,
-  output logic [4:0]        coarse_code,
-  output logic [7:0]        medium_code,
-  output logic [63:0]       fine_thermometer,
-  output logic [2:0]        select,
-  output logic              divider_reset_n,
+  output logic               enable,
+  output logic [4:0]         coarse_code,
+  output logic [7:0]         medium_code,
+  output logic [63:0]        fine_thermometer,
+  output logic [2:0]         select,
+  output logic               divider_reset_n,
 
   // observation
-  output logic signed [7:0] code,
-  output logic [1:0]        capture_class,
-  output logic [6:0]        fine_code,
-  output logic              rail,
-  output logic              lock,
-  output logic              loss_of_lock,
+  output logic signed [7:0]  code,
+  output logic [1:0]         capture_class,
+  output logic [6:0]         fine_code,
+  output logic               rail,
+  output logic               lock,
+  output logic               loss_of_lock,
+  output logic [3:0]         state,
+  output logic [2:0]         failure,
+  output logic [11:0]        g_measured,
+  output logic [21:0]        r_measured,
+  output logic [17:0]        kp_used,
+  output logic [17:0]        ki_used,
+  output logic [5:0]         offset_used,
+  output logic               trimmed,
 
   // capture counts
-  output logic [15:0]       count_valid,
-  output logic [15:0]       count_saturated,
-  output logic [15:0]       count_none,
-  output logic [15:0]       count_corrupt
+  output logic [15:0]        count_valid,
+  output logic [15:0]        count_saturated,
+  output logic [15:0]        count_none,
+  output logic [15:0]        count_corrupt
 );
 
   localparam logic [1:0] CLASS_VALID     = 2'd0;
@@ -59,31 +59,118 @@ module blare_logic (
   localparam logic [1:0] CLASS_NONE      = 2'd2;
   localparam logic [1:0] CLASS_CORRUPT   = 2'd3;
 
+  localparam logic [1:0] MODE_SEQUENCER  = 2'd0;
+  localparam logic [1:0] MODE_CLOSED     = 2'd1;
+
+  localparam logic [3:0] STATE_IDLE      = 4'd0;
+  localparam logic [3:0] STATE_PRESETS   = 4'd12;
+  localparam logic [3:0] STATE_OPEN      = 4'd13;
+
+  localparam logic [22:0] FINE_MID       = 23'd2097152;
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
+  logic        start;
+  logic [1:0]  mode;
+  logic        dco_enable;
+  logic        divider_release;
+  logic        trim_enable;
+  logic [2:0]  divider_select;
+  logic [4:0]  coarse_preset;
+  logic [7:0]  medium_preset;
+  logic [22:0] fine_start;
+  logic [17:0] kp;
+  logic [17:0] ki;
+  logic [21:0] medium_step;
+  logic [5:0]  offset;
+  logic [9:0]  lock_cycles;
+  logic [5:0]  lock_bound;
+  logic [5:0]  loss_bound;
+  logic [4:0]  missed_limit;
+  logic [9:0]  start_delay;
+  logic [17:0] kp_start;
+  logic [17:0] ki_start;
+  logic [21:0] step_bound;
+
+  blare_registers registers (
+    .clock           (register_clock),
+    .reset_n         (register_reset_n),
+    .write           (register_write),
+    .address         (register_address),
+    .write_data      (register_write_data),
+    .read_data       (register_read_data),
+    .start           (start),
+    .mode            (mode),
+    .dco_enable      (dco_enable),
+    .divider_release (divider_release),
+    .trim_enable     (trim_enable),
+    .divider_select  (divider_select),
+    .coarse_preset   (coarse_preset),
+    .medium_preset   (medium_preset),
+    .fine_start      (fine_start),
+    .kp              (kp),
+    .ki              (ki),
+    .medium_step     (medium_step),
+    .offset          (offset),
+    .lock_cycles     (lock_cycles),
+    .lock_bound      (lock_bound),
+    .loss_bound      (loss_bound),
+    .missed_limit    (missed_limit),
+    .start_delay     (start_delay),
+    .kp_start        (kp_start),
+    .ki_start        (ki_start),
+    .step_bound      (step_bound),
+    .state           (state),
+    .failure         (failure),
+    .lock            (lock),
+    .loss_of_lock    (loss_of_lock),
+    .rail            (rail),
+    .trimmed         (trimmed),
+    .g_measured      (g_measured),
+    .r_measured      (r_measured),
+    .kp_used         (kp_used),
+    .ki_used         (ki_used),
+    .offset_used     (offset_used),
+    .count_valid     (count_valid),
+    .count_saturated (count_saturated),
+    .count_none      (count_none),
+    .count_corrupt   (count_corrupt)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Input register and start
+  // ---------------------------------------------------------------------------
+  // Loop latency. REF rises at t = 0 and starts a conversion. CKR rises at
+  // 0.5 Tref and the input register below takes SIGN, Q, LAP, DONE, PH and
+  // the wrap count. The code is decoded and filtered within the cycle, and
+  // the new medium and fine codes are registered on the next CKR edge, at
+  // 1.5 Tref. The first CKR edge of a closed loop only starts it, and the
+  // capture it takes is ignored, so the first update comes two edges later.
   logic              sign_held;
   logic [15:0]       samples_held;
   logic [2:0]        lap_held;
   logic              done_held;
-  // PH is registered for the band search, which this build does not yet hold.
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [4:0]        phase_held;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [3:0]        wrap_held;
+  logic [1:0]        start_sync;
+  logic [9:0]        delay_count;
   logic              running;
   logic              primed;
+
+  logic              go;
+  logic              closing;
   logic              take;
   logic              update;
+  logic              converted;
+  logic [6:0]        raw;
   logic [1:0]        class_now;
   logic signed [7:0] code_now;
+  logic signed [9:0] filter_code;
 
-  // Loop latency. REF rises at t = 0 and starts a conversion. CKR rises at
-  // 0.5 Tref and the input register below takes SIGN, Q, LAP, DONE and PH.
-  // The code is decoded and filtered within the cycle, and the new medium
-  // and fine codes are registered on the next CKR edge, at 1.5 Tref. A REF
-  // edge therefore moves the DCO codes exactly 1.5 reference cycles later,
-  // plus the clock-to-output delay. The first CKR edge with loop_enable high
-  // only starts the loop, and the capture it takes is ignored, so the first
-  // update comes two edges after it.
+  // start comes from the register clock, so it is synchronised to CKR
+  assign go = start_sync[1] && delay_count == start_delay;
 
-  // input register
   always_ff @(posedge ckr or negedge reset_n) begin
     if (!reset_n) begin
       sign_held    <= 1'b0;
@@ -91,6 +178,9 @@ module blare_logic (
       lap_held     <= '0;
       done_held    <= 1'b0;
       phase_held   <= '0;
+      wrap_held    <= '0;
+      start_sync   <= '0;
+      delay_count  <= '0;
       running      <= 1'b0;
       primed       <= 1'b0;
     end else begin
@@ -99,25 +189,142 @@ module blare_logic (
       lap_held     <= lap;
       done_held    <= done;
       phase_held   <= phase;
-      running      <= loop_enable;
+      wrap_held    <= wrap;
+      start_sync   <= {start_sync[0], start};
+      if (delay_count < start_delay)
+        delay_count <= delay_count + 10'd1;
+      running      <= closing;
       primed       <= running;
     end
   end
 
-  // No TDC reset precedes the capture taken on the edge that starts the
-  // loop, after reset release or after loop_enable rises. The filter, the
-  // lock detector and the counts all skip it.
-  assign take   = running && primed;
-  assign update = take && (class_now == CLASS_VALID || class_now == CLASS_SATURATED);
+  // No TDC reset precedes the capture taken on the edge that closes the
+  // loop. The filter, the lock detector and the counts all skip it.
+  assign take = running && primed;
 
   blare_tdc_decode decode (
     .sign          (sign_held),
     .samples       (samples_held),
     .lap           (lap_held),
     .done          (done_held),
-    .offset        (offset),
+    .offset        (offset_used),
     .capture_class (class_now),
-    .code          (code_now)
+    .code          (code_now),
+    .converted     (converted),
+    .raw           (raw)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+  logic              sequenced;
+  logic [3:0]        sequencer_state;
+  logic              sequencer_enable;
+  logic              sequencer_release;
+  logic [4:0]        search_coarse;
+  logic [7:0]        search_medium;
+  logic              sequencer_closed;
+  logic              use_phase;
+  logic              hold;
+  logic              detect_enable;
+  logic              phase_usable;
+  logic signed [9:0] phase_code;
+  logic signed [6:0] fine_offset;
+  logic signed [1:0] medium_offset;
+  logic [17:0]       sequencer_kp;
+  logic [17:0]       sequencer_ki;
+  logic              step_load;
+  logic [21:0]       step_value;
+  logic [6:0]        integral_fine;
+
+  assign sequenced = mode == MODE_SEQUENCER;
+
+  blare_sequencer sequencer (
+    .clock           (ckr),
+    .reset_n         (reset_n),
+    .go              (go && sequenced),
+    .divider_select  (divider_select),
+    .phase           (phase_held),
+    .wrap            (wrap_held),
+    .take            (take),
+    .capture_class   (class_now),
+    .code            (code_now),
+    .lock            (lock),
+    .medium_whole    (medium_step[21:16]),
+    .integral_fine   (integral_fine),
+    .kp_start        (kp_start),
+    .ki_start        (ki_start),
+    .state           (sequencer_state),
+    .failure         (failure),
+    .enable          (sequencer_enable),
+    .divider_release (sequencer_release),
+    .coarse_code     (search_coarse),
+    .medium_code     (search_medium),
+    .closed          (sequencer_closed),
+    .use_phase       (use_phase),
+    .hold            (hold),
+    .detect          (detect_enable),
+    .phase_usable    (phase_usable),
+    .phase_code      (phase_code),
+    .fine_offset     (fine_offset),
+    .medium_offset   (medium_offset),
+    .kp              (sequencer_kp),
+    .ki              (sequencer_ki),
+    .step_load       (step_load),
+    .step_value      (step_value),
+    .g_measured      (g_measured)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Loop
+  // ---------------------------------------------------------------------------
+  logic               sequence_codes;
+  logic               detecting;
+  logic               tracking;
+  logic [7:0]         filter_medium;
+  logic [6:0]         filter_fine;
+  logic signed [29:0] control;
+  logic               carried_up;
+  logic               carried_down;
+
+  // The search codes drive the DCO from enable to the close step, and the
+  // filter passes them on while it is stopped.
+  assign sequence_codes = sequenced && sequencer_state != STATE_IDLE;
+  assign closing   = sequenced ? sequencer_closed : (mode == MODE_CLOSED && go);
+  assign detecting = running && (!sequenced || detect_enable);
+  assign tracking  = running && (!sequenced || detect_enable);
+  assign kp_used   = sequenced ? sequencer_kp : kp;
+  assign ki_used   = sequenced ? sequencer_ki : ki;
+
+  // While captures are not valid during the close step, the filter is
+  // driven from PH, which spans the whole reference period.
+  always_comb begin
+    update      = 1'b0;
+    filter_code = 10'(code_now);
+    if (take && !(sequenced && hold)) begin
+      if (class_now == CLASS_VALID) begin
+        update = 1'b1;
+      end else if (sequenced && use_phase && phase_usable) begin
+        update      = 1'b1;
+        filter_code = phase_code;
+      end else if (class_now == CLASS_SATURATED) begin
+        update = 1'b1;
+      end
+    end
+  end
+
+  blare_medium_step step (
+    .clock        (ckr),
+    .reset_n      (reset_n),
+    .load         (!running || step_load),
+    .load_step    (step_load ? step_value : medium_step),
+    .track        (tracking),
+    .update       (update),
+    .carried_up   (carried_up),
+    .carried_down (carried_down),
+    .control      (control),
+    .bound        (step_bound),
+    .medium_step  (r_measured)
   );
 
   blare_loop_filter filter (
@@ -125,21 +332,25 @@ module blare_logic (
     .reset_n      (reset_n),
     .run          (running),
     .update       (update),
-    .code         (code_now),
-    .kp           (kp),
-    .ki           (ki),
-    .medium_step  (medium_step),
-    .fine_start   (fine_start),
-    .medium_start (medium_preset),
-    .medium_code  (medium_code),
-    .fine_code    (fine_code),
-    .rail         (rail)
+    .code         (filter_code),
+    .kp           (kp_used),
+    .ki           (ki_used),
+    .medium_step  (r_measured),
+    .fine_start   (sequence_codes ? FINE_MID : fine_start),
+    .medium_start (sequence_codes ? search_medium : medium_preset),
+    .medium_code  (filter_medium),
+    .fine_code    (filter_fine),
+    .integral_code (integral_fine),
+    .rail         (rail),
+    .control      (control),
+    .carried_up   (carried_up),
+    .carried_down (carried_down)
   );
 
   blare_lock_detect detect (
     .clock         (ckr),
     .reset_n       (reset_n),
-    .run           (running),
+    .run           (detecting),
     .take          (take),
     .code          (code_now),
     .capture_class (class_now),
@@ -149,6 +360,20 @@ module blare_logic (
     .missed_limit  (missed_limit),
     .lock          (lock),
     .loss_of_lock  (loss_of_lock)
+  );
+
+  blare_offset_trim trim (
+    .clock           (ckr),
+    .reset_n         (reset_n),
+    .run             (detecting),
+    .enable          (trim_enable),
+    .take            (take),
+    .lock            (lock),
+    .converted       (converted),
+    .raw             (raw),
+    .offset_register (offset),
+    .offset          (offset_used),
+    .trimmed         (trimmed)
   );
 
   // observed code and class, aligned with the fine code they produced
@@ -184,17 +409,34 @@ module blare_logic (
     end
   end
 
-  // fine thermometer
+  // ---------------------------------------------------------------------------
+  // DCO and divider codes
+  // ---------------------------------------------------------------------------
+  logic signed [8:0] fine_sum;
+  logic signed [9:0] medium_sum;
+
+  // The measurement steps sit on the held integrator, without the last
+  // proportional term, so the DCO holds the frequency the loop had found.
+  assign fine_sum   = (sequenced && hold) ? $signed({2'b00, integral_fine}) + 9'(fine_offset) :
+                                            $signed({2'b00, filter_fine});
+  assign medium_sum = $signed({2'b00, filter_medium}) + ((sequenced && hold) ? 10'(medium_offset) : 10'sd0);
+
+  assign medium_code = (medium_sum < 0) ? 8'd0 : (medium_sum > 10'sd255) ? 8'd255 : medium_sum[7:0];
+  assign fine_code   = (fine_sum < 0) ? 7'd0 : (fine_sum > 9'sd64) ? 7'd64 : fine_sum[6:0];
+
   for (genvar i = 0; i < 64; i++) begin : g_thermometer
     assign fine_thermometer[i] = 7'(i) < fine_code;
   end
 
-  // straight from the presets
   // Reset stops the DCO and holds the divider, so the loop always starts
   // from a stopped ring and a cleared divider when reset is released.
-  assign coarse_code     = coarse_preset;
-  assign enable          = dco_enable & reset_n;
+  assign coarse_code     = sequence_codes ? search_coarse : coarse_preset;
+  assign enable          = reset_n && (sequenced ? sequencer_enable : dco_enable);
+  assign divider_reset_n = reset_n && (sequenced ? sequencer_release : divider_release);
   assign select          = divider_select;
-  assign divider_reset_n = divider_release & reset_n;
+
+  // state, with the two modes that skip the sequencer
+  assign state = sequenced ? sequencer_state :
+                 (mode == MODE_CLOSED) ? (running ? STATE_PRESETS : STATE_IDLE) : STATE_OPEN;
 
 endmodule

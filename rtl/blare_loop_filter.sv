@@ -8,7 +8,7 @@ module blare_loop_filter (
   input  logic              reset_n,
   input  logic              run,
   input  logic              update,
-  input  logic signed [7:0] code,
+  input  logic signed [9:0] code,
   input  logic [17:0]       kp,
   input  logic [17:0]       ki,
   input  logic [21:0]       medium_step,
@@ -16,11 +16,15 @@ module blare_loop_filter (
   input  logic [7:0]        medium_start,
   output logic [7:0]        medium_code,
   output logic [6:0]        fine_code,
-  output logic              rail
+  output logic [6:0]        integral_code,
+  output logic              rail,
+  output logic signed [29:0] control,
+  output logic              carried_up,
+  output logic              carried_down
 );
 
   localparam int FRACTION   = 16;
-  localparam int WIDTH      = 28;
+  localparam int WIDTH      = 30;
   localparam int FINE_MAX   = 64;
   localparam int BAND_LOW   = 8;
   localparam int BAND_HIGH  = 56;
@@ -37,7 +41,6 @@ module blare_loop_filter (
   wide_t code_wide;
   wide_t sum;
   wide_t held;
-  wide_t control;
   wide_t step_wide;
   logic  carry_up;
   logic  carry_down;
@@ -70,7 +73,7 @@ module blare_loop_filter (
   assign step_wide = wide_t'({1'b0, medium_step});
   assign sum       = wide_t'({1'b0, integral}) + wide_t'({1'b0, ki}) * code_wide;
   assign held      = wide_t'({1'b0, clip_integral(sum)});
-  assign control   = held + wide_t'({1'b0, kp}) * code_wide;
+  assign control   = held + wide_t'({1'b0, kp}) * code_wide;  // u, before any carry
 
   // The medium carry is decided on the integrator alone, so a large code
   // of alternating sign cannot move the medium code on every cycle through
@@ -106,7 +109,12 @@ module blare_loop_filter (
 
   // The presets pass straight through while the loop is stopped, so the DCO
   // holds its preset codes from time zero, before the first CKR edge.
-  assign medium_code = run ? medium_state : medium_start;
+  // carry events for the medium-step tracker
+  assign carried_up   = run && update && carry_up;
+  assign carried_down = run && update && !carry_up && carry_down;
+
+  assign medium_code   = run ? medium_state : medium_start;
+  assign integral_code = fine_of(wide_t'({1'b0, integral}));
   assign fine_code   = run ? fine_state : fine_of(wide_t'({1'b0, fine_start}));
 
   // both banks at the same end

@@ -12,7 +12,9 @@ module blare_tdc_decode #(
   input  logic              done,
   input  logic [5:0]        offset,
   output logic [1:0]        capture_class,
-  output logic signed [7:0] code
+  output logic signed [7:0] code,
+  output logic              converted,
+  output logic [6:0]        raw
 );
 
   localparam logic [1:0] CLASS_VALID     = 2'd0;
@@ -23,7 +25,6 @@ module blare_tdc_decode #(
   logic [15:0]       hot;
   logic              one_group;
   logic [3:0]        position;
-  logic [6:0]        raw;
   logic              below_offset;
   logic signed [7:0] difference;
   logic signed [7:0] full_scale;
@@ -43,7 +44,11 @@ module blare_tdc_decode #(
   assign position[2] = |(hot & 16'hF0F0);
   assign position[3] = |(hot & 16'hFF00);
 
-  assign raw          = {lap, position};
+  assign raw          = {lap[2:0], position};
+
+  // one group in the first three laps, whatever the offset
+  assign converted    = one_group && lap <= 3'd2 && done;
+
   assign below_offset = raw < {1'b0, offset};
   assign difference   = $signed({1'b0, raw}) - $signed({2'b00, offset});
   assign full_scale   = sign ? 8'(FULL_SCALE) : -8'(FULL_SCALE);

@@ -38,6 +38,7 @@ FULL_RAW = 48
 VDD = 0.7
 SETTLE_BOUND = 2 * LSB
 TAIL = 32
+START_EDGES = 2
 
 # The code decoded from REF edge k is on the outputs from 1.5 Tref plus
 # the CKR and logic delays after that edge until the next update.
@@ -202,11 +203,13 @@ def observe(folder):
     if np.max(np.abs(ref - schedule)) > 1e-15:
         raise BenchError("REF source of the deck and the stand-in schedule disagree")
 
+    # The start bit crosses two CKR flip-flops in the logic, so the loop
+    # closes START_EDGES reference cycles after reset, and the check begins there.
     pairs = measure.edge_errors(ref, fb, REF_PERIOD)
     ref = ref[ref + SAMPLE_DELAY < t_ref[-1]]
-    when = ref + SAMPLE_DELAY
+    when = (ref + SAMPLE_DELAY)[START_EDGES:]
     return {
-        "errors": pairs.errors[:len(ref)],
+        "errors": pairs.errors[START_EDGES:len(ref)],
         "slips": pairs.slips,
         "codes": sample_word(waves, "CODE", 8, when, signed=True),
         "fines": sample_word(waves, "FINE", 7, when),

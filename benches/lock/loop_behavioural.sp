@@ -39,17 +39,22 @@ VRESET RESET_N 0 PWL(0 0 200p 0 240p {vdd})
 * ---------------------------------------------------------------------------
 * Logic
 * ---------------------------------------------------------------------------
+* The stand-in divider has no wrap count, so WRAP0 to WRAP3 are tied to
+* ground. The loop runs from its presets, which never read them.
 ASENSE
 + [CKR_N SIGN_N Q0_N Q1_N Q2_N Q3_N Q4_N Q5_N Q6_N Q7_N Q8_N Q9_N Q10_N Q11_N Q12_N
-+ Q13_N Q14_N Q15_N LAP0_N LAP1_N LAP2_N DONE_N PH0_N PH1_N PH2_N PH3_N PH4_N RESET_N]
++ Q13_N Q14_N Q15_N LAP0_N LAP1_N LAP2_N DONE_N PH0_N PH1_N PH2_N PH3_N PH4_N
++ 0 0 0 0 RESET_N]
 + [d_CKR_N d_SIGN_N d_Q0_N d_Q1_N d_Q2_N d_Q3_N d_Q4_N d_Q5_N d_Q6_N d_Q7_N d_Q8_N
 + d_Q9_N d_Q10_N d_Q11_N d_Q12_N d_Q13_N d_Q14_N d_Q15_N d_LAP0_N d_LAP1_N d_LAP2_N
-+ d_DONE_N d_PH0_N d_PH1_N d_PH2_N d_PH3_N d_PH4_N d_RESET_N]
++ d_DONE_N d_PH0_N d_PH1_N d_PH2_N d_PH3_N d_PH4_N d_WRAP0_N d_WRAP1_N d_WRAP2_N
++ d_WRAP3_N d_RESET_N]
 + to_digital
 ALOGIC
 + [d_CKR_N d_SIGN_N d_Q0_N d_Q1_N d_Q2_N d_Q3_N d_Q4_N d_Q5_N d_Q6_N d_Q7_N d_Q8_N
 + d_Q9_N d_Q10_N d_Q11_N d_Q12_N d_Q13_N d_Q14_N d_Q15_N d_LAP0_N d_LAP1_N d_LAP2_N
-+ d_DONE_N d_PH0_N d_PH1_N d_PH2_N d_PH3_N d_PH4_N d_RESET_N]
++ d_DONE_N d_PH0_N d_PH1_N d_PH2_N d_PH3_N d_PH4_N d_WRAP0_N d_WRAP1_N d_WRAP2_N
++ d_WRAP3_N d_RESET_N]
 + [d_EN_N d_C0_N d_C1_N d_C2_N d_C3_N d_C4_N d_M0_N d_M1_N d_M2_N d_M3_N d_M4_N d_M5_N
 + d_M6_N d_M7_N d_F0_N d_F1_N d_F2_N d_F3_N d_F4_N d_F5_N d_F6_N d_F7_N d_F8_N d_F9_N
 + d_F10_N d_F11_N d_F12_N d_F13_N d_F14_N d_F15_N d_F16_N d_F17_N d_F18_N d_F19_N

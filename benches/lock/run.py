@@ -59,6 +59,7 @@ STARTED  = "blare_cosim: presets "
 F_BITS      = [f"F{i}" for i in range(64)]
 TO_ANALOG   = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + F_BITS + ["S0", "S1", "S2", "RSTB"]
 FROM_ANALOG = ["REFB", "SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"] + [f"PH{i}" for i in range(5)]
+WRAP_BITS   = [f"WRAP{i}" for i in range(4)]
 OBSERVED    = (["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)] + [f"FINE{i}" for i in range(7)]
                + ["CLASS0", "CLASS1", "RAIL"])
 
@@ -220,12 +221,14 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_
         f".model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
         f".model observer dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}",
         "+ t_rise=10p t_fall=10p input_load=1f",
+        "* The divider has no wrap count yet, so the logic's WRAP elements are tied",
+        "* to ground. The loop runs from its presets, which never read them.",
         "ASENSE",
-        *vector(FROM_ANALOG + ["RESET_N"]),
-        *vector(FROM_ANALOG + ["RESET_N"], prefix="d_"),
+        *vector(FROM_ANALOG + ["0"] * len(WRAP_BITS) + ["RESET_N"]),
+        *vector(FROM_ANALOG + [f"{name}_N" for name in WRAP_BITS] + ["RESET_N"], prefix="d_"),
         "+ to_digital",
         "ALOGIC",
-        *vector([f"{name}_N" for name in FROM_ANALOG] + ["RESET_N"], prefix="d_"),
+        *vector([f"{name}_N" for name in FROM_ANALOG + WRAP_BITS] + ["RESET_N"], prefix="d_"),
         *vector([f"{name}_N" for name in TO_ANALOG] + OBSERVED, prefix="d_"),
         "+ logic_model",
         "AOBSERVE",

@@ -30,7 +30,7 @@ PRESETS = {
 PLUSARGS = [f"+{name}={value}" for name, value in PRESETS.items()]
 
 SENSE = (["CKR", "SIGN"] + [f"Q{i}" for i in range(16)] + [f"LAP{i}" for i in range(3)] + ["DONE"]
-         + [f"PH{i}" for i in range(5)] + ["RESET_N"])
+         + [f"PH{i}" for i in range(5)] + [f"WRAP{i}" for i in range(4)] + ["RESET_N"])
 DRIVE = (["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + [f"F{i}" for i in range(64)]
          + ["S0", "S1", "S2", "RSTB", "LOCK", "LOL"] + [f"CODE{i}" for i in range(8)]
          + [f"FINE{i}" for i in range(7)] + ["CLASS0", "CLASS1", "RAIL"])
@@ -110,6 +110,16 @@ async def start(dut):
     return pins
 
 
+async def started(dut, model=None):
+    """Release reset and give the two edges that carry the start bit to the loop."""
+    pins = await start(dut)
+    for _ in range(2):
+        await pins.ckr_edge()
+        if model:
+            model.edge(0, 0, 0, 0)
+    return pins
+
+
 def thermometer(fine):
     return {f"F{i}": int(i < fine) for i in range(64)}
 
@@ -162,7 +172,7 @@ async def presets_reach_their_elements(dut):
 
 @cocotb.test()
 async def latency_is_one_and_a_half_cycles(dut):
-    pins = await start(dut)
+    pins = await started(dut)
     model = logic.Filter(kp=PRESETS["kp"], ki=PRESETS["ki"], medium_step=PRESETS["medium_step"],
                          integral=PRESETS["fine_start"], medium=PRESETS["medium"])
 
@@ -199,7 +209,7 @@ async def latency_is_one_and_a_half_cycles(dut):
 
 @cocotb.test()
 async def sensed_elements_in_order(dut):
-    pins = await start(dut)
+    pins = await started(dut)
     await pins.ckr_edge()
     for raw in list(range(5, 48)) + [47, 5]:
         for sign in (0, 1):
@@ -222,8 +232,8 @@ async def sensed_elements_in_order(dut):
 
 @cocotb.test()
 async def random_captures_match_the_copy(dut):
-    pins = await start(dut)
-    model = logic.Logic(**{name: PRESETS[name] for name in vars(logic.Registers()) if name in PRESETS})
+    model = logic.Logic(**PRESETS)
+    pins = await started(dut, model)
     generator = random.Random(11)
     for k in range(600):
         raw = max(0, min(47, 5 + round(generator.gauss(0, 4))))
@@ -243,7 +253,7 @@ async def random_captures_match_the_copy(dut):
 
 @cocotb.test()
 async def reset_element_is_active_low(dut):
-    pins = await start(dut)
+    pins = await started(dut)
     await pins.ckr_edge()
     for _ in range(4):
         pins.conversion(1, 40)

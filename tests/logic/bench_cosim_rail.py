@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import cocotb
 
-from bench_cosim import start
+from bench_cosim import started
 from blare.logic import ONE
 
 PRESETS = {
@@ -20,7 +20,7 @@ PLUSARGS = [f"+{name}={value}" for name, value in PRESETS.items()]
 async def rail_element_follows_the_banks(dut):
     # medium 0 cannot carry down, so -48 drives fine to 0 and RAIL rises,
     # and +48 lifts fine off the rail again
-    pins = await start(dut)
+    pins = await started(dut)
     await pins.ckr_edge()
     assert pins.pins()["RAIL"] == 0
     seen = []

@@ -10,17 +10,15 @@ from cocotb.triggers import Timer
 from blare import logic
 from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, samples_for
 
-PORTS = {
-    "divider_select": "divider_select", "coarse": "coarse_preset", "medium": "medium_preset",
-    "fine_start": "fine_start", "kp": "kp", "ki": "ki", "medium_step": "medium_step", "offset": "offset",
-    "lock_cycles": "lock_cycles", "lock_bound": "lock_bound", "loss_bound": "loss_bound",
-    "missed_limit": "missed_limit", "loop_enable": "loop_enable",
-}
 COUNTS = {VALID: "count_valid", SATURATED: "count_saturated", NONE: "count_none", CORRUPT: "count_corrupt"}
 
 # Known answers below use these gains: Kp = 0.25, Ki = 1/64, fine from 32.
 GAINS = {"kp": ONE // 4, "ki": ONE // 64, "medium_step": 20 * ONE, "fine_start": 32 * ONE, "offset": 5,
          "lock_cycles": 4}
+
+# The start bit crosses two CKR flip-flops, so a loop started before reset
+# release closes on the third edge.
+START_EDGES = 2
 
 LATCHED = (1, 0, 0, 1)
 IDLE = (1, 0, 7, 0)
@@ -37,28 +35,48 @@ class Bench:
     def __init__(self, dut, **registers):
         self.dut = dut
         self.model = logic.Logic(**registers)
+        self.phase = 0
+        self.wrap = 0
 
-    def write(self, **registers):
+    async def write(self, **registers):
+        loop_enable = registers.pop("loop_enable", None)
         for name, value in registers.items():
             setattr(self.model.registers, name, value)
-        self.drive_registers()
+        if loop_enable is not None:
+            self.model.registers.loop_enable = loop_enable
+        await self.write_registers()
 
-    def drive_registers(self):
-        for name, port in PORTS.items():
-            getattr(self.dut, port).value = getattr(self.model.registers, name)
+    async def write_registers(self):
+        dut = self.dut
+        for address, value in self.model.registers.writes():
+            dut.register_address.value = address
+            dut.register_write_data.value = value
+            dut.register_write.value = 1
+            await Timer(10, unit="ps")
+            dut.register_clock.value = 1
+            await Timer(10, unit="ps")
+            dut.register_clock.value = 0
+        dut.register_write.value = 0
+        await Timer(10, unit="ps")
 
     async def reset(self):
         dut = self.dut
         dut.ckr.value = 0
-        dut.dco_enable.value = 1
-        dut.divider_release.value = 1
+        dut.register_clock.value = 0
+        dut.register_write.value = 0
+        dut.register_address.value = 0
+        dut.register_write_data.value = 0
         dut.phase.value = 0
+        dut.wrap.value = 0
         self.drive(0, 0, 0, 0)
-        self.drive_registers()
         dut.reset_n.value = 0
-        await Timer(2, unit="ns")
+        dut.register_reset_n.value = 0
+        await Timer(1, unit="ns")
+        dut.register_reset_n.value = 1
+        await self.write_registers()
+        await Timer(1, unit="ns")
         dut.reset_n.value = 1
-        await Timer(2, unit="ns")
+        await Timer(1, unit="ns")
         self.model.reset()
         self.check("reset")
 
@@ -68,36 +86,56 @@ class Bench:
         self.dut.lap.value = lap
         self.dut.done.value = done
 
-    async def edge(self, capture):
+    async def edge(self, capture, phase=0, wrap=0):
         self.drive(*capture)
+        self.dut.phase.value = phase
+        self.dut.wrap.value = wrap
         await Timer(1, unit="ns")
         self.dut.ckr.value = 1
         await Timer(2, unit="ns")
         self.dut.ckr.value = 0
         await Timer(1, unit="ns")
-        self.model.edge(*capture)
+        self.model.edge(*capture, phase=phase, wrap=wrap)
         return self.check(capture)
 
     async def edges(self, captures):
         return [await self.edge(capture) for capture in captures]
 
+    async def start(self):
+        """The edges that carry the start bit to the loop."""
+        return await self.edges([IDLE] * START_EDGES)
+
     def outputs(self):
         dut = self.dut
-        for name in ["medium_code", "fine_code", "code", "capture_class", "rail", "lock", "loss_of_lock",
-                     *COUNTS.values()]:
+        names = ["enable", "coarse_code", "medium_code", "fine_code", "select", "divider_reset_n", "code",
+                 "capture_class", "rail", "lock", "loss_of_lock", "state", "failure", "g_measured", "r_measured",
+                 "kp_used", "ki_used", "offset_used", "trimmed", "fine_thermometer", *COUNTS.values()]
+        for name in names:
             assert getattr(dut, name).value.is_resolvable, f"{name} is {getattr(dut, name).value}"
+        fine = int(dut.fine_code.value)
+        assert int(dut.fine_thermometer.value) == (1 << fine) - 1, f"thermometer {dut.fine_thermometer.value}"
         return {
-            "medium": int(dut.medium_code.value), "fine": int(dut.fine_code.value),
+            "enable": bool(dut.enable.value), "coarse": int(dut.coarse_code.value),
+            "medium": int(dut.medium_code.value), "fine": fine, "select": int(dut.select.value),
+            "divider_reset_n": bool(dut.divider_reset_n.value),
             "code": dut.code.value.to_signed(), "kind": logic.KINDS[int(dut.capture_class.value)],
             "rail": bool(dut.rail.value), "lock": bool(dut.lock.value), "loss_of_lock": bool(dut.loss_of_lock.value),
+            "state": int(dut.state.value), "failure": int(dut.failure.value),
+            "g_measured": int(dut.g_measured.value), "r_measured": int(dut.r_measured.value),
+            "kp": int(dut.kp_used.value), "ki": int(dut.ki_used.value), "offset": int(dut.offset_used.value),
+            "trimmed": bool(dut.trimmed.value),
             **{kind: int(getattr(dut, port).value) for kind, port in COUNTS.items()},
         }
 
     def expected(self):
         model = self.model
         return {
-            "medium": model.medium, "fine": model.fine, "code": model.code, "kind": model.kind,
-            "rail": model.rail, "lock": model.lock, "loss_of_lock": model.loss_of_lock, **model.counts,
+            "enable": model.enable, "coarse": model.coarse, "medium": model.medium, "fine": model.fine,
+            "select": model.select, "divider_reset_n": model.divider_reset_n,
+            "code": model.code, "kind": model.kind, "rail": model.rail, "lock": model.lock,
+            "loss_of_lock": model.loss_of_lock, "state": model.state, "failure": model.failure,
+            "g_measured": model.g_measured, "r_measured": model.r_measured, "kp": model.kp, "ki": model.ki,
+            "offset": model.offset, "trimmed": model.trimmed, **model.counts,
         }
 
     def check(self, context):
@@ -106,13 +144,21 @@ class Bench:
         assert got == expected, f"after {context}: RTL {got}, copy {expected}"
         return got
 
+    async def read(self, name):
+        self.dut.register_address.value = logic.ADDRESSES[name]
+        await Timer(10, unit="ps")
+        value = int(self.dut.register_read_data.value)
+        assert value == self.model.read(logic.ADDRESSES[name]), f"{name}: RTL {value}"
+        return value
+
 
 @cocotb.test()
 async def first_capture_after_reset_is_ignored(dut):
     bench = Bench(dut, **GAINS, loop_enable=1)
     await bench.reset()
+    await bench.start()
 
-    # The first edge starts the loop. The capture it took, code +16, is
+    # The next edge starts the loop. The capture it took, code +16, is
     # shown on the next edge but moves nothing and is counted nowhere.
     await bench.edge(word(1, 21))
     state = await bench.edge(word(1, 9))
@@ -131,7 +177,8 @@ async def first_capture_after_enable_is_ignored(dut):
     await bench.edges([word(1, 40)] * 5)
 
     for _ in range(2):
-        bench.write(loop_enable=1)
+        await bench.write(loop_enable=1)
+        await bench.edges([word(1, 40)] * START_EDGES)
         await bench.edge(word(1, 40))
         state = await bench.edge(word(0, 15))
         assert (state["code"], state["fine"]) == (35, 32)
@@ -140,7 +187,7 @@ async def first_capture_after_enable_is_ignored(dut):
 
         # stopping shows the presets again, and the next start skips again
         await bench.edges([word(1, 40)] * 3)
-        bench.write(loop_enable=0)
+        await bench.write(loop_enable=0)
         await bench.edges([word(1, 40)] * 3)
         assert bench.outputs()["fine"] == 32
 
@@ -152,6 +199,7 @@ async def filter_holds_on_none_and_corrupt(dut):
                 (1, samples_for(20), 1, 0), (0, samples_for(3), 3, 1), (1, 0xFFFF, 1, 1), word(1, 4)]
     bench = Bench(dut, **GAINS, loop_enable=1)
     await bench.reset()
+    await bench.start()
     await bench.edges([word(1, 5), word(1, 15)])
     state = await bench.edge(captures[0])
     assert state["fine"] == 34
@@ -170,6 +218,7 @@ async def saturated_captures_drive_the_filter(dut):
     # the latched-ring word and LAP 3 both move fine by 48 / 64 + 12
     bench = Bench(dut, **GAINS, loop_enable=1)
     await bench.reset()
+    await bench.start()
     await bench.edges([LATCHED, LATCHED])
     state = await bench.edge((0, 0, 3, 0))
     assert (state["kind"], state["code"], state["fine"]) == (SATURATED, 48, 44)
@@ -182,6 +231,7 @@ async def saturated_captures_drive_the_filter(dut):
 async def counts_saturate(dut):
     bench = Bench(dut, **GAINS, loop_enable=1)
     await bench.reset()
+    await bench.start()
     await bench.edges([word(1, 5)] * 3)
     dut.count_valid.value = 0xFFFE
     bench.model.counts[VALID] = 0xFFFE
@@ -198,6 +248,7 @@ async def counts_saturate(dut):
 async def lock_registers_reach_the_detector(dut):
     bench = Bench(dut, **GAINS, loop_enable=1, lock_bound=1, loss_bound=6, missed_limit=2)
     await bench.reset()
+    await bench.start()
     states = await bench.edges([word(1, 5)] * 2 + [word(1, 6), word(0, 5), word(1, 5), word(0, 4)])
     assert [state["lock"] for state in states] == [False, False, False, False, False, True]
     state = await bench.edge(word(1, 12))
@@ -220,9 +271,9 @@ async def random_stimulus_matches_the_copy(dut):
                 "lock_cycles": generator.randrange(0, 20), "lock_bound": generator.randrange(0, 8),
                 "loss_bound": generator.randrange(4, 40), "missed_limit": generator.randrange(0, 17),
             }
-            bench.write(**registers)
+            await bench.write(**registers)
         if generator.random() < 0.01:
-            bench.write(loop_enable=1 - bench.model.registers.loop_enable)
+            await bench.write(loop_enable=1 - bench.model.registers.loop_enable)
         if generator.random() < 0.002:
             await bench.reset()
 

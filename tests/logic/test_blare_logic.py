@@ -5,7 +5,7 @@ import dataclasses
 
 import pytest
 
-from blare import logic
+from blare import clocking, logic
 from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, classify, samples_for
 
 
@@ -176,10 +176,20 @@ def test_lock_registers():
 # ---------------------------------------------------------------------------
 # Logic top
 # ---------------------------------------------------------------------------
+IDLE_WORD = (1, 0, 7, 0)
+
+
+def started(top):
+    """The two edges that carry the start bit across to the loop."""
+    for _ in range(2):
+        top.edge(*IDLE_WORD)
+    return top
+
+
 def test_first_capture_is_ignored_after_start():
-    top = logic.Logic(kp=ONE // 4, ki=ONE // 64, fine_start=32 * ONE, offset=5, loop_enable=1)
+    top = started(logic.Logic(kp=ONE // 4, ki=ONE // 64, fine_start=32 * ONE, offset=5, loop_enable=1))
     top.edge(1, samples_for(21), 1, 1)
-    assert (top.code, top.fine) == (0, 32)
+    assert (top.code, top.fine, top.state) == (0, 32, logic.PRESETS)
     top.edge(1, samples_for(9), 0, 1)
     assert (top.code, top.kind, top.fine, sum(top.counts.values())) == (16, VALID, 32, 0)
     top.edge(1, samples_for(5), 0, 1)
@@ -187,17 +197,30 @@ def test_first_capture_is_ignored_after_start():
 
     # and again after loop_enable falls and rises
     top.registers.loop_enable = 0
+    started(top)
     top.edge(1, samples_for(21), 1, 1)
-    top.edge(1, samples_for(21), 1, 1)
-    assert top.fine == 32
+    assert (top.fine, top.state) == (32, logic.OPEN)
     top.registers.loop_enable = 1
+    started(top)
     top.edge(1, samples_for(21), 1, 1)
     top.edge(1, samples_for(5), 0, 1)
     assert (top.code, top.fine) == (16, 32)
 
 
+def test_start_delay_counts_from_reset():
+    # The start bit is across after two edges and the delay of three holds
+    # the loop until the fourth, as the wrapper's loop_start did. The capture
+    # held on the fifth is ignored, so the sixth edge moves the fine code.
+    top = logic.Logic(fine_start=30 * ONE, offset=4, kp=ONE // 2, ki=ONE // 64, loop_enable=1, start_delay=3)
+    fine = []
+    for _ in range(7):
+        top.edge(1, samples_for(12), 0, 1)
+        fine.append(top.fine)
+    assert fine == [30, 30, 30, 30, 30, 34, 34]
+
+
 def test_counts_every_class_and_saturate():
-    top = logic.Logic(offset=5, loop_enable=1)
+    top = started(logic.Logic(offset=5, loop_enable=1))
     words = [(1, samples_for(9), 0, 1), (1, 0, 0, 1), (1, 0, 3, 0), (1, 0, 7, 0), (1, 0b1001, 0, 1), (1, 0, 5, 0)]
     for word in [words[0]] + words + [words[0]]:
         top.edge(*word)
@@ -205,3 +228,97 @@ def test_counts_every_class_and_saturate():
     top.counts[VALID] = logic.TALLY_MAX
     top.edge(*words[0])
     assert top.counts[VALID] == logic.TALLY_MAX
+
+
+def test_reset_values_leave_the_loop_stopped():
+    top = logic.Logic()
+    for _ in range(8):
+        top.edge(1, samples_for(21), 1, 1)
+    assert (top.enable, top.divider_reset_n, top.state, top.failure) == (False, False, logic.IDLE, 0)
+    assert (top.coarse, top.medium, top.fine, top.code, top.kind) == (16, 128, 32, 0, NONE)
+
+
+def test_register_map_round_trip():
+    registers = logic.Registers(start=1, mode=logic.MODE_CLOSED, dco_enable=1, divider_release=0, trim_enable=1,
+                                coarse=21, kp=1234)
+    written = dict(registers.writes())
+    assert written[logic.ADDRESSES["control"]] == 0b101011
+    assert (written[2], written[5]) == (21, 1234)
+    assert list(written) == sorted(written)[1:] + [0]
+    copy = logic.Registers()
+    copy.control = written[0]
+    assert (copy.start, copy.mode, copy.dco_enable, copy.divider_release, copy.trim_enable) == (1, 1, 1, 0, 1)
+    top = logic.Logic(registers)
+    assert top.read(logic.ADDRESSES["coarse"]) == 21
+    assert top.read(logic.ADDRESSES["status"]) == logic.IDLE
+    assert top.read(31) == 0
+
+
+# ---------------------------------------------------------------------------
+# Divider phase
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("select", range(5))
+def test_phase_count_matches_the_divider_table(select):
+    codes = clocking.phase_codes(select)
+    assert [logic.phase_count(code, select) for code in codes] == list(range(14 + select))
+    assert sum(logic.phase_count(code, select) is not None for code in range(32)) == 14 + select
+
+
+def test_phase_drive_known_answers():
+    # c = 0 gives nothing, c = 1 is one cycle early, c = N - 1 one cycle late
+    codes = clocking.phase_codes(2)
+    assert logic.Sequencer.phase_drive(codes[0], 2) == (False, 0)
+    assert logic.Sequencer.phase_drive(codes[1], 2) == (True, -64)
+    assert logic.Sequencer.phase_drive(codes[15], 2) == (True, 64)
+    assert logic.Sequencer.phase_drive(codes[8], 2) == (True, -511)
+    assert logic.Sequencer.phase_drive(codes[9], 2) == (True, 448)
+    assert logic.Sequencer.phase_drive(6, 2) == (False, 0)
+
+
+# ---------------------------------------------------------------------------
+# Medium step and offset trim
+# ---------------------------------------------------------------------------
+def test_medium_step_moves_half_way_within_its_bound():
+    # an up carry at u = 57 settles at u = 35: a jump of 22 against r = 20
+    tracker = logic.MediumStep(medium_step=20 * ONE)
+    tracker.step(False, 0, True, True, 1, 57 * ONE, ONE)
+    for _ in range(logic.STEP_SETTLE - 1):
+        tracker.step(False, 0, True, True, 0, 36 * ONE, ONE)
+    assert tracker.medium_step == 20 * ONE
+    tracker.step(False, 0, True, True, 0, 35 * ONE, ONE)
+    assert tracker.medium_step == 21 * ONE
+
+    # the bound holds a large jump, and a down carry counts the other way
+    tracker = logic.MediumStep(medium_step=20 * ONE)
+    tracker.step(False, 0, True, True, -1, 7 * ONE, ONE // 4)
+    for _ in range(logic.STEP_SETTLE):
+        tracker.step(False, 0, True, True, 0, 17 * ONE, ONE // 4)
+    assert tracker.medium_step == 20 * ONE - ONE // 4
+
+    # updates that hold do not count, and a load clears the carry
+    tracker = logic.MediumStep(medium_step=20 * ONE)
+    tracker.step(False, 0, True, True, 1, 57 * ONE, ONE)
+    for _ in range(logic.STEP_SETTLE * 2):
+        tracker.step(False, 0, True, False, 0, 0, ONE)
+    tracker.step(True, 18 * ONE, True, False, 0, 0, ONE)
+    for _ in range(logic.STEP_SETTLE):
+        tracker.step(False, 0, True, True, 0, 35 * ONE, ONE)
+    assert tracker.medium_step == 18 * ONE
+
+
+def test_offset_trim_takes_the_smallest_raw_code():
+    trim = logic.OffsetTrim()
+    raws = [7, 6, None, 8, 5, 6] * 50
+    for k in range(logic.TRIM_CYCLES - 1):
+        trim.step(True, True, True, True, raws[k])
+    assert (trim.trimmed, trim.offset(6)) == (False, 6)
+    trim.step(True, True, True, True, 9)
+    assert (trim.trimmed, trim.offset(6)) == (True, 5)
+
+    # a capture out of lock restarts the count, and stopping clears the trim
+    trim = logic.OffsetTrim()
+    for k in range(400):
+        trim.step(True, True, True, k != 100, 4 if k < 50 else 6)
+    assert (trim.trimmed, trim.offset(9)) == (True, 6)
+    trim.step(False, True, True, True, 6)
+    assert (trim.trimmed, trim.offset(9)) == (False, 9)

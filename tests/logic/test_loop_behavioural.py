@@ -121,8 +121,9 @@ def test_behavioural_loop_settles_and_locks(tmp_path):
     observed = bench.observe(tmp_path / "run")
 
     # The first errors follow the 40 ps step and the preset 0.4 MHz offset,
-    # 0.256 ps a cycle, until the second capture moves the DCO.
-    assert observed["errors"][:3] * 1e12 == pytest.approx([40.000, 40.256, 40.512], abs=2e-3)
+    # 0.256 ps a cycle, until the second capture moves the DCO. The loop
+    # closes two cycles after reset, once the start bit is across.
+    assert observed["errors"][:3] * 1e12 == pytest.approx([40.512, 40.768, 41.024], abs=2e-3)
     assert figures["code_mismatches"] == 0
     assert figures["invalid_captures"] == 0 and figures["rail_cycles"] == 0
     assert figures["slips"] == 0

@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------------------
+# bench_sequencer.py   cocotb cases of the start-up sequencer
+# ---------------------------------------------------------------------------
+import random
+
+import cocotb
+
+from bench_logic import TWO_GROUPS, Bench, word
+from blare import logic
+from blare.logic import ONE
+from plant import T_REF, Plant
+
+SEQUENCER = {"mode": logic.MODE_SEQUENCER, "start": 1, "offset": 5}
+TYPICAL_G = 4.096       # LSB a cycle a fine code, times N
+LOCK_EDGES = 1562       # 5 us of 312.5 MHz
+
+
+async def run(bench, plant, edges, until=None):
+    """Close the plant around the RTL and its copy, one reference cycle an edge."""
+    seen = []
+    for _ in range(edges):
+        model = bench.model
+        frequency = plant.frequency(model.enable, model.coarse, model.medium, model.fine)
+        plant.to_ref(frequency, model.divider_reset_n)
+        capture = plant.capture(frequency)
+        phase, wrap = plant.phase()
+        plant.to_ckr(frequency)
+        await bench.edge(capture, phase, wrap)
+        seen.append((model.state, model.coarse, model.medium, model.fine, frequency))
+        if until and until(model):
+            break
+    return seen
+
+
+def states(seen):
+    order = []
+    for state, *_ in seen:
+        if not order or order[-1] != state:
+            order.append(state)
+    return order
+
+
+def residue_at_close(seen, plant):
+    """Relative frequency error of the codes that the search left."""
+    for state, _, _, _, frequency in seen:
+        if state == logic.CLOSE:
+            return frequency / (plant.ratio / T_REF) - 1
+    raise AssertionError("the sequencer never reached the close step")
+
+
+async def normal_start(dut, select, residue=0.0, start_cycles=0.5):
+    bench = Bench(dut, **SEQUENCER, divider_select=select)
+    await bench.reset()
+    plant = Plant(ratio_select=select, offset=5, residue=residue, start_cycles=start_cycles)
+    seen = await run(bench, plant, LOCK_EDGES, until=lambda model: model.state in (logic.LOCKED, logic.FAILED))
+    model = bench.model
+    assert model.state == logic.LOCKED and model.failure == 0, \
+        f"N = {14 + select}: ended in {logic.STATES[model.state]}, failure {logic.FAILURES[model.failure]}"
+    assert states(seen) == [logic.IDLE, logic.ENABLE, logic.COARSE, logic.MEDIUM, logic.CHECK, logic.RESTART, logic.CLOSE,
+                            logic.MEASURE_G, logic.CLOSE, logic.MEASURE_R, logic.GAINS, logic.ACQUIRE,
+                            logic.LOCKED], [logic.STATES[state] for state in states(seen)]
+
+    # the medium search stays within 32 codes of mid
+    assert all(96 <= medium <= 160 for state, _, medium, _, _ in seen
+               if state in (logic.MEDIUM, logic.CHECK, logic.RESTART))
+
+    # g and r against the plant, and the gains that follow from g
+    g = model.g_measured / 256
+    assert abs(g / (TYPICAL_G / plant.ratio) - 1) < 0.1, f"g {g}"
+    r = plant.medium_ratio * plant.ratio / T_REF / plant.fine_hz
+    assert abs(model.r_measured / ONE - r) < 1.0, f"r {model.r_measured / ONE} against {r}"
+    assert abs(model.kp / ONE * g - 0.07) < 0.003
+    assert abs(model.ki / ONE * g - (model.kp / ONE * g) ** 2 / 6) < 0.0002
+    await bench.read("status")
+    await bench.read("g_measured")
+    return bench, seen
+
+
+@cocotb.test()
+async def normal_start_at_every_ratio(dut):
+    for select in (0, 2, 4):
+        bench, seen = await normal_start(dut, select)
+        dut._log.info(f"N = {14 + select}: locked after {len(seen)} edges, g {bench.model.g_measured / 256:.3f}")
+        assert len(seen) < LOCK_EDGES
+
+
+@cocotb.test()
+async def residue_of_two_per_mille(dut):
+    # The target falls between medium codes, so the search leaves the DCO
+    # 0.2 % off, which C1 of the review shows slipping at Kp g = 0.02.
+    bench, seen = await normal_start(dut, 2, residue=0.0018)
+    assert abs(residue_at_close(seen, Plant(offset=5))) >= 0.002
+
+
+@cocotb.test()
+async def sixteen_divider_phases_after_restart(dut):
+    generator = random.Random(16)
+    for _ in range(16):
+        start_cycles = generator.uniform(0.0, 2.0)
+        bench, seen = await normal_start(dut, 2, start_cycles=start_cycles)
+        dut._log.info(f"first FB {start_cycles:.2f} DCO cycles after REF: locked after {len(seen)} edges")
+
+
+@cocotb.test()
+async def target_out_of_reach(dut):
+    for centre, failure in [(1.5e9, logic.TOO_SLOW), (30e9, logic.TOO_FAST)]:
+        bench = Bench(dut, **SEQUENCER)
+        await bench.reset()
+        seen = await run(bench, Plant(centre=centre, offset=5), LOCK_EDGES,
+                         until=lambda model: model.state == logic.FAILED)
+        assert (bench.model.state, bench.model.failure) == (logic.FAILED, failure)
+        assert states(seen)[-2] == logic.CHECK
+        assert seen[-2][1] in ((0,) if failure == logic.TOO_FAST else (31,))
+
+        # it stays failed, and a stop returns it to idle
+        await run(bench, Plant(centre=centre, offset=5), 40)
+        assert (bench.model.state, bench.model.failure) == (logic.FAILED, failure)
+        await bench.write(start=0)
+        await bench.edges([word(1, 5)] * 3)
+        assert (bench.model.state, bench.model.failure, bench.model.enable) == (logic.IDLE, 0, False)
+
+
+@cocotb.test()
+async def conversions_never_valid(dut):
+    bench = Bench(dut, **SEQUENCER)
+    await bench.reset()
+    plant = Plant(offset=5)
+    plant.capture = lambda frequency: (1, 0, 7, 0)
+    seen = await run(bench, plant, LOCK_EDGES, until=lambda model: model.state == logic.FAILED)
+    assert (bench.model.state, bench.model.failure) == (logic.FAILED, logic.NO_CONVERSION)
+    assert sum(state == logic.CLOSE for state, *_ in seen) == 512
+
+
+@cocotb.test()
+async def phase_code_that_never_occurs(dut):
+    bench = Bench(dut, **SEQUENCER, divider_select=0)
+    await bench.reset()
+    plant = Plant(ratio_select=0, offset=5)
+    plant.phase = lambda: (6, 0)
+    await run(bench, plant, 200, until=lambda model: model.state == logic.FAILED)
+    assert (bench.model.state, bench.model.failure) == (logic.FAILED, logic.PHASE_CODE)
+
+
+@cocotb.test()
+async def no_lock_within_bound(dut):
+    # A corrupt capture every 40 cycles of acquisition restarts the lock
+    # count, so 64 clean cycles never come and the step overruns its bound.
+    bench = Bench(dut, **SEQUENCER)
+    await bench.reset()
+    plant = Plant(offset=5)
+    real = plant.capture
+    cycles = iter(range(10 ** 6))
+
+    def capture(frequency):
+        if bench.model.state == logic.ACQUIRE and next(cycles) % 40 == 0:
+            return TWO_GROUPS
+        return real(frequency)
+
+    plant.capture = capture
+    seen = await run(bench, plant, 3000, until=lambda model: model.state == logic.FAILED)
+    assert (bench.model.state, bench.model.failure) == (logic.FAILED, logic.NO_LOCK)
+    assert sum(state == logic.ACQUIRE for state, *_ in seen) == 1024

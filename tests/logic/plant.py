@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------------------
+# plant.py   Simple DCO, divider and TDC around the logic
+# ---------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field
+
+from blare import clocking
+from blare.logic import samples_for
+
+T_REF = 3.2e-9
+
+
+@dataclass
+class Plant:
+    """DCO, divider and TDC seen one reference cycle at a time.
+
+    The DCO frequency is exponential in the coarse code, and the medium and
+    fine codes add a fixed fraction and a fixed step to it. The divider counts DCO cycles from its release,
+    and PH and the wrap count are read at the DCO edge nearest REF. The TDC
+    converts the time from REF to the FB edge nearest it, with a 2.5 ps LSB
+    and an offset pulse of offset + 0.5 LSB, and saturates past 47 raw.
+    """
+    ratio_select: int = 2
+    centre: float = 5.0e9
+    coarse_ratio: float = 1.07
+    medium_ratio: float = 0.004
+    fine_hz: float = 1e6
+    lsb: float = 2.5e-12
+    offset: int = 5
+    latch_beyond: float = 160e-12
+    start_cycles: float = 0.0
+    residue: float = 0.0
+    cycles: float = field(default=0.0, init=False)
+    running: bool = field(default=False, init=False)
+
+    @property
+    def ratio(self):
+        return 14 + self.ratio_select
+
+    def frequency(self, enable, coarse, medium, fine):
+        if not enable:
+            return 0.0
+        base = self.centre * (1 + self.residue) * self.coarse_ratio ** (coarse - 16)
+        return base * (1 + self.medium_ratio * (medium - 128)) + self.fine_hz * (fine - 32)
+
+    def to_ref(self, frequency, released):
+        """From a CKR edge to the next REF edge.
+
+        The divider circuit retimes a release to REF, and its first FB edge
+        then comes start_cycles DCO cycles after that REF edge.
+        """
+        if not released:
+            self.running = False
+        elif self.running:
+            self.cycles += frequency * T_REF / 2
+        else:
+            self.running = True
+            self.cycles = -self.start_cycles
+
+    def to_ckr(self, frequency):
+        if self.running:
+            self.cycles += frequency * T_REF / 2
+
+    def phase(self):
+        if not self.running:
+            return 8, 0
+        nearest = round(self.cycles)
+        count = nearest % self.ratio
+        return clocking.phase_codes(self.ratio_select)[count], (nearest // self.ratio) % 16
+
+    def error(self, frequency):
+        """REF to the nearest FB edge in seconds, positive when FB is late."""
+        if not self.running or frequency <= 0:
+            return None
+        nearest = round(self.cycles / self.ratio) * self.ratio
+        return (nearest - self.cycles) / frequency
+
+    def capture(self, frequency):
+        error = self.error(frequency)
+        if error is None:
+            return 1, 0, 7, 0
+        sign = 1 if error >= 0 else 0
+        if abs(error) > self.latch_beyond:
+            return sign, 0, 0, 1
+        raw = math.floor(abs(error) / self.lsb + self.offset + 0.5)
+        if raw > 47:
+            return sign, 0, 3, 0
+        return sign, samples_for(raw), raw // 16, 1
+
+
+def run(logic, plant, edges, on_edge=None):
+    """Drive a logic model (Python copy or RTL bench) around the plant.
+
+    logic needs the Python copy's output properties and edge(). Each step is
+    one reference cycle: REF at the start, where the TDC converts and PH is
+    read, then CKR half a period later.
+    """
+    history = []
+    for k in range(edges):
+        frequency = plant.frequency(logic.enable, logic.coarse, logic.medium, logic.fine)
+        plant.to_ref(frequency, logic.divider_reset_n)
+        capture = plant.capture(frequency)
+        phase, wrap = plant.phase()
+        plant.to_ckr(frequency)
+        logic.edge(*capture, phase=phase, wrap=wrap)
+        history.append((logic.state, logic.coarse, logic.medium, logic.fine, logic.code, logic.lock))
+        if on_edge:
+            on_edge(k, logic)
+    return history

@@ -160,3 +160,62 @@ async def no_lock_within_bound(dut):
     seen = await run(bench, plant, 3000, until=lambda model: model.state == logic.FAILED)
     assert (bench.model.state, bench.model.failure) == (logic.FAILED, logic.NO_LOCK)
     assert sum(state == logic.ACQUIRE for state, *_ in seen) == 1024
+
+
+# ---------------------------------------------------------------------------
+# Medium step r in a loop closed from the presets
+# ---------------------------------------------------------------------------
+CLOSED = {"mode": logic.MODE_CLOSED, "start": 1, "dco_enable": 1, "divider_release": 1, "offset": 5,
+          "kp": 17920, "ki": 210, "lock_cycles": 16}
+
+
+async def carry_with_step(dut, medium_step):
+    """Loop from fine 50 with the DCO 29 MHz slow, so the integrator carries up once."""
+    bench = Bench(dut, **CLOSED, fine_start=50 * ONE, medium_step=medium_step)
+    await bench.reset()
+    plant = Plant(offset=5, residue=-0.0058, start_cycles=0.0)
+    carried = []
+
+    def medium_moved(model):
+        carried.append(model.medium)
+        return False
+
+    await run(bench, plant, 400, until=medium_moved)
+    return bench, carried
+
+
+@cocotb.test()
+async def carry_with_r_ten_percent_low(dut):
+    # r = 18 against a true 20: the jump after the carry reads about 20, so
+    # r moves half way, by the bound of one code at most
+    bench, carried = await carry_with_step(dut, 18 * ONE)
+    assert carried.count(129) > 0 and carried[-1] == 129 and 128 in carried
+    assert 18.8 * ONE <= bench.model.r_measured <= 19.0 * ONE, bench.model.r_measured / ONE
+    assert not bench.model.loss_of_lock
+
+
+@cocotb.test()
+async def carry_with_r_ten_percent_high(dut):
+    bench, carried = await carry_with_step(dut, 22 * ONE)
+    assert carried[-1] == 129
+    assert 21.0 * ONE <= bench.model.r_measured <= 21.2 * ONE, bench.model.r_measured / ONE
+
+
+@cocotb.test()
+async def carry_with_r_right(dut):
+    bench, carried = await carry_with_step(dut, 20 * ONE)
+    assert carried[-1] == 129
+    assert abs(bench.model.r_measured - 20 * ONE) <= ONE // 8, bench.model.r_measured / ONE
+
+
+@cocotb.test()
+async def alternating_full_scale_moves_neither_medium_nor_r(dut):
+    # Kp = 0.35 moves u by 16.8 codes at +-48 from an integrator at 42, so a
+    # carry decided on u would toggle medium 128 and 129 every cycle.
+    bench = Bench(dut, **{**CLOSED, "kp": 22938}, fine_start=42 * ONE)
+    await bench.reset()
+    await bench.start()
+    seen = await bench.edges([(sign, 0, 3, 0) for sign in (1, 0) * 40])
+    assert {state["medium"] for state in seen} == {128}
+    assert {state["r_measured"] for state in seen} == {20 * ONE}
+    assert max(state["fine"] for state in seen) - min(state["fine"] for state in seen) >= 30

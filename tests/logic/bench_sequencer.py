@@ -219,3 +219,26 @@ async def alternating_full_scale_moves_neither_medium_nor_r(dut):
     assert {state["medium"] for state in seen} == {128}
     assert {state["r_measured"] for state in seen} == {20 * ONE}
     assert max(state["fine"] for state in seen) - min(state["fine"] for state in seen) >= 30
+
+
+@cocotb.test()
+async def offset_trim_in_lock(dut):
+    # The register holds 4 against a true offset of 5. After 256 locked
+    # captures the smallest raw code, 5, replaces it, and a raw code of 4
+    # is then corrupt.
+    bench = Bench(dut, **{**CLOSED, "offset": 4})
+    await bench.reset()
+    plant = Plant(offset=5, start_cycles=0.05)
+    await run(bench, plant, 500, until=lambda model: model.trimmed)
+    model = bench.model
+    assert (model.lock, model.trimmed, model.offset) == (True, True, 5)
+    assert await bench.read("offset_used") == 5 and await bench.read("offset") == 4
+    state = await bench.edge(word(1, 4))
+    state = await bench.edge(word(1, 5))
+    assert state["kind"] == logic.CORRUPT
+    assert (await bench.edge(word(1, 5)))["code"] == 0
+
+    # stopping the loop returns the register's own value
+    await bench.write(start=0)
+    await bench.edges([word(1, 5)] * 4)
+    assert (bench.model.trimmed, bench.model.offset) == (False, 4)

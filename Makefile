@@ -81,7 +81,7 @@ record:
 RTL_WRAPPER := rtl/blare_cosim.sv
 RTL_CORE    := $(filter-out $(RTL_WRAPPER),$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: lint loop_behavioural
+.PHONY: lint loop_behavioural reset
 logic: $(BUILD)/logic/blare_cosim.vvp
 
 $(BUILD)/logic/blare_cosim.vvp: $(RTL_WRAPPER) $(RTL_CORE)
@@ -94,3 +94,6 @@ lint:
 
 loop_behavioural: logic
 	$(PYTHON) benches/lock/loop_behavioural.py
+
+reset:
+	$(PYTHON) benches/reset/run.py

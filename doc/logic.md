@@ -2,17 +2,21 @@
 
 ## 1 Design
 
-The loop logic turns each TDC conversion into new DCO codes once every reference cycle. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on CKR, the inverted reference. On every rising CKR edge an input register takes SIGN, Q[15:0], LAP[2:0], DONE and PH[4:0]. The decoder sorts the held capture into one of four classes and forms a signed code, the PI filter turns the code into medium and fine codes, and the codes are registered on the next CKR edge. A lock detector watches the same code and class, and four counters count the classes. The coarse code, the DCO enable, the divider select and the divider reset come straight from the preset registers.
+The loop logic turns each TDC conversion into new DCO codes once every reference cycle, and brings the loop from a stopped DCO to lock. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on CKR, the inverted reference. A register file, written through a simple register port, holds every preset and override. On every rising CKR edge an input register takes SIGN, Q[15:0], LAP[2:0], DONE, PH[4:0] and the divider's wrap count WRAP[3:0]. The decoder sorts the held capture into one of four classes and forms a signed code, the PI filter turns the code into medium and fine codes, and the codes are registered on the next CKR edge. A lock detector and an offset trim watch the same code and class, and four counters count the classes. The start-up sequencer drives the DCO enable, the divider reset and the codes through the band search, closes the loop, measures the loop gain g and the medium step r, and sets the gains. Two modes skip the sequencer: a loop closed from the preset codes and gains, as the transistor decks use, and an open loop.
 
 The table lists the modules.
 
 | Module              | Contents                                                          |
 |---------------------|-------------------------------------------------------------------|
+| blare_registers     | control registers with their reset values, status read-back      |
+| blare_sequencer     | start-up steps, frequency reading from PH and the wrap count, g and r measurement, gain division, failure codes |
 | blare_tdc_decode    | one-of-N, group check, fat-tree encoder, capture class, offset, sign |
 | blare_loop_filter   | PI filter in fixed point, hold, medium carry, clipping, rail flag |
+| blare_medium_step   | r, re-estimated after every medium carry                          |
 | blare_lock_detect   | lock count, missed-conversion window, sticky loss-of-lock flag    |
-| blare_logic         | input register, first-capture rule, the three blocks above, class counters, preset pass-through |
-| blare_cosim         | ngspice d_cosim wrapper with the presets, simulation only         |
+| blare_offset_trim   | offset from the smallest raw code in lock                         |
+| blare_logic         | input register, start synchroniser, first-capture rule, the blocks above, class counters, code outputs |
+| blare_cosim         | ngspice d_cosim wrapper that loads the registers from plusargs, simulation only |
 
 blare/logic.py is the bit-true Python copy of the same logic, written to read like the RTL. The TDC bench, the lock benches and the model use it, and the cocotb benches check it against the RTL.
 
@@ -20,11 +24,116 @@ blare/logic.py is the bit-true Python copy of the same logic, written to read li
 
 REF rises at t = 0 and starts a conversion, which ends within 1.0 ns. CKR rises at 0.5 Tref (1.6 ns) and the input register holds the result. The code is decoded and filtered during the following cycle and the new medium and fine codes are registered on the next CKR edge, at 1.5 Tref. The latency from a REF edge to the DCO codes is therefore exactly 1.5 reference cycles plus the clock-to-output delay of the logic, about 100 ps. The observed code and class outputs are registered on the same edge as the fine code that they produced.
 
-The loop starts on the first CKR edge that sees loop_enable high. That edge only loads the presets into the filter. The capture that it takes is ignored on the next edge, because no TDC reset preceded that conversion. The filter, the lock detector and the counters all skip it, while the observed code and class still show it. The first update therefore comes two edges after the start. The same happens after reset release, since reset clears the run state, and after every rise of loop_enable.
+The register file runs on its own clock. The start bit crosses two CKR flip-flops, and the start_delay register holds it back until that many CKR edges have passed since reset release. With start set before reset release, a loop closed from the presets therefore closes on CKR edge max(start_delay, 2) + 1. That edge only loads the start values into the filter. The capture that it takes is ignored on the next edge, because no TDC reset preceded that conversion. The filter, the lock detector and the counters all skip it, while the observed code and class still show it. The first update therefore comes two edges after the loop closes. The same happens after every stop and start, and when the sequencer closes the loop.
 
-While the loop is stopped, and during reset, the medium and fine outputs show the preset values directly, so the DCO holds its preset codes from time zero, before the first CKR edge. Reset also holds EN low and the divider in reset, so that the ring and the divider start together, from a stopped ring, when reset is released.
+While the loop is stopped, and during reset, the medium and fine outputs show the start values directly, the preset codes or, once the sequencer has begun, its search codes. The DCO therefore holds its preset codes from time zero, before the first CKR edge. Reset holds EN low and the divider in reset, so that the ring and the divider start together, from a stopped ring, when reset is released.
 
-## 3 Decoder
+## 3 Registers
+
+The registers sit behind a port that maps directly onto an APB slave: register_clock is PCLK, register_reset_n is PRESETn, register_write is PSEL and PENABLE and PWRITE together, register_address is PADDR[6:2], register_write_data is PWDATA and register_read_data is PRDATA. Writes take effect on the rising register_clock edge, and reads are combinational. Bits above a register's width are ignored on write and read as zero. Reset leaves the loop stopped, the DCO off and the divider held, and nothing runs until start is written. The table gives the writable registers.
+
+| Address | Register       | Bits | Reset value       | Meaning                                                     |
+|---------|----------------|------|-------------------|-------------------------------------------------------------|
+| 0       | control        | 6    | 0x20              | start (bit 0), mode (bits 2:1), dco_enable (3), divider_release (4), trim_enable (5) |
+| 1       | divider_select | 3    | 2                 | S, N = 14 + S, 0 to 4                                       |
+| 2       | coarse         | 5    | 16                | coarse preset code                                          |
+| 3       | medium         | 8    | 128               | medium preset code                                          |
+| 4       | fine_start     | 23   | 2097152 (32.0)    | integrator start, fine codes with 16 fractional bits        |
+| 5       | kp             | 18   | 17920 (0.273)     | Kp of the loop closed from the presets, fine codes a LSB, 16 fractional bits |
+| 6       | ki             | 18   | 210 (0.0032)      | Ki of the loop closed from the presets                      |
+| 7       | medium_step    | 22   | 1310720 (20.0)    | r at start, fine codes with 16 fractional bits; its whole part is the fine step D of the r measurement |
+| 8       | offset         | 6    | 6                 | OFFSET of the decoder in LSB                                |
+| 9       | lock_cycles    | 10   | 64                | consecutive in-bound captures needed for lock               |
+| 10      | lock_bound     | 6    | 4                 | largest code magnitude in LSB that counts toward lock       |
+| 11      | loss_bound     | 6    | 24                | largest code magnitude in LSB that keeps lock               |
+| 12      | missed_limit   | 5    | 4                 | none and corrupt captures in 16 that flag loss, 0 to 16     |
+| 13      | start_delay    | 10   | 0                 | CKR edges after reset release before start acts             |
+| 14      | kp_start       | 18   | 10000 (0.153)     | Kp of the close step, Kp g = 0.04 at g = 0.256              |
+| 15      | ki_start       | 18   | 320 (0.0049)      | Ki of the close step, Ki g = 0.00125 at g = 0.256           |
+| 16      | step_bound     | 22   | 65536 (1.0)       | largest change of r in one re-estimate                      |
+
+The mode field selects how start acts. The table gives the modes.
+
+| Mode | Name      | On start                                                                       | EN and RSTB                  |
+|------|-----------|--------------------------------------------------------------------------------|------------------------------|
+| 0    | sequencer | runs the start-up sequencer of section 4                                       | from the sequencer           |
+| 1    | presets   | closes the loop from the preset codes and gains, the sequencer skipped         | dco_enable, divider_release  |
+| 2, 3 | open      | nothing, the DCO holds the preset codes                                        | dco_enable, divider_release  |
+
+Clearing start stops the loop and returns the sequencer to idle. The read-only registers below report the state of the logic.
+
+| Address | Register        | Bits | Meaning                                                               |
+|---------|-----------------|------|-----------------------------------------------------------------------|
+| 20      | status          | 12   | state (3:0), failure (6:4), lock (8), loss of lock (9), rail (10), trimmed (11) |
+| 21      | g_measured      | 12   | G = 256 g, g in LSB a cycle a fine code                               |
+| 22      | r_measured      | 22   | r in effect, fine codes with 16 fractional bits                       |
+| 23      | kp_used         | 18   | Kp in effect                                                          |
+| 24      | ki_used         | 18   | Ki in effect                                                          |
+| 25      | offset_used     | 6    | OFFSET in effect, after the trim                                      |
+| 26 to 29| count_valid, count_saturated, count_none, count_corrupt | 16 each | capture counts |
+
+## 4 Start-up sequencer
+
+The sequencer runs in mode 0 once start is across. Each step has a fixed length or a cycle bound, so it never hangs. The table gives the steps in order, with their length in CKR edges. State numbers are those of the status register.
+
+| State | Step      | Action                                                                          | Edges              |
+|-------|-----------|---------------------------------------------------------------------------------|--------------------|
+| 0     | idle      | DCO off, divider held, preset codes shown                                        | until start        |
+| 1     | enable    | DCO on at coarse 16, medium 128, fine 32, divider held                            | 16                 |
+| 2     | coarse    | binary search of the coarse code, divider running                                | 5 x 36             |
+| 3     | medium    | binary search of the medium code within 96 to 159, at coarse c and then c + 1   | 2 x 6 x 36         |
+| 4     | check     | frequency at the chosen codes against the target                                 | 36                 |
+| 5     | restart   | divider reset for two edges, released                                            | 4                  |
+| 6     | close     | loop closed at kp_start and ki_start, driven from PH while captures are not valid | at most 512       |
+| 7     | measure_g | four open-loop segments of a 4-code fine step                                    | 48                 |
+| 6     | close     | loop closed again until captures are centred                                     | at most 512        |
+| 8     | measure_r | four open-loop segments, a medium step on alternate ones                         | 48                 |
+| 9     | gains     | 2^30 / G by restoring division, then Kp, Ki and r                                | 32                 |
+| 10    | acquire   | loop closed at the measured gains, lock detector running                         | at most 1024       |
+| 11    | locked    | lock asserted; the loop, the detector, r and the trim keep running               | until stopped      |
+| 15    | failed    | loop stopped, codes held, failure code set                                       | until stopped      |
+
+### 4.1 Frequency reading
+
+Each search trial sets its codes, skips four edges while the DCO settles, and then adds up 32 per-cycle readings. A reading is (WRAP - WRAP_before mod 16) x N + (c - c_before), where c is the DCO-cycle count that PH encodes and both words were registered on successive CKR edges. The divider captures its wrap count with PH on the same CKV edge (review S3), so the sum F is the number of DCO cycles in 32 reference cycles, to one cycle. The wrap count must step on the DCO edge where c returns to 0. The target is T = 32 N, and a trial reads slow when F < T, which resolves 1/(32 N) of frequency, about 0.2 %.
+
+PH is decoded as in spice/divider.spice: PH2..PH0 give the prescaler cycle k (7 1 2 4 5 3 0 for k = 0 to 6), PH4 PH3 give the phase p in it (00 11 01 for p = 0 1 2), and c = (L(0) + ... + L(k-1) + p - 2) mod N with L(j) = 2 + S0[j = 1] + S1[j = 3 or 6] + S2[j = 1, 3, 4 or 6]. A code that the divider never gives at the selected S stops the search with failure 6.
+
+### 4.2 Search
+
+The coarse search keeps each trial bit while the DCO reads slow, so it ends on the largest coarse code c that is slow at medium 128. The medium search does the same over 6 bits above 96, at coarse c and again at c + 1 when c is below 31. Its trials stay within 32 codes of mid (review S1), which covers a coarse step and keeps the DCO under the divider's limit. The sequencer keeps c or c + 1, whichever leaves the medium code nearer 128, c on a tie. The check step then reads the frequency at the chosen codes. If it lies below 0.98 T the sequencer fails with code 1, and above 1.02 T with code 2. This happens when the search ends on coarse 0 or 31 with the target out of reach.
+
+### 4.3 Restart and close
+
+The restart step holds the divider in reset for two edges and releases it. The divider circuit retimes the release to REF, so the first FB edge lands within two DCO periods of REF (review R2). The close step then closes the loop at kp_start and ki_start, from fine 32 and the chosen medium code. A valid capture drives the filter with its code. A capture that is not valid drives it from PH when PH is a known code other than c = 0 (review C1). An FB that is late has c near N, an early one c just above 0, and the code given is 64 LSB a DCO cycle, clipped to +-511, near the 80 LSB of a 5 GHz cycle. A saturated capture with c = 0 drives the filter with its own full-scale code, and none and corrupt captures hold it.
+
+The close step ends after 32 consecutive valid captures within +-8 LSB. A loop that still slews by half an LSB a cycle leaves that band sooner, and would carry the open-loop measurement out of the TDC's range. The step fails with code 3 when that has not happened within 512 edges, for instance when the TDC never converts.
+
+### 4.4 Gain and medium-step measurement
+
+Both measurements hold the filter and drive the DCO open loop from the integrator's own code, without the last proportional term, so the DCO keeps the frequency that the loop had found. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
+
+The g measurement steps the fine code by 4 codes, alternately up and down, the first step in the direction that moves the code towards zero. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on segments 1 and 3 only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
+
+A capture that is not valid inside a segment sends the sequencer back to the close step and restarts both measurements, at most three times in all. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
+
+### 4.5 Gains and acquisition
+
+The gains step divides 2^30 by G, one quotient bit an edge, and sets Kp = 0.07 / g and Ki = Kp^2 g / 6 (review R7) as (2^30 / G) x 1174405 / 2^30 and (2^30 / G) x 13701 / 2^30 in units of 2^-16, and loads r. The acquire step runs the loop at these gains with the lock detector and the medium-step tracker on. Lock moves the sequencer to the locked state. The step fails with code 5 when lock has not come within 1024 edges.
+
+The table lists the failure codes.
+
+| Code | Name          | Cause                                                                       |
+|------|---------------|-----------------------------------------------------------------------------|
+| 0    | none          | no failure                                                                  |
+| 1    | too_slow      | frequency at the chosen codes below 0.98 T                                  |
+| 2    | too_fast      | frequency at the chosen codes above 1.02 T                                  |
+| 3    | no_conversion | no run of 32 centred valid captures within 512 edges of the close step      |
+| 4    | measurement   | a capture not valid in a measurement segment three times, or G out of range |
+| 5    | no_lock       | no lock within 1024 edges of acquisition                                    |
+| 6    | phase_code    | a PH code that the divider never gives, during a frequency reading          |
+
+## 5 Decoder
 
 A sampler is set when the pulse passes its stage and cleared once the pulse has passed the next two stages (Granja, Time-to-Digital Converter with 0.82ps resolution in 130nm CMOS Technology, section 3.6). A good conversion therefore leaves one group of adjacent set samplers, wrapping from stage 15 to stage 0. The one-of-N stage marks the end of each group, Q[i] = 1 and Q[(i + 1) mod 16] = 0. When exactly one end is marked, the OR tree encodes it in 4 bits as pos and the decoder forms
 
@@ -49,9 +158,9 @@ Every capture is given a 2-bit class. The rules below are applied in order, and 
 
 Rule 7 takes two or more groups, all 16 samplers set, and a single group whose raw code lies below OFFSET. The idle TDC holds LAP 7 with SIGN 1 and DONE low, which is why LAP 7 is no conversion rather than saturation. A pulse that outlives the line past full scale can latch the ring, which leaves every sampler clear with LAP 0 and DONE high. Rule 5 reads that word as saturated with the arbiter's sign, because the small code of the wrong sign that it would otherwise give pushes the loop away from lock. Full scale lies beyond the largest valid code, 47 - OFFSET, for every offset, so the transfer curve stays monotonic into saturation.
 
-## 4 Loop filter
+## 6 Loop filter
 
-The filter works in fixed point with 16 fractional bits, and all its quantities are in fine codes. It updates on valid and saturated captures and holds the integrator, the medium code and the fine code on none and corrupt ones. For a code c in LSB, each update computes
+The filter works in fixed point with 16 fractional bits, and all its quantities are in fine codes. It updates on valid and saturated captures and holds the integrator, the medium code and the fine code on none and corrupt ones. Its code input is 10 bits wide, so that the close step of the sequencer can drive it from PH beyond the TDC's full scale. For a code c in LSB, each update computes
 
 ```
 I' = clip(I + Ki c, 0, 64)
@@ -67,72 +176,70 @@ and the fine thermometer has F[i] = 1 for i < f. Positive codes mean that FB is 
 | floor(I') < 8 and medium > 0     | - 1         | clip(I' + r)     | clip(floor(u + r))       |
 | otherwise                        | held        | I'               | f                        |
 
-The proportional path alone can therefore never carry, and full-scale codes of alternating sign leave the medium code in place. Deciding on u instead toggled the medium code on every cycle of alternating ±48 with Kp = 0.35. After a carry the integrator sits r, about 20 codes, inside the band, which gives the carry its hysteresis. The medium code never leaves 0 to 255, and the integrator never winds up while the medium bank sits at an end. The coarse code is not touched while the loop runs. The products Kp c and Ki c are formed exactly in 28 bits, so the only rounding is the floor of u. r is a preset register in this build.
+The proportional path alone can therefore never carry, and full-scale codes of alternating sign leave the medium code in place. Deciding on u instead toggled the medium code on every cycle of alternating ±48 with Kp = 0.35. After a carry the integrator sits r, about 20 codes, inside the band, which gives the carry its hysteresis. The medium code never leaves 0 to 255, and the integrator never winds up while the medium bank sits at an end. The coarse code is not touched while the loop runs. The products Kp c and Ki c are formed exactly in 28 bits, so the only rounding is the floor of u.
 
 The rail flag is asserted while the medium and fine codes both sit at the same end of their banks, medium 255 with fine 64 or medium 0 with fine 0. The loop then has no range left in that direction.
 
-## 5 Lock detection
+### 6.1 Medium step r
 
-Lock is asserted once LOCK_CYCLES consecutive valid captures have held |code| <= LOCK_BOUND (0 acts as 1). Once asserted it stays until loss of lock. With lock asserted, loss of lock is flagged by a valid capture with |code| > LOSS_BOUND, by any saturated capture, or when none and corrupt captures make up MISSED_LIMIT or more of the last 16 captures. A none, corrupt or saturated capture also restarts the lock count. The loss flag clears lock and stays set until the loop is stopped or reset, while lock may be asserted again in the meantime. The four numbers are registers, listed below with their defaults.
+r starts from the medium_step register when the loop runs from the presets, and from the measured value when the sequencer sets the gains. It is then re-estimated after every medium carry in the acquire and locked steps, and whenever the loop runs from the presets. At a carry the tracker stores u, the control before the carry. After 32 further updates without a carry it reads u again and takes the fine-code jump that the carry caused, J = u_before - u_after for a carry up and the reverse for a carry down. By then the proportional path has taken up the frequency error that a wrong r leaves. r moves half way towards J, by at most the step_bound register (1.0 fine code by default), and stays within 0 to 64. A new carry inside the 32 updates restarts the count. Updates that hold, on none and corrupt captures, are not counted. Full-scale codes of alternating sign never carry, so they never move r.
 
-| Register      | Bits | Default | Meaning                                               |
-|---------------|------|---------|-------------------------------------------------------|
-| lock_cycles   | 10   | 64      | consecutive in-bound captures needed for lock         |
-| lock_bound    | 6    | 4       | largest |code| in LSB that counts toward lock         |
-| loss_bound    | 6    | 24      | largest |code| in LSB that keeps lock                 |
-| missed_limit  | 5    | 4       | none and corrupt captures in 16 that flag loss, 0 to 16 |
+## 7 Lock detection and offset trim
+
+Lock is asserted once LOCK_CYCLES consecutive valid captures have held |code| <= LOCK_BOUND (0 acts as 1). Once asserted it stays until loss of lock. With lock asserted, loss of lock is flagged by a valid capture with |code| > LOSS_BOUND, by any saturated capture, or when none and corrupt captures make up MISSED_LIMIT or more of the last 16 captures. A none, corrupt or saturated capture also restarts the lock count. The loss flag clears lock and stays set until the loop is stopped or reset, while lock may be asserted again in the meantime. The four numbers are the registers lock_cycles, lock_bound, loss_bound and missed_limit of section 3. The detector runs in the acquire and locked steps of the sequencer and whenever the loop runs from the presets.
 
 The counters count the captures of each class while the loop runs, the ignored first capture excepted. Each is 16 bits wide, stops at 65535 and is cleared only by reset.
 
-## 6 Ports of blare_logic
+The offset trim runs while the lock detector does, when the trim_enable bit is set. Once lock is asserted it takes the smallest raw code of every capture with one group of samplers in the first three laps, whatever the offset register holds, over 256 consecutive locked captures. A capture taken out of lock restarts the count. At the 256th it replaces the offset of the decoder with that smallest raw code, and a raw code below it is classed corrupt from then on. Every raw code is at least the whole part of the offset pulse, so the smallest one seen while the phase dithers about zero is the offset. The trimmed value is read back as offset_used, while the offset register keeps the written value. The trim holds until the loop stops.
 
-The table gives the ports of the synthesisable top. The preset inputs are held in registers that the APB register block will provide, and the counters are read through it.
+## 8 Ports of blare_logic
+
+The table gives the ports of the synthesisable top.
 
 | Port                      | Dir | Bits | Meaning                                                    |
 |---------------------------|-----|------|------------------------------------------------------------|
 | ckr                       | in  | 1    | logic clock, REF inverted, rising edge active              |
-| reset_n                   | in  | 1    | asynchronous reset, active low                             |
+| reset_n                   | in  | 1    | asynchronous reset of the loop, active low                 |
 | sign, samples, lap, done  | in  | 1, 16, 3, 1 | TDC outputs SIGN, Q, LAP, DONE                      |
-| phase                     | in  | 5    | divider PH, registered for the band search                 |
-| divider_select            | in  | 3    | S, N = 14 + S                                              |
-| coarse_preset             | in  | 5    | coarse code                                                |
-| medium_preset             | in  | 8    | medium code at start                                       |
-| fine_start                | in  | 23   | integrator start value, 16 fractional bits                 |
-| kp, ki                    | in  | 18   | gains in fine codes per LSB, 16 fractional bits            |
-| medium_step               | in  | 22   | r, medium step in fine codes, 16 fractional bits           |
-| offset                    | in  | 6    | OFFSET of the decoder                                      |
-| lock_cycles               | in  | 10   | LOCK_CYCLES                                                |
-| lock_bound, loss_bound    | in  | 6, 6 | LOCK_BOUND, LOSS_BOUND in LSB                              |
-| missed_limit              | in  | 5    | MISSED_LIMIT                                               |
-| loop_enable               | in  | 1    | runs the filter, the lock detector and the counters        |
-| dco_enable                | in  | 1    | EN of the DCO, held low in reset                           |
-| divider_release           | in  | 1    | RSTB of the divider, held low in reset                     |
+| phase                     | in  | 5    | divider PH                                                 |
+| wrap                      | in  | 4    | divider wrap count, captured with PH                       |
+| register_clock            | in  | 1    | register clock, rising edge active                         |
+| register_reset_n          | in  | 1    | asynchronous reset of the registers, active low            |
+| register_write            | in  | 1    | write strobe                                               |
+| register_address          | in  | 5    | word address                                               |
+| register_write_data       | in  | 32   | write data                                                 |
+| register_read_data        | out | 32   | read data of the addressed register                        |
 | enable                    | out | 1    | EN                                                         |
 | coarse_code, medium_code  | out | 5, 8 | C, M                                                       |
 | fine_thermometer          | out | 64   | F, F[i] = 1 for i < fine_code                              |
 | select, divider_reset_n   | out | 3, 1 | S, RSTB                                                    |
 | code                      | out | 8    | observed signed code                                       |
 | capture_class             | out | 2    | observed class: valid 0, saturated 1, none 2, corrupt 3; none while stopped |
-| fine_code                 | out | 7    | observed fine code, 0 to 64                                |
-| rail                      | out | 1    | medium and fine codes at the same end of their banks       |
+| fine_code                 | out | 7    | fine code driven, 0 to 64                                  |
+| rail                      | out | 1    | filter's medium and fine codes at the same end of their banks |
 | lock, loss_of_lock        | out | 1, 1 | flags                                                      |
+| state, failure            | out | 4, 3 | sequencer state and failure code of section 4; state 12 while the loop runs from the presets, 13 in the open mode |
+| g_measured, r_measured    | out | 12, 22 | G and r in effect, as read back                          |
+| kp_used, ki_used          | out | 18, 18 | gains in effect                                          |
+| offset_used, trimmed      | out | 6, 1 | OFFSET in effect, trim done                                |
 | count_valid, count_saturated, count_none, count_corrupt | out | 16 each | saturating class counters     |
 
-## 7 Co-simulation wrapper
+## 9 Co-simulation wrapper
 
 blare_cosim is the top that ngspice loads through d_cosim with simulation="ivlng". In the analog deck every bit between the logic and the analog blocks passes one kit INVx1_ASAP7_75t_R, so the wrapper inverts every sensed element except the reset, and drives complements on every element that feeds an inverter. The logic clocks on CKR rising, which is the falling edge of element 0. The d_cosim delay parameter sets the clock-to-output delay and should be 100p.
 
-The input vector has 28 elements, in the order below. In the SPICE instance, element 0 is the first node of the input list.
+The input vector has 32 elements, in the order below. In the SPICE instance, element 0 is the first node of the input list. The decks tie WRAP0 to WRAP3 to ground until the divider counts its own wraps, and the loop from the presets never reads them.
 
-| Element | Signal      | Polarity                 |
-|---------|-------------|--------------------------|
-| 0       | CKR         | complement               |
-| 1       | SIGN        | complement               |
-| 2 to 17 | Q0 to Q15   | complement               |
-| 18 to 20| LAP0 to LAP2| complement               |
-| 21      | DONE        | complement               |
-| 22 to 26| PH0 to PH4  | complement               |
-| 27      | reset       | true, active low         |
+| Element  | Signal        | Polarity                 |
+|----------|---------------|--------------------------|
+| 0        | CKR           | complement               |
+| 1        | SIGN          | complement               |
+| 2 to 17  | Q0 to Q15     | complement               |
+| 18 to 20 | LAP0 to LAP2  | complement               |
+| 21       | DONE          | complement               |
+| 22 to 26 | PH0 to PH4    | complement               |
+| 27 to 30 | WRAP0 to WRAP3| complement               |
+| 31       | reset         | true, active low         |
 
 The output vector has 102 elements, in the order below. The instance must list all of them, since ngspice warns of mismatched output counts otherwise and the benches fail on that warning.
 
@@ -151,37 +258,42 @@ The output vector has 102 elements, in the order below. The instance must list a
 | 99, 100   | CLASS0, CLASS1  | true, class of the capture shown on CODE |
 | 101       | RAIL            | true       |
 
-In the Verilog source, element k of the input list is sense[27 - k] and element k of the output list is drive[101 - k]. The outputs leave through four ports, drive_0 to drive_3 of 26, 26, 25 and 25 bits, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The class counters are not brought out of the wrapper.
+In the Verilog source, element k of the input list is sense[31 - k] and element k of the output list is drive[101 - k]. The outputs leave through four ports, drive_0 to drive_3 of 26, 26, 25 and 25 bits, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
 
-## 8 Presets
+## 10 Presets
 
-The preset registers live in the wrapper. Each is read at time zero from a plusarg in the sim_args of the d_cosim model, as a decimal integer in the register's own units, and the wrapper prints the values it took on one line that starts with `blare_cosim: presets`. A value above the register's range prints `blare_cosim: error` and stops the logic simulation, so a bench must fail on that line. With no plusargs the loop is open at mid codes, with the DCO and divider running.
+The wrapper reads each preset at time zero from a plusarg in the sim_args of the d_cosim model, as a decimal integer in the register's own units, and prints the values it took on one line that starts with `blare_cosim: presets`. A value above the register's range prints `blare_cosim: error` and stops the logic simulation, so a bench must fail on that line. It then resets the register file and writes every register through the register port at time zero, with zero-delay pulses of the register clock, so the DCO sees the preset codes before the first CKR edge. With no plusargs the loop is open at mid codes, with the DCO and divider running.
 
-| Plusarg          | Register        | Unit                         | Default            |
-|------------------|-----------------|------------------------------|--------------------|
-| divider_select   | divider_select  | S, 0 to 4                    | 2                  |
-| coarse           | coarse_preset   | code, 0 to 31                | 16                 |
-| medium           | medium_preset   | code, 0 to 255               | 128                |
-| fine_start       | fine_start      | fine codes x 65536, to 64.0  | 2097152 (32.0)     |
-| kp               | kp              | fine codes/LSB x 65536       | 17920 (0.273)      |
-| ki               | ki              | fine codes/LSB x 65536       | 210 (0.0032)       |
-| medium_step      | medium_step     | fine codes x 65536           | 1310720 (20.0)     |
-| offset           | offset          | LSB, 0 to 63                 | 6                  |
-| lock_cycles      | lock_cycles     | cycles, 0 to 1023            | 64                 |
-| loop_enable      | loop_enable     | 0 or 1                       | 0                  |
-| dco_enable       | dco_enable      | 0 or 1                       | 1                  |
-| divider_release  | divider_release | 0 or 1                       | 1                  |
-| lock_bound       | lock_bound      | LSB, 0 to 63                 | 4                  |
-| loss_bound       | loss_bound      | LSB, 0 to 63                 | 24                 |
-| missed_limit     | missed_limit    | captures in 16, 0 to 16      | 4                  |
-| loop_start       | wrapper only    | CKR edges, 0 to 1023         | 0                  |
+| Plusarg          | Register          | Unit                         | Default            |
+|------------------|-------------------|------------------------------|--------------------|
+| divider_select   | divider_select    | S, 0 to 4                    | 2                  |
+| coarse           | coarse            | code, 0 to 31                | 16                 |
+| medium           | medium            | code, 0 to 255               | 128                |
+| fine_start       | fine_start        | fine codes x 65536, to 64.0  | 2097152 (32.0)     |
+| kp               | kp                | fine codes/LSB x 65536       | 17920 (0.273)      |
+| ki               | ki                | fine codes/LSB x 65536       | 210 (0.0032)       |
+| medium_step      | medium_step       | fine codes x 65536           | 1310720 (20.0)     |
+| offset           | offset            | LSB, 0 to 63                 | 6                  |
+| lock_cycles      | lock_cycles       | cycles, 0 to 1023            | 64                 |
+| loop_enable      | control: mode 1 and start | 0 or 1               | 0                  |
+| dco_enable       | control: dco_enable | 0 or 1                     | 1                  |
+| divider_release  | control: divider_release | 0 or 1                | 1                  |
+| lock_bound       | lock_bound        | LSB, 0 to 63                 | 4                  |
+| loss_bound       | loss_bound        | LSB, 0 to 63                 | 24                 |
+| missed_limit     | missed_limit      | captures in 16, 0 to 16      | 4                  |
+| loop_start       | start_delay       | CKR edges, 0 to 1023         | 0                  |
+| sequencer        | control: mode 0 and start | 0 or 1               | 0                  |
+| trim             | control: trim_enable | 0 or 1                    | 1                  |
+| kp_start         | kp_start          | fine codes/LSB x 65536       | 10000 (0.153)      |
+| ki_start         | ki_start          | fine codes/LSB x 65536       | 320 (0.0049)       |
+| step_bound       | step_bound        | fine codes x 65536           | 65536 (1.0)        |
 
-loop_start belongs to the wrapper alone. It holds loop_enable low for that many CKR edges after reset release, so that a whole-loop run can let the DCO settle before the loop closes. With loop_start K the loop starts on edge K + 1, and the first update comes on edge K + 3.
+sequencer takes precedence over loop_enable, and with neither the wrapper writes the open mode with start clear. With loop_start K of 2 or more the loop closes on edge K + 1 and the first update comes on edge K + 3, as before the start bit was synchronised; with K below 2 the loop closes on edge 3.
 
 The presets line names them in the order of the table, for example
 
 ```
-blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4 loop_start=0
+blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4 loop_start=0 sequencer=0 trim=1 kp_start=10000 ki_start=320 step_bound=65536
 ```
 
 The default gains suit a loop gain g of 0.26 LSB per fine code and cycle (1 MHz fine step, 2.5 ps LSB, N = 16), where Kp g = 0.07 and Ki g = (Kp g)^2 / 6. A bench that runs at a corner sets the gains from its own measured g. For example, the behavioural loop deck starts the loop at mid codes with a TDC offset of 5:
@@ -193,48 +305,58 @@ The default gains suit a loop gain g of 0.26 LSB per fine code and cycle (1 MHz 
 + "+offset=5" "+lock_cycles=64"]
 ```
 
-`make logic` builds build/logic/blare_cosim.vvp with Icarus, and the deck needs that file in its run folder. `make lint` runs Verilator with -Wall over the wrapper and over the synthesisable top, and both are clean. The waivers are on the held PH, which no block reads until the band search is built, and on the class counters inside the wrapper.
+`make logic` builds build/logic/blare_cosim.vvp with Icarus, and the deck needs that file in its run folder. `make lint` runs Verilator with -Wall over the wrapper and over the synthesisable top, and both are clean. The waivers are on the upper bits of the register write data and on the wrapper's status and counter outputs, which no deck reads.
 
-## 9 Python copy
+## 11 Python copy
 
-blare/logic.py holds the decoder, the filter, the lock detector and the logic top in Python, bit for bit. The table lists what it provides.
+blare/logic.py holds every block of the logic in Python, bit for bit. The table lists what it provides.
 
 | Name                                      | Meaning                                                      |
 |-------------------------------------------|--------------------------------------------------------------|
 | classify(sign, samples, lap, done, offset) | class, raw and code of one capture, samples with Q[i] in bit i and lap as an integer |
 | Capture                                   | frozen result: kind ("valid", "saturated", "none", "corrupt"), raw (valid only, else None), code (0 for none and corrupt), number (the 2-bit class) |
 | samples_for(raw)                          | sampler word of a conversion that ends at raw, furthest sampler and the one behind it set |
-| Filter                                    | PI filter, step(code, update) returns the medium and fine codes |
-| LockDetect                                | lock detector, step(capture, take) returns lock and loss of lock |
-| Logic, Registers                          | blare_logic edge by edge, with its preset registers          |
+| phase_count(phase, select)                | DCO-cycle count c of a PH code, None for a code the divider never gives |
+| Filter, MediumStep, LockDetect, OffsetTrim, Sequencer | the blocks, each stepped once a CKR edge          |
+| Registers                                 | every writable register with its reset value, the control word, writes() in address order |
+| Logic(registers=None, **values)           | blare_logic edge by edge; loop_enable=1 is mode 1 with start set |
 
-classify raises ValueError on an input outside its range, so a garbled capture is never classed.
+Logic.edge(sign, samples, lap, done, phase=0, wrap=0) is one rising CKR edge, and Logic.reset() is the loop reset, which leaves the registers alone. The outputs are properties: enable, coarse, medium, fine, select, divider_reset_n, code, kind, capture_class, rail, lock, loss_of_lock, state, failure, g_measured, r_measured, kp, ki, offset, trimmed and counts, and read(address) gives the register port's read data. Register values are read at each edge, as the RTL's register port holds them between CKR edges. A cold start of 3000 edges around the test plant takes about 0.3 s. classify raises ValueError on an input outside its range, so a garbled capture is never classed.
 
-## 10 Verification
+## 12 Verification
 
-The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/logic`), each in its own build folder. They check the RTL against blare/logic.py and against known answers worked by hand. The table lists the benches.
+The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/logic`), each in its own build folder. They check the RTL against blare/logic.py on every output every edge, and against known answers worked by hand. The sequencer cases close a simple plant (tests/logic/plant.py) around both: a DCO exponential in the coarse code with a 0.4 % medium step and a 1 MHz fine step, a divider that reads PH and the wrap count at the DCO edge nearest REF and restarts retimed to REF, and a TDC with a 2.5 ps LSB that saturates past raw 47 and latches past 160 ps. The table lists the benches.
 
-| Bench              | Cases                                                                                 |
-|--------------------|---------------------------------------------------------------------------------------|
-| bench_decode       | every valid raw code of both signs at three offsets, known answers, wrap from 15 to 0, the latched-ring word, LAP 3 and 4, LAP 7 idle, two groups, a stale group plus a new one, LAP 5 and 6, DONE disagreeing with LAP, all samplers set, raw below the offset, offset sweep, 3000 random words, all 65536 sampler words at LAP 1 and every 97th at the other laps, each against the copy |
-| bench_filter       | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes |
-| bench_lock_detect  | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
-| bench_logic        | first capture ignored after reset and after each rise of loop_enable, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers, enable and reset changed at random |
-| bench_cosim        | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
-| bench_cosim_rail   | the RAIL element rising and falling with medium 0                                    |
-| bench_captures     | every word of each tests/cases/tdc_captures_*.csv against the copy at offsets 0 and 6 |
+| Bench                  | Cases                                                                                 |
+|------------------------|---------------------------------------------------------------------------------------|
+| bench_decode           | every valid raw code of both signs at three offsets, known answers, wrap from 15 to 0, the latched-ring word, LAP 3 and 4, LAP 7 idle, two groups, a stale group plus a new one, LAP 5 and 6, DONE disagreeing with LAP, all samplers set, raw below the offset, offset sweep, 3000 random words, all 65536 sampler words at LAP 1 and every 97th at the other laps, each against the copy |
+| bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes |
+| bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
+| bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |
+| bench_sequencer        | normal start at N = 14, 16 and 18, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid, an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, offset trim in lock |
+| bench_cosim            | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
+| bench_cosim_rail       | the RAIL element rising and falling with medium 0                                    |
+| bench_cosim_start      | the loop closing loop_start edges after reset                                        |
+| bench_cosim_sequencer  | the first search window read through the PH and WRAP elements                        |
+| bench_captures         | every word of each tests/cases/tdc_captures_*.csv against the copy at offsets 0 and 6 |
 
-Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone. Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed.
+In the sequencer cases the plant's loop locks after 1033, 1137 and 1061 edges at N = 14, 16 and 18 (3.3 to 3.6 µs), after 1090 to 1142 edges over the 16 divider phases and after 1042 edges with the 0.2 % residue. At the three ratios G reads within 4 % and r within 0.7 codes of the plant's values. These figures come from the plant of the tests, not from a model of the circuits.
 
-## 11 Behavioural closed loop
+Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the offset trim, the register map and the reset values.
+
+The reset bench (benches/reset/run.py, `make reset`) runs benches/reset/reset_test.sv in Icarus. In each of 16 rounds it holds both resets low while every other input of blare_logic and of the wrapper, the clocks included, takes unknown or random levels, releases them with known random inputs, and checks every output for an unknown or floating bit at release and after each of four CKR edges. It prints `unknown_outputs = N`, the number of the 29 outputs found unknown, and `cpu_s`, and it exits non-zero when Icarus fails or its summary is missing. A pytest case applies tests/logic/reset_planted_x.patch, which drops the reset value of the coarse register, to a copy of the RTL and checks that the bench finds coarse_code unknown.
+
+Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since.
+
+## 13 Behavioural closed loop
 
 benches/lock/loop_behavioural.sp closes the loop around the co-simulated logic before the transistor blocks exist. A Verilog stand-in, compiled by Verilator and loaded as a second d_cosim instance, holds a DCO whose frequency follows the codes (1 MHz a fine code, 20 MHz a medium code), the divide-by-N with its retiming and a TDC that converts the REF-to-FB interval with a 2.5 ps LSB and a 6.5 LSB offset pulse into SIGN, Q, LAP and DONE. Past full scale the stand-in gives LAP 3 with DONE low. REF and CKR come from PULSE sources in the deck. Every bit between the logic and the stand-in passes a dac_bridge to an analog node and an adc_bridge back, in the complemented polarity of the real deck.
 
-`make loop_behavioural` runs it (benches/lock/loop_behavioural.py). The script compiles the stand-in, runs ngspice in build/work/logic/loop_behavioural/, reads the REF and FB crossings, prints the error, code and class of every cycle, and checks every code against the TDC transfer of the measured interval. It fails on any ngspice or wrapper error, a slip, a wrong code, a capture that is not valid, a loss of lock, or no lock at the end. The run starts 40 ps late from mid codes, with the DCO 0.4 MHz slow of 5 GHz, and lasts 480 ns (4 ps maximum step). The table gives its figures.
+`make loop_behavioural` runs it (benches/lock/loop_behavioural.py). The script compiles the stand-in, runs ngspice in build/work/logic/loop_behavioural/, reads the REF and FB crossings, prints the error, code and class of every cycle from the edge where the loop closes, and checks every code against the TDC transfer of the measured interval. It fails on any ngspice or wrapper error, a slip, a wrong code, a capture that is not valid, a loss of lock, or no lock at the end. The run starts 40 ps late from mid codes, with the DCO 0.4 MHz slow of 5 GHz, and lasts 480 ns (4 ps maximum step). The loop closes two cycles after reset, so its first error is 40.5 ps. The table gives the figures of a run on this build.
 
 | Figure                                   | Value   |
 |------------------------------------------|---------|
-| first errors (cycles 0, 10, 20, 40)      | 40.0, 25.1, 13.2, 3.3 ps |
+| first errors (cycles 0, 10, 20, 40)      | 40.5, 25.6, 13.1, 3.1 ps |
 | last cycle outside 5 ps of the final mean| 33      |
 | static error, last 32 cycles             | 1.10 ps |
 | residual, last 32 cycles                 | 0.65 ps |
@@ -243,10 +365,10 @@ benches/lock/loop_behavioural.sp closes the loop around the co-simulated logic b
 | slips                                    | 0       |
 | lock asserted                            | cycle 85 |
 | loss of lock                             | none    |
-| run time, compile and ngspice            | 48 s    |
+| run time, compile and ngspice            | 56 s    |
 
 A pytest case runs the bench, checks every fine code against the Python filter fed with the observed codes, the first skipped, and checks the first errors against a Python model of the same loop. The residual is a limit cycle of about one LSB as the fine code steps between 32 and 33.
 
-## 12 Limitations
+## 14 Limitations
 
-This build has no band-search sequencer, no APB register block and no offset trim. PH is registered but not yet used, the filter is not yet driven from PH while captures are not valid, and r is not re-estimated after a carry. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
+The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The plant's divider never miscounts, so the medium search limit of review S1 is checked for its codes but not against a divider that drops edges. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges. The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.

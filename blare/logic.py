@@ -702,8 +702,8 @@ class Logic:
         self.running = False
         self.primed = False
         self.sequencer = Sequencer()
-        self.filter = self._loaded_filter()
         self.step_tracker = MediumStep()
+        self.filter = self._loaded_filter()
         self.detect = LockDetect()
         self.trim = OffsetTrim()
         self.code = 0
@@ -727,8 +727,8 @@ class Logic:
 
     def _loaded_filter(self):
         fine_start, medium = self._start_values()
-        return Filter(kp=self.kp, ki=self.ki, medium_step=self.step_tracker.medium_step if hasattr(self, "step_tracker")
-                      else self.registers.medium_step, integral=fine_start, medium=medium)
+        return Filter(kp=self.kp, ki=self.ki, medium_step=self.step_tracker.medium_step, integral=fine_start,
+                      medium=medium)
 
     def edge(self, sign, samples, lap, done, phase=0, wrap=0):
         """One rising CKR edge that registers the TDC outputs, PH and the wrap count."""

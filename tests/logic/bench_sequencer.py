@@ -242,3 +242,39 @@ async def offset_trim_in_lock(dut):
     await bench.write(start=0)
     await bench.edges([word(1, 5)] * 4)
     assert (bench.model.trimmed, bench.model.offset) == (False, 4)
+
+
+@cocotb.test()
+async def disturbed_starts_match_the_copy(dut):
+    # Random captures, PH codes and wrap counts in place of the plant's, and
+    # random stops, drive every branch that a clean start never takes.
+    generator = random.Random(29)
+    for trial in range(8):
+        select = generator.choice([0, 2, 4])
+        bench = Bench(dut, **SEQUENCER, divider_select=select)
+        await bench.reset()
+        plant = Plant(ratio_select=select, offset=5, start_cycles=generator.uniform(0, 2),
+                      residue=generator.uniform(-0.003, 0.003))
+        real_capture, real_phase = plant.capture, plant.phase
+        rate = [0.0, 0.002, 0.01, 0.03][trial % 4]
+
+        def capture(frequency):
+            if generator.random() < rate:
+                return (generator.getrandbits(1), generator.getrandbits(16), generator.randrange(8),
+                        generator.getrandbits(1))
+            return real_capture(frequency)
+
+        def phase():
+            if generator.random() < rate / 4:
+                return generator.randrange(32), generator.randrange(16)
+            return real_phase()
+
+        plant.capture, plant.phase = capture, phase
+        await run(bench, plant, 900 + 100 * trial)
+        if trial == 5:
+            await bench.write(start=0)
+            await run(bench, plant, 5)
+            await bench.write(start=1)
+            await run(bench, plant, 300)
+        dut._log.info(f"trial {trial}: {logic.STATES[bench.model.state]}, "
+                      f"failure {logic.FAILURES[bench.model.failure]}")

@@ -193,6 +193,7 @@ module blare_sequencer (
   logic               second;
   logic [4:0]         valid_run;
   logic               measured_g;
+  logic               lower_first;
   logic [1:0]         attempts;
   logic [1:0]         segment;
   logic signed [7:0]  code_start;
@@ -203,7 +204,6 @@ module blare_sequencer (
 
   logic               valid;
   logic               centred;
-  logic               lower_first;
   logic               medium_up;
   logic               segment_sign;
   logic signed [11:0] slope;
@@ -251,8 +251,8 @@ module blare_sequencer (
       failure         <= '0;
       enable          <= 1'b0;
       divider_release <= 1'b0;
-      coarse_code          <= 5'd16;
-      medium_code          <= 8'd128;
+      coarse_code     <= 5'd16;
+      medium_code     <= 8'd128;
       step_count      <= '0;
       search_bit      <= '0;
       search          <= '0;
@@ -289,8 +289,8 @@ module blare_sequencer (
         failure         <= '0;
         enable          <= 1'b0;
         divider_release <= 1'b0;
-        coarse_code          <= 5'd16;
-        medium_code          <= 8'd128;
+        coarse_code     <= 5'd16;
+        medium_code     <= 8'd128;
         step_count      <= '0;
         fine_offset     <= '0;
         medium_offset   <= '0;
@@ -313,7 +313,7 @@ module blare_sequencer (
               divider_release <= 1'b1;
               search          <= '0;
               search_bit      <= 3'd4;
-              coarse_code          <= 5'd16;
+              coarse_code     <= 5'd16;
               step_count      <= '0;
             end
           end
@@ -332,28 +332,28 @@ module blare_sequencer (
               if (state == COARSE) begin
                 search <= kept;
                 if (search_bit == 3'd0) begin
-                  state      <= MEDIUM;
-                  coarse_code     <= kept[4:0];
-                  search     <= '0;
-                  search_bit <= 3'd5;
-                  medium_code     <= MEDIUM_LOW + 8'd32;
-                  second     <= 1'b0;
+                  state       <= MEDIUM;
+                  coarse_code <= kept[4:0];
+                  search      <= '0;
+                  search_bit  <= 3'd5;
+                  medium_code <= MEDIUM_LOW + 8'd32;
+                  second      <= 1'b0;
                 end else begin
-                  search_bit <= search_bit - 3'd1;
-                  coarse_code     <= next_trial[4:0];
+                  search_bit  <= search_bit - 3'd1;
+                  coarse_code <= next_trial[4:0];
                 end
               end else if (state == MEDIUM) begin
                 search <= kept;
                 if (search_bit != 3'd0) begin
-                  search_bit <= search_bit - 3'd1;
-                  medium_code     <= MEDIUM_LOW + 8'(next_trial);
+                  search_bit  <= search_bit - 3'd1;
+                  medium_code <= MEDIUM_LOW + 8'(next_trial);
                 end else if (!second && coarse_code != 5'd31) begin
                   medium_first <= kept;
                   second       <= 1'b1;
-                  coarse_code       <= coarse_code + 5'd1;
+                  coarse_code  <= coarse_code + 5'd1;
                   search       <= '0;
                   search_bit   <= 3'd5;
-                  medium_code       <= MEDIUM_LOW + 8'd32;
+                  medium_code  <= MEDIUM_LOW + 8'd32;
                 end else begin
                   state <= CHECK;
                   if (second && distance_first <= distance_second) begin
@@ -397,8 +397,8 @@ module blare_sequencer (
             if (take)
               valid_run <= centred ? valid_run + 5'd1 : '0;
             if (take && centred && valid_run == 5'(VALID_RUN - 1)) begin
-              segment     <= '0;
-              step_count  <= '0;
+              segment    <= '0;
+              step_count <= '0;
               if (measured_g) begin
                 state         <= MEASURE_R;
                 r_sum         <= '0;

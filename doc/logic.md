@@ -333,7 +333,7 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes |
 | bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
 | bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |
-| bench_sequencer        | normal start at N = 14, 16 and 18, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid, an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, offset trim in lock |
+| bench_sequencer        | normal start at N = 14, 16 and 18, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid, an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, offset trim in lock, eight starts with random captures, PH codes and stops |
 | bench_cosim            | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
 | bench_cosim_rail       | the RAIL element rising and falling with medium 0                                    |
 | bench_cosim_start      | the loop closing loop_start edges after reset                                        |

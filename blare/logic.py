@@ -351,6 +351,7 @@ FAILURES = {0: "none", TOO_SLOW: "too_slow", TOO_FAST: "too_fast", NO_CONVERSION
 
 ENABLE_CYCLES = 16
 WINDOW_SKIP = 4
+COARSE_LAST = 11
 WINDOW_LAST = 35
 RESTART_CYCLES = 4
 VALID_RUN = 32
@@ -382,7 +383,7 @@ class Sequencer:
     failure: int = 0
     enable: bool = False
     divider_release: bool = False
-    coarse: int = 16
+    coarse: int = 0
     medium: int = 128
     step_count: int = 0
     search_bit: int = 0
@@ -445,7 +446,8 @@ class Sequencer:
         ratio = 14 + select
         difference = _wrap16(((wrap - self.wrap_before) % 16) * ratio + count - self.count_before)
         frequency = _wrap16(self.cycles + difference)
-        target = ratio << 5
+        target = ratio << 3 if self.state == COARSE else ratio << 5
+        window_last = COARSE_LAST if self.state == COARSE else WINDOW_LAST
         slow = frequency < target
         valid = kind == VALID
 
@@ -457,7 +459,7 @@ class Sequencer:
 
         if not go:
             self.state, self.failure, self.enable, self.divider_release = IDLE, 0, False, False
-            self.coarse, self.medium, self.step_count = 16, 128, 0
+            self.coarse, self.medium, self.step_count = 0, 128, 0
             self.fine_offset, self.medium_offset = 0, 0
             self.kp, self.ki, self.g_measured = kp_start, ki_start, 0
             return
@@ -468,14 +470,13 @@ class Sequencer:
 
         elif state == ENABLE:
             if step_count == ENABLE_CYCLES - 1:
-                self.state, self.divider_release = COARSE, True
-                self.search, self.search_bit, self.coarse, self.step_count = 0, 4, 16, 0
+                self.state, self.divider_release, self.coarse, self.step_count = COARSE, True, 0, 0
 
         elif state in (COARSE, MEDIUM, CHECK):
             self.cycles = 0 if step_count < WINDOW_SKIP else frequency
             if step_count >= WINDOW_SKIP - 1 and not known:
                 self.state, self.failure = FAILED, PHASE_CODE
-            elif step_count == WINDOW_LAST:
+            elif step_count == window_last:
                 self._decide(slow, frequency, target)
 
         elif state == RESTART:
@@ -538,13 +539,14 @@ class Sequencer:
         trial = self.search | (1 << self.search_bit)
         kept = trial if slow else self.search
         if self.state == COARSE:
-            self.search = kept
-            if self.search_bit == 0:
-                self.state, self.coarse, self.search, self.search_bit = MEDIUM, kept & 31, 0, 5
-                self.medium, self.second = MEDIUM_LOW + 32, False
+            # upwards from 0 to the first code that reads fast
+            if slow and self.coarse != 31:
+                self.coarse += 1
             else:
-                self.search_bit -= 1
-                self.coarse = (kept | (1 << self.search_bit)) & 31
+                if not slow and self.coarse != 0:
+                    self.coarse -= 1
+                self.state, self.search, self.search_bit = MEDIUM, 0, 5
+                self.medium, self.second = MEDIUM_LOW + 32, False
         elif self.state == MEDIUM:
             self.search = kept
             if self.search_bit != 0:

@@ -72,6 +72,7 @@ module blare_sequencer (
   // ---------------------------------------------------------------------------
   localparam int ENABLE_CYCLES  = 16;
   localparam int WINDOW_SKIP    = 4;
+  localparam int COARSE_LAST    = 11;
   localparam int WINDOW_LAST    = 35;
   localparam int RESTART_CYCLES = 4;
   localparam int VALID_RUN      = 32;
@@ -154,6 +155,7 @@ module blare_sequencer (
   logic signed [15:0] cycles;
   logic signed [15:0] frequency;
   logic signed [15:0] target;
+  logic [9:0]         window_last;
   logic               slow;
   logic               too_slow;
   logic               too_fast;
@@ -165,7 +167,8 @@ module blare_sequencer (
   assign difference  = 16'(wraps) * 16'(ratio)
                      + 16'(count_now[4:0]) - 16'(count_before);
   assign frequency   = cycles + difference;
-  assign target      = 16'(ratio) <<< 5;
+  assign target      = (state == COARSE) ? 16'(ratio) <<< 3 : 16'(ratio) <<< 5;
+  assign window_last = (state == COARSE) ? 10'(COARSE_LAST) : 10'(WINDOW_LAST);
   assign slow        = frequency < target;
   assign too_slow    = 32'(frequency) * 50 < 32'(target) * 49;
   assign too_fast    = 32'(frequency) * 50 > 32'(target) * 51;
@@ -251,7 +254,7 @@ module blare_sequencer (
       failure         <= '0;
       enable          <= 1'b0;
       divider_release <= 1'b0;
-      coarse_code     <= 5'd16;
+      coarse_code     <= '0;
       medium_code     <= 8'd128;
       step_count      <= '0;
       search_bit      <= '0;
@@ -289,7 +292,7 @@ module blare_sequencer (
         failure         <= '0;
         enable          <= 1'b0;
         divider_release <= 1'b0;
-        coarse_code     <= 5'd16;
+        coarse_code     <= '0;
         medium_code     <= 8'd128;
         step_count      <= '0;
         fine_offset     <= '0;
@@ -311,14 +314,16 @@ module blare_sequencer (
             if (step_count == 10'(ENABLE_CYCLES - 1)) begin
               state           <= COARSE;
               divider_release <= 1'b1;
-              search          <= '0;
-              search_bit      <= 3'd4;
-              coarse_code     <= 5'd16;
+              coarse_code     <= '0;
               step_count      <= '0;
             end
           end
 
-          // binary searches, one 32-cycle window a trial
+          // Coarse codes one by one from 0 over 8-cycle windows, then a
+          // binary search of the medium code over 32-cycle windows. The
+          // coarse search stops at the first code that reads fast, so no
+          // trial runs the DCO more than a coarse step and a medium half
+          // range above the target, under the divider's limit.
           COARSE, MEDIUM, CHECK: begin
             if (step_count < 10'(WINDOW_SKIP))
               cycles <= '0;
@@ -327,20 +332,18 @@ module blare_sequencer (
             if (step_count >= 10'(WINDOW_SKIP - 1) && !phase_known) begin
               state   <= FAILED;
               failure <= PHASE_CODE;
-            end else if (step_count == 10'(WINDOW_LAST)) begin
+            end else if (step_count == window_last) begin
               step_count <= '0;
               if (state == COARSE) begin
-                search <= kept;
-                if (search_bit == 3'd0) begin
+                if (slow && coarse_code != 5'd31) begin
+                  coarse_code <= coarse_code + 5'd1;
+                end else begin
                   state       <= MEDIUM;
-                  coarse_code <= kept[4:0];
+                  coarse_code <= (slow || coarse_code == 5'd0) ? coarse_code : coarse_code - 5'd1;
                   search      <= '0;
                   search_bit  <= 3'd5;
                   medium_code <= MEDIUM_LOW + 8'd32;
                   second      <= 1'b0;
-                end else begin
-                  search_bit  <= search_bit - 3'd1;
-                  coarse_code <= next_trial[4:0];
                 end
               end else if (state == MEDIUM) begin
                 search <= kept;

@@ -48,10 +48,10 @@ def residue_at_close(seen, plant):
     raise AssertionError("the sequencer never reached the close step")
 
 
-async def normal_start(dut, select, residue=0.0, start_cycles=0.5):
+async def normal_start(dut, select, residue=0.0, start_cycles=0.5, **plant_values):
     bench = Bench(dut, **SEQUENCER, divider_select=select)
     await bench.reset()
-    plant = Plant(ratio_select=select, offset=5, residue=residue, start_cycles=start_cycles)
+    plant = Plant(ratio_select=select, offset=5, residue=residue, start_cycles=start_cycles, **plant_values)
     seen = await run(bench, plant, LOCK_EDGES, until=lambda model: model.state in (logic.LOCKED, logic.FAILED))
     model = bench.model
     assert model.state == logic.LOCKED and model.failure == 0, \
@@ -82,6 +82,17 @@ async def normal_start_at_every_ratio(dut):
         bench, seen = await normal_start(dut, select)
         dut._log.info(f"N = {14 + select}: locked after {len(seen)} edges, g {bench.model.g_measured / 256:.3f}")
         assert len(seen) < LOCK_EDGES
+
+
+@cocotb.test()
+async def divider_limit_never_crossed(dut):
+    # A DCO 50 % fast at mid codes, as at a fast corner, with a divider that
+    # counts every other edge above 7.3 GHz. The upward coarse search and the
+    # medium search within 32 codes of mid keep every trial below that limit.
+    for select in (0, 4):
+        bench, seen = await normal_start(dut, select, centre=7.5e9, divider_limit=7.3e9)
+        search = [frequency for state, _, _, _, frequency in seen if state in (logic.COARSE, logic.MEDIUM)]
+        assert max(search) < 7.3e9, f"N = {14 + select}: {max(search) / 1e9:.2f} GHz"
 
 
 @cocotb.test()

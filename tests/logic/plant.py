@@ -19,6 +19,7 @@ class Plant:
     and PH and the wrap count are read at the DCO edge nearest REF. The TDC
     converts the time from REF to the FB edge nearest it, with a 2.5 ps LSB
     and an offset pulse of offset + 0.5 LSB, and saturates past 47 raw.
+    Above divider_limit the divider counts only every other DCO edge.
     """
     ratio_select: int = 2
     centre: float = 5.0e9
@@ -30,6 +31,7 @@ class Plant:
     latch_beyond: float = 160e-12
     start_cycles: float = 0.0
     residue: float = 0.0
+    divider_limit: float = math.inf
     cycles: float = field(default=0.0, init=False)
     running: bool = field(default=False, init=False)
 
@@ -43,6 +45,9 @@ class Plant:
         base = self.centre * (1 + self.residue) * self.coarse_ratio ** (coarse - 16)
         return base * (1 + self.medium_ratio * (medium - 128)) + self.fine_hz * (fine - 32)
 
+    def counted(self, frequency):
+        return frequency if frequency <= self.divider_limit else frequency / 2
+
     def to_ref(self, frequency, released):
         """From a CKR edge to the next REF edge.
 
@@ -52,14 +57,14 @@ class Plant:
         if not released:
             self.running = False
         elif self.running:
-            self.cycles += frequency * T_REF / 2
+            self.cycles += self.counted(frequency) * T_REF / 2
         else:
             self.running = True
             self.cycles = -self.start_cycles
 
     def to_ckr(self, frequency):
         if self.running:
-            self.cycles += frequency * T_REF / 2
+            self.cycles += self.counted(frequency) * T_REF / 2
 
     def phase(self):
         if not self.running:

@@ -79,8 +79,8 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 | State | Step      | Action                                                                          | Edges              |
 |-------|-----------|---------------------------------------------------------------------------------|--------------------|
 | 0     | idle      | DCO off, divider held, preset codes shown                                        | until start        |
-| 1     | enable    | DCO on at coarse 16, medium 128, fine 32, divider held                            | 16                 |
-| 2     | coarse    | binary search of the coarse code, divider running                                | 5 x 36             |
+| 1     | enable    | DCO on at coarse 0, medium 128, fine 32, divider held                             | 16                 |
+| 2     | coarse    | coarse codes upwards from 0 to the first that reads fast, divider running        | at most 32 x 12    |
 | 3     | medium    | binary search of the medium code within 96 to 159, at coarse c and then c + 1   | 2 x 6 x 36         |
 | 4     | check     | frequency at the chosen codes against the target                                 | 36                 |
 | 5     | restart   | divider reset for two edges, released                                            | 4                  |
@@ -95,13 +95,13 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 
 ### 4.1 Frequency reading
 
-Each search trial sets its codes, skips four edges while the DCO settles, and then adds up 32 per-cycle readings. A reading is (WRAP - WRAP_before mod 16) x N + (c - c_before), where c is the DCO-cycle count that PH encodes and both words were registered on successive CKR edges. The divider captures its wrap count with PH on the same CKV edge (review S3), so the sum F is the number of DCO cycles in 32 reference cycles, to one cycle. The wrap count must step on the DCO edge where c returns to 0. The target is T = 32 N, and a trial reads slow when F < T, which resolves 1/(32 N) of frequency, about 0.2 %.
+Each search trial sets its codes, skips four edges while the DCO settles, and then adds up per-cycle readings, 8 in the coarse search and 32 in the medium search and the check. A reading is (WRAP - WRAP_before mod 16) x N + (c - c_before), where c is the DCO-cycle count that PH encodes and both words were registered on successive CKR edges. The divider captures its wrap count with PH on the same CKV edge (review S3), so the sum F is the number of DCO cycles in 32 reference cycles, to one cycle. The wrap count must step on the DCO edge where c returns to 0. The target is T = 32 N, or 8 N in the coarse search, and a trial reads slow when F < T. A 32-cycle window resolves 1/(32 N) of frequency, about 0.2 %, and an 8-cycle window 0.8 %, a tenth of a coarse step.
 
 PH is decoded as in spice/divider.spice: PH2..PH0 give the prescaler cycle k (7 1 2 4 5 3 0 for k = 0 to 6), PH4 PH3 give the phase p in it (00 11 01 for p = 0 1 2), and c = (L(0) + ... + L(k-1) + p - 2) mod N with L(j) = 2 + S0[j = 1] + S1[j = 3 or 6] + S2[j = 1, 3, 4 or 6]. A code that the divider never gives at the selected S stops the search with failure 6.
 
 ### 4.2 Search
 
-The coarse search keeps each trial bit while the DCO reads slow, so it ends on the largest coarse code c that is slow at medium 128. The medium search does the same over 6 bits above 96, at coarse c and again at c + 1 when c is below 31. Its trials stay within 32 codes of mid (review S1), which covers a coarse step and keeps the DCO under the divider's limit. The sequencer keeps c or c + 1, whichever leaves the medium code nearer 128, c on a tie. The check step then reads the frequency at the chosen codes. If it lies below 0.98 T the sequencer fails with code 1, and above 1.02 T with code 2. This happens when the search ends on coarse 0 or 31 with the target out of reach.
+The coarse search steps the coarse code up from 0 at medium 128 and stops at the first code that reads fast, or at 31. It keeps c, the code below that one, which is the largest coarse code that reads slow, or 0. A binary search would try coarse 16 and 24 first, which can drive the DCO far above the divider's 7.3 GHz limit at a fast corner or at N = 18, where a divider that drops edges reads slow and the search runs away. The medium search is binary over 6 bits above 96, at coarse c and again at c + 1 when c is below 31, keeping each trial bit while the DCO reads slow. Its trials stay within 32 codes of mid (review S1). No trial of either search therefore runs the DCO more than a coarse step and half the medium range above the target, about 1.2 times, which is 6.8 GHz at N = 18. The sequencer keeps c or c + 1, whichever leaves the medium code nearer 128, c on a tie. The check step then reads the frequency at the chosen codes. If it lies below 0.98 T the sequencer fails with code 1, and above 1.02 T with code 2. This happens when the search ends on coarse 0 or 31 with the target out of reach.
 
 ### 4.3 Restart and close
 
@@ -333,14 +333,14 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes |
 | bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
 | bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |
-| bench_sequencer        | normal start at N = 14, 16 and 18, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid, an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, offset trim in lock, eight starts with random captures, PH codes and stops |
+| bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid, an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, offset trim in lock, eight starts with random captures, PH codes and stops |
 | bench_cosim            | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
 | bench_cosim_rail       | the RAIL element rising and falling with medium 0                                    |
 | bench_cosim_start      | the loop closing loop_start edges after reset                                        |
 | bench_cosim_sequencer  | the first search window read through the PH and WRAP elements                        |
 | bench_captures         | every word of each tests/cases/tdc_captures_*.csv against the copy at offsets 0 and 6 |
 
-In the sequencer cases the plant's loop locks after 1033, 1137 and 1061 edges at N = 14, 16 and 18 (3.3 to 3.6 µs), after 1090 to 1142 edges over the 16 divider phases and after 1042 edges with the 0.2 % residue. At the three ratios G reads within 4 % and r within 0.7 codes of the plant's values. These figures come from the plant of the tests, not from a model of the circuits.
+In the sequencer cases the plant's loop locks after 1033, 1161 and 1109 edges at N = 14, 16 and 18 (3.3 to 3.7 µs), after 1114 to 1166 edges over the 16 divider phases and after 1066 edges with the 0.2 % residue. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. At the three ratios G reads within 4 % and r within 0.7 codes of the plant's values. These figures come from the plant of the tests, not from a model of the circuits.
 
 Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the offset trim, the register map and the reset values.
 
@@ -371,4 +371,4 @@ A pytest case runs the bench, checks every fine code against the Python filter f
 
 ## 14 Limitations
 
-The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The plant's divider never miscounts, so the medium search limit of review S1 is checked for its codes but not against a divider that drops edges. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges. The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
+The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.

@@ -95,17 +95,17 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 
 ### 4.1 Frequency reading
 
-Each search trial sets its codes, skips four edges while the DCO settles, and then adds up per-cycle readings, 8 in the coarse search and 32 in the medium search and the check. A reading is (WRAP - WRAP_before mod 16) x N + (c - c_before), where c is the DCO-cycle count that PH encodes and both words were registered on successive CKR edges. The divider captures its wrap count with PH on the same CKV edge (review S3), so the sum F is the number of DCO cycles in 32 reference cycles, to one cycle. The wrap count must step on the DCO edge where c returns to 0. The target is T = 32 N, or 8 N in the coarse search, and a trial reads slow when F < T. A 32-cycle window resolves 1/(32 N) of frequency, about 0.2 %, and an 8-cycle window 0.8 %, a tenth of a coarse step.
+Each search trial sets its codes, skips four edges while the DCO settles, and then adds up per-cycle readings, 8 in the coarse search and 32 in the medium search and the check. A reading is (WRAP - WRAP_before mod 16) x N + (c - c_before), where c is the DCO-cycle count that PH encodes and both words were registered on successive CKR edges. The divider captures its wrap count with PH on the same CKV edge (design review record, row S3), so the sum F is the number of DCO cycles in the window, to one cycle. The wrap count must step on the DCO edge where c returns to 0. The target is T = 32 N, or 8 N in the coarse search, and a trial reads slow when F < T. A 32-cycle window resolves 1/(32 N) of frequency, about 0.2 %, and an 8-cycle window 0.8 %, a tenth of a coarse step.
 
 PH is decoded as in spice/divider.spice: PH2..PH0 give the prescaler cycle k (7 1 2 4 5 3 0 for k = 0 to 6), PH4 PH3 give the phase p in it (00 11 01 for p = 0 1 2), and c = (L(0) + ... + L(k-1) + p - 2) mod N with L(j) = 2 + S0[j = 1] + S1[j = 3 or 6] + S2[j = 1, 3, 4 or 6]. A code that the divider never gives at the selected S stops the search with failure 6.
 
 ### 4.2 Search
 
-The coarse search steps the coarse code up from 0 at medium 128 and stops at the first code that reads fast, or at 31. It keeps c, the code below that one, which is the largest coarse code that reads slow, or 0. A binary search would try coarse 16 and 24 first, which can drive the DCO far above the divider's 7.3 GHz limit at a fast corner or at N = 18, where a divider that drops edges reads slow and the search runs away. The medium search is binary over 6 bits above 96, at coarse c and again at c + 1 when c is below 31, keeping each trial bit while the DCO reads slow. Its trials stay within 32 codes of mid (review S1). No trial of either search therefore runs the DCO more than a coarse step and half the medium range above the target, about 1.2 times, which is 6.8 GHz at N = 18. The sequencer keeps c or c + 1, whichever leaves the medium code nearer 128, c on a tie. The check step then reads the frequency at the chosen codes. If it lies below 0.98 T the sequencer fails with code 1, and above 1.02 T with code 2. This happens when the search ends on coarse 0 or 31 with the target out of reach.
+The coarse search steps the coarse code up from 0 at medium 128 and stops at the first code that reads fast, or at 31. It keeps c, the code below that one, which is the largest coarse code that reads slow, or 0. A binary search would try coarse 16 and 24 first, which can drive the DCO far above the divider's 7.3 GHz limit at a fast corner or at N = 18, where a divider that drops edges reads slow and the search runs away. The medium search is binary over 6 bits above 96, at coarse c and again at c + 1 when c is below 31, keeping each trial bit while the DCO reads slow. Its trials stay within 32 codes of mid (design review record, row S1). No trial of either search therefore runs the DCO more than a coarse step and half the medium range above the target, about 1.2 times, which is 6.8 GHz at N = 18. The sequencer keeps c or c + 1, whichever leaves the medium code nearer 128, c on a tie. The check step then reads the frequency at the chosen codes. If it lies below 0.98 T the sequencer fails with code 1, and above 1.02 T with code 2. This happens when the search ends on coarse 0 or 31 with the target out of reach.
 
 ### 4.3 Restart and close
 
-The restart step holds the divider in reset for two edges and releases it. The divider circuit retimes the release to REF, so the first FB edge lands within two DCO periods of REF (review R2). The close step then closes the loop at kp_start and ki_start, from fine 32 and the chosen medium code. A valid capture drives the filter with its code. A capture that is not valid drives it from PH when PH is a known code other than c = 0 (review C1). An FB that is late has c near N, an early one c just above 0, and the code given is 64 LSB a DCO cycle, clipped to +-511, near the 80 LSB of a 5 GHz cycle. A saturated capture with c = 0 drives the filter with its own full-scale code, and none and corrupt captures hold it.
+The restart step holds the divider in reset for two edges and releases it. The divider circuit retimes the release to REF, so the first FB edge lands within two DCO periods of REF (design review record, row R2). The close step then closes the loop at kp_start and ki_start, from fine 32 and the chosen medium code. A valid capture drives the filter with its code. A capture that is not valid drives it from PH when PH is a known code other than c = 0 (Design review of the Blare plan, review of the changes after the first loop, row C1). An FB that is late has c near N, an early one c just above 0, and the code given is 64 LSB a DCO cycle, clipped to +-511, near the 80 LSB of a 5 GHz cycle. A saturated capture with c = 0 drives the filter with its own full-scale code, and none and corrupt captures hold it.
 
 The close step ends after 32 consecutive valid captures within +-8 LSB. A loop that still slews by half an LSB a cycle leaves that band sooner, and would carry the open-loop measurement out of the TDC's range. The step fails with code 3 when that has not happened within 512 edges, for instance when the TDC never converts.
 
@@ -119,7 +119,7 @@ A capture that is not valid inside a segment sends the sequencer back to the clo
 
 ### 4.5 Gains and acquisition
 
-The gains step divides 2^30 by G, one quotient bit an edge, and sets Kp = 0.07 / g and Ki = Kp^2 g / 6 (review R7) as (2^30 / G) x 1174405 / 2^30 and (2^30 / G) x 13701 / 2^30 in units of 2^-16, and loads r. The acquire step runs the loop at these gains with the lock detector and the medium-step tracker on. Lock moves the sequencer to the locked state. The step fails with code 5 when lock has not come within 1024 edges.
+The gains step divides 2^30 by G, one quotient bit an edge, and sets Kp = 0.07 / g and Ki = Kp^2 g / 6 (design review record, row R7) as (2^30 / G) x 1174405 / 2^30 and (2^30 / G) x 13701 / 2^30 in units of 2^-16, and loads r. The acquire step runs the loop at these gains with the lock detector and the medium-step tracker on. Lock moves the sequencer to the locked state. The step fails with code 5 when lock has not come within 1024 edges.
 
 The table lists the failure codes.
 

@@ -346,7 +346,7 @@ Plusarg handling is tested by running the wrapper under vvp with good, missing a
 
 The reset bench (benches/reset/run.py, `make reset`) runs benches/reset/reset_test.sv in Icarus. In each of 16 rounds it holds both resets low while every other input of blare_logic and of the wrapper, the clocks included, takes unknown or random levels, releases them with known random inputs, and checks every output for an unknown or floating bit at release and after each of four CKR edges. It prints `unknown_outputs = N`, the number of the 29 outputs found unknown, and `cpu_s`, and it exits non-zero when Icarus fails or its summary is missing. A pytest case applies tests/logic/reset_planted_x.patch, which drops the reset value of the coarse register, to a copy of the RTL and checks that the bench finds coarse_code unknown.
 
-Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since.
+Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage.
 
 ## 13 Behavioural closed loop
 

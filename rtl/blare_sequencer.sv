@@ -93,60 +93,10 @@ module blare_sequencer (
   localparam logic [20:0] KI_NUMERATOR = 21'd13701;
 
   // ---------------------------------------------------------------------------
-  // Divider phase to DCO-cycle count
-  // ---------------------------------------------------------------------------
-  // PH2..PH0 give the prescaler cycle k and PH4 PH3 the phase p within it,
-  // and c = (L(0) + ... + L(k-1) + p - 2) mod N, as in the divider netlist.
-  function automatic logic [5:0] cycle_length(input logic [2:0] k, input logic [2:0] ratio_select);
-    logic s0, s1, s2;
-    s0 = ratio_select == 3'd1 || ratio_select == 3'd3;
-    s1 = ratio_select == 3'd2 || ratio_select == 3'd3;
-    s2 = ratio_select == 3'd4;
-    return 6'd2 + 6'(s0 && k == 3'd1) + 6'(s1 && (k == 3'd3 || k == 3'd6))
-                + 6'(s2 && (k == 3'd1 || k == 3'd3 || k == 3'd4 || k == 3'd6));
-  endfunction
-
-  function automatic logic [5:0] phase_count(input logic [4:0] ph, input logic [2:0] ratio_select);
-    logic [2:0] k;
-    logic [1:0] p;
-    logic       known;
-    logic [5:0] total;
-    logic [5:0] ratio;
-    known = 1'b1;
-    case (ph[2:0])
-      3'd7:    k = 3'd0;
-      3'd1:    k = 3'd1;
-      3'd2:    k = 3'd2;
-      3'd4:    k = 3'd3;
-      3'd5:    k = 3'd4;
-      3'd3:    k = 3'd5;
-      3'd0:    k = 3'd6;
-      default: begin k = 3'd0; known = 1'b0; end
-    endcase
-    case (ph[4:3])
-      2'b00:   p = 2'd0;
-      2'b11:   p = 2'd1;
-      2'b01:   p = 2'd2;
-      default: begin p = 2'd0; known = 1'b0; end
-    endcase
-    if (6'(p) >= cycle_length(k, ratio_select))
-      known = 1'b0;
-    total = 6'(p);
-    for (int j = 0; j < 7; j++)
-      if (3'(j) < k)
-        total = total + cycle_length(3'(j), ratio_select);
-    ratio = 6'd14 + 6'(ratio_select);
-    total = (total >= 6'd2) ? total - 6'd2 : total + ratio - 6'd2;
-    if (total >= ratio)
-      total = total - ratio;
-    return {known, total[4:0]};
-  endfunction
-
-  // ---------------------------------------------------------------------------
   // Frequency reading
   // ---------------------------------------------------------------------------
   logic [5:0]         ratio;
-  logic [5:0]         count_now;
+  logic [4:0]         count_now;
   logic [4:0]         count_before;
   logic [3:0]         wrap_before;
   logic [3:0]         wraps;
@@ -160,31 +110,24 @@ module blare_sequencer (
   logic               too_slow;
   logic               too_fast;
 
+  blare_phase_decode phase_decode (
+    .phase          (phase),
+    .divider_select (divider_select),
+    .count          (count_now),
+    .known          (phase_known),
+    .usable         (phase_usable),
+    .code           (phase_code)
+  );
+
   assign ratio       = 6'd14 + 6'(divider_select);
-  assign count_now   = phase_count(phase, divider_select);
-  assign phase_known = count_now[5];
   assign wraps       = wrap - wrap_before;
-  assign difference  = 16'(wraps) * 16'(ratio)
-                     + 16'(count_now[4:0]) - 16'(count_before);
+  assign difference  = 16'(wraps) * 16'(ratio) + 16'(count_now) - 16'(count_before);
   assign frequency   = cycles + difference;
   assign target      = (state == COARSE) ? 16'(ratio) <<< 3 : 16'(ratio) <<< 5;
   assign window_last = (state == COARSE) ? 10'(COARSE_LAST) : 10'(WINDOW_LAST);
   assign slow        = frequency < target;
   assign too_slow    = 32'(frequency) * 50 < 32'(target) * 49;
   assign too_fast    = 32'(frequency) * 50 > 32'(target) * 51;
-
-  // ---------------------------------------------------------------------------
-  // Filter drive from PH
-  // ---------------------------------------------------------------------------
-  // A late FB has c near N and an early one c just above 0. One DCO cycle
-  // counts 64 LSB, near the 80 LSB of a 5 GHz cycle, clipped to +-511.
-  logic signed [6:0] cycles_late;
-
-  assign cycles_late  = (6'(count_now[4:0]) > (ratio >> 1)) ? 7'(ratio) - 7'(count_now[4:0]) :
-                        -7'(count_now[4:0]);
-  assign phase_usable = phase_known && count_now[4:0] != 5'd0;
-  assign phase_code   = (cycles_late >= 7'sd8) ? 10'sd511 : (cycles_late <= -7'sd8) ? -10'sd511 :
-                        10'(cycles_late) <<< 6;
 
   // ---------------------------------------------------------------------------
   // Sequencer registers
@@ -282,7 +225,7 @@ module blare_sequencer (
       step_value      <= '0;
       g_measured      <= '0;
     end else begin
-      count_before <= count_now[4:0];
+      count_before <= count_now;
       wrap_before  <= wrap;
       step_load    <= 1'b0;
       step_count   <= step_count + 10'd1;

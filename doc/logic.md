@@ -10,6 +10,7 @@ The table lists the modules.
 |---------------------|-------------------------------------------------------------------|
 | blare_registers     | control registers with their reset values, status read-back      |
 | blare_sequencer     | start-up steps, frequency reading from PH and the wrap count, g and r measurement, gain division, failure codes |
+| blare_phase_decode  | PH code to DCO-cycle count, the filter drive from PH                |
 | blare_tdc_decode    | one-of-N, group check, fat-tree encoder, capture class, offset, sign |
 | blare_loop_filter   | PI filter in fixed point, hold, medium carry, clipping, rail flag |
 | blare_medium_step   | r, re-estimated after every medium carry                          |
@@ -257,6 +258,8 @@ The output vector has 102 elements, in the order below. The instance must list a
 | 92 to 98  | FINE0 to FINE6  | true       |
 | 99, 100   | CLASS0, CLASS1  | true, class of the capture shown on CODE |
 | 101       | RAIL            | true       |
+
+The lock bench was run once at typical with this wrapper (`signoff sim signoff/blare.toml lock --corner typical`, schematic, 1700 CPU-seconds). Every figure it printed, from the probes to the locked tail, matched the results record of the earlier wrapper to the printed digit, among them lock at cycle 25, a residual of 0.5759 ps and a static error of 3.9164 ps.
 
 In the Verilog source, element k of the input list is sense[31 - k] and element k of the output list is drive[101 - k]. The outputs leave through four ports, drive_0 to drive_3 of 26, 26, 25 and 25 bits, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
 

@@ -259,7 +259,7 @@ The output vector has 102 elements, in the order below. The instance must list a
 | 99, 100   | CLASS0, CLASS1  | true, class of the capture shown on CODE |
 | 101       | RAIL            | true       |
 
-The lock bench was run once at typical with this wrapper (`signoff sim signoff/blare.toml lock --corner typical`, schematic, 1700 CPU-seconds). Every figure it printed, from the probes to the locked tail, matched the results record of the earlier wrapper to the printed digit, among them lock at cycle 25, a residual of 0.5759 ps and a static error of 3.9164 ps.
+The lock bench was run once at typical with this wrapper (`signoff sim signoff/blare.toml lock --corner typical`, schematic, 1700 CPU-seconds), on the build of commit 66e2c4f. Later commits changed only the sequencer, which the lock deck does not start. Every figure it printed, from the probes to the locked tail, matched the results record of the earlier wrapper to the printed digit, among them lock at cycle 25, a residual of 0.5759 ps and a static error of 3.9164 ps.
 
 In the Verilog source, element k of the input list is sense[31 - k] and element k of the output list is drive[101 - k]. The outputs leave through four ports, drive_0 to drive_3 of 26, 26, 25 and 25 bits, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
 

@@ -92,7 +92,7 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 | 9     | gains     | 2^30 / G by restoring division, then Kp, Ki and r                                | 32                 |
 | 10    | acquire   | loop closed at the measured gains, lock detector running                         | at most 1024       |
 | 11    | locked    | lock asserted; the loop, the detector, r and the trim keep running               | until stopped      |
-| 15    | failed    | loop stopped, codes held, failure code set                                       | until stopped      |
+| 15    | failed    | loop stopped, DCO left running at the search codes and fine 32, failure code set | until stopped      |
 
 ### 4.1 Frequency reading
 

@@ -114,7 +114,7 @@ The close step ends after 32 consecutive valid captures within +-8 LSB. A loop t
 
 Both measurements hold the filter and drive the DCO open loop from the integrator's own code, without the last proportional term, so the DCO keeps the frequency that the loop had found. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
 
-The g measurement steps the fine code by 4 codes, alternately up and down, the first step in the direction that moves the code towards zero. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on segments 1 and 3 only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
+The g measurement steps the fine code by 4 codes, alternately up and down, the first step in the direction that moves the code towards zero. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
 
 A capture that is not valid inside a segment sends the sequencer back to the close step and restarts both measurements, at most three times in all. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
 

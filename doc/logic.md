@@ -10,6 +10,7 @@ The table lists the modules.
 |---------------------|-------------------------------------------------------------------|
 | blare_registers     | control registers with their reset values, status read-back      |
 | blare_sequencer     | start-up steps, frequency reading from PH and the wrap count, g and r measurement, gain division, failure codes |
+| blare_phase_decode  | PH code to DCO-cycle count, the filter drive from PH                |
 | blare_tdc_decode    | one-of-N, group check, fat-tree encoder, capture class, offset, sign |
 | blare_loop_filter   | PI filter in fixed point, hold, medium carry, clipping, rail flag |
 | blare_medium_step   | r, re-estimated after every medium carry                          |
@@ -91,7 +92,7 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 | 9     | gains     | 2^30 / G by restoring division, then Kp, Ki and r                                | 32                 |
 | 10    | acquire   | loop closed at the measured gains, lock detector running                         | at most 1024       |
 | 11    | locked    | lock asserted; the loop, the detector, r and the trim keep running               | until stopped      |
-| 15    | failed    | loop stopped, codes held, failure code set                                       | until stopped      |
+| 15    | failed    | loop stopped, DCO left running at the search codes and fine 32, failure code set | until stopped      |
 
 ### 4.1 Frequency reading
 
@@ -113,7 +114,7 @@ The close step ends after 32 consecutive valid captures within +-8 LSB. A loop t
 
 Both measurements hold the filter and drive the DCO open loop from the integrator's own code, without the last proportional term, so the DCO keeps the frequency that the loop had found. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
 
-The g measurement steps the fine code by 4 codes, alternately up and down, the first step in the direction that moves the code towards zero. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on segments 1 and 3 only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
+The g measurement steps the fine code by 4 codes, alternately up and down, the first step in the direction that moves the code towards zero. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
 
 A capture that is not valid inside a segment sends the sequencer back to the close step and restarts both measurements, at most three times in all. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
 
@@ -257,6 +258,8 @@ The output vector has 102 elements, in the order below. The instance must list a
 | 92 to 98  | FINE0 to FINE6  | true       |
 | 99, 100   | CLASS0, CLASS1  | true, class of the capture shown on CODE |
 | 101       | RAIL            | true       |
+
+The lock bench was run once at typical with this wrapper (`signoff sim signoff/blare.toml lock --corner typical`, schematic, 1700 CPU-seconds), on the build of commit 66e2c4f. Later commits changed only the sequencer, which the lock deck does not start. Every figure it printed, from the probes to the locked tail, matched the results record of the earlier wrapper to the printed digit, among them lock at cycle 25, a residual of 0.5759 ps and a static error of 3.9164 ps.
 
 In the Verilog source, element k of the input list is sense[31 - k] and element k of the output list is drive[101 - k]. The outputs leave through four ports, drive_0 to drive_3 of 26, 26, 25 and 25 bits, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
 

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # model_logic.py   Compiled copy of blare.logic for long model runs
 # ---------------------------------------------------------------------------
-# Every line follows blare.logic one for one, on integers. The tests drive
+# Every line follows blare.logic one for one, on integers, for the modes that
+# run from the preset registers (closed loop and open loop). The tests drive
 # both with the same random words and compare every output on every edge.
 
 import numpy as np
@@ -12,12 +13,14 @@ from blare import logic
 VALID, SATURATED, NONE, CORRUPT = range(4)
 
 # register slots
-KP, KI, MEDIUM_STEP, OFFSET, LOCK_CYCLES, LOCK_BOUND, LOSS_BOUND, MISSED_LIMIT, LOOP_ENABLE, FINE_START, MEDIUM = range(11)
-REGISTER_SLOTS = 11
+(KP, KI, MEDIUM_STEP, OFFSET, LOCK_CYCLES, LOCK_BOUND, LOSS_BOUND, MISSED_LIMIT, MODE, START, FINE_START, MEDIUM,
+ TRIM_ENABLE, STEP_BOUND, START_DELAY) = range(15)
 
 # state slots
 (HELD_SIGN, HELD_SAMPLES, HELD_LAP, HELD_DONE, RUNNING, PRIMED, INTEGRAL, FILTER_MEDIUM, FILTER_FINE, COUNT, LOCK,
- LOSS, CODE, KIND, MISSED_SUM, MISSED_LENGTH, MISSED_HEAD) = range(17)
+ LOSS, CODE, KIND, CONTROL, CARRY, STEP, STEP_ARMED, STEP_UPWARD, STEP_SETTLED, STEP_BEFORE, TRIM_COUNT,
+ TRIM_SMALLEST, TRIM_VALUE, TRIMMED, SYNC_FIRST, SYNC_SECOND, DELAY_COUNT, MISSED_SUM, MISSED_LENGTH,
+ MISSED_HEAD) = range(31)
 WINDOW_SLOTS = logic.WINDOW - 1
 TALLY = MISSED_HEAD + 1 + WINDOW_SLOTS
 STATE_SLOTS = TALLY + 4
@@ -34,12 +37,20 @@ MEDIUM_MAX  = logic.MEDIUM_MAX
 INTEGRAL_MAX = logic.INTEGRAL_MAX
 COUNT_MAX   = logic.COUNT_MAX
 TALLY_MAX   = logic.TALLY_MAX
+CLOSED      = logic.MODE_CLOSED
+STEP_SETTLE = logic.STEP_SETTLE
+STEP_MAX    = logic.STEP_MAX
+TRIM_CYCLES = logic.TRIM_CYCLES
+RAW_NONE    = logic.RAW_NONE
+OFFSET_MAX  = logic.OFFSET_MAX
 
 
 def registers_array(registers):
     r = registers
+    if r.mode == logic.MODE_SEQUENCER:
+        raise ValueError("the compiled logic runs from the preset registers only, not from the sequencer")
     values = [r.kp, r.ki, r.medium_step, r.offset, r.lock_cycles, r.lock_bound, r.loss_bound, r.missed_limit,
-              r.loop_enable, r.fine_start, r.medium]
+              r.mode, r.start, r.fine_start, r.medium, r.trim_enable, r.step_bound, r.start_delay]
     return np.array(values, dtype=np.int64)
 
 
@@ -81,6 +92,20 @@ def classify(sign, samples, lap, done, offset):
     return VALID, (raw - offset) if sign else (offset - raw), raw
 
 
+@njit(cache=False)
+def converted_raw(samples, lap, done):
+    """Raw code of one group in the first three laps whatever the offset, else -1."""
+    if lap > LAP_LAST or not done:
+        return -1
+    ends = 0
+    last = 0
+    for i in range(STAGES):
+        if (samples >> i) & 1 and not (samples >> ((i + 1) % STAGES)) & 1:
+            ends += 1
+            last = i
+    return STAGES * lap + last if ends == 1 else -1
+
+
 # ---------------------------------------------------------------------------
 # Filter
 # ---------------------------------------------------------------------------
@@ -95,15 +120,17 @@ def fine_of(value):
 
 
 @njit(cache=False)
-def filter_step(state, registers, code):
+def filter_step(state, registers, code, step):
     held = clip_integral(state[INTEGRAL] + registers[KI] * code)
     control = held + registers[KP] * code
-    step = registers[MEDIUM_STEP]
+    state[CONTROL] = control
     if fine_of(held) > BAND_HIGH and state[FILTER_MEDIUM] < MEDIUM_MAX:
+        state[CARRY] = 1
         state[FILTER_MEDIUM] += 1
         state[INTEGRAL] = clip_integral(held - step)
         state[FILTER_FINE] = fine_of(control - step)
     elif fine_of(held) < BAND_LOW and state[FILTER_MEDIUM] > 0:
+        state[CARRY] = -1
         state[FILTER_MEDIUM] -= 1
         state[INTEGRAL] = clip_integral(held + step)
         state[FILTER_FINE] = fine_of(control + step)
@@ -154,6 +181,70 @@ def detect_step(state, registers, kind, code):
 
 
 # ---------------------------------------------------------------------------
+# Medium step r and offset trim
+# ---------------------------------------------------------------------------
+@njit(cache=False)
+def step_clear(state):
+    state[STEP_ARMED] = 0
+    state[STEP_UPWARD] = 0
+    state[STEP_SETTLED] = 0
+    state[STEP_BEFORE] = 0
+
+
+@njit(cache=False)
+def step_track(state, load, load_step, track, update, carry, control, bound):
+    if load or not track:
+        if load:
+            state[STEP] = load_step
+        step_clear(state)
+    elif carry != 0:
+        state[STEP_ARMED] = 1
+        state[STEP_UPWARD] = 1 if carry > 0 else 0
+        state[STEP_SETTLED] = 0
+        state[STEP_BEFORE] = control
+    elif update and state[STEP_ARMED]:
+        if state[STEP_SETTLED] == STEP_SETTLE - 1:
+            jump = state[STEP_BEFORE] - control if state[STEP_UPWARD] else control - state[STEP_BEFORE]
+            change = (jump - state[STEP]) >> 1
+            stepped = state[STEP] + max(-bound, min(bound, change))
+            state[STEP] = min(max(stepped, 0), STEP_MAX)
+            state[STEP_ARMED] = 0
+        state[STEP_SETTLED] = (state[STEP_SETTLED] + 1) % STEP_SETTLE
+
+
+@njit(cache=False)
+def trim_clear(state):
+    state[TRIM_COUNT] = 0
+    state[TRIM_SMALLEST] = RAW_NONE
+    state[TRIM_VALUE] = 0
+    state[TRIMMED] = 0
+
+
+@njit(cache=False)
+def trim_step(state, run, enable, take, lock, raw):
+    if not run or not enable:
+        trim_clear(state)
+        return
+    if state[TRIMMED] or not take:
+        return
+    if not lock:
+        state[TRIM_COUNT] = 0
+        state[TRIM_SMALLEST] = RAW_NONE
+        return
+    smallest = raw if raw >= 0 and raw < state[TRIM_SMALLEST] else state[TRIM_SMALLEST]
+    if state[TRIM_COUNT] == TRIM_CYCLES - 1 and smallest <= OFFSET_MAX:
+        state[TRIM_VALUE] = smallest
+        state[TRIMMED] = 1
+    state[TRIM_COUNT] = (state[TRIM_COUNT] + 1) % TRIM_CYCLES
+    state[TRIM_SMALLEST] = smallest
+
+
+@njit(cache=False)
+def offset(state, registers):
+    return state[TRIM_VALUE] if state[TRIMMED] else registers[OFFSET]
+
+
+# ---------------------------------------------------------------------------
 # Logic top
 # ---------------------------------------------------------------------------
 @njit(cache=False)
@@ -161,41 +252,67 @@ def load_filter(state, registers):
     state[INTEGRAL] = clip_integral(registers[FINE_START])
     state[FILTER_MEDIUM] = registers[MEDIUM]
     state[FILTER_FINE] = fine_of(state[INTEGRAL])
+    state[CONTROL] = 0
+    state[CARRY] = 0
 
 
 @njit(cache=False)
 def reset(state, registers):
     state[:] = 0
+    state[STEP] = 20 << FRACTION
+    state[TRIM_SMALLEST] = RAW_NONE
     load_filter(state, registers)
     state[KIND] = NONE
 
 
 @njit(cache=False)
 def edge(state, registers, sign, samples, lap, done):
-    """One rising CKR edge, as Logic.edge."""
+    """One rising CKR edge, as Logic.edge in the preset modes."""
     kind, code, _ = classify(state[HELD_SIGN], state[HELD_SAMPLES], state[HELD_LAP], state[HELD_DONE],
-                             registers[OFFSET])
-    if state[RUNNING] == 0:
+                             offset(state, registers))
+    raw = converted_raw(state[HELD_SAMPLES], state[HELD_LAP], state[HELD_DONE])
+    go = state[SYNC_SECOND] == 1 and state[DELAY_COUNT] == registers[START_DELAY]
+    running = state[RUNNING] == 1
+    take = running and state[PRIMED] == 1
+    closing = registers[MODE] == CLOSED and go
+    update = take and (kind == VALID or kind == SATURATED)
+    lock = state[LOCK]
+
+    if not running:
         load_filter(state, registers)
+        carry, control = 0, 0
+    else:
+        state[CARRY] = 0
+        if update:
+            filter_step(state, registers, code, state[STEP])
+        carry, control = state[CARRY], state[CONTROL]
+    step_track(state, not running, registers[MEDIUM_STEP], running, update, carry, control, registers[STEP_BOUND])
+
+    if running and take:
+        detect_step(state, registers, kind, code)
+    elif not running:
         detect_stop(state)
+    trim_step(state, running, registers[TRIM_ENABLE], take, lock, raw)
+
+    if not running:
         state[CODE] = 0
         state[KIND] = NONE
     else:
-        take = state[PRIMED] == 1
-        if take and (kind == VALID or kind == SATURATED):
-            filter_step(state, registers, code)
-        if take:
-            detect_step(state, registers, kind, code)
-            state[TALLY + kind] = min(state[TALLY + kind] + 1, TALLY_MAX)
         state[CODE] = code
         state[KIND] = kind
+    if take:
+        state[TALLY + kind] = min(state[TALLY + kind] + 1, TALLY_MAX)
 
-    state[PRIMED] = state[RUNNING]
-    state[RUNNING] = 1 if registers[LOOP_ENABLE] else 0
     state[HELD_SIGN] = sign
     state[HELD_SAMPLES] = samples
     state[HELD_LAP] = lap
     state[HELD_DONE] = done
+    state[SYNC_SECOND] = state[SYNC_FIRST]
+    state[SYNC_FIRST] = registers[START]
+    if state[DELAY_COUNT] < registers[START_DELAY]:
+        state[DELAY_COUNT] += 1
+    state[PRIMED] = 1 if running else 0
+    state[RUNNING] = 1 if closing else 0
 
 
 @njit(cache=False)

@@ -24,6 +24,7 @@ GAIN_REPEATS  = 4
 GAIN_START    = 8
 ACQUIRE       = 400
 MEDIUM_REACH  = 32
+START_EDGES   = 3
 
 
 # ---------------------------------------------------------------------------
@@ -162,14 +163,16 @@ def run(plant, registers, cycles, temperatures, reference_offsets=(0.0,), start_
 # ---------------------------------------------------------------------------
 # Python run on blare.logic
 # ---------------------------------------------------------------------------
-def python_run(plant, registers, cycles, temperature, start_error=0.0, reference_offsets=(0.0,)):
+def python_run(plant, registers, cycles, temperatures, start_error=0.0, reference_offsets=(0.0,)):
     """Noiseless closed loop on blare.logic itself, one CKR edge at a time."""
     unit = logic.Logic(replace(registers))
     offsets = np.atleast_1d(np.asarray(reference_offsets, dtype=float))
+    temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
     tdc = plant.tdc.coefficients()
     errors, outputs, mediums, fines, kinds, locks = [], [], [], [], [], []
     theta = 0.0
     for k in range(cycles):
+        temperature = temperatures[k % len(temperatures)]
         medium, fine = unit.medium, unit.fine
         frequency = min(1.0 / band_period(plant.band, medium, fine, temperature), plant.divider_top)
         if k == 0:
@@ -207,15 +210,16 @@ def measured_gain(plant, medium, temperature, offset, seed=1):
     GAIN_START LSB on the side that the step moves away from, and g is half
     the difference of the two slopes.
     """
-    start = logic.Registers(medium=medium, fine_start=32 * SCALE, offset=offset, loop_enable=1)
+    start = closed(logic.Registers(medium=medium, fine_start=32 * SCALE, offset=offset))
     settled = run(plant, start, ACQUIRE, [temperature], seed=seed)
     fine = settled.state[compiled.INTEGRAL] / SCALE
     slopes = []
     for repeat in range(GAIN_REPEATS):
         pair = []
         for sign in (1, -1):
-            held = logic.Registers(medium=settled.medium[-1], fine_start=int(round((fine + sign * GAIN_STEP) * SCALE)),
-                                   offset=offset, kp=0, ki=0, loop_enable=1)
+            held = closed(logic.Registers(medium=settled.medium[-1],
+                                          fine_start=int(round((fine + sign * GAIN_STEP) * SCALE)), offset=offset,
+                                          kp=0, ki=0, trim_enable=0))
             start = at_temperature(plant.tdc.zero, temperature) + sign * GAIN_START * plant_step(plant, temperature)
             stepped = run(plant, held, GAIN_CYCLES, [temperature], start_error=start, seed=seed + repeat)
             codes = np.array([logic.classify(*word, offset).code for word in words(plant, stepped, temperature)])
@@ -241,9 +245,15 @@ def loop_registers(g, r, medium, fine_start, offset, **values):
         raise ValueError(f"measured g must be positive, not {g!r}")
     kp = LOOP_GAIN / g
     ki = kp ** 2 * g / 6
-    return logic.Registers(medium=int(medium), fine_start=int(round(fine_start * SCALE)), kp=int(round(kp * SCALE)),
-                           ki=max(1, int(round(ki * SCALE))), medium_step=int(round(r * SCALE)), offset=int(offset),
-                           loop_enable=1, **values)
+    return closed(logic.Registers(medium=int(medium), fine_start=int(round(fine_start * SCALE)),
+                                  kp=int(round(kp * SCALE)), ki=max(1, int(round(ki * SCALE))),
+                                  medium_step=int(round(r * SCALE)), offset=int(offset), **values))
+
+
+def closed(registers):
+    """The registers with the loop closed from its presets and started, as the transistor benches run it."""
+    registers.loop_enable = 1
+    return registers
 
 
 # ---------------------------------------------------------------------------
@@ -320,11 +330,12 @@ def phase_step_errors(dco, tdc, ratio, codes, gains, step, cycles, offset_fracti
     band = linear_band(ratio * F_REFERENCE, fine_gain, fine_gain * r, codes["medium"], codes["fine"])
     plant = Plant(band=band, tdc=TdcCurve.constant(lsb, offset + offset_fraction), ratio=ratio)
     _, kp, ki = gains
-    registers = logic.Registers(medium=int(codes["medium"]), fine_start=int(round(codes["fine"] * SCALE)),
-                                kp=int(round(kp * SCALE)), ki=max(1, int(round(ki * SCALE))),
-                                medium_step=int(round(r * SCALE)), offset=offset, loop_enable=1)
+    registers = closed(logic.Registers(medium=int(codes["medium"]), fine_start=int(round(codes["fine"] * SCALE)),
+                                       kp=int(round(kp * SCALE)), ki=max(1, int(round(ki * SCALE))),
+                                       medium_step=int(round(r * SCALE)), offset=offset))
 
-    # The capture registered on the first edge after enabling has no reset
-    # before it and is ignored, so the run starts one cycle early.
-    result = python_run(plant, registers, cycles + 1, 25.0, start_error=step)
-    return result.errors[1:]
+    # The start passes a two-stage synchroniser and the first capture after
+    # it had no reset before it, so the first capture that the filter takes
+    # is the one registered on the edge where the logic is first primed.
+    result = python_run(plant, registers, cycles + START_EDGES, [25.0], start_error=step)
+    return result.errors[START_EDGES:]

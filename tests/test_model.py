@@ -45,22 +45,27 @@ def random_word(rng):
     return sign, int(rng.integers(0, 1 << 16)), int(rng.integers(0, 8)), int(rng.integers(2))
 
 
-@pytest.mark.parametrize("seed", [1, 2, 3])
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
 def test_compiled_logic_is_bit_true(seed):
     rng = np.random.default_rng(seed)
     registers = logic.Registers(kp=int(rng.integers(0, 40000)), ki=int(rng.integers(0, 2000)),
                                 medium_step=int(rng.integers(10, 30)) * model_loop.SCALE,
                                 offset=int(rng.integers(0, 12)), lock_cycles=int(rng.integers(1, 20)),
                                 medium=int(rng.integers(0, 256)), fine_start=int(rng.integers(0, 65)) << 16,
-                                loop_enable=1)
+                                trim_enable=int(rng.integers(2)), step_bound=int(rng.integers(1, 3 << 16)),
+                                start_delay=int(rng.integers(0, 4)))
+    registers.loop_enable = 1
     python = logic.Logic(registers)
     array = compiled.registers_array(registers)
     state = compiled.new_state(registers)
-    for cycle in range(4000):
-        if cycle % 997 == 500:
-            registers.loop_enable ^= 1
-            array[compiled.LOOP_ENABLE] = registers.loop_enable
-        word = random_word(rng) if rng.random() < 0.3 else (1, logic.samples_for(int(rng.integers(0, 12))), 0, 1)
+    for cycle in range(6000):
+        if cycle % 1499 == 900:
+            registers.start ^= 1
+            array[compiled.START] = registers.start
+        if rng.random() < 0.3:
+            word = random_word(rng)
+        else:
+            word = (int(rng.random() < 0.5), logic.samples_for(int(rng.integers(3, 16))), 0, 1)
         python.edge(*word)
         compiled.edge(state, array, *word)
         assert compiled.medium(state, array) == python.medium, cycle
@@ -69,18 +74,44 @@ def test_compiled_logic_is_bit_true(seed):
         assert state[compiled.LOSS] == python.loss_of_lock, cycle
         assert state[compiled.CODE] == python.code, cycle
         assert state[compiled.KIND] == python.capture_class, cycle
+        assert state[compiled.STEP] == python.r_measured, cycle
+        assert compiled.offset(state, array) == python.offset, cycle
     assert [state[compiled.TALLY + i] for i in range(4)] == [python.counts[kind] for kind in logic.KINDS]
+
+
+def test_compiled_logic_refuses_the_sequencer():
+    with pytest.raises(ValueError):
+        compiled.registers_array(logic.Registers())
 
 
 def test_compiled_loop_matches_python_loop():
     plant = plant_for(2.3e-12)
     registers = model_loop.loop_registers(nominal_g(2.3e-12), 22, 128, 32.3, 7)
     fast = model_loop.run(plant, registers, 400, [25.0], start_error=30e-12)
-    slow = model_loop.python_run(plant, registers, 400, 25.0, start_error=30e-12)
+    slow = model_loop.python_run(plant, registers, 400, [25.0], start_error=30e-12)
     assert np.array_equal(fast.fine, slow.fine)
     assert np.array_equal(fast.medium, slow.medium)
     assert np.array_equal(fast.kind, slow.kind)
     assert np.max(np.abs(fast.errors - slow.errors)) < 1e-18
+
+
+def test_compiled_loop_matches_through_lock_trim_and_carries():
+    # The period rises 2 % over the ramp, which needs several medium carries.
+    plant = plant_for(2.3e-12, offset=7.6)
+    band = plant.band.copy()
+    band[1, 0] = 0.02 * band[0, 0] / 100
+    plant = model_loop.replace(plant, band=band)
+    temperatures = np.concatenate([np.zeros(1200), np.linspace(0, 100, 3000)])
+    registers = model_loop.loop_registers(nominal_g(2.3e-12), 22, 128, 32.3, 7)
+    fast = model_loop.run(plant, registers, len(temperatures), temperatures, start_error=10e-12)
+    slow = model_loop.python_run(plant, registers, len(temperatures), temperatures, start_error=10e-12)
+    assert np.array_equal(fast.fine, slow.fine)
+    assert np.array_equal(fast.medium, slow.medium)
+    assert np.array_equal(fast.lock, slow.lock)
+    assert np.max(np.abs(fast.errors - slow.errors)) < 1e-18
+    assert len(np.unique(fast.medium)) >= 3
+    assert fast.state[compiled.TRIMMED] == 1
+    assert fast.state[compiled.STEP] != registers.medium_step
 
 
 # ---------------------------------------------------------------------------

@@ -10,7 +10,8 @@ from numba import njit
 
 from blare import logic
 from blare import model_logic as compiled
-from blare.model_plant import DcoNoise, TdcCurve, at_temperature, band_period, tdc_convert
+from blare.model_plant import (DcoNoise, TdcCurve, at_temperature, band_period, divider_capture, phase_table,
+                               tdc_convert)
 
 F_REFERENCE = 312.5e6
 T_REFERENCE = 1.0 / F_REFERENCE
@@ -339,3 +340,76 @@ def phase_step_errors(dco, tdc, ratio, codes, gains, step, cycles, offset_fracti
     # is the one registered on the edge where the logic is first primed.
     result = python_run(plant, registers, cycles + START_EDGES, [25.0], start_error=step)
     return result.errors[START_EDGES:]
+
+
+# ---------------------------------------------------------------------------
+# Cold start through the sequencer
+# ---------------------------------------------------------------------------
+# Every coarse code's period is taken to move with the codes and the
+# temperature in proportion to the period of the characterised band, since
+# the same ring drives every bank.
+
+@dataclass(frozen=True)
+class WholeDco:
+    bank: object
+    band: np.ndarray
+    temperature: float
+
+    def frequency(self, coarse, medium, fine, temperature):
+        reference = band_period(self.band, 128, 32, self.temperature)
+        scale = band_period(self.band, medium, fine, temperature) / reference
+        return 1.0 / (self.bank.period(coarse) * scale)
+
+
+IDLE_WORD = (1, 0, logic.LAP_IDLE, 0)
+
+
+def cold_start(dco, tdc, ratio, temperature, cycles, registers=None, divider_top=math.inf, unit=None):
+    """Reference cycles from start to the lock flag through the sequencer, or None when it never locks.
+
+    The DCO runs only while enabled. The divider counts DCO edges from its
+    release, and a release is retimed to the first DCO edge after the next
+    REF edge, so the first FB edge lands within a DCO period of a REF edge.
+    Returns the cycle count, the logic and the per-cycle states.
+    """
+    if unit is None:
+        registers = registers or logic.Registers()
+        registers.mode, registers.start, registers.divider_select = logic.MODE_SEQUENCER, 1, ratio - 14
+        unit = logic.Logic(registers)
+    table = phase_table(ratio - 14)
+    coefficients = tdc.coefficients()
+    theta = 0.0
+    origin = None
+    released = False
+    states = []
+    for k in range(cycles):
+        start = (k - 0.5) * T_REFERENCE
+        running = unit.enable
+        frequency = dco.frequency(unit.coarse, unit.medium, unit.fine, temperature) if running else 0.0
+        counted = min(frequency, divider_top)
+
+        # divider release, retimed to REF
+        if unit.divider_reset_n and not released and running:
+            edge = math.ceil(theta + counted * 0.5 * T_REFERENCE)
+            origin = edge
+            released = True
+        elif not unit.divider_reset_n:
+            released, origin = False, None
+
+        if origin is None or counted == 0.0:
+            word, phase, wrap = IDLE_WORD, 0, 0
+        else:
+            at_reference = theta + counted * 0.5 * T_REFERENCE - origin
+            nearest = ratio * round(at_reference / ratio)
+            error = (nearest - at_reference) / counted
+            word = tdc_convert(error, coefficients, temperature) if nearest > 0 else IDLE_WORD
+            count = max(math.ceil(at_reference), 0)
+            phase, wrap = divider_capture(count, ratio, table)
+        unit.edge(*word, phase=int(phase), wrap=int(wrap))
+        theta += counted * T_REFERENCE
+        states.append(unit.state)
+        if unit.lock:
+            return k + 1, unit, states
+        if unit.state == logic.FAILED:
+            return None, unit, states
+    return None, unit, states

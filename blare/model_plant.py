@@ -121,9 +121,11 @@ class CoarseBank:
             raise ValueError("a coarse bit does not shorten the period")
         return cls(temperature=float(temperature), base=float(periods[0]), bits=bits)
 
+    def period(self, coarse):
+        return self.base + sum(self.bits[bit] for bit in range(COARSE_BITS) if (coarse >> bit) & 1)
+
     def frequency(self, coarse):
-        period = self.base + sum(self.bits[bit] for bit in range(COARSE_BITS) if (coarse >> bit) & 1)
-        return 1.0 / period
+        return 1.0 / self.period(coarse)
 
     def nearest(self, target):
         """Coarse code whose mid point lies nearest the target, as the band search leaves it."""

@@ -10,7 +10,7 @@ from scipy.signal import welch
 
 from blare import logic, measure, model_linear, model_loop
 from blare import model_logic as compiled
-from blare.model_plant import DcoBand, DcoNoise, TdcCurve, flicker_density, tdc_word, temperature_fit
+from blare.model_plant import CoarseBank, DcoBand, DcoNoise, TdcCurve, flicker_density, tdc_word, temperature_fit
 
 from bench_module import load
 
@@ -326,3 +326,19 @@ def test_bench_jitter_follows_the_linear_sum_when_the_dco_dominates(tmp_path):
     assert jitter == pytest.approx(linear, rel=0.1)
     bench.noise_plot(tmp_path / "noise.png", frequencies, density, sources, F0, "test")
     assert (tmp_path / "noise.png").stat().st_size > 0
+
+
+def test_cold_start_locks_through_the_sequencer():
+    # coarse codes 1.5 % apart at mid code, the band's own code in the middle
+    band = model_loop.linear_band(F0, FINE_GAIN, 22 * FINE_GAIN, 128, 32)
+    period = 1.0 / F0
+    periods = {0: period * 1.24}
+    periods |= {1 << bit: period * (1.24 - 0.015 * (1 << bit)) for bit in range(5)}
+    bank = CoarseBank.from_periods(25.0, periods)
+    dco = model_loop.WholeDco(bank=bank, band=band, temperature=25.0)
+    tdc = TdcCurve.constant(2.3e-12, 7.6)
+    cycles, unit, states = model_loop.cold_start(dco, tdc, 16, 25.0, 3000, registers=logic.Registers(offset=7))
+    assert cycles is not None and cycles < 5e-6 / model_loop.T_REFERENCE
+    assert unit.lock and unit.failure == 0
+    assert abs(unit.coarse - 16) <= 1
+    assert {logic.COARSE, logic.MEDIUM, logic.CLOSE, logic.MEASURE_G, logic.ACQUIRE} <= set(states)

@@ -46,6 +46,9 @@ RAMP_HIGH        = 125.0
 RAMP_RATE        = 10e3
 RAMP_SETTLE      = 5000
 
+COLD_RATIOS      = (14, 18)
+COLD_CYCLES      = 3000
+
 JITTER_CYCLES    = 1 << 18
 JITTER_SEGMENT   = 1 << 16
 JITTER_BAND      = (10e3, 100e6)
@@ -82,8 +85,9 @@ def bench_module(name, *parts):
     return module
 
 
-def write_fit(path, bands, choice, tdc):
+def write_fit(path, bank, bands, choice, tdc):
     fit = {"choice": {ratio: coarse for ratio, coarse in choice.items() if coarse in bands},
+           "bank": {"temperature": bank.temperature, "base": bank.base, "bits": bank.bits.tolist()},
            "tdc": tdc.coefficients().tolist(),
            "bands": {str(coarse): band.coefficients().tolist() for coarse, band in bands.items()}}
     path.write_text(json.dumps(fit, indent=1) + "\n")
@@ -317,6 +321,15 @@ def ramp_figures(bands, choice, tdc, ratio):
     return model_loop.run(plant, registers, len(profile), profile, seed=SEED, measure_from=RAMP_SETTLE, record=False)
 
 
+def cold_start_cycles(bank, bands, choice, tdc, ratio, temperature):
+    """Cycles from start to lock through the sequencer, with the offset register at the TDC's trimmed value."""
+    band = bands[choice[ratio]]
+    dco = model_loop.WholeDco(bank=bank, band=band.coefficients(), temperature=bank.temperature)
+    registers = logic.Registers(offset=tdc.register(temperature))
+    cycles, unit, _ = model_loop.cold_start(dco, tdc, ratio, temperature, COLD_CYCLES, registers=registers)
+    return cycles, unit
+
+
 def jitter_run(plant, registers, temperature):
     from scipy.signal import welch
 
@@ -395,7 +408,7 @@ def main():
         print(f"tdc_fit_margin_lsb_{label(t)} = {margin:.3f}")
     for ratio in RATIOS:
         print(f"coarse_n{ratio} = {choice[ratio]}")
-    write_fit(env["dir"] / "model_fit.json", bands, choice, tdc)
+    write_fit(env["dir"] / "model_fit.json", bank, bands, choice, tdc)
 
     # loop at the corner temperature, N = 16
     plant, registers, g, r = setup(bands, choice, tdc, TRANSFER_RATIO, temperature)
@@ -448,6 +461,21 @@ def main():
         print(f"ramp_slips = {max(ramp.slips for ramp in ramps)}")
         print(f"ramp_lol_flags = {max(ramp.losses for ramp in ramps)}")
         print(f"ramp_peak_error_ps = {max(ramp.peak for ramp in ramps) * 1e12:.3f}")
+
+        # cold start at the corner temperature through the sequencer
+        times = []
+        for ratio in COLD_RATIOS:
+            cycles, unit = cold_start_cycles(bank, bands, choice, tdc, ratio, temperature)
+            print(f"cold_start_state_n{ratio} = {unit.state}")
+            print(f"cold_start_coarse_n{ratio} = {unit.coarse}")
+            if cycles is None:
+                print(f"model bench: the cold start at N = {ratio} ended in state {logic.STATES[unit.state]} with "
+                      f"failure {logic.FAILURES[unit.failure]} and no lock", file=sys.stderr)
+            else:
+                print(f"lock_time_us_n{ratio} = {cycles * model_loop.T_REFERENCE * 1e6:.4f}")
+                times.append(cycles * model_loop.T_REFERENCE * 1e6)
+        if len(times) == len(COLD_RATIOS):
+            print(f"lock_time_us = {max(times):.4f}")
 
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

@@ -13,7 +13,7 @@ The table gives the equations of each block.
 | Block | Model | Source of the parameters |
 |---|---|---|
 | DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | periods of medium 0, each medium bit alone, and fine 0 and 64, at -40, 25 and 125 °C, polynomial in temperature |
-| Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32 | coarse 0 and each coarse bit alone at the calibration temperature |
+| Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32, scaled by the characterised band for the other codes and temperatures | coarse 0 and each coarse bit alone at the calibration temperature |
 | TDC | raw = floor(\|e - e0\|/Δ + τ), sign of e - e0, τ of that sign, saturated at raw 48 | fifteen conversions at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
 | Divider | FB at θ = N·k, PH and the 4-bit wrap count from the count of the DCO edge after REF, counted frequency limited to its top frequency | phase_codes of blare/clocking.py |
 | Logic | blare.logic.Logic, or its compiled copy for long runs | the RTL, through the bit-true Python copy |
@@ -34,12 +34,15 @@ The table lists the runs.
 |---|---|---|
 | Jitter transfer | N = 16 at the corner temperature, REF phase-modulated by 1 ps at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, noise on | `bandwidth_mhz`, `peaking_db`, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
 | Temperature ramp | N = 14, 16 and 18, calibrated at -40 °C, 5,000 cycles held, then -40 to 125 to -40 °C at 10 °C/ms (10.3 million cycles) | `ramp_slips`, `ramp_lol_flags`, `ramp_peak_error_ps`, the worst of the three |
+| Cold start | N = 14 and 18 at the corner temperature, through the start-up sequencer of blare.logic, at most 3,000 cycles | `lock_time_us`, the worse of the two, and each one's final state |
 | Jitter | typical corner and nominal supply, N = 16, 262,144 cycles after 3,000 | `jitter_ps` from 10 kHz to 100 MHz, and the phase noise by source |
 
 The transfer and the ramp run at the supply ends, and the jitter run at nominal supply. At the supply ends the DCO is characterised at -40, 25 and 125 °C and the TDC at -40 and 125 °C. At nominal supply both are characterised at the corner temperature only, and the ramp is not run. The transfer is demodulated on the FB phase of each tone's last 32,768 cycles, and the bandwidth is the first crossing of -3 dB. The linear loop is G(z) = g (Kp + Ki/(1 - z⁻¹)) (z⁻² + z⁻³)/2 / (1 - z⁻¹), which gives 4.8 MHz and 1.0 dB at Kp·g = 0.07. The phase noise plot shows the output density of the time-domain run with every source on, and each source through the linear loop.
 
-Long runs use the compiled copy of the logic, which the tests hold equal to blare.logic on every output of every edge of random words, and the whole compiled loop equal to the loop on blare.logic. Short runs, such as the phase step of the lock and inlock benches (`phase_step_errors`), use blare.logic itself.
+Long runs use the compiled copy of the logic, which covers the modes that run from the preset registers: the start synchroniser, the filter, r after each carry, the offset trim and the lock detector. The tests hold it equal to blare.logic on every output of every edge of random words, and the whole compiled loop equal to the loop on blare.logic through lock, trim and carries. The cold start and the short runs, such as the phase step of the lock and inlock benches (`phase_step_errors`), use blare.logic itself.
+
+The cold start begins with the DCO stopped and the divider held. The DCO runs only while the sequencer enables it, and the divider counts DCO edges from its release. A release is retimed to the first DCO edge after the next REF edge, as the circuit retimes it, and without FB the TDC reads no conversion. PH and the wrap count are those of the DCO edge after each REF edge. The offset register is preset to the TDC's trimmed value at the corner, as the bring-up code would load it, since raw codes below the register are classed corrupt. Every coarse code's period is the coarse bank's at its code, scaled with the medium and fine codes and the temperature as the characterised band of the ratio scales.
 
 ## 4 Limits of the model
 
-The retime and divider delays are constants, which move only the locked phase, and are set to zero. The divider's top frequency is not simulated by this bench, so the counted frequency is not limited. The cold start needs the start-up sequencer in blare.logic and is not run. The DCO noise of the transfer runs at the supply ends comes from the plan's budget, because the phase noise characterisation runs at typical and nominal supply only. Every noise figure is an estimate, since ngspice's devices are silent in transient.
+The retime and divider delays are constants, which move only the locked phase, and are set to zero. The divider's top frequency is not simulated by this bench, so the counted frequency is not limited. The coarse codes away from the characterised bands follow the bank's superposition and the band's scaling, so the band search of the cold start may end one coarse code from where the circuit would. The DCO noise of the transfer runs at the supply ends comes from the plan's budget, because the phase noise characterisation runs at typical and nominal supply only. Every noise figure is an estimate, since ngspice's devices are silent in transient.

@@ -46,3 +46,20 @@ The cold start begins with the DCO stopped and the divider held. The DCO runs on
 ## 4 Limits of the model
 
 The retime and divider delays are constants, which move only the locked phase, and are set to zero. The divider's top frequency is not simulated by this bench, so the counted frequency is not limited. The coarse codes away from the characterised bands follow the bank's superposition and the band's scaling, so the band search of the cold start may end one coarse code from where the circuit would. The DCO noise of the transfer runs at the supply ends comes from the plan's budget, because the phase noise characterisation runs at typical and nominal supply only. Every noise figure is an estimate, since ngspice's devices are silent in transient.
+
+## 5 Results
+
+The table gives the figures of the model fitted to the schematic blocks at each corner and supply end, from `signoff sim signoff/blare.toml model --corner CORNER --at vdd=VDD` on commit 1e30a94 (slow at 0.665 V on the same commit, rerun after the others). The DCO noise of these runs is the plan's budget. Bandwidth and peaking are those of the time-domain model with its noise on, and the linear loop at the mean TDC slope gives 4.2 to 4.4 MHz and 1.05 to 1.08 dB in every run.
+
+| Corner | VDD (V) | Zero code (LSB) | Bandwidth (MHz) | Peaking (dB) | Ramp peak error (ps), N = 14, 16, 18 | Slips | Loss-of-lock flags | Lock time (µs), N = 14, 18 | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.665 | 0.12 | 8.08 | 0.60 | 19.4, 22.8, 25.7 | 0 | 0 | 4.18, 3.77 | 443 |
+| typical | 0.735 | 0.29 | 8.36 | 0.37 | 16.1, 22.4, 23.4 | 0 | 0 | 3.91, 3.65 | 441 |
+| slow | 0.665 | 0.07 | 3.88 | 2.58 | 32.4, 91.2, 43.5 | 0 | 1 | 4.13, 3.86 | 502 |
+| slow | 0.735 | 0.15 | 11.92 | 1.90 | 29.5, 33.1, 108.7 | 0 | 1 | 4.28, 4.03 | 402 |
+| fast | 0.665 | 0.23 | 7.08 | 1.31 | 14.1, 15.6, 15.2 | 0 | 0 | 3.80, 3.58 | 395 |
+| fast | 0.735 | 0.37 | 6.41 | 0.64 | 17.1, 19.5, 16.7 | 0 | 0 | 3.70, 3.83 | 381 |
+
+Every zero code lies well under one LSB, because the offset pulse of one sign floors just above the trimmed register. The dead band of the loop is then narrow, and with the small in-lock noise the loop's gain around zero rises well above the mean slope at most corners and falls below it at slow and 0.665 V. The bandwidth therefore runs from 3.9 to 11.9 MHz against the 4.3 MHz of the linear loop, as review C2 predicted. It follows a fraction of an LSB that the eleven conversions near zero resolve to about 0.2 LSB, so it is sensitive to the fit. The ramp's large errors come from the medium bank's binary carries (see the note on the ramp error), the worst of them across 127 to 128 at slow.
+
+The run at typical and nominal supply, made by hand with the typical header at 0.70 V on the same commit, characterised the N = 16 band and the TDC at 25 °C (zero code 0.12 LSB, step 2.42 ps). Its phase noise characterisation then stopped at the lock point (coarse 21, medium 126, fine 32) on its own bound, a node whose white noise exceeds what any device can give, so that run printed no `jitter_ps` and failed. No jitter figure and no phase noise plot of a full run exist yet.

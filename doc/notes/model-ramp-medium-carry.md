@@ -6,7 +6,7 @@ The temperature ramp of the model misses the specification's 25 ps peak phase er
 
 The medium bank is binary, and its low bits are slightly heavier than their binary share. At typical, 0.665 V, 25 °C and coarse 23 the bits shorten the period by 0.634, 1.234, 2.50 and 5.11 ps (bits 0 to 3), so the step from code 7 to 8 within each group of sixteen is 0.74 ps against a mean step of 0.63 ps. A direct simulation of the codes confirmed it: 0.826 ps for 135 to 136 and 0.831 ps for 151 to 152 against 0.674 ps for the average step of the bank, and 0.68 ps for 143 to 144. The logic moves the integrator back by one r, the mean step in fine codes, so each such carry leaves about 20 % of a medium step, four to five fine codes, as a frequency error. The phase then ramps at about 2 ps a cycle until the integrator has taken up the error, which with Kp·g = 0.07 takes tens of cycles.
 
-Re-estimating r after each carry does not remove it, since the carries across a multiple of eight are one in eight and the carry before each of them saw an ordinary step.
+Re-estimating r after each carry does not remove it, since the carries across a multiple of eight are one in eight and the carry before each of them saw an ordinary step. At slow the calibration leaves the medium code near mid, so the ramp crosses 127 to 128, where all seven lower bits switch against the top bit, and the error passes 90 ps and trips the loss-of-lock bound.
 
 ## 2 Attempts
 
@@ -15,6 +15,7 @@ The table records each attempt on this row. Every figure comes from the model fi
 | Attempt | Change | Run | Result |
 |---|---|---|---|
 | 1 | none, the model as built, r fixed at the calibrated code | `signoff sim signoff/blare.toml model --corner typical --at vdd=0.665` on commit 4ec94aa | 38.1 ps at N = 18 (carries 151 to 152 and 135 to 136), 21.2 ps at N = 14, 19.8 ps at N = 16, no slip and no loss-of-lock flag |
+| 2 | the logic re-estimates r after every carry, bounded by its step_bound register, and trims the offset in lock | the same command at every corner and supply end on commit 1e30a94 | typical 25.7 ps (0.665 V) and 23.4 ps (0.735 V), fast 15.6 and 19.5 ps, slow 91.2 ps with one loss-of-lock flag (0.665 V, N = 16, carry 127 to 128) and 108.7 ps with one flag (0.735 V, N = 18) |
 
 ## 3 Fix
 

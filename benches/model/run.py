@@ -82,10 +82,12 @@ def bench_module(name, *parts):
     return module
 
 
-def write_fit(path, bands, choice, tdc):
+def write_fit(path, bands, choice, tdc, bank, env):
     fit = {"choice": {ratio: coarse for ratio, coarse in choice.items() if coarse in bands},
            "tdc": tdc.coefficients().tolist(),
-           "bands": {str(coarse): band.coefficients().tolist() for coarse, band in bands.items()}}
+           "bands": {str(coarse): band.coefficients().tolist() for coarse, band in bands.items()},
+           "coarse_bank": {"temperature": bank.temperature, "base": bank.base, "bits": bank.bits.tolist()},
+           "corner": env["corner"], "vdd": env["vdd"]}
     path.write_text(json.dumps(fit, indent=1) + "\n")
 
 
@@ -395,7 +397,7 @@ def main():
         print(f"tdc_fit_margin_lsb_{label(t)} = {margin:.3f}")
     for ratio in RATIOS:
         print(f"coarse_n{ratio} = {choice[ratio]}")
-    write_fit(env["dir"] / "model_fit.json", bands, choice, tdc)
+    write_fit(env["dir"] / "model_fit.json", bands, choice, tdc, bank, env)
 
     # loop at the corner temperature, N = 16
     plant, registers, g, r = setup(bands, choice, tdc, TRANSFER_RATIO, temperature)

@@ -10,7 +10,8 @@ from numba import njit
 
 from blare import logic
 from blare import model_logic as compiled
-from blare.model_plant import DcoNoise, TdcCurve, at_temperature, band_period, tdc_convert
+from blare.model_plant import (DcoNoise, TdcCurve, at_temperature, band_period, divider_capture, phase_table,
+                               tdc_convert)
 
 F_REFERENCE = 312.5e6
 T_REFERENCE = 1.0 / F_REFERENCE
@@ -24,6 +25,7 @@ GAIN_REPEATS  = 4
 GAIN_START    = 8
 ACQUIRE       = 400
 MEDIUM_REACH  = 32
+START_EDGES   = 3
 
 
 # ---------------------------------------------------------------------------
@@ -162,14 +164,16 @@ def run(plant, registers, cycles, temperatures, reference_offsets=(0.0,), start_
 # ---------------------------------------------------------------------------
 # Python run on blare.logic
 # ---------------------------------------------------------------------------
-def python_run(plant, registers, cycles, temperature, start_error=0.0, reference_offsets=(0.0,)):
+def python_run(plant, registers, cycles, temperatures, start_error=0.0, reference_offsets=(0.0,)):
     """Noiseless closed loop on blare.logic itself, one CKR edge at a time."""
     unit = logic.Logic(replace(registers))
     offsets = np.atleast_1d(np.asarray(reference_offsets, dtype=float))
+    temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
     tdc = plant.tdc.coefficients()
     errors, outputs, mediums, fines, kinds, locks = [], [], [], [], [], []
     theta = 0.0
     for k in range(cycles):
+        temperature = temperatures[k % len(temperatures)]
         medium, fine = unit.medium, unit.fine
         frequency = min(1.0 / band_period(plant.band, medium, fine, temperature), plant.divider_top)
         if k == 0:
@@ -207,15 +211,16 @@ def measured_gain(plant, medium, temperature, offset, seed=1):
     GAIN_START LSB on the side that the step moves away from, and g is half
     the difference of the two slopes.
     """
-    start = logic.Registers(medium=medium, fine_start=32 * SCALE, offset=offset, loop_enable=1)
+    start = closed(logic.Registers(medium=medium, fine_start=32 * SCALE, offset=offset))
     settled = run(plant, start, ACQUIRE, [temperature], seed=seed)
     fine = settled.state[compiled.INTEGRAL] / SCALE
     slopes = []
     for repeat in range(GAIN_REPEATS):
         pair = []
         for sign in (1, -1):
-            held = logic.Registers(medium=settled.medium[-1], fine_start=int(round((fine + sign * GAIN_STEP) * SCALE)),
-                                   offset=offset, kp=0, ki=0, loop_enable=1)
+            held = closed(logic.Registers(medium=settled.medium[-1],
+                                          fine_start=int(round((fine + sign * GAIN_STEP) * SCALE)), offset=offset,
+                                          kp=0, ki=0, trim_enable=0))
             start = at_temperature(plant.tdc.zero, temperature) + sign * GAIN_START * plant_step(plant, temperature)
             stepped = run(plant, held, GAIN_CYCLES, [temperature], start_error=start, seed=seed + repeat)
             codes = np.array([logic.classify(*word, offset).code for word in words(plant, stepped, temperature)])
@@ -241,9 +246,15 @@ def loop_registers(g, r, medium, fine_start, offset, **values):
         raise ValueError(f"measured g must be positive, not {g!r}")
     kp = LOOP_GAIN / g
     ki = kp ** 2 * g / 6
-    return logic.Registers(medium=int(medium), fine_start=int(round(fine_start * SCALE)), kp=int(round(kp * SCALE)),
-                           ki=max(1, int(round(ki * SCALE))), medium_step=int(round(r * SCALE)), offset=int(offset),
-                           loop_enable=1, **values)
+    return closed(logic.Registers(medium=int(medium), fine_start=int(round(fine_start * SCALE)),
+                                  kp=int(round(kp * SCALE)), ki=max(1, int(round(ki * SCALE))),
+                                  medium_step=int(round(r * SCALE)), offset=int(offset), **values))
+
+
+def closed(registers):
+    """The registers with the loop closed from its presets and started, as the transistor benches run it."""
+    registers.loop_enable = 1
+    return registers
 
 
 # ---------------------------------------------------------------------------
@@ -320,11 +331,85 @@ def phase_step_errors(dco, tdc, ratio, codes, gains, step, cycles, offset_fracti
     band = linear_band(ratio * F_REFERENCE, fine_gain, fine_gain * r, codes["medium"], codes["fine"])
     plant = Plant(band=band, tdc=TdcCurve.constant(lsb, offset + offset_fraction), ratio=ratio)
     _, kp, ki = gains
-    registers = logic.Registers(medium=int(codes["medium"]), fine_start=int(round(codes["fine"] * SCALE)),
-                                kp=int(round(kp * SCALE)), ki=max(1, int(round(ki * SCALE))),
-                                medium_step=int(round(r * SCALE)), offset=offset, loop_enable=1)
+    registers = closed(logic.Registers(medium=int(codes["medium"]), fine_start=int(round(codes["fine"] * SCALE)),
+                                       kp=int(round(kp * SCALE)), ki=max(1, int(round(ki * SCALE))),
+                                       medium_step=int(round(r * SCALE)), offset=offset))
 
-    # The capture registered on the first edge after enabling has no reset
-    # before it and is ignored, so the run starts one cycle early.
-    result = python_run(plant, registers, cycles + 1, 25.0, start_error=step)
-    return result.errors[1:]
+    # The start passes a two-stage synchroniser and the first capture after
+    # it had no reset before it, so the first capture that the filter takes
+    # is the one registered on the edge where the logic is first primed.
+    result = python_run(plant, registers, cycles + START_EDGES, [25.0], start_error=step)
+    return result.errors[START_EDGES:]
+
+
+# ---------------------------------------------------------------------------
+# Cold start through the sequencer
+# ---------------------------------------------------------------------------
+# Every coarse code's period is taken to move with the codes and the
+# temperature in proportion to the period of the characterised band, since
+# the same ring drives every bank.
+
+@dataclass(frozen=True)
+class WholeDco:
+    bank: object
+    band: np.ndarray
+    temperature: float
+
+    def frequency(self, coarse, medium, fine, temperature):
+        reference = band_period(self.band, 128, 32, self.temperature)
+        scale = band_period(self.band, medium, fine, temperature) / reference
+        return 1.0 / (self.bank.period(coarse) * scale)
+
+
+IDLE_WORD = (1, 0, logic.LAP_IDLE, 0)
+
+
+def cold_start(dco, tdc, ratio, temperature, cycles, registers=None, divider_top=math.inf, unit=None):
+    """Reference cycles from start to the lock flag through the sequencer, or None when it never locks.
+
+    The DCO runs only while enabled. The divider counts DCO edges from its
+    release, and a release is retimed to the first DCO edge after the next
+    REF edge, so the first FB edge lands within a DCO period of a REF edge.
+    Returns the cycle count, the logic and the per-cycle states.
+    """
+    if unit is None:
+        registers = registers or logic.Registers()
+        registers.mode, registers.start, registers.divider_select = logic.MODE_SEQUENCER, 1, ratio - 14
+        unit = logic.Logic(registers)
+    table = phase_table(ratio - 14)
+    coefficients = tdc.coefficients()
+    theta = 0.0
+    origin = None
+    released = False
+    states = []
+    for k in range(cycles):
+        start = (k - 0.5) * T_REFERENCE
+        running = unit.enable
+        frequency = dco.frequency(unit.coarse, unit.medium, unit.fine, temperature) if running else 0.0
+        counted = min(frequency, divider_top)
+
+        # divider release, retimed to REF
+        if unit.divider_reset_n and not released and running:
+            edge = math.ceil(theta + counted * 0.5 * T_REFERENCE)
+            origin = edge
+            released = True
+        elif not unit.divider_reset_n:
+            released, origin = False, None
+
+        if origin is None or counted == 0.0:
+            word, phase, wrap = IDLE_WORD, 0, 0
+        else:
+            at_reference = theta + counted * 0.5 * T_REFERENCE - origin
+            nearest = ratio * round(at_reference / ratio)
+            error = (nearest - at_reference) / counted
+            word = tdc_convert(error, coefficients, temperature) if nearest > 0 else IDLE_WORD
+            count = max(math.ceil(at_reference), 0)
+            phase, wrap = divider_capture(count, ratio, table)
+        unit.edge(*word, phase=int(phase), wrap=int(wrap))
+        theta += counted * T_REFERENCE
+        states.append(unit.state)
+        if unit.lock:
+            return k + 1, unit, states
+        if unit.state == logic.FAILED:
+            return None, unit, states
+    return None, unit, states

@@ -231,7 +231,7 @@ async def cold_start_locks(dut, corner, ratio):
     # no search trial above the divider's limit, medium within 32 of mid
     search = [record for record in seen if record["state"] in (logic.COARSE, logic.MEDIUM, logic.CHECK)]
     assert max(record["frequency"] for record in search) < DIVIDER_TOP
-    assert all(96 <= record["medium_code"] <= 160 for record in search)
+    assert all(MEDIUM_LOW <= record["medium_code"] <= MEDIUM_HIGH for record in search)
 
     # g against the plant at the locked codes, within the window of g errors
     # that keeps bandwidth and peaking in limits

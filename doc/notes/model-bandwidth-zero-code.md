@@ -1,0 +1,23 @@
+# Loop bandwidth set by the zero-code width
+
+The model's bandwidth and peaking miss the specification's 3 to 8 MHz and 2 dB at some corners. The linear loop at the mean TDC slope gives 4.2 to 4.4 MHz and about 1.06 dB at every corner, so the misses come from the TDC's code around zero, not from the gains that the sequencer sets.
+
+## 1 Cause
+
+The offset pulses of a late and an early FB edge are not whole numbers of LSB and differ by 0.5 to 1.5 LSB. The offset trim sets the register to the smaller pulse's floor, so code 0 is as wide as the distance from that pulse to the next whole LSB, 0.07 to 0.37 LSB in the fitted curves. With the small noise in lock the error then dithers across a narrow dead band, and the small-signal gain of the TDC is set by that band and by the noise rather than by the mean slope. A band near a tenth of an LSB gives a gain of several times the mean slope (11.9 MHz at slow and 0.735 V), while at slow and 0.665 V the loop limit-cycles across the band and peaks at 2.6 dB. This is the effect that review C2 and finding L11 describe.
+
+## 2 Attempts
+
+The table records each attempt on these rows. Every figure comes from the model fitted to the schematic blocks at the corner by the model bench, with the DCO noise at the plan's budget. The attempts refine the TDC fit only, since the circuit belongs to the TDC.
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 1 | one offset pulse for both signs, eight conversions | typical, 0.665 V, commit 4ec94aa | 5.46 MHz, 1.48 dB, zero code 0.35 LSB, but no single offset explained the codes (misfit 0.2 to 0.4 LSB) |
+| 2 | an offset pulse for each sign and the arbiter's zero, six conversions 0.35 LSB apart across zero | slow at both supply ends, commit de2e577 | 1.65 MHz and 2.59 dB (0.665 V, zero code 0.90 LSB), 13.2 MHz and 0.70 dB (0.735 V, 0.26 LSB) |
+| 3 | eleven conversions 0.2 LSB apart across zero | every corner and supply end, commit 1e30a94 | from 3.88 MHz (slow, 0.665 V, 2.58 dB) to 11.92 MHz (slow, 0.735 V); typical 8.08 and 8.36 MHz; fast 7.08 and 6.41 MHz |
+
+Between attempts 2 and 3 the fitted zero code at slow and 0.665 V moved from 0.90 to 0.07 LSB, because the late pulse lies within a few hundredths of an LSB of a whole number there and the floor of the register flips. The figure is therefore as uncertain as the fraction of the pulse.
+
+## 3 Fix
+
+The fix lies in the TDC and the logic. An offset delay built from line stages, as finding L11 asks, holds the fraction of both pulses over PVT, and matched late and early paths make the two pulses equal. A zero code of about one LSB and a little dither in lock, or a trim that centres the register between the two pulses, would bring the small-signal gain back to the mean slope.

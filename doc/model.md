@@ -60,6 +60,6 @@ The table gives the figures of the model fitted to the schematic blocks at each 
 | fast | 0.665 | 0.23 | 7.08 | 1.31 | 14.1, 15.6, 15.2 | 0 | 0 | 3.80, 3.58 | 395 |
 | fast | 0.735 | 0.37 | 6.41 | 0.64 | 17.1, 19.5, 16.7 | 0 | 0 | 3.70, 3.83 | 381 |
 
-Every zero code lies well under one LSB, because the offset pulse of one sign floors just above the trimmed register. The dead band of the loop is then narrow, and with the small in-lock noise the loop's gain around zero rises well above the mean slope at most corners and falls below it at slow and 0.665 V. The bandwidth therefore runs from 3.9 to 11.9 MHz against the 4.3 MHz of the linear loop, as review C2 predicted. A rerun at typical and 0.665 V on commit 282fd2c gave the same figures in 529 CPU-s, since CPU time moves with the load of the machine. The bandwidth follows a fraction of an LSB that the eleven conversions near zero resolve to about 0.2 LSB, so it is sensitive to the fit. The ramp's large errors come from the medium bank's binary carries (see the note on the ramp error), the worst of them across 127 to 128 at slow.
+Every zero code lies well under one LSB, because the offset pulse of one sign floors just above the trimmed register. The dead band of the loop is then narrow, and with the small in-lock noise the loop's gain around zero rises well above the mean slope at most corners and falls below it at slow and 0.665 V. The bandwidth therefore runs from 3.9 to 11.9 MHz against the 4.3 MHz of the linear loop, as review C2 predicted. A rerun at typical and 0.665 V on commit 282fd2c gave the same figures in 529 CPU-s, the CPU time moving with the load of the machine. The bandwidth follows a fraction of an LSB that the eleven conversions near zero resolve to about 0.2 LSB, so it is sensitive to the fit. The ramp's large errors come from the medium bank's binary carries (see the note on the ramp error), the worst of them across 127 to 128 at slow.
 
 The run at typical and nominal supply, made by hand with the typical header at 0.70 V on the same commit, characterised the N = 16 band and the TDC at 25 °C (zero code 0.12 LSB, step 2.42 ps). Its phase noise characterisation then stopped at the lock point (coarse 21, medium 126, fine 32) on its own bound, a node whose white noise exceeds what any device can give, so that run printed no `jitter_ps` and failed. No jitter figure and no phase noise plot of a full run exist yet.

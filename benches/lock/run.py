@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from blare import measure, simlog, waveform  # noqa: E402
+from blare import measure, model_loop, simlog, waveform  # noqa: E402
 from blare.dco import bank_levels  # noqa: E402
 from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
 
@@ -432,7 +432,7 @@ def probe(folder, env, codes, gains, offset, pins, vdd):
     raise BenchError(f"the DCO did not come within {FINE_TOLERANCE} fine codes in {PROBE_ATTEMPTS} open-loop starts")
 
 
-def lock_transient_plot(path, errors_ps, lock_flag, title):
+def lock_transient_plot(path, errors_ps, lock_flag, title, model_ps=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -440,6 +440,8 @@ def lock_transient_plot(path, errors_ps, lock_flag, title):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     cycles = np.arange(len(errors_ps))
     axis.plot(cycles, errors_ps, ".-", lw=0.8, ms=3, label="FB - REF at the TDC")
+    if model_ps is not None:
+        axis.plot(cycles, model_ps, "-", lw=0.8, color="0.4", label="model, same step")
     axis.step(cycles, np.where(lock_flag, 1.0, 0.0) * max(5.0, np.nanmax(np.abs(errors_ps))) * 0.25, where="post",
               lw=0.8, label="lock flag")
     axis.axhline(0, color="0.6", lw=0.5)
@@ -515,6 +517,12 @@ def main():
     print(f"residual_ps = {figures.residual:.4f}")
     print(f"static_error_ps = {figures.static:.4f}")
 
+    # the model, fitted from this run's characterisation, on the same step
+    model_ps = 1e12 * np.asarray(model_loop.phase_step_errors(dco, tdc, N_DIVIDE, codes, gains, errors[0],
+                                                              len(errors_ps)))
+    print(f"model_final_error_ps = {model_ps[-1]:.3f}")
+    print(f"model_error_pct = {measure.model_error_pct(model_ps, errors_ps, errors_ps[0]):.2f}")
+
     # supply power over the locked tail only
     if locked:
         window = (ref[-TAIL_CYCLES - 1], ref[-1])
@@ -529,7 +537,8 @@ def main():
     np.savetxt(folder / "lock_errors.csv", np.column_stack([np.arange(len(errors_ps)), errors_ps, flag, classes]),
                delimiter=",", header="cycle,error_ps,lock,class", comments="", fmt=["%d", "%.4f", "%d", "%d"])
     lock_transient_plot(folder / "lock_transient.png", errors_ps, flag,
-                        f"whole transistor loop with co-simulated logic, {env['SIGNOFF_CORNER']}, schematic")
+                        f"whole transistor loop with co-simulated logic, {env['SIGNOFF_CORNER']}, schematic",
+                        model_ps)
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

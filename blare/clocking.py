@@ -15,7 +15,9 @@ from blare.waveform import crossings
 
 PROGRAM_CYCLES = 7
 SWALLOW_MAX = 4
-RESET_STATE = 0b111
+LAST_STATE = 0b111
+WRAP_BITS = 4
+WRAP_MODULUS = 1 << WRAP_BITS
 
 
 def _bits(value):
@@ -60,7 +62,7 @@ def phase_codes(swallow):
     """
     swallow = _swallow(swallow)
     codes = []
-    state = _next_state(RESET_STATE)
+    state = _next_state(LAST_STATE)
     for _ in range(PROGRAM_CYCLES):
         length = 2 + _swallows(state, swallow)
         for phase in range(length):
@@ -68,9 +70,13 @@ def phase_codes(swallow):
             inverted = ~state & 0b111
             codes.append(inverted | ((1 - x) << 3) | (y << 4))
         state = _next_state(state)
-    if state != _next_state(RESET_STATE):
+    if state != _next_state(LAST_STATE):
         raise RuntimeError("program counter does not close after seven cycles")
     return tuple(codes[2:] + codes[:2])
+
+
+# PH while RSTB holds the divider: counter state of cycle 1, X and Y high
+HOLD_CODE = (~_next_state(_next_state(LAST_STATE)) & 0b111) | (1 << 4)
 
 
 def phase_count(code, swallow):
@@ -89,6 +95,35 @@ def phase_code(levels):
     if len(levels) != 5 or any(level not in (0, 1) for level in levels):
         raise ValueError(f"PH needs five levels of 0 or 1, not {levels!r}")
     return sum(level << bit for bit, level in enumerate(levels))
+
+
+def wrap_word(levels):
+    """W word from the four W levels, W0 first, each 0 or 1."""
+    levels = list(levels)
+    if len(levels) != WRAP_BITS or any(level not in (0, 1) for level in levels):
+        raise ValueError(f"W needs {WRAP_BITS} levels of 0 or 1, not {levels!r}")
+    return sum(level << bit for bit, level in enumerate(levels))
+
+
+def cycles_between(earlier, later, swallow):
+    """CK cycles between two captures, each a (PH code, W word) pair.
+
+    The count is ((W2 - W1) mod 16) N + c2 - c1, as the logic forms it. W
+    holds the wraps modulo 16 only, so the count is exact while fewer than
+    16 wraps separate the captures.
+    """
+    words = []
+    for capture in (earlier, later):
+        if not isinstance(capture, (tuple, list)) or len(capture) != 2:
+            raise ValueError(f"a capture is a (PH code, W word) pair, not {capture!r}")
+        code, wrap = capture
+        if isinstance(wrap, (bool, np.bool_)) or not isinstance(wrap, (int, np.integer)):
+            raise ValueError(f"W word must be a whole number, not {wrap!r}")
+        if not 0 <= wrap < WRAP_MODULUS:
+            raise ValueError(f"W word {wrap} is outside 0 to {WRAP_MODULUS - 1}")
+        words.append((phase_count(code, swallow), int(wrap)))
+    (count_a, wrap_a), (count_b, wrap_b) = words
+    return (wrap_b - wrap_a) % WRAP_MODULUS * division_ratio(swallow) + count_b - count_a
 
 
 # ---------------------------------------------------------------------------

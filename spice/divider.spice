@@ -11,7 +11,8 @@
 *   L(j) 2 + S0 [j = 1] + S1 [j = 3 or 6] + S2 [j = 1, 3, 4 or 6]
 *   c    (L(0) + ... + L(k-1) + p - 2) mod N
 *
-* PH4 PH3 = 10 never occurs. The table gives c for every code (PH0 is the LSB).
+* The table gives c for every code (PH0 is the LSB). PH4 PH3 = 10 occurs
+* only while the divider is held, which reads PH = 17.
 *
 *   c      0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16 17
 *   S = 0  1 25  2 26  4 28  5 29  3 27  0 24  7 31
@@ -21,25 +22,46 @@
 *   S = 4  1 25  9  2 26  4 28 12  5 29 13  3 27  0 24  8  7 31
 *
 * TC is high for cycle 0 from the fall of X, so it spans the edge that
-* launches FB. RSTB low holds the counter in k = 6, p = 2 (PH = 8) with TC
-* low. The first CK rising edge that finds RSTB high starts cycle 0, TC rises
-* after the second, and retime launches the first FB on the third.
+* launches FB.
+*
+* W counts divider cycles modulo 16. A flop in div_wrap samples TC on every
+* CK rising edge, so the counter steps on the edge with c = 0 and settles
+* with the program counter. W is latched with PH by the same enable, so the
+* CK cycles between two captures are ((W2 - W1) mod 16) N + c2 - c1.
+*
+* Restart. RSTB low holds the divider in the state of c = 0 (X and Y high,
+* counter state k = 1, TC low). RSTB must rise while REF is low, as the
+* logic releases it on CKR. The divider then stays held until the
+* synchroniser samples REF high on a falling CK edge, and the next rising
+* edge moves it to c = 1. The first FB is launched N - 1 edges later, so
+* with the DCO at N times the reference it leaves on the CK rising edge
+* nearest the next REF edge.
 *
 * The swallow select is decoded from the program counter state, so there is
 * no separate swallow register. The counter's first stages and the swallow
 * select are ratioed against a one-fin pull-up and draw current while low.
 
-.subckt divider CK REF S0 S1 S2 RSTB TC PH0 PH1 PH2 PH3 PH4 VDD VSS
+.subckt divider CK REF S0 S1 S2 RSTB TC PH0 PH1 PH2 PH3 PH4 W0 W1 W2 W3 VDD VSS
 
 * prescaler and program counter
-Xprescaler CK RSTB MCB CKB X YB VDD VSS div_prescaler
-Xcounter   X S0 S1 S2 RSTB Q0 Q1 Q2 MCB TC VDD VSS div_counter
+Xprescaler CK RUN MCB CKB X YB VDD VSS div_prescaler
+Xcounter   X S0 S1 S2 RUN HOLD Q0 Q1 Q2 MCB TC VDD VSS div_counter
 
-* phase capture
-Xsync      REF CKB EN ENB VDD VSS div_sync
-Xlatch0    Q0 EN ENB PH0 VDD VSS div_latch
-Xlatch1    Q1 EN ENB PH1 VDD VSS div_latch
-Xlatch2    Q2 EN ENB PH2 VDD VSS div_latch
-Xlatch3    X  EN ENB PH3 VDD VSS div_latch
-Xlatch4    YB EN ENB PH4 VDD VSS div_latch
+* REF-aligned restart
+Xsync      REF CKB EN ENB EN_WRAP ENB_WRAP REF_SAMPLED_B VDD VSS div_sync
+Xstart     RSTB REF_SAMPLED_B RUN HOLD VDD VSS div_start
+
+* wrap count
+Xwrap      CKB TC WB0 WB1 WB2 WB3 VDD VSS div_wrap
+
+* phase and wrap capture
+Xlatch0    Q0  EN ENB PH0 VDD VSS div_latch
+Xlatch1    Q1  EN ENB PH1 VDD VSS div_latch
+Xlatch2    Q2  EN ENB PH2 VDD VSS div_latch
+Xlatch3    X   EN ENB PH3 VDD VSS div_latch
+Xlatch4    YB  EN ENB PH4 VDD VSS div_latch
+Xlatch5    WB0 EN_WRAP ENB_WRAP W0  VDD VSS div_latch
+Xlatch6    WB1 EN_WRAP ENB_WRAP W1  VDD VSS div_latch
+Xlatch7    WB2 EN_WRAP ENB_WRAP W2  VDD VSS div_latch
+Xlatch8    WB3 EN_WRAP ENB_WRAP W3  VDD VSS div_latch
 .ends divider

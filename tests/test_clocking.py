@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from blare.clocking import (
+    HOLD_CODE,
     cycle_counts,
+    cycles_between,
     division_ratio,
     duty_cycle,
     launch_edges,
@@ -16,6 +18,7 @@ from blare.clocking import (
     phase_count,
     transition_times,
     worst_duty_error,
+    wrap_word,
 )
 
 # Cycle index from PH2..PH0 and phase from PH4 PH3, as the divider header gives them
@@ -50,7 +53,7 @@ def test_codes_match_header_formula(swallow):
 
 
 def test_known_codes():
-    # lock reads 1, the reset state reads 8 and the count before lock reads 31
+    # lock reads 1 and the count before lock reads 31
     for swallow in range(5):
         assert phase_codes(swallow)[0] == 1
         assert phase_codes(swallow)[-1] == 31
@@ -72,6 +75,15 @@ def test_bad_codes_fail():
         division_ratio(True)
 
 
+def test_hold_code():
+    # counter state of cycle 1 (PH2..PH0 = 1) with X high and Y high
+    assert HOLD_CODE == 17
+    for swallow in range(5):
+        assert HOLD_CODE not in phase_codes(swallow)
+    with pytest.raises(ValueError):
+        phase_count(HOLD_CODE, 2)
+
+
 def test_phase_code_levels():
     assert phase_code([1, 0, 0, 0, 1]) == 17
     assert phase_code([0, 0, 0, 1, 0]) == 8
@@ -79,6 +91,53 @@ def test_phase_code_levels():
         phase_code([1, 0, 1])
     with pytest.raises(ValueError):
         phase_code([2, 0, 0, 0, 0])
+
+
+def test_wrap_word_levels():
+    assert wrap_word([1, 0, 0, 0]) == 1
+    assert wrap_word([0, 0, 0, 1]) == 8
+    assert wrap_word([1, 1, 0, 1]) == 11
+    with pytest.raises(ValueError):
+        wrap_word([1, 0, 1])
+    with pytest.raises(ValueError):
+        wrap_word([0, 1, 2, 0])
+
+
+def capture(count, wrap, swallow):
+    return phase_codes(swallow)[count], wrap
+
+
+def test_cycles_between_known_answers():
+    # N = 16: two wraps from count 14 to count 2 is 2 * 16 + 2 - 14
+    assert cycles_between(capture(14, 3, 2), capture(2, 5, 2), 2) == 20
+    # no wrap in between, later count larger
+    assert cycles_between(capture(3, 7, 2), capture(10, 7, 2), 2) == 7
+    # W rolls over from 15 to 0, N = 18
+    assert cycles_between(capture(10, 15, 4), capture(3, 0, 4), 4) == 11
+    # a whole REF period in lock at N = 14
+    assert cycles_between(capture(0, 9, 0), capture(0, 10, 0), 0) == 14
+
+
+def test_cycles_between_order():
+    earlier, later = capture(14, 3, 2), capture(2, 5, 2)
+    assert cycles_between(earlier, later, 2) == 20
+    assert cycles_between(later, earlier, 2) == 14 * 16 + 12
+
+
+def test_cycles_between_bad_input():
+    good = capture(1, 2, 1)
+    with pytest.raises(ValueError):
+        cycles_between((HOLD_CODE, 2), good, 1)
+    with pytest.raises(ValueError):
+        cycles_between(good, (phase_codes(1)[0], 16), 1)
+    with pytest.raises(ValueError):
+        cycles_between(good, (phase_codes(1)[0], -1), 1)
+    with pytest.raises(ValueError):
+        cycles_between(good, (phase_codes(1)[0], True), 1)
+    with pytest.raises(ValueError):
+        cycles_between(good, (phase_codes(1)[0],), 1)
+    with pytest.raises(ValueError):
+        cycles_between(good, good, 5)
 
 
 # ---------------------------------------------------------------------------

@@ -40,7 +40,7 @@ Xs1 0 VDD S1_IN S1 INVx1_ASAP7_75t_R
 Xs2 0 VDD S2_IN S2 INVx1_ASAP7_75t_R
 Xrstb 0 VDD RSTB_IN RSTB INVx1_ASAP7_75t_R
 
-Xdivider CK REF S0 S1 S2 RSTB TC PH0 PH1 PH2 PH3 PH4 VDD_DIV 0 divider
+Xdivider CK REF S0 S1 S2 RSTB TC PH0 PH1 PH2 PH3 PH4 W0 W1 W2 W3 VDD_DIV 0 divider
 Xretime TC CK FB VDD 0 retime
 
 * logic inputs and the TDC feedback input
@@ -49,12 +49,17 @@ Xph1 0 VDD PH1 PH1_LOAD INVx1_ASAP7_75t_R
 Xph2 0 VDD PH2 PH2_LOAD INVx1_ASAP7_75t_R
 Xph3 0 VDD PH3 PH3_LOAD INVx1_ASAP7_75t_R
 Xph4 0 VDD PH4 PH4_LOAD INVx1_ASAP7_75t_R
+Xw0 0 VDD W0 W0_LOAD INVx1_ASAP7_75t_R
+Xw1 0 VDD W1 W1_LOAD INVx1_ASAP7_75t_R
+Xw2 0 VDD W2 W2_LOAD INVx1_ASAP7_75t_R
+Xw3 0 VDD W3 W3_LOAD INVx1_ASAP7_75t_R
 Nfb_p1 FB_LOAD1 FB VDD VDD pmos_lvt l=20n nfin=4
 Nfb_n1 FB_LOAD1 FB 0 0 nmos_lvt l=20n nfin=4
 Nfb_p2 FB_LOAD2 FB VDD VDD pmos_lvt l=20n nfin=4
 Nfb_n2 FB_LOAD2 FB 0 0 nmos_lvt l=20n nfin=4
 
-.save v(CK) v(REF) v(RSTB) v(TC) v(FB) v(PH0) v(PH1) v(PH2) v(PH3) v(PH4) i(Vdivider)
+.save v(CK) v(REF) v(RSTB) v(TC) v(FB) v(PH0) v(PH1) v(PH2) v(PH3) v(PH4) v(W0) v(W1) v(W2) v(W3)
++ i(Vdivider)
 * maximum step a 50th of the clock period, 2.7 ps at 7.3 GHz
 .tran 0.1p @STOP@ 0 @STEP@
 .meas tran divider_current avg i(Vdivider) from=@POWER_FROM@ to=@STOP@
@@ -63,6 +68,7 @@ Nfb_n2 FB_LOAD2 FB 0 0 nmos_lvt l=20n nfin=4
 run
 set numdgt=15
 wrdata @NAME@.txt v(CK) v(REF) v(RSTB) v(TC) v(FB) v(PH0) v(PH1) v(PH2) v(PH3) v(PH4)
++ v(W0) v(W1) v(W2) v(W3)
 echo "clock path bench complete"
 .endc
 .end

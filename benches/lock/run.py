@@ -43,7 +43,7 @@ START_CYCLES      = 4
 PROBE_ATTEMPTS    = 4
 FINE_TOLERANCE    = 1.5
 SECANT_CODES      = 3
-FIRST_REF_AFTER   = 0.3e-9
+FIRST_REF_AFTER   = 0.5e-9
 FREQUENCY_WINDOW  = 6e-9
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
@@ -59,6 +59,7 @@ STARTED  = "blare_cosim: presets "
 F_BITS      = [f"F{i}" for i in range(64)]
 TO_ANALOG   = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + F_BITS + ["S0", "S1", "S2", "RSTB"]
 FROM_ANALOG = ["REFB", "SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"] + [f"PH{i}" for i in range(5)]
+WRAP        = [f"W{i}" for i in range(4)]
 OBSERVED    = (["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)] + [f"FINE{i}" for i in range(7)]
                + ["CLASS0", "CLASS1", "RAIL"])
 
@@ -201,10 +202,13 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_
         "* analog top",
         "XBLARE REF_IN REFB " + " ".join(TO_ANALOG[:-4]),
         "+ S0 S1 S2 RSTB SIGN " + " ".join(f"Q{i}" for i in range(16)) + " LAP0 LAP1 LAP2 DONE",
-        "+ PH0 PH1 PH2 PH3 PH4 OUTP OUTN " + " ".join(SUPPLIES) + " 0 blare",
+        "+ PH0 PH1 PH2 PH3 PH4 " + " ".join(WRAP) + " OUTP OUTN " + " ".join(SUPPLIES) + " 0 blare",
         "",
         "* kit inverters at the logic pins, as measured at this corner",
         *pin_cell_lines(pins, FROM_ANALOG, TO_ANALOG, vdd),
+        "",
+        "* wrap count pins, loaded as the other logic inputs; the wrapper does not read them yet",
+        *[f"CPIN_{name} {name} 0 {pins['inv_input_cap_ff']:.4f}f" for name in WRAP],
         "",
         "* serializer clock pins, as measured at this corner, and 5 fF on each side",
         *serializer_lines(pins),
@@ -212,7 +216,7 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_
         "CLOADN OUTN 0 {5f*cap_scale}",
         "",
         "* wire on the nets of this level",
-        *[f"CW_{net} {net} 0 {{0.15f*cap_scale}}" for net in ["REF_IN", "OUTP", "OUTN"] + FROM_ANALOG + TO_ANALOG],
+        *[f"CW_{net} {net} 0 {{0.15f*cap_scale}}" for net in ["REF_IN", "OUTP", "OUTN"] + FROM_ANALOG + WRAP + TO_ANALOG],
         "",
         "* co-simulated logic",
         ".model logic_model d_cosim simulation=\"ivlng\" delay=100p",
@@ -391,19 +395,23 @@ def local_gain(history, gain):
 def reference_delay(data, vdd, probe_delay):
     """REF source delay that puts REF edge START_CYCLES + 1, the first that the loop acts on, a phase step ahead of FB.
 
-    REF keeps the same period from its first edge, so the probe's REF phase
-    does not matter, only its buffer delay.
+    The divider restarts on the first REF edge, so FB follows REF. REF is
+    moved by the probe's FB error at that edge less the step. FB near REF
+    leaves REF about half a CK period from the falling edge that samples
+    it, so the move keeps the restart on the same CK edge.
     """
     fb = rising(data, "fb", vdd)
     ref = rising(data, "ref", vdd)
-    if len(ref) < 1:
-        raise BenchError("the open-loop start shows no REF edge at the TDC")
-    buffer_delay = ref[0] - probe_delay
-    lead = (START_CYCLES + 1) * T_REF + PHASE_STEP + buffer_delay
-    usable = fb[fb - lead >= RELEASE + FIRST_REF_AFTER]
-    if len(usable) < 1:
-        raise BenchError(f"the open-loop start shows no FB edge after {(RELEASE + FIRST_REF_AFTER + lead) * 1e9:.2f} ns")
-    return usable[0] - lead, buffer_delay
+    if len(ref) < START_CYCLES + 2:
+        raise BenchError(f"the open-loop start shows {len(ref)} REF edges at the TDC, {START_CYCLES + 2} are needed")
+    target = ref[START_CYCLES + 1]
+    if len(fb) < 1:
+        raise BenchError("the open-loop start shows no FB edge")
+    error = fb[np.argmin(np.abs(fb - target))] - target
+    if abs(error) > T_REF / 8:
+        raise BenchError(f"FB lies {error * 1e12:.0f} ps from REF edge {START_CYCLES + 1} after the restart")
+    print(f"probe_fb_error_ps = {error * 1e12:.3f}")
+    return probe_delay + error - PHASE_STEP, ref[0] - probe_delay
 
 
 def probe(folder, env, codes, gains, offset, pins, vdd):

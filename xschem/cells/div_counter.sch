@@ -184,24 +184,24 @@ C {lab_pin.sym} 1260 1100 0 0 {name=l117 lab=Q2}
 C {lab_pin.sym} 1300 1070 0 1 {name=l118 lab=q2_b}
 C {lab_pin.sym} 1300 1130 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1300 1100 0 1 {name=l120 lab=VSS}
-T {reset only} -60 1370 0 0 0.2 0.2 {}
+T {holds Q0 low while held} -60 1370 0 0 0.2 0.2 {}
 C {blare/pfet.sym} 0 1320 0 0 {name=N31 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -20 1320 0 0 {name=l121 lab=RSTB}
+C {lab_pin.sym} -20 1320 0 0 {name=l121 lab=RUN}
 C {lab_pin.sym} 20 1290 0 1 {name=l122 lab=VDD}
-C {lab_pin.sym} 20 1350 0 1 {name=l123 lab=Q0}
+C {lab_pin.sym} 20 1350 0 1 {name=l123 lab=b0_stage2}
 C {lab_pin.sym} 20 1320 0 1 {name=l124 lab=VDD}
-T {reset only} 260 1370 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 320 1320 0 0 {name=N32 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 300 1320 0 0 {name=l125 lab=RSTB}
-C {lab_pin.sym} 340 1290 0 1 {name=l126 lab=VDD}
-C {lab_pin.sym} 340 1350 0 1 {name=l127 lab=Q1}
-C {lab_pin.sym} 340 1320 0 1 {name=l128 lab=VDD}
-T {reset only} 580 1370 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 640 1320 0 0 {name=N33 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 1320 0 0 {name=l129 lab=RSTB}
-C {lab_pin.sym} 660 1290 0 1 {name=l130 lab=VDD}
-C {lab_pin.sym} 660 1350 0 1 {name=l131 lab=Q2}
-C {lab_pin.sym} 660 1320 0 1 {name=l132 lab=VDD}
+T {keeps the Q0 evaluate path off} 260 1370 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 320 1320 0 0 {name=N32 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 300 1320 0 0 {name=l125 lab=HOLD}
+C {lab_pin.sym} 340 1290 0 1 {name=l126 lab=next0}
+C {lab_pin.sym} 340 1350 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 340 1320 0 1 {name=l128 lab=VSS}
+T {holds Q1 high while held} 580 1370 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 640 1320 0 0 {name=N33 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 1320 0 0 {name=l129 lab=HOLD}
+C {lab_pin.sym} 660 1290 0 1 {name=l130 lab=b1_stage2}
+C {lab_pin.sym} 660 1350 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 660 1320 0 1 {name=l132 lab=VSS}
 T {weak ratioed pull-up} 900 1370 0 0 0.2 0.2 {}
 C {blare/pfet.sym} 960 1320 0 0 {name=N34 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 940 1320 0 0 {name=l133 lab=VSS}
@@ -274,15 +274,22 @@ C {lab_pin.sym} 1260 1760 0 0 {name=l177 lab=Q2}
 C {lab_pin.sym} 1300 1730 0 1 {name=l178 lab=TC}
 C {lab_pin.sym} 1300 1790 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1300 1760 0 1 {name=l180 lab=VSS}
+T {holds Q2 high while held} -60 2030 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 0 1980 0 0 {name=N46 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -20 1980 0 0 {name=l181 lab=HOLD}
+C {lab_pin.sym} 20 1950 0 1 {name=l182 lab=b2_stage2}
+C {lab_pin.sym} 20 2010 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 20 1980 0 1 {name=l184 lab=VSS}
 C {ipin.sym} -500 -200 0 0 {name=p1 lab=X}
 C {ipin.sym} -500 -260 0 0 {name=p2 lab=S0}
 C {ipin.sym} -500 -320 0 0 {name=p3 lab=S1}
 C {ipin.sym} -500 -380 0 0 {name=p4 lab=S2}
-C {ipin.sym} -500 -440 0 0 {name=p5 lab=RSTB}
-C {opin.sym} -500 -500 0 0 {name=p6 lab=Q0}
-C {opin.sym} -500 -560 0 0 {name=p7 lab=Q1}
-C {opin.sym} -500 -620 0 0 {name=p8 lab=Q2}
-C {opin.sym} -500 -680 0 0 {name=p9 lab=MCB}
-C {opin.sym} -500 -740 0 0 {name=p10 lab=TC}
-C {iopin.sym} -500 -800 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -500 -860 0 0 {name=p12 lab=VSS}
+C {ipin.sym} -500 -440 0 0 {name=p5 lab=RUN}
+C {ipin.sym} -500 -500 0 0 {name=p6 lab=HOLD}
+C {opin.sym} -500 -560 0 0 {name=p7 lab=Q0}
+C {opin.sym} -500 -620 0 0 {name=p8 lab=Q1}
+C {opin.sym} -500 -680 0 0 {name=p9 lab=Q2}
+C {opin.sym} -500 -740 0 0 {name=p10 lab=MCB}
+C {opin.sym} -500 -800 0 0 {name=p11 lab=TC}
+C {iopin.sym} -500 -860 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -500 -920 0 0 {name=p13 lab=VSS}

@@ -92,7 +92,7 @@ T {clocks the counter} 1220 490 0 0 0.2 0.2 {}
 C {blare/nfet.sym} 1280 440 0 0 {name=N15 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1260 440 0 0 {name=l57 lab=x_stage2}
 C {lab_pin.sym} 1300 410 0 1 {name=l58 lab=x_down3}
-C {lab_pin.sym} 1300 470 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1300 470 0 1 {name=l59 lab=x_down4}
 C {lab_pin.sym} 1300 440 0 1 {name=l60 lab=VSS}
 T {minimum, light load} -60 710 0 0 0.2 0.2 {}
 C {blare/pfet.sym} 0 660 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
@@ -160,32 +160,32 @@ C {lab_pin.sym} -20 1100 0 0 {name=l101 lab=MCB}
 C {lab_pin.sym} 20 1070 0 1 {name=l102 lab=w_up}
 C {lab_pin.sym} 20 1130 0 1 {name=l103 lab=swallow}
 C {lab_pin.sym} 20 1100 0 1 {name=l104 lab=VDD}
-T {minimum, light load} 260 1150 0 0 0.2 0.2 {}
+T {holds X high while held} 260 1150 0 0 0.2 0.2 {}
 C {blare/pfet.sym} 320 1100 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 300 1100 0 0 {name=l105 lab=RSTB}
+C {lab_pin.sym} 300 1100 0 0 {name=l105 lab=RUN}
 C {lab_pin.sym} 340 1070 0 1 {name=l106 lab=VDD}
-C {lab_pin.sym} 340 1130 0 1 {name=l107 lab=swallow}
+C {lab_pin.sym} 340 1130 0 1 {name=l107 lab=X}
 C {lab_pin.sym} 340 1100 0 1 {name=l108 lab=VDD}
-T {minimum, light load} 580 1150 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 640 1100 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 1100 0 0 {name=l109 lab=RSTB}
-C {lab_pin.sym} 660 1070 0 1 {name=l110 lab=swallow}
-C {lab_pin.sym} 660 1130 0 1 {name=l111 lab=w_down}
+T {3-high stack, wide to keep the X fall} 580 1150 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 640 1100 0 0 {name=N28 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 620 1100 0 0 {name=l109 lab=RUN}
+C {lab_pin.sym} 660 1070 0 1 {name=l110 lab=x_down4}
+C {lab_pin.sym} 660 1130 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 660 1100 0 1 {name=l112 lab=VSS}
 T {minimum, light load} 900 1150 0 0 0.2 0.2 {}
 C {blare/nfet.sym} 960 1100 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 940 1100 0 0 {name=l113 lab=YB}
-C {lab_pin.sym} 980 1070 0 1 {name=l114 lab=w_down}
+C {lab_pin.sym} 980 1070 0 1 {name=l114 lab=swallow}
 C {lab_pin.sym} 980 1130 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 980 1100 0 1 {name=l116 lab=VSS}
 T {minimum, light load} 1220 1150 0 0 0.2 0.2 {}
 C {blare/nfet.sym} 1280 1100 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1260 1100 0 0 {name=l117 lab=MCB}
-C {lab_pin.sym} 1300 1070 0 1 {name=l118 lab=w_down}
+C {lab_pin.sym} 1300 1070 0 1 {name=l118 lab=swallow}
 C {lab_pin.sym} 1300 1130 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1300 1100 0 1 {name=l120 lab=VSS}
 C {ipin.sym} -500 -200 0 0 {name=p1 lab=CK}
-C {ipin.sym} -500 -260 0 0 {name=p2 lab=RSTB}
+C {ipin.sym} -500 -260 0 0 {name=p2 lab=RUN}
 C {ipin.sym} -500 -320 0 0 {name=p3 lab=MCB}
 C {opin.sym} -500 -380 0 0 {name=p4 lab=CKB}
 C {opin.sym} -500 -440 0 0 {name=p5 lab=X}

@@ -26,8 +26,9 @@
 *
 * W counts divider cycles modulo 16. A flop in div_wrap samples TC on every
 * CK rising edge, so the counter steps on the edge with c = 0 and settles
-* with the program counter. W is latched with PH by the same enable, so the
-* CK cycles between two captures are ((W2 - W1) mod 16) N + c2 - c1.
+* with the program counter. The W latches take a copy of the PH enable,
+* buffered in div_sync so that the PH window keeps its timing, so the CK
+* cycles between two captures are ((W2 - W1) mod 16) N + c2 - c1.
 *
 * Restart. RSTB low holds the divider in the state of c = 0 (X and Y high,
 * counter state k = 1, TC low). RSTB must rise while REF is low, as the
@@ -49,7 +50,7 @@ Xcounter   X S0 S1 S2 RUN HOLD Q0 Q1 Q2 MCB TC VDD VSS div_counter
 
 * REF-aligned restart
 Xsync      REF CKB EN ENB EN_WRAP ENB_WRAP REF_SAMPLED_B VDD VSS div_sync
-Xstart     RSTB REF_SAMPLED_B RUN HOLD VDD VSS div_start
+Xstart     RSTB REF REF_SAMPLED_B RUN HOLD VDD VSS div_start
 
 * wrap count
 Xwrap      CKB TC WB0 WB1 WB2 WB3 VDD VSS div_wrap

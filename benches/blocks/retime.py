@@ -11,7 +11,7 @@ from blare import clocking
 from blare.waveform import crossings
 
 TEMPLATE = Path(__file__).with_name("retime.sp")
-CELLS = ["div_prescaler", "div_counter", "div_sync", "div_latch", "retime"]
+CELLS = ["div_prescaler", "div_counter", "div_sync", "div_start", "div_wrap", "div_latch", "retime"]
 VECTORS = ["CK", "D", "FB"]
 
 CLOCK_HZ = {"slow": 7.3e9}
@@ -29,17 +29,22 @@ Rdata DATA_SOURCE D 100"""
 
 DIVIDER_DATA = """Vcontrol CONTROL_IN 0 {{vdd}}
 Vrstb RSTB_IN 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release_end:.6e} 0)
-Vref REF 0 0
+Vref REF_SOURCE 0 pwl(0 0 {start:.6e} 0 {start_end:.6e} {{vdd}})
+Rref REF_SOURCE REF 100
 Xs0 0 VDD CONTROL_IN S0 INVx1_ASAP7_75t_R
 Xs1 0 VDD CONTROL_IN S1 INVx1_ASAP7_75t_R
 Xs2 0 VDD CONTROL_IN S2 INVx1_ASAP7_75t_R
 Xrstb 0 VDD RSTB_IN RSTB INVx1_ASAP7_75t_R
-Xdivider CK REF S0 S1 S2 RSTB D PH0 PH1 PH2 PH3 PH4 VDD 0 divider
+Xdivider CK REF S0 S1 S2 RSTB D PH0 PH1 PH2 PH3 PH4 W0 W1 W2 W3 VDD 0 divider
 Xph0 0 VDD PH0 PH0_LOAD INVx1_ASAP7_75t_R
 Xph1 0 VDD PH1 PH1_LOAD INVx1_ASAP7_75t_R
 Xph2 0 VDD PH2 PH2_LOAD INVx1_ASAP7_75t_R
 Xph3 0 VDD PH3 PH3_LOAD INVx1_ASAP7_75t_R
-Xph4 0 VDD PH4 PH4_LOAD INVx1_ASAP7_75t_R"""
+Xph4 0 VDD PH4 PH4_LOAD INVx1_ASAP7_75t_R
+Xw0 0 VDD W0 W0_LOAD INVx1_ASAP7_75t_R
+Xw1 0 VDD W1 W1_LOAD INVx1_ASAP7_75t_R
+Xw2 0 VDD W2 W2_LOAD INVx1_ASAP7_75t_R
+Xw3 0 VDD W3 W3_LOAD INVx1_ASAP7_75t_R"""
 
 
 def clock_hz(corner):
@@ -112,9 +117,15 @@ class Retime:
                 fall[0] - clock[clocking.launch_edges(clock, fall)[0]])
 
     def divider_delays(self):
-        """Delays from CK to TC with the divider driving D, over two periods."""
+        """Delays from CK to TC with the divider driving D, over two periods.
+
+        The divider stays held after RSTB rises until REF rises, a quarter
+        period after the next clock edge.
+        """
         release = self.edge(3) + 0.2 * self.period
-        data = DIVIDER_DATA.format(release=release, release_end=release + 30e-12)
+        start = self.edge(4) + 0.25 * self.period
+        data = DIVIDER_DATA.format(release=release, release_end=release + 30e-12, start=start,
+                                   start_end=start + 40e-12)
         stop = release + 2.5 * clocking.division_ratio(0) * self.period
         waves = self.simulate("retime_divider", data, stop)
         half = self.env["vdd"] / 2

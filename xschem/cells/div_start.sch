@@ -64,9 +64,22 @@ C {lab_pin.sym} 1260 220 0 0 {name=l37 lab=HOLD}
 C {lab_pin.sym} 1300 190 0 1 {name=l38 lab=RUN}
 C {lab_pin.sym} 1300 250 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1300 220 0 1 {name=l40 lab=VSS}
+T {light REF load} -60 490 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 0 440 0 0 {name=N11 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -20 440 0 0 {name=l41 lab=REF}
+C {lab_pin.sym} 20 410 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 20 470 0 1 {name=l43 lab=clear_up}
+C {lab_pin.sym} 20 440 0 1 {name=l44 lab=VDD}
+T {off in use, isolates the timing node} 260 490 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 320 440 0 0 {name=N12 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 300 440 0 0 {name=l45 lab=RSTB}
+C {lab_pin.sym} 340 410 0 1 {name=l46 lab=clear_up}
+C {lab_pin.sym} 340 470 0 1 {name=l47 lab=REF_SAMPLED_B}
+C {lab_pin.sym} 340 440 0 1 {name=l48 lab=VDD}
 C {ipin.sym} -500 -200 0 0 {name=p1 lab=RSTB}
-C {ipin.sym} -500 -260 0 0 {name=p2 lab=REF_SAMPLED_B}
-C {opin.sym} -500 -320 0 0 {name=p3 lab=RUN}
-C {opin.sym} -500 -380 0 0 {name=p4 lab=HOLD}
-C {iopin.sym} -500 -440 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -500 -500 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -500 -260 0 0 {name=p2 lab=REF}
+C {iopin.sym} -500 -320 0 0 {name=p3 lab=REF_SAMPLED_B}
+C {opin.sym} -500 -380 0 0 {name=p4 lab=RUN}
+C {opin.sym} -500 -440 0 0 {name=p5 lab=HOLD}
+C {iopin.sym} -500 -500 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -500 -560 0 0 {name=p7 lab=VSS}

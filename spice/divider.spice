@@ -26,8 +26,8 @@
 *
 * W counts divider cycles modulo 16. A flop in div_wrap samples TC on every
 * CK rising edge, so the counter steps on the edge with c = 0 and settles
-* with the program counter. The W latches take a copy of the PH enable,
-* buffered in div_sync so that the PH window keeps its timing, so the CK
+* with the program counter. The W latches take a buffered copy of the PH
+* enable from div_sync, which keeps the timing of the PH window. The CK
 * cycles between two captures are ((W2 - W1) mod 16) N + c2 - c1.
 *
 * Restart. RSTB low holds the divider in the state of c = 0 (X and Y high,
@@ -36,7 +36,9 @@
 * synchroniser samples REF high on a falling CK edge, and the next rising
 * edge moves it to c = 1. The first FB is launched N - 1 edges later, so
 * with the DCO at N times the reference it leaves on the CK rising edge
-* nearest the next REF edge.
+* nearest the next REF edge. While the divider is held and REF is low, the
+* synchroniser output is forced to read REF low, so a sample left from
+* before the DCO started cannot release it.
 *
 * The swallow select is decoded from the program counter state, so there is
 * no separate swallow register. The counter's first stages and the swallow

@@ -29,7 +29,7 @@ REFBUF_DELAY = 20e-12
 FIRST_REF_EDGE = 2
 SPARE_CAPTURES = 3
 AMBIGUOUS = 0.15
-CLOCK_FALL = 7.5e-12
+CLOCK_CROSSING = 7.5e-12
 
 # REF offsets from the sampling CK edge, for the capture sweep
 SWEEP_OFFSETS = (-12e-12, -6e-12, 0.0, 6e-12, 12e-12, 18e-12)
@@ -74,7 +74,7 @@ def run_deck(env, name, swallow, period, ref_period, ref_at, release, stop, powe
         "S0_IN": f"{vdd * (1 - (swallow & 1)):.4f}", "S1_IN": f"{vdd * (1 - (swallow >> 1 & 1)):.4f}",
         "S2_IN": f"{vdd * (1 - (swallow >> 2 & 1)):.4f}", "RELEASE": f"{release:.6e}",
         "STOP": f"{stop:.6e}", "STEP": f"{period / POINTS_PER_CYCLE:.4e}",
-        "POWER_FROM": f"{power_from:.6e}", "NAME": name,
+        "POWER_FROM": f"{power_from:.6e}", "NAME": name, "VDD": f"{vdd:.4f}",
     }
     output = clockpath.run(env, name, clockpath.fill(TEMPLATE, values))
     current = clockpath.measures(output, ["divider_current"])["divider_current"]
@@ -233,7 +233,7 @@ def restart_run(env, swallow, frequency, phase, tag):
     vdd = env["vdd"]
 
     # RSTB rises while REF is low, as it does on a CKR edge
-    ref_at = (RESTART_EDGE + phase) * period + CLOCK_FALL
+    ref_at = (RESTART_EDGE + phase) * period + CLOCK_CROSSING
     release = 2 * period
     stop = ref_at + ref_period + 2.5 * period
     waves, _ = run_deck(env, f"divider_restart_{tag}", swallow, period, ref_period, ref_at, release, stop, release)
@@ -277,7 +277,7 @@ def capture_sweep(env, frequency):
     vdd = env["vdd"]
     worst, mixed = 0.0, 0
     for step, offset in enumerate(SWEEP_OFFSETS):
-        ref_at = SWEEP_EDGE * period + CLOCK_FALL
+        ref_at = SWEEP_EDGE * period + CLOCK_CROSSING
         ref_period = (ratio - 0.5) * period + offset
         release = ref_at - 5 * period
         stop = ref_at + ref_period + LOGIC_SAMPLE + 0.1e-9
@@ -327,7 +327,8 @@ def bench():
         "wrap_errors": sum(r["wrap_errors"] for r in results.values()),
         "elapsed_errors": sum(r["elapsed_errors"] for r in results.values()),
         "held_ph_code": worst([r["held_code"] for r in results.values()], clocking.HOLD_CODE),
-        "restart_latency_error_edges": worst([r["latency"] - clocking.division_ratio(s) for s, r in results.items()], 0),
+        "restart_latency_error_edges": worst([r["latency"] - clocking.division_ratio(s)
+                                              for s, r in results.items()], 0),
         "power_uw": max(powers) * 1e6,
     })
     failures = [f"ratio_s{s}" for s in results if results[s]["count"] != clocking.division_ratio(s)]

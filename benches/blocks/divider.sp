@@ -41,6 +41,10 @@ Xs2 0 VDD S2_IN S2 INVx1_ASAP7_75t_R
 Xrstb 0 VDD RSTB_IN RSTB INVx1_ASAP7_75t_R
 
 Xdivider CK REF S0 S1 S2 RSTB TC PH0 PH1 PH2 PH3 PH4 W0 W1 W2 W3 VDD_DIV 0 divider
+
+* Every run starts with RSTB low. The operating point failed at typical
+* without a start from the held state, so that state is given here.
+.nodeset v(xdivider.hold)=@VDD@ v(xdivider.run)=0 v(xdivider.x)=@VDD@ v(xdivider.yb)=0
 Xretime TC CK FB VDD 0 retime
 
 * logic inputs and the TDC feedback input

@@ -36,6 +36,7 @@ Xs1 0 VDD CONTROL_IN S1 INVx1_ASAP7_75t_R
 Xs2 0 VDD CONTROL_IN S2 INVx1_ASAP7_75t_R
 Xrstb 0 VDD RSTB_IN RSTB INVx1_ASAP7_75t_R
 Xdivider CK REF S0 S1 S2 RSTB D PH0 PH1 PH2 PH3 PH4 W0 W1 W2 W3 VDD 0 divider
+.nodeset v(xdivider.hold)={vdd:.4f} v(xdivider.run)=0 v(xdivider.x)={vdd:.4f} v(xdivider.yb)=0
 Xph0 0 VDD PH0 PH0_LOAD INVx1_ASAP7_75t_R
 Xph1 0 VDD PH1 PH1_LOAD INVx1_ASAP7_75t_R
 Xph2 0 VDD PH2 PH2_LOAD INVx1_ASAP7_75t_R
@@ -125,7 +126,7 @@ class Retime:
         release = self.edge(3) + 0.2 * self.period
         start = self.edge(4) + 0.25 * self.period
         data = DIVIDER_DATA.format(release=release, release_end=release + 30e-12, start=start,
-                                   start_end=start + 40e-12)
+                                   start_end=start + 40e-12, vdd=self.env["vdd"])
         stop = release + 2.5 * clocking.division_ratio(0) * self.period
         waves = self.simulate("retime_divider", data, stop)
         half = self.env["vdd"] / 2

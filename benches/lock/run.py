@@ -216,7 +216,8 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_
         "CLOADN OUTN 0 {5f*cap_scale}",
         "",
         "* wire on the nets of this level",
-        *[f"CW_{net} {net} 0 {{0.15f*cap_scale}}" for net in ["REF_IN", "OUTP", "OUTN"] + FROM_ANALOG + WRAP + TO_ANALOG],
+        *[f"CW_{net} {net} 0 {{0.15f*cap_scale}}"
+          for net in ["REF_IN", "OUTP", "OUTN"] + FROM_ANALOG + WRAP + TO_ANALOG],
         "",
         "* co-simulated logic",
         ".model logic_model d_cosim simulation=\"ivlng\" delay=100p",

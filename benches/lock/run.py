@@ -399,7 +399,9 @@ def reference_delay(data, vdd, probe_delay):
     The divider restarts on the first REF edge, so FB follows REF. REF is
     moved by the probe's FB error at that edge less the step. FB near REF
     leaves REF about half a CK period from the falling edge that samples
-    it, so the move keeps the restart on the same CK edge.
+    it, so the move keeps the restart on the same CK edge. The probe's REF
+    comes 0.5 ns after the release, so that REF still follows RSTB when it
+    moves up to half a CK period earlier.
     """
     fb = rising(data, "fb", vdd)
     ref = rising(data, "ref", vdd)

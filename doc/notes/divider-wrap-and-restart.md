@@ -18,7 +18,7 @@ The counter's second-stage nodes were chosen for the hold because, with X high, 
 
 ## 3 Runs
 
-Every figure below comes from schematics with wire estimates. The divider bench (`benches/blocks/divider.py --corner CORNER`) ran once at each corner on the circuit of commit 8d28673, at 7.3 GHz at slow and 6.2 GHz at typical and fast. The deck of the typical run also gave the operating point the held state as its start (.nodeset), which the slow and fast runs did without. The table gives the figures of the three runs.
+Every figure below comes from schematics with wire estimates. The divider bench (`benches/blocks/divider.py --corner CORNER`) ran once at each corner on the circuit of commit 8d28673, at 7.3 GHz at slow and 6.2 GHz at typical and fast. The decks of the typical and fast runs also gave the operating point the held state as its start (.nodeset), which the slow run did without. Fast ran both ways with the same figures. The table gives the figures of the three runs.
 
 | Figure | Slow | Typical | Fast |
 |---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from schematics with wire estimates. The divider bench 
 | Sweep captures with PH and W apart | 0 | 0 | 0 |
 | Worst level from a rail 1.6 ns after REF | 21 mV | 39 mV | 47 mV |
 | Power, S = 4 | 52.1 µW | 66.6 µW | 96.5 µW |
-| Bench CPU time | 1,514 s | 1,357 s | 1,542 s |
+| Bench CPU time | 1,514 s | 1,357 s | 1,929 s |
 
 The restart runs put REF at 0, 0.3, 0.5 and 0.8 of a CK period after a rising edge, with the clock at N times 312.5 MHz for N = 16 and 18, and at slow also at 7.3 GHz for N = 18. The first FB edge then lies between −0.41 and +0.33 CK periods from REF, which is the rounding to the nearest CK edge plus about 18 ps of retime delay. The worst levels at typical and fast are W outputs that sit above VDD and PH outputs below ground after the latches close, not partial levels. The design before this change read 46 mV at fast in the same bench.
 

@@ -300,3 +300,95 @@ def average_power(t, v, i, t_start, t_stop, branch_current=True):
     window_t = np.concatenate(([t_start], t[inside], [t_stop]))
     window_power = np.concatenate(([np.interp(t_start, t, power)], power[inside], [np.interp(t_stop, t, power)]))
     return float(np.trapezoid(window_power, window_t) / (t_stop - t_start))
+
+
+# ---------------------------------------------------------------------------
+# Cycle count, correction sign and reference spur
+# ---------------------------------------------------------------------------
+
+class CountCheck(NamedTuple):
+    held: bool
+    worst: int
+
+
+def count_check(counts, expected):
+    """Whether every reference cycle holds the expected number of oscillator cycles.
+
+    worst is the count furthest from expected, the first of them on a tie.
+    """
+    counts = _integer_codes(_cycle_sequence(counts, "cycle counts"))
+    expected = _count(expected, "expected count", 1)
+    worst = int(counts[np.argmax(np.abs(counts - expected))])
+    return CountCheck(held=bool(np.all(counts == expected)), worst=worst)
+
+
+class CorrectionSign(NamedTuple):
+    code_moves: float
+    shrink: float
+    correct: bool
+
+
+def correction_sign(errors, codes, shrink_bound=0.8, final_cycles=3):
+    """Whether the loop drives its codes against the first phase error and the error shrinks.
+
+    errors are FB - REF, one a reference cycle, so a positive first error
+    is a late feedback edge and must raise the oscillator code. code_moves
+    is the mean code after the first cycle less the first code, in the
+    direction that corrects the first error. shrink is the largest magnitude
+    of the last final_cycles errors over that of the first. The correction
+    is right when code_moves is positive and shrink is below shrink_bound.
+    """
+    errors = _finite_vector(errors, "errors")
+    codes = _finite_vector(codes, "codes")
+    if len(codes) != len(errors):
+        raise ValueError(f"{len(errors)} errors but {len(codes)} codes")
+    final_cycles = _count(final_cycles, "final_cycles", 1, len(errors) - 1)
+    shrink_bound = _positive(shrink_bound, "shrink_bound")
+    if errors[0] == 0:
+        raise ValueError("the first error is zero, so no sign can be judged")
+    direction = np.sign(errors[0])
+    code_moves = float(direction * (codes[1:].mean() - codes[0]))
+    shrink = float(np.max(np.abs(errors[-final_cycles:])) / abs(errors[0]))
+    correct = code_moves > 0 and shrink < shrink_bound
+    return CorrectionSign(code_moves=code_moves, shrink=shrink, correct=bool(correct))
+
+
+class ReferenceSpur(NamedTuple):
+    spur_dbc: float
+    phase_peak_rad: float
+    tie_peak_s: float
+    period_s: float
+
+
+def reference_spur(edges, reference_hz, whole_tolerance=0.05):
+    """Reference-rate spur of a clock from its rising edges.
+
+    The edge times are fitted by least squares to an ideal clock (a line
+    against the edge index) plus a sinusoid at the reference rate, so a
+    constant frequency offset and phase give no TIE and the line takes
+    nothing from the sinusoid. The edges must span a whole number of
+    reference cycles, within whole_tolerance of a cycle, counting one period
+    past the last edge. The peak phase deviation phi of the sinusoid sets the
+    spur of a narrowband phase modulation, 20 log10(phi / 2) dBc.
+    """
+    edges = _increasing_vector(edges, "edges")
+    reference_hz = _positive(reference_hz, "reference frequency")
+    if len(edges) < 8:
+        raise ValueError(f"{len(edges)} edges are too few for a spur")
+    index = np.arange(len(edges))
+    slope = np.polyfit(index, edges, 1)[0]
+
+    # window of whole reference cycles, one edge period past the last edge
+    span = len(edges) * slope * reference_hz
+    cycles = int(round(span))
+    if cycles < 1 or abs(span - cycles) > whole_tolerance:
+        raise ValueError(f"the edges span {span:.3f} reference cycles, not a whole number")
+
+    angle = 2 * np.pi * cycles * index / len(edges)
+    basis = np.column_stack([np.ones(len(edges)), index, np.cos(angle), np.sin(angle)])
+    (_, slope, cosine, sine), *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    tie_peak = float(np.hypot(cosine, sine))
+    phase_peak = 2 * np.pi * tie_peak / slope
+    spur = 20 * np.log10(phase_peak / 2) if phase_peak > 0 else -np.inf
+    return ReferenceSpur(spur_dbc=float(spur), phase_peak_rad=float(phase_peak), tie_peak_s=tie_peak,
+                         period_s=float(slope))

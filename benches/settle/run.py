@@ -51,6 +51,10 @@ PH_DELAY        = 20e-12
 RESET_FIRST_TC  = 2
 RESET_FIRST_FB  = 3
 
+# The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
+# 48 cycles leave margin while keeping the run inside its CPU budget.
+RUN_CYCLES      = 48
+
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
 TDC_OUT  = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
 PH_BITS  = [f"PH{i}" for i in range(5)]
@@ -299,7 +303,7 @@ def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop)
 # ---------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description="Blare loop settling with behavioural oscillator and divider")
-    parser.add_argument("--cycles", type=int, default=lock.LOCK_RUN_CYCLES, help="reference cycles of the run")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles of the run")
     args = parser.parse_args()
     if args.cycles < lock.TAIL_CYCLES + lock.HELD_CYCLES:
         raise BenchError(f"{args.cycles} cycles are too few for the lock figures")

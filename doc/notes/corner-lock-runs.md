@@ -1,0 +1,36 @@
+# Lock at every corner
+
+A whole transistor loop that settles from its phase step takes about 200 ns, which costs 18 to 27 CPU-minutes at typical and more at slow. Two shorter runs therefore show lock at every corner. The settle bench runs the loop from preset codes with a behavioural oscillator and divider, fitted to their block benches at the corner, until it has settled and held lock. The inlock bench runs ten reference cycles of the whole transistor deck from lock. Each bench characterises its own corner in its own run folder and shares no result with another bench.
+
+## 1 Settle bench
+
+The settle deck keeps refbuf, tdc_reset, the TDC and retime on transistors, with the logic co-simulated through d_cosim as in the lock deck. The oscillator's real loads stay on transistors as well: retime's clock input, ckload and the output buffer with the serializer's clock pins. The logic's pins carry the kit inverter loads and drives that benches/lock/pin_loads.py measures at the corner, and every bank, enable and select input carries the measured gate load of one fine switch.
+
+### 1.1 Oscillator
+
+The oscillator turns the levels of the fine and medium bank inputs into a frequency. The fine code is the sum of the 64 fine inputs and the medium code their binary weight, each read as its voltage over the supply, so a bank input in transition moves the frequency smoothly. The frequency is
+
+f = f0 + K·(fine − fine0) + K·r·(medium − medium0),
+
+where fine0, medium0 and f0 are the codes that `benches/dco/run.py --find 5e9` returns at the corner and the frequency that it measured there, K is its fine gain and r its medium step in fine codes. The coarse code is not modelled, so the bench fails if the logic moves it. The phase is integrated on a capacitor against f0·t, so that the integrated node holds only a few cycles and keeps its precision, and it stands still while EN is low. Each output is vdd/2·(1 ± tanh(3·sin 2πφ)) behind 500 Ω. The 20 to 80 % edge at the source is 7.4 % of the period, about 15 ps at 5 GHz.
+
+### 1.2 Divider
+
+The divider is a Verilog model, compiled with Verilator and co-simulated as a second d_cosim instance. It counts the rising edges of CKP from the same reset state as the transistor divider, so TC rises after the second released edge and retime launches the first FB on the third. TC rises and falls with the delays from the clock edge that the divider's block bench (`benches/blocks/divider.py --swallow 2`) measures at the corner, and it leaves the model on a ramp with the same 20 to 80 % edge behind 100 Ω. PH is captured on the first falling clock edge after REF, with the code map of the transistor divider (blare.clocking.phase_codes).
+
+### 1.3 Run and figures
+
+The bench runs the DCO code search, the TDC gain ramp and the pin loads two cores at a time, then the divider's block bench at N = 16. It sets the fine code preset to the fraction that gives 5.0 GHz, runs one open-loop start to place REF 20 ps ahead of FB on the first edge that the loop acts on, and runs 56 reference cycles with the loop closed. It judges lock exactly as the lock bench does: the lock flag set and held, no slip, no loss-of-lock flag, every error of the 32-cycle tail within 10 ps of its mean, and a residual of 15 ps at most.
+
+## 2 Inlock bench
+
+The inlock bench builds and starts the whole transistor deck exactly as the lock bench does, with the same characterisation and open-loop starts, and runs ten reference cycles after the loop closes with a phase error of about 20 ps. The table gives its figures.
+
+| Figure | Rule |
+|---|---|
+| count_ok | the CKP rising edges between successive FB edges number exactly 16 in each of the ten cycles, with no slip |
+| sign_ok | the mean fine code after the first cycle moves from the first in the direction that corrects the first error, and the largest error of the last three cycles is below 0.8 of the first |
+| spur_dbc | the CKP rising edges of the ten cycles (160 edges) are fitted by least squares to an ideal clock plus a sinusoid at 312.5 MHz, and the sinusoid's peak phase deviation φ gives 20·log10(φ/2) dBc |
+| analog_area_um2 | fins, capacitors and wire of the blare top cell, by the rule stated in the bench |
+
+A medium carry within the ten cycles would move the fine code by r and confuse the sign figure. None occurred in the runs below.

@@ -37,6 +37,7 @@ RESIDUAL_BOUND_PS = 15.0
 SETTLE_BOUND_PS   = 10.0
 MAX_STEP          = 3e-12
 RETRY_STEP        = 2.5e-12
+LAST_STEP         = 2e-12
 RAMP              = 0.2e-9
 RELEASE           = 0.6e-9
 START_CYCLES      = 4
@@ -304,17 +305,19 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     deck = folder / f"{name}.sp"
 
     # A step that collapses near a metastable arbiter decision is rare and
-    # depends on the exact time points, so one rerun with a shorter step
-    # is tried before the run counts as failed.
-    for step in (MAX_STEP, RETRY_STEP):
+    # depends on the exact time points, so reruns with shorter steps are
+    # tried before the run counts as failed. At fast a start of the deck
+    # needed the 2 ps step.
+    steps = (MAX_STEP, RETRY_STEP, LAST_STEP)
+    for step, shorter in zip(steps, steps[1:] + (None,)):
         write_deck(deck, env, presets, pins, ref_delay, stop, start_state, step)
         try:
             run_ngspice(deck, folder, stop, started=STARTED)
             break
         except BenchError as error:
-            if step == RETRY_STEP or "Timestep too small" not in str(error):
+            if shorter is None or "Timestep too small" not in str(error):
                 raise
-            print(f"lock bench: {deck.name} stopped on a short step, rerun with a {RETRY_STEP * 1e12:g} ps step",
+            print(f"lock bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
                   file=sys.stderr)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
 

@@ -285,16 +285,17 @@ def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop)
         raise BenchError(f"{logic} is missing; run make logic")
     lock.shutil.copy(logic, folder / logic.name)
     deck = folder / f"{name}.sp"
-    for step in (lock.MAX_STEP, lock.RETRY_STEP):
+    steps = (lock.MAX_STEP, lock.RETRY_STEP, lock.LAST_STEP)
+    for step, shorter in zip(steps, steps[1:] + (None,)):
         write_deck(deck, env, presets, pins, dco, point, fit, ref_delay, stop, step)
         try:
             lock.run_ngspice(deck, folder, stop, started=STARTED)
             break
         except BenchError as error:
-            if step == lock.RETRY_STEP or "Timestep too small" not in str(error):
+            if shorter is None or "Timestep too small" not in str(error):
                 raise
-            print(f"settle bench: {deck.name} stopped on a short step, rerun with a {lock.RETRY_STEP * 1e12:g} ps "
-                  "step", file=sys.stderr)
+            print(f"settle bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
+                  file=sys.stderr)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
 
 

@@ -296,6 +296,12 @@ def dco_initial_state(folder, env, codes):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
+# The simulated ring runs about 0.07 % faster at a 2 ps step than at 2.5 ps,
+# so once a run needs a shorter step every later run of the bench keeps it,
+# and the fine code trimmed in the open-loop starts holds in the closed loop.
+step_in_use = MAX_STEP
+
+
 def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     logic = ROOT / "build/logic/blare_cosim.vvp"
     if not logic.exists():
@@ -308,11 +314,13 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     # depends on the exact time points, so reruns with shorter steps are
     # tried before the run counts as failed. At fast a start of the deck
     # needed the 2 ps step.
-    steps = (MAX_STEP, RETRY_STEP, LAST_STEP)
-    for step, shorter in zip(steps, steps[1:] + (None,)):
+    global step_in_use
+    steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
+    for step, shorter in zip(steps, steps[1:] + [None]):
         write_deck(deck, env, presets, pins, ref_delay, stop, start_state, step)
         try:
             run_ngspice(deck, folder, stop, started=STARTED)
+            step_in_use = step
             break
         except BenchError as error:
             if shorter is None or "Timestep too small" not in str(error):

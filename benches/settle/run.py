@@ -275,6 +275,10 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
     path.write_text("\n".join(lines) + "\n")
 
 
+# A run that needed a shorter step keeps it for the closed loop, so that
+# the REF placement of the open-loop start holds.
+step_in_use = lock.MAX_STEP
+
 VECTORS = (["ref", "fb", "ckp", "lock", "lol"] + [f"code{i}" for i in range(8)] + [f"fine{i}" for i in range(7)]
            + ["class0", "class1", "frequency", "medium_code"] + [f"c{i}" for i in range(5)])
 
@@ -285,11 +289,13 @@ def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop)
         raise BenchError(f"{logic} is missing; run make logic")
     lock.shutil.copy(logic, folder / logic.name)
     deck = folder / f"{name}.sp"
-    steps = (lock.MAX_STEP, lock.RETRY_STEP, lock.LAST_STEP)
-    for step, shorter in zip(steps, steps[1:] + (None,)):
+    global step_in_use
+    steps = [step for step in (lock.MAX_STEP, lock.RETRY_STEP, lock.LAST_STEP) if step <= step_in_use]
+    for step, shorter in zip(steps, steps[1:] + [None]):
         write_deck(deck, env, presets, pins, dco, point, fit, ref_delay, stop, step)
         try:
             lock.run_ngspice(deck, folder, stop, started=STARTED)
+            step_in_use = step
             break
         except BenchError as error:
             if shorter is None or "Timestep too small" not in str(error):

@@ -4,4 +4,15 @@ The first inlock run at fast (ff, 0.735 V, −40 °C) stopped in its third open-
 
 The same deck was then run by hand to 7 ns in two ways. Trapezoidal integration at 2.5 ps stopped at 1.57 ns. Gear integration at 2 ps ran through 7 ns in 65 CPU-s.
 
-The whole-loop deck now tries a third step of 2 ps after 3 ps and 2.5 ps, with a line on stderr at each rerun, in the lock, inlock and settle benches alike. A run that passes at 3 ps is unchanged, so the lock bench keeps its figures at typical. The cause of the collapse at fast is not yet known.
+The whole-loop deck therefore tries a third step of 2 ps after 3 ps and 2.5 ps, with a line on stderr at each rerun. A run that passes at 3 ps is unchanged, so the lock bench keeps its figures at typical.
+
+The second inlock run at fast then failed in another way. Its four open-loop starts ran at 3, 2.5, 2 and 2.5 ps and never came within 1.5 fine codes of 5 GHz. The table gives the starts.
+
+| Start | Step | Medium, fine | DCO |
+|---|---|---|---|
+| probe0 | 3 ps | 122, 36 | 4.990135 GHz |
+| probe1 | 2.5 ps | 123, 39 | 5.003646 GHz |
+| probe2 | 2 ps | 123, 29 | 5.003182 GHz |
+| probe3 | 2.5 ps | 123, 21 | 4.996810 GHz |
+
+The two starts at 2.5 ps are 6.84 MHz apart for 18 codes, which is the fine gain of 0.38 MHz a code. The start at 2 ps reads 3.3 MHz (0.07 %, about 9 fine codes) above the line through them, so the simulated ring frequency moves with the step, and a trim made at one step does not hold at another. A run that needs a shorter step now keeps it for every later run of the same bench, and the inlock bench takes 2 ps from the start at ff. The settle bench keeps the step too, although its behavioural oscillator does not depend on it. The cause of the collapse at fast is not known.

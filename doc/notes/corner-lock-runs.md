@@ -34,3 +34,40 @@ The inlock bench builds and starts the whole transistor deck exactly as the lock
 | analog_area_um2 | fins, capacitors and wire of the blare top cell, by the rule stated in the bench |
 
 A medium carry within the ten cycles would move the fine code by r and confuse the sign figure. None occurred in the runs below.
+
+## 3 Runs
+
+Every figure below comes from schematics (leaf cells from xschem with estimated wire loads), each from one run of `signoff sim signoff/blare.toml BENCH --corner X` on this branch. The settle run at typical ran 56 reference cycles, before the run was cut to 48 cycles. The table gives the settle figures.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| fit_frequency_ghz at the preset codes | 4.99993 | 5.00019 | 4.99987 |
+| fit_kdco_fine_mhz | 0.7284 | 1.3398 | 0.3837 |
+| fit_r_fine_per_medium | 21.75 | 21.07 | 22.74 |
+| fit_tc_rise_delay_ps, fit_tc_fall_delay_ps | 24.0, 49.7 | 29.9, 68.0 | 19.6, 37.3 |
+| phase_step_ps | 20.07 | 20.05 | 18.65 |
+| settle_cycle | 6 | 6 | 7 |
+| lock_set_cycle | 26 | 23 | 27 |
+| residual_ps | 0.44 | 3.06 | 22.74ESIDUAL |
+| static_error_ps | 6.12 | 7.70 | 4.01 |
+| locked | 1 | 1 | 1 |
+| cpu_s | 1157 | 701 | 1155 |
+
+At typical and slow the error falls from 20 ps to about 6 ps and then drifts slowly inside the zero code of the TDC, because the oscillator runs at the integer fine code below the fractional preset, about 75 kHz low at typical. The loop corrects the drift only when the error leaves the zero code, as at cycle 43 of the typical run. At fast the closed loop stopped on a short step at 3 ps and ran again at 2.5 ps, which took most of the margin of its 20 CPU-minute budget.
+
+The table gives the inlock figures. The error and the fine code are those of the first and of the tenth cycle after the loop closes.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| error, first and tenth cycle (ps) | 20.13, 11.85 | 24.63, 8.23 | 20.06, 11.94 |
+| fine code, first and tenth cycle | 41, 43 | 36, 37 | 43, 46 |
+| count_ok | 1 | 1 | 1 |
+| code_moves | 2.30 | 1.80 | 4.20 |
+| error_shrink | 0.670 | 0.494 | 0.677 |
+| sign_ok | 1 | 1 | 1 |
+| spur_tie_peak_ps | 0.040 | 0.080 | 0.040 |
+| spur_dbc | −64.1 | −58.0 | −64.0 |
+| analog_area_um2 | 1577 | 1577 | 1577 |
+| cpu_s | 771 | 843 | 955 |
+
+The ten cycles hold no slip and no medium carry at any corner. No model error is printed, because the model is not built yet. The run at fast took every transient at the 2 ps step (doc/notes/inlock-fast-time-step.md), so it exceeds the inlock budget of 15 CPU-minutes by 55 CPU-s. The earlier fast runs that failed are recorded in the same note.

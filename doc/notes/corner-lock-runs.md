@@ -48,12 +48,12 @@ Every figure below comes from schematics (leaf cells from xschem with estimated 
 | phase_step_ps | 20.07 | 20.05 | 18.65 |
 | settle_cycle | 6 | 6 | 7 |
 | lock_set_cycle | 26 | 23 | 27 |
-| residual_ps | 1.66 | 3.06 | 22.74ESIDUAL |
+| residual_ps | 1.66 | 3.06 | 2.90 |
 | static_error_ps | 6.24 | 7.70 | 4.01 |
 | locked | 1 | 1 | 1 |
 | cpu_s | 990 | 701 | 1155 |
 
-At typical and slow the error falls from 20 ps to about 6 ps and then drifts slowly inside the zero code of the TDC, because the oscillator runs at the integer fine code below the fractional preset, about 75 kHz low at typical. The loop corrects the drift only when the error leaves the zero code, as near cycle 43 at typical. At fast the closed loop stopped on a short step at 3 ps and ran again at 2.5 ps, which took most of the margin of its 20 CPU-minute budget.
+At typical and slow the error falls from 20 ps to about 6 ps and then drifts slowly inside the zero code of the TDC, because the oscillator runs at the integer fine code below the fractional preset, about 75 kHz low at typical. The loop corrects the drift only when the error leaves the zero code. At fast the closed loop stopped on a short step at 3 ps and ran again at 2.5 ps, which took most of the margin of its 20 CPU-minute budget.
 
 The table gives the inlock figures. The error and the fine code are those of the first and of the tenth cycle after the loop closes.
 

@@ -22,13 +22,13 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The band search counted FB over 32 reference cycles, so one count is 3.1 % of frequency. The search can end 13 medium steps off and the TDC saturates before the gains are measured.
      - The divider reports PH, its DCO-cycle count captured at the first CKV edge after each REF edge, so a 32-cycle window resolves 1/(32 N).
      - Sequencer case at N = 14 and 18 with slow and fast model parameters, rows lock_time.
-     - open (sequencer)
+     - fixed: the sequencer measures frequency from PH and the divider's wrap count over 32-cycle windows; cocotb cases at N = 14 to 18 and the logic bench's cold starts with the plants fitted at typical, slow and fast end within one medium step; row lock_time met in the model at every corner and supply end (results record)
    * - R2
      - critical
      - After the search the divider phase is arbitrary, so most cold starts see no in-range code and the gain g cannot be measured.
      - The divider restarts from a REF-retimed strobe, the loop closes at a low default gain, and g and r are measured in closed loop.
      - Sequencer case with 16 seeded divider phases, rows bandwidth and lock_time.
-     - open (sequencer)
+     - fixed: the divider restarts from a REF-retimed strobe, its first FB within 0.41 DCO periods of REF at every corner (doc/notes/divider-wrap-and-restart.md); cocotb case with 16 seeded divider phases; row lock_time met
    * - R3
      - critical
      - A recirculating pulse longer than its lap latches the ring, so only about 46 of 128 codes could convert.
@@ -46,19 +46,19 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - A medium bank of +-15 % cannot follow the temperature drift, so the loop slips near 103 C at ff, N = 14.
      - 8-bit medium bank spanning at least +-20 % at the largest capacitance, search keeps the better of coarse codes c and c + 1.
      - Rows ramp_slips, ramp_lol and ramp_phase_error at both supply ends.
-     - open (model)
+     - run: the ramp rows run in the model at both supply ends of every corner; ramp_phase_error and ramp_lol are missed at the binary medium bank's carries (pending, doc/notes/model-ramp-medium-carry.md)
    * - R6
      - major
      - Fixed medium capacitors span far more at slow, so r can reach 52 and each carry bounces back.
      - The fine bank spans at least 2.5 medium steps at every corner, r stays between about 18 and 26 and is re-estimated after each carry.
      - Row ramp_phase_error at slow, model test of a carry with a 10 % error in r. The dco bench prints r at every corner.
-     - open (model)
+     - partly fixed: r is re-estimated after every carry (logic cases with r 10 % low and high); ramp_phase_error is missed at slow, where the binary medium steps differ by more than r's 5 % budget (pending)
    * - R7
      - major
      - Kp g = 0.1 with the 1.5-cycle latency gives 7.9 MHz and 1.5 dB peaking, at the edge of the limit.
      - Kp g = 0.07 and Ki g = (Kp g)^2/6.
      - Rows bandwidth and peaking, model test against the analytic response. The lock bench sets its gains by this rule.
-     - open (model)
+     - fixed in the logic and the model: the gains follow the rule from the measured g; the model's tests compare its bandwidth and peaking with the analytic response; the bandwidth and peaking rows are run in the model and missed at some corners because of the zero-code width (C2, pending)
    * - R8
      - major
      - In a sign-magnitude TDC the zero code is two LSB wide, so its DNL is +1 before mismatch.
@@ -76,25 +76,25 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - At slow with N = 18 the medium binary search tries code 192 and drives the DCO to 8 or 9 GHz, beyond the divider's 7.3 GHz. The divider drops edges, the count reads low and the search climbs to 255.
      - The medium search is limited to 32 codes either side of mid, which covers a coarse step and stays under 7 GHz. The model's divider must miscount above its simulated limit.
      - Sequencer case at slow, N = 18, with a model divider limit.
-     - open (sequencer)
+     - fixed: the medium search stays within 32 codes of mid and the coarse search climbs from code 0, so no trial passes the divider's limit; cocotb case with a plant divider that miscounts above 7.3 GHz
    * - S2
      - major
      - The offset register is subtracted before the sign, so a register error gives a dead band whose sign imbalance points either way. A trim steered by sign balance runs away in one of the two cases without a loss-of-lock flag.
      - The register is set from the smallest raw code seen while the phase is swept through zero, regardless of sign. The model's TDC curve gets a temperature axis.
      - Offset-trim case in the logic bench and ramp rows with a temperature-dependent TDC curve.
-     - open (offset trim)
+     - fixed in the logic: the register is set from the smallest raw code over 256 locked cycles and lower codes are classed corrupt (C3); offset-trim cases in the cocotb tests and the logic bench; the model's TDC curve has a temperature axis
    * - S3
      - major
      - PH is captured just after REF while an FB count would be sampled on CKR, so a frequency reading can be off by N cycles (2.6 % at N = 16) in about one start phase in six.
      - The divider counts its own wraps and captures that count with PH on the same CKV edge, and both reach the logic as one word.
      - Sequencer case with the DCO 0.5 % fast over every start phase.
-     - open (sequencer, divider wrap count)
+     - fixed: the divider counts its own wraps and captures the count with PH on the same CKV edge (divider bench at three corners); the logic reads both as one word
    * - S4
      - major
      - A mid-rise code with a 6.5 LSB offset makes codes +1/2 and -1/2 half an LSB wide, so the small-signal gain in lock is 1.7 to 1.9 times the mean slope and the bandwidth reaches 8 to 9 MHz.
      - The decoder forms the mid-tread code sign (raw - offset) with an integer offset register, so the zero code and its neighbours are one LSB wide.
      - Decoder cases in the logic tests, tdc bench DNL across zero. Bandwidth measured with a small signal and noise present is for the model bench.
-     - fixed in the decoder, bandwidth check open (model)
+     - fixed in the decoder; the bandwidth measured in the model with noise on is missed at some corners because the trimmed zero code is narrow (C2, pending)
 
 
 2 Findings of the first-loop review
@@ -155,7 +155,7 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
      - major
      - The medium carry chattered on alternating full-scale codes, and r was a fixed preset.
      - The carry is decided on the integrator and a rail flag is added.
-     - partly fixed: r is not yet re-estimated after a carry (pending medium_step_update)
+     - fixed: the carry is decided on the integrator, r is re-estimated after every carry from the fine-code jump it caused, and the rail flag is set; logic cases of chatter at alternating full scale and of carries with r 10 % wrong
    * - L10
      - major
      - The samplers are static set and clear latches, not the TSPC flops that the specification names.

@@ -52,6 +52,10 @@ JITTER_BAND     = (1e4, 1e8)
 # Thermal noise of 1 S at 400 K, far above any ring node's
 NODE_NOISE_LIMIT = 4 * BOLTZMANN * 400 * 1.0
 
+# Held operating points, start levels as fractions of the supply
+RAIL_MARGIN      = 0.1
+ENABLE_START     = {"xstage1.enb": 0.0, "xstage1.xp": 1.0, "xstage1.xn": 0.0}
+
 
 class NoiseError(RuntimeError):
     pass
@@ -216,12 +220,21 @@ def noise_deck(env, codes, voltages):
     note from held nodes, but an inverter held at its threshold has an
     output of unbounded DC gain, and its gate leakage then returns absurd
     noise to the node.
+
+    The operating point of every snapshot is written beside its noise,
+    so that a solve that went astray is caught before its noise is used.
     """
     nets = ring_nets("dut")
     count = len(voltages["ckp"])
     lines = [*header_lines("DCO noise at bias points across the cycle", env, codes), "* ring held at a snapshot"]
     lines += ring_lines("dut", loads=False)
     lines += [f"Vhold_{node} {nets[node]} 0 dc {voltages[node][0]:.6f}" for node in RING_NODES]
+
+    # Start the enable stage's inner nodes at their enabled levels. From
+    # the default start the solve at some snapshots meets a singular matrix
+    # at ENB and settles with ENB near -1e23 V.
+    starts = " ".join(f"v(xdut.{node})={level * env['vdd']:.4f}" for node, level in ENABLE_START.items())
+    lines += ["", f".nodeset {starts}"]
     lines += ["", "* node currents"]
     lines += [f"Hsense_{node} sense_{node} 0 Vhold_{node} 1" for node in RING_NODES]
 
@@ -232,6 +245,7 @@ def noise_deck(env, codes, voltages):
     control = [".control", "set filetype=ascii"]
     for index in range(count):
         control += [f"alter Vhold_{node} dc = {voltages[node][index]:.6f}" for node in RING_NODES]
+        control += ["op", f"write operating_{index}.raw all", "destroy all"]
         for node in RING_NODES:
             control += [
                 f"noise v(sense_{node}) Vnoise dec {points} {start:.3e} {stop:.3e} 1",
@@ -695,6 +709,25 @@ def _snapshot_noise(folder, stem, nodes, count):
     return white, flicker
 
 
+def operating_point_check(folder, stem, count, vdd, margin=RAIL_MARGIN):
+    """Fail unless every node of each snapshot's operating point lies within margin of the rails, then remove the files.
+
+    Sense outputs carry currents, not voltages, and are skipped.
+    """
+    for index in range(count):
+        path = folder / f"{stem}_{index}.raw"
+        vectors = read_ascii_raw(path)
+        nodes = {name: float(values[0]) for name, values in vectors.items()
+                 if name.startswith("v(") and not name.startswith("v(sense_")}
+        if not nodes:
+            raise NoiseError(f"{path.name} holds no node voltage")
+        name, value = max(nodes.items(), key=lambda item: max(-margin - item[1], item[1] - vdd - margin))
+        if not -margin <= value <= vdd + margin:
+            raise NoiseError(f"operating point of snapshot {index} puts {name} at {value:.4g} V, "
+                             f"outside the rails by more than {margin:g} V")
+        path.unlink()
+
+
 def _kick_results(folder, plan, period, vdd, charge=KICK_CHARGE, width=KICK_WIDTH):
     names = [f"reference_{node}" for node in RING_NODES] + [f"single_{node}" for node in RING_NODES] + ["double_ckp"]
     waves = waveform.read_wrdata(folder / "kicks.dat", names)
@@ -777,6 +810,7 @@ def _characterise(folder, env, codes):
         run_deck(folder, "noise", noise_deck(run, codes, voltages), env)
     finally:
         finish_deck(folder, "kicks", kicks)
+    operating_point_check(folder, "operating", len(snapshot_phases), vdd)
     white, flicker = _snapshot_noise(folder, "noise", RING_NODES, len(snapshot_phases))
     nodes, phases, values, shifts, capacitance, nonlinearity = _kick_results(folder, plan, period, vdd)
 
@@ -966,6 +1000,7 @@ def buffer_noise_deck(env, voltages):
     points, start, stop = NOISE_SWEEP
     for index in range(count):
         lines += [f"alter Vhold_{node} dc = {voltages[node][index]:.6f}" for node in held]
+        lines += ["op", f"write buffer_operating_{index}.raw all", "destroy all"]
         for node in BUFFER_NODES:
             lines += [
                 f"noise v(sense_{node}) Vnoise dec {points} {start:.3e} {stop:.3e} 1",
@@ -1047,6 +1082,7 @@ def _reference_buffer_jitter(folder, env):
     voltages = {node: np.interp(snapshot, times, waves[f"reference_{node}"][1]) for node in held}
 
     run_deck(folder, "buffer_noise", buffer_noise_deck(run, voltages), env)
+    operating_point_check(folder, "buffer_operating", len(grid), vdd)
     white, flicker = _snapshot_noise(folder, "buffer_noise", BUFFER_NODES, len(grid))
     sensitivity = {}
     for node in BUFFER_NODES:

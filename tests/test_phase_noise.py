@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -306,6 +307,77 @@ def test_read_ascii_raw_rejects_garbled_files(tmp_path, text):
 def test_read_ascii_raw_missing_file(tmp_path):
     with pytest.raises(NoiseError, match="no such"):
         pn.read_ascii_raw(tmp_path / "absent.raw")
+
+
+def operating_raw(voltages):
+    """An operating point as ngspice writes it, with no sweep vector."""
+    names = list(voltages)
+    kinds = ["current" if name.startswith("i(") else "voltage" for name in names]
+    values = [f"{voltages[name]:.6e}" for name in names]
+    lines = ["Title: test", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(zip(names, kinds))]
+    lines += ["Values:", f" 0\t{values[0]}"] + [f"\t{value}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+GOOD_POINT = {"v(xdut.p1)": 0.672, "v(xdut.xstage1.enb)": 1e-6, "v(xdut.xstage1.xp)": 0.69999,
+              "v(sense_n1)": -1.47e-3, "i(vhold_n1)": -1.47e-3}
+
+
+def test_operating_point_check_passes_and_removes_files(tmp_path):
+    for index in range(2):
+        (tmp_path / f"operating_{index}.raw").write_text(operating_raw(GOOD_POINT))
+    pn.operating_point_check(tmp_path, "operating", 2, 0.7)
+    assert not list(tmp_path.glob("*.raw"))
+
+
+@pytest.mark.parametrize("node, value", [("v(xdut.xstage1.enb)", -1.015e23), ("v(xdut.p1)", 0.81),
+                                         ("v(xdut.xstage1.xp)", -0.11)])
+def test_operating_point_check_rejects_a_node_off_the_rails(tmp_path, node, value):
+    (tmp_path / "operating_0.raw").write_text(operating_raw(GOOD_POINT))
+    (tmp_path / "operating_1.raw").write_text(operating_raw(GOOD_POINT | {node: value}))
+    with pytest.raises(NoiseError, match=rf"snapshot 1 puts {re.escape(node)}"):
+        pn.operating_point_check(tmp_path, "operating", 2, 0.7)
+
+
+@pytest.mark.parametrize("first, second", [(-0.5, 0.9), (0.9, -0.5)])
+def test_operating_point_check_names_the_worst_node_in_either_order(tmp_path, first, second):
+    point = GOOD_POINT | {"v(xdut.n1)": first, "v(xdut.n2)": second}
+    (tmp_path / "operating_0.raw").write_text(operating_raw(point))
+    worst = "v(xdut.n1)" if first == -0.5 else "v(xdut.n2)"
+    with pytest.raises(NoiseError, match=re.escape(worst)):
+        pn.operating_point_check(tmp_path, "operating", 1, 0.7)
+
+
+def test_operating_point_check_skips_sense_outputs_only(tmp_path):
+    (tmp_path / "operating_0.raw").write_text(operating_raw(GOOD_POINT | {"v(sense_p1)": 2.0, "i(vhold_p1)": 2.0}))
+    pn.operating_point_check(tmp_path, "operating", 1, 0.7)
+    (tmp_path / "operating_0.raw").write_text(operating_raw({"v(sense_p1)": 0.0, "i(vhold_p1)": 0.0}))
+    with pytest.raises(NoiseError, match="no node voltage"):
+        pn.operating_point_check(tmp_path, "operating", 1, 0.7)
+
+
+def test_operating_point_check_needs_every_snapshot(tmp_path):
+    (tmp_path / "operating_0.raw").write_text(operating_raw(GOOD_POINT))
+    with pytest.raises(NoiseError, match="no such raw file"):
+        pn.operating_point_check(tmp_path, "operating", 2, 0.7)
+    (tmp_path / "operating_0.raw").write_text(operating_raw(GOOD_POINT).replace("No. Points: 1", "No. Points: 2"))
+    with pytest.raises(NoiseError, match="expected"):
+        pn.operating_point_check(tmp_path, "operating", 1, 0.7)
+
+
+def test_noise_deck_starts_the_enable_stage_and_writes_each_operating_point():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "assembly": "dco.spice", "vdd": 0.7}
+    voltages = {node: np.full(3, 0.35) for node in pn.RING_NODES}
+    deck = pn.noise_deck(env, (21, 126, 32), voltages)
+    assert ".nodeset v(xdut.xstage1.enb)=0.0000 v(xdut.xstage1.xp)=0.7000 v(xdut.xstage1.xn)=0.0000" in deck
+    lines = deck.splitlines()
+    for index in range(3):
+        at = lines.index(f"write operating_{index}.raw all")
+        assert lines[at - 1] == "op"
+        assert lines[at + 2].startswith("noise v(sense_p1)")
+    assert deck.count("\nop\n") == 3
 
 
 @pytest.mark.parametrize("text, returncode, match", [

@@ -10,7 +10,7 @@ The ring runs with the loads of the DCO tuning bench (four two-fin inverters on 
 |---|---|---|
 | pilot | one ring for 2.4 ns from the tuning bench's start condition | period, each node's rising edge against CKP, and the six ring node voltages at 32 phases of the last cycle |
 | kicks | three rings from one start: a reference, one kicked by 1 fC and one by 2 fC, 48 kicks two cycles apart, eight phases on each of the six ring nodes | the CKP time shift that each kick leaves, and each node's capacitance from the voltage step of the kicks that land near a rail |
-| noise | one DCO with its six ring nodes held by ideal sources at each snapshot's voltages, which opens the ring | .noise of the current into each holding source through a 1 V/A sense, with every device's total and flicker contribution |
+| noise | one DCO with its six ring nodes held by ideal sources at each snapshot's voltages, which opens the ring | the operating point, and .noise of the current into each holding source through a 1 V/A sense, with every device's total and flicker contribution |
 
 A kick is a 2 ps triangular current pulse. Its shift is the lag of the kicked CKP edges at the last edge before the next kick less the lag at the last edge before it. The shifts of the 1 fC and 2 fC rings are combined as 2 s(q) − s(2q)/2, which cancels the square term of the response. The ISF value is Γ = −2π (shift / T) q_max / q, with q_max = C V_DD, so an advance counts positive. One ISF shape in six harmonics, with a DC term of each node's own, is fitted to the 48 values against the phase from each node's own rising edge. Edge times are refined on the cubic through the four samples around each crossing.
 
@@ -38,9 +38,28 @@ The figures below come from `signoff sim signoff/blare.toml noise --corner typic
 
 The ISF is positive around each node's rising edge, up to about 0.3, and negative around its falling edge, down to about −0.4. The node of the enable stage (P1) has the deepest negative lobe, which gives the largest per-node DC offset (−0.046). The rms of every node lies within 3 % of the mean. The flicker term is large because each device's flicker enters only through its own edge, where the ISF has one sign, so the n and p devices do not cancel. The plot doc/plots/dco_phase_noise.png shows the ISF samples, the fitted shape and L(f) of the same run.
 
+The fix of the held operating point (section 3) was run at both lock points through a temporary bench entry, not committed, that called benches/noise/run.py with fixed codes, by `signoff sim` at typical on the tree of commit c364806. The table below compares these estimates with the figures above.
+
+| Figure | Coarse 21, medium 126, fine 32 | Coarse 21, medium 128, fine 23 | Recorded above |
+|---|---|---|---|
+| pilot frequency | 4.9661 GHz | 4.9935 GHz | 4.9935 GHz |
+| L(f), thermal part at 1 MHz | −92.77 dBc/Hz | −92.71 dBc/Hz | −92.7 dBc/Hz |
+| L(f) at 1 MHz | −89.14 dBc/Hz | −89.11 dBc/Hz | −89.1 dBc/Hz |
+| 1/f³ corner | 1.31 MHz | 1.29 MHz | 1.29 MHz |
+| period jitter, 1/f² part | 65.7 fs rms | 65.6 fs rms | 65.4 fs rms |
+| ISF rms, mean of the six nodes | 0.194 | 0.196 | 0.196 |
+| ISF DC, mean of the six nodes | 0.0064 | 0.0081 | 0.0081 |
+| fit residual, rms | 0.031 | 0.034 | 0.034 |
+| CPU time of characterise() | 198 s | 230 s | 216 and 261 s |
+| refbuf jitter | 77.1 fs | 77.1 fs | 77.1 fs |
+
 ## 3 Problems met and their fixes
 
 The first noise deck also held the next stages on CKP and CKN. At a snapshot where CKP sat at 0.350 V, a load inverter sat at its threshold with an output of unbounded DC gain, and its gate leakage returned 3e5 A²/Hz to CKP, which gave +125 dBc/Hz at 1 MHz. The next stages draw no noise current of note from a held node, so the noise deck now leaves them out, and a node whose white density exceeds the thermal noise of 1 S at 400 K fails the run.
+
+At the model's lock point (coarse 21, medium 126, fine 32) the noise deck failed that check, with 4.45e-16 A²/Hz at N1 in snapshot 22. A by-hand rerun of that snapshot put all of it on the drain and source resistors of five devices of the enable stage (N5, N6, N8, N9 and N10), flat from 1 kHz to 1 GHz, at 1, 4 and 9 times the thermal noise of 1 mΩ for each resistor. These resistors are small because the kit gives no source and drain sheet resistance, and their noise can reach a held node in such measure only from an unsound bias. The operating point was at fault. From ngspice's default start the solve at that snapshot went through dynamic gmin stepping, met a singular matrix at the enable stage's ENB node and settled with ENB at −1.0e23 V and −1.0e26 A in the holding source of N1. The log showed only a warning, and .noise ran at that point. Several other snapshots also needed gmin stepping but settled at sound points. At the noise bench's own lock point the old deck passed the check, and the fixed deck gives the same figures there (section 2), so the fault showed only at the model's codes.
+
+The noise deck now sets the enable stage's inner nodes with .nodeset at their enabled levels (ENB and XN at 0 V, XP at the supply). In a by-hand run of the 32 operating points at the model's codes, no snapshot then needed gmin stepping, snapshot 22 settled with ENB at 1 µV, and no node of the 31 other snapshots moved by more than 22 µV. Every snapshot's operating point is also written before its noise, and a node more than 0.1 V outside the rails fails the run. The reference buffer's noise deck carries the same check. The node noise check is kept as it was.
 
 In a development run at typical (codes 21, 129 and 41), kicks of 2 fC were about 8 % of the node's charge swing and their shifts differed by up to 7 % from twice those of 1 fC. The kicks are therefore taken at 1 fC and 2 fC together and combined to cancel the square term.
 

@@ -53,6 +53,8 @@ The fix of the held operating point (section 3) was run at both lock points thro
 | CPU time of characterise() | 198 s | 230 s | 216 and 261 s |
 | refbuf jitter | 77.1 fs | 77.1 fs | 77.1 fs |
 
+With the fix, `signoff sim signoff/blare.toml model --corner typical --at vdd=0.7` on commit 9500e11 ran characterise() at the model's lock point and gave jitter_ps = 0.9964, with cpu_s = 485.5. This is an estimate from simulated sensitivities and device noise, through the model fitted on the schematic. The run needed div_sync in the model bench's cell list, because the reference buffer's decks load REF with the synchroniser, and that entry was changed in the working tree for the run only. The plot doc/plots/model_phase_noise_by_source.png comes from the same run.
+
 ## 3 Problems met and their fixes
 
 The first noise deck also held the next stages on CKP and CKN. At a snapshot where CKP sat at 0.350 V, a load inverter sat at its threshold with an output of unbounded DC gain, and its gate leakage returned 3e5 A²/Hz to CKP, which gave +125 dBc/Hz at 1 MHz. The next stages draw no noise current of note from a held node, so the noise deck now leaves them out, and a node whose white density exceeds the thermal noise of 1 S at 400 K fails the run.

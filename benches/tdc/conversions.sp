@@ -14,7 +14,7 @@ Vdd vdd 0 pwl(0 0 50p {vdd})
 * reference, 40 ps edges behind 100 ohm, through refbuf
 Vref ref_source 0 pwl($ref_pwl)
 Rref ref_source REF_IN {100*res_scale}
-Xrefbuf REF_IN REF REFB vdd 0 refbuf
+Xrefbuf REF_IN REF REFB vdd 0 $refbuf_cell
 
 * divider REF input and logic clock input
 Nrefload1 ref_load REF vdd vdd pmos_lvt l=20n nfin=3
@@ -28,7 +28,7 @@ Vhold hold_source 0 pwl($hold_pwl)
 Rhold hold_source hold_in {100*res_scale}
 Xhold 0 vdd hold_in HOLDN INVx1_ASAP7_75t_R
 Chold HOLDN 0 {1f*cap_scale}
-Xreset REFB HOLDN RST RSTN vdd 0 tdc_reset
+Xreset REFB HOLDN RST RSTN vdd 0 $reset_cell
 
 * feedback through an equivalent of the retime output stage
 Vfb fb_source 0 pwl($fb_pwl)

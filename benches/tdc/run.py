@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from blare.logic import FULL_SCALE, SATURATED, VALID, classify  # noqa: E402
 from blare.measure import dnl_inl, fitted_step  # noqa: E402
+from blare.tdc_figures import code_width_lsb, offset_pulse_lsb  # noqa: E402
 from blare.tdc_code import read_raw  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -133,7 +134,8 @@ def conversion_deck(env, errors, raw):
     return template.safe_substitute(
         header=env["header"], netlist=env["netlist"], folder=env["folder"],
         ref_pwl=pulses(refs, PERIOD / 2), fb_pwl=pulses(refs + np.asarray(errors), FB_HIGH), hold_pwl=hold,
-        loads="\n".join(loads), step=MAX_STEP, stop=f"{stop_time(len(errors)) * 1e9:.4f}n", raw=raw)
+        loads="\n".join(loads), step=MAX_STEP, stop=f"{stop_time(len(errors)) * 1e9:.4f}n", raw=raw,
+        refbuf_cell=env.get("refbuf_cell", "refbuf"), reset_cell=env.get("reset_cell", "tdc_reset"))
 
 
 def simulate(deck_text, folder, name, careful=False):
@@ -510,6 +512,9 @@ def main():
     try:
         invalid, wrong, backward = judge(rows, offset, linearity.step_ps)
         range_lsb = reach(rows, offset, linearity.step_ps)
+        zero_code = code_width_lsb(linearity, 0)
+        pulse = offset_pulse_lsb([row["error_ps"] for row in dense], [decoded(row, offset).raw for row in dense],
+                                 linearity.step_ps, offset)
     except ValueError as error:
         print(f"tdc bench: {error}", file=sys.stderr)
         return 1
@@ -525,6 +530,8 @@ def main():
     print(f"dnl_resolution_outer_lsb = {resolution(fine_errors, linearity.step_ps, span / linearity.step_ps):.3f}")
     print(f"missing_codes = {len(linearity.missing_codes)}")
     print(f"offset_code = {offset}")
+    print(f"zero_code_lsb = {zero_code:.4f}")
+    print(f"offset_pulse_lsb = {pulse:.4f}")
     print(f"range_lsb = {range_lsb:.2f}")
     print(f"saturation_ok = {int(not wrong)}")
     print(f"invalid_conversions = {len(invalid)}")

@@ -8,7 +8,7 @@ A bit's period step is not proportional to its capacitor. An open switch leaves 
 
 ## 2 Fix
 
-Each capacitor was trimmed from the measured steps so that bit k moves the period by 2^k mean steps at typical, 0.665 V. The bit 1 switch has two fins, which removed most of its shortfall at slow. The table lists the values that changed. Every value is scaled by cap_scale as before.
+Each capacitor was trimmed from the measured steps so that bit k moves the period by 2^k mean steps at typical, 0.665 V. The bit 1 switch has two fins, since with one it came out light at every corner (7 % at slow). With two it is 5 % heavy at slow. The table lists the values that changed. Every value is scaled by cap_scale as before.
 
 | Bit | Capacitor before | Capacitor after | Switch fins before | Switch fins after |
 |---|---|---|---|---|

@@ -170,7 +170,7 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
      - major
      - The DCO banks span 36 to 1 in range and the medium bank far more than a coarse step.
      - Fit the model to every medium step and let the ramp rows judge; re-proportion the banks if they fail.
-     - open (pending dco_bank_proportions); the bank bias was changed for settling (doc/notes/dco-bank-settling.md)
+     - open (pending dco_bank_proportions): the medium bank's capacitors are trimmed to binary steps (doc/notes/dco-medium-weights.md) and the model fits every medium bit at three temperatures, but the ramp rows still miss at slow; the bank bias was changed for settling (doc/notes/dco-bank-settling.md)
    * - L13
      - major
      - No result was recorded in the repository.
@@ -196,3 +196,45 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
      - Some measurement tests miss orders and inputs.
      - Add them. The lock-held logic and the TDC bench's slope fit move into blare/measure.py so that they can be tested.
      - fixed: tests/test_measure.py (worst INL of either sign, the farther FB edge first and either order of two candidates, lock_flag_held, fitted_step), tests/test_dco.py (frequency_range out of order, and bank_levels, the code-to-bit levels that the dco and lock benches share)
+
+
+3 Findings of the review of the changes
+=======================================
+
+The changes to the plan after the first loop were reviewed against the specification and the whole plan. The table gives each finding, the fix taken into the design and its status in this build, with the run or test that shows it.
+
+.. list-table:: Findings on the changes after the first loop
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - C1
+     - critical
+     - After the divider restart FB can sit far from REF, the ring latches, and a low closing gain cannot pull in a 0.2 % search residue, so lock takes about 7.4 us.
+     - A capture with no sampler set is saturated with the arbiter's sign, the filter is driven from PH while captures are not valid, and the closing step ends on consecutive valid captures.
+     - fixed in the logic: the closing step ends on 32 consecutive valid captures within 8 LSB, not 16, because the gain measurement started while the phase still slewed (doc/notes/logic-sequencer-measurement-range.md); cocotb cases with 16 seeded divider phases and a 0.2 % residue, the logic bench's cold starts with the plants fitted at three corners, and row lock_time met in the model at every corner and supply end
+   * - C2
+     - critical
+     - The small-signal TDC gain in lock follows the zero-code width, which moves with corner and temperature and which the gain measurement cannot see.
+     - Offset delay from line stages, and the bandwidth and peaking rows measured on the model with its noise sources on.
+     - open: the model measures both rows with its noise on and with the zero-code width fitted at each corner, and misses them at some corners (pending, doc/notes/model-bandwidth-zero-code.md); the tdc bench prints the zero-code width at every corner; the offset delay still comes from a charged capacitor (pending tdc_offset_line_stages)
+   * - C3
+     - major
+     - Every raw code is at least floor(T), so a trim by sign balance cannot choose among three register values.
+     - The register is set to the smallest raw code over 256 locked cycles, and lower raw codes are classed corrupt.
+     - fixed in the logic: offset-trim cases in the cocotb tests and the logic bench; the stretch row static_phase_error stays missed, because the transistor lock run holds about 32 locked cycles and the trim needs 256
+   * - C4
+     - major
+     - A 40 ps step settles on the slow mode of the loop, so a 55-cycle run does not measure a settled loop.
+     - The lock run takes a phase step of about 20 ps.
+     - fixed: the lock bench steps 20 ps, settles within 10 ps by cycle 8 and holds the lock flag from cycle 25 (results record); its lock transient plot shows the model's response to the same step
+   * - C5
+     - major
+     - Only the lock run was re-budgeted, and CI would need 10 to 15 CPU-hours.
+     - Each simulating bench gets a CPU budget at its measured cost, printed by CI.
+     - fixed: every simulating bench prints cpu_s, the CI log lists each run and the sum, and the results record holds each run against its budget; a run over its budget stands on the pending list
+

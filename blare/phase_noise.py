@@ -5,13 +5,13 @@
 import math
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from blare import dco, simlog, waveform
+from blare.runtime import cpu_seconds
 
 BOLTZMANN  = 1.380649e-23
 RING_NODES = ("p1", "n1", "p2", "n2", "ckp", "ckn")
@@ -678,12 +678,6 @@ def check_log(text, name, returncode=0):
 
 def run_deck(folder, name, text, env):
     return finish_deck(folder, name, start_deck(folder, name, text, env))
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ---------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # divider.py   Divider bench: ratio, capture, wrap count and restart
 # ---------------------------------------------------------------------------
-import resource
 from math import gcd
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 
 import clockpath
 from blare import clocking
+from blare.runtime import cpu_seconds
 from blare.waveform import crossings
 
 TEMPLATE = Path(__file__).with_name("divider.sp")
@@ -56,12 +56,6 @@ def ref_step(ratio):
         if gcd(step, ratio) == 1:
             return step
     raise clockpath.BenchError(f"no REF step suits N = {ratio}")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_deck(env, name, swallow, period, ref_period, ref_at, release, stop, power_from):

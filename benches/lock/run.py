@@ -6,7 +6,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from blare import measure, model_loop, simlog, waveform  # noqa: E402
 from blare.dco import bank_levels  # noqa: E402
+from blare.runtime import cpu_seconds  # noqa: E402
 from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -113,12 +113,6 @@ def run_ngspice(deck, folder, stop, started=None):
         if float(last[0]) < 0.999 * stop:
             raise BenchError(f"{deck.name} stopped at {float(last[0]) * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
     return text
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ---------------------------------------------------------------------------

@@ -6,7 +6,6 @@ import importlib.util
 import json
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from blare import logic, measure, model_linear, model_loop  # noqa: E402
 from blare.dco import FINE_CODES  # noqa: E402
 from blare.model_plant import TEMPERATURES, CoarseBank, DcoBand, DcoNoise, TdcCurve, at_temperature  # noqa: E402
+from blare.runtime import cpu_seconds  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Plan and run lengths
@@ -91,12 +91,6 @@ def write_fit(path, bank, bands, choice, tdc):
            "tdc": tdc.coefficients().tolist(),
            "bands": {str(coarse): band.coefficients().tolist() for coarse, band in bands.items()}}
     path.write_text(json.dumps(fit, indent=1) + "\n")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def temperature_header(env, temperature):

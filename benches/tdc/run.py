@@ -7,7 +7,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +22,7 @@ from blare.logic import FULL_SCALE, SATURATED, VALID, classify  # noqa: E402
 from blare.measure import dnl_inl, fitted_step  # noqa: E402
 from blare.tdc_figures import code_width_lsb, offset_pulse_lsb  # noqa: E402
 from blare.tdc_code import read_raw  # noqa: E402
+from blare.runtime import cpu_seconds  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 OUTPUTS = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
@@ -549,12 +549,6 @@ def main():
               f" {int(row['reset_clean'])})", file=sys.stderr)
     print(f"tdc bench: {len(rows)} conversions", file=sys.stderr)
     return 1 if invalid or wrong or unclean else 0
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@
 import argparse
 import importlib.util
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from blare.logic import VALID  # noqa: E402
 from blare.measure import dnl_inl  # noqa: E402
 from blare.tdc_figures import code_width_lsb, offset_pulse_lsb  # noqa: E402
+from blare.runtime import cpu_seconds  # noqa: E402
 
 
 def _load_tdc_bench():
@@ -235,12 +235,6 @@ def main():
                   f" {capture.kind} (samples 0x{row['samples']:04x}, LAP {row['lap']}, DONE {row['done']})",
                   file=sys.stderr)
     return 1 if invalid else 0
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

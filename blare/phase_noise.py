@@ -871,7 +871,8 @@ def buffer_lines(name, loads=True):
         f"N{name}_tdc_n1 {name}_tdc1 {nets['ref']} 0 0 nmos_lvt l=20n nfin=4",
         f"N{name}_tdc_p2 {name}_tdc2 {nets['ref']} VDD VDD pmos_lvt l=20n nfin=4",
         f"N{name}_tdc_n2 {name}_tdc2 {nets['ref']} 0 0 nmos_lvt l=20n nfin=4",
-        f"X{name}_sync {nets['ref']} 0 {name}_enable {name}_enable_b VDD 0 div_sync",
+        f"X{name}_sync {nets['ref']} 0 {name}_enable {name}_enable_b {name}_wrap_enable {name}_wrap_enable_b "
+        f"{name}_ref_sampled_b VDD 0 div_sync",
         f"N{name}_reset_p {name}_reset {nets['refb']} VDD VDD pmos_lvt l=20n nfin=2",
         f"N{name}_reset_n {name}_reset {nets['refb']} 0 0 nmos_lvt l=20n nfin=2",
         f"X{name}_clock 0 VDD {nets['refb']} {name}_clock INVx1_ASAP7_75t_R",

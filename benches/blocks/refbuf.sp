@@ -25,7 +25,7 @@ Nref_n1 REF_LOAD1 REF 0 0 nmos_lvt l=20n nfin=4
 Nref_p2 REF_LOAD2 REF VDD VDD pmos_lvt l=20n nfin=4
 Nref_n2 REF_LOAD2 REF 0 0 nmos_lvt l=20n nfin=4
 Vclock CKB 0 0
-Xsync REF CKB EN ENB VDD 0 div_sync
+Xsync REF CKB EN ENB EN_WRAP ENB_WRAP REF_SAMPLED_B VDD 0 div_sync
 
 * REFB loads: TDC reset input and the logic clock inverter
 Nreset_p RESET_LOAD REFB VDD VDD pmos_lvt l=20n nfin=2

@@ -16,7 +16,7 @@ The table records each attempt on this row. Every figure comes from the model fi
 |---|---|---|---|
 | 1 | none, the model as built, r fixed at the calibrated code | `signoff sim signoff/blare.toml model --corner typical --at vdd=0.665` on commit 4ec94aa | 38.1 ps at N = 18 (carries 151 to 152 and 135 to 136), 21.2 ps at N = 14, 19.8 ps at N = 16, no slip and no loss-of-lock flag |
 | 2 | the logic re-estimates r after every carry, bounded by its step_bound register, and trims the offset in lock | the same command at every corner and supply end on commit 1e30a94 | typical 25.7 ps (0.665 V) and 23.4 ps (0.735 V), fast 15.6 and 19.5 ps, slow 91.2 ps with one loss-of-lock flag (0.665 V, N = 16, carry 127 to 128) and 108.7 ps with one flag (0.735 V, N = 18) |
-| 3 | medium bank capacitors trimmed to binary steps at typical, bit 1 switch at two fins (doc/notes/dco-medium-weights.md) | `signoff sim signoff/blare.toml model --corner typical --at vdd=0.665` and `--corner slow --at vdd=0.665` on the trimmed bank | typical 17.6 ps, met; slow 30.3 ps at N = 16, no loss-of-lock flag |
+| 3 | medium bank capacitors trimmed to binary steps at typical, bit 1 switch at two fins (doc/notes/dco-medium-weights.md) | `signoff sim signoff/blare.toml model --corner X` at typical, slow and fast on the trimmed bank | typical 17.6 ps (0.665 V) and 13.0 ps (0.735 V), met; slow 30.3 ps (0.665 V, N = 16) and 55.5 ps (0.735 V, N = 18); fast 27.9 and 30.9 ps at N = 16; no loss-of-lock flag and no slip in any run |
 
 ## 3 Fix
 

@@ -28,19 +28,33 @@ module behavioural_divider (
   // ---------------------------------------------------------------------------
   // Counter and terminal count
   // ---------------------------------------------------------------------------
-  // Reset holds the count three edges before the FB launch edge, as the
-  // transistor divider holds k = 6, p = 2, so TC rises after the second
-  // released edge and retime launches FB on the third.
-  integer count = RATIO - 3;
+  // RSTB low holds the count at 0 with TC low, as the transistor divider
+  // holds it. After RSTB rises, the first falling clock edge that finds REF
+  // high releases it, the next rising edge is count 1, and retime launches
+  // FB on the edge that returns the count to 0, RATIO edges later.
+  integer count = 0;
+  reg     held = 1'b1;
+  reg     armed = 1'b0;
   reg     terminal = 1'b0;
   reg     wanted;
 
+  always @(negedge clock)
+    if (rstb && held && reference)
+      armed = 1'b1;
+
   always @(posedge clock) begin
-    if (!rstb)
-      count = RATIO - 3;
-    else
+    if (!rstb) begin
+      held  = 1'b1;
+      armed = 1'b0;
+      count = 0;
+    end else if (held) begin
+      if (armed) begin
+        held  = 1'b0;
+        count = 1;
+      end
+    end else
       count = (count + 1) % RATIO;
-    wanted = (count == RATIO - 1);
+    wanted = !held && (count == RATIO - 1);
     if (wanted != terminal) begin
       if (wanted)
         #(TC_RISE_DELAY) terminal = 1'b1;
@@ -53,13 +67,13 @@ module behavioural_divider (
   // Phase capture
   // ---------------------------------------------------------------------------
   // PH takes the count left by the last rising edge on the first falling
-  // clock edge after REF rises.
+  // clock edge after REF rises, and the hold code while the count is held.
   reg       pending = 1'b0;
   reg [4:0] phase   = 5'd0;
   reg [4:0] captured;
 
   initial
-    phase = PHASE_CODES[5 * (RATIO - 3) +: 5];
+    phase = HOLD_CODE;
 
   always @(posedge reference)
     pending = 1'b1;
@@ -67,7 +81,7 @@ module behavioural_divider (
   always @(negedge clock) begin
     if (pending) begin
       pending = 1'b0;
-      captured = PHASE_CODES[5 * count +: 5];
+      captured = held ? HOLD_CODE : PHASE_CODES[5 * count +: 5];
       #(PH_DELAY) phase = captured;
     end
   end

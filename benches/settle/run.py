@@ -48,8 +48,6 @@ START_PHASE     = 0.75
 TC_OHM          = 100
 BRIDGE_DELAY    = 1e-12
 PH_DELAY        = 20e-12
-RESET_FIRST_TC  = 2
-RESET_FIRST_FB  = 3
 
 # The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
 # 48 cycles leave margin while keeping the run inside its CPU budget.
@@ -94,8 +92,8 @@ def divider_fit(folder, vdd):
     if figures[f"ratio_s{SWALLOW}"] != lock.N_DIVIDE or figures["ph_errors"] != 0:
         raise BenchError(f"the divider bench counts {figures[f'ratio_s{SWALLOW}']:g} with "
                          f"{figures['ph_errors']:g} PH errors")
-    if figures["reset_first_tc_edge"] != RESET_FIRST_TC or figures["reset_first_fb_edge"] != RESET_FIRST_FB:
-        raise BenchError("the divider leaves reset on other edges than the behavioural divider")
+    if figures["restart_latency_error_edges"] != 0 or figures["held_ph_code"] != clocking.HOLD_CODE:
+        raise BenchError("the divider restarts by another rule than the behavioural divider")
 
     names = ["CK", "REF", "RSTB", "TC", "FB", "PH0", "PH1", "PH2", "PH3", "PH4"]
     waves = waveform.read_wrdata(work / f"divider_s{SWALLOW}.txt", names)
@@ -131,6 +129,7 @@ def compile_divider(folder, fit):
         f"  localparam real    TC_FALL_DELAY = {fall * 1e12:.4f};",
         f"  localparam real    PH_DELAY      = {PH_DELAY * 1e12:.4f};",
         f"  localparam [89:0]  PHASE_CODES   = 90'h{phase_word(SWALLOW):x};",
+        f"  localparam [4:0]   HOLD_CODE     = 5'd{clocking.HOLD_CODE};",
     ]
     (folder / "divider_fit.vh").write_text("\n".join(header) + "\n")
     for stale in ["inputs.h", "outputs.h", "inouts.h"]:

@@ -95,7 +95,7 @@ def divider_fit(folder, vdd):
     if figures["restart_latency_error_edges"] != 0 or figures["held_ph_code"] != clocking.HOLD_CODE:
         raise BenchError("the divider restarts by another rule than the behavioural divider")
 
-    names = ["CK", "REF", "RSTB", "TC", "FB", "PH0", "PH1", "PH2", "PH3", "PH4"]
+    names = ["CK", "REF", "RSTB", "TC", "FB"] + [f"PH{i}" for i in range(5)] + [f"W{i}" for i in range(4)]
     waves = waveform.read_wrdata(work / f"divider_s{SWALLOW}.txt", names)
     clock = waveform.crossings(*waves["CK"], vdd / 2, "rise")
     delays = {}

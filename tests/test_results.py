@@ -67,10 +67,14 @@ def test_cpu_time_is_held_to_each_budget_and_summed():
     assert [row[0] for row in rows] == ["dco", "lock"] and total == 2600.0
 
 
-@pytest.mark.parametrize("figures", [[], [("cpu_s", 1.0), ("cpu_s", 2.0)]])
-def test_a_simulating_run_without_one_cpu_time_fails(figures):
+def test_a_simulating_run_with_two_cpu_times_fails():
     with pytest.raises(RecordError):
-        cpu_table([("tdc", "slow", figures)])
+        cpu_table([("tdc", "slow", [("cpu_s", 1.0), ("cpu_s", 2.0)])])
+
+
+def test_a_stopped_run_has_no_cpu_time_and_no_share_of_the_sum():
+    rows, total = cpu_table([("tdc", "slow", [("step_ps", 3.0)]), ("tdc", "fast", [("cpu_s", 900.0)])])
+    assert rows[0] == ("tdc", "slow", None, 1800.0, False) and total == 900.0
 
 
 def test_the_record_sums_the_cpu_time():

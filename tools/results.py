@@ -99,20 +99,22 @@ def bench_figures(folder):
 
 
 def cpu_table(runs):
-    """CPU seconds of each bench run against its budget, and the sum over runs.
+    """CPU seconds of each bench run against its budget, and the sum over the runs that printed one.
 
-    A simulating bench that printed no cpu_s, or printed it twice, is an error.
+    A run that stopped before printing cpu_s has None, which the record
+    shows as not printed; a run that printed it twice is an error.
     """
     rows = []
     for bench, run, figures in runs:
         seconds = [value for name, value in figures if name == "cpu_s"]
         if bench not in CPU_BUDGET_MIN:
             continue
-        if len(seconds) != 1:
+        if len(seconds) > 1:
             raise RecordError(f"bench run {bench}/{run} printed cpu_s {len(seconds)} times, not once")
         budget = CPU_BUDGET_MIN[bench] * 60.0
-        rows.append((bench, run, seconds[0], budget, seconds[0] <= budget))
-    return rows, sum(row[2] for row in rows)
+        used = seconds[0] if seconds else None
+        rows.append((bench, run, used, budget, used is not None and used <= budget))
+    return rows, sum(row[2] for row in rows if row[2] is not None)
 
 
 # ---------------------------------------------------------------------------
@@ -161,8 +163,13 @@ def record(folder, commit, configuration):
               "The table gives the CPU time that each simulating bench run printed, against its budget a run.", "",
               "| Bench | Run | CPU s | Budget s | Within |", "|---|---|---|---|---|"]
     for bench, run, seconds, budget, within in budgets:
-        lines.append(f"| {bench} | {run} | {seconds:.0f} | {budget:.0f} | {'yes' if within else 'no'} |")
-    lines += ["", f"The runs took {total:.0f} CPU-seconds ({total / 3600:.2f} CPU-hours) in all."]
+        if seconds is None:
+            lines.append(f"| {bench} | {run} | not printed, the run stopped | {budget:.0f} | no figure |")
+        else:
+            lines.append(f"| {bench} | {run} | {seconds:.0f} | {budget:.0f} | {'yes' if within else 'no'} |")
+    stopped = sum(1 for row in budgets if row[2] is None)
+    lines += ["", f"The runs that printed their CPU time took {total:.0f} CPU-seconds ({total / 3600:.2f} CPU-hours) "
+              f"in all; {stopped} runs stopped before printing it."]
     return "\n".join(lines) + "\n"
 
 

@@ -60,9 +60,8 @@ signoff: all
 	@mkdir -p $(BUILD)
 	signoff run signoff/blare.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-	echo; echo "CPU time by bench run (seconds):"; \
-	grep -H '^cpu_s' build/signoff/blare/spec/*/*/command.log | sed 's|build/signoff/blare/spec/||;s|/command.log:cpu_s =| |' || echo "no bench printed its CPU time"; \
-	cat build/signoff/blare/spec/*/*/command.log 2>/dev/null | awk '/^cpu_s =/ {total += $$3} END {printf "total %.0f CPU-s (%.2f CPU-hours)\n", total, total / 3600}'; \
+	echo; echo "CPU time by bench run:"; \
+	$(PYTHON) tools/results.py --cpu --report $(BUILD)/signoff/blare || status=1; \
 	echo; tail -n 1 $(BUILD)/signoff.log; \
 	exit $$status
 

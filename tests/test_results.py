@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.results import RecordError, cpu_table, record
+from tools.results import RecordError, cpu_summary, cpu_table, record
 
 CASE = Path(__file__).parent / "cases" / "results"
 
@@ -80,3 +80,15 @@ def test_a_stopped_run_has_no_cpu_time_and_no_share_of_the_sum():
 def test_the_record_sums_the_cpu_time():
     text = record(CASE, "0123abc", "signoff/blare.toml")
     assert "| lock | typical | 1148 | 2400 | yes |" in text
+
+
+def test_the_cpu_summary_names_each_run_its_budget_and_the_total():
+    text = cpu_summary(CASE)
+    lock = next(line for line in text.splitlines() if line.startswith("lock/typical"))
+    assert lock.split()[1:] == ["1148", "2400", "yes"]
+    assert text.splitlines()[-1].startswith("total ") and "against 5 CPU-hours" in text
+
+
+def test_the_cpu_summary_of_a_folder_with_no_run_fails(tmp_path):
+    with pytest.raises(RecordError):
+        cpu_summary(tmp_path)

@@ -150,7 +150,7 @@ def test_resolution_is_the_widest_gap_in_lsb():
     assert bench().resolution(errors, 2.0, 30) == pytest.approx(24.0)
 
 
-def test_dealt_workers_each_run_an_ascending_ramp():
+def test_dealt_runs_each_hold_an_ascending_ramp():
     shares = bench().dealt([5.0, -1.0, 3.0, 0.0, 2.0], 2)
     assert [list(share) for share in shares] == [[-1.0, 2.0, 5.0], [0.0, 3.0]]
 

@@ -22,6 +22,7 @@ CPU_BUDGET_MIN = {
     "settle":       20,
     "inlock":       15,
 }
+TOTAL_BUDGET_H = 5
 
 
 class RecordError(ValueError):
@@ -173,14 +174,38 @@ def record(folder, commit, configuration):
     return "\n".join(lines) + "\n"
 
 
+def cpu_summary(folder):
+    """Plain-text CPU table of a run folder, as CI prints it."""
+    runs = bench_figures(folder)
+    if not runs:
+        raise RecordError(f"no bench run log under {folder / 'spec'}")
+    budgets, total = cpu_table(runs)
+    lines = [f"{'bench run':<40} {'CPU s':>8} {'budget s':>9}  within"]
+    for bench, run, seconds, budget, within in budgets:
+        used = "none" if seconds is None else f"{seconds:.0f}"
+        verdict = "no figure" if seconds is None else ("yes" if within else "no")
+        lines.append(f"{bench + '/' + run:<40} {used:>8} {budget:>9.0f}  {verdict}")
+    over = sum(1 for row in budgets if row[2] is not None and not row[4])
+    stopped = sum(1 for row in budgets if row[2] is None)
+    lines.append(f"total {total:.0f} CPU-s ({total / 3600:.2f} CPU-hours) against {TOTAL_BUDGET_H} CPU-hours; "
+                 f"{over} runs over budget, {stopped} runs printed no CPU time")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the results record from a signoff report folder")
     parser.add_argument("--report", default="build/signoff/blare", type=Path, help="signoff's output folder")
-    parser.add_argument("--commit", required=True, help="commit that the run was made on")
+    parser.add_argument("--commit", help="commit that the run was made on")
     parser.add_argument("--configuration", default="signoff/blare.toml")
-    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--cpu", action="store_true", help="print the CPU table only")
     args = parser.parse_args()
+    if not args.cpu and (args.commit is None or args.out is None):
+        parser.error("--commit and --out are needed for the record")
     try:
+        if args.cpu:
+            sys.stdout.write(cpu_summary(args.report))
+            return 0
         text = record(args.report, args.commit, args.configuration)
     except RecordError as error:
         print(f"results: {error}", file=sys.stderr)

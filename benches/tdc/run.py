@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -248,10 +247,11 @@ def decoded(row, offset):
 # Runs
 # ---------------------------------------------------------------------------
 
-def convert(env, shares, name, workers, careful=()):
-    """Each share (seconds, in order) is one run in its own folder, workers at a time.
+def convert(env, shares, name, runs, careful=()):
+    """Each share (seconds, in order) is one run in its own folder, one at a time.
 
-    The shares whose index is in careful run with the tighter tolerance.
+    Signoff grants a bench run one core, so the runs never overlap. The
+    shares whose index is in careful run with the tighter tolerance.
     """
     if len(shares) > 4 or any(len(share) > WORKER_LIMIT for share in shares):
         raise RuntimeError(f"{name}: more than 4 runs or {WORKER_LIMIT} conversions a run")
@@ -263,8 +263,7 @@ def convert(env, shares, name, workers, careful=()):
         waves = simulate(conversion_deck(env, shares[index], f"{tag}.raw"), env["dir"] / tag, tag, index in careful)
         return capture(waves, shares[index], env["vdd"], name)
 
-    with ThreadPoolExecutor(max_workers=min(workers, len(shares))) as pool:
-        parts = list(pool.map(one, range(len(shares))))
+    parts = [one(index) for index in range(len(shares))]
     return [row for part in parts for row in part]
 
 
@@ -280,26 +279,26 @@ def grid(low, high, count, phase):
     return low + (np.arange(count) + phase) * width
 
 
-def dealt(errors, workers):
-    """Deal sorted errors round the workers, so each runs a ramp."""
+def dealt(errors, runs):
+    """Deal sorted errors round the runs, so each holds a ramp."""
     ordered = np.sort(np.asarray(errors))
-    return [ordered[index::workers] for index in range(workers)]
+    return [ordered[index::runs] for index in range(runs)]
 
 
-def split(errors, lsb, workers):
+def split(errors, lsb, runs):
     """The conversions near zero in one run, the rest dealt round the others."""
     errors = np.asarray(errors)
     near = np.abs(errors) <= NEAR_LSB * lsb
-    return [np.sort(errors[near])] + dealt(errors[~near], max(workers - 1, 1))
+    return [np.sort(errors[near])] + dealt(errors[~near], max(runs - 1, 1))
 
 
-def gain(env, workers, rng):
+def gain(env, runs, rng):
     """Step and offset from a short ramp around zero error."""
     guess = LSB_GUESS_PS.get(env["corner"], 2.5) * 1e-12
     near = np.array([-0.9, -0.3, 0.3, 0.9]) * guess
     side = stratified(2 * guess, 14 * guess, (GAIN_CONVERSIONS - len(near)) // 2, rng)
-    shares = split(np.concatenate((near, side, -side)), guess, workers)
-    rows = convert(env, shares, "gain", workers, careful=(0,))
+    shares = split(np.concatenate((near, side, -side)), guess, runs)
+    rows = convert(env, shares, "gain", runs, careful=(0,))
     offset = smallest_raw(rows, 2 * guess * 1e12)
 
     used = [row for row in rows if decoded(row, offset).kind == VALID]
@@ -321,7 +320,7 @@ def smallest_raw(rows, within_ps):
     return min(raws)
 
 
-def sweep(env, workers, rng, step_ps, offset):
+def sweep(env, runs, rng, step_ps, offset):
     """Fine ramp over two laps on both signs, with the full ramp dealt in between."""
     lsb = step_ps * 1e-12
     reach = (2 * 16 + 2 - offset) * lsb
@@ -332,7 +331,7 @@ def sweep(env, workers, rng, step_ps, offset):
     # One seeded phase for the three grids keeps their joins no wider than a space.
     phase = rng.uniform(0.05, 0.95)
     fine = split(np.concatenate((grid(-reach, -inner, side, phase), grid(-inner, inner, middle, phase),
-                                 grid(inner, reach, side, phase))), lsb, workers)
+                                 grid(inner, reach, side, phase))), lsb, runs)
 
     # Half the full ramp brackets full scale, the rest reaches FB edges in RST.
     bracket = FULL_CONVERSIONS // 4
@@ -355,7 +354,7 @@ def sweep(env, workers, rng, step_ps, offset):
                 kind.append("full")
         shares.append(share)
         kinds += kind
-    rows = convert(env, shares, "sweep", workers, careful=(0,))
+    rows = convert(env, shares, "sweep", runs, careful=(0,))
     for row, kind in zip(rows, kinds):
         row["ramp"] = kind
     return rows, reach * 1e12
@@ -467,17 +466,18 @@ def main():
     parser = argparse.ArgumentParser(description="TDC code-density bench")
     parser.add_argument("--gain", action="store_true", help="only the short ramp around zero")
     parser.add_argument("--out", default="tdc_gain.json", help="gain result, relative to SIGNOFF_DIR")
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--runs", "--workers", dest="runs", type=int, default=4,
+                        help="simulations the conversions are split into, run one after another")
     args = parser.parse_args()
-    if not 1 <= args.workers <= 4:
-        raise SystemExit("tdc bench: 1 to 4 workers")
+    if not 1 <= args.runs <= 4:
+        raise SystemExit("tdc bench: 1 to 4 runs")
 
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     rng = np.random.default_rng(env["seed"])
 
     try:
-        measured = gain(env, args.workers, rng)
+        measured = gain(env, args.runs, rng)
         step = measured["step_ps"]
         offset = measured["offset_code"]
         if args.gain:
@@ -487,7 +487,7 @@ def main():
             print(f"offset_code = {offset}")
             print(f"cpu_s = {cpu_seconds():.1f}")
             return 0
-        swept, span = sweep(env, args.workers, rng, step, offset)
+        swept, span = sweep(env, args.runs, rng, step, offset)
     except RuntimeError as error:
         print(f"tdc bench: {error}", file=sys.stderr)
         return 1

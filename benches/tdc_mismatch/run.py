@@ -7,7 +7,6 @@ import argparse
 import importlib.util
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -185,10 +184,7 @@ def one_draw(env, seed):
 
 def main():
     parser = argparse.ArgumentParser(description="TDC code density under mismatch")
-    parser.add_argument("--workers", type=int, default=3, help="draws run side by side")
-    args = parser.parse_args()
-    if not 1 <= args.workers <= len(SEEDS):
-        raise SystemExit(f"tdc_mismatch bench: 1 to {len(SEEDS)} workers")
+    parser.parse_args()
 
     env = tdc.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
@@ -202,8 +198,8 @@ def main():
         except (RuntimeError, ValueError, OSError) as error:
             return f"seed {seed}: {error}"
 
-    with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        draws = list(pool.map(attempt, SEEDS))
+    # one draw at a time, since signoff grants the bench one core
+    draws = [attempt(seed) for seed in SEEDS]
     failures = [draw for draw in draws if isinstance(draw, str)]
     if failures:
         for failure in failures:

@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIGURATION = Path("crossings/blare.toml")
@@ -87,7 +86,6 @@ def record(results, corners, benches, commit):
 def main():
     parser = argparse.ArgumentParser(description="Run every block bench at every crossing corner and record it")
     parser.add_argument("--commit", required=True)
-    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=Path("doc/crossings.md"))
     args = parser.parse_args()
     try:
@@ -97,8 +95,9 @@ def main():
         return 1
     corners = tomllib.loads(CONFIGURATION.read_text())["corner"]
     pairs = [(bench, corner) for bench in benches for corner in names]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        found = list(pool.map(lambda pair: run_one(CONFIGURATION, *pair), pairs))
+    # One run at a time: signoff sim empties the configuration's run folder
+    # when it starts, so a second sim of the same configuration kills the first.
+    found = [run_one(CONFIGURATION, *pair) for pair in pairs]
     results = dict(zip(pairs, found))
     args.out.write_text(record(results, corners, benches, args.commit))
     failed = [f"{bench} at {corner}" for (bench, corner), (_, failure) in results.items() if failure]

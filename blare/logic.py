@@ -8,6 +8,7 @@ LAP_LAST = 2
 LAP_IDLE = 7
 FULL_SCALE = 48
 OFFSET_MAX = 63
+RAW_NONE = 127
 
 FRACTION = 16
 ONE = 1 << FRACTION
@@ -78,17 +79,23 @@ def group_ends(samples):
     return [i for i in range(STAGES) if (samples >> i) & 1 and not (samples >> ((i + 1) % STAGES)) & 1]
 
 
-def classify(sign, samples, lap, done, offset):
+def classify(sign, samples, lap, done, offset, minimum=None):
     """Class, raw code and signed code of one TDC capture.
 
     samples holds Q[i] in bit i and lap is LAP[2:0] as an integer. The raw
-    code is given for a valid capture only.
+    code is given for a valid capture only. With minimum given, the capture
+    is decoded as in the close step before the trim: minimum is the smaller
+    of the smallest raw code so far and the offset register, no raw code is
+    corrupt, and the code is sign max(raw - m, 1) with m the smaller of
+    minimum and raw.
     """
     sign = _integer("sign", sign, 0, 1)
     samples = _integer("samples", samples, 0, (1 << STAGES) - 1)
     lap = _integer("lap", lap, 0, 7)
     done = _integer("done", done, 0, 1)
     offset = _integer("offset", offset, 0, OFFSET_MAX)
+    if minimum is not None:
+        minimum = _integer("minimum", minimum, 0, RAW_NONE)
     full_scale = FULL_SCALE if sign else -FULL_SCALE
 
     # conversion state
@@ -110,6 +117,9 @@ def classify(sign, samples, lap, done, offset):
     if len(ends) != 1:
         return Capture(CORRUPT, None, 0)
     raw = STAGES * lap + ends[0]
+    if minimum is not None:
+        magnitude = max(raw - min(minimum, raw), 1)
+        return Capture(VALID, raw, magnitude if sign else -magnitude)
     if raw < offset:
         return Capture(CORRUPT, None, 0)
     return Capture(VALID, raw, raw - offset if sign else offset - raw)
@@ -142,6 +152,20 @@ def at_rail(medium, fine):
     return (medium == MEDIUM_MAX and fine == FINE_MAX) or (medium == 0 and fine == 0)
 
 
+FRACTION_MASK = ONE - 1
+
+
+def modulated(accumulator, level):
+    """First-order sigma-delta of a fine level: the new accumulator and fine code.
+
+    The clip to the fine bank comes after the modulator, outside its
+    feedback, so a level far beyond either end stores nothing.
+    """
+    total = accumulator + (level & FRACTION_MASK)
+    fine = min(max((level >> FRACTION) + (total >> FRACTION), 0), FINE_MAX)
+    return total & FRACTION_MASK, fine
+
+
 @dataclass
 class Filter:
     kp: int
@@ -153,39 +177,43 @@ class Filter:
 
     def __post_init__(self):
         self.integral = clip_integral(self.integral)
+        self.level = self.integral
+        self.accumulator = 0
         self.fine = fine_of(self.integral)
         self.control = 0
         self.carry = 0
 
-    def step(self, code, update=True):
-        """One CKR edge of the running filter; update low holds every state.
+    def step(self, code, update=True, hold_offset=None):
+        """One CKR edge of the running filter; update low holds every state but the modulator.
 
-        Afterwards carry is +1 or -1 when the edge carried the medium code and
-        control holds u before any carry.
+        With hold_offset given, the modulator takes the integrator plus that
+        many fine codes instead of u. Afterwards carry is +1 or -1 when the
+        edge carried the medium code and control holds u before any carry.
         """
         self.carry = 0
-        if not update:
-            return self.medium, self.fine
+        if update:
+            held = clip_integral(self.integral + self.ki * code)
+            control = held + self.kp * code
+            self.control = control
 
-        held = clip_integral(self.integral + self.ki * code)
-        control = held + self.kp * code
-        self.control = control
+            # The carry is decided on the integrator, so the proportional path
+            # cannot move the medium code back and forth on alternate cycles.
+            if fine_of(held) > BAND_HIGH and self.medium < MEDIUM_MAX:
+                self.carry = 1
+                self.medium += 1
+                self.integral = clip_integral(held - self.medium_step)
+                self.level = control - self.medium_step
+            elif fine_of(held) < BAND_LOW and self.medium > 0:
+                self.carry = -1
+                self.medium -= 1
+                self.integral = clip_integral(held + self.medium_step)
+                self.level = control + self.medium_step
+            else:
+                self.integral = held
+                self.level = control
 
-        # The carry is decided on the integrator, so the proportional path
-        # cannot move the medium code back and forth on alternate cycles.
-        if fine_of(held) > BAND_HIGH and self.medium < MEDIUM_MAX:
-            self.carry = 1
-            self.medium += 1
-            self.integral = clip_integral(held - self.medium_step)
-            self.fine = fine_of(control - self.medium_step)
-        elif fine_of(held) < BAND_LOW and self.medium > 0:
-            self.carry = -1
-            self.medium -= 1
-            self.integral = clip_integral(held + self.medium_step)
-            self.fine = fine_of(control + self.medium_step)
-        else:
-            self.integral = held
-            self.fine = fine_of(control)
+        level = self.level if hold_offset is None else self.integral + (hold_offset << FRACTION)
+        self.accumulator, self.fine = modulated(self.accumulator, level)
         return self.medium, self.fine
 
 
@@ -274,40 +302,90 @@ class MediumStep:
 
 
 # ---------------------------------------------------------------------------
-# Offset trim in lock
+# Offset trim in the close step and in lock
 # ---------------------------------------------------------------------------
-TRIM_CYCLES = 256
-RAW_NONE = 127
+TRIM_HOLD = 64
+TRACK_WINDOW = 256
+TRACK_BELOW = 4
+TRACK_ABOVE = 4
 
 
 @dataclass
 class OffsetTrim:
-    locked_count: int = 0
-    smallest: int = RAW_NONE
+    minimum: int = RAW_NONE
+    held: int = 0
+    held_signs: int = 0
     offset_trimmed: int = 0
     trimmed: bool = False
+    window_count: int = 0
+    below: int = 0
+    below_signs: int = 0
+    window_minimum: int = RAW_NONE
+    above_windows: int = 0
 
     def clear(self):
-        self.locked_count, self.smallest, self.offset_trimmed, self.trimmed = 0, RAW_NONE, 0, False
+        self.minimum, self.held, self.held_signs = RAW_NONE, 0, 0
+        self.offset_trimmed, self.trimmed = 0, False
+        self.clear_window()
+        self.above_windows = 0
+
+    def clear_window(self):
+        self.window_count, self.below, self.below_signs, self.window_minimum = 0, 0, 0, RAW_NONE
 
     def offset(self, register):
         return self.offset_trimmed if self.trimmed else register
 
-    def step(self, run, enable, take, lock, raw):
-        """One CKR edge; raw is the converted raw code or None."""
+    def calibrating(self, run, enable, calibrate):
+        """Whether the decoder runs on the running minimum, before the trim."""
+        return bool(run and enable and calibrate and not self.trimmed)
+
+    def step(self, run, enable, calibrate, take, lock, raw, sign, register):
+        """One CKR edge; raw is the converted raw code or None, sign the held SIGN."""
         if not run or not enable:
             self.clear()
             return
-        if self.trimmed or not take:
+        offset = self.offset(register)
+        sign_bit = 1 << sign
+
+        # close step: trim once the running minimum has held
+        if self.calibrating(run, enable, calibrate):
+            if take and raw is not None:
+                if raw < self.minimum:
+                    self.minimum, self.held, self.held_signs = raw, 0, 0
+                elif self.held == TRIM_HOLD - 1 and self.held_signs | sign_bit == 3:
+                    self.offset_trimmed, self.trimmed = self.minimum, True
+                else:
+                    self.held = min(self.held + 1, TRIM_HOLD - 1)
+                    self.held_signs |= sign_bit
+            return
+
+        # in lock: one code down on four lower codes of both signs in a
+        # window, one code up after four windows whose minimum lies above
+        if not take:
             return
         if not lock:
-            self.locked_count, self.smallest = 0, RAW_NONE
+            self.clear_window()
+            self.above_windows = 0
             return
-        smallest = raw if raw is not None and raw < self.smallest else self.smallest
-        if self.locked_count == TRIM_CYCLES - 1 and smallest <= OFFSET_MAX:
-            self.offset_trimmed, self.trimmed = smallest, True
-        self.locked_count = (self.locked_count + 1) % TRIM_CYCLES
-        self.smallest = smallest
+        lower = raw is not None and raw < offset
+        below = min(self.below + lower, TRACK_BELOW)
+        below_signs = self.below_signs | (sign_bit if lower else 0)
+        window_minimum = min(self.window_minimum, RAW_NONE if raw is None else raw)
+        if below == TRACK_BELOW and below_signs == 3:
+            self.offset_trimmed, self.trimmed = max(offset - 1, 0), True
+            self.clear_window()
+            self.above_windows = 0
+        elif self.window_count == TRACK_WINDOW - 1:
+            above = offset < window_minimum <= OFFSET_MAX
+            if above and self.above_windows == TRACK_ABOVE - 1:
+                self.offset_trimmed, self.trimmed = min(offset + 1, OFFSET_MAX), True
+                self.above_windows = 0
+            else:
+                self.above_windows = self.above_windows + 1 if above else 0
+            self.clear_window()
+        else:
+            self.window_count += 1
+            self.below, self.below_signs, self.window_minimum = below, below_signs, window_minimum
 
 
 # ---------------------------------------------------------------------------
@@ -345,9 +423,9 @@ STATES = {IDLE: "idle", ENABLE: "enable", COARSE: "coarse", MEDIUM: "medium", CH
           GAINS: "gains", ACQUIRE: "acquire", LOCKED: "locked", PRESETS: "presets", OPEN: "open",
           FAILED: "failed"}
 
-TOO_SLOW, TOO_FAST, NO_CONVERSION, MEASUREMENT, NO_LOCK, PHASE_CODE = 1, 2, 3, 4, 5, 6
+TOO_SLOW, TOO_FAST, NO_CONVERSION, MEASUREMENT, NO_LOCK, PHASE_CODE, NO_TRIM = 1, 2, 3, 4, 5, 6, 7
 FAILURES = {0: "none", TOO_SLOW: "too_slow", TOO_FAST: "too_fast", NO_CONVERSION: "no_conversion",
-            MEASUREMENT: "measurement", NO_LOCK: "no_lock", PHASE_CODE: "phase_code"}
+            MEASUREMENT: "measurement", NO_LOCK: "no_lock", PHASE_CODE: "phase_code", NO_TRIM: "no_trim"}
 
 ENABLE_CYCLES = 16
 WINDOW_SKIP = 4
@@ -359,6 +437,7 @@ CENTRED = 8
 CLOSE_BOUND = 511
 SEGMENT_START = 3
 SEGMENT_LAST = 11
+LEAD_LAST = 19
 ATTEMPTS = 3
 DIVIDE_LAST = 31
 ACQUIRE_BOUND = 1023
@@ -398,6 +477,8 @@ class Sequencer:
     attempts: int = 0
     lower_first: bool = False
     segment: int = 0
+    leading: bool = False
+    returning: bool = False
     code_start: int = 0
     g_sum: int = 0
     r_sum: int = 0
@@ -438,8 +519,11 @@ class Sequencer:
         return True, 511 if late >= 8 else -511 if late <= -8 else late * 64
 
     def step(self, go, select, phase, wrap, take, kind, code, lock, medium_whole, kp_start, ki_start,
-             integral_fine=32):
-        """One CKR edge with the held PH and wrap count and the decoded capture."""
+             integral_fine=32, trim_ready=True):
+        """One CKR edge with the held PH and wrap count and the decoded capture.
+
+        trim_ready is high once the offset is trimmed, or with the trim disabled.
+        """
         count = _PHASE_TABLE[(select, phase)]
         known = count is not None
         count = count or 0
@@ -460,7 +544,7 @@ class Sequencer:
         if not go:
             self.state, self.failure, self.enable, self.divider_release = IDLE, 0, False, False
             self.coarse, self.medium, self.step_count = 0, 128, 0
-            self.fine_offset, self.medium_offset = 0, 0
+            self.fine_offset, self.medium_offset, self.leading, self.returning = 0, 0, False, False
             self.kp, self.ki, self.g_measured = kp_start, ki_start, 0
             return
 
@@ -488,7 +572,7 @@ class Sequencer:
 
         elif state == CLOSE:
             before = self.valid_run
-            centred = valid and abs(code) <= CENTRED
+            centred = valid and abs(code) <= CENTRED and trim_ready
             if take:
                 self.valid_run = (before + 1) % 32 if centred else 0
             if take and centred and before == VALID_RUN - 1:
@@ -500,20 +584,34 @@ class Sequencer:
                     self.fine_offset = _wrap7(-medium_whole if up else medium_whole)
                     self.medium_offset = 1 if up else -1
                 else:
+                    # lead-in away from zero, so no reading sits in code 0
                     self.lower_first = code < 0
-                    sign = -1 if code < 0 else 1
+                    sign = 1 if code < 0 else -1
                     self.state, self.g_sum, self.fine_offset = MEASURE_G, 0, sign * FINE_STEP
+                    self.leading = True
             elif step_count == CLOSE_BOUND:
-                self.state, self.failure = FAILED, NO_CONVERSION
+                self.state, self.failure = FAILED, NO_CONVERSION if trim_ready else NO_TRIM
 
         elif state in (MEASURE_G, MEASURE_R):
-            if step_count >= SEGMENT_START and not (take and valid):
+            same_side = self.code_start != 0 and code != 0 and (self.code_start < 0) == (code < 0)
+            straddled = (state == MEASURE_G and not self.leading and step_count == SEGMENT_LAST
+                         and not same_side)
+            if not self.returning and ((step_count >= SEGMENT_START and not (take and valid)) or straddled):
                 self.fine_offset, self.medium_offset, self.step_count = 0, 0, 0
+                self.leading = False
                 if self.attempts == ATTEMPTS - 1:
                     self.state, self.failure = FAILED, MEASUREMENT
                 else:
                     self.state, self.valid_run, self.measured_g = CLOSE, 0, False
                     self.attempts += 1
+            elif self.leading:
+                if step_count == LEAD_LAST:
+                    self.leading, self.step_count = False, 0
+                    self.fine_offset = _wrap7(-self.fine_offset)
+            elif self.returning:
+                if step_count == LEAD_LAST:
+                    self.state, self.returning, self.step_count = CLOSE, False, 0
+                    self.valid_run, self.measured_g, self.fine_offset = 0, True, 0
             elif step_count == SEGMENT_START:
                 self.code_start = code
             elif step_count == SEGMENT_LAST:
@@ -587,8 +685,8 @@ class Sequencer:
             self.fine_offset = _wrap7(medium_whole if self.lower_first else -medium_whole) if odd else 0
             self.medium_offset = (-1 if self.lower_first else 1) if odd else 0
         elif state == MEASURE_G:
-            self.state, self.valid_run, self.measured_g = CLOSE, 0, True
-            self.fine_offset, self.medium_offset = 0, 0
+            # return towards zero before the loop closes again
+            self.returning, self.fine_offset = True, _wrap7(-self.fine_offset)
         else:
             self.state, self.fine_offset, self.medium_offset, self.quotient = GAINS, 0, 0, 0
 
@@ -708,6 +806,7 @@ class Logic:
         self.filter = self._loaded_filter()
         self.detect = LockDetect()
         self.trim = OffsetTrim()
+        self.medium_shift = 0
         self.code = 0
         self.kind = NONE
         self.counts = dict.fromkeys(KINDS, 0)
@@ -738,12 +837,15 @@ class Logic:
         sequencer = self.sequencer
         sequenced = self.sequenced
 
-        # decode of the held capture
+        # decode of the held capture, on the running minimum before the trim
+        calibrate = sequenced and sequencer.state == CLOSE
+        calibrating = self.trim.calibrating(self.running, r.trim_enable, calibrate)
         offset = self.trim.offset(r.offset)
-        capture = classify(*self.held, offset)
+        capture = classify(*self.held, offset, min(self.trim.minimum, r.offset) if calibrating else None)
         raw = converted_raw(*self.held[1:])
         go = bool(self.start_sync[1]) and self.delay_count == r.start_delay
         take = self.running and self.primed
+        trim_ready = self.trim.trimmed or not r.trim_enable
 
         closing = sequencer.closed if sequenced else (r.mode == MODE_CLOSED and go)
         detecting = self.running and (not sequenced or sequencer.detect)
@@ -764,14 +866,16 @@ class Logic:
         step_load, step_value = sequencer.step_load, sequencer.step_value
         integral_fine = fine_of(self.filter.integral)
         lock = self.detect.lock
+        holding = sequenced and sequencer.hold
         if not self.running:
             self.filter = self._loaded_filter()
             carry, control = 0, 0
         else:
             self.filter.kp, self.filter.ki = kp, ki
             self.filter.medium_step = self.step_tracker.medium_step
-            self.filter.step(filter_code, update=update)
+            self.filter.step(filter_code, update=update, hold_offset=sequencer.fine_offset if holding else None)
             carry, control = self.filter.carry, self.filter.control
+        self.medium_shift = sequencer.medium_offset if holding else 0
         self.step_tracker.step(not self.running or step_load, step_value if step_load else r.medium_step,
                                detecting, update, carry, control, r.step_bound)
 
@@ -781,10 +885,11 @@ class Logic:
             self.detect.step(capture, take)
         else:
             self.detect.stop()
-        self.trim.step(detecting, r.trim_enable, take, lock, raw)
+        self.trim.step(self.running, r.trim_enable, calibrate, take, lock, raw, self.held[0], r.offset)
 
         sequencer.step(go and sequenced, r.divider_select, self.phase_held, self.wrap_held, take, capture.kind,
-                       capture.code, lock, r.medium_step >> FRACTION, r.kp_start, r.ki_start, integral_fine)
+                       capture.code, lock, r.medium_step >> FRACTION, r.kp_start, r.ki_start, integral_fine,
+                       trim_ready)
 
         if not self.running:
             self.code, self.kind = 0, NONE
@@ -829,17 +934,12 @@ class Logic:
     @property
     def medium(self):
         medium, _ = self._filter_codes()
-        if self.sequenced and self.sequencer.hold:
-            medium += self.sequencer.medium_offset
-        return min(max(medium, 0), MEDIUM_MAX)
+        return min(max(medium + self.medium_shift, 0), MEDIUM_MAX)
 
     @property
     def fine(self):
         _, fine = self._filter_codes()
-        if self.sequenced and self.sequencer.hold:
-            integral = self.filter.integral if self.running else self._start_values()[0]
-            fine = fine_of(integral) + self.sequencer.fine_offset
-        return min(max(fine, 0), FINE_MAX)
+        return fine
 
     @property
     def rail(self):

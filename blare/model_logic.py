@@ -18,9 +18,9 @@ VALID, SATURATED, NONE, CORRUPT = range(4)
 
 # state slots
 (HELD_SIGN, HELD_SAMPLES, HELD_LAP, HELD_DONE, RUNNING, PRIMED, INTEGRAL, FILTER_MEDIUM, FILTER_FINE, COUNT, LOCK,
- LOSS, CODE, KIND, CONTROL, CARRY, STEP, STEP_ARMED, STEP_UPWARD, STEP_SETTLED, STEP_BEFORE, TRIM_COUNT,
- TRIM_SMALLEST, TRIM_VALUE, TRIMMED, SYNC_FIRST, SYNC_SECOND, DELAY_COUNT, MISSED_SUM, MISSED_LENGTH,
- MISSED_HEAD) = range(31)
+ LOSS, CODE, KIND, CONTROL, CARRY, STEP, STEP_ARMED, STEP_UPWARD, STEP_SETTLED, STEP_BEFORE, LEVEL, ACCUMULATOR,
+ TRIM_VALUE, TRIMMED, WINDOW_COUNT, BELOW, BELOW_SIGNS, WINDOW_MINIMUM, ABOVE_WINDOWS, SYNC_FIRST, SYNC_SECOND,
+ DELAY_COUNT, MISSED_SUM, MISSED_LENGTH, MISSED_HEAD) = range(36)
 WINDOW_SLOTS = logic.WINDOW - 1
 TALLY = MISSED_HEAD + 1 + WINDOW_SLOTS
 STATE_SLOTS = TALLY + 4
@@ -40,9 +40,12 @@ TALLY_MAX   = logic.TALLY_MAX
 CLOSED      = logic.MODE_CLOSED
 STEP_SETTLE = logic.STEP_SETTLE
 STEP_MAX    = logic.STEP_MAX
-TRIM_CYCLES = logic.TRIM_CYCLES
 RAW_NONE    = logic.RAW_NONE
 OFFSET_MAX  = logic.OFFSET_MAX
+FRACTION_MASK = logic.FRACTION_MASK
+TRACK_WINDOW = logic.TRACK_WINDOW
+TRACK_BELOW = logic.TRACK_BELOW
+TRACK_ABOVE = logic.TRACK_ABOVE
 
 
 def registers_array(registers):
@@ -128,15 +131,23 @@ def filter_step(state, registers, code, step):
         state[CARRY] = 1
         state[FILTER_MEDIUM] += 1
         state[INTEGRAL] = clip_integral(held - step)
-        state[FILTER_FINE] = fine_of(control - step)
+        state[LEVEL] = control - step
     elif fine_of(held) < BAND_LOW and state[FILTER_MEDIUM] > 0:
         state[CARRY] = -1
         state[FILTER_MEDIUM] -= 1
         state[INTEGRAL] = clip_integral(held + step)
-        state[FILTER_FINE] = fine_of(control + step)
+        state[LEVEL] = control + step
     else:
         state[INTEGRAL] = held
-        state[FILTER_FINE] = fine_of(control)
+        state[LEVEL] = control
+
+
+@njit(cache=False)
+def modulate(state):
+    level = state[LEVEL]
+    total = state[ACCUMULATOR] + (level & FRACTION_MASK)
+    state[ACCUMULATOR] = total & FRACTION_MASK
+    state[FILTER_FINE] = min(max((level >> FRACTION) + (total >> FRACTION), 0), FINE_MAX)
 
 
 # ---------------------------------------------------------------------------
@@ -213,30 +224,58 @@ def step_track(state, load, load_step, track, update, carry, control, bound):
 
 
 @njit(cache=False)
-def trim_clear(state):
-    state[TRIM_COUNT] = 0
-    state[TRIM_SMALLEST] = RAW_NONE
-    state[TRIM_VALUE] = 0
-    state[TRIMMED] = 0
+def window_clear(state):
+    state[WINDOW_COUNT] = 0
+    state[BELOW] = 0
+    state[BELOW_SIGNS] = 0
+    state[WINDOW_MINIMUM] = RAW_NONE
 
 
 @njit(cache=False)
-def trim_step(state, run, enable, take, lock, raw):
+def trim_clear(state):
+    state[TRIM_VALUE] = 0
+    state[TRIMMED] = 0
+    window_clear(state)
+    state[ABOVE_WINDOWS] = 0
+
+
+@njit(cache=False)
+def trim_step(state, registers, run, enable, take, lock, raw, sign):
+    """The tracking trim in lock; the close-step trim needs the sequencer."""
     if not run or not enable:
         trim_clear(state)
         return
-    if state[TRIMMED] or not take:
+    if not take:
         return
     if not lock:
-        state[TRIM_COUNT] = 0
-        state[TRIM_SMALLEST] = RAW_NONE
+        window_clear(state)
+        state[ABOVE_WINDOWS] = 0
         return
-    smallest = raw if raw >= 0 and raw < state[TRIM_SMALLEST] else state[TRIM_SMALLEST]
-    if state[TRIM_COUNT] == TRIM_CYCLES - 1 and smallest <= OFFSET_MAX:
-        state[TRIM_VALUE] = smallest
+    present = offset(state, registers)
+    sign_bit = 2 if sign else 1
+    lower = raw >= 0 and raw < present
+    below = min(state[BELOW] + (1 if lower else 0), TRACK_BELOW)
+    below_signs = state[BELOW_SIGNS] | (sign_bit if lower else 0)
+    window_minimum = min(state[WINDOW_MINIMUM], RAW_NONE if raw < 0 else raw)
+    if below == TRACK_BELOW and below_signs == 3:
+        state[TRIM_VALUE] = max(present - 1, 0)
         state[TRIMMED] = 1
-    state[TRIM_COUNT] = (state[TRIM_COUNT] + 1) % TRIM_CYCLES
-    state[TRIM_SMALLEST] = smallest
+        window_clear(state)
+        state[ABOVE_WINDOWS] = 0
+    elif state[WINDOW_COUNT] == TRACK_WINDOW - 1:
+        above = present < window_minimum <= OFFSET_MAX
+        if above and state[ABOVE_WINDOWS] == TRACK_ABOVE - 1:
+            state[TRIM_VALUE] = min(present + 1, OFFSET_MAX)
+            state[TRIMMED] = 1
+            state[ABOVE_WINDOWS] = 0
+        else:
+            state[ABOVE_WINDOWS] = state[ABOVE_WINDOWS] + 1 if above else 0
+        window_clear(state)
+    else:
+        state[WINDOW_COUNT] += 1
+        state[BELOW] = below
+        state[BELOW_SIGNS] = below_signs
+        state[WINDOW_MINIMUM] = window_minimum
 
 
 @njit(cache=False)
@@ -252,6 +291,8 @@ def load_filter(state, registers):
     state[INTEGRAL] = clip_integral(registers[FINE_START])
     state[FILTER_MEDIUM] = registers[MEDIUM]
     state[FILTER_FINE] = fine_of(state[INTEGRAL])
+    state[LEVEL] = state[INTEGRAL]
+    state[ACCUMULATOR] = 0
     state[CONTROL] = 0
     state[CARRY] = 0
 
@@ -260,7 +301,7 @@ def load_filter(state, registers):
 def reset(state, registers):
     state[:] = 0
     state[STEP] = 20 << FRACTION
-    state[TRIM_SMALLEST] = RAW_NONE
+    state[WINDOW_MINIMUM] = RAW_NONE
     load_filter(state, registers)
     state[KIND] = NONE
 
@@ -285,6 +326,7 @@ def edge(state, registers, sign, samples, lap, done):
         state[CARRY] = 0
         if update:
             filter_step(state, registers, code, state[STEP])
+        modulate(state)
         carry, control = state[CARRY], state[CONTROL]
     step_track(state, not running, registers[MEDIUM_STEP], running, update, carry, control, registers[STEP_BOUND])
 
@@ -292,7 +334,7 @@ def edge(state, registers, sign, samples, lap, done):
         detect_step(state, registers, kind, code)
     elif not running:
         detect_stop(state)
-    trim_step(state, running, registers[TRIM_ENABLE], take, lock, raw)
+    trim_step(state, registers, running, registers[TRIM_ENABLE], take, lock, raw, state[HELD_SIGN])
 
     if not running:
         state[CODE] = 0

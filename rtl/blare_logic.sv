@@ -63,6 +63,7 @@ module blare_logic (
   localparam logic [1:0] MODE_CLOSED     = 2'd1;
 
   localparam logic [3:0] STATE_IDLE      = 4'd0;
+  localparam logic [3:0] STATE_CLOSE     = 4'd6;
   localparam logic [3:0] STATE_PRESETS   = 4'd12;
   localparam logic [3:0] STATE_OPEN      = 4'd13;
 
@@ -167,6 +168,8 @@ module blare_logic (
   logic [1:0]        class_now;
   logic signed [7:0] code_now;
   logic signed [9:0] filter_code;
+  logic              calibrating;
+  logic [6:0]        subtrahend;
 
   // start comes from the register clock, so it is synchronised to CKR
   assign go = start_sync[1] && delay_count == start_delay;
@@ -208,6 +211,8 @@ module blare_logic (
     .lap           (lap_held),
     .done          (done_held),
     .offset        (offset_used),
+    .calibrate     (calibrating),
+    .minimum       (subtrahend),
     .capture_class (class_now),
     .code          (code_now),
     .converted     (converted),
@@ -254,6 +259,7 @@ module blare_logic (
     .integral_fine   (integral_fine),
     .kp_start        (kp_start),
     .ki_start        (ki_start),
+    .trim_ready      (trimmed || !trim_enable),
     .state           (sequencer_state),
     .failure         (failure),
     .enable          (sequencer_enable),
@@ -286,6 +292,8 @@ module blare_logic (
   logic signed [29:0] control;
   logic               carried_up;
   logic               carried_down;
+  logic               holding;
+  logic signed [1:0]  medium_shift;
 
   // The search codes drive the DCO from enable to the close step, and the
   // filter passes them on while it is stopped.
@@ -293,6 +301,7 @@ module blare_logic (
   assign closing   = sequenced ? sequencer_closed : (mode == MODE_CLOSED && go);
   assign detecting = running && (!sequenced || detect_enable);
   assign tracking  = running && (!sequenced || detect_enable);
+  assign holding   = sequenced && hold;
   assign kp_used   = sequenced ? sequencer_kp : kp;
   assign ki_used   = sequenced ? sequencer_ki : ki;
 
@@ -301,7 +310,7 @@ module blare_logic (
   always_comb begin
     update      = 1'b0;
     filter_code = 10'(code_now);
-    if (take && !(sequenced && hold)) begin
+    if (take && !holding) begin
       if (class_now == CLASS_VALID) begin
         update = 1'b1;
       end else if (sequenced && use_phase && phase_usable) begin
@@ -332,6 +341,8 @@ module blare_logic (
     .reset_n      (reset_n),
     .run          (running),
     .update       (update),
+    .hold         (holding),
+    .hold_offset  (fine_offset),
     .code         (filter_code),
     .kp           (kp_used),
     .ki           (ki_used),
@@ -365,15 +376,19 @@ module blare_logic (
   blare_offset_trim trim (
     .clock           (ckr),
     .reset_n         (reset_n),
-    .run             (detecting),
+    .run             (running),
     .enable          (trim_enable),
+    .calibrate       (sequenced && sequencer_state == STATE_CLOSE),
     .take            (take),
     .lock            (lock),
     .converted       (converted),
     .raw             (raw),
+    .sign            (sign_held),
     .offset_register (offset),
     .offset          (offset_used),
-    .trimmed         (trimmed)
+    .trimmed         (trimmed),
+    .calibrating     (calibrating),
+    .subtrahend      (subtrahend)
   );
 
   // observed code and class, aligned with the fine code they produced
@@ -412,17 +427,22 @@ module blare_logic (
   // ---------------------------------------------------------------------------
   // DCO and divider codes
   // ---------------------------------------------------------------------------
-  logic signed [8:0] fine_sum;
   logic signed [9:0] medium_sum;
 
   // The measurement steps sit on the held integrator, without the last
   // proportional term, so the DCO holds the frequency the loop had found.
-  assign fine_sum   = (sequenced && hold) ? $signed({2'b00, integral_fine}) + 9'(fine_offset) :
-                                            $signed({2'b00, filter_fine});
-  assign medium_sum = $signed({2'b00, filter_medium}) + ((sequenced && hold) ? 10'(medium_offset) : 10'sd0);
+  // The filter registers the fine step, so the medium step is registered
+  // here to land on the same edge.
+  always_ff @(posedge ckr or negedge reset_n) begin
+    if (!reset_n)
+      medium_shift <= '0;
+    else
+      medium_shift <= holding ? medium_offset : 2'sd0;
+  end
 
+  assign medium_sum  = $signed({2'b00, filter_medium}) + 10'(medium_shift);
   assign medium_code = (medium_sum < 0) ? 8'd0 : (medium_sum > 10'sd255) ? 8'd255 : medium_sum[7:0];
-  assign fine_code   = (fine_sum < 0) ? 7'd0 : (fine_sum > 9'sd64) ? 7'd64 : fine_sum[6:0];
+  assign fine_code   = filter_fine;
 
   for (genvar i = 0; i < 64; i++) begin : g_thermometer
     assign fine_thermometer[i] = 7'(i) < fine_code;

@@ -8,6 +8,8 @@ module blare_loop_filter (
   input  logic              reset_n,
   input  logic              run,
   input  logic              update,
+  input  logic              hold,
+  input  logic signed [6:0] hold_offset,
   input  logic signed [9:0] code,
   input  logic [17:0]       kp,
   input  logic [17:0]       ki,
@@ -37,6 +39,8 @@ module blare_loop_filter (
   logic [22:0] integral;
   logic [7:0]  medium_state;
   logic [6:0]  fine_state;
+  wide_t       level;
+  logic [15:0] accumulator;
 
   wide_t code_wide;
   wide_t sum;
@@ -44,6 +48,10 @@ module blare_loop_filter (
   wide_t step_wide;
   logic  carry_up;
   logic  carry_down;
+  wide_t level_next;
+  wide_t modulator_in;
+  logic [16:0] modulator_sum;
+  wide_t fine_whole;
 
   // The integrator is held within the fine bank, 0 to 64 codes, so it cannot
   // wind up while the medium bank sits at either end.
@@ -56,16 +64,18 @@ module blare_loop_filter (
       return value[22:0];
   endfunction
 
-  // truncate toward minus infinity and clip
-  function automatic logic [6:0] fine_of(input wide_t value);
-    wide_t whole;
-    whole = value >>> FRACTION;
+  function automatic logic [6:0] clip_fine(input wide_t whole);
     if (whole < 0)
       return '0;
     else if (whole > wide_t'(FINE_MAX))
       return 7'(FINE_MAX);
     else
       return whole[6:0];
+  endfunction
+
+  // truncate toward minus infinity and clip
+  function automatic logic [6:0] fine_of(input wide_t value);
+    return clip_fine(value >>> FRACTION);
   endfunction
 
   // proportional and integral paths
@@ -81,29 +91,48 @@ module blare_loop_filter (
   assign carry_up   = (fine_of(held) > 7'(BAND_HIGH)) && (medium_state != 8'(MEDIUM_MAX));
   assign carry_down = (fine_of(held) < 7'(BAND_LOW)) && (medium_state != 8'd0);
 
-  // Captures of no conversion or corrupt ones leave every state in place.
+  assign level_next = !update   ? level :
+                      carry_up   ? control - step_wide :
+                      carry_down ? control + step_wide : control;
+
+  // First-order sigma-delta of u onto the fine bank, every edge. The clip
+  // comes after it, outside its feedback, so a u far beyond either end of
+  // the bank, as PH drives in the close step, stores nothing. The
+  // measurements drive it from the integrator and the sequencer's step.
+  assign modulator_in  = hold ? wide_t'({1'b0, integral}) + (wide_t'(hold_offset) <<< FRACTION) : level_next;
+  assign modulator_sum = {1'b0, accumulator} + {1'b0, modulator_in[15:0]};
+  assign fine_whole    = (modulator_in >>> FRACTION) + wide_t'({1'b0, modulator_sum[16]});
+
+  // Captures of no conversion or corrupt ones leave every state in place
+  // but the modulator.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       integral     <= 23'(32) << FRACTION;
       medium_state <= 8'd128;
       fine_state   <= 7'd32;
+      level        <= wide_t'(32) <<< FRACTION;
+      accumulator  <= '0;
     end else if (!run) begin
       integral     <= clip_integral(wide_t'({1'b0, fine_start}));
       medium_state <= medium_start;
       fine_state   <= fine_of(wide_t'({1'b0, fine_start}));
-    end else if (update) begin
-      if (carry_up) begin
-        integral     <= clip_integral(held - step_wide);
-        medium_state <= medium_state + 8'd1;
-        fine_state   <= fine_of(control - step_wide);
-      end else if (carry_down) begin
-        integral     <= clip_integral(held + step_wide);
-        medium_state <= medium_state - 8'd1;
-        fine_state   <= fine_of(control + step_wide);
-      end else begin
-        integral     <= held[22:0];
-        fine_state   <= fine_of(control);
+      level        <= wide_t'({1'b0, clip_integral(wide_t'({1'b0, fine_start}))});
+      accumulator  <= '0;
+    end else begin
+      if (update) begin
+        if (carry_up) begin
+          integral     <= clip_integral(held - step_wide);
+          medium_state <= medium_state + 8'd1;
+        end else if (carry_down) begin
+          integral     <= clip_integral(held + step_wide);
+          medium_state <= medium_state - 8'd1;
+        end else begin
+          integral     <= held[22:0];
+        end
       end
+      level       <= level_next;
+      accumulator <= modulator_sum[15:0];
+      fine_state  <= clip_fine(fine_whole);
     end
   end
 

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// blare_offset_trim.sv   Offset from the smallest raw code in lock
+// blare_offset_trim.sv   Offset trim in the close step and in lock
 // ---------------------------------------------------------------------------
 `timescale 1ps/1ps
 
@@ -8,52 +8,143 @@ module blare_offset_trim (
   input  logic       reset_n,
   input  logic       run,
   input  logic       enable,
+  input  logic       calibrate,
   input  logic       take,
   input  logic       lock,
   input  logic       converted,
   input  logic [6:0] raw,
+  input  logic       sign,
   input  logic [5:0] offset_register,
   output logic [5:0] offset,
-  output logic       trimmed
+  output logic       trimmed,
+  output logic       calibrating,
+  output logic [6:0] subtrahend
 );
 
-  localparam int CYCLES = 256;
+  localparam int HOLD   = 64;
+  localparam int WINDOW = 256;
+  localparam int BELOW  = 4;
+  localparam int ABOVE  = 4;
 
-  logic [7:0] locked_count;
-  logic [6:0] smallest;
-  logic [6:0] smallest_next;
+  localparam logic [6:0] RAW_NONE   = 7'd127;
+  localparam logic [6:0] OFFSET_MAX = 7'd63;
+
+  // ---------------------------------------------------------------------------
+  // Close step: running minimum
+  // ---------------------------------------------------------------------------
+  logic [6:0] minimum;
+  logic [5:0] held;
+  logic [1:0] held_signs;
   logic [5:0] offset_trimmed;
+  logic [1:0] sign_bit;
 
-  // Every raw code is at least the whole part of the offset pulse, so the
-  // smallest one seen while the phase dithers about zero is the offset.
-  assign smallest_next = (converted && raw < smallest) ? raw : smallest;
+  assign sign_bit    = sign ? 2'b10 : 2'b01;
+  assign calibrating = run && enable && calibrate && !trimmed;
+  assign offset      = trimmed ? offset_trimmed : offset_register;
+
+  // The decoder subtracts the smallest raw code so far, or the register
+  // while that is lower, so a first conversion far from zero does not
+  // leave the loop to creep in on codes of one.
+  assign subtrahend  = (minimum < {1'b0, offset_register}) ? minimum : {1'b0, offset_register};
+
+  // ---------------------------------------------------------------------------
+  // In lock: tracking window
+  // ---------------------------------------------------------------------------
+  logic [7:0] window_count;
+  logic [2:0] below;
+  logic [1:0] below_signs;
+  logic [6:0] window_minimum;
+  logic [1:0] above_windows;
+
+  logic       lower;
+  logic [2:0] below_next;
+  logic [1:0] below_signs_next;
+  logic [6:0] window_minimum_next;
+  logic       above;
+
+  assign lower               = converted && raw < {1'b0, offset};
+  assign below_next          = (lower && below != 3'(BELOW)) ? below + 3'd1 : below;
+  assign below_signs_next    = lower ? below_signs | sign_bit : below_signs;
+  assign window_minimum_next = (converted && raw < window_minimum) ? raw : window_minimum;
+  assign above               = window_minimum_next > {1'b0, offset} && window_minimum_next <= OFFSET_MAX;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      locked_count   <= '0;
-      smallest       <= '1;
+      minimum        <= RAW_NONE;
+      held           <= '0;
+      held_signs     <= '0;
       offset_trimmed <= '0;
       trimmed        <= 1'b0;
+      window_count   <= '0;
+      below          <= '0;
+      below_signs    <= '0;
+      window_minimum <= RAW_NONE;
+      above_windows  <= '0;
     end else if (!run || !enable) begin
-      locked_count   <= '0;
-      smallest       <= '1;
+      minimum        <= RAW_NONE;
+      held           <= '0;
+      held_signs     <= '0;
       offset_trimmed <= '0;
       trimmed        <= 1'b0;
-    end else if (!trimmed && take) begin
-      if (!lock) begin
-        locked_count <= '0;
-        smallest     <= '1;
-      end else begin
-        locked_count <= locked_count + 8'd1;
-        smallest     <= smallest_next;
-        if (locked_count == 8'(CYCLES - 1) && smallest_next <= 7'd63) begin
-          offset_trimmed <= smallest_next[5:0];
+      window_count   <= '0;
+      below          <= '0;
+      below_signs    <= '0;
+      window_minimum <= RAW_NONE;
+      above_windows  <= '0;
+    end else if (calibrating) begin
+      // Trim once the minimum has held over 64 conversions with both signs
+      // seen after it was set, so the phase has crossed zero since. A fast
+      // sweep through zero can miss the lowest code.
+      if (take && converted) begin
+        if (raw < minimum) begin
+          minimum    <= raw;
+          held       <= '0;
+          held_signs <= '0;
+        end else if (held == 6'(HOLD - 1) && (held_signs | sign_bit) == 2'b11) begin
+          offset_trimmed <= minimum[5:0];
           trimmed        <= 1'b1;
+        end else begin
+          held       <= (held == 6'(HOLD - 1)) ? held : held + 6'd1;
+          held_signs <= held_signs | sign_bit;
         end
+      end
+    end else if (take) begin
+      // One code down on four lower codes of both signs in a window, one
+      // code up after four windows in a row whose minimum lies above. A
+      // single runt code below the offset therefore changes nothing.
+      if (!lock) begin
+        window_count   <= '0;
+        below          <= '0;
+        below_signs    <= '0;
+        window_minimum <= RAW_NONE;
+        above_windows  <= '0;
+      end else if (below_next == 3'(BELOW) && below_signs_next == 2'b11) begin
+        offset_trimmed <= (offset == 6'd0) ? 6'd0 : offset - 6'd1;
+        trimmed        <= 1'b1;
+        window_count   <= '0;
+        below          <= '0;
+        below_signs    <= '0;
+        window_minimum <= RAW_NONE;
+        above_windows  <= '0;
+      end else if (window_count == 8'(WINDOW - 1)) begin
+        if (above && above_windows == 2'(ABOVE - 1)) begin
+          offset_trimmed <= (offset == 6'(OFFSET_MAX)) ? offset : offset + 6'd1;
+          trimmed        <= 1'b1;
+          above_windows  <= '0;
+        end else begin
+          above_windows  <= above ? above_windows + 2'd1 : '0;
+        end
+        window_count   <= '0;
+        below          <= '0;
+        below_signs    <= '0;
+        window_minimum <= RAW_NONE;
+      end else begin
+        window_count   <= window_count + 8'd1;
+        below          <= below_next;
+        below_signs    <= below_signs_next;
+        window_minimum <= window_minimum_next;
       end
     end
   end
-
-  assign offset = trimmed ? offset_trimmed : offset_register;
 
 endmodule

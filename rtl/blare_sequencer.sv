@@ -19,6 +19,7 @@ module blare_sequencer (
   input  logic [6:0]        integral_fine,
   input  logic [17:0]       kp_start,
   input  logic [17:0]       ki_start,
+  input  logic              trim_ready,
 
   output logic [3:0]        state,
   output logic [2:0]        failure,
@@ -64,6 +65,7 @@ module blare_sequencer (
   localparam logic [2:0] MEASUREMENT   = 3'd4;
   localparam logic [2:0] NO_LOCK       = 3'd5;
   localparam logic [2:0] PHASE_CODE    = 3'd6;
+  localparam logic [2:0] NO_TRIM       = 3'd7;
 
   localparam logic [1:0] CLASS_VALID = 2'd0;
 
@@ -80,6 +82,7 @@ module blare_sequencer (
   localparam int CLOSE_BOUND    = 511;
   localparam int SEGMENT_START  = 3;
   localparam int SEGMENT_LAST   = 11;
+  localparam int LEAD_LAST      = 19;
   localparam int ATTEMPTS       = 3;
   localparam int DIVIDE_LAST    = 31;
   localparam int ACQUIRE_BOUND  = 1023;
@@ -140,6 +143,8 @@ module blare_sequencer (
   logic [4:0]         valid_run;
   logic               measured_g;
   logic               lower_first;
+  logic               leading;
+  logic               returning;
   logic [1:0]         attempts;
   logic [1:0]         segment;
   logic signed [7:0]  code_start;
@@ -150,6 +155,8 @@ module blare_sequencer (
 
   logic               valid;
   logic               centred;
+  logic               same_side;
+  logic               segment_bad;
   logic               medium_up;
   logic               segment_sign;
   logic signed [11:0] slope;
@@ -165,11 +172,18 @@ module blare_sequencer (
   logic signed [23:0] step_whole;
 
   assign valid        = capture_class == CLASS_VALID;
-  assign centred      = valid && code >= -8'(CENTRED) && code <= 8'(CENTRED);
+  assign centred      = valid && code >= -8'(CENTRED) && code <= 8'(CENTRED) && trim_ready;
   assign segment_sign = segment[0] ^ lower_first;
   assign slope        = 12'(code_start) - 12'(code);
   assign trial        = search | (6'd1 << search_bit);
   assign kept         = slow ? trial : search;
+
+  // Both readings of a g segment must lie outside code 0 and on one side of
+  // it, because the width of code 0 would otherwise enter the slope.
+  assign same_side    = code_start != 0 && code != 0 && (code_start < 0) == (code < 0);
+  assign segment_bad  = !returning &&
+                        ((step_count >= 10'(SEGMENT_START) && !(take && valid)) ||
+                         (state == MEASURE_G && !leading && step_count == 10'(SEGMENT_LAST) && !same_side));
 
   // The integrator may move by a code on the edge that starts the medium
   // measurement, hence the margin of two.
@@ -211,6 +225,8 @@ module blare_sequencer (
       measured_g      <= 1'b0;
       attempts        <= '0;
       lower_first     <= 1'b0;
+      leading         <= 1'b0;
+      returning       <= 1'b0;
       segment         <= '0;
       code_start      <= '0;
       g_sum           <= '0;
@@ -240,6 +256,8 @@ module blare_sequencer (
         step_count      <= '0;
         fine_offset     <= '0;
         medium_offset   <= '0;
+        leading         <= 1'b0;
+        returning       <= 1'b0;
         kp              <= kp_start;
         ki              <= ki_start;
         g_measured      <= '0;
@@ -335,10 +353,11 @@ module blare_sequencer (
             end
           end
 
-          // Closed at the start gains until 32 captures in a row are valid and
-          // within 8 LSB of zero, before each of the two measurements. A loop
-          // still slewing by half an LSB a cycle leaves that band sooner, and
-          // would carry the open-loop steps out of the TDC range.
+          // Closed at the start gains until the offset is trimmed and 32
+          // captures in a row are valid and within 8 LSB of zero, before each
+          // of the two measurements. A loop still slewing by half an LSB a
+          // cycle leaves that band sooner, and would carry the open-loop
+          // steps out of the TDC range.
           CLOSE: begin
             if (take)
               valid_run <= centred ? valid_run + 5'd1 : '0;
@@ -355,25 +374,29 @@ module blare_sequencer (
                 lower_first <= code < 0;
                 state       <= MEASURE_G;
                 g_sum       <= '0;
-                fine_offset <= (code < 0) ? -7'(FINE_STEP) : 7'(FINE_STEP);
+                leading     <= 1'b1;
+                fine_offset <= (code < 0) ? 7'(FINE_STEP) : -7'(FINE_STEP);
               end
             end else if (step_count == 10'(CLOSE_BOUND)) begin
               state   <= FAILED;
-              failure <= NO_CONVERSION;
+              failure <= trim_ready ? NO_CONVERSION : NO_TRIM;
             end
           end
 
-          // Four open-loop segments of a fine step of alternating sign, the
-          // first towards zero code, so the code stays in range. Then a medium
-          // step offset by the fine step it should equal, every other segment,
-          // in the direction that keeps the fine code inside its bank. A
-          // capture that is not valid sends the loop back to close, at most
-          // three times.
+          // A 20-edge lead-in away from zero, four open-loop segments of a
+          // fine step of alternating sign, the first towards zero code, and
+          // a 20-edge return, so the code stays in range and on one side of
+          // code 0, and the loop closes again near zero. Then a medium step
+          // offset by the fine step it should equal, every other segment, in
+          // the direction that keeps the fine code inside its bank. A capture
+          // that is not valid, or a g segment read across code 0, sends the
+          // loop back to close, at most three times.
           MEASURE_G, MEASURE_R: begin
-            if (step_count >= 10'(SEGMENT_START) && !(take && valid)) begin
+            if (segment_bad) begin
               fine_offset   <= '0;
               medium_offset <= '0;
               step_count    <= '0;
+              leading       <= 1'b0;
               if (attempts == 2'(ATTEMPTS - 1)) begin
                 state   <= FAILED;
                 failure <= MEASUREMENT;
@@ -382,6 +405,21 @@ module blare_sequencer (
                 valid_run  <= '0;
                 measured_g <= 1'b0;
                 attempts   <= attempts + 2'd1;
+              end
+            end else if (leading) begin
+              if (step_count == 10'(LEAD_LAST)) begin
+                leading     <= 1'b0;
+                step_count  <= '0;
+                fine_offset <= -fine_offset;
+              end
+            end else if (returning) begin
+              if (step_count == 10'(LEAD_LAST)) begin
+                state       <= CLOSE;
+                returning   <= 1'b0;
+                step_count  <= '0;
+                valid_run   <= '0;
+                measured_g  <= 1'b1;
+                fine_offset <= '0;
               end
             end else if (step_count == 10'(SEGMENT_START)) begin
               code_start <= code;
@@ -398,11 +436,8 @@ module blare_sequencer (
                 fine_offset   <= !segment[0] ? '0 : lower_first ? 7'(medium_whole) : -7'(medium_whole);
                 medium_offset <= !segment[0] ? '0 : lower_first ? -2'sd1 : 2'sd1;
               end else if (state == MEASURE_G) begin
-                state         <= CLOSE;
-                valid_run     <= '0;
-                measured_g    <= 1'b1;
-                fine_offset   <= '0;
-                medium_offset <= '0;
+                returning     <= 1'b1;
+                fine_offset   <= -fine_offset;
               end else begin
                 state         <= GAINS;
                 fine_offset   <= '0;

@@ -11,6 +11,8 @@ module blare_tdc_decode #(
   input  logic [2:0]        lap,
   input  logic              done,
   input  logic [5:0]        offset,
+  input  logic              calibrate,
+  input  logic [6:0]        minimum,
   output logic [1:0]        capture_class,
   output logic signed [7:0] code,
   output logic              converted,
@@ -28,6 +30,9 @@ module blare_tdc_decode #(
   logic              below_offset;
   logic signed [7:0] difference;
   logic signed [7:0] full_scale;
+  logic [6:0]        smallest;
+  logic [6:0]        above_smallest;
+  logic signed [7:0] provisional;
 
   // one-of-N, end of each group of set samplers
   for (genvar i = 0; i < 16; i++) begin : g_hot
@@ -53,6 +58,12 @@ module blare_tdc_decode #(
   assign difference   = $signed({1'b0, raw}) - $signed({2'b00, offset});
   assign full_scale   = sign ? 8'(FULL_SCALE) : -8'(FULL_SCALE);
 
+  // Before the trim the code is sign max(raw - m, 1), m the smallest raw
+  // code so far, so the phase keeps crossing zero whatever the register.
+  assign smallest       = (raw < minimum) ? raw : minimum;
+  assign above_smallest = (raw - smallest == 7'd0) ? 7'd1 : raw - smallest;
+  assign provisional    = sign ? $signed({1'b0, above_smallest}) : -$signed({1'b0, above_smallest});
+
   // capture classes
   // A ring latched past full scale stops the line and leaves every sampler
   // clear with DONE set, so that word is saturated, never a small code.
@@ -71,6 +82,9 @@ module blare_tdc_decode #(
     end else if (samples == '0) begin
       capture_class = CLASS_SATURATED;
       code          = full_scale;
+    end else if (one_group && calibrate) begin
+      capture_class = CLASS_VALID;
+      code          = provisional;
     end else if (one_group && !below_offset) begin
       capture_class = CLASS_VALID;
       code          = sign ? difference : -difference;

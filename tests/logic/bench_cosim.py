@@ -182,17 +182,19 @@ async def latency_is_one_and_a_half_cycles(dut):
     assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (0, 19)
 
     # No TDC reset preceded the first capture, so its code is shown but the
-    # filter holds.
+    # filter holds, while the modulator takes u's half.
     pins.conversion(0, 12)
     await pins.ckr_edge()
     assert (pins.word("CODE", 8, signed=True), pins.word("CLASS", 2), pins.word("FINE", 7)) == (16, 0, 19)
+    model.step(0, update=False)
 
     # The second lands on the next CKR edge, 1.5 cycles after its REF edge,
-    # and moves fine to 19.5 - 7/64 - 7/4 = 17.64.
+    # and moves u to 19.5 - 7/64 - 7/4 = 17.64, where the modulator's 0.5 +
+    # 0.64 carries into 18.
     pins.conversion(1, 9)
     await pins.ckr_edge()
-    assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (-7, 17)
-    model.step(-7)
+    assert (pins.word("CODE", 8, signed=True), pins.word("FINE", 7)) == (-7, 18)
+    assert model.step(-7)[1] == 18
 
     # and so on, one update a cycle
     previous = 4

@@ -18,8 +18,9 @@ PLUSARGS = [f"+{name}={value}" for name, value in PRESETS.items()]
 
 @cocotb.test()
 async def rail_element_follows_the_banks(dut):
-    # medium 0 cannot carry down, so -48 drives fine to 0 and RAIL rises,
-    # and +48 lifts fine off the rail again
+    # Medium 0 cannot carry down, so -48 drives fine to 0 and RAIL rises,
+    # and +48 lifts fine off the rail again, to u = 12.75 and the
+    # modulator's carry of the 0.75 it has held since.
     pins = await started(dut)
     await pins.ckr_edge()
     assert pins.pins()["RAIL"] == 0
@@ -28,4 +29,4 @@ async def rail_element_follows_the_banks(dut):
         pins.capture(sign, 0, 3, 0)
         await pins.ckr_edge()
         seen.append((pins.word("M", 8), pins.word("FINE", 7), pins.pins()["RAIL"]))
-    assert seen == [(0, 2, 0), (0, 0, 1), (0, 0, 1), (0, 0, 1), (0, 0, 1), (0, 12, 0)]
+    assert seen == [(0, 2, 0), (0, 0, 1), (0, 0, 1), (0, 0, 1), (0, 0, 1), (0, 13, 0)]

@@ -14,6 +14,8 @@ async def start(dut, *, kp, ki, step, fine_start, medium_start=128):
     dut.clock.value = 0
     dut.run.value = 0
     dut.update.value = 1
+    dut.hold.value = 0
+    dut.hold_offset.value = 0
     dut.code.value = 0
     dut.kp.value = kp
     dut.ki.value = ki
@@ -63,10 +65,11 @@ async def first_update_known_answer(dut):
     assert await apply(dut, 10) == (128, 34)
     assert await apply(dut, 0) == (128, 32)
 
-    # the same step the other way: 32 - 10/64 - 2.5 = 29.34
+    # the same step the other way: 32 - 10/64 - 2.5 = 29.34, then 31.84,
+    # where the modulator's 0.34 + 0.84 carries into 32
     await start(dut, kp=ONE // 4, ki=ONE // 64, step=20 * ONE, fine_start=32 * ONE)
     assert await apply(dut, -10) == (128, 29)
-    assert await apply(dut, 0) == (128, 31)
+    assert await apply(dut, 0) == (128, 32)
 
 
 @cocotb.test()
@@ -131,16 +134,20 @@ async def alternating_full_scale_does_not_chatter(dut):
 
 @cocotb.test()
 async def hold_keeps_every_state(dut):
-    # updates held for sixteen cycles of large codes, then the first update
-    # gives exactly the answer of an unheld filter
+    # Updates held for sixteen cycles of large codes hold u at 34.65625, so
+    # only the modulator moves the fine code, between 34 and 35. The first
+    # update then gives exactly the answer of an unheld filter.
     model = await start(dut, kp=ONE // 4, ki=ONE // 64, step=20 * ONE, fine_start=32 * ONE)
     assert await apply(dut, 10) == (128, 34)
     model.step(10)
+    held = []
     for code in (48, -48, 30, 7) * 4:
-        assert await apply(dut, code, update=0) == (128, 34)
-    assert await apply(dut, 0) == (128, 32)
-    assert model.step(0) == (128, 32)
-    await follow(dut, model, [5, -3])
+        held.append(await apply(dut, code, update=0))
+        assert held[-1] == model.step(code, update=False)
+    assert model.level == 34 * ONE + 21 * ONE // 32
+    # seventeen edges of 0.65625 from a cleared accumulator carry 11 times
+    assert {fine for _, fine in held} == {34, 35} and sum(fine for _, fine in held) == 16 * 34 + 11
+    await follow(dut, model, [0, 5, -3])
 
     # and the same around a carry
     model = await start(dut, kp=ONE // 4, ki=ONE // 16, step=20 * ONE, fine_start=56 * ONE + ONE // 2)
@@ -195,3 +202,33 @@ async def random_codes_match_reference(dut):
         model = await start(dut, kp=kp, ki=ki, step=step, fine_start=generator.randrange(8 * ONE, 56 * ONE))
         codes = [max(-48, min(48, round(generator.gauss(0, 12)))) for _ in range(400)]
         await follow(dut, model, codes)
+
+
+@cocotb.test()
+async def modulator_mean_equals_input(dut):
+    # Over 2^16 edges from a cleared accumulator a first-order modulator
+    # carries exactly the input fraction times, so its mean equals u to 2^-16.
+    edges = 1 << logic.FRACTION
+    for fraction in (1, 0x8000 + 0x1234, 0xFFFF):
+        model = await start(dut, kp=0, ki=0, step=20 * ONE, fine_start=20 * ONE + fraction)
+        total = 0
+        for k in range(edges):
+            _, fine = await tick(dut)
+            total += fine
+            if k < 64:
+                assert (128, fine) == model.step(0, update=False), f"fraction {fraction:#x} edge {k}"
+        assert total == 20 * edges + fraction, f"fraction {fraction:#x}: mean {total / edges} against {20 + fraction / edges}"
+
+
+@cocotb.test()
+async def modulator_leaves_the_rail_at_once(dut):
+    # PH drives u hundreds of codes past either end for tens of edges. The
+    # clip sits after the modulator, so the bank leaves the rail on the first
+    # edge after u returns inside it.
+    for drive, rail in ((-511, 0), (511, 64)):
+        model = await start(dut, kp=ONE, ki=0, step=20 * ONE, fine_start=32 * ONE + ONE // 2)
+        await follow(dut, model, [drive] * 40)
+        assert model.fine == rail and abs(model.level - (32 * ONE + ONE // 2 + drive * ONE)) == 0
+        got = await apply(dut, 0)
+        assert got == model.step(0) and got[1] in (32, 33), f"drive {drive}: fine {got[1]} after the return"
+        await follow(dut, model, [0] * 8)

@@ -204,12 +204,17 @@ async def filter_holds_on_none_and_corrupt(dut):
     state = await bench.edge(captures[0])
     assert state["fine"] == 34
 
-    # Each edge shows the capture given one edge before.
+    # Each edge shows the capture given one edge before. u and the
+    # integrator hold, and only the modulator moves the fine code.
+    held = bench.model.filter.level, bench.model.filter.integral
     for capture in captures[1:] + [word(1, 5)]:
         state = await bench.edge(capture)
-        assert (state["medium"], state["fine"]) == (128, 34) and state["kind"] in (NONE, CORRUPT), f"{capture}"
+        assert state["medium"] == 128 and state["fine"] in (34, 35) and state["kind"] in (NONE, CORRUPT), \
+            f"{capture}"
+        assert (bench.model.filter.level, bench.model.filter.integral) == held
+    # u is back at 32.03, and the modulator's carry may land on this edge
     state = await bench.edge(word(1, 5))
-    assert (state["kind"], state["code"], state["fine"]) == (VALID, 0, 32)
+    assert (state["kind"], state["code"]) == (VALID, 0) and state["fine"] in (32, 33)
     assert (state[NONE], state[CORRUPT]) == (1, 7)
 
 

@@ -10,6 +10,10 @@ from blare import logic
 from blare.logic import ONE
 from plant import T_REF, Plant
 
+
+def plant_lsb():
+    return Plant().lsb
+
 SEQUENCER = {"mode": logic.MODE_SEQUENCER, "start": 1, "offset": 5}
 TYPICAL_G = 4.096       # LSB a cycle a fine code, times N
 LOCK_EDGES = 1562       # 5 us of 312.5 MHz
@@ -133,13 +137,17 @@ async def target_out_of_reach(dut):
 
 @cocotb.test()
 async def conversions_never_valid(dut):
-    bench = Bench(dut, **SEQUENCER)
-    await bench.reset()
-    plant = Plant(offset=5)
-    plant.capture = lambda frequency: (1, 0, 7, 0)
-    seen = await run(bench, plant, LOCK_EDGES, until=lambda model: model.state == logic.FAILED)
-    assert (bench.model.state, bench.model.failure) == (logic.FAILED, logic.NO_CONVERSION)
-    assert sum(state == logic.CLOSE for state, *_ in seen) == 512
+    # With no conversion the offset is never trimmed, so the close step ends
+    # on its bound with no_trim, or with no_conversion once the trim is off.
+    for trim_enable, failure in ((1, logic.NO_TRIM), (0, logic.NO_CONVERSION)):
+        bench = Bench(dut, **SEQUENCER, trim_enable=trim_enable)
+        await bench.reset()
+        plant = Plant(offset=5)
+        plant.capture = lambda frequency: (1, 0, 7, 0)
+        seen = await run(bench, plant, LOCK_EDGES, until=lambda model: model.state == logic.FAILED)
+        assert (bench.model.state, bench.model.failure) == (logic.FAILED, failure)
+        assert sum(state == logic.CLOSE for state, *_ in seen) == 512
+        assert (await bench.read("status") >> 4) & 7 == failure
 
 
 @cocotb.test()
@@ -233,26 +241,100 @@ async def alternating_full_scale_moves_neither_medium_nor_r(dut):
 
 
 @cocotb.test()
-async def offset_trim_in_lock(dut):
-    # The register holds 4 against a true offset of 5. After 256 locked
-    # captures the smallest raw code, 5, replaces it, and a raw code of 4
-    # is then corrupt.
+async def cold_start_from_reset_values(dut):
+    # The offset register keeps its reset value of 6 against offset pulses
+    # of 3.5 to 10.5 LSB, as at the fast and slow corners, and the close
+    # step trims it to the plant's own.
+    for select, offset in ((0, 3), (2, 4), (4, 10), (2, 9)):
+        bench = Bench(dut, mode=logic.MODE_SEQUENCER, start=1, divider_select=select)
+        await bench.reset()
+        plant = Plant(ratio_select=select, offset=offset, start_cycles=0.5)
+        seen = await run(bench, plant, LOCK_EDGES, until=lambda model: model.state in (logic.LOCKED, logic.FAILED))
+        model = bench.model
+        assert (model.state, model.failure) == (logic.LOCKED, 0), \
+            f"N = {14 + select}, offset {offset}: {logic.STATES[model.state]}, {logic.FAILURES[model.failure]}"
+        assert (model.offset, model.trimmed, model.registers.offset) == (offset, True, 6)
+        assert await bench.read("offset_used") == offset
+        trimmed_at = next(k for k, (state, *_) in enumerate(seen) if state == logic.MEASURE_G)
+        dut._log.info(f"N = {14 + select}, offset {offset}: measure_g from edge {trimmed_at}, "
+                      f"locked after {len(seen)} edges, g {model.g_measured / 256:.3f}")
+
+
+@cocotb.test()
+async def g_on_a_two_lsb_zero_code(dut):
+    # An offset pulse of a whole number of LSB makes code 0 two LSB wide.
+    # The g readings stay on one side of it, so g lands within 10 %.
+    for select in (0, 2, 4):
+        bench, seen = await normal_start(dut, select, offset_fraction=0.0)
+        dut._log.info(f"N = {14 + select}, code 0 two LSB wide: g {bench.model.g_measured / 256:.3f} "
+                      f"against {TYPICAL_G / (14 + select):.3f}")
+
+
+@cocotb.test()
+async def offset_follows_in_lock(dut):
+    # The loop runs from the presets with the register at 4 against an
+    # offset pulse of 5.5 LSB, with 0.4 LSB rms of noise at the TDC. Four
+    # 256-capture windows above the register step it up once. A pulse that
+    # drifts down to 4.5 LSB steps it back, and up again to 5.5 steps it up.
     bench = Bench(dut, **{**CLOSED, "offset": 4})
     await bench.reset()
-    plant = Plant(offset=5, start_cycles=0.05)
-    await run(bench, plant, 500, until=lambda model: model.trimmed)
+    plant = Plant(offset=5, start_cycles=0.05, jitter=0.4 * plant_lsb())
     model = bench.model
-    assert (model.lock, model.trimmed, model.offset) == (True, True, 5)
+    offsets = []
+
+    async def follow(edges, pulse=None):
+        for k in range(edges):
+            if pulse:
+                value = pulse(k)
+                plant.offset, plant.offset_fraction = int(value), value - int(value)
+            await run(bench, plant, 1)
+            offsets.append((model.offset, model.lock, model.loss_of_lock))
+
+    await follow(1100)
+    assert model.lock and (model.offset, model.trimmed) == (5, True)
     assert await bench.read("offset_used") == 5 and await bench.read("offset") == 4
-    state = await bench.edge(word(1, 4))
-    state = await bench.edge(word(1, 5))
-    assert state["kind"] == logic.CORRUPT
-    assert (await bench.edge(word(1, 5)))["code"] == 0
+    assert [offset for offset, *_ in offsets].index(5) > 4 * 256
+
+    await follow(2300, lambda k: max(5.5 - k / 2000, 4.5))
+    assert model.offset == 4
+    await follow(2000, lambda k: min(4.5 + k / 2000, 5.5))
+    await follow(1200)
+    assert model.offset == 5
+    assert all(lock for _, lock, _ in offsets[100:]) and not model.loss_of_lock
+    changes = [b for a, b in zip(offsets, offsets[1:]) if a[0] != b[0]]
+    assert [offset for offset, *_ in changes] == [5, 4, 5], changes
 
     # stopping the loop returns the register's own value
     await bench.write(start=0)
     await bench.edges([word(1, 5)] * 4)
     assert (bench.model.trimmed, bench.model.offset) == (False, 4)
+
+
+@cocotb.test()
+async def one_runt_code_in_lock_changes_nothing(dut):
+    # Single runt codes of both signs well below the offset, in lock, are
+    # corrupt captures and move the trim by nothing. Four of them with both
+    # signs in one window step it down by one code.
+    bench = Bench(dut, **CLOSED)
+    await bench.reset()
+    plant = Plant(offset=5, start_cycles=0.05)
+    await run(bench, plant, 300)
+    model = bench.model
+    assert model.lock and (model.offset, model.trimmed) == (5, False)
+    for runt in (word(1, 2), word(0, 3), word(1, 4)):
+        await bench.edge(runt)
+        await run(bench, plant, 100)
+        assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (5, False)
+    assert model.counts[logic.CORRUPT] == 3
+
+    # six edges apart, so the missed-capture window of 16 never holds four
+    await run(bench, plant, 1, until=lambda model: model.trim.window_count < 200)
+    while model.trim.window_count >= 200:
+        await run(bench, plant, 1)
+    for runt in (word(1, 4), word(0, 4), word(1, 3), word(0, 4)):
+        await bench.edge(runt)
+        await run(bench, plant, 5)
+    assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (4, True)
 
 
 @cocotb.test()

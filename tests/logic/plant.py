@@ -2,6 +2,7 @@
 # plant.py   Simple DCO, divider and TDC around the logic
 # ---------------------------------------------------------------------------
 import math
+import random
 from dataclasses import dataclass, field
 
 from blare import clocking
@@ -18,7 +19,9 @@ class Plant:
     fine codes add a fixed fraction and a fixed step to it. The divider counts DCO cycles from its release,
     and PH and the wrap count are read at the DCO edge nearest REF. The TDC
     converts the time from REF to the FB edge nearest it, with a 2.5 ps LSB
-    and an offset pulse of offset + 0.5 LSB, and saturates past 47 raw.
+    and an offset pulse of offset + offset_fraction LSB, and saturates past
+    47 raw. A fraction of 0.5 gives a zero code one LSB wide, and 0 two.
+    jitter adds seeded white noise of that rms in seconds to the TDC input.
     Above divider_limit the divider counts only every other DCO edge.
     """
     ratio_select: int = 2
@@ -28,12 +31,18 @@ class Plant:
     fine_hz: float = 1e6
     lsb: float = 2.5e-12
     offset: int = 5
+    offset_fraction: float = 0.5
     latch_beyond: float = 160e-12
     start_cycles: float = 0.0
     residue: float = 0.0
     divider_limit: float = math.inf
+    jitter: float = 0.0
+    seed: int = 1
     cycles: float = field(default=0.0, init=False)
     running: bool = field(default=False, init=False)
+
+    def __post_init__(self):
+        self.noise = random.Random(self.seed)
 
     @property
     def ratio(self):
@@ -84,10 +93,12 @@ class Plant:
         error = self.error(frequency)
         if error is None:
             return 1, 0, 7, 0
+        if self.jitter:
+            error += self.noise.gauss(0.0, self.jitter)
         sign = 1 if error >= 0 else 0
         if abs(error) > self.latch_beyond:
             return sign, 0, 0, 1
-        raw = math.floor(abs(error) / self.lsb + self.offset + 0.5)
+        raw = math.floor(abs(error) / self.lsb + self.offset + self.offset_fraction)
         if raw > 47:
             return sign, 0, 3, 0
         return sign, samples_for(raw), raw // 16, 1

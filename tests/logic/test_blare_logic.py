@@ -7,6 +7,7 @@ import pytest
 
 from blare import clocking, logic
 from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, classify, samples_for
+from plant import Plant, run
 
 
 # ---------------------------------------------------------------------------
@@ -22,6 +23,9 @@ def test_samples_for():
             samples_for(bad)
 
 
+TWO_GROUPS_WORD = (1 << 3) | (0b11 << 9)
+
+
 def test_valid_known_answers():
     assert classify(1, samples_for(21), 1, 1, 5) == logic.Capture(VALID, 21, 16)
     assert classify(0, samples_for(21), 1, 1, 5) == logic.Capture(VALID, 21, -16)
@@ -29,6 +33,28 @@ def test_valid_known_answers():
     assert classify(0, samples_for(6), 0, 1, 5).code == -1
     assert classify(1, (1 << 15) | 1, 2, 1, 0) == logic.Capture(VALID, 32, 32)
     assert classify(1, 0b0000_0011_1111_1000, 2, 1, 7).code == 32 + 9 - 7
+
+
+def test_close_step_decode_known_answers():
+    # sign max(raw - m, 1), m the smaller of the minimum so far and this raw
+    assert classify(1, samples_for(21), 1, 1, 6, minimum=9) == logic.Capture(VALID, 21, 12)
+    assert classify(0, samples_for(21), 1, 1, 6, minimum=9) == logic.Capture(VALID, 21, -12)
+    assert classify(1, samples_for(10), 0, 1, 6, minimum=9).code == 1
+    assert classify(0, samples_for(9), 0, 1, 6, minimum=9).code == -1
+    assert classify(0, samples_for(3), 0, 1, 6, minimum=9) == logic.Capture(VALID, 3, -1)
+    assert classify(1, samples_for(40), 2, 1, 6, minimum=logic.RAW_NONE).code == 1
+
+    # below the offset register, which is not used, nothing is corrupt
+    assert classify(1, samples_for(2), 0, 1, 6, minimum=2).kind == VALID
+    assert classify(1, samples_for(2), 0, 1, 6).kind == CORRUPT
+
+    # the classes other than valid keep their rules
+    assert classify(1, 0, 3, 0, 6, minimum=2) == logic.Capture(SATURATED, None, 48)
+    assert classify(1, TWO_GROUPS_WORD, 0, 1, 6, minimum=2).kind == CORRUPT
+    assert classify(1, 0, 7, 0, 6, minimum=2).kind == NONE
+    for bad in (-1, 128, None.__class__):
+        with pytest.raises(ValueError):
+            classify(1, samples_for(9), 0, 1, 6, minimum=bad)
 
 
 def test_saturated_carries_the_sign():
@@ -106,15 +132,46 @@ def test_alternating_full_scale_holds_medium():
     model = logic.Filter(kp=22938, ki=210, medium_step=20 * ONE, integral=42 * ONE, medium=128)
     steps = [model.step(code) for code in [48, -48] * 40]
     assert {medium for medium, _ in steps} == {128}
-    assert steps[0] == (128, 58) and steps[1] == (128, 25)
+
+    # u = 58.954 and then 25.200, where the modulator's 0.954 + 0.200 carries
+    assert steps[0] == (128, 58) and steps[1] == (128, 26)
 
 
 def test_hold_leaves_the_filter_alone():
+    # u = 34.65625 held, so only the modulator moves: 0.65625 twice carries
     model = logic.Filter(kp=ONE // 4, ki=ONE // 64, medium_step=20 * ONE, integral=32 * ONE, medium=128)
-    model.step(10)
-    before = dataclasses.asdict(model)
-    assert model.step(48, update=False) == (128, 34)
-    assert dataclasses.asdict(model) == before
+    assert model.step(10) == (128, 34)
+    before = dataclasses.asdict(model), model.level
+    assert model.step(48, update=False) == (128, 35)
+    assert (dataclasses.asdict(model) | {"fine": 34}, model.level) == before
+    assert model.accumulator == 5 * ONE // 16
+
+
+# ---------------------------------------------------------------------------
+# Fine-code modulator
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("fraction", [0, 1, 0x5555, 0x8000, 0xFFFF])
+def test_modulator_mean_equals_its_input(fraction):
+    accumulator, total = 0, 0
+    for _ in range(ONE):
+        accumulator, fine = logic.modulated(accumulator, 20 * ONE + fraction)
+        total += fine
+    assert total == 20 * ONE + fraction and accumulator == 0
+
+
+def test_modulator_clips_outside_its_feedback():
+    # far below 0 and far above 64 the bank sits at its rail, and the
+    # accumulator takes only the fraction, so it leaves the rail at once
+    for level, rail in ((-479 * ONE + ONE // 2, 0), (543 * ONE + ONE // 2, 64)):
+        accumulator = 0
+        for _ in range(40):
+            accumulator, fine = logic.modulated(accumulator, level)
+            assert fine == rail
+        assert accumulator == 0
+        assert logic.modulated(accumulator, 32 * ONE + ONE // 2) == (ONE // 2, 32)
+        assert logic.modulated(ONE // 2, 32 * ONE + ONE // 2) == (0, 33)
+    assert logic.modulated(0, -1) == (ONE - 1, 0)
+    assert logic.modulated(1, -1) == (0, 0)
 
 
 def test_rail():
@@ -306,19 +363,101 @@ def test_medium_step_moves_half_way_within_its_bound():
     assert tracker.medium_step == 18 * ONE
 
 
-def test_offset_trim_takes_the_smallest_raw_code():
+def close_trim(raws, signs, register=6):
     trim = logic.OffsetTrim()
-    raws = [7, 6, None, 8, 5, 6] * 50
-    for k in range(logic.TRIM_CYCLES - 1):
-        trim.step(True, True, True, True, raws[k])
-    assert (trim.trimmed, trim.offset(6)) == (False, 6)
-    trim.step(True, True, True, True, 9)
+    for raw, sign in zip(raws, signs):
+        trim.step(True, True, True, True, False, raw, sign, register)
+    return trim
+
+
+def test_close_trim_waits_for_the_minimum_to_hold():
+    # The minimum falls to 5 at capture 3, and both signs follow it. The
+    # trim comes on the 64th conversion after it, none counting.
+    raws = [9, 7, 8, 5] + [6, None, 7, 5, 8] * 16
+    signs = [1, 1, 1, 0] + [0, 1, 1, 0, 1] * 16
+    trim = close_trim(raws[:4 + 79], signs[:4 + 79])
+    assert (trim.minimum, trim.held, trim.trimmed) == (5, 63, False)
+    trim = close_trim(raws[:4 + 80], signs[:4 + 80])
     assert (trim.trimmed, trim.offset(6)) == (True, 5)
 
-    # a capture out of lock restarts the count, and stopping clears the trim
-    trim = logic.OffsetTrim()
-    for k in range(400):
-        trim.step(True, True, True, k != 100, 4 if k < 50 else 6)
-    assert (trim.trimmed, trim.offset(9)) == (True, 6)
-    trim.step(False, True, True, True, 6)
+    # one sign only, however long, never trims
+    trim = close_trim([5] + [6, 7] * 200, [1] * 401)
+    assert (trim.trimmed, trim.held) == (False, 63)
+
+    # the sign of the capture that set the minimum does not count
+    trim = close_trim([5] + [6] * 63 + [7], [0] + [1] * 64)
+    assert not trim.trimmed
+    trim = close_trim([5] + [6] * 63 + [7], [1] * 64 + [0])
+    assert (trim.trimmed, trim.offset(9)) == (True, 5)
+
+    # a lower code restarts the count
+    trim = close_trim([6] + [7, 8] * 31 + [5] + [6, 7] * 20, [0] + [1, 0] * 31 + [1] + [0, 1] * 20)
+    assert (trim.minimum, trim.held, trim.trimmed) == (5, 40, False)
+
+    # stopping clears it
+    trim.step(False, True, True, True, False, 6, 1, 6)
+    assert (trim.minimum, trim.trimmed, trim.offset(9)) == (logic.RAW_NONE, False, 9)
+
+
+def track(trim, raws, signs, register=5, lock=True):
+    for raw, sign in zip(raws, signs):
+        trim.step(True, True, False, True, lock, raw, sign, register)
+    return trim
+
+
+def test_tracking_trim_steps_down_on_four_lower_codes_of_both_signs():
+    # four lower codes of one sign, then one of the other sign in the window
+    trim = track(logic.OffsetTrim(), [4, 6, 4, 7, 4, 6, 4] + [6] * 100, [1] * 107)
+    assert (trim.trimmed, trim.offset(5)) == (False, 5)
+    trim = track(trim, [3], [0])
+    assert (trim.trimmed, trim.offset(5)) == (True, 4)
+
+    # three lower codes in a window change nothing, and a new window forgets them
+    trim = track(logic.OffsetTrim(), [4, 4, 4] + [6] * 253 + [4], [1, 0, 1] + [1] * 253 + [0])
+    assert (trim.trimmed, trim.below) == (False, 1)
+
+    # a capture out of lock clears the window
+    trim = track(logic.OffsetTrim(), [4, 4, 4], [1, 0, 1])
+    trim = track(trim, [6], [1], lock=False)
+    trim = track(trim, [4], [0])
+    assert (trim.trimmed, trim.below) == (False, 1)
+
+
+def test_tracking_trim_steps_up_after_four_windows_above():
+    window = [6, 7, None, 8] * 64
+    trim = track(logic.OffsetTrim(), window * 3 + window[:-1], [1, 0, 1, 0] * 256)
+    assert (trim.trimmed, trim.above_windows) == (False, 3)
+    trim = track(trim, [6], [0])
+    assert (trim.trimmed, trim.offset(5), trim.above_windows) == (True, 6, 0)
+
+    # a window that reaches the register breaks the run
+    trim = track(logic.OffsetTrim(), window * 2 + [5] + window[1:] + window * 2, [1, 0] * 640)
+    assert (trim.trimmed, trim.above_windows) == (False, 2)
+
+    # a window without a conversion is no evidence
+    trim = track(logic.OffsetTrim(), [None] * 256 * 4, [1] * 1024)
+    assert (trim.trimmed, trim.above_windows) == (False, 0)
+
+    # stopping clears it
+    trim.step(False, True, False, True, True, 6, 1, 5)
     assert (trim.trimmed, trim.offset(9)) == (False, 9)
+
+
+# ---------------------------------------------------------------------------
+# g outside code 0
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("fraction", [0.0, 0.85], ids=["code0_2lsb", "code0_narrow"])
+def test_g_from_readings_outside_code_zero(fraction):
+    # Code 0 is 2 (1 - fraction) LSB wide, here 2 and 0.3 LSB. Before the
+    # lead-in, readings across it moved g by up to 11.5 % and 10.7 % over
+    # the same starts. Every start over eight divider phases at each ratio
+    # now reads g within 10 % of the plant's 4.096 / N.
+    worst = 0.0
+    for select in (0, 2, 4):
+        for start in range(8):
+            unit = logic.Logic(mode=logic.MODE_SEQUENCER, start=1, divider_select=select)
+            plant = Plant(ratio_select=select, offset=5, offset_fraction=fraction, start_cycles=start / 8)
+            run(unit, plant, 1600)
+            assert unit.state == logic.LOCKED, (select, start, logic.FAILURES[unit.failure])
+            worst = max(worst, abs(unit.g_measured / 256 / (4.096 / plant.ratio) - 1))
+    assert worst < 0.1

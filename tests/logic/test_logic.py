@@ -23,10 +23,10 @@ CAPTURES = sorted((ROOT / "tests" / "cases").glob("tdc_captures_*.csv"))
 
 BENCHES = [
     ("blare_tdc_decode", "bench_decode", 10, []),
-    ("blare_loop_filter", "bench_filter", 11, []),
+    ("blare_loop_filter", "bench_filter", 13, []),
     ("blare_lock_detect", "bench_lock_detect", 11, []),
     ("blare_logic", "bench_logic", 7, []),
-    ("blare_logic", "bench_sequencer", 14, []),
+    ("blare_logic", "bench_sequencer", 17, []),
     ("blare_cosim", "bench_cosim", 6, bench_cosim.PLUSARGS),
     ("blare_cosim", "bench_cosim_rail", 1, bench_cosim_rail.PLUSARGS),
     ("blare_cosim", "bench_cosim_start", 1, bench_cosim_start.PLUSARGS),

@@ -313,8 +313,7 @@ async def offset_follows_in_lock(dut):
 @cocotb.test()
 async def one_runt_code_in_lock_changes_nothing(dut):
     # Single runt codes of both signs well below the offset, in lock, are
-    # corrupt captures and move the trim by nothing. Four of them with both
-    # signs in one window step it down by one code.
+    # corrupt captures and move the trim by nothing.
     bench = Bench(dut, **CLOSED)
     await bench.reset()
     plant = Plant(offset=5, start_cycles=0.05)
@@ -327,13 +326,17 @@ async def one_runt_code_in_lock_changes_nothing(dut):
         assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (5, False)
     assert model.counts[logic.CORRUPT] == 3
 
-    # six edges apart, so the missed-capture window of 16 never holds four
-    await run(bench, plant, 1, until=lambda model: model.trim.window_count < 200)
+    # Four of one sign in one window change nothing, and one of the other
+    # sign then steps it down. Six edges apart, the missed-capture window of
+    # 16 never holds four.
     while model.trim.window_count >= 200:
         await run(bench, plant, 1)
-    for runt in (word(1, 4), word(0, 4), word(1, 3), word(0, 4)):
+    for runt in (word(1, 4), word(1, 4), word(1, 3), word(1, 4)):
         await bench.edge(runt)
         await run(bench, plant, 5)
+    assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (5, False)
+    await bench.edge(word(0, 4))
+    await run(bench, plant, 5)
     assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (4, True)
 
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The loop logic turns each TDC conversion into new DCO codes once every reference cycle, and brings the loop from a stopped DCO to lock. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on CKR, the inverted reference. A register file, written through a simple register port, holds every preset and override. On every rising CKR edge an input register takes SIGN, Q[15:0], LAP[2:0], DONE, PH[4:0] and the divider's wrap count WRAP[3:0]. The decoder sorts the held capture into one of four classes and forms a signed code, the PI filter turns the code into medium and fine codes, and the codes are registered on the next CKR edge. A lock detector and an offset trim watch the same code and class, and four counters count the classes. The start-up sequencer drives the DCO enable, the divider reset and the codes through the band search, closes the loop, measures the loop gain g and the medium step r, and sets the gains. Two modes skip the sequencer: a loop closed from the preset codes and gains, as the transistor decks use, and an open loop.
+The loop logic turns each TDC conversion into new DCO codes once every reference cycle, and brings the loop from a stopped DCO to lock. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on CKR, the inverted reference. A register file, written through a simple register port, holds every preset and override. On every rising CKR edge an input register takes SIGN, Q[15:0], LAP[2:0], DONE, PH[4:0] and the divider's wrap count WRAP[3:0]. The decoder sorts the held capture into one of four classes and forms a signed code, the PI filter turns the code into a medium code and a fine level, a sigma-delta modulator turns the level into the fine code, and the codes are registered on the next CKR edge. A lock detector and an offset trim watch the same code and class, and four counters count the classes. The start-up sequencer drives the DCO enable, the divider reset and the codes through the band search, closes the loop, measures the loop gain g and the medium step r, and sets the gains. Two modes skip the sequencer: a loop closed from the preset codes and gains, as the transistor decks use, and an open loop.
 
 The table lists the modules.
 
@@ -11,11 +11,11 @@ The table lists the modules.
 | blare_registers     | control registers with their reset values, status read-back      |
 | blare_sequencer     | start-up steps, frequency reading from PH and the wrap count, g and r measurement, gain division, failure codes |
 | blare_phase_decode  | PH code to DCO-cycle count, the filter drive from PH                |
-| blare_tdc_decode    | one-of-N, group check, fat-tree encoder, capture class, offset, sign |
-| blare_loop_filter   | PI filter in fixed point, hold, medium carry, clipping, rail flag |
+| blare_tdc_decode    | one-of-N, group check, fat-tree encoder, capture class, offset, sign, close-step code |
+| blare_loop_filter   | PI filter in fixed point, hold, medium carry, fine-code sigma-delta modulator, rail flag |
 | blare_medium_step   | r, re-estimated after every medium carry                          |
 | blare_lock_detect   | lock count, missed-conversion window, sticky loss-of-lock flag    |
-| blare_offset_trim   | offset from the smallest raw code in lock                         |
+| blare_offset_trim   | offset trim in the close step and tracking in lock                |
 | blare_logic         | input register, start synchroniser, first-capture rule, the blocks above, class counters, code outputs |
 | blare_cosim         | ngspice d_cosim wrapper that loads the registers from plusargs, simulation only |
 
@@ -43,7 +43,7 @@ The registers sit behind a port that maps directly onto an APB slave: register_c
 | 5       | kp             | 18   | 17920 (0.273)     | Kp of the loop closed from the presets, fine codes a LSB, 16 fractional bits |
 | 6       | ki             | 18   | 210 (0.0032)      | Ki of the loop closed from the presets                      |
 | 7       | medium_step    | 22   | 1310720 (20.0)    | r at start, fine codes with 16 fractional bits; its whole part is the fine step D of the r measurement |
-| 8       | offset         | 6    | 6                 | OFFSET of the decoder in LSB                                |
+| 8       | offset         | 6    | 6                 | OFFSET of the decoder in LSB until the trim acts            |
 | 9       | lock_cycles    | 10   | 64                | consecutive in-bound captures needed for lock               |
 | 10      | lock_bound     | 6    | 4                 | largest code magnitude in LSB that counts toward lock       |
 | 11      | loss_bound     | 6    | 24                | largest code magnitude in LSB that keeps lock               |
@@ -65,12 +65,12 @@ Clearing start stops the loop and returns the sequencer to idle. The read-only r
 
 | Address | Register        | Bits | Meaning                                                               |
 |---------|-----------------|------|-----------------------------------------------------------------------|
-| 20      | status          | 12   | state (3:0), failure (6:4), lock (8), loss of lock (9), rail (10), trimmed (11) |
+| 20      | status          | 12   | state (3:0), failure (6:4, section 4.5), lock (8), loss of lock (9), rail (10), trimmed (11) |
 | 21      | g_measured      | 12   | G = 256 g, g in LSB a cycle a fine code                               |
 | 22      | r_measured      | 22   | r in effect, fine codes with 16 fractional bits                       |
 | 23      | kp_used         | 18   | Kp in effect                                                          |
 | 24      | ki_used         | 18   | Ki in effect                                                          |
-| 25      | offset_used     | 6    | OFFSET in effect, after the trim                                      |
+| 25      | offset_used     | 6    | OFFSET in effect, the register's until the trim acts (section 7)      |
 | 26 to 29| count_valid, count_saturated, count_none, count_corrupt | 16 each | capture counts |
 
 ## 4 Start-up sequencer
@@ -85,8 +85,8 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 | 3     | medium    | binary search of the medium code within 96 to 159, at coarse c and then c + 1   | 2 x 6 x 36         |
 | 4     | check     | frequency at the chosen codes against the target                                 | 36                 |
 | 5     | restart   | divider reset for two edges, released                                            | 4                  |
-| 6     | close     | loop closed at kp_start and ki_start, driven from PH while captures are not valid | at most 512       |
-| 7     | measure_g | four open-loop segments of a 4-code fine step                                    | 48                 |
+| 6     | close     | loop closed at kp_start and ki_start, driven from PH while captures are not valid, offset trimmed | at most 512 |
+| 7     | measure_g | lead-in, four open-loop segments of a 4-code fine step, return                  | 88                 |
 | 6     | close     | loop closed again until captures are centred                                     | at most 512        |
 | 8     | measure_r | four open-loop segments, a medium step on alternate ones                         | 48                 |
 | 9     | gains     | 2^30 / G by restoring division, then Kp, Ki and r                                | 32                 |
@@ -108,15 +108,15 @@ The coarse search steps the coarse code up from 0 at medium 128 and stops at the
 
 The restart step holds the divider in reset for two edges and releases it. The divider circuit retimes the release to REF, so the first FB edge lands within two DCO periods of REF (design review record, row R2). The close step then closes the loop at kp_start and ki_start, from fine 32 and the chosen medium code. A valid capture drives the filter with its code. A capture that is not valid drives it from PH when PH is a known code other than c = 0 (Design review of the Blare plan, review of the changes after the first loop, row C1). An FB that is late has c near N, an early one c just above 0, and the code given is 64 LSB a DCO cycle, clipped to +-511, near the 80 LSB of a 5 GHz cycle. A saturated capture with c = 0 drives the filter with its own full-scale code, and none and corrupt captures hold it.
 
-The close step ends after 32 consecutive valid captures within +-8 LSB. A loop that still slews by half an LSB a cycle leaves that band sooner, and would carry the open-loop measurement out of the TDC's range. The step fails with code 3 when that has not happened within 512 edges, for instance when the TDC never converts.
+The offset register is trimmed in this step, where the phase sweeps through zero (section 7). Until then the decoder forms the close-step code of section 5, which changes sign at zero whatever the register holds, and classes no raw code as corrupt. The close step ends, once the offset is trimmed, after 32 consecutive valid captures within +-8 LSB. A loop that still slews by half an LSB a cycle leaves that band sooner, and would carry the open-loop measurement out of the TDC's range. The step fails within 512 edges, with code 7 when the offset is still not trimmed, for instance when the TDC never converts, and with code 3 otherwise. With trim_enable clear the register is used as written, and the step ends on the 32 captures alone.
 
 ### 4.4 Gain and medium-step measurement
 
-Both measurements hold the filter and drive the DCO open loop from the integrator's own code, without the last proportional term, so the DCO keeps the frequency that the loop had found. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
+Both measurements hold the filter and drive the fine-code modulator from the integrator plus the step, without the last proportional term, so the DCO keeps the mean frequency that the loop had found. The filter registers the fine step, and the medium step is registered beside it, so both reach the DCO on the edge after the sequencer sets them. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
 
-The g measurement steps the fine code by 4 codes, alternately up and down, the first step in the direction that moves the code towards zero. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
+The g measurement first steps the fine code by 4 codes for 20 edges in the direction that moves the code away from zero, then by 4 codes alternately up and down over the four segments, the first towards zero, and ends with 20 edges of the step towards zero before the loop closes again. The lead-in puts the phase about 20 LSB from zero at g = 0.26, so that the triangle lies on one side of code 0, whose width would otherwise enter the slope. Around the test plant at N = 14 to 18 over eight divider phases every reading lay 6 to 28 LSB from zero. A segment whose two readings are not both outside code 0 and of one sign counts as a capture that is not valid. The return leaves the phase near zero, so the next close step starts with a settled integrator. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
 
-A capture that is not valid inside a segment sends the sequencer back to the close step and restarts both measurements, at most three times in all. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
+A capture that is not valid inside the lead-in or a segment, or a g segment read across code 0, sends the sequencer back to the close step and restarts both measurements, at most three times in all. The return is not checked. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
 
 ### 4.5 Gains and acquisition
 
@@ -129,10 +129,11 @@ The table lists the failure codes.
 | 0    | none          | no failure                                                                  |
 | 1    | too_slow      | frequency at the chosen codes below 0.98 T                                  |
 | 2    | too_fast      | frequency at the chosen codes above 1.02 T                                  |
-| 3    | no_conversion | no run of 32 centred valid captures within 512 edges of the close step      |
-| 4    | measurement   | a capture not valid in a measurement segment three times, or G out of range |
+| 3    | no_conversion | no run of 32 centred valid captures within 512 edges of the close step, the offset trimmed |
+| 4    | measurement   | a capture not valid or a g segment across code 0, three times, or G out of range |
 | 5    | no_lock       | no lock within 1024 edges of acquisition                                    |
 | 6    | phase_code    | a PH code that the divider never gives, during a frequency reading          |
+| 7    | no_trim       | the offset not trimmed within 512 edges of the close step                   |
 
 ## 5 Decoder
 
@@ -154,30 +155,49 @@ Every capture is given a 2-bit class. The rules below are applied in order, and 
 | 3    | LAP 3 or 4                                           | saturated (1) | +48 or -48 with SIGN |
 | 4    | LAP 5 or 6                                           | corrupt (3)   | 0                 |
 | 5    | no sampler set                                       | saturated (1) | +48 or -48 with SIGN |
-| 6    | one group of set samplers, raw >= OFFSET             | valid (0)     | as above          |
-| 7    | anything else                                        | corrupt (3)   | 0                 |
+| 6    | one group of set samplers, in the close step before the trim | valid (0) | close-step code |
+| 7    | one group of set samplers, raw >= OFFSET             | valid (0)     | as above          |
+| 8    | anything else                                        | corrupt (3)   | 0                 |
 
-Rule 7 takes two or more groups, all 16 samplers set, and a single group whose raw code lies below OFFSET. The idle TDC holds LAP 7 with SIGN 1 and DONE low, which is why LAP 7 is no conversion rather than saturation. A pulse that outlives the line past full scale can latch the ring, which leaves every sampler clear with LAP 0 and DONE high. Rule 5 reads that word as saturated with the arbiter's sign, because the small code of the wrong sign that it would otherwise give pushes the loop away from lock. Full scale lies beyond the largest valid code, 47 - OFFSET, for every offset, so the transfer curve stays monotonic into saturation.
+Rule 8 takes two or more groups, all 16 samplers set, and a single group whose raw code lies below OFFSET. The idle TDC holds LAP 7 with SIGN 1 and DONE low, which is why LAP 7 is no conversion rather than saturation. A pulse that outlives the line past full scale can latch the ring, which leaves every sampler clear with LAP 0 and DONE high. Rule 5 reads that word as saturated with the arbiter's sign, because the small code of the wrong sign that it would otherwise give pushes the loop away from lock. Full scale lies beyond the largest valid code, 47 - OFFSET, for every offset, so the transfer curve stays monotonic into saturation.
+
+In the sequencer's close step, until the offset is trimmed, rule 6 decodes every single group as
+
+```
+m    = min(smallest raw code so far, OFFSET, raw)
+code = SIGN ? max(raw - m, 1) : -max(raw - m, 1)
+```
+
+where the smallest raw code is taken over the converted captures of the close step (section 7). The code never reads 0 and always carries SIGN, so the phase keeps crossing zero whether the register lies above the offset, as the reset value of 6 does at fast (3.6 to 4.8 LSB), or below it, as at slow (about 10 LSB). OFFSET caps m so that a first conversion far from zero does not leave the loop to creep in on codes of one (logic-close-decode-creep in doc/notes). The presets mode, and the sequencer with trim_enable clear, always use rules 7 and 8.
 
 ## 6 Loop filter
 
-The filter works in fixed point with 16 fractional bits, and all its quantities are in fine codes. It updates on valid and saturated captures and holds the integrator, the medium code and the fine code on none and corrupt ones. Its code input is 10 bits wide, so that the close step of the sequencer can drive it from PH beyond the TDC's full scale. For a code c in LSB, each update computes
+The filter works in fixed point with 16 fractional bits, and all its quantities are in fine codes. It updates on valid and saturated captures and holds the integrator, u and the medium code on none and corrupt ones. Its code input is 10 bits wide, so that the close step of the sequencer can drive it from PH beyond the TDC's full scale. For a code c in LSB, each update computes
 
 ```
 I' = clip(I + Ki c, 0, 64)
 u  = I' + Kp c
-f  = clip(floor(u), 0, 64)
 ```
 
-and the fine thermometer has F[i] = 1 for i < f. Positive codes mean that FB is late, so they raise the fine code. The medium carry is decided on the integrator. When floor(I') leaves the band 8 to 56, the medium code steps by one and both I' and u move back by r, the medium step in fine codes. The table gives the three cases of an update.
+Positive codes mean that FB is late, so they raise the fine code. The medium carry is decided on the integrator. When floor(I') leaves the band 8 to 56, the medium code steps by one and both I' and u move back by r, the medium step in fine codes. The table gives the three cases of an update.
 
-| Condition                        | Medium code | Integrator       | Fine code                |
-|----------------------------------|-------------|------------------|--------------------------|
-| floor(I') > 56 and medium < 255  | + 1         | clip(I' - r)     | clip(floor(u - r))       |
-| floor(I') < 8 and medium > 0     | - 1         | clip(I' + r)     | clip(floor(u + r))       |
-| otherwise                        | held        | I'               | f                        |
+| Condition                        | Medium code | Integrator       | u kept           |
+|----------------------------------|-------------|------------------|------------------|
+| floor(I') > 56 and medium < 255  | + 1         | clip(I' - r)     | u - r            |
+| floor(I') < 8 and medium > 0     | - 1         | clip(I' + r)     | u + r            |
+| otherwise                        | held        | I'               | u                |
 
-The proportional path alone can therefore never carry, and full-scale codes of alternating sign leave the medium code in place. Deciding on u instead toggled the medium code on every cycle of alternating ±48 with Kp = 0.35. After a carry the integrator sits r, about 20 codes, inside the band, which gives the carry its hysteresis. The medium code never leaves 0 to 255, and the integrator never winds up while the medium bank sits at an end. The coarse code is not touched while the loop runs. The products Kp c and Ki c are formed exactly in 28 bits, so the only rounding is the floor of u.
+The proportional path alone can therefore never carry, and full-scale codes of alternating sign leave the medium code in place. Deciding on u instead toggled the medium code on every cycle of alternating ±48 with Kp = 0.35. After a carry the integrator sits r, about 20 codes, inside the band, which gives the carry its hysteresis. The medium code never leaves 0 to 255, and the integrator never winds up while the medium bank sits at an end. The coarse code is not touched while the loop runs. The products Kp c and Ki c are formed exactly in 28 bits.
+
+A first-order sigma-delta modulator drives the fine bank from u on every CKR edge while the loop runs, whether the filter updates or holds. A 16-bit accumulator A takes the fraction of u, and its carry adds to the whole part:
+
+```
+S = A + frac(u)
+A = S mod 2^16
+f = clip(floor(u) + floor(S / 2^16), 0, 64)
+```
+
+The fine thermometer has F[i] = 1 for i < f. The mean of f over 2^16 edges from a cleared accumulator equals u exactly, so the proportional path acts on every code instead of moving the fine bank by one code or none. The clip comes after the modulator, outside its feedback, so a u hundreds of codes beyond either end, as the PH drive of the close step gives (Kp of 0.15 against codes of ±511), stores nothing, and the bank leaves the rail on the first edge after u returns (Design review of the Blare plan, row N5). The accumulator is cleared while the loop is stopped. In the measurements of section 4.4 the modulator takes the integrator plus the sequencer's fine step in place of u. A fine step of about 0.7 MHz adds white phase noise near -133 dBc/Hz, about 0.1 ps rms (Blare architecture, section 11).
 
 The rail flag is asserted while the medium and fine codes both sit at the same end of their banks, medium 255 with fine 64 or medium 0 with fine 0. The loop then has no range left in that direction.
 
@@ -191,7 +211,20 @@ Lock is asserted once LOCK_CYCLES consecutive valid captures have held |code| <=
 
 The counters count the captures of each class while the loop runs, the ignored first capture excepted. Each is 16 bits wide, stops at 65535 and is cleared only by reset.
 
-The offset trim runs while the lock detector does, when the trim_enable bit is set. Once lock is asserted it takes the smallest raw code of every capture with one group of samplers in the first three laps, whatever the offset register holds, over 256 consecutive locked captures. A capture taken out of lock restarts the count. At the 256th it replaces the offset of the decoder with that smallest raw code, and a raw code below it is classed corrupt from then on. Every raw code is at least the whole part of the offset pulse, so the smallest one seen while the phase dithers about zero is the offset. The trimmed value is read back as offset_used, while the offset register keeps the written value. The trim holds until the loop stops.
+### 7.1 Offset trim
+
+The offset trim runs while the loop runs, when the trim_enable bit is set, and acts on the converted captures, those with one group of samplers in the first three laps, whatever the offset register holds. Every raw code is at least the whole part of the offset pulse, so the smallest one seen while the phase sweeps or dithers through zero is the offset. The value in effect is read back as offset_used, and trimmed is set once the trim has acted, while the offset register keeps the written value. The trim clears when the loop stops or trim_enable is cleared. The table gives its thresholds.
+
+| Quantity                                   | Value               |
+|--------------------------------------------|---------------------|
+| hold of the close-step minimum             | 64 conversions      |
+| tracking window                            | 256 captures        |
+| lower codes for a step down                | 4 in one window, both signs among them |
+| windows above the register for a step up   | 4 in a row          |
+
+In the sequencer's close step the trim keeps m, the smallest raw code of the step, for the decoder of section 5. It trims, setting offset_used to m, once m has held unchanged over 64 conversions and both signs have been seen among the conversions after the one that set it, so that the phase has crossed zero since (Review of the self-calibrating loop, finding M1). The sign of the conversion that set m does not count, because a single fast sweep through zero can pass the lowest code (logic-close-trim-fast-sweep in doc/notes). The decoder uses rules 7 and 8 from then on, and a raw code below the trimmed offset is classed corrupt. An untrimmed close step fails with code 7.
+
+In lock, in the sequencer's locked state and whenever the loop runs from the presets, the trim follows the offset slowly and against outliers, since the offset drifts only about 6e-5 LSB a µs (finding M4). The captures are counted in windows of 256 while lock is asserted, and a capture out of lock clears the window and the run of windows. Four converted raw codes below offset_used within one window, with both signs among them, step it down by one code at once and start a new window. A window whose smallest raw code lies above offset_used, with at least one conversion, adds to a run, and the fourth such window in a row steps it up by one code. A single runt code, which the corrupt class exists to reject, therefore changes nothing. In the presets mode the tracking starts from the offset register, and nothing else in that mode depends on the trim.
 
 ## 8 Ports of blare_logic
 
@@ -316,13 +349,16 @@ blare/logic.py holds every block of the logic in Python, bit for bit. The table 
 
 | Name                                      | Meaning                                                      |
 |-------------------------------------------|--------------------------------------------------------------|
-| classify(sign, samples, lap, done, offset) | class, raw and code of one capture, samples with Q[i] in bit i and lap as an integer |
+| classify(sign, samples, lap, done, offset, minimum=None) | class, raw and code of one capture, samples with Q[i] in bit i and lap as an integer; with minimum, the close-step code of section 5 with m = min(minimum, raw) |
 | Capture                                   | frozen result: kind ("valid", "saturated", "none", "corrupt"), raw (valid only, else None), code (0 for none and corrupt), number (the 2-bit class) |
 | samples_for(raw)                          | sampler word of a conversion that ends at raw, furthest sampler and the one behind it set |
 | phase_count(phase, select)                | DCO-cycle count c of a PH code, None for a code the divider never gives |
+| modulated(accumulator, level)             | one edge of the fine-code modulator: the new accumulator and the fine code |
 | Filter, MediumStep, LockDetect, OffsetTrim, Sequencer | the blocks, each stepped once a CKR edge          |
 | Registers                                 | every writable register with its reset value, the control word, writes() in address order |
 | Logic(registers=None, **values)           | blare_logic edge by edge; loop_enable=1 is mode 1 with start set |
+
+blare/model_logic.py is a numba copy of the same logic for the model's long runs, line for line on integers, for the presets and open modes only, and refuses the sequencer mode. It holds the filter with its modulator, the lock detector, the medium-step tracker and the tracking trim. tests/test_model.py drives it and blare.logic with the same random words and compares every output on every edge.
 
 Logic.edge(sign, samples, lap, done, phase=0, wrap=0) is one rising CKR edge, and Logic.reset() is the loop reset, which leaves the registers alone. The outputs are properties: enable, coarse, medium, fine, select, divider_reset_n, code, kind, capture_class, rail, lock, loss_of_lock, state, failure, g_measured, r_measured, kp, ki, offset, trimmed and counts, and read(address) gives the register port's read data. Register values are read at each edge, as the RTL's register port holds them between CKR edges. A cold start of 3000 edges around the test plant takes about 0.3 s. classify raises ValueError on an input outside its range, so a garbled capture is never classed.
 
@@ -333,45 +369,51 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | Bench                  | Cases                                                                                 |
 |------------------------|---------------------------------------------------------------------------------------|
 | bench_decode           | every valid raw code of both signs at three offsets, known answers, wrap from 15 to 0, the latched-ring word, LAP 3 and 4, LAP 7 idle, two groups, a stale group plus a new one, LAP 5 and 6, DONE disagreeing with LAP, all samplers set, raw below the offset, offset sweep, 3000 random words, all 65536 sampler words at LAP 1 and every 97th at the other laps, each against the copy |
-| bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes |
+| bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold with the modulator running, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes, the modulator's sum over 2^16 edges equal to its input for three fractions, u driven to -479 and +543 for 40 edges leaving the rail on the first edge back |
 | bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
 | bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |
-| bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid, an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, offset trim in lock, eight starts with random captures, PH codes and stops |
+| bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid with the trim on (code 7) and off (code 3), an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, cold starts from the reset value of the offset register against offset pulses of 3.5, 4.5, 9.5 and 10.5 LSB, g within 10 % with code 0 two LSB wide at N = 14, 16 and 18, the offset followed in lock up by four windows, down and up again over a drift of the pulse, single runt codes changing nothing and four of both signs stepping down, eight starts with random captures, PH codes and stops |
 | bench_cosim            | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
 | bench_cosim_rail       | the RAIL element rising and falling with medium 0                                    |
 | bench_cosim_start      | the loop closing loop_start edges after reset                                        |
 | bench_cosim_sequencer  | the first search window read through the PH and WRAP elements                        |
 | bench_captures         | every word of each tests/cases/tdc_captures_*.csv against the copy at offsets 0 and 6 |
 
-In the sequencer cases the plant's loop locks after 1033, 1161 and 1109 edges at N = 14, 16 and 18 (3.3 to 3.7 µs), after 1114 to 1166 edges over the 16 divider phases and after 1066 edges with the 0.2 % residue. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. At the three ratios G reads within 4 % and r within 0.7 codes of the plant's values. These figures come from the plant of the tests, not from a model of the circuits.
+The plant's TDC has an offset pulse of offset + offset_fraction LSB (5.5 by default, so code 0 is one LSB wide) and, for the tracking cases, 0.4 LSB rms of seeded noise. In the sequencer cases the plant's loop locks after 1146, 1215 and 1231 edges at N = 14, 16 and 18 (3.7 to 3.9 µs) and after 1203 to 1253 edges over the 16 divider phases, with g within 4 % of the plant's value. From the reset value of the offset register it locks after 1125 to 1260 edges with offset_used equal to the plant's offset at each of the four offset pulses. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. These figures come from the plant of the tests, not from a model of the circuits.
 
-Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the offset trim, the register map and the reset values.
+Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the close-step decode, the modulator's mean over 2^16 edges at five fractions and its clip, the close-step trim and the tracking trim, the register map and the reset values. test_g_from_readings_outside_code_zero closes the plant around the copy over eight divider phases at each ratio, with code 0 two LSB and 0.3 LSB wide, and holds every g within 10 %.
 
 The reset bench (benches/reset/run.py, `make reset`) runs benches/reset/reset_test.sv in Icarus. In each of 16 rounds it holds both resets low while every other input of blare_logic and of the wrapper, the clocks included, takes unknown or random levels, releases them with known random inputs, and checks every output for an unknown or floating bit at release and after each of four CKR edges. It prints `unknown_outputs = N`, the number of the 29 outputs found unknown, and `cpu_s`, and it exits non-zero when Icarus fails or its summary is missing. A pytest case applies tests/logic/reset_planted_x.patch, which drops the reset value of the coarse register, to a copy of the RTL and checks that the bench finds coarse_code unknown.
 
-Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage.
+Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage. Six slips planted in the modulator, the trim and the g measurement were each caught, with the number of failing cases: the modulator's carry dropped (bench_filter, 9), the fraction of a u below zero kept out of the accumulator (bench_filter, 1), the sign of the conversion that sets m counted (bench_sequencer, 6), a step down on four lower codes of one sign (bench_sequencer, 1), the lead-in towards zero (bench_sequencer, 8) and the close-step code not capped by the register (bench_sequencer, 8).
 
 ## 13 Behavioural closed loop
 
 benches/lock/loop_behavioural.sp closes the loop around the co-simulated logic before the transistor blocks exist. A Verilog stand-in, compiled by Verilator and loaded as a second d_cosim instance, holds a DCO whose frequency follows the codes (1 MHz a fine code, 20 MHz a medium code), the divide-by-N with its retiming and a TDC that converts the REF-to-FB interval with a 2.5 ps LSB and a 6.5 LSB offset pulse into SIGN, Q, LAP and DONE. Past full scale the stand-in gives LAP 3 with DONE low. REF and CKR come from PULSE sources in the deck. Every bit between the logic and the stand-in passes a dac_bridge to an analog node and an adc_bridge back, in the complemented polarity of the real deck.
 
-`make loop_behavioural` runs it (benches/lock/loop_behavioural.py). The script compiles the stand-in, runs ngspice in build/work/logic/loop_behavioural/, reads the REF and FB crossings, prints the error, code and class of every cycle from the edge where the loop closes, and checks every code against the TDC transfer of the measured interval. It fails on any ngspice or wrapper error, a slip, a wrong code, a capture that is not valid, a loss of lock, or no lock at the end. The run starts 40 ps late from mid codes, with the DCO 0.4 MHz slow of 5 GHz, and lasts 480 ns (4 ps maximum step). The loop closes two cycles after reset, so its first error is 40.5 ps. The table gives the figures of a run on this build.
+`make loop_behavioural` runs it (benches/lock/loop_behavioural.py). The script compiles the stand-in, runs ngspice in build/work/logic/loop_behavioural/, reads the REF and FB crossings, prints the error, code and class of every cycle from the edge where the loop closes, and checks every code against the TDC transfer of the measured interval. It fails on any ngspice or wrapper error, a slip, a wrong code, a capture that is not valid, a loss of lock, or no lock at the end. The run starts 40 ps late from mid codes, with the DCO 0.4 MHz slow of 5 GHz, and lasts 480 ns (4 ps maximum step). The loop closes two cycles after reset, so its first error is 40.5 ps. The table gives the figures of one run (`make loop_behavioural`, behavioural stand-in around the RTL, not the transistor blocks) on the build with the fine-code modulator.
 
 | Figure                                   | Value   |
 |------------------------------------------|---------|
-| first errors (cycles 0, 10, 20, 40)      | 40.5, 25.6, 13.1, 3.1 ps |
-| last cycle outside 5 ps of the final mean| 33      |
-| static error, last 32 cycles             | 1.10 ps |
-| residual, last 32 cycles                 | 0.65 ps |
+| first errors (cycles 0, 10, 20, 40)      | 40.5, 23.7, 9.9, -0.1 ps |
+| last cycle outside 5 ps of the final mean| 29      |
+| static error, last 32 cycles             | -1.22 ps |
+| residual, last 32 cycles                 | 0.28 ps |
 | codes that differ from the TDC transfer  | 0       |
 | captures that are not valid              | 0       |
 | slips                                    | 0       |
-| lock asserted                            | cycle 85 |
+| lock asserted                            | cycle 82 |
 | loss of lock                             | none    |
-| run time, compile and ngspice            | 56 s    |
+| run time, compile and ngspice            | 49 s    |
 
-A pytest case runs the bench, checks every fine code against the Python filter fed with the observed codes, the first skipped, and checks the first errors against a Python model of the same loop. The residual is a limit cycle of about one LSB as the fine code steps between 32 and 33.
+A pytest case runs the bench, checks every fine code against the Python filter fed with the observed codes, the first skipped, and checks the first errors against a Python model of the same loop. The noiseless run has no random jitter. Its residual is the dither of the fine code between 32 and 33 that the modulator gives, with codes of 0 and -1 at the TDC.
 
 ## 14 Limitations
 
-The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
+The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g lead-in and return, the sequencer cases lock after at most 1260 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
+
+The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Around the logic bench's slow plant (tests/cases/logic_plant_slow.json) started from the registers' reset values, the Python copy trims 10 against a late offset pulse of 9.93 LSB at N = 14, and occasional corrupt captures of raw 9 hold off lock until edge 1933 (6.2 µs), above the 5 µs of the specification. The other eight starts of the typical, slow and fast plants lock within 1527 edges. Around the test plant with offset pulses of 5.9 and 9.9 LSB, 4 of 48 starts fail with code 4. The tracking trim steps down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only.
+
+Around the same three plants from reset values, g reads from 11 % low to 14 % high against the plants' fine-code gain at fine 32 (typical +1, +0.5 and -8 %, slow +6, -11 and +5.5 %, fast +14, -7 and +2 % at N = 14, 16 and 18). The first build with the fitted register read from 11 % low to 25 % high on them. G counts in steps of 2, about 5 % at the fast corner's G of 36, and the reference is the plant's gain at fine 32 and the calibrated codes, not at the codes of the measurement.
+
+The transistor lock, settle and inlock decks run the presets mode, so they now run the fine-code modulator and the tracking trim. Runs of those decks made before it do not show either.

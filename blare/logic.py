@@ -85,9 +85,9 @@ def classify(sign, samples, lap, done, offset, minimum=None):
     samples holds Q[i] in bit i and lap is LAP[2:0] as an integer. The raw
     code is given for a valid capture only. With minimum given, the capture
     is decoded as in the close step before the trim: minimum is the smaller
-    of the smallest raw code so far and the offset register, no raw code is
-    corrupt, and the code is sign max(raw - m, 1) with m the smaller of
-    minimum and raw.
+    of the smallest raw code so far and the offset register plus 8, no raw
+    code is corrupt, and the code is sign max(raw - m, 1) with m the smaller
+    of minimum and raw.
     """
     sign = _integer("sign", sign, 0, 1)
     samples = _integer("samples", samples, 0, (1 << STAGES) - 1)
@@ -305,6 +305,7 @@ class MediumStep:
 # Offset trim in the close step and in lock
 # ---------------------------------------------------------------------------
 TRIM_HOLD = 64
+REGISTER_MARGIN = 8
 TRACK_WINDOW = 256
 TRACK_BELOW = 4
 TRACK_ABOVE = 4
@@ -334,6 +335,10 @@ class OffsetTrim:
 
     def offset(self, register):
         return self.offset_trimmed if self.trimmed else register
+
+    def subtrahend(self, register):
+        """What the close-step decode subtracts before the trim."""
+        return min(self.minimum, register + REGISTER_MARGIN)
 
     def calibrating(self, run, enable, calibrate):
         """Whether the decoder runs on the running minimum, before the trim."""
@@ -841,7 +846,7 @@ class Logic:
         calibrate = sequenced and sequencer.state == CLOSE
         calibrating = self.trim.calibrating(self.running, r.trim_enable, calibrate)
         offset = self.trim.offset(r.offset)
-        capture = classify(*self.held, offset, min(self.trim.minimum, r.offset) if calibrating else None)
+        capture = classify(*self.held, offset, self.trim.subtrahend(r.offset) if calibrating else None)
         raw = converted_raw(*self.held[1:])
         go = bool(self.start_sync[1]) and self.delay_count == r.start_delay
         take = self.running and self.primed

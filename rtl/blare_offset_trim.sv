@@ -25,6 +25,7 @@ module blare_offset_trim (
   localparam int WINDOW = 256;
   localparam int BELOW  = 4;
   localparam int ABOVE  = 4;
+  localparam int MARGIN = 8;
 
   localparam logic [6:0] RAW_NONE   = 7'd127;
   localparam logic [6:0] OFFSET_MAX = 7'd63;
@@ -43,9 +44,13 @@ module blare_offset_trim (
   assign offset      = trimmed ? offset_trimmed : offset_register;
 
   // The decoder subtracts the smallest raw code so far, or the register
-  // while that is lower, so a first conversion far from zero does not
-  // leave the loop to creep in on codes of one.
-  assign subtrahend  = (minimum < {1'b0, offset_register}) ? minimum : {1'b0, offset_register};
+  // plus 8 while that is lower, so a first conversion far from zero does
+  // not leave the loop to creep in on codes of one, and an offset up to 8
+  // above the register still gives codes of one at zero.
+  logic [6:0] ceiling;
+
+  assign ceiling     = {1'b0, offset_register} + 7'(MARGIN);
+  assign subtrahend  = (minimum < ceiling) ? minimum : ceiling;
 
   // ---------------------------------------------------------------------------
   // In lock: tracking window

@@ -399,6 +399,15 @@ def test_close_trim_waits_for_the_minimum_to_hold():
     assert (trim.minimum, trim.trimmed, trim.offset(9)) == (logic.RAW_NONE, False, 9)
 
 
+def test_close_decode_subtracts_the_minimum_or_the_register_plus_8():
+    trim = logic.OffsetTrim()
+    assert trim.subtrahend(6) == 14 and trim.subtrahend(0) == 8
+    trim = close_trim([44], [1])
+    assert trim.subtrahend(6) == 14 and trim.subtrahend(40) == 44
+    trim = close_trim([44, 9], [1, 0])
+    assert trim.subtrahend(6) == 9 and trim.subtrahend(0) == 8
+
+
 def track(trim, raws, signs, register=5, lock=True):
     for raw, sign in zip(raws, signs):
         trim.step(True, True, False, True, lock, raw, sign, register)

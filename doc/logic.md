@@ -114,7 +114,7 @@ The offset register is trimmed in this step, where the phase sweeps through zero
 
 Both measurements hold the filter and drive the fine-code modulator from the integrator plus the step, without the last proportional term, so the DCO keeps the mean frequency that the loop had found. The filter registers the fine step, and the medium step is registered beside it, so both reach the DCO on the edge after the sequencer sets them. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
 
-The g measurement first steps the fine code by 4 codes for 20 edges in the direction that moves the code away from zero, then by 4 codes alternately up and down over the four segments, the first towards zero, and ends with 20 edges of the step towards zero before the loop closes again. The lead-in puts the phase about 20 LSB from zero at g = 0.26, so that the triangle lies on one side of code 0, whose width would otherwise enter the slope. Around the test plant at N = 14 to 18 over eight divider phases every reading lay 6 to 28 LSB from zero. A segment whose two readings are not both outside code 0 and of one sign counts as a capture that is not valid. The return leaves the phase near zero, so the next close step starts with a settled integrator. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
+The g measurement first steps the fine code by 4 codes for 20 edges in the direction that moves the code away from zero, then by 4 codes alternately up and down over the four segments, the first towards zero, and ends with 20 edges of the step towards zero before the loop closes again. The lead-in puts the phase about 20 LSB from zero at g = 0.26, so that the triangle lies on one side of code 0, whose width would otherwise enter the slope. Around the test plant at N = 14 to 18 over eight divider phases every reading lay 7 to 27 LSB from zero. A segment whose two readings are not both outside code 0 and of one sign counts as a capture that is not valid. The return leaves the phase near zero, so the next close step starts with a settled integrator. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
 
 A capture that is not valid inside the lead-in or a segment, or a g segment read across code 0, sends the sequencer back to the close step and restarts both measurements, at most three times in all. The return is not checked. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
 
@@ -164,11 +164,11 @@ Rule 8 takes two or more groups, all 16 samplers set, and a single group whose r
 In the sequencer's close step, until the offset is trimmed, rule 6 decodes every single group as
 
 ```
-m    = min(smallest raw code so far, OFFSET, raw)
+m    = min(smallest raw code so far, OFFSET + 8, raw)
 code = SIGN ? max(raw - m, 1) : -max(raw - m, 1)
 ```
 
-where the smallest raw code is taken over the converted captures of the close step (section 7). The code never reads 0 and always carries SIGN, so the phase keeps crossing zero whether the register lies above the offset, as the reset value of 6 does at fast (3.6 to 4.8 LSB), or below it, as at slow (about 10 LSB). OFFSET caps m so that a first conversion far from zero does not leave the loop to creep in on codes of one (logic-close-decode-creep in doc/notes). The presets mode, and the sequencer with trim_enable clear, always use rules 7 and 8.
+where the smallest raw code is taken over the converted captures of the close step (section 7). The code never reads 0 and always carries SIGN, so the phase keeps crossing zero whether the register lies above the offset, as the reset value of 6 does at fast (3.6 to 4.8 LSB), or below it, as at slow (about 10 to 11 LSB). The cap of OFFSET + 8 keeps a first conversion far from zero from leaving the loop to creep in on codes of one, while an offset up to 8 above the register still gives codes of ±1 at zero (logic-close-decode-creep in doc/notes). The presets mode, and the sequencer with trim_enable clear, always use rules 7 and 8.
 
 ## 6 Loop filter
 
@@ -379,13 +379,13 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | bench_cosim_sequencer  | the first search window read through the PH and WRAP elements                        |
 | bench_captures         | every word of each tests/cases/tdc_captures_*.csv against the copy at offsets 0 and 6 |
 
-The plant's TDC has an offset pulse of offset + offset_fraction LSB (5.5 by default, so code 0 is one LSB wide) and, for the tracking cases, 0.4 LSB rms of seeded noise. In the sequencer cases the plant's loop locks after 1146, 1215 and 1231 edges at N = 14, 16 and 18 (3.7 to 3.9 µs) and after 1203 to 1253 edges over the 16 divider phases, with g within 4 % of the plant's value. From the reset value of the offset register it locks after 1125 to 1260 edges with offset_used equal to the plant's offset at each of the four offset pulses. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. These figures come from the plant of the tests, not from a model of the circuits.
+The plant's TDC has an offset pulse of offset + offset_fraction LSB (5.5 by default, so code 0 is one LSB wide) and, for the tracking cases, 0.4 LSB rms of seeded noise. In the sequencer cases the plant's loop locks after 1180, 1217 and 1253 edges at N = 14, 16 and 18 (3.8 to 4.0 µs) and after 1204 to 1224 edges over the 16 divider phases, with g within 4 % of the plant's value. From the reset value of the offset register it locks after 1163 to 1262 edges with offset_used equal to the plant's offset at each of the four offset pulses. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. These figures come from the plant of the tests, not from a model of the circuits.
 
 Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the close-step decode, the modulator's mean over 2^16 edges at five fractions and its clip, the close-step trim and the tracking trim, the register map and the reset values. test_g_from_readings_outside_code_zero closes the plant around the copy over eight divider phases at each ratio, with code 0 two LSB and 0.3 LSB wide, and holds every g within 10 %.
 
 The reset bench (benches/reset/run.py, `make reset`) runs benches/reset/reset_test.sv in Icarus. In each of 16 rounds it holds both resets low while every other input of blare_logic and of the wrapper, the clocks included, takes unknown or random levels, releases them with known random inputs, and checks every output for an unknown or floating bit at release and after each of four CKR edges. It prints `unknown_outputs = N`, the number of the 29 outputs found unknown, and `cpu_s`, and it exits non-zero when Icarus fails or its summary is missing. A pytest case applies tests/logic/reset_planted_x.patch, which drops the reset value of the coarse register, to a copy of the RTL and checks that the bench finds coarse_code unknown.
 
-Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage. Six slips planted in the modulator, the trim and the g measurement were each caught, with the number of failing cases: the modulator's carry dropped (bench_filter, 9), the fraction of a u below zero kept out of the accumulator (bench_filter, 1), the sign of the conversion that sets m counted (bench_sequencer, 6), a step down on four lower codes of one sign (bench_sequencer, 1), the lead-in towards zero (bench_sequencer, 8) and the close-step code not capped by the register (bench_sequencer, 8).
+Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage. Six slips planted in the modulator, the trim and the g measurement were each caught, with the number of failing cases: the modulator's carry dropped (bench_filter, 9), the fraction of a u below zero kept out of the accumulator (bench_filter, 1), the sign of the conversion that sets m counted (bench_sequencer, 6), a step down on four lower codes of one sign (bench_sequencer, 1), the lead-in towards zero (bench_sequencer, 8) and the close-step code not capped by the register plus 8 (bench_sequencer, 8).
 
 ## 13 Behavioural closed loop
 
@@ -410,10 +410,10 @@ A pytest case runs the bench, checks every fine code against the Python filter f
 
 ## 14 Limitations
 
-The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g lead-in and return, the sequencer cases lock after at most 1260 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
+The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g lead-in and return, the sequencer cases lock after at most 1262 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
 
-The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Around the logic bench's slow plant (tests/cases/logic_plant_slow.json) started from the registers' reset values, the Python copy trims 10 against a late offset pulse of 9.93 LSB at N = 14, and occasional corrupt captures of raw 9 hold off lock until edge 1933 (6.2 µs), above the 5 µs of the specification. The other eight starts of the typical, slow and fast plants lock within 1527 edges. Around the test plant with offset pulses of 5.9 and 9.9 LSB, 4 of 48 starts fail with code 4. The tracking trim steps down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only.
+The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Around the logic bench's typical, slow and fast plants (tests/cases/logic_plant_*.json) started from the registers' reset values, the Python copy locks at N = 14, 16 and 18 within 1404 edges (4.5 µs), but trims 10 against a late offset pulse of 9.93 LSB at slow N = 16 and 18, where raw 9 remains a rare corrupt capture. Around the test plant with offset pulses of 5.9 and 9.9 LSB, 1 of 48 starts fails with code 4. The tracking trim steps down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only.
 
-Around the same three plants from reset values, g reads from 11 % low to 14 % high against the plants' fine-code gain at fine 32 (typical +1, +0.5 and -8 %, slow +6, -11 and +5.5 %, fast +14, -7 and +2 % at N = 14, 16 and 18). The first build with the fitted register read from 11 % low to 25 % high on them. G counts in steps of 2, about 5 % at the fast corner's G of 36, and the reference is the plant's gain at fine 32 and the calibrated codes, not at the codes of the measurement.
+Around the same three plants from reset values, g reads within 9 % of the plants' fine-code gain at fine 32 (typical -8, -3 and +2 %, slow +2, -8 and +9 %, fast +7, -3 and +2 % at N = 14, 16 and 18). The first build with the fitted register read from 11 % low to 25 % high on them. G counts in steps of 2, about 5 % at the fast corner's G of 36, and the reference is the plant's gain at fine 32 and the calibrated codes, not at the codes of the measurement.
 
 The transistor lock, settle and inlock decks run the presets mode, so they now run the fine-code modulator and the tracking trim. Runs of those decks made before it do not show either.

@@ -320,7 +320,7 @@ class OffsetTrim:
     trimmed: bool = False
     window_count: int = 0
     below: int = 0
-    below_signs: int = 0
+    window_signs: int = 0
     window_minimum: int = RAW_NONE
     above_windows: int = 0
 
@@ -331,7 +331,7 @@ class OffsetTrim:
         self.above_windows = 0
 
     def clear_window(self):
-        self.window_count, self.below, self.below_signs, self.window_minimum = 0, 0, 0, RAW_NONE
+        self.window_count, self.below, self.window_signs, self.window_minimum = 0, 0, 0, RAW_NONE
 
     def offset(self, register):
         return self.offset_trimmed if self.trimmed else register
@@ -364,8 +364,9 @@ class OffsetTrim:
                     self.held_signs |= sign_bit
             return
 
-        # in lock: one code down on four lower codes of both signs in a
-        # window, one code up after four windows whose minimum lies above
+        # in lock: one code down on four lower codes in a window whose
+        # conversions hold both signs, one code up after four windows
+        # whose minimum lies above
         if not take:
             return
         if not lock:
@@ -374,9 +375,9 @@ class OffsetTrim:
             return
         lower = raw is not None and raw < offset
         below = min(self.below + lower, TRACK_BELOW)
-        below_signs = self.below_signs | (sign_bit if lower else 0)
+        window_signs = self.window_signs | (sign_bit if raw is not None else 0)
         window_minimum = min(self.window_minimum, RAW_NONE if raw is None else raw)
-        if below == TRACK_BELOW and below_signs == 3:
+        if below == TRACK_BELOW and window_signs == 3:
             self.offset_trimmed, self.trimmed = max(offset - 1, 0), True
             self.clear_window()
             self.above_windows = 0
@@ -390,7 +391,7 @@ class OffsetTrim:
             self.clear_window()
         else:
             self.window_count += 1
-            self.below, self.below_signs, self.window_minimum = below, below_signs, window_minimum
+            self.below, self.window_signs, self.window_minimum = below, window_signs, window_minimum
 
 
 # ---------------------------------------------------------------------------

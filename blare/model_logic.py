@@ -19,7 +19,7 @@ VALID, SATURATED, NONE, CORRUPT = range(4)
 # state slots
 (HELD_SIGN, HELD_SAMPLES, HELD_LAP, HELD_DONE, RUNNING, PRIMED, INTEGRAL, FILTER_MEDIUM, FILTER_FINE, COUNT, LOCK,
  LOSS, CODE, KIND, CONTROL, CARRY, STEP, STEP_ARMED, STEP_UPWARD, STEP_SETTLED, STEP_BEFORE, LEVEL, ACCUMULATOR,
- TRIM_VALUE, TRIMMED, WINDOW_COUNT, BELOW, BELOW_SIGNS, WINDOW_MINIMUM, ABOVE_WINDOWS, SYNC_FIRST, SYNC_SECOND,
+ TRIM_VALUE, TRIMMED, WINDOW_COUNT, BELOW, WINDOW_SIGNS, WINDOW_MINIMUM, ABOVE_WINDOWS, SYNC_FIRST, SYNC_SECOND,
  DELAY_COUNT, MISSED_SUM, MISSED_LENGTH, MISSED_HEAD) = range(36)
 WINDOW_SLOTS = logic.WINDOW - 1
 TALLY = MISSED_HEAD + 1 + WINDOW_SLOTS
@@ -227,7 +227,7 @@ def step_track(state, load, load_step, track, update, carry, control, bound):
 def window_clear(state):
     state[WINDOW_COUNT] = 0
     state[BELOW] = 0
-    state[BELOW_SIGNS] = 0
+    state[WINDOW_SIGNS] = 0
     state[WINDOW_MINIMUM] = RAW_NONE
 
 
@@ -255,9 +255,9 @@ def trim_step(state, registers, run, enable, take, lock, raw, sign):
     sign_bit = 2 if sign else 1
     lower = raw >= 0 and raw < present
     below = min(state[BELOW] + (1 if lower else 0), TRACK_BELOW)
-    below_signs = state[BELOW_SIGNS] | (sign_bit if lower else 0)
+    window_signs = state[WINDOW_SIGNS] | (sign_bit if raw >= 0 else 0)
     window_minimum = min(state[WINDOW_MINIMUM], RAW_NONE if raw < 0 else raw)
-    if below == TRACK_BELOW and below_signs == 3:
+    if below == TRACK_BELOW and window_signs == 3:
         state[TRIM_VALUE] = max(present - 1, 0)
         state[TRIMMED] = 1
         window_clear(state)
@@ -274,7 +274,7 @@ def trim_step(state, registers, run, enable, take, lock, raw, sign):
     else:
         state[WINDOW_COUNT] += 1
         state[BELOW] = below
-        state[BELOW_SIGNS] = below_signs
+        state[WINDOW_SIGNS] = window_signs
         state[WINDOW_MINIMUM] = window_minimum
 
 

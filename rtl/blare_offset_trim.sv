@@ -57,19 +57,19 @@ module blare_offset_trim (
   // ---------------------------------------------------------------------------
   logic [7:0] window_count;
   logic [2:0] below;
-  logic [1:0] below_signs;
+  logic [1:0] window_signs;
   logic [6:0] window_minimum;
   logic [1:0] above_windows;
 
   logic       lower;
   logic [2:0] below_next;
-  logic [1:0] below_signs_next;
+  logic [1:0] window_signs_next;
   logic [6:0] window_minimum_next;
   logic       above;
 
   assign lower               = converted && raw < {1'b0, offset};
   assign below_next          = (lower && below != 3'(BELOW)) ? below + 3'd1 : below;
-  assign below_signs_next    = lower ? below_signs | sign_bit : below_signs;
+  assign window_signs_next   = converted ? window_signs | sign_bit : window_signs;
   assign window_minimum_next = (converted && raw < window_minimum) ? raw : window_minimum;
   assign above               = window_minimum_next > {1'b0, offset} && window_minimum_next <= OFFSET_MAX;
 
@@ -82,7 +82,7 @@ module blare_offset_trim (
       trimmed        <= 1'b0;
       window_count   <= '0;
       below          <= '0;
-      below_signs    <= '0;
+      window_signs   <= '0;
       window_minimum <= RAW_NONE;
       above_windows  <= '0;
     end else if (!run || !enable) begin
@@ -93,7 +93,7 @@ module blare_offset_trim (
       trimmed        <= 1'b0;
       window_count   <= '0;
       below          <= '0;
-      below_signs    <= '0;
+      window_signs   <= '0;
       window_minimum <= RAW_NONE;
       above_windows  <= '0;
     end else if (calibrating) begin
@@ -114,21 +114,23 @@ module blare_offset_trim (
         end
       end
     end else if (take) begin
-      // One code down on four lower codes of both signs in a window, one
-      // code up after four windows in a row whose minimum lies above. A
-      // single runt code below the offset therefore changes nothing.
+      // One code down on four lower codes in a window whose conversions
+      // hold both signs, one code up after four windows in a row whose
+      // minimum lies above. A single runt code therefore changes nothing.
+      // The lower codes themselves may come from one side only, because the
+      // late and early offset pulses differ by up to about one LSB.
       if (!lock) begin
         window_count   <= '0;
         below          <= '0;
-        below_signs    <= '0;
+        window_signs   <= '0;
         window_minimum <= RAW_NONE;
         above_windows  <= '0;
-      end else if (below_next == 3'(BELOW) && below_signs_next == 2'b11) begin
+      end else if (below_next == 3'(BELOW) && window_signs_next == 2'b11) begin
         offset_trimmed <= (offset == 6'd0) ? 6'd0 : offset - 6'd1;
         trimmed        <= 1'b1;
         window_count   <= '0;
         below          <= '0;
-        below_signs    <= '0;
+        window_signs   <= '0;
         window_minimum <= RAW_NONE;
         above_windows  <= '0;
       end else if (window_count == 8'(WINDOW - 1)) begin
@@ -141,12 +143,12 @@ module blare_offset_trim (
         end
         window_count   <= '0;
         below          <= '0;
-        below_signs    <= '0;
+        window_signs   <= '0;
         window_minimum <= RAW_NONE;
       end else begin
         window_count   <= window_count + 8'd1;
         below          <= below_next;
-        below_signs    <= below_signs_next;
+        window_signs   <= window_signs_next;
         window_minimum <= window_minimum_next;
       end
     end

@@ -326,16 +326,17 @@ async def one_runt_code_in_lock_changes_nothing(dut):
         assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (5, False)
     assert model.counts[logic.CORRUPT] == 3
 
-    # Four of one sign in one window change nothing, and one of the other
-    # sign then steps it down. Six edges apart, the missed-capture window of
-    # 16 never holds four.
+    # Three lower codes of one sign in one window change nothing, and a
+    # fourth of the same sign steps it down, because the locked phase gives
+    # conversions of both signs around them. Six edges apart, the
+    # missed-capture window of 16 never holds four.
     while model.trim.window_count >= 200:
         await run(bench, plant, 1)
-    for runt in (word(1, 4), word(1, 4), word(1, 3), word(1, 4)):
+    for runt in (word(1, 4), word(1, 4), word(1, 3)):
         await bench.edge(runt)
         await run(bench, plant, 5)
     assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (5, False)
-    await bench.edge(word(0, 4))
+    await bench.edge(word(1, 4))
     await run(bench, plant, 5)
     assert model.lock and not model.loss_of_lock and (model.offset, model.trimmed) == (4, True)
 

@@ -414,12 +414,20 @@ def track(trim, raws, signs, register=5, lock=True):
     return trim
 
 
-def test_tracking_trim_steps_down_on_four_lower_codes_of_both_signs():
-    # four lower codes of one sign, then one of the other sign in the window
+def test_tracking_trim_steps_down_on_four_lower_codes_in_a_window_of_both_signs():
+    # four lower codes in a window of one sign only, then a conversion of the other sign
     trim = track(logic.OffsetTrim(), [4, 6, 4, 7, 4, 6, 4] + [6] * 100, [1] * 107)
     assert (trim.trimmed, trim.offset(5)) == (False, 5)
-    trim = track(trim, [3], [0])
+    trim = track(trim, [7], [0])
     assert (trim.trimmed, trim.offset(5)) == (True, 4)
+
+    # lower codes of one sign among conversions of both signs, in either order
+    trim = track(logic.OffsetTrim(), [6, 4, 4, 4, 4], [0, 1, 1, 1, 1])
+    assert (trim.trimmed, trim.offset(5)) == (True, 4)
+    trim = track(logic.OffsetTrim(), [4, 4, 4, 6, 4], [1, 1, 1, 0, 1])
+    assert (trim.trimmed, trim.offset(5)) == (True, 4)
+    trim = track(logic.OffsetTrim(), [4, 4, 4, None, 4], [1, 1, 1, 0, 1])
+    assert (trim.trimmed, trim.offset(5)) == (False, 5)
 
     # three lower codes in a window change nothing, and a new window forgets them
     trim = track(logic.OffsetTrim(), [4, 4, 4] + [6] * 253 + [4], [1, 0, 1] + [1] * 253 + [0])

@@ -219,12 +219,12 @@ The offset trim runs while the loop runs, when the trim_enable bit is set, and a
 |--------------------------------------------|---------------------|
 | hold of the close-step minimum             | 64 conversions      |
 | tracking window                            | 256 captures        |
-| lower codes for a step down                | 4 in one window, both signs among them |
+| lower codes for a step down                | 4 in one window whose conversions hold both signs |
 | windows above the register for a step up   | 4 in a row          |
 
 In the sequencer's close step the trim keeps m, the smallest raw code of the step, for the decoder of section 5. It trims, setting offset_used to m, once m has held unchanged over 64 conversions and both signs have been seen among the conversions after the one that set it, so that the phase has crossed zero since (Review of the self-calibrating loop, finding M1). The sign of the conversion that set m does not count, because a single fast sweep through zero can pass the lowest code (logic-close-trim-fast-sweep in doc/notes). The decoder uses rules 7 and 8 from then on, and a raw code below the trimmed offset is classed corrupt. An untrimmed close step fails with code 7.
 
-In lock, in the sequencer's locked state and whenever the loop runs from the presets, the trim follows the offset slowly and against outliers, since the offset drifts only about 6e-5 LSB a µs (finding M4). The captures are counted in windows of 256 while lock is asserted, and a capture out of lock clears the window and the run of windows. Four converted raw codes below offset_used within one window, with both signs among them, step it down by one code at once and start a new window. A window whose smallest raw code lies above offset_used, with at least one conversion, adds to a run, and the fourth such window in a row steps it up by one code. A single runt code, which the corrupt class exists to reject, therefore changes nothing. In the presets mode the tracking starts from the offset register, and nothing else in that mode depends on the trim.
+In lock, in the sequencer's locked state and whenever the loop runs from the presets, the trim follows the offset slowly and against outliers, since the offset drifts only about 6e-5 LSB a µs (finding M4). The captures are counted in windows of 256 while lock is asserted, and a capture out of lock clears the window and the run of windows. Four converted raw codes below offset_used within one window, whose conversions hold both signs, step it down by one code at once and start a new window. The lower codes themselves may all come from one side, because the late and early offset pulses of the present TDC differ by 0.8 to 1.2 LSB and only the smaller one gives them. A window whose smallest raw code lies above offset_used, with at least one conversion, adds to a run, and the fourth such window in a row steps it up by one code. A single runt code, which the corrupt class exists to reject, therefore changes nothing. In the presets mode the tracking starts from the offset register, and nothing else in that mode depends on the trim.
 
 ## 8 Ports of blare_logic
 
@@ -372,7 +372,7 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold with the modulator running, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes, the modulator's sum over 2^16 edges equal to its input for three fractions, u driven to -479 and +543 for 40 edges leaving the rail on the first edge back |
 | bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
 | bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |
-| bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid with the trim on (code 7) and off (code 3), an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, cold starts from the reset value of the offset register against offset pulses of 3.5, 4.5, 9.5 and 10.5 LSB, g within 10 % with code 0 two LSB wide at N = 14, 16 and 18, the offset followed in lock up by four windows, down and up again over a drift of the pulse, single runt codes changing nothing and four of both signs stepping down, eight starts with random captures, PH codes and stops |
+| bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid with the trim on (code 7) and off (code 3), an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, cold starts from the reset value of the offset register against offset pulses of 3.5, 4.5, 9.5 and 10.5 LSB, g within 10 % with code 0 two LSB wide at N = 14, 16 and 18, the offset followed in lock up by four windows, down and up again over a drift of the pulse, single runt codes changing nothing and four of one sign in a window of both signs stepping down, eight starts with random captures, PH codes and stops |
 | bench_cosim            | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
 | bench_cosim_rail       | the RAIL element rising and falling with medium 0                                    |
 | bench_cosim_start      | the loop closing loop_start edges after reset                                        |
@@ -385,7 +385,7 @@ Plusarg handling is tested by running the wrapper under vvp with good, missing a
 
 The reset bench (benches/reset/run.py, `make reset`) runs benches/reset/reset_test.sv in Icarus. In each of 16 rounds it holds both resets low while every other input of blare_logic and of the wrapper, the clocks included, takes unknown or random levels, releases them with known random inputs, and checks every output for an unknown or floating bit at release and after each of four CKR edges. It prints `unknown_outputs = N`, the number of the 29 outputs found unknown, and `cpu_s`, and it exits non-zero when Icarus fails or its summary is missing. A pytest case applies tests/logic/reset_planted_x.patch, which drops the reset value of the coarse register, to a copy of the RTL and checks that the bench finds coarse_code unknown.
 
-Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage. Six slips planted in the modulator, the trim and the g measurement were each caught, with the number of failing cases: the modulator's carry dropped (bench_filter, 9), the fraction of a u below zero kept out of the accumulator (bench_filter, 1), the sign of the conversion that sets m counted (bench_sequencer, 6), a step down on four lower codes of one sign (bench_sequencer, 1), the lead-in towards zero (bench_sequencer, 8) and the close-step code not capped by the register plus 8 (bench_sequencer, 8).
+Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage. Six slips planted in the modulator, the trim and the g measurement were each caught, with the number of failing cases: the modulator's carry dropped (bench_filter, 9), the fraction of a u below zero kept out of the accumulator (bench_filter, 1), the sign of the conversion that sets m counted (bench_sequencer, 6), a step down on four lower codes of one sign (bench_sequencer, 1, planted against the earlier rule that asked for both signs among the lower codes), the lead-in towards zero (bench_sequencer, 8) and the close-step code not capped by the register plus 8 (bench_sequencer, 8).
 
 ## 13 Behavioural closed loop
 
@@ -412,7 +412,7 @@ A pytest case runs the bench, checks every fine code against the Python filter f
 
 The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g lead-in and return, the sequencer cases lock after at most 1262 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
 
-The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Around the logic bench's typical, slow and fast plants (tests/cases/logic_plant_*.json) started from the registers' reset values, the Python copy locks at N = 14, 16 and 18 within 1404 edges (4.5 µs), but trims 10 against a late offset pulse of 9.93 LSB at slow N = 16 and 18, where raw 9 remains a rare corrupt capture. Around the test plant with offset pulses of 5.9 and 9.9 LSB, 1 of 48 starts fails with code 4. The tracking trim steps down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only.
+The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Around the logic bench's typical, slow and fast plants (tests/cases/logic_plant_*.json) started from the registers' reset values, the Python copy locks at N = 14, 16 and 18 within 1404 edges (4.5 µs), but trims 10 against a late offset pulse of 9.93 LSB at slow N = 16 and 18, where raw 9 remains a rare corrupt capture. Around the test plant with offset pulses of 5.9 and 9.9 LSB, 1 of 48 starts fails with code 4. A first tracking rule stepped down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only, so such a trim never came down. The rule now asks for both signs among the window's conversions, which holds whenever the phase crosses zero, and four rare lower codes then bring the register down one code.
 
 Around the same three plants from reset values, g reads within 9 % of the plants' fine-code gain at fine 32 (typical -8, -3 and +2 %, slow +2, -8 and +9 %, fast +7, -3 and +2 % at N = 14, 16 and 18). The first build with the fitted register read from 11 % low to 25 % high on them. G counts in steps of 2, about 5 % at the fast corner's G of 36, and the reference is the plant's gain at fine 32 and the calibrated codes, not at the codes of the measurement.
 

@@ -10,8 +10,8 @@ from numba import njit
 
 from blare import logic
 from blare import model_logic as compiled
-from blare.model_plant import (DcoNoise, TdcCurve, at_temperature, band_period, divider_capture, phase_table,
-                               tdc_convert)
+from blare.model_plant import (MEDIUM_BITS, DcoNoise, TdcCurve, at_temperature, band_period, divider_capture,
+                               phase_table, tdc_convert)
 
 F_REFERENCE = 312.5e6
 T_REFERENCE = 1.0 / F_REFERENCE
@@ -293,11 +293,21 @@ def transfer(plant, registers, frequencies, amplitude, cycles, settle, temperatu
 # ---------------------------------------------------------------------------
 # Temperature ramp
 # ---------------------------------------------------------------------------
-def ramp_profile(low, high, rate, settle):
-    """Temperature a reference cycle: settle cycles at low, then low to high and back at rate in C/s."""
-    leg = int(round((high - low) / rate / T_REFERENCE))
-    up = low + (high - low) * np.arange(leg) / leg
-    return np.concatenate([np.full(settle, float(low)), up, high - (high - low) * np.arange(leg + 1) / leg])
+def ramp_profile(start, turn, rate, settle):
+    """Temperature a reference cycle: settle cycles at start, then start to turn and back at rate in C/s."""
+    leg = int(round(abs(turn - start) / rate / T_REFERENCE))
+    out = start + (turn - start) * np.arange(leg) / leg
+    return np.concatenate([np.full(settle, float(start)), out, turn - (turn - start) * np.arange(leg + 1) / leg])
+
+
+# ---------------------------------------------------------------------------
+# Lock point
+# ---------------------------------------------------------------------------
+def moved_lock_point(plant, fraction, temperature):
+    """The plant with every period shortened by fraction of a fine step, so lock falls fraction of a fine code lower."""
+    band = plant.band.copy()
+    band[0, 0] += fraction * at_temperature(band[:, 1 + MEDIUM_BITS], temperature)
+    return replace(plant, band=band)
 
 
 # ---------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from numba import njit
@@ -135,12 +135,13 @@ class CoarseBank:
 # ---------------------------------------------------------------------------
 # TDC
 # ---------------------------------------------------------------------------
-# A pulse of |error - zero| plus the offset pulse survives floor(|error -
-# zero|/step + offset) stages, where zero is the error at which the arbiter
-# changes its decision. The offset pulse of a late and an early FB edge take
-# different paths, so each sign has its own. Neither is a whole number of
-# LSB, so with the integer offset register at the smaller one the zero code
-# is (1 - frac late) + (1 - frac early) LSB wide when both floor alike.
+# A pulse of |error - zero| plus the offset pulse survives about
+# |error - zero|/step + offset stages, where zero is the error at which the
+# arbiter changes its decision. The offset pulses of a late and an early FB
+# edge take different paths, so each sign has its own. Near zero the tip of
+# the pulse-width V is rounded, which the hyperbola
+# offset + sqrt((|error - zero|/step)^2 + rounding^2) follows, with the
+# rounding in LSB. A rounding of zero gives the sharp V.
 
 @dataclass(frozen=True)
 class TdcCurve:
@@ -148,51 +149,74 @@ class TdcCurve:
     late: np.ndarray
     early: np.ndarray
     zero: np.ndarray
+    round_late: np.ndarray = field(default_factory=lambda: np.zeros(3))
+    round_early: np.ndarray = field(default_factory=lambda: np.zeros(3))
 
     @classmethod
-    def from_points(cls, temperatures, steps, lates, earlies, zeros):
+    def from_points(cls, temperatures, steps, lates, earlies, zeros, rounds_late=None, rounds_early=None):
         steps = np.asarray(steps, dtype=float)
         if not np.all(steps > 0) or not np.all(np.asarray(lates) > 0) or not np.all(np.asarray(earlies) > 0):
             raise ValueError("TDC step and offset pulses must be positive")
+        rounds = [np.zeros(len(steps)) if values is None else np.asarray(values, dtype=float)
+                  for values in (rounds_late, rounds_early)]
+        if any(np.any(values < 0) for values in rounds):
+            raise ValueError("the rounding of the tip must not be negative")
         return cls(step=temperature_fit(temperatures, steps), late=temperature_fit(temperatures, lates),
-                   early=temperature_fit(temperatures, earlies), zero=temperature_fit(temperatures, zeros))
+                   early=temperature_fit(temperatures, earlies), zero=temperature_fit(temperatures, zeros),
+                   round_late=temperature_fit(temperatures, rounds[0]),
+                   round_early=temperature_fit(temperatures, rounds[1]))
 
     @classmethod
-    def constant(cls, step, late, early=None, zero=0.0):
-        return cls.from_points([25.0], [step], [late], [late if early is None else early], [zero])
+    def constant(cls, step, late, early=None, zero=0.0, round_late=0.0, round_early=0.0):
+        return cls.from_points([25.0], [step], [late], [late if early is None else early], [zero], [round_late],
+                               [round_early])
 
     def coefficients(self):
-        return np.column_stack([self.step, self.late, self.early, self.zero])
+        return np.column_stack([self.step, self.late, self.early, self.zero, self.round_late, self.round_early])
 
     def offsets(self, temperature):
         return float(at_temperature(self.late, temperature)), float(at_temperature(self.early, temperature))
 
+    def roundings(self, temperature):
+        return (max(0.0, float(at_temperature(self.round_late, temperature))),
+                max(0.0, float(at_temperature(self.round_early, temperature))))
+
+    def tips(self, temperature):
+        """Raw code at zero error of each sign, late then early."""
+        return tuple(int(math.floor(offset + rounding))
+                     for offset, rounding in zip(self.offsets(temperature), self.roundings(temperature)))
+
     def register(self, temperature):
         """The offset register after trim, the smallest raw code at zero error."""
-        return int(math.floor(min(self.offsets(temperature))))
+        return min(self.tips(temperature))
 
     def zero_code_width(self, temperature):
         """Width of code 0 in LSB with the register trimmed."""
         register = self.register(temperature)
-        return sum(max(0.0, register + 1 - offset) for offset in self.offsets(temperature))
+        width = 0.0
+        for offset, rounding in zip(self.offsets(temperature), self.roundings(temperature)):
+            rise = register + 1 - offset
+            if rise > rounding:
+                width += math.sqrt(rise * rise - rounding * rounding)
+        return width
 
 
 @njit(cache=False)
-def tdc_raw(error, step, offset):
+def tdc_raw(error, step, offset, rounding=0.0):
     """Raw code of a conversion, FULL_SCALE or more when it saturates."""
-    raw = math.floor(abs(error) / step + offset)
+    raw = math.floor(offset + math.hypot(error / step, rounding))
     return min(raw, FULL_SCALE)
 
 
 @njit(cache=False)
-def tdc_word(error, step, late, early):
+def tdc_word(error, step, late, early, round_late=0.0, round_early=0.0):
     """Arbiter sign, sampler word, LAP and DONE of one conversion, error measured from the arbiter's zero.
 
     The furthest sampler and the one behind it are set, as the line leaves
     them. Past full scale the counter reaches LAP 3 and DONE stays low.
     """
     sign = 1 if error >= 0.0 else 0
-    raw = tdc_raw(error, step, late if sign else early)
+    raw = tdc_raw(error, step, late if sign else early, round_late if sign else round_early)
     if raw >= FULL_SCALE:
         return sign, 0, LAP_LAST + 1, 0
     position = raw % STAGES
@@ -204,9 +228,17 @@ def tdc_word(error, step, late, early):
 
 @njit(cache=False)
 def tdc_convert(error, tdc, temperature):
-    """The word of a conversion from the curve's coefficients at a temperature."""
+    """The word of a conversion from the curve's coefficients at a temperature.
+
+    A curve of four columns has no rounding and converts as a sharp V.
+    """
+    round_late, round_early = 0.0, 0.0
+    if tdc.shape[1] > 5:
+        round_late = max(0.0, at_temperature(tdc[:, 4], temperature))
+        round_early = max(0.0, at_temperature(tdc[:, 5], temperature))
     return tdc_word(error - at_temperature(tdc[:, 3], temperature), at_temperature(tdc[:, 0], temperature),
-                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature))
+                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature), round_late,
+                    round_early)
 
 
 # ---------------------------------------------------------------------------

@@ -796,14 +796,11 @@ def _characterise(folder, env, codes):
     pilot = waveform.read_wrdata(folder / "pilot.dat", RING_NODES)
     period, offsets, snapshot_phases, voltages = pilot_cycle(pilot, vdd)
 
-    # kicks and noise side by side
+    # kicks, then noise, one simulation at a time
     plan = kick_plan(period)
     text, _ = kick_deck(run, codes, plan, period)
-    kicks = start_deck(folder, "kicks", text, env)
-    try:
-        run_deck(folder, "noise", noise_deck(run, codes, voltages), env)
-    finally:
-        finish_deck(folder, "kicks", kicks)
+    run_deck(folder, "kicks", text, env)
+    run_deck(folder, "noise", noise_deck(run, codes, voltages), env)
     operating_point_check(folder, "operating", len(snapshot_phases), vdd)
     white, flicker = _snapshot_noise(folder, "noise", RING_NODES, len(snapshot_phases))
     nodes, phases, values, shifts, capacitance, nonlinearity = _kick_results(folder, plan, period, vdd)

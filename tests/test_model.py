@@ -10,7 +10,8 @@ from scipy.signal import welch
 
 from blare import logic, measure, model_linear, model_loop
 from blare import model_logic as compiled
-from blare.model_plant import CoarseBank, DcoBand, DcoNoise, TdcCurve, flicker_density, tdc_word, temperature_fit
+from blare.model_plant import (CoarseBank, DcoBand, DcoNoise, TdcCurve, flicker_density, tdc_convert, tdc_word,
+                               temperature_fit)
 
 from bench_module import load
 
@@ -157,6 +158,43 @@ def test_zero_code_width(late, early, width):
     assert curve.zero_code_width(25.0) == pytest.approx(width)
 
 
+# Known answers: a rounding of 0.8 LSB on 6.4 lifts the tip to raw 7 and
+# widens code 0 to sqrt(1.6^2 - 0.8^2) = 1.386 LSB on that side.
+@pytest.mark.parametrize("late, early, round_late, round_early, width, register", [
+    (6.4, 7.3, 0.8, 0.0, 1.386 + 0.7, 7), (7.3, 6.4, 0.0, 0.8, 1.386 + 0.7, 7), (6.4, 6.4, 0.5, 0.5, 0.0, 6),
+    (6.4, 7.6, 0.8, 0.6, 1.386 + 0.0, 7), (9.6, 10.3, 0.5, 0.5, 0.0 + 0.0, 10)])
+def test_zero_code_width_with_a_rounded_tip(late, early, round_late, round_early, width, register):
+    step = 2e-12
+    curve = TdcCurve.constant(step, late, early, 0.0, round_late, round_early)
+    assert curve.register(25.0) == register
+    errors = np.linspace(-6e-12, 6e-12, 24001)
+    words = [tdc_convert(e, curve.coefficients(), 25.0) for e in errors]
+    codes = np.array([logic.classify(*word, register).code for word in words])
+    measured = np.count_nonzero(codes == 0) * (errors[1] - errors[0]) / step
+    assert curve.zero_code_width(25.0) == pytest.approx(measured, abs=0.01)
+    if width:
+        assert measured == pytest.approx(width, abs=0.01)
+
+
+def test_four_column_curve_converts_as_a_sharp_v():
+    step = 2e-12
+    curve = TdcCurve.constant(step, 7.3, 7.8, 0.0, 0.9, 0.9)
+    sharp = curve.coefficients()[:, :4].copy()
+    for error in (0.3e-12, -0.3e-12, 5e-12):
+        assert tdc_convert(error, sharp, 25.0) == tdc_word(error, step, 7.3, 7.8)
+    assert tdc_convert(0.3e-12, curve.coefficients(), 25.0) != tdc_word(0.3e-12, step, 7.3, 7.8)
+
+
+def test_rounding_moves_with_temperature():
+    curve = TdcCurve.from_points([-40.0, 125.0], [3e-12, 3e-12], [8.8, 9.8], [9.9, 10.5], [-1e-12, -1e-12],
+                                 [0.4, 0.6], [0.4, 0.6])
+    assert curve.roundings(42.5) == pytest.approx((0.5, 0.5))
+    assert curve.tips(-40.0) == (9, 10)
+    assert curve.tips(125.0) == (10, 11)
+    with pytest.raises(ValueError):
+        TdcCurve.constant(3e-12, 8.8, 9.9, 0.0, -0.1, 0.0)
+
+
 def polynomial(coefficients, t):
     return coefficients[0] + t * coefficients[1] + t * t * coefficients[2]
 
@@ -261,6 +299,27 @@ def test_gain_measurement_sees_the_mean_slope():
     assert model_loop.measured_gain(plant, 128, 25.0, 7) == pytest.approx(nominal_g(step), rel=0.05)
 
 
+def test_moved_lock_point_lowers_the_fine_code_by_its_fraction():
+    plant = plant_for(2.3e-12, offset=7.5)
+    moved = model_loop.moved_lock_point(plant, 0.25, 25.0)
+    assert moved.frequency(128, 32.0, 25.0) == pytest.approx(plant.frequency(128, 32.25, 25.0), rel=1e-12)
+    registers = model_loop.loop_registers(nominal_g(2.3e-12), 22, 128, 32.3, 7)
+    settled = [model_loop.run(model_loop.moved_lock_point(plant, fraction, 25.0), registers, 6000, [25.0])
+               for fraction in (0.0, 0.5)]
+    means = [np.mean(result.fine[3000:]) for result in settled]
+    assert means[0] - means[1] == pytest.approx(0.5, abs=0.2)
+
+
+def test_ramp_profile_from_either_end():
+    for start, turn in ((-40.0, 125.0), (125.0, -40.0)):
+        profile = model_loop.ramp_profile(start, turn, 10e3, 100)
+        leg = int(round(165 / 10e3 / model_loop.T_REFERENCE))
+        assert len(profile) == 100 + 2 * leg + 1
+        assert profile[0] == start and profile[-1] == start
+        assert profile[100 + leg] == pytest.approx(turn)
+        assert np.max(np.abs(np.diff(profile))) == pytest.approx(10e3 * model_loop.T_REFERENCE, rel=1e-3)
+
+
 def test_phase_step_errors_start_at_the_step_and_settle():
     g = nominal_g(2.3e-12)
     kp = 0.07 / g
@@ -277,37 +336,115 @@ def test_phase_step_errors_start_at_the_step_and_settle():
 # TDC fit of the bench
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("zero, late, early", [(-1.3e-12, 7.37, 7.81), (0.4e-12, 7.62, 7.12)])
-def test_bench_tdc_fit_recovers_step_offsets_and_zero(zero, late, early):
+def rounded_tdc(step, zero, late, early, rounding):
+    """Conversions of a pulse-width V whose tip is rounded over rounding LSB, as the circuit's is."""
+    def convert(errors):
+        errors = np.asarray(errors, dtype=float)
+        signs = (errors >= zero).astype(int)
+        offsets = np.where(signs == 1, late, early)
+        return signs, np.floor(offsets + np.hypot(np.abs(errors - zero) / step, rounding))
+    return convert
+
+
+def bisected(bench, convert, guess):
+    """Conversions as the bench places them, deck by deck, for a TDC given as a function."""
+    requested = np.array(bench.TDC_FIRST_LSB + bench.TDC_FAR_LSB) * guess
+    errors, signs, raws = [], [], []
+    for _ in range(bench.TDC_ROUNDS):
+        found_signs, found_raws = convert(requested)
+        errors += list(requested)
+        signs += list(found_signs)
+        raws += list(found_raws)
+        probes = bench.tdc_probes(errors, signs, raws, bench.TDC_RESOLUTION * guess)
+        if not probes:
+            break
+        requested = np.sort(probes)
+    return np.array(errors), np.array(signs), np.array(raws)
+
+
+def zero_code_of(convert, step, zero, register):
+    errors = np.linspace(zero - 6 * step, zero + 6 * step, 120001)
+    signs, raws = convert(errors)
+    return np.count_nonzero(raws == register) * (errors[1] - errors[0]) / step
+
+
+# Transfers shaped as the tdc bench measured them: typical with both tips at
+# raw 7 and code 0 about 2 LSB wide, slow with the early tip one code above
+# the late one.
+ROUNDED = [(2.42e-12, -1.74e-12, 6.34, 6.92, 0.9, 2.3e-12, 7, 7, 1.99),
+           (3.3e-12, -2.5e-12, 9.45, 10.5, 0.7, 3.4e-12, 10, 11, None)]
+
+
+@pytest.mark.parametrize("step, zero, late, early, rounding, guess, tip_late, tip_early, width", ROUNDED)
+def test_bench_tdc_fit_of_a_rounded_tip(step, zero, late, early, rounding, guess, tip_late, tip_early, width):
     bench = load("model_bench", "benches", "model", "run.py")
-    step = 2.31e-12
-    errors = np.concatenate(bench.tdc_errors(2.3e-12)) + zero
-    signs = (errors > zero).astype(int)
-    raws = np.floor(np.abs(errors - zero) / step + np.where(signs == 1, late, early))
+    convert = rounded_tdc(step, zero, late, early, rounding)
+    errors, signs, raws = bisected(bench, convert, guess)
+    assert len(errors) <= 16
     fit = bench.fit_tdc(errors, signs, raws)
-    fitted_step, fitted_late, fitted_early, fitted_zero, margin = fit
-    assert fitted_step == pytest.approx(step, rel=0.03)
-    assert fitted_late == pytest.approx(late, abs=0.35)
-    assert fitted_early == pytest.approx(early, abs=0.35)
-    assert fitted_zero == pytest.approx(zero, abs=0.5e-12)
-    assert margin >= 0
-    truth = TdcCurve.constant(step, late, early, zero)
-    fitted = TdcCurve.constant(*fit[:4])
-    assert fitted.register(25.0) == truth.register(25.0)
-    assert fitted.zero_code_width(25.0) == pytest.approx(truth.zero_code_width(25.0), abs=0.25)
+    curve = TdcCurve.constant(*fit.curve_point())
+    assert curve.tips(25.0) == (tip_late, tip_early)
+    assert fit.step == pytest.approx(step, rel=0.05)
+    assert fit.zero == pytest.approx(zero, abs=0.2 * step)
+    assert 0 <= fit.margin < 0.5
+    assert fit.resolution < 0.35
+
+    register = min(tip_late, tip_early)
+    truth = zero_code_of(convert, step, zero, register)
+    if width is not None:
+        assert truth == pytest.approx(width, abs=0.05)
+    assert curve.register(25.0) == register
+    assert curve.zero_code_width(25.0) == pytest.approx(truth, abs=0.2)
+
+    # the fitted curve converts every conversion of the fit to its own code
+    for error, sign, raw in zip(errors, signs, raws):
+        word = tdc_convert(error, curve.coefficients(), 25.0)
+        assert (word[0], logic.classify(*word, 0).raw) == (sign, raw)
+
+
+def test_bench_tdc_fit_of_a_sharp_v_matches_the_old_width():
+    bench = load("model_bench", "benches", "model", "run.py")
+    step, late, early = 2.3e-12, 7.3, 7.8
+    convert = rounded_tdc(step, -1.0e-12, late, early, 0.0)
+    fit = bench.fit_tdc(*bisected(bench, convert, 2.3e-12))
+    assert TdcCurve.constant(*fit.curve_point()).zero_code_width(25.0) == pytest.approx(0.9, abs=0.2)
 
 
 def test_bench_tdc_fit_refuses_bad_conversions():
     bench = load("model_bench", "benches", "model", "run.py")
-    errors = np.concatenate(bench.tdc_errors(2.3e-12))
-    signs = (errors > 0).astype(int)
-    raws = np.floor(np.abs(errors) / 2.3e-12 + 7.4)
+    errors, signs, raws = bisected(bench, rounded_tdc(2.3e-12, -1e-12, 6.4, 6.6, 0.9), 2.3e-12)
     with pytest.raises(bench.BenchError):
         bench.fit_tdc(errors[:3], signs[:3], raws[:2])
     with pytest.raises(bench.BenchError):
         bench.fit_tdc(errors, np.ones(len(errors), dtype=int), raws)
     with pytest.raises(bench.BenchError):
         bench.fit_tdc(errors, 1 - signs, raws)
+    with pytest.raises(bench.BenchError):
+        bench.fit_tdc(errors, signs, np.full(len(raws), 7.0))
+
+
+def test_bench_tdc_fit_margin_goes_negative_on_a_code_out_of_place():
+    bench = load("model_bench", "benches", "model", "run.py")
+    errors, signs, raws = bisected(bench, rounded_tdc(2.3e-12, -1e-12, 6.4, 6.6, 0.9), 2.3e-12)
+    assert bench.fit_tdc(errors, signs, raws).margin > 0
+    far = int(np.argmax(errors))
+    raws = raws.copy()
+    raws[far] += 2
+    assert bench.fit_tdc(errors, signs, raws).margin < 0
+
+
+def test_bench_worse_ramp_in_either_order():
+    bench = load("model_bench", "benches", "model", "run.py")
+
+    class Ramp:
+        def __init__(self, slips, losses, peak):
+            self.slips, self.losses, self.peak = slips, losses, peak
+
+    cold, hot = Ramp(0, 1, 12e-12), Ramp(2, 0, 30e-12)
+    assert bench.worse_ramp([cold, hot]) == (2, 1, 30e-12)
+    assert bench.worse_ramp([hot, cold]) == (2, 1, 30e-12)
+    with pytest.raises(bench.BenchError):
+        bench.worse_ramp([])
 
 
 def test_bench_jitter_follows_the_linear_sum_when_the_dco_dominates(tmp_path):

@@ -7,7 +7,7 @@ import json
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -25,14 +25,17 @@ from blare.runtime import cpu_seconds  # noqa: E402
 # ---------------------------------------------------------------------------
 RATIOS           = (14, 16, 18)
 TRANSFER_RATIO   = 16
-WORKERS          = 2
 DCO_CYCLES       = 3
 TDC_TEMPERATURES = (-40.0, 125.0)
 LSB_GUESS_PS     = {"typical": 2.3, "slow": 3.4, "fast": 1.6}
-TDC_NEAR_LSB     = (-1.1, -0.9, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7, 0.9)
+TDC_FIRST_LSB    = (-0.85, -0.45, 0.6, 1.6, -1.6, -2.6)
 TDC_FAR_LSB      = (3.3, -5.6, 9.45, -12.7)
-TDC_GRID         = 2001
-TDC_ZEROS        = 40
+TDC_ROUNDS       = 3
+TDC_RESOLUTION   = 0.2
+TDC_GRID         = 401
+TDC_ZEROS        = 20
+TDC_ROUNDINGS    = 31
+TDC_ROUNDING_MAX = 1.5
 
 TONES_HZ         = (0.3e6, 0.6e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 9e6,
                     10e6, 12e6, 15e6, 20e6, 25e6, 30e6, 40e6, 50e6, 70e6)
@@ -40,6 +43,9 @@ TONE_AMPLITUDE   = 1e-12
 TONE_CYCLES      = 1 << 15
 TONE_SETTLE      = 3000
 ACQUIRE_CYCLES   = 3000
+
+LOCK_POINTS      = (0.0, 0.25, 0.5, 0.75)
+TRANSFER_SEEDS   = (1, 2)
 
 RAMP_LOW         = -40.0
 RAMP_HIGH        = 125.0
@@ -104,11 +110,6 @@ def label(temperature):
     return f"{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}c"
 
 
-def in_parallel(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda job: job(), jobs))
-
-
 # ---------------------------------------------------------------------------
 # DCO at three temperatures
 # ---------------------------------------------------------------------------
@@ -150,77 +151,167 @@ def dco_bands(tables, chosen, temperatures):
 # ---------------------------------------------------------------------------
 # TDC at both ends of the ramp
 # ---------------------------------------------------------------------------
-def tdc_errors(guess):
-    """Close steps across the arbiter's zero, which fix it and the zero code, and four far ones for the step."""
-    return np.array(TDC_NEAR_LSB) * guess, np.array(TDC_FAR_LSB) * guess
+# The arbiter's zero and the edge of each sign's tip code are found by
+# bisection, three probes a deck, one deck after another. Every bracket is
+# read again from all conversions so far after each deck, so a probe that
+# shows a lower tip code restarts its edge from there.
+
+@dataclass(frozen=True)
+class TdcFit:
+    step: float
+    late: float
+    early: float
+    zero: float
+    round_late: float
+    round_early: float
+    margin: float
+    resolution: float
+
+    def curve_point(self):
+        return self.step, self.late, self.early, self.zero, self.round_late, self.round_early
+
+
+def tdc_brackets(errors, signs, raws):
+    """Inner and outer error of the arbiter's zero, the late tip edge and the early tip edge, and each tip.
+
+    The zero lies between the latest early and the earliest late
+    conversion. A tip is the smallest raw code of its sign, and its edge
+    lies between the furthest conversion at the tip and the nearest above it.
+    """
+    errors, signs, raws = (np.asarray(values) for values in (errors, signs, raws))
+    late = signs == 1
+    if not np.any(late) or np.all(late):
+        raise BenchError("the conversions do not cover both signs of the arbiter")
+    zero = (errors[~late].max(), errors[late].min())
+    edges, tips = [], []
+    for side, direction in ((late, 1), (~late, -1)):
+        tip = int(raws[side].min())
+        at_tip = direction * errors[side & (raws == tip)]
+        above = direction * errors[side & (raws > tip)]
+        if not len(above):
+            raise BenchError(f"no {'late' if direction > 0 else 'early'} conversion reads above its tip code {tip}")
+        edges.append((direction * at_tip.max(), direction * above.min()))
+        tips.append(tip)
+    return zero, edges[0], edges[1], tips
+
+
+def tdc_probes(errors, signs, raws, resolution):
+    """Midpoints of the brackets still wider than resolution, in seconds."""
+    zero, late, early, _ = tdc_brackets(errors, signs, raws)
+    return [0.5 * (inner + outer) for inner, outer in (zero, late, early) if abs(outer - inner) > resolution]
 
 
 def fit_tdc(errors, signs, raws):
-    """Step, late and early offset pulses in LSB, arbiter zero and fit margin that explain every conversion.
+    """Step, offset pulses, zero and tip roundings of the rounded V that explain every conversion.
 
-    A conversion reads raw = floor(|e - zero|/step + offset) with the sign
-    of e - zero and the offset of that sign. The signs bound the zero. For
-    each zero and step the raw codes of each sign leave a range of offsets,
-    and the widest narrower range wins, each offset taken at the middle of
-    its range. A negative width is the worst misfit in LSB.
+    A conversion reads raw = floor(offset + sqrt((|e - zero|/step)^2 +
+    rounding^2)) with the offset and rounding of its sign. For each zero
+    within its bracket, each step and each rounding, the codes of a sign
+    leave a range of offsets. Each sign takes the rounding of its widest
+    range, the narrower of the two ranges picks the step and zero, and
+    each offset sits at the middle of its range. The margin is half that
+    width, how far in LSB the worst conversion lies inside its code, and it
+    is negative where no rounded V explains the codes.
     """
     errors = np.asarray(errors, dtype=float)
     signs = np.asarray(signs)
     raws = np.asarray(raws, dtype=float)
     if not len(errors) == len(signs) == len(raws):
         raise BenchError(f"{len(errors)} conversions, {len(signs)} signs and {len(raws)} codes")
-    late = signs == 1
-    if min(np.count_nonzero(late), np.count_nonzero(~late)) < 2:
-        raise BenchError("the fit needs two conversions or more on each side of the arbiter")
-    below, above = errors[~late].max(), errors[late].min()
+    (below, above), late_edge, early_edge, tips = tdc_brackets(errors, signs, raws)
     if below >= above:
         raise BenchError(f"the arbiter takes both sides between {above * 1e12:.3f} and {below * 1e12:.3f} ps")
+    late = signs == 1
+    sides = [late, ~late]
+    beyond = raws > np.where(late, tips[0], tips[1])
+    if min(np.count_nonzero(beyond & side) for side in sides) < 1 or np.count_nonzero(beyond) < 3:
+        raise BenchError("the fit needs three conversions or more above the tip codes, on both signs")
 
+    roundings = np.linspace(0.0, TDC_ROUNDING_MAX, TDC_ROUNDINGS)
     best = (-np.inf,)
     for zero in np.linspace(below, above, TDC_ZEROS + 2)[1:-1]:
         sizes = np.abs(errors - zero)
-        slope = np.polyfit(sizes, raws, 1)[0]
+        slope = np.polyfit(sizes[beyond], raws[beyond], 1)[0]
         if not slope > 0:
             raise BenchError("the raw code does not rise with the error")
         steps = np.linspace(0.7, 1.4, TDC_GRID) / slope
-        ranges = []
-        for side in (late, ~late):
-            low = np.max(raws[side][None, :] - sizes[side][None, :] / steps[:, None], axis=1)
-            high = np.min(raws[side][None, :] + 1 - sizes[side][None, :] / steps[:, None], axis=1)
-            ranges.append((low, high))
-        width = np.minimum(*(high - low for low, high in ranges))
-        widest = np.flatnonzero(width >= width.max() - 1e-9)
-        index = int(widest[len(widest) // 2])
+        per_side = []
+        for side in sides:
+            pulse = np.hypot(sizes[side][None, None, :] / steps[:, None, None], roundings[None, :, None])
+            low = np.max(raws[side] - pulse, axis=2)
+            high = np.min(raws[side] + 1 - pulse, axis=2)
+            width = high - low
+            chosen = [middle_of_best(row) for row in width]
+            per_side.append((np.array([row[i] for row, i in zip(width, chosen)]), chosen, low, high))
+        width = np.minimum(per_side[0][0], per_side[1][0])
+        index = middle_of_best(width)
         if width[index] > best[0] + 1e-9:
-            offsets = [0.5 * (low[index] + high[index]) for low, high in ranges]
-            best = (float(width[index]), steps[index], *offsets, zero)
-    width, step, late_offset, early_offset, zero = best
-    return step, late_offset, early_offset, zero, width
+            picks = [chosen[index] for _, chosen, _, _ in per_side]
+            offsets = [0.5 * (low[index, pick] + high[index, pick]) for (_, _, low, high), pick in zip(per_side, picks)]
+            best = (float(width[index]), float(steps[index]), *offsets, float(zero), *(roundings[pick] for pick in picks))
+    width, step, late_offset, early_offset, zero, late_rounding, early_rounding = best
+    resolution = max(abs(outer - inner) for inner, outer in ((below, above), late_edge, early_edge)) / step
+    return TdcFit(step, float(late_offset), float(early_offset), zero, float(late_rounding), float(early_rounding),
+                  0.5 * width, float(resolution))
+
+
+def middle_of_best(values):
+    """Index at the middle of the run of largest values."""
+    best = np.flatnonzero(values >= values.max() - 1e-9)
+    return int(best[len(best) // 2])
+
+
+def tdc_deck(tdc_bench, local, requested, name):
+    text = tdc_bench.conversion_deck(local, requested, f"{name}.raw")
+    waves = tdc_bench.simulate(text, local["dir"] / name, name, careful=True)
+    return tdc_bench.capture(waves, requested, local["vdd"], name)
 
 
 def tdc_run(env, tdc_bench, temperature):
-    near, far = tdc_errors(LSB_GUESS_PS.get(env["corner"], 2.5) * 1e-12)
+    """Conversions by bisection at one temperature, then the fit; a negative margin fails the bench."""
+    guess = LSB_GUESS_PS.get(env["corner"], 2.5) * 1e-12
     local = tdc_bench.environment() | {"header": temperature_header(env, temperature),
                                        "dir": env["dir"] / f"tdc_{temperature:+.0f}"}
     local["dir"].mkdir(exist_ok=True)
-    try:
-        rows = tdc_bench.convert(local, [near, np.sort(far)], "gain", 1, careful=(0,))
-    except RuntimeError as error:
-        raise BenchError(f"TDC at {temperature:g} C: {error}") from None
-    captures = [logic.classify(row["sign"], row["samples"], row["lap"], row["done"], 0) for row in rows]
-    bad = [f"{row['error_ps']:.3f}" for row, capture in zip(rows, captures) if capture.kind != logic.VALID]
-    if bad:
-        raise BenchError(f"TDC at {temperature:g} C: conversions at {', '.join(bad)} ps are not valid")
-    measured = np.array([row["error_ps"] for row in rows]) * 1e-12
-    return fit_tdc(measured, [row["sign"] for row in rows], [capture.raw for capture in captures])
+
+    # The first deck holds the far conversions for the step and one probe
+    # for each bracket. Later probes are corrected by the skew between the
+    # sources and the TDC pins that it shows.
+    requested = np.array(TDC_FIRST_LSB + TDC_FAR_LSB) * guess
+    skew = 0.0
+    rows = []
+    for index in range(TDC_ROUNDS):
+        try:
+            found = tdc_deck(tdc_bench, local, requested, f"round{index}")
+        except RuntimeError as error:
+            raise BenchError(f"TDC at {temperature:g} C: {error}") from None
+        captures = [logic.classify(row["sign"], row["samples"], row["lap"], row["done"], 0) for row in found]
+        bad = [f"{row['error_ps']:.3f}" for row, capture in zip(found, captures) if capture.kind != logic.VALID]
+        if bad:
+            raise BenchError(f"TDC at {temperature:g} C: conversions at {', '.join(bad)} ps are not valid")
+        rows += [(row["error_ps"] * 1e-12, row["sign"], capture.raw) for row, capture in zip(found, captures)]
+        if index == 0:
+            skew = float(np.mean([row["error_ps"] * 1e-12 for row in found] - requested))
+        probes = tdc_probes(*zip(*rows), TDC_RESOLUTION * guess)
+        if not probes:
+            break
+        requested = np.sort(np.array(probes) - skew)
+
+    errors, signs, raws = (np.array(values) for values in zip(*rows))
+    fit = fit_tdc(errors, signs, raws)
+    if fit.margin < 0:
+        print(f"tdc_fit_margin_lsb_{label(temperature)} = {fit.margin:.3f}")
+        raise BenchError(f"TDC at {temperature:g} C: no rounded V explains the {len(errors)} conversions, "
+                         f"the worst lies {-fit.margin:.3f} LSB outside its code")
+    return fit, len(errors)
 
 
 def tdc_curve(temperatures, fits):
-    return TdcCurve.from_points(temperatures, *([fit[i] for fit in fits] for i in range(4)))
+    return TdcCurve.from_points(temperatures, *([fit.curve_point()[i] for fit in fits] for i in range(6)))
 
 
 def characterise(env, select, dco_temperatures, tdc_temperatures, ratios):
-    """Coarse bank at the calibration temperature, then the bands of the given ratios and the TDC, two decks at a time."""
+    """Coarse bank at the calibration temperature, then the bands of the given ratios and the TDC, one deck at a time."""
     dco_bench = bench_module("dco_bench", "benches", "dco", "run.py")
     tdc_bench = bench_module("tdc_bench", "benches", "tdc", "run.py")
     bank = dco_bank(env, dco_bench, select)
@@ -228,11 +319,9 @@ def characterise(env, select, dco_temperatures, tdc_temperatures, ratios):
     chosen = sorted({choice[ratio] for ratio in ratios})
     points = [point for coarse in chosen for point in band_points(coarse)]
 
-    jobs = [lambda t=t: dco_run(dco_bench, env, t, f"dco_bands_{t:+.0f}", points) for t in dco_temperatures]
-    jobs += [lambda t=t: tdc_run(env, tdc_bench, t) for t in tdc_temperatures]
-    results = in_parallel(jobs)
-    bands = dco_bands(results[:len(dco_temperatures)], chosen, dco_temperatures)
-    fits = results[len(dco_temperatures):]
+    tables = [dco_run(dco_bench, env, t, f"dco_bands_{t:+.0f}", points) for t in dco_temperatures]
+    bands = dco_bands(tables, chosen, dco_temperatures)
+    fits = [tdc_run(env, tdc_bench, t) for t in tdc_temperatures]
     return bank, bands, choice, fits
 
 
@@ -303,24 +392,31 @@ def phase_gain(plant, registers, temperature):
     return fine_gain * model_loop.T_REFERENCE ** 2 / (plant.ratio * step)
 
 
-def transfer_figures(plant, registers, temperature):
-    tones, response, _ = model_loop.transfer(plant, registers, TONES_HZ, TONE_AMPLITUDE, TONE_CYCLES, TONE_SETTLE,
-                                             temperature, seed=SEED)
+def transfer_figures(plant, registers, temperature, fraction, seed):
+    moved = model_loop.moved_lock_point(plant, fraction, temperature)
+    tones, response, _ = model_loop.transfer(moved, registers, TONES_HZ, TONE_AMPLITUDE, TONE_CYCLES, TONE_SETTLE,
+                                             temperature, seed=seed)
     return tones, response, measure.closed_loop_figures(tones, response)
 
 
-def ramp_figures(bands, choice, tdc, ratio):
-    plant, registers, _, _ = setup(bands, choice, tdc, ratio, RAMP_LOW)
-    profile = model_loop.ramp_profile(RAMP_LOW, RAMP_HIGH, RAMP_RATE, RAMP_SETTLE)
+def ramp_figures(bands, choice, tdc, ratio, start, turn):
+    plant, registers, _, _ = setup(bands, choice, tdc, ratio, start)
+    profile = model_loop.ramp_profile(start, turn, RAMP_RATE, RAMP_SETTLE)
     return model_loop.run(plant, registers, len(profile), profile, seed=SEED, measure_from=RAMP_SETTLE, record=False)
 
 
+def worse_ramp(runs):
+    """Slips, loss-of-lock flags and peak error, each the largest over the runs."""
+    if not runs:
+        raise BenchError("no ramp ran")
+    return max(run.slips for run in runs), max(run.losses for run in runs), max(run.peak for run in runs)
+
+
 def cold_start_cycles(bank, bands, choice, tdc, ratio, temperature):
-    """Cycles from start to lock through the sequencer, with the offset register at the TDC's trimmed value."""
+    """Cycles from start to lock through the sequencer, every register at its reset value."""
     band = bands[choice[ratio]]
     dco = model_loop.WholeDco(bank=bank, band=band.coefficients(), temperature=bank.temperature)
-    registers = logic.Registers(offset=tdc.register(temperature))
-    cycles, unit, _ = model_loop.cold_start(dco, tdc, ratio, temperature, COLD_CYCLES, registers=registers)
+    cycles, unit, _ = model_loop.cold_start(dco, tdc, ratio, temperature, COLD_CYCLES, registers=logic.Registers())
     return cycles, unit
 
 
@@ -393,13 +489,19 @@ def main():
         plan = RAMP_LOW, TEMPERATURES, TDC_TEMPERATURES, RATIOS
     bank, bands, choice, fits = characterise(env, *plan)
     tdc_temperatures = plan[2]
-    tdc = tdc_curve(tdc_temperatures, fits)
-    for t, (step, late, early, zero, margin) in zip(tdc_temperatures, fits):
-        print(f"tdc_step_ps_{label(t)} = {step * 1e12:.4f}")
-        print(f"tdc_offset_late_lsb_{label(t)} = {late:.3f}")
-        print(f"tdc_offset_early_lsb_{label(t)} = {early:.3f}")
-        print(f"tdc_zero_ps_{label(t)} = {zero * 1e12:.3f}")
-        print(f"tdc_fit_margin_lsb_{label(t)} = {margin:.3f}")
+    tdc = tdc_curve(tdc_temperatures, [fit for fit, _ in fits])
+    for t, (fit, count) in zip(tdc_temperatures, fits):
+        print(f"tdc_conversions_{label(t)} = {count}")
+        print(f"tdc_step_ps_{label(t)} = {fit.step * 1e12:.4f}")
+        print(f"tdc_offset_late_lsb_{label(t)} = {fit.late:.3f}")
+        print(f"tdc_offset_early_lsb_{label(t)} = {fit.early:.3f}")
+        print(f"tdc_rounding_late_lsb_{label(t)} = {fit.round_late:.3f}")
+        print(f"tdc_rounding_early_lsb_{label(t)} = {fit.round_early:.3f}")
+        print(f"tdc_zero_ps_{label(t)} = {fit.zero * 1e12:.3f}")
+        print(f"tdc_fit_margin_lsb_{label(t)} = {fit.margin:.3f}")
+        print(f"tdc_fit_resolution_lsb_{label(t)} = {fit.resolution:.3f}")
+        print(f"offset_register_{label(t)} = {tdc.register(t)}")
+        print(f"zero_code_lsb_{label(t)} = {tdc.zero_code_width(t):.3f}")
     for ratio in RATIOS:
         print(f"coarse_n{ratio} = {choice[ratio]}")
     write_fit(env["dir"] / "model_fit.json", bank, bands, choice, tdc)
@@ -414,62 +516,78 @@ def main():
     if nominal:
         codes = (choice[TRANSFER_RATIO], registers.medium, 32)
         thermal, flicker, noise, reference = measured_noise(env, codes, f0)
-        source = "DCO and refbuf noise from their own characterisation"
-    else:
-        thermal, noise = budget_noise(plant, registers, g)
-        flicker, reference = 0.0, REFERENCE_JITTER
-        source = "DCO noise at the plan's budget"
-    plant = model_loop.replace(plant, noise=noise, reference_jitter=reference)
-    print(f"dco_thermal_dbc_1mhz = {10 * math.log10(thermal / 1e12):.2f}")
-    print(f"dco_flicker_corner_mhz = {flicker / thermal / 1e6:.4f}")
-    print(f"reference_jitter_fs = {reference * 1e15:.2f}")
+        plant = model_loop.replace(plant, noise=noise, reference_jitter=reference)
+        print(f"dco_thermal_dbc_1mhz = {10 * math.log10(thermal / 1e12):.2f}")
+        print(f"dco_flicker_corner_mhz = {flicker / thermal / 1e6:.4f}")
+        print(f"reference_jitter_fs = {reference * 1e15:.2f}")
 
-    # jitter transfer, time domain with the noise on, and the linear loop
-    tones, response, figures = transfer_figures(plant, registers, temperature)
-    kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE
-    dense = np.logspace(5, 8, 3000)
-    mean_gain = phase_gain(plant, registers, temperature)
-    linear = measure.closed_loop_figures(dense, model_linear.closed_loop(dense, mean_gain, kp, ki))
-    print(f"g_mean_slope_lsb = {mean_gain:.5f}")
-    print(f"bandwidth_mhz = {figures.bandwidth / 1e6:.4f}")
-    print(f"peaking_db = {figures.peaking_db:.4f}")
-    print(f"linear_bandwidth_mhz = {linear.bandwidth / 1e6:.4f}")
-    print(f"linear_peaking_db = {linear.peaking_db:.4f}")
-    np.savetxt(env["dir"] / "transfer.csv", np.column_stack([tones, np.abs(response), np.angle(response)]),
-               delimiter=",", header="frequency_hz,magnitude,phase_rad", comments="")
-
-    if nominal:
         frequencies, density = jitter_run(plant, registers, temperature)
         jitter = measure.integrated_jitter(frequencies, density, *JITTER_BAND)
         print(f"jitter_ps = {jitter * 1e12:.4f}")
         sources = sources_by_transfer(frequencies, plant, registers, g, thermal, flicker, temperature)
         noise_plot(env["dir"] / "phase_noise_by_source.png", frequencies, density, sources, f0,
                    f"Output phase noise, model fitted at {env['corner']} (schematic), N = {TRANSFER_RATIO}\n"
-                   f"sources through the linear loop, {source}")
-    else:
-        # temperature ramp from calibration at its start, the worst of the three ratios
-        ramps = [ramp_figures(bands, choice, tdc, ratio) for ratio in RATIOS]
-        for ratio, ramp in zip(RATIOS, ramps):
-            print(f"ramp_peak_error_ps_n{ratio} = {ramp.peak * 1e12:.3f}")
-            print(f"ramp_carries_n{ratio} = {ramp.carries}")
-        print(f"ramp_slips = {max(ramp.slips for ramp in ramps)}")
-        print(f"ramp_lol_flags = {max(ramp.losses for ramp in ramps)}")
-        print(f"ramp_peak_error_ps = {max(ramp.peak for ramp in ramps) * 1e12:.3f}")
+                   "sources through the linear loop, DCO and refbuf noise from their own characterisation")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 0
 
-        # cold start at the corner temperature through the sequencer
-        times = []
-        for ratio in COLD_RATIOS:
-            cycles, unit = cold_start_cycles(bank, bands, choice, tdc, ratio, temperature)
-            print(f"cold_start_state_n{ratio} = {unit.state}")
-            print(f"cold_start_coarse_n{ratio} = {unit.coarse}")
-            if cycles is None:
-                print(f"model bench: the cold start at N = {ratio} ended in state {logic.STATES[unit.state]} with "
-                      f"failure {logic.FAILURES[unit.failure]} and no lock", file=sys.stderr)
-            else:
-                print(f"lock_time_us_n{ratio} = {cycles * model_loop.T_REFERENCE * 1e6:.4f}")
-                times.append(cycles * model_loop.T_REFERENCE * 1e6)
-        if len(times) == len(COLD_RATIOS):
-            print(f"lock_time_us = {max(times):.4f}")
+    thermal, noise = budget_noise(plant, registers, g)
+    plant = model_loop.replace(plant, noise=noise, reference_jitter=REFERENCE_JITTER)
+    print(f"dco_thermal_dbc_1mhz = {10 * math.log10(thermal / 1e12):.2f}")
+    print(f"reference_jitter_fs = {REFERENCE_JITTER * 1e15:.2f}")
+
+    # jitter transfer at each lock point and seed, every one judged, and the linear loop
+    print(f"tone_amplitude_ps = {TONE_AMPLITUDE * 1e12:.3f}")
+    columns = []
+    for fraction in LOCK_POINTS:
+        for seed in TRANSFER_SEEDS:
+            tones, response, figures = transfer_figures(plant, registers, temperature, fraction, seed)
+            tag = f"lock{round(fraction * 100):02d}_seed{seed}"
+            print(f"bandwidth_mhz_{tag} = {figures.bandwidth / 1e6:.4f}")
+            print(f"peaking_db_{tag} = {figures.peaking_db:.4f}")
+            print(f"bandwidth_mhz = {figures.bandwidth / 1e6:.4f}")
+            print(f"peaking_db = {figures.peaking_db:.4f}")
+            columns += [np.abs(response), np.angle(response)]
+    np.savetxt(env["dir"] / "transfer.csv", np.column_stack([tones] + columns), delimiter=",", comments="",
+               header="frequency_hz," + ",".join(f"magnitude_{i},phase_rad_{i}" for i in range(len(columns) // 2)))
+    kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE
+    dense = np.logspace(5, 8, 3000)
+    mean_gain = phase_gain(plant, registers, temperature)
+    linear = measure.closed_loop_figures(dense, model_linear.closed_loop(dense, mean_gain, kp, ki))
+    print(f"g_mean_slope_lsb = {mean_gain:.5f}")
+    print(f"linear_bandwidth_mhz = {linear.bandwidth / 1e6:.4f}")
+    print(f"linear_peaking_db = {linear.peaking_db:.4f}")
+
+    # temperature ramps from calibration at either end, the worse printed
+    ramps = []
+    for start, turn in ((RAMP_LOW, RAMP_HIGH), (RAMP_HIGH, RAMP_LOW)):
+        for ratio in RATIOS:
+            ramp = ramp_figures(bands, choice, tdc, ratio, start, turn)
+            tag = f"n{ratio}_from_{label(start)}"
+            print(f"ramp_peak_error_ps_{tag} = {ramp.peak * 1e12:.3f}")
+            print(f"ramp_carries_{tag} = {ramp.carries}")
+            print(f"ramp_lol_flags_{tag} = {ramp.losses}")
+            ramps.append(ramp)
+    slips, losses, peak = worse_ramp(ramps)
+    print(f"ramp_slips = {slips}")
+    print(f"ramp_lol_flags = {losses}")
+    print(f"ramp_peak_error_ps = {peak * 1e12:.3f}")
+
+    # cold start at the corner temperature through the sequencer, from reset values
+    times = []
+    for ratio in COLD_RATIOS:
+        cycles, unit = cold_start_cycles(bank, bands, choice, tdc, ratio, temperature)
+        print(f"cold_start_state_n{ratio} = {unit.state}")
+        print(f"cold_start_coarse_n{ratio} = {unit.coarse}")
+        print(f"cold_start_offset_n{ratio} = {unit.offset}")
+        if cycles is None:
+            print(f"model bench: the cold start at N = {ratio} ended in state {logic.STATES[unit.state]} with "
+                  f"failure {logic.FAILURES[unit.failure]} and no lock", file=sys.stderr)
+        else:
+            print(f"lock_time_us_n{ratio} = {cycles * model_loop.T_REFERENCE * 1e6:.4f}")
+            times.append(cycles * model_loop.T_REFERENCE * 1e6)
+    if len(times) == len(COLD_RATIOS):
+        print(f"lock_time_us = {max(times):.4f}")
 
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

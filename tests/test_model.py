@@ -275,6 +275,24 @@ def test_time_domain_transfer_matches_linear_response():
     assert measured.peaking_db == pytest.approx(linear.peaking_db, abs=0.3)
 
 
+@pytest.mark.parametrize("fraction", [0.0, 0.25, 0.5, 0.75])
+def test_transfer_at_each_lock_point_with_the_real_fine_step(fraction):
+    # The fine-code modulator leaves the loop linear wherever the lock
+    # point falls within a fine code of 0.69 MHz.
+    step = TDC_STEP_SMALL
+    plant = model_loop.moved_lock_point(plant_for(step, offset=7.5), fraction, 25.0)
+    g = nominal_g(step)
+    registers = model_loop.loop_registers(g, 22, 128, 32.3, 7)
+    tones, response, _ = model_loop.transfer(plant, registers, [0.5e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 12e6, 20e6],
+                                             1e-12, 1 << 14, 2000, 25.0)
+    kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE
+    dense = np.logspace(5, 8, 3000)
+    linear = measure.closed_loop_figures(dense, model_linear.closed_loop(dense, g, kp, ki))
+    measured = measure.closed_loop_figures(tones, response)
+    assert measured.bandwidth == pytest.approx(linear.bandwidth, rel=0.05)
+    assert measured.peaking_db == pytest.approx(linear.peaking_db, abs=0.2)
+
+
 def test_time_domain_jitter_of_white_dco_noise():
     step = TDC_STEP_SMALL
     thermal = 10 ** (-100 / 10) * 1e12
@@ -465,7 +483,13 @@ def test_bench_jitter_follows_the_linear_sum_when_the_dco_dominates(tmp_path):
     assert (tmp_path / "noise.png").stat().st_size > 0
 
 
-def test_cold_start_locks_through_the_sequencer():
+# TDCs with a rounded tip whose register lies below, at and above the reset value 6
+COLD_TDCS = [(2.3e-12, 6.34, 6.92, -1.7e-12, 0.9), (1.6e-12, 3.6, 4.3, -0.9e-12, 0.6),
+             (3.3e-12, 9.45, 10.5, -2.5e-12, 0.7)]
+
+
+@pytest.mark.parametrize("step, late, early, zero, rounding", COLD_TDCS)
+def test_cold_start_locks_from_reset_values(step, late, early, zero, rounding):
     # coarse codes 1.5 % apart at mid code, the band's own code in the middle
     band = model_loop.linear_band(F0, FINE_GAIN, 22 * FINE_GAIN, 128, 32)
     period = 1.0 / F0
@@ -473,9 +497,10 @@ def test_cold_start_locks_through_the_sequencer():
     periods |= {1 << bit: period * (1.24 - 0.015 * (1 << bit)) for bit in range(5)}
     bank = CoarseBank.from_periods(25.0, periods)
     dco = model_loop.WholeDco(bank=bank, band=band, temperature=25.0)
-    tdc = TdcCurve.constant(2.3e-12, 7.6)
-    cycles, unit, states = model_loop.cold_start(dco, tdc, 16, 25.0, 3000, registers=logic.Registers(offset=7))
+    tdc = TdcCurve.constant(step, late, early, zero, rounding, rounding)
+    cycles, unit, states = model_loop.cold_start(dco, tdc, 16, 25.0, 3000, registers=logic.Registers())
     assert cycles is not None and cycles < 5e-6 / model_loop.T_REFERENCE
     assert unit.lock and unit.failure == 0
+    assert unit.offset == tdc.register(25.0)
     assert abs(unit.coarse - 16) <= 1
     assert {logic.COARSE, logic.MEDIUM, logic.CLOSE, logic.MEASURE_G, logic.ACQUIRE} <= set(states)

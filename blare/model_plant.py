@@ -141,7 +141,13 @@ class CoarseBank:
 # edge take different paths, so each sign has its own. Near zero the tip of
 # the pulse-width V is rounded, which the hyperbola
 # offset + sqrt((|error - zero|/step)^2 + rounding^2) follows, with the
-# rounding in LSB. A rounding of zero gives the sharp V.
+# rounding in LSB. Within a narrow band next to the zero, where both edges
+# start the pulse generator almost together, the pulse is wider still and
+# reads at least one code above the tip. Rounding and band of zero give the
+# sharp V.
+
+TDC_COLUMNS = 8
+
 
 @dataclass(frozen=True)
 class TdcCurve:
@@ -151,28 +157,33 @@ class TdcCurve:
     zero: np.ndarray
     round_late: np.ndarray = field(default_factory=lambda: np.zeros(3))
     round_early: np.ndarray = field(default_factory=lambda: np.zeros(3))
+    band_late: np.ndarray = field(default_factory=lambda: np.zeros(3))
+    band_early: np.ndarray = field(default_factory=lambda: np.zeros(3))
 
     @classmethod
-    def from_points(cls, temperatures, steps, lates, earlies, zeros, rounds_late=None, rounds_early=None):
+    def from_points(cls, temperatures, steps, lates, earlies, zeros, rounds_late=None, rounds_early=None,
+                    bands_late=None, bands_early=None):
         steps = np.asarray(steps, dtype=float)
         if not np.all(steps > 0) or not np.all(np.asarray(lates) > 0) or not np.all(np.asarray(earlies) > 0):
             raise ValueError("TDC step and offset pulses must be positive")
-        rounds = [np.zeros(len(steps)) if values is None else np.asarray(values, dtype=float)
-                  for values in (rounds_late, rounds_early)]
-        if any(np.any(values < 0) for values in rounds):
-            raise ValueError("the rounding of the tip must not be negative")
+        shapes = [np.zeros(len(steps)) if values is None else np.asarray(values, dtype=float)
+                  for values in (rounds_late, rounds_early, bands_late, bands_early)]
+        if any(np.any(values < 0) for values in shapes):
+            raise ValueError("the rounding and band of the tip must not be negative")
         return cls(step=temperature_fit(temperatures, steps), late=temperature_fit(temperatures, lates),
                    early=temperature_fit(temperatures, earlies), zero=temperature_fit(temperatures, zeros),
-                   round_late=temperature_fit(temperatures, rounds[0]),
-                   round_early=temperature_fit(temperatures, rounds[1]))
+                   **{name: temperature_fit(temperatures, values) for name, values in
+                      zip(("round_late", "round_early", "band_late", "band_early"), shapes)})
 
     @classmethod
-    def constant(cls, step, late, early=None, zero=0.0, round_late=0.0, round_early=0.0):
+    def constant(cls, step, late, early=None, zero=0.0, round_late=0.0, round_early=0.0, band_late=0.0,
+                 band_early=0.0):
         return cls.from_points([25.0], [step], [late], [late if early is None else early], [zero], [round_late],
-                               [round_early])
+                               [round_early], [band_late], [band_early])
 
     def coefficients(self):
-        return np.column_stack([self.step, self.late, self.early, self.zero, self.round_late, self.round_early])
+        return np.column_stack([self.step, self.late, self.early, self.zero, self.round_late, self.round_early,
+                                self.band_late, self.band_early])
 
     def offsets(self, temperature):
         return float(at_temperature(self.late, temperature)), float(at_temperature(self.early, temperature))
@@ -181,42 +192,66 @@ class TdcCurve:
         return (max(0.0, float(at_temperature(self.round_late, temperature))),
                 max(0.0, float(at_temperature(self.round_early, temperature))))
 
+    def bands(self, temperature):
+        return (max(0.0, float(at_temperature(self.band_late, temperature))),
+                max(0.0, float(at_temperature(self.band_early, temperature))))
+
+    def raw_of_size(self, sizes, temperature):
+        """Raw codes of each sign, late then early, at distances from the zero given in LSB."""
+        sizes = np.asarray(sizes, dtype=float)
+        codes = []
+        for offset, rounding, band in zip(self.offsets(temperature), self.roundings(temperature),
+                                          self.bands(temperature)):
+            raw = np.floor(offset + np.hypot(sizes, rounding))
+            codes.append(np.where(sizes < band, np.maximum(raw, math.floor(offset + rounding) + 1), raw))
+        return codes
+
     def tips(self, temperature):
-        """Raw code at zero error of each sign, late then early."""
-        return tuple(int(math.floor(offset + rounding))
-                     for offset, rounding in zip(self.offsets(temperature), self.roundings(temperature)))
+        """Smallest raw code near zero of each sign, late then early: at the band's edge, or just inside it."""
+        tips = []
+        for offset, rounding, band in zip(self.offsets(temperature), self.roundings(temperature),
+                                          self.bands(temperature)):
+            tip = math.floor(offset + math.hypot(band, rounding))
+            tips.append(min(tip, math.floor(offset + rounding) + 1) if band > 0 else tip)
+        return tuple(tips)
 
     def register(self, temperature):
-        """The offset register after trim, the smallest raw code at zero error."""
+        """The offset register after trim, the smallest raw code near zero error."""
         return min(self.tips(temperature))
 
     def zero_code_width(self, temperature):
         """Width of code 0 in LSB with the register trimmed."""
         register = self.register(temperature)
-        width = 0.0
-        for offset, rounding in zip(self.offsets(temperature), self.roundings(temperature)):
-            rise = register + 1 - offset
-            if rise > rounding:
-                width += math.sqrt(rise * rise - rounding * rounding)
-        return width
+        return float(sum(np.count_nonzero(codes == register) for codes in self.raw_of_size(SIZES, temperature))
+                     * SIZE_STEP)
+
+
+SIZE_STEP = 1e-4
+SIZES = (np.arange(int(8 / SIZE_STEP)) + 0.5) * SIZE_STEP
 
 
 @njit(cache=False)
-def tdc_raw(error, step, offset, rounding=0.0):
+def tdc_raw(error, step, offset, rounding=0.0, band=0.0):
     """Raw code of a conversion, FULL_SCALE or more when it saturates."""
-    raw = math.floor(offset + math.hypot(error / step, rounding))
+    size = abs(error) / step
+    raw = math.floor(offset + math.hypot(size, rounding))
+    if size < band:
+        raw = max(raw, math.floor(offset + rounding) + 1)
     return min(raw, FULL_SCALE)
 
 
 @njit(cache=False)
-def tdc_word(error, step, late, early, round_late=0.0, round_early=0.0):
+def tdc_word(error, step, late, early, round_late=0.0, round_early=0.0, band_late=0.0, band_early=0.0):
     """Arbiter sign, sampler word, LAP and DONE of one conversion, error measured from the arbiter's zero.
 
     The furthest sampler and the one behind it are set, as the line leaves
     them. Past full scale the counter reaches LAP 3 and DONE stays low.
     """
     sign = 1 if error >= 0.0 else 0
-    raw = tdc_raw(error, step, late if sign else early, round_late if sign else round_early)
+    if sign:
+        raw = tdc_raw(error, step, late, round_late, band_late)
+    else:
+        raw = tdc_raw(error, step, early, round_early, band_early)
     if raw >= FULL_SCALE:
         return sign, 0, LAP_LAST + 1, 0
     position = raw % STAGES
@@ -230,15 +265,15 @@ def tdc_word(error, step, late, early, round_late=0.0, round_early=0.0):
 def tdc_convert(error, tdc, temperature):
     """The word of a conversion from the curve's coefficients at a temperature.
 
-    A curve of four columns has no rounding and converts as a sharp V.
+    A curve of four columns has no rounding or band and converts as a sharp V.
     """
-    round_late, round_early = 0.0, 0.0
-    if tdc.shape[1] > 5:
-        round_late = max(0.0, at_temperature(tdc[:, 4], temperature))
-        round_early = max(0.0, at_temperature(tdc[:, 5], temperature))
+    shape = np.zeros(4)
+    if tdc.shape[1] >= TDC_COLUMNS:
+        for i in range(4):
+            shape[i] = max(0.0, at_temperature(tdc[:, 4 + i], temperature))
     return tdc_word(error - at_temperature(tdc[:, 3], temperature), at_temperature(tdc[:, 0], temperature),
-                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature), round_late,
-                    round_early)
+                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature), shape[0],
+                    shape[1], shape[2], shape[3])
 
 
 # ---------------------------------------------------------------------------

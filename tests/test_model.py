@@ -152,7 +152,8 @@ def test_zero_code_width(late, early, width):
     step = 2e-12
     curve = TdcCurve.constant(step, late, early)
     errors = np.linspace(-5e-12, 5e-12, 10001)
-    codes = np.array([logic.classify(*tdc_word(e, step, late, early), curve.register(25.0)).code for e in errors])
+    register = curve.register(25.0)
+    codes = np.array([logic.classify(*tdc_word(e, step, late, early), register).code for e in errors])
     measured = np.count_nonzero(codes == 0) * (errors[1] - errors[0]) / step
     assert measured == pytest.approx(width, abs=0.01)
     assert curve.zero_code_width(25.0) == pytest.approx(width)
@@ -354,13 +355,19 @@ def test_phase_step_errors_start_at_the_step_and_settle():
 # TDC fit of the bench
 # ---------------------------------------------------------------------------
 
-def rounded_tdc(step, zero, late, early, rounding):
-    """Conversions of a pulse-width V whose tip is rounded over rounding LSB, as the circuit's is."""
+def rounded_tdc(step, zero, late, early, rounding, band=0.0):
+    """Conversions of a pulse-width V whose tip is rounded over rounding LSB, as the circuit's is.
+
+    Within band LSB of the zero a late conversion reads one code above its tip.
+    """
     def convert(errors):
         errors = np.asarray(errors, dtype=float)
         signs = (errors >= zero).astype(int)
         offsets = np.where(signs == 1, late, early)
-        return signs, np.floor(offsets + np.hypot(np.abs(errors - zero) / step, rounding))
+        sizes = np.abs(errors - zero) / step
+        raws = np.floor(offsets + np.hypot(sizes, rounding))
+        lifted = (signs == 1) & (sizes < band)
+        return signs, np.where(lifted, np.maximum(raws, np.floor(offsets + rounding) + 1), raws)
     return convert
 
 
@@ -415,6 +422,25 @@ def test_bench_tdc_fit_of_a_rounded_tip(step, zero, late, early, rounding, guess
     assert curve.zero_code_width(25.0) == pytest.approx(truth, abs=0.2)
 
     # the fitted curve converts every conversion of the fit to its own code
+    for error, sign, raw in zip(errors, signs, raws):
+        word = tdc_convert(error, curve.coefficients(), 25.0)
+        assert (word[0], logic.classify(*word, 0).raw) == (sign, raw)
+
+
+def test_bench_tdc_fit_of_a_lifted_band_next_to_the_zero():
+    # As at typical, 0.665 V and 125 C: a late conversion just past the zero reads raw 8 above the tip of 7.
+    bench = load("model_bench", "benches", "model", "run.py")
+    step, zero = 2.32e-12, -2.1e-12
+    convert = rounded_tdc(step, zero, 6.1, 7.7, 1.0, band=0.3)
+    errors = np.concatenate([bisected(bench, convert, 2.3e-12)[0], [zero + 0.1 * step]])
+    signs, raws = convert(errors)
+    assert raws[-1] == 8
+    fit = bench.fit_tdc(errors, signs, raws)
+    assert fit.margin >= 0
+    assert fit.band_late > 0 and fit.band_early == 0
+    curve = TdcCurve.constant(*fit.curve_point())
+    assert curve.register(25.0) == 7
+    assert curve.zero_code_width(25.0) == pytest.approx(zero_code_of(convert, step, zero, 7), abs=0.25)
     for error, sign, raw in zip(errors, signs, raws):
         word = tdc_convert(error, curve.coefficients(), 25.0)
         assert (word[0], logic.classify(*word, 0).raw) == (sign, raw)

@@ -7,7 +7,7 @@ import json
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +36,8 @@ TDC_GRID         = 401
 TDC_ZEROS        = 20
 TDC_ROUNDINGS    = 31
 TDC_ROUNDING_MAX = 1.5
+TDC_BANDS        = 11
+TDC_BAND_MAX     = 1.0
 
 TONES_HZ         = (0.3e6, 0.6e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 9e6,
                     10e6, 12e6, 15e6, 20e6, 25e6, 30e6, 40e6, 50e6, 70e6)
@@ -136,7 +138,7 @@ def dco_run(dco_bench, env, temperature, name, points):
 
 
 def dco_bank(env, dco_bench, temperature):
-    periods = dco_run(dco_bench, env, temperature, "dco_coarse", coarse_points())
+    periods = dco_run(dco_bench, env, temperature, f"dco_coarse_{temperature:+.0f}", coarse_points())
     return CoarseBank.from_periods(temperature, {point[0]: period for point, period in periods.items()})
 
 
@@ -164,11 +166,15 @@ class TdcFit:
     zero: float
     round_late: float
     round_early: float
+    band_late: float
+    band_early: float
     margin: float
     resolution: float
+    conversions: int = 0
 
     def curve_point(self):
-        return self.step, self.late, self.early, self.zero, self.round_late, self.round_early
+        return (self.step, self.late, self.early, self.zero, self.round_late, self.round_early, self.band_late,
+                self.band_early)
 
 
 def tdc_brackets(errors, signs, raws):
@@ -176,7 +182,9 @@ def tdc_brackets(errors, signs, raws):
 
     The zero lies between the latest early and the earliest late
     conversion. A tip is the smallest raw code of its sign, and its edge
-    lies between the furthest conversion at the tip and the nearest above it.
+    lies between the furthest conversion at the tip and the nearest one
+    beyond it that reads more. Codes above the tip next to the zero belong
+    to the band where the pulse is wider, not to the edge.
     """
     errors, signs, raws = (np.asarray(values) for values in (errors, signs, raws))
     late = signs == 1
@@ -188,6 +196,7 @@ def tdc_brackets(errors, signs, raws):
         tip = int(raws[side].min())
         at_tip = direction * errors[side & (raws == tip)]
         above = direction * errors[side & (raws > tip)]
+        above = above[above > at_tip.max()]
         if not len(above):
             raise BenchError(f"no {'late' if direction > 0 else 'early'} conversion reads above its tip code {tip}")
         edges.append((direction * at_tip.max(), direction * above.min()))
@@ -202,16 +211,17 @@ def tdc_probes(errors, signs, raws, resolution):
 
 
 def fit_tdc(errors, signs, raws):
-    """Step, offset pulses, zero and tip roundings of the rounded V that explain every conversion.
+    """Step, offset pulses, zero, tip roundings and bands of the rounded V that explain every conversion.
 
     A conversion reads raw = floor(offset + sqrt((|e - zero|/step)^2 +
-    rounding^2)) with the offset and rounding of its sign. For each zero
-    within its bracket, each step and each rounding, the codes of a sign
-    leave a range of offsets. Each sign takes the rounding of its widest
-    range, the narrower of the two ranges picks the step and zero, and
-    each offset sits at the middle of its range. The margin is half that
-    width, how far in LSB the worst conversion lies inside its code, and it
-    is negative where no rounded V explains the codes.
+    rounding^2)) with the offset and rounding of its sign, and at least the
+    tip code plus one within the band next to the zero. For each zero within its bracket, each step,
+    rounding and band, the codes of a sign leave a range of offsets. Each
+    sign takes the rounding and the narrowest band of its widest range, the
+    narrower of the two ranges picks the step and zero, and each offset sits
+    at the middle of its range. The margin is half that width, how far in
+    LSB the worst conversion lies inside its code, and it is negative where
+    no such curve explains the codes.
     """
     errors = np.asarray(errors, dtype=float)
     signs = np.asarray(signs)
@@ -224,10 +234,15 @@ def fit_tdc(errors, signs, raws):
     late = signs == 1
     sides = [late, ~late]
     beyond = raws > np.where(late, tips[0], tips[1])
+
+    def tip_of(side):
+        return tips[0] if side is late else tips[1]
+
     if min(np.count_nonzero(beyond & side) for side in sides) < 1 or np.count_nonzero(beyond) < 3:
         raise BenchError("the fit needs three conversions or more above the tip codes, on both signs")
 
     roundings = np.linspace(0.0, TDC_ROUNDING_MAX, TDC_ROUNDINGS)
+    bands = np.linspace(0.0, TDC_BAND_MAX, TDC_BANDS)
     best = (-np.inf,)
     for zero in np.linspace(below, above, TDC_ZEROS + 2)[1:-1]:
         sizes = np.abs(errors - zero)
@@ -237,21 +252,36 @@ def fit_tdc(errors, signs, raws):
         steps = np.linspace(0.7, 1.4, TDC_GRID) / slope
         per_side = []
         for side in sides:
-            pulse = np.hypot(sizes[side][None, None, :] / steps[:, None, None], roundings[None, :, None])
-            low = np.max(raws[side] - pulse, axis=2)
-            high = np.min(raws[side] + 1 - pulse, axis=2)
-            width = high - low
-            chosen = [middle_of_best(row) for row in width]
-            per_side.append((np.array([row[i] for row, i in zip(width, chosen)]), chosen, low, high))
+            tip = tip_of(side)
+            scaled = sizes[side][None, :] / steps[:, None]
+            pulse = np.hypot(scaled[:, None, None, :], roundings[None, :, None, None])
+            inside = scaled[:, None, None, :] < bands[None, None, :, None]
+            lifted = inside & (raws[side] == tip + 1)
+            low = np.max(np.where(lifted, -np.inf, raws[side] - pulse), axis=3)
+            high = np.min(raws[side] + 1 - pulse, axis=3)
+
+            # the tip code the conversions show, and no tip code within the band
+            low = np.maximum(low, (tip - roundings)[None, :, None])
+            high = np.broadcast_to(np.minimum(high, (tip + 1 - roundings)[None, :, None]), low.shape)
+            width = np.where(np.any(inside & (raws[side] <= tip), axis=3), -np.inf, high - low)
+
+            narrowest = np.argmax(width >= width.max(axis=2, keepdims=True) - 1e-9, axis=2)
+            by_rounding = np.take_along_axis(width, narrowest[:, :, None], axis=2)[:, :, 0]
+            rounding = np.array([middle_of_best(row) for row in by_rounding])
+            rows = np.arange(len(steps))
+            band = narrowest[rows, rounding]
+            per_side.append((by_rounding[rows, rounding], rounding, band, low[rows, rounding, band],
+                             high[rows, rounding, band]))
         width = np.minimum(per_side[0][0], per_side[1][0])
         index = middle_of_best(width)
         if width[index] > best[0] + 1e-9:
-            picks = [chosen[index] for _, chosen, _, _ in per_side]
-            offsets = [0.5 * (low[index, pick] + high[index, pick]) for (_, _, low, high), pick in zip(per_side, picks)]
-            best = (float(width[index]), float(steps[index]), *offsets, float(zero), *(roundings[pick] for pick in picks))
-    width, step, late_offset, early_offset, zero, late_rounding, early_rounding = best
+            offsets = [0.5 * (low[index] + high[index]) for _, _, _, low, high in per_side]
+            shape = [roundings[rounding[index]] for _, rounding, _, _, _ in per_side]
+            shape += [bands[band[index]] for _, _, band, _, _ in per_side]
+            best = (float(width[index]), float(steps[index]), *offsets, float(zero), *shape)
+    width, step, late_offset, early_offset, zero, *shape = best
     resolution = max(abs(outer - inner) for inner, outer in ((below, above), late_edge, early_edge)) / step
-    return TdcFit(step, float(late_offset), float(early_offset), zero, float(late_rounding), float(early_rounding),
+    return TdcFit(step, float(late_offset), float(early_offset), zero, *(float(value) for value in shape),
                   0.5 * width, float(resolution))
 
 
@@ -303,26 +333,65 @@ def tdc_run(env, tdc_bench, temperature):
         print(f"tdc_fit_margin_lsb_{label(temperature)} = {fit.margin:.3f}")
         raise BenchError(f"TDC at {temperature:g} C: no rounded V explains the {len(errors)} conversions, "
                          f"the worst lies {-fit.margin:.3f} LSB outside its code")
-    return fit, len(errors)
+    return replace(fit, conversions=len(errors))
 
 
 def tdc_curve(temperatures, fits):
-    return TdcCurve.from_points(temperatures, *([fit.curve_point()[i] for fit in fits] for i in range(6)))
+    return TdcCurve.from_points(temperatures, *([fit.curve_point()[i] for fit in fits] for i in range(8)))
 
 
-def characterise(env, select, dco_temperatures, tdc_temperatures, ratios):
-    """Coarse bank at the calibration temperature, then the bands of the given ratios and the TDC, one deck at a time."""
+@dataclass(frozen=True)
+class Characterisation:
+    bank: CoarseBank
+    bands: dict
+    choices: dict
+    fits: list
+
+    @property
+    def choice(self):
+        """Coarse code of each ratio as the band search leaves it at the first calibration temperature."""
+        return self.choices[self.bank.temperature]
+
+    def choice_at(self, temperature):
+        """Coarse codes of the calibration temperature nearest the given one."""
+        return self.choices[min(self.choices, key=lambda t: abs(t - temperature))]
+
+
+def characterise(env, selects, dco_temperatures, tdc_temperatures, ratios):
+    """Coarse bank at each calibration temperature, the bands that the ratios choose there, and the TDC.
+
+    One deck runs at a time. The bank of the first calibration temperature
+    serves the cold start.
+    """
     dco_bench = bench_module("dco_bench", "benches", "dco", "run.py")
     tdc_bench = bench_module("tdc_bench", "benches", "tdc", "run.py")
-    bank = dco_bank(env, dco_bench, select)
-    choice = {ratio: bank.nearest(ratio * model_loop.F_REFERENCE) for ratio in RATIOS}
-    chosen = sorted({choice[ratio] for ratio in ratios})
+    banks = [dco_bank(env, dco_bench, select) for select in selects]
+    choices = {bank.temperature: {ratio: bank.nearest(ratio * model_loop.F_REFERENCE) for ratio in RATIOS}
+               for bank in banks}
+    chosen = sorted({choice[ratio] for choice in choices.values() for ratio in ratios})
     points = [point for coarse in chosen for point in band_points(coarse)]
 
     tables = [dco_run(dco_bench, env, t, f"dco_bands_{t:+.0f}", points) for t in dco_temperatures]
     bands = dco_bands(tables, chosen, dco_temperatures)
     fits = [tdc_run(env, tdc_bench, t) for t in tdc_temperatures]
-    return bank, bands, choice, fits
+    return Characterisation(banks[0], bands, choices, fits)
+
+
+def print_tdc(temperatures, fits, tdc):
+    for t, fit in zip(temperatures, fits):
+        print(f"tdc_conversions_{label(t)} = {fit.conversions}")
+        print(f"tdc_step_ps_{label(t)} = {fit.step * 1e12:.4f}")
+        print(f"tdc_offset_late_lsb_{label(t)} = {fit.late:.3f}")
+        print(f"tdc_offset_early_lsb_{label(t)} = {fit.early:.3f}")
+        print(f"tdc_rounding_late_lsb_{label(t)} = {fit.round_late:.3f}")
+        print(f"tdc_rounding_early_lsb_{label(t)} = {fit.round_early:.3f}")
+        print(f"tdc_band_late_lsb_{label(t)} = {fit.band_late:.3f}")
+        print(f"tdc_band_early_lsb_{label(t)} = {fit.band_early:.3f}")
+        print(f"tdc_zero_ps_{label(t)} = {fit.zero * 1e12:.3f}")
+        print(f"tdc_fit_margin_lsb_{label(t)} = {fit.margin:.3f}")
+        print(f"tdc_fit_resolution_lsb_{label(t)} = {fit.resolution:.3f}")
+        print(f"offset_register_{label(t)} = {tdc.register(t)}")
+        print(f"zero_code_lsb_{label(t)} = {tdc.zero_code_width(t):.3f}")
 
 
 # ---------------------------------------------------------------------------
@@ -484,37 +553,28 @@ def main():
 
     # characterisation: the whole ramp at the supply ends, the corner temperature alone for jitter
     if nominal:
-        plan = temperature, (temperature,), (temperature,), (TRANSFER_RATIO,)
+        plan = (temperature,), (temperature,), (temperature,), (TRANSFER_RATIO,)
     else:
-        plan = RAMP_LOW, TEMPERATURES, TDC_TEMPERATURES, RATIOS
-    bank, bands, choice, fits = characterise(env, *plan)
+        plan = (RAMP_LOW, RAMP_HIGH), TEMPERATURES, TDC_TEMPERATURES, RATIOS
+    found = characterise(env, *plan)
+    bank, bands = found.bank, found.bands
     tdc_temperatures = plan[2]
-    tdc = tdc_curve(tdc_temperatures, [fit for fit, _ in fits])
-    for t, (fit, count) in zip(tdc_temperatures, fits):
-        print(f"tdc_conversions_{label(t)} = {count}")
-        print(f"tdc_step_ps_{label(t)} = {fit.step * 1e12:.4f}")
-        print(f"tdc_offset_late_lsb_{label(t)} = {fit.late:.3f}")
-        print(f"tdc_offset_early_lsb_{label(t)} = {fit.early:.3f}")
-        print(f"tdc_rounding_late_lsb_{label(t)} = {fit.round_late:.3f}")
-        print(f"tdc_rounding_early_lsb_{label(t)} = {fit.round_early:.3f}")
-        print(f"tdc_zero_ps_{label(t)} = {fit.zero * 1e12:.3f}")
-        print(f"tdc_fit_margin_lsb_{label(t)} = {fit.margin:.3f}")
-        print(f"tdc_fit_resolution_lsb_{label(t)} = {fit.resolution:.3f}")
-        print(f"offset_register_{label(t)} = {tdc.register(t)}")
-        print(f"zero_code_lsb_{label(t)} = {tdc.zero_code_width(t):.3f}")
-    for ratio in RATIOS:
-        print(f"coarse_n{ratio} = {choice[ratio]}")
-    write_fit(env["dir"] / "model_fit.json", bank, bands, choice, tdc)
+    tdc = tdc_curve(tdc_temperatures, found.fits)
+    print_tdc(tdc_temperatures, found.fits, tdc)
+    for t, choice in found.choices.items():
+        for ratio in RATIOS:
+            print(f"coarse_n{ratio}_{label(t)} = {choice[ratio]}")
+    write_fit(env["dir"] / "model_fit.json", bank, bands, found.choice, tdc)
 
     # loop at the corner temperature, N = 16
-    plant, registers, g, r = setup(bands, choice, tdc, TRANSFER_RATIO, temperature)
+    plant, registers, g, r = setup(bands, found.choice_at(temperature), tdc, TRANSFER_RATIO, temperature)
     f0 = TRANSFER_RATIO * model_loop.F_REFERENCE
     print(f"g_measured_lsb = {g:.5f}")
     print(f"r_fine_per_medium = {r:.3f}")
     print(f"zero_code_lsb = {tdc.zero_code_width(temperature):.3f}")
 
     if nominal:
-        codes = (choice[TRANSFER_RATIO], registers.medium, 32)
+        codes = (found.choice_at(temperature)[TRANSFER_RATIO], registers.medium, 32)
         thermal, flicker, noise, reference = measured_noise(env, codes, f0)
         plant = model_loop.replace(plant, noise=noise, reference_jitter=reference)
         print(f"dco_thermal_dbc_1mhz = {10 * math.log10(thermal / 1e12):.2f}")
@@ -562,7 +622,7 @@ def main():
     ramps = []
     for start, turn in ((RAMP_LOW, RAMP_HIGH), (RAMP_HIGH, RAMP_LOW)):
         for ratio in RATIOS:
-            ramp = ramp_figures(bands, choice, tdc, ratio, start, turn)
+            ramp = ramp_figures(bands, found.choice_at(start), tdc, ratio, start, turn)
             tag = f"n{ratio}_from_{label(start)}"
             print(f"ramp_peak_error_ps_{tag} = {ramp.peak * 1e12:.3f}")
             print(f"ramp_carries_{tag} = {ramp.carries}")
@@ -576,7 +636,7 @@ def main():
     # cold start at the corner temperature through the sequencer, from reset values
     times = []
     for ratio in COLD_RATIOS:
-        cycles, unit = cold_start_cycles(bank, bands, choice, tdc, ratio, temperature)
+        cycles, unit = cold_start_cycles(bank, bands, found.choice, tdc, ratio, temperature)
         print(f"cold_start_state_n{ratio} = {unit.state}")
         print(f"cold_start_coarse_n{ratio} = {unit.coarse}")
         print(f"cold_start_offset_n{ratio} = {unit.offset}")

@@ -4,7 +4,7 @@
 
 The loop model steps the PLL one reference edge at a time. Its parameters come from the DCO and TDC decks that the model bench (benches/model/run.py) runs at the corner, supply and temperatures of its own run, and the logic is the project's one decoder and filter. blare/model_loop.py holds the loop, blare/model_plant.py the DCO, TDC and divider, blare/model_logic.py the compiled copy of the logic and blare/model_linear.py the linear response.
 
-Reference cycle k is the segment between CKR edges k - 1/2 and k + 1/2, and it holds REF edge k. Within a segment the DCO runs at the frequency of the codes that the logic drove on the edge that opened it, times one plus its fractional frequency noise, so the divider's counted phase θ grows linearly. FB edge k is the DCO edge at θ = N·k, and the error e(k) = FB(k) - REF(k) is taken from the segment's phase. The TDC turns the error into the sampler word that the circuit leaves, and the logic registers that word on the CKR edge that closes the segment and decodes it one edge later. A conversion therefore moves the DCO codes exactly 1.5 reference cycles after its REF edge. The fine code is an integer and the TDC output is a code, so fine-code and TDC quantisation come out of the stepping itself.
+Reference cycle k is the segment between CKR edges k - 1/2 and k + 1/2, and it holds REF edge k. Within a segment the DCO runs at the frequency of the codes that the logic drove on the edge that opened it, times one plus its fractional frequency noise, so the divider's counted phase θ grows linearly. FB edge k is the DCO edge at θ = N·k, and the error e(k) = FB(k) - REF(k) is taken from the segment's phase. The TDC turns the error into the sampler word that the circuit leaves, and the logic registers that word on the CKR edge that closes the segment and decodes it one edge later. A conversion therefore moves the DCO codes exactly 1.5 reference cycles after its REF edge. The fine bank takes the integer code of the logic's first-order sigma-delta modulator, and the TDC output is a code, so fine-code and TDC quantisation come out of the stepping itself.
 
 ## 2 Blocks
 
@@ -14,7 +14,7 @@ The table gives the equations of each block.
 |---|---|---|
 | DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | periods of medium 0, each medium bit alone, and fine 0 and 64, at -40, 25 and 125 °C, polynomial in temperature |
 | Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32, scaled by the characterised band for the other codes and temperatures | coarse 0 and each coarse bit alone at the calibration temperature |
-| TDC | raw = floor(\|e - e0\|/Δ + τ), sign of e - e0, τ of that sign, saturated at raw 48 | fifteen conversions at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
+| TDC | raw = floor(τ + √((\|e - e0\|/Δ)² + ρ²)), sign of e - e0, τ and ρ of that sign, saturated at raw 48 | conversions placed by bisection at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
 | Divider | FB at θ = N·k, PH and the 4-bit wrap count from the count of the DCO edge after REF, counted frequency limited to its top frequency | phase_codes of blare/clocking.py |
 | Logic | blare.logic.Logic, or its compiled copy for long runs | the RTL, through the bit-true Python copy |
 | DCO noise | y(k) = white + flicker fractional frequency a reference cycle, L(f) = a/f² + b/f³ | the phase noise characterisation at typical and nominal supply, otherwise white noise at the plan's DCO budget of 1.2 ps |
@@ -22,26 +22,42 @@ The table gives the equations of each block.
 
 The ring's period is close to linear in its load, so the period of a medium code is the sum of its bits. A check at typical, 0.665 V and coarse 23 gave the steps 135 to 136 and 151 to 152 within 3 % of the sum and the step 143 to 144 within 11 %, against a 22 % spread of the steps themselves. The binary medium bank's step therefore changes with the code, as in the circuit, and the carries of the model see the step of the code that they cross.
 
-The offset pulse of a late FB edge (τ+) and of an early one (τ-) take different paths, and neither is a whole number of LSB. The offset register is trimmed to the smallest raw code at zero error, floor(min(τ+, τ-)), so code 0 covers (R + 1 - τ+) LSB of late errors and (R + 1 - τ-) LSB of early ones, where R is the register and a negative share counts as none. This zero-code width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 4 ps before equal edges at the TDC pins, which moves only the locked phase. Eleven conversions 0.2 LSB apart across e0 fix it and the zero code, and four conversions out to 13 LSB fix the step. The fit takes the step, zero and offsets that leave the widest range of offsets consistent with all fifteen codes, and prints the worst misfit as `tdc_fit_margin_lsb`, negative where no set of values explains every code.
+The offset pulse of a late FB edge (τ+) and of an early one (τ-) take different paths, and neither is a whole number of LSB. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
+
+The conversions are placed by bisection, one deck after another. The first deck holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still wider than 0.2 of the guessed LSB: the arbiter's zero, and the two edges where each sign's tip code gives way to the next. Every bracket is read again from all conversions after each deck, and at most three decks run at a temperature, 13 to 16 conversions in all. The fit searches e0 within its bracket, Δ and each sign's ρ, and keeps the widest range of offsets that explains every conversion. Half that width is printed as `tdc_fit_margin_lsb`, the distance in LSB by which the worst conversion lies inside its code. A negative margin means that no rounded V explains the conversions, and the bench then stops with the figure printed. The widest remaining bracket is printed as `tdc_fit_resolution_lsb`.
+
+The table lists the TDC figures that the bench prints for each characterised temperature (suffix m40c, p125c or p25c).
+
+| Figure | Meaning |
+|---|---|
+| `tdc_step_ps` | Δ |
+| `tdc_offset_late_lsb`, `tdc_offset_early_lsb` | τ+ and τ- of the far codes' asymptote |
+| `tdc_rounding_late_lsb`, `tdc_rounding_early_lsb` | ρ of each sign |
+| `tdc_zero_ps` | e0 at the TDC pins |
+| `offset_register` | register after the trim, the smaller tip code |
+| `zero_code_lsb` | width of code 0 with that register, to stand beside the tdc bench's own figure |
+| `tdc_fit_margin_lsb`, `tdc_fit_resolution_lsb`, `tdc_conversions` | quality and cost of the fit |
 
 ## 3 Runs
 
-Each run starts from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target at the calibration temperature. The gain g is measured as step 6 of the start-up sequence measures it, from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step.
+The transfer and ramp runs start from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target at the calibration temperature. The offset register is the fitted register at the calibration temperature. The gain g is measured from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, each hold starting 8 LSB from zero on the side it moves away from, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step. The cold starts need none of this, because they run the sequencer from the registers' reset values.
 
 The table lists the runs.
 
 | Run | Conditions | Figures |
 |---|---|---|
-| Jitter transfer | N = 16 at the corner temperature, REF phase-modulated by 1 ps at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, noise on | `bandwidth_mhz`, `peaking_db`, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
-| Temperature ramp | N = 14, 16 and 18, calibrated at -40 °C, 5,000 cycles held, then -40 to 125 to -40 °C at 10 °C/ms (10.3 million cycles) | `ramp_slips`, `ramp_lol_flags`, `ramp_peak_error_ps`, the worst of the three |
-| Cold start | N = 14 and 18 at the corner temperature, through the start-up sequencer of blare.logic, at most 3,000 cycles | `lock_time_us`, the worse of the two, and each one's final state |
+| Jitter transfer | N = 16 at the corner temperature, noise on, REF phase-modulated by a tone of 1 ps amplitude at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, at four lock points a quarter of a fine code apart and two seeds | `bandwidth_mhz` and `peaking_db` once for each of the eight, so the worst is judged, the same under a name for each point, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
+| Temperature ramp | N = 14, 16 and 18, calibrated at -40 °C and ramped to 125 °C and back, then calibrated at 125 °C and ramped to -40 °C and back, 5,000 cycles held before each, 10 °C/ms (10.3 million cycles) | `ramp_slips`, `ramp_lol_flags`, `ramp_peak_error_ps`, each the worst of the six runs, and each run's figures under its own name |
+| Cold start | N = 14 and 18 at the corner temperature, through the start-up sequencer of blare.logic from the registers' reset values, at most 3,000 cycles | `lock_time_us`, the worse of the two, and each one's final state, coarse code and trimmed offset |
 | Jitter | typical corner and nominal supply, N = 16, 262,144 cycles after 3,000 | `jitter_ps` from 10 kHz to 100 MHz, and the phase noise by source |
 
-The transfer and the ramp run at the supply ends, and the jitter run at nominal supply. At the supply ends the DCO is characterised at -40, 25 and 125 °C and the TDC at -40 and 125 °C. At nominal supply both are characterised at the corner temperature only, and the ramp is not run. The transfer is demodulated on the FB phase of each tone's last 32,768 cycles, and the bandwidth is the first crossing of -3 dB. The linear loop is G(z) = g (Kp + Ki/(1 - z⁻¹)) (z⁻² + z⁻³)/2 / (1 - z⁻¹), which gives 4.8 MHz and 1.0 dB at Kp·g = 0.07. The phase noise plot shows the output density of the time-domain run with every source on, and each source through the linear loop.
+The transfer, ramp and cold start run at the supply ends, and the jitter run alone at nominal supply, since signoff judges only the jitter there. At the supply ends the DCO is characterised at -40, 25 and 125 °C and the TDC at -40 and 125 °C. At nominal supply the N = 16 band and the TDC are characterised at the corner temperature only. The transfer is demodulated on the FB phase of each tone's last 32,768 cycles, and the bandwidth is the first crossing of -3 dB. A lock point is moved by shortening every period of the band by a quarter, a half or three quarters of a fine step, with the same TDC, codes and gains, so that the fine code settles that much lower within its code. The linear loop is G(z) = g (Kp + Ki/(1 - z⁻¹)) (z⁻² + z⁻³)/2 / (1 - z⁻¹), which gives 4.8 MHz and 1.0 dB at Kp·g = 0.07. The phase noise plot shows the output density of the time-domain run with every source on, and each source through the linear loop.
 
-Long runs use the compiled copy of the logic, which covers the modes that run from the preset registers: the start synchroniser, the filter, r after each carry, the offset trim and the lock detector. The tests hold it equal to blare.logic on every output of every edge of random words, and the whole compiled loop equal to the loop on blare.logic through lock, trim and carries. The cold start and the short runs, such as the phase step of the lock and inlock benches (`phase_step_errors`), use blare.logic itself.
+Long runs use the compiled copy of the logic, which covers the modes that run from the preset registers: the start synchroniser, the filter and its fine-code modulator, r after each carry, the offset trim that follows the offset in lock, and the lock detector. The tests hold it equal to blare.logic on every output of every edge of random words, and the whole compiled loop equal to the loop on blare.logic through lock, trim and carries. The cold start and the short runs, such as the phase step of the lock and inlock benches (`phase_step_errors`), use blare.logic itself.
 
-The cold start begins with the DCO stopped and the divider held. The DCO runs only while the sequencer enables it, and the divider counts DCO edges from its release. A release is retimed to the first DCO edge after the next REF edge, as the circuit retimes it, and without FB the TDC reads no conversion. PH and the wrap count are those of the DCO edge after each REF edge. The offset register is preset to the TDC's trimmed value at the corner, as the bring-up code would load it, since raw codes below the register are classed corrupt. Every coarse code's period is the coarse bank's at its code, scaled with the medium and fine codes and the temperature as the characterised band of the ratio scales.
+The cold start begins with the DCO stopped and the divider held. The DCO runs only while the sequencer enables it, and the divider counts DCO edges from its release. A release is retimed to the first DCO edge after the next REF edge, as the circuit retimes it, and without FB the TDC reads no conversion. PH and the wrap count are those of the DCO edge after each REF edge. The offset register starts at its reset value, and the sequencer trims it in its close step. Every coarse code's period is the coarse bank's at its code, scaled with the medium and fine codes and the temperature as the characterised band of the ratio scales.
+
+The bench runs one ngspice simulation at a time, so that it holds the one core that signoff grants it, and prints its CPU time, children included, as `cpu_s` against a budget of 900 CPU-s.
 
 ## 4 Limits of the model
 

@@ -13,8 +13,8 @@ The table gives the equations of each block.
 | Block | Model | Source of the parameters |
 |---|---|---|
 | DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | periods of medium 0, each medium bit alone, and fine 0 and 64, at -40, 25 and 125 °C, polynomial in temperature |
-| Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32, scaled by the characterised band for the other codes and temperatures | coarse 0 and each coarse bit alone at the calibration temperature |
-| TDC | raw = floor(τ + √((\|e - e0\|/Δ)² + ρ²)), sign of e - e0, τ and ρ of that sign, saturated at raw 48 | conversions placed by bisection at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
+| Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32, scaled by the characterised band for the other codes and temperatures | coarse 0 and each coarse bit alone at each calibration temperature (-40 and 125 °C at the supply ends) |
+| TDC | raw = floor(τ + √((\|e - e0\|/Δ)² + ρ²)), at least floor(τ + ρ) + 1 within β LSB of e0, sign of e - e0, τ, ρ and β of that sign, saturated at raw 48 | conversions placed by bisection at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
 | Divider | FB at θ = N·k, PH and the 4-bit wrap count from the count of the DCO edge after REF, counted frequency limited to its top frequency | phase_codes of blare/clocking.py |
 | Logic | blare.logic.Logic, or its compiled copy for long runs | the RTL, through the bit-true Python copy |
 | DCO noise | y(k) = white + flicker fractional frequency a reference cycle, L(f) = a/f² + b/f³ | the phase noise characterisation at typical and nominal supply, otherwise white noise at the plan's DCO budget of 1.2 ps |
@@ -22,9 +22,9 @@ The table gives the equations of each block.
 
 The ring's period is close to linear in its load, so the period of a medium code is the sum of its bits. A check at typical, 0.665 V and coarse 23 gave the steps 135 to 136 and 151 to 152 within 3 % of the sum and the step 143 to 144 within 11 %, against a 22 % spread of the steps themselves. The binary medium bank's step therefore changes with the code, as in the circuit, and the carries of the model see the step of the code that they cross.
 
-The offset pulse of a late FB edge (τ+) and of an early one (τ-) take different paths, and neither is a whole number of LSB. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
+The offset pulse of a late FB edge (τ+) and of an early one (τ-) take different paths, and neither is a whole number of LSB. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. Where both edges reach the pulse generator almost together the pulse is wider still, and at typical, 0.665 V and 125 °C a late conversion within 0.6 ps of e0 reads one code above the tip while the next ones read the tip. A band of β LSB next to e0, fitted for each sign and zero unless a conversion asks for it, holds the code at least one above the tip there. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
 
-The conversions are placed by bisection, one deck after another. The first deck holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still wider than 0.2 of the guessed LSB: the arbiter's zero, and the two edges where each sign's tip code gives way to the next. Every bracket is read again from all conversions after each deck, and at most three decks run at a temperature, 13 to 16 conversions in all. The fit searches e0 within its bracket, Δ and each sign's ρ, and keeps the widest range of offsets that explains every conversion. Half that width is printed as `tdc_fit_margin_lsb`, the distance in LSB by which the worst conversion lies inside its code. A negative margin means that no rounded V explains the conversions, and the bench then stops with the figure printed. The widest remaining bracket is printed as `tdc_fit_resolution_lsb`.
+The conversions are placed by bisection, one deck after another. The first deck holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still wider than 0.2 of the guessed LSB: the arbiter's zero, and the two edges where each sign's tip code gives way to the next. Every bracket is read again from all conversions after each deck, and at most three decks run at a temperature, 13 to 16 conversions in all. The fit searches e0 within its bracket, Δ and each sign's ρ and β, keeps the tip code that the conversions show, and keeps the widest range of offsets that explains every conversion. Half that width is printed as `tdc_fit_margin_lsb`, the distance in LSB by which the worst conversion lies inside its code. A negative margin means that no rounded V explains the conversions, and the bench then stops with the figure printed. The widest remaining bracket is printed as `tdc_fit_resolution_lsb`.
 
 The table lists the TDC figures that the bench prints for each characterised temperature (suffix m40c, p125c or p25c).
 
@@ -33,6 +33,7 @@ The table lists the TDC figures that the bench prints for each characterised tem
 | `tdc_step_ps` | Δ |
 | `tdc_offset_late_lsb`, `tdc_offset_early_lsb` | τ+ and τ- of the far codes' asymptote |
 | `tdc_rounding_late_lsb`, `tdc_rounding_early_lsb` | ρ of each sign |
+| `tdc_band_late_lsb`, `tdc_band_early_lsb` | β of each sign |
 | `tdc_zero_ps` | e0 at the TDC pins |
 | `offset_register` | register after the trim, the smaller tip code |
 | `zero_code_lsb` | width of code 0 with that register, to stand beside the tdc bench's own figure |
@@ -40,7 +41,7 @@ The table lists the TDC figures that the bench prints for each characterised tem
 
 ## 3 Runs
 
-The transfer and ramp runs start from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target at the calibration temperature. The offset register is the fitted register at the calibration temperature. The gain g is measured from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, each hold starting 8 LSB from zero on the side it moves away from, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step. The cold starts need none of this, because they run the sequencer from the registers' reset values.
+The transfer and ramp runs start from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target in the coarse bank of the calibration temperature. The bands of every coarse code so chosen at either end are characterised at -40, 25 and 125 °C, and the transfer takes the codes of the calibration temperature nearer the corner's. The offset register is the fitted register at the calibration temperature. The gain g is measured from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, each hold starting 8 LSB from zero on the side it moves away from, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step. The cold starts need none of this, because they run the sequencer from the registers' reset values.
 
 The table lists the runs.
 
@@ -63,19 +64,18 @@ The bench runs one ngspice simulation at a time, so that it holds the one core t
 
 The retime and divider delays are constants, which move only the locked phase, and are set to zero. The divider's top frequency is not simulated by this bench, so the counted frequency is not limited. The coarse codes away from the characterised bands follow the bank's superposition and the band's scaling, so the band search of the cold start may end one coarse code from where the circuit would. The DCO noise of the transfer runs at the supply ends comes from the plan's budget, because the phase noise characterisation runs at typical and nominal supply only. Every noise figure is an estimate, since ngspice's devices are silent in transient.
 
+The TDC's edges near zero are known to the resolution of the bisection, 0.25 to 0.45 LSB at the widest bracket, and its step rests on four far conversions, so the fitted step can differ from the tdc bench's dense fit by several percent. The gain g of the transfer and ramp runs comes from the model's own open-loop holds, not from the sequencer's measurement, which the cold starts use.
+
 ## 5 Results
 
-The table gives the figures of the model fitted to the schematic blocks at each corner and supply end, from `signoff sim signoff/blare.toml model --corner CORNER --at vdd=VDD` on commit 1e30a94 (slow at 0.665 V on the same commit, rerun after the others). The DCO noise of these runs is the plan's budget. Bandwidth and peaking are those of the time-domain model with its noise on, and the linear loop at the mean TDC slope gives 4.2 to 4.4 MHz and 1.05 to 1.08 dB in every run.
+The table gives the figures of the model fitted to the schematic blocks, from `signoff sim -j 1 signoff/blare.toml model --corner typical` on commit 79d2bc1 and `signoff sim -j 1 signoff/blare.toml model --corner slow --at vdd=0.735` on commit e978cd2, whose logic caps the close step's decode. The same slow run on 79d2bc1 gave the same figures but for the lock times (3.85 and 4.21 µs) and 729 CPU-s. The DCO noise of the supply-end runs is the plan's budget. Bandwidth and peaking are those of the time-domain model with its noise on, as the range over the four lock points and two seeds. The fast corner and slow at 0.665 V were not run on these commits. The CPU times were taken on a machine shared with other simulations, and the run at typical and 0.665 V came within 29 s of the 900 CPU-s budget.
 
-| Corner | VDD (V) | Zero code (LSB) | Bandwidth (MHz) | Peaking (dB) | Ramp peak error (ps), N = 14, 16, 18 | Slips | Loss-of-lock flags | Lock time (µs), N = 14, 18 | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.665 | 0.12 | 8.08 | 0.60 | 19.4, 22.8, 25.7 | 0 | 0 | 4.18, 3.77 | 443 |
-| typical | 0.735 | 0.29 | 8.36 | 0.37 | 16.1, 22.4, 23.4 | 0 | 0 | 3.91, 3.65 | 441 |
-| slow | 0.665 | 0.07 | 3.88 | 2.58 | 32.4, 91.2, 43.5 | 0 | 1 | 4.13, 3.86 | 502 |
-| slow | 0.735 | 0.15 | 11.92 | 1.90 | 29.5, 33.1, 108.7 | 0 | 1 | 4.28, 4.03 | 402 |
-| fast | 0.665 | 0.23 | 7.08 | 1.31 | 14.1, 15.6, 15.2 | 0 | 0 | 3.80, 3.58 | 395 |
-| fast | 0.735 | 0.37 | 6.41 | 0.64 | 17.1, 19.5, 16.7 | 0 | 0 | 3.70, 3.83 | 381 |
+| Corner | VDD (V) | Code 0 (LSB), −40 and 125 °C | Register, −40 and 125 °C | Fit margin (LSB) | Bandwidth (MHz) | Peaking (dB) | Ramp peak error (ps) | Slips | Loss-of-lock flags | Lock time (µs), N = 14, 18 | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.665 | 2.55, 1.32 | 7, 7 | 0.09 | 1.68 to 1.90 | 1.54 to 2.25 | 16.6 | 0 | 1 | 4.55, 4.01 | 871 |
+| typical | 0.735 | 2.75, 2.51 | 7, 7 | 0.06 | 1.53 to 1.78 | 2.22 to 2.88 | 16.2 | 0 | 0 | 4.33, 4.35 | 706 |
+| slow | 0.735 | 1.41, 2.40 | 9, 10 | 0.10 | 1.28 to 1.43 | 2.78 to 3.18 | 110.3 | 0 | 1 | 3.93, 4.42 | 714 |
 
-Every zero code lies well under one LSB, because the offset pulse of one sign floors just above the trimmed register. The dead band of the loop is then narrow, and with the small in-lock noise the loop's gain around zero rises well above the mean slope at most corners and falls below it at slow and 0.665 V. The bandwidth therefore runs from 3.9 to 11.9 MHz against the 4.3 MHz of the linear loop, as review C2 predicted. A rerun at typical and 0.665 V on commit 282fd2c gave the same figures in 529 CPU-s, the CPU time moving with the load of the machine. The bandwidth follows a fraction of an LSB that the eleven conversions near zero resolve to about 0.2 LSB, so it is sensitive to the fit. The ramp's large errors come from the medium bank's binary carries (see the note on the ramp error), the worst of them across 127 to 128 at slow.
+The fine-code modulator holds the transfer nearly the same at every lock point, where the integer fine code of the earlier logic gave 0.46 to 8.42 MHz and 0.36 to 7.00 dB over the same eight points at slow and 0.735 V (note "Loop bandwidth set by the zero-code width", attempt 4). The loop is now slow and peaks because code 0 is 1.4 to 2.7 LSB wide, so its gain around zero is a fraction of the mean slope, and the bandwidth and peaking rows stay missed until code 0 is held near one LSB (Review of the self-calibrating loop, finding M11). The loss-of-lock flags of the ramps come from the trim's rule and the missed-conversion limit of the logic (note "Temperature ramp calibrated at 125 °C"), and the ramp's peak errors from the medium bank's carries (note "Ramp phase error at the medium bank's binary carries"). Every cold start locks from the registers' reset values, and the sequencer trims the register to the fitted one.
 
-The run at typical and nominal supply, made by hand with the typical header at 0.70 V on the same commit, characterised the N = 16 band and the TDC at 25 °C (zero code 0.12 LSB, step 2.42 ps). Its phase noise characterisation then stopped at the lock point (coarse 21, medium 126, fine 32) on its own bound, a node whose white noise exceeds what any device can give, so that run printed no `jitter_ps` and failed. No jitter figure and no phase noise plot of a full run exist yet.
+The jitter at typical and nominal supply is 1.48 ps rms from 10 kHz to 100 MHz, against 0.73 ps in the CI run of 78f6f6c. The model run at nominal supply fitted code 0 at 1.82 LSB at 25 °C (register 7, margin 0.08 LSB), beside the 1.98 LSB that the tdc bench measures at typical, and took 527 CPU-s. It is an estimate from the DCO's simulated sensitivities and device noise, the reference buffer's estimate and the quantisation of the time-domain run. The wider code 0 of the rounded tip lowers the loop's gain in lock, so less of the DCO's noise is suppressed.

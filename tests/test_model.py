@@ -530,3 +530,15 @@ def test_cold_start_locks_from_reset_values(step, late, early, zero, rounding):
     assert unit.offset == tdc.register(25.0)
     assert abs(unit.coarse - 16) <= 1
     assert {logic.COARSE, logic.MEDIUM, logic.CLOSE, logic.MEASURE_G, logic.ACQUIRE} <= set(states)
+
+
+def test_bench_takes_the_coarse_codes_of_the_nearer_calibration():
+    bench = load("model_bench", "benches", "model", "run.py")
+    bank = CoarseBank.from_periods(-40.0, {0: 250e-12} | {1 << bit: 250e-12 - (bit + 1) * 1e-12 for bit in range(5)})
+    cold, hot = {14: 3, 16: 5, 18: 7}, {14: 4, 16: 6, 18: 8}
+    for choices in ({-40.0: cold, 125.0: hot}, {125.0: hot, -40.0: cold}):
+        found = bench.Characterisation(bank, {}, choices, [])
+        assert found.choice == cold
+        assert found.choice_at(25.0) == cold
+        assert found.choice_at(100.0) == hot
+        assert found.choice_at(-40.0) == cold

@@ -328,8 +328,8 @@ def bench(env):
 # Preset code search
 # ---------------------------------------------------------------------------
 
-def find(env, target, out):
-    folder = Path.cwd()
+def find(env, target, out, folder):
+    folder = Path(folder)
 
     # coarse code with medium and fine at mid
     coarse_points = sorted([(c, *dco.BAND_MID) for c in range(dco.COARSE_CODES)], key=loading)
@@ -390,6 +390,7 @@ def main():
     parser = argparse.ArgumentParser(description="DCO tuning bench; with --find, preset codes for one frequency")
     parser.add_argument("--find", type=float, metavar="HZ", help="target frequency in Hz")
     parser.add_argument("--out", default="dco_codes.json", help="codes file written by --find")
+    parser.add_argument("--folder", default=".", help="where --find writes its decks and logs")
     args = parser.parse_args()
     try:
         env = environment(need_dir=args.find is None)
@@ -397,7 +398,7 @@ def main():
         if args.find is None:
             bench(env)
         else:
-            find(env, args.find, args.out)
+            find(env, args.find, args.out, args.folder)
     except (BenchError, ValueError) as error:
         print(f"dco bench: {error}", file=sys.stderr)
         sys.exit(1)

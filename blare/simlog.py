@@ -12,6 +12,11 @@ SIMULATOR = re.compile(
 # Icarus and the wrapper: $fatal, $error, runtime and VPI errors
 LOGIC = re.compile(r"^\s*(FATAL|ERROR)\b|^\s*VVP (error|warning)|^\s*blare_cosim: error\b|\berror: ", re.I)
 
+# d_cosim out of step with SPICE
+# A co-simulation cannot take back a time step that SPICE rejects, so any of
+# these leaves its logic or model desynchronised from the circuit.
+COSIM = re.compile(r"behind vtime|event is in the past|impossible delay", re.I)
+
 
 def problems(text, started=None):
     """Lines of a simulation log that void its run.
@@ -22,7 +27,8 @@ def problems(text, started=None):
     """
     if not isinstance(text, str):
         raise ValueError(f"a log must be text, not {type(text).__name__}")
-    found = [line.strip() for line in text.splitlines() if SIMULATOR.search(line) or LOGIC.search(line)]
+    found = [line.strip() for line in text.splitlines()
+             if SIMULATOR.search(line) or LOGIC.search(line) or COSIM.search(line)]
     if started is not None and not any(line.lstrip().startswith(started) for line in text.splitlines()):
         found.append(f"no line starting {started!r}")
     return found

@@ -31,6 +31,9 @@ def test_clean_log_has_no_problem():
     "Error: no such vector v(xblare.fb)",
     "doAnalyses: TRAN:  Timestep too small; time = 4.1e-09, timestep = 1.25e-20: trouble with node \"xblare.fb\"",
     "simulation(s) aborted",
+    "Instance: adivider Message: XSPICE time is behind vtime:",
+    "Instance: adivider Message: Warning simulated event is in the past:",
+    "Instance: alogic Message: WARNING: output scheduled with impossible delay (-2.5e-13) at 4.1e-09.",
 ])
 def test_planted_error_line_is_reported(line):
     text = CLEAN.replace("Doing analysis", line + "\nDoing analysis")
@@ -55,3 +58,4 @@ def test_every_bad_line_is_kept_in_order():
 def test_log_that_is_not_text_fails(garbled):
     with pytest.raises(ValueError):
         problems(garbled)
+

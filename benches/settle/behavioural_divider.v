@@ -5,16 +5,18 @@
 
 module behavioural_divider (
   input  wire [2:0] sense,
-  output reg  [5:0] drive
+  output wire [5:0] drive
 );
 
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
-  // The settle bench writes RATIO, TC_RISE_DELAY, TC_FALL_DELAY, PH_DELAY and
-  // PHASE_CODES into the header at each corner. PHASE_CODES holds the PH
-  // code of count c in bits 5c + 4 down to 5c, from the transistor divider's
-  // state map at the same swallow count.
+  // The settle bench writes LAST_COUNT (the ratio less one), PHASE_CODES and
+  // HOLD_CODE into the header at each corner. PHASE_CODES holds the PH code of count c in bits 5c + 4
+  // down to 5c, from the transistor divider's state map at the same swallow
+  // count. The model has no delays, because the co-simulation cannot roll
+  // back a rejected time step. The deck adds the fitted TC and PH delays in
+  // XSPICE buffers after it.
   `include "divider_fit.vh"
 
   // ---------------------------------------------------------------------------
@@ -26,74 +28,60 @@ module behavioural_divider (
   wire rstb      = sense[0];
 
   // ---------------------------------------------------------------------------
-  // Counter and terminal count
+  // Restart
   // ---------------------------------------------------------------------------
   // RSTB low holds the count at 0 with TC low, as the transistor divider
   // holds it. After RSTB rises, the first falling clock edge that finds REF
-  // high releases it, the next rising edge is count 1, and retime launches
-  // FB on the edge that returns the count to 0, RATIO edges later.
-  integer count = 0;
-  reg     held = 1'b1;
-  reg     armed = 1'b0;
-  reg     terminal = 1'b0;
-  reg     wanted;
+  // high arms the release, the next rising edge is count 1, and retime
+  // launches FB on the edge that returns the count to 0, a ratio later.
+  reg       held  = 1'b1;
+  reg       armed = 1'b0;
+  reg [4:0] count = 5'd0;
 
-  always @(negedge clock)
-    if (rstb && held && reference)
-      armed = 1'b1;
+  always @(negedge clock or negedge rstb)
+    if (!rstb)
+      armed <= 1'b0;
+    else if (held && reference)
+      armed <= 1'b1;
 
-  always @(posedge clock) begin
+  // ---------------------------------------------------------------------------
+  // Counter
+  // ---------------------------------------------------------------------------
+  always @(posedge clock or negedge rstb)
     if (!rstb) begin
-      held  = 1'b1;
-      armed = 1'b0;
-      count = 0;
+      held  <= 1'b1;
+      count <= 5'd0;
     end else if (held) begin
       if (armed) begin
-        held  = 1'b0;
-        count = 1;
+        held  <= 1'b0;
+        count <= 5'd1;
       end
     end else
-      count = (count + 1) % RATIO;
-    wanted = !held && (count == RATIO - 1);
-    if (wanted != terminal) begin
-      if (wanted)
-        #(TC_RISE_DELAY) terminal = 1'b1;
-      else
-        #(TC_FALL_DELAY) terminal = 1'b0;
-    end
-  end
+      count <= (count == LAST_COUNT) ? 5'd0 : count + 5'd1;
+
+  wire terminal = !held && (count == LAST_COUNT);
 
   // ---------------------------------------------------------------------------
   // Phase capture
   // ---------------------------------------------------------------------------
   // PH takes the count left by the last rising edge on the first falling
   // clock edge after REF rises, and the hold code while the count is held.
-  reg       pending = 1'b0;
-  reg [4:0] phase   = 5'd0;
-  reg [4:0] captured;
-
-  initial
-    phase = HOLD_CODE;
+  reg       requested = 1'b0;
+  reg       served    = 1'b0;
+  reg [4:0] phase     = HOLD_CODE;
 
   always @(posedge reference)
-    pending = 1'b1;
+    requested <= !requested;
 
-  always @(negedge clock) begin
-    if (pending) begin
-      pending = 1'b0;
-      captured = held ? HOLD_CODE : PHASE_CODES[5 * count +: 5];
-      #(PH_DELAY) phase = captured;
+  always @(negedge clock)
+    if (requested != served) begin
+      served <= requested;
+      phase  <= held ? HOLD_CODE : PHASE_CODES[5 * count +: 5];
     end
-  end
 
   // ---------------------------------------------------------------------------
   // Outputs
   // ---------------------------------------------------------------------------
-  integer i;
-  always @* begin
-    drive[5] = terminal;
-    for (i = 0; i < 5; i = i + 1)
-      drive[4 - i] = phase[i];
-  end
+  assign drive = {terminal, phase[0], phase[1], phase[2], phase[3], phase[4]};
 
 endmodule

@@ -49,6 +49,13 @@ TC_OHM          = 100
 BRIDGE_DELAY    = 1e-12
 PH_DELAY        = 20e-12
 
+# The divider model has no delays of its own. d_cosim issues its outputs
+# COSIM_DELAY after the input event that caused them, and XSPICE buffers add
+# the rest of the fitted delays. COSIM_DELAY must exceed the longest time
+# step, because a shorter one makes d_cosim cut back a step that SPICE has
+# already accepted, and the co-simulation cannot follow a step taken back.
+COSIM_DELAY     = 4e-12
+
 # The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
@@ -114,30 +121,33 @@ def phase_word(swallow):
     return sum(code << (5 * count) for count, code in enumerate(codes))
 
 
-def compile_divider(folder, fit):
-    # The bridge, ramp midpoint and resistor add their own delay after the
-    # event, so the Verilog delay is the measured one less theirs.
-    added = BRIDGE_DELAY + fit["tc_edge"] / 1.2
-    rise = fit["tc_rise_delay"] - added
-    fall = fit["tc_fall_delay"] - added
-    if min(rise, fall) <= 0:
+def buffer_delays(fit):
+    """Rise and fall delays of the TC buffer and the delay of the PH buffers."""
+    # The input bridge, d_cosim, the ramp midpoint and the resistor add their
+    # own delay after the clock edge, so the buffer takes the measured one
+    # less theirs.
+    added = BRIDGE_DELAY + COSIM_DELAY + fit["tc_edge"] / 1.2
+    delays = {"tc_rise": fit["tc_rise_delay"] - added, "tc_fall": fit["tc_fall_delay"] - added,
+              "ph": PH_DELAY - BRIDGE_DELAY - COSIM_DELAY}
+    if min(delays.values()) <= 0:
         raise BenchError(f"the TC delays {fit['tc_rise_delay']:.3g} and {fit['tc_fall_delay']:.3g} s are shorter "
-                         "than the bridge alone")
+                         "than the bridges and the co-simulation alone")
+    return delays
+
+
+def compile_divider(folder):
     header = [
-        f"  localparam integer RATIO         = {lock.N_DIVIDE};",
-        f"  localparam real    TC_RISE_DELAY = {rise * 1e12:.4f};",
-        f"  localparam real    TC_FALL_DELAY = {fall * 1e12:.4f};",
-        f"  localparam real    PH_DELAY      = {PH_DELAY * 1e12:.4f};",
-        f"  localparam [89:0]  PHASE_CODES   = 90'h{phase_word(SWALLOW):x};",
-        f"  localparam [4:0]   HOLD_CODE     = 5'd{clocking.HOLD_CODE};",
+        f"  localparam [4:0]   LAST_COUNT  = 5'd{lock.N_DIVIDE - 1};",
+        f"  localparam [89:0]  PHASE_CODES = 90'h{phase_word(SWALLOW):x};",
+        f"  localparam [4:0]   HOLD_CODE   = 5'd{clocking.HOLD_CODE};",
     ]
     (folder / "divider_fit.vh").write_text("\n".join(header) + "\n")
     for stale in ["inputs.h", "outputs.h", "inouts.h"]:
         (folder / stale).unlink(missing_ok=True)
     log = folder / "divider_compile.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "vlnggen", "--", "--timing", "-Wno-ZERODLY", f"-I{folder}",
-                               str(DIVIDER_SOURCE)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "vlnggen", "--", f"-I{folder}", str(DIVIDER_SOURCE)], cwd=folder,
+                              stdout=stream, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / "behavioural_divider.so").is_file():
         raise BenchError(f"the behavioural divider did not compile; see {log}")
 
@@ -184,6 +194,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
     vdd = float(env["SIGNOFF_VDD"])
     half = lock.T_REF / 2 - 40e-12
     gate = pins["fine_gate_load_ff"]
+    delays = buffer_delays(fit)
     lines = [
         "* Blare loop settling with behavioural oscillator and divider",
         f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -216,14 +227,19 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         *oscillator_lines(point, dco, vdd),
         "",
         "* behavioural divider",
-        f".model divider_model d_cosim simulation=\"./behavioural_divider.so\" delay={BRIDGE_DELAY * 1e12:g}p "
+        f".model divider_model d_cosim simulation=\"./behavioural_divider.so\" delay={COSIM_DELAY * 1e12:g}p "
         "irreversible=2",
         f".model divider_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_DELAY * 1e12:g}p "
         f"fall_delay={BRIDGE_DELAY * 1e12:g}p",
+        f".model tc_delay d_buffer rise_delay={delays['tc_rise'] * 1e12:.4f}p fall_delay={delays['tc_fall'] * 1e12:.4f}p",
+        f".model ph_delay d_buffer rise_delay={delays['ph'] * 1e12:.4f}p fall_delay={delays['ph'] * 1e12:.4f}p",
         f".model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}",
         f"+ t_rise={fit['tc_edge'] / 0.6 * 1e12:.3f}p t_fall={fit['tc_edge'] / 0.6 * 1e12:.3f}p input_load=1f",
         "ADIVIDER_IN [CKP REF RSTB] [d_div_ck d_div_ref d_div_rstb] divider_in",
-        "ADIVIDER [d_div_ck d_div_ref d_div_rstb] [d_TC d_PH0 d_PH1 d_PH2 d_PH3 d_PH4] divider_model",
+        "ADIVIDER [d_div_ck d_div_ref d_div_rstb] [d_div_tc " + " ".join(f"d_div_{name}" for name in PH_BITS)
+        + "] divider_model",
+        "ATC_DELAY d_div_tc d_TC tc_delay",
+        *[f"A{name}_DELAY d_div_{name} d_{name} ph_delay" for name in PH_BITS],
         "ATC [d_TC] [TC_D] divider_out",
         f"RTC TC_D TC {TC_OHM}",
         "",
@@ -322,16 +338,15 @@ def main():
 
     # characterisation at the corner
     jobs = {
-        "tdc": ([str(ROOT / "benches/tdc/run.py"), "--gain", "--workers", str(inlock.WORKERS), "--out",
-                 "result.json"], inlock.WORKERS),
+        "tdc": ([str(ROOT / "benches/tdc/run.py"), "--gain", "--workers", "1", "--out", "result.json"], 1),
         "dco": ([str(ROOT / "benches/dco/run.py"), "--find", f"{lock.N_DIVIDE * lock.F_REF:.6e}", "--out",
                  "result.json"], 1),
         "pins": ([str(LOCK / "pin_loads.py"), "--out", "result.json"], 1),
     }
-    results = inlock.run_jobs(folder, jobs)
+    results = inlock.run_jobs(folder, jobs, workers=1)
     dco, tdc, pins = results["dco"], results["tdc"], results["pins"]
     fit = divider_fit(folder, vdd)
-    compile_divider(folder, fit)
+    compile_divider(folder)
     gains = lock.loop_gains(dco, tdc)
     offset = int(tdc["offset_code"])
     codes, point = oscillator_fit(dco)

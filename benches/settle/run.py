@@ -318,6 +318,8 @@ def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop)
         except BenchError as error:
             if shorter is None or "Timestep too small" not in str(error):
                 raise
+            log = folder / f"{name}.log"
+            log.replace(folder / f"{name}_stopped_{step * 1e12:g}ps.log")
             print(f"settle bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
                   file=sys.stderr)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)

@@ -56,6 +56,12 @@ PH_DELAY        = 20e-12
 # already accepted, and the co-simulation cannot follow a step taken back.
 COSIM_DELAY     = 4e-12
 
+# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices. At 1 the
+# closed loop stopped on a short step at 3 ps just after REF and FB rose
+# 1.6 ps apart, and a rerun costs a whole run. At 7 the same deck rejected
+# no time point. The block benches that fit this deck run at 7.
+TRUNCATION_TOLERANCE = 7
+
 # The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
@@ -281,6 +287,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) " + " ".join(f"v(C{i})" for i in range(5)),
         ".control",
+        f"set xtrtol={TRUNCATION_TOLERANCE}",
         "run",
         "set numdgt=15",
         f"wrdata {path.stem}.dat v(REF) v(FB) v(CKP) v(LOCK) v(LOL)",

@@ -168,6 +168,28 @@ def oscillator_fit(dco):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+def divider_lines(fit, vdd):
+    delays = buffer_delays(fit)
+    return [
+        f".model divider_model d_cosim simulation=\"./behavioural_divider.so\" delay={COSIM_DELAY * 1e12:g}p "
+        "irreversible=2",
+        f".model divider_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_DELAY * 1e12:g}p "
+        f"fall_delay={BRIDGE_DELAY * 1e12:g}p",
+        f".model tc_delay d_buffer rise_delay={delays['tc_rise'] * 1e12:.4f}p "
+        f"fall_delay={delays['tc_fall'] * 1e12:.4f}p",
+        f".model ph_delay d_buffer rise_delay={delays['ph'] * 1e12:.4f}p fall_delay={delays['ph'] * 1e12:.4f}p",
+        f".model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}",
+        f"+ t_rise={fit['tc_edge'] / 0.6 * 1e12:.3f}p t_fall={fit['tc_edge'] / 0.6 * 1e12:.3f}p input_load=1f",
+        "ADIVIDER_IN [CKP REF RSTB] [d_div_ck d_div_ref d_div_rstb] divider_in",
+        "ADIVIDER [d_div_ck d_div_ref d_div_rstb] [d_div_tc " + " ".join(f"d_div_{name}" for name in PH_BITS)
+        + "] divider_model",
+        "ATC_DELAY d_div_tc d_TC tc_delay",
+        *[f"A{name}_DELAY d_div_{name} d_{name} ph_delay" for name in PH_BITS],
+        "ATC [d_TC] [TC_D] divider_out",
+        f"RTC TC_D TC {TC_OHM}",
+    ]
+
+
 def oscillator_lines(point, dco, vdd):
     gain = dco["kdco_hz"]
     medium_step = dco["kdco_hz"] * dco["r_fine_per_medium"]
@@ -200,7 +222,6 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
     vdd = float(env["SIGNOFF_VDD"])
     half = lock.T_REF / 2 - 40e-12
     gate = pins["fine_gate_load_ff"]
-    delays = buffer_delays(fit)
     lines = [
         "* Blare loop settling with behavioural oscillator and divider",
         f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -233,21 +254,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         *oscillator_lines(point, dco, vdd),
         "",
         "* behavioural divider",
-        f".model divider_model d_cosim simulation=\"./behavioural_divider.so\" delay={COSIM_DELAY * 1e12:g}p "
-        "irreversible=2",
-        f".model divider_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_DELAY * 1e12:g}p "
-        f"fall_delay={BRIDGE_DELAY * 1e12:g}p",
-        f".model tc_delay d_buffer rise_delay={delays['tc_rise'] * 1e12:.4f}p fall_delay={delays['tc_fall'] * 1e12:.4f}p",
-        f".model ph_delay d_buffer rise_delay={delays['ph'] * 1e12:.4f}p fall_delay={delays['ph'] * 1e12:.4f}p",
-        f".model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}",
-        f"+ t_rise={fit['tc_edge'] / 0.6 * 1e12:.3f}p t_fall={fit['tc_edge'] / 0.6 * 1e12:.3f}p input_load=1f",
-        "ADIVIDER_IN [CKP REF RSTB] [d_div_ck d_div_ref d_div_rstb] divider_in",
-        "ADIVIDER [d_div_ck d_div_ref d_div_rstb] [d_div_tc " + " ".join(f"d_div_{name}" for name in PH_BITS)
-        + "] divider_model",
-        "ATC_DELAY d_div_tc d_TC tc_delay",
-        *[f"A{name}_DELAY d_div_{name} d_{name} ph_delay" for name in PH_BITS],
-        "ATC [d_TC] [TC_D] divider_out",
-        f"RTC TC_D TC {TC_OHM}",
+        *divider_lines(fit, vdd),
         "",
         "* kit inverters at the logic pins, as measured at this corner",
         *pin_cell_lines(pins, SENSED, lock.TO_ANALOG, vdd),

@@ -16,11 +16,13 @@ where fine0, medium0 and f0 are the codes that `benches/dco/run.py --find 5e9` r
 
 ### 1.2 Divider
 
-The divider is a Verilog model, compiled with Verilator and co-simulated as a second d_cosim instance. It counts the rising edges of CKP from the same reset state as the transistor divider, so TC rises after the second released edge and retime launches the first FB on the third. TC rises and falls with the delays from the clock edge that the divider's block bench (`benches/blocks/divider.py --swallow 2`) measures at the corner, and it leaves the model on a ramp with the same 20 to 80 % edge behind 100 Ω. PH is captured on the first falling clock edge after REF, with the code map of the transistor divider (blare.clocking.phase_codes).
+The divider is a Verilog model, co-simulated as a second d_cosim instance, that restarts by the rule of the transistor divider (Wrap count and REF-aligned restart, section 2). RSTB low holds the count at 0 with TC low and PH at the hold code 17. After RSTB rises, the first falling edge of CKP that finds REF high arms the release, the next rising edge is count 1, and TC is high for count N − 1, so that retime launches FB on the edge that returns the count to 0. PH is captured on the first falling clock edge after REF, with the code map of the transistor divider (blare.clocking.phase_codes).
+
+The model has no delays and is compiled without timing, because d_cosim cannot take back a time step that SPICE rejects (Settle bench divider out of step with SPICE). Its outputs change 4 ps after the input edge that causes them, and XSPICE buffers add the rest. The TC buffer takes the rise and fall delays from the clock edge that the divider's block bench (`benches/blocks/divider.py --swallow 2`) measures at the corner, less the 1 ps input bridge, the 4 ps of d_cosim and half the output ramp. TC leaves on a ramp with the bench's 20 to 80 % edge behind 100 Ω. PH reaches the logic's pin cells 20 ps after the clock edge.
 
 ### 1.3 Run and figures
 
-The bench runs the DCO code search, the TDC gain ramp and the pin loads two cores at a time, then the divider's block bench at N = 16. It sets the fine code preset to the fraction that gives 5.0 GHz, runs one open-loop start to place REF 20 ps ahead of FB on the first edge that the loop acts on, and runs 56 reference cycles with the loop closed. It judges lock exactly as the lock bench does: the lock flag set and held, no slip, no loss-of-lock flag, every error of the 32-cycle tail within 10 ps of its mean, and a residual of 15 ps at most.
+The bench runs the TDC gain ramp, the DCO code search, the pin loads and the divider's block bench one after another, so that it runs one simulation at a time. It sets the fine code preset to the fraction that gives 5.0 GHz, runs one open-loop start to place REF 20 ps ahead of FB on the first edge that the loop acts on, and runs 48 reference cycles with the loop closed, at a 3 ps maximum step and ngspice's default truncation tolerance (Settle bench stop on a short step). It judges lock exactly as the lock bench does: the lock flag set and held, no slip, no loss-of-lock flag, every error of the 32-cycle tail within 10 ps of its mean, and a residual of 15 ps at most.
 
 ## 2 Inlock bench
 

@@ -39,23 +39,28 @@ A medium carry within the ten cycles would move the fine code by r and confuse t
 
 ## 3 Runs
 
-Every figure below comes from schematics (leaf cells from xschem with estimated wire loads), each from one run of `signoff sim signoff/blare.toml BENCH --corner X` on this branch. The table gives the settle figures.
+Every figure below comes from schematics (leaf cells from xschem with estimated wire loads), each from one run of `signoff sim signoff/blare.toml BENCH --corner X`.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| fit_frequency_ghz at the preset codes | 4.99993 | 5.00019 | 4.99987 |
-| fit_kdco_fine_mhz | 0.7284 | 1.3398 | 0.3837 |
-| fit_r_fine_per_medium | 21.75 | 21.07 | 22.74 |
-| fit_tc_rise_delay_ps, fit_tc_fall_delay_ps | 24.0, 49.7 | 29.9, 68.0 | 19.6, 37.3 |
-| phase_step_ps | 20.07 | 20.05 | 18.65 |
-| settle_cycle | 6 | 6 | 7 |
-| lock_set_cycle | 26 | 23 | 27 |
-| residual_ps | 1.66 | 3.06 | 2.90 |
-| static_error_ps | 6.24 | 7.70 | 4.01 |
-| locked | 1 | 1 | 1 |
-| cpu_s | 990 | 701 | 1155 |
+The settle bench with the divider of section 1.2 ran at typical on commit ba31023, before the fine-code modulator and before the deck kept ngspice's default truncation tolerance. The table gives its figures.
 
-At typical and slow the error falls from 20 ps to about 6 ps and then drifts slowly inside the zero code of the TDC, because the oscillator runs at the integer fine code below the fractional preset, about 75 kHz low at typical. The loop corrects the drift only when the error leaves the zero code. At fast the closed loop stopped on a short step at 3 ps and ran again at 2.5 ps, which took most of the margin of its 20 CPU-minute budget.
+| Figure | typical |
+|---|---|
+| fit_frequency_ghz at the preset codes | 5.0003 |
+| fit_kdco_fine_mhz | 0.7245 |
+| fit_r_fine_per_medium | 21.56 |
+| fit_tc_rise_delay_ps, fit_tc_fall_delay_ps, fit_tc_edge_ps | 28.65, 52.06, 8.08 |
+| phase_step_ps | 19.29 |
+| settle_cycle | 7 |
+| lock_set_cycle | 25 |
+| residual_ps | 3.69 |
+| static_error_ps | 4.51 |
+| final_error_ps | 1.58 |
+| locked | 1 |
+| cpu_s | 1538 |
+
+The error falls from 19.3 ps to 6 ps in 24 cycles and then drifts slowly towards zero inside the zero code of the TDC, to 1.6 ps in cycle 48. The closed loop stopped on a short step at 3 ps in its last cycles and locked at 2.5 ps, so the run took 1,538 CPU-s against its budget of 1,200 (Settle bench stops on a short step). The TDC gain ramp took 122 CPU-s, the divider bench 158, the pin loads 10 and the open-loop start 70. The closed loop took 685 CPU-s of analysis at 2.5 ps, and 570 at 3 ps when the stopped deck was rerun by hand with the default truncation tolerance, so a run that does not stop comes to about 1,000 CPU-s with the DCO search.
+
+With the fine-code modulator merged, the run at typical stopped on a short step at 3 and at 2.5 ps and was ended by signoff's 40-minute time-out during the rerun at 2 ps, so it printed no figure. Slow and fast were not run on this divider.
 
 The table gives the inlock figures. The error and the fine code are those of the first and of the tenth cycle after the loop closes.
 

@@ -60,7 +60,7 @@ The settle bench with the divider of section 1.2 ran at typical on commit ba3102
 
 The error falls from 19.3 ps to 6 ps in 24 cycles and then drifts slowly towards zero inside the zero code of the TDC, to 1.6 ps in cycle 48. The closed loop stopped on a short step at 3 ps in its last cycles and locked at 2.5 ps, so the run took 1,538 CPU-s against its budget of 1,200 (Settle bench stops on a short step). The TDC gain ramp took 122 CPU-s, the divider bench 158, the pin loads 10 and the open-loop start 70. The closed loop took 685 CPU-s of analysis at 2.5 ps, and 570 at 3 ps when the stopped deck was rerun by hand with the default truncation tolerance, so a run that does not stop comes to about 1,000 CPU-s with the DCO search.
 
-With the fine-code modulator merged (commit ee72b2e), the run at typical stopped on a short step at 3 and at 2.5 ps and was ended by signoff's 40-minute time-out during the rerun at 2 ps, so it printed no figure. The run at slow on the same commit ran through at 3 ps with no rejected time point and locked. The table gives its figures. Fast was not run on this divider.
+With the fine-code modulator merged, the run at typical (commit a4d74eb) stopped on a short step at 3 and at 2.5 ps and was ended by signoff's 40-minute time-out during the rerun at 2 ps, so it printed no figure. The run at slow (commit ee72b2e, the same bench code) ran through at 3 ps with no rejected time point and locked. The table gives its figures. Fast was not run on this divider.
 
 | Figure | slow |
 |---|---|

@@ -16,11 +16,13 @@ where fine0, medium0 and f0 are the codes that `benches/dco/run.py --find 5e9` r
 
 ### 1.2 Divider
 
-The divider is a Verilog model, compiled with Verilator and co-simulated as a second d_cosim instance. It counts the rising edges of CKP from the same reset state as the transistor divider, so TC rises after the second released edge and retime launches the first FB on the third. TC rises and falls with the delays from the clock edge that the divider's block bench (`benches/blocks/divider.py --swallow 2`) measures at the corner, and it leaves the model on a ramp with the same 20 to 80 % edge behind 100 Ω. PH is captured on the first falling clock edge after REF, with the code map of the transistor divider (blare.clocking.phase_codes).
+The divider is a Verilog model, co-simulated as a second d_cosim instance, that restarts by the rule of the transistor divider (Wrap count and REF-aligned restart, section 2). RSTB low holds the count at 0 with TC low and PH at the hold code 17. After RSTB rises, the first falling edge of CKP that finds REF high arms the release, the next rising edge is count 1, and TC is high for count N − 1, so that retime launches FB on the edge that returns the count to 0. PH is captured on the first falling clock edge after REF, with the code map of the transistor divider (blare.clocking.phase_codes).
+
+The model has no delays and is compiled without timing, because d_cosim cannot take back a time step that SPICE rejects (Settle bench divider out of step with SPICE). Its outputs change 4 ps after the input edge that causes them, and XSPICE buffers add the rest. The TC buffer takes the rise and fall delays from the clock edge that the divider's block bench (`benches/blocks/divider.py --swallow 2`) measures at the corner, less the 1 ps input bridge, the 4 ps of d_cosim and half the output ramp. TC leaves on a ramp with the bench's 20 to 80 % edge behind 100 Ω. PH reaches the logic's pin cells 20 ps after the clock edge.
 
 ### 1.3 Run and figures
 
-The bench runs the DCO code search, the TDC gain ramp and the pin loads two cores at a time, then the divider's block bench at N = 16. It sets the fine code preset to the fraction that gives 5.0 GHz, runs one open-loop start to place REF 20 ps ahead of FB on the first edge that the loop acts on, and runs 56 reference cycles with the loop closed. It judges lock exactly as the lock bench does: the lock flag set and held, no slip, no loss-of-lock flag, every error of the 32-cycle tail within 10 ps of its mean, and a residual of 15 ps at most.
+The bench runs the TDC gain ramp, the DCO code search, the pin loads and the divider's block bench one after another, so that it runs one simulation at a time. It sets the fine code preset to the fraction that gives 5.0 GHz, runs one open-loop start to place REF 20 ps ahead of FB on the first edge that the loop acts on, and runs 48 reference cycles with the loop closed, at a 3 ps maximum step and ngspice's default truncation tolerance (Settle bench stop on a short step). It judges lock exactly as the lock bench does: the lock flag set and held, no slip, no loss-of-lock flag, every error of the 32-cycle tail within 10 ps of its mean, and a residual of 15 ps at most.
 
 ## 2 Inlock bench
 
@@ -37,23 +39,45 @@ A medium carry within the ten cycles would move the fine code by r and confuse t
 
 ## 3 Runs
 
-Every figure below comes from schematics (leaf cells from xschem with estimated wire loads), each from one run of `signoff sim signoff/blare.toml BENCH --corner X` on this branch. The table gives the settle figures.
+Every figure below comes from schematics (leaf cells from xschem with estimated wire loads), each from one run of `signoff sim signoff/blare.toml BENCH --corner X`.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| fit_frequency_ghz at the preset codes | 4.99993 | 5.00019 | 4.99987 |
-| fit_kdco_fine_mhz | 0.7284 | 1.3398 | 0.3837 |
-| fit_r_fine_per_medium | 21.75 | 21.07 | 22.74 |
-| fit_tc_rise_delay_ps, fit_tc_fall_delay_ps | 24.0, 49.7 | 29.9, 68.0 | 19.6, 37.3 |
-| phase_step_ps | 20.07 | 20.05 | 18.65 |
-| settle_cycle | 6 | 6 | 7 |
-| lock_set_cycle | 26 | 23 | 27 |
-| residual_ps | 1.66 | 3.06 | 2.90 |
-| static_error_ps | 6.24 | 7.70 | 4.01 |
-| locked | 1 | 1 | 1 |
-| cpu_s | 990 | 701 | 1155 |
+The settle bench with the divider of section 1.2 ran at typical on commit ba31023, before the fine-code modulator and before the deck kept ngspice's default truncation tolerance. The table gives its figures.
 
-At typical and slow the error falls from 20 ps to about 6 ps and then drifts slowly inside the zero code of the TDC, because the oscillator runs at the integer fine code below the fractional preset, about 75 kHz low at typical. The loop corrects the drift only when the error leaves the zero code. At fast the closed loop stopped on a short step at 3 ps and ran again at 2.5 ps, which took most of the margin of its 20 CPU-minute budget.
+| Figure | typical |
+|---|---|
+| fit_frequency_ghz at the preset codes | 5.0003 |
+| fit_kdco_fine_mhz | 0.7245 |
+| fit_r_fine_per_medium | 21.56 |
+| fit_tc_rise_delay_ps, fit_tc_fall_delay_ps, fit_tc_edge_ps | 28.65, 52.06, 8.08 |
+| phase_step_ps | 19.29 |
+| settle_cycle | 7 |
+| lock_set_cycle | 25 |
+| residual_ps | 3.69 |
+| static_error_ps | 4.51 |
+| final_error_ps | 1.58 |
+| locked | 1 |
+| cpu_s | 1538 |
+
+The error falls from 19.3 ps to 6 ps in 24 cycles and then drifts slowly towards zero inside the zero code of the TDC, to 1.6 ps in cycle 48. The closed loop stopped on a short step at 3 ps in its last cycles and locked at 2.5 ps, so the run took 1,538 CPU-s against its budget of 1,200 (Settle bench stops on a short step). The TDC gain ramp took 122 CPU-s, the divider bench 158, the pin loads 10 and the open-loop start 70. The closed loop took 685 CPU-s of analysis at 2.5 ps, and 570 at 3 ps when the stopped deck was rerun by hand with the default truncation tolerance, so a run that does not stop comes to about 1,000 CPU-s with the DCO search.
+
+With the fine-code modulator merged, the run at typical (commit a4d74eb) stopped on a short step at 3 and at 2.5 ps and was ended by signoff's 40-minute time-out during the rerun at 2 ps, so it printed no figure. The run at slow (commit ee72b2e, the same bench code) ran through at 3 ps with no rejected time point and locked. The table gives its figures. Fast was not run on this divider.
+
+| Figure | slow |
+|---|---|
+| fit_frequency_ghz at the preset codes | 5.0003 |
+| fit_kdco_fine_mhz | 1.3334 |
+| fit_r_fine_per_medium | 20.83 |
+| fit_tc_rise_delay_ps, fit_tc_fall_delay_ps, fit_tc_edge_ps | 35.53, 71.15, 11.57 |
+| phase_step_ps | 20.00 |
+| settle_cycle | 10 |
+| lock_set_cycle | 21 |
+| residual_ps | 4.78 |
+| static_error_ps | 0.58 |
+| final_error_ps | −2.76 |
+| locked | 1 |
+| cpu_s | 1018 |
+
+At slow the error falls from 20.0 ps through zero near cycle 34 and goes on to −2.8 ps in cycle 48 at about 0.2 ps a cycle, still inside the zero code. The TDC gain ramp took 160 CPU-s, the divider bench 133, the open-loop start 88 and the closed loop 484.
 
 The table gives the inlock figures. The error and the fine code are those of the first and of the tenth cycle after the loop closes.
 

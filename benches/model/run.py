@@ -469,7 +469,12 @@ def transfer_figures(plant, registers, temperature, fraction, seed):
 
 
 def ramp_figures(bands, choice, tdc, ratio, start, turn):
-    plant, registers, _, _ = setup(bands, choice, tdc, ratio, start)
+    # The noise sources stay on, as in lock. A noiseless loop creeps through
+    # the rounded tip of the TDC on one side of zero for hundreds of edges,
+    # where no real loop stays.
+    plant, registers, g, _ = setup(bands, choice, tdc, ratio, start)
+    _, noise = budget_noise(plant, registers, g)
+    plant = model_loop.replace(plant, noise=noise, reference_jitter=REFERENCE_JITTER)
     profile = model_loop.ramp_profile(start, turn, RAMP_RATE, RAMP_SETTLE)
     return model_loop.run(plant, registers, len(profile), profile, seed=SEED, measure_from=RAMP_SETTLE, record=False)
 

@@ -12,8 +12,10 @@ The first ramp from 125 °C also took the coarse code of the band search at −4
 
 The logic's trim now follows the offset in lock (Blare architecture, section 11). The bench characterises the coarse bank at both −40 and 125 °C, takes each ratio's coarse code from the bank of its calibration temperature, as the band search would, and characterises the bands of every code so chosen at −40, 25 and 125 °C. The transfer run takes the coarse codes of the calibration temperature nearer the corner's.
 
-## 3 Open
+## 3 Loss of lock on the tracking trim
 
 With the tracking trim merged, the same run at slow and 0.735 V still raises one loss-of-lock flag in each of the six ramps, from −40 °C as well as from 125 °C, with no slip. A recorded run of the N = 16 ramp from −40 °C (the bench's own fit of that run) shows why: on the way down, near 101 °C, the late tip code falls from 10 to 9 while the early one stays higher, so the register of 10 classes the late conversions at the tip as corrupt. The lock detector counts them as missed conversions and drops lock after four in 16 captures. The trim would step down only after four lower codes with both signs among them, and the early side never gives one, so it never steps down and lock drops again and again. The rule that the trim follows and the missed-conversion limit belong to the logic, and neither is changed here.
 
 At typical and 0.665 V five of the six ramps raise one flag each as well (`signoff sim -j 1 signoff/blare.toml model --corner typical` on commit 79d2bc1), with no slip and peak errors below 17 ps, and at typical and 0.735 V none does. The cause at typical and 0.665 V was not traced.
+
+Two changes followed. The tracking trim now steps down on four lower codes in a window whose conversions hold both signs, since the lower codes come from one side of the present TDC (note "Trim one code above a rare lowest raw code"). That alone did not clear the flags: `signoff sim -j 1 signoff/blare.toml model --corner slow --at vdd=0.735` and `--corner typical --at vdd=0.665` on the merged logic still raised one flag in every ramp. A recorded N = 16 ramp from −40 °C on the fit of the typical 0.665 V run showed the loop without noise creeping through the rounded tip on one side of zero, with errors of −3.8 to −1.9 ps over tens of edges, and its lower raw codes came as a burst of four corrupt captures within 16 edges, which drops lock before a window holds both signs. The bench's ramps ran without noise, while the transfer runs had the DCO noise at the plan's budget and the reference jitter on. With those sources on in the same recorded runs (N = 14, 16 and 18 from −40 °C, on the fits of the typical 0.665 V and slow 0.735 V runs), no ramp raised a flag, and the peak errors were 9.9 to 19.9 ps at typical and 8.8 to 53.3 ps at slow. The ramps now run with the noise on, since no loop in lock is without it.

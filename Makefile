@@ -76,6 +76,11 @@ lock: all
 record:
 	$(PYTHON) tools/results.py --report $(BUILD)/signoff/blare --commit $$(git rev-parse --short HEAD) --out doc/results.md
 
+# Plants of the logic bench from the model's characterisation, outside CI
+.PHONY: plants
+plants: all
+	$(PYTHON) benches/logic/fits.py regenerate
+
 # Block benches at the crossing corners, outside CI
 .PHONY: crossings
 crossings: all

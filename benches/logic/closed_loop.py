@@ -17,6 +17,7 @@ MEDIUM_HIGH = 160
 BAND_SHAPE  = (3, 10)
 TDC_SHAPE   = (3, 4)
 COARSE_BITS = 5
+DIVIDER_TOP = 7.3e9  # fastest clock that the divider bench divides, at slow
 FIELDS      = ("generated", "corner", "vdd", "temperature", "bank", "bands", "choice", "tdc")
 
 
@@ -156,16 +157,18 @@ class Plant:
 
     Each cycle repeats the body of blare.model_loop.cold_start, so that the
     RTL sees the DCO, divider and TDC that the model's own cold start sees.
-    scale multiplies the DCO frequency, for frequency steps.
+    scale multiplies the DCO frequency, for frequency steps. Above
+    divider_top the divider counts at divider_top, as the model's does.
     """
 
-    def __init__(self, fit, ratio):
+    def __init__(self, fit, ratio, divider_top=DIVIDER_TOP):
         self.fit = fit
         self.ratio = int(ratio)
         self.dco = fit.dco(self.ratio)
         self.tdc = fit.tdc.coefficients()
         self.table = phase_table(self.ratio - 14)
         self.scale = 1.0
+        self.divider_top = divider_top
         self.theta = 0.0
         self.origin = None
         self.released = False
@@ -174,22 +177,23 @@ class Plant:
         """TDC word, PH code and wrap count that the next CKR edge registers, the cycle's frequency and error."""
         temperature = self.fit.temperature
         frequency = self.scale * self.dco.frequency(coarse, medium, fine, temperature) if enable else 0.0
+        counted = min(frequency, self.divider_top)
 
         # divider release, retimed to REF
         if release and not self.released and enable:
-            self.origin = math.ceil(self.theta + frequency * 0.5 * T_REFERENCE)
+            self.origin = math.ceil(self.theta + counted * 0.5 * T_REFERENCE)
             self.released = True
         elif not release:
             self.released, self.origin = False, None
 
         word, phase, wrap, error = IDLE_WORD, 0, 0, None
-        if self.origin is not None and frequency > 0:
-            at_reference = self.theta + frequency * 0.5 * T_REFERENCE - self.origin
+        if self.origin is not None and counted > 0:
+            at_reference = self.theta + counted * 0.5 * T_REFERENCE - self.origin
             nearest = self.ratio * round(at_reference / self.ratio)
             if nearest > 0:
-                error = (nearest - at_reference) / frequency
+                error = (nearest - at_reference) / counted
                 word = tuple(int(value) for value in tdc_convert(error, self.tdc, temperature))
             phase, wrap = (int(value) for value in divider_capture(max(math.ceil(at_reference), 0), self.ratio,
                                                                    self.table))
-        self.theta += frequency * T_REFERENCE
+        self.theta += counted * T_REFERENCE
         return word, phase, wrap, frequency, error

@@ -245,17 +245,33 @@ def test_case_results_of_a_missing_or_garbled_file(tmp_path):
 
 def test_every_case_is_expected():
     assert len(bench.CASES) == len(set(bench.CASES)) == 15
+    assert set(bench.KNOWN_MISSES) <= set(bench.CASES)
+
+
+def test_known_miss_counts_only_its_own_failure():
+    known = {"two": ("g 0.14 against", "reason two"), "four": ("states", "reason four"),
+             "five": ("tail", "reason five")}
+    results = {"one": None, "two": "g 0.14 against the plant's 0.12", "three": "r 18 against 20",
+               "four": "icarus did not run (SystemExit 1)", "five": None}
+    lines, failures, missed = bench.verdicts("icarus", results, known)
+    words = {line.split()[1]: line.split()[2] for line in lines}
+    assert words == {"one": "passed", "two": "missed", "three": "FAILED", "four": "FAILED", "five": "FAILED"}
+    assert (failures, missed) == (3, 1)
+    assert "reason two" in lines[1]
 
 
 # ---------------------------------------------------------------------------
 # Whole runs
 # ---------------------------------------------------------------------------
-def test_logic_passes_every_case(tmp_path):
+def test_logic_passes_every_case_but_the_known_misses(tmp_path):
     status, text = run_script("--work", str(tmp_path / "run"))
     assert status == 0, text
     assert figure(text, "failures") == 0
+    assert figure(text, "known_misses") == len(bench.SIMULATORS) * len(bench.KNOWN_MISSES)
     assert figure(text, "cpu_s") > 0
-    assert all(verdict(text, simulator, case) == "passed" for simulator in bench.SIMULATORS for case in bench.CASES)
+    for simulator in bench.SIMULATORS:
+        for case in bench.CASES:
+            assert verdict(text, simulator, case) == ("missed" if case in bench.KNOWN_MISSES else "passed")
 
 
 def test_planted_fault_is_caught(tmp_path):

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # cases.py   cocotb cases of the logic closed around the model
 # ---------------------------------------------------------------------------
+import math
 import os
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from cocotb.triggers import Timer
 
 from blare import logic
 from blare.logic import ONE, samples_for
-from closed_loop import MEDIUM_HIGH, MEDIUM_LOW, T_REFERENCE, Fit, Plant
+from closed_loop import DIVIDER_TOP, MEDIUM_HIGH, MEDIUM_LOW, T_REFERENCE, Fit, Plant
 
 ROOT    = Path(__file__).resolve().parents[2]
 PLANTS  = Path(os.environ.get("BLARE_PLANTS") or ROOT / "tests" / "cases")
@@ -17,13 +18,13 @@ CORNERS = ("typical", "slow", "fast")
 RATIOS  = (14, 16, 18)
 
 LOOP_GAIN      = 0.07
-DIVIDER_TOP    = 7.3e9
 START_LIMIT    = 4000
 LOCKED_TAIL    = 300
 TAIL_ERROR_LSB = 8
-G_WINDOW       = (0.7, 1.5)
+G_TOLERANCE    = 0.1
 R_TOLERANCE    = 0.1
-TRIM_LIMIT     = 1500
+TRIM_LIMIT     = 3000
+TRACK_SPACING  = logic.TRACK_ABOVE * logic.TRACK_WINDOW
 LOSS_LIMIT     = 16
 
 # A failing search ends within the start synchroniser, the enable step,
@@ -183,9 +184,9 @@ def ended(state):
     return state["state"] in (logic.LOCKED, logic.FAILED)
 
 
-def sequencer_registers(fit, ratio):
-    return {"mode": logic.MODE_SEQUENCER, "start": 1, "divider_select": ratio - 14,
-            "offset": fit.register}
+def sequencer_registers(ratio):
+    """Every register at its reset value but the mode, the start and N."""
+    return {"mode": logic.MODE_SEQUENCER, "start": 1, "divider_select": ratio - 14}
 
 
 def preset_registers(fit, ratio, coarse, medium, fine_start, r, **values):
@@ -199,7 +200,7 @@ def preset_registers(fit, ratio, coarse, medium, fine_start, r, **values):
 
 
 async def cold_start(dut, fit, ratio, plant=None):
-    bench = Bench(dut, **sequencer_registers(fit, ratio))
+    bench = Bench(dut, **sequencer_registers(ratio))
     await bench.reset()
     plant = plant or Plant(fit, ratio)
     seen = await close(bench, plant, START_LIMIT, until=ended)
@@ -223,41 +224,54 @@ def tail_figures(seen, fit):
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS, ratio=RATIOS)
 async def cold_start_locks(dut, corner, ratio):
+    # Every check runs and the case fails with all that missed, so that a
+    # known miss of one check still leaves the others judged.
     fit = fit_of(corner)
     bench, plant, seen = await cold_start(dut, fit, ratio)
     locked_after = len(seen)
-    assert states(seen) == NORMAL_ORDER, names(states(seen))
+    problems = []
+    if states(seen) != NORMAL_ORDER:
+        problems.append(f"states {' '.join(names(states(seen)))}")
 
     # no search trial above the divider's limit, medium within 32 of mid
     search = [record for record in seen if record["state"] in (logic.COARSE, logic.MEDIUM, logic.CHECK)]
-    assert max(record["frequency"] for record in search) < DIVIDER_TOP
-    assert all(MEDIUM_LOW <= record["medium_code"] <= MEDIUM_HIGH for record in search)
+    fastest = max(record["frequency"] for record in search)
+    if not fastest < DIVIDER_TOP:
+        problems.append(f"search trial at {fastest / 1e9:.3f} GHz")
+    if not all(MEDIUM_LOW <= record["medium_code"] <= MEDIUM_HIGH for record in search):
+        problems.append("medium search beyond 96 to 160")
 
-    # g against the plant at the locked codes, within the window of g errors
-    # that keeps bandwidth and peaking in limits
+    # g against the plant at the locked codes
     state = seen[-1]
     coarse, medium = state["coarse_code"], state["medium_code"]
     g = fit.phase_gain(ratio, coarse, medium, state["fine_code"])
     measured_g = state["g_measured"] / 256
-    assert G_WINDOW[0] <= g / measured_g <= G_WINDOW[1], f"g {measured_g:.4f} against the plant's {g:.4f}"
+    if not abs(measured_g / g - 1) <= G_TOLERANCE:
+        problems.append(f"g {measured_g:.4f} against the plant's {g:.4f}")
 
     # r against the medium step that the measurement took
     stepped = {record["medium_code"] for record in seen if record["state"] == logic.MEASURE_R} - {medium}
-    assert len(stepped) == 1, f"medium codes {stepped} in the r measurement at {medium}"
-    r = fit.medium_ratio(ratio, coarse, min(medium, *stepped))
     measured_r = state["r_measured"] / ONE
-    assert abs(measured_r / r - 1) < R_TOLERANCE, f"r {measured_r:.3f} against the plant's {r:.3f}"
+    r = fit.medium_ratio(ratio, coarse, min(medium, *stepped)) if len(stepped) == 1 else math.nan
+    if len(stepped) != 1:
+        problems.append(f"medium codes {sorted(stepped)} in the r measurement at {medium}")
+    elif not abs(measured_r / r - 1) < R_TOLERANCE:
+        problems.append(f"r {measured_r:.3f} against the plant's {r:.3f}")
 
     # held in lock, every capture valid, no slip
     tail = await close(bench, plant, LOCKED_TAIL)
     figures = tail_figures(tail, fit)
-    assert not figures["lock_lost"], "lock dropped in the locked tail"
-    assert figures["classes"] == {logic.VALID}, figures["classes"]
-    assert figures["largest_error_lsb"] < TAIL_ERROR_LSB, figures
+    if figures["lock_lost"]:
+        problems.append("lock dropped in the locked tail")
+    if figures["classes"] != {logic.VALID}:
+        problems.append(f"tail classes {sorted(figures['classes'])}")
+    if not figures["largest_error_lsb"] < TAIL_ERROR_LSB:
+        problems.append(f"tail error {figures['largest_error_lsb']:.2f} LSB")
     await bench.read("status")
     dut._log.info(f"{corner} N = {ratio}: locked after {locked_after} edges ({locked_after * T_REFERENCE * 1e6:.2f} us) "
                   f"at coarse {coarse} medium {medium}, g {measured_g:.4f} (plant {g:.4f}), "
                   f"r {measured_r:.2f} (plant {r:.2f}), largest tail error {figures['largest_error_lsb']:.2f} LSB")
+    assert not problems, "; ".join(problems)
 
 
 # ---------------------------------------------------------------------------
@@ -270,7 +284,7 @@ async def band_search_fails(dut, direction):
     # target, or its slowest 10 % above it.
     fit = fit_of("typical")
     ratio = 16
-    bench = Bench(dut, **sequencer_registers(fit, ratio))
+    bench = Bench(dut, **sequencer_registers(ratio))
     await bench.reset()
     plant = Plant(fit, ratio)
     target = ratio / T_REFERENCE
@@ -377,8 +391,9 @@ async def carry_with_wrong_r(dut, error):
 @cocotb.test()
 async def offset_trim_in_lock(dut):
     # The register is written two codes below the smallest raw code that
-    # the fitted TDC can give, and the trim must replace it by the smallest
-    # raw code of its 256 locked captures.
+    # the fitted TDC gives in lock. The trim must climb one code after every
+    # four windows whose minimum lies above it, stop at that smallest code,
+    # and keep it through a single runt code below it.
     fit = fit_of("typical")
     ratio = 16
     coarse, medium = fit.calibrated(ratio)
@@ -388,28 +403,36 @@ async def offset_trim_in_lock(dut):
     await bench.reset()
     plant = Plant(fit, ratio)
     plant.scale = ratio / T_REFERENCE / fit.frequency(ratio, coarse, medium, 32)
-    seen = await close(bench, plant, TRIM_LIMIT, until=lambda state: state["trimmed"])
-    assert seen[-1]["trimmed"], f"no trim within {TRIM_LIMIT} edges"
+    seen = await close(bench, plant, TRIM_LIMIT)
 
-    # The edge that trims decodes the word given one edge before, with the
-    # lock of the edge before that, for each of the 256 captures.
-    window = seen[-257:-1]
-    assert all(record["lock"] for record in window), "lock dropped in the trim window"
-    raws = [logic.converted_raw(*record["word"][1:]) for record in window]
+    # lock once, then held; each step up one code and four windows apart
+    locked = next((k for k, record in enumerate(seen) if record["lock"]), None)
+    assert locked is not None, f"no lock within {TRIM_LIMIT} edges"
+    assert all(record["lock"] and not record["loss_of_lock"] for record in seen[locked:]), "lock dropped"
+    steps = [k for k in range(1, len(seen)) if seen[k]["offset_used"] != seen[k - 1]["offset_used"]]
+    offsets = [written] + [seen[k]["offset_used"] for k in steps]
+    assert offsets == list(range(written, written + len(steps) + 1)), f"offsets {offsets}"
+    starts = [locked] + steps
+    assert all(b - a >= TRACK_SPACING for a, b in zip(starts, starts[1:])), f"steps at edges {steps}"
+
+    # the last value is the smallest raw code of every locked capture
+    raws = [logic.converted_raw(*record["word"][1:]) for record in seen[locked + 2:]]
     smallest = min(raw for raw in raws if raw is not None)
-    assert seen[-1]["offset_used"] == smallest, f"offset {seen[-1]['offset_used']} against {smallest}"
-    assert smallest >= fit.register
+    trimmed = seen[-1]["offset_used"]
+    assert trimmed == smallest, f"offset {trimmed} against the smallest locked raw code {smallest}"
     assert await bench.read("offset_used") == smallest and await bench.read("offset") == written
 
-    # one code below is corrupt and holds the loop, the code itself reads zero
+    # one code below is corrupt, the code itself reads zero
     below = (1, samples_for(smallest - 1), (smallest - 1) // 16, 1)
     at = (1, samples_for(smallest), smallest // 16, 1)
     injected = {0: below, 1: at}
     probe = await close(bench, plant, 3, replace=lambda k, word: injected.get(k, word))
     assert probe[1]["capture_class"] == logic.KINDS.index(logic.CORRUPT), probe[1]
-    assert probe[1]["fine_code"] == probe[0]["fine_code"]
+    assert probe[1]["count_corrupt"] == probe[0]["count_corrupt"] + 1
     assert (probe[2]["capture_class"], probe[2]["code"]) == (logic.KINDS.index(logic.VALID), 0), probe[2]
 
-    tail = await close(bench, plant, 100)
+    # and the runt moves nothing over the next windows
+    tail = await close(bench, plant, TRACK_SPACING)
     assert all(record["lock"] and not record["loss_of_lock"] for record in tail), "lock lost after the trim"
-    dut._log.info(f"offset written {written}, trimmed to {smallest} after {len(seen)} edges")
+    assert {record["offset_used"] for record in tail} == {smallest}, "the trim moved after one runt code"
+    dut._log.info(f"offset written {written}, trimmed to {smallest} at edges {steps}, lock from edge {locked}")

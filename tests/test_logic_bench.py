@@ -244,7 +244,7 @@ def test_case_results_of_a_missing_or_garbled_file(tmp_path):
 
 
 def test_every_case_is_expected():
-    assert len(bench.CASES) == len(set(bench.CASES)) == 15
+    assert len(bench.CASES) == len(set(bench.CASES)) == 16
     assert set(bench.KNOWN_MISSES) <= set(bench.CASES)
 
 

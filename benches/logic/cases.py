@@ -278,20 +278,24 @@ async def cold_start_locks(dut, corner, ratio):
 # Band search that cannot succeed
 # ---------------------------------------------------------------------------
 @cocotb.test()
-@cocotb.parametrize(direction=["slow", "fast"])
+@cocotb.parametrize(direction=["slow", "fast", "beyond_top"])
 async def band_search_fails(dut, direction):
     # The DCO is scaled so that its fastest search codes run 10 % below the
-    # target, or its slowest 10 % above it.
+    # target, or its slowest 10 % above the target or above the divider's
+    # top frequency, where every trial is miscounted.
     fit = fit_of("typical")
     ratio = 16
     bench = Bench(dut, **sequencer_registers(ratio))
     await bench.reset()
     plant = Plant(fit, ratio)
     target = ratio / T_REFERENCE
+    slowest = fit.frequency(ratio, 0, MEDIUM_LOW, 32)
     if direction == "slow":
         plant.scale, failure = 0.9 * target / fit.frequency(ratio, 31, MEDIUM_HIGH, 32), logic.TOO_SLOW
+    elif direction == "fast":
+        plant.scale, failure = 1.1 * target / slowest, logic.TOO_FAST
     else:
-        plant.scale, failure = 1.1 * target / fit.frequency(ratio, 0, MEDIUM_LOW, 32), logic.TOO_FAST
+        plant.scale, failure = 1.1 * DIVIDER_TOP / slowest, logic.TOO_FAST
     seen = await close(bench, plant, SEARCH_LIMIT, until=lambda state: state["state"] == logic.FAILED)
     state = seen[-1]
     assert (state["state"], state["failure"]) == (logic.FAILED, failure), \
@@ -306,7 +310,12 @@ async def band_search_fails(dut, direction):
     await bench.write(start=0)
     state = (await close(bench, plant, 3))[-1]
     assert (state["state"], state["failure"], state["enable"]) == (logic.IDLE, 0, 0)
-    dut._log.info(f"DCO at {plant.scale:.3f} times: failure {logic.FAILURES[failure]} after {len(seen)} edges")
+    trials = [record["frequency"] for record in seen if record["state"] in (logic.COARSE, logic.MEDIUM, logic.CHECK)]
+    fastest = max(trials)
+    if direction == "beyond_top":
+        assert min(trials) > DIVIDER_TOP, f"a trial at {min(trials) / 1e9:.2f} GHz is counted right"
+    dut._log.info(f"DCO at {plant.scale:.3f} times: failure {logic.FAILURES[failure]} after {len(seen)} edges, "
+                  f"fastest trial {fastest / 1e9:.2f} GHz against the divider's top of {DIVIDER_TOP / 1e9:.1f} GHz")
 
 
 # ---------------------------------------------------------------------------

@@ -21,22 +21,28 @@ BUILD_JOBS = 2
 CORNERS = ("typical", "slow", "fast")
 RATIOS = (14, 16, 18)
 CASES = ([f"cold_start_locks/corner={corner}/ratio={ratio}" for corner in CORNERS for ratio in RATIOS]
-         + ["band_search_fails/direction=slow", "band_search_fails/direction=fast", "loss_of_lock_and_recovery",
+         + ["band_search_fails/direction=slow", "band_search_fails/direction=fast",
+            "band_search_fails/direction=beyond_top", "loss_of_lock_and_recovery",
             "carry_with_wrong_r/error=-0.1", "carry_with_wrong_r/error=0.1", "offset_trim_in_lock"])
 
 # Cases that fail on a design miss of the logic, each with the start of the
 # failure message that it must give and the reason. Any other outcome of
 # such a case, a pass included, counts as a failure.
 KNOWN_MISSES = {
+    "cold_start_locks/corner=typical/ratio=18": (
+        "states idle enable coarse medium check restart close measure_g close measure_r close measure_g close "
+        "measure_r gains acquire locked",
+        "the close step trims 7 above the plant's lowest raw code of 6, which occurs within 0.12 LSB of zero, and a "
+        "raw 6 classed corrupt repeats the measurements"),
+    "cold_start_locks/corner=slow/ratio=18": (
+        "ended in failed, failure measurement",
+        "the close step trims 10 above the plant's lowest raw code of 9, which occurs within 0.07 LSB of zero, and "
+        "a raw 9 classed corrupt stops the r measurement three times"),
     "cold_start_locks/corner=fast/ratio=14": (
-        "g 0.1406 against the plant's 0.1269",
-        "g reads 10.8 % high: each 8-cycle segment of 4 fine codes moves the code by about 4 LSB at fast, "
-        "so one code in the sum of four segments is 6 % of g"),
-    "cold_start_locks/corner=fast/ratio=16": (
         "states idle enable coarse medium check restart close measure_g close measure_g close measure_r gains "
         "acquire locked",
-        "the first g measurement is repeated: its lead-in moves the phase 7.2 LSB out, the first segment 7.5 LSB "
-        "back, so the second segment crosses zero"),
+        "the g measurement's lead-in, sized for g = 0.26, moves the phase only 6 LSB at g = 0.13 against the "
+        "close step's drift, so its fourth segment crosses code 0 and the measurements are repeated"),
 }
 
 

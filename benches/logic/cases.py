@@ -315,7 +315,8 @@ async def band_search_fails(dut, direction):
     if direction == "beyond_top":
         assert min(trials) > DIVIDER_TOP, f"a trial at {min(trials) / 1e9:.2f} GHz is counted right"
     dut._log.info(f"DCO at {plant.scale:.3f} times: failure {logic.FAILURES[failure]} after {len(seen)} edges, "
-                  f"fastest trial {fastest / 1e9:.2f} GHz against the divider's top of {DIVIDER_TOP / 1e9:.1f} GHz")
+                  f"trials from {min(trials) / 1e9:.2f} to {fastest / 1e9:.2f} GHz against the divider's top of "
+                  f"{DIVIDER_TOP / 1e9:.1f} GHz")
 
 
 # ---------------------------------------------------------------------------

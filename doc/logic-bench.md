@@ -43,7 +43,7 @@ Each case below runs under both simulators. The table gives what each must show.
 
 ## 4 Results
 
-The bench was run on commit 3794e31 with `signoff sim signoff/blare.toml logic --corner typical`, around the plants of section 2 and the logic whose close step trims the offset from the reset values. Both simulators gave the same figures. No case failed, three cases were known misses under each simulator, and the run took 64 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
+The bench was run on commit bf22b6e with `signoff sim signoff/blare.toml logic --corner typical`, around the plants of section 2 and the logic whose close step trims the offset from the reset values. Both simulators gave the same figures. No case failed, three cases were known misses under each simulator, and the run took 65 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
 
 | Corner  | N  | Edges to lock | Lock    | Coarse, medium | g read, plant | r read, plant | Tail error | Outcome |
 |---------|----|---------------|---------|----------------|---------------|---------------|------------|---------|
@@ -63,9 +63,9 @@ The other cases at typical gave the figures below.
 
 | Case                           | Figure                                                                       |
 |--------------------------------|------------------------------------------------------------------------------|
-| band_search_fails, slow        | DCO at 0.403 times its fit, too_slow after 655 edges, trials up to 4.49 GHz |
-| band_search_fails, fast        | DCO at 2.709 times its fit, too_fast after 499 edges, trials up to 6.21 GHz |
-| band_search_fails, beyond_top  | DCO at 3.955 times its fit, too_fast after 499 edges, trials from 8.0 to 9.07 GHz counted at 7.3 GHz |
+| band_search_fails, slow        | DCO at 0.403 times its fit, too_slow after 655 edges, trials from 0.90 to 4.49 GHz |
+| band_search_fails, fast        | DCO at 2.709 times its fit, too_fast after 499 edges, trials from 5.50 to 6.21 GHz |
+| band_search_fails, beyond_top  | DCO at 3.955 times its fit, too_fast after 499 edges, trials from 8.03 to 9.07 GHz counted at 7.3 GHz |
 | loss_of_lock_and_recovery      | step of 1.43 %, loss after 3 edges, lock 1329 edges after the new start at medium 124 against 129 |
 | carry_with_wrong_r, 10 % low   | r preset 18.89 against the plant's 20.99, 19.88 after the carry, largest code 14 LSB |
 | carry_with_wrong_r, 10 % high  | r preset 23.09 against 20.99, 22.09 after the carry, largest code 14 LSB      |

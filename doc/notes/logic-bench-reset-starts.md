@@ -1,6 +1,6 @@
 # Logic bench cold starts from reset values
 
-The logic bench first ran its cold starts with the offset register preset to the plant's trimmed value, and around plants written before the medium bank's trim. Both were changed together: `make plants` wrote new plants from this build's characterisation, and every cold start now begins from the registers' reset values (offset 6). The figures below are from `signoff sim signoff/blare.toml logic --corner typical` on commit 3794e31, model plants fitted to the schematic blocks.
+The logic bench first ran its cold starts with the offset register preset to the plant's trimmed value, and around plants written before the medium bank's trim. Both were changed together: `make plants` wrote new plants from this build's characterisation, and every cold start now begins from the registers' reset values (offset 6). The figures below are from `signoff sim signoff/blare.toml logic --corner typical` on commit bf22b6e, model plants fitted to the schematic blocks.
 
 ## Offset trim case
 

@@ -43,7 +43,7 @@ Each case below runs under both simulators. The table gives what each must show.
 
 ## 4 Results
 
-The bench was run on commit bf22b6e with `signoff sim signoff/blare.toml logic --corner typical`, around the plants of section 2 and the logic whose close step trims the offset from the reset values. Both simulators gave the same figures. No case failed, three cases were known misses under each simulator, and the run took 65 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
+The bench was run on commit 92fa7f4 with `signoff sim signoff/blare.toml logic --corner typical`, around the plants of section 2 and the logic whose close step trims the offset from the reset values. Both simulators gave the same figures. No case failed, three cases were known misses under each simulator, and the run took 60 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
 
 | Corner  | N  | Edges to lock | Lock    | Coarse, medium | g read, plant | r read, plant | Tail error | Outcome |
 |---------|----|---------------|---------|----------------|---------------|---------------|------------|---------|
@@ -57,7 +57,7 @@ The bench was run on commit bf22b6e with `signoff sim signoff/blare.toml logic -
 | fast    | 16 | 1370          | 4.38 µs | 6, 138         | 0.141, 0.147  | 21.78, 21.82  | 0.59 LSB   | passed |
 | fast    | 18 | 1286          | 4.12 µs | 10, 135        | 0.172, 0.161  | 24.00, 24.29  | 1.89 LSB   | passed |
 
-Every g read lay within −4.6 to +7.0 % of the plant's. The known misses come from the logic, and the note on the logic bench's cold starts from reset values gives their causes. At typical N = 18 and slow N = 18 the close step trims the offset one code above the plant's lowest raw code, because that code occurs only within 0.12 or 0.07 LSB of zero and the phase passes it by while the running minimum holds. The lowest code is then classed corrupt, and each time it comes during a gain or step measurement the measurements start again; at slow N = 18 the third attempt fails. At fast N = 14 the lead-in of the g measurement moves the phase only 6 LSB at g = 0.13 against the drift left by the close step, so a segment crosses code 0 and the measurements are repeated once. Every start that locked did so within 1,486 edges (4.76 µs).
+Every g read lay within −4.6 to +7.0 % of the plant's. The known misses come from the logic, and the note on the logic bench's cold starts from reset values gives their causes. At typical N = 18 and at slow the close step trims the offset one code above the plant's lowest raw code, because that code occurs only within 0.12 or 0.07 LSB of zero and the phase passes it by while the running minimum holds. The lowest code is then classed corrupt, and each time it comes during a gain or step measurement the measurements start again. At slow N = 14 and 16 it did not come and the loop locked, at typical N = 18 the measurements ran twice, and at slow N = 18 the third attempt failed. At fast N = 14 the lead-in of the g measurement moves the phase only 6 LSB at g = 0.13 against the drift left by the close step, so a segment crosses code 0 and the measurements are repeated once. Every start that locked did so within 1,486 edges (4.76 µs).
 
 The other cases at typical gave the figures below.
 

@@ -1,6 +1,6 @@
 # Logic bench cold starts from reset values
 
-The logic bench first ran its cold starts with the offset register preset to the plant's trimmed value, and around plants written before the medium bank's trim. Both were changed together: `make plants` wrote new plants from this build's characterisation, and every cold start now begins from the registers' reset values (offset 6). The figures below are from `signoff sim signoff/blare.toml logic --corner typical` on commit bf22b6e, model plants fitted to the schematic blocks.
+The logic bench first ran its cold starts with the offset register preset to the plant's trimmed value, and around plants written before the medium bank's trim. Both were changed together: `make plants` wrote new plants from this build's characterisation, and every cold start now begins from the registers' reset values (offset 6). The figures below are from `signoff sim signoff/blare.toml logic --corner typical` on commit 92fa7f4, model plants fitted to the schematic blocks.
 
 ## Offset trim case
 
@@ -8,7 +8,7 @@ The case offset_trim_in_lock expected the earlier trim, which took the smallest 
 
 ## Trim one code above the lowest raw code
 
-At typical N = 18 and slow N = 18 the close step trims 7 and 10, where the plant's lowest raw codes are 6 and 9. The model's TDC gives those codes only within 0.12 and 0.07 LSB of the arbiter's zero on the late side, and the running minimum holds over 64 captures of both signs before the phase has landed there. The lowest code is then classed corrupt. At typical N = 18 one such capture in the r measurement restarted both measurements, and the loop locked after 1,466 edges. At slow N = 18 it came in three r measurements running, and the sequencer stopped with code 4 (measurement) after 1,545 edges. The tracking trim cannot step down, because lower codes come from the late side only and its rule needs both signs.
+At typical N = 18 and slow N = 18 the close step trims 7 and 10, where the plant's lowest raw codes are 6 and 9. The model's TDC gives those codes only within 0.12 and 0.07 LSB of the arbiter's zero on the late side, and the running minimum holds over 64 captures of both signs before the phase has landed there. The lowest code is then classed corrupt. At typical N = 18 one such capture in the r measurement restarted both measurements, and the loop locked after 1,466 edges. At slow N = 18 it came in three r measurements running, and the sequencer stopped with code 4 (measurement) after 1,545 edges. Slow N = 14 and 16 also trimmed 10 and locked, because the lowest code did not come during their measurements. In lock the noiseless phase parks where the lowest code does not come either, so the tracking trim did not step down: over 3,000 locked cycles of the Python copy at typical N = 18 and slow N = 14 and 16 the offset stayed at 7 and 10.
 
 This is a design miss of the logic on these plants, and both cases stand as known misses of the bench. The logic's own note on a trim one code above a rare lowest raw code describes the same failure on its test plant. The fix planned in Blare architecture, section 11, is an offset path shared by both signs, with code 0 held near one LSB, which makes the lowest code neither rare nor one-sided. The plants also carry the model's sharp V near zero, which Review of the self-calibrating loop, finding M2, asks to replace with the circuit's rounded tip, so the plants must be made again once that lands.
 

@@ -27,7 +27,7 @@ The plant of each corner is a file tests/cases/logic_plant_CORNER.json, written 
 | logic_plant_slow.json    | `--corner slow --at vdd=0.665`    | 125 °C   |
 | logic_plant_fast.json    | `--corner fast --at vdd=0.735`    | −40 °C   |
 
-The plants must be made again whenever the DCO, the TDC or the model's characterisation changes. The committed files were made on commit bee5eda in 414, 609 and 453 CPU-seconds at typical, slow and fast. Their TDC is the model's sharp V near zero, with late and early offset pulses of 6.88 and 7.70 LSB at typical, 9.93 and 11.17 LSB at slow and 3.63 and 4.47 LSB at fast, so the lowest raw code of each corner occurs only within 0.12, 0.07 and 0.37 LSB of the arbiter's zero on the late side. The fit margin of that TDC was negative at fast (−0.59 LSB at −40 °C), and the model's treatment of the rounded tip is open (Review of the self-calibrating loop, finding M2).
+The plants must be made again whenever the DCO, the TDC or the model's characterisation changes. The committed files were made on commit bee5eda in 414, 609 and 453 CPU-seconds at typical, slow and fast. Their TDC is the model's sharp V near zero, with late and early offset pulses of 6.88 and 7.70 LSB at typical, 9.93 and 11.17 LSB at slow and 3.63 and 4.47 LSB at fast, so the lowest raw code of each corner occurs only within 0.12, 0.07 and 0.37 LSB of the arbiter's zero on the late side. The fit margin of that TDC was negative at −40 °C at every corner (−0.19, −0.29 and −0.59 LSB at typical, slow and fast) and at 125 °C at fast (−0.77 LSB), and the model's treatment of the rounded tip is open (Review of the self-calibrating loop, finding M2).
 
 ## 3 Cases
 

@@ -84,6 +84,14 @@ def test_round_plant_known_answers():
     assert fit.medium_ratio(16, 0, 128) == pytest.approx(20.0, rel=2e-3)
 
 
+def test_plant_with_the_rounded_tip_loads():
+    tdc = np.zeros((3, 8))
+    tdc[0] = [2.5e-12, 6.5, 6.5, 0.0, 0.3, 0.2, 0.1, 0.0]
+    fit = Fit.from_dict(round_fit(tdc=tdc.tolist()))
+    assert fit.tdc.roundings(25.0) == pytest.approx((0.3, 0.2))
+    assert fit.step == pytest.approx(2.5e-12) and fit.offsets == pytest.approx((6.5, 6.5))
+
+
 def test_plant_at_the_target_converts_zero_error():
     fit = Fit.from_dict(round_fit())
     plant = Plant(fit, 16)

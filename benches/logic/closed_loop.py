@@ -15,7 +15,7 @@ from blare.model_plant import CoarseBank, TdcCurve, at_temperature, divider_capt
 MEDIUM_LOW  = 96
 MEDIUM_HIGH = 160
 BAND_SHAPE  = (3, 10)
-TDC_SHAPE   = (3, 4)
+TDC_SHAPES  = ((3, 4), (3, 8))  # sharp V, or with the rounded tip and the band beside zero
 COARSE_BITS = 5
 DIVIDER_TOP = 7.3e9  # fastest clock that the divider bench divides, at slow
 FIELDS      = ("generated", "corner", "vdd", "temperature", "bank", "bands", "choice", "tdc")
@@ -89,9 +89,11 @@ class Fit:
         if sorted(choice) != [14, 16, 18] or any(coarse not in bands for coarse in choice.values()):
             raise FitError(f"the coarse choice {choice} does not name a fitted band for N = 14, 16 and 18")
 
-        coefficients = _array(data["tdc"], TDC_SHAPE, "the TDC curve")
-        tdc = TdcCurve(step=coefficients[:, 0], late=coefficients[:, 1], early=coefficients[:, 2],
-                       zero=coefficients[:, 3])
+        try:
+            coefficients = _array(data["tdc"], TDC_SHAPES[1], "the TDC curve")
+        except FitError:
+            coefficients = _array(data["tdc"], TDC_SHAPES[0], "the TDC curve")
+        tdc = TdcCurve(*coefficients.T)
         fit = cls(corner=corner, vdd=vdd, temperature=temperature, bank=bank, bands=bands, choice=choice, tdc=tdc)
 
         for ratio in choice:

@@ -46,27 +46,17 @@ def model_bench():
 
 
 def characterise():
-    """The model bench's characterisation at the supply ends, alone, written as its fit file.
-
-    The model bench's own pool is cut to one worker, so that one ngspice
-    run goes at a time.
-    """
+    """The model bench's characterisation at the supply ends, alone, written as its fit file."""
     model = model_bench()
-    model.WORKERS = 1
     env = model.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    bank, bands, choice, fits = model.characterise(env, model.RAMP_LOW, model.TEMPERATURES,
-                                                   model.TDC_TEMPERATURES, model.RATIOS)
-    tdc = model.tdc_curve(model.TDC_TEMPERATURES, fits)
-    for t, (step, late, early, zero, margin) in zip(model.TDC_TEMPERATURES, fits):
-        print(f"tdc_step_ps_{model.label(t)} = {step * 1e12:.4f}")
-        print(f"tdc_offset_late_lsb_{model.label(t)} = {late:.3f}")
-        print(f"tdc_offset_early_lsb_{model.label(t)} = {early:.3f}")
-        print(f"tdc_zero_ps_{model.label(t)} = {zero * 1e12:.3f}")
-        print(f"tdc_fit_margin_lsb_{model.label(t)} = {margin:.3f}")
+    found = model.characterise(env, (model.RAMP_LOW, model.RAMP_HIGH), model.TEMPERATURES, model.TDC_TEMPERATURES,
+                               model.RATIOS)
+    tdc = model.tdc_curve(model.TDC_TEMPERATURES, found.fits)
+    model.print_tdc(model.TDC_TEMPERATURES, found.fits, tdc)
     for ratio in model.RATIOS:
-        print(f"coarse_n{ratio} = {choice[ratio]}")
-    model.write_fit(env["dir"] / FIT_FILE, bank, bands, choice, tdc)
+        print(f"coarse_n{ratio} = {found.choice[ratio]}")
+    model.write_fit(env["dir"] / FIT_FILE, found.bank, found.bands, found.choice, tdc)
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -27,7 +27,7 @@ The plant of each corner is a file tests/cases/logic_plant_CORNER.json, written 
 | logic_plant_slow.json    | `--corner slow --at vdd=0.665`    | 125 °C   |
 | logic_plant_fast.json    | `--corner fast --at vdd=0.735`    | −40 °C   |
 
-The plants must be made again whenever the DCO, the TDC or the model's characterisation changes. The committed files were made on commit bee5eda in 414, 609 and 453 CPU-seconds at typical, slow and fast. Their TDC is the model's sharp V near zero, with late and early offset pulses of 6.88 and 7.70 LSB at typical, 9.93 and 11.17 LSB at slow and 3.63 and 4.47 LSB at fast, so the lowest raw code of each corner occurs only within 0.12, 0.07 and 0.37 LSB of the arbiter's zero on the late side. The fit margin of that TDC was negative at −40 °C at every corner (−0.19, −0.29 and −0.59 LSB at typical, slow and fast) and at 125 °C at fast (−0.77 LSB), and the model's treatment of the rounded tip is open (Review of the self-calibrating loop, finding M2).
+The plants must be made again whenever the DCO, the TDC or the model's characterisation changes. A plant's TDC has four columns for a sharp V near zero, or eight with the rounded tip and the band beside zero that the model now fits. The committed files were made on commit bee5eda, before the model fitted the rounded tip, in 414, 609 and 453 CPU-seconds at typical, slow and fast, and they must be made again on this build. Their TDC is the sharp V, with late and early offset pulses of 6.88 and 7.70 LSB at typical, 9.93 and 11.17 LSB at slow and 3.63 and 4.47 LSB at fast, so the lowest raw code of each corner occurs only within 0.12, 0.07 and 0.37 LSB of the arbiter's zero on the late side. The fit margin of that TDC was negative at −40 °C at every corner (−0.19, −0.29 and −0.59 LSB at typical, slow and fast) and at 125 °C at fast (−0.77 LSB), and the model's treatment of the rounded tip is open (Review of the self-calibrating loop, finding M2).
 
 ## 3 Cases
 
@@ -43,7 +43,7 @@ Each case below runs under both simulators. The table gives what each must show.
 
 ## 4 Results
 
-The bench was run on commit 92fa7f4 with `signoff sim signoff/blare.toml logic --corner typical`, around the plants of section 2 and the logic whose close step trims the offset from the reset values. Both simulators gave the same figures. No case failed, three cases were known misses under each simulator, and the run took 60 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
+The bench was run on commit 92fa7f4, and again after the model's rounded-tip fit was merged with the same figures, with `signoff sim signoff/blare.toml logic --corner typical`, around the plants of section 2 and the logic whose close step trims the offset from the reset values. Both simulators gave the same figures. No case failed, three cases were known misses under each simulator, and the run took 60 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
 
 | Corner  | N  | Edges to lock | Lock    | Coarse, medium | g read, plant | r read, plant | Tail error | Outcome |
 |---------|----|---------------|---------|----------------|---------------|---------------|------------|---------|

@@ -380,6 +380,28 @@ def test_pin_cell_lines():
     assert "+ t_rise=7.530p t_fall=6.510p input_load=1f" in lines
 
 
+def test_held_pins_keep_their_levels_until_ready():
+    lines = pins.pin_cell_lines(FIGURES, ["SIGN"], ["EN", "F0", "F1"], VDD, held={"EN": 1, "F0": 0}, ready=1.2e-9)
+    assert "AOUT_EN [d_EN_N d_ready] d_EN pin_held_high" in lines
+    assert "AOUT_F0 [d_F0_N d_waiting] d_F0 pin_held_low" in lines
+    assert "AOUT_F1 d_F1_N d_F1 pin_out" in lines
+    assert ".model pin_held_high d_nand rise_delay=13.200p fall_delay=12.800p input_load=1f" in lines
+    assert ".model pin_held_low d_nor rise_delay=13.200p fall_delay=12.800p input_load=1f" in lines
+    assert "VPINREADY PIN_READY 0 PWL(0 0 1.200000e-09 0 1.210000e-09 0.7)" in lines
+
+
+def test_no_held_pins_leave_the_lines_as_they_were():
+    assert pins.pin_cell_lines(FIGURES, ["SIGN"], ["F0"], VDD, held={}) == pins.pin_cell_lines(FIGURES, ["SIGN"],
+                                                                                                ["F0"], VDD)
+
+
+@pytest.mark.parametrize("held, ready, match", [({"Q0": 1}, 1e-9, "not outputs"), ({"F0": 2}, 1e-9, "0 or 1"),
+                                                ({"F0": 1}, 0.0, "release time")])
+def test_held_pins_garbled(held, ready, match):
+    with pytest.raises(pins.PinLoadError, match=match):
+        pins.pin_cell_lines(FIGURES, ["SIGN"], ["F0"], VDD, held=held, ready=ready)
+
+
 def test_pin_cell_lines_need_every_figure():
     for name in set(FIGURES) - {"flop_clock_cap_ff"}:
         partial = {key: value for key, value in FIGURES.items() if key != name}

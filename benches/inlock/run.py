@@ -19,7 +19,7 @@ LOCK = ROOT / "benches" / "lock"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(LOCK))
 
-from blare import clocking, measure, model_loop  # noqa: E402
+from blare import clocking, measure  # noqa: E402
 
 
 def load_lock_bench():
@@ -36,7 +36,7 @@ BenchError = lock.BenchError
 # Run length and bounds
 # ---------------------------------------------------------------------------
 CYCLES       = 10
-WORKERS      = 2
+WORKERS      = 1
 SHRINK_BOUND = 0.8
 FINAL_CYCLES = 3
 POLL_SECONDS = 0.5
@@ -242,9 +242,10 @@ def main():
         print(f"fine{cycle} = {fine}")
     print(f"slips = {slips}")
 
-    # the model, fitted from this run's characterisation, on the same step
-    model_ps = 1e12 * np.asarray(model_loop.phase_step_errors(dco, tdc, lock.N_DIVIDE, codes, gains, errors[0],
-                                                              len(errors_ps)))
+    # the model, fitted from this run's characterisation, on the same step and DCO frequency
+    frequency, fine = lock.before_close(data, vdd, ref[0], codes["kdco_hz"])
+    model_ps = 1e12 * np.asarray(lock.model_step_errors(dco, tdc, codes, gains, errors[0], len(errors_ps), frequency,
+                                                        fine))
     print(f"model_error_pct = {measure.model_error_pct(model_ps, errors_ps, errors_ps[0]):.2f}")
 
     # count of DCO cycles between FB edges

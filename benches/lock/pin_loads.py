@@ -187,24 +187,53 @@ def pin_models(figures, vdd):
     ]
 
 
-def pin_cell_lines(figures, inputs, outputs, vdd):
+def pin_cell_lines(figures, inputs, outputs, vdd, held=None, ready=0.0):
     """Lines that replace the kit inverters at the logic pins.
 
     The deck's input bridge then reads each input pin itself into d_NAME, and
     the logic keeps its complemented vectors d_NAME_N in both directions.
+    Each output in held stays at its level (0 or 1) until the time ready.
     """
     if not inputs or not outputs:
         raise PinLoadError("no input or no output pins given")
-    return pin_models(figures, vdd) + [
+    held = held or {}
+    strays = sorted(set(held) - set(outputs))
+    if strays:
+        raise PinLoadError(f"held pins that are not outputs: {', '.join(strays)}")
+    if any(level not in (0, 1) for level in held.values()):
+        raise PinLoadError("a held pin's level must be 0 or 1")
+    if held and not ready > 0:
+        raise PinLoadError(f"held pins need a release time after zero, not {ready!r}")
+
+    def driver(name):
+        if name not in held:
+            return f"AOUT_{name} d_{name}_N d_{name} pin_out"
+        return (f"AOUT_{name} [d_{name}_N d_ready] d_{name} pin_held_high" if held[name]
+                else f"AOUT_{name} [d_{name}_N d_waiting] d_{name} pin_held_low")
+
+    lines = pin_models(figures, vdd) + [
         *[f"CPIN_{name} {name} 0 {figures['inv_input_cap_ff']:.4f}f" for name in inputs],
         *[f"AIN_{name} d_{name} d_{name}_N pin_in" for name in inputs],
-        *[f"AOUT_{name} d_{name}_N d_{name} pin_out" for name in outputs],
+        *[driver(name) for name in outputs],
         *[f"RPIN_{name} {name}_D {name} {figures['pin_source_res_ohm']:.0f}" for name in outputs],
         "APIN",
         *wrapped([f"d_{name}" for name in outputs]),
         *wrapped([f"{name}_D" for name in outputs]),
         "+ to_pin",
     ]
+    if held:
+        delays = (f"rise_delay={figures['pin_gate_delay_rise_ps']:.3f}p "
+                  f"fall_delay={figures['pin_gate_delay_fall_ps']:.3f}p input_load=1f")
+        lines += [
+            f".model pin_held_high d_nand {delays}",
+            f".model pin_held_low d_nor {delays}",
+            f"VPINREADY PIN_READY 0 PWL(0 0 {ready:.6e} 0 {ready + 10e-12:.6e} {vdd})",
+            "APINREADY [PIN_READY] [d_ready] pin_ready",
+            f".model pin_ready adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+            "APINWAIT d_ready d_waiting pin_wait",
+            ".model pin_wait d_inverter rise_delay=1p fall_delay=1p",
+        ]
+    return lines
 
 
 def serializer_lines(figures, sides=("P", "N")):

@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +17,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from blare import measure, model_loop, simlog, waveform  # noqa: E402
+from blare import logic, measure, model_loop, simlog, waveform  # noqa: E402
 from blare.dco import bank_levels  # noqa: E402
+from blare.model_plant import TdcCurve  # noqa: E402
 from blare.runtime import cpu_seconds  # noqa: E402
 from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
 
@@ -46,6 +48,11 @@ FINE_TOLERANCE    = 1.5
 SECANT_CODES      = 3
 FIRST_REF_AFTER   = 0.5e-9
 FREQUENCY_WINDOW  = 6e-9
+DRIFT_TOLERANCE   = 0.2
+SETTLE_TIME       = 30e-9
+PIN_READY         = 1.2e-9
+START_ITERATIONS  = 4
+JUMP_TIME         = 100e-12
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
 STARTED  = "blare_cosim: presets "
@@ -119,26 +126,25 @@ def run_ngspice(deck, folder, stop, started=None):
 # Characterisation at the corner
 # ---------------------------------------------------------------------------
 def characterise(folder):
-    """DCO codes and gain, TDC gain and offset, and the kit pin loads, run side by side."""
+    """DCO codes and gain, TDC gain and offset, and the kit pin loads, one simulation at a time.
+
+    Signoff grants a bench run one core, so every characterisation runs
+    alone and the TDC bench takes a single worker.
+    """
     jobs = {
         "dco": [str(ROOT / "benches/dco/run.py"), "--find", f"{N_DIVIDE * F_REF:.6e}", "--out", "result.json"],
-        "tdc": [str(ROOT / "benches/tdc/run.py"), "--gain", "--workers", "2", "--out", "result.json"],
+        "tdc": [str(ROOT / "benches/tdc/run.py"), "--gain", "--workers", "1", "--out", "result.json"],
         "pins": [str(ROOT / "benches/lock/pin_loads.py"), "--out", "result.json"],
     }
-    running = {}
+    results = {}
     for name, argv in jobs.items():
         work = folder / f"characterise_{name}"
         work.mkdir(exist_ok=True)
-        log = open(work / "run.log", "w")
         child = os.environ | {"SIGNOFF_DIR": str(work)}
-        running[name] = (subprocess.Popen([sys.executable, *argv], cwd=work, env=child, stdout=log,
-                                          stderr=subprocess.STDOUT), work, log)
-    results = {}
-    for name, (process, work, log) in running.items():
-        process.wait()
-        log.close()
+        with open(work / "run.log", "w") as log:
+            done = subprocess.run([sys.executable, *argv], cwd=work, env=child, stdout=log, stderr=subprocess.STDOUT)
         output = work / "result.json"
-        if process.returncode != 0 or not output.exists():
+        if done.returncode != 0 or not output.exists():
             raise BenchError(f"characterisation {name} failed; see {work / 'run.log'}")
         results[name] = json.loads(output.read_text())
     return results["dco"], results["tdc"], results["pins"]
@@ -150,6 +156,35 @@ def loop_gains(dco, tdc):
     kp = LOOP_GAIN / gain_per_code
     ki = kp ** 2 * gain_per_code / 6.0
     return gain_per_code, kp, ki
+
+
+def model_step_errors(dco, tdc, codes, gains, step, cycles, frequency, fine):
+    """The model's per-cycle errors after the phase step, its DCO at the frequency the deck ran at before the loop closed.
+
+    frequency is measured at the preset medium code and the fine code that
+    the bank held then (fine, the mean of the observed codes), so the model
+    starts with the deck's own frequency offset from N times the reference.
+    """
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(fine)):
+        raise ValueError(f"the DCO frequency {frequency!r} at fine code {fine!r} cannot start the model")
+    fine_gain = float(dco["kdco_hz"])
+    r = float(dco["r_fine_per_medium"])
+    band = model_loop.linear_band(frequency, fine_gain, fine_gain * r, codes["medium"], fine)
+    curve = TdcCurve.constant(float(tdc["step_ps"]) * 1e-12, int(tdc["offset_code"]) + 0.5)
+    plant = model_loop.Plant(band=band, tdc=curve, ratio=N_DIVIDE)
+    _, kp, ki = gains
+    registers = logic.Registers(medium=int(codes["medium"]), fine_start=int(round(codes["fine"] * model_loop.SCALE)),
+                                kp=int(round(kp * model_loop.SCALE)), ki=max(1, int(round(ki * model_loop.SCALE))),
+                                medium_step=int(round(r * model_loop.SCALE)), offset=int(tdc["offset_code"]))
+
+    # The DCO runs free over the edges before the first capture that the
+    # filter takes, so the start is moved until that capture sees the step.
+    start = step
+    for _ in range(2):
+        errors = model_loop.python_run(plant, model_loop.closed(replace(registers)), cycles + model_loop.START_EDGES,
+                                       [25.0], start_error=start).errors[model_loop.START_EDGES:]
+        start += step - errors[0]
+    return errors
 
 
 # ---------------------------------------------------------------------------
@@ -176,7 +211,7 @@ def logic_arguments(presets):
     return bracketed(words, "+ sim_args=[")
 
 
-def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_STEP):
+def write_deck(path, env, presets, pins, ref_delay, stop, start_state, held, step=MAX_STEP):
     folder = netlist_folder(env["SIGNOFF_NETLIST"])
     vdd = float(env["SIGNOFF_VDD"])
     half = T_REF / 2 - 40e-12
@@ -187,8 +222,9 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_
         *[f'.include "{path}"' for path in assemblies(folder)],
         ".options method=gear klu rshunt=1e10",
         "",
-        "* supplies",
-        *[f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{vdd}})" for name in SUPPLIES],
+        "* supplies, the DCO's at full level from its settled start",
+        *[f"V{name} {name} 0 {{vdd}}" if name == "VDD_DCO" else f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{vdd}})"
+          for name in SUPPLIES],
         "",
         "* reference behind its source impedance",
         f"VREFSRC REF_SRC 0 PULSE(0 {{vdd}} {ref_delay:.6e} 40p 40p {half:.6e} {T_REF:.6e})",
@@ -201,7 +237,7 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_
         "+ PH0 PH1 PH2 PH3 PH4 " + " ".join(WRAP) + " OUTP OUTN " + " ".join(SUPPLIES) + " 0 blare",
         "",
         "* kit inverters at the logic pins, as measured at this corner",
-        *pin_cell_lines(pins, SENSED, TO_ANALOG, vdd),
+        *pin_cell_lines(pins, SENSED, TO_ANALOG, vdd, held=held, ready=PIN_READY),
         "",
         "* serializer clock pins, as measured at this corner, and 5 fF on each side",
         *serializer_lines(pins),
@@ -251,43 +287,107 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, step=MAX_
     path.write_text("\n".join(lines) + "\n")
 
 
-def dco_initial_state(folder, env, codes):
-    """Operating point of the stopped DCO at the preset codes, as initial conditions for the whole deck.
+def dco_deck(env, name, codes, source_ohm, control, enable_at=None, initial=()):
+    """A deck of the DCO and its clock load at the preset codes, EN rising at enable_at or held low.
 
-    The bank's inner nodes hang on 2 Mohm bias resistors, so a start from zero
-    volts would leave them off their bias for tens of nanoseconds.
+    Each bank input is driven through the logic pins' source resistance, as
+    in the whole deck.
     """
     assembly = netlist_folder(env["SIGNOFF_NETLIST"]) / "dco.spice"
     levels = bank_levels(codes["coarse"], codes["medium"], int(codes["fine"]), enable=0)
-    lines = [
-        "* Blare DCO start state",
+    enable = "VEN EN 0 0" if enable_at is None else f"VEN EN 0 PWL(0 0 {enable_at:.3e} 0 {enable_at + 10e-12:.3e} {{vdd}})"
+    return [
+        f"* Blare DCO {name}",
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f'.include "{assembly}"',
-        ".options rshunt=1e10",
+        ".options method=gear rshunt=1e10",
         "VDD VDD 0 {vdd}",
-        *[f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels.items()],
+        enable,
+        *[line for bit, level in levels.items() if bit != "EN"
+          for line in (f"V{bit} {bit}_D 0 {{{level}*vdd}}", f"R{bit} {bit}_D {bit} {source_ohm:.0f}")],
         "Xdco " + " ".join(levels) + " CKP CKN VDD 0 dco",
+        "Xckload CKN VDD 0 ckload",
         "CCKP CKP 0 {1f*cap_scale}",
-        "CCKN CKN 0 {1f*cap_scale}",
+        *[f".ic v({node})={value:.8g}" for node, value in initial],
         ".control",
-        "op",
-        "set numdgt=8",
-        "print all > dco_start.txt",
+        *control,
         ".endc",
         ".end",
     ]
-    deck = folder / "dco_start.sp"
-    deck.write_text("\n".join(lines) + "\n")
+
+
+def dco_values(folder, env, codes, source_ohm, name, nodes, time, enable_at=None, initial=()):
+    """Each node's voltage at time in a transient of the DCO alone, from its operating point or from initial."""
+    finds = [f"meas tran s{index} find v({node}) at={time:.6e}" for index, node in enumerate(nodes)]
+    start = " uic" if initial else ""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(dco_deck(env, name, codes, source_ohm, [
+        f"tran {LAST_STEP:.3e} {time + LAST_STEP:.6e} 0 {LAST_STEP:.3e}{start}", *finds, "set numdgt=8",
+        "print " + " ".join(f"s{index}" for index in range(len(nodes))) + f" > {name}.txt"],
+        enable_at, initial)) + "\n")
     run_ngspice(deck, folder, 0.0)
-    state = []
-    for line in (folder / "dco_start.txt").read_text().splitlines():
+    found = {}
+    for line in (folder / f"{name}.txt").read_text().splitlines():
+        match = re.match(r"\s*s(\d+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[nodes[int(match[1])]] = float(match[2])
+    if len(found) != len(nodes):
+        raise BenchError(f"{name} gives {len(found)} of {len(nodes)} DCO nodes; see {folder / (name + '.log')}")
+    return found
+
+
+def node_values(path):
+    values = {}
+    for line in path.read_text().splitlines():
         match = re.match(r"\s*(xdco\.[\w.]+)\s*=\s*(\S+)\s*$", line)
         if match:
-            state.append(f".ic v(xblare.{match[1]})={float(match[2]):.6g}")
-    if not state:
-        raise BenchError(f"the DCO start state in {folder / 'dco_start.txt'} holds no inner node")
-    return state
+            values[match[1]] = float(match[2])
+    if not values:
+        raise BenchError(f"{path} holds no DCO node")
+    return values
+
+
+def dco_initial_state(folder, env, codes, source_ohm):
+    """Initial conditions of the whole deck: the DCO running settled at the preset codes, and its control pins.
+
+    The bank's inner nodes hang on bias resistors to VMID, whose divider is
+    weak beside those resistors in parallel, so their common level settles
+    with a time constant of about 3.6 ns at slow. A ring that starts or stops
+    moves that level, and so does the start of a transient from initial
+    conditions, where the switches' inner gate nodes begin at zero and their
+    channel charge lands on the bank's inner nodes. A whole deck started from
+    the stopped ring ran 70 MHz low at first and still drifted 1.3 MHz over
+    its last 6 ns. The DCO is therefore run alone at the preset codes until
+    it has settled, and the whole deck starts from that state with the ring
+    running. The bank's inner nodes start offset by the amount that the start
+    of a transient moves them, found by a few short runs of the stopped DCO.
+    The pins are held at the preset levels, EN high, until PIN_READY.
+    """
+    stopped = folder / "dco_start.sp"
+    stopped.write_text("\n".join(dco_deck(env, "stopped", codes, source_ohm,
+                                          ["op", "set numdgt=8", "print all > dco_start.txt"])) + "\n")
+    run_ngspice(stopped, folder, 0.0)
+    rest = node_values(folder / "dco_start.txt")
+    nodes = list(rest)
+    running = dco_values(folder, env, codes, source_ohm, "dco_settle", nodes, SETTLE_TIME, enable_at=10e-12)
+
+    bank = [node for node in nodes if re.fullmatch(r"xdco\.(x(coarse|medium|fine)\d+\.\w+|vmid)", node)]
+    offset = dict.fromkeys(bank, 0.0)
+    for attempt in range(START_ITERATIONS):
+        start = [(node, rest[node] + offset.get(node, 0.0)) for node in nodes]
+        moved = dco_values(folder, env, codes, source_ohm, f"dco_jump{attempt}", bank, JUMP_TIME, initial=start)
+        for node in bank:
+            offset[node] -= moved[node] - rest[node]
+    print(f"start_offset_vmid_mv = {offset['xdco.vmid'] * 1e3:.2f}")
+
+    vdd = float(env["SIGNOFF_VDD"])
+    return ([f".ic v(xblare.{node})={value + offset.get(node, 0.0):.6g}" for node, value in running.items()]
+            + [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in start_levels(codes).items()])
+
+
+def start_levels(codes):
+    return bank_levels(codes["coarse"], codes["medium"], int(codes["fine"]), enable=1)
 
 
 # ---------------------------------------------------------------------------
@@ -297,6 +397,7 @@ def dco_initial_state(folder, env, codes):
 # so once a run needs a shorter step every later run of the bench keeps it,
 # and the fine code trimmed in the open-loop starts holds in the closed loop.
 step_in_use = MAX_STEP
+start_states = {}
 
 
 def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
@@ -304,7 +405,9 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     if not logic.exists():
         raise BenchError(f"{logic} is missing; run make logic")
     shutil.copy(logic, folder / logic.name)
-    start_state = dco_initial_state(folder, env, codes)
+    key = (codes["coarse"], codes["medium"], int(codes["fine"]))
+    if key not in start_states:
+        start_states[key] = dco_initial_state(folder, env, codes, pins["pin_source_res_ohm"])
     deck = folder / f"{name}.sp"
 
     # A step that collapses near a metastable arbiter decision is rare and
@@ -314,7 +417,7 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     global step_in_use
     steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
     for step, shorter in zip(steps, steps[1:] + [None]):
-        write_deck(deck, env, presets, pins, ref_delay, stop, start_state, step)
+        write_deck(deck, env, presets, pins, ref_delay, stop, start_states[key], start_levels(codes), step)
         try:
             run_ngspice(deck, folder, stop, started=STARTED)
             step_in_use = step
@@ -361,15 +464,34 @@ def presets_for(codes, gains, offset, loop_enable):
 
 
 def dco_frequency(data, vdd, stop):
-    """DCO frequency from the CKP edges at the end of an open-loop start, and its drift across that window."""
+    """DCO frequency from the CKP edges over the window that ends at stop, and its drift across that window."""
     edges = rising(data, "ckp", vdd)
-    edges = edges[edges > stop - FREQUENCY_WINDOW]
+    edges = edges[(edges > stop - FREQUENCY_WINDOW) & (edges <= stop)]
     if len(edges) < 10:
-        raise BenchError(f"the open-loop start shows {len(edges)} CKP edges in its last {FREQUENCY_WINDOW * 1e9:g} ns")
+        raise BenchError(f"the run shows {len(edges)} CKP edges in the {FREQUENCY_WINDOW * 1e9:g} ns before "
+                         f"{stop * 1e9:.2f} ns")
     half = len(edges) // 2
     early = half / (edges[half] - edges[0])
     late = (len(edges) - 1 - half) / (edges[-1] - edges[half])
     return (len(edges) - 1) / (edges[-1] - edges[0]), late - early
+
+
+def held_still(drift, gain, run):
+    if abs(drift) > DRIFT_TOLERANCE * gain:
+        raise BenchError(f"the DCO drifts {drift * 1e-6:.3f} MHz ({abs(drift) / gain:.2f} fine codes) across "
+                         f"{FREQUENCY_WINDOW * 1e9:g} ns of the {run}, more than {DRIFT_TOLERANCE} fine code")
+
+
+def before_close(data, vdd, close, gain):
+    """DCO frequency and mean fine code over the window before the loop closes, the drift held as in the probes."""
+    frequency, drift = dco_frequency(data, vdd, close)
+    held_still(drift, gain, "closed-loop run before the loop closes")
+    times = np.linspace(close - FREQUENCY_WINDOW, close, 64)
+    fine = float(np.mean(bits(data, [f"fine{i}" for i in range(7)], times, vdd)))
+    print(f"dco_ghz = {frequency * 1e-9:.6f}")
+    print(f"dco_drift_mhz = {drift * 1e-6:.4f}")
+    print(f"dco_fine = {fine:.3f}")
+    return frequency, fine
 
 
 def corrected_codes(codes, frequency, gain):
@@ -433,9 +555,7 @@ def probe(folder, env, codes, gains, offset, pins, vdd):
         corrected = corrected_codes(codes, frequency, local_gain(history, codes["kdco_hz"]))
         print(f"probe{attempt}_dco_ghz = {frequency * 1e-9:.6f}")
         print(f"probe{attempt}_drift_mhz = {drift * 1e-6:.4f}")
-        if abs(drift) > FINE_TOLERANCE * codes["kdco_hz"]:
-            raise BenchError(f"the DCO still drifts {drift * 1e-6:.2f} MHz across the last "
-                             f"{FREQUENCY_WINDOW * 1e9:g} ns of the open-loop start")
+        held_still(drift, codes["kdco_hz"], "open-loop start")
         if corrected["medium"] == codes["medium"] and abs(corrected["fine"] - codes["fine"]) <= FINE_TOLERANCE:
             delay, buffer_delay = reference_delay(data, vdd, probe_delay)
             return corrected, delay, buffer_delay
@@ -528,9 +648,9 @@ def main():
     print(f"residual_ps = {figures.residual:.4f}")
     print(f"static_error_ps = {figures.static:.4f}")
 
-    # the model, fitted from this run's characterisation, on the same step
-    model_ps = 1e12 * np.asarray(model_loop.phase_step_errors(dco, tdc, N_DIVIDE, codes, gains, errors[0],
-                                                              len(errors_ps)))
+    # the model, fitted from this run's characterisation, on the same step and DCO frequency
+    frequency, fine = before_close(data, vdd, ref[0], codes["kdco_hz"])
+    model_ps = 1e12 * np.asarray(model_step_errors(dco, tdc, codes, gains, errors[0], len(errors_ps), frequency, fine))
     print(f"model_final_error_ps = {model_ps[-1]:.3f}")
     print(f"model_error_pct = {measure.model_error_pct(model_ps, errors_ps, errors_ps[0]):.2f}")
 

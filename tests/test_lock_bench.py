@@ -51,7 +51,7 @@ def test_window_ends_at_stop():
     data = waves(5e9, 6e6)
     early, _ = lock.dco_frequency(data, VDD, 10e-9)
     late, _ = lock.dco_frequency(data, VDD, 17e-9)
-    assert late - early == pytest.approx(7e6, rel=0.05)
+    assert late - early == pytest.approx(6e6 * 7e-9 / lock.FREQUENCY_WINDOW, rel=0.05)
 
 
 def test_frequency_needs_edges():
@@ -70,6 +70,12 @@ def test_before_close_reads_frequency_and_code(capsys):
 def test_before_close_refuses_a_drifting_dco(drift):
     with pytest.raises(lock.BenchError, match="fine code"):
         lock.before_close(waves(5e9, drift), VDD, 17e-9, DCO["kdco_hz"])
+
+
+@pytest.mark.parametrize("offset", [3e6, -3e6])
+def test_before_close_refuses_a_dco_off_target(offset):
+    with pytest.raises(lock.BenchError, match="fine codes from"):
+        lock.before_close(waves(F_DCO + offset), VDD, 17e-9, DCO["kdco_hz"])
 
 
 # ---------------------------------------------------------------------------

@@ -46,8 +46,9 @@ START_CYCLES      = 4
 PROBE_ATTEMPTS    = 4
 FINE_TOLERANCE    = 1.5
 SECANT_CODES      = 3
+PREDICTED_CODES   = 12
 FIRST_REF_AFTER   = 0.5e-9
-FREQUENCY_WINDOW  = 6e-9
+FREQUENCY_WINDOW  = 2 * T_REF
 DRIFT_TOLERANCE   = 0.2
 SETTLE_TIME       = 30e-9
 PIN_READY         = 1.2e-9
@@ -288,14 +289,20 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, held, ste
 
 
 def dco_deck(env, name, codes, source_ohm, control, enable_at=None, initial=()):
-    """A deck of the DCO and its clock load at the preset codes, EN rising at enable_at or held low.
+    """A deck of the DCO and its clock load at the preset codes.
 
-    Each bank input is driven through the logic pins' source resistance, as
-    in the whole deck.
+    EN is high from the start when enable_at is 0, rises at enable_at when
+    it is later, and stays low when it is None. Each bank input is driven
+    through the logic pins' source resistance, as in the whole deck.
     """
     assembly = netlist_folder(env["SIGNOFF_NETLIST"]) / "dco.spice"
     levels = bank_levels(codes["coarse"], codes["medium"], int(codes["fine"]), enable=0)
-    enable = "VEN EN 0 0" if enable_at is None else f"VEN EN 0 PWL(0 0 {enable_at:.3e} 0 {enable_at + 10e-12:.3e} {{vdd}})"
+    if enable_at is None:
+        enable = "VEN EN 0 0"
+    elif enable_at == 0:
+        enable = "VEN EN 0 {vdd}"
+    else:
+        enable = f"VEN EN 0 PWL(0 0 {enable_at:.3e} 0 {enable_at + 10e-12:.3e} {{vdd}})"
     return [
         f"* Blare DCO {name}",
         f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -317,24 +324,25 @@ def dco_deck(env, name, codes, source_ohm, control, enable_at=None, initial=()):
     ]
 
 
-def dco_values(folder, env, codes, source_ohm, name, nodes, time, enable_at=None, initial=()):
-    """Each node's voltage at time in a transient of the DCO alone, from its operating point or from initial."""
-    finds = [f"meas tran s{index} find v({node}) at={time:.6e}" for index, node in enumerate(nodes)]
+def dco_values(folder, env, codes, source_ohm, name, probes, enable_at=None, initial=()):
+    """Voltages of (node, time) probes in a transient of the DCO alone, from its operating point or from initial."""
+    stop = max(time for _, time in probes) + LAST_STEP
+    finds = [f"meas tran s{index} find v({node}) at={time:.6e}" for index, (node, time) in enumerate(probes)]
     start = " uic" if initial else ""
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(dco_deck(env, name, codes, source_ohm, [
-        f"tran {LAST_STEP:.3e} {time + LAST_STEP:.6e} 0 {LAST_STEP:.3e}{start}", *finds, "set numdgt=8",
-        "print " + " ".join(f"s{index}" for index in range(len(nodes))) + f" > {name}.txt"],
+        f"tran {LAST_STEP:.3e} {stop:.6e} 0 {LAST_STEP:.3e}{start}", *finds, "set numdgt=8",
+        "print " + " ".join(f"s{index}" for index in range(len(probes))) + f" > {name}.txt"],
         enable_at, initial)) + "\n")
     run_ngspice(deck, folder, 0.0)
     found = {}
     for line in (folder / f"{name}.txt").read_text().splitlines():
         match = re.match(r"\s*s(\d+)\s*=\s*(\S+)\s*$", line)
         if match:
-            found[nodes[int(match[1])]] = float(match[2])
-    if len(found) != len(nodes):
-        raise BenchError(f"{name} gives {len(found)} of {len(nodes)} DCO nodes; see {folder / (name + '.log')}")
-    return found
+            found[int(match[1])] = float(match[2])
+    if sorted(found) != list(range(len(probes))):
+        raise BenchError(f"{name} gives {len(found)} of {len(probes)} DCO probes; see {folder / (name + '.log')}")
+    return [found[index] for index in range(len(probes))]
 
 
 def node_values(path):
@@ -349,41 +357,43 @@ def node_values(path):
 
 
 def dco_initial_state(folder, env, codes, source_ohm):
-    """Initial conditions of the whole deck: the DCO running settled at the preset codes, and its control pins.
+    """Initial conditions of the whole deck's DCO, running settled at the preset codes.
 
     The bank's inner nodes hang on bias resistors to VMID, whose divider is
     weak beside those resistors in parallel, so their common level settles
     with a time constant of about 3.6 ns at slow. A ring that starts or stops
     moves that level, and so does the start of a transient from initial
-    conditions, where the switches' inner gate nodes begin at zero and their
-    channel charge lands on the bank's inner nodes. A whole deck started from
-    the stopped ring ran 70 MHz low at first and still drifted 1.3 MHz over
-    its last 6 ns. The DCO is therefore run alone at the preset codes until
-    it has settled, and the whole deck starts from that state with the ring
-    running. The bank's inner nodes start offset by the amount that the start
-    of a transient moves them, found by a few short runs of the stopped DCO.
-    The pins are held at the preset levels, EN high, until PIN_READY.
+    conditions, where the devices' inner nodes begin at zero and the
+    switches' channel charge lands on the bank's inner nodes. A whole deck
+    started from the stopped ring ran 70 MHz low at first and still drifted
+    1.3 MHz over its last 6 ns. The DCO is therefore run alone at the preset
+    codes until it has settled, and the whole deck starts from that state
+    with the ring running. The bank's inner nodes start offset by the amount
+    that a start from that state moves them, found by a few short runs of the
+    DCO alone.
     """
     stopped = folder / "dco_start.sp"
     stopped.write_text("\n".join(dco_deck(env, "stopped", codes, source_ohm,
                                           ["op", "set numdgt=8", "print all > dco_start.txt"])) + "\n")
     run_ngspice(stopped, folder, 0.0)
-    rest = node_values(folder / "dco_start.txt")
-    nodes = list(rest)
-    running = dco_values(folder, env, codes, source_ohm, "dco_settle", nodes, SETTLE_TIME, enable_at=10e-12)
-
+    nodes = list(node_values(folder / "dco_start.txt"))
     bank = [node for node in nodes if re.fullmatch(r"xdco\.(x(coarse|medium|fine)\d+\.\w+|vmid)", node)]
+
+    probes = [(node, SETTLE_TIME) for node in nodes] + [(node, SETTLE_TIME + JUMP_TIME) for node in bank]
+    values = dco_values(folder, env, codes, source_ohm, "dco_settle", probes, enable_at=10e-12)
+    running = dict(zip(nodes, values))
+    target = dict(zip(bank, values[len(nodes):]))
+
     offset = dict.fromkeys(bank, 0.0)
     for attempt in range(START_ITERATIONS):
-        start = [(node, rest[node] + offset.get(node, 0.0)) for node in nodes]
-        moved = dco_values(folder, env, codes, source_ohm, f"dco_jump{attempt}", bank, JUMP_TIME, initial=start)
-        for node in bank:
-            offset[node] -= moved[node] - rest[node]
+        start = [(node, running[node] + offset.get(node, 0.0)) for node in nodes]
+        moved = dco_values(folder, env, codes, source_ohm, f"dco_jump{attempt}", [(node, JUMP_TIME) for node in bank],
+                           enable_at=0.0, initial=start)
+        for node, value in zip(bank, moved):
+            offset[node] -= value - target[node]
     print(f"start_offset_vmid_mv = {offset['xdco.vmid'] * 1e3:.2f}")
 
-    vdd = float(env["SIGNOFF_VDD"])
-    return ([f".ic v(xblare.{node})={value + offset.get(node, 0.0):.6g}" for node, value in running.items()]
-            + [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in start_levels(codes).items()])
+    return [f".ic v(xblare.{node})={value + offset.get(node, 0.0):.6g}" for node, value in running.items()]
 
 
 def start_levels(codes):
@@ -405,10 +415,19 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     if not logic.exists():
         raise BenchError(f"{logic} is missing; run make logic")
     shutil.copy(logic, folder / logic.name)
-    key = (codes["coarse"], codes["medium"], int(codes["fine"]))
+    # A start state serves every fine code of its medium code, because the
+    # fine units' inner nodes settle within about 1 ns and leave VMID alone.
+    key = (codes["coarse"], codes["medium"])
     if key not in start_states:
         start_states[key] = dco_initial_state(folder, env, codes, pins["pin_source_res_ohm"])
     deck = folder / f"{name}.sp"
+
+    # The logic's outputs are held at the preset levels, EN high, until
+    # PIN_READY, because the co-simulated logic puts out nothing before its
+    # first event and a glitch on the bank pins would move VMID again.
+    vdd = float(env["SIGNOFF_VDD"])
+    held = start_levels(codes)
+    pin_state = [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in held.items()]
 
     # A step that collapses near a metastable arbiter decision is rare and
     # depends on the exact time points, so reruns with shorter steps are
@@ -417,7 +436,7 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     global step_in_use
     steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
     for step, shorter in zip(steps, steps[1:] + [None]):
-        write_deck(deck, env, presets, pins, ref_delay, stop, start_states[key], start_levels(codes), step)
+        write_deck(deck, env, presets, pins, ref_delay, stop, start_states[key] + pin_state, held, step)
         try:
             run_ngspice(deck, folder, stop, started=STARTED)
             step_in_use = step
@@ -483,9 +502,13 @@ def held_still(drift, gain, run):
 
 
 def before_close(data, vdd, close, gain):
-    """DCO frequency and mean fine code over the window before the loop closes, the drift held as in the probes."""
+    """DCO frequency and mean fine code over the window before the loop closes, held as the probes are."""
     frequency, drift = dco_frequency(data, vdd, close)
     held_still(drift, gain, "closed-loop run before the loop closes")
+    away = (frequency - N_DIVIDE * F_REF) / gain
+    if abs(away) > FINE_TOLERANCE:
+        raise BenchError(f"the DCO runs {away:+.2f} fine codes from {N_DIVIDE} times the reference before the loop "
+                         f"closes, more than {FINE_TOLERANCE}")
     times = np.linspace(close - FREQUENCY_WINDOW, close, 64)
     fine = float(np.mean(bits(data, [f"fine{i}" for i in range(7)], times, vdd)))
     print(f"dco_ghz = {frequency * 1e-9:.6f}")
@@ -518,7 +541,7 @@ def local_gain(history, gain):
     return secant if 0.5 * gain < secant < 2.0 * gain else gain
 
 
-def reference_delay(data, vdd, probe_delay):
+def reference_delay(data, vdd, probe_delay, shift=0.0):
     """REF source delay that puts REF edge START_CYCLES + 1, the first that the loop acts on, a phase step ahead of FB.
 
     The divider restarts on the first REF edge, so FB follows REF. REF is
@@ -526,7 +549,8 @@ def reference_delay(data, vdd, probe_delay):
     leaves REF about half a CK period from the falling edge that samples
     it, so the move keeps the restart on the same CK edge. The probe's REF
     comes 0.5 ns after the release, so that REF still follows RSTB when it
-    moves up to half a CK period earlier.
+    moves up to half a CK period earlier. shift is the move of that FB edge
+    expected from a change of codes after the probe.
     """
     fb = rising(data, "fb", vdd)
     ref = rising(data, "ref", vdd)
@@ -539,7 +563,8 @@ def reference_delay(data, vdd, probe_delay):
     if abs(error) > T_REF / 8:
         raise BenchError(f"FB lies {error * 1e12:.0f} ps from REF edge {START_CYCLES + 1} after the restart")
     print(f"probe_fb_error_ps = {error * 1e12:.3f}")
-    return probe_delay + error - PHASE_STEP, ref[0] - probe_delay
+    print(f"probe_fb_shift_ps = {shift * 1e12:.3f}")
+    return probe_delay + error + shift - PHASE_STEP, ref[0] - probe_delay
 
 
 def probe(folder, env, codes, gains, offset, pins, vdd):
@@ -556,8 +581,11 @@ def probe(folder, env, codes, gains, offset, pins, vdd):
         print(f"probe{attempt}_dco_ghz = {frequency * 1e-9:.6f}")
         print(f"probe{attempt}_drift_mhz = {drift * 1e-6:.4f}")
         held_still(drift, codes["kdco_hz"], "open-loop start")
-        if corrected["medium"] == codes["medium"] and abs(corrected["fine"] - codes["fine"]) <= FINE_TOLERANCE:
-            delay, buffer_delay = reference_delay(data, vdd, probe_delay)
+        move = corrected["fine"] - codes["fine"]
+        if corrected["medium"] == codes["medium"] and abs(move) <= PREDICTED_CODES:
+            # FB edge START_CYCLES + 1 comes N (START_CYCLES + 1) periods after the restart
+            shift = -N_DIVIDE * (START_CYCLES + 1) * move * codes["kdco_hz"] / frequency ** 2
+            delay, buffer_delay = reference_delay(data, vdd, probe_delay, shift)
             return corrected, delay, buffer_delay
         codes = corrected | {"fine": float(round(corrected["fine"]))}
     raise BenchError(f"the DCO did not come within {FINE_TOLERANCE} fine codes in {PROBE_ATTEMPTS} open-loop starts")

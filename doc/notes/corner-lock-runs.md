@@ -24,7 +24,7 @@ The bench runs the DCO code search, the TDC gain ramp and the pin loads two core
 
 ## 2 Inlock bench
 
-The inlock bench builds and starts the whole transistor deck exactly as the lock bench does, with the same characterisation and open-loop starts, and runs ten reference cycles after the loop closes with a phase error of about 20 ps. The table gives its figures.
+The inlock bench builds and starts the whole transistor deck exactly as the lock bench does, with the same characterisation and open-loop starts, and runs ten reference cycles after the loop closes with a phase error of about 20 ps. Every run of the deck starts with the DCO running and settled (doc/notes/inlock-dco-start-drift.md), and the DCO may drift by 0.2 fine code at most over the two reference periods before the loop closes. The DCO frequency and fine code over those two periods start the model. The table gives the figures.
 
 | Figure | Rule |
 |---|---|
@@ -32,6 +32,7 @@ The inlock bench builds and starts the whole transistor deck exactly as the lock
 | sign_ok | the mean fine code after the first cycle moves from the first in the direction that corrects the first error, and the largest error of the last three cycles is below 0.8 of the first |
 | spur_dbc | the CKP rising edges of the ten cycles (160 edges) are fitted by least squares to an ideal clock plus a sinusoid at 312.5 MHz, and the sinusoid's peak phase deviation φ gives 20·log10(φ/2) dBc |
 | analog_area_um2 | fins, capacitors and wire of the blare top cell, by the rule stated in the bench |
+| model_error_pct | the largest difference between the model's error and the transistor error of a cycle, in percent of the first error |
 
 A medium carry within the ten cycles would move the fine code by r and confuse the sign figure. None occurred in the runs below.
 

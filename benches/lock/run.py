@@ -46,7 +46,7 @@ START_CYCLES      = 4
 PROBE_ATTEMPTS    = 4
 FINE_TOLERANCE    = 1.5
 SECANT_CODES      = 3
-PREDICTED_CODES   = 12
+PREDICTED_CODES   = 16
 FIRST_REF_AFTER   = 0.5e-9
 FREQUENCY_WINDOW  = 2 * T_REF
 DRIFT_TOLERANCE   = 0.2
@@ -54,6 +54,7 @@ SETTLE_TIME       = 30e-9
 PIN_READY         = 1.2e-9
 START_ITERATIONS  = 4
 JUMP_TIME         = 100e-12
+ALONE_CYCLES      = 20
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
 STARTED  = "blare_cosim: presets "
@@ -324,10 +325,16 @@ def dco_deck(env, name, codes, source_ohm, control, enable_at=None, initial=()):
     ]
 
 
-def dco_values(folder, env, codes, source_ohm, name, probes, enable_at=None, initial=()):
-    """Voltages of (node, time) probes in a transient of the DCO alone, from its operating point or from initial."""
+def dco_values(folder, env, codes, source_ohm, name, probes, enable_at=None, initial=(), measures=()):
+    """Voltages of (node, time) probes in a transient of the DCO alone, from its operating point or from initial.
+
+    Each of measures is the body of a further meas statement, whose result
+    follows the probes' in the list returned.
+    """
     stop = max(time for _, time in probes) + LAST_STEP
     finds = [f"meas tran s{index} find v({node}) at={time:.6e}" for index, (node, time) in enumerate(probes)]
+    finds += [f"meas tran s{index} {body}" for index, body in enumerate(measures, len(probes))]
+    probes = list(probes) + list(measures)
     start = " uic" if initial else ""
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(dco_deck(env, name, codes, source_ohm, [
@@ -357,7 +364,7 @@ def node_values(path):
 
 
 def dco_initial_state(folder, env, codes, source_ohm):
-    """Initial conditions of the whole deck's DCO, running settled at the preset codes.
+    """Initial conditions of the whole deck's DCO, running settled at the preset codes, and its frequency alone.
 
     The bank's inner nodes hang on bias resistors to VMID, whose divider is
     weak beside those resistors in parallel, so their common level settles
@@ -380,9 +387,14 @@ def dco_initial_state(folder, env, codes, source_ohm):
     bank = [node for node in nodes if re.fullmatch(r"xdco\.(x(coarse|medium|fine)\d+\.\w+|vmid)", node)]
 
     probes = [(node, SETTLE_TIME) for node in nodes] + [(node, SETTLE_TIME + JUMP_TIME) for node in bank]
-    values = dco_values(folder, env, codes, source_ohm, "dco_settle", probes, enable_at=10e-12)
+    half = float(env["SIGNOFF_VDD"]) / 2
+    early = SETTLE_TIME - 2 * T_REF
+    span = (f"trig v(ckp) val={half:.4f} td={early:.6e} rise=1 "
+            f"targ v(ckp) val={half:.4f} td={early:.6e} rise={ALONE_CYCLES + 1}")
+    values = dco_values(folder, env, codes, source_ohm, "dco_settle", probes, enable_at=10e-12, measures=[span])
     running = dict(zip(nodes, values))
-    target = dict(zip(bank, values[len(nodes):]))
+    target = dict(zip(bank, values[len(nodes):-1]))
+    alone = ALONE_CYCLES / values[-1]
 
     offset = dict.fromkeys(bank, 0.0)
     for attempt in range(START_ITERATIONS):
@@ -393,7 +405,7 @@ def dco_initial_state(folder, env, codes, source_ohm):
             offset[node] -= value - target[node]
     print(f"start_offset_vmid_mv = {offset['xdco.vmid'] * 1e3:.2f}")
 
-    return [f".ic v(xblare.{node})={value + offset.get(node, 0.0):.6g}" for node, value in running.items()]
+    return [f".ic v(xblare.{node})={value + offset.get(node, 0.0):.6g}" for node, value in running.items()], alone
 
 
 def start_levels(codes):
@@ -410,16 +422,24 @@ step_in_use = MAX_STEP
 start_states = {}
 
 
+def start_state(folder, env, codes, pins):
+    """The DCO's start state and its frequency alone at the codes, kept for the bench run.
+
+    A start state serves every fine code of its medium code, because the
+    fine units' inner nodes settle within about 1 ns and leave VMID alone.
+    """
+    key = (codes["coarse"], codes["medium"])
+    if key not in start_states:
+        start_states[key] = dco_initial_state(folder, env, codes, pins["pin_source_res_ohm"])
+    return start_states[key]
+
+
 def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     logic = ROOT / "build/logic/blare_cosim.vvp"
     if not logic.exists():
         raise BenchError(f"{logic} is missing; run make logic")
     shutil.copy(logic, folder / logic.name)
-    # A start state serves every fine code of its medium code, because the
-    # fine units' inner nodes settle within about 1 ns and leave VMID alone.
-    key = (codes["coarse"], codes["medium"])
-    if key not in start_states:
-        start_states[key] = dco_initial_state(folder, env, codes, pins["pin_source_res_ohm"])
+    dco_state, _ = start_state(folder, env, codes, pins)
     deck = folder / f"{name}.sp"
 
     # The logic's outputs are held at the preset levels, EN high, until
@@ -436,7 +456,7 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     global step_in_use
     steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
     for step, shorter in zip(steps, steps[1:] + [None]):
-        write_deck(deck, env, presets, pins, ref_delay, stop, start_states[key] + pin_state, held, step)
+        write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step)
         try:
             run_ngspice(deck, folder, stop, started=STARTED)
             step_in_use = step
@@ -569,6 +589,14 @@ def reference_delay(data, vdd, probe_delay, shift=0.0):
 
 def probe(folder, env, codes, gains, offset, pins, vdd):
     """Open-loop starts of the whole deck until the settled DCO sits within a fine code or two of its target."""
+    # The DCO bench finds its codes within a few ns of the ring's start,
+    # before the bank has settled, so they are first moved by the settled
+    # frequency of the DCO alone.
+    _, alone = start_state(folder, env, codes, pins)
+    print(f"dco_alone_ghz = {alone * 1e-9:.6f}")
+    codes = corrected_codes(codes, alone, codes["kdco_hz"])
+    codes["fine"] = float(round(codes["fine"]))
+
     history = []
     probe_delay = RELEASE + FIRST_REF_AFTER
     stop = RELEASE + (START_CYCLES + 2.3) * T_REF

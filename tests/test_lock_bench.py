@@ -113,3 +113,23 @@ def test_model_anchor_is_the_observed_code():
 def test_model_refuses_a_garbled_start(frequency, fine):
     with pytest.raises(ValueError, match="cannot start the model"):
         model(frequency, fine)
+
+
+# ---------------------------------------------------------------------------
+# Code correction
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bounds, medium, fine", [((), 134, 37 + 56.0 - 2 * 21.0), ((20, 44), 135, 37 + 56.0 - 3 * 21.0)])
+def test_correction_carries_outside_its_range(bounds, medium, fine):
+    codes = {"medium": 132, "fine": 37.0, "r_fine_per_medium": 21.0}
+    corrected = lock.corrected_codes(codes, F_DCO - 56 * DCO["kdco_hz"], DCO["kdco_hz"], *bounds)
+    assert corrected["medium"] == medium
+    assert corrected["fine"] == pytest.approx(fine)
+
+
+@pytest.mark.parametrize("move, medium", [(-40.0, 130), (40.0, 134)])
+def test_correction_either_way(move, medium):
+    codes = {"medium": 132, "fine": 32.0, "r_fine_per_medium": 21.0}
+    corrected = lock.corrected_codes(codes, F_DCO - move * DCO["kdco_hz"], DCO["kdco_hz"], 20, 44)
+    assert corrected["medium"] == medium
+    assert 20 <= corrected["fine"] <= 44

@@ -55,6 +55,7 @@ PIN_READY         = 1.2e-9
 START_ITERATIONS  = 4
 JUMP_TIME         = 100e-12
 ALONE_CYCLES      = 20
+ALONE_RANGE       = (20, 44)
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
 STARTED  = "blare_cosim: presets "
@@ -537,14 +538,14 @@ def before_close(data, vdd, close, gain):
     return frequency, fine
 
 
-def corrected_codes(codes, frequency, gain):
-    """Fine code, fractional, that moves the DCO to N times the reference, carried into medium outside 8 to 56."""
+def corrected_codes(codes, frequency, gain, low=8, high=56):
+    """Fine code, fractional, that moves the DCO to N times the reference, carried into medium outside low to high."""
     fine = codes["fine"] + (N_DIVIDE * F_REF - frequency) / gain
     medium = codes["medium"]
-    while fine > 56 and medium < 255:
+    while fine > high and medium < 255:
         fine -= codes["r_fine_per_medium"]
         medium += 1
-    while fine < 8 and medium > 0:
+    while fine < low and medium > 0:
         fine += codes["r_fine_per_medium"]
         medium -= 1
     return codes | {"medium": medium, "fine": float(np.clip(fine, 0.0, 63.0))}
@@ -591,10 +592,11 @@ def probe(folder, env, codes, gains, offset, pins, vdd):
     """Open-loop starts of the whole deck until the settled DCO sits within a fine code or two of its target."""
     # The DCO bench finds its codes within a few ns of the ring's start,
     # before the bank has settled, so they are first moved by the settled
-    # frequency of the DCO alone.
+    # frequency of the DCO alone. The whole deck's loads then need a few
+    # codes more, so the fine code is kept near mid-range for that trim.
     _, alone = start_state(folder, env, codes, pins)
     print(f"dco_alone_ghz = {alone * 1e-9:.6f}")
-    codes = corrected_codes(codes, alone, codes["kdco_hz"])
+    codes = corrected_codes(codes, alone, codes["kdco_hz"], *ALONE_RANGE)
     codes["fine"] = float(round(codes["fine"]))
 
     history = []

@@ -16,3 +16,7 @@ The second inlock run at fast then failed in another way. Its four open-loop sta
 | probe3 | 2.5 ps | 123, 21 | 4.996810 GHz |
 
 The two starts at 2.5 ps are 6.84 MHz apart for 18 codes, which is the fine gain of 0.38 MHz a code. The start at 2 ps reads 3.3 MHz (0.07 %, about 9 fine codes) above the line through them, so the simulated ring frequency moves with the step, and a trim made at one step does not hold at another. A run that needs a shorter step now keeps it for every later run of the same bench, and the inlock bench takes 2 ps from the start at ff. The settle bench keeps the step too, although its behavioural oscillator does not depend on it. The cause of the collapse at fast is not known.
+
+## Budget
+
+Every whole-deck run at fast takes the 2 ps step, so a 20.8 ns open-loop start costs about 38,000 Newton iterations and the 51 ns closed-loop run about 91,000. Since the settled start (doc/notes/inlock-dco-start-drift.md), the first code correction comes from the settled DCO alone, and a fine correction within the medium code is applied without a second start. The run at fast then took one start instead of two, 129,000 iterations of the whole deck instead of about 167,000. It printed cpu_s = 979, against the budget of 900, on a machine that ran the same iterations 1.3 to 1.5 times slower than before (the open-loop starts at slow, against a rerun of 78f6f6c here) (976 CPU-s with two starts). The bench has not been rerun on a quiet machine, so whether it now fits its budget there is not shown. The characterisation in the same run took 127 CPU-s for the TDC ramp, one simulation at a time, and 15 CPU-s for the pin loads.

@@ -19,4 +19,4 @@ The two starts at 2.5 ps are 6.84 MHz apart for 18 codes, which is the fine gain
 
 ## Budget
 
-Every whole-deck run at fast takes the 2 ps step, so a 20.8 ns open-loop start costs about 38,000 Newton iterations and the 51 ns closed-loop run about 91,000. Since the settled start (doc/notes/inlock-dco-start-drift.md), the first code correction comes from the settled DCO alone, and a fine correction within the medium code is applied without a second start. The run at fast then took one start instead of two, 129,000 iterations of the whole deck instead of about 167,000. It printed cpu_s = 979, against the budget of 900, on a machine that ran the same iterations 1.3 to 1.5 times slower than before (the open-loop starts at slow, against a rerun of 78f6f6c here) (976 CPU-s with two starts). The bench has not been rerun on a quiet machine, so whether it now fits its budget there is not shown. The characterisation in the same run took 127 CPU-s for the TDC ramp, one simulation at a time, and 15 CPU-s for the pin loads.
+Every whole-deck run at fast takes the 2 ps step, so a 20.8 ns open-loop start costs about 38,000 Newton iterations and the 51 ns closed-loop run about 91,000. Since the settled start (doc/notes/inlock-dco-start-drift.md), the first code correction comes from the settled DCO alone, and a fine correction within the medium code is applied without a second start. The run at fast then took one start instead of two, 129,000 iterations of the whole deck instead of about 167,000. It printed cpu_s = 979, against the budget of 900, on a machine that ran the same iterations 1.3 to 1.5 times slower than before (the open-loop starts at slow, against a run of the bench before this change) (976 CPU-s with two starts). The bench has not been rerun on a quiet machine, so whether it now fits its budget there is not shown. The characterisation in the same run took 127 CPU-s for the TDC ramp, one simulation at a time, and 15 CPU-s for the pin loads.

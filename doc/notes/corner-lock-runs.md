@@ -60,16 +60,34 @@ The table gives the inlock figures of the runs after the settled start, with the
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| open-loop starts, start states | TYP_STARTS | 2, 3 | 1, 1 |
-| error, first and tenth cycle (ps) | TYP_ERR | 22.77, 11.88 | 20.08, 10.65 |
-| fine code, first and tenth cycle | TYP_FINE | 35, 37 | 41, 45 |
-| dco_ghz, dco_drift_mhz | TYP_DCO | 4.999317, −0.193 | 4.999775, −0.031 |
-| model_error_pct | TYP_MODEL | 8.03 | 3.74 |
-| count_ok | TYP_COUNT | 1 | 1 |
-| code_moves, error_shrink | TYP_SIGN | 2.20, 0.628 | 4.90, 0.623 |
-| sign_ok | TYP_SIGNOK | 1 | 1 |
-| spur_tie_peak_ps, spur_dbc | TYP_SPUR | 0.070, −59.14 | 0.049, −62.32 |
+| open-loop starts, start states | 1, 2 | 2, 3 | 1, 1 |
+| error, first and tenth cycle (ps) | 20.71, 12.06 | 22.77, 11.88 | 20.08, 10.65 |
+| fine code, first and tenth cycle | 43, 46 | 35, 37 | 41, 45 |
+| dco_ghz, dco_drift_mhz | 4.999210, −0.071 | 4.999317, −0.193 | 4.999775, −0.031 |
+| model_error_pct | 6.68 | 8.03 | 3.74 |
+| count_ok | 1 | 1 | 1 |
+| code_moves, error_shrink | 3.40, 0.673 | 2.20, 0.628 | 4.90, 0.623 |
+| sign_ok | 1 | 1 | 1 |
+| spur_tie_peak_ps, spur_dbc | 0.057, −61.03 | 0.070, −59.14 | 0.049, −62.32 |
 | analog_area_um2 | 1580.87 | 1580.87 | 1580.87 |
-| cpu_s | TYP_CPU | 1179 | 979 |
+| cpu_s | 813 | 1179 | 979 |
 
 The ten cycles hold no slip and no medium carry at any corner. The run at slow was made before the first code correction kept the fine code within 20 to 44, so its whole-deck trim crossed a medium code and took a second open-loop start and a third start state. Its cpu_s is over the inlock budget of 15 CPU-minutes, on a machine that ran the same iterations 1.3 to 1.5 times slower than in the run recorded before this change (probe0 at slow took 172 CPU-s against 128 for the same 26,000 Newton iterations). The earlier runs at fast that failed are recorded in doc/notes/inlock-fast-time-step.md.
+
+The lock bench at typical ran the whole transistor loop from the same settled start, 57 cycles after the loop closes, with the code correction that preceded the 20 to 44 range. The table gives its figures.
+
+| Figure | typical |
+|---|---|
+| open-loop starts, start states | 2, 2 |
+| phase_step_ps, final_error_ps | 22.33, −3.79 |
+| dco_ghz, dco_drift_mhz before the loop closes | 4.999355, −0.119 |
+| lock_set_cycle, settle_cycle | 26, 13 |
+| locked | 1 |
+| residual_ps | 3.18 |
+| static_error_ps | −0.86 |
+| model_error_pct | 7.86 |
+| power_mw | 1.978 |
+| captures valid, saturated, none, corrupt | 57, 0, 0, 0 |
+| cpu_s | 2497 |
+
+Its first open-loop start stopped on a short step at 3 ps, so every run of the bench took 2.5 ps (doc/notes/lock-time-step.md), and its cpu_s exceeds the lock budget of 40 CPU-minutes.

@@ -26,7 +26,7 @@ The bench runs the TDC gain ramp, the DCO code search, the pin loads and the div
 
 ## 2 Inlock bench
 
-The inlock bench builds and starts the whole transistor deck exactly as the lock bench does, with the same characterisation and open-loop starts, and runs ten reference cycles after the loop closes with a phase error of about 20 ps. The table gives its figures.
+The inlock bench builds and starts the whole transistor deck exactly as the lock bench does, with the same characterisation and open-loop starts, and runs ten reference cycles after the loop closes with a phase error of about 20 ps. Every run of the deck starts with the DCO running and settled (doc/notes/inlock-dco-start-drift.md), and the DCO may drift by 0.2 fine code at most over the two reference periods before the loop closes. The DCO frequency and fine code over those two periods start the model. The table gives the figures.
 
 | Figure | Rule |
 |---|---|
@@ -34,6 +34,7 @@ The inlock bench builds and starts the whole transistor deck exactly as the lock
 | sign_ok | the mean fine code after the first cycle moves from the first in the direction that corrects the first error, and the largest error of the last three cycles is below 0.8 of the first |
 | spur_dbc | the CKP rising edges of the ten cycles (160 edges) are fitted by least squares to an ideal clock plus a sinusoid at 312.5 MHz, and the sinusoid's peak phase deviation φ gives 20·log10(φ/2) dBc |
 | analog_area_um2 | fins, capacitors and wire of the blare top cell, by the rule stated in the bench |
+| model_error_pct | the largest difference between the model's error and the transistor error of a cycle, in percent of the first error |
 
 A medium carry within the ten cycles would move the fine code by r and confuse the sign figure. None occurred in the runs below.
 
@@ -79,19 +80,38 @@ With the fine-code modulator merged, the run at typical (commit a4d74eb) stopped
 
 At slow the error falls from 20.0 ps through zero near cycle 34 and goes on to −2.8 ps in cycle 48 at about 0.2 ps a cycle, still inside the zero code. The TDC gain ramp took 160 CPU-s, the divider bench 133, the open-loop start 88 and the closed loop 484.
 
-The table gives the inlock figures. The error and the fine code are those of the first and of the tenth cycle after the loop closes.
+The table gives the inlock figures of the runs after the settled start, with the fine-code modulator of the logic. The error and the fine code are those of the first cycle (where the loop closes) and of the tenth after it, and the DCO figures are those of the two reference periods before it closes.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| error, first and tenth cycle (ps) | 20.13, 11.85 | 24.63, 8.23 | 20.06, 11.94 |
-| fine code, first and tenth cycle | 41, 43 | 36, 37 | 43, 46 |
+| open-loop starts, start states | 1, 2 | 2, 3 | 1, 1 |
+| error, first and tenth cycle (ps) | 20.71, 12.06 | 22.77, 11.88 | 20.08, 10.65 |
+| fine code, first and tenth cycle | 43, 46 | 35, 37 | 41, 45 |
+| dco_ghz, dco_drift_mhz | 4.999210, −0.071 | 4.999317, −0.193 | 4.999775, −0.031 |
+| model_error_pct | 6.68 | 8.03 | 3.74 |
 | count_ok | 1 | 1 | 1 |
-| code_moves | 2.30 | 1.80 | 4.20 |
-| error_shrink | 0.670 | 0.494 | 0.677 |
+| code_moves, error_shrink | 3.40, 0.673 | 2.20, 0.628 | 4.90, 0.623 |
 | sign_ok | 1 | 1 | 1 |
-| spur_tie_peak_ps | 0.040 | 0.080 | 0.040 |
-| spur_dbc | −64.1 | −58.0 | −64.0 |
-| analog_area_um2 | 1577 | 1577 | 1577 |
-| cpu_s | 771 | 843 | 955 |
+| spur_tie_peak_ps, spur_dbc | 0.057, −61.03 | 0.070, −59.14 | 0.049, −62.32 |
+| analog_area_um2 | 1580.87 | 1580.87 | 1580.87 |
+| cpu_s | 813 | 1179 | 979 |
 
-The ten cycles hold no slip and no medium carry at any corner. No model error is printed, because the model is not built yet. The run at fast took every transient at the 2 ps step (doc/notes/inlock-fast-time-step.md), so it exceeds the inlock budget of 15 CPU-minutes by 55 CPU-s. The earlier fast runs that failed are recorded in the same note.
+The ten cycles hold no slip and no medium carry at any corner. The run at slow was made before the first code correction kept the fine code within 20 to 44, so its whole-deck trim crossed a medium code and took a second open-loop start and a third start state. Its cpu_s is over the inlock budget of 15 CPU-minutes, on a machine that ran the same iterations 1.3 to 1.5 times slower than in the run recorded before this change (probe0 at slow took 172 CPU-s against 128 for the same 26,000 Newton iterations). The earlier runs at fast that failed are recorded in doc/notes/inlock-fast-time-step.md.
+
+The lock bench at typical ran the whole transistor loop from the same settled start, 57 cycles after the loop closes, with the code correction that preceded the 20 to 44 range. The table gives its figures.
+
+| Figure | typical |
+|---|---|
+| open-loop starts, start states | 2, 2 |
+| phase_step_ps, final_error_ps | 22.33, −3.79 |
+| dco_ghz, dco_drift_mhz before the loop closes | 4.999355, −0.119 |
+| lock_set_cycle, settle_cycle | 26, 13 |
+| locked | 1 |
+| residual_ps | 3.18 |
+| static_error_ps | −0.86 |
+| model_error_pct | 7.86 |
+| power_mw | 1.978 |
+| captures valid, saturated, none, corrupt | 57, 0, 0, 0 |
+| cpu_s | 2497 |
+
+Its first open-loop start stopped on a short step at 3 ps, so every run of the bench took 2.5 ps (doc/notes/lock-time-step.md), and its cpu_s exceeds the lock budget of 40 CPU-minutes.

@@ -15,3 +15,7 @@ The hyperbola alone failed in turn at typical, 0.665 V and 125 °C (`signoff sim
 Each sign now follows the hyperbola raw = floor(offset + sqrt((|e - zero|/step)² + rounding²)), which is the straight V far from zero and is lifted by the rounding at the tip. Within a band next to the zero, fitted for each sign and zero where no conversion asks for it, the code is at least the tip code plus one. The fit keeps the tip code that the conversions show, so no model code falls below it. The conversions are placed by bisection: a first deck holds four far conversions for the step and six probes around zero, and each later deck holds one probe for each of the arbiter's zero and the two edges where the tip code of each sign gives way to the next beyond the band, at most three decks a temperature. The fit searches the zero within its bracket, the step and each sign's rounding, and keeps the widest range of offsets that explains every conversion. A negative margin stops the bench with the figure printed. The register is the smaller tip code, as the logic's trim leaves it.
 
 The test cases are two rounded transfers shaped like the tdc bench's typical and slow captures, with a code 0 of 1.99 LSB at typical and an early tip one code above the late one at slow, and a third with the lifted band of typical at 0.665 V and 125 °C. The fit finds the tip codes, the register, and the width of code 0 within 0.2 LSB from 16 conversions or fewer.
+
+## 3 Rounding beyond 1.5 LSB
+
+At fast, 0.735 V and 125 °C (`signoff sim -j 1 signoff/blare.toml model --corner fast --at vdd=0.735` on the merged build) the fit stopped the bench with a margin of −0.012 LSB. Its late rounding sat at the grid's top of 1.5 LSB: every late conversion from −1.0 to 2.9 ps read raw 4, the next one raw 5 at 3.6 ps, so the late tip spans about two LSB on its own. The rounding grid now reaches 2.0 LSB in the same 0.05 LSB steps. On the sixteen conversions of that run the fit then explains every code with a margin of +0.055 LSB, a rounding of 2.0 LSB and a step of 1.87 ps. A finer grid of steps and zeros alone left the margin at −0.009 LSB.

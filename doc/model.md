@@ -76,6 +76,6 @@ The table gives the figures of the model fitted to the schematic blocks, from `s
 | typical | 0.735 | 2.75, 2.51 | 7, 7 | 0.06 | 1.53 to 1.78 | 2.22 to 2.88 | 16.2 | 0 | 0 | 4.33, 4.35 | 706 |
 | slow | 0.735 | 1.41, 2.40 | 9, 10 | 0.10 | 1.28 to 1.43 | 2.78 to 3.18 | 110.3 | 0 | 1 | 3.93, 4.42 | 714 |
 
-The fine-code modulator holds the transfer nearly the same at every lock point, where the integer fine code of the earlier logic gave 0.46 to 8.42 MHz and 0.36 to 7.00 dB over the same eight points at slow and 0.735 V (note "Loop bandwidth set by the zero-code width", attempt 4). The loop is now slow and peaks because code 0 is 1.4 to 2.7 LSB wide, so its gain around zero is a fraction of the mean slope, and the bandwidth and peaking rows stay missed until code 0 is held near one LSB (Review of the self-calibrating loop, finding M11). The loss-of-lock flags that the table's ramps raised came from a noiseless loop creeping through the rounded tip on one side of zero, where its lower raw codes were corrupt captures in bursts that reached the missed-conversion limit before the tracking trim could step (note "Temperature ramp calibrated at 125 °C"). The ramps now run with the noise sources on, as the loop in lock has them, and the ramp's peak errors from the medium bank's carries (note "Ramp phase error at the medium bank's binary carries"). Every cold start locks from the registers' reset values, and the sequencer trims the register to the fitted one.
+The fine-code modulator holds the transfer nearly the same at every lock point, where the integer fine code of the earlier logic gave 0.46 to 8.42 MHz and 0.36 to 7.00 dB over the same eight points at slow and 0.735 V (note "Loop bandwidth set by the zero-code width", fourth refit). The loop is now slow and peaks because code 0 is 1.4 to 2.7 LSB wide, so its gain around zero is a fraction of the mean slope, and the bandwidth and peaking rows stay missed until code 0 is held near one LSB (Review of the self-calibrating loop, finding M11). The loss-of-lock flags that the table's ramps raised came from a noiseless loop creeping through the rounded tip on one side of zero, where its lower raw codes were corrupt captures in bursts that reached the missed-conversion limit before the tracking trim could step (note "Temperature ramp calibrated at 125 °C"). The ramps now run with the noise sources on, as the loop in lock has them, and the ramp's peak errors from the medium bank's carries (note "Ramp phase error at the medium bank's binary carries"). Every cold start locks from the registers' reset values, and the sequencer trims the register to the fitted one.
 
 The jitter at typical and nominal supply is 1.48 ps rms from 10 kHz to 100 MHz, against 0.73 ps in the CI run of 78f6f6c. The model run at nominal supply fitted code 0 at 1.82 LSB at 25 °C (register 7, margin 0.08 LSB), beside the 1.98 LSB that the tdc bench measures at typical, and took 527 CPU-s. It is an estimate from the DCO's simulated sensitivities and device noise, the reference buffer's estimate and the quantisation of the time-domain run. The wider code 0 of the rounded tip lowers the loop's gain in lock, so less of the DCO's noise is suppressed.

@@ -10,13 +10,15 @@ Re-estimating r after each carry does not remove it, since the carries across a 
 
 ## 2 Attempts
 
-The table records each attempt on this row. Every figure comes from the model fitted to the schematic blocks at the corner by the model bench.
+The table records the first run and each design attempt on this row since. Every figure comes from the model fitted to the schematic blocks at the corner by the model bench.
 
 | Attempt | Change | Run | Result |
 |---|---|---|---|
-| 1 | none, the model as built, r fixed at the calibrated code | `signoff sim signoff/blare.toml model --corner typical --at vdd=0.665` on commit 4ec94aa | 38.1 ps at N = 18 (carries 151 to 152 and 135 to 136), 21.2 ps at N = 14, 19.8 ps at N = 16, no slip and no loss-of-lock flag |
-| 2 | the logic re-estimates r after every carry, bounded by its step_bound register, and trims the offset in lock | the same command at every corner and supply end on commit 1e30a94 | typical 25.7 ps (0.665 V) and 23.4 ps (0.735 V), fast 15.6 and 19.5 ps, slow 91.2 ps with one loss-of-lock flag (0.665 V, N = 16, carry 127 to 128) and 108.7 ps with one flag (0.735 V, N = 18) |
-| 3 | medium bank capacitors trimmed to binary steps at typical, bit 1 switch at two fins (doc/notes/dco-medium-weights.md) | `signoff sim signoff/blare.toml model --corner X` at typical, slow and fast on the trimmed bank | typical 17.6 ps (0.665 V) and 13.0 ps (0.735 V), met; slow 30.3 ps (0.665 V, N = 16) and 55.5 ps (0.735 V, N = 18); fast 27.9 and 30.9 ps at N = 16; no loss-of-lock flag and no slip in any run |
+| first run | none, the model as built, r fixed at the calibrated code | `signoff sim signoff/blare.toml model --corner typical --at vdd=0.665` on commit 4ec94aa | 38.1 ps at N = 18 (carries 151 to 152 and 135 to 136), 21.2 ps at N = 14, 19.8 ps at N = 16, no slip and no loss-of-lock flag |
+| 1 | the logic re-estimates r after every carry, bounded by its step_bound register, and trims the offset in lock | the same command at every corner and supply end on commit 1e30a94 | typical 25.7 ps (0.665 V) and 23.4 ps (0.735 V), fast 15.6 and 19.5 ps, slow 91.2 ps with one loss-of-lock flag (0.665 V, N = 16, carry 127 to 128) and 108.7 ps with one flag (0.735 V, N = 18) |
+| 2 | medium bank capacitors trimmed to binary steps at typical, bit 1 switch at two fins (doc/notes/dco-medium-weights.md) | `signoff sim signoff/blare.toml model --corner X` at typical, slow and fast on the trimmed bank | typical 17.6 ps (0.665 V) and 13.0 ps (0.735 V), met; slow 30.3 ps (0.665 V, N = 16) and 55.5 ps (0.735 V, N = 18); fast 27.9 and 30.9 ps at N = 16; no loss-of-lock flag and no slip in any run |
+
+Since the second attempt the model bench also calibrates each ramp at 125 °C as well as at −40 °C, fits the TDC's rounded tip, runs the ramps with its noise sources on and runs the logic's tracking trim. These change no circuit, so they are no attempt. On the merged build (`signoff sim -j 1 signoff/blare.toml model --corner slow --at vdd=0.735`) the N = 18 ramp calibrated at 125 °C peaks at 108.5 ps and raises one loss-of-lock flag when a carry overshoots, and the one calibrated at −40 °C peaks at 53.3 ps; N = 14 and 16 stay below 9 ps except N = 14 from 125 °C at 47.1 ps. At fast and 0.665 V the worst is 27.9 ps. Typical stays met.
 
 ## 3 Fix
 

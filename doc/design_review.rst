@@ -221,12 +221,12 @@ The changes to the plan after the first loop were reviewed against the specifica
      - critical
      - The small-signal TDC gain in lock follows the zero-code width, which moves with corner and temperature and which the gain measurement cannot see.
      - Offset delay from line stages, and the bandwidth and peaking rows measured on the model with its noise sources on.
-     - open: the model measures both rows with its noise on and with the zero-code width fitted at each corner, and misses them at some corners (pending, doc/notes/model-bandwidth-zero-code.md); the tdc bench prints the zero-code width at every corner; the offset delay still comes from a charged capacitor (pending tdc_offset_line_stages)
+     - open: the model measures both rows with its noise on, with the circuit's rounded code 0 (finding M2) and at four lock points (finding M3), and misses both at every supply end (pending, doc/notes/model-bandwidth-zero-code.md); the tdc bench prints the zero-code width at every corner; the offset delay still comes from a charged capacitor (pending tdc_offset_line_stages, finding M11)
    * - C3
      - major
      - Every raw code is at least floor(T), so a trim by sign balance cannot choose among three register values.
      - The register is set to the smallest raw code over 256 locked cycles, and lower raw codes are classed corrupt.
-     - fixed in the logic: offset-trim cases in the cocotb tests and the logic bench; the stretch row static_phase_error stays missed, because the transistor lock run holds about 32 locked cycles and the trim needs 256
+     - fixed, and changed by findings M1 and M4: the register is trimmed in the close step from the running minimum and follows the offset in lock, and lower raw codes are classed corrupt only after the trim; offset-trim cases in the cocotb tests and the logic bench
    * - C4
      - major
      - A 40 ps step settles on the slow mode of the loop, so a 55-cycle run does not measure a settled loop.
@@ -238,3 +238,103 @@ The changes to the plan after the first loop were reviewed against the specifica
      - Each simulating bench gets a CPU budget at its measured cost, printed by CI.
      - fixed: every simulating bench prints cpu_s, the CI log lists each run and the sum, and the results record holds each run against its budget; a run over its budget stands on the pending list
 
+
+4 Findings of the review of the self-calibrating loop
+======================================================
+
+The self-calibrating loop was reviewed as landed, with runs of its own: TDC conversions across zero on the typical netlist, cold starts of the model from the registers' reset values, the model's jitter transfer at several lock points, a ramp calibrated hot, and a clean-clone CI run on a busier machine. The table gives each finding with the failing case, the fix taken into the design, the run or test that covers it and its status in this build. Findings M10 to M14 belong to later parts and are open.
+
+.. list-table:: Findings of the review of the self-calibrating loop
+   :header-rows: 1
+   :widths: 5 8 28 28 16 15
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - critical
+     - The model and logic benches loaded the fitted offset before every cold start. From the register's reset value of 6 the model's cold start failed at fast (offset pulses 3.6 to 4.8 LSB) and at slow 0.665 V.
+     - Until the trim the close step decodes sign·max(raw − m, 1), with m the running minimum raw code, and classes no raw code corrupt. The register takes m once m has held over 64 captures with both signs seen.
+     - model bench lock_time_us from reset values at every corner; logic bench cold starts from reset at N = 14, 16 and 18
+     - partly fixed: the logic trims in the close step from the running minimum and classes nothing corrupt before it (cocotb cold starts from register 6 against offset pulses of 3.5 to 10.5 LSB); the model's cold starts from reset values lock at every corner (row lock_time, results record); the logic bench's cold starts from reset lock at N = 14, 16 and 18 on the three plants except slow N = 18, which trims one code above a rare lowest raw code and fails with code 4, a listed known miss (pending logic_bench_known_misses)
+   * - M2
+     - critical
+     - The model's TDC had a sharp V at zero, with code 0 0.12 LSB wide at typical, where the circuit's rounded tip gives 1.98 LSB, and its register one below the tdc bench's at slow and fast.
+     - Code 0's two edges and the arbiter's zero are found by bisection on the circuit at each temperature, and the register is set as the logic's trim would set it. A fit with a negative margin fails the bench.
+     - model bench prints the fitted zero-code width beside the tdc bench's; test of the fit on a rounded-tip transfer
+     - fixed: the model bench fits the rounded tip from 13 to 16 bisected conversions a temperature and prints zero_code_lsb and the fit margin (typical 1.82 LSB against the tdc bench's 1.98); tests/test_model.py fits rounded-tip transfers with known answers. The fit's tip rounding reaches 2 LSB, which fast at 125 °C needs (doc/notes/model-tdc-rounded-tip.md)
+   * - M3
+     - critical
+     - The fine code was floor(I + Kp·code), so a code of ±1 moved the bank by one code or none, and bandwidth and peaking followed where the lock point fell within a fine code (3.2 to 26.3 MHz at slow 0.735 V).
+     - The filter keeps its fractional bits, and a first-order sigma-delta modulator at the reference rate drives the fine bank, with the 0 to 64 clip after it, outside its feedback.
+     - model bench bandwidth and peaking as the worst over four lock points and two seeds; cocotb cases of the modulator's mean and of both limits
+     - fixed in the logic and judged in the model: cocotb cases of the modulator's mean and of both limits; the model prints bandwidth and peaking at four lock points and two seeds with a 1 ps tone. The spread over lock points is gone (1.28 to 1.43 MHz at slow 0.735 V against 0.46 to 8.42 before), but both rows miss at the width of code 0 (pending bandwidth and peaking, finding M11)
+   * - M4
+     - major
+     - A trim made once at 125 °C lost lock on cooling to −40 °C at slow 0.735 V, because the offset pulse moves from 9.85 to 8.81 LSB.
+     - In lock the register steps down one code after four lower raw codes within 256 captures with both signs among them, and up one code after four windows in a row whose minimum lies above it.
+     - model ramp rows calibrated at −40 °C and at 125 °C, the worse printed; logic case of one runt code in lock
+     - fixed, with a change: the step down asks for both signs among the window's conversions rather than among the lower codes, since the present TDC gives lower codes from one side only (doc/notes/logic-trim-rare-lowest-code.md); cocotb cases of runt codes and of a drift followed both ways; the model's ramps run from either end with the noise on. Row ramp_lol misses once at slow 0.735 V, N = 18 from 125 °C, where a medium carry takes the error beyond the loss bound (pending, finding M10)
+   * - M5
+     - major
+     - The settle bench's behavioural divider carried delays inside the co-simulated Verilog, so a retried SPICE step gave "XSPICE time is behind vtime", and the log check did not flag it.
+     - The co-simulated divider has no delay, and its fitted delays sit in XSPICE buffers with explicit delays. The log check flags "behind vtime", "event is in the past" and "impossible delay".
+     - settle bench locked at every corner; tests/test_simlog.py with each message
+     - partly fixed: the co-simulated divider has no delay and its fitted delays are XSPICE buffers; tests/test_simlog.py holds each of the three messages, and tests/test_settle_divider.py the divider's delays. The settle bench locks at slow; at typical the deck stops on a Newton failure when REF and FB rise within about a picosecond, with the fine-code modulator (pending lock_settle, doc/notes/settle-time-step.md)
+   * - M6
+     - major
+     - The inlock model error at slow (40.7 %) came from a DCO about 2 MHz above N·Fref at the probe's start, while the model started exactly at N·Fref.
+     - The probe starts from a settled state with its drift held within 0.2 fine code, and the DCO frequency measured in the same deck before the loop closes is given to the model.
+     - inlock model_error_pct at every corner
+     - fixed: the whole deck starts with the DCO settled, the drift before the loop closes is held to 0.2 fine code, and the model starts at the frequency measured in the same deck; inlock model_error_pct 6.7 % at typical, 8.0 % at slow and 3.7 % at fast in runs outside CI (doc/notes/inlock-dco-start-drift.md)
+   * - M7
+     - major
+     - The logic bench closed around plants written before the medium bank's trim, and its failing-search case ran a 13.6 GHz DCO through a divider that never miscounts.
+     - `make plants` regenerates the plants from this build's characterisation and names the commit, and the plant's divider miscounts above its top frequency.
+     - logic bench on the regenerated plants
+     - fixed: `make plants` regenerates tests/cases/logic_plant_*.json from this build's model characterisation with the commit named in each file, and the failing-search cases include one with every trial above the divider's top frequency
+   * - M8
+     - minor
+     - The measured g carried the TDC's zero-code step and read 8 to 13 % high, and the bench accepted 0.7 to 1.5 of the plant's.
+     - g is measured from captures outside code 0, and the bench holds it within 10 %.
+     - logic bench; cocotb case on a two-LSB code 0
+     - fixed: the g measurement leads the phase away from zero first and counts a segment read across code 0 as not valid; a cocotb case on a two-LSB code 0 holds g within 10 %, and the logic bench holds every locked start to 10 % of its plant's g
+   * - M9
+     - critical
+     - On a slower, busier machine CI took 99 minutes and ended on wall-clock time-outs, because the tdc, tdc_mismatch and model benches each ran three or four simulations on the one core that signoff grants a run.
+     - Every bench run starts one simulation at a time, each time-out is three times the bench's CPU budget, and CI prints each run's CPU time against its budget and the total against 5 CPU-hours.
+     - .ci/run on a clean clone
+     - fixed in the benches: no bench run starts a second simulation, every time-out is three times its budget (doc/notes/crossings-parallel-runs.md records a parallel run of the crossings that failed in the same way), and CI prints each run's CPU time against its budget and the total against 5 CPU-hours. Runs over their budget stand on the pending list (lock_cpu, inlock_cpu_fast)
+   * - M10
+     - major
+     - The medium bank's bit weights follow on-resistance as well as capacitance, so the carries at slow are 0.82 and 1.30 of the mean step.
+     - A bank of identical unit cells, switch and capacitor together, with carries measured at the lock code.
+     - dco bench medium steps; model ramp rows
+     - open, with the doubled-wire work (pending dco_bank_proportions)
+   * - M11
+     - critical
+     - Code 0's width is an accident of each corner (1.2 to 3.4 LSB) and sets the loop's gain in lock.
+     - Code 0 held near one LSB by a shared offset path with a fractional trim, or a subtracted pseudo-random FB delay; bandwidth and peaking judged over offset fractions.
+     - tdc and tdc_mismatch benches print code 0's width; model rows over offset fractions
+     - open, with the doubled-wire work (pending tdc_offset_line_stages)
+   * - M12
+     - major
+     - RST starts 51 to 111 ps after CKR, the logic's whole hold budget, and nothing constrains it.
+     - The TDC's sample point and the reset after it enter the flow's constraints as input delays.
+     - flow hold slack at slow and fast
+     - open, with the flow (pending flow rows)
+   * - M13
+     - minor
+     - The lock deck's pin-load stand-ins were compared with the real cells on one fine-switch gate only.
+     - Compare each kind of pin in benches/lock/pin_loads.py.
+     - pytest of pin_loads
+     - open, with the doubled-wire work (pending pin_load_kinds)
+   * - M14
+     - minor
+     - `make lock` on a fresh clone failed at once, because only the README's separate line made the virtual environment.
+     - A .venv target that `make lock` and `make test` depend on.
+     - `make lock` on a fresh clone
+     - open, with the register and C work (pending make_venv)

@@ -57,7 +57,7 @@ The bench was run on commit 92fa7f4, and again after the model's rounded-tip fit
 | fast    | 16 | 1370          | 4.38 µs | 6, 138         | 0.141, 0.147  | 21.78, 21.82  | 0.59 LSB   | passed |
 | fast    | 18 | 1286          | 4.12 µs | 10, 135        | 0.172, 0.161  | 24.00, 24.29  | 1.89 LSB   | passed |
 
-Every g read lay within −4.6 to +7.0 % of the plant's. The known misses come from the logic, and the note on the logic bench's cold starts from reset values gives their causes. At typical N = 18 and at slow the close step trims the offset one code above the plant's lowest raw code, because that code occurs only within 0.12 or 0.07 LSB of zero and the phase passes it by while the running minimum holds. The lowest code is then classed corrupt, and each time it comes during a gain or step measurement the measurements start again. At slow N = 14 and 16 it did not come and the loop locked, at typical N = 18 the measurements ran twice, and at slow N = 18 the third attempt failed. At fast N = 14 the lead-in of the g measurement moves the phase only 6 LSB at g = 0.13 against the drift left by the close step, so a segment crosses code 0 and the measurements are repeated once. Every start that locked did so within 1,486 edges (4.76 µs).
+Every g read lay within −4.6 to +7.0 % of the plant's. The known misses come from the logic, and the note on the logic bench's cold starts from reset values gives their causes. At typical N = 18 and at slow the close step trims the offset one code above the plant's lowest raw code, because that code occurs only within 0.12 or 0.07 LSB of zero and the phase passes it by while the running minimum holds. The lowest code is then classed corrupt, and each time it comes during a gain or step measurement the measurements start again. At slow N = 14 and 16 it did not come and the loop locked, at typical N = 18 the measurements ran twice, and at slow N = 18 the third attempt failed. At fast N = 14 the leading step of the g measurement moves the phase only 6 LSB at g = 0.13 against the drift left by the close step, so a segment crosses code 0 and the measurements are repeated once. Every start that locked did so within 1,486 edges (4.76 µs).
 
 The other cases at typical gave the figures below.
 

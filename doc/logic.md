@@ -86,7 +86,7 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 | 4     | check     | frequency at the chosen codes against the target                                 | 36                 |
 | 5     | restart   | divider reset for two edges, released                                            | 4                  |
 | 6     | close     | loop closed at kp_start and ki_start, driven from PH while captures are not valid, offset trimmed | at most 512 |
-| 7     | measure_g | lead-in, four open-loop segments of a 4-code fine step, return                  | 88                 |
+| 7     | measure_g | leading step, four open-loop segments of a 4-code fine step, return                  | 88                 |
 | 6     | close     | loop closed again until captures are centred                                     | at most 512        |
 | 8     | measure_r | four open-loop segments, a medium step on alternate ones                         | 48                 |
 | 9     | gains     | 2^30 / G by restoring division, then Kp, Ki and r                                | 32                 |
@@ -114,9 +114,9 @@ The offset register is trimmed in this step, where the phase sweeps through zero
 
 Both measurements hold the filter and drive the fine-code modulator from the integrator plus the step, without the last proportional term, so the DCO keeps the mean frequency that the loop had found. The filter registers the fine step, and the medium step is registered beside it, so both reach the DCO on the edge after the sequencer sets them. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
 
-The g measurement first steps the fine code by 4 codes for 20 edges in the direction that moves the code away from zero, then by 4 codes alternately up and down over the four segments, the first towards zero, and ends with 20 edges of the step towards zero before the loop closes again. The lead-in puts the phase about 20 LSB from zero at g = 0.26, so that the triangle lies on one side of code 0, whose width would otherwise enter the slope. Around the test plant at N = 14 to 18 over eight divider phases every reading lay 7 to 27 LSB from zero. A segment whose two readings are not both outside code 0 and of one sign counts as a capture that is not valid. The return leaves the phase near zero, so the next close step starts with a settled integrator. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
+The g measurement first steps the fine code by 4 codes for 20 edges in the direction that moves the code away from zero, then by 4 codes alternately up and down over the four segments, the first towards zero, and ends with 20 edges of the step towards zero before the loop closes again. The leading step puts the phase about 20 LSB from zero at g = 0.26, so that the triangle lies on one side of code 0, whose width would otherwise enter the slope. Around the test plant at N = 14 to 18 over eight divider phases every reading lay 7 to 27 LSB from zero. A segment whose two readings are not both outside code 0 and of one sign counts as a capture that is not valid. The return leaves the phase near zero, so the next close step starts with a settled integrator. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
 
-A capture that is not valid inside the lead-in or a segment, or a g segment read across code 0, sends the sequencer back to the close step and restarts both measurements, at most three times in all. The return is not checked. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
+A capture that is not valid inside the leading step or a segment, or a g segment read across code 0, sends the sequencer back to the close step and restarts both measurements, at most three times in all. The return is not checked. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
 
 ### 4.5 Gains and acquisition
 
@@ -385,7 +385,7 @@ Plusarg handling is tested by running the wrapper under vvp with good, missing a
 
 The reset bench (benches/reset/run.py, `make reset`) runs benches/reset/reset_test.sv in Icarus. In each of 16 rounds it holds both resets low while every other input of blare_logic and of the wrapper, the clocks included, takes unknown or random levels, releases them with known random inputs, and checks every output for an unknown or floating bit at release and after each of four CKR edges. It prints `unknown_outputs = N`, the number of the 29 outputs found unknown, and `cpu_s`, and it exits non-zero when Icarus fails or its summary is missing. A pytest case applies tests/logic/reset_planted_x.patch, which drops the reset value of the coarse register, to a copy of the RTL and checks that the bench finds coarse_code unknown.
 
-Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage. Six slips planted in the modulator, the trim and the g measurement were each caught, with the number of failing cases: the modulator's carry dropped (bench_filter, 9), the fraction of a u below zero kept out of the accumulator (bench_filter, 1), the sign of the conversion that sets m counted (bench_sequencer, 6), a step down on four lower codes of one sign (bench_sequencer, 1, planted against the earlier rule that asked for both signs among the lower codes), the lead-in towards zero (bench_sequencer, 8) and the close-step code not capped by the register plus 8 (bench_sequencer, 8).
+Each of the planted slips below was caught by at least one bench when applied to a copy of the RTL: the carry decided on u (each direction), the first capture taken, the latched-ring word decoded as valid, no hold on none and corrupt, saturation not counted as loss, the class bits swapped in the output vector, counters that wrap, a fixed lock bound, the DONE rule off by one lap, raw equal to the offset classed corrupt, a rail flag of crossed ends, the ignored capture counted, LAP 7 as saturation, groups ORed, corrupt captures left out of the missed window, LAP 5 as saturation, RAIL driven by lock, Kp doubled, the decoder sign swapped, a loss window of 17 and the fine thermometer reversed. Those slips were planted before the registers and the sequencer were added, and have not been planted again since. Five slips planted in the new blocks were each caught by bench_logic or bench_sequencer: the jump of the medium-step tracker with its sign swapped, a trimmed offset one code high, a coarse search that keeps the first code that reads fast, the PH drive with its sign swapped, and a start synchroniser of one stage. Six slips planted in the modulator, the trim and the g measurement were each caught, with the number of failing cases: the modulator's carry dropped (bench_filter, 9), the fraction of a u below zero kept out of the accumulator (bench_filter, 1), the sign of the conversion that sets m counted (bench_sequencer, 6), a step down on four lower codes of one sign (bench_sequencer, 1, planted against the earlier rule that asked for both signs among the lower codes), the leading step towards zero (bench_sequencer, 8) and the close-step code not capped by the register plus 8 (bench_sequencer, 8).
 
 ## 13 Behavioural closed loop
 
@@ -410,7 +410,7 @@ A pytest case runs the bench, checks every fine code against the Python filter f
 
 ## 14 Limitations
 
-The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g lead-in and return, the sequencer cases lock after at most 1262 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
+The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g leading step and return, the sequencer cases lock after at most 1262 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
 
 The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Around the logic bench's typical, slow and fast plants (tests/cases/logic_plant_*.json) started from the registers' reset values, the Python copy locks at N = 14, 16 and 18 within 1404 edges (4.5 µs), but trims 10 against a late offset pulse of 9.93 LSB at slow N = 16 and 18, where raw 9 remains a rare corrupt capture. Around the test plant with offset pulses of 5.9 and 9.9 LSB, 1 of 48 starts fails with code 4. A first tracking rule stepped down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only, so such a trim never came down. The rule now asks for both signs among the window's conversions, which holds whenever the phase crosses zero, and four rare lower codes then bring the register down one code.
 

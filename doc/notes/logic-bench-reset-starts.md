@@ -12,8 +12,8 @@ At typical N = 18 and slow N = 18 the close step trims 7 and 10, where the plant
 
 This is a design miss of the logic on these plants, and both cases stand as known misses of the bench. The logic's own note on a trim one code above a rare lowest raw code describes the same failure on its test plant. The fix planned in Blare architecture, section 11, is an offset path shared by both signs, with code 0 held near one LSB, which makes the lowest code neither rare nor one-sided. The plants also carry the model's sharp V near zero, which Review of the self-calibrating loop, finding M2, asks to replace with the circuit's rounded tip, so the plants must be made again once that lands.
 
-## Gain measurement lead-in at fast
+## Gain measurement leading step at fast
 
-At fast N = 14 the plant's g is 0.127 LSB a cycle per fine code. The lead-in of the g measurement (4 fine codes for 20 edges, sized for g = 0.26) moved the phase only from 1.8 to 8.1 LSB against the drift that the close step left, the triangle of the four segments drifted back towards zero, and the fourth segment crossed code 0. The measurements were repeated once, and the loop locked after 1,356 edges with g within 1.5 %. The case stands as a known miss. A lead-in that runs until the code has left a fixed band, rather than for a fixed count, would serve every g.
+At fast N = 14 the plant's g is 0.127 LSB a cycle per fine code. The leading step of the g measurement (4 fine codes for 20 edges, sized for g = 0.26) moved the phase only from 1.8 to 8.1 LSB against the drift that the close step left, the triangle of the four segments drifted back towards zero, and the fourth segment crossed code 0. The measurements were repeated once, and the loop locked after 1,356 edges with g within 1.5 %. The case stands as a known miss. A leading step that runs until the code has left a fixed band, rather than for a fixed count, would serve every g.
 
 With the first logic of the close-step trim, before its decode was capped at the register plus 8, fast N = 14 read g 10.8 % high and fast N = 16 repeated the g measurement, while the N = 18 starts passed. The known misses follow the logic, so the list must be checked after every change of the sequencer or the plants.

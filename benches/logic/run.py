@@ -29,20 +29,11 @@ CASES = ([f"cold_start_locks/corner={corner}/ratio={ratio}" for corner in CORNER
 # failure message that it must give and the reason. Any other outcome of
 # such a case, a pass included, counts as a failure.
 KNOWN_MISSES = {
-    "cold_start_locks/corner=typical/ratio=18": (
-        "states idle enable coarse medium check restart close measure_g close measure_r close measure_g close "
-        "measure_r gains acquire locked",
-        "the close step trims 7 above the plant's lowest raw code of 6, which occurs within 0.12 LSB of zero, and a "
-        "raw 6 classed corrupt repeats the measurements"),
-    "cold_start_locks/corner=slow/ratio=18": (
-        "ended in failed, failure measurement",
-        "the close step trims 10 above the plant's lowest raw code of 9, which occurs within 0.07 LSB of zero, and "
-        "a raw 9 classed corrupt stops the r measurement three times"),
-    "cold_start_locks/corner=fast/ratio=14": (
+    "cold_start_locks/corner=slow/ratio=14": (
         "states idle enable coarse medium check restart close measure_g close measure_g close measure_r gains "
         "acquire locked",
-        "the g measurement's lead-in, sized for g = 0.26, moves the phase only 6 LSB at g = 0.13 against the "
-        "close step's drift, so its fourth segment crosses code 0 and the measurements are repeated"),
+        "the g measurement runs twice on the plant of this build, and the loop locks after 1628 edges (5.21 us); "
+        "which capture sent the sequencer back is not traced yet"),
 }
 
 

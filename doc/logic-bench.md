@@ -43,21 +43,21 @@ Each case below runs under both simulators. The table gives what each must show.
 
 ## 4 Results
 
-The bench was run on commit 92fa7f4, and again after the model's rounded-tip fit was merged with the same figures, with `signoff sim signoff/blare.toml logic --corner typical`, around the plants of section 2 and the logic whose close step trims the offset from the reset values. Both simulators gave the same figures. No case failed, three cases were known misses under each simulator, and the run took 60 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
+The bench was run with `signoff sim signoff/blare.toml logic --corner typical` on the plants that `make plants` wrote from commit b851f5d, with the logic whose close step trims the offset from the reset values and whose tracking trim steps down on lower codes in a window of both signs. Both simulators gave the same figures. No case failed, one case was a known miss under each simulator, and the run took 56 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
 
 | Corner  | N  | Edges to lock | Lock    | Coarse, medium | g read, plant | r read, plant | Tail error | Outcome |
 |---------|----|---------------|---------|----------------|---------------|---------------|------------|---------|
-| typical | 14 | 1427          | 4.57 µs | 19, 137        | 0.164, 0.171  | 20.76, 20.91  | 0.70 LSB   | passed |
-| typical | 16 | 1486          | 4.76 µs | 22, 129        | 0.195, 0.194  | 20.96, 20.99  | 0.69 LSB   | passed |
-| typical | 18 | 1466          | 4.69 µs | 24, 128        | 0.219, 0.216  | 21.14, 21.18  | 0.89 LSB   | known miss, measurements repeated once |
-| slow    | 14 | 1401          | 4.48 µs | 26, 137        | 0.203, 0.206  | 20.62, 20.71  | 0.52 LSB   | passed |
-| slow    | 16 | 1385          | 4.43 µs | 28, 128        | 0.242, 0.233  | 20.26, 20.53  | 0.41 LSB   | passed |
-| slow    | 18 | none          |         |                |               |               |            | known miss, failed with code 4 (measurement) after 1545 edges |
-| fast    | 14 | 1356          | 4.34 µs | 2, 122         | 0.125, 0.127  | 23.50, 22.37  | 0.32 LSB   | known miss, measurements repeated once |
-| fast    | 16 | 1370          | 4.38 µs | 6, 138         | 0.141, 0.147  | 21.78, 21.82  | 0.59 LSB   | passed |
-| fast    | 18 | 1286          | 4.12 µs | 10, 135        | 0.172, 0.161  | 24.00, 24.29  | 1.89 LSB   | passed |
+| typical | 14 | 1371          | 4.39 µs | 19, 137        | 0.172, 0.184  | 21.45, 20.97  | 1.38 LSB   | passed |
+| typical | 16 | 1353          | 4.33 µs | 22, 129        | 0.195, 0.208  | 21.60, 21.10  | 1.36 LSB   | passed |
+| typical | 18 | 1262          | 4.04 µs | 24, 128        | 0.234, 0.232  | 21.07, 21.37  | 1.10 LSB   | passed |
+| slow    | 14 | 1628          | 5.21 µs | 26, 137        | 0.219, 0.219  | 20.29, 20.59  | 1.78 LSB   | known miss, g measurement repeated once |
+| slow    | 16 | 1307          | 4.18 µs | 28, 128        | 0.242, 0.248  | 20.26, 20.51  | 1.14 LSB   | passed |
+| slow    | 18 | 1335          | 4.27 µs | 29, 132        | 0.281, 0.279  | 19.78, 20.42  | 1.16 LSB   | passed |
+| fast    | 14 | 1214          | 3.88 µs | 2, 122         | 0.148, 0.145  | 22.11, 22.57  | 2.81 LSB   | passed |
+| fast    | 16 | 1251          | 4.00 µs | 6, 138         | 0.172, 0.170  | 21.45, 22.05  | 1.71 LSB   | passed |
+| fast    | 18 | 1248          | 3.99 µs | 10, 135        | 0.188, 0.187  | 23.33, 23.63  | 4.04 LSB   | passed |
 
-Every g read lay within −4.6 to +7.0 % of the plant's. The known misses come from the logic, and the note on the logic bench's cold starts from reset values gives their causes. At typical N = 18 and at slow the close step trims the offset one code above the plant's lowest raw code, because that code occurs only within 0.12 or 0.07 LSB of zero and the phase passes it by while the running minimum holds. The lowest code is then classed corrupt, and each time it comes during a gain or step measurement the measurements start again. At slow N = 14 and 16 it did not come and the loop locked, at typical N = 18 the measurements ran twice, and at slow N = 18 the third attempt failed. At fast N = 14 the leading step of the g measurement moves the phase only 6 LSB at g = 0.13 against the drift left by the close step, so a segment crosses code 0 and the measurements are repeated once. Every start that locked did so within 1,486 edges (4.76 µs).
+Every g read lay within −6.5 to +2.3 % of the plant's. At slow N = 14 the g measurement ran twice, so lock came after 1,628 edges, beyond the 5 µs of the specification's lock time, and which capture sent the sequencer back was not traced. On the plants of commit bee5eda, which had the sharp-V TDC, typical N = 18, slow N = 18 and fast N = 14 were the misses (note "Logic bench cold starts from reset values"). With the plants of the rounded-tip fit those three pass, so they were taken off the list of known misses and slow N = 14 was put on it.
 
 The other cases at typical gave the figures below.
 

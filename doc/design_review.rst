@@ -259,7 +259,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - The model and logic benches loaded the fitted offset before every cold start. From the register's reset value of 6 the model's cold start failed at fast (offset pulses 3.6 to 4.8 LSB) and at slow 0.665 V.
      - Until the trim the close step decodes sign·max(raw − m, 1), with m the running minimum raw code, and classes no raw code corrupt. The register takes m once m has held over 64 captures with both signs seen.
      - model bench lock_time_us from reset values at every corner; logic bench cold starts from reset at N = 14, 16 and 18
-     - partly fixed: the logic trims in the close step from the running minimum and classes nothing corrupt before it (cocotb cold starts from register 6 against offset pulses of 3.5 to 10.5 LSB); the model's cold starts from reset values lock at every corner (row lock_time, results record); the logic bench's cold starts from reset lock at N = 14, 16 and 18 on the three plants except slow N = 18, which trims one code above a rare lowest raw code and fails with code 4, a listed known miss (pending logic_bench_known_misses)
+     - partly fixed: the logic trims in the close step from the running minimum and classes nothing corrupt before it (cocotb cold starts from register 6 against offset pulses of 3.5 to 10.5 LSB); every cold start of the model and of the logic bench begins from the reset values and locks, within 4.44 µs except at slow 0.665 V, N = 14, where the g measurement runs twice and lock takes 5.21 µs (pending lock_time and logic_bench_known_misses, doc/notes/logic-cold-start-slow-g-repeat.md)
    * - M2
      - critical
      - The model's TDC had a sharp V at zero, with code 0 0.12 LSB wide at typical, where the circuit's rounded tip gives 1.98 LSB, and its register one below the tdc bench's at slow and fast.

@@ -33,3 +33,7 @@ A start state serves every fine code of its medium code. It costs about 40 CPU-s
 The frequency windows of the probes and of the closed-loop run are now two reference periods long, split into one period each, so that the reference-rate disturbance of the TDC and divider cancels in the drift. Every probe and the window before the loop closes must drift by 0.2 fine code at most, and the bench fails otherwise. The DCO frequency and the mean observed fine code over the two periods before the loop closes start the model, which runs its DCO at that frequency at that code. The closed-loop run also fails when that frequency lies more than 1.5 fine codes from 16 times the reference, the check that the second probe used to make.
 
 A fine correction of up to 12 codes within the medium code no longer takes another open-loop start, because with a settled start the correction and the move of the FB edge follow from the fine gain. The FB edge that the loop first acts on comes 80 DCO periods after the divider's restart, so REF moves by −80·Δf/f² with it.
+
+## Slow in the CI run of 0a6c51e
+
+In the CI run of 0a6c51e the inlock bench at slow stopped before its ten cycles were judged: the DCO drifted −0.274 MHz, 0.21 fine code, over the 6.4 ns before the loop closes, just beyond the 0.2 fine code that the bench holds. The slow run that the figures above come from was made one commit before the lock bench's first correction kept the fine code within 20 to 44, and drifted −0.193 MHz. The drift therefore depends on the fine code at which the DCO starts, and the settled start does not yet hold it within the limit at slow. Lock_count, lock_sign, ref_spur and model_agreement at slow stand on the pending list until it does. Typical (−0.071 MHz) and fast (−0.031 MHz) passed in the same run.

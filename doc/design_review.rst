@@ -283,13 +283,13 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - The settle bench's behavioural divider carried delays inside the co-simulated Verilog, so a retried SPICE step gave "XSPICE time is behind vtime", and the log check did not flag it.
      - The co-simulated divider has no delay, and its fitted delays sit in XSPICE buffers with explicit delays. The log check flags "behind vtime", "event is in the past" and "impossible delay".
      - settle bench locked at every corner; tests/test_simlog.py with each message
-     - partly fixed: the co-simulated divider has no delay and its fitted delays are XSPICE buffers; tests/test_simlog.py holds each of the three messages, and tests/test_settle_divider.py the divider's delays. The settle bench locks at slow; at typical the deck stops on a Newton failure when REF and FB rise within about a picosecond, with the fine-code modulator (pending lock_settle, doc/notes/settle-time-step.md)
+     - partly fixed: the co-simulated divider has no delay and its fitted delays are XSPICE buffers; tests/test_simlog.py holds each of the three messages, and tests/test_settle_divider.py the divider's delays. In the CI run of 0a6c51e the settle bench locks at typical and slow; at typical only after its 3 and 2.5 ps runs stopped on a Newton failure near simultaneous REF and FB edges, and at fast the lock flag drops at cycle 38 inside code 0 (pending lock_settle, doc/notes/settle-time-step.md)
    * - M6
      - major
      - The inlock model error at slow (40.7 %) came from a DCO about 2 MHz above N·Fref at the probe's start, while the model started exactly at N·Fref.
      - The probe starts from a settled state with its drift held within 0.2 fine code, and the DCO frequency measured in the same deck before the loop closes is given to the model.
      - inlock model_error_pct at every corner
-     - fixed: the whole deck starts with the DCO settled, the drift before the loop closes is held to 0.2 fine code, and the model starts at the frequency measured in the same deck; inlock model_error_pct 6.7 % at typical, 8.0 % at slow and 3.7 % at fast in runs outside CI (doc/notes/inlock-dco-start-drift.md)
+     - partly fixed: the whole deck starts with the DCO settled, the drift before the loop closes is held to 0.2 fine code, and the model starts at the frequency measured in the same deck. In the CI run of 0a6c51e model_error_pct is 6.68 % at typical and 3.74 % at fast; at slow the bench stopped on its drift check at 0.21 fine code, where a run outside CI one commit earlier drifted 0.19 fine code and gave 8.03 % (pending model_agreement, doc/notes/inlock-dco-start-drift.md)
    * - M7
      - major
      - The logic bench closed around plants written before the medium bank's trim, and its failing-search case ran a 13.6 GHz DCO through a divider that never miscounts.

@@ -55,7 +55,6 @@ PIN_READY         = 1.2e-9
 START_ITERATIONS  = 4
 JUMP_TIME         = 100e-12
 ALONE_CYCLES      = 20
-ALONE_RANGE       = (20, 44)
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
 STARTED  = "blare_cosim: presets "
@@ -592,11 +591,10 @@ def probe(folder, env, codes, gains, offset, pins, vdd):
     """Open-loop starts of the whole deck until the settled DCO sits within a fine code or two of its target."""
     # The DCO bench finds its codes within a few ns of the ring's start,
     # before the bank has settled, so they are first moved by the settled
-    # frequency of the DCO alone. The whole deck's loads then need a few
-    # codes more, so the fine code is kept near mid-range for that trim.
+    # frequency of the DCO alone.
     _, alone = start_state(folder, env, codes, pins)
     print(f"dco_alone_ghz = {alone * 1e-9:.6f}")
-    codes = corrected_codes(codes, alone, codes["kdco_hz"], *ALONE_RANGE)
+    codes = corrected_codes(codes, alone, codes["kdco_hz"])
     codes["fine"] = float(round(codes["fine"]))
 
     history = []

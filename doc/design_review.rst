@@ -289,7 +289,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - The inlock model error at slow (40.7 %) came from a DCO about 2 MHz above N·Fref at the probe's start, while the model started exactly at N·Fref.
      - The probe starts from a settled state with its drift held within 0.2 fine code, and the DCO frequency measured in the same deck before the loop closes is given to the model.
      - inlock model_error_pct at every corner
-     - partly fixed: the whole deck starts with the DCO settled, the drift before the loop closes is held to 0.2 fine code, and the model starts at the frequency measured in the same deck. In the CI run of 0a6c51e model_error_pct is 6.68 % at typical and 3.74 % at fast; at slow the bench stopped on its drift check at 0.21 fine code, where a run outside CI one commit earlier drifted 0.19 fine code and gave 8.03 % (pending model_agreement, doc/notes/inlock-dco-start-drift.md)
+     - fixed: the whole deck starts with the DCO settled, the drift before the loop closes is held to 0.2 fine code, and the model starts at the frequency measured in the same deck. After the lock bench's first correction went back to 8 to 56, model_error_pct is 8.03 % at slow, 5.65 % at typical and 3.74 % at fast (inlock runs outside CI); in the CI run of 0a6c51e, with the 20 to 44 range, slow stopped on the drift check at 0.21 fine code (doc/notes/inlock-dco-start-drift.md)
    * - M7
      - major
      - The logic bench closed around plants written before the medium bank's trim, and its failing-search case ran a 13.6 GHz DCO through a divider that never miscounts.

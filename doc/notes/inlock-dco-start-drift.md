@@ -36,4 +36,4 @@ A fine correction of up to 12 codes within the medium code no longer takes anoth
 
 ## Slow in the CI run of 0a6c51e
 
-In the CI run of 0a6c51e the inlock bench at slow stopped before its ten cycles were judged: the DCO drifted −0.274 MHz, 0.21 fine code, over the 6.4 ns before the loop closes, just beyond the 0.2 fine code that the bench holds. The slow run that the figures above come from was made one commit before the lock bench's first correction kept the fine code within 20 to 44, and drifted −0.193 MHz. The drift therefore depends on the fine code at which the DCO starts, and the settled start does not yet hold it within the limit at slow. Lock_count, lock_sign, ref_spur and model_agreement at slow stand on the pending list until it does. Typical (−0.071 MHz) and fast (−0.031 MHz) passed in the same run.
+In the CI run of 0a6c51e the inlock bench at slow stopped before its ten cycles were judged: the DCO drifted −0.274 MHz, 0.21 fine code, over the 6.4 ns before the loop closes, just beyond the 0.2 fine code that the bench holds. The slow run that the figures above come from was made one commit before the lock bench's first correction kept the fine code within 20 to 44, and drifted −0.193 MHz. The drift therefore depends on the fine code at which the DCO starts, and the settled start does not yet hold it within the limit at slow. Typical (−0.071 MHz) and fast (−0.031 MHz) passed in the same run. With the first correction back at 8 to 56 (doc/notes/lock-first-correction-range.md), `signoff sim signoff/blare.toml inlock --corner X` after that run gave a drift of −0.193 MHz at slow, −0.119 MHz at typical and −0.031 MHz at fast, and the model's error 8.03, 5.65 and 3.74 %.

@@ -16,7 +16,7 @@ REF_IN -> refbuf -REF-> +-------+  SIGN, Q[15:0], LAP[2:0], DONE
 
 ## 1 Results
 
-The figures of this section come from one CI run, `.ci/run` on a clean clone of commit 0a6c51e with an empty HOME (664 pytest cases passed, then `signoff run signoff/blare.toml` whole, 78 minutes 41 seconds on 8 cores with one more simulation beside it). doc/results.md holds every figure of that run, written from signoff's report by tools/results.py (`make record`). The run ended SIGNOFF FAIL. Two benches stopped on failures that were not on that commit's pending list: the lock bench at typical did not lock (section 1.1), and the inlock bench at slow stopped on its DCO drift check. The model's lock time at slow 0.665 V, N = 14, was also missed and not listed. The inlock and lock-time misses now stand on signoff/pending, and the lock bench's change that caused its miss is reverted in a later commit. Every other failure was on the pending list. The run column says where each figure comes from: the schematic (leaf cells netlisted by xschem with 0.15 fF of estimated wire on every local net) or the model fitted to schematic block benches at the same corner. Nothing is drawn or extracted yet. A row whose bench stopped at one corner has no judged figure, so the table gives the printed figures of the corners that ran.
+The figures of this section come from one CI run, `.ci/run` on a clean clone of commit 0a6c51e with an empty HOME (664 pytest cases passed, then `signoff run signoff/blare.toml` whole, 78 minutes 41 seconds on 8 cores with one more simulation beside it). doc/results.md holds every figure of that run, written from signoff's report by tools/results.py (`make record`). The run ended SIGNOFF FAIL. Two benches stopped on failures that were not on that commit's pending list: the lock bench at typical did not lock (section 1.1), and the inlock bench at slow stopped on its DCO drift check. The model's lock time at slow 0.665 V, N = 14, was also missed and not listed. The lock time now stands on signoff/pending, and the lock bench's change that caused both bench failures is reverted in a later commit, after which the inlock bench passed at every corner in runs outside CI (section 1.1). Every other failure was on the pending list. The run column says where each figure comes from: the schematic (leaf cells netlisted by xschem with 0.15 fF of estimated wire on every local net) or the model fitted to schematic block benches at the same corner. Nothing is drawn or extracted yet. A row whose bench stopped at one corner has no judged figure, so the table gives the printed figures of the corners that ran.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The lock bench runs the whole loop on transistors at typical with the logic co-s
 | reference spur | −61.0 dBc | | −62.3 dBc | inlock, schematic |
 | model against transistors | 6.68 % | | 3.74 % | inlock, schematic and model |
 
-The lock bench's first correction from the DCO alone kept the fine code within 20 to 44 in that commit, which put the preset at fine 43.9, and the predicted shift of FB was 30 ps off, so the run started 5.4 ps from zero with a frequency offset that the loop had not removed by its last cycle (doc/notes/lock-first-correction-range.md). The correction is back to the 8 to 56 range, with which the run outside CI on the settled start locked at typical: lock from cycle 26, residual 3.18 ps, static error −0.86 ps, model error 7.86 %, power 1.98 mW over the locked tail (doc/notes/corner-lock-runs.md). At slow the inlock bench stopped because the DCO drifted 0.21 fine code before the loop closed, against the 0.2 that the bench holds. The plots in doc/plots come from the CI run, except lock_transient.png, which is from the earlier lock run, and dco_phase_noise.png, which comes from a development run of benches/noise/run.py at typical (doc/notes/dco-phase-noise.md). No transistor run has a noise source, so none of their figures is random jitter.
+The lock bench's first correction from the DCO alone kept the fine code within 20 to 44 in that commit, which put the preset at fine 43.9, and the predicted shift of FB was 30 ps off, so the run started 5.4 ps from zero with a frequency offset that the loop had not removed by its last cycle (doc/notes/lock-first-correction-range.md). The correction is back to the 8 to 56 range, with which the run outside CI on the settled start locked at typical: lock from cycle 26, residual 3.18 ps, static error −0.86 ps, model error 7.86 %, power 1.98 mW over the locked tail (doc/notes/corner-lock-runs.md). At slow the inlock bench stopped because the DCO drifted 0.21 fine code before the loop closed, against the 0.2 that the bench holds. With the correction reverted, `signoff sim signoff/blare.toml inlock --corner X` ran after the CI run at every corner: count and sign 1 and 1 everywhere, spur −59.1, −60.3 and −62.3 dBc and model error 8.03, 5.65 and 3.74 % at slow, typical and fast, drift −0.19, −0.12 and −0.03 MHz before the loop closes. The plots in doc/plots come from the CI run, except lock_transient.png, which is from the earlier lock run, and dco_phase_noise.png, which comes from a development run of benches/noise/run.py at typical (doc/notes/dco-phase-noise.md). No transistor run has a noise source, so none of their figures is random jitter.
 
 ### 1.2 Model
 

@@ -8,4 +8,4 @@ The change before that run kept the fine code within 20 to 44 after the first co
 
 ## 2 Fix
 
-The first correction takes the 8 to 56 range again, as in the run that locked. Runs of the lock bench at typical and of the inlock bench at every corner on that code were started after the CI run; their figures are in the closing record of this change.
+The first correction takes the 8 to 56 range again, as in the run that locked. On that code, after the CI run, `signoff sim signoff/blare.toml lock --corner typical` locked (phase step 22.3 ps, lock from cycle 26, residual 3.18 ps, static error −0.86 ps, model error 7.86 %, 1.98 mW, 2470 CPU-s), and the inlock bench passed at slow, typical and fast (model error 8.03, 5.65 and 3.74 %).

@@ -69,7 +69,7 @@ The lock bench runs the whole loop on transistors at typical with the logic co-s
 | reference spur | −61.0 dBc | | −62.3 dBc | inlock, schematic |
 | model against transistors | 6.68 % | | 3.74 % | inlock, schematic and model |
 
-The lock bench's first correction from the DCO alone kept the fine code within 20 to 44 in that commit, which put the preset at fine 43.9, and the predicted shift of FB was 30 ps off, so the run started 5.4 ps from zero with a frequency offset that the loop had not removed by its last cycle (doc/notes/lock-first-correction-range.md). The correction is back to the 8 to 56 range. On that code `signoff sim signoff/blare.toml lock --corner typical`, run after the CI run, locked: phase step 22.3 ps, lock from cycle 26, residual 3.18 ps, static error −0.86 ps (the stretch row of 3 ps met), model error 7.86 %, power 1.98 mW over the locked tail, 2470 CPU-s. At slow the inlock bench stopped because the DCO drifted 0.21 fine code before the loop closed, against the 0.2 that the bench holds. With the correction reverted, `signoff sim signoff/blare.toml inlock --corner X` ran after the CI run at every corner: count and sign 1 and 1 everywhere, spur −59.1, −60.3 and −62.3 dBc and model error 8.03, 5.65 and 3.74 % at slow, typical and fast, drift −0.19, −0.12 and −0.03 MHz before the loop closes. The plots in doc/plots come from the CI run, except lock_transient.png, which is from the lock run of the CI run of 78f6f6c, before this logic, and dco_phase_noise.png, which comes from a development run of benches/noise/run.py at typical (doc/notes/dco-phase-noise.md). No transistor run has a noise source, so none of their figures is random jitter.
+The lock bench's first correction from the DCO alone kept the fine code within 20 to 44 in that commit, which put the preset at fine 43.9, and the predicted shift of FB was 30 ps off, so the run started 5.4 ps from zero with a frequency offset that the loop had not removed by its last cycle (doc/notes/lock-first-correction-range.md). The correction is back to the 8 to 56 range. On that code `signoff sim signoff/blare.toml lock --corner typical`, run after the CI run, locked: phase step 22.3 ps, lock from cycle 26, residual 3.18 ps, static error −0.86 ps (the stretch row of 3 ps met), model error 7.86 %, power 1.98 mW over the locked tail, 2470 CPU-s. At slow the inlock bench stopped because the DCO drifted 0.21 fine code before the loop closed, against the 0.2 that the bench holds. With the correction reverted, `signoff sim signoff/blare.toml inlock --corner X` ran after the CI run at every corner: count and sign 1 and 1 everywhere, spur −59.1, −60.3 and −62.3 dBc and model error 8.03, 5.65 and 3.74 % at slow, typical and fast, drift −0.19, −0.12 and −0.03 MHz before the loop closes. The plots in doc/plots come from the CI run, except lock_transient.png, which is from that lock run after the revert, and dco_phase_noise.png, which comes from a development run of benches/noise/run.py at typical (doc/notes/dco-phase-noise.md). No transistor run has a noise source, so none of their figures is random jitter.
 
 ### 1.2 Model
 

@@ -340,11 +340,19 @@ class OffsetTrim:
         """What the close-step decode subtracts before the trim."""
         return min(self.minimum, register + REGISTER_MARGIN)
 
+    def decode_offset(self, register, follow, raw):
+        """The decoder's offset: one code lower on the edge that a raw code one below steps it down."""
+        offset = self.offset(register)
+        return raw if self.lowering(follow, raw, offset) else offset
+
+    def lowering(self, follow, raw, offset):
+        return bool(follow and self.trimmed and raw is not None and raw + 1 == offset)
+
     def calibrating(self, run, enable, calibrate):
         """Whether the decoder runs on the running minimum, before the trim."""
         return bool(run and enable and calibrate and not self.trimmed)
 
-    def step(self, run, enable, calibrate, take, lock, raw, sign, register):
+    def step(self, run, enable, calibrate, take, lock, raw, sign, register, follow=False):
         """One CKR edge; raw is the converted raw code or None, sign the held SIGN."""
         if not run or not enable:
             self.clear()
@@ -370,6 +378,8 @@ class OffsetTrim:
         if not take:
             return
         if not lock:
+            if self.lowering(follow, raw, offset):
+                self.offset_trimmed = raw
             self.clear_window()
             self.above_windows = 0
             return
@@ -440,10 +450,12 @@ WINDOW_LAST = 35
 RESTART_CYCLES = 4
 VALID_RUN = 32
 CENTRED = 8
+SETTLED = 1
 CLOSE_BOUND = 511
 SEGMENT_START = 3
 SEGMENT_LAST = 11
-LEAD_LAST = 19
+LEAD_LAST = 63
+LEAD_CODE = 18
 ATTEMPTS = 3
 DIVIDE_LAST = 31
 ACQUIRE_BOUND = 1023
@@ -479,6 +491,7 @@ class Sequencer:
     count_before: int = 0
     wrap_before: int = 0
     valid_run: int = 0
+    lead_edges: int = 0
     measured_g: bool = False
     attempts: int = 0
     lower_first: bool = False
@@ -580,8 +593,9 @@ class Sequencer:
             before = self.valid_run
             centred = valid and abs(code) <= CENTRED and trim_ready
             if take:
-                self.valid_run = (before + 1) % 32 if centred else 0
-            if take and centred and before == VALID_RUN - 1:
+                self.valid_run = min(before + 1, VALID_RUN - 1) if centred else 0
+            # the run ends on a code near zero, so the held integrator leaves little drift
+            if take and centred and abs(code) <= SETTLED and before == VALID_RUN - 1:
                 self.segment, self.step_count = 0, 0
                 if self.measured_g:
                     # the integrator may move by a code on this edge
@@ -611,11 +625,11 @@ class Sequencer:
                     self.state, self.valid_run, self.measured_g = CLOSE, 0, False
                     self.attempts += 1
             elif self.leading:
-                if step_count == LEAD_LAST:
-                    self.leading, self.step_count = False, 0
+                if (take and valid and abs(code) >= LEAD_CODE) or step_count == LEAD_LAST:
+                    self.leading, self.step_count, self.lead_edges = False, 0, step_count
                     self.fine_offset = _wrap7(-self.fine_offset)
             elif self.returning:
-                if step_count == LEAD_LAST:
+                if step_count == self.lead_edges:
                     self.state, self.returning, self.step_count = CLOSE, False, 0
                     self.valid_run, self.measured_g, self.fine_offset = 0, True, 0
             elif step_count == SEGMENT_START:
@@ -846,9 +860,10 @@ class Logic:
         # decode of the held capture, on the running minimum before the trim
         calibrate = sequenced and sequencer.state == CLOSE
         calibrating = self.trim.calibrating(self.running, r.trim_enable, calibrate)
-        offset = self.trim.offset(r.offset)
-        capture = classify(*self.held, offset, self.trim.subtrahend(r.offset) if calibrating else None)
         raw = converted_raw(*self.held[1:])
+        follow = sequenced and CLOSE <= sequencer.state <= ACQUIRE
+        offset = self.trim.decode_offset(r.offset, follow, raw)
+        capture = classify(*self.held, offset, self.trim.subtrahend(r.offset) if calibrating else None)
         go = bool(self.start_sync[1]) and self.delay_count == r.start_delay
         take = self.running and self.primed
         trim_ready = self.trim.trimmed or not r.trim_enable
@@ -891,7 +906,7 @@ class Logic:
             self.detect.step(capture, take)
         else:
             self.detect.stop()
-        self.trim.step(self.running, r.trim_enable, calibrate, take, lock, raw, self.held[0], r.offset)
+        self.trim.step(self.running, r.trim_enable, calibrate, take, lock, raw, self.held[0], r.offset, follow)
 
         sequencer.step(go and sequenced, r.divider_select, self.phase_held, self.wrap_held, take, capture.kind,
                        capture.code, lock, r.medium_step >> FRACTION, r.kp_start, r.ki_start, integral_fine,

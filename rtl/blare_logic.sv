@@ -64,6 +64,7 @@ module blare_logic (
 
   localparam logic [3:0] STATE_IDLE      = 4'd0;
   localparam logic [3:0] STATE_CLOSE     = 4'd6;
+  localparam logic [3:0] STATE_ACQUIRE   = 4'd10;
   localparam logic [3:0] STATE_PRESETS   = 4'd12;
   localparam logic [3:0] STATE_OPEN      = 4'd13;
 
@@ -170,6 +171,7 @@ module blare_logic (
   logic signed [9:0] filter_code;
   logic              calibrating;
   logic [6:0]        subtrahend;
+  logic [5:0]        decode_offset;
 
   // start comes from the register clock, so it is synchronised to CKR
   assign go = start_sync[1] && delay_count == start_delay;
@@ -210,7 +212,7 @@ module blare_logic (
     .samples       (samples_held),
     .lap           (lap_held),
     .done          (done_held),
-    .offset        (offset_used),
+    .offset        (decode_offset),
     .calibrate     (calibrating),
     .minimum       (subtrahend),
     .capture_class (class_now),
@@ -379,6 +381,7 @@ module blare_logic (
     .run             (running),
     .enable          (trim_enable),
     .calibrate       (sequenced && sequencer_state == STATE_CLOSE),
+    .follow          (sequenced && sequencer_state >= STATE_CLOSE && sequencer_state <= STATE_ACQUIRE),
     .take            (take),
     .lock            (lock),
     .converted       (converted),
@@ -388,7 +391,8 @@ module blare_logic (
     .offset          (offset_used),
     .trimmed         (trimmed),
     .calibrating     (calibrating),
-    .subtrahend      (subtrahend)
+    .subtrahend      (subtrahend),
+    .decode_offset   (decode_offset)
   );
 
   // observed code and class, aligned with the fine code they produced

@@ -9,6 +9,7 @@ module blare_offset_trim (
   input  logic       run,
   input  logic       enable,
   input  logic       calibrate,
+  input  logic       follow,
   input  logic       take,
   input  logic       lock,
   input  logic       converted,
@@ -18,7 +19,8 @@ module blare_offset_trim (
   output logic [5:0] offset,
   output logic       trimmed,
   output logic       calibrating,
-  output logic [6:0] subtrahend
+  output logic [6:0] subtrahend,
+  output logic [5:0] decode_offset
 );
 
   localparam int HOLD   = 64;
@@ -42,6 +44,15 @@ module blare_offset_trim (
   assign sign_bit    = sign ? 2'b10 : 2'b01;
   assign calibrating = run && enable && calibrate && !trimmed;
   assign offset      = trimmed ? offset_trimmed : offset_register;
+
+  // From the trim until lock, a raw code one below the trimmed offset steps
+  // it down, and is decoded on the lower offset on the same edge. The close
+  // step can trim one code high when the lowest code comes only within a
+  // small fraction of an LSB of zero.
+  logic       lowering;
+
+  assign lowering      = follow && trimmed && converted && raw + 7'd1 == {1'b0, offset};
+  assign decode_offset = lowering ? raw[5:0] : offset;
 
   // The decoder subtracts the smallest raw code so far, or the register
   // plus 8 while that is lower, so a first conversion far from zero does
@@ -120,6 +131,8 @@ module blare_offset_trim (
       // The lower codes themselves may come from one side only, because the
       // late and early offset pulses differ by up to about one LSB.
       if (!lock) begin
+        if (lowering)
+          offset_trimmed <= raw[5:0];
         window_count   <= '0;
         below          <= '0;
         window_signs   <= '0;

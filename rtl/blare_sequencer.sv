@@ -79,10 +79,12 @@ module blare_sequencer (
   localparam int RESTART_CYCLES = 4;
   localparam int VALID_RUN      = 32;
   localparam int CENTRED        = 8;
+  localparam int SETTLED        = 1;
   localparam int CLOSE_BOUND    = 511;
   localparam int SEGMENT_START  = 3;
   localparam int SEGMENT_LAST   = 11;
-  localparam int LEAD_LAST      = 19;
+  localparam int LEAD_LAST      = 63;
+  localparam int LEAD_CODE      = 18;
   localparam int ATTEMPTS       = 3;
   localparam int DIVIDE_LAST    = 31;
   localparam int ACQUIRE_BOUND  = 1023;
@@ -141,6 +143,7 @@ module blare_sequencer (
   logic [5:0]         medium_first;
   logic               second;
   logic [4:0]         valid_run;
+  logic [5:0]         lead_edges;
   logic               measured_g;
   logic               lower_first;
   logic               leading;
@@ -155,6 +158,8 @@ module blare_sequencer (
 
   logic               valid;
   logic               centred;
+  logic               settled;
+  logic               lead_done;
   logic               same_side;
   logic               segment_bad;
   logic               medium_up;
@@ -173,6 +178,9 @@ module blare_sequencer (
 
   assign valid        = capture_class == CLASS_VALID;
   assign centred      = valid && code >= -8'(CENTRED) && code <= 8'(CENTRED) && trim_ready;
+  assign settled      = centred && code >= -8'(SETTLED) && code <= 8'(SETTLED);
+  assign lead_done    = (take && valid && (code >= 8'(LEAD_CODE) || code <= -8'(LEAD_CODE))) ||
+                        step_count == 10'(LEAD_LAST);
   assign segment_sign = segment[0] ^ lower_first;
   assign slope        = 12'(code_start) - 12'(code);
   assign trial        = search | (6'd1 << search_bit);
@@ -222,6 +230,7 @@ module blare_sequencer (
       count_before    <= '0;
       wrap_before     <= '0;
       valid_run       <= '0;
+      lead_edges      <= '0;
       measured_g      <= 1'b0;
       attempts        <= '0;
       lower_first     <= 1'b0;
@@ -354,14 +363,16 @@ module blare_sequencer (
           end
 
           // Closed at the start gains until the offset is trimmed and 32
-          // captures in a row are valid and within 8 LSB of zero, before each
-          // of the two measurements. A loop still slewing by half an LSB a
-          // cycle leaves that band sooner, and would carry the open-loop
-          // steps out of the TDC range.
+          // captures in a row are valid and within 8 LSB of zero, the last
+          // within 1 LSB, before each of the two measurements. A loop still
+          // slewing by half an LSB a cycle leaves that band sooner, and would
+          // carry the open-loop steps out of the TDC range. The measurements
+          // hold the integrator without the proportional term, so a run that
+          // ended far from zero would leave the phase drifting.
           CLOSE: begin
             if (take)
-              valid_run <= centred ? valid_run + 5'd1 : '0;
-            if (take && centred && valid_run == 5'(VALID_RUN - 1)) begin
+              valid_run <= !centred ? '0 : (valid_run == 5'(VALID_RUN - 1)) ? valid_run : valid_run + 5'd1;
+            if (take && settled && valid_run == 5'(VALID_RUN - 1)) begin
               segment    <= '0;
               step_count <= '0;
               if (measured_g) begin
@@ -383,10 +394,11 @@ module blare_sequencer (
             end
           end
 
-          // A 20-edge lead-in away from zero, four open-loop segments of a
-          // fine step of alternating sign, the first towards zero code, and
-          // a 20-edge return, so the code stays in range and on one side of
-          // code 0, and the loop closes again near zero. Then a medium step
+          // A lead-in away from zero until the code reaches 18 LSB, four
+          // open-loop segments of a fine step of alternating sign, the first
+          // towards zero code, and a return as long as the lead-in, so the
+          // code stays in range and on one side of code 0 whatever g, and
+          // the loop closes again near zero. Then a medium step
           // offset by the fine step it should equal, every other segment, in
           // the direction that keeps the fine code inside its bank. A capture
           // that is not valid, or a g segment read across code 0, sends the
@@ -407,13 +419,14 @@ module blare_sequencer (
                 attempts   <= attempts + 2'd1;
               end
             end else if (leading) begin
-              if (step_count == 10'(LEAD_LAST)) begin
+              if (lead_done) begin
                 leading     <= 1'b0;
                 step_count  <= '0;
+                lead_edges  <= step_count[5:0];
                 fine_offset <= -fine_offset;
               end
             end else if (returning) begin
-              if (step_count == 10'(LEAD_LAST)) begin
+              if (step_count == 10'(lead_edges)) begin
                 state       <= CLOSE;
                 returning   <= 1'b0;
                 step_count  <= '0;

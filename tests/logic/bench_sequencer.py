@@ -261,6 +261,36 @@ async def cold_start_from_reset_values(dut):
 
 
 @cocotb.test()
+async def trim_one_code_high_steps_down(dut):
+    # Offset pulses of 5.9 and 9.9 LSB give their lowest code only within
+    # 0.1 LSB of zero, so the close step trims one code high. The first
+    # lowest code after the trim steps it down, here in the r measurement and
+    # in acquisition, and no measurement repeats.
+    for select, offset, start in ((4, 5, 5), (0, 9, 2)):
+        bench = Bench(dut, mode=logic.MODE_SEQUENCER, start=1, divider_select=select)
+        await bench.reset()
+        plant = Plant(ratio_select=select, offset=offset, offset_fraction=0.9, start_cycles=start / 8)
+        trims = []
+
+        def done(model):
+            if model.trimmed and (not trims or trims[-1] != model.offset):
+                trims.append(model.offset)
+            return model.state in (logic.LOCKED, logic.FAILED)
+
+        seen = await run(bench, plant, LOCK_EDGES, until=done)
+        model = bench.model
+        assert (model.state, model.failure) == (logic.LOCKED, 0), \
+            f"N = {14 + select}, offset {offset}: {logic.STATES[model.state]}, {logic.FAILURES[model.failure]}"
+        assert trims == [offset + 1, offset], trims
+        assert states(seen) == [logic.IDLE, logic.ENABLE, logic.COARSE, logic.MEDIUM, logic.CHECK, logic.RESTART,
+                                logic.CLOSE, logic.MEASURE_G, logic.CLOSE, logic.MEASURE_R, logic.GAINS,
+                                logic.ACQUIRE, logic.LOCKED], [logic.STATES[state] for state in states(seen)]
+        assert await bench.read("offset_used") == offset
+        dut._log.info(f"N = {14 + select}, offset pulse {offset + 0.9} LSB: trims {trims}, "
+                      f"locked after {len(seen)} edges")
+
+
+@cocotb.test()
 async def g_on_a_two_lsb_zero_code(dut):
     # An offset pulse of a whole number of LSB makes code 0 two LSB wide.
     # The g readings stay on one side of it, so g lands within 10 %.

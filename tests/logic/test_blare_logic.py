@@ -440,6 +440,46 @@ def test_tracking_trim_steps_down_on_four_lower_codes_in_a_window_of_both_signs(
     assert (trim.trimmed, trim.below) == (False, 1)
 
 
+def trimmed_at(offset):
+    trim = close_trim([offset] + [offset + 1] * 64, [1] * 64 + [0], register=6)
+    assert (trim.trimmed, trim.offset(6)) == (True, offset)
+    return trim
+
+
+def test_trim_steps_down_on_one_lower_code_until_lock():
+    # From the trim to lock, a raw code one below the trim steps it down and
+    # is decoded on the lower offset on the same edge.
+    trim = trimmed_at(9)
+    assert trim.decode_offset(6, True, 8) == 8
+    assert classify(1, samples_for(8), 0, 1, 8) == logic.Capture(VALID, 8, 0)
+    assert classify(1, samples_for(8), 0, 1, 9).kind == CORRUPT
+    trim.step(True, True, False, True, False, 8, 1, 6, follow=True)
+    assert trim.offset(6) == 8
+
+    # and again from the other sign
+    trim.step(True, True, False, True, False, 7, 0, 6, follow=True)
+    assert trim.offset(6) == 7
+
+    # a code two below is a runt, and a code above changes nothing
+    trim = trimmed_at(9)
+    for raw in (7, 10, None):
+        assert trim.decode_offset(6, True, raw) == 9
+        trim.step(True, True, False, True, False, raw, 1, 6, follow=True)
+        assert trim.offset(6) == 9
+
+    # not while following is off, in lock, before the trim, or without a capture taken
+    trim = trimmed_at(9)
+    trim.step(True, True, False, True, False, 8, 1, 6, follow=False)
+    trim.step(True, True, False, True, True, 8, 1, 6, follow=True)
+    trim.step(True, True, False, False, False, 8, 1, 6, follow=True)
+    assert (trim.offset(6), trim.below) == (9, 1)
+    assert trim.decode_offset(6, False, 8) == 9
+    untrimmed = logic.OffsetTrim()
+    assert untrimmed.decode_offset(6, True, 5) == 6
+    untrimmed.step(True, True, False, True, False, 5, 1, 6, follow=True)
+    assert (untrimmed.trimmed, untrimmed.offset(6)) == (False, 6)
+
+
 def test_tracking_trim_steps_up_after_four_windows_above():
     window = [6, 7, None, 8] * 64
     trim = track(logic.OffsetTrim(), window * 3 + window[:-1], [1, 0, 1, 0] * 256)
@@ -478,3 +518,72 @@ def test_g_from_readings_outside_code_zero(fraction):
             assert unit.state == logic.LOCKED, (select, start, logic.FAILURES[unit.failure])
             worst = max(worst, abs(unit.g_measured / 256 / (4.096 / plant.ratio) - 1))
     assert worst < 0.1
+
+
+# ---------------------------------------------------------------------------
+# Close step end and g lead-in
+# ---------------------------------------------------------------------------
+def sequencer_at(state, **values):
+    sequencer = logic.Sequencer(state=state, **values)
+    sequencer.kp, sequencer.ki = 10000, 320
+    return sequencer
+
+
+def feed(sequencer, codes, kind=VALID):
+    for code in codes:
+        sequencer.step(True, 2, 0, 0, True, kind, code, False, 20, 10000, 320)
+    return sequencer
+
+
+def test_close_step_ends_on_a_code_within_one_lsb():
+    # 32 centred captures in a row, the last within 1 LSB of zero
+    sequencer = feed(sequencer_at(logic.CLOSE), [5] * 31)
+    assert (sequencer.state, sequencer.valid_run) == (logic.CLOSE, 31)
+    feed(sequencer, [-4, 2, 8])
+    assert (sequencer.state, sequencer.valid_run) == (logic.CLOSE, 31)
+    feed(sequencer, [-1])
+    assert (sequencer.state, sequencer.fine_offset, sequencer.lower_first) == (logic.MEASURE_G, 4, True)
+    sequencer = feed(sequencer_at(logic.CLOSE), [5] * 31 + [1])
+    assert (sequencer.state, sequencer.fine_offset, sequencer.lower_first) == (logic.MEASURE_G, -4, False)
+
+    # a code outside 8 LSB restarts the run, and 31 captures are not enough
+    sequencer = feed(sequencer_at(logic.CLOSE), [5] * 31 + [9] + [0] * 31)
+    assert (sequencer.state, sequencer.valid_run) == (logic.CLOSE, 31)
+    feed(sequencer, [0])
+    assert sequencer.state == logic.MEASURE_G
+
+
+def lead_in(codes, sign=1):
+    sequencer = sequencer_at(logic.MEASURE_G, leading=True, fine_offset=-4 * sign, lower_first=sign < 0)
+    return feed(sequencer, [sign * code for code in codes])
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["late", "early"])
+def test_lead_in_runs_to_18_lsb_and_the_return_as_long(sign):
+    # The lead-in ends on the capture that reads 18 LSB from zero, on its
+    # 25th edge here, and the return lasts as many edges.
+    codes = [2, 2, 2, 3, 4, 5, 5, 6, 7, 8, 9, 9, 10, 11, 12, 13, 13, 14, 15, 16, 16, 16, 17, 17, 18]
+    sequencer = lead_in(codes[:-1], sign)
+    assert (sequencer.leading, sequencer.step_count, sequencer.fine_offset) == (True, 24, -4 * sign)
+    feed(sequencer, [18 * sign])
+    assert (sequencer.leading, sequencer.lead_edges, sequencer.step_count, sequencer.fine_offset) == \
+        (False, 24, 0, 4 * sign)
+
+    # four segments on one side of code 0, then the return
+    feed(sequencer, [18 * sign] * 48)
+    assert (sequencer.returning, sequencer.fine_offset) == (True, 4 * sign)
+    feed(sequencer, [10 * sign] * 24)
+    assert (sequencer.state, sequencer.returning) == (logic.MEASURE_G, True)
+    feed(sequencer, [0])
+    assert (sequencer.state, sequencer.measured_g, sequencer.fine_offset) == (logic.CLOSE, True, 0)
+
+
+def test_lead_in_is_bounded_at_64_edges():
+    # a code that never reaches 18 LSB, for a g far below the expected
+    sequencer = lead_in([17] * 63)
+    assert sequencer.leading
+    feed(sequencer, [17])
+    assert (sequencer.leading, sequencer.lead_edges) == (False, 63)
+
+    # a code beyond 18 LSB of either sign ends it at once
+    assert not lead_in([3, 3, 3, -30]).leading

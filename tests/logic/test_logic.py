@@ -26,7 +26,7 @@ BENCHES = [
     ("blare_loop_filter", "bench_filter", 13, []),
     ("blare_lock_detect", "bench_lock_detect", 11, []),
     ("blare_logic", "bench_logic", 7, []),
-    ("blare_logic", "bench_sequencer", 17, []),
+    ("blare_logic", "bench_sequencer", 18, []),
     ("blare_cosim", "bench_cosim", 6, bench_cosim.PLUSARGS),
     ("blare_cosim", "bench_cosim_rail", 1, bench_cosim_rail.PLUSARGS),
     ("blare_cosim", "bench_cosim_start", 1, bench_cosim_start.PLUSARGS),

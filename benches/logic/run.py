@@ -28,13 +28,7 @@ CASES = ([f"cold_start_locks/corner={corner}/ratio={ratio}" for corner in CORNER
 # Cases that fail on a design miss of the logic, each with the start of the
 # failure message that it must give and the reason. Any other outcome of
 # such a case, a pass included, counts as a failure.
-KNOWN_MISSES = {
-    "cold_start_locks/corner=slow/ratio=14": (
-        "states idle enable coarse medium check restart close measure_g close measure_g close measure_r gains "
-        "acquire locked",
-        "the g measurement runs twice on the plant of this build, and the loop locks after 1628 edges (5.21 us); "
-        "which capture sent the sequencer back is not traced yet"),
-}
+KNOWN_MISSES = {}
 
 
 class BenchError(RuntimeError):

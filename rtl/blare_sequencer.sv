@@ -84,7 +84,7 @@ module blare_sequencer (
   localparam int SEGMENT_START  = 3;
   localparam int SEGMENT_LAST   = 11;
   localparam int LEAD_LAST      = 63;
-  localparam int LEAD_CODE      = 18;
+  localparam int LEAD_CODE      = 16;
   localparam int ATTEMPTS       = 3;
   localparam int DIVIDE_LAST    = 31;
   localparam int ACQUIRE_BOUND  = 1023;
@@ -394,7 +394,7 @@ module blare_sequencer (
             end
           end
 
-          // A lead-in away from zero until the code reaches 18 LSB, four
+          // A lead-in away from zero until the code reaches 16 LSB, four
           // open-loop segments of a fine step of alternating sign, the first
           // towards zero code, and a return as long as the lead-in, so the
           // code stays in range and on one side of code 0 whatever g, and

@@ -264,7 +264,7 @@ async def cold_start_from_reset_values(dut):
 async def trim_one_code_high_steps_down(dut):
     # Offset pulses of 5.9 and 9.9 LSB give their lowest code only within
     # 0.1 LSB of zero, so the close step trims one code high. The first
-    # lowest code after the trim steps it down, here in the r measurement and
+    # lowest code after the trim steps it down, here in the g measurement and
     # in acquisition, and no measurement repeats.
     for select, offset, start in ((4, 5, 5), (0, 9, 2)):
         bench = Bench(dut, mode=logic.MODE_SEQUENCER, start=1, divider_select=select)

@@ -559,31 +559,31 @@ def lead_in(codes, sign=1):
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["late", "early"])
-def test_lead_in_runs_to_18_lsb_and_the_return_as_long(sign):
-    # The lead-in ends on the capture that reads 18 LSB from zero, on its
-    # 25th edge here, and the return lasts as many edges.
-    codes = [2, 2, 2, 3, 4, 5, 5, 6, 7, 8, 9, 9, 10, 11, 12, 13, 13, 14, 15, 16, 16, 16, 17, 17, 18]
+def test_lead_in_runs_to_16_lsb_and_the_return_as_long(sign):
+    # The lead-in ends on the capture that reads 16 LSB from zero, on its
+    # 22nd edge here, and the return lasts as many edges.
+    codes = [2, 2, 2, 3, 4, 5, 5, 6, 7, 8, 9, 9, 10, 11, 12, 13, 13, 14, 15, 15, 15, 16]
     sequencer = lead_in(codes[:-1], sign)
-    assert (sequencer.leading, sequencer.step_count, sequencer.fine_offset) == (True, 24, -4 * sign)
-    feed(sequencer, [18 * sign])
+    assert (sequencer.leading, sequencer.step_count, sequencer.fine_offset) == (True, 21, -4 * sign)
+    feed(sequencer, [16 * sign])
     assert (sequencer.leading, sequencer.lead_edges, sequencer.step_count, sequencer.fine_offset) == \
-        (False, 24, 0, 4 * sign)
+        (False, 21, 0, 4 * sign)
 
     # four segments on one side of code 0, then the return
-    feed(sequencer, [18 * sign] * 48)
+    feed(sequencer, [16 * sign] * 48)
     assert (sequencer.returning, sequencer.fine_offset) == (True, 4 * sign)
-    feed(sequencer, [10 * sign] * 24)
+    feed(sequencer, [10 * sign] * 21)
     assert (sequencer.state, sequencer.returning) == (logic.MEASURE_G, True)
     feed(sequencer, [0])
     assert (sequencer.state, sequencer.measured_g, sequencer.fine_offset) == (logic.CLOSE, True, 0)
 
 
 def test_lead_in_is_bounded_at_64_edges():
-    # a code that never reaches 18 LSB, for a g far below the expected
-    sequencer = lead_in([17] * 63)
+    # a code that never reaches 16 LSB, for a g far below the expected
+    sequencer = lead_in([15] * 63)
     assert sequencer.leading
-    feed(sequencer, [17])
+    feed(sequencer, [15])
     assert (sequencer.leading, sequencer.lead_edges) == (False, 63)
 
-    # a code beyond 18 LSB of either sign ends it at once
+    # a code beyond 16 LSB of either sign ends it at once
     assert not lead_in([3, 3, 3, -30]).leading

@@ -1,10 +1,14 @@
 # Cold start at slow repeats the g measurement
 
-At slow and 0.665 V, N = 14, the model's cold start from the registers' reset values locks after 1,627 reference edges, 5.21 µs, beyond the 5 µs of the specification's lock time (model bench in the CI run of 0a6c51e). The logic bench's slow plant gives the same start, 1,628 edges. Every other corner and ratio locks within 4.44 µs.
+At slow and 0.665 V, N = 14, the model's cold start from the registers' reset values locked after 1,627 reference edges, 5.21 µs, beyond the 5 µs of the specification's lock time (model bench in the CI run of 0a6c51e). The logic bench's slow plant gave the same start, 1,628 edges. Every other corner and ratio locked within 4.44 µs.
 
 ## 1 Cause
 
-A trace of the Python copy of the logic on that run's fit shows two g measurements. The first begins about 30 ps from zero, near the edge of the close step's ±8 LSB band at 3 ps an LSB, and while its leading step and segments run open loop the error climbs to 127 ps, where a capture saturates and sends the sequencer back to the close step. The integrator still held a frequency residue when the close step ended, so the open-loop phase drifted by about 100 ps over the measurement. The second measurement begins 2 ps from zero and ends on a corrupt capture at −2.9 ps, a raw code one below the offset of 11 that the close step trimmed, and the loop closes once more before the r measurement. The two returns cost about 330 edges.
+A trace of the Python copy of the logic on that run's fit shows two g measurements. The close step trimmed the offset to 11, while the fit's lowest raw code is 10, which the model's TDC gives only within about a quarter of an LSB of zero. The first time the phase crossed zero after the trim, two captures of raw 10 were classed corrupt and, being not valid, drove the filter from PH with a code of −64, which kicked the phase 16 ps late. The loop overshot to about 30 ps, and the close step ended there, on 32 captures within ±8 LSB at 3.2 ps an LSB.
+
+The g measurement holds the integrator without the last proportional term. At a code of 8 that term is worth 0.32 LSB a cycle at Kp g = 0.04, so the phase drifted away from zero by about 0.3 LSB a cycle, the same way as the fixed 20-edge leading step, and the error climbed to 127 ps, where a capture saturated and sent the sequencer back. The second measurement began 2 ps from zero and ended on raw 10 at −2.9 ps, classed corrupt against the trim of 11, and the loop closed once more before the r measurement. The two returns cost about 330 edges.
+
+With the trim fixed alone, the same start still failed: the close step then ended on a phase that crossed zero at about 0.3 LSB a cycle, and the drift carried three measurements in a row to saturation (code 4). At typical 0.735 V, N = 14, where g is 0.15 LSB a cycle a fine code, the fixed leading step moved the phase only 9 LSB, and the fourth segment crossed code 0.
 
 ## 2 Tried
 
@@ -17,6 +21,29 @@ Two changes to the close step were tried in the Python copy of the logic alone, 
 | a run that restarts when a code moves more than 4 LSB from the run's first | none, slow 0.665 V, N = 14 fails with code 4 | worse |
 | the same with 2 LSB | none, slow 0.665 V, N = 14 fails with code 4 | worse |
 
-## 3 Open
+## 3 Fix, attempt 1 on lock_time
 
-The second return, on a raw code one below a trim that landed one code high, is the failure that note "Trim one code above a rare lowest raw code" describes, and the close step's trim rather than its band looks like the place to mend it. The row stands on the pending list with this cause.
+Three changes were made together in the RTL and the Python copy of the logic.
+
+1. From the trim until lock (close step, both measurements, gains and acquisition), a converted raw code exactly one below the trimmed offset steps the offset down by one code and is decoded on the lower offset on the same edge, so it is valid with code 0. A code two or more below stays corrupt. In lock the tracking trim is unchanged.
+2. The close step still needs 32 consecutive valid captures within ±8 LSB, but ends on the first of them within ±1 LSB, so the proportional term that the measurements drop is small.
+3. The g leading step runs until a valid capture reads 18 LSB or more from zero, at most 64 edges, and the return lasts as many edges, so the triangle starts 18 LSB from zero whatever g and wherever the close step ended.
+
+Requiring the last 4 to 24 captures of the run within ±1 to ±4 LSB was also tried with change 3. It did not reduce the drift at the two starts that ended on a crossing (slow 0.665 V and fast 0.665 V, N = 14), which comes from the phase velocity, and it lengthened the worst start by up to 0.3 µs. Leading steps to 14 through 22 LSB were compared on the same starts and on the test plant of the cocotb benches. At 20 LSB one start of the test plant (N = 18, code 0 two LSB wide) read g 10.7 % low, because the readings then repeat at the same place within a code. At 18 LSB every g reading of the six fits lies 6 LSB or more from zero, and every capture of the g segments 10 LSB or more inside full scale.
+
+## 4 Runs
+
+Cold starts of the Python copy (blare.model_loop.cold_start, as the model bench runs it) on the fit files of the six supply-end runs of the CI run of 0a6c51e, at the corner temperatures, from every register's reset value. Every start locks with one g and one r measurement and trims the fit's lowest raw code. The model's figures, not the schematic's.
+
+| Corner  | Supply  | N = 14  | N = 16  | N = 18  |
+|---------|---------|---------|---------|---------|
+| slow    | 0.665 V | 4.55 µs | 4.22 µs | 4.26 µs |
+| slow    | 0.735 V | 3.97 µs | 4.53 µs | 4.45 µs |
+| typical | 0.665 V | 4.50 µs | 4.39 µs | 4.09 µs |
+| typical | 0.735 V | 4.57 µs | 4.42 µs | 4.40 µs |
+| fast    | 0.665 V | 4.09 µs | 4.33 µs | 4.32 µs |
+| fast    | 0.735 V | 4.07 µs | 4.22 µs | 4.15 µs |
+
+The worst is 4.57 µs (1,427 edges) at typical 0.735 V, N = 14, 0.43 µs inside the limit. Slow 0.665 V, N = 14 trims 11, steps down to 10 in the close step, and locks after 1,421 edges. g reads within −8.1 to +7.8 % of the fit's gain at the locked codes. The lock time of the unchanged logic on the same fits was 3.85 to 4.47 µs elsewhere, so the new close-step end and leading step cost up to about 0.15 µs at some starts.
+
+Around the test plant with offset pulses of 5.9 and 9.9 LSB, all 96 starts over three ratios and eight divider phases lock without a repeated measurement. Before, 1 of 48 at 9.9 LSB failed with code 4. The logic bench and the model bench at slow 0.665 V are given in doc/logic-bench.md and the results record.

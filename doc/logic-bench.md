@@ -6,7 +6,7 @@ The logic bench closes the loop logic around the plant of the edge-by-edge model
 
 The script prints one line for each case and simulator, then `failures = N`, the number of failed cases with each simulator counted, `known_misses` and `cpu_s`. A case missing from the results file, or listed twice, has failed. A simulator or build that fails counts every one of its cases as failed, and the script then exits non-zero. The specification's limit for the row logic_bench is zero failed cases. The bench reads only the committed plant files and the RTL, so it simulates no corner of its own.
 
-A case that fails on a design miss of the logic stays in and is listed in KNOWN_MISSES of run.py with the start of the failure message that it gives and the reason. It is printed as missed and counted in `known_misses`, not in `failures`. The same case failing with any other message, or passing, counts as a failure, so the list must follow the logic. Section 4 gives the misses.
+A case that fails on a design miss of the logic stays in and is listed in KNOWN_MISSES of run.py with the start of the failure message that it gives and the reason. It is printed as missed and counted in `known_misses`, not in `failures`. The same case failing with any other message, or passing, counts as a failure, so the list must follow the logic. Section 4 gives the misses, when there are any.
 
 ## 2 Plant
 
@@ -43,33 +43,33 @@ Each case below runs under both simulators. The table gives what each must show.
 
 ## 4 Results
 
-The bench was run with `signoff sim signoff/blare.toml logic --corner typical` on the plants that `make plants` wrote from commit b851f5d, with the logic whose close step trims the offset from the reset values and whose tracking trim steps down on lower codes in a window of both signs. Both simulators gave the same figures. No case failed, one case was a known miss under each simulator, and the run took 56 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
+The bench was run with `signoff sim signoff/blare.toml logic --out build/s_logic` (at typical) on the plants that `make plants` wrote from commit b851f5d, with the logic of commit 3a4c91e, whose close step ends on a code within 1 LSB, whose g leading step runs to 16 LSB and whose trim steps down on a raw code one below it until lock. Both simulators gave the same figures. No case failed and none is a known miss, and the run took 39.5 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
 
 | Corner  | N  | Edges to lock | Lock    | Coarse, medium | g read, plant | r read, plant | Tail error | Outcome |
 |---------|----|---------------|---------|----------------|---------------|---------------|------------|---------|
-| typical | 14 | 1371          | 4.39 µs | 19, 137        | 0.172, 0.184  | 21.45, 20.97  | 1.38 LSB   | passed |
-| typical | 16 | 1353          | 4.33 µs | 22, 129        | 0.195, 0.208  | 21.60, 21.10  | 1.36 LSB   | passed |
-| typical | 18 | 1262          | 4.04 µs | 24, 128        | 0.234, 0.232  | 21.07, 21.37  | 1.10 LSB   | passed |
-| slow    | 14 | 1628          | 5.21 µs | 26, 137        | 0.219, 0.219  | 20.29, 20.59  | 1.78 LSB   | known miss, g measurement repeated once |
-| slow    | 16 | 1307          | 4.18 µs | 28, 128        | 0.242, 0.248  | 20.26, 20.51  | 1.14 LSB   | passed |
-| slow    | 18 | 1335          | 4.27 µs | 29, 132        | 0.281, 0.279  | 19.78, 20.42  | 1.16 LSB   | passed |
-| fast    | 14 | 1214          | 3.88 µs | 2, 122         | 0.148, 0.145  | 22.11, 22.57  | 2.81 LSB   | passed |
-| fast    | 16 | 1251          | 4.00 µs | 6, 138         | 0.172, 0.170  | 21.45, 22.05  | 1.71 LSB   | passed |
-| fast    | 18 | 1248          | 3.99 µs | 10, 135        | 0.188, 0.187  | 23.33, 23.63  | 4.04 LSB   | passed |
+| typical | 14 | 1401          | 4.48 µs | 19, 137        | 0.172, 0.184  | 21.45, 20.97  | 1.14 LSB   | passed |
+| typical | 16 | 1370          | 4.38 µs | 22, 129        | 0.211, 0.208  | 21.19, 21.10  | 1.19 LSB   | passed |
+| typical | 18 | 1275          | 4.08 µs | 24, 128        | 0.234, 0.232  | 20.80, 21.37  | 1.15 LSB   | passed |
+| slow    | 14 | 1416          | 4.53 µs | 26, 137        | 0.219, 0.219  | 20.29, 20.59  | 0.58 LSB   | passed |
+| slow    | 16 | 1314          | 4.20 µs | 28, 128        | 0.242, 0.248  | 20.52, 20.51  | 1.16 LSB   | passed |
+| slow    | 18 | 1331          | 4.26 µs | 29, 132        | 0.273, 0.279  | 19.77, 20.42  | 1.17 LSB   | passed |
+| fast    | 14 | 1267          | 4.05 µs | 2, 122         | 0.148, 0.145  | 22.11, 22.57  | 2.96 LSB   | passed |
+| fast    | 16 | 1312          | 4.20 µs | 6, 138         | 0.164, 0.170  | 21.90, 22.05  | 1.72 LSB   | passed |
+| fast    | 18 | 1292          | 4.13 µs | 10, 135        | 0.203, 0.187  | 23.69, 23.63  | 3.38 LSB   | passed |
 
-Every g read lay within −6.5 to +2.3 % of the plant's. At slow N = 14 the g measurement ran twice, so lock came after 1,628 edges, beyond the 5 µs of the specification's lock time, and which capture sent the sequencer back was not traced. On the plants of commit bee5eda, which had the sharp-V TDC, typical N = 18, slow N = 18 and fast N = 14 were the misses (note "Logic bench cold starts from reset values"). With the plants of the rounded-tip fit those three pass, so they were taken off the list of known misses and slow N = 14 was put on it.
+Every g read lay within −6.5 to +8.8 % of the plant's. Slow N = 14 no longer repeats the g measurement, because its close step ends near zero, its leading step stops at 16 LSB, and its trim of 11 steps down to the lowest raw code of 10 in the close step (note "Cold start at slow repeats the g measurement"), so it was taken off the list of known misses. On the plants of commit bee5eda, which had the sharp-V TDC, typical N = 18, slow N = 18 and fast N = 14 were the misses (note "Logic bench cold starts from reset values").
 
-The other cases at typical gave the figures below.
+The other cases at typical gave the figures below. The two carry cases run from the presets and print no figures of their own, and their rows are those of the run on the plants of commit b851f5d with the earlier logic, which the presets mode shares.
 
 | Case                           | Figure                                                                       |
 |--------------------------------|------------------------------------------------------------------------------|
 | band_search_fails, slow        | DCO at 0.403 times its fit, too_slow after 655 edges, trials from 0.90 to 4.49 GHz |
 | band_search_fails, fast        | DCO at 2.709 times its fit, too_fast after 499 edges, trials from 5.50 to 6.21 GHz |
 | band_search_fails, beyond_top  | DCO at 3.955 times its fit, too_fast after 499 edges, trials from 8.03 to 9.07 GHz counted at 7.3 GHz |
-| loss_of_lock_and_recovery      | step of 1.43 %, loss after 3 edges, lock 1329 edges after the new start at medium 124 against 129 |
+| loss_of_lock_and_recovery      | step of 1.43 %, loss after 3 edges, lock 1380 edges after the new start at medium 124 against 129 |
 | carry_with_wrong_r, 10 % low   | r preset 18.89 against the plant's 20.99, 19.88 after the carry, largest code 14 LSB |
 | carry_with_wrong_r, 10 % high  | r preset 23.09 against 20.99, 22.09 after the carry, largest code 14 LSB      |
-| offset_trim_in_lock            | register written 4, lock from edge 67, trim stepped to 5 at edge 1091 and to 6 at edge 2115, then held through one runt code |
+| offset_trim_in_lock            | register written 5, lock from edge 67, trim stepped to 6 at edge 1091 and to 7 at edge 2115, then held through one runt code |
 
 ## 5 Planted fault
 

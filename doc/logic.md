@@ -86,7 +86,7 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 | 4     | check     | frequency at the chosen codes against the target                                 | 36                 |
 | 5     | restart   | divider reset for two edges, released                                            | 4                  |
 | 6     | close     | loop closed at kp_start and ki_start, driven from PH while captures are not valid, offset trimmed | at most 512 |
-| 7     | measure_g | leading step, four open-loop segments of a 4-code fine step, return                  | 88                 |
+| 7     | measure_g | leading step, four open-loop segments of a 4-code fine step, return                  | at most 176        |
 | 6     | close     | loop closed again until captures are centred                                     | at most 512        |
 | 8     | measure_r | four open-loop segments, a medium step on alternate ones                         | 48                 |
 | 9     | gains     | 2^30 / G by restoring division, then Kp, Ki and r                                | 32                 |
@@ -108,13 +108,13 @@ The coarse search steps the coarse code up from 0 at medium 128 and stops at the
 
 The restart step holds the divider in reset for two edges and releases it. The divider circuit retimes the release to REF, so the first FB edge lands within two DCO periods of REF (design review record, row R2). The close step then closes the loop at kp_start and ki_start, from fine 32 and the chosen medium code. A valid capture drives the filter with its code. A capture that is not valid drives it from PH when PH is a known code other than c = 0 (Design review of the Blare plan, review of the changes after the first loop, row C1). An FB that is late has c near N, an early one c just above 0, and the code given is 64 LSB a DCO cycle, clipped to +-511, near the 80 LSB of a 5 GHz cycle. A saturated capture with c = 0 drives the filter with its own full-scale code, and none and corrupt captures hold it.
 
-The offset register is trimmed in this step, where the phase sweeps through zero (section 7). Until then the decoder forms the close-step code of section 5, which changes sign at zero whatever the register holds, and classes no raw code as corrupt. The close step ends, once the offset is trimmed, after 32 consecutive valid captures within +-8 LSB. A loop that still slews by half an LSB a cycle leaves that band sooner, and would carry the open-loop measurement out of the TDC's range. The step fails within 512 edges, with code 7 when the offset is still not trimmed, for instance when the TDC never converts, and with code 3 otherwise. With trim_enable clear the register is used as written, and the step ends on the 32 captures alone.
+The offset register is trimmed in this step, where the phase sweeps through zero (section 7). Until then the decoder forms the close-step code of section 5, which changes sign at zero whatever the register holds, and classes no raw code as corrupt. The close step ends, once the offset is trimmed, after 32 consecutive valid captures within +-8 LSB, on the first of them within +-1 LSB. A loop that still slews by half an LSB a cycle leaves that band sooner, and would carry the open-loop measurement out of the TDC's range. The measurements hold the integrator without the last proportional term, which is worth 0.04 LSB a cycle for each LSB of the last code at Kp g = 0.04, so a step that ended at 8 LSB would leave the phase drifting by a third of an LSB a cycle (logic-cold-start-slow-g-repeat in doc/notes). The step fails within 512 edges, with code 7 when the offset is still not trimmed, for instance when the TDC never converts, and with code 3 otherwise. With trim_enable clear the register is used as written, and the step ends on the 32 captures alone.
 
 ### 4.4 Gain and medium-step measurement
 
 Both measurements hold the filter and drive the fine-code modulator from the integrator plus the step, without the last proportional term, so the DCO keeps the mean frequency that the loop had found. The filter registers the fine step, and the medium step is registered beside it, so both reach the DCO on the edge after the sequencer sets them. Each of the four segments applies its step for 12 edges and reads the code after 3 and after 11 edges, 8 whole reference cycles apart. The slope of a segment is the code at its start less the code at its end, in LSB over 8 cycles.
 
-The g measurement first steps the fine code by 4 codes for 20 edges in the direction that moves the code away from zero, then by 4 codes alternately up and down over the four segments, the first towards zero, and ends with 20 edges of the step towards zero before the loop closes again. The leading step puts the phase about 20 LSB from zero at g = 0.26, so that the triangle lies on one side of code 0, whose width would otherwise enter the slope. Around the test plant at N = 14 to 18 over eight divider phases every reading lay 7 to 27 LSB from zero. A segment whose two readings are not both outside code 0 and of one sign counts as a capture that is not valid. The return leaves the phase near zero, so the next close step starts with a settled integrator. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
+The g measurement first steps the fine code by 4 codes in the direction that moves the code away from zero, until a valid capture reads 16 LSB or more from zero or for 64 edges at most, then by 4 codes alternately up and down over the four segments, the first towards zero, and ends with the step towards zero for as many edges as the leading step took before the loop closes again. The leading step puts the phase 16 LSB from zero whatever g, so that the triangle lies on one side of code 0, whose width would otherwise enter the slope. Around the test plant at N = 14 to 18 over eight divider phases every reading lay 6 to 19 LSB from zero, and on the model fits of the six supply-end runs of the CI run of 0a6c51e 4 LSB or more from zero and 13 LSB or more inside full scale. A segment whose two readings are not both outside code 0 and of one sign counts as a capture that is not valid. The return leaves the phase near zero, so the next close step starts with a settled integrator. G = 2 x sum of s x slope over the four segments, with s the sign of each step, is 256 g, and a constant frequency error cancels. The r measurement then closes the loop again until captures are centred, and applies a step of the medium code by one together with a fine step of -D, where D is the whole part of the medium_step register, on the first and third segments only. The direction is up when the integrator is at least D + 2 codes, so the fine code stays inside its bank. With the same sign rule, R = 16 g (r - D) and r = D + 16 R / G, the correction limited to +-8 codes.
 
 A capture that is not valid inside the leading step or a segment, or a g segment read across code 0, sends the sequencer back to the close step and restarts both measurements, at most three times in all. The return is not checked. The third failure, or G outside 16 to 1023 (g outside 1/16 to 4), stops the sequencer with code 4.
 
@@ -223,6 +223,8 @@ The offset trim runs while the loop runs, when the trim_enable bit is set, and a
 | windows above the register for a step up   | 4 in a row          |
 
 In the sequencer's close step the trim keeps m, the smallest raw code of the step, for the decoder of section 5. It trims, setting offset_used to m, once m has held unchanged over 64 conversions and both signs have been seen among the conversions after the one that set it, so that the phase has crossed zero since (Review of the self-calibrating loop, finding M1). The sign of the conversion that set m does not count, because a single fast sweep through zero can pass the lowest code (logic-close-trim-fast-sweep in doc/notes). The decoder uses rules 7 and 8 from then on, and a raw code below the trimmed offset is classed corrupt. An untrimmed close step fails with code 7.
+
+From the trim until lock, in the close step, both measurements, the gains step and acquisition, a converted raw code exactly one below offset_used steps it down by one code, and the decoder uses the lower offset on the same edge, so that capture is valid with code 0. The close step can trim one code high when the lowest code occurs only within a small fraction of an LSB of zero, and that code would otherwise be classed corrupt, send a measurement back to the close step and restart the lock count. A code two or more below stays corrupt. In lock only the tracking rule below applies, and the presets mode never steps down this way.
 
 In lock, in the sequencer's locked state and whenever the loop runs from the presets, the trim follows the offset slowly and against outliers, since the offset drifts only about 6e-5 LSB a µs (finding M4). The captures are counted in windows of 256 while lock is asserted, and a capture out of lock clears the window and the run of windows. Four converted raw codes below offset_used within one window, whose conversions hold both signs, step it down by one code at once and start a new window. The lower codes themselves may all come from one side, because the late and early offset pulses of the present TDC differ by 0.8 to 1.2 LSB and only the smaller one gives them. A window whose smallest raw code lies above offset_used, with at least one conversion, adds to a run, and the fourth such window in a row steps it up by one code. A single runt code, which the corrupt class exists to reject, therefore changes nothing. In the presets mode the tracking starts from the offset register, and nothing else in that mode depends on the trim.
 
@@ -372,16 +374,16 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold with the modulator running, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes, the modulator's sum over 2^16 edges equal to its input for three fractions, u driven to -479 and +543 for 40 edges leaving the rail on the first edge back |
 | bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
 | bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |
-| bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid with the trim on (code 7) and off (code 3), an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, cold starts from the reset value of the offset register against offset pulses of 3.5, 4.5, 9.5 and 10.5 LSB, g within 10 % with code 0 two LSB wide at N = 14, 16 and 18, the offset followed in lock up by four windows, down and up again over a drift of the pulse, single runt codes changing nothing and four of one sign in a window of both signs stepping down, eight starts with random captures, PH codes and stops |
+| bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid with the trim on (code 7) and off (code 3), an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, cold starts from the reset value of the offset register against offset pulses of 3.5, 4.5, 9.5 and 10.5 LSB, a trim one code high stepped down before lock at offset pulses of 5.9 and 9.9 LSB, g within 10 % with code 0 two LSB wide at N = 14, 16 and 18, the offset followed in lock up by four windows, down and up again over a drift of the pulse, single runt codes changing nothing and four of one sign in a window of both signs stepping down, eight starts with random captures, PH codes and stops |
 | bench_cosim            | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
 | bench_cosim_rail       | the RAIL element rising and falling with medium 0                                    |
 | bench_cosim_start      | the loop closing loop_start edges after reset                                        |
 | bench_cosim_sequencer  | the first search window read through the PH and WRAP elements                        |
 | bench_captures         | every word of each tests/cases/tdc_captures_*.csv against the copy at offsets 0 and 6 |
 
-The plant's TDC has an offset pulse of offset + offset_fraction LSB (5.5 by default, so code 0 is one LSB wide) and, for the tracking cases, 0.4 LSB rms of seeded noise. In the sequencer cases the plant's loop locks after 1180, 1217 and 1253 edges at N = 14, 16 and 18 (3.8 to 4.0 µs) and after 1204 to 1224 edges over the 16 divider phases, with g within 4 % of the plant's value. From the reset value of the offset register it locks after 1163 to 1262 edges with offset_used equal to the plant's offset at each of the four offset pulses. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. These figures come from the plant of the tests, not from a model of the circuits.
+The plant's TDC has an offset pulse of offset + offset_fraction LSB (5.5 by default, so code 0 is one LSB wide) and, for the tracking cases, 0.4 LSB rms of seeded noise. In the sequencer cases the plant's loop locks after 1172, 1222 and 1252 edges at N = 14, 16 and 18 (3.8 to 4.0 µs) and after 1201 to 1225 edges over the 16 divider phases, with g within 4 % of the plant's value. From the reset value of the offset register it locks after 1149 to 1232 edges with offset_used equal to the plant's offset at each of the four offset pulses. With offset pulses of 5.9 and 9.9 LSB the close step trims one code high, and the trim steps down in the g measurement at N = 18 and in acquisition at N = 14, with no repeated measurement. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. These figures come from the plant of the tests, not from a model of the circuits.
 
-Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the close-step decode, the modulator's mean over 2^16 edges at five fractions and its clip, the close-step trim and the tracking trim, the register map and the reset values. test_g_from_readings_outside_code_zero closes the plant around the copy over eight divider phases at each ratio, with code 0 two LSB and 0.3 LSB wide, and holds every g within 10 %.
+Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the close-step decode, the modulator's mean over 2^16 edges at five fractions and its clip, the close-step trim, its step down on one lower code before lock and the tracking trim, the close step's end on a code within 1 LSB, the g leading step to 16 LSB of either sign, its bound of 64 edges and a return as long, the register map and the reset values. test_g_from_readings_outside_code_zero closes the plant around the copy over eight divider phases at each ratio, with code 0 two LSB and 0.3 LSB wide, and holds every g within 10 %.
 
 The reset bench (benches/reset/run.py, `make reset`) runs benches/reset/reset_test.sv in Icarus. In each of 16 rounds it holds both resets low while every other input of blare_logic and of the wrapper, the clocks included, takes unknown or random levels, releases them with known random inputs, and checks every output for an unknown or floating bit at release and after each of four CKR edges. It prints `unknown_outputs = N`, the number of the 29 outputs found unknown, and `cpu_s`, and it exits non-zero when Icarus fails or its summary is missing. A pytest case applies tests/logic/reset_planted_x.patch, which drops the reset value of the coarse register, to a copy of the RTL and checks that the bench finds coarse_code unknown.
 
@@ -410,10 +412,10 @@ A pytest case runs the bench, checks every fine code against the Python filter f
 
 ## 14 Limitations
 
-The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g leading step and return, the sequencer cases lock after at most 1262 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, for the reason in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
+The register port has no APB protocol logic of its own, since the APB block is a separate part. The wrap count input is tied off in the decks until the divider provides it, so the sequencer has run only around the test plant and the Python copy, not around the transistor divider or DCO. The divider of the plant drops edges above its limit in one simple way, and the model's divider will judge the searches at every corner. Kp g of the close step defaults to 0.04, twice the plan's 0.02. Over 36 plant cases (N = 14, 16 and 18, three residues, four divider phases) the two close steps took together at most 521 edges at 0.02 and 260 at 0.04, and lock came after at most 1401 and 1149 edges, with the binary coarse search of the first build. With the upward coarse search and 0.04, lock came after at most 1203 edges (3.85 µs), and with the close-step trim and the g leading step and return, the sequencer cases lock after at most 1252 edges (4.0 µs). The close step ends on 32 centred valid captures rather than 16 valid ones, the last within 1 LSB, for the reasons in section 4.3. The wrapper is tested under Icarus only. Under ngspice, d_cosim drops an output change that another change from the same instance follows within its delay parameter. The logic changes all its outputs in one Verilog time step, so it is not affected, but a stand-in must not emit clocks beside its own FB. Two Icarus instances cannot share one ngspice process, and a second d_cosim instance needs its own irreversible number.
 
-The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Around the logic bench's typical, slow and fast plants (tests/cases/logic_plant_*.json) started from the registers' reset values, the Python copy locks at N = 14, 16 and 18 within 1404 edges (4.5 µs), but trims 10 against a late offset pulse of 9.93 LSB at slow N = 16 and 18, where raw 9 remains a rare corrupt capture. Around the test plant with offset pulses of 5.9 and 9.9 LSB, 1 of 48 starts fails with code 4. A first tracking rule stepped down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only, so such a trim never came down. The rule now asks for both signs among the window's conversions, which holds whenever the phase crosses zero, and four rare lower codes then bring the register down one code.
+The offset trim can land one code above the lowest raw code when that code occurs only within a small fraction of an LSB of zero (logic-trim-rare-lowest-code in doc/notes). Such a trim now steps down on the first lowest code that comes before lock (section 7.1). Around the test plant with offset pulses of 5.9, 5.95, 9.9 and 9.95 LSB all 96 starts lock without a repeated measurement, 32 of them after a step down, where 1 of the 48 starts at 5.9 and 9.9 LSB failed with code 4 before. A lowest code that never comes before lock still leaves the trim one code high, and the tracking trim then brings it down in lock. A first tracking rule stepped down only on lower codes of both signs, which the present TDC, with late and early offset pulses 0.8 to 1.2 LSB apart, gives from one side only, so such a trim never came down. The rule now asks for both signs among the window's conversions, which holds whenever the phase crosses zero, and four rare lower codes then bring the register down one code.
 
-Around the same three plants from reset values, g reads within 9 % of the plants' fine-code gain at fine 32 (typical -8, -3 and +2 %, slow +2, -8 and +9 %, fast +7, -3 and +2 % at N = 14, 16 and 18). The first build with the fitted register read from 11 % low to 25 % high on them. G counts in steps of 2, about 5 % at the fast corner's G of 36, and the reference is the plant's gain at fine 32 and the calibrated codes, not at the codes of the measurement.
+Around the logic bench's three plants from reset values, g reads within 9 % of the plants' fine-code gain at the locked codes (typical -6.5, +1.3 and +0.9 %, slow 0.0, -2.3 and -1.8 %, fast +2.3, -3.5 and +8.8 % at N = 14, 16 and 18, Blare logic bench, section 4). G counts in steps of 2, about 5 % at the fast corner's G of 38, and each of the four slopes is a difference of whole codes, so where the readings fall at the same place within a code their errors add, and g moves by a few per cent with the point where the leading step ends.
 
 The transistor lock, settle and inlock decks run the presets mode, so they now run the fine-code modulator and the tracking trim. Runs of those decks made before it do not show either.

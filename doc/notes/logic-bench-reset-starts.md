@@ -14,10 +14,10 @@ This is a design miss of the logic on these plants, and both cases stand as know
 
 ## Gain measurement leading step at fast
 
-At fast N = 14 the plant's g is 0.127 LSB a cycle per fine code. The leading step of the g measurement (4 fine codes for 20 edges, sized for g = 0.26) moved the phase only from 1.8 to 8.1 LSB against the drift that the close step left, the triangle of the four segments drifted back towards zero, and the fourth segment crossed code 0. The measurements were repeated once, and the loop locked after 1,356 edges with g within 1.5 %. The case stands as a known miss. A leading step that runs until the code has left a fixed band, rather than for a fixed count, would serve every g.
+At fast N = 14 the plant's g is 0.127 LSB a cycle per fine code. The leading step of the g measurement (4 fine codes for 20 edges, sized for g = 0.26) moved the phase only from 1.8 to 8.1 LSB against the drift that the close step left, the triangle of the four segments drifted back towards zero, and the fourth segment crossed code 0. The measurements were repeated once, and the loop locked after 1,356 edges with g within 1.5 %. The case stands as a known miss. A leading step that runs until the code has left a fixed band, rather than for a fixed count, would serve every g. The leading step now runs until the code reads 16 LSB (logic-cold-start-slow-g-repeat), and the case passes.
 
 With the first logic of the close-step trim, before its decode was capped at the register plus 8, fast N = 14 read g 10.8 % high and fast N = 16 repeated the g measurement, while the N = 18 starts passed. The known misses follow the logic, so the list must be checked after every change of the sequencer or the plants.
 
 ## Plants of the rounded-tip fit
 
-`make plants` on commit b851f5d wrote the plants from the model's rounded-tip TDC fit. On them typical N = 18, slow N = 18 and fast N = 14 lock with no repeated measurement, because the lowest raw code of each plant is now the tip code that the circuit's conversions show, and the close step finds it. Slow N = 14 instead repeats the g measurement once and locks after 1,628 edges (5.21 µs). Which capture sent the sequencer back was not traced, and the case stands as the bench's known miss.
+`make plants` on commit b851f5d wrote the plants from the model's rounded-tip TDC fit. On them typical N = 18, slow N = 18 and fast N = 14 lock with no repeated measurement, because the lowest raw code of each plant is now the tip code that the circuit's conversions show, and the close step finds it. Slow N = 14 instead repeats the g measurement once and locks after 1,628 edges (5.21 µs). Which capture sent the sequencer back was not traced, and the case stands as the bench's known miss. The trace and the fix are in note logic-cold-start-slow-g-repeat, and the case now passes and is off the list.

@@ -27,9 +27,9 @@ Three changes were made together in the RTL and the Python copy of the logic.
 
 1. From the trim until lock (close step, both measurements, gains and acquisition), a converted raw code exactly one below the trimmed offset steps the offset down by one code and is decoded on the lower offset on the same edge, so it is valid with code 0. A code two or more below stays corrupt. In lock the tracking trim is unchanged.
 2. The close step still needs 32 consecutive valid captures within ±8 LSB, but ends on the first of them within ±1 LSB, so the proportional term that the measurements drop is small.
-3. The g leading step runs until a valid capture reads 18 LSB or more from zero, at most 64 edges, and the return lasts as many edges, so the triangle starts 18 LSB from zero whatever g and wherever the close step ended.
+3. The g leading step runs until a valid capture reads 16 LSB or more from zero, at most 64 edges, and the return lasts as many edges, so the triangle starts 16 LSB from zero whatever g and wherever the close step ended.
 
-Requiring the last 4 to 24 captures of the run within ±1 to ±4 LSB was also tried with change 3. It did not reduce the drift at the two starts that ended on a crossing (slow 0.665 V and fast 0.665 V, N = 14), which comes from the phase velocity, and it lengthened the worst start by up to 0.3 µs. Leading steps to 14 through 22 LSB were compared on the same starts and on the test plant of the cocotb benches. At 20 LSB one start of the test plant (N = 18, code 0 two LSB wide) read g 10.7 % low, because the readings then repeat at the same place within a code. At 18 LSB every g reading of the six fits lies 6 LSB or more from zero, and every capture of the g segments 10 LSB or more inside full scale.
+Requiring the last 4 to 24 captures of the run within ±1 to ±4 LSB was also tried with change 3. It did not reduce the drift at the two starts that ended on a crossing (slow 0.665 V and fast 0.665 V, N = 14), which comes from the phase velocity, and it lengthened the worst start by up to 0.3 µs. Leading steps to 14 through 22 LSB were compared on the same starts and on the test plant of the cocotb benches. G counts slopes in whole codes, and where the readings repeat at the same place within a code the error adds up over the four segments, so the worst g moves by a few per cent from one step to the next: at 20 LSB one start of the test plant (N = 18, code 0 two LSB wide) read g 10.7 % low. At 16 LSB every start of the test plant's g case (three ratios, eight divider phases, code 0 two and 0.3 LSB wide) reads g within 7.3 %, every g reading of the six fits lies 4 LSB or more from zero, and every capture of their g segments 13 LSB or more inside full scale.
 
 ## 4 Runs
 
@@ -37,13 +37,13 @@ Cold starts of the Python copy (blare.model_loop.cold_start, as the model bench 
 
 | Corner  | Supply  | N = 14  | N = 16  | N = 18  |
 |---------|---------|---------|---------|---------|
-| slow    | 0.665 V | 4.55 µs | 4.22 µs | 4.26 µs |
-| slow    | 0.735 V | 3.97 µs | 4.53 µs | 4.45 µs |
-| typical | 0.665 V | 4.50 µs | 4.39 µs | 4.09 µs |
-| typical | 0.735 V | 4.57 µs | 4.42 µs | 4.40 µs |
-| fast    | 0.665 V | 4.09 µs | 4.33 µs | 4.32 µs |
-| fast    | 0.735 V | 4.07 µs | 4.22 µs | 4.15 µs |
+| slow    | 0.665 V | 4.53 µs | 4.20 µs | 4.26 µs |
+| slow    | 0.735 V | 3.95 µs | 4.52 µs | 4.44 µs |
+| typical | 0.665 V | 4.48 µs | 4.38 µs | 4.08 µs |
+| typical | 0.735 V | 4.54 µs | 4.41 µs | 4.38 µs |
+| fast    | 0.665 V | 3.83 µs | 4.31 µs | 4.30 µs |
+| fast    | 0.735 V | 4.05 µs | 4.20 µs | 4.13 µs |
 
-The worst is 4.57 µs (1,427 edges) at typical 0.735 V, N = 14, 0.43 µs inside the limit. Slow 0.665 V, N = 14 trims 11, steps down to 10 in the close step, and locks after 1,421 edges. g reads within −8.1 to +7.8 % of the fit's gain at the locked codes. The lock time of the unchanged logic on the same fits was 3.85 to 4.47 µs elsewhere, so the new close-step end and leading step cost up to about 0.15 µs at some starts.
+The worst is 4.54 µs (1,418 edges) at typical 0.735 V, N = 14, 0.46 µs inside the limit. Slow 0.665 V, N = 14 trims 11, steps down to 10 in the close step, and locks after 1,415 edges. g reads within −6.5 to +8.9 % of the fit's gain at the locked codes. The unchanged logic locked within 3.85 to 4.47 µs at the other starts on the same fits, so the new close-step end and leading step cost up to 0.21 µs at some starts.
 
-Around the test plant with offset pulses of 5.9 and 9.9 LSB, all 96 starts over three ratios and eight divider phases lock without a repeated measurement. Before, 1 of 48 at 9.9 LSB failed with code 4. The logic bench and the model bench at slow 0.665 V are given in doc/logic-bench.md and the results record.
+Around the test plant of the cocotb benches with offset pulses of 5.9, 5.95, 9.9 and 9.95 LSB, all 96 starts over three ratios and eight divider phases lock without a repeated measurement. In 32 of them the close step trimmed one code high and the trim stepped down before lock, once in the close step, 9 times in a measurement and 22 times in acquisition. Before, 1 of the 48 starts at 5.9 and 9.9 LSB failed with code 4. The logic bench and the model bench at slow 0.665 V are given in doc/logic-bench.md and the results record.

@@ -11,3 +11,7 @@ The first tracking trim in lock stepped down only on lower codes of both signs. 
 ## Fix
 
 The step down now asks for both signs among the window's conversions, not among the lower codes. A locked phase crosses zero, so its windows hold both signs, and four rare lower codes from the late side bring a trim that landed one code high down to the lowest code within one window of 256 captures. A single runt still changes nothing. The Python copy, the compiled copy and the RTL were changed together, and test_blare_logic and bench_sequencer hold the new rule in both orders. The close-step trim itself is unchanged, so a start can still trim one code high and carry a few corrupt captures until the first window in lock. An offset path shared by both signs, as Blare architecture, section 11, plans, makes the two sides equal.
+
+## Step down before lock
+
+The slow cold start at 0.665 V, N = 14 trimmed 11 against a lowest raw code of 10, and raw 10 sent a g measurement back to the close step (logic-cold-start-slow-g-repeat). From the trim until lock, a converted raw code exactly one below the trim now steps it down by one code and is decoded on the lower offset on the same edge, in the RTL and the Python copy. A code two or more below stays corrupt, and the tracking trim in lock is unchanged. Around the test plant with offset pulses of 5.9, 5.95, 9.9 and 9.95 LSB, 32 of 96 starts trimmed one code high, every one stepped down before lock, and none repeated a measurement (trim_one_code_high_steps_down in bench_sequencer, test_trim_steps_down_on_one_lower_code_until_lock).

@@ -46,4 +46,4 @@ Cold starts of the Python copy (blare.model_loop.cold_start, as the model bench 
 
 The worst is 4.54 µs (1,418 edges) at typical 0.735 V, N = 14, 0.46 µs inside the limit. Slow 0.665 V, N = 14 trims 11, steps down to 10 in the close step, and locks after 1,415 edges. g reads within −6.5 to +8.9 % of the fit's gain at the locked codes. The unchanged logic locked within 3.85 to 4.47 µs at the other starts on the same fits, so the new close-step end and leading step cost up to 0.21 µs at some starts.
 
-Around the test plant of the cocotb benches with offset pulses of 5.9, 5.95, 9.9 and 9.95 LSB, all 96 starts over three ratios and eight divider phases lock without a repeated measurement. In 32 of them the close step trimmed one code high and the trim stepped down before lock, once in the close step, 9 times in a measurement and 22 times in acquisition. Before, 1 of the 48 starts at 5.9 and 9.9 LSB failed with code 4. The logic bench and the model bench at slow 0.665 V are given in doc/logic-bench.md and the results record.
+Around the test plant of the cocotb benches with offset pulses of 5.9, 5.95, 9.9 and 9.95 LSB, all 96 starts over three ratios and eight divider phases lock without a repeated measurement. In 32 of them the close step trimmed one code high and the trim stepped down before lock, once in the close step, 9 times in a measurement and 22 times in acquisition. Before, 1 of the 48 starts at 5.9 and 9.9 LSB failed with code 4. The model bench was run again at the corner of the miss (`signoff sim signoff/blare.toml model --corner slow --at vdd=0.665 -j 1`, model fitted to the schematic block benches, 521 CPU-seconds). Its fit file is byte for byte that of the CI run, and it printed lock_time_us = 4.528 (N = 14 at 4.528 µs with offset 10, N = 18 at 4.256 µs), so the row lock_time is met there. Every other figure it printed equals the CI run's, as the presets mode that the other rows run is unchanged. The logic bench (`signoff sim signoff/blare.toml logic`) printed failures = 0 with no known miss, and its slow N = 14 start locked after 1,416 edges (Blare logic bench, section 4). The model bench was not run at the other corners, nor the lock, settle and inlock benches, which run the presets mode.

@@ -381,7 +381,7 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | bench_cosim_sequencer  | the first search window read through the PH and WRAP elements                        |
 | bench_captures         | every word of each tests/cases/tdc_captures_*.csv against the copy at offsets 0 and 6 |
 
-The plant's TDC has an offset pulse of offset + offset_fraction LSB (5.5 by default, so code 0 is one LSB wide) and, for the tracking cases, 0.4 LSB rms of seeded noise. In the sequencer cases the plant's loop locks after 1172, 1222 and 1252 edges at N = 14, 16 and 18 (3.8 to 4.0 µs) and after 1201 to 1225 edges over the 16 divider phases, with g within 4 % of the plant's value. From the reset value of the offset register it locks after 1149 to 1232 edges with offset_used equal to the plant's offset at each of the four offset pulses. With offset pulses of 5.9 and 9.9 LSB the close step trims one code high, and the trim steps down in the g measurement at N = 18 and in acquisition at N = 14, with no repeated measurement. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. These figures come from the plant of the tests, not from a model of the circuits.
+The plant's TDC has an offset pulse of offset + offset_fraction LSB (5.5 by default, so code 0 is one LSB wide) and, for the tracking cases, 0.4 LSB rms of seeded noise. In the sequencer cases the plant's loop locks after 1172, 1222 and 1252 edges at N = 14, 16 and 18 (3.8 to 4.0 µs), with g within 4 % of the plant's value, and after 1201 to 1225 edges over the 16 divider phases, with g within 5.4 %. From the reset value of the offset register it locks after 1149 to 1232 edges with offset_used equal to the plant's offset at each of the four offset pulses. With offset pulses of 5.9 and 9.9 LSB the close step trims one code high, and the trim steps down in the g measurement at N = 18 and in acquisition at N = 14, with no repeated measurement. With the plant's DCO 50 % fast and a divider that counts every other edge above 7.3 GHz, no search trial reaches the limit and the loop locks at N = 14 and 18. These figures come from the plant of the tests, not from a model of the circuits.
 
 Plusarg handling is tested by running the wrapper under vvp with good, missing and out-of-range values, and tests/logic/test_blare_logic.py gives known answers of the copy alone: the PH decode against the divider table at every S, the PH drive, the medium-step tracker, the close-step decode, the modulator's mean over 2^16 edges at five fractions and its clip, the close-step trim, its step down on one lower code before lock and the tracking trim, the close step's end on a code within 1 LSB, the g leading step to 16 LSB of either sign, its bound of 64 edges and a return as long, the register map and the reset values. test_g_from_readings_outside_code_zero closes the plant around the copy over eight divider phases at each ratio, with code 0 two LSB and 0.3 LSB wide, and holds every g within 10 %.
 

@@ -34,9 +34,9 @@ Each slip was put in a copy of the single-wire netlists of commit a54ae05, and `
 | EN pin of the first stage on VMID in the dco subcircuit | 4.868 | −92.59 | −89.18 | 1.19 |
 | keeper N6 of dco_stage with 21 fins for 12 | 4.921 | −92.63 | −89.06 | 1.27 |
 
-Four more slips stopped the estimate, which in the model bench is a failed run and no catch. With the footer at 6 fins, and with the first stage's nMOS gate on IN for IP, node N1 swung only 0.488 and 0.432 V in the pilot run, under the 0.49 V that the estimate needs. With the nMOS keeper N6 at 48 fins, kicks of 1 fC moved the ring's edges by 208 ps, more than a quarter cycle, and with the pMOS keeper N5 at 48 fins the kick transient stopped on a short time step at 11.3 ns. A keeper of 36 fins changed the estimate by under 0.2 dB.
+Four more slips stopped the estimate, which in the model bench is a failed run and no catch. With the footer at 6 fins, and with the first stage's nMOS gate on IN for IP, node N1 swung only 0.488 and 0.432 V in the pilot run, under the 0.49 V that the estimate needs. With the nMOS keeper N6 at 48 fins, kicks of 1 fC moved the ring's edges by 208 ps, more than a quarter cycle, and with the pMOS keeper N5 at 48 fins the kick transient stopped on a short time step at 11.3 ns. A keeper of 36 fins moved the estimate by about 0.2 dB.
 
-The DCO is a full-swing inverter ring, and no current source, regulator or bias node lies in its signal path. Its thermal phase noise at a given frequency and supply falls with its power, and its flicker part with the area of the devices that switch its nodes, so a thirtyfold rise needs a ring that cannot reach 5 GHz across the banks' load. VMID reaches the ring only through the banks' bias resistors (12.4 kΩ and above) and coupling capacitors. Its 50 fF capacitor makes a pole near 3.5 GHz with the 910 Ω divider, above the 1 GHz where the estimate reads white noise, so a capacitor a thousand times smaller leaves the estimate unchanged. The one slip that amplified noise, the enable inverter's pull-up on VSS, leaves ENB at a ratioed level on the gate of the 96-fin header, which raised the flicker part about five times through one edge of the twelve.
+The DCO is a full-swing inverter ring, and no current source, regulator or bias node lies in its signal path. Its thermal phase noise at a given frequency and supply falls with its power, and its flicker part with the area of the devices that switch its nodes, so a thirtyfold rise needs a ring that cannot reach 5 GHz across the banks' load. VMID reaches the ring only through the banks' bias resistors (12.4 kΩ and above) and coupling capacitors. Its 50 fF capacitor makes a pole near 3.5 GHz with the 910 Ω divider, above the 1 GHz where the estimate reads white noise, so a capacitor a thousand times smaller would leave the estimate unchanged. That slip was not run. The one slip that amplified noise, the enable inverter's pull-up on VSS, leaves ENB at a ratioed level on the gate of the 96-fin header, which raised the flicker part about five times through one edge of the twelve.
 
 ## 3 Open
 

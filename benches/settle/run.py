@@ -17,7 +17,7 @@ LOCK = ROOT / "benches" / "lock"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(LOCK))
 
-from blare import clocking, measure, waveform  # noqa: E402
+from blare import clocking, logic, measure, waveform  # noqa: E402
 from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
 
 
@@ -65,6 +65,10 @@ TRUNCATION_TOLERANCE = 7
 # The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
+
+# The TDC word is read 0.4 of a period after REF, once the conversion has
+# ended and before CKR takes it at half a period.
+WORD_READ       = 0.4
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
 TDC_OUT  = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
@@ -293,6 +297,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         ".save v(REF) v(FB) v(CKP) v(LOCK) v(LOL) v(FREQUENCY) v(MEDIUM_CODE)",
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) " + " ".join(f"v(C{i})" for i in range(5)),
+        "+ " + " ".join(f"v({name})" for name in TDC_OUT),
         ".control",
         f"set xtrtol={TRUNCATION_TOLERANCE}",
         "run",
@@ -300,6 +305,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         f"wrdata {path.stem}.dat v(REF) v(FB) v(CKP) v(LOCK) v(LOL)",
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) v(FREQUENCY) v(MEDIUM_CODE) " + " ".join(f"v(C{i})" for i in range(5)),
+        "+ " + " ".join(f"v({name})" for name in TDC_OUT),
         "rusage everything",
         ".endc",
         ".end",
@@ -312,7 +318,8 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
 step_in_use = lock.MAX_STEP
 
 VECTORS = (["ref", "fb", "ckp", "lock", "lol"] + [f"code{i}" for i in range(8)] + [f"fine{i}" for i in range(7)]
-           + ["class0", "class1", "frequency", "medium_code"] + [f"c{i}" for i in range(5)])
+           + ["class0", "class1", "frequency", "medium_code"] + [f"c{i}" for i in range(5)]
+           + [name.lower() for name in TDC_OUT])
 
 
 def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop):
@@ -337,6 +344,43 @@ def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop)
             print(f"settle bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
                   file=sys.stderr)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
+
+
+# ---------------------------------------------------------------------------
+# Captures
+# ---------------------------------------------------------------------------
+def capture_counts(classes):
+    """Captures of each class from the 2-bit class numbers that the logic shows."""
+    classes = np.asarray(classes)
+    if classes.ndim != 1 or not len(classes):
+        raise BenchError("no capture classes to count")
+    if classes.dtype.kind not in "iu" or classes.min() < 0 or classes.max() >= len(logic.KINDS):
+        raise BenchError(f"capture classes outside 0 to {len(logic.KINDS) - 1}")
+    return {kind: int(np.count_nonzero(classes == number)) for number, kind in enumerate(logic.KINDS)}
+
+
+def tdc_words(data, times, vdd):
+    """SIGN, Q as an integer, LAP and DONE of the TDC outputs at each time."""
+    missing = [name for name in TDC_OUT if name.lower() not in data]
+    if missing:
+        raise BenchError(f"the run saved no {', '.join(missing)}")
+    sign = lock.bits(data, ["sign"], times, vdd)
+    samples = lock.bits(data, [f"q{i}" for i in range(16)], times, vdd)
+    lap = lock.bits(data, ["lap0", "lap1", "lap2"], times, vdd)
+    done = lock.bits(data, ["done"], times, vdd)
+    return [tuple(int(value) for value in word) for word in zip(sign, samples, lap, done)]
+
+
+def write_cycles(path, errors_ps, flag, words, offset, shown):
+    """One row a conversion: error, lock flag, TDC word, its decode and the class the logic showed."""
+    rows = ["cycle,error_ps,lock,sign,samples,lap,done,raw,class,logic_class"]
+    for cycle, (error, held, word) in enumerate(zip(errors_ps, flag, words)):
+        capture = logic.classify(*word, offset)
+        raw = "" if capture.raw is None else capture.raw
+        seen = shown[cycle] if cycle < len(shown) else ""
+        rows.append(f"{cycle},{error:.4f},{int(held)},{word[0]},0x{word[1]:04x},{word[2]},{word[3]},{raw},"
+                    f"{capture.kind},{seen}")
+    path.write_text("\n".join(rows) + "\n")
 
 
 # ---------------------------------------------------------------------------
@@ -399,6 +443,9 @@ def main():
     late = ref + 0.9 * lock.T_REF
     flag = lock.bits(data, ["lock"], late, vdd).astype(bool)
     lost = bool(lock.bits(data, ["lol"], late, vdd).any())
+    # The logic shows the class of a conversion on the CKR edge after the one that takes it.
+    classes = lock.bits(data, ["class0", "class1"], late, vdd)[1:]
+    words = tdc_words(data, ref + WORD_READ * lock.T_REF, vdd)
     coarse = set(lock.bits(data, [f"c{i}" for i in range(5)], late, vdd).tolist())
     if coarse != {int(dco["coarse"])}:
         raise BenchError(f"the coarse code moved to {sorted(coarse)}, which the behavioural oscillator does not model")
@@ -407,6 +454,8 @@ def main():
     print(f"cycles = {len(errors_ps)}")
     print(f"slips = {slips}")
     print(f"loss_of_lock_flags = {int(lost)}")
+    for kind, count in capture_counts(classes).items():
+        print(f"captures_{kind} = {count}")
 
     figures = measure.lock_figures(errors_ps, lock.TAIL_CYCLES, bound=lock.SETTLE_BOUND_PS, slips=slips)
     set_at, held = measure.lock_flag_held(flag, lock.HELD_CYCLES)
@@ -417,8 +466,8 @@ def main():
     print(f"residual_ps = {figures.residual:.4f}")
     print(f"static_error_ps = {figures.static:.4f}")
 
-    np.savetxt(folder / "settle_errors.csv", np.column_stack([np.arange(len(errors_ps)), errors_ps, flag]),
-               delimiter=",", header="cycle,error_ps,lock", comments="", fmt=["%d", "%.4f", "%d"])
+    write_cycles(folder / "settle_errors.csv", errors_ps, flag, words, offset,
+                 [logic.KINDS[number] for number in classes])
     print(f"cpu_s = {lock.cpu_seconds():.1f}")
     return 0
 

@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# test_settle_captures.py   Capture classes and TDC words of the settle bench
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from bench_module import load
+from blare.logic import samples_for
+
+settle = load("settle_bench", "benches", "settle", "run.py")
+
+VDD = 0.7
+
+
+# ---------------------------------------------------------------------------
+# Class counts
+# ---------------------------------------------------------------------------
+def test_counts_each_class_by_its_number():
+    counts = settle.capture_counts(np.array([0, 3, 3, 1, 2, 0, 0, 3]))
+    assert counts == {"valid": 3, "saturated": 1, "none": 1, "corrupt": 3}
+
+
+def test_counts_do_not_depend_on_order():
+    forward = settle.capture_counts(np.array([1, 1, 2, 3, 0]))
+    backward = settle.capture_counts(np.array([0, 3, 2, 1, 1]))
+    assert forward == backward == {"valid": 1, "saturated": 2, "none": 1, "corrupt": 1}
+
+
+@pytest.mark.parametrize("classes", [[], [0, 4], [-1, 0], [0.0, 1.0], [[0, 1]]])
+def test_garbled_classes_fail(classes):
+    with pytest.raises(settle.BenchError):
+        settle.capture_counts(np.array(classes))
+
+
+# ---------------------------------------------------------------------------
+# TDC words from the waveforms
+# ---------------------------------------------------------------------------
+def stepped(level_before, level_after):
+    """A node that switches between 1.0 and 1.01 ns."""
+    t = np.array([0.0, 1.0e-9, 1.01e-9, 3.0e-9])
+    return t, np.array([level_before, level_before, level_after, level_after]) * VDD
+
+
+def tdc_data(sign, samples, lap, done):
+    """Outputs idle before 1 ns and holding the word after it."""
+    data = {"sign": stepped(1, sign), "done": stepped(0, done)}
+    data |= {f"q{i}": stepped(0, (samples >> i) & 1) for i in range(16)}
+    data |= {f"lap{i}": stepped(1, (lap >> i) & 1) for i in range(3)}
+    return data
+
+
+def test_words_read_each_bit_in_its_place():
+    data = tdc_data(0, 0x0030, 1, 1)
+    words = settle.tdc_words(data, np.array([0.5e-9, 2.0e-9]), VDD)
+    assert words == [(1, 0x0000, 7, 0), (0, 0x0030, 1, 1)]
+
+
+def test_words_without_a_tdc_output_fail():
+    data = tdc_data(1, 0x0018, 0, 1)
+    del data["q7"]
+    with pytest.raises(settle.BenchError, match="Q7"):
+        settle.tdc_words(data, np.array([2.0e-9]), VDD)
+
+
+# ---------------------------------------------------------------------------
+# Cycle table
+# ---------------------------------------------------------------------------
+def test_cycle_rows_decode_each_word_at_the_offset(tmp_path):
+    words = [(1, samples_for(6), 0, 1), (1, samples_for(3), 0, 1), (0, samples_for(21), 1, 1)]
+    path = tmp_path / "cycles.csv"
+    settle.write_cycles(path, [3.25, 1.5, -9.0], [False, True, True], words, 4, ["valid", "corrupt"])
+    rows = path.read_text().splitlines()
+    assert rows == [
+        "cycle,error_ps,lock,sign,samples,lap,done,raw,class,logic_class",
+        "0,3.2500,0,1,0x0060,0,1,6,valid,valid",
+        "1,1.5000,1,1,0x000c,0,1,,corrupt,corrupt",
+        "2,-9.0000,1,0,0x0030,1,1,21,valid,",
+    ]

@@ -76,3 +76,44 @@ def test_cycle_rows_decode_each_word_at_the_offset(tmp_path):
         "1,1.5000,1,1,0x000c,0,1,,corrupt,corrupt",
         "2,-9.0000,1,0,0x0030,1,1,21,valid,",
     ]
+
+
+# ---------------------------------------------------------------------------
+# Sweep through zero
+# ---------------------------------------------------------------------------
+def conversion(sign, raw):
+    return (sign, samples_for(raw), raw // 16, 1)
+
+
+def test_smallest_raw_of_either_sign_in_either_order():
+    words = [conversion(1, 5), conversion(1, 4), conversion(1, 3), conversion(0, 4), conversion(0, 5)]
+    assert settle.smallest_raw(words) == 3
+    assert settle.smallest_raw(words[::-1]) == 3
+    early = [conversion(1, 4), conversion(0, 3), conversion(0, 6)]
+    assert settle.smallest_raw(early) == 3
+    assert settle.smallest_raw(early[::-1]) == 3
+
+
+def test_smallest_raw_skips_captures_that_did_not_convert():
+    words = [conversion(1, 4), (1, 0, 7, 0), (0, samples_for(2), 0, 0), (1, 0x0101, 0, 1), conversion(0, 5)]
+    assert settle.smallest_raw(words) == 4
+
+
+@pytest.mark.parametrize("words", [[], [conversion(1, 4), conversion(1, 3)], [conversion(0, 4), (1, 0, 7, 0)]])
+def test_sweep_without_both_signs_fails(words):
+    with pytest.raises(settle.BenchError):
+        settle.smallest_raw(words)
+
+
+def test_sweep_plan_at_the_fast_fit():
+    # 0.3856 MHz a fine code at 4.99984 GHz and a 1.684 ps step: two codes
+    # move FB 0.494 ps a cycle against the probe, 0.391 against REF.
+    codes, rate, cycles = settle.sweep_plan(4.99984e9, 0.3856e6, 1.684)
+    assert codes == 2
+    assert rate == pytest.approx(-0.391e-12, abs=0.002e-12)
+    assert cycles == 19
+
+
+def test_sweep_plan_with_a_slow_oscillator_fails():
+    with pytest.raises(settle.BenchError):
+        settle.sweep_plan(4.99e9, 0.3856e6, 1.684)

@@ -66,6 +66,14 @@ TRUNCATION_TOLERANCE = 7
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
 
+# The offset register is loaded as the close-step trim would leave it in this
+# deck, from the smallest raw code of an open-loop sweep through zero error.
+# The gain ramp of the TDC bench does not convert between the arbiter's zero
+# and the late side's next code, and at fast the late tip of the settle deck
+# reads one code below that ramp's smallest.
+SWEEP_RATE_LSB  = 0.3
+SWEEP_SPAN_LSB  = 2.0
+
 # The TDC word is read 0.4 of a period after REF, once the conversion has
 # ended and before CKR takes it at half a period.
 WORD_READ       = 0.4
@@ -383,6 +391,50 @@ def write_cycles(path, errors_ps, flag, words, offset, shown):
     path.write_text("\n".join(rows) + "\n")
 
 
+def smallest_raw(words):
+    """Smallest raw code of the converted captures, which must hold both signs."""
+    converted = [(sign, logic.converted_raw(samples, lap, done)) for sign, samples, lap, done in words]
+    converted = [(sign, raw) for sign, raw in converted if raw is not None]
+    if {sign for sign, _ in converted} != {0, 1}:
+        raise BenchError(f"the sweep through zero converted {len(converted)} captures without both signs")
+    return min(raw for _, raw in converted)
+
+
+def sweep_plan(frequency, gain, step_ps):
+    """Fine codes above the probe's, error change a cycle and cycles of the sweep through zero."""
+    period = lock.N_DIVIDE / frequency
+    wanted = SWEEP_RATE_LSB * step_ps * 1e-12
+    codes = max(1, round(wanted * frequency / (period * gain)))
+    rate = lock.N_DIVIDE / (frequency + codes * gain) - lock.T_REF
+    if rate >= 0:
+        raise BenchError(f"the sweep at {codes} fine codes above the probe does not move FB ahead of REF")
+    cycles = int(np.ceil(2 * SWEEP_SPAN_LSB * step_ps * 1e-12 / -rate)) + 1
+    return codes, rate, cycles
+
+
+def sweep(folder, env, codes, gains, offset, pins, dco, point, fit, frequency, delay, step_ps, vdd):
+    """Open-loop run whose FB passes REF from SWEEP_SPAN_LSB late to as far early, and its smallest raw code."""
+    extra, rate, cycles = sweep_plan(frequency, dco["kdco_hz"], step_ps)
+    start = SWEEP_SPAN_LSB * step_ps * 1e-12
+    moved = (lock.START_CYCLES + 1) * (lock.N_DIVIDE / (frequency + extra * dco["kdco_hz"]) - lock.N_DIVIDE / frequency)
+    sweep_delay = delay + lock.PHASE_STEP + moved - start
+    stop = sweep_delay + (lock.START_CYCLES + 1 + cycles + 0.6) * lock.T_REF
+    presets = lock.presets_for(codes | {"fine": float(np.floor(codes["fine"]) + extra)}, gains, offset, loop_enable=0)
+    data = simulate(folder, env, "sweep", presets, pins, dco, point, fit, sweep_delay, stop)
+
+    ref = lock.rising(data, "ref", vdd)
+    ref = ref[ref > sweep_delay][lock.START_CYCLES + 1:]
+    fb = lock.rising(data, "fb", vdd)
+    fb = fb[fb > ref[0] - lock.T_REF / 2]
+    errors, _ = measure.edge_errors(ref, fb, lock.T_REF)
+    words = tdc_words(data, ref + WORD_READ * lock.T_REF, vdd)
+    print(f"sweep_fine_codes = {extra}")
+    print(f"sweep_rate_ps = {rate * 1e12:.4f}")
+    print(f"sweep_first_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"sweep_last_error_ps = {errors[-1] * 1e12:.3f}")
+    return smallest_raw(words[:len(errors)])
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -428,6 +480,12 @@ def main():
     frequency, drift = lock.dco_frequency(data, vdd, probe_stop)
     print(f"probe_oscillator_ghz = {frequency * 1e-9:.6f}")
     delay, _ = lock.reference_delay(data, vdd, probe_delay)
+
+    # offset register from the sweep through zero
+    lowest = sweep(folder, env, codes, gains, offset, pins, dco, point, fit, frequency, delay, tdc["step_ps"], vdd)
+    offset = min(offset, lowest)
+    print(f"sweep_smallest_raw = {lowest}")
+    print(f"offset_register = {offset}")
 
     # closed loop from the preset codes
     presets = lock.presets_for(codes, gains, offset, loop_enable=1)

@@ -22,7 +22,7 @@ The model has no delays and is compiled without timing, because d_cosim cannot t
 
 ### 1.3 Run and figures
 
-The bench runs the TDC gain ramp, the DCO code search, the pin loads and the divider's block bench one after another, so that it runs one simulation at a time. It sets the fine code preset to the fraction that gives 5.0 GHz, runs one open-loop start to place REF 20 ps ahead of FB on the first edge that the loop acts on, and runs 48 reference cycles with the loop closed, at a 3 ps maximum step and ngspice's default truncation tolerance (Settle bench stop on a short step). It judges lock exactly as the lock bench does: the lock flag set and held, no slip, no loss-of-lock flag, every error of the 32-cycle tail within 10 ps of its mean, and a residual of 15 ps at most.
+The bench runs the TDC gain ramp, the DCO code search, the pin loads and the divider's block bench one after another, so that it runs one simulation at a time. It sets the fine code preset to the fraction that gives 5.0 GHz, runs one open-loop start to place REF 20 ps ahead of FB on the first edge that the loop acts on, and a second with the fine code raised so that FB passes REF from 2 LSB late to 2 LSB early. The offset register is the smaller of the smallest raw code of that sweep and of the TDC gain ramp, as the close-step trim would leave it (Settle bench at fast drops lock at the late tip code). It then runs 48 reference cycles with the loop closed, at a 3 ps maximum step and ngspice's default truncation tolerance (Settle bench stop on a short step). It judges lock exactly as the lock bench does: the lock flag set and held, no slip, no loss-of-lock flag, every error of the 32-cycle tail within 10 ps of its mean, and a residual of 15 ps at most. It prints the number of captures of each class that the logic showed, and writes the error, lock flag, TDC word, raw code and class of every cycle to settle_errors.csv.
 
 ## 2 Inlock bench
 
@@ -79,6 +79,27 @@ With the fine-code modulator merged, the run at typical (commit a4d74eb) stopped
 | cpu_s | 1018 |
 
 At slow the error falls from 20.0 ps through zero near cycle 34 and goes on to −2.8 ps in cycle 48 at about 0.2 ps a cycle, still inside the zero code. The TDC gain ramp took 160 CPU-s, the divider bench 133, the open-loop start 88 and the closed loop 484.
+
+In the CI run of 0a6c51e the settle bench at fast set the lock flag at cycle 26 and dropped it at cycle 38, because the register of 4 from the TDC gain ramp classed the late tip's raw 3 as corrupt (Settle bench at fast drops lock at the late tip code). With the register from the bench's own sweep through zero, `signoff sim signoff/blare.toml settle --corner fast -j 1` on commit 7ffd67b locked. The table gives its figures.
+
+| Figure | fast |
+|---|---|
+| fit_frequency_ghz at the preset codes | 4.9998 |
+| fit_kdco_fine_mhz | 0.3856 |
+| fit_r_fine_per_medium | 22.33 |
+| fit_tc_rise_delay_ps, fit_tc_fall_delay_ps, fit_tc_edge_ps | 23.67, 39.28, 6.52 |
+| tdc_offset_code, sweep_smallest_raw, offset_register | 4, 3, 3 |
+| phase_step_ps | 18.96 |
+| settle_cycle | 9 |
+| lock_set_cycle | 27 |
+| captures valid, saturated, none, corrupt | 48, 0, 0, 0 |
+| residual_ps | 4.21 |
+| static_error_ps | 0.16 |
+| final_error_ps | −2.48 |
+| locked | 1 |
+| cpu_s | 1044 |
+
+The sweep's open-loop start stopped on a short step at 3 and 2.5 ps and ran at 2 ps, and the closed loop then ran at 2 ps with no stop. The TDC gain ramp took 92 CPU-s, the divider bench 118 and the pin loads 7. The open-loop start took 42 CPU-s of analysis, the sweep 254 with its stopped attempts and the closed loop 455. Typical and slow were not run with the sweep.
 
 The table gives the inlock figures of the runs after the settled start, with the fine-code modulator of the logic. The error and the fine code are those of the first cycle (where the loop closes) and of the tenth after it, and the DCO figures are those of the two reference periods before it closes.
 

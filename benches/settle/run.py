@@ -66,11 +66,8 @@ TRUNCATION_TOLERANCE = 7
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
 
-# The offset register is loaded as the close-step trim would leave it in this
-# deck, from the smallest raw code of an open-loop sweep through zero error.
-# The gain ramp of the TDC bench does not convert between the arbiter's zero
-# and the late side's next code, and at fast the late tip of the settle deck
-# reads one code below that ramp's smallest.
+# The offset register comes from a sweep through zero in this deck, because
+# at fast its late tip reads one code below the TDC gain ramp's smallest.
 SWEEP_RATE_LSB  = 0.3
 SWEEP_SPAN_LSB  = 2.0
 

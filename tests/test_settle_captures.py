@@ -107,13 +107,22 @@ def test_sweep_without_both_signs_fails(words):
 
 def test_sweep_plan_at_the_fast_fit():
     # 0.3856 MHz a fine code at 4.99984 GHz and a 1.684 ps step: two codes
-    # move FB 0.494 ps a cycle against the probe, 0.391 against REF.
+    # move FB 0.391 ps a cycle against REF.
     codes, rate, cycles = settle.sweep_plan(4.99984e9, 0.3856e6, 1.684)
     assert codes == 2
     assert rate == pytest.approx(-0.391e-12, abs=0.002e-12)
     assert cycles == 19
 
 
-def test_sweep_plan_with_a_slow_oscillator_fails():
+def test_sweep_plan_takes_up_a_slow_oscillator():
+    # 1.02 MHz slow at slow: two codes of 1.333 MHz, not one, so that FB
+    # still passes REF near 0.3 LSB a cycle.
+    codes, rate, cycles = settle.sweep_plan(4.998982e9, 1.3334e6, 3.28)
+    assert codes == 2
+    assert rate == pytest.approx(-1.055e-12, abs=0.002e-12)
+    assert cycles == 14
+
+
+def test_sweep_plan_that_leaves_fb_behind_fails():
     with pytest.raises(settle.BenchError):
-        settle.sweep_plan(4.99e9, 0.3856e6, 1.684)
+        settle.sweep_plan(4.972e9, 20e6, 0.1)

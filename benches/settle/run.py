@@ -399,9 +399,8 @@ def smallest_raw(words):
 
 def sweep_plan(frequency, gain, step_ps):
     """Fine codes above the probe's, error change a cycle and cycles of the sweep through zero."""
-    period = lock.N_DIVIDE / frequency
     wanted = SWEEP_RATE_LSB * step_ps * 1e-12
-    codes = max(1, round(wanted * frequency / (period * gain)))
+    codes = max(1, round((lock.N_DIVIDE / (lock.T_REF - wanted) - frequency) / gain))
     rate = lock.N_DIVIDE / (frequency + codes * gain) - lock.T_REF
     if rate >= 0:
         raise BenchError(f"the sweep at {codes} fine codes above the probe does not move FB ahead of REF")

@@ -99,7 +99,9 @@ In the CI run of 0a6c51e the settle bench at fast set the lock flag at cycle 26 
 | locked | 1 |
 | cpu_s | 1044 |
 
-The sweep's open-loop start stopped on a short step at 3 and 2.5 ps and ran at 2 ps, and the closed loop then ran at 2 ps with no stop. The TDC gain ramp took 92 CPU-s, the divider bench 118 and the pin loads 7. The open-loop start took 42 CPU-s of analysis, the sweep 254 with its stopped attempts and the closed loop 455. Typical and slow were not run with the sweep.
+The sweep's open-loop start stopped on a short step at 3 and 2.5 ps and ran at 2 ps, and the closed loop then ran at 2 ps with no stop. The TDC gain ramp took 92 CPU-s, the divider bench 118 and the pin loads 7. The open-loop start took 42 CPU-s of analysis, the sweep 254 with its stopped attempts and the closed loop 455.
+
+At slow the same bench (`signoff sim signoff/blare.toml settle --corner slow -j 1` on commit 50727df) swept from 6.50 to −7.04 ps, found raw 10, the gain ramp's own smallest, and locked with the figures of the slow run above: lock from cycle 21, 48 valid captures and no other, residual 4.78 ps, static error 0.58 ps, final error −2.76 ps. It took 1067 CPU-s, 444 of them in the sweep, because that commit chose the sweep's fine step against the probe's frequency, and the oscillator, 1.0 MHz slow, left one code of 1.33 MHz moving FB only 0.20 ps a cycle over 68 cycles. The bench now chooses it against REF, which gives two codes, 1.05 ps a cycle and 14 cycles at that fit, and the same plan as before at fast. Typical was not run with the sweep.
 
 The table gives the inlock figures of the runs after the settled start, with the fine-code modulator of the logic. The error and the fine code are those of the first cycle (where the loop closes) and of the tenth after it, and the DCO figures are those of the two reference periods before it closes.
 

@@ -38,6 +38,8 @@ The bench now loads the register that the close-step trim would leave in its own
 
 `signoff sim signoff/blare.toml settle --corner fast -j 1` on commit 7ffd67b loaded register 3 and locked: lock from cycle 27, no loss-of-lock flag, 48 valid captures and no other, phase step 18.96 ps, residual 4.21 ps, static error 0.16 ps, final error −2.48 ps, 1044 CPU-s. The sweep ran from 2.18 to −5.12 ps at −0.39 ps a cycle. Its 3 and 2.5 ps attempts stopped on a short step (at 4.27 and 17.07 ns), so the sweep and the closed loop ran at 2 ps. The closed loop then needed no rerun, and the bench stayed inside its 1200 CPU-s budget, where the run of the CI took 1701 CPU-s with two stopped closed-loop attempts. Raw 3 read code 0 from cycle 25 to 36. From −0.83 ps the late conversions read raw 4 again at the rounded tip, which is code +1 with register 3 and drives the phase on through the arbiter's zero, so the error crossed to the early side at cycle 41 and ended at −2.48 ps in early raw 4, code −1.
 
+At slow the sweep found the gain ramp's own register of 10, and the bench locked with the figures of its earlier runs (note "Lock at every corner", section 3). Typical was not run with the sweep.
+
 ## 4 Logic
 
 The logic would keep such a loop in lock if its tracking trim stepped before the detector flags loss. Two changes together would do it: a step down on lower codes of one sign when the window holds no conversion of the other sign, and a count of lower codes below missed_limit, for example two, so that the register steps before the fourth miss. The rule is the one set in Blare architecture, section 11, and neither change is made here. The trim's register is otherwise exposed to the same drop whenever the offset drifts down by a code in lock while the phase creeps from one side.

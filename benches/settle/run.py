@@ -17,7 +17,7 @@ LOCK = ROOT / "benches" / "lock"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(LOCK))
 
-from blare import clocking, measure, waveform  # noqa: E402
+from blare import clocking, logic, measure, waveform  # noqa: E402
 from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
 
 
@@ -65,6 +65,15 @@ TRUNCATION_TOLERANCE = 7
 # The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
+
+# The offset register comes from a sweep through zero in this deck, because
+# at fast its late tip reads one code below the TDC gain ramp's smallest.
+SWEEP_RATE_LSB  = 0.3
+SWEEP_SPAN_LSB  = 2.0
+
+# The TDC word is read 0.4 of a period after REF, once the conversion has
+# ended and before CKR takes it at half a period.
+WORD_READ       = 0.4
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
 TDC_OUT  = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
@@ -293,6 +302,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         ".save v(REF) v(FB) v(CKP) v(LOCK) v(LOL) v(FREQUENCY) v(MEDIUM_CODE)",
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) " + " ".join(f"v(C{i})" for i in range(5)),
+        "+ " + " ".join(f"v({name})" for name in TDC_OUT),
         ".control",
         f"set xtrtol={TRUNCATION_TOLERANCE}",
         "run",
@@ -300,6 +310,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         f"wrdata {path.stem}.dat v(REF) v(FB) v(CKP) v(LOCK) v(LOL)",
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) v(FREQUENCY) v(MEDIUM_CODE) " + " ".join(f"v(C{i})" for i in range(5)),
+        "+ " + " ".join(f"v({name})" for name in TDC_OUT),
         "rusage everything",
         ".endc",
         ".end",
@@ -312,7 +323,8 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
 step_in_use = lock.MAX_STEP
 
 VECTORS = (["ref", "fb", "ckp", "lock", "lol"] + [f"code{i}" for i in range(8)] + [f"fine{i}" for i in range(7)]
-           + ["class0", "class1", "frequency", "medium_code"] + [f"c{i}" for i in range(5)])
+           + ["class0", "class1", "frequency", "medium_code"] + [f"c{i}" for i in range(5)]
+           + [name.lower() for name in TDC_OUT])
 
 
 def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop):
@@ -337,6 +349,86 @@ def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop)
             print(f"settle bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
                   file=sys.stderr)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
+
+
+# ---------------------------------------------------------------------------
+# Captures
+# ---------------------------------------------------------------------------
+def capture_counts(classes):
+    """Captures of each class from the 2-bit class numbers that the logic shows."""
+    classes = np.asarray(classes)
+    if classes.ndim != 1 or not len(classes):
+        raise BenchError("no capture classes to count")
+    if classes.dtype.kind not in "iu" or classes.min() < 0 or classes.max() >= len(logic.KINDS):
+        raise BenchError(f"capture classes outside 0 to {len(logic.KINDS) - 1}")
+    return {kind: int(np.count_nonzero(classes == number)) for number, kind in enumerate(logic.KINDS)}
+
+
+def tdc_words(data, times, vdd):
+    """SIGN, Q as an integer, LAP and DONE of the TDC outputs at each time."""
+    missing = [name for name in TDC_OUT if name.lower() not in data]
+    if missing:
+        raise BenchError(f"the run saved no {', '.join(missing)}")
+    sign = lock.bits(data, ["sign"], times, vdd)
+    samples = lock.bits(data, [f"q{i}" for i in range(16)], times, vdd)
+    lap = lock.bits(data, ["lap0", "lap1", "lap2"], times, vdd)
+    done = lock.bits(data, ["done"], times, vdd)
+    return [tuple(int(value) for value in word) for word in zip(sign, samples, lap, done)]
+
+
+def write_cycles(path, errors_ps, flag, words, offset, shown):
+    """One row a conversion: error, lock flag, TDC word, its decode and the class the logic showed."""
+    rows = ["cycle,error_ps,lock,sign,samples,lap,done,raw,class,logic_class"]
+    for cycle, (error, held, word) in enumerate(zip(errors_ps, flag, words)):
+        capture = logic.classify(*word, offset)
+        raw = "" if capture.raw is None else capture.raw
+        seen = shown[cycle] if cycle < len(shown) else ""
+        rows.append(f"{cycle},{error:.4f},{int(held)},{word[0]},0x{word[1]:04x},{word[2]},{word[3]},{raw},"
+                    f"{capture.kind},{seen}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def smallest_raw(words):
+    """Smallest raw code of the converted captures, which must hold both signs."""
+    converted = [(sign, logic.converted_raw(samples, lap, done)) for sign, samples, lap, done in words]
+    converted = [(sign, raw) for sign, raw in converted if raw is not None]
+    if {sign for sign, _ in converted} != {0, 1}:
+        raise BenchError(f"the sweep through zero converted {len(converted)} captures without both signs")
+    return min(raw for _, raw in converted)
+
+
+def sweep_plan(frequency, gain, step_ps):
+    """Fine codes above the probe's, error change a cycle and cycles of the sweep through zero."""
+    wanted = SWEEP_RATE_LSB * step_ps * 1e-12
+    codes = max(1, round((lock.N_DIVIDE / (lock.T_REF - wanted) - frequency) / gain))
+    rate = lock.N_DIVIDE / (frequency + codes * gain) - lock.T_REF
+    if rate >= 0:
+        raise BenchError(f"the sweep at {codes} fine codes above the probe does not move FB ahead of REF")
+    cycles = int(np.ceil(2 * SWEEP_SPAN_LSB * step_ps * 1e-12 / -rate)) + 1
+    return codes, rate, cycles
+
+
+def sweep(folder, env, codes, gains, offset, pins, dco, point, fit, frequency, delay, step_ps, vdd):
+    """Open-loop run whose FB passes REF from SWEEP_SPAN_LSB late to as far early, and its smallest raw code."""
+    extra, rate, cycles = sweep_plan(frequency, dco["kdco_hz"], step_ps)
+    start = SWEEP_SPAN_LSB * step_ps * 1e-12
+    moved = (lock.START_CYCLES + 1) * (lock.N_DIVIDE / (frequency + extra * dco["kdco_hz"]) - lock.N_DIVIDE / frequency)
+    sweep_delay = delay + lock.PHASE_STEP + moved - start
+    stop = sweep_delay + (lock.START_CYCLES + 1 + cycles + 0.6) * lock.T_REF
+    presets = lock.presets_for(codes | {"fine": float(np.floor(codes["fine"]) + extra)}, gains, offset, loop_enable=0)
+    data = simulate(folder, env, "sweep", presets, pins, dco, point, fit, sweep_delay, stop)
+
+    ref = lock.rising(data, "ref", vdd)
+    ref = ref[ref > sweep_delay][lock.START_CYCLES + 1:]
+    fb = lock.rising(data, "fb", vdd)
+    fb = fb[fb > ref[0] - lock.T_REF / 2]
+    errors, _ = measure.edge_errors(ref, fb, lock.T_REF)
+    words = tdc_words(data, ref + WORD_READ * lock.T_REF, vdd)
+    print(f"sweep_fine_codes = {extra}")
+    print(f"sweep_rate_ps = {rate * 1e12:.4f}")
+    print(f"sweep_first_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"sweep_last_error_ps = {errors[-1] * 1e12:.3f}")
+    return smallest_raw(words[:len(errors)])
 
 
 # ---------------------------------------------------------------------------
@@ -385,6 +477,12 @@ def main():
     print(f"probe_oscillator_ghz = {frequency * 1e-9:.6f}")
     delay, _ = lock.reference_delay(data, vdd, probe_delay)
 
+    # offset register from the sweep through zero
+    lowest = sweep(folder, env, codes, gains, offset, pins, dco, point, fit, frequency, delay, tdc["step_ps"], vdd)
+    offset = min(offset, lowest)
+    print(f"sweep_smallest_raw = {lowest}")
+    print(f"offset_register = {offset}")
+
     # closed loop from the preset codes
     presets = lock.presets_for(codes, gains, offset, loop_enable=1)
     stop = delay + (lock.START_CYCLES + 1 + args.cycles + 0.6) * lock.T_REF
@@ -399,6 +497,9 @@ def main():
     late = ref + 0.9 * lock.T_REF
     flag = lock.bits(data, ["lock"], late, vdd).astype(bool)
     lost = bool(lock.bits(data, ["lol"], late, vdd).any())
+    # The logic shows the class of a conversion on the CKR edge after the one that takes it.
+    classes = lock.bits(data, ["class0", "class1"], late, vdd)[1:]
+    words = tdc_words(data, ref + WORD_READ * lock.T_REF, vdd)
     coarse = set(lock.bits(data, [f"c{i}" for i in range(5)], late, vdd).tolist())
     if coarse != {int(dco["coarse"])}:
         raise BenchError(f"the coarse code moved to {sorted(coarse)}, which the behavioural oscillator does not model")
@@ -407,6 +508,8 @@ def main():
     print(f"cycles = {len(errors_ps)}")
     print(f"slips = {slips}")
     print(f"loss_of_lock_flags = {int(lost)}")
+    for kind, count in capture_counts(classes).items():
+        print(f"captures_{kind} = {count}")
 
     figures = measure.lock_figures(errors_ps, lock.TAIL_CYCLES, bound=lock.SETTLE_BOUND_PS, slips=slips)
     set_at, held = measure.lock_flag_held(flag, lock.HELD_CYCLES)
@@ -417,8 +520,8 @@ def main():
     print(f"residual_ps = {figures.residual:.4f}")
     print(f"static_error_ps = {figures.static:.4f}")
 
-    np.savetxt(folder / "settle_errors.csv", np.column_stack([np.arange(len(errors_ps)), errors_ps, flag]),
-               delimiter=",", header="cycle,error_ps,lock", comments="", fmt=["%d", "%.4f", "%d"])
+    write_cycles(folder / "settle_errors.csv", errors_ps, flag, words, offset,
+                 [logic.KINDS[number] for number in classes])
     print(f"cpu_s = {lock.cpu_seconds():.1f}")
     return 0
 

@@ -7,6 +7,8 @@ import json
 import math
 import os
 import sys
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -69,6 +71,24 @@ NOMINAL_VDD      = 0.70
 
 class BenchError(RuntimeError):
     pass
+
+
+STAGES = []
+
+
+@contextmanager
+def stage(name):
+    """CPU and wall seconds of one step, kept for the split on stderr, which signoff does not judge."""
+    cpu, wall = cpu_seconds(), time.monotonic()
+    yield
+    STAGES.append((name, cpu_seconds() - cpu, time.monotonic() - wall))
+
+
+def print_stages():
+    total = sum(cpu for _, cpu, _ in STAGES)
+    for name, cpu, wall in STAGES:
+        print(f"model bench: {name:<28} {cpu:8.1f} CPU-s {wall:8.1f} s", file=sys.stderr)
+    print(f"model bench: {'stages':<28} {total:8.1f} CPU-s, {cpu_seconds():.1f} CPU-s in all", file=sys.stderr)
 
 
 def environment():
@@ -365,15 +385,23 @@ def characterise(env, selects, dco_temperatures, tdc_temperatures, ratios):
     """
     dco_bench = bench_module("dco_bench", "benches", "dco", "run.py")
     tdc_bench = bench_module("tdc_bench", "benches", "tdc", "run.py")
-    banks = [dco_bank(env, dco_bench, select) for select in selects]
+    banks = []
+    for select in selects:
+        with stage(f"dco coarse {select:+.0f} C"):
+            banks.append(dco_bank(env, dco_bench, select))
     choices = {bank.temperature: {ratio: bank.nearest(ratio * model_loop.F_REFERENCE) for ratio in RATIOS}
                for bank in banks}
     chosen = sorted({choice[ratio] for choice in choices.values() for ratio in ratios})
     points = [point for coarse in chosen for point in band_points(coarse)]
 
-    tables = [dco_run(dco_bench, env, t, f"dco_bands_{t:+.0f}", points) for t in dco_temperatures]
+    tables, fits = [], []
+    for t in dco_temperatures:
+        with stage(f"dco bands {t:+.0f} C"):
+            tables.append(dco_run(dco_bench, env, t, f"dco_bands_{t:+.0f}", points))
     bands = dco_bands(tables, chosen, dco_temperatures)
-    fits = [tdc_run(env, tdc_bench, t) for t in tdc_temperatures]
+    for t in tdc_temperatures:
+        with stage(f"tdc {t:+.0f} C"):
+            fits.append(tdc_run(env, tdc_bench, t))
     return Characterisation(banks[0], bands, choices, fits)
 
 
@@ -424,9 +452,11 @@ def measured_noise(env, codes, frequency):
     folder.mkdir(exist_ok=True)
     offsets = np.array([1e5, 1e6, 1e7])
     try:
-        result = phase_noise.characterise(folder, os.environ.copy(), codes)
+        with stage("dco phase noise"):
+            result = phase_noise.characterise(folder, os.environ.copy(), codes)
         level = 10 ** (np.asarray(phase_noise.phase_noise_dbc_hz(result, offsets), dtype=float) / 10)
-        buffer = phase_noise.reference_buffer_jitter(folder, os.environ.copy())
+        with stage("refbuf jitter"):
+            buffer = phase_noise.reference_buffer_jitter(folder, os.environ.copy())
     except phase_noise.NoiseError as error:
         raise BenchError(f"phase noise: {error}") from None
     basis = np.column_stack([1 / offsets ** 2, 1 / offsets ** 3])
@@ -572,7 +602,8 @@ def main():
     write_fit(env["dir"] / "model_fit.json", bank, bands, found.choice, tdc)
 
     # loop at the corner temperature, N = 16
-    plant, registers, g, r = setup(bands, found.choice_at(temperature), tdc, TRANSFER_RATIO, temperature)
+    with stage("gain measurement"):
+        plant, registers, g, r = setup(bands, found.choice_at(temperature), tdc, TRANSFER_RATIO, temperature)
     f0 = TRANSFER_RATIO * model_loop.F_REFERENCE
     print(f"g_measured_lsb = {g:.5f}")
     print(f"r_fine_per_medium = {r:.3f}")
@@ -586,13 +617,15 @@ def main():
         print(f"dco_flicker_corner_mhz = {flicker / thermal / 1e6:.4f}")
         print(f"reference_jitter_fs = {reference * 1e15:.2f}")
 
-        frequencies, density = jitter_run(plant, registers, temperature)
+        with stage("jitter run"):
+            frequencies, density = jitter_run(plant, registers, temperature)
         jitter = measure.integrated_jitter(frequencies, density, *JITTER_BAND)
         print(f"jitter_ps = {jitter * 1e12:.4f}")
         sources = sources_by_transfer(frequencies, plant, registers, g, thermal, flicker, temperature)
         noise_plot(env["dir"] / "phase_noise_by_source.png", frequencies, density, sources, f0,
                    f"Output phase noise, model fitted at {env['corner']} (schematic), N = {TRANSFER_RATIO}\n"
                    "sources through the linear loop, DCO and refbuf noise from their own characterisation")
+        print_stages()
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 0
 
@@ -606,7 +639,8 @@ def main():
     columns = []
     for fraction in LOCK_POINTS:
         for seed in TRANSFER_SEEDS:
-            tones, response, figures = transfer_figures(plant, registers, temperature, fraction, seed)
+            with stage(f"transfer {fraction:.2f} seed {seed}"):
+                tones, response, figures = transfer_figures(plant, registers, temperature, fraction, seed)
             tag = f"lock{round(fraction * 100):02d}_seed{seed}"
             print(f"bandwidth_mhz_{tag} = {figures.bandwidth / 1e6:.4f}")
             print(f"peaking_db_{tag} = {figures.peaking_db:.4f}")
@@ -627,7 +661,8 @@ def main():
     ramps = []
     for start, turn in ((RAMP_LOW, RAMP_HIGH), (RAMP_HIGH, RAMP_LOW)):
         for ratio in RATIOS:
-            ramp = ramp_figures(bands, found.choice_at(start), tdc, ratio, start, turn)
+            with stage(f"ramp N = {ratio} from {start:+.0f} C"):
+                ramp = ramp_figures(bands, found.choice_at(start), tdc, ratio, start, turn)
             tag = f"n{ratio}_from_{label(start)}"
             print(f"ramp_peak_error_ps_{tag} = {ramp.peak * 1e12:.3f}")
             print(f"ramp_carries_{tag} = {ramp.carries}")
@@ -641,7 +676,8 @@ def main():
     # cold start at the corner temperature through the sequencer, from reset values
     times = []
     for ratio in COLD_RATIOS:
-        cycles, unit = cold_start_cycles(bank, bands, found.choice, tdc, ratio, temperature)
+        with stage(f"cold start N = {ratio}"):
+            cycles, unit = cold_start_cycles(bank, bands, found.choice, tdc, ratio, temperature)
         print(f"cold_start_state_n{ratio} = {unit.state}")
         print(f"cold_start_coarse_n{ratio} = {unit.coarse}")
         print(f"cold_start_offset_n{ratio} = {unit.offset}")
@@ -654,6 +690,7 @@ def main():
     if len(times) == len(COLD_RATIOS):
         print(f"lock_time_us = {max(times):.4f}")
 
+    print_stages()
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

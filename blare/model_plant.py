@@ -267,13 +267,17 @@ def tdc_convert(error, tdc, temperature):
 
     A curve of four columns has no rounding or band and converts as a sharp V.
     """
-    shape = np.zeros(4)
-    if tdc.shape[1] >= TDC_COLUMNS:
-        for i in range(4):
-            shape[i] = max(0.0, at_temperature(tdc[:, 4 + i], temperature))
     return tdc_word(error - at_temperature(tdc[:, 3], temperature), at_temperature(tdc[:, 0], temperature),
-                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature), shape[0],
-                    shape[1], shape[2], shape[3])
+                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature),
+                    tip_shape(tdc, 4, temperature), tip_shape(tdc, 5, temperature), tip_shape(tdc, 6, temperature),
+                    tip_shape(tdc, 7, temperature))
+
+
+@njit(cache=False)
+def tip_shape(tdc, column, temperature):
+    if tdc.shape[1] < TDC_COLUMNS:
+        return 0.0
+    return max(0.0, at_temperature(tdc[:, column], temperature))
 
 
 # ---------------------------------------------------------------------------
@@ -315,12 +319,15 @@ class DcoNoise:
         if thermal < 0 or flicker < 0:
             raise ValueError("phase noise coefficients must not be negative")
         white = math.sqrt(thermal / (frequency ** 2 * period))
+
+        # No flicker leaves no sections, since each one draws a sample every
+        # cycle and the draws are most of the cost of a long run.
+        if flicker == 0:
+            return cls(white=white, poles=np.zeros(0), gains=np.zeros(0))
         nyquist = 0.5 / period
         decades = math.log10(nyquist / FLICKER_LOW_HZ)
         corners = FLICKER_LOW_HZ * 10.0 ** (np.arange(int(decades * FLICKER_PER_DECADE) + 1) / FLICKER_PER_DECADE)
         poles = np.exp(-2 * np.pi * corners * period)
-        if flicker == 0:
-            return cls(white=white, poles=poles, gains=np.zeros_like(poles))
         unit = flicker_density(poles, np.ones_like(poles), FLICKER_CHECK_HZ, period)
         target = 2 * flicker / (frequency ** 2 * FLICKER_CHECK_HZ)
         return cls(white=white, poles=poles, gains=np.full_like(poles, math.sqrt(target / unit)))

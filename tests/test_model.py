@@ -243,6 +243,15 @@ def test_flicker_bank_follows_one_over_f():
     assert np.max(np.abs(10 * np.log10(density / target))) < 1.0
 
 
+def test_white_dco_noise_has_no_flicker_sections():
+    noise = DcoNoise.from_phase_noise(1e3, 0.0, F0, model_loop.T_REFERENCE)
+    assert len(noise.poles) == len(noise.gains) == 0
+    assert np.all(flicker_density(noise.poles, noise.gains, [1e4, 1e6], model_loop.T_REFERENCE) == 0)
+    assert len(DcoNoise.from_phase_noise(1e3, 1.0, F0, model_loop.T_REFERENCE).poles) > 10
+    with pytest.raises(ValueError):
+        DcoNoise.from_phase_noise(1e3, -1.0, F0, model_loop.T_REFERENCE)
+
+
 # ---------------------------------------------------------------------------
 # Loop against the linear response
 # ---------------------------------------------------------------------------
@@ -489,6 +498,21 @@ def test_bench_worse_ramp_in_either_order():
     assert bench.worse_ramp([hot, cold]) == (2, 1, 30e-12)
     with pytest.raises(bench.BenchError):
         bench.worse_ramp([])
+
+
+def test_bench_stage_split_goes_to_stderr_in_order(capsys):
+    bench = load("model_bench", "benches", "model", "run.py")
+    with bench.stage("first"):
+        sum(range(100000))
+    with bench.stage("second"):
+        pass
+    bench.print_stages()
+    out, err = capsys.readouterr()
+    assert out == ""
+    names = [line.split()[2] for line in err.splitlines()]
+    assert names == ["first", "second", "stages"]
+    assert all(cpu >= 0 and wall >= 0 for _, cpu, wall in bench.STAGES)
+    assert "=" not in err
 
 
 def test_bench_jitter_follows_the_linear_sum_when_the_dco_dominates(tmp_path):

@@ -58,7 +58,7 @@ Long runs use the compiled copy of the logic, which covers the modes that run fr
 
 The cold start begins with the DCO stopped and the divider held. The DCO runs only while the sequencer enables it, and the divider counts DCO edges from its release. A release is retimed to the first DCO edge after the next REF edge, as the circuit retimes it, and without FB the TDC reads no conversion. PH and the wrap count are those of the DCO edge after each REF edge. The offset register starts at its reset value, and the sequencer trims it in its close step. Every coarse code's period is the coarse bank's at its code, scaled with the medium and fine codes and the temperature as the characterised band of the ratio scales.
 
-The bench runs one ngspice simulation at a time, so that it holds the one core that signoff grants it, and prints its CPU time, children included, as `cpu_s` against a budget of 900 CPU-s.
+The bench runs one ngspice simulation at a time, so that it holds the one core that signoff grants it, and prints its CPU time, children included, as `cpu_s` against a budget of 900 CPU-s. After its figures it prints the CPU and wall time of each stage on stderr, which signoff does not judge.
 
 ## 4 Limits of the model
 
@@ -79,3 +79,5 @@ The table gives the figures of the model fitted to the schematic blocks, from `s
 The fine-code modulator holds the transfer nearly the same at every lock point, where the integer fine code of the earlier logic gave 0.46 to 8.42 MHz and 0.36 to 7.00 dB over the same eight points at slow and 0.735 V (note "Loop bandwidth set by the zero-code width", fourth refit). The loop is now slow and peaks because code 0 is 1.4 to 2.7 LSB wide, so its gain around zero is a fraction of the mean slope, and the bandwidth and peaking rows stay missed until code 0 is held near one LSB (Review of the self-calibrating loop, finding M11). The loss-of-lock flags that the table's ramps raised came from a noiseless loop creeping through the rounded tip on one side of zero, where its lower raw codes were corrupt captures in bursts that reached the missed-conversion limit before the tracking trim could step (note "Temperature ramp calibrated at 125 °C"). The ramps now run with the noise sources on, as the loop in lock has them, and the ramp's peak errors from the medium bank's carries (note "Ramp phase error at the medium bank's binary carries"). Every cold start locks from the registers' reset values, and the sequencer trims the register to the fitted one.
 
 The jitter at typical and nominal supply is 1.48 ps rms from 10 kHz to 100 MHz, against 0.73 ps in the CI run of 78f6f6c. The model run at nominal supply fitted code 0 at 1.82 LSB at 25 °C (register 7, margin 0.08 LSB), beside the 1.98 LSB that the tdc bench measures at typical, and took 527 CPU-s. It is an estimate from the DCO's simulated sensitivities and device noise, the reference buffer's estimate and the quantisation of the time-domain run. The wider code 0 of the rounded tip lowers the loop's gain in lock, so less of the DCO's noise is suppressed.
+
+Run alone on the quiet machine on commit 2b5f95e, the model bench took 304 CPU-s at typical and 0.70 V and 457 CPU-s at slow and 0.665 V, against 306 and 540 CPU-s on commit 7eb3a90, before the supply-end runs stopped drawing the unused samples of a flicker bank with no flicker (note "Model bench run cost"). The fit and every figure at nominal supply and every characterisation and cold start figure at slow and 0.665 V came out the same. The transfer and ramp runs now see another realisation of the same noise, so the transfer and ramp figures of the table above, taken before, would move by that realisation, at slow and 0.665 V by up to 0.3 MHz in bandwidth, 0.7 dB in peaking and 1.3 ps in peak ramp error.

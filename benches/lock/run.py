@@ -40,6 +40,8 @@ SETTLE_BOUND_PS   = 10.0
 MAX_STEP          = 3e-12
 RETRY_STEP        = 2.5e-12
 LAST_STEP         = 2e-12
+CHARGE_TOLERANCE  = 1e-16
+TRUNCATION_FACTOR = 7
 RAMP              = 0.2e-9
 RELEASE           = 0.6e-9
 START_CYCLES      = 4
@@ -222,7 +224,7 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, held, ste
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         *[f'.include "{path}"' for path in assemblies(folder)],
-        ".options method=gear klu rshunt=1e10",
+        f".options method=gear klu rshunt=1e10 chgtol={CHARGE_TOLERANCE:g}",
         "",
         "* supplies, the DCO's at full level from its settled start",
         *[f"V{name} {name} 0 {{vdd}}" if name == "VDD_DCO" else f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{vdd}})"
@@ -277,6 +279,7 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, held, ste
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) " + " ".join(f"i(V{name})" for name in SUPPLIES),
         ".control",
+        f"set xtrtol={TRUNCATION_FACTOR}",
         "run",
         "set numdgt=15",
         f"wrdata {path.stem}.dat v(xblare.ref) v(xblare.fb) v(xblare.ckp) v(LOCK) v(LOL)",
@@ -415,11 +418,44 @@ def start_levels(codes):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
+# ngspice's default charge tolerance of 10 fC is about a hundred times the
+# charge on a TDC node, so the truncation error estimate let the step run
+# over the arbiter, pulse and lap counter edges at the 3 ps limit. Newton
+# then failed at that event and at every shorter step down to 1e-23 s,
+# whatever the iteration limit. CHARGE_TOLERANCE brings the estimate down
+# to the size of those nodes.
+#
+# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, which with
+# that charge tolerance doubles the time points. The whole-loop decks set it
+# back to 7, as the block benches that fit them run.
+#
 # The simulated ring runs about 0.07 % faster at a 2 ps step than at 2.5 ps,
 # so once a run needs a shorter step every later run of the bench keeps it,
 # and the fine code trimmed in the open-loop starts holds in the closed loop.
 step_in_use = MAX_STEP
 start_states = {}
+
+
+def run_stepped(write, deck, folder, stop, bench):
+    """Runs a deck written by write(step) at the step in use, and at each shorter one after a stop on a short step.
+
+    The log of a stopped run is kept as NAME_stopped_STEPps.log.
+    """
+    global step_in_use
+    steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
+    for step, shorter in zip(steps, steps[1:] + [None]):
+        write(step)
+        try:
+            run_ngspice(deck, folder, stop, started=STARTED)
+            step_in_use = step
+            return
+        except BenchError as error:
+            if shorter is None or "Timestep too small" not in str(error):
+                raise
+        log = folder / f"{deck.stem}.log"
+        log.replace(folder / f"{deck.stem}_stopped_{step * 1e12:g}ps.log")
+        print(f"{bench} bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
+              file=sys.stderr)
 
 
 def start_state(folder, env, codes, pins):
@@ -449,23 +485,8 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     held = start_levels(codes)
     pin_state = [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in held.items()]
 
-    # A step that collapses near a metastable arbiter decision is rare and
-    # depends on the exact time points, so reruns with shorter steps are
-    # tried before the run counts as failed. At fast a start of the deck
-    # needed the 2 ps step.
-    global step_in_use
-    steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
-    for step, shorter in zip(steps, steps[1:] + [None]):
-        write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step)
-        try:
-            run_ngspice(deck, folder, stop, started=STARTED)
-            step_in_use = step
-            break
-        except BenchError as error:
-            if shorter is None or "Timestep too small" not in str(error):
-                raise
-            print(f"lock bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
-                  file=sys.stderr)
+    run_stepped(lambda step: write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step),
+                deck, folder, stop, "lock")
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
 
 

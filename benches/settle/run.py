@@ -56,12 +56,6 @@ PH_DELAY        = 20e-12
 # already accepted, and the co-simulation cannot follow a step taken back.
 COSIM_DELAY     = 4e-12
 
-# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices. At 1 the
-# closed loop stopped on a short step at 3 ps just after REF and FB rose
-# 1.6 ps apart, and a rerun costs a whole run. At 7 the same deck rejected
-# no time point. The block benches that fit this deck run at 7.
-TRUNCATION_TOLERANCE = 7
-
 # The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
@@ -227,7 +221,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f'.include "{lock.netlist_folder(env["SIGNOFF_NETLIST"]) / "tdc.spice"}"',
-        ".options method=gear klu rshunt=1e10",
+        f".options method=gear klu rshunt=1e10 chgtol={lock.CHARGE_TOLERANCE:g}",
         "",
         "* supplies",
         *[f"V{name} {name} 0 PWL(0 0 {lock.RAMP:.3e} {{vdd}})" for name in SUPPLIES],
@@ -294,7 +288,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) " + " ".join(f"v(C{i})" for i in range(5)),
         ".control",
-        f"set xtrtol={TRUNCATION_TOLERANCE}",
+        f"set xtrtol={lock.TRUNCATION_FACTOR}",
         "run",
         "set numdgt=15",
         f"wrdata {path.stem}.dat v(REF) v(FB) v(CKP) v(LOCK) v(LOL)",
@@ -307,10 +301,6 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
     path.write_text("\n".join(lines) + "\n")
 
 
-# A run that needed a shorter step keeps it for the closed loop, so that
-# the REF placement of the open-loop start holds.
-step_in_use = lock.MAX_STEP
-
 VECTORS = (["ref", "fb", "ckp", "lock", "lol"] + [f"code{i}" for i in range(8)] + [f"fine{i}" for i in range(7)]
            + ["class0", "class1", "frequency", "medium_code"] + [f"c{i}" for i in range(5)])
 
@@ -321,21 +311,11 @@ def simulate(folder, env, name, presets, pins, dco, point, fit, ref_delay, stop)
         raise BenchError(f"{logic} is missing; run make logic")
     lock.shutil.copy(logic, folder / logic.name)
     deck = folder / f"{name}.sp"
-    global step_in_use
-    steps = [step for step in (lock.MAX_STEP, lock.RETRY_STEP, lock.LAST_STEP) if step <= step_in_use]
-    for step, shorter in zip(steps, steps[1:] + [None]):
-        write_deck(deck, env, presets, pins, dco, point, fit, ref_delay, stop, step)
-        try:
-            lock.run_ngspice(deck, folder, stop, started=STARTED)
-            step_in_use = step
-            break
-        except BenchError as error:
-            if shorter is None or "Timestep too small" not in str(error):
-                raise
-            log = folder / f"{name}.log"
-            log.replace(folder / f"{name}_stopped_{step * 1e12:g}ps.log")
-            print(f"settle bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
-                  file=sys.stderr)
+
+    # A run that needed a shorter step keeps it for the closed loop, so that
+    # the REF placement of the open-loop start holds.
+    lock.run_stepped(lambda step: write_deck(deck, env, presets, pins, dco, point, fit, ref_delay, stop, step),
+                     deck, folder, stop, "settle")
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
 
 

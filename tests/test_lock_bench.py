@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_lock_bench.py   Tests of the lock bench's DCO figures and model start
+# test_lock_bench.py   Lock bench DCO figures, model start and stepped runs
 # ---------------------------------------------------------------------------
 
 import sys
@@ -133,3 +133,52 @@ def test_correction_either_way(move, medium):
     corrected = lock.corrected_codes(codes, F_DCO - move * DCO["kdco_hz"], DCO["kdco_hz"], 20, 44)
     assert corrected["medium"] == medium
     assert 20 <= corrected["fine"] <= 44
+
+
+# ---------------------------------------------------------------------------
+# Stepped runs
+# ---------------------------------------------------------------------------
+
+def stepped(tmp_path, monkeypatch, stops, error="Timestep too small"):
+    """Steps that run_stepped writes, when every step in stops ends on error."""
+    deck = tmp_path / "lock.sp"
+    written = []
+
+    def run(path, folder, stop, started=None):
+        (folder / f"{path.stem}.log").write_text(f"step {written[-1]}\n")
+        if written[-1] in stops:
+            raise lock.BenchError(f"ngspice failed on {path.name}: ['{error}']")
+
+    monkeypatch.setattr(lock, "run_ngspice", run)
+    lock.run_stepped(written.append, deck, tmp_path, 1e-9, "lock")
+    return written
+
+
+def test_stepped_run_passes_at_the_longest_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    assert stepped(tmp_path, monkeypatch, set()) == [lock.MAX_STEP]
+    assert lock.step_in_use == lock.MAX_STEP
+    assert not list(tmp_path.glob("*_stopped_*"))
+
+
+def test_stepped_run_keeps_the_stopped_log_and_the_shorter_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    assert stepped(tmp_path, monkeypatch, {lock.MAX_STEP}) == [lock.MAX_STEP, lock.RETRY_STEP]
+    assert (tmp_path / "lock_stopped_3ps.log").read_text() == f"step {lock.MAX_STEP}\n"
+    assert lock.step_in_use == lock.RETRY_STEP
+    assert stepped(tmp_path, monkeypatch, set()) == [lock.RETRY_STEP]
+
+
+def test_stepped_run_fails_after_the_last_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    with pytest.raises(lock.BenchError, match="Timestep too small"):
+        stepped(tmp_path, monkeypatch, {lock.MAX_STEP, lock.RETRY_STEP, lock.LAST_STEP})
+    assert sorted(path.name for path in tmp_path.glob("*_stopped_*")) == ["lock_stopped_2.5ps.log",
+                                                                          "lock_stopped_3ps.log"]
+
+
+def test_stepped_run_does_not_rerun_another_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    with pytest.raises(lock.BenchError, match="behind vtime"):
+        stepped(tmp_path, monkeypatch, {lock.MAX_STEP}, error="XSPICE time is behind vtime")
+    assert not list(tmp_path.glob("*_stopped_*"))

@@ -418,10 +418,10 @@ def start_levels(codes):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-# ngspice's default charge tolerance of 10 fC is about a hundred times the
-# charge on a TDC node, so the truncation error estimate let the step run
-# over the arbiter, pulse and lap counter edges at the 3 ps limit. Newton
-# then failed at that event and at every shorter step down to 1e-23 s,
+# ngspice's default charge tolerance of 10 fC is tens of times the whole
+# charge on a TDC node, so the truncation error estimate left the step at
+# the 3 ps limit over the arbiter, pulse and lap counter edges. Newton then
+# failed at one of those edges and at every shorter step down to 1e-23 s,
 # whatever the iteration limit. CHARGE_TOLERANCE brings the estimate down
 # to the size of those nodes.
 #

@@ -312,7 +312,7 @@ def dco_deck(env, name, codes, source_ohm, control, enable_at=None, initial=()):
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f'.include "{assembly}"',
-        ".options method=gear rshunt=1e10",
+        f".options method=gear rshunt=1e10 chgtol={CHARGE_TOLERANCE:g}",
         "VDD VDD 0 {vdd}",
         enable,
         *[line for bit, level in levels.items() if bit != "EN"
@@ -332,16 +332,19 @@ def dco_values(folder, env, codes, source_ohm, name, probes, enable_at=None, ini
     """Voltages of (node, time) probes in a transient of the DCO alone, from its operating point or from initial.
 
     Each of measures is the body of a further meas statement, whose result
-    follows the probes' in the list returned.
+    follows the probes' in the list returned. The DCO alone runs at the
+    whole deck's step and charge tolerance, because the level that its bank
+    settles to moves with them, and a start state from other settings drifts
+    by more than a fine code in the whole deck at ff.
     """
-    stop = max(time for _, time in probes) + LAST_STEP
+    stop = max(time for _, time in probes) + step_in_use
     finds = [f"meas tran s{index} find v({node}) at={time:.6e}" for index, (node, time) in enumerate(probes)]
     finds += [f"meas tran s{index} {body}" for index, body in enumerate(measures, len(probes))]
     probes = list(probes) + list(measures)
     start = " uic" if initial else ""
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(dco_deck(env, name, codes, source_ohm, [
-        f"tran {LAST_STEP:.3e} {stop:.6e} 0 {LAST_STEP:.3e}{start}", *finds, "set numdgt=8",
+        f"tran {step_in_use:.3e} {stop:.6e} 0 {step_in_use:.3e}{start}", *finds, "set numdgt=8",
         "print " + " ".join(f"s{index}" for index in range(len(probes))) + f" > {name}.txt"],
         enable_at, initial)) + "\n")
     run_ngspice(deck, folder, 0.0)

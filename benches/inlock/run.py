@@ -200,6 +200,12 @@ def main():
 
     print(f"analog_area_um2 = {analog_area(netlist_files(env)):.2f}")
 
+    # At ff the open-loop starts collapsed at 3 and 2.5 ps, and a change of
+    # step between starts moves the ring's frequency by several fine codes,
+    # so every run at ff takes the 2 ps step from the start.
+    if os.environ.get("SIGNOFF_PROCESS", "").lower() == "ff":
+        lock.step_in_use = lock.LAST_STEP
+
     # characterisation
     dco, tdc, pins = characterise(folder)
     codes = {key: dco[key] for key in ("coarse", "medium", "fine", "kdco_hz", "r_fine_per_medium")}

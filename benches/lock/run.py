@@ -40,8 +40,6 @@ SETTLE_BOUND_PS   = 10.0
 MAX_STEP          = 3e-12
 RETRY_STEP        = 2.5e-12
 LAST_STEP         = 2e-12
-CHARGE_TOLERANCE  = 1e-16
-TRUNCATION_FACTOR = 7
 RAMP              = 0.2e-9
 RELEASE           = 0.6e-9
 START_CYCLES      = 4
@@ -224,7 +222,7 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, held, ste
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         *[f'.include "{path}"' for path in assemblies(folder)],
-        f".options method=gear klu rshunt=1e10 chgtol={CHARGE_TOLERANCE:g}",
+        ".options method=gear klu rshunt=1e10",
         "",
         "* supplies, the DCO's at full level from its settled start",
         *[f"V{name} {name} 0 {{vdd}}" if name == "VDD_DCO" else f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{vdd}})"
@@ -279,7 +277,6 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, held, ste
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) " + " ".join(f"i(V{name})" for name in SUPPLIES),
         ".control",
-        f"set xtrtol={TRUNCATION_FACTOR}",
         "run",
         "set numdgt=15",
         f"wrdata {path.stem}.dat v(xblare.ref) v(xblare.fb) v(xblare.ckp) v(LOCK) v(LOL)",
@@ -312,7 +309,7 @@ def dco_deck(env, name, codes, source_ohm, control, enable_at=None, initial=()):
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f'.include "{assembly}"',
-        f".options method=gear rshunt=1e10 chgtol={CHARGE_TOLERANCE:g}",
+        ".options method=gear rshunt=1e10",
         "VDD VDD 0 {vdd}",
         enable,
         *[line for bit, level in levels.items() if bit != "EN"
@@ -332,19 +329,16 @@ def dco_values(folder, env, codes, source_ohm, name, probes, enable_at=None, ini
     """Voltages of (node, time) probes in a transient of the DCO alone, from its operating point or from initial.
 
     Each of measures is the body of a further meas statement, whose result
-    follows the probes' in the list returned. The DCO alone runs at the
-    whole deck's step and charge tolerance, because the level that its bank
-    settles to moves with them, and a start state from other settings drifts
-    by more than a fine code in the whole deck at ff.
+    follows the probes' in the list returned.
     """
-    stop = max(time for _, time in probes) + step_in_use
+    stop = max(time for _, time in probes) + LAST_STEP
     finds = [f"meas tran s{index} find v({node}) at={time:.6e}" for index, (node, time) in enumerate(probes)]
     finds += [f"meas tran s{index} {body}" for index, body in enumerate(measures, len(probes))]
     probes = list(probes) + list(measures)
     start = " uic" if initial else ""
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(dco_deck(env, name, codes, source_ohm, [
-        f"tran {step_in_use:.3e} {stop:.6e} 0 {step_in_use:.3e}{start}", *finds, "set numdgt=8",
+        f"tran {LAST_STEP:.3e} {stop:.6e} 0 {LAST_STEP:.3e}{start}", *finds, "set numdgt=8",
         "print " + " ".join(f"s{index}" for index in range(len(probes))) + f" > {name}.txt"],
         enable_at, initial)) + "\n")
     run_ngspice(deck, folder, 0.0)
@@ -421,17 +415,6 @@ def start_levels(codes):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-# ngspice's default charge tolerance of 10 fC is tens of times the whole
-# charge on a TDC node, so the truncation error estimate left the step at
-# the 3 ps limit over the arbiter, pulse and lap counter edges. Newton then
-# failed at one of those edges and at every shorter step down to 1e-23 s,
-# whatever the iteration limit. CHARGE_TOLERANCE brings the estimate down
-# to the size of those nodes.
-#
-# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, which with
-# that charge tolerance doubles the time points. The whole-loop decks set it
-# back to 7, as the block benches that fit them run.
-#
 # The simulated ring runs about 0.07 % faster at a 2 ps step than at 2.5 ps,
 # so once a run needs a shorter step every later run of the bench keeps it,
 # and the fine code trimmed in the open-loop starts holds in the closed loop.
@@ -488,6 +471,10 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     held = start_levels(codes)
     pin_state = [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in held.items()]
 
+    # A Newton failure at a TDC edge stops the deck at 3 ps now and then
+    # (Time step of the whole-loop deck), so reruns with shorter steps are
+    # tried before the run counts as failed. At fast a start of the deck
+    # needed the 2 ps step.
     run_stepped(lambda step: write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step),
                 deck, folder, stop, "lock")
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)

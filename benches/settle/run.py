@@ -56,6 +56,19 @@ PH_DELAY        = 20e-12
 # already accepted, and the co-simulation cannot follow a step taken back.
 COSIM_DELAY     = 4e-12
 
+# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices. At 1 the
+# closed loop stopped on a short step at 3 ps just after REF and FB rose
+# 1.6 ps apart, and a rerun costs a whole run. The block benches that fit
+# this deck run at 7.
+TRUNCATION_TOLERANCE = 7
+
+# ngspice's default charge tolerance of 10 fC is tens of times the whole
+# charge on a TDC node, so the truncation error estimate left the step at
+# 3 ps over the arbiter's decision, and Newton failed there at every
+# shorter step down to 1e-23 s. CHARGE_TOLERANCE brings the estimate down
+# to the size of those nodes.
+CHARGE_TOLERANCE     = 1e-16
+
 # The lock flag sets near cycle 26 and the tail needs 32 settled cycles, so
 # 48 cycles leave margin while keeping the run inside its CPU budget.
 RUN_CYCLES      = 48
@@ -221,7 +234,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f'.include "{lock.netlist_folder(env["SIGNOFF_NETLIST"]) / "tdc.spice"}"',
-        f".options method=gear klu rshunt=1e10 chgtol={lock.CHARGE_TOLERANCE:g}",
+        f".options method=gear klu rshunt=1e10 chgtol={CHARGE_TOLERANCE:g}",
         "",
         "* supplies",
         *[f"V{name} {name} 0 PWL(0 0 {lock.RAMP:.3e} {{vdd}})" for name in SUPPLIES],
@@ -288,7 +301,7 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         "+ " + " ".join(f"v(CODE{i})" for i in range(8)) + " " + " ".join(f"v(FINE{i})" for i in range(7)),
         "+ v(CLASS0) v(CLASS1) " + " ".join(f"v(C{i})" for i in range(5)),
         ".control",
-        f"set xtrtol={lock.TRUNCATION_FACTOR}",
+        f"set xtrtol={TRUNCATION_TOLERANCE}",
         "run",
         "set numdgt=15",
         f"wrdata {path.stem}.dat v(REF) v(FB) v(CKP) v(LOCK) v(LOL)",

@@ -2,6 +2,7 @@
 # test_lock_bench.py   Lock bench DCO figures, model start and stepped runs
 # ---------------------------------------------------------------------------
 
+import re
 import sys
 
 import numpy as np
@@ -139,46 +140,82 @@ def test_correction_either_way(move, medium):
 # Stepped runs
 # ---------------------------------------------------------------------------
 
-def stepped(tmp_path, monkeypatch, stops, error="Timestep too small"):
-    """Steps that run_stepped writes, when every step in stops ends on error."""
+STOP = "doAnalyses: TRAN:  Timestep too small; time = {time:g}, timestep = 3.75e-24: cause unrecorded."
+
+
+def stepped(tmp_path, monkeypatch, stops, error=STOP):
+    """(step, breakpoints) of each run that run_stepped makes, when stops maps a run's index to its stop time."""
     deck = tmp_path / "lock.sp"
-    written = []
+    runs = []
+
+    def write(step):
+        deck.write_text("* deck\n.tran 1p 1n\n.end\n")
+        runs.append([step])
 
     def run(path, folder, stop, started=None):
-        (folder / f"{path.stem}.log").write_text(f"step {written[-1]}\n")
-        if written[-1] in stops:
-            raise lock.BenchError(f"ngspice failed on {path.name}: ['{error}']")
+        corners = re.search(r"PWL\(0 0 ([^)]*)\)", path.read_text())
+        runs[-1].append([float(time) for time in corners[1].split()[::2]] if corners else [])
+        (folder / f"{path.stem}.log").write_text(f"run {len(runs)}\n")
+        if len(runs) - 1 in stops:
+            raise lock.BenchError(f"ngspice failed on {path.name}: ['{error.format(time=stops[len(runs) - 1])}']")
 
     monkeypatch.setattr(lock, "run_ngspice", run)
-    lock.run_stepped(written.append, deck, tmp_path, 1e-9, "lock")
-    return written
+    lock.run_stepped(write, deck, tmp_path, 1e-9, "lock")
+    return [tuple(run) for run in runs]
 
 
 def test_stepped_run_passes_at_the_longest_step(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
-    assert stepped(tmp_path, monkeypatch, set()) == [lock.MAX_STEP]
+    assert stepped(tmp_path, monkeypatch, {}) == [(lock.MAX_STEP, [])]
     assert lock.step_in_use == lock.MAX_STEP
     assert not list(tmp_path.glob("*_stopped_*"))
 
 
-def test_stepped_run_keeps_the_stopped_log_and_the_shorter_step(tmp_path, monkeypatch):
+def test_stepped_run_reruns_a_stop_at_the_same_step_with_a_breakpoint_ahead(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
-    assert stepped(tmp_path, monkeypatch, {lock.MAX_STEP}) == [lock.MAX_STEP, lock.RETRY_STEP]
-    assert (tmp_path / "lock_stopped_3ps.log").read_text() == f"step {lock.MAX_STEP}\n"
+    runs = stepped(tmp_path, monkeypatch, {0: 45.8461e-9, 1: 60e-9})
+    assert [run[0] for run in runs] == [lock.MAX_STEP] * 3
+    assert runs[1][1] == pytest.approx([45.8461e-9 - lock.NUDGE_BEFORE], abs=1e-15)
+    assert runs[2][1] == pytest.approx([45.8461e-9 - lock.NUDGE_BEFORE, 60e-9 - lock.NUDGE_BEFORE], abs=1e-15)
+    assert (tmp_path / "lock_stopped_3ps.log").read_text() == "run 1\n"
+    assert (tmp_path / "lock_stopped_3ps_1.log").read_text() == "run 2\n"
+    assert lock.step_in_use == lock.MAX_STEP
+
+
+def test_stepped_run_takes_and_keeps_a_shorter_step_after_the_reruns(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    stops = {index: (10 + index) * 1e-9 for index in range(lock.NUDGED_RERUNS + 1)}
+    runs = stepped(tmp_path, monkeypatch, stops)
+    assert runs[-1] == (lock.RETRY_STEP, [])
     assert lock.step_in_use == lock.RETRY_STEP
-    assert stepped(tmp_path, monkeypatch, set()) == [lock.RETRY_STEP]
+    assert stepped(tmp_path, monkeypatch, {}) == [(lock.RETRY_STEP, [])]
 
 
 def test_stepped_run_fails_after_the_last_step(tmp_path, monkeypatch):
-    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
-    with pytest.raises(lock.BenchError, match="Timestep too small"):
-        stepped(tmp_path, monkeypatch, {lock.MAX_STEP, lock.RETRY_STEP, lock.LAST_STEP})
-    assert sorted(path.name for path in tmp_path.glob("*_stopped_*")) == ["lock_stopped_2.5ps.log",
-                                                                          "lock_stopped_3ps.log"]
+    monkeypatch.setattr(lock, "step_in_use", lock.RETRY_STEP)
+    stops = {index: 10e-9 for index in range(2 * (lock.NUDGED_RERUNS + 1))}
+    with pytest.raises(lock.BenchError, match="at every step down to 2 ps"):
+        stepped(tmp_path, monkeypatch, stops)
+    assert (tmp_path / "lock_stopped_2ps_2.log").exists()
 
 
 def test_stepped_run_does_not_rerun_another_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
     with pytest.raises(lock.BenchError, match="behind vtime"):
-        stepped(tmp_path, monkeypatch, {lock.MAX_STEP}, error="XSPICE time is behind vtime")
+        stepped(tmp_path, monkeypatch, {0: 1e-9}, error="XSPICE time is behind vtime")
     assert not list(tmp_path.glob("*_stopped_*"))
+
+
+@pytest.mark.parametrize("text", ["", "doAnalyses: TRAN:  Timestep too small; cause unrecorded."])
+def test_stop_time_must_be_given(text):
+    with pytest.raises(lock.BenchError, match="no time"):
+        lock.stop_time(text)
+
+
+def test_breakpoints_go_before_the_analysis(tmp_path):
+    deck = tmp_path / "lock.sp"
+    deck.write_text("* deck\nR1 a 0 1k\n.tran 3p 10n 0 3p uic\n.end\n")
+    lock.add_breakpoints(deck, [5e-9, 2e-9, 5e-9])
+    lines = deck.read_text().splitlines()
+    assert lines[3] == "VNUDGE NUDGE 0 PWL(0 0 2.000000e-09 0 5.000000e-09 0)"
+    assert lines[5].startswith(".tran")

@@ -40,6 +40,8 @@ SETTLE_BOUND_PS   = 10.0
 MAX_STEP          = 3e-12
 RETRY_STEP        = 2.5e-12
 LAST_STEP         = 2e-12
+NUDGE_BEFORE      = 10e-12
+NUDGED_RERUNS     = 2
 RAMP              = 0.2e-9
 RELEASE           = 0.6e-9
 START_CYCLES      = 4
@@ -415,6 +417,10 @@ def start_levels(codes):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
+# A stop on a short step depends on the exact time points near a TDC edge.
+# A breakpoint 10 ps ahead of the stop moves those points, and the rerun at
+# the same step keeps the ring's frequency, where a shorter step moves it.
+#
 # The simulated ring runs about 0.07 % faster at a 2 ps step than at 2.5 ps,
 # so once a run needs a shorter step every later run of the bench keeps it,
 # and the fine code trimmed in the open-loop starts holds in the closed loop.
@@ -422,26 +428,55 @@ step_in_use = MAX_STEP
 start_states = {}
 
 
-def run_stepped(write, deck, folder, stop, bench):
-    """Runs a deck written by write(step) at the step in use, and at each shorter one after a stop on a short step.
+def stop_time(text):
+    """Simulated time of a stop on a short step, from the error line of its log."""
+    match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
+    if not match:
+        raise BenchError("the stopped run gives no time of its stop")
+    return float(match[1])
 
-    The log of a stopped run is kept as NAME_stopped_STEPps.log.
+
+def add_breakpoints(deck, times):
+    """Adds a source to a written deck whose corners place breakpoints at times."""
+    lines = deck.read_text().splitlines()
+    at = next((index for index, line in enumerate(lines) if line.lower().startswith(".tran")), None)
+    if at is None:
+        raise BenchError(f"{deck.name} holds no .tran line")
+    corners = " ".join(f"{time:.6e} 0" for time in sorted(set(times)))
+    lines[at:at] = ["* breakpoints before earlier stops", f"VNUDGE NUDGE 0 PWL(0 0 {corners})", "RNUDGE NUDGE 0 1k"]
+    deck.write_text("\n".join(lines) + "\n")
+
+
+def run_stepped(write, deck, folder, stop, bench):
+    """Runs a deck written by write(step) at the step in use, rerun after each stop on a short step.
+
+    A stop is rerun at the same step with a breakpoint NUDGE_BEFORE ahead
+    of it, up to NUDGED_RERUNS times, and then at the next shorter step. The
+    log of each stopped run is kept as NAME_stopped_STEPps.log, or
+    NAME_stopped_STEPps_K.log for the K-th rerun at that step.
     """
     global step_in_use
     steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
-    for step, shorter in zip(steps, steps[1:] + [None]):
-        write(step)
-        try:
-            run_ngspice(deck, folder, stop, started=STARTED)
-            step_in_use = step
-            return
-        except BenchError as error:
-            if shorter is None or "Timestep too small" not in str(error):
-                raise
-        log = folder / f"{deck.stem}.log"
-        log.replace(folder / f"{deck.stem}_stopped_{step * 1e12:g}ps.log")
-        print(f"{bench} bench: {deck.name} stopped on a short step, rerun with a {shorter * 1e12:g} ps step",
-              file=sys.stderr)
+    for step in steps:
+        nudges = []
+        for attempt in range(NUDGED_RERUNS + 1):
+            write(step)
+            if nudges:
+                add_breakpoints(deck, nudges)
+            try:
+                run_ngspice(deck, folder, stop, started=STARTED)
+                step_in_use = step
+                return
+            except BenchError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                stopped = stop_time(str(error))
+            suffix = f"_{attempt}" if attempt else ""
+            (folder / f"{deck.stem}.log").replace(folder / f"{deck.stem}_stopped_{step * 1e12:g}ps{suffix}.log")
+            nudges.append(stopped - NUDGE_BEFORE)
+            print(f"{bench} bench: {deck.name} stopped on a short step at {stopped * 1e9:.4f} ns with a "
+                  f"{step * 1e12:g} ps step", file=sys.stderr)
+    raise BenchError(f"{deck.name} stopped on a short step at every step down to {steps[-1] * 1e12:g} ps")
 
 
 def start_state(folder, env, codes, pins):
@@ -471,10 +506,9 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     held = start_levels(codes)
     pin_state = [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in held.items()]
 
-    # A Newton failure at a TDC edge stops the deck at 3 ps now and then
-    # (Time step of the whole-loop deck), so reruns with shorter steps are
-    # tried before the run counts as failed. At fast a start of the deck
-    # needed the 2 ps step.
+    # A Newton failure at a TDC edge stops the deck now and then (Time step
+    # of the whole-loop deck), so the run is repeated, at the same step and
+    # then at shorter ones, before it counts as failed.
     run_stepped(lambda step: write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step),
                 deck, folder, stop, "lock")
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)

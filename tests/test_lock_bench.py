@@ -191,9 +191,17 @@ def test_stepped_run_takes_and_keeps_a_shorter_step_after_the_reruns(tmp_path, m
     assert stepped(tmp_path, monkeypatch, {}) == [(lock.RETRY_STEP, [])]
 
 
+def test_stepped_run_takes_the_shorter_step_when_a_rerun_stops_at_the_same_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    runs = stepped(tmp_path, monkeypatch, {0: 170.834e-9, 1: 170.8341e-9})
+    assert runs == [(lock.MAX_STEP, []), (lock.MAX_STEP, [pytest.approx(170.834e-9 - lock.NUDGE_BEFORE, abs=1e-15)]),
+                    (lock.RETRY_STEP, [])]
+    assert lock.step_in_use == lock.RETRY_STEP
+
+
 def test_stepped_run_fails_after_the_last_step(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "step_in_use", lock.RETRY_STEP)
-    stops = {index: 10e-9 for index in range(2 * (lock.NUDGED_RERUNS + 1))}
+    stops = {index: (10 + index) * 1e-9 for index in range(2 * (lock.NUDGED_RERUNS + 1))}
     with pytest.raises(lock.BenchError, match="at every step down to 2 ps"):
         stepped(tmp_path, monkeypatch, stops)
     assert (tmp_path / "lock_stopped_2ps_2.log").exists()

@@ -40,7 +40,7 @@ SETTLE_BOUND_PS   = 10.0
 MAX_STEP          = 3e-12
 RETRY_STEP        = 2.5e-12
 LAST_STEP         = 2e-12
-NUDGE_BEFORE      = 10e-12
+NUDGE_BEFORE      = 40e-12
 NUDGED_RERUNS     = 2
 RAMP              = 0.2e-9
 RELEASE           = 0.6e-9
@@ -418,8 +418,10 @@ def start_levels(codes):
 # Runs
 # ---------------------------------------------------------------------------
 # A stop on a short step depends on the exact time points near a TDC edge.
-# A breakpoint 10 ps ahead of the stop moves those points, and the rerun at
-# the same step keeps the ring's frequency, where a shorter step moves it.
+# A breakpoint 40 ps ahead of the stop, before REF and FB reach the TDC,
+# moves those points, and the rerun at the same step keeps the ring's
+# frequency, where a shorter step moves it. One 10 ps ahead, after the
+# edges, left a stop of the settle deck where it was.
 #
 # The simulated ring runs about 0.07 % faster at a 2 ps step than at 2.5 ps,
 # so once a run needs a shorter step every later run of the bench keeps it,
@@ -451,18 +453,20 @@ def run_stepped(write, deck, folder, stop, bench):
     """Runs a deck written by write(step) at the step in use, rerun after each stop on a short step.
 
     A stop is rerun at the same step with a breakpoint NUDGE_BEFORE ahead
-    of it, up to NUDGED_RERUNS times, and then at the next shorter step. The
-    log of each stopped run is kept as NAME_stopped_STEPps.log, or
-    NAME_stopped_STEPps_K.log for the K-th rerun at that step.
+    of it, up to NUDGED_RERUNS times, and then at the next shorter step. A
+    rerun that stops again within a step of an earlier stop goes to the
+    shorter step at once. The log of each stopped run is kept as
+    NAME_stopped_STEPps.log, or NAME_stopped_STEPps_K.log for the K-th
+    rerun at that step.
     """
     global step_in_use
     steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
     for step in steps:
-        nudges = []
+        stops = []
         for attempt in range(NUDGED_RERUNS + 1):
             write(step)
-            if nudges:
-                add_breakpoints(deck, nudges)
+            if stops:
+                add_breakpoints(deck, [time - NUDGE_BEFORE for time in stops])
             try:
                 run_ngspice(deck, folder, stop, started=STARTED)
                 step_in_use = step
@@ -473,9 +477,11 @@ def run_stepped(write, deck, folder, stop, bench):
                 stopped = stop_time(str(error))
             suffix = f"_{attempt}" if attempt else ""
             (folder / f"{deck.stem}.log").replace(folder / f"{deck.stem}_stopped_{step * 1e12:g}ps{suffix}.log")
-            nudges.append(stopped - NUDGE_BEFORE)
             print(f"{bench} bench: {deck.name} stopped on a short step at {stopped * 1e9:.4f} ns with a "
                   f"{step * 1e12:g} ps step", file=sys.stderr)
+            if any(abs(stopped - time) < step for time in stops):
+                break
+            stops.append(stopped)
     raise BenchError(f"{deck.name} stopped on a short step at every step down to {steps[-1] * 1e12:g} ps")
 
 

@@ -173,13 +173,19 @@ def test_stepped_run_passes_at_the_longest_step(tmp_path, monkeypatch):
 
 def test_stepped_run_reruns_a_stop_at_the_same_step_with_a_breakpoint_ahead(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
-    runs = stepped(tmp_path, monkeypatch, {0: 45.8461e-9, 1: 60e-9})
-    assert [run[0] for run in runs] == [lock.MAX_STEP] * 3
-    assert runs[1][1] == pytest.approx([45.8461e-9 - lock.NUDGE_BEFORE], abs=1e-15)
-    assert runs[2][1] == pytest.approx([45.8461e-9 - lock.NUDGE_BEFORE, 60e-9 - lock.NUDGE_BEFORE], abs=1e-15)
+    runs = stepped(tmp_path, monkeypatch, {0: 45.8461e-9})
+    assert runs == [(lock.MAX_STEP, []), (lock.MAX_STEP, [pytest.approx(45.8461e-9 - lock.NUDGE_BEFORE, abs=1e-15)])]
     assert (tmp_path / "lock_stopped_3ps.log").read_text() == "run 1\n"
-    assert (tmp_path / "lock_stopped_3ps_1.log").read_text() == "run 2\n"
     assert lock.step_in_use == lock.MAX_STEP
+
+
+def test_stepped_run_places_a_breakpoint_ahead_of_every_stop(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    monkeypatch.setattr(lock, "NUDGED_RERUNS", 2)
+    runs = stepped(tmp_path, monkeypatch, {0: 45.8461e-9, 1: 60e-9})
+    assert runs[2] == (lock.MAX_STEP, [pytest.approx(45.8461e-9 - lock.NUDGE_BEFORE, abs=1e-15),
+                                       pytest.approx(60e-9 - lock.NUDGE_BEFORE, abs=1e-15)])
+    assert (tmp_path / "lock_stopped_3ps_1.log").read_text() == "run 2\n"
 
 
 def test_stepped_run_takes_and_keeps_a_shorter_step_after_the_reruns(tmp_path, monkeypatch):
@@ -204,7 +210,7 @@ def test_stepped_run_fails_after_the_last_step(tmp_path, monkeypatch):
     stops = {index: (10 + index) * 1e-9 for index in range(2 * (lock.NUDGED_RERUNS + 1))}
     with pytest.raises(lock.BenchError, match="at every step down to 2 ps"):
         stepped(tmp_path, monkeypatch, stops)
-    assert (tmp_path / "lock_stopped_2ps_2.log").exists()
+    assert (tmp_path / f"lock_stopped_2ps_{lock.NUDGED_RERUNS}.log").exists()
 
 
 def test_stepped_run_does_not_rerun_another_failure(tmp_path, monkeypatch):

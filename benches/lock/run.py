@@ -41,7 +41,7 @@ MAX_STEP          = 3e-12
 RETRY_STEP        = 2.5e-12
 LAST_STEP         = 2e-12
 NUDGE_BEFORE      = 40e-12
-NUDGED_RERUNS     = 2
+NUDGED_RERUNS     = 1
 RAMP              = 0.2e-9
 RELEASE           = 0.6e-9
 START_CYCLES      = 4
@@ -418,10 +418,9 @@ def start_levels(codes):
 # Runs
 # ---------------------------------------------------------------------------
 # A stop on a short step depends on the exact time points near a TDC edge.
-# A breakpoint 40 ps ahead of the stop, before REF and FB reach the TDC,
-# moves those points, and the rerun at the same step keeps the ring's
-# frequency, where a shorter step moves it. One 10 ps ahead, after the
-# edges, left a stop of the settle deck where it was.
+# A breakpoint ahead of the stop moves those points, and a rerun at the
+# same step keeps the ring's frequency, where a shorter step moves it. It
+# passed about half the stops tried, so only one such rerun is made.
 #
 # The simulated ring runs about 0.07 % faster at a 2 ps step than at 2.5 ps,
 # so once a run needs a shorter step every later run of the bench keeps it,

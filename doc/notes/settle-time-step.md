@@ -18,7 +18,7 @@ ngspice lowers the truncation error tolerance (trtol) from its default of 7 to 1
 
 ## 3 Cause and fix
 
-The Newton failure was reproduced on a cut deck of the TDC with the settle deck's pin loads and bridges, converting FB-to-REF offsets from −2 to +2 ps at a 3 ps step. It stopped 4 to 13 ps after REF and FB reached the TDC within 2 ps of each other, with 1,414 iterations at the last time point as in the settle logs, at trtol 1 and at 7. ngspice's default charge tolerance is tens of times the charge on a TDC node, so the truncation error estimate left the step at 3 ps over the arbiter's decision. With chgtol = 1e-16 the cut deck ran through at 3 ps, and its errors followed a 1 ps run within 0.16 ps (Time step of the whole-loop deck, sections 2 and 3). The settle deck now sets chgtol = 1e-16 beside trtol 7, as the lock and inlock decks do.
+The Newton failure was reproduced on a cut deck of the TDC with the settle deck's pin loads and bridges, converting FB-to-REF offsets from −2 to +2 ps at a 3 ps step. It stopped 4 to 13 ps after REF and FB reached the TDC within 2 ps of each other, with 1,414 iterations at the last time point as in the settle logs, at trtol 1 and at 7. ngspice's default charge tolerance is tens of times the charge on a TDC node, so the truncation error estimate left the step at 3 ps over the arbiter's decision. With chgtol = 1e-16 the cut deck ran through at 3 ps, and its errors followed a 1 ps run within 0.16 ps (Time step of the whole-loop deck, sections 2 and 3). The settle deck now sets chgtol = 1e-16 beside trtol 7. The lock and inlock decks keep the default tolerance, because there the tighter one makes the transistor ring's simulated frequency wander (Time step of the whole-loop deck, section 3).
 
 The settle bench at typical (`signoff sim signoff/blare.toml settle --corner typical -j 1`, schematic, beside two other bench runs on the shared machine) then ran both decks at 3 ps with no stop and no rerun. The table gives its figures.
 

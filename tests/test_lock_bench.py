@@ -143,7 +143,7 @@ def test_correction_either_way(move, medium):
 STOP = "doAnalyses: TRAN:  Timestep too small; time = {time:g}, timestep = 3.75e-24: cause unrecorded."
 
 
-def stepped(tmp_path, monkeypatch, stops, error=STOP):
+def stepped(tmp_path, monkeypatch, stops, error=STOP, nudged_reruns=None):
     """(step, breakpoints) of each run that run_stepped makes, when stops maps a run's index to its stop time."""
     deck = tmp_path / "lock.sp"
     runs = []
@@ -160,7 +160,7 @@ def stepped(tmp_path, monkeypatch, stops, error=STOP):
             raise lock.BenchError(f"ngspice failed on {path.name}: ['{error.format(time=stops[len(runs) - 1])}']")
 
     monkeypatch.setattr(lock, "run_ngspice", run)
-    lock.run_stepped(write, deck, tmp_path, 1e-9, "lock")
+    lock.run_stepped(write, deck, tmp_path, 1e-9, "lock", nudged_reruns=nudged_reruns)
     return [tuple(run) for run in runs]
 
 
@@ -177,6 +177,13 @@ def test_stepped_run_reruns_a_stop_at_the_same_step_with_a_breakpoint_ahead(tmp_
     assert runs == [(lock.MAX_STEP, []), (lock.MAX_STEP, [pytest.approx(45.8461e-9 - lock.NUDGE_BEFORE, abs=1e-15)])]
     assert (tmp_path / "lock_stopped_3ps.log").read_text() == "run 1\n"
     assert lock.step_in_use == lock.MAX_STEP
+
+
+def test_stepped_run_without_nudges_goes_to_the_shorter_step_at_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    runs = stepped(tmp_path, monkeypatch, {0: 45.8461e-9}, nudged_reruns=0)
+    assert runs == [(lock.MAX_STEP, []), (lock.RETRY_STEP, [])]
+    assert lock.step_in_use == lock.RETRY_STEP
 
 
 def test_stepped_run_places_a_breakpoint_ahead_of_every_stop(tmp_path, monkeypatch):

@@ -448,21 +448,24 @@ def add_breakpoints(deck, times):
     deck.write_text("\n".join(lines) + "\n")
 
 
-def run_stepped(write, deck, folder, stop, bench):
+def run_stepped(write, deck, folder, stop, bench, nudged_reruns=None):
     """Runs a deck written by write(step) at the step in use, rerun after each stop on a short step.
 
     A stop is rerun at the same step with a breakpoint NUDGE_BEFORE ahead
-    of it, up to NUDGED_RERUNS times, and then at the next shorter step. A
+    of it, up to nudged_reruns times (NUDGED_RERUNS unless given), and then
+    at the next shorter step. A
     rerun that stops again within a step of an earlier stop goes to the
     shorter step at once. The log of each stopped run is kept as
     NAME_stopped_STEPps.log, or NAME_stopped_STEPps_K.log for the K-th
     rerun at that step.
     """
     global step_in_use
+    if nudged_reruns is None:
+        nudged_reruns = NUDGED_RERUNS
     steps = [step for step in (MAX_STEP, RETRY_STEP, LAST_STEP) if step <= step_in_use]
     for step in steps:
         stops = []
-        for attempt in range(NUDGED_RERUNS + 1):
+        for attempt in range(nudged_reruns + 1):
             write(step)
             if stops:
                 add_breakpoints(deck, [time - NUDGE_BEFORE for time in stops])
@@ -512,10 +515,13 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     pin_state = [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in held.items()]
 
     # A Newton failure at a TDC edge stops the deck now and then (Time step
-    # of the whole-loop deck), so the run is repeated, at the same step and
-    # then at shorter ones, before it counts as failed.
+    # of the whole-loop deck), so the run is repeated at shorter steps before
+    # it counts as failed. No rerun at the same step: a start that passes at
+    # 3 ps that way trims the ring at 3 ps, and a closed loop that then stops
+    # runs at 2.5 ps, where the ring is about 0.07 % faster and the trim no
+    # longer holds.
     run_stepped(lambda step: write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step),
-                deck, folder, stop, "lock")
+                deck, folder, stop, "lock", nudged_reruns=0)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
 
 

@@ -259,7 +259,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - The model and logic benches loaded the fitted offset before every cold start. From the register's reset value of 6 the model's cold start failed at fast (offset pulses 3.6 to 4.8 LSB) and at slow 0.665 V.
      - Until the trim the close step decodes sign·max(raw − m, 1), with m the running minimum raw code, and classes no raw code corrupt. The register takes m once m has held over 64 captures with both signs seen.
      - model bench lock_time_us from reset values at every corner; logic bench cold starts from reset at N = 14, 16 and 18
-     - partly fixed: the logic trims in the close step from the running minimum and classes nothing corrupt before it (cocotb cold starts from register 6 against offset pulses of 3.5 to 10.5 LSB); every cold start of the model and of the logic bench begins from the reset values and locks, within 4.44 µs except at slow 0.665 V, N = 14, where the g measurement runs twice and lock takes 5.21 µs (pending lock_time and logic_bench_known_misses, doc/notes/logic-cold-start-slow-g-repeat.md)
+     - fixed: the logic trims in the close step from the running minimum and classes nothing corrupt before it (cocotb cold starts from register 6 against offset pulses of 3.5 to 10.5 LSB). Until lock a raw code one below the trim steps it down on the same edge, the close step ends on the first capture within 1 LSB of zero, and the g measurement leads the phase out to 16 LSB before its segments (doc/notes/logic-cold-start-slow-g-repeat.md, attempt 1 on lock_time). Every cold start of the model and of the logic bench begins from the reset values; on the six model fits of the CI run of 0a6c51e all 18 starts lock with one g and one r measurement, the worst after 4.54 µs at typical 0.735 V, N = 14 (model bench at typical 0.735 V and slow 0.665 V rerun on this logic: 4.54 and 4.53 µs), and the logic bench gives 0 failures and no known miss
    * - M2
      - critical
      - The model's TDC had a sharp V at zero, with code 0 0.12 LSB wide at typical, where the circuit's rounded tip gives 1.98 LSB, and its register one below the tdc bench's at slow and fast.
@@ -277,19 +277,19 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - A trim made once at 125 °C lost lock on cooling to −40 °C at slow 0.735 V, because the offset pulse moves from 9.85 to 8.81 LSB.
      - In lock the register steps down one code after four lower raw codes within 256 captures with both signs among them, and up one code after four windows in a row whose minimum lies above it.
      - model ramp rows calibrated at −40 °C and at 125 °C, the worse printed; logic case of one runt code in lock
-     - fixed, with a change: the step down asks for both signs among the window's conversions rather than among the lower codes, since the present TDC gives lower codes from one side only (doc/notes/logic-trim-rare-lowest-code.md); cocotb cases of runt codes and of a drift followed both ways; the model's ramps run from either end with the noise on. Row ramp_lol misses once at slow 0.735 V, N = 18 from 125 °C, where a medium carry takes the error beyond the loss bound (pending, finding M10)
+     - fixed, with a change: the step down asks for both signs among the window's conversions rather than among the lower codes, since the present TDC gives lower codes from one side only (doc/notes/logic-trim-rare-lowest-code.md); cocotb cases of runt codes and of a drift followed both ways; the model's ramps run from either end with the noise on. Row ramp_lol misses with one flag at each supply end at slow in the CI run of 6183e77, in ramps calibrated at 125 °C, where a medium carry takes the error beyond the loss bound (pending, finding M10)
    * - M5
      - major
      - The settle bench's behavioural divider carried delays inside the co-simulated Verilog, so a retried SPICE step gave "XSPICE time is behind vtime", and the log check did not flag it.
      - The co-simulated divider has no delay, and its fitted delays sit in XSPICE buffers with explicit delays. The log check flags "behind vtime", "event is in the past" and "impossible delay".
      - settle bench locked at every corner; tests/test_simlog.py with each message
-     - partly fixed: the co-simulated divider has no delay and its fitted delays are XSPICE buffers; tests/test_simlog.py holds each of the three messages, and tests/test_settle_divider.py the divider's delays. In the CI run of 0a6c51e the settle bench locks at typical and slow; at typical only after its 3 and 2.5 ps runs stopped on a Newton failure near simultaneous REF and FB edges, and at fast the lock flag drops at cycle 38 inside code 0 (pending lock_settle, doc/notes/settle-time-step.md)
+     - fixed: the co-simulated divider has no delay and its fitted delays are XSPICE buffers; tests/test_simlog.py holds each of the three messages, and tests/test_settle_divider.py the divider's delays. The drop of the lock flag at fast in the CI run of 0a6c51e came from the bench, which loaded an offset register one above the lowest raw code of its own deck, so a late raw 3 was classed corrupt four times in 16 captures; the bench now sweeps FB through REF in an open-loop start and loads the smallest raw code seen, as the close step would (doc/notes/settle-fast-offset-register.md). The Newton stops near simultaneous REF and FB edges are cured in the settle deck by a 0.1 fC charge tolerance (doc/notes/settle-time-step.md). Runs of this build, one core each: locked at typical, slow and fast, residual 4.52, 4.77 and 4.02 ps, every capture valid, 1057, 878 and 1221 CPU-s
    * - M6
      - major
      - The inlock model error at slow (40.7 %) came from a DCO about 2 MHz above N·Fref at the probe's start, while the model started exactly at N·Fref.
      - The probe starts from a settled state with its drift held within 0.2 fine code, and the DCO frequency measured in the same deck before the loop closes is given to the model.
      - inlock model_error_pct at every corner
-     - fixed: the whole deck starts with the DCO settled, the drift before the loop closes is held to 0.2 fine code, and the model starts at the frequency measured in the same deck. After the lock bench's first correction went back to 8 to 56, model_error_pct is 8.03 % at slow, 5.65 % at typical and 3.74 % at fast (inlock runs outside CI); in the CI run of 0a6c51e, with the 20 to 44 range, slow stopped on the drift check at 0.21 fine code (doc/notes/inlock-dco-start-drift.md)
+     - fixed: the whole deck starts with the DCO settled, the drift before the loop closes is held to 0.2 fine code, and the model starts at the frequency measured in the same deck. In the CI run of 6183e77 model_error_pct is 8.03 % at slow, 5.65 % at typical and 3.74 % at fast, with drifts of −0.19, −0.12 and −0.03 MHz before the loop closes; in the CI run of 0a6c51e, whose lock bench kept its first correction within fine 20 to 44, slow stopped on the drift check at 0.21 fine code (doc/notes/inlock-dco-start-drift.md)
    * - M7
      - major
      - The logic bench closed around plants written before the medium bank's trim, and its failing-search case ran a 13.6 GHz DCO through a divider that never miscounts.
@@ -307,7 +307,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - On a slower, busier machine CI took 99 minutes and ended on wall-clock time-outs, because the tdc, tdc_mismatch and model benches each ran three or four simulations on the one core that signoff grants a run.
      - Every bench run starts one simulation at a time, each time-out is three times the bench's CPU budget, and CI prints each run's CPU time against its budget and the total against 5 CPU-hours.
      - .ci/run on a clean clone
-     - fixed in the benches: no bench run starts a second simulation, every time-out is three times its budget (doc/notes/crossings-parallel-runs.md records a parallel run of the crossings that failed in the same way), and CI prints each run's CPU time against its budget and the total against 5 CPU-hours. Runs over their budget stand on the pending list (lock_cpu, inlock_cpu_fast)
+     - fixed: no bench run starts a second simulation, every time-out is three times its budget (doc/notes/crossings-parallel-runs.md records a parallel run of the crossings that failed in the same way), and CI prints each run's CPU time against its budget and the total against 5 CPU-hours. The settle deck runs at 3 ps with a 0.1 fC charge tolerance (doc/notes/settle-time-step.md), and the model's supply-end runs skip flicker sections they do not have (doc/notes/model-run-cost.md). `.ci/run` on a clean clone of 6183e77 with an empty HOME took 38 minutes 13 seconds on 8 cores of an otherwise quiet machine and ended SIGNOFF OPEN, with 3.70 CPU-hours of bench time and no run over its budget (largest: lock 1344 of 2400 CPU-s, settle at fast 1185 of 1200). Runs of the same benches made beside other work took 1.3 to 1.9 times as long (lock 2470, inlock 1143 to 1282 CPU-s), so settle at fast has little margin on a busy machine
    * - M10
      - major
      - The medium bank's bit weights follow on-resistance as well as capacitance, so the carries at slow are 0.82 and 1.30 of the mean step.

@@ -16,7 +16,7 @@ REF_IN -> refbuf -REF-> +-------+  SIGN, Q[15:0], LAP[2:0], DONE
 
 ## 1 Results
 
-The figures of this section come from one CI run, `.ci/run` on a clean clone of commit 0a6c51e with an empty HOME (664 pytest cases passed, then `signoff run signoff/blare.toml` whole, 78 minutes 41 seconds on 8 cores with one more simulation beside it). doc/results.md holds every figure of that run, written from signoff's report by tools/results.py (`make record`). The run ended SIGNOFF FAIL. Two benches stopped on failures that were not on that commit's pending list: the lock bench at typical did not lock (section 1.1), and the inlock bench at slow stopped on its DCO drift check. The model's lock time at slow 0.665 V, N = 14, was also missed and not listed. The lock time now stands on signoff/pending, and the lock bench's change that caused both bench failures is reverted in a later commit, after which the inlock bench passed at every corner in runs outside CI (section 1.1). Every other failure was on the pending list. The run column says where each figure comes from: the schematic (leaf cells netlisted by xschem with 0.15 fF of estimated wire on every local net) or the model fitted to schematic block benches at the same corner. Nothing is drawn or extracted yet. A row whose bench stopped at one corner has no judged figure, so the table gives the printed figures of the corners that ran.
+The figures of this section come from one CI run, `.ci/run` on a clean clone of commit 6183e77 with an empty HOME: 727 pytest cases passed, then `signoff run signoff/blare.toml` ran whole, and the run took 38 minutes 13 seconds on 8 cores of an otherwise quiet machine. doc/results.md holds every figure of that run, written from signoff's report by tools/results.py (`make record`). The run ended SIGNOFF OPEN: every failure stands on the pending list, signoff/pending. Its bench runs used 3.70 CPU-hours, against the plan's 5, and none went over its own budget (doc/results.md, section 3). The run column says where each figure comes from: the schematic (leaf cells netlisted by xschem with 0.15 fF of estimated wire on every local net) or the model fitted to schematic block benches at the same corner. Nothing is drawn or extracted yet.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -25,27 +25,27 @@ The figures of this section come from one CI run, `.ci/run` on a clean clone of 
 | dco_band_overlap | ≥ 30 % | 1486 % (1486 to 1496 over 6) | fast temp=-40 | dco bench, schematic | met |
 | tdc_step | ≤ 4 ps | 3.279 ps (1.561 to 3.279 over 3) | slow | tdc bench, schematic | met |
 | tdc_dnl_mismatch | ≤ 1 LSB | 2.089 LSB | typical | tdc_mismatch bench, schematic | missed (pending) |
-| tdc_dnl_nominal | ≤ 1 LSB | 2.283 LSB (0.7271 to 2.283 over 3) | fast | tdc bench, schematic | stretch, missed |
+| tdc_dnl_nominal | ≤ 1 LSB | 2.047 LSB (0.727 to 2.047 over 3) | fast | tdc bench, schematic | stretch, missed |
 | jitter | ≤ 5 ps | 1.479 ps | typical | model bench, model | met |
 | jitter_stretch | ≤ 4 ps | 1.479 ps | typical | model bench, model | stretch, met |
-| bandwidth | ≥ 3 and ≤ 8 MHz | 1.283 MHz (1.283 to 2.198 over 48) | slow vdd=0.735 | model bench, model | missed (pending) |
-| peaking | ≤ 2 dB | 3.175 dB (1.306 to 3.175 over 48) | slow vdd=0.735 | model bench, model | missed (pending) |
-| lock_time | ≤ 5 us | 5.206 us (3.99 to 5.206 over 6) | slow vdd=0.665 | model bench, model | missed (pending) |
-| ramp_slips | ≤ 0 | 0  (0 to 0 over 6) | typical vdd=0.665 | model bench, model | met |
-| ramp_lol | ≤ 0 | 1  (0 to 1 over 6) | slow vdd=0.665 | model bench, model | missed (pending) |
-| ramp_phase_error | ≤ 25 ps | 117.6 ps (15.61 to 117.6 over 6) | slow vdd=0.665 | model bench, model | missed (pending) |
-| lock_typical | ≥ 1 | 0 (bench failed) | typical | lock bench, schematic | missed in this run, not on its pending list; first correction reverted after it |
-| lock_typical_residual | ≤ 15 ps | 3.36 ps (bench failed) | typical | lock bench, schematic | no figure judged |
-| lock_settle | ≥ 1 | 0  (0 to 1 over 3) | fast | settle bench, schematic with behavioural oscillator and divider | missed (pending) |
-| lock_count | ≥ 1 | 1 at typical and fast, none at slow | slow | inlock bench, schematic | missed (pending) |
-| lock_sign | ≥ 1 | 1 at typical and fast, none at slow | slow | inlock bench, schematic | missed (pending) |
-| ref_spur | ≤ -32 dBc | −61.0 dBc typical, −62.3 dBc fast, none at slow | slow | inlock bench, schematic | missed (pending) |
-| power | ≤ 32 mW | none, the run did not lock | typical | lock bench, schematic | no figure |
-| static_phase_error | ≤ 3 ps | none |  | lock bench, schematic | stretch, not measured |
-| model_agreement_typical | ≤ 20 % | none, the run did not lock | typical | lock bench, schematic | no figure |
-| model_agreement | ≤ 20 % | 6.68 % typical, 3.74 % fast, none at slow | slow | inlock bench, schematic | missed (pending) |
-| logic_bench | ≤ 0 | 0  | typical | logic bench, RTL around the model | met |
-| logic_reset | ≤ 0 | 0  | typical | reset bench, RTL | met |
+| bandwidth | ≥ 3 and ≤ 8 MHz | 1.377 MHz (1.377 to 1.917 over 48) | slow vdd=0.735 | model bench, model | missed (pending) |
+| peaking | ≤ 2 dB | 3.813 dB (1.269 to 3.813 over 48) | slow vdd=0.735 | model bench, model | missed (pending) |
+| lock_time | ≤ 5 us | 4.538 us (4.131 to 4.538 over 6) | typical vdd=0.735 | model bench, model | met |
+| ramp_slips | ≤ 0 | 0 (0 to 0 over 6) | every run | model bench, model | met |
+| ramp_lol | ≤ 0 | 1 (0 to 1 over 6) | slow, both supply ends | model bench, model | missed (pending) |
+| ramp_phase_error | ≤ 25 ps | 117.1 ps (16.4 to 117.1 over 6) | slow vdd=0.665 | model bench, model | missed (pending) |
+| lock_typical | ≥ 1 | 1 | typical | lock bench, schematic | met |
+| lock_typical_residual | ≤ 15 ps | 3.18 ps | typical | lock bench, schematic | met |
+| lock_settle | ≥ 1 | 1 at every corner | typical, slow, fast | settle bench, schematic with behavioural oscillator and divider | met |
+| lock_count | ≥ 1 | 1 at every corner | typical, slow, fast | inlock bench, schematic | met |
+| lock_sign | ≥ 1 | 1 at every corner | typical, slow, fast | inlock bench, schematic | met |
+| ref_spur | ≤ -32 dBc | −59.1 dBc (−62.3 to −59.1 over 3) | slow | inlock bench, schematic | met |
+| power | ≤ 32 mW | 1.98 mW, analog blocks over the locked tail | typical | lock bench, schematic | met |
+| static_phase_error | ≤ 3 ps | −0.86 ps | typical | lock bench, schematic | stretch, met |
+| model_agreement_typical | ≤ 20 % | 7.86 % | typical | lock bench, schematic and model | met |
+| model_agreement | ≤ 20 % | 8.03 % (3.74 to 8.03 over 3) | slow | inlock bench, schematic and model | met |
+| logic_bench | ≤ 0 | 0, no known miss | typical | logic bench, RTL around the model | met |
+| logic_reset | ≤ 0 | 0 | typical | reset bench, RTL | met |
 | flow_route | ≤ 0 | none |  | flow | missed (pending) |
 | flow_setup_slow | ≥ 0 ns | none |  | flow | missed (pending) |
 | flow_hold_slow | ≥ 0 ns | none |  | flow | missed (pending) |
@@ -57,19 +57,20 @@ The figures of this section come from one CI run, `.ci/run` on a clean clone of 
 
 ### 1.1 Lock on transistors
 
-The lock bench runs the whole loop on transistors at typical with the logic co-simulated through d_cosim, from preset codes with a phase step of about 20 ps. Every run of the deck starts with the DCO running and settled, its drift before the loop closes held within 0.2 fine code (doc/notes/inlock-dco-start-drift.md). The kit cells at the logic's pins and the serializer's flip-flops are replaced by their input capacitance, hold resistance and delays, measured against the real cells at the same corner (doc/notes/lock-run-cost.md). The model, fitted from the bench's own characterisation and started at the DCO frequency measured in the deck, runs the same step. The settle bench runs the same step at every corner with a behavioural oscillator and divider fitted to their block benches at that corner, every other block on transistors. The inlock bench runs ten reference cycles of the whole transistor deck from lock at every corner. The table gives their figures from the CI run.
+The lock bench runs the whole loop on transistors at typical with the logic co-simulated through d_cosim, from preset codes with a phase step of about 20 ps. Every run of the deck starts with the DCO running and settled, its drift before the loop closes held within 0.2 fine code (doc/notes/inlock-dco-start-drift.md). The kit cells at the logic's pins and the serializer's flip-flops are replaced by their input capacitance, hold resistance and delays, measured against the real cells at the same corner (doc/notes/lock-run-cost.md). The model, fitted from the bench's own characterisation and started at the DCO frequency measured in the deck, runs the same step. The settle bench runs the same step at every corner with a behavioural oscillator and divider fitted to their block benches at that corner, every other block on transistors, and loads the offset register from the smallest raw code of an open-loop sweep of FB through REF in its own deck, as the close step would (doc/notes/settle-fast-offset-register.md). The inlock bench runs ten reference cycles of the whole transistor deck from lock at every corner. The table gives their figures from the CI run.
 
 | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|
-| lock run: phase step, static error | 5.4 ps, −31.8 ps | | | lock, schematic |
-| lock run: locked, residual | 0 (flag set on the last cycle), 3.36 ps | | | lock, schematic |
-| settling run: locked, flag set from cycle | 1, 24 | 1, 21 | 0, set at 26, dropped at 38 | settle, schematic with behavioural oscillator and divider |
-| settling run: residual, static error | 4.48 ps, 0.81 ps | 4.78 ps, 0.58 ps | 3.79 ps, 1.99 ps | settle, schematic with behavioural oscillator and divider |
-| ten cycles from lock: count, sign | 1, 1 | stopped, drift 0.21 fine code | 1, 1 | inlock, schematic |
-| reference spur | −61.0 dBc | | −62.3 dBc | inlock, schematic |
-| model against transistors | 6.68 % | | 3.74 % | inlock, schematic and model |
+| lock run: phase step, static error | 22.3 ps, −0.86 ps | | | lock, schematic |
+| lock run: locked, flag set from cycle, residual | 1, 26, 3.18 ps | | | lock, schematic |
+| settling run: locked, flag set from cycle | 1, 25 | 1, 21 | 1, 28 | settle, schematic with behavioural oscillator and divider |
+| settling run: residual, static error | 4.52 ps, 0.58 ps | 4.77 ps, 0.69 ps | 4.02 ps, 0.95 ps | settle, schematic with behavioural oscillator and divider |
+| settling run: captures valid of 48, offset register | 48, 7 | 48, 10 | 48, 4 | settle, schematic with behavioural oscillator and divider |
+| ten cycles from lock: count, sign | 1, 1 | 1, 1 | 1, 1 | inlock, schematic |
+| reference spur | −60.3 dBc | −59.1 dBc | −62.3 dBc | inlock, schematic |
+| model against transistors | 5.65 % | 8.03 % | 3.74 % | inlock, schematic and model |
 
-The lock bench's first correction from the DCO alone kept the fine code within 20 to 44 in that commit, which put the preset at fine 43.9, and the predicted shift of FB was 30 ps off, so the run started 5.4 ps from zero with a frequency offset that the loop had not removed by its last cycle (doc/notes/lock-first-correction-range.md). The correction is back to the 8 to 56 range. On that code `signoff sim signoff/blare.toml lock --corner typical`, run after the CI run, locked: phase step 22.3 ps, lock from cycle 26, residual 3.18 ps, static error −0.86 ps (the stretch row of 3 ps met), model error 7.86 %, power 1.98 mW over the locked tail, 2470 CPU-s. At slow the inlock bench stopped because the DCO drifted 0.21 fine code before the loop closed, against the 0.2 that the bench holds. With the correction reverted, `signoff sim signoff/blare.toml inlock --corner X` ran after the CI run at every corner: count and sign 1 and 1 everywhere, spur −59.1, −60.3 and −62.3 dBc and model error 8.03, 5.65 and 3.74 % at slow, typical and fast, drift −0.19, −0.12 and −0.03 MHz before the loop closes. The plots in doc/plots come from the CI run, except lock_transient.png, which is from that lock run after the revert, and dco_phase_noise.png, which comes from a development run of benches/noise/run.py at typical (doc/notes/dco-phase-noise.md). No transistor run has a noise source, so none of their figures is random jitter.
+The whole transistor deck stops on a short step at 3 ps when REF and FB reach the TDC within about 2 ps of each other, and such a run is repeated at 2.5 ps and then 2 ps. In the CI run the lock bench's first open-loop start stopped at 3 ps, so the bench ran at 2.5 ps. A charge tolerance of 0.1 fC cures the stop and is used in the settle deck, whose oscillator is behavioural; in the whole deck it makes the simulated ring's frequency wander by about 1.5 MHz, so the lock and inlock decks keep the default (doc/notes/lock-time-step.md). The plots in doc/plots come from the CI run of 0a6c51e, except lock_transient.png, which is from a lock run on the lock bench of this build, and dco_phase_noise.png, which comes from a development run of benches/noise/run.py at typical (doc/notes/dco-phase-noise.md). No transistor run has a noise source, so none of their figures is random jitter.
 
 ### 1.2 Model
 
@@ -77,15 +78,15 @@ The model (doc/model.md) steps the loop one reference edge at a time, with the D
 
 | Figure | typical 0.665 V | typical 0.735 V | slow 0.665 V | slow 0.735 V | fast 0.665 V | fast 0.735 V |
 |---|---|---|---|---|---|---|
-| bandwidth, lowest (MHz) | 1.56 | 1.53 | 1.95 | 1.28 | 1.79 | 1.76 |
+| bandwidth, lowest (MHz) | 1.66 | 1.63 | 1.81 | 1.38 | 1.77 | 1.76 |
 | linear loop at the mean TDC slope (MHz) | 5.39 | 5.74 | 5.08 | 5.16 | 6.07 | 6.86 |
-| peaking, highest (dB) | 2.24 | 2.88 | 2.20 | 3.18 | 2.44 | 2.50 |
+| peaking, highest (dB) | 2.57 | 2.59 | 1.90 | 3.81 | 2.04 | 2.12 |
 | code 0 at −40 and 125 °C (LSB) | 2.55, 1.32 | 2.75, 2.51 | 3.16, 1.23 | 1.41, 2.40 | 2.94, 2.41 | 3.29, 3.11 |
-| lock time from reset, worse of N = 14 and 18 (µs) | 4.38 | 4.36 | 5.21 | 4.42 | 4.21 | 3.99 |
-| ramp peak error (ps) | 17.4 | 15.6 | 117.6 | 108.5 | 27.8 | 27.8 |
+| lock time from reset, worse of N = 14 and 18 (µs) | 4.48 | 4.54 | 4.53 | 4.44 | 4.30 | 4.13 |
+| ramp peak error (ps) | 18.7 | 16.4 | 117.1 | 109.0 | 29.0 | 26.8 |
 | ramp slips, loss-of-lock flags | 0, 0 | 0, 0 | 0, 1 | 0, 1 | 0, 0 | 0, 0 |
 
-At typical and nominal supply the integrated jitter from 10 kHz to 100 MHz is 1.48 ps rms, an estimate from the DCO's phase noise (charge kicks and .noise), the reference buffer's estimated jitter, and the TDC and fine-code quantisation of the time-domain run (doc/plots/model_phase_noise_by_source.png). It rose from 0.73 ps because the loop's bandwidth in lock fell. Code 0 is 1.2 to 3.3 LSB wide, so the TDC's gain near zero is a fraction of its mean slope, and the loop runs at about a third of the linear loop's bandwidth and peaks (doc/notes/model-bandwidth-zero-code.md). Bandwidth and peaking stay missed until code 0 is held near one LSB. The ramp misses at slow and fast at the medium bank's carries, and its loss-of-lock flags at slow come from the same carries (doc/notes/model-ramp-medium-carry.md). The lock time at slow 0.665 V, N = 14, is missed because the g measurement runs twice (doc/notes/logic-cold-start-slow-g-repeat.md).
+At typical and nominal supply the integrated jitter from 10 kHz to 100 MHz is 1.48 ps rms, an estimate from the DCO's phase noise (charge kicks and .noise), the reference buffer's estimated jitter, and the TDC and fine-code quantisation of the time-domain run (doc/plots/model_phase_noise_by_source.png). Code 0 is 1.2 to 3.3 LSB wide, so the TDC's gain near zero is a fraction of its mean slope, and the loop runs at about a third of the linear loop's bandwidth and peaks (doc/notes/model-bandwidth-zero-code.md). Bandwidth and peaking stay missed until code 0 is held near one LSB. Peaking at slow 0.665 V is under 2 dB in this run only because the supply-end runs draw their noise afresh since the model's run-time change (doc/notes/model-run-cost.md); it missed at 2.20 dB before. The ramp misses at slow and fast at the medium bank's carries, and its loss-of-lock flags at slow come from the same carries (doc/notes/model-ramp-medium-carry.md). Every cold start locks with one g and one r measurement, since the close step ends near zero, the g measurement leads the phase out to 16 LSB and the trim follows a raw code one below it until lock (doc/notes/logic-cold-start-slow-g-repeat.md).
 
 ### 1.3 Blocks and logic
 
@@ -94,16 +95,16 @@ The table gives the block figures of the same run, at typical unless stated.
 | Figure | Value | Run |
 |---|---|---|
 | TDC step | 2.23 ps (3.28 slow, 1.56 fast) | tdc, schematic |
-| TDC zero-code width | 1.98 LSB (1.23 slow, 3.28 fast) | tdc, schematic |
-| TDC offset pulse | 6.99 LSB (10.15 slow, 3.66 fast) | tdc, schematic |
+| TDC zero-code width | 1.98 LSB (1.23 slow, 3.05 fast) | tdc, schematic |
+| TDC offset pulse | 6.99 LSB (10.15 slow, 3.70 fast) | tdc, schematic |
 | TDC usable range | ±41.8 LSB | tdc, schematic |
 | TDC DNL under mismatch, worst of three seeds | 2.09 LSB | tdc_mismatch, schematic |
 | DCO medium step, r | 15.0 MHz, 21.7 fine steps at −40 °C | dco, schematic |
-| logic bench failures, Icarus and Verilator | 0, with 6 known misses on the plants of commit bee5eda | logic, RTL around the model |
+| logic bench failures, Icarus and Verilator | 0, no known miss | logic, RTL around the model |
 | outputs unknown after reset | 0 | reset, RTL in Icarus |
 | analog area estimate | 1581 µm² | inlock, from the netlist |
 
-After the CI run the logic bench's plants were regenerated by `make plants` on commit b851f5d. On them the bench gives 0 failures with 2 known misses, slow N = 14 under each simulator (doc/logic-bench.md). Two faults are planted in copies of the project and caught: a coarse-search window one edge long, which the logic bench catches, and a dropped reset value, which the reset test catches. Each block's shortest bench also ran at the four crossings of the ranges outside CI, and every block worked there (doc/crossings.md).
+Two faults are planted in copies of the project and caught in the same run: a coarse-search window one edge long, which the logic bench catches, and a dropped reset value, which the reset test catches. The circuit fault that must move a row of the model is not planted yet (pending fault_circuit_model, doc/notes/fault-jitter-row.md). Each block's shortest bench also ran at the four crossings of the ranges outside CI on an earlier build, and every block worked there (doc/crossings.md).
 
 ## 2 Set-up
 

@@ -139,16 +139,16 @@ The table lists where each part lives.
 
 ## 4 Runs
 
-The table lists the benches and what each run cost in the same CI run, against the CPU budget of a run. Each bench run starts one simulation at a time, one ngspice thread, with fixed seeds, and signoff runs eight bench runs at once. Each bench's time-out is three times its budget. The runs that printed their CPU time took 18,571 CPU-s (5.16 CPU-hours) against the 5 CPU-hours of the plan, and the whole CI took 78 minutes against its 60 (pending lock_cpu, inlock_cpu_fast and settle_cpu).
+The table lists the benches and what each run cost in the same CI run, against the CPU budget of a run. Each bench run starts one simulation at a time, one ngspice thread, with fixed seeds, and signoff runs eight bench runs at once. Each bench's time-out is three times its budget. The runs took 13,316 CPU-s (3.70 CPU-hours) against the 5 CPU-hours of the plan, and the whole CI took 38 minutes against its 60, on a machine with no other work. Runs of the same benches made beside other work took 1.3 to 1.9 times as long.
 
 | Bench | What it runs | CPU a run | Budget |
 |---|---|---|---|
-| dco | every coarse code at three medium and fine settings, fine and medium steps, at −40 and 125 °C | 150 to 204 s | 360 s |
-| tdc | fine ramp over the lock codes, full-range ramp past full scale, through refbuf and tdc_reset at the reference period | 1172 to 1278 s | 1800 s |
-| tdc_mismatch | three seeded threshold-mismatch draws at typical, a fine ramp each | 1748 s | 2700 s |
-| lock | characterisation, a settled DCO start, open-loop starts, then 57 closed-loop cycles of the whole transistor deck, and the model on the same step | not printed, the run failed (2497 s in the run that locked) | 2400 s |
-| model | DCO bits and the TDC near zero at the corner's temperatures, then the model's transfer at eight lock points, cold starts, ramps from either end and, at typical, jitter | 539 to 818 s | 900 s |
-| settle | characterisation and fits, then 48 closed-loop cycles with a behavioural oscillator and divider | 1030 to 2328 s | 1200 s |
-| inlock | characterisation, a settled DCO start, open-loop starts, then ten cycles of the whole transistor deck from lock | 882 and 958 s, slow stopped | 900 s |
+| dco | every coarse code at three medium and fine settings, fine and medium steps, at −40 and 125 °C | 90 to 127 s | 360 s |
+| tdc | fine ramp over the lock codes, full-range ramp past full scale, through refbuf and tdc_reset at the reference period | 733 to 804 s | 1800 s |
+| tdc_mismatch | three seeded threshold-mismatch draws at typical, a fine ramp each | 1067 s | 2700 s |
+| lock | characterisation, a settled DCO start, open-loop starts, then 57 closed-loop cycles of the whole transistor deck, and the model on the same step | 1344 s | 2400 s |
+| model | DCO bits and the TDC near zero at the corner's temperatures, then the model's transfer at eight lock points, cold starts, ramps from either end and, at typical, jitter | 339 to 497 s | 900 s |
+| settle | characterisation and fits, an open-loop sweep through zero, then 48 closed-loop cycles with a behavioural oscillator and divider | 856 to 1185 s | 1200 s |
+| inlock | characterisation, a settled DCO start, open-loop starts, then ten cycles of the whole transistor deck from lock | 562 to 686 s | 900 s |
 
 The design review and its status are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.

@@ -68,4 +68,4 @@ Each run below was one `signoff sim signoff/blare.toml BENCH --corner CORNER -j 
 | settle, typical | 3 ps, chgtol 1e-16 | none | locked 1, residual 4.52 ps | 898.4 | 1,200 |
 | lock, typical | 3 ps, then 2.5 ps | four at 3 ps | locked 0, DCO 5.10 fine codes off at 2.5 ps, failed | over 2,400 | 2,400 |
 
-The inlock figures at fast are those of the CI run of 0a6c51e, which ran the same decks at 2 ps and printed cpu_s = 958.3 on a busier machine. The lock run was made with breakpoints 10 ps ahead of a stop and two reruns at the same step. Its first open-loop start stopped at 13.947 ns and passed on its rerun. The closed loop stopped at 135.542 ns (561 CPU-s of analysis), its first rerun passed that point and stopped at 151.542 ns (663 CPU-s), and its second rerun stopped there again (666 CPU-s). The run had then spent about 2,100 CPU-s of analysis in whole-deck runs and went on at 2.5 ps, where the closed loop ran to its end with locked = 0 and the DCO 5.10 fine codes above 16 times the reference, as in the CI run, and the bench failed without printing cpu_s. The lock bench at typical therefore stays over its budget, and its pending row lock_cpu stands, as do inlock_cpu at slow and typical and whole_deck_fast_step. The settle bench at typical is within its budget at 3 ps.
+The inlock figures at fast are those of the CI run of 0a6c51e, which ran the same decks at 2 ps and printed cpu_s = 958.3 on a busier machine. The lock run was made with breakpoints 10 ps ahead of a stop and two reruns at the same step. Its first open-loop start stopped at 13.947 ns and passed on its rerun. The closed loop stopped at 135.542 ns (561 CPU-s of analysis), its first rerun passed that point and stopped at 151.542 ns (663 CPU-s), and its second rerun stopped there again (666 CPU-s). The run had then spent about 2,100 CPU-s of analysis in whole-deck runs and went on at 2.5 ps, where the closed loop ran to its end with locked = 0 and the DCO 5.10 fine codes above 16 times the reference, as in the CI run, and the bench failed without printing cpu_s. The same-step rerun was therefore left out of the lock and inlock decks, which go to the shorter step at once as before, and the pending row whole_deck_fast_step stands. The settle bench at typical is within its budget at 3 ps. In the CI run of 6183e77, on a machine with no other work, the lock bench printed cpu_s = 1344.5 at typical (its first open-loop start stopped at 13.947 ns at 3 ps and the bench went on at 2.5 ps), and the inlock bench 562 to 686 CPU-s, all within their budgets.

@@ -38,6 +38,10 @@ Four more slips stopped the estimate, which in the model bench is a failed run a
 
 The DCO is a full-swing inverter ring, and no current source, regulator or bias node lies in its signal path. Its thermal phase noise at a given frequency and supply falls with its power, and its flicker part with the area of the devices that switch its nodes, so a thirtyfold rise needs a ring that cannot reach 5 GHz across the banks' load. VMID reaches the ring only through the banks' bias resistors (12.4 kΩ and above) and coupling capacitors. Its 50 fF capacitor makes a pole near 3.5 GHz with the 910 Ω divider, above the 1 GHz where the estimate reads white noise, so a capacitor a thousand times smaller would leave the estimate unchanged. That slip was not run. The one slip that amplified noise, the enable inverter's pull-up on VSS, leaves ENB at a ratioed level on the gate of the 96-fin header, which raised the flicker part about five times through one edge of the twelve.
 
-## 3 Open
+## 3 Fine bank
+
+The fine bank's unit capacitor was also entered 100 and 1,000 times too small (1.55 aF and 0.155 aF for 0.155 fF in dco_fine), in clean clones of commit 44df09a, and `signoff sim signoff/blare.toml model --corner typical -j 1` ran on each. Both runs stopped before the jitter run: at 1.55 aF the measured g came out negative (−0.0048 at nominal supply), and at 0.155 aF the bit check found a bank bit that does not shorten the period at coarse 18. A stopped bench is no catch, so neither slip can be planted.
+
+## 4 Open
 
 The fault stays on the pending list. A circuit slip that fails the jitter row with a margin must raise the DCO noise about thirty times, or stretch the TDC's step and offset pulses together four to five times (section 1). It must also be checked at the lock point of the model bench's own run before it is planted.

@@ -604,7 +604,7 @@ class Sequencer:
                     self.fine_offset = _wrap7(-medium_whole if up else medium_whole)
                     self.medium_offset = 1 if up else -1
                 else:
-                    # lead-in away from zero, so no reading sits in code 0
+                    # leading step away from zero, so no reading sits in code 0
                     self.lower_first = code < 0
                     sign = 1 if code < 0 else -1
                     self.state, self.g_sum, self.fine_offset = MEASURE_G, 0, sign * FINE_STEP

@@ -394,9 +394,9 @@ module blare_sequencer (
             end
           end
 
-          // A lead-in away from zero until the code reaches 16 LSB, four
+          // A leading step away from zero until the code reaches 16 LSB, four
           // open-loop segments of a fine step of alternating sign, the first
-          // towards zero code, and a return as long as the lead-in, so the
+          // towards zero code, and a return as long as the leading step, so the
           // code stays in range and on one side of code 0 whatever g, and
           // the loop closes again near zero. Then a medium step
           // offset by the fine step it should equal, every other segment, in

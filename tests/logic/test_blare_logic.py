@@ -506,7 +506,7 @@ def test_tracking_trim_steps_up_after_four_windows_above():
 @pytest.mark.parametrize("fraction", [0.0, 0.85], ids=["code0_2lsb", "code0_narrow"])
 def test_g_from_readings_outside_code_zero(fraction):
     # Code 0 is 2 (1 - fraction) LSB wide, here 2 and 0.3 LSB. Before the
-    # lead-in, readings across it moved g by up to 11.5 % and 10.7 % over
+    # leading step, readings across it moved g by up to 11.5 % and 10.7 % over
     # the same starts. Every start over eight divider phases at each ratio
     # now reads g within 10 % of the plant's 4.096 / N.
     worst = 0.0
@@ -521,7 +521,7 @@ def test_g_from_readings_outside_code_zero(fraction):
 
 
 # ---------------------------------------------------------------------------
-# Close step end and g lead-in
+# Close step end and g leading step
 # ---------------------------------------------------------------------------
 def sequencer_at(state, **values):
     sequencer = logic.Sequencer(state=state, **values)
@@ -560,7 +560,7 @@ def lead_in(codes, sign=1):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["late", "early"])
 def test_lead_in_runs_to_16_lsb_and_the_return_as_long(sign):
-    # The lead-in ends on the capture that reads 16 LSB from zero, on its
+    # The leading step ends on the capture that reads 16 LSB from zero, on its
     # 22nd edge here, and the return lasts as many edges.
     codes = [2, 2, 2, 3, 4, 5, 5, 6, 7, 8, 9, 9, 10, 11, 12, 13, 13, 14, 15, 15, 15, 16]
     sequencer = lead_in(codes[:-1], sign)

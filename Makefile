@@ -75,6 +75,17 @@ lock: all
 record:
 	$(PYTHON) tools/results.py --report $(BUILD)/signoff/blare --commit $$(git rev-parse --short HEAD) --out doc/results.md
 
+# Whole run with doubled wire loads, outside CI, and the margins it takes from the single-wire run
+.PHONY: wires-double
+wires-double: all
+	@test -f $(BUILD)/signoff/blare/report.json || { echo "no single-wire report in $(BUILD)/signoff/blare; run make signoff first"; exit 1; }
+	signoff run signoff/blare.toml -D wires=double --out $(BUILD)/signoff-double 2>&1 | tee $(BUILD)/signoff-double.log
+	$(PYTHON) tools/results.py --report $(BUILD)/signoff-double --wires double --commit $$(git rev-parse --short HEAD) \
+		--configuration "signoff/blare.toml -D wires=double" --out doc/results-double.md
+	$(PYTHON) -m tools.margins --single $(BUILD)/signoff/blare --double $(BUILD)/signoff-double \
+		--commit $$(git rev-parse --short HEAD) --out doc/margins.md
+	@tail -n 1 $(BUILD)/signoff-double.log
+
 # Plants of the logic bench from the model's characterisation, outside CI
 .PHONY: plants
 plants: all

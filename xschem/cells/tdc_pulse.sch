@@ -4,149 +4,235 @@ K {}
 V {}
 S {}
 E {}
-T {tdc_pulse.sch   Offset pulse from first to later edge} -420 -560 0 0 0.4 0.4 {}
-T {one fin, reset only} -70 50 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=Y1}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=A}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {one fin, reset only} 230 50 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 300 0 0 0 {name=N2 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=Y1}
-C {lab_pin.sym} 320 30 0 1 {name=l6 lab=SB}
-C {lab_pin.sym} 280 0 0 0 {name=l7 lab=B}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
-T {one fin, reset only} 530 50 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 600 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=Y2}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=B}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
-T {one fin, reset only} 830 50 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 900 0 0 0 {name=N4 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=Y2}
-C {lab_pin.sym} 920 30 0 1 {name=l14 lab=SB}
-C {lab_pin.sym} 880 0 0 0 {name=l15 lab=A}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VDD}
-T {wide, short start window near zero error} 1130 50 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1200 0 0 0 {name=N5 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=SB}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=A}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {wide, short start window near zero error} 1430 50 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1500 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=SB}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=B}
-C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
-T {one fin, reset only} -70 310 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 0 260 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 20 290 0 1 {name=l26 lab=CB}
-C {lab_pin.sym} -20 260 0 0 {name=l27 lab=A}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VDD}
-T {one fin, reset only} 230 310 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 300 260 0 0 {name=N8 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 320 230 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 320 290 0 1 {name=l30 lab=CB}
-C {lab_pin.sym} 280 260 0 0 {name=l31 lab=B}
-C {lab_pin.sym} 320 260 0 1 {name=l32 lab=VDD}
-T {wide, short stop window near zero error} 530 310 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 600 260 0 0 {name=N9 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 620 230 0 1 {name=l33 lab=CB}
-C {lab_pin.sym} 580 260 0 0 {name=l34 lab=A}
-C {lab_pin.sym} 620 290 0 1 {name=l35 lab=Z1}
-C {lab_pin.sym} 620 260 0 1 {name=l36 lab=VSS}
-T {wide, short stop window near zero error} 830 310 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 900 260 0 0 {name=N10 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 920 230 0 1 {name=l37 lab=Z1}
-C {lab_pin.sym} 880 260 0 0 {name=l38 lab=B}
-C {lab_pin.sym} 920 290 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 920 260 0 1 {name=l40 lab=VSS}
-T {wide, short stop window near zero error} 1130 310 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1200 260 0 0 {name=N11 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1220 230 0 1 {name=l41 lab=CB}
-C {lab_pin.sym} 1180 260 0 0 {name=l42 lab=B}
-C {lab_pin.sym} 1220 290 0 1 {name=l43 lab=Z2}
-C {lab_pin.sym} 1220 260 0 1 {name=l44 lab=VSS}
-T {wide, short stop window near zero error} 1430 310 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1500 260 0 0 {name=N12 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1520 230 0 1 {name=l45 lab=Z2}
-C {lab_pin.sym} 1480 260 0 0 {name=l46 lab=A}
-C {lab_pin.sym} 1520 290 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1520 260 0 1 {name=l48 lab=VSS}
-T {wire only, keeps the stop node fast} -70 570 0 0 0.2 0.2 {}
-C {blare/cap.sym} 0 520 0 0 {name=C1 value=\{0.1f*cap_scale\}}
-C {lab_pin.sym} 0 490 0 1 {name=l49 lab=CB}
-C {lab_pin.sym} 0 550 0 1 {name=l50 lab=VSS}
-T {two fins, STOP falls at reset only} 230 570 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 300 520 0 0 {name=N13 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 320 490 0 1 {name=l51 lab=STOP}
-C {lab_pin.sym} 280 520 0 0 {name=l52 lab=CB}
-C {lab_pin.sym} 320 550 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 320 520 0 1 {name=l54 lab=VSS}
-T {four fins against mismatch of the offset} 530 570 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 600 520 0 0 {name=N14 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 490 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 620 550 0 1 {name=l56 lab=STOP}
-C {lab_pin.sym} 580 520 0 0 {name=l57 lab=CB}
-C {lab_pin.sym} 620 520 0 1 {name=l58 lab=VDD}
-T {sets the offset pulse} 830 570 0 0 0.2 0.2 {}
-C {blare/cap.sym} 900 520 0 0 {name=C2 value=\{12.4f*cap_scale\}}
-C {lab_pin.sym} 900 490 0 1 {name=l59 lab=STOP}
-C {lab_pin.sym} 900 550 0 1 {name=l60 lab=VSS}
-T {small, keeps SB fast} 1130 570 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 1200 520 0 0 {name=N15 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 490 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 1220 550 0 1 {name=l62 lab=Y3}
-C {lab_pin.sym} 1180 520 0 0 {name=l63 lab=SB}
-C {lab_pin.sym} 1220 520 0 1 {name=l64 lab=VDD}
-T {wide against threshold mismatch on the slow STOP} 1430 570 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 1500 520 0 0 {name=N16 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1520 490 0 1 {name=l65 lab=Y3}
-C {lab_pin.sym} 1520 550 0 1 {name=l66 lab=PX}
-C {lab_pin.sym} 1480 520 0 0 {name=l67 lab=STOP}
-C {lab_pin.sym} 1520 520 0 1 {name=l68 lab=VDD}
-T {one fin, keeps SB fast} -70 830 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 0 780 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 750 0 1 {name=l69 lab=PX}
-C {lab_pin.sym} -20 780 0 0 {name=l70 lab=SB}
-C {lab_pin.sym} 20 810 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 20 780 0 1 {name=l72 lab=VSS}
-T {wide against threshold mismatch on the slow STOP} 230 830 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 300 780 0 0 {name=N18 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 320 750 0 1 {name=l73 lab=PX}
-C {lab_pin.sym} 280 780 0 0 {name=l74 lab=STOP}
-C {lab_pin.sym} 320 810 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 320 780 0 1 {name=l76 lab=VSS}
-T {two fins, light load on PX} 530 830 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 600 780 0 0 {name=N19 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 750 0 1 {name=l77 lab=PB}
-C {lab_pin.sym} 580 780 0 0 {name=l78 lab=PX}
-C {lab_pin.sym} 620 810 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 620 780 0 1 {name=l80 lab=VSS}
-T {two fins, light load on PX} 830 830 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 900 780 0 0 {name=N20 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 750 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 920 810 0 1 {name=l82 lab=PB}
-C {lab_pin.sym} 880 780 0 0 {name=l83 lab=PX}
-C {lab_pin.sym} 920 780 0 1 {name=l84 lab=VDD}
-T {six fins for the injection gate} 1130 830 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1200 780 0 0 {name=N21 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1220 750 0 1 {name=l85 lab=P}
-C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=PB}
-C {lab_pin.sym} 1220 810 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1220 780 0 1 {name=l88 lab=VSS}
-T {six fins for the injection gate} 1430 830 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 1500 780 0 0 {name=N22 model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1520 750 0 1 {name=l89 lab=VDD}
-C {lab_pin.sym} 1520 810 0 1 {name=l90 lab=P}
-C {lab_pin.sym} 1480 780 0 0 {name=l91 lab=PB}
-C {lab_pin.sym} 1520 780 0 1 {name=l92 lab=VDD}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=A}
-C {ipin.sym} -400 -260 0 0 {name=p2 lab=B}
-C {opin.sym} -250 -220 0 0 {name=p3 lab=P}
-C {iopin.sym} -250 -180 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -250 -140 0 0 {name=p5 lab=VSS}
+T {tdc_pulse.sch   Offset pulse from first to later edge} -200 -440 0 0 0.4 0.4 {}
+N 20 -200 80 -200 {lab=VDD}
+N 20 -260 20 -230 {lab=VDD}
+N 20 -80 80 -80 {lab=VDD}
+N 340 -200 400 -200 {lab=VDD}
+N 340 -260 340 -230 {lab=VDD}
+N 260 -200 300 -200 {lab=B}
+N 340 -80 400 -80 {lab=VDD}
+N 260 -80 300 -80 {lab=A}
+N 20 80 80 80 {lab=VSS}
+N 20 110 20 140 {lab=VSS}
+N 340 80 400 80 {lab=VSS}
+N 340 110 340 140 {lab=VSS}
+N 260 80 300 80 {lab=B}
+N -200 0 -80 0 {lab=A}
+N -80 -200 -20 -200 {lab=A}
+N -80 -200 -80 0 {lab=A}
+N -80 0 -80 80 {lab=A}
+N -80 80 -20 80 {lab=A}
+N -200 -80 -20 -80 {lab=B}
+N 20 -170 20 -140 {lab=Y1}
+N 20 -140 20 -110 {lab=Y1}
+N 340 -170 340 -140 {lab=Y2}
+N 340 -140 340 -110 {lab=Y2}
+N 20 -50 20 0 {lab=SB}
+N 20 0 20 50 {lab=SB}
+N 340 -50 340 0 {lab=SB}
+N 340 0 340 50 {lab=SB}
+N 20 0 180 0 {lab=SB}
+N 180 0 340 0 {lab=SB}
+N 660 -80 720 -80 {lab=VDD}
+N 660 -140 660 -110 {lab=VDD}
+N 580 -80 620 -80 {lab=A}
+N 980 -80 1040 -80 {lab=VDD}
+N 980 -140 980 -110 {lab=VDD}
+N 900 -80 940 -80 {lab=B}
+N 660 80 720 80 {lab=VSS}
+N 580 80 620 80 {lab=A}
+N 660 200 720 200 {lab=VSS}
+N 660 230 660 260 {lab=VSS}
+N 580 200 620 200 {lab=B}
+N 980 80 1040 80 {lab=VSS}
+N 900 80 940 80 {lab=B}
+N 980 200 1040 200 {lab=VSS}
+N 980 230 980 260 {lab=VSS}
+N 900 200 940 200 {lab=A}
+N 660 -50 660 0 {lab=CB}
+N 660 0 660 50 {lab=CB}
+N 980 -50 980 0 {lab=CB}
+N 980 0 980 50 {lab=CB}
+N 660 0 820 0 {lab=CB}
+N 820 0 980 0 {lab=CB}
+N 980 0 1100 0 {lab=CB}
+N 1100 0 1360 0 {lab=CB}
+N 660 110 660 140 {lab=Z1}
+N 660 140 660 170 {lab=Z1}
+N 980 110 980 140 {lab=Z2}
+N 980 140 980 170 {lab=Z2}
+N 1100 60 1100 90 {lab=VSS}
+N 1420 80 1480 80 {lab=VSS}
+N 1420 110 1420 140 {lab=VSS}
+N 1420 -80 1480 -80 {lab=VDD}
+N 1420 -140 1420 -110 {lab=VDD}
+N 1360 -80 1380 -80 {lab=CB}
+N 1360 -80 1360 0 {lab=CB}
+N 1360 0 1360 80 {lab=CB}
+N 1360 80 1380 80 {lab=CB}
+N 1420 -50 1420 0 {lab=STOP}
+N 1420 0 1420 50 {lab=STOP}
+N 1420 0 1540 0 {lab=STOP}
+N 1540 0 1660 0 {lab=STOP}
+N 1660 0 1760 0 {lab=STOP}
+N 1540 60 1540 90 {lab=VSS}
+N 1820 -200 1880 -200 {lab=VDD}
+N 1820 -260 1820 -230 {lab=VDD}
+N 1740 -200 1780 -200 {lab=SB}
+N 1820 -80 1880 -80 {lab=VDD}
+N 2180 80 2240 80 {lab=VSS}
+N 2180 110 2180 140 {lab=VSS}
+N 2100 80 2140 80 {lab=SB}
+N 1820 80 1880 80 {lab=VSS}
+N 1820 110 1820 140 {lab=VSS}
+N 1760 -80 1780 -80 {lab=STOP}
+N 1760 -80 1760 0 {lab=STOP}
+N 1760 0 1760 80 {lab=STOP}
+N 1760 80 1780 80 {lab=STOP}
+N 1820 -170 1820 -140 {lab=Y3}
+N 1820 -140 1820 -110 {lab=Y3}
+N 1820 -50 1820 0 {lab=PX}
+N 1820 0 1820 50 {lab=PX}
+N 1820 0 2180 0 {lab=PX}
+N 2180 0 2180 50 {lab=PX}
+N 2180 0 2300 0 {lab=PX}
+N 2300 0 2440 0 {lab=PX}
+N 2500 80 2560 80 {lab=VSS}
+N 2500 110 2500 140 {lab=VSS}
+N 2500 -80 2560 -80 {lab=VDD}
+N 2500 -140 2500 -110 {lab=VDD}
+N 2780 80 2840 80 {lab=VSS}
+N 2780 110 2780 140 {lab=VSS}
+N 2780 -80 2840 -80 {lab=VDD}
+N 2780 -140 2780 -110 {lab=VDD}
+N 2440 -80 2460 -80 {lab=PX}
+N 2440 -80 2440 0 {lab=PX}
+N 2440 0 2440 80 {lab=PX}
+N 2440 80 2460 80 {lab=PX}
+N 2500 -50 2500 0 {lab=PB}
+N 2500 0 2500 50 {lab=PB}
+N 2500 0 2600 0 {lab=PB}
+N 2600 0 2720 0 {lab=PB}
+N 2720 -80 2740 -80 {lab=PB}
+N 2720 -80 2720 0 {lab=PB}
+N 2720 0 2720 80 {lab=PB}
+N 2720 80 2740 80 {lab=PB}
+N 2780 -50 2780 0 {lab=P}
+N 2780 0 2780 50 {lab=P}
+N 2780 0 3040 0 {lab=P}
+C {blare/pfet.sym} 0 -200 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 80 -200 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -260 0 1 {name=l2 lab=VDD}
+T {one fin, reset only} 25 -180 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 0 -80 0 0 {name=N2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 80 -80 0 1 {name=l5 lab=VDD}
+T {one fin, reset only} 25 -60 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 320 -200 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 400 -200 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} 340 -260 0 1 {name=l9 lab=VDD}
+T {one fin, reset only} 345 -180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -200 0 0 {name=l11 lab=B}
+C {blare/pfet.sym} 320 -80 0 0 {name=N4 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 400 -80 0 1 {name=l13 lab=VDD}
+T {one fin, reset only} 345 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -80 0 0 {name=l15 lab=A}
+C {blare/nfet.sym} 0 80 0 0 {name=N5 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 80 80 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 20 140 0 1 {name=l18 lab=VSS}
+T {wide, short start window near zero error} 25 100 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 320 80 0 0 {name=N6 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 400 80 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 340 140 0 1 {name=l22 lab=VSS}
+T {wide, short start window near zero error} 345 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 80 0 0 {name=l24 lab=B}
+C {lab_wire.sym} 20 -140 0 0 {name=l25 lab=Y1}
+C {lab_wire.sym} 340 -140 0 0 {name=l26 lab=Y2}
+C {lab_wire.sym} 180 0 0 0 {name=l27 lab=SB}
+C {blare/pfet.sym} 640 -80 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 720 -80 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 660 -140 0 1 {name=l30 lab=VDD}
+T {one fin, reset only} 665 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 -80 0 0 {name=l32 lab=A}
+C {blare/pfet.sym} 960 -80 0 0 {name=N8 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1040 -80 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 980 -140 0 1 {name=l35 lab=VDD}
+T {one fin, reset only} 985 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -80 0 0 {name=l37 lab=B}
+C {blare/nfet.sym} 640 80 0 0 {name=N9 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 720 80 0 1 {name=l39 lab=VSS}
+T {wide, short stop window near zero error} 665 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 80 0 0 {name=l41 lab=A}
+C {blare/nfet.sym} 640 200 0 0 {name=N10 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 720 200 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 660 260 0 1 {name=l44 lab=VSS}
+T {wide, short stop window near zero error} 665 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=B}
+C {blare/nfet.sym} 960 80 0 0 {name=N11 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1040 80 0 1 {name=l48 lab=VSS}
+T {wide, short stop window near zero error} 985 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 80 0 0 {name=l50 lab=B}
+C {blare/nfet.sym} 960 200 0 0 {name=N12 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1040 200 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 980 260 0 1 {name=l53 lab=VSS}
+T {wide, short stop window near zero error} 985 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 200 0 0 {name=l55 lab=A}
+C {lab_wire.sym} 820 0 0 0 {name=l56 lab=CB}
+C {lab_wire.sym} 660 140 0 0 {name=l57 lab=Z1}
+C {lab_wire.sym} 980 140 0 0 {name=l58 lab=Z2}
+C {blare/cap.sym} 1100 30 0 0 {name=C1 value=\{0.1f*cap_scale\}}
+T {wire only, keeps the stop node fast} 1115 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 90 0 1 {name=l61 lab=VSS}
+C {blare/nfet.sym} 1400 80 0 0 {name=N13 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1480 80 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1420 140 0 1 {name=l64 lab=VSS}
+T {two fins, STOP falls at reset only} 1425 100 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 1400 -80 0 0 {name=N14 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1480 -80 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 1420 -140 0 1 {name=l68 lab=VDD}
+T {four fins against mismatch of the offset} 1425 -60 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1660 0 0 0 {name=l70 lab=STOP}
+C {blare/cap.sym} 1540 30 0 0 {name=C2 value=\{12.4f*cap_scale\}}
+T {sets the offset pulse} 1555 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1540 90 0 1 {name=l73 lab=VSS}
+C {blare/pfet.sym} 1800 -200 0 0 {name=N15 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1880 -200 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 1820 -260 0 1 {name=l76 lab=VDD}
+T {small, keeps SB fast} 1825 -180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1740 -200 0 0 {name=l78 lab=SB}
+C {blare/pfet.sym} 1800 -80 0 0 {name=N16 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1880 -80 0 1 {name=l80 lab=VDD}
+T {wide against threshold mismatch on the slow STOP} 1825 -60 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 2160 80 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2240 80 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 2180 140 0 1 {name=l84 lab=VSS}
+T {one fin, keeps SB fast} 2185 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 80 0 0 {name=l86 lab=SB}
+C {blare/nfet.sym} 1800 80 0 0 {name=N18 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1880 80 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 1820 140 0 1 {name=l89 lab=VSS}
+T {wide against threshold mismatch on the slow STOP} 1825 100 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1820 -140 0 0 {name=l91 lab=Y3}
+C {lab_wire.sym} 2300 0 0 0 {name=l92 lab=PX}
+C {blare/nfet.sym} 2480 80 0 0 {name=N19 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2560 80 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 2500 140 0 1 {name=l95 lab=VSS}
+T {two fins, light load on PX} 2505 100 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 2480 -80 0 0 {name=N20 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2560 -80 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 2500 -140 0 1 {name=l99 lab=VDD}
+T {two fins, light load on PX} 2505 -60 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 2760 80 0 0 {name=N21 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2840 80 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 2780 140 0 1 {name=l103 lab=VSS}
+T {six fins for the injection gate} 2785 100 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 2760 -80 0 0 {name=N22 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2840 -80 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 2780 -140 0 1 {name=l107 lab=VDD}
+T {six fins for the injection gate} 2785 -60 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2600 0 0 0 {name=l109 lab=PB}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
+C {ipin.sym} -200 -80 0 0 {name=p2 lab=B}
+C {opin.sym} 3040 0 0 0 {name=p3 lab=P}
+C {iopin.sym} -200 -360 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -200 -320 0 1 {name=p5 lab=VSS}

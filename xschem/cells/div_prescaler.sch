@@ -4,191 +4,312 @@ K {}
 V {}
 S {}
 E {}
-T {DCO load limit} -60 50 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=CK}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CKB}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {DCO load limit} 260 50 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 320 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 300 0 0 0 {name=l5 lab=CK}
-C {lab_pin.sym} 340 -30 0 1 {name=l6 lab=CKB}
-C {lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {drives 8 clock gates} 580 50 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 640 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 620 0 0 0 {name=l9 lab=CKB}
-C {lab_pin.sym} 660 -30 0 1 {name=l10 lab=VDD}
-C {lab_pin.sym} 660 30 0 1 {name=l11 lab=clock}
-C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VDD}
-T {drives 8 clock gates} 900 50 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 960 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 940 0 0 0 {name=l13 lab=CKB}
-C {lab_pin.sym} 980 -30 0 1 {name=l14 lab=clock}
-C {lab_pin.sym} 980 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
-T {3-high stack} 1220 50 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 1280 0 0 0 {name=N5 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=x_up1}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
-T {3-high stack} -60 270 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 0 220 0 0 {name=N6 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -20 220 0 0 {name=l21 lab=swallow}
-C {lab_pin.sym} 20 190 0 1 {name=l22 lab=x_up1}
-C {lab_pin.sym} 20 250 0 1 {name=l23 lab=x_up2}
-C {lab_pin.sym} 20 220 0 1 {name=l24 lab=VDD}
-T {3-high stack} 260 270 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 320 220 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 300 220 0 0 {name=l25 lab=clock}
-C {lab_pin.sym} 340 190 0 1 {name=l26 lab=x_up2}
-C {lab_pin.sym} 340 250 0 1 {name=l27 lab=x_stage1}
-C {lab_pin.sym} 340 220 0 1 {name=l28 lab=VDD}
-T {minimum, light load} 580 270 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 640 220 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 220 0 0 {name=l29 lab=X}
-C {lab_pin.sym} 660 190 0 1 {name=l30 lab=x_stage1}
-C {lab_pin.sym} 660 250 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 660 220 0 1 {name=l32 lab=VSS}
-T {minimum, light load} 900 270 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 960 220 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 940 220 0 0 {name=l33 lab=swallow}
-C {lab_pin.sym} 980 190 0 1 {name=l34 lab=x_stage1}
-C {lab_pin.sym} 980 250 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 980 220 0 1 {name=l36 lab=VSS}
-T {precharge only} 1220 270 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 1280 220 0 0 {name=N10 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1260 220 0 0 {name=l37 lab=clock}
-C {lab_pin.sym} 1300 190 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 1300 250 0 1 {name=l39 lab=x_stage2}
-C {lab_pin.sym} 1300 220 0 1 {name=l40 lab=VDD}
-T {fast evaluate} -60 490 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 0 440 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -20 440 0 0 {name=l41 lab=x_stage1}
-C {lab_pin.sym} 20 410 0 1 {name=l42 lab=x_stage2}
-C {lab_pin.sym} 20 470 0 1 {name=l43 lab=x_down2}
-C {lab_pin.sym} 20 440 0 1 {name=l44 lab=VSS}
-T {fast evaluate} 260 490 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 320 440 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 300 440 0 0 {name=l45 lab=clock}
-C {lab_pin.sym} 340 410 0 1 {name=l46 lab=x_down2}
-C {lab_pin.sym} 340 470 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 340 440 0 1 {name=l48 lab=VSS}
-T {clocks the counter} 580 490 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 640 440 0 0 {name=N13 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 440 0 0 {name=l49 lab=x_stage2}
-C {lab_pin.sym} 660 410 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 660 470 0 1 {name=l51 lab=X}
-C {lab_pin.sym} 660 440 0 1 {name=l52 lab=VDD}
-T {clocks the counter} 900 490 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 960 440 0 0 {name=N14 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 940 440 0 0 {name=l53 lab=clock}
-C {lab_pin.sym} 980 410 0 1 {name=l54 lab=X}
-C {lab_pin.sym} 980 470 0 1 {name=l55 lab=x_down3}
-C {lab_pin.sym} 980 440 0 1 {name=l56 lab=VSS}
-T {clocks the counter} 1220 490 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1280 440 0 0 {name=N15 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1260 440 0 0 {name=l57 lab=x_stage2}
-C {lab_pin.sym} 1300 410 0 1 {name=l58 lab=x_down3}
-C {lab_pin.sym} 1300 470 0 1 {name=l59 lab=x_down4}
-C {lab_pin.sym} 1300 440 0 1 {name=l60 lab=VSS}
-T {minimum, light load} -60 710 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 0 660 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -20 660 0 0 {name=l61 lab=X}
-C {lab_pin.sym} 20 630 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 20 690 0 1 {name=l63 lab=y_up1}
-C {lab_pin.sym} 20 660 0 1 {name=l64 lab=VDD}
-T {minimum, light load} 260 710 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 320 660 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 300 660 0 0 {name=l65 lab=clock}
-C {lab_pin.sym} 340 630 0 1 {name=l66 lab=y_up1}
-C {lab_pin.sym} 340 690 0 1 {name=l67 lab=y_stage1}
-C {lab_pin.sym} 340 660 0 1 {name=l68 lab=VDD}
-T {minimum, light load} 580 710 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 640 660 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 660 0 0 {name=l69 lab=X}
-C {lab_pin.sym} 660 630 0 1 {name=l70 lab=y_stage1}
-C {lab_pin.sym} 660 690 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 660 660 0 1 {name=l72 lab=VSS}
-T {precharge only} 900 710 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 960 660 0 0 {name=N19 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 940 660 0 0 {name=l73 lab=clock}
-C {lab_pin.sym} 980 630 0 1 {name=l74 lab=VDD}
-C {lab_pin.sym} 980 690 0 1 {name=l75 lab=y_stage2}
-C {lab_pin.sym} 980 660 0 1 {name=l76 lab=VDD}
-T {fast evaluate, small output dip} 1220 710 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1280 660 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1260 660 0 0 {name=l77 lab=y_stage1}
-C {lab_pin.sym} 1300 630 0 1 {name=l78 lab=y_stage2}
-C {lab_pin.sym} 1300 690 0 1 {name=l79 lab=y_down2}
-C {lab_pin.sym} 1300 660 0 1 {name=l80 lab=VSS}
-T {fast evaluate, small output dip} -60 930 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 0 880 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -20 880 0 0 {name=l81 lab=clock}
-C {lab_pin.sym} 20 850 0 1 {name=l82 lab=y_down2}
-C {lab_pin.sym} 20 910 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 20 880 0 1 {name=l84 lab=VSS}
-T {minimum, light load} 260 930 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 320 880 0 0 {name=N22 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 300 880 0 0 {name=l85 lab=y_stage2}
-C {lab_pin.sym} 340 850 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 340 910 0 1 {name=l87 lab=YB}
-C {lab_pin.sym} 340 880 0 1 {name=l88 lab=VDD}
-T {minimum, light load} 580 930 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 640 880 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 880 0 0 {name=l89 lab=clock}
-C {lab_pin.sym} 660 850 0 1 {name=l90 lab=YB}
-C {lab_pin.sym} 660 910 0 1 {name=l91 lab=y_down3}
-C {lab_pin.sym} 660 880 0 1 {name=l92 lab=VSS}
-T {minimum, light load} 900 930 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 960 880 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 940 880 0 0 {name=l93 lab=y_stage2}
-C {lab_pin.sym} 980 850 0 1 {name=l94 lab=y_down3}
-C {lab_pin.sym} 980 910 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 980 880 0 1 {name=l96 lab=VSS}
-T {minimum, light load} 1220 930 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 1280 880 0 0 {name=N25 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1260 880 0 0 {name=l97 lab=YB}
-C {lab_pin.sym} 1300 850 0 1 {name=l98 lab=VDD}
-C {lab_pin.sym} 1300 910 0 1 {name=l99 lab=w_up}
-C {lab_pin.sym} 1300 880 0 1 {name=l100 lab=VDD}
-T {minimum, light load} -60 1150 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 0 1100 0 0 {name=N26 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -20 1100 0 0 {name=l101 lab=MCB}
-C {lab_pin.sym} 20 1070 0 1 {name=l102 lab=w_up}
-C {lab_pin.sym} 20 1130 0 1 {name=l103 lab=swallow}
-C {lab_pin.sym} 20 1100 0 1 {name=l104 lab=VDD}
-T {holds X high while held} 260 1150 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 320 1100 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 300 1100 0 0 {name=l105 lab=RUN}
-C {lab_pin.sym} 340 1070 0 1 {name=l106 lab=VDD}
-C {lab_pin.sym} 340 1130 0 1 {name=l107 lab=X}
-C {lab_pin.sym} 340 1100 0 1 {name=l108 lab=VDD}
-T {3-high stack, wide to keep the X fall} 580 1150 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 640 1100 0 0 {name=N28 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 1100 0 0 {name=l109 lab=RUN}
-C {lab_pin.sym} 660 1070 0 1 {name=l110 lab=x_down4}
-C {lab_pin.sym} 660 1130 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 660 1100 0 1 {name=l112 lab=VSS}
-T {minimum, light load} 900 1150 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 960 1100 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 940 1100 0 0 {name=l113 lab=YB}
-C {lab_pin.sym} 980 1070 0 1 {name=l114 lab=swallow}
-C {lab_pin.sym} 980 1130 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 980 1100 0 1 {name=l116 lab=VSS}
-T {minimum, light load} 1220 1150 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1280 1100 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1260 1100 0 0 {name=l117 lab=MCB}
-C {lab_pin.sym} 1300 1070 0 1 {name=l118 lab=swallow}
-C {lab_pin.sym} 1300 1130 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1300 1100 0 1 {name=l120 lab=VSS}
-C {ipin.sym} -500 -200 0 0 {name=p1 lab=CK}
-C {ipin.sym} -500 -260 0 0 {name=p2 lab=RUN}
-C {ipin.sym} -500 -320 0 0 {name=p3 lab=MCB}
-C {opin.sym} -500 -380 0 0 {name=p4 lab=CKB}
-C {opin.sym} -500 -440 0 0 {name=p5 lab=X}
-C {opin.sym} -500 -500 0 0 {name=p6 lab=YB}
-C {iopin.sym} -500 -560 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -500 -620 0 0 {name=p8 lab=VSS}
+T {div_prescaler.sch   TSPC 2/3 prescaler} -200 -1120 0 0 0.4 0.4 {}
+N 20 -720 80 -720 {lab=VDD}
+N 20 -780 20 -750 {lab=VDD}
+N 20 -560 80 -560 {lab=VSS}
+N 20 -530 20 -500 {lab=VSS}
+N 300 -720 360 -720 {lab=VDD}
+N 300 -780 300 -750 {lab=VDD}
+N 300 -560 360 -560 {lab=VSS}
+N 300 -530 300 -500 {lab=VSS}
+N 20 -320 80 -320 {lab=VDD}
+N 20 -380 20 -350 {lab=VDD}
+N -60 -320 -20 -320 {lab=X}
+N 20 -200 80 -200 {lab=VDD}
+N -60 -200 -20 -200 {lab=swallow}
+N 20 -80 80 -80 {lab=VDD}
+N -60 -80 -20 -80 {lab=clock}
+N 20 80 80 80 {lab=VSS}
+N 20 110 20 140 {lab=VSS}
+N -60 80 -20 80 {lab=X}
+N 340 80 400 80 {lab=VSS}
+N 340 110 340 140 {lab=VSS}
+N 260 80 300 80 {lab=swallow}
+N 660 -80 720 -80 {lab=VDD}
+N 660 -140 660 -110 {lab=VDD}
+N 580 -80 620 -80 {lab=clock}
+N 660 80 720 80 {lab=VSS}
+N 660 200 720 200 {lab=VSS}
+N 660 230 660 260 {lab=VSS}
+N 580 200 620 200 {lab=clock}
+N 980 -80 1040 -80 {lab=VDD}
+N 980 -140 980 -110 {lab=VDD}
+N 980 80 1040 80 {lab=VSS}
+N 900 80 940 80 {lab=clock}
+N 980 200 1040 200 {lab=VSS}
+N 20 600 80 600 {lab=VDD}
+N 20 540 20 570 {lab=VDD}
+N -60 600 -20 600 {lab=X}
+N 20 720 80 720 {lab=VDD}
+N -60 720 -20 720 {lab=clock}
+N 20 880 80 880 {lab=VSS}
+N 20 910 20 940 {lab=VSS}
+N -60 880 -20 880 {lab=X}
+N 660 720 720 720 {lab=VDD}
+N 660 660 660 690 {lab=VDD}
+N 580 720 620 720 {lab=clock}
+N 660 880 720 880 {lab=VSS}
+N 660 1000 720 1000 {lab=VSS}
+N 660 1030 660 1060 {lab=VSS}
+N 580 1000 620 1000 {lab=clock}
+N 980 720 1040 720 {lab=VDD}
+N 980 660 980 690 {lab=VDD}
+N 980 880 1040 880 {lab=VSS}
+N 900 880 940 880 {lab=clock}
+N 980 1000 1040 1000 {lab=VSS}
+N 980 1030 980 1060 {lab=VSS}
+N 1300 600 1360 600 {lab=VDD}
+N 1300 540 1300 570 {lab=VDD}
+N 1300 720 1360 720 {lab=VDD}
+N 1240 720 1260 720 {lab=MCB}
+N 1300 -80 1360 -80 {lab=VDD}
+N 1300 -140 1300 -110 {lab=VDD}
+N 1220 -80 1260 -80 {lab=RUN}
+N 980 320 1040 320 {lab=VSS}
+N 980 350 980 380 {lab=VSS}
+N 900 320 940 320 {lab=RUN}
+N 1300 880 1360 880 {lab=VSS}
+N 1300 910 1300 940 {lab=VSS}
+N 1580 880 1640 880 {lab=VSS}
+N 1580 910 1580 940 {lab=VSS}
+N 1500 880 1540 880 {lab=MCB}
+N -40 -720 -20 -720 {lab=CK}
+N -40 -720 -40 -640 {lab=CK}
+N -40 -640 -40 -560 {lab=CK}
+N -40 -560 -20 -560 {lab=CK}
+N -200 -640 -40 -640 {lab=CK}
+N 20 -690 20 -640 {lab=CKB}
+N 20 -640 20 -590 {lab=CKB}
+N 20 -640 160 -640 {lab=CKB}
+N 160 -640 240 -640 {lab=CKB}
+N 240 -720 260 -720 {lab=CKB}
+N 240 -720 240 -640 {lab=CKB}
+N 240 -640 240 -560 {lab=CKB}
+N 240 -560 260 -560 {lab=CKB}
+N 160 -840 160 -640 {lab=CKB}
+N 160 -840 1760 -840 {lab=CKB}
+N 300 -690 300 -640 {lab=clock}
+N 300 -640 300 -590 {lab=clock}
+N 300 -640 600 -640 {lab=clock}
+N 20 -290 20 -260 {lab=x_up1}
+N 20 -260 20 -230 {lab=x_up1}
+N 20 -170 20 -140 {lab=x_up2}
+N 20 -140 20 -110 {lab=x_up2}
+N 20 -50 20 0 {lab=x_stage1}
+N 20 0 20 50 {lab=x_stage1}
+N 20 0 140 0 {lab=x_stage1}
+N 140 0 340 0 {lab=x_stage1}
+N 340 0 600 0 {lab=x_stage1}
+N 600 0 600 80 {lab=x_stage1}
+N 600 80 620 80 {lab=x_stage1}
+N 340 0 340 50 {lab=x_stage1}
+N 660 110 660 140 {lab=x_down2}
+N 660 140 660 170 {lab=x_down2}
+N 660 -50 660 0 {lab=x_stage2}
+N 660 0 660 50 {lab=x_stage2}
+N 660 0 720 0 {lab=x_stage2}
+N 720 0 780 0 {lab=x_stage2}
+N 780 0 920 0 {lab=x_stage2}
+N 920 -80 920 0 {lab=x_stage2}
+N 920 -80 940 -80 {lab=x_stage2}
+N 780 0 780 200 {lab=x_stage2}
+N 780 200 940 200 {lab=x_stage2}
+N 980 110 980 140 {lab=x_down3}
+N 980 140 980 170 {lab=x_down3}
+N 980 230 980 260 {lab=x_down4}
+N 980 260 980 290 {lab=x_down4}
+N 980 -50 980 0 {lab=X}
+N 980 0 980 50 {lab=X}
+N 980 0 1300 0 {lab=X}
+N 1300 0 1760 0 {lab=X}
+N 1300 -50 1300 0 {lab=X}
+N 20 630 20 660 {lab=y_up1}
+N 20 660 20 690 {lab=y_up1}
+N 20 750 20 800 {lab=y_stage1}
+N 20 800 20 850 {lab=y_stage1}
+N 20 800 140 800 {lab=y_stage1}
+N 140 800 600 800 {lab=y_stage1}
+N 600 800 600 880 {lab=y_stage1}
+N 600 880 620 880 {lab=y_stage1}
+N 660 910 660 940 {lab=y_down2}
+N 660 940 660 970 {lab=y_down2}
+N 660 750 660 800 {lab=y_stage2}
+N 660 800 660 850 {lab=y_stage2}
+N 660 800 720 800 {lab=y_stage2}
+N 720 800 780 800 {lab=y_stage2}
+N 780 800 920 800 {lab=y_stage2}
+N 920 720 920 800 {lab=y_stage2}
+N 920 720 940 720 {lab=y_stage2}
+N 780 800 780 1000 {lab=y_stage2}
+N 780 1000 940 1000 {lab=y_stage2}
+N 980 910 980 940 {lab=y_down3}
+N 980 940 980 970 {lab=y_down3}
+N 980 750 980 800 {lab=YB}
+N 980 800 980 850 {lab=YB}
+N 980 800 1160 800 {lab=YB}
+N 1160 600 1260 600 {lab=YB}
+N 1160 600 1160 800 {lab=YB}
+N 1160 800 1160 880 {lab=YB}
+N 1160 880 1260 880 {lab=YB}
+N 1160 880 1160 1120 {lab=YB}
+N 1160 1120 1760 1120 {lab=YB}
+N 1300 630 1300 660 {lab=w_up}
+N 1300 660 1300 690 {lab=w_up}
+N 1300 750 1300 800 {lab=swallow}
+N 1300 800 1300 850 {lab=swallow}
+N 1300 800 1580 800 {lab=swallow}
+N 1580 800 1580 850 {lab=swallow}
+N 1580 800 1700 800 {lab=swallow}
+C {blare/pfet.sym} 0 -720 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 80 -720 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -780 0 1 {name=l2 lab=VDD}
+T {DCO load limit} 25 -700 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 0 -560 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 80 -560 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 20 -500 0 1 {name=l6 lab=VSS}
+T {DCO load limit} 25 -540 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 280 -720 0 0 {name=N3 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 360 -720 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 300 -780 0 1 {name=l10 lab=VDD}
+T {drives 8 clock gates} 305 -700 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 280 -560 0 0 {name=N4 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 360 -560 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 300 -500 0 1 {name=l14 lab=VSS}
+T {drives 8 clock gates} 305 -540 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 0 -320 0 0 {name=N5 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 80 -320 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 20 -380 0 1 {name=l18 lab=VDD}
+T {3-high stack} 25 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 -320 0 0 {name=l20 lab=X}
+C {blare/pfet.sym} 0 -200 0 0 {name=N6 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 80 -200 0 1 {name=l22 lab=VDD}
+T {3-high stack} 25 -180 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 -200 0 0 {name=l24 lab=swallow}
+C {blare/pfet.sym} 0 -80 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 80 -80 0 1 {name=l26 lab=VDD}
+T {3-high stack} 25 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 -80 0 0 {name=l28 lab=clock}
+C {blare/nfet.sym} 0 80 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 80 80 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 20 140 0 1 {name=l31 lab=VSS}
+T {minimum, light load} 25 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 80 0 0 {name=l33 lab=X}
+C {blare/nfet.sym} 320 80 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 400 80 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 340 140 0 1 {name=l36 lab=VSS}
+T {minimum, light load} 345 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 80 0 0 {name=l38 lab=swallow}
+C {blare/pfet.sym} 640 -80 0 0 {name=N10 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 720 -80 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 660 -140 0 1 {name=l41 lab=VDD}
+T {precharge only} 665 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 -80 0 0 {name=l43 lab=clock}
+C {blare/nfet.sym} 640 80 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 80 0 1 {name=l45 lab=VSS}
+T {fast evaluate} 665 100 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 640 200 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 200 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 660 260 0 1 {name=l49 lab=VSS}
+T {fast evaluate} 665 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 200 0 0 {name=l51 lab=clock}
+C {blare/pfet.sym} 960 -80 0 0 {name=N13 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1040 -80 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 980 -140 0 1 {name=l54 lab=VDD}
+T {clocks the counter} 985 -60 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 960 80 0 0 {name=N14 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1040 80 0 1 {name=l57 lab=VSS}
+T {clocks the counter} 985 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 80 0 0 {name=l59 lab=clock}
+C {blare/nfet.sym} 960 200 0 0 {name=N15 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1040 200 0 1 {name=l61 lab=VSS}
+T {clocks the counter} 985 220 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 0 600 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 80 600 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 20 540 0 1 {name=l65 lab=VDD}
+T {minimum, light load} 25 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 600 0 0 {name=l67 lab=X}
+C {blare/pfet.sym} 0 720 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 80 720 0 1 {name=l69 lab=VDD}
+T {minimum, light load} 25 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 720 0 0 {name=l71 lab=clock}
+C {blare/nfet.sym} 0 880 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 80 880 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 20 940 0 1 {name=l74 lab=VSS}
+T {minimum, light load} 25 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 880 0 0 {name=l76 lab=X}
+C {blare/pfet.sym} 640 720 0 0 {name=N19 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 720 720 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 660 660 0 1 {name=l79 lab=VDD}
+T {precharge only} 665 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 720 0 0 {name=l81 lab=clock}
+C {blare/nfet.sym} 640 880 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 880 0 1 {name=l83 lab=VSS}
+T {fast evaluate, small output dip} 665 900 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 640 1000 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 1000 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 660 1060 0 1 {name=l87 lab=VSS}
+T {fast evaluate, small output dip} 665 1020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 1000 0 0 {name=l89 lab=clock}
+C {blare/pfet.sym} 960 720 0 0 {name=N22 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1040 720 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 980 660 0 1 {name=l92 lab=VDD}
+T {minimum, light load} 985 740 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 960 880 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1040 880 0 1 {name=l95 lab=VSS}
+T {minimum, light load} 985 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 880 0 0 {name=l97 lab=clock}
+C {blare/nfet.sym} 960 1000 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1040 1000 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 980 1060 0 1 {name=l100 lab=VSS}
+T {minimum, light load} 985 1020 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 1280 600 0 0 {name=N25 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1360 600 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 1300 540 0 1 {name=l104 lab=VDD}
+T {minimum, light load} 1305 620 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 1280 720 0 0 {name=N26 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1360 720 0 1 {name=l107 lab=VDD}
+T {minimum, light load} 1305 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 720 0 0 {name=l109 lab=MCB}
+C {blare/pfet.sym} 1280 -80 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1360 -80 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1300 -140 0 1 {name=l112 lab=VDD}
+T {holds X high while held} 1305 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -80 0 0 {name=l114 lab=RUN}
+C {blare/nfet.sym} 960 320 0 0 {name=N28 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1040 320 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 980 380 0 1 {name=l117 lab=VSS}
+T {3-high stack, wide to keep the X fall} 985 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 320 0 0 {name=l119 lab=RUN}
+C {blare/nfet.sym} 1280 880 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1360 880 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 1300 940 0 1 {name=l122 lab=VSS}
+T {minimum, light load} 1305 900 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 1560 880 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1640 880 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 1580 940 0 1 {name=l126 lab=VSS}
+T {minimum, light load} 1585 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 880 0 0 {name=l128 lab=MCB}
+C {lab_pin.sym} 600 -640 0 1 {name=l129 lab=clock}
+C {lab_wire.sym} 20 -260 0 0 {name=l130 lab=x_up1}
+C {lab_wire.sym} 20 -140 0 0 {name=l131 lab=x_up2}
+C {lab_wire.sym} 140 0 0 0 {name=l132 lab=x_stage1}
+C {lab_wire.sym} 660 140 0 0 {name=l133 lab=x_down2}
+C {lab_wire.sym} 720 0 0 0 {name=l134 lab=x_stage2}
+C {lab_wire.sym} 980 140 0 0 {name=l135 lab=x_down3}
+C {lab_wire.sym} 980 260 0 0 {name=l136 lab=x_down4}
+C {lab_wire.sym} 20 660 0 0 {name=l137 lab=y_up1}
+C {lab_wire.sym} 140 800 0 0 {name=l138 lab=y_stage1}
+C {lab_wire.sym} 660 940 0 0 {name=l139 lab=y_down2}
+C {lab_wire.sym} 720 800 0 0 {name=l140 lab=y_stage2}
+C {lab_wire.sym} 980 940 0 0 {name=l141 lab=y_down3}
+C {lab_wire.sym} 1300 660 0 0 {name=l142 lab=w_up}
+C {lab_pin.sym} 1700 800 0 1 {name=l143 lab=swallow}
+C {ipin.sym} -200 -640 0 0 {name=p1 lab=CK}
+C {ipin.sym} -200 -920 0 0 {name=p2 lab=RUN}
+C {ipin.sym} -200 -880 0 0 {name=p3 lab=MCB}
+C {opin.sym} 1760 -840 0 0 {name=p4 lab=CKB}
+C {opin.sym} 1760 0 0 0 {name=p5 lab=X}
+C {opin.sym} 1760 1120 0 0 {name=p6 lab=YB}
+C {iopin.sym} -200 -1040 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -200 -1000 0 1 {name=p8 lab=VSS}

@@ -10,8 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "schematics"
-CELLS = ["tdc_stage", "tdc_sampler", "tdc_arbiter", "tdc_pulse", "tdc_reset", "dco_stage", "dco_stage_enable",
-         "div_prescaler"]
+CELLS = ["tdc_stage", "tdc_sampler", "tdc_arbiter", "tdc_pulse", "tdc_reset",
+         "dco_stage", "dco_stage_enable", "div_prescaler"]
 
 HEADER = ("* Reference netlist of {cell} before the redraw, made by "
           "tests/test_schematic_netlists.py --reference {cell}\n")

@@ -89,6 +89,17 @@ def test_a_missing_figure_is_shown_plainly(text):
     assert cells(row_of(text, "flow_route"))[1] == "not known"
 
 
+def test_a_row_whose_bench_stopped_is_shown_with_its_reason(copies):
+    reason = "1 of 1 runs gave no value: at slow, the command of bench tdc exited with 1: tdc bench: 112 conversions"
+    edit_item(copies[1] / "report.json", "tdc_step", status="error", text=reason)
+    report = json.loads((copies[1] / "report.json").read_text())
+    report["figures"].pop("spec.tdc_step", None)
+    (copies[1] / "report.json").write_text(json.dumps(report))
+    line = cells(row_of(record(*copies, "0123abc", "signoff/blare.toml"), "tdc_step"))
+    assert line[4] == f"not measured ({reason})"
+    assert line[6:] == ["no figure", "no figure to compare", "no figure to compare"]
+
+
 def test_verdicts_and_origin_are_named(text):
     assert "on commit 0123abc from the reports" in text and "Do not edit by hand" in text
     assert "SIGNOFF OPEN with single wires, SIGNOFF FAIL with double wires" in text

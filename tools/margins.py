@@ -14,7 +14,7 @@ ROW_FIGURE = re.compile(r"^(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(
                         r"\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 LIMIT_SIDE = re.compile(r"^at (least|most) ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.+)$")
-ITEM_STATES = {"pass": "met", "passed": "met", "fail": "missed", "failed": "missed"}
+ITEM_STATES = {"pass": "met", "passed": "met", "fail": "missed", "failed": "missed", "error": "not measured"}
 
 # Block figures that the model's rows move with, by figure name in any bench
 BLOCK_FIGURES = [

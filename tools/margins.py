@@ -8,12 +8,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools.results import RecordError, bench_figures, read_report
+from tools.results import STRETCH_NOTE, RecordError, bench_figures, read_report
 
 ROW_FIGURE = re.compile(r"^(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?: (?P<unit>[^\s(]+))? "
                         r"\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 LIMIT_SIDE = re.compile(r"^at (least|most) ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
-STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.+)$")
 ITEM_STATES = {"pass": "met", "passed": "met", "fail": "missed", "failed": "missed", "error": "not measured"}
 
 # Block figures that the model's rows move with, by figure name in any bench
@@ -100,8 +99,9 @@ def read_rows(folder):
     for note in spec.get("notes", []):
         match = STRETCH_NOTE.match(str(note))
         if match and match[1] not in rows:
-            state = "not measured" if match[2].startswith("not measured") else match[2].split()[0]
-            rows[match[1]] = parse_row(match[1], state, True, match[3], figures.get(f"spec.{match[1]}"), origin)
+            verdict, _, text = match[2].partition(": ")
+            state = "not measured" if verdict.startswith("not measured") else verdict.split()[0]
+            rows[match[1]] = parse_row(match[1], state, True, text, figures.get(f"spec.{match[1]}"), origin)
 
     if not rows:
         raise RecordError(f"{origin} holds no specification row")

@@ -10,8 +10,12 @@ XSCHEM  := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc --tcl 'set undo_t
 
 CELLS      := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 ASSEMBLIES := $(basename $(notdir $(wildcard spice/*.spice)))
-WIRES      := single double
+WIRES      := single double ring line
 wire_factor = $(if $(filter double,$(1)),2,1)
+
+# Sets that double the wire of the nets where it matters most, one set a bench
+wire_double_ring := --double dco:P1,N1,P2,N2 --double blare:CKP,CKN
+wire_double_line := --double 'tdc:s*,m*' --double blare:RST,RSTN
 
 RAW_NETS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 WIRE_NETS := $(foreach w,$(WIRES),$(CELLS:%=$(BUILD)/netlist/$(w)/%.sp) $(ASSEMBLIES:%=$(BUILD)/netlist/$(w)/%.spice))
@@ -38,11 +42,11 @@ $(BUILD)/xschem/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/bl
 define wire_rules
 $(BUILD)/netlist/$(1)/%.sp: $(BUILD)/xschem/%.spice tools/wireload.py
 	@mkdir -p $$(@D)
-	$(PYTHON) tools/wireload.py --factor $(call wire_factor,$(1)) $$< $$@
+	$(PYTHON) tools/wireload.py --factor $(call wire_factor,$(1)) $(wire_double_$(1)) $$< $$@
 
 $(BUILD)/netlist/$(1)/%.spice: spice/%.spice tools/wireload.py
 	@mkdir -p $$(@D)
-	$(PYTHON) tools/wireload.py --factor $(call wire_factor,$(1)) $$< $$@
+	$(PYTHON) tools/wireload.py --factor $(call wire_factor,$(1)) $(wire_double_$(1)) $$< $$@
 endef
 $(foreach w,$(WIRES),$(eval $(call wire_rules,$(w))))
 
@@ -75,14 +79,18 @@ lock: all
 record:
 	$(PYTHON) tools/results.py --report $(BUILD)/signoff/blare --commit $$(git rev-parse --short HEAD) --out doc/results.md
 
-# Whole run with doubled wire loads, outside CI, and the margins it takes from the single-wire run
+# Whole run with doubled wire loads, outside CI, and the margins it takes from the single-wire run;
+# then the dco and tdc benches with the wire doubled on the nets where it matters most
 .PHONY: wires-double
 wires-double: all
 	@test -f $(BUILD)/signoff/blare/report.json || { echo "no single-wire report in $(BUILD)/signoff/blare; run make signoff first"; exit 1; }
 	signoff run signoff/blare.toml -D wires=double --out $(BUILD)/signoff-double 2>&1 | tee $(BUILD)/signoff-double.log
 	$(PYTHON) tools/results.py --report $(BUILD)/signoff-double --wires double --commit $$(git rev-parse --short HEAD) \
 		--configuration "signoff/blare.toml -D wires=double" --out doc/results-double.md
+	-signoff sim signoff/blare.toml dco -D wires=ring -j 3 --out $(BUILD)/signoff-ring >$(BUILD)/signoff-ring.log 2>&1 & \
+	signoff sim signoff/blare.toml tdc -D wires=line -j 3 --out $(BUILD)/signoff-line >$(BUILD)/signoff-line.log 2>&1; wait
 	$(PYTHON) -m tools.margins --single $(BUILD)/signoff/blare --double $(BUILD)/signoff-double \
+		--focus ring=$(BUILD)/signoff-ring --focus line=$(BUILD)/signoff-line \
 		--commit $$(git rev-parse --short HEAD) --out doc/margins.md
 	@tail -n 1 $(BUILD)/signoff-double.log
 

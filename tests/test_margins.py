@@ -184,3 +184,22 @@ def test_the_results_record_names_the_doubled_wire_load():
 def test_an_unknown_wire_load_fails():
     with pytest.raises(RecordError):
         results_record(RESULTS, "0123abc", "signoff/blare.toml", "triple")
+
+
+# Sets that double a few nets only
+def test_a_focus_set_lists_the_figures_its_run_printed(text):
+    focused = record(CASE / "single", CASE / "double", "0123abc", "signoff/blare.toml", [("line", CASE / "double")])
+    section = focused.split("## 3 Nets where the wire matters most", 1)[1]
+    assert "Set `line` doubles the TDC's stage nodes" in section
+    assert section.count("| TDC step |") == text.split("## 2", 1)[1].count("| TDC step |")
+
+
+def test_an_unknown_focus_set_fails():
+    with pytest.raises(RecordError, match="no wire set named 'rings'"):
+        record(CASE / "single", CASE / "double", "0123abc", "signoff/blare.toml", [("rings", CASE / "double")])
+
+
+def test_a_focus_run_with_no_block_figure_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(RecordError):
+        record(CASE / "single", CASE / "double", "0123abc", "signoff/blare.toml", [("ring", tmp_path)])

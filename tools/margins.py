@@ -230,7 +230,31 @@ def block_lines(single_folder, double_folder):
 # ---------------------------------------------------------------------------
 # Writing
 # ---------------------------------------------------------------------------
-def record(single_folder, double_folder, commit, configuration):
+# Sets of build/netlist that double the wire of a few nets only (Makefile, wire_double_*)
+FOCUS_SETS = {
+    "ring": "the ring nodes P1, N1, P2 and N2 of the DCO and CKP and CKN of the analog top",
+    "line": "the TDC's stage nodes s0 to s15 and m0 to m15, of which the m nodes also clear the samplers, "
+            "and RST and RSTN of the analog top",
+}
+
+
+def focus_lines(single_folder, focus):
+    lines = ["", "## 3 Nets where the wire matters most", "",
+             "Each set below doubles the wire of a few nets only, with every other net at its single-wire estimate, "
+             "and the benches named were run on it alone at the corners shown. The table compares their block "
+             "figures with the single-wire run in the same way."]
+    for name, folder in focus:
+        if name not in FOCUS_SETS:
+            raise RecordError(f"no wire set named {name!r}; the sets are {', '.join(FOCUS_SETS)}")
+        blocks, _ = block_lines(single_folder, folder)
+        lines += ["", f"Set `{name}` doubles {FOCUS_SETS[name]} (`-D wires={name}`).", "",
+                  "| Block figure | Bench | Run | Figure | Single wires | Doubled on these nets | Change | Share |",
+                  "|---|---|---|---|---|---|---|---|"]
+        lines += [line for line in blocks if "| not printed | no figure" not in line]
+    return lines
+
+
+def record(single_folder, double_folder, commit, configuration, focus=()):
     single_report, single = read_rows(single_folder)
     double_report, double = read_rows(double_folder)
     names = list(single) + [name for name in double if name not in single]
@@ -268,6 +292,8 @@ def record(single_folder, double_folder, commit, configuration):
     if missing:
         lines += ["", f"No bench printed a figure for {' or '.join(label.lower() for label in missing)}, "
                   "so neither is compared."]
+    if focus:
+        lines += focus_lines(single_folder, focus)
     return "\n".join(lines) + "\n"
 
 
@@ -277,10 +303,18 @@ def main():
     parser.add_argument("--double", type=Path, default=Path("build/signoff-double"), help="report folder, double wires")
     parser.add_argument("--commit", required=True, help="commit that the runs were made on")
     parser.add_argument("--configuration", default="signoff/blare.toml")
+    parser.add_argument("--focus", action="append", default=[], metavar="SET=FOLDER",
+                        help="report folder of a run on a set that doubles a few nets only")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
     try:
-        args.out.write_text(record(args.single, args.double, args.commit, args.configuration))
+        focus = []
+        for item in args.focus:
+            name, _, folder = item.partition("=")
+            if not folder:
+                raise RecordError(f"--focus wants SET=FOLDER, not {item!r}")
+            focus.append((name, Path(folder)))
+        args.out.write_text(record(args.single, args.double, args.commit, args.configuration, focus))
     except RecordError as error:
         sys.exit(f"margins: {error}")
 

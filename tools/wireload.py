@@ -9,6 +9,7 @@ port nor a supply. Ports get their wire in the level that owns the net.
 """
 
 import argparse
+import fnmatch
 import re
 import sys
 
@@ -42,21 +43,37 @@ def device_nodes(words):
     return words[1:1 + count]
 
 
-def add_wires(text, farads):
+def parse_doubled(specs):
+    """CELL:NET,NET... patterns of the nets whose wire is doubled."""
+    doubled = {}
+    for spec in specs:
+        cell, _, nets = spec.partition(":")
+        patterns = [net for net in nets.split(",") if net]
+        if not cell or not patterns:
+            raise ValueError(f"--double wants CELL:NET[,NET...], not {spec!r}")
+        doubled.setdefault(cell, []).extend(patterns)
+    return doubled
+
+
+def add_wires(text, farads, doubled=None, double_farads=None):
+    doubled = doubled or {}
     out = []
-    ports, nets = [], []
+    cell, ports, nets = None, [], []
     for line in logical_lines(text):
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt":
+            cell = words[1]
             ports = [port for port in words[2:] if "=" not in port]
             nets = []
             out.append(line)
             continue
         if head == ".ends":
             local = [net for net in nets if net not in ports and net.lower() not in SUPPLIES]
+            patterns = doubled.get(cell, [])
             for index, net in enumerate(local):
-                out.append(f"Cwire{index} {net} 0 {farads}")
+                heavy = any(fnmatch.fnmatchcase(net, pattern) for pattern in patterns)
+                out.append(f"Cwire{index} {net} 0 {double_farads if heavy else farads}")
             out.append(line)
             ports = []
             continue
@@ -73,12 +90,15 @@ def main():
     parser.add_argument("netlist")
     parser.add_argument("output")
     parser.add_argument("--factor", type=float, default=1.0, help="wire load multiplier (2 for doubled wires)")
+    parser.add_argument("--double", action="append", default=[], metavar="CELL:NET,...",
+                        help="nets of a subcircuit, as shell patterns, whose wire is doubled on top of --factor")
     args = parser.parse_args()
     farads = f"{{{0.15 * args.factor:g}f*cap_scale}}"
+    double_farads = f"{{{0.30 * args.factor:g}f*cap_scale}}"
     with open(args.netlist) as source:
         text = source.read()
     try:
-        result = add_wires(text, farads)
+        result = add_wires(text, farads, parse_doubled(args.double), double_farads)
     except ValueError as error:
         sys.exit(f"wireload: {args.netlist}: {error}")
     with open(args.output, "w") as sink:

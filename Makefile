@@ -87,10 +87,13 @@ wires-double: all
 	signoff run signoff/blare.toml -D wires=double --out $(BUILD)/signoff-double 2>&1 | tee $(BUILD)/signoff-double.log
 	$(PYTHON) tools/results.py --report $(BUILD)/signoff-double --wires double --commit $$(git rev-parse --short HEAD) \
 		--configuration "signoff/blare.toml -D wires=double" --out doc/results-double.md
-	-signoff sim signoff/blare.toml dco -D wires=ring -j 3 --out $(BUILD)/signoff-ring >$(BUILD)/signoff-ring.log 2>&1 & \
-	signoff sim signoff/blare.toml tdc -D wires=line -j 3 --out $(BUILD)/signoff-line >$(BUILD)/signoff-line.log 2>&1; wait
+	-signoff sim signoff/blare.toml dco -D wires=ring -j 2 --out $(BUILD)/signoff-ring >$(BUILD)/signoff-ring.log 2>&1 & \
+	signoff sim signoff/blare.toml tdc -D wires=line -j 3 --out $(BUILD)/signoff-line >$(BUILD)/signoff-line.log 2>&1 & \
+	for w in single double; do signoff sim crossings/blare.toml block_divider block_retime --corner typical,slow,fast \
+		-D wires=$$w -j 3 --out $(BUILD)/blocks-$$w >$(BUILD)/blocks-$$w.log 2>&1; done; wait
 	$(PYTHON) -m tools.margins --single $(BUILD)/signoff/blare --double $(BUILD)/signoff-double \
 		--focus ring=$(BUILD)/signoff-ring --focus line=$(BUILD)/signoff-line \
+		--blocks $(BUILD)/blocks-single $(BUILD)/blocks-double \
 		--commit $$(git rev-parse --short HEAD) --out doc/margins.md
 	@tail -n 1 $(BUILD)/signoff-double.log
 

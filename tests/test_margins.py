@@ -114,7 +114,7 @@ def test_block_figures_are_compared_by_run_and_occurrence(text):
             "| no figure to compare | no figure to compare |") in text
     assert "| TDC offset pulse | tdc | slow | offset_pulse_lsb | not printed | 0.8 |" in text
     assert "cpu_s" not in text
-    assert "divider top frequency or retime margin" in text
+    assert "divider errors at its clock or retime margin" in text
 
 
 def test_no_block_figure_fails(copies):
@@ -203,3 +203,13 @@ def test_a_focus_run_with_no_block_figure_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(RecordError):
         record(CASE / "single", CASE / "double", "0123abc", "signoff/blare.toml", [("ring", tmp_path)])
+
+
+def test_block_bench_runs_join_the_block_figures():
+    text = record(CASE / "single", CASE / "double", "0123abc", "signoff/blare.toml",
+                  blocks=[(CASE / "blocks_single", CASE / "blocks_double")])
+    assert "| Divider errors at its clock | block_divider | slow | ph_errors | 0 | 2 | +2 | none, the single figure is 0 |" in text
+    assert "| Retime margin | block_retime | slow | setup_margin_ps | 56 | 50.4 | -5.6 | -10 % |" in text
+    assert "| Retime margin | block_retime | slow | hold_margin_ps | 29.9 | 31 | +1.1 | +3.68 % |" in text
+    assert "| Terminal-count delay | block_divider | slow | tc_delay_max_ps | 63.3 | 70.1 | +6.8 | +10.7 % |" in text
+    assert "No bench printed" not in text

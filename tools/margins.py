@@ -24,10 +24,12 @@ BLOCK_FIGURES = [
     ("TDC step",                r"(tdc_)?step_ps(_m40c|_p125c)?"),
     ("TDC offset pulse",        r"offset_pulse_lsb"),
     ("TDC zero-code width",     r"zero_code_lsb(_m40c|_p125c)?"),
-    ("Divider top frequency",   r"div\w*"),
-    ("Retime margin",           r"retime\w*"),
+    ("Divider errors at its clock", r"(ph|wrap|elapsed)_errors"),
+    ("Divider clock",           r"clock_ghz"),
+    ("Terminal-count delay",    r"tc_delay_(max|min)_ps"),
+    ("Retime margin",           r"(setup|hold)_margin_ps"),
 ]
-UNPRINTED_BLOCKS = ("Divider top frequency", "Retime margin")
+UNPRINTED_BLOCKS = ("Divider errors at its clock", "Retime margin")
 
 
 @dataclass
@@ -200,8 +202,11 @@ def block_figures(folder):
     return found
 
 
-def block_lines(single_folder, double_folder):
+def block_lines(single_folder, double_folder, extra=()):
     single, double = block_figures(single_folder), block_figures(double_folder)
+    for more_single, more_double in extra:
+        single.update(block_figures(more_single))
+        double.update(block_figures(more_double))
     if not single or not double:
         empty = single_folder if not single else double_folder
         raise RecordError(f"no block figure printed under {empty / 'spec'}")
@@ -254,7 +259,7 @@ def focus_lines(single_folder, focus):
     return lines
 
 
-def record(single_folder, double_folder, commit, configuration, focus=()):
+def record(single_folder, double_folder, commit, configuration, focus=(), blocks=()):
     single_report, single = read_rows(single_folder)
     double_report, double = read_rows(double_folder)
     names = list(single) + [name for name in double if name not in single]
@@ -281,14 +286,16 @@ def record(single_folder, double_folder, commit, configuration, focus=()):
     ]
     lines += [row_line(name, single.get(name), double.get(name)) for name in names]
 
-    blocks, missing = block_lines(single_folder, double_folder)
+    block_rows, missing = block_lines(single_folder, double_folder, blocks)
+    where = (" The divider and retime figures come from the block benches of crossings/blare.toml, run on each "
+             "wire set at the corners shown." if blocks else "")
     lines += ["", "## 2 Block figures", "",
               "The table compares every block figure that the model's rows move with, for each bench run that "
               "printed it. The change is the double-wire figure less the single-wire figure, and its share is "
-              "taken of the single-wire figure.", "",
+              "taken of the single-wire figure." + where, "",
               "| Block figure | Bench | Run | Figure | Single wires | Double wires | Change | Share |",
               "|---|---|---|---|---|---|---|---|"]
-    lines += blocks
+    lines += block_rows
     if missing:
         lines += ["", f"No bench printed a figure for {' or '.join(label.lower() for label in missing)}, "
                   "so neither is compared."]
@@ -305,6 +312,8 @@ def main():
     parser.add_argument("--configuration", default="signoff/blare.toml")
     parser.add_argument("--focus", action="append", default=[], metavar="SET=FOLDER",
                         help="report folder of a run on a set that doubles a few nets only")
+    parser.add_argument("--blocks", nargs=2, type=Path, metavar=("SINGLE", "DOUBLE"),
+                        help="report folders of the block benches run on each wire set")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
     try:
@@ -314,7 +323,8 @@ def main():
             if not folder:
                 raise RecordError(f"--focus wants SET=FOLDER, not {item!r}")
             focus.append((name, Path(folder)))
-        args.out.write_text(record(args.single, args.double, args.commit, args.configuration, focus))
+        args.out.write_text(record(args.single, args.double, args.commit, args.configuration, focus,
+                                    [tuple(args.blocks)] if args.blocks else ()))
     except RecordError as error:
         sys.exit(f"margins: {error}")
 

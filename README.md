@@ -117,7 +117,7 @@ The commands below do all the work after `python3 -m venv .venv && .venv/bin/pip
 | `make lock` | the whole transistor loop locking at typical, with the logic co-simulated |
 | `make test` | pytest, then `signoff run signoff/blare.toml` whole, then the pending list and each bench run's CPU time with their sum |
 | `make record` | doc/results.md from signoff's report of the last whole run, with the commit that it ran on |
-| `make wires-double` | the whole configuration with every local wire doubled (`-D wires=double`), outside CI, then doc/results-double.md and doc/margins.md, the margins lost against the single-wire report of the last `make test` |
+| `make wires-double` | the whole configuration with every local wire doubled (`-D wires=double`), outside CI, then the dco bench with only the ring nodes' wires doubled (`-D wires=ring`), the tdc bench with only the line, sampler-clear and RST wires doubled (`-D wires=line`), and the divider and retime block benches on both wire sets; it writes doc/results-double.md and doc/margins.md, the margins lost against the single-wire report of the last `make test` |
 | `make crossings` | the shortest bench of each block at four crossings of the ranges, outside CI, recorded in doc/crossings.md |
 
 `.ci/run` installs what is missing, makes the virtual environment, builds the netlists and the logic (`make all`) and runs `make test`.

@@ -2,7 +2,9 @@
 # test_pin_loads.py   Tests of the kit pin load arithmetic
 # ---------------------------------------------------------------------------
 
+import gzip
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,6 +13,7 @@ from bench_module import load
 
 
 pins = load("pin_loads", "benches", "lock", "pin_loads.py")
+CASES = Path(__file__).parent / "cases"
 VDD = 0.7
 PS = 1e-12
 FF = 1e-15
@@ -367,6 +370,11 @@ FIGURES = {
     "pin_gate_delay_rise_ps": 13.2, "pin_gate_delay_fall_ps": 12.8, "pin_bridge_rise_ps": 7.53,
     "pin_bridge_fall_ps": 6.51, "pin_source_res_ohm": 2345.3, "flop_clock_cap_ff": 0.4698,
 }
+KIND_FIGURES = FIGURES | {
+    "pin_en_gate_delay_rise_ps": 4.1, "pin_en_gate_delay_fall_ps": 11.9, "pin_en_bridge_rise_ps": 41.2,
+    "pin_en_bridge_fall_ps": 33.0, "pin_c4_gate_delay_rise_ps": 1.0, "pin_c4_gate_delay_fall_ps": 1.0,
+    "pin_c4_bridge_rise_ps": 96.4, "pin_c4_bridge_fall_ps": 61.7,
+}
 
 
 def test_pin_cell_lines():
@@ -381,11 +389,12 @@ def test_pin_cell_lines():
 
 
 def test_held_pins_keep_their_levels_until_ready():
-    lines = pins.pin_cell_lines(FIGURES, ["SIGN"], ["EN", "F0", "F1"], VDD, held={"EN": 1, "F0": 0}, ready=1.2e-9)
-    assert "AOUT_EN [d_EN_N d_ready] d_EN pin_held_high" in lines
+    lines = pins.pin_cell_lines(KIND_FIGURES, ["SIGN"], ["EN", "F0", "F1"], VDD, held={"EN": 1, "F0": 0},
+                                ready=1.2e-9)
+    assert "AOUT_EN [d_EN_N d_ready] d_EN pin_held_high_en" in lines
     assert "AOUT_F0 [d_F0_N d_waiting] d_F0 pin_held_low" in lines
     assert "AOUT_F1 d_F1_N d_F1 pin_out" in lines
-    assert ".model pin_held_high d_nand rise_delay=13.200p fall_delay=12.800p input_load=1f" in lines
+    assert ".model pin_held_high_en d_nand rise_delay=4.100p fall_delay=11.900p input_load=1f" in lines
     assert ".model pin_held_low d_nor rise_delay=13.200p fall_delay=12.800p input_load=1f" in lines
     assert "VPINREADY PIN_READY 0 PWL(0 0 1.200000e-09 0 1.210000e-09 0.7)" in lines
 
@@ -431,3 +440,141 @@ def test_environment_needs_the_corner(monkeypatch, tmp_path):
     netlist.unlink()
     with pytest.raises(pins.PinLoadError, match="missing file"):
         pins.environment()
+
+
+# ---------------------------------------------------------------------------
+# Output pin kinds
+# ---------------------------------------------------------------------------
+
+def test_every_output_pin_has_a_kind():
+    outputs = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + [f"F{i}" for i in range(64)]
+    kinds = {name: pins.kind_of(name) for name in outputs + ["S0", "S1", "S2", "RSTB"]}
+    assert kinds["F63"] == "F" and kinds["S2"] == "S" and kinds["C4"] == "C4" and kinds["RSTB"] == "RSTB"
+    assert set(kinds.values()) == set(pins.PIN_KINDS)
+    for stray in ("Q0", "C5", "M8", "F", "S10"):
+        with pytest.raises(pins.PinLoadError, match="no load kind"):
+            pins.kind_of(stray)
+
+
+def test_bank_loads_put_the_pin_on_its_own_bit_of_three_banks():
+    loads = pins.PIN_KINDS["C4"]
+    banks = [line.format(copy="C4_REAL", pin="PIN") for line in loads if "dco_coarse" in line]
+    assert banks == [f"XCOARSE{index}_C4_REAL 0 0 VDD VDD VDD VDD PIN VMID_C4_REAL VDD dco_coarse" for index in range(3)]
+    medium = [line.format(copy="M0_KEPT", pin="PIN") for line in pins.PIN_KINDS["M0"] if "dco_medium" in line]
+    assert medium[0] == "XMEDIUM0_M0_KEPT 0 0 PIN VDD VDD VDD VDD VDD VDD VDD VMID_M0_KEPT VDD dco_medium"
+
+
+def test_each_kind_drives_through_its_own_replacement():
+    lines = pins.pin_cell_lines(KIND_FIGURES, ["SIGN"], ["EN", "C4", "F0", "F1"], VDD)
+    assert "AOUT_EN d_EN_N d_EN pin_out_en" in lines
+    assert "AOUT_C4 d_C4_N d_C4 pin_out_c4" in lines
+    assert "AOUT_F0 d_F0_N d_F0 pin_out" in lines
+    assert ".model pin_out_c4 d_inverter rise_delay=1.000p fall_delay=1.000p input_load=1f" in lines
+    assert "+ t_rise=96.400p t_fall=61.700p input_load=1f" in lines
+    bridges = [index for index, line in enumerate(lines) if line.startswith("APIN")]
+    assert [lines[index] for index in bridges] == ["APIN_EN", "APIN_C4", "APIN"]
+    assert lines[bridges[1]:bridges[1] + 4] == ["APIN_C4", "+ [d_C4]", "+ [C4_D]", "+ to_pin_c4"]
+    assert lines[-3:] == ["+ [d_F0 d_F1]", "+ [F0_D F1_D]", "+ to_pin"]
+
+
+def test_a_kind_without_its_figures_fails():
+    with pytest.raises(KeyError, match="pin_c4"):
+        pins.pin_cell_lines(FIGURES, ["SIGN"], ["C4"], VDD)
+
+
+def test_fitted_drive_keeps_delay_and_edge_where_it_can():
+    tau = 2 * PS
+    ramp, added = pins.fitted_drive(12 * PS, 7 * PS, tau)
+    assert ramp == pytest.approx(pins.ramp_length(7 * PS, tau))
+    assert added == pytest.approx(pins.gate_delay(12 * PS, tau, ramp))
+
+
+def test_fitted_drive_keeps_the_delay_on_a_heavy_pin():
+    tau = 30 * PS
+    delay, edge = 36 * PS, 53 * PS
+    ramp, added = pins.fitted_drive(delay, edge, tau)
+    assert added == pins.MIN_GATE_DELAY
+    lag, width = pins.ramp_response(ramp, tau)
+    assert added + ramp / 2 + lag == pytest.approx(pins.BRIDGE_EDGE / 2 + delay, abs=1e-3 * PS)
+    assert width < edge
+    assert pins.fitted_drive(2 * delay, edge, tau)[1] > pins.MIN_GATE_DELAY
+
+
+def test_fitted_drive_rejects_a_resistance_slower_than_the_driver():
+    with pytest.raises(pins.PinLoadError, match="resistance alone"):
+        pins.fitted_drive(5 * PS, 60 * PS, 30 * PS)
+
+
+def test_kind_fit_aims_past_a_late_and_slow_replacement():
+    targets = {f"pin_{kind.lower()}_{figure}": value for kind in pins.FITTED for figure, value in
+               (("load_ff", 1.0), ("delay_rise_ps", 12.0), ("delay_fall_ps", 9.0), ("edge_rise_ps", 7.0),
+                ("edge_fall_ps", 6.0))}
+    plain = pins.kind_fit(targets, 2000.0)
+    trimmed = pins.kind_fit(targets, 2000.0, {("C0", "rise"): (1e-12, 1.0), ("M3", "fall"): (0.0, 0.9),
+                                              ("EN", "rise"): (0.0, 1.1)})
+    assert trimmed["pin_c0_gate_delay_rise_ps"] == pytest.approx(plain["pin_c0_gate_delay_rise_ps"] - 1.0, abs=1e-6)
+    assert trimmed["pin_c0_bridge_rise_ps"] == plain["pin_c0_bridge_rise_ps"]
+    assert trimmed["pin_m3_bridge_fall_ps"] > plain["pin_m3_bridge_fall_ps"]
+    assert trimmed["pin_en_bridge_rise_ps"] < plain["pin_en_bridge_rise_ps"]
+    assert trimmed["pin_c0_bridge_fall_ps"] == plain["pin_c0_bridge_fall_ps"]
+
+
+# ---------------------------------------------------------------------------
+# Recorded output pin runs at typical
+# ---------------------------------------------------------------------------
+# The two runs come from pin_loads.py --record at typical. Running the decks
+# needs the kit cells that signoff supplies, so the tests read the record.
+
+def recorded(side):
+    path = CASES / f"pin_kinds_typical_{side}.csv.gz"
+    with gzip.open(path, "rt") as stream:
+        names = stream.readlines()[1][2:].split()
+    table = np.loadtxt(path)
+    return {name: (table[:, 0], table[:, index]) for index, name in enumerate(names) if index}
+
+
+def test_recorded_loads_and_drives():
+    targets = pins.kind_targets(recorded("real"), VDD)
+    assert targets["pin_c4_load_ff"] == pytest.approx(12.48, rel=0.02)
+    assert targets["pin_c4_load_ff"] == pytest.approx(2 * targets["pin_c3_load_ff"], rel=0.05)
+    assert targets["pin_m0_load_ff"] == pytest.approx(0.25, rel=0.05)
+    assert targets["pin_en_load_ff"] == pytest.approx(5.1, rel=0.05)
+    assert targets["pin_c4_delay_rise_ps"] == pytest.approx(70.5, abs=0.5)
+    assert targets["pin_c4_edge_fall_ps"] == pytest.approx(53.0, abs=0.5)
+    assert targets["pin_s_delay_fall_ps"] == pytest.approx(6.8, abs=0.3)
+
+
+def test_recorded_check_of_every_kind():
+    figures = pins.kind_check(recorded("real"), recorded("kept"), VDD)
+    assert {name for name in figures} == {f"check_{kind.lower()}_{figure}" for kind in pins.PIN_KINDS
+                                          for figure in ("delay_ps", "edge_pct")}
+    assert max(figures[f"check_{kind.lower()}_delay_ps"] for kind in pins.PIN_KINDS) < pins.CHECK_DELAY / PS
+    assert figures["check_c4_edge_pct"] == pytest.approx(18.4, abs=0.5)
+    assert figures["check_f_edge_pct"] == pytest.approx(3.2, abs=0.5)
+
+
+@pytest.mark.parametrize("kind, shift, miss", [("C4", 3e-12, "2.68"), ("RSTB", -3e-12, "3.00")])
+def test_recorded_check_fails_on_a_shifted_replacement(kind, shift, miss):
+    kept = recorded("kept")
+    name = f"v(pin_{kind.lower()}_kept)"
+    t, v = kept[name]
+    kept[name] = (t, np.interp(t - shift, t, v))
+    with pytest.raises(pins.PinLoadError, match=f": {kind} by {miss} ps"):
+        pins.kind_check(recorded("real"), kept, VDD)
+
+
+def test_recorded_check_fails_on_a_doubled_edge():
+    kept = recorded("kept")
+    t, v = kept["v(pin_m7_kept)"]
+    middle = float(pins.waveform.crossings(t, v, VDD / 2, "rise")[0])
+    near = np.abs(t - middle) < 200 * PS
+    kept["v(pin_m7_kept)"] = (t, np.where(near, np.interp(middle + (t - middle) / 2, t, v), v))
+    with pytest.raises(pins.PinLoadError, match="M7 by"):
+        pins.kind_check(recorded("real"), kept, VDD)
+
+
+def test_recorded_check_needs_every_kind():
+    kept = recorded("kept")
+    del kept["v(pin_en_kept)"]
+    with pytest.raises(pins.PinLoadError, match="pin_en_kept"):
+        pins.kind_check(recorded("real"), kept, VDD)

@@ -38,6 +38,10 @@ MIN_GATE_DELAY = 1e-12       # XSPICE gates need a positive delay
 CHARGE_SPREAD  = 0.1
 CHECK_DELAY    = 2e-12       # a doubled R or C misses these by far
 CHECK_EDGE     = 0.2
+KIND_SECOND    = 600e-12
+KIND_STOP      = 1100e-12
+KIND_STEP      = 1e-12
+RECORD_SPAN    = 250e-12
 
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|^Too (few|many) parameters")
@@ -156,6 +160,28 @@ def gate_delay(delay, tau, ramp, lead=BRIDGE_EDGE / 2):
     return added
 
 
+def fitted_drive(delay, edge, tau, lead=BRIDGE_EDGE / 2):
+    """Bridge ramp and digital delay of a replacement, with the delay kept where the edge cannot be.
+
+    A kit inverter on a heavy load starts its output swing early, so a linear
+    ramp with its 20 to 80 % edge would cross 50 % too late. The ramp is then
+    shortened until the minimum gate delay restores the 50 % delay, and the
+    edge comes out faster than the cell's.
+    """
+    ramp = ramp_length(edge, tau)
+    if lead + delay - ramp / 2 - ramp_response(ramp, tau)[0] >= MIN_GATE_DELAY:
+        return ramp, gate_delay(delay, tau, ramp, lead)
+    budget = lead + delay - MIN_GATE_DELAY
+
+    def late(length):
+        return length / 2 + ramp_response(length, tau)[0] - budget
+
+    if late(0) > 0:
+        raise PinLoadError(f"the resistance alone is {late(0) * 1e12:.3g} ps slower than the driver")
+    ramp = brentq(late, 0, ramp, xtol=ramp * 1e-9)
+    return ramp, MIN_GATE_DELAY
+
+
 def relative_error(value, reference):
     if not reference > 0:
         raise PinLoadError(f"reference {reference} is not positive")
@@ -192,6 +218,7 @@ def pin_cell_lines(figures, inputs, outputs, vdd, held=None, ready=0.0):
 
     The deck's input bridge then reads each input pin itself into d_NAME, and
     the logic keeps its complemented vectors d_NAME_N in both directions.
+    Each output drives through the replacement fitted to its own load kind.
     Each output in held stays at its level (0 or 1) until the time ready.
     """
     if not inputs or not outputs:
@@ -205,28 +232,34 @@ def pin_cell_lines(figures, inputs, outputs, vdd, held=None, ready=0.0):
     if held and not ready > 0:
         raise PinLoadError(f"held pins need a release time after zero, not {ready!r}")
 
-    def driver(name):
-        if name not in held:
-            return f"AOUT_{name} d_{name}_N d_{name} pin_out"
-        return (f"AOUT_{name} [d_{name}_N d_ready] d_{name} pin_held_high" if held[name]
-                else f"AOUT_{name} [d_{name}_N d_waiting] d_{name} pin_held_low")
+    kinds = {}
+    for name in outputs:
+        kinds.setdefault(kind_of(name), []).append(name)
 
-    lines = pin_models(figures, vdd) + [
+    def driver(name):
+        suffix = model_suffix(kind_of(name))
+        if name not in held:
+            return f"AOUT_{name} d_{name}_N d_{name} pin_out{suffix}"
+        return (f"AOUT_{name} [d_{name}_N d_ready] d_{name} pin_held_high{suffix}" if held[name]
+                else f"AOUT_{name} [d_{name}_N d_waiting] d_{name} pin_held_low{suffix}")
+
+    lines = pin_models(figures, vdd)[:1] + [line for kind in kinds for line in kind_models(figures, vdd, kind)] + [
         *[f"CPIN_{name} {name} 0 {figures['inv_input_cap_ff']:.4f}f" for name in inputs],
         *[f"AIN_{name} d_{name} d_{name}_N pin_in" for name in inputs],
         *[driver(name) for name in outputs],
         *[f"RPIN_{name} {name}_D {name} {figures['pin_source_res_ohm']:.0f}" for name in outputs],
-        "APIN",
-        *wrapped([f"d_{name}" for name in outputs]),
-        *wrapped([f"{name}_D" for name in outputs]),
-        "+ to_pin",
     ]
+    for kind, names in kinds.items():
+        lines += [f"APIN{model_suffix(kind).upper()}", *wrapped([f"d_{name}" for name in names]),
+                  *wrapped([f"{name}_D" for name in names]), f"+ to_pin{model_suffix(kind)}"]
     if held:
-        delays = (f"rise_delay={figures['pin_gate_delay_rise_ps']:.3f}p "
-                  f"fall_delay={figures['pin_gate_delay_fall_ps']:.3f}p input_load=1f")
+        for kind in [kind for kind, names in kinds.items() if set(names) & set(held)]:
+            suffix, name = model_suffix(kind), kind.lower()
+            keys = ("pin_gate_delay_rise_ps", "pin_gate_delay_fall_ps") if kind == "F" else \
+                (f"pin_{name}_gate_delay_rise_ps", f"pin_{name}_gate_delay_fall_ps")
+            delays = f"rise_delay={figures[keys[0]]:.3f}p fall_delay={figures[keys[1]]:.3f}p input_load=1f"
+            lines += [f".model pin_held_high{suffix} d_nand {delays}", f".model pin_held_low{suffix} d_nor {delays}"]
         lines += [
-            f".model pin_held_high d_nand {delays}",
-            f".model pin_held_low d_nor {delays}",
             f"VPINREADY PIN_READY 0 PWL(0 0 {ready:.6e} 0 {ready + 10e-12:.6e} {vdd})",
             "APINREADY [PIN_READY] [d_ready] pin_ready",
             f".model pin_ready adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
@@ -269,10 +302,10 @@ def header(env, title):
     ]
 
 
-def tail(stem, vectors):
+def tail(stem, vectors, stop=STOP, step=MAX_STEP):
     return [
         "",
-        f".tran {MAX_STEP:.3e} {STOP:.6e} 0 {MAX_STEP:.3e}",
+        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         ".control",
         "run",
         "set numdgt=15",
@@ -376,21 +409,124 @@ def check_deck(env, vdd, figures):
 
 
 # ---------------------------------------------------------------------------
+# Output pin kinds
+# ---------------------------------------------------------------------------
+# Every output pin with a load of its own is checked with every gate that it
+# drives in the analog top. Other inputs of the blocks sit at a level they
+# can hold in the loop, and the ring nodes stay at ground because the banks
+# reach them through capacitors only.
+def bank_loads(bank, bits, bit):
+    words = " ".join("{pin}" if index == bit else "VDD" for index in range(bits))
+    return (["XBIAS_{copy} VMID_{copy} VDD 0 dco_bias"]
+            + [f"X{bank.upper()}{index}_{{copy}} 0 0 {words} VMID_{{copy}} VDD dco_{bank}" for index in range(3)])
+
+
+PIN_KINDS = {
+    "F":    ["XFINE_{copy} 0 {pin} VDD dco_fine"],
+    **{f"C{bit}": bank_loads("coarse", 5, bit) for bit in range(5)},
+    **{f"M{bit}": bank_loads("medium", 8, bit) for bit in range(8)},
+    "EN":   ["XSTAGE_{copy} 0 VDD OP_{copy} ON_{copy} {pin} VDD 0 dco_stage_enable"],
+    "S":    ["XCOUNTER_{copy} 0 {pin} 0 0 0 VDD Q0_{copy} Q1_{copy} Q2_{copy} MCB_{copy} TC_{copy} VDD 0 div_counter"],
+    "RSTB": ["XSTART_{copy} {pin} 0 SAMPLED_{copy} RUN_{copy} HOLD_{copy} VDD 0 div_start",
+             "XRESET_{copy} 0 {pin} RST_{copy} RSTN_{copy} VDD 0 tdc_reset"],
+}
+
+FITTED = [kind for kind in PIN_KINDS if kind != "F"]
+KIND_REAL_VECTORS = (["v(drive_n)"] + [f"v(pin_{kind.lower()}_real)" for kind in PIN_KINDS]
+                     + [f"i(vload_{kind.lower()})" for kind in FITTED])
+KIND_KEPT_VECTORS = [f"v(pin_{kind.lower()}_kept)" for kind in PIN_KINDS]
+
+
+def kind_of(pin):
+    """Load kind of an output pin of the logic."""
+    if re.fullmatch(r"F\d+", pin):
+        return "F"
+    if re.fullmatch(r"S\d", pin):
+        return "S"
+    if pin not in PIN_KINDS or pin in ("F", "S"):
+        raise PinLoadError(f"output pin {pin} has no load kind")
+    return pin
+
+
+def kind_models(figures, vdd, kind):
+    """Digital inverter and pin bridge of one kind; the fine pins keep pin_out and to_pin."""
+    if kind == "F":
+        return pin_models(figures, vdd)[1:]
+    name = kind.lower()
+    return [
+        f".model pin_out_{name} d_inverter rise_delay={figures[f'pin_{name}_gate_delay_rise_ps']:.3f}p "
+        f"fall_delay={figures[f'pin_{name}_gate_delay_fall_ps']:.3f}p input_load=1f",
+        f".model to_pin_{name} dac_bridge out_low=0 out_high={vdd} out_undef={vdd}",
+        f"+ t_rise={figures[f'pin_{name}_bridge_rise_ps']:.3f}p t_fall={figures[f'pin_{name}_bridge_fall_ps']:.3f}p "
+        "input_load=1f",
+    ]
+
+
+def model_suffix(kind):
+    return "" if kind == "F" else f"_{kind.lower()}"
+
+
+def kind_stimulus(vdd):
+    return [
+        "",
+        "* digital event",
+        f"VSTIM STIM 0 {pwl(vdd, FIRST_EDGE, KIND_SECOND, 10e-12, True)}",
+        f".model stimulus adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        "ASTIM [STIM] [d_stim] stimulus",
+    ]
+
+
+def kind_loads(kind, copy, pin):
+    return [f"CW_{pin} {pin} 0 {{0.15f*cap_scale}}",
+            *[load.format(copy=f"{kind}_{copy}", pin=pin) for load in PIN_KINDS[kind]]]
+
+
+def kind_measure_deck(env, vdd):
+    lines = header(env, "Blare kit output pins on the load of every kind") + kind_stimulus(vdd) + [
+        f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd}",
+        f"+ t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p input_load=1f",
+        "ABRIDGE [d_stim] [DRIVE_N] to_analog",
+        "CW_DRIVE_N DRIVE_N 0 {0.15f*cap_scale}",
+    ]
+    for kind in PIN_KINDS:
+        lines += ["", f"* {kind} pin through the kit inverter",
+                  f"XINV_{kind} 0 VDD DRIVE_N PIN_{kind}_REAL INVx1_ASAP7_75t_R",
+                  *kind_loads(kind, "REAL", f"PIN_{kind}_REAL")]
+        if kind in FITTED:
+            lines += [f"* {kind} load from a ramp",
+                      f"VLOAD_{kind} LOAD_{kind} 0 {pwl(vdd, FIRST_EDGE, KIND_SECOND, BRIDGE_EDGE, True)}",
+                      *kind_loads(kind, "LOAD", f"LOAD_{kind}")]
+    return lines + tail("pin_kinds", KIND_REAL_VECTORS, KIND_STOP, KIND_STEP)
+
+
+def kind_check_deck(env, vdd, figures, stem="pin_kind_check"):
+    lines = header(env, "Blare output pin replacements on the load of every kind") + kind_stimulus(vdd)
+    for kind in PIN_KINDS:
+        suffix = model_suffix(kind)
+        lines += ["", f"* {kind} pin through its replacement",
+                  *kind_models(figures, vdd, kind),
+                  f"AOUT_{kind} d_stim d_{kind} pin_out{suffix}",
+                  f"APIN_{kind} [d_{kind}] [PIN_{kind}_D] to_pin{suffix}",
+                  f"RPIN_{kind} PIN_{kind}_D PIN_{kind}_KEPT {figures['pin_source_res_ohm']:.0f}",
+                  *kind_loads(kind, "KEPT", f"PIN_{kind}_KEPT")]
+    return lines + tail(stem, KIND_KEPT_VECTORS, KIND_STOP, KIND_STEP)
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 def log_errors(text):
     return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
 
 
-def simulate(folder, stem, lines, vectors):
+def simulate(folder, stem, lines, vectors, stop=STOP):
     deck = folder / f"{stem}.sp"
     deck.write_text("\n".join(lines) + "\n")
     with open(folder / f"{stem}.log", "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    return results(folder, stem, vectors, done.returncode)
+    return results(folder, stem, vectors, done.returncode, stop)
 
 
-def results(folder, stem, vectors, returncode):
+def results(folder, stem, vectors, returncode, stop=STOP):
     """Waveforms of a finished run, or an error naming what is wrong with it."""
     log = Path(folder) / f"{stem}.log"
     if not log.is_file():
@@ -403,8 +539,8 @@ def results(folder, stem, vectors, returncode):
     except ValueError as error:
         raise PinLoadError(f"{stem}.sp: {error}") from None
     end = data[vectors[0]][0][-1]
-    if end < 0.999 * STOP:
-        raise PinLoadError(f"{stem}.sp stopped at {end * 1e12:.1f} ps of {STOP * 1e12:.1f} ps; see {log}")
+    if end < 0.999 * stop:
+        raise PinLoadError(f"{stem}.sp stopped at {end * 1e12:.1f} ps of {stop * 1e12:.1f} ps; see {log}")
     return data
 
 
@@ -482,7 +618,7 @@ def pin_figures(data, vdd):
     return figures
 
 
-def compare(t, real, kept, vdd, edges, after):
+def compare(t, real, kept, vdd, edges, after, lookback=CLOCK_PERIOD / 4):
     """Largest 50 % time difference and largest relative 20 to 80 % edge difference of two nets."""
     delay, edge_error = 0.0, 0.0
     for edge in ("rise", "fall"):
@@ -493,7 +629,7 @@ def compare(t, real, kept, vdd, edges, after):
             raise PinLoadError(f"check shows {len(real_times)} and {len(kept_times)} {edge} edges, expected {edges}")
         delay = max(delay, float(np.max(np.abs(kept_times[:edges] - real_times[:edges]))))
         for moment in real_times[:edges]:
-            begin = moment - CLOCK_PERIOD / 4
+            begin = moment - lookback
             edge_error = max(edge_error, relative_error(transition_time(t, kept, vdd, edge, begin),
                                                         transition_time(t, real, vdd, edge, begin)))
     return delay, edge_error
@@ -518,13 +654,106 @@ def check_figures(data, vdd):
     return figures
 
 
+def kind_targets(data, vdd):
+    """Load, 50 % delay and 20 to 80 % edge of the kit inverter on each kind of output pin."""
+    t, traces = vectors_of(data, KIND_REAL_VECTORS)
+    windows = [(FIRST_EDGE - 10e-12, KIND_SECOND - 10e-12), (KIND_SECOND - 10e-12, KIND_STOP)]
+    targets = {}
+    for kind in FITTED:
+        name = kind.lower()
+        load = pin_capacitance(*[delivered_charge(t, traces[f"i(vload_{name})"], *window) for window in windows], vdd)
+        targets[f"pin_{name}_load_ff"] = load * 1e15
+        for edge, input_edge in (("rise", "fall"), ("fall", "rise")):
+            pin = traces[f"v(pin_{name}_real)"]
+            targets[f"pin_{name}_delay_{edge}_ps"] = inverter_delay(t, traces["v(drive_n)"], pin, vdd, input_edge,
+                                                                    0) * 1e12
+            targets[f"pin_{name}_edge_{edge}_ps"] = transition_time(t, pin, vdd, edge, 0) * 1e12
+    return targets
+
+
+def kind_fit(targets, resistance, trims=None):
+    """Bridge ramp and digital delay of each kind, aimed past the misses of a first check where given."""
+    trims = trims or {}
+    fitted = {}
+    for kind in FITTED:
+        name = kind.lower()
+        tau = resistance * targets[f"pin_{name}_load_ff"] * 1e-15
+        for edge in ("rise", "fall"):
+            late, slow = trims.get((kind, edge), (0.0, 1.0))
+            ramp, added = fitted_drive(targets[f"pin_{name}_delay_{edge}_ps"] * 1e-12 - late,
+                                       targets[f"pin_{name}_edge_{edge}_ps"] * 1e-12 / slow, tau)
+            fitted[f"pin_{name}_bridge_{edge}_ps"] = ramp * 1e12
+            fitted[f"pin_{name}_gate_delay_{edge}_ps"] = added * 1e12
+    return fitted
+
+
+def kind_trims(real_data, kept_data, vdd):
+    """50 % lateness and edge ratio of each replacement against the kit inverter, by kind and edge."""
+    t_real, real = vectors_of(real_data, KIND_REAL_VECTORS)
+    t_kept, kept = vectors_of(kept_data, KIND_KEPT_VECTORS)
+    trims = {}
+    for kind in FITTED:
+        name = kind.lower()
+        pins = ((t_real, real[f"v(pin_{name}_real)"]), (t_kept, kept[f"v(pin_{name}_kept)"]))
+        for edge in ("rise", "fall"):
+            times = [first_crossing(t, v, vdd / 2, edge, 0) for t, v in pins]
+            edges = [transition_time(t, v, vdd, edge, 0) for t, v in pins]
+            trims[(kind, edge)] = (times[1] - times[0], edges[1] / edges[0])
+    return trims
+
+
+def kind_check(real_data, kept_data, vdd):
+    """Each replacement against the kit inverter on the same load, from two runs of one stimulus."""
+    t_real, real = vectors_of(real_data, KIND_REAL_VECTORS)
+    t_kept, kept = vectors_of(kept_data, KIND_KEPT_VECTORS)
+    t = np.union1d(t_real, t_kept)
+    figures, misses = {}, []
+    for kind in PIN_KINDS:
+        name = kind.lower()
+        delay, edge = compare(t, np.interp(t, t_real, real[f"v(pin_{name}_real)"]),
+                              np.interp(t, t_kept, kept[f"v(pin_{name}_kept)"]), vdd, 1, 0,
+                              lookback=(KIND_SECOND - FIRST_EDGE) / 2)
+        figures[f"check_{name}_delay_ps"] = delay * 1e12
+        figures[f"check_{name}_edge_pct"] = edge * 100
+        if delay > CHECK_DELAY or edge > CHECK_EDGE:
+            misses.append(f"{kind} by {delay * 1e12:.2f} ps and {edge:.0%}")
+    if misses:
+        raise PinLoadError(f"output pin replacements miss the kit inverter beyond {CHECK_DELAY * 1e12:g} ps or "
+                           f"{CHECK_EDGE:.0%}: {', '.join(misses)}")
+    return figures
+
+
 def measure(env, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
     figures = pin_figures(simulate(folder, "pin_loads", measure_deck(env, vdd), MEASURE_VECTORS), vdd)
     figures |= check_figures(simulate(folder, "pin_check", check_deck(env, vdd, figures), CHECK_VECTORS), vdd)
-    return figures
+
+    # output pins of every kind
+    # The bank gates are not linear capacitances, so the analytic fit misses
+    # heavy pins by up to a quarter of the edge. One run of the replacements
+    # measures that miss, the fit is aimed past it, and a second run checks.
+    real = simulate(folder, "pin_kinds", kind_measure_deck(env, vdd), KIND_REAL_VECTORS, KIND_STOP)
+    targets = kind_targets(real, vdd)
+    resistance = figures["pin_source_res_ohm"]
+    first = simulate(folder, "pin_kind_fit",
+                     kind_check_deck(env, vdd, figures | kind_fit(targets, resistance), "pin_kind_fit"),
+                     KIND_KEPT_VECTORS, KIND_STOP)
+    figures |= targets | kind_fit(targets, resistance, kind_trims(real, first, vdd))
+    kept = simulate(folder, "pin_kind_check", kind_check_deck(env, vdd, figures), KIND_KEPT_VECTORS, KIND_STOP)
+    return figures | kind_check(real, kept, vdd)
+
+
+def record(folder, stem, corner):
+    """Edge windows of the output pin runs, as a recorded case for the tests."""
+    for run, vectors, side in (("pin_kinds", KIND_REAL_VECTORS, "real"), ("pin_kind_check", KIND_KEPT_VECTORS, "kept")):
+        t, traces = vectors_of(results(folder, run, vectors, 0, KIND_STOP), vectors)
+        keep = ((t <= FIRST_EDGE + RECORD_SPAN) | ((t >= KIND_SECOND - 20e-12) & (t <= KIND_SECOND + RECORD_SPAN))
+                | (t == t[-1]))
+        np.savetxt(f"{stem}_{side}.csv.gz", np.column_stack([t[keep]] + [traces[name][keep] for name in vectors]),
+                   fmt="%.7g", header=f"generated by benches/lock/pin_loads.py --record from {run}.sp at {corner}\n"
+                   + " ".join(["time"] + vectors))
 
 
 def cpu_seconds():
@@ -536,10 +765,13 @@ def main():
     parser = argparse.ArgumentParser(description="Kit pin loads and drives for the lock deck at the SIGNOFF corner")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     parser.add_argument("--out", default="pin_loads.json", help="figures file, in the run folder")
+    parser.add_argument("--record", metavar="STEM", help="also write the output pin edges to STEM_real and _kept")
     args = parser.parse_args()
     try:
         env = environment()
         figures = measure(env, args.dir)
+        if args.record:
+            record(args.dir, args.record, os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
     except PinLoadError as error:
         print(f"pin loads: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ The machine is shared with other simulations, and one deck took up to 2.4 times 
 | pin_gate_delay_rise_ps, _fall_ps | 13.19, 12.81 ps | digital delay that restores the 50 % delay from the logic's event |
 | flop_clock_cap_ff | 0.470 fF | DFFHQNx1 CLK pin at 5 GHz with 15 ps edges, D low, QN on 1 fF, charge over swing in three cycles |
 
-The second deck checks each replacement against the kit cell. The output pin through its replacement differs from the kit inverter by 0.02 ps in delay and 2.5 % in edge. A kit inverter that drives the input capacitance crosses 50 % up to 0.84 ps later than into the real A pin, with an edge up to 7.3 % slower. The output buffer into 1.88 fF crosses up to 0.48 ps later than into four real flip-flops, with an edge up to 6.1 % slower (9.58 against 9.09 ps rising). Both capacitances are therefore slightly pessimistic. The command fails when a deck fails, a figure is missing or a check exceeds 2 ps or 20 %.
+The second deck checks each replacement against the kit cell. Four more decks fit and check the output pins on every kind of load, as described in the note on output pin replacements, and bring the command to about 26 CPU-s at typical. The output pin through its replacement differs from the kit inverter by 0.02 ps in delay and 2.5 % in edge. A kit inverter that drives the input capacitance crosses 50 % up to 0.84 ps later than into the real A pin, with an edge up to 7.3 % slower. The output buffer into 1.88 fF crosses up to 0.48 ps later than into four real flip-flops, with an edge up to 6.1 % slower (9.58 against 9.09 ps rising). Both capacitances are therefore slightly pessimistic. The command fails when a deck fails, a figure is missing or a check exceeds 2 ps or 20 %.
 
 The resistance is the inverter's hold resistance, not one fitted to the edge. A resistance that alone gives the inverter's edge into the fine switch gate (15.3 kΩ behind a 2 ps bridge ramp) holds the bank gates so weakly that the ring couples into them, and it raised the DCO by 8.6 MHz (about 12 fine codes) against the kit inverters. With 2,345 Ω the whole deck runs 1.1 MHz below the kit inverters (4.8392 against 4.8403 GHz), and the bridge ramp and the digital delay carry the edge and the delay. The first FB edge still comes one DCO period later than with the kit inverters, because the start of the divider against the DCO edges moves. The open-loop starts of the lock bench place REF from the deck that they run, so this does not enter the phase step.
 
@@ -47,7 +47,7 @@ ASENSE
 + to_digital
 ```
 
-Every output pin (EN, C0 to C4, M0 to M7, F0 to F63, S0 to S2, RSTB) gets a digital inverter, one bit of a pin bridge and a resistor:
+Every output pin (EN, C0 to C4, M0 to M7, F0 to F63, S0 to S2, RSTB) gets a digital inverter, one bit of a pin bridge and a resistor. The fine pins use the models below, and every other kind of pin has its own pair (pin_out_c4 and to_pin_c4, for example) fitted to its load as described in the note on output pin replacements:
 
 ```
 AOUT_F0 d_F0_N d_F0 pin_out

@@ -371,9 +371,9 @@ FIGURES = {
     "pin_bridge_fall_ps": 6.51, "pin_source_res_ohm": 2345.3, "flop_clock_cap_ff": 0.4698,
 }
 KIND_FIGURES = FIGURES | {
-    "pin_en_gate_delay_rise_ps": 4.1, "pin_en_gate_delay_fall_ps": 11.9, "pin_en_bridge_rise_ps": 41.2,
-    "pin_en_bridge_fall_ps": 33.0, "pin_c4_gate_delay_rise_ps": 1.0, "pin_c4_gate_delay_fall_ps": 1.0,
-    "pin_c4_bridge_rise_ps": 96.4, "pin_c4_bridge_fall_ps": 61.7,
+    "pin_m6_gate_delay_rise_ps": 4.1, "pin_m6_gate_delay_fall_ps": 11.9, "pin_m6_bridge_rise_ps": 41.2,
+    "pin_m6_bridge_fall_ps": 33.0, "pin_m5_gate_delay_rise_ps": 1.0, "pin_m5_gate_delay_fall_ps": 1.0,
+    "pin_m5_bridge_rise_ps": 96.4, "pin_m5_bridge_fall_ps": 61.7,
 }
 
 
@@ -389,14 +389,38 @@ def test_pin_cell_lines():
 
 
 def test_held_pins_keep_their_levels_until_ready():
-    lines = pins.pin_cell_lines(KIND_FIGURES, ["SIGN"], ["EN", "F0", "F1"], VDD, held={"EN": 1, "F0": 0},
+    lines = pins.pin_cell_lines(KIND_FIGURES, ["SIGN"], ["M6", "F0", "F1"], VDD, held={"M6": 1, "F0": 0},
                                 ready=1.2e-9)
-    assert "AOUT_EN [d_EN_N d_ready] d_EN pin_held_high_en" in lines
+    assert "AOUT_M6 [d_M6_N d_ready] d_M6 pin_held_high_m6" in lines
     assert "AOUT_F0 [d_F0_N d_waiting] d_F0 pin_held_low" in lines
     assert "AOUT_F1 d_F1_N d_F1 pin_out" in lines
-    assert ".model pin_held_high_en d_nand rise_delay=4.100p fall_delay=11.900p input_load=1f" in lines
+    assert ".model pin_held_high_m6 d_nand rise_delay=4.100p fall_delay=11.900p input_load=1f" in lines
     assert ".model pin_held_low d_nor rise_delay=13.200p fall_delay=12.800p input_load=1f" in lines
     assert "VPINREADY PIN_READY 0 PWL(0 0 1.200000e-09 0 1.210000e-09 0.7)" in lines
+    assert not any("pin_kit" in line for line in lines)
+
+
+def test_held_kit_pins_hold_the_inverter_input_opposite():
+    lines = pins.pin_cell_lines(FIGURES, ["SIGN"], ["M7", "F1", "C4", "F0"], VDD, held={"M7": 1, "C4": 0, "F0": 1},
+                                ready=1.2e-9)
+    assert "AOUT_M7 [d_M7_N d_ready] d_M7_A pin_kit_held_high" in lines
+    assert "AOUT_C4 [d_C4_N d_waiting] d_C4_A pin_kit_held_low" in lines
+    assert ".model pin_kit_held_high d_and rise_delay=1p fall_delay=1p input_load=1f" in lines
+    assert ".model pin_kit_held_low d_or rise_delay=1p fall_delay=1p input_load=1f" in lines
+    bridge = lines.index("APINKIT")
+    assert lines[bridge:bridge + 4] == ["APINKIT", "+ [d_M7_A d_C4_A]", "+ [M7_A C4_A]", "+ to_kit"]
+    assert not any(line.startswith(("RPIN_C", "RPIN_M")) for line in lines)
+    assert "AOUT_F0 [d_F0_N d_ready] d_F0 pin_held_high" in lines
+
+
+def test_start_levels_of_held_pins():
+    assert pins.pin_start_lines({"C4": 0, "M7": 1, "EN": 1, "F3": 0}, VDD) == [
+        ".ic v(C4)=0 v(C4_A)=0.7", ".ic v(M7)=0.7 v(M7_A)=0", ".ic v(EN)=0.7 v(EN_D)=0.7", ".ic v(F3)=0 v(F3_D)=0"]
+    assert pins.pin_start_lines({}, VDD) == []
+    with pytest.raises(pins.PinLoadError, match="no load kind"):
+        pins.pin_start_lines({"Q0": 1}, VDD)
+    with pytest.raises(pins.PinLoadError, match="0 or 1"):
+        pins.pin_start_lines({"C4": 0.5}, VDD)
 
 
 def test_no_held_pins_leave_the_lines_as_they_were():
@@ -465,21 +489,46 @@ def test_bank_loads_put_the_pin_on_its_own_bit_of_three_banks():
 
 
 def test_each_kind_drives_through_its_own_replacement():
-    lines = pins.pin_cell_lines(KIND_FIGURES, ["SIGN"], ["EN", "C4", "F0", "F1"], VDD)
-    assert "AOUT_EN d_EN_N d_EN pin_out_en" in lines
-    assert "AOUT_C4 d_C4_N d_C4 pin_out_c4" in lines
+    lines = pins.pin_cell_lines(KIND_FIGURES, ["SIGN"], ["M6", "M5", "F0", "F1", "C4"], VDD)
+    assert "AOUT_M6 d_M6_N d_M6 pin_out_m6" in lines
+    assert "AOUT_M5 d_M5_N d_M5 pin_out_m5" in lines
     assert "AOUT_F0 d_F0_N d_F0 pin_out" in lines
-    assert ".model pin_out_c4 d_inverter rise_delay=1.000p fall_delay=1.000p input_load=1f" in lines
+    assert ".model pin_out_m5 d_inverter rise_delay=1.000p fall_delay=1.000p input_load=1f" in lines
     assert "+ t_rise=96.400p t_fall=61.700p input_load=1f" in lines
     bridges = [index for index, line in enumerate(lines) if line.startswith("APIN")]
-    assert [lines[index] for index in bridges] == ["APIN_EN", "APIN_C4", "APIN"]
-    assert lines[bridges[1]:bridges[1] + 4] == ["APIN_C4", "+ [d_C4]", "+ [C4_D]", "+ to_pin_c4"]
-    assert lines[-3:] == ["+ [d_F0 d_F1]", "+ [F0_D F1_D]", "+ to_pin"]
+    assert [lines[index] for index in bridges] == ["APIN_M6", "APIN_M5", "APIN", "APINKIT"]
+    assert lines[bridges[1]:bridges[1] + 4] == ["APIN_M5", "+ [d_M5]", "+ [M5_D]", "+ to_pin_m5"]
+    assert lines[bridges[2]:bridges[2] + 4] == ["APIN", "+ [d_F0 d_F1]", "+ [F0_D F1_D]", "+ to_pin"]
+
+
+def test_kit_kinds_keep_the_kit_inverter():
+    assert pins.KIT == ["C4", "M7"]
+    lines = pins.pin_cell_lines(FIGURES, ["SIGN"], ["C4", "M7", "F0"], VDD)
+    assert lines[-4:] == ["APINKIT", "+ [d_C4_N d_M7_N]", "+ [C4_A M7_A]", "+ to_kit"]
+    assert {"XPIN_M7 0 VDD_PIN M7_A M7 INVx1_ASAP7_75t_R", "XPIN_C4 0 VDD_PIN C4_A C4 INVx1_ASAP7_75t_R",
+            "CW_C4_A C4_A 0 {0.15f*cap_scale}", "VPINKIT VDD_PIN 0 0.7",
+            ".model to_kit dac_bridge out_low=0 out_high=0.7 out_undef=0.7",
+            "+ t_rise=20p t_fall=20p input_load=1f"} <= set(lines)
+    assert not any(line.startswith(("AOUT_C4", "RPIN_C4")) for line in lines)
+    assert not any("to_kit" in line for line in pins.pin_cell_lines(FIGURES, ["SIGN"], ["F0"], VDD))
+
+
+def test_check_deck_drives_kit_kinds_as_the_lock_deck():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    fitted = {f"pin_{kind.lower()}_{figure}_{edge}_ps": 5.0 for kind in pins.FITTED
+              for figure in ("gate_delay", "bridge") for edge in ("rise", "fall")}
+    lines = pins.kind_check_deck(env, VDD, FIGURES | fitted)
+    assert "APIN_C4 [d_stim] [PIN_C4_A] to_kit" in lines
+    assert "XPIN_PIN_C4 0 VDD PIN_C4_A PIN_C4_KEPT INVx1_ASAP7_75t_R" in lines
+    assert "RPIN_M5 PIN_M5_D PIN_M5_KEPT 2345" in lines
+    assert "RPIN_C3 PIN_C3_D PIN_C3_KEPT 2345" in lines
+    assert not any(line.startswith(("RPIN_C4", "RPIN_M7", "AOUT_C4", "AOUT_M7")) for line in lines)
+    assert sum(line.startswith(".model to_kit ") for line in lines) == 1
 
 
 def test_a_kind_without_its_figures_fails():
-    with pytest.raises(KeyError, match="pin_c4"):
-        pins.pin_cell_lines(FIGURES, ["SIGN"], ["C4"], VDD)
+    with pytest.raises(KeyError, match="pin_m5"):
+        pins.pin_cell_lines(FIGURES, ["SIGN"], ["M5"], VDD)
 
 
 def test_fitted_drive_keeps_delay_and_edge_where_it_can():
@@ -510,13 +559,14 @@ def test_kind_fit_aims_past_a_late_and_slow_replacement():
                (("load_ff", 1.0), ("delay_rise_ps", 12.0), ("delay_fall_ps", 9.0), ("edge_rise_ps", 7.0),
                 ("edge_fall_ps", 6.0))}
     plain = pins.kind_fit(targets, 2000.0)
-    trimmed = pins.kind_fit(targets, 2000.0, {("C0", "rise"): (1e-12, 1.0), ("M3", "fall"): (0.0, 0.9),
-                                              ("EN", "rise"): (0.0, 1.1)})
-    assert trimmed["pin_c0_gate_delay_rise_ps"] == pytest.approx(plain["pin_c0_gate_delay_rise_ps"] - 1.0, abs=1e-6)
-    assert trimmed["pin_c0_bridge_rise_ps"] == plain["pin_c0_bridge_rise_ps"]
+    trimmed = pins.kind_fit(targets, 2000.0, {("M0", "rise"): (1e-12, 1.0), ("M3", "fall"): (0.0, 0.9),
+                                              ("RSTB", "rise"): (0.0, 1.1)})
+    assert trimmed["pin_m0_gate_delay_rise_ps"] == pytest.approx(plain["pin_m0_gate_delay_rise_ps"] - 1.0, abs=1e-6)
+    assert trimmed["pin_m0_bridge_rise_ps"] == plain["pin_m0_bridge_rise_ps"]
     assert trimmed["pin_m3_bridge_fall_ps"] > plain["pin_m3_bridge_fall_ps"]
-    assert trimmed["pin_en_bridge_rise_ps"] < plain["pin_en_bridge_rise_ps"]
-    assert trimmed["pin_c0_bridge_fall_ps"] == plain["pin_c0_bridge_fall_ps"]
+    assert trimmed["pin_rstb_bridge_rise_ps"] < plain["pin_rstb_bridge_rise_ps"]
+    assert trimmed["pin_m0_bridge_fall_ps"] == plain["pin_m0_bridge_fall_ps"]
+    assert "pin_c3_bridge_rise_ps" in plain and not any(name.startswith(("pin_c4", "pin_m7")) for name in plain)
 
 
 # ---------------------------------------------------------------------------
@@ -549,11 +599,13 @@ def test_recorded_check_of_every_kind():
     assert {name for name in figures} == {f"check_{kind.lower()}_{figure}" for kind in pins.PIN_KINDS
                                           for figure in ("delay_ps", "edge_pct")}
     assert max(figures[f"check_{kind.lower()}_delay_ps"] for kind in pins.PIN_KINDS) < pins.CHECK_DELAY / PS
-    assert figures["check_c4_edge_pct"] == pytest.approx(18.4, abs=0.5)
-    assert figures["check_f_edge_pct"] == pytest.approx(3.2, abs=0.5)
+    assert figures["check_c4_edge_pct"] < 0.5 and figures["check_m7_edge_pct"] < 0.5
+    assert figures["check_m6_edge_pct"] == pytest.approx(4.4, abs=0.5)
+    assert figures["check_c3_delay_ps"] == pytest.approx(0.47, abs=0.05)
+    assert figures["check_f_edge_pct"] == pytest.approx(3.1, abs=0.5)
 
 
-@pytest.mark.parametrize("kind, shift, miss", [("C4", 3e-12, "2.68"), ("RSTB", -3e-12, "3.00")])
+@pytest.mark.parametrize("kind, shift, miss", [("C4", 3e-12, "3.01"), ("M6", 3e-12, "3.06"), ("RSTB", -3e-12, "3.00")])
 def test_recorded_check_fails_on_a_shifted_replacement(kind, shift, miss):
     kept = recorded("kept")
     name = f"v(pin_{kind.lower()}_kept)"
@@ -565,11 +617,11 @@ def test_recorded_check_fails_on_a_shifted_replacement(kind, shift, miss):
 
 def test_recorded_check_fails_on_a_doubled_edge():
     kept = recorded("kept")
-    t, v = kept["v(pin_m7_kept)"]
+    t, v = kept["v(pin_m6_kept)"]
     middle = float(pins.waveform.crossings(t, v, VDD / 2, "rise")[0])
     near = np.abs(t - middle) < 200 * PS
-    kept["v(pin_m7_kept)"] = (t, np.where(near, np.interp(middle + (t - middle) / 2, t, v), v))
-    with pytest.raises(pins.PinLoadError, match="M7 by"):
+    kept["v(pin_m6_kept)"] = (t, np.where(near, np.interp(middle + (t - middle) / 2, t, v), v))
+    with pytest.raises(pins.PinLoadError, match="M6 by"):
         pins.kind_check(recorded("real"), kept, VDD)
 
 

@@ -218,7 +218,8 @@ def pin_cell_lines(figures, inputs, outputs, vdd, held=None, ready=0.0):
 
     The deck's input bridge then reads each input pin itself into d_NAME, and
     the logic keeps its complemented vectors d_NAME_N in both directions.
-    Each output drives through the replacement fitted to its own load kind.
+    Each output drives through the replacement fitted to its own load kind,
+    or through the kit inverter itself where its kind is in KIT.
     Each output in held stays at its level (0 or 1) until the time ready.
     """
     if not inputs or not outputs:
@@ -235,6 +236,8 @@ def pin_cell_lines(figures, inputs, outputs, vdd, held=None, ready=0.0):
     kinds = {}
     for name in outputs:
         kinds.setdefault(kind_of(name), []).append(name)
+    kept = [name for name in outputs if kind_of(name) in KIT]
+    fitted = [name for name in outputs if kind_of(name) not in KIT]
 
     def driver(name):
         suffix = model_suffix(kind_of(name))
@@ -243,22 +246,40 @@ def pin_cell_lines(figures, inputs, outputs, vdd, held=None, ready=0.0):
         return (f"AOUT_{name} [d_{name}_N d_ready] d_{name} pin_held_high{suffix}" if held[name]
                 else f"AOUT_{name} [d_{name}_N d_waiting] d_{name} pin_held_low{suffix}")
 
-    lines = pin_models(figures, vdd)[:1] + [line for kind in kinds for line in kind_models(figures, vdd, kind)] + [
+    # held kit pins hold their inverter's input at the opposite level
+    def kit_input(name):
+        if name not in held:
+            return []
+        return ([f"AOUT_{name} [d_{name}_N d_ready] d_{name}_A pin_kit_held_high"] if held[name]
+                else [f"AOUT_{name} [d_{name}_N d_waiting] d_{name}_A pin_kit_held_low"])
+
+    models = [line for kind in kinds if kind not in KIT for line in kind_models(figures, vdd, kind)]
+    lines = pin_models(figures, vdd)[:1] + models + (kit_models(vdd) if kept else []) + [
         *[f"CPIN_{name} {name} 0 {figures['inv_input_cap_ff']:.4f}f" for name in inputs],
         *[f"AIN_{name} d_{name} d_{name}_N pin_in" for name in inputs],
-        *[driver(name) for name in outputs],
-        *[f"RPIN_{name} {name}_D {name} {figures['pin_source_res_ohm']:.0f}" for name in outputs],
+        *[driver(name) for name in fitted],
+        *[f"RPIN_{name} {name}_D {name} {figures['pin_source_res_ohm']:.0f}" for name in fitted],
+        *[line for name in kept for line in kit_input(name) + kit_lines(name, name, "VDD_PIN")],
     ]
     for kind, names in kinds.items():
-        lines += [f"APIN{model_suffix(kind).upper()}", *wrapped([f"d_{name}" for name in names]),
-                  *wrapped([f"{name}_D" for name in names]), f"+ to_pin{model_suffix(kind)}"]
+        if kind not in KIT:
+            lines += [f"APIN{model_suffix(kind).upper()}", *wrapped([f"d_{name}" for name in names]),
+                      *wrapped([f"{name}_D" for name in names]), f"+ to_pin{model_suffix(kind)}"]
+    if kept:
+        # no supply of the deck feeds the logic, so the kit inverters get their own
+        lines += [f"VPINKIT VDD_PIN 0 {vdd}", "APINKIT",
+                  *wrapped([f"d_{name}_A" if name in held else f"d_{name}_N" for name in kept]),
+                  *wrapped([f"{name}_A" for name in kept]), "+ to_kit"]
     if held:
-        for kind in [kind for kind, names in kinds.items() if set(names) & set(held)]:
+        for kind in [kind for kind, names in kinds.items() if set(names) & set(held) and kind not in KIT]:
             suffix, name = model_suffix(kind), kind.lower()
             keys = ("pin_gate_delay_rise_ps", "pin_gate_delay_fall_ps") if kind == "F" else \
                 (f"pin_{name}_gate_delay_rise_ps", f"pin_{name}_gate_delay_fall_ps")
             delays = f"rise_delay={figures[keys[0]]:.3f}p fall_delay={figures[keys[1]]:.3f}p input_load=1f"
             lines += [f".model pin_held_high{suffix} d_nand {delays}", f".model pin_held_low{suffix} d_nor {delays}"]
+        if set(kept) & set(held):
+            delays = f"rise_delay={MIN_GATE_DELAY * 1e12:g}p fall_delay={MIN_GATE_DELAY * 1e12:g}p input_load=1f"
+            lines += [f".model pin_kit_held_high d_and {delays}", f".model pin_kit_held_low d_or {delays}"]
         lines += [
             f"VPINREADY PIN_READY 0 PWL(0 0 {ready:.6e} 0 {ready + 10e-12:.6e} {vdd})",
             "APINREADY [PIN_READY] [d_ready] pin_ready",
@@ -267,6 +288,27 @@ def pin_cell_lines(figures, inputs, outputs, vdd, held=None, ready=0.0):
             ".model pin_wait d_inverter rise_delay=1p fall_delay=1p",
         ]
     return lines
+
+
+def pin_start_lines(held, vdd):
+    """Initial levels of held output pins and of the nets behind them."""
+    if any(level not in (0, 1) for level in held.values()):
+        raise PinLoadError("a held pin's level must be 0 or 1")
+    lines = []
+    for name, level in held.items():
+        behind = f"v({name}_A)={(1 - level) * vdd:.4g}" if kind_of(name) in KIT else f"v({name}_D)={level * vdd:.4g}"
+        lines.append(f".ic v({name})={level * vdd:.4g} {behind}")
+    return lines
+
+
+def kit_models(vdd):
+    return [f".model to_kit dac_bridge out_low=0 out_high={vdd} out_undef={vdd}",
+            f"+ t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p input_load=1f"]
+
+
+def kit_lines(name, pin, supply):
+    """Kit inverter from the analog net NAME_A to a pin, as the logic drives it."""
+    return [f"CW_{name}_A {name}_A 0 {{0.15f*cap_scale}}", f"XPIN_{name} 0 {supply} {name}_A {pin} INVx1_ASAP7_75t_R"]
 
 
 def serializer_lines(figures, sides=("P", "N")):
@@ -431,9 +473,15 @@ PIN_KINDS = {
              "XRESET_{copy} 0 {pin} RST_{copy} RSTN_{copy} VDD 0 tdc_reset"],
 }
 
-FITTED = [kind for kind in PIN_KINDS if kind != "F"]
+# No ramp through the hold resistance gives both the delay and the edge of
+# C4 at slow, nor of M7 once its switches have 128 fins, so these two keep
+# the kit inverter. Every device costs its evaluation at every iteration of
+# the lock deck, switching or not, so the other pins keep their fits.
+KIT      = ["C4", "M7"]
+MEASURED = [kind for kind in PIN_KINDS if kind != "F"]
+FITTED   = [kind for kind in MEASURED if kind not in KIT]
 KIND_REAL_VECTORS = (["v(drive_n)"] + [f"v(pin_{kind.lower()}_real)" for kind in PIN_KINDS]
-                     + [f"i(vload_{kind.lower()})" for kind in FITTED])
+                     + [f"i(vload_{kind.lower()})" for kind in MEASURED])
 KIND_KEPT_VECTORS = [f"v(pin_{kind.lower()}_kept)" for kind in PIN_KINDS]
 
 
@@ -492,7 +540,7 @@ def kind_measure_deck(env, vdd):
         lines += ["", f"* {kind} pin through the kit inverter",
                   f"XINV_{kind} 0 VDD DRIVE_N PIN_{kind}_REAL INVx1_ASAP7_75t_R",
                   *kind_loads(kind, "REAL", f"PIN_{kind}_REAL")]
-        if kind in FITTED:
+        if kind in MEASURED:
             lines += [f"* {kind} load from a ramp",
                       f"VLOAD_{kind} LOAD_{kind} 0 {pwl(vdd, FIRST_EDGE, KIND_SECOND, BRIDGE_EDGE, True)}",
                       *kind_loads(kind, "LOAD", f"LOAD_{kind}")]
@@ -501,14 +549,20 @@ def kind_measure_deck(env, vdd):
 
 def kind_check_deck(env, vdd, figures, stem="pin_kind_check"):
     lines = header(env, "Blare output pin replacements on the load of every kind") + kind_stimulus(vdd)
+    lines += ["", *kit_models(vdd)]
     for kind in PIN_KINDS:
         suffix = model_suffix(kind)
-        lines += ["", f"* {kind} pin through its replacement",
-                  *kind_models(figures, vdd, kind),
-                  f"AOUT_{kind} d_stim d_{kind} pin_out{suffix}",
-                  f"APIN_{kind} [d_{kind}] [PIN_{kind}_D] to_pin{suffix}",
-                  f"RPIN_{kind} PIN_{kind}_D PIN_{kind}_KEPT {figures['pin_source_res_ohm']:.0f}",
-                  *kind_loads(kind, "KEPT", f"PIN_{kind}_KEPT")]
+        if kind in KIT:
+            lines += ["", f"* {kind} pin through the kit inverter, as in the lock deck",
+                      f"APIN_{kind} [d_stim] [PIN_{kind}_A] to_kit",
+                      *kit_lines(f"PIN_{kind}", f"PIN_{kind}_KEPT", "VDD")]
+        else:
+            lines += ["", f"* {kind} pin through its replacement",
+                      *kind_models(figures, vdd, kind),
+                      f"AOUT_{kind} d_stim d_{kind} pin_out{suffix}",
+                      f"APIN_{kind} [d_{kind}] [PIN_{kind}_D] to_pin{suffix}",
+                      f"RPIN_{kind} PIN_{kind}_D PIN_{kind}_KEPT {figures['pin_source_res_ohm']:.0f}"]
+        lines += kind_loads(kind, "KEPT", f"PIN_{kind}_KEPT")
     return lines + tail(stem, KIND_KEPT_VECTORS, KIND_STOP, KIND_STEP)
 
 # ---------------------------------------------------------------------------
@@ -659,7 +713,7 @@ def kind_targets(data, vdd):
     t, traces = vectors_of(data, KIND_REAL_VECTORS)
     windows = [(FIRST_EDGE - 10e-12, KIND_SECOND - 10e-12), (KIND_SECOND - 10e-12, KIND_STOP)]
     targets = {}
-    for kind in FITTED:
+    for kind in MEASURED:
         name = kind.lower()
         load = pin_capacitance(*[delivered_charge(t, traces[f"i(vload_{name})"], *window) for window in windows], vdd)
         targets[f"pin_{name}_load_ff"] = load * 1e15

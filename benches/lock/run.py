@@ -21,7 +21,7 @@ from blare import logic, measure, model_loop, simlog, waveform  # noqa: E402
 from blare.dco import bank_levels  # noqa: E402
 from blare.model_plant import TdcCurve  # noqa: E402
 from blare.runtime import cpu_seconds  # noqa: E402
-from pin_loads import pin_cell_lines, serializer_lines  # noqa: E402
+from pin_loads import pin_cell_lines, pin_start_lines, serializer_lines  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Frequency plan and run length
@@ -512,7 +512,7 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     # first event and a glitch on the bank pins would move VMID again.
     vdd = float(env["SIGNOFF_VDD"])
     held = start_levels(codes)
-    pin_state = [f".ic v({pin})={level * vdd:.4g} v({pin}_D)={level * vdd:.4g}" for pin, level in held.items()]
+    pin_state = pin_start_lines(held, vdd)
 
     # A Newton failure at a TDC edge stops the deck now and then (Time step
     # of the whole-loop deck), so the run is repeated at shorter steps before

@@ -47,7 +47,7 @@ ASENSE
 + to_digital
 ```
 
-Every output pin (EN, C0 to C4, M0 to M7, F0 to F63, S0 to S2, RSTB) gets a digital inverter, one bit of a pin bridge and a resistor. The fine pins use the models below, and every other kind of pin has its own pair (pin_out_c4 and to_pin_c4, for example) fitted to its load as described in the note on output pin replacements:
+Every output pin (EN, C0 to C3, M0 to M6, F0 to F63, S0 to S2, RSTB) gets a digital inverter, one bit of a pin bridge and a resistor. The fine pins use the models below, and every other kind of pin has its own pair (pin_out_c3 and to_pin_c3, for example) fitted to its load as described in the note on output pin replacements. C4 and M7 keep the kit inverter, driven through a bridge:
 
 ```
 AOUT_F0 d_F0_N d_F0 pin_out

@@ -331,7 +331,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - The lock deck's pin-load stand-ins were compared with the real cells on one fine-switch gate only.
      - Compare each kind of pin in benches/lock/pin_loads.py.
      - pytest of pin_loads
-     - open, with the doubled-wire work (pending pin_load_kinds)
+     - fixed: every kind of output pin (F, C0 to C4, M0 to M7, EN, S, RSTB) is measured on its real load at run time and gets its own fitted replacement, and C4 and M7, whose heavy gates a ramp through the hold resistance cannot follow at slow, keep the kit inverter (doc/notes/lock-pin-kinds.md). Run alone at typical, slow and fast, every kind is within 2 ps and 20 % of the kit inverter; the worst are C3 (14.3 %) and EN (12.5 %) at slow. tests/test_pin_loads.py checks a recorded case at typical with a 3 ps shift and a doubled edge that must fail. The shared replacement had missed C4 by 40 ps and 49 % at typical
    * - M14
      - minor
      - `make lock` on a fresh clone failed at once, because only the README's separate line made the virtual environment.

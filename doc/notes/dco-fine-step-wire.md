@@ -12,7 +12,7 @@ The fix costs tuning range. An open unit now loads its ring node with about 0.55
 
 ## 2 Fine pin
 
-Each F pin loads its kit INVx1_ASAP7_75t_R with the eight-fin switch gate. In a probe deck of one unit behind the kit inverter, with the ring pin swinging at 5 GHz, a full F edge took 0.255 fC at typical and −40 °C (0.36 fF over the swing), 0.22 fC at slow and 0.32 fC at fast, against 0.030 fC for the old one-fin switch. The ring kicks back on F through the switch's overlap capacitance only, because X swings by about 0.09 V with the switch open and is held with it closed. F moved by 1.1 to 2.2 mV peak to peak over the corners, against 0.5 to 1.2 mV before. The probe decks were run outside the repository and are not committed. The lock deck's pin stand-ins take the fine gate load from the real unit at each corner, so they follow the heavier gate without a change. The settle deck puts that same load on every bank, enable and select input, so those inputs now carry an eight-fin gate as well.
+Each F pin loads its kit INVx1_ASAP7_75t_R with the eight-fin switch gate. In a probe deck of one unit behind the kit inverter, with the ring pin swinging at 5 GHz, a full F edge took 0.255 fC at typical and −40 °C (0.36 fF over the swing), 0.22 fC at slow and 0.32 fC at fast, against 0.030 fC for the old one-fin switch. The ring kicks back on F through the switch's overlap capacitance only, because X swings by about 0.09 V with the switch open and is held with it closed. F moved by 1.1 to 2.2 mV peak to peak over the corners, against 0.5 to 1.2 mV before. The probe decks were run outside the repository and are not committed. The lock deck's pin stand-ins take the fine gate load from the real unit at each corner, so they follow the heavier gate without a change. The settle deck puts that same load on every bank, enable and select input, so those inputs now carry an eight-fin gate as well. Run by hand on the single-wire cells, with the kit flip-flop taken from the kit's SPICE library, `benches/lock/pin_loads.py` measured a fine gate load with its 0.15 fF of wire of 0.530 fF at typical (0.197 fF before), 0.523 fF at slow and 0.567 fF at fast. Its check of the output pin's stand-in against the kit inverter gave 0.21 ps in delay and 10.6 % in edge at typical, 8.9 % at slow and 12.4 % at fast, within its 2 ps and 20 %, against 2.5 % before.
 
 ## 3 Measured
 

@@ -217,15 +217,10 @@ def main():
     print(f"r_fine_per_medium = {dco['r_fine_per_medium']:.4f}")
     print(f"phase_gain_lsb = {gains[0]:.5f}")
 
-    # open-loop starts trim the fine code and place REF
-    codes, delay, _ = lock.probe(folder, env, codes, gains, offset, pins, vdd)
-    print(f"preset_medium = {codes['medium']}")
-    print(f"preset_fine = {codes['fine']:.4f}")
-
-    # the loop closes on REF edge START_CYCLES + 1, a phase step ahead of FB
-    presets = lock.presets_for(codes, gains, offset, loop_enable=1)
-    stop = delay + (lock.START_CYCLES + 1 + args.cycles + 0.6) * lock.T_REF
-    data = lock.simulate(folder, env, "inlock", presets, pins, delay, stop, codes)
+    # open-loop starts trim the fine code and place REF, and the loop closes on REF edge START_CYCLES + 1,
+    # a phase step ahead of FB
+    codes, delay, _, data = lock.trimmed_closed_loop(folder, env, "inlock", codes, gains, offset, pins, vdd,
+                                                     args.cycles)
 
     ref = lock.rising(data, "ref", vdd)
     fb = lock.rising(data, "fb", vdd)

@@ -519,7 +519,7 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     # it counts as failed. No rerun at the same step: a start that passes at
     # 3 ps that way trims the ring at 3 ps, and a closed loop that then stops
     # runs at 2.5 ps, where the ring is about 0.07 % faster and the trim no
-    # longer holds.
+    # longer holds (trimmed_closed_loop then trims it again).
     run_stepped(lambda step: write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step),
                 deck, folder, stop, "lock", nudged_reruns=0)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
@@ -675,6 +675,28 @@ def probe(folder, env, codes, gains, offset, pins, vdd):
     raise BenchError(f"the DCO did not come within {FINE_TOLERANCE} fine codes in {PROBE_ATTEMPTS} open-loop starts")
 
 
+def trimmed_closed_loop(folder, env, name, codes, gains, offset, pins, vdd, cycles):
+    """Open-loop starts, then the closed loop run at the step that trimmed it.
+
+    A closed loop that stops on a short step finishes at a shorter one,
+    where the ring runs faster and the starts' fine trim no longer holds,
+    so the starts and the closed loop are then repeated at that step.
+    """
+    for _ in range(2):
+        trimmed_at = step_in_use
+        trimmed, delay, buffer_delay = probe(folder, env, codes, gains, offset, pins, vdd)
+        print(f"preset_medium = {trimmed['medium']}")
+        print(f"preset_fine = {trimmed['fine']:.4f}")
+        presets = presets_for(trimmed, gains, offset, loop_enable=1)
+        stop = delay + (START_CYCLES + 1 + cycles + 0.6) * T_REF
+        data = simulate(folder, env, name, presets, pins, delay, stop, trimmed)
+        if step_in_use == trimmed_at:
+            return trimmed, delay, buffer_delay, data
+        print(f"lock bench: the closed loop ran at {step_in_use * 1e12:g} ps after its starts were trimmed at "
+              f"{trimmed_at * 1e12:g} ps, so both are repeated at {step_in_use * 1e12:g} ps", file=sys.stderr)
+    raise BenchError("the closed loop needed a shorter step than its starts twice")
+
+
 def lock_transient_plot(path, errors_ps, lock_flag, title, model_ps=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -722,15 +744,9 @@ def main():
     for name in ("inv_input_cap_ff", "pin_source_res_ohm", "flop_clock_cap_ff"):
         print(f"{name} = {pins[name]:.5g}")
 
-    # open-loop starts place REF and trim the fine code
-    codes, delay, buffer_delay = probe(folder, env, codes, gains, offset, pins, vdd)
-    print(f"preset_medium = {codes['medium']}")
-    print(f"preset_fine = {codes['fine']:.4f}")
-
-    # closed loop, closed by the logic on CKR edge START_CYCLES + 1
-    presets = presets_for(codes, gains, offset, loop_enable=1)
-    stop = delay + (START_CYCLES + 1 + args.cycles + 0.6) * T_REF
-    data = simulate(folder, env, "lock", presets, pins, delay, stop, codes)
+    # open-loop starts place REF and trim the fine code, then the logic closes the loop on CKR edge START_CYCLES + 1
+    codes, delay, buffer_delay, data = trimmed_closed_loop(folder, env, "lock", codes, gains, offset, pins, vdd,
+                                                           args.cycles)
 
     # phase error at the TDC inputs, one a reference edge from the first that the loop acts on
     ref = rising(data, "ref", vdd)

@@ -57,7 +57,6 @@ N 980 0 980 50 {lab=CB}
 N 660 0 820 0 {lab=CB}
 N 820 0 980 0 {lab=CB}
 N 980 0 1100 0 {lab=CB}
-N 1100 0 1360 0 {lab=CB}
 N 660 110 660 140 {lab=Z1}
 N 660 140 660 170 {lab=Z1}
 N 980 110 980 140 {lab=Z2}
@@ -67,16 +66,13 @@ N 1420 80 1480 80 {lab=VSS}
 N 1420 110 1420 140 {lab=VSS}
 N 1420 -80 1480 -80 {lab=VDD}
 N 1420 -140 1420 -110 {lab=VDD}
-N 1360 -80 1380 -80 {lab=CB}
-N 1360 -80 1360 0 {lab=CB}
-N 1360 0 1360 80 {lab=CB}
-N 1360 80 1380 80 {lab=CB}
+N 1360 -80 1380 -80 {lab=D8}
+N 1360 -80 1360 0 {lab=D8}
+N 1360 0 1360 80 {lab=D8}
+N 1360 80 1380 80 {lab=D8}
 N 1420 -50 1420 0 {lab=STOP}
 N 1420 0 1420 50 {lab=STOP}
-N 1420 0 1540 0 {lab=STOP}
-N 1540 0 1660 0 {lab=STOP}
 N 1660 0 1760 0 {lab=STOP}
-N 1540 60 1540 90 {lab=VSS}
 N 1820 -200 1880 -200 {lab=VDD}
 N 1820 -260 1820 -230 {lab=VDD}
 N 1740 -200 1780 -200 {lab=SB}
@@ -183,18 +179,15 @@ C {lab_wire.sym} 980 140 0 0 {name=l58 lab=Z2}
 C {blare/cap.sym} 1100 30 0 0 {name=C1 value=\{0.1f*cap_scale\}}
 T {wire only, keeps the stop node fast} 1115 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 90 0 1 {name=l61 lab=VSS}
-C {blare/nfet.sym} 1400 80 0 0 {name=N13 model=nmos_lvt l=20n nfin=2}
+C {blare/nfet.sym} 1400 80 0 0 {name=N13 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1480 80 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1420 140 0 1 {name=l64 lab=VSS}
-T {two fins, STOP falls at reset only} 1425 100 0 0 0.2 0.2 {}
-C {blare/pfet.sym} 1400 -80 0 0 {name=N14 model=pmos_lvt l=20n nfin=4}
+T {last inverter of the line copy} 1425 100 0 0 0.2 0.2 {}
+C {blare/pfet.sym} 1400 -80 0 0 {name=N14 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1480 -80 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1420 -140 0 1 {name=l68 lab=VDD}
-T {four fins against mismatch of the offset} 1425 -60 0 0 0.2 0.2 {}
+T {last inverter of the line copy} 1425 -60 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1660 0 0 0 {name=l70 lab=STOP}
-C {blare/cap.sym} 1540 30 0 0 {name=C2 value=\{12.4f*cap_scale\}}
-T {sets the offset pulse} 1555 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1540 90 0 1 {name=l73 lab=VSS}
 C {blare/pfet.sym} 1800 -200 0 0 {name=N15 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1880 -200 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1820 -260 0 1 {name=l76 lab=VDD}
@@ -236,3 +229,114 @@ C {ipin.sym} -200 -80 0 0 {name=p2 lab=B}
 C {opin.sym} 3040 0 0 0 {name=p3 lab=P}
 C {iopin.sym} -200 -360 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -200 -320 0 1 {name=p5 lab=VSS}
+N 1420 0 1660 0 {lab=STOP}
+C {lab_pin.sym} 1360 0 0 0 {name=l200 lab=D8}
+C {blare/pfet.sym} 1100 420 0 0 {name=N30 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1080 420 0 0 {name=l300 lab=CB}
+C {lab_pin.sym} 1120 390 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 1120 450 0 1 {name=l302 lab=D1}
+C {lab_pin.sym} 1120 420 0 1 {name=l303 lab=VDD}
+T {as a line stage} 1125 440 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 1100 560 0 0 {name=N31 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1080 560 0 0 {name=l304 lab=CB}
+C {lab_pin.sym} 1120 530 0 1 {name=l305 lab=D1}
+C {lab_pin.sym} 1120 590 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 1120 560 0 1 {name=l307 lab=VSS}
+T {as a line stage} 1125 580 0 0 0.2 0.2 {}
+C {blare/cap.sym} 1220 490 0 0 {name=C10 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 1220 460 0 1 {name=l308 lab=D1}
+C {lab_pin.sym} 1220 520 0 1 {name=l309 lab=VSS}
+C {blare/pfet.sym} 1360 420 0 0 {name=N32 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1340 420 0 0 {name=l310 lab=D1}
+C {lab_pin.sym} 1380 390 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 1380 450 0 1 {name=l312 lab=D2}
+C {lab_pin.sym} 1380 420 0 1 {name=l313 lab=VDD}
+T {as a line stage} 1385 440 0 0 0.2 0.2 {}
+C {blare/nfet.sym} 1360 560 0 0 {name=N33 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1340 560 0 0 {name=l314 lab=D1}
+C {lab_pin.sym} 1380 530 0 1 {name=l315 lab=D2}
+C {lab_pin.sym} 1380 590 0 1 {name=l316 lab=VSS}
+C {lab_pin.sym} 1380 560 0 1 {name=l317 lab=VSS}
+T {as a line stage} 1385 580 0 0 0.2 0.2 {}
+C {blare/cap.sym} 1480 490 0 0 {name=C11 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 1480 460 0 1 {name=l318 lab=D2}
+C {lab_pin.sym} 1480 520 0 1 {name=l319 lab=VSS}
+C {blare/pfet.sym} 1620 420 0 0 {name=N34 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1600 420 0 0 {name=l320 lab=D2}
+C {lab_pin.sym} 1640 390 0 1 {name=l321 lab=VDD}
+C {lab_pin.sym} 1640 450 0 1 {name=l322 lab=D3}
+C {lab_pin.sym} 1640 420 0 1 {name=l323 lab=VDD}
+C {blare/nfet.sym} 1620 560 0 0 {name=N35 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1600 560 0 0 {name=l324 lab=D2}
+C {lab_pin.sym} 1640 530 0 1 {name=l325 lab=D3}
+C {lab_pin.sym} 1640 590 0 1 {name=l326 lab=VSS}
+C {lab_pin.sym} 1640 560 0 1 {name=l327 lab=VSS}
+C {blare/cap.sym} 1740 490 0 0 {name=C12 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 1740 460 0 1 {name=l328 lab=D3}
+C {lab_pin.sym} 1740 520 0 1 {name=l329 lab=VSS}
+C {blare/pfet.sym} 1880 420 0 0 {name=N36 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1860 420 0 0 {name=l330 lab=D3}
+C {lab_pin.sym} 1900 390 0 1 {name=l331 lab=VDD}
+C {lab_pin.sym} 1900 450 0 1 {name=l332 lab=D4}
+C {lab_pin.sym} 1900 420 0 1 {name=l333 lab=VDD}
+C {blare/nfet.sym} 1880 560 0 0 {name=N37 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1860 560 0 0 {name=l334 lab=D3}
+C {lab_pin.sym} 1900 530 0 1 {name=l335 lab=D4}
+C {lab_pin.sym} 1900 590 0 1 {name=l336 lab=VSS}
+C {lab_pin.sym} 1900 560 0 1 {name=l337 lab=VSS}
+C {blare/cap.sym} 2000 490 0 0 {name=C13 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 2000 460 0 1 {name=l338 lab=D4}
+C {lab_pin.sym} 2000 520 0 1 {name=l339 lab=VSS}
+C {blare/pfet.sym} 2140 420 0 0 {name=N38 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2120 420 0 0 {name=l340 lab=D4}
+C {lab_pin.sym} 2160 390 0 1 {name=l341 lab=VDD}
+C {lab_pin.sym} 2160 450 0 1 {name=l342 lab=D5}
+C {lab_pin.sym} 2160 420 0 1 {name=l343 lab=VDD}
+C {blare/nfet.sym} 2140 560 0 0 {name=N39 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2120 560 0 0 {name=l344 lab=D4}
+C {lab_pin.sym} 2160 530 0 1 {name=l345 lab=D5}
+C {lab_pin.sym} 2160 590 0 1 {name=l346 lab=VSS}
+C {lab_pin.sym} 2160 560 0 1 {name=l347 lab=VSS}
+C {blare/cap.sym} 2260 490 0 0 {name=C14 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 2260 460 0 1 {name=l348 lab=D5}
+C {lab_pin.sym} 2260 520 0 1 {name=l349 lab=VSS}
+C {blare/pfet.sym} 2400 420 0 0 {name=N40 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2380 420 0 0 {name=l350 lab=D5}
+C {lab_pin.sym} 2420 390 0 1 {name=l351 lab=VDD}
+C {lab_pin.sym} 2420 450 0 1 {name=l352 lab=D6}
+C {lab_pin.sym} 2420 420 0 1 {name=l353 lab=VDD}
+C {blare/nfet.sym} 2400 560 0 0 {name=N41 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2380 560 0 0 {name=l354 lab=D5}
+C {lab_pin.sym} 2420 530 0 1 {name=l355 lab=D6}
+C {lab_pin.sym} 2420 590 0 1 {name=l356 lab=VSS}
+C {lab_pin.sym} 2420 560 0 1 {name=l357 lab=VSS}
+C {blare/cap.sym} 2520 490 0 0 {name=C15 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 2520 460 0 1 {name=l358 lab=D6}
+C {lab_pin.sym} 2520 520 0 1 {name=l359 lab=VSS}
+C {blare/pfet.sym} 2660 420 0 0 {name=N42 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2640 420 0 0 {name=l360 lab=D6}
+C {lab_pin.sym} 2680 390 0 1 {name=l361 lab=VDD}
+C {lab_pin.sym} 2680 450 0 1 {name=l362 lab=D7}
+C {lab_pin.sym} 2680 420 0 1 {name=l363 lab=VDD}
+C {blare/nfet.sym} 2660 560 0 0 {name=N43 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2640 560 0 0 {name=l364 lab=D6}
+C {lab_pin.sym} 2680 530 0 1 {name=l365 lab=D7}
+C {lab_pin.sym} 2680 590 0 1 {name=l366 lab=VSS}
+C {lab_pin.sym} 2680 560 0 1 {name=l367 lab=VSS}
+C {blare/cap.sym} 2780 490 0 0 {name=C16 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 2780 460 0 1 {name=l368 lab=D7}
+C {lab_pin.sym} 2780 520 0 1 {name=l369 lab=VSS}
+C {blare/pfet.sym} 2920 420 0 0 {name=N44 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2900 420 0 0 {name=l370 lab=D7}
+C {lab_pin.sym} 2940 390 0 1 {name=l371 lab=VDD}
+C {lab_pin.sym} 2940 450 0 1 {name=l372 lab=D8}
+C {lab_pin.sym} 2940 420 0 1 {name=l373 lab=VDD}
+C {blare/nfet.sym} 2920 560 0 0 {name=N45 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2900 560 0 0 {name=l374 lab=D7}
+C {lab_pin.sym} 2940 530 0 1 {name=l375 lab=D8}
+C {lab_pin.sym} 2940 590 0 1 {name=l376 lab=VSS}
+C {lab_pin.sym} 2940 560 0 1 {name=l377 lab=VSS}
+C {blare/cap.sym} 3040 490 0 0 {name=C17 value=\{0.84f*cap_scale\}}
+C {lab_pin.sym} 3040 460 0 1 {name=l378 lab=D8}
+C {lab_pin.sym} 3040 520 0 1 {name=l379 lab=VSS}
+T {offset delay, a copy of the line so that it tracks the step} 1100 340 0 0 0.25 0.25 {}

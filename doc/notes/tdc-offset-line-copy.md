@@ -1,0 +1,45 @@
+# Offset delay built as a copy of the line
+
+## 1 Failure
+
+The offset delay of the pulse generator was one inverter charging 12.4 fF from four pMOS fins. Its delay did not follow the step of the line across the corners, so the offset pulse measured 6.99, 10.15 and 3.70 LSB at typical, slow and fast, and with doubled wire loads (note "First run with doubled wire loads") only 5.20, 8.20 and 2.15 LSB. At typical and fast with doubled wires the narrowest pulse no longer survived the first lap, conversions next to the arbiter's zero read no sampler set with DONE high, and the tdc bench stopped.
+
+Only the early side failed because the arbiter's zero and the tip of the pulse-width V lie 1 to 3 ps before zero error at the TDC pins. The conversions that reach the tip, where the pulse is narrowest, are therefore early ones, and the early offset pulse, measured from zero error at the pins, is the smaller one. At the inputs of the pulse generator the two signs are symmetric. A probe deck of the whole TDC behind the bench's REF and FB drivers, timing the edge-latch outputs A and B, the start node SB, the stop node CB, STOP and the pulse PX, found the pulse width within 0.1 ps of the same value for either input leading by the same time, and the arbiter's sign changing within 0.2 ps of equal A and B edges.
+
+## 2 Fix
+
+The delay from CB to STOP is now a copy of the line: four stages of tdc_stage sizing (4-fin nMOS and 8-fin pMOS, then 6-fin nMOS and 8-fin pMOS, 0.84 fF on each node) and a last inverter of the first kind that drives STOP. The offset then scales with the gate delay of the line, as the step and the shortest pulse that the line carries do, and it gains the doubled wire load as the line does. The path stays shared by both signs, because CB falls on the later of the two edges whichever input it is.
+
+In the probe deck the delay from CB to STOP measured the following, with single and doubled wires.
+
+| Corner  | Single wires | Double wires | Previous inverter, double |
+|---------|--------------|--------------|---------------------------|
+| typical | 38.6 ps      | 41.8 ps      | 34.1 ps                   |
+| slow    | 57.4 ps      | 62.8 ps      | -                         |
+| fast    | 27.0 ps      | 27.9 ps      | 18.9 ps                   |
+
+## 3 Runs
+
+The tdc bench ran at each corner with single wires (`signoff sim signoff/blare.toml tdc --corner X -j 1`). The table gives its figures. At slow and fast the bench stopped on one backward code, so those two runs printed no figures, and theirs were read back from the runs' own waveforms with the bench's capture and decoder. The offset pulse of each sign is the bench's average of raw + 1/2 − |e|/step over one sign.
+
+| Figure                   | typical | slow    | fast    |
+|--------------------------|---------|---------|---------|
+| step_ps                  | 2.278   | 3.360   | 1.452   |
+| offset_code              | 8       | 8       | 7       |
+| offset pulse, late (LSB) | 8.47    | 8.47    | 7.33    |
+| offset pulse, early (LSB)| 8.25    | 8.31    | 7.44    |
+| zero_code_lsb            | 2.84    | -       | -       |
+| dnl_lsb                  | 1.84    | -       | -       |
+| invalid_conversions      | 0       | 0       | 0       |
+| backward_codes           | 0       | 1       | 1       |
+| CPU seconds              | 1109    | about 1100 | about 1150 |
+
+The offset pulse now spans 7.3 to 8.5 LSB over the corners, where it spanned 3.7 to 10.2 LSB, and the two signs differ by 0.2 LSB or less, where they differed by 0.8 to 1.2 LSB.
+
+## 4 Backward code next to the arbiter's zero
+
+At slow and fast a late conversion just past the arbiter's zero read one code above the late conversions after it (slow: raw 9 at −1.83 ps, raw 8 at −1.16 and 0.18 ps, raw 9 from 0.83 ps; fast: raw 8 at −0.80 ps, raw 7 at −0.08 and 0.06 ps, raw 8 from 0.91 ps). The narrowest pulse, the tip of the V, lies 1 to 1.6 ps of input error after the arbiter's decision point at every corner. Between the two the late side's pulse still narrows as the error grows, so where a code edge falls within that interval the code runs back. The previous design has the same skew, and its runs at these corners passed only because no code edge fell there. The fix is to move the arbiter's decision point onto the tip, for example by the load on its node G1, and it is not built.
+
+## 5 Rounded tip
+
+The tip of the pulse-width V is still rounded by about 2 ps at typical with doubled wires, close to one LSB. The probe separated three parts of it. The start node falls 1.0 ps earlier when both edges arrive together, because both pull-downs of its NOR conduct. The stop node falls 0.9 ps later, because both devices of each series stack turn on at once. The final NOR adds 0.35 ps. Footers of four or six fins under the start and stop pull-downs, tried to limit the current that a second input adds, left the rounding unchanged within 0.1 ps, because the effect follows the edge rate of A and B rather than the pull-down strength. The rounding therefore stays open.

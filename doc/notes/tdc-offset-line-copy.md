@@ -34,6 +34,23 @@ The tdc bench ran at each corner with single wires (`signoff sim signoff/blare.t
 | backward_codes           | 0       | 1       | 1       |
 | CPU seconds              | 1109    | about 1100 | about 1150 |
 
+The same runs with doubled wires (`-D wires=double`) printed the following.
+
+| Figure                   | typical | slow    | fast    |
+|--------------------------|---------|---------|---------|
+| step_ps                  | 2.464   | 3.610   | 1.650   |
+| offset_code              | 7       | 7       | 7       |
+| offset pulse, late (LSB) | 7.03    | 7.16    | 6.98    |
+| offset pulse, early (LSB)| 6.89    | 6.92    | 6.83    |
+| zero_code_lsb            | 2.78    | 1.65    | 3.10    |
+| dnl_lsb                  | 1.78    | 0.84    | 2.10    |
+| invalid_conversions      | 1       | 0       | 2       |
+| missing_codes            | 1       | 0       | 1       |
+| backward_codes           | 0       | 0       | 0       |
+| CPU seconds              | 1016    | 1005    | 1055    |
+
+Every conversion near zero error is now valid with doubled wires, on both signs and at every corner. The invalid ones lie elsewhere on the early side: at typical −17.88 ps, between raw 13 and 14, and at fast −11.42 ps (raw 13 to 14) and −47.20 ps (raw 35 to 36, third lap). Each read no sampler set with DONE high, so the pulse died where the sampler behind it had already been cleared and the next one was never set. The neighbouring errors read valid codes, so this is a fault of the line and samplers at doubled wire load rather than of the offset path, and it is open.
+
 The offset pulse now spans 7.3 to 8.5 LSB over the corners, where it spanned 3.7 to 10.2 LSB, and the two signs differ by 0.2 LSB or less, where they differed by 0.8 to 1.2 LSB.
 
 ## 4 Backward code next to the arbiter's zero

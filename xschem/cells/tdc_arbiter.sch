@@ -391,10 +391,10 @@ C {blare/pfet.sym} 2040 -80 0 0 {name=N37 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2120 -80 0 1 {name=l160 lab=VDD}
 C {lab_pin.sym} 2060 -140 0 1 {name=l161 lab=VDD}
 T {equal to N33 for a fair race} 2065 -60 0 0 0.2 0.2 {}
-C {blare/nfet.sym} 1960 320 0 1 {name=N38 model=nmos_lvt l=20n nfin=4}
+C {blare/nfet.sym} 1960 320 0 1 {name=N38 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1880 320 0 0 {name=l164 lab=VSS}
 C {lab_pin.sym} 1940 380 0 0 {name=l165 lab=VSS}
-T {gate load like the SIGN load} 2020 340 0 0 0.2 0.2 {}
+T {twice the SIGN load, puts the decision on the pulse tip} 2020 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 290 0 0 {name=l167 lab=VSS}
 C {lab_wire.sym} 1540 0 0 0 {name=l168 lab=G1}
 C {lab_wire.sym} 1420 140 0 0 {name=l169 lab=X1}

@@ -38,5 +38,5 @@ N34 SIGN B VDD VDD pmos_lvt l=20n nfin=2
 N35 SIGN B X2 VSS nmos_lvt l=20n nfin=2
 N36 X2 G1 VSS VSS nmos_lvt l=20n nfin=2
 N37 SIGN G1 VDD VDD pmos_lvt l=20n nfin=2
-N38 VSS G1 VSS VSS nmos_lvt l=20n nfin=4
+N38 VSS G1 VSS VSS nmos_lvt l=20n nfin=8
 .ends

@@ -4,7 +4,7 @@
 
 The offset delay of the pulse generator was one inverter charging 12.4 fF from four pMOS fins. Its delay did not follow the step of the line across the corners, so the offset pulse measured 6.99, 10.15 and 3.70 LSB at typical, slow and fast, and with doubled wire loads (note "First run with doubled wire loads") only 5.20, 8.20 and 2.15 LSB. At typical and fast with doubled wires the narrowest pulse no longer survived the first lap, conversions next to the arbiter's zero read no sampler set with DONE high, and the tdc bench stopped.
 
-Only the early side failed because the arbiter's zero and the tip of the pulse-width V lie 1 to 3 ps before zero error at the TDC pins. The conversions that reach the tip, where the pulse is narrowest, are therefore early ones, and the early offset pulse, measured from zero error at the pins, is the smaller one. At the inputs of the pulse generator the two signs are symmetric. A probe deck of the whole TDC behind the bench's REF and FB drivers, timing the edge-latch outputs A and B, the start node SB, the stop node CB, STOP and the pulse PX, found the pulse width within 0.1 ps of the same value for either input leading by the same time, and the arbiter's sign changing within 0.2 ps of equal A and B edges.
+A probe deck of the whole TDC behind the bench's REF and FB drivers timed the edge-latch outputs A and B, the start node SB, the stop node CB, STOP and the pulse PX. At the inputs of the pulse generator the two signs are symmetric: the pulse width is within 0.1 ps of the same value for either input leading by the same time. Why only early conversions near zero failed was not isolated. The pulses near zero were short at every corner with doubled wires, and the arbiter's decision point lies about 2 ps of B leading A away from the tip (section 4), so the two signs see different parts of the V next to zero.
 
 ## 2 Fix
 
@@ -55,7 +55,24 @@ The offset pulse now spans 7.3 to 8.5 LSB over the corners, where it spanned 3.7
 
 ## 4 Backward code next to the arbiter's zero
 
-At slow and fast a late conversion just past the arbiter's zero read one code above the late conversions after it (slow: raw 9 at −1.83 ps, raw 8 at −1.16 and 0.18 ps, raw 9 from 0.83 ps; fast: raw 8 at −0.80 ps, raw 7 at −0.08 and 0.06 ps, raw 8 from 0.91 ps). The narrowest pulse, the tip of the V, lies 1 to 1.6 ps of input error after the arbiter's decision point at every corner. Between the two the late side's pulse still narrows as the error grows, so where a code edge falls within that interval the code runs back. The previous design has the same skew, and its runs at these corners passed only because no code edge fell there. The fix is to move the arbiter's decision point onto the tip, for example by the load on its node G1, and it is not built.
+At slow and fast a late conversion just past the arbiter's zero read one code above the late conversions after it (slow: raw 9 at −1.83 ps, raw 8 at −1.16 and 0.18 ps, raw 9 from 0.83 ps; fast: raw 8 at −0.80 ps, raw 7 at −0.08 and 0.06 ps, raw 8 from 0.91 ps). The narrowest pulse, the tip of the V, lies 1 to 1.6 ps of input error after the arbiter's decision point in the runs at all three corners. Between the two the late side's pulse still narrows as the error grows, so where a code edge falls within that interval the code runs back. The previous design has the same skew, and its runs at these corners passed only because no code edge fell there. The probe deck at typical, with single wires and conversions 0.5 ps apart, showed the cause in the arbiter. With four fins of dummy load on G1 the sign turned late while B still led A by 1.67 to 2.25 ps at the pulse generator, where the pulse is 0.35 to 0.65 ps wider than at its tip (equal A and B edges). With one fin the decision moved 1 ps further from the tip, and with eight fins it fell between A leading by 0.03 and 0.6 ps, where the width differs from the tip's by less than 0.05 ps. N38 now has eight fins.
+
+The three single-wire runs were then repeated (`signoff sim signoff/blare.toml tdc --corner X -j 1`) with eight fins. Every conversion was valid and no code ran back. The doubled-wire runs of section 3 were made before the change and were not repeated.
+
+| Figure                   | typical | slow    | fast    |
+|--------------------------|---------|---------|---------|
+| step_ps                  | 2.278   | 3.309   | 1.495   |
+| offset_code              | 8       | 8       | 7       |
+| offset pulse, late (LSB) | 8.15    | 8.42    | 7.58    |
+| offset pulse, early (LSB)| 7.99    | 8.19    | 7.68    |
+| zero_code_lsb            | 2.35    | 0.60    | 0.62    |
+| dnl_lsb                  | 1.35    | 0.82    | 1.00    |
+| missing_codes            | 0       | 0       | 1       |
+| invalid_conversions      | 0       | 0       | 0       |
+| backward_codes           | 0       | 0       | 0       |
+| CPU seconds              | 935     | 915     | 955     |
+
+Code 0 is still an accident of each corner, 0.6 LSB at slow and fast and 2.35 LSB at typical, so the DNL at typical is code 0 itself. The fast run missed code +2 (raw 9) between conversions at 2.60 and 3.51 ps, 0.6 LSB apart, so that code is narrower than the ramp's spacing there. A fractional trim of the offset pulse is needed to hold code 0 near one LSB and is not built.
 
 ## 5 Rounded tip
 

@@ -22,7 +22,7 @@ The table gives the equations of each block.
 
 The ring's period is close to linear in its load, so the period of a medium code is the sum of its bits. A check at typical, 0.665 V and coarse 23 gave the steps 135 to 136 and 151 to 152 within 3 % of the sum and the step 143 to 144 within 11 %, against a 22 % spread of the steps themselves. The binary medium bank's step therefore changes with the code, as in the circuit, and the carries of the model see the step of the code that they cross.
 
-The offset pulse of a late FB edge (τ+) and of an early one (τ-) take different paths, and neither is a whole number of LSB. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. Where both edges reach the pulse generator almost together the pulse is wider still, and at typical, 0.665 V and 125 °C a late conversion within 0.6 ps of e0 reads one code above the tip while the next ones read the tip. A band of β LSB next to e0, fitted for each sign and zero unless a conversion asks for it, holds the code at least one above the tip there. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
+Both signs share one offset delay, a copy of four line stages, but the late (τ+) and early (τ-) pulses still start from different arbiter outputs, so their offsets differ by a fraction of an LSB, and neither is a whole number of LSB. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. Where both edges reach the pulse generator almost together the pulse is wider still, and at typical, 0.665 V and 125 °C a late conversion within 0.6 ps of e0 reads one code above the tip while the next ones read the tip. A band of β LSB next to e0, fitted for each sign and zero unless a conversion asks for it, holds the code at least one above the tip there. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
 
 The conversions are placed by bisection, one deck after another. The first deck holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still wider than 0.2 of the guessed LSB: the arbiter's zero, and the two edges where each sign's tip code gives way to the next. Every bracket is read again from all conversions after each deck, and at most three decks run at a temperature, 13 to 16 conversions in all. The fit searches e0 within its bracket, Δ and each sign's ρ and β, keeps the tip code that the conversions show, and keeps the widest range of offsets that explains every conversion. Half that width is printed as `tdc_fit_margin_lsb`, the distance in LSB by which the worst conversion lies inside its code. A negative margin means that no rounded V explains the conversions, and the bench then stops with the figure printed. The widest remaining bracket is printed as `tdc_fit_resolution_lsb`.
 

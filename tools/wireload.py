@@ -2,10 +2,12 @@
 # ---------------------------------------------------------------------------
 # wireload.py   Adds estimated wire capacitance to SPICE netlists
 # ---------------------------------------------------------------------------
-"""Append one wire capacitor to every local net of every subcircuit.
+"""Append wire capacitance to every local net of every subcircuit.
 
 A local net is one that a subcircuit's devices touch but that is neither a
 port nor a supply. Ports get their wire in the level that owns the net.
+A device written with m=K stands for K devices in parallel, each with its
+own wire, so a local net gets as many wires as the largest m on it.
 """
 
 import argparse
@@ -42,28 +44,43 @@ def device_nodes(words):
     return words[1:1 + count]
 
 
+def multiplier(words):
+    for word in words[1:]:
+        key, _, value = word.partition("=")
+        if key.lower() == "m" and value:
+            try:
+                count = float(value)
+            except ValueError:
+                raise ValueError(f"m is not a number: {' '.join(words)[:80]}") from None
+            if count < 1 or count != int(count):
+                raise ValueError(f"m is not a whole count: {' '.join(words)[:80]}")
+            return int(count)
+    return 1
+
+
 def add_wires(text, farads):
     out = []
-    ports, nets = [], []
+    ports, nets = [], {}
     for line in logical_lines(text):
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt":
             ports = [port for port in words[2:] if "=" not in port]
-            nets = []
+            nets = {}
             out.append(line)
             continue
         if head == ".ends":
             local = [net for net in nets if net not in ports and net.lower() not in SUPPLIES]
             for index, net in enumerate(local):
-                out.append(f"Cwire{index} {net} 0 {farads}")
+                count = f" m={nets[net]}" if nets[net] > 1 else ""
+                out.append(f"Cwire{index} {net} 0 {farads}{count}")
             out.append(line)
             ports = []
             continue
         if words and not head.startswith(("*", ".", "$")) and ports is not None and head[0].isalpha():
+            count = multiplier(words)
             for net in device_nodes(words):
-                if net not in nets:
-                    nets.append(net)
+                nets[net] = max(nets.get(net, 1), count)
         out.append(line)
     return "\n".join(out) + "\n"
 

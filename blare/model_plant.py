@@ -48,9 +48,9 @@ def at_temperature(coefficients, temperature):
 # DCO
 # ---------------------------------------------------------------------------
 # The ring's period is close to linear in its load, so each bank bit adds a
-# fixed period at a given coarse code, supply and temperature. The medium
-# bits are measured one by one, so the step at every medium code, the major
-# carries included, comes from the circuit.
+# fixed period at a given coarse code, supply and temperature. Each medium
+# bit is measured by toggling it from the lock code, so the steps at the
+# carries the loop meets near lock come from the circuit.
 
 @dataclass(frozen=True)
 class DcoBand:
@@ -60,20 +60,26 @@ class DcoBand:
     fine: np.ndarray
 
     @classmethod
-    def from_periods(cls, coarse, temperatures, periods):
+    def from_periods(cls, coarse, temperatures, periods, reference):
         """Band of one coarse code from periods at each temperature.
 
-        periods[i] maps (medium, fine) to the period in s at temperatures[i]
-        and holds medium 0 and every single medium bit at fine 32, and fine 0
-        and 64 at medium 128.
+        periods[i] maps (medium, fine) to the period in s at temperatures[i].
+        It holds the reference medium code and the reference with each single
+        bit toggled at fine 32, and the reference at fine 0 and 64.
         """
+        if not 0 <= reference < MEDIUM_CODES:
+            raise ValueError(f"coarse {coarse}: reference medium code {reference} lies outside the bank")
         base, medium, fine = [], [], []
         for table in periods:
-            step = (table[(128, FINE_CODES - 1)] - table[(128, 0)]) / (FINE_CODES - 1)
-            zero = table[(0, 32)]
-            medium.append([table[(1 << bit, 32)] - zero for bit in range(MEDIUM_BITS)])
+            step = (table[(reference, FINE_CODES - 1)] - table[(reference, 0)]) / (FINE_CODES - 1)
+            centre = table[(reference, 32)]
+            bits = []
+            for bit in range(MEDIUM_BITS):
+                toggled = table[(reference ^ (1 << bit), 32)]
+                bits.append(centre - toggled if (reference >> bit) & 1 else toggled - centre)
+            medium.append(bits)
             fine.append(step)
-            base.append(zero - 32 * step)
+            base.append(centre - sum(bits[bit] for bit in range(MEDIUM_BITS) if (reference >> bit) & 1) - 32 * step)
         if not all(np.all(np.asarray(row) < 0) for row in medium) or not all(step < 0 for step in fine):
             raise ValueError(f"coarse {coarse}: a bank bit does not shorten the period")
         return cls(coarse=int(coarse), base=temperature_fit(temperatures, base), medium=temperature_fit(temperatures, medium),

@@ -212,17 +212,46 @@ def test_temperature_fit_through_its_points():
         temperature_fit([25, 125], [1.0, np.nan])
 
 
-def test_dco_band_from_bit_periods():
-    base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) for b in range(8)]
-    table = {(0, 32): base + 32 * fine}
-    table |= {(1 << b, 32): base + bits[b] + 32 * fine for b in range(8)}
-    table |= {(128, 0): base + bits[7], (128, 64): base + bits[7] + 64 * fine}
-    band = DcoBand.from_periods(3, [-40, 25, 125], [table] * 3)
+def bit_table(base, fine, bits, reference):
+    """Periods of a linear band at the reference, each single-bit toggle and the fine ends."""
+    def period(medium, code):
+        return base + sum(bits[b] for b in range(8) if (medium >> b) & 1) + code * fine
+    table = {(reference ^ (1 << b), 32): period(reference ^ (1 << b), 32) for b in range(8)}
+    return table | {(reference, code): period(reference, code) for code in (0, 32, 64)}
+
+
+@pytest.mark.parametrize("reference", [0, 113, 128, 255])
+def test_dco_band_from_bit_periods(reference):
+    base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) * (1 + 0.01 * b) for b in range(8)]
+    band = DcoBand.from_periods(3, [-40, 25, 125], [bit_table(base, fine, bits, reference)] * 3, reference)
     assert band.period(0b10100101, 17, 60.0) == pytest.approx(base + bits[0] + bits[2] + bits[5] + bits[7] + 17 * fine)
     assert band.medium_step(127, 32, 0.0) > 0
-    broken = dict(table) | {(4, 32): base + 1e-12 + 32 * fine}
+
+
+def test_dco_band_bits_come_from_the_reference():
+    # a bank whose bit 3 is 10 % heavy when it is set from 112 and light from 0
+    base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) for b in range(8)]
+    table = bit_table(base, fine, bits, 112)
+    table[(120, 32)] = table[(112, 32)] + 1.1 * bits[3]
+    band = DcoBand.from_periods(3, [-40, 25, 125], [table] * 3, 112)
+    step = band.period(119, 32, 25.0) - band.period(120, 32, 25.0)
+    assert step == pytest.approx(-(1.1 * bits[3] - sum(bits[:3])))
+    # set in the reference, bit 4 is measured by clearing it
+    table = bit_table(base, fine, bits, 112)
+    table[(96, 32)] = table[(112, 32)] - 0.9 * bits[4]
+    band = DcoBand.from_periods(3, [-40, 25, 125], [table] * 3, 112)
+    assert band.period(112, 32, 25.0) - band.period(96, 32, 25.0) == pytest.approx(0.9 * bits[4])
+
+
+def test_dco_band_rejects_bad_bits_and_references():
+    base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) for b in range(8)]
+    broken = bit_table(base, fine, bits, 0) | {(4, 32): base + 1e-12 + 32 * fine}
     with pytest.raises(ValueError):
-        DcoBand.from_periods(3, [-40, 25, 125], [broken] * 3)
+        DcoBand.from_periods(3, [-40, 25, 125], [broken] * 3, 0)
+    with pytest.raises(KeyError):
+        DcoBand.from_periods(3, [-40, 25, 125], [bit_table(base, fine, bits, 0)] * 3, 128)
+    with pytest.raises(ValueError):
+        DcoBand.from_periods(3, [-40, 25, 125], [bit_table(base, fine, bits, 0)] * 3, 256)
 
 
 def test_white_dco_noise_level():
@@ -566,3 +595,30 @@ def test_bench_takes_the_coarse_codes_of_the_nearer_calibration():
         assert found.choice_at(25.0) == cold
         assert found.choice_at(100.0) == hot
         assert found.choice_at(-40.0) == cold
+
+
+# ---------------------------------------------------------------------------
+# Lock codes of the band fit
+# ---------------------------------------------------------------------------
+def test_bench_lock_code_of_each_ratio():
+    bench = load("model_bench", "benches", "model", "run.py")
+    reference = model_loop.F_REFERENCE
+
+    # periods linear in the medium code, so that 16 x the reference lies at code 64 of coarse 20
+    def period(coarse, medium):
+        return 1 / (16 * reference) - (medium - 64) * 0.5e-12 + (coarse - 20) * 5e-12
+    periods = {point: period(point[0], point[1]) for coarse in (20, 21) for point in bench.lock_points(coarse)}
+    codes = bench.lock_codes(periods, {16: 20})
+    assert codes == {16: 64}
+    with pytest.raises(KeyError):
+        bench.lock_codes(periods, {16: 22})
+
+
+def test_bench_reference_is_the_mean_lock_code_in_either_order():
+    bench = load("model_bench", "benches", "model", "run.py")
+    choices = {-40.0: {14: 10, 16: 12, 18: 13}, 125.0: {14: 12, 16: 14, 18: 15}}
+    codes = {-40.0: {14: 100, 16: 120, 18: 130}, 125.0: {14: 140, 16: 110, 18: 150}}
+    assert bench.references(choices, codes, (14, 16, 18)) == {10: 100, 12: 130, 13: 130, 14: 110, 15: 150}
+    swapped = {-40.0: {14: 140, 16: 120, 18: 130}, 125.0: {14: 100, 16: 110, 18: 150}}
+    assert bench.references(choices, swapped, (14, 16, 18))[12] == 110
+    assert bench.references(choices, codes, (16,)) == {12: 120, 14: 110}

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from blare import logic, measure, model_linear, model_loop  # noqa: E402
-from blare.dco import FINE_CODES  # noqa: E402
+from blare.dco import FINE_CODES, medium_for  # noqa: E402
 from blare.model_plant import TEMPERATURES, CoarseBank, DcoBand, DcoNoise, TdcCurve, at_temperature  # noqa: E402
 from blare.runtime import cpu_seconds  # noqa: E402
 
@@ -28,6 +28,7 @@ from blare.runtime import cpu_seconds  # noqa: E402
 RATIOS           = (14, 16, 18)
 TRANSFER_RATIO   = 16
 DCO_CYCLES       = 3
+LOCK_MEDIUM      = (0, 128, 255)
 TDC_TEMPERATURES = (-40.0, 125.0)
 LSB_GUESS_PS     = {"typical": 2.3, "slow": 3.4, "fast": 1.6}
 TDC_FIRST_LSB    = (-0.85, -0.45, 0.6, 1.6, -1.6, -2.6)
@@ -139,9 +140,13 @@ def coarse_points():
     return [(0, 128, 32)] + [(1 << bit, 128, 32) for bit in range(5)]
 
 
-def band_points(coarse):
-    medium = [(coarse, 0, 32)] + [(coarse, 1 << bit, 32) for bit in range(8)]
-    return medium + [(coarse, 128, 0), (coarse, 128, FINE_CODES - 1)]
+def band_points(coarse, reference):
+    medium = [(coarse, reference, 32)] + [(coarse, reference ^ (1 << bit), 32) for bit in range(8)]
+    return medium + [(coarse, reference, 0), (coarse, reference, FINE_CODES - 1)]
+
+
+def lock_points(coarse):
+    return [(coarse, medium, 32) for medium in LOCK_MEDIUM]
 
 
 def dco_run(dco_bench, env, temperature, name, points):
@@ -162,11 +167,29 @@ def dco_bank(env, dco_bench, temperature):
     return CoarseBank.from_periods(temperature, {point[0]: period for point, period in periods.items()})
 
 
-def dco_bands(tables, chosen, temperatures):
+def lock_codes(periods, choice):
+    """Medium code of each ratio's target at its coarse code, from periods at the lock points."""
+    codes = {}
+    for ratio, coarse in choice.items():
+        points = [(point[1], 1.0 / periods[point]) for point in lock_points(coarse)]
+        codes[ratio] = medium_for(ratio * model_loop.F_REFERENCE, points)
+    return codes
+
+
+def references(choices, codes, ratios):
+    """Reference medium code of each chosen coarse code, the mean lock code of the ratios that choose it."""
+    found = {}
+    for t, choice in choices.items():
+        for ratio in ratios:
+            found.setdefault(choice[ratio], []).append(codes[t][ratio])
+    return {coarse: int(round(sum(values) / len(values))) for coarse, values in found.items()}
+
+
+def dco_bands(tables, reference, temperatures):
     bands = {}
-    for coarse in chosen:
-        per_temperature = [{point[1:]: table[point] for point in band_points(coarse)} for table in tables]
-        bands[coarse] = DcoBand.from_periods(coarse, temperatures, per_temperature)
+    for coarse, medium in reference.items():
+        per_temperature = [{point[1:]: table[point] for point in band_points(coarse, medium)} for table in tables]
+        bands[coarse] = DcoBand.from_periods(coarse, temperatures, per_temperature, medium)
     return bands
 
 
@@ -391,14 +414,21 @@ def characterise(env, selects, dco_temperatures, tdc_temperatures, ratios):
             banks.append(dco_bank(env, dco_bench, select))
     choices = {bank.temperature: {ratio: bank.nearest(ratio * model_loop.F_REFERENCE) for ratio in RATIOS}
                for bank in banks}
-    chosen = sorted({choice[ratio] for choice in choices.values() for ratio in ratios})
-    points = [point for coarse in chosen for point in band_points(coarse)]
+    codes = {}
+    for t, choice in choices.items():
+        chosen = sorted({choice[ratio] for ratio in RATIOS})
+        with stage(f"dco lock codes {t:+.0f} C"):
+            periods = dco_run(dco_bench, env, t, f"dco_lock_{t:+.0f}",
+                              [point for coarse in chosen for point in lock_points(coarse)])
+        codes[t] = lock_codes(periods, choice)
+    reference = references(choices, codes, ratios)
+    points = [point for coarse, medium in sorted(reference.items()) for point in band_points(coarse, medium)]
 
     tables, fits = [], []
     for t in dco_temperatures:
         with stage(f"dco bands {t:+.0f} C"):
             tables.append(dco_run(dco_bench, env, t, f"dco_bands_{t:+.0f}", points))
-    bands = dco_bands(tables, chosen, dco_temperatures)
+    bands = dco_bands(tables, reference, dco_temperatures)
     for t in tdc_temperatures:
         with stage(f"tdc {t:+.0f} C"):
             fits.append(tdc_run(env, tdc_bench, t))

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -26,6 +27,7 @@ BITS = ["EN"] + [f"C{i}" for i in range(5)] + [f"M{i}" for i in range(8)] + [f"F
 SKIP_CYCLES      = 2
 SWEEP_CYCLES     = 5
 STEP_CYCLES      = 12
+RAMP_CYCLES      = 6
 MIN_CYCLES       = 2
 ROW_BUDGET       = 200
 POINTS_PER_CYCLE = 50
@@ -46,6 +48,13 @@ MEDIUM_SPAN   = 16
 CENTRE_HZ     = 5.0e9
 LOWEST_HZ     = 4.375e9
 FIND_ATTEMPTS = 3
+
+# Medium codes of the temperature ramp at the 5 GHz coarse code. The ramp
+# moves the lock code up as the ring slows when hot, so a run below
+# RAMP_TURN_C measures the codes above its lock code and a hotter run those
+# below. RAMP_CODES covers the carries of the slow and typical ramps.
+RAMP_CODES   = 64
+RAMP_TURN_C  = 25.0
 
 PLOT_TICKS_GHZ = (1, 1.5, 2, 3, 4, 5, 6, 8, 10, 15, 20, 30, 40)
 
@@ -273,6 +282,56 @@ def step_points(coarse, medium):
     }
 
 
+def ramp_codes(lock, temperature):
+    """Medium codes the ramp from this temperature passes, lock code included, lowest first."""
+    if not 0 <= lock < dco.MEDIUM_CODES:
+        raise BenchError(f"lock medium code {lock} lies outside the bank")
+    if temperature < RAMP_TURN_C:
+        low, high = lock, min(lock + RAMP_CODES, dco.MEDIUM_CODES - 1)
+    else:
+        low, high = max(lock - RAMP_CODES, 0), lock
+    return list(range(low, high + 1))
+
+
+def medium_steps(periods):
+    """Period step of each code to the next, in mean steps of the codes given.
+
+    periods maps consecutive medium codes to periods in s. The mean step is
+    the period change over the whole span divided by its codes.
+    """
+    codes = sorted(periods)
+    if len(codes) < 3 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise BenchError(f"medium steps need three or more consecutive codes, not {codes}")
+    values = [periods[code] for code in codes]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError("a medium period is not a positive number")
+    mean = (values[-1] - values[0]) / (codes[-1] - codes[0])
+    if not mean < 0:
+        raise BenchError("the period does not fall with the medium code")
+    return {code: (values[index + 1] - values[index]) / mean for index, code in enumerate(codes[:-1])}
+
+
+def carry_steps(steps):
+    """Each carry's step over the mean of the unit steps either side; a carry sets bit 1 or above.
+
+    The unit steps beside it follow the slow drift of the step along the
+    bank, so the ratio holds only the carry's own error.
+    """
+    carries = {}
+    for code, step in steps.items():
+        if (code + 1) % 2 == 0 and code - 1 in steps and code + 1 in steps:
+            carries[code] = 2 * step / (steps[code - 1] + steps[code + 1])
+    if not carries:
+        raise BenchError("the medium codes hold no carry between two unit steps")
+    return carries
+
+
+def worst_carry(carries):
+    """Code and ratio of the carry farthest from one unit step."""
+    code = max(carries, key=lambda code: (abs(carries[code] - 1), code))
+    return code, carries[code]
+
+
 def bench(env):
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -290,11 +349,23 @@ def bench(env):
     steps = sorted(set(named.values()), key=loading)
     measured = simulate(folder, "steps", env, steps, [f"F{i}" for i in STEPPED_FINE], STEP_CYCLES, None)
 
+    # medium step at every code the ramp passes from the lock code of 5 GHz
+    medium_step = dco.code_step(measured, named["medium_low"], named["medium_high"])
+    mid = measured[named["mid"]]
+    lock = dco.MEDIUM_MID + round((CENTRE_HZ - mid) / medium_step)
+    try:
+        temperature = float(env["temp"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {env['temp']!r}") from None
+    ramp = [(centre, code, dco.FINE_MID) for code in ramp_codes(lock, temperature)]
+    ramp_table = simulate(folder, "ramp", env, sorted(ramp, key=loading), (), RAMP_CYCLES, None)
+    ramp_steps = medium_steps({point[1]: 1 / ramp_table[point] for point in ramp})
+    carry_code, carry_step = worst_carry(carry_steps(ramp_steps))
+
     low, high = dco.frequency_range(table)
     overlap = dco.band_overlap(table)
     lowest = dco.nearest_coarse(table, LOWEST_HZ)
     lowest_mid = table[(lowest, *dco.BAND_MID)]
-    medium_step = dco.code_step(measured, named["medium_low"], named["medium_high"])
     fine_step = dco.code_step(measured, named["fine_low"], named["fine_high"])
     fine_average = dco.code_step(measured, named["fine_zero"], named["fine_full"])
     dco.write_csv(folder / "dco_tuning.csv", table)
@@ -318,6 +389,12 @@ def bench(env):
         ("mid_top_ghz", table[(dco.COARSE_CODES - 1, *dco.BAND_MID)] / 1e9),
         ("band_up_pct", 100 * (table[(lowest, *dco.BAND_HIGH)] / lowest_mid - 1)),
         ("band_down_pct", 100 * (1 - table[(lowest, *dco.BAND_LOW)] / lowest_mid)),
+        ("ramp_lock_medium", lock),
+        ("ramp_code_low", min(ramp_steps)),
+        ("ramp_code_high", max(ramp_steps) + 1),
+        *[(f"ramp_step_m{code:03d}", step) for code, step in sorted(ramp_steps.items())],
+        ("ramp_worst_carry_code", carry_code),
+        ("ramp_worst_carry_steps", carry_step),
         ("cpu_s", cpu),
     ]
     for name, value in figures:

@@ -422,6 +422,8 @@ def characterise(env, selects, dco_temperatures, tdc_temperatures, ratios):
                               [point for coarse in chosen for point in lock_points(coarse)])
         codes[t] = lock_codes(periods, choice)
     reference = references(choices, codes, ratios)
+    for coarse, medium in sorted(reference.items()):
+        print(f"band_reference_medium_c{coarse} = {medium}")
     points = [point for coarse, medium in sorted(reference.items()) for point in band_points(coarse, medium)]
 
     tables, fits = [], []

@@ -1,82 +1,62 @@
 # DCO medium bank weights
 
-The medium bank is an 8-bit binary bank of switched capacitor pairs. The logic takes one mean medium step, r fine codes, back out of its integrator at every medium carry, so every carry step must equal the mean step to a few percent. Otherwise a carry leaves a frequency error that the loop has to integrate away, and the temperature ramp of the model missed its 25 ps peak phase error at carries across multiples of eight and at 127 to 128.
+The medium bank is an 8-bit binary bank of 255 identical unit cells, and bit k is 2^k of them. A unit is a pair of 0.408 fF capacitors from P and N to their inner nodes, a one-fin pMOS switch between the inner nodes and a 2000 kΩ bias resistor from each inner node to VMID. The logic takes one mean medium step, r fine codes, back out of its integrator at every medium carry, so every carry step must equal the mean step to a few percent.
 
 ## 1 Cause
 
-A bit's period step is not proportional to its capacitor. An open switch leaves each capacitor in series with its inner node's wire and junction capacitance, and a closed switch adds its on-resistance in series with the pair. The wire is a fixed 0.15 fF, and the switch fins were not in proportion to the capacitors (bit 1 had one fin for 0.729 fF, bit 0 one fin for 0.414 fF, the upper bits one fin for about 0.63 fF). Bit 1 therefore came out 4 % light at typical and 7 % light at slow, bit 0 was 1.5 to 4.5 % heavy, and bit 3 1 to 1.6 % heavy. Bit 3 against bits 0 to 2 gave a carry step of 1.20 mean steps at 119 to 120 at typical 0.735 V and 1.17 at fast, and bit 7 against bits 0 to 6 gave 1.16 to 1.21 at 127 to 128 at typical and 1.49 at slow.
+The earlier bank gave each bit its own capacitor pair, its own switch (1, 2, 2, 4, 8, 16, 31 and 62 fins for bits 0 to 7) and its own bias resistors, with one 0.15 fF wire on each inner net. A bit's period step follows its on-resistance times its capacitance and the fixed wire in series with an open switch, not its capacitor alone. The capacitors had been trimmed to binary steps at typical, 0.665 V, but the switches carried 2.45, 2.80 and 1.46 fins a fF in bits 0 to 2 against 1.55 to 1.63 in the rest. At slow the on-resistance therefore left bits 0 and 1 heavy and bit 2 light, and the carries 131 to 132 and 159 to 160 came out at 0.82 and 1.30 mean steps (Review of the self-calibrating loop, finding M10). No trim of the capacitors alone could hold every corner.
 
 ## 2 Fix
 
-Each capacitor was trimmed from the measured steps so that bit k moves the period by 2^k mean steps at typical, 0.665 V. The bit 1 switch has two fins, since with one it came out light at every corner (7 % at slow). With two it is 5 % heavy at slow. The table lists the values that changed. Every value is scaled by cap_scale as before.
+Every bit is now built from the same unit, so its on-resistance, capacitance and wires scale together and its step is 2^k unit steps at every corner. Literal copies would add about 740 transistors to the whole deck, so bit k is written as the unit scaled by exactly 2^k. The table lists the devices of one bit.
 
-| Bit | Capacitor before | Capacitor after | Switch fins before | Switch fins after |
-|---|---|---|---|---|
-| 0 | 0.414 fF | 0.408 fF | 1 | 1 |
-| 1 | 0.729 fF | 0.715 fF | 1 | 2 |
-| 2 | 1.347 fF | 1.367 fF | 2 | 2 |
-| 3 | 2.61 fF | 2.584 fF | 4 | 4 |
-| 4 | 4.974 fF | 4.994 fF | 8 | 8 |
-| 7 | 38.92 fF | 38.87 fF | 62 | 62 |
-
-Bits 5 and 6 are unchanged. A second version gave every switch the fin share of bit 0 (about 0.41 fF a fin, 1, 2, 3, 6, 12, 24, 48 and 95 fins). It moved the typical bits by up to 3.6 % and made the slow carry at 191 to 192 worse (1.66 mean steps), so it was dropped.
-
-## 3 Measured steps
-
-The steps were measured on the schematic netlists (the single-wire build, identical for the trimmed bank to that of commit 38095f8) with step decks written by simulate() of the dco bench, under headers that load the corner's models, temperature, supply, res_scale and cap_scale as signoff does. For each condition a sweep of the coarse codes at mid medium and fine code picked the coarse code nearest 5 GHz (the lock point's code was given for typical at 0.665 V), five medium codes gave the medium code of 5 GHz by interpolation in period, and one deck of 12 cycles a point, with one time step for every point, measured the period at each code. A bit's step is the period change when that bit alone is set at the lock code. The mean step is the period change from medium code 0 to 255 divided by 255. The script that wrote these decks was run outside the repository and is not committed.
-
-The table gives each bit's step in units of 2^k mean steps, so a binary bank reads 1.000 in every column.
-
-| Condition | Coarse, lock code | Mean step | Version | Bit 0 | Bit 1 | Bit 2 | Bit 3 | Bit 4 | Bit 5 | Bit 6 | Bit 7 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0.665 V, 25 °C | 23, 113 | 0.670 ps | before | 1.016 | 0.961 | 0.984 | 1.011 | 0.996 | 0.999 | 1.000 % | 1.003 % |
-| | | | after | 0.997 | 1.001 | 0.998 | 1.001 | 0.999 | 0.999 | 1.000 % | 1.001 % |
-| tt, 0.735 V, 25 °C | 20, 124 | 0.591 ps | before | 1.012 | 0.965 | 0.986 | 1.011 | 0.995 | 0.998 | 1.000 % | 1.001 % |
-| | | | after | 0.994 | 0.994 | 1.001 | 1.001 | 0.999 | 0.998 | 1.000 % | 0.999 % |
-| ss, 0.665 V, 125 °C | 28, 129 | 1.10 ps | before | 1.046 | 0.930 | 0.978 | 1.016 | 1.013 | 1.026 | 1.033 % | 1.003 % |
-| | | | after | 1.026 | 1.051 | 0.988 | 1.006 | 1.014 | 1.023 | 1.028 % | 1.001 % |
-| ff, 0.735 V, −40 °C | 7, 122 | 0.347 ps | before | 1.010 | 0.987 | 0.994 | 1.016 | 0.996 | 0.999 | 1.002 % | 0.998 % |
-| | | | after | 0.993 | 0.979 | 1.011 | 1.007 | 1.001 | 1.000 | 1.002 % | 0.997 % |
-
-The carry steps nearest each lock code are given in mean steps in the next table. The first runs at typical 0.665 V and at slow measured only the carries listed for them.
-
-| Condition | Version | Carry steps in mean steps |
+| Device | Unit | Bit k |
 |---|---|---|
-| tt, 0.665 V | before | 111 to 112: 0.97, 127 to 128: 1.21 |
-| | after | 63 to 64: 1.04, 95 to 96: 0.99, 111 to 112: 0.99, 113 to 114: 1.00, 115 to 116: 0.99, 119 to 120: 1.02, 127 to 128: 0.95 |
-| tt, 0.735 V | before | 63 to 64: 1.10, 95 to 96: 1.04, 111 to 112: 0.94, 119 to 120: 1.20, 121 to 122: 0.92, 123 to 124: 1.00, 127 to 128: 1.16 |
-| | after | 63 to 64: 1.04, 95 to 96: 0.97, 111 to 112: 0.98, 119 to 120: 1.03, 121 to 122: 0.99, 123 to 124: 1.02, 127 to 128: 0.93 |
-| ss, 0.665 V | before | 127 to 128: 1.49 |
-| | after | 127 to 128: 1.11, 129 to 130: 1.07, 131 to 132: 0.82, 135 to 136: 0.96, 143 to 144: 1.07, 159 to 160: 1.30, 191 to 192: 1.12 |
-| ff, 0.735 V | before | 63 to 64: 1.05, 95 to 96: 0.92, 111 to 112: 0.85, 119 to 120: 1.17, 121 to 122: 0.96, 123 to 124: 1.00, 127 to 128: 1.04 |
-| | after | 63 to 64: 1.05, 95 to 96: 0.92, 111 to 112: 0.96, 119 to 120: 1.06, 121 to 122: 0.97, 123 to 124: 1.10, 127 to 128: 0.87 |
+| Capacitor, P and N side | 0.408 fF | 0.408 fF with m = 2^k |
+| pMOS switch | 1 fin | 2^k fins |
+| Bias resistor, each inner node | 2000 kΩ | 2000 kΩ with m = 2^k |
+| Wire, each inner net | 0.15 fF | 2^k wires |
 
-At typical every bit is binary within 0.6 % and every carry within 7 % at both supply ends. At fast the bits are within 2.1 % and the carries within 13 %. At slow the bits are within 5.1 % and the carry at 127 to 128 fell from 1.49 to 1.11 mean steps, but 131 to 132 (0.82) and 159 to 160 (1.30) remain. At slow the bits whose switches carry the least capacitance a fin (bits 0 and 1) come out heavy and bit 2, with the most, comes out light, so the residue follows the switch on-resistance. It cannot be trimmed out with capacitors alone without undoing typical.
+Every value is scaled by cap_scale or res_scale as before. The wire-load tool counts a device written with m = K as K devices in parallel, each with its own wire, so a local net gets as many wires as the largest m on it. The wire capacitor of such a net carries m = K, and ports get none. ngspice scales C and R by m, which a test deck confirmed (an RC of both scaled by 32 kept its time constant, and C alone scaled by 32 gave 1 - e^(-1/32) at one unscaled time constant). Every other cell's netlist is byte-identical to the one before, single and doubled wires.
 
-## 4 DCO bench after the change
+The unit capacitor is bit 0 of the trimmed bank, so the mean step and r stay where they were. The switch fins of a bank rise from 126 to 255, so each medium pin (M0 to M7) now drives 2^k fins in each of the three banks.
 
-The bench was rerun with `signoff sim signoff/blare.toml dco --corner X` at typical, slow and fast on the schematic of commit 38095f8. The table lists its figures, with the medium span measured at the coarse code nearest 4.375 GHz.
+## 3 Steps over the ramp's codes
 
-| Corner, temperature | fmin | fmax | Band overlap | Medium step | r | Span up | Span down |
-|---|---|---|---|---|---|---|---|
-| typical, −40 °C | 2.134 GHz | 34.31 GHz | 1490.9 % | 14.99 MHz | 21.68 | 50.07 % | 25.15 % |
-| typical, 125 °C | 1.870 GHz | 30.66 GHz | 1493.5 % | 16.56 MHz | 21.45 | 58.95 % | 27.20 % |
-| slow, −40 °C | 1.321 GHz | 26.54 GHz | 1493.3 % | 24.21 MHz | 20.76 | 119.3 % | 35.12 % |
-| slow, 125 °C | 1.159 GHz | 23.82 GHz | 1496.0 % | 26.60 MHz | 20.85 | 157.8 % | 37.48 % |
-| fast, −40 °C | 3.526 GHz | 42.76 GHz | 1485.5 % | 8.790 MHz | 22.58 | 24.48 % | 16.60 % |
-| fast, 125 °C | 3.087 GHz | 38.06 GHz | 1491.2 % | 9.982 MHz | 22.05 | 28.26 % | 18.27 % |
+The dco bench measures the period at every medium code that the temperature ramp passes at the 5 GHz coarse code. The lock code is found from the steps deck, and the ramp moves it up as the ring slows when hot, so the run at -40 °C covers the 64 codes above it and the run at 125 °C the 64 codes below. One deck of 6 cycles a point, with one time step for every point, gives each code's step, and each carry (a step that sets bit 1 or above) is divided by the mean of the unit steps on either side. The unit steps themselves drift by up to 4 % along the 64 codes (from 1.03 to 0.96 of the window's mean at slow, 125 °C), smoothly, as the ring's period departs from a straight line in its load.
 
-The rows dco_fmin, dco_fmax and dco_band_overlap are met at every corner and both temperatures. The medium span barely moves, since the trimmed capacitors change the bank's total capacitance by less than 0.1 %. At fast, −40 °C it is still +24.5 % and −16.6 %, short of the plan's ±20 % on the downward side as before.
+The table gives the worst carry of each run, in unit steps, from the runs of this change on the schematic netlists (single wires unless stated).
 
-## 5 Temperature ramp with the trimmed bank
+| Run | Coarse | Lock code | Codes | Worst carry | r | CPU |
+|---|---|---|---|---|---|---|
+| typical, -40 °C | 25 | 136 | 136 to 200 | 1.002 (143 to 144) | 22.34 | 197 s |
+| typical, 125 °C | 28 | 127 | 63 to 127 | 1.002 (77 to 78) | 22.16 | 203 s |
+| slow, -40 °C | 31 | 169 | 169 to 233 | 1.001 (229 to 230) | 21.89 | 317 s |
+| slow, 125 °C | 31 | 207 | 143 to 207 | 1.001 (201 to 202) | 21.93 | 312 s |
+| fast, -40 °C | 12 | 132 | 132 to 196 | 0.987 (157 to 158) | 22.67 | 200 s |
+| fast, 125 °C | 16 | 136 | 72 to 136 | 0.991 (95 to 96) | 22.43 | 232 s |
+| typical, -40 °C, doubled wires | 27 | 135 | 135 to 199 | 0.999 (195 to 196) | 26.17 | 225 s |
+| typical, 125 °C, doubled wires | 30 | 124 | 60 to 124 | 0.999 (67 to 68) | 26.03 | 271 s |
 
-The model bench was rerun on the trimmed bank after branch `model` had been merged (commit c1fc1b6), with `signoff sim signoff/blare.toml model --corner slow --at vdd=0.665` and the same command at typical. The figures come from the model fitted to the schematic blocks at the corner. The table compares them with the runs on commit 1e30a94 recorded in the model's results.
+The slow runs used 12 cycles a point, before the ramp deck was cut to 6 to keep the bench within its CPU budget. Before the change the worst carries near the lock codes were 1.02 at typical 0.665 V, 1.03 at typical 0.735 V, 1.30 at slow 0.665 V (159 to 160, with 0.82 at 131 to 132) and 1.10 at fast 0.735 V (123 to 124, with 0.87 at 127 to 128), all in mean steps of the whole bank, from step decks of 12 cycles a point on the trimmed bank. The fast ramps move up to 137 codes, beyond the bench's 64.
 
-| Corner, VDD | Bank | Ramp peak error, N = 14, 16, 18 | Slips | Loss-of-lock flags | CPU |
+## 4 Frequency plan
+
+The open switches of 255 units leave 255 capacitors in series with their inner nets' wires and junctions, against 8 before, so the bank's load at every code above 0 is larger and the DCO is slower. The table compares the dco bench before (commit 38095f8) and after.
+
+| Corner, temperature | Coarse of 5 GHz, before | after | fmax before | after | Span up, down after |
 |---|---|---|---|---|---|
-| slow, 0.665 V | before | 32.4, 91.2, 43.5 ps | 0 | 1 | 502 s |
-| | after | 6.7, 30.3, 6.9 ps | 0 | 0 | 650 s |
-| typical, 0.665 V | before | 19.4, 22.8, 25.7 ps | 0 | 0 | 443 s |
-| | after | 9.9, 17.6, 9.7 ps | 0 | 0 | 608 s |
+| typical, -40 °C | 20 | 25 | 34.31 GHz | 12.31 GHz | 45.4 %, 24.1 % |
+| typical, 125 °C | 22 | 28 | 30.66 GHz | 10.95 GHz | 55.2 %, 26.8 % |
+| slow, -40 °C | 27 | 31 | 26.54 GHz | 8.18 GHz | 89.0 %, 34.0 % |
+| slow, 125 °C | 28 | 31 | 23.82 GHz | 7.30 GHz | 89.3 %, 34.4 % |
+| fast, -40 °C | 7 | 12 | 42.76 GHz | 18.34 GHz | 23.5 %, 16.2 % |
+| fast, 125 °C | 11 | 16 | 38.06 GHz | 16.25 GHz | 27.8 %, 18.1 % |
 
-At typical the peak error falls to 17.6 ps and meets the specification's 25 ps. At slow the loss-of-lock flag is gone and two of the three divider settings fall far inside the specification's 25 ps, but N = 16 still reaches 30.3 ps. The bandwidth moved to 11.2 MHz at typical (8.08 MHz before) and 10.7 MHz at slow (3.88 MHz before), so its row is missed in both runs. The slow carries left in section 3 (131 to 132 and 159 to 160) are the likely source of the 30.3 ps, which this run does not show directly.
+The rows dco_fmin, dco_fmax and dco_band_overlap stay met at every corner and both temperatures. With doubled wires fmax falls to 7.79 GHz at typical, 125 °C. Slow with doubled wires was not run, and scaled by the single-wire ratio of slow to typical it would lie near 5.2 GHz, below the row's 5.625 GHz. At slow the 5 GHz point lies at coarse 31 with medium 169 at -40 °C and 207 at 125 °C, outside the 96 to 159 that the medium search reaches. The model run at slow 0.665 V chose coarse 31 for N = 14, 16 and 18 at both calibration temperatures, and its loop did not lock (the transfer stayed above -3 dB up to 70 MHz), so the bench stopped. A unit of 0.25 fF brings slow, 125 °C back to coarse 30 and medium 136 (a `--find` of 5 GHz on a copy of the netlist), but halves r to 11.8, so it was not taken. The ring or the coarse bank has to give back about four coarse steps at slow before the medium bank of unit cells can be used at every corner.
+
+## 5 Model
+
+The model measures each medium bit by toggling it from the lock code at the fitted coarse code, instead of from medium 0. A first deck at each calibration temperature gives the period at medium 0, 128 and 255 of each chosen coarse code, the lock code of each ratio follows by interpolation in period, and the reference code of a coarse code is the mean lock code of the ratios that choose it. The band deck then runs the reference, the reference with each bit toggled and the reference at fine 0 and 64, 11 points a coarse code as before.
+
+The model run at slow 0.665 V stopped before its ramps, as section 4 gives.

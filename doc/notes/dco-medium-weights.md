@@ -38,7 +38,7 @@ The table gives the worst carry of each run, in unit steps, from the runs of thi
 | typical, -40 °C, doubled wires | 27 | 135 | 135 to 199 | 0.999 (195 to 196) | 26.17 | 225 s |
 | typical, 125 °C, doubled wires | 30 | 124 | 60 to 124 | 0.999 (67 to 68) | 26.03 | 271 s |
 
-The slow runs used 12 cycles a point, before the ramp deck was cut to 6 to keep the bench within its CPU budget. Before the change the worst carries near the lock codes were 1.02 at typical 0.665 V, 1.03 at typical 0.735 V, 1.30 at slow 0.665 V (159 to 160, with 0.82 at 131 to 132) and 1.10 at fast 0.735 V (123 to 124, with 0.87 at 127 to 128), all in mean steps of the whole bank, from step decks of 12 cycles a point on the trimmed bank. The fast ramps move up to 137 codes, beyond the bench's 64.
+The slow runs used 12 cycles a point and an earlier carry rule (each step over the window's mean), before the ramp deck was cut to 6 cycles to keep the bench within its CPU budget. Their worst carries were worked out afterwards from the steps they printed, with the rule above. Before the change the worst carries near the lock codes were 1.02 at typical 0.665 V, 1.03 at typical 0.735 V, 1.30 at slow 0.665 V (159 to 160, with 0.82 at 131 to 132) and 1.10 at fast 0.735 V (123 to 124, with 0.87 at 127 to 128), all in mean steps of the whole bank, from step decks of 12 cycles a point on the trimmed bank. The fast ramps move up to 137 codes, beyond the bench's 64.
 
 ## 4 Frequency plan
 
@@ -53,7 +53,7 @@ The open switches of 255 units leave 255 capacitors in series with their inner n
 | fast, -40 °C | 7 | 12 | 42.76 GHz | 18.34 GHz | 23.5 %, 16.2 % |
 | fast, 125 °C | 11 | 16 | 38.06 GHz | 16.25 GHz | 27.8 %, 18.1 % |
 
-The rows dco_fmin, dco_fmax and dco_band_overlap stay met at every corner and both temperatures. With doubled wires fmax falls to 7.79 GHz at typical, 125 °C. Slow with doubled wires was not run, and scaled by the single-wire ratio of slow to typical it would lie near 5.2 GHz, below the row's 5.625 GHz. At slow the 5 GHz point lies at coarse 31 with medium 169 at -40 °C and 207 at 125 °C, outside the 96 to 159 that the medium search reaches. The model run at slow 0.665 V chose coarse 31 for N = 14, 16 and 18 at both calibration temperatures, and its loop did not lock (the transfer stayed above -3 dB up to 70 MHz), so the bench stopped. A unit of 0.25 fF brings slow, 125 °C back to coarse 30 and medium 136 (a `--find` of 5 GHz on a copy of the netlist), but halves r to 11.8, so it was not taken. The ring or the coarse bank has to give back about four coarse steps at slow before the medium bank of unit cells can be used at every corner.
+The rows dco_fmin, dco_fmax and dco_band_overlap stay met at every corner and both temperatures. With doubled wires fmax falls to 7.79 GHz at typical, 125 °C. Slow with doubled wires was not run, and scaled by the single-wire ratio of slow to typical it would lie near 5.2 GHz, below the row's 5.625 GHz. At slow the 5 GHz point lies at coarse 31 with medium 169 at -40 °C and 207 at 125 °C, outside the 96 to 159 that the medium search reaches. The model run at slow 0.665 V chose coarse 31 for N = 14, 16 and 18 at both calibration temperatures, and its loop did not lock (the transfer stayed above -3 dB up to 70 MHz), so the bench stopped. A unit of 0.25 fF brings slow, 125 °C back to coarse 30 and medium 136 (the dco bench's `--find` of 5 GHz, with the unit changed in a copy of the netlist), but halves r to 11.8, so it was not taken. The ring or the coarse bank has to give back about four coarse steps at slow before the medium bank of unit cells can be used at every corner.
 
 ## 5 Model
 

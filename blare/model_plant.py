@@ -48,9 +48,23 @@ def at_temperature(coefficients, temperature):
 # DCO
 # ---------------------------------------------------------------------------
 # The ring's period is close to linear in its load, so each bank bit adds a
-# fixed period at a given coarse code, supply and temperature. Each medium
-# bit is measured by toggling it from the lock code, so the steps at the
-# carries the loop meets near lock come from the circuit.
+# fixed period at a given coarse code, supply and temperature. A bank of unit
+# cells has nearly equal steps whose size drifts slowly along the code, and
+# bits measured over windows of different width would turn that drift into
+# false carries. Each bit is therefore set so that the model's carry into it
+# equals the circuit's carry nearest the lock code.
+
+def carry_codes(reference):
+    """Code of the carry into each medium bit nearest the reference, an odd multiple of 2^bit."""
+    if not 0 <= reference < MEDIUM_CODES:
+        raise ValueError(f"reference medium code {reference} lies outside the bank")
+    codes = []
+    for bit in range(MEDIUM_BITS):
+        size = 1 << bit
+        odd = [code for code in range(size, MEDIUM_CODES, 2 * size)]
+        codes.append(min(odd, key=lambda code: (abs(code - 0.5 - reference), code)))
+    return codes
+
 
 @dataclass(frozen=True)
 class DcoBand:
@@ -64,22 +78,21 @@ class DcoBand:
         """Band of one coarse code from periods at each temperature.
 
         periods[i] maps (medium, fine) to the period in s at temperatures[i].
-        It holds the reference medium code and the reference with each single
-        bit toggled at fine 32, and the reference at fine 0 and 64.
+        It holds the reference medium code at fine 0, 32 and 64, and both
+        codes of each carry of carry_codes(reference) at fine 32.
         """
-        if not 0 <= reference < MEDIUM_CODES:
-            raise ValueError(f"coarse {coarse}: reference medium code {reference} lies outside the bank")
+        carries = carry_codes(reference)
         base, medium, fine = [], [], []
         for table in periods:
             step = (table[(reference, FINE_CODES - 1)] - table[(reference, 0)]) / (FINE_CODES - 1)
-            centre = table[(reference, 32)]
             bits = []
-            for bit in range(MEDIUM_BITS):
-                toggled = table[(reference ^ (1 << bit), 32)]
-                bits.append(centre - toggled if (reference >> bit) & 1 else toggled - centre)
+            for bit, code in enumerate(carries):
+                carry = table[(code, 32)] - table[(code - 1, 32)]
+                bits.append(carry + sum(bits))
             medium.append(bits)
             fine.append(step)
-            base.append(centre - sum(bits[bit] for bit in range(MEDIUM_BITS) if (reference >> bit) & 1) - 32 * step)
+            base.append(table[(reference, 32)] - sum(bits[bit] for bit in range(MEDIUM_BITS) if (reference >> bit) & 1)
+                        - 32 * step)
         if not all(np.all(np.asarray(row) < 0) for row in medium) or not all(step < 0 for step in fine):
             raise ValueError(f"coarse {coarse}: a bank bit does not shorten the period")
         return cls(coarse=int(coarse), base=temperature_fit(temperatures, base), medium=temperature_fit(temperatures, medium),

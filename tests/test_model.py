@@ -10,7 +10,7 @@ from scipy.signal import welch
 
 from blare import logic, measure, model_linear, model_loop
 from blare import model_logic as compiled
-from blare.model_plant import (CoarseBank, DcoBand, DcoNoise, TdcCurve, flicker_density, tdc_convert, tdc_word,
+from blare.model_plant import (CoarseBank, DcoBand, carry_codes, DcoNoise, TdcCurve, flicker_density, tdc_convert, tdc_word,
                                temperature_fit)
 
 from bench_module import load
@@ -212,46 +212,66 @@ def test_temperature_fit_through_its_points():
         temperature_fit([25, 125], [1.0, np.nan])
 
 
-def bit_table(base, fine, bits, reference):
-    """Periods of a linear band at the reference, each single-bit toggle and the fine ends."""
-    def period(medium, code):
-        return base + sum(bits[b] for b in range(8) if (medium >> b) & 1) + code * fine
-    table = {(reference ^ (1 << b), 32): period(reference ^ (1 << b), 32) for b in range(8)}
-    return table | {(reference, code): period(reference, code) for code in (0, 32, 64)}
+def band_table(period, reference):
+    """Periods of a band given as period(medium, fine) at the points that the band fit reads."""
+    codes = {reference} | {code - shift for code in carry_codes(reference) for shift in (0, 1)}
+    table = {(code, 32): period(code, 32) for code in codes}
+    return table | {(reference, code): period(reference, code) for code in (0, 64)}
+
+
+def linear(base, fine, bits):
+    return lambda medium, code: base + sum(bits[b] for b in range(8) if (medium >> b) & 1) + code * fine
+
+
+def test_carry_codes_known_answer():
+    assert carry_codes(123) == [123, 122, 124, 120, 112, 96, 64, 128]
+    assert carry_codes(0) == [1, 2, 4, 8, 16, 32, 64, 128]
+    assert carry_codes(255) == [255, 254, 252, 248, 240, 224, 192, 128]
+    with pytest.raises(ValueError):
+        carry_codes(256)
 
 
 @pytest.mark.parametrize("reference", [0, 113, 128, 255])
-def test_dco_band_from_bit_periods(reference):
+def test_dco_band_of_a_linear_bank(reference):
     base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) * (1 + 0.01 * b) for b in range(8)]
-    band = DcoBand.from_periods(3, [-40, 25, 125], [bit_table(base, fine, bits, reference)] * 3, reference)
+    band = DcoBand.from_periods(3, [-40, 25, 125], [band_table(linear(base, fine, bits), reference)] * 3, reference)
     assert band.period(0b10100101, 17, 60.0) == pytest.approx(base + bits[0] + bits[2] + bits[5] + bits[7] + 17 * fine)
     assert band.medium_step(127, 32, 0.0) > 0
 
 
-def test_dco_band_bits_come_from_the_reference():
-    # a bank whose bit 3 is 10 % heavy when it is set from 112 and light from 0
-    base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) for b in range(8)]
-    table = bit_table(base, fine, bits, 112)
-    table[(120, 32)] = table[(112, 32)] + 1.1 * bits[3]
-    band = DcoBand.from_periods(3, [-40, 25, 125], [table] * 3, 112)
-    step = band.period(119, 32, 25.0) - band.period(120, 32, 25.0)
-    assert step == pytest.approx(-(1.1 * bits[3] - sum(bits[:3])))
-    # set in the reference, bit 4 is measured by clearing it
-    table = bit_table(base, fine, bits, 112)
-    table[(96, 32)] = table[(112, 32)] - 0.9 * bits[4]
-    band = DcoBand.from_periods(3, [-40, 25, 125], [table] * 3, 112)
-    assert band.period(112, 32, 25.0) - band.period(96, 32, 25.0) == pytest.approx(0.9 * bits[4])
+def test_dco_band_of_a_curved_unit_bank_has_no_false_carry():
+    # equal units whose step shrinks by 10 % across the bank, locked at 120
+    def period(medium, code):
+        return 300e-12 - 0.6e-12 * (medium - 0.05 * medium * medium / 255) - 0.02e-12 * code
+    band = DcoBand.from_periods(3, [-40, 25, 125], [band_table(period, 120)] * 3, 120)
+    for code in (119, 123, 127):
+        model = band.period(code, 32, 25.0) - band.period(code + 1, 32, 25.0)
+        circuit = period(code, 32) - period(code + 1, 32)
+        assert model == pytest.approx(circuit, rel=0.01)
+    assert band.period(120, 32, 25.0) == pytest.approx(period(120, 32))
 
 
-def test_dco_band_rejects_bad_bits_and_references():
+def test_dco_band_takes_the_carry_nearest_the_reference():
+    # the carry 111 to 112 is 1.5 units and bit 4's other carries are binary
     base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) for b in range(8)]
-    broken = bit_table(base, fine, bits, 0) | {(4, 32): base + 1e-12 + 32 * fine}
+    table = band_table(linear(base, fine, bits), 113)
+    table[(112, 32)] = table[(111, 32)] + 1.5 * bits[0]
+    band = DcoBand.from_periods(3, [-40, 25, 125], [table] * 3, 113)
+    assert band.period(112, 32, 25.0) - band.period(111, 32, 25.0) == pytest.approx(1.5 * bits[0])
+    assert band.period(80, 32, 25.0) - band.period(79, 32, 25.0) == pytest.approx(1.5 * bits[0])
+    assert band.period(114, 32, 25.0) - band.period(113, 32, 25.0) == pytest.approx(bits[0])
+
+
+def test_dco_band_rejects_bad_bits_and_missing_points():
+    base, fine, bits = 300e-12, -0.02e-12, [-0.6e-12 * (1 << b) for b in range(8)]
+    broken = band_table(linear(base, fine, bits), 0)
+    broken[(4, 32)] = broken[(3, 32)] + 5e-12
     with pytest.raises(ValueError):
         DcoBand.from_periods(3, [-40, 25, 125], [broken] * 3, 0)
     with pytest.raises(KeyError):
-        DcoBand.from_periods(3, [-40, 25, 125], [bit_table(base, fine, bits, 0)] * 3, 128)
+        DcoBand.from_periods(3, [-40, 25, 125], [band_table(linear(base, fine, bits), 0)] * 3, 128)
     with pytest.raises(ValueError):
-        DcoBand.from_periods(3, [-40, 25, 125], [bit_table(base, fine, bits, 0)] * 3, 256)
+        DcoBand.from_periods(3, [-40, 25, 125], [band_table(linear(base, fine, bits), 0)] * 3, 256)
 
 
 def test_white_dco_noise_level():

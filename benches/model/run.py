@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from blare import logic, measure, model_linear, model_loop  # noqa: E402
 from blare.dco import FINE_CODES, medium_for  # noqa: E402
-from blare.model_plant import TEMPERATURES, CoarseBank, DcoBand, DcoNoise, TdcCurve, at_temperature  # noqa: E402
+from blare.model_plant import (TEMPERATURES, CoarseBank, DcoBand, DcoNoise, TdcCurve, at_temperature,  # noqa: E402
+                               carry_codes)
 from blare.runtime import cpu_seconds  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -141,7 +142,8 @@ def coarse_points():
 
 
 def band_points(coarse, reference):
-    medium = [(coarse, reference, 32)] + [(coarse, reference ^ (1 << bit), 32) for bit in range(8)]
+    codes = {reference} | {code - shift for code in carry_codes(reference) for shift in (0, 1)}
+    medium = [(coarse, code, 32) for code in sorted(codes)]
     return medium + [(coarse, reference, 0), (coarse, reference, FINE_CODES - 1)]
 
 

@@ -52,7 +52,8 @@ FIND_ATTEMPTS = 3
 # Medium codes of the temperature ramp at the 5 GHz coarse code. The ramp
 # moves the lock code up as the ring slows when hot, so a run below
 # RAMP_TURN_C measures the codes above its lock code and a hotter run those
-# below. RAMP_CODES covers the carries of the slow and typical ramps.
+# below. RAMP_CODES covers the slow ramps at N = 16; the typical and fast
+# ramps move further, and the run time caps the window.
 RAMP_CODES   = 64
 RAMP_TURN_C  = 25.0
 
@@ -352,7 +353,7 @@ def bench(env):
     # medium step at every code the ramp passes from the lock code of 5 GHz
     medium_step = dco.code_step(measured, named["medium_low"], named["medium_high"])
     mid = measured[named["mid"]]
-    lock = dco.MEDIUM_MID + round((CENTRE_HZ - mid) / medium_step)
+    lock = min(max(dco.MEDIUM_MID + round((CENTRE_HZ - mid) / medium_step), 0), dco.MEDIUM_CODES - 1)
     try:
         temperature = float(env["temp"])
     except ValueError:

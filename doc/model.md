@@ -12,7 +12,7 @@ The table gives the equations of each block.
 
 | Block | Model | Source of the parameters |
 |---|---|---|
-| DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | periods at the lock code of the coarse code, with each medium bit toggled from it, and fine 0 and 64, at -40, 25 and 125 °C, polynomial in temperature. The lock code is the mean, over the ratios that choose the coarse code, of the medium code of N·fref interpolated from medium 0, 128 and 255 |
+| DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | the step of the carry into each medium bit nearest the lock code, each bit set so that the model's carry equals it, and fine 0 and 64 at the lock code, at -40, 25 and 125 °C, polynomial in temperature. The lock code is the mean, over the ratios that choose the coarse code, of the medium code of N·fref interpolated from medium 0, 128 and 255 |
 | Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32, scaled by the characterised band for the other codes and temperatures | coarse 0 and each coarse bit alone at each calibration temperature (-40 and 125 °C at the supply ends) |
 | TDC | raw = floor(τ + √((\|e - e0\|/Δ)² + ρ²)), at least floor(τ + ρ) + 1 within β LSB of e0, sign of e - e0, τ, ρ and β of that sign, saturated at raw 48 | conversions placed by bisection at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
 | Divider | FB at θ = N·k, PH and the 4-bit wrap count from the count of the DCO edge after REF, counted frequency limited to its top frequency | phase_codes of blare/clocking.py |

@@ -25,7 +25,7 @@ The unit capacitor is bit 0 of the trimmed bank, so the mean step and r stay whe
 
 The dco bench measures the period at every medium code that the temperature ramp passes at the 5 GHz coarse code. The lock code is found from the steps deck, and the ramp moves it up as the ring slows when hot, so the run at -40 °C covers the 64 codes above it and the run at 125 °C the 64 codes below. One deck of 6 cycles a point, with one time step for every point, gives each code's step, and each carry (a step that sets bit 1 or above) is divided by the mean of the unit steps on either side. The unit steps themselves drift by up to 4 % along the 64 codes (from 1.03 to 0.96 of the window's mean at slow, 125 °C), smoothly, as the ring's period departs from a straight line in its load.
 
-The table gives the worst carry of each run, in unit steps, from the runs of this change on the schematic netlists (single wires unless stated).
+The table gives the worst carry of each run, in unit steps, from the runs of this change on the schematic netlists (single wires unless stated). The bench runs at the corner's own supply, 0.7 V at typical, 0.665 V at slow and 0.735 V at fast.
 
 | Run | Coarse | Lock code | Codes | Worst carry | r | CPU |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The table gives the worst carry of each run, in unit steps, from the runs of thi
 | typical, -40 °C, doubled wires | 27 | 135 | 135 to 199 | 0.999 (195 to 196) | 26.17 | 225 s |
 | typical, 125 °C, doubled wires | 30 | 124 | 60 to 124 | 0.999 (67 to 68) | 26.03 | 271 s |
 
-The slow runs used 12 cycles a point and an earlier carry rule (each step over the window's mean), before the ramp deck was cut to 6 cycles to keep the bench within its CPU budget. Their worst carries were worked out afterwards from the steps they printed, with the rule above. Before the change the worst carries near the lock codes were 1.02 at typical 0.665 V, 1.03 at typical 0.735 V, 1.30 at slow 0.665 V (159 to 160, with 0.82 at 131 to 132) and 1.10 at fast 0.735 V (123 to 124, with 0.87 at 127 to 128), all in mean steps of the whole bank, from step decks of 12 cycles a point on the trimmed bank. The fast ramps move up to 137 codes, beyond the bench's 64.
+The slow runs used 12 cycles a point and an earlier carry rule (each step over the window's mean), before the ramp deck was cut to 6 cycles to keep the bench within its CPU budget. Their worst carries were worked out afterwards from the steps they printed, with the rule above. Before the change the worst carries near the lock codes were 1.02 at typical 0.665 V, 1.03 at typical 0.735 V, 1.30 at slow 0.665 V (159 to 160, with 0.82 at 131 to 132) and 1.10 at fast 0.735 V (123 to 124, with 0.87 at 127 to 128), all in mean steps of the whole bank, from step decks of 12 cycles a point on the trimmed bank. In the model runs of the results record the ramps at N = 16 move 39 to 52 codes at slow, 65 to 85 at typical and 108 to 137 at fast, so the bench's 64 codes cover the slow ramps and most of the typical ones. A lock code beyond the bank is clipped to its end.
 
 ## 4 Frequency plan
 
@@ -57,6 +57,8 @@ The rows dco_fmin, dco_fmax and dco_band_overlap stay met at every corner and bo
 
 ## 5 Model
 
-The model measures each medium bit by toggling it from the lock code at the fitted coarse code, instead of from medium 0. A first deck at each calibration temperature gives the period at medium 0, 128 and 255 of each chosen coarse code, the lock code of each ratio follows by interpolation in period, and the reference code of a coarse code is the mean lock code of the ratios that choose it. The band deck then runs the reference, the reference with each bit toggled and the reference at fine 0 and 64, 11 points a coarse code as before.
+The model measures the medium bits near the lock code of each fitted coarse code, instead of from medium 0. A first deck at each calibration temperature gives the period at medium 0, 128 and 255 of each chosen coarse code, and the lock code of each ratio follows by interpolation in period. The reference code of a coarse code is the mean lock code of the ratios that choose it (printed as band_reference_medium_cNN).
 
-The model run at slow 0.665 V stopped before its ramps, as section 4 gives.
+The model's period is the sum of its bits, so it cannot follow the slow drift of the unit step along the bank, and bits measured over windows of different width turn that drift into false carries. A first version toggled each bit from the reference. Bit 7 then held the mean step over 128 codes on one side of the reference and the low bits the step beside it, and the run at fast 0.665 V gave a peak ramp error of 73.2 ps with one loss-of-lock flag (N = 18 from -40 °C, reference 123 at coarse 20) and 32.6 ps at N = 14, against 7.5 to 9.5 ps in the other four ramps, although the dco bench finds every carry at fast (0.735 V) within 1.3 %. Each bit is now set so that the model's carry into it equals the circuit's carry into that bit nearest the reference (the step from c - 1 to c, with c the odd multiple of 2^k nearest the reference). Every carry of the model near lock is then the circuit's, and the drift of the step away from lock becomes a slow change of gain instead of a jump at one code. The band deck holds the reference at fine 0, 32 and 64 and both codes of each of the eight carries, 17 to 19 points a coarse code against 11 before.
+
+@MODEL@

@@ -61,4 +61,15 @@ The model measures the medium bits near the lock code of each fitted coarse code
 
 The model's period is the sum of its bits, so it cannot follow the slow drift of the unit step along the bank, and bits measured over windows of different width turn that drift into false carries. A first version toggled each bit from the reference. Bit 7 then held the mean step over 128 codes on one side of the reference and the low bits the step beside it, and the run at fast 0.665 V gave a peak ramp error of 73.2 ps with one loss-of-lock flag (N = 18 from -40 °C, reference 123 at coarse 20) and 32.6 ps at N = 14, against 7.5 to 9.5 ps in the other four ramps, although the dco bench finds every carry at fast (0.735 V) within 1.3 %. Each bit is now set so that the model's carry into it equals the circuit's carry into that bit nearest the reference (the step from c - 1 to c, with c the odd multiple of 2^k nearest the reference). Every carry of the model near lock is then the circuit's, and the drift of the step away from lock becomes a slow change of gain instead of a jump at one code. The band deck holds the reference at fine 0, 32 and 64 and both codes of each of the eight carries, 17 to 19 points a coarse code against 11 before.
 
-@MODEL@
+The model bench was run with `signoff sim signoff/blare.toml model --corner X --at vdd=0.665` on the unit bank with the carry fit. The figures come from the model fitted to the schematic blocks at the corner. The table compares them with the results record of commit 6183e77 (trimmed bank, bits from medium 0).
+
+| Corner, 0.665 V | Bank | Ramp peak error | Loss-of-lock flags | Slips | Lock time | Bandwidth | Peaking | CPU |
+|---|---|---|---|---|---|---|---|---|
+| fast | before | 28.98 ps | 0 | 0 | 4.304 µs | 1.77 to 1.91 MHz | 1.76 to 2.04 dB | |
+| | after | 8.01 ps | 0 | 0 | 4.435 µs | 1.78 to 1.91 MHz | 1.74 to 2.00 dB | 532 s |
+| typical | before | 18.72 ps | 0 | 0 | 4.48 µs | 1.66 to 1.73 MHz | 1.73 to 2.57 dB | |
+| | after | 8.48 ps | 0 | 0 | 5.046 µs | 1.70 to 1.75 MHz | 1.66 to 2.73 dB | 632 s |
+| slow | before | 117.08 ps | 1 | 0 | 4.528 µs | 1.81 to 1.92 MHz | 1.31 to 1.90 dB | |
+| | after | stopped, section 4 | | | | | | |
+
+Every ramp at fast and typical now peaks at 7.2 to 8.5 ps, and the ramp rows are met there. The lock time at typical rises past the specification's 5 µs because the coarse search steps up from code 0 one code at a time and now ends at 25 to 30 instead of about 20. Bandwidth and peaking stay where code 0 of the TDC holds them (Review of the self-calibrating loop, finding M11).

@@ -72,4 +72,4 @@ The model bench was run with `signoff sim signoff/blare.toml model --corner X --
 | slow | before | 117.08 ps | 1 | 0 | 4.528 µs | 1.81 to 1.92 MHz | 1.31 to 1.90 dB | |
 | | after | stopped, section 4 | | | | | | |
 
-Every ramp at fast and typical now peaks at 7.2 to 8.5 ps, and the ramp rows are met there. The lock time at typical rises past the specification's 5 µs because the coarse search steps up from code 0 one code at a time and now ends at 25 to 30 instead of about 20. Bandwidth and peaking stay where code 0 of the TDC holds them (Review of the self-calibrating loop, finding M11).
+Every ramp at fast and typical now peaks at 7.2 to 8.5 ps, and the ramp rows are met there. The lock time at typical rises past the specification's 5 µs because the coarse search steps up from code 0 one code at a time and the cold starts now end at coarse 25 and 30 instead of 19 and 24. Bandwidth and peaking stay where code 0 of the TDC holds them (Review of the self-calibrating loop, finding M11).

@@ -38,7 +38,7 @@ The table gives the worst carry of each run, in unit steps, from the runs of thi
 | typical, -40 °C, doubled wires | 27 | 135 | 135 to 199 | 0.999 (195 to 196) | 26.17 | 225 s |
 | typical, 125 °C, doubled wires | 30 | 124 | 60 to 124 | 0.999 (67 to 68) | 26.03 | 271 s |
 
-A first slow run with 12 cycles a point took 312 and 317 CPU-s and found the same carries within 0.1 %, so the ramp deck was cut to 6 cycles to keep the bench well inside its 360 s budget. Before the change the worst carries near the lock codes were 1.02 at typical 0.665 V, 1.03 at typical 0.735 V, 1.30 at slow 0.665 V (159 to 160, with 0.82 at 131 to 132) and 1.10 at fast 0.735 V (123 to 124, with 0.87 at 127 to 128), all in mean steps of the whole bank, from step decks of 12 cycles a point on the trimmed bank. In the model runs of the results record the ramps at N = 16 move 39 to 52 codes at slow, 65 to 85 at typical and 108 to 137 at fast, so the bench's 64 codes cover the slow ramps and most of the typical ones. A lock code beyond the bank is clipped to its end.
+A first slow run with 12 cycles a point took 312 and 317 CPU-s and found every carry within 0.1 % of the unit step, so the ramp deck was cut to 6 cycles to keep the bench well inside its 360 s budget. Before the change the worst carries near the lock codes were 1.02 at typical 0.665 V, 1.03 at typical 0.735 V, 1.30 at slow 0.665 V (159 to 160, with 0.82 at 131 to 132) and 1.10 at fast 0.735 V (123 to 124, with 0.87 at 127 to 128), all in mean steps of the whole bank, from step decks of 12 cycles a point on the trimmed bank. In the model runs of the results record the ramps at N = 16 move 39 to 52 codes at slow, 65 to 85 at typical and 108 to 137 at fast, so the bench's 64 codes cover the slow ramps and most of the typical ones. A lock code beyond the bank is clipped to its end.
 
 ## 4 Frequency plan
 

@@ -48,11 +48,11 @@ def at_temperature(coefficients, temperature):
 # DCO
 # ---------------------------------------------------------------------------
 # The ring's period is close to linear in its load, so each bank bit adds a
-# fixed period at a given coarse code, supply and temperature. A bank of unit
-# cells has nearly equal steps whose size drifts slowly along the code, and
-# bits measured over windows of different width would turn that drift into
-# false carries. Each bit is therefore set so that the model's carry into it
-# equals the circuit's carry nearest the lock code.
+# fixed period at a given coarse code, supply and temperature. The bank's step
+# drifts slowly along the code and each carry has its own size, and bits
+# measured from medium 0 would give the carries far from lock. Each bit is
+# therefore set so that the model's carry into it equals the circuit's carry
+# nearest the lock code.
 
 def carry_codes(reference):
     """Code of the carry into each medium bit nearest the reference, an odd multiple of 2^bit."""

@@ -143,7 +143,7 @@ def test_correction_either_way(move, medium):
 STOP = "doAnalyses: TRAN:  Timestep too small; time = {time:g}, timestep = 3.75e-24: cause unrecorded."
 
 
-def stepped(tmp_path, monkeypatch, stops, error=STOP, nudged_reruns=None):
+def stepped(tmp_path, monkeypatch, stops, error=STOP, nudged_reruns=None, rerun_shorter=True):
     """(step, breakpoints) of each run that run_stepped makes, when stops maps a run's index to its stop time."""
     deck = tmp_path / "lock.sp"
     runs = []
@@ -160,8 +160,11 @@ def stepped(tmp_path, monkeypatch, stops, error=STOP, nudged_reruns=None):
             raise lock.BenchError(f"ngspice failed on {path.name}: ['{error.format(time=stops[len(runs) - 1])}']")
 
     monkeypatch.setattr(lock, "run_ngspice", run)
-    lock.run_stepped(write, deck, tmp_path, 1e-9, "lock", nudged_reruns=nudged_reruns)
-    return [tuple(run) for run in runs]
+    try:
+        lock.run_stepped(write, deck, tmp_path, 1e-9, "lock", nudged_reruns=nudged_reruns, rerun_shorter=rerun_shorter)
+    except lock.StepShortened:
+        runs.append("shortened")
+    return [tuple(run) if run != "shortened" else run for run in runs]
 
 
 def test_stepped_run_passes_at_the_longest_step(tmp_path, monkeypatch):
@@ -184,6 +187,20 @@ def test_stepped_run_without_nudges_goes_to_the_shorter_step_at_once(tmp_path, m
     runs = stepped(tmp_path, monkeypatch, {0: 45.8461e-9}, nudged_reruns=0)
     assert runs == [(lock.MAX_STEP, []), (lock.RETRY_STEP, [])]
     assert lock.step_in_use == lock.RETRY_STEP
+
+
+def test_stepped_run_can_hand_a_shorter_step_back_instead_of_running_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.MAX_STEP)
+    runs = stepped(tmp_path, monkeypatch, {0: 45.8461e-9}, nudged_reruns=0, rerun_shorter=False)
+    assert runs == [(lock.MAX_STEP, []), "shortened"]
+    assert lock.step_in_use == lock.RETRY_STEP
+
+
+def test_stepped_run_at_the_last_step_fails_rather_than_hand_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "step_in_use", lock.LAST_STEP)
+    with pytest.raises(lock.BenchError, match="at every step down to 2 ps") as caught:
+        stepped(tmp_path, monkeypatch, {0: 45.8461e-9}, nudged_reruns=0, rerun_shorter=False)
+    assert not isinstance(caught.value, lock.StepShortened)
 
 
 def test_stepped_run_places_a_breakpoint_ahead_of_every_stop(tmp_path, monkeypatch):

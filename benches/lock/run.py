@@ -448,8 +448,16 @@ def add_breakpoints(deck, times):
     deck.write_text("\n".join(lines) + "\n")
 
 
-def run_stepped(write, deck, folder, stop, bench, nudged_reruns=None):
+class StepShortened(BenchError):
+    """A stop on a short step moved the bench to a shorter step before the deck finished."""
+
+
+def run_stepped(write, deck, folder, stop, bench, nudged_reruns=None, rerun_shorter=True):
     """Runs a deck written by write(step) at the step in use, rerun after each stop on a short step.
+
+    With rerun_shorter false, a stop that leaves no rerun at the step in use
+    moves the bench to the next shorter step and raises StepShortened
+    instead of running the deck there.
 
     A stop is rerun at the same step with a breakpoint NUDGE_BEFORE ahead
     of it, up to nudged_reruns times (NUDGED_RERUNS unless given), and then
@@ -484,6 +492,10 @@ def run_stepped(write, deck, folder, stop, bench, nudged_reruns=None):
             if any(abs(stopped - time) < step for time in stops):
                 break
             stops.append(stopped)
+        shorter = [next_step for next_step in steps if next_step < step]
+        if shorter and not rerun_shorter:
+            step_in_use = shorter[0]
+            raise StepShortened(f"{deck.name} stopped on a short step at {step * 1e12:g} ps")
     raise BenchError(f"{deck.name} stopped on a short step at every step down to {steps[-1] * 1e12:g} ps")
 
 
@@ -499,7 +511,7 @@ def start_state(folder, env, codes, pins):
     return start_states[key]
 
 
-def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
+def simulate(folder, env, name, presets, pins, ref_delay, stop, codes, rerun_shorter=True):
     logic = ROOT / "build/logic/blare_cosim.vvp"
     if not logic.exists():
         raise BenchError(f"{logic} is missing; run make logic")
@@ -521,7 +533,7 @@ def simulate(folder, env, name, presets, pins, ref_delay, stop, codes):
     # runs at 2.5 ps, where the ring is about 0.07 % faster and the trim no
     # longer holds (trimmed_closed_loop then trims it again).
     run_stepped(lambda step: write_deck(deck, env, presets, pins, ref_delay, stop, dco_state + pin_state, held, step),
-                deck, folder, stop, "lock", nudged_reruns=0)
+                deck, folder, stop, "lock", nudged_reruns=0, rerun_shorter=rerun_shorter)
     return waveform.read_wrdata(folder / f"{name}.dat", VECTORS)
 
 
@@ -682,18 +694,21 @@ def trimmed_closed_loop(folder, env, name, codes, gains, offset, pins, vdd, cycl
     where the ring runs faster and the starts' fine trim no longer holds,
     so the starts and the closed loop are then repeated at that step.
     """
-    for _ in range(2):
+    for last in (False, True):
         trimmed_at = step_in_use
         trimmed, delay, buffer_delay = probe(folder, env, codes, gains, offset, pins, vdd)
         print(f"preset_medium = {trimmed['medium']}")
         print(f"preset_fine = {trimmed['fine']:.4f}")
         presets = presets_for(trimmed, gains, offset, loop_enable=1)
         stop = delay + (START_CYCLES + 1 + cycles + 0.6) * T_REF
-        data = simulate(folder, env, name, presets, pins, delay, stop, trimmed)
+        try:
+            data = simulate(folder, env, name, presets, pins, delay, stop, trimmed, rerun_shorter=last)
+        except StepShortened:
+            print(f"lock bench: the closed loop needs {step_in_use * 1e12:g} ps after its starts were trimmed at "
+                  f"{trimmed_at * 1e12:g} ps, so both are repeated at {step_in_use * 1e12:g} ps", file=sys.stderr)
+            continue
         if step_in_use == trimmed_at:
             return trimmed, delay, buffer_delay, data
-        print(f"lock bench: the closed loop ran at {step_in_use * 1e12:g} ps after its starts were trimmed at "
-              f"{trimmed_at * 1e12:g} ps, so both are repeated at {step_in_use * 1e12:g} ps", file=sys.stderr)
     raise BenchError("the closed loop needed a shorter step than its starts twice")
 
 

@@ -165,7 +165,7 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
      - major
      - The offset pulse comes from a device charging a fixed capacitor, so its fraction of an LSB, and the zero-code width, move with the corner.
      - Offset delay from line stages, and the zero-code width in the model.
-     - open (pending tdc_offset_line_stages)
+     - partly fixed: the offset delay is a copy of four line stages (finding M11), and the model fits code 0 as the circuit converts it; its fraction of an LSB still moves with the corner (pending tdc_offset_line_stages)
    * - L12
      - major
      - The DCO banks span 36 to 1 in range and the medium bank far more than a coarse step.
@@ -313,13 +313,13 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - The medium bank's bit weights follow on-resistance as well as capacitance, so the carries at slow are 0.82 and 1.30 of the mean step.
      - A bank of identical unit cells, switch and capacitor together, with carries measured at the lock code.
      - dco bench medium steps; model ramp rows
-     - open, with the doubled-wire work (pending dco_bank_proportions)
+     - open. The dco bench now prints the medium step at every code over 64 codes from the 5 GHz lock code and the worst carry against its unit neighbours (0.71 and 0.80 at slow on the binary bank), and the model sets each medium bit from the circuit's carry into it nearest the lock code. A bank of 255 unit cells was built and run as the third attempt on the ramp rows (doc/notes/dco-medium-unit-cells.md): every carry within 1.3 % of the unit step at every corner and the ramp met at fast and typical in the model, but its open units load each ring node with about 34 fF, so 5 GHz at slow fell outside the medium search at coarse 31 and the model's loop did not lock there. It was not taken (pending dco_bank_proportions)
    * - M11
      - critical
      - Code 0's width is an accident of each corner (1.2 to 3.4 LSB) and sets the loop's gain in lock.
      - Code 0 held near one LSB by a shared offset path with a fractional trim, or a subtracted pseudo-random FB delay; bandwidth and peaking judged over offset fractions.
      - tdc and tdc_mismatch benches print code 0's width; model rows over offset fractions
-     - open, with the doubled-wire work (pending tdc_offset_line_stages)
+     - partly fixed: the offset delay is a copy of four line stages shared by both signs (doc/notes/tdc-offset-line-copy.md), so the offset pulse spans 7.3 to 8.5 LSB over the corners (3.7 to 10.2 before) and the two signs differ by 0.25 LSB or less (0.8 to 1.2 before), and conversions next to zero survive doubled wires. Its fraction of an LSB still moves with the corner and temperature, and no fractional trim is built: the tdc bench measured code 0 at 2.35, 0.60 and 0.62 LSB at typical, slow and fast, and the model at slow 0.665 V 2.92 LSB at −40 °C and 0.83 LSB at 125 °C. The tdc and tdc_mismatch benches print code 0's width; the model's bandwidth and peaking are judged over lock points, not yet over offset fractions (pending tdc_offset_line_stages)
    * - M12
      - major
      - RST starts 51 to 111 ps after CKR, the logic's whole hold budget, and nothing constrains it.

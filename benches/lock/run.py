@@ -44,7 +44,7 @@ NUDGE_BEFORE      = 40e-12
 NUDGED_RERUNS     = 1
 RAMP              = 0.2e-9
 RELEASE           = 0.6e-9
-START_CYCLES      = 4
+START_CYCLES      = 6
 PROBE_ATTEMPTS    = 4
 FINE_TOLERANCE    = 1.5
 SECANT_CODES      = 3
@@ -746,6 +746,12 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
+
+    # The whole deck stopped on a short step at 3 ps in each of the last four
+    # lock runs, and a stop in the closed loop costs a partial run and a
+    # second trim, so the bench starts at 2.5 ps.
+    global step_in_use
+    step_in_use = RETRY_STEP
 
     # characterisation
     dco, tdc, pins = characterise(folder)

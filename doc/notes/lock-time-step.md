@@ -69,3 +69,9 @@ Each run below was one `signoff sim signoff/blare.toml BENCH --corner CORNER -j 
 | lock, typical | 3 ps, then 2.5 ps | four at 3 ps | locked 0, DCO 5.10 fine codes off at 2.5 ps, failed | over 2,400 | 2,400 |
 
 The inlock figures at fast are those of the CI run of 0a6c51e, which ran the same decks at 2 ps and printed cpu_s = 958.3 on a busier machine. The lock run was made with breakpoints 10 ps ahead of a stop and two reruns at the same step. Its first open-loop start stopped at 13.947 ns and passed on its rerun. The closed loop stopped at 135.542 ns (561 CPU-s of analysis), its first rerun passed that point and stopped at 151.542 ns (663 CPU-s), and its second rerun stopped there again (666 CPU-s). The run had then spent about 2,100 CPU-s of analysis in whole-deck runs and went on at 2.5 ps, where the closed loop ran to its end with locked = 0 and the DCO 5.10 fine codes above 16 times the reference, as in the CI run, and the bench failed without printing cpu_s. The same-step rerun was therefore left out of the lock and inlock decks, which go to the shorter step at once as before, and the pending row whole_deck_fast_step stands. The settle bench at typical is within its budget at 3 ps. In the CI run of 6183e77, on a machine with no other work, the lock bench printed cpu_s = 1344.5 at typical (its first open-loop start stopped at 13.947 ns at 3 ps and the bench went on at 2.5 ps), and the inlock bench 562 to 686 CPU-s, all within their budgets.
+
+## Closed loop at a shorter step than its trim
+
+After the pin replacements of every kind and the shared offset delay, the closed-loop deck of the lock bench stopped on a short step at 3 ps in each of four runs, while its open-loop starts had passed at 3 ps. It then finished at 2.5 ps, where the ring runs about 0.07 % faster, so the DCO ran 5.1 fine codes above N·fref before the loop closed, the bench stopped on that check, and the loop had not locked within the run. A closed loop that needs a shorter step now hands it back, and its starts are trimmed again at that step before it runs there (`trimmed_closed_loop` in benches/lock/run.py, used by the lock and inlock benches). Because the stop came in every recent run and costs a partial run and a second trim, the lock bench now starts at 2.5 ps.
+
+In the CI replica of commit c9de96f the inlock bench at slow stopped on its drift check before the loop closed, with 0.253 MHz (0.21 fine codes) across the 6.4 ns window, against 0.2 fine code. The fine gain at slow had fallen by 8 to 13 % with the fine cell of doc/notes/dco-fine-step-wire.md, so the same drift is a larger share of a fine code, and the kit inverters now on C4 and M7 start with their inner nodes at zero and kick the bank's inner nodes, which settle with about 3.6 ns at slow. The logic now holds the preset codes for six reference cycles before the loop closes instead of four, so the start has settled for 6.4 ns longer before the window.

@@ -1,0 +1,15 @@
+# Cold start at fast that ends in the close step
+
+## 1 Failure
+
+In the CI replica of commit c9de96f (clean clone, `.ci/run`), the model bench at fast, 0.735 V printed no lock_time, because its cold start at N = 14 ended in the failed state with failure no_conversion. Every other cold start of that run locked (N = 18 at fast 0.735 V in 4.04 µs, and every start at the other five supply ends). The run's own fit, replayed through blare/model_loop.py's cold start at −40 °C, fails the same way, and the starts at 125 °C lock.
+
+The search ends on coarse 3 with medium 123. In the close step the code then sits at the TDC's top, 48, for about 400 reference cycles, and afterwards sweeps down through zero at about 0.55 LSB a cycle without slowing: 9, 8, 7, 7, 6, …, 1, 1, 1, −1, −1, … −11. The close step ends only after 32 valid captures in a row within 8 LSB of zero and one within 1 LSB. The sweep crosses the window of ±8 LSB in about 29 captures, so the run reached 24 and was cleared when the code passed −8, and the step ran out at its bound of 511 edges. The loop therefore carries a frequency error of about 1 MHz (three fine codes at fast) into the close step and removes it too slowly there.
+
+## 2 Cause
+
+Not found. The frequency plan moved in the same change: the fine cell of doc/notes/dco-fine-step-wire.md adds about 30 fF of open-unit load to the ring, so at fast N = 14 now locks at coarse 3 against 7 before, and the model now sets each medium bit from the carry nearest the lock code (doc/notes/dco-medium-unit-cells.md, section 4), so its frequency far from the lock code is less exact than before. The TDC's code 0 at fast also fell from 3.05 to 0.62 LSB with the shared offset delay. Which of these leaves the close step with an error it cannot pull in within its bound was not isolated.
+
+## 3 Next
+
+Replay the fit with each change undone in turn (the fine cell's frequency plan, the carry fit, the TDC curve), and then either give the close step the integral gain to remove a medium step's residue within its bound or end the medium search closer to the target.

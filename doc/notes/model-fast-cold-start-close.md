@@ -8,7 +8,7 @@ The search ends on coarse 3 with medium 123. In the close step the code then sit
 
 ## 2 Cause
 
-Not found. The frequency plan moved in the same change: the fine cell of doc/notes/dco-fine-step-wire.md adds about 30 fF of open-unit load to the ring, so at fast N = 14 now locks at coarse 3 against 7 before, and the model now sets each medium bit from the carry nearest the lock code (doc/notes/dco-medium-unit-cells.md, section 4), so its frequency far from the lock code is less exact than before. The TDC's code 0 at fast also fell from 3.05 to 0.62 LSB with the shared offset delay. Which of these leaves the close step with an error it cannot pull in within its bound was not isolated.
+Not found. The frequency plan moved in the same change: the fine cell of doc/notes/dco-fine-step-wire.md adds about 30 fF of open-unit load to the ring, and at fast 0.735 V the search for N = 14 now ends on coarse 3 against 2 in the CI run of 6183e77, and the model now sets each medium bit from the carry nearest the lock code (doc/notes/dco-medium-unit-cells.md, section 4), so its frequency far from the lock code is less exact than before. The TDC's code 0 at fast also fell from 3.05 to 0.62 LSB with the shared offset delay. Which of these leaves the close step with an error it cannot pull in within its bound was not isolated.
 
 ## 3 Next
 

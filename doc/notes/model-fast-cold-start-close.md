@@ -8,8 +8,8 @@ The search ends on coarse 3 with medium 123. In the close step the code then sit
 
 ## 2 Cause
 
-Not found. The frequency plan moved in the same change: the fine cell of doc/notes/dco-fine-step-wire.md adds about 30 fF of open-unit load to the ring, and at fast 0.735 V the search for N = 14 now ends on coarse 3 against 2 in the CI run of 6183e77, and the model now sets each medium bit from the carry nearest the lock code (doc/notes/dco-medium-unit-cells.md, section 4), so its frequency far from the lock code is less exact than before. The TDC's code 0 at fast also fell from 3.05 to 0.62 LSB with the shared offset delay. Which of these leaves the close step with an error it cannot pull in within its bound was not isolated.
+The close step is marginal at this point, and either change of this build tips it. Replayed at −40 °C through blare/model_loop.py's cold start, the fit of the CI run of 6183e77 locks at N = 14 (1266 cycles), and the fit of c9de96f fails. The DCO bands of c9de96f with the TDC curve of 6183e77 fail, and so do the DCO bands of 6183e77 with the TDC curve of c9de96f, while N = 16 and 18 lock in all four. The DCO bands moved with the fine cell of doc/notes/dco-fine-step-wire.md, which adds about 30 fF of open-unit load to the ring (the search for N = 14 now ends on coarse 3 against 2), and with the model's medium bits set from the carries nearest the lock code. The TDC curve moved with the shared offset delay, which narrowed code 0 at fast from 3.05 to 0.62 LSB. The replay script was run outside the repository and is not committed.
 
 ## 3 Next
 
-Replay the fit with each change undone in turn (the fine cell's frequency plan, the carry fit, the TDC curve), and then either give the close step the integral gain to remove a medium step's residue within its bound or end the medium search closer to the target.
+Give the close step the integral gain to remove a medium step's residue within its bound or end the medium search closer to the target.

@@ -307,7 +307,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - On a slower, busier machine CI took 99 minutes and ended on wall-clock time-outs, because the tdc, tdc_mismatch and model benches each ran three or four simulations on the one core that signoff grants a run.
      - Every bench run starts one simulation at a time, each time-out is three times the bench's CPU budget, and CI prints each run's CPU time against its budget and the total against 5 CPU-hours.
      - .ci/run on a clean clone
-     - fixed: no bench run starts a second simulation, every time-out is three times its budget (doc/notes/crossings-parallel-runs.md records a parallel run of the crossings that failed in the same way), and CI prints each run's CPU time against its budget and the total against 5 CPU-hours. The settle deck runs at 3 ps with a 0.1 fC charge tolerance (doc/notes/settle-time-step.md), and the model's supply-end runs skip flicker sections they do not have (doc/notes/model-run-cost.md). `.ci/run` on a clean clone of 6183e77 with an empty HOME took 38 minutes 13 seconds on 8 cores of an otherwise quiet machine and ended SIGNOFF OPEN, with 3.70 CPU-hours of bench time and no run over its budget (largest: lock 1344 of 2400 CPU-s, settle at fast 1185 of 1200). Runs of the same benches made beside other work took 1.3 to 1.9 times as long (lock 2470, inlock 1143 to 1282 CPU-s), so settle at fast has little margin on a busy machine
+     - fixed: no bench run starts a second simulation, every time-out is three times its budget (doc/notes/crossings-parallel-runs.md records a parallel run of the crossings that failed in the same way), and CI prints each run's CPU time against its budget and the total against 5 CPU-hours. The settle deck runs at 3 ps with a 0.1 fC charge tolerance (doc/notes/settle-time-step.md), and the model's supply-end runs skip flicker sections they do not have (doc/notes/model-run-cost.md). `.ci/run` on a clean clone of 6183e77 with an empty HOME took 38 minutes 13 seconds on 8 cores of an otherwise quiet machine and ended SIGNOFF OPEN, with 3.70 CPU-hours of bench time and no run over its budget (largest: lock 1344 of 2400 CPU-s, settle at fast 1185 of 1200). Runs of the same benches made beside other work took 1.3 to 1.9 times as long (lock 2470, inlock 1143 to 1282 CPU-s), so settle at fast has little margin on a busy machine. Reopened by the later changes: the CI replica of c9de96f took 59 minutes 48 seconds and 4.91 CPU-hours, with three runs over budget (settle at typical 1347 and at fast 1611 of 1200 CPU-s, inlock at fast 977 of 900), since the lock bench's closed loop stopped at 3 ps and ran again at 2.5 ps (2384 of 2400 CPU-s) and the dco and model benches measure the medium carries at the lock code (181 to 225 and 451 to 666 CPU-s a run)
    * - M10
      - major
      - The medium bank's bit weights follow on-resistance as well as capacitance, so the carries at slow are 0.82 and 1.30 of the mean step.

@@ -13,3 +13,6 @@ The close step is marginal at this point, and either change of this build tips i
 ## 3 Next
 
 Give the close step the integral gain to remove a medium step's residue within its bound or end the medium search closer to the target.
+
+A first try doubled the close step's integral gain at reset (ki_start 640 against 320). Replayed on the fits of the CI replica of c9de96f at every supply end, at −40 and 125 °C and N = 14, 16 and 18, all 36 cold starts then locked, the slowest in 1528 reference cycles (4.89 µs) against 1588 before (5.08 µs, fast 0.735 V at 125 °C). Two cocotb cases of the sequencer then failed on their scripted trajectories (sixteen_divider_phases_after_restart and trim_one_code_high_steps_down), and the change was withdrawn until they are understood.
+

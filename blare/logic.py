@@ -767,7 +767,7 @@ class Registers:
     missed_limit: int = MISSED_LIMIT
     start_delay: int = 0
     kp_start: int = 10000
-    ki_start: int = 640
+    ki_start: int = 320
     step_bound: int = ONE
 
     @property

@@ -43,7 +43,7 @@ module blare_cosim (
   logic        sequencer       = 1'b0;
   logic        trim            = 1'b1;
   logic [17:0] kp_start        = 18'd10000;
-  logic [17:0] ki_start        = 18'd640;
+  logic [17:0] ki_start        = 18'd320;
   logic [21:0] step_bound      = 22'd65536;
 
   int unsigned failures = 0;

@@ -112,7 +112,7 @@ module blare_registers (
       missed_limit    <= 5'd4;
       start_delay     <= 10'd0;
       kp_start        <= 18'd10000;
-      ki_start        <= 18'd640;
+      ki_start        <= 18'd320;
       step_bound      <= 22'd65536;
     end else if (write) begin
       case (address)

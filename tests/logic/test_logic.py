@@ -114,7 +114,7 @@ def test_defaults_hold_the_loop_open_at_mid_codes(wrapper):
         "divider_select": 2, "coarse": 16, "medium": 128, "fine_start": 32 << 16, "kp": 17920, "ki": 210,
         "medium_step": 20 << 16, "offset": 6, "lock_cycles": 64, "loop_enable": 0, "dco_enable": 1,
         "divider_release": 1, "lock_bound": 4, "loss_bound": 24, "missed_limit": 4, "loop_start": 0,
-        "sequencer": 0, "trim": 1, "kp_start": 10000, "ki_start": 640, "step_bound": 1 << 16,
+        "sequencer": 0, "trim": 1, "kp_start": 10000, "ki_start": 320, "step_bound": 1 << 16,
     }
 
 

@@ -50,7 +50,7 @@ The registers sit behind a port that maps directly onto an APB slave: register_c
 | 12      | missed_limit   | 5    | 4                 | none and corrupt captures in 16 that flag loss, 0 to 16     |
 | 13      | start_delay    | 10   | 0                 | CKR edges after reset release before start acts             |
 | 14      | kp_start       | 18   | 10000 (0.153)     | Kp of the close step, Kp g = 0.04 at g = 0.256              |
-| 15      | ki_start       | 18   | 640 (0.0098)      | Ki of the close step, Ki g = 0.0025 at g = 0.256            |
+| 15      | ki_start       | 18   | 320 (0.0049)      | Ki of the close step, Ki g = 0.00125 at g = 0.256           |
 | 16      | step_bound     | 22   | 65536 (1.0)       | largest change of r in one re-estimate                      |
 
 The mode field selects how start acts. The table gives the modes.
@@ -323,7 +323,7 @@ The wrapper reads each preset at time zero from a plusarg in the sim_args of the
 | sequencer        | control: mode 0 and start | 0 or 1               | 0                  |
 | trim             | control: trim_enable | 0 or 1                    | 1                  |
 | kp_start         | kp_start          | fine codes/LSB x 65536       | 10000 (0.153)      |
-| ki_start         | ki_start          | fine codes/LSB x 65536       | 640 (0.0098)       |
+| ki_start         | ki_start          | fine codes/LSB x 65536       | 320 (0.0049)       |
 | step_bound       | step_bound        | fine codes x 65536           | 65536 (1.0)        |
 
 sequencer takes precedence over loop_enable, and with neither the wrapper writes the open mode with start clear. With loop_start K of 2 or more the loop closes on edge K + 1 and the first update comes on edge K + 3, as before the start bit was synchronised; with K below 2 the loop closes on edge 3.
@@ -331,7 +331,7 @@ sequencer takes precedence over loop_enable, and with neither the wrapper writes
 The presets line names them in the order of the table, for example
 
 ```
-blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4 loop_start=0 sequencer=0 trim=1 kp_start=10000 ki_start=640 step_bound=65536
+blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4 loop_start=0 sequencer=0 trim=1 kp_start=10000 ki_start=320 step_bound=65536
 ```
 
 The default gains suit a loop gain g of 0.26 LSB per fine code and cycle (1 MHz fine step, 2.5 ps LSB, N = 16), where Kp g = 0.07 and Ki g = (Kp g)^2 / 6. A bench that runs at a corner sets the gains from its own measured g. For example, the behavioural loop deck starts the loop at mid codes with a TDC offset of 5:

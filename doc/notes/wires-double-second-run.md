@@ -20,3 +20,6 @@ The TDC faults lie away from zero, on codes where the pulse dies next to a sampl
 ## 3 Nets where the wire matters most
 
 `make wires-double` also runs the dco bench with only the ring nodes' wires doubled (`-D wires=ring`) and the tdc bench with only the line's stage nodes, which also clear the samplers, and RST and RSTN doubled (`-D wires=line`), and the divider and retime block benches on both wire sets. doc/margins.md, section 3, gives their frequency and step changes. In the tdc bench RST and RSTN reach the TDC through a fixed 1 fF route of the bench deck in every set, about six times the single-wire estimate.
+
+With only the ring nodes doubled, every DCO figure moved by less than 1 % (fmax by −0.91 % at slow and −40 °C, the fine gain by at most −0.46 %), so the ring's own wire estimate matters little. With only the line, sampler-clear and RST nets doubled, the TDC step rose by 6.8 to 9.0 %, the offset pulse fell by 7.5 to 13.1 %, and code 0 widened from 1.06 to 2.96 LSB at fast and from 0.61 to 1.16 LSB at slow, while every conversion stayed valid; so the line's wires move the loop's gain in lock through code 0 more than through the step. With every wire doubled, the divider still divided without an error at its bench clock (7.3 GHz at slow, 6.2 GHz elsewhere), but its terminal-count delay rose by up to 30 % (to 92.9 ps at slow), and the retime stage's setup margin at slow fell from 49.0 to 18.3 ps. The hold margins grew.
+

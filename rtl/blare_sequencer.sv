@@ -80,7 +80,7 @@ module blare_sequencer (
   localparam int VALID_RUN      = 32;
   localparam int CENTRED        = 8;
   localparam int SETTLED        = 1;
-  localparam int CLOSE_BOUND    = 511;
+  localparam int CLOSE_BOUND    = 1023;
   localparam int SEGMENT_START  = 3;
   localparam int SEGMENT_LAST   = 11;
   localparam int LEAD_LAST      = 63;

@@ -85,9 +85,9 @@ The sequencer runs in mode 0 once start is across. Each step has a fixed length 
 | 3     | medium    | binary search of the medium code within 96 to 159, at coarse c and then c + 1   | 2 x 6 x 36         |
 | 4     | check     | frequency at the chosen codes against the target                                 | 36                 |
 | 5     | restart   | divider reset for two edges, released                                            | 4                  |
-| 6     | close     | loop closed at kp_start and ki_start, driven from PH while captures are not valid, offset trimmed | at most 512 |
+| 6     | close     | loop closed at kp_start and ki_start, driven from PH while captures are not valid, offset trimmed | at most 1024 |
 | 7     | measure_g | leading step, four open-loop segments of a 4-code fine step, return                  | at most 176        |
-| 6     | close     | loop closed again until captures are centred                                     | at most 512        |
+| 6     | close     | loop closed again until captures are centred                                     | at most 1024       |
 | 8     | measure_r | four open-loop segments, a medium step on alternate ones                         | 48                 |
 | 9     | gains     | 2^30 / G by restoring division, then Kp, Ki and r                                | 32                 |
 | 10    | acquire   | loop closed at the measured gains, lock detector running                         | at most 1024       |

@@ -144,9 +144,9 @@ async def conversions_never_valid(dut):
         await bench.reset()
         plant = Plant(offset=5)
         plant.capture = lambda frequency: (1, 0, 7, 0)
-        seen = await run(bench, plant, LOCK_EDGES, until=lambda model: model.state == logic.FAILED)
+        seen = await run(bench, plant, 2 * LOCK_EDGES, until=lambda model: model.state == logic.FAILED)
         assert (bench.model.state, bench.model.failure) == (logic.FAILED, failure)
-        assert sum(state == logic.CLOSE for state, *_ in seen) == 512
+        assert sum(state == logic.CLOSE for state, *_ in seen) == logic.CLOSE_BOUND + 1
         assert (await bench.read("status") >> 4) & 7 == failure
 
 

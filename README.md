@@ -19,7 +19,7 @@ REF_IN -> refbuf -REF-> +-------+  SIGN, Q[15:0], LAP[2:0], DONE
 The figures of this section come from one CI run, `.ci/run` on a clean clone of commit 6183e77 with an empty HOME: 727 pytest cases passed, then `signoff run signoff/blare.toml` ran whole, and the run took 38 minutes 13 seconds on 8 cores of an otherwise quiet machine. doc/results.md holds every figure of that run, written from signoff's report by tools/results.py (`make record`). The run ended SIGNOFF OPEN: every failure stands on the pending list, signoff/pending. Its bench runs used 3.70 CPU-hours, against the plan's 5, and none went over its own budget (doc/results.md, section 3). The run column says where each figure comes from: the schematic (leaf cells netlisted by xschem with 0.15 fF of estimated wire on every local net) or the model fitted to schematic block benches at the same corner. Nothing is drawn or extracted yet.
 
 
-The design changed after that run: the offset delay of the TDC is now shared by both signs, the fine cell holds its step with its wire, every kind of output pin has its own replacement in the whole-loop decks, and the dco and model benches measure the medium carries at the lock code. A CI replica on a clean clone of commit c9de96f with an empty HOME (825 pytest cases passed) ended SIGNOFF FAIL after 59 minutes 48 seconds, and doc/results.md now holds every figure of that run. Three failures there are not on the pending list. lock_time has no figure at fast 0.735 V, where the model's cold start at N = 14 ends in the close step (doc/notes/model-fast-cold-start-close.md). ramp_lol misses with one flag at fast 0.665 V and is back on the pending list. The inlock bench at slow stopped on its drift check (0.21 fine codes against 0.2), so lock_count, lock_sign, ref_spur and model_agreement have no figure at slow; the preset codes now hold for six reference cycles before the loop closes (doc/notes/lock-time-step.md), and the inlock bench alone at slow then held the drift to 0.086 MHz and counted the lock, but the whole configuration has not been run since. The same run met tdc_dnl_mismatch (0.998 LSB) and, at slow and fast, bandwidth (3.75 to 5.28 MHz) and peaking (0.93 to 1.50 dB); both still miss at typical (1.57 to 1.70 MHz, up to 2.79 dB). The table below is still the one of commit 6183e77.
+The design changed after that run: the offset delay of the TDC is now shared by both signs, the fine cell holds its step with its wire, every kind of output pin has its own replacement in the whole-loop decks, and the dco and model benches measure the medium carries at the lock code. A CI replica on a clean clone of commit c9de96f with an empty HOME (825 pytest cases passed) ended SIGNOFF FAIL after 59 minutes 48 seconds, and doc/results.md now holds every figure of that run. Three failures there are not on the pending list. lock_time had no figure at fast 0.735 V, where the model's cold start at N = 14 ended in the close step; the close step's bound is now 1023 edges, and the model bench alone at fast 0.735 V then locked it in 4.70 µs (doc/notes/model-fast-cold-start-close.md). ramp_lol misses with one flag at fast 0.665 V and is back on the pending list. The inlock bench at slow stopped on its drift check (0.21 fine codes against 0.2), so lock_count, lock_sign, ref_spur and model_agreement have no figure at slow; the preset codes now hold for six reference cycles before the loop closes (doc/notes/lock-time-step.md), and the inlock bench alone at slow then held the drift to 0.086 MHz and counted the lock, but the whole configuration has not been run since. The same run met tdc_dnl_mismatch (0.998 LSB) and, at slow and fast, bandwidth (3.75 to 5.28 MHz) and peaking (0.93 to 1.50 dB); both still miss at typical (1.57 to 1.70 MHz, up to 2.79 dB). The table below is still the one of commit 6183e77.
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | dco_fmin | ≤ 4.375 GHz | 3.526 GHz (1.159 to 3.526 over 6) | fast temp=-40 | dco bench, schematic | met |

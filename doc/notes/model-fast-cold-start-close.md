@@ -10,9 +10,8 @@ The search ends on coarse 3 with medium 123. In the close step the code then sit
 
 The close step is marginal at this point, and either change of this build tips it. Replayed at −40 °C through blare/model_loop.py's cold start, the fit of the CI run of 6183e77 locks at N = 14 (1266 cycles), and the fit of c9de96f fails. The DCO bands of c9de96f with the TDC curve of 6183e77 fail, and so do the DCO bands of 6183e77 with the TDC curve of c9de96f, while N = 16 and 18 lock in all four. The DCO bands moved with the fine cell of doc/notes/dco-fine-step-wire.md, which adds about 30 fF of open-unit load to the ring (the search for N = 14 now ends on coarse 3 against 2), and with the model's medium bits set from the carries nearest the lock code. The TDC curve moved with the shared offset delay, which narrowed code 0 at fast from 3.05 to 0.62 LSB. The replay script was run outside the repository and is not committed.
 
-## 3 Next
+## 3 Fix
 
-Give the close step the integral gain to remove a medium step's residue within its bound or end the medium search closer to the target.
+The close step's bound is now 1023 CKR edges instead of 511 (rtl/blare_sequencer.sv and blare/logic.py), so the close step has time to pull in a medium step's residue. Replayed on the fits of the CI replica of c9de96f, all 36 cold starts lock (every supply end, −40 and 125 °C, N = 14, 16 and 18), and the start that failed locks in 1470 cycles (4.70 µs). The slowest start of the 36 takes 1588 cycles (5.08 µs, fast 0.735 V, 125 °C, N = 14), more than the 5 µs of lock_time, at a temperature that the model bench does not start at. A sequencer that fails in the close step now takes 512 edges longer to say so. The cocotb case of captures that never become valid now counts CLOSE_BOUND + 1 edges in the close step. The model bench at fast 0.735 V (`signoff sim signoff/blare.toml model --corner fast --at vdd=0.735 -j 1`) then locked both cold starts, N = 14 in 4.70 µs and N = 18 in 4.04 µs, in 720 CPU-s beside other work, and the logic bench gave 0 failures.
 
-A first try doubled the close step's integral gain at reset (ki_start 640 against 320). Replayed on the fits of the CI replica of c9de96f at every supply end, at −40 and 125 °C and N = 14, 16 and 18, all 36 cold starts then locked, the slowest in 1528 reference cycles (4.89 µs) against 1588 before (5.08 µs, fast 0.735 V at 125 °C). Two cocotb cases of the sequencer then failed on their scripted trajectories (sixteen_divider_phases_after_restart and trim_one_code_high_steps_down), and the change was withdrawn until they are understood.
-
+Earlier, a try at doubling the close step's integral gain at reset (ki_start 640 against 320) also locked all 36 replayed starts, the slowest in 1528 cycles (4.89 µs). Two cocotb cases of the sequencer then failed on their scripted trajectories (sixteen_divider_phases_after_restart and trim_one_code_high_steps_down), so that change was withdrawn.

@@ -259,7 +259,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - The model and logic benches loaded the fitted offset before every cold start. From the register's reset value of 6 the model's cold start failed at fast (offset pulses 3.6 to 4.8 LSB) and at slow 0.665 V.
      - Until the trim the close step decodes sign·max(raw − m, 1), with m the running minimum raw code, and classes no raw code corrupt. The register takes m once m has held over 64 captures with both signs seen.
      - model bench lock_time_us from reset values at every corner; logic bench cold starts from reset at N = 14, 16 and 18
-     - fixed: the logic trims in the close step from the running minimum and classes nothing corrupt before it (cocotb cold starts from register 6 against offset pulses of 3.5 to 10.5 LSB). Until lock a raw code one below the trim steps it down on the same edge, the close step ends on the first capture within 1 LSB of zero, and the g measurement leads the phase out to 16 LSB before its segments (doc/notes/logic-cold-start-slow-g-repeat.md, attempt 1 on lock_time). Every cold start of the model and of the logic bench begins from the reset values; on the six model fits of the CI run of 0a6c51e all 18 starts lock with one g and one r measurement, the worst after 4.54 µs at typical 0.735 V, N = 14 (model bench at typical 0.735 V and slow 0.665 V rerun on this logic: 4.54 and 4.53 µs), and the logic bench gives 0 failures and no known miss
+     - fixed: the logic trims in the close step from the running minimum and classes nothing corrupt before it (cocotb cold starts from register 6 against offset pulses of 3.5 to 10.5 LSB). Until lock a raw code one below the trim steps it down on the same edge, the close step ends on the first capture within 1 LSB of zero, and the g measurement leads the phase out to 16 LSB before its segments (doc/notes/logic-cold-start-slow-g-repeat.md, attempt 1 on lock_time). Every cold start of the model and of the logic bench begins from the reset values; on the six model fits of the CI run of 0a6c51e all 18 starts lock with one g and one r measurement, the worst after 4.54 µs at typical 0.735 V, N = 14 (model bench at typical 0.735 V and slow 0.665 V rerun on this logic: 4.54 and 4.53 µs), and the logic bench gives 0 failures and no known miss. In the CI replica of c9de96f the cold start at fast 0.735 V, N = 14 ended in the close step after this build's DCO and TDC changes, and the close step's bound rose from 511 to 1023 edges; the model bench at fast 0.735 V then locked it in 4.70 µs (doc/notes/model-fast-cold-start-close.md)
    * - M2
      - critical
      - The model's TDC had a sharp V at zero, with code 0 0.12 LSB wide at typical, where the circuit's rounded tip gives 1.98 LSB, and its register one below the tdc bench's at slow and fast.

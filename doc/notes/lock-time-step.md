@@ -74,4 +74,4 @@ The inlock figures at fast are those of the CI run of 0a6c51e, which ran the sam
 
 After the pin replacements of every kind and the shared offset delay, the closed-loop deck of the lock bench stopped on a short step at 3 ps in each of four runs, while its open-loop starts had passed at 3 ps. It then finished at 2.5 ps, where the ring runs about 0.07 % faster, so the DCO ran 5.1 fine codes above N·fref before the loop closed, the bench stopped on that check, and the loop had not locked within the run. A closed loop that needs a shorter step now hands it back, and its starts are trimmed again at that step before it runs there (`trimmed_closed_loop` in benches/lock/run.py, used by the lock and inlock benches). Because the stop came in every recent run and costs a partial run and a second trim, the lock bench now starts at 2.5 ps.
 
-In the CI replica of commit c9de96f the inlock bench at slow stopped on its drift check before the loop closed, with 0.253 MHz (0.21 fine codes) across the 6.4 ns window, against 0.2 fine code. The fine gain at slow had fallen by 8 to 13 % with the fine cell of doc/notes/dco-fine-step-wire.md, so the same drift is a larger share of a fine code, and the kit inverters now on C4 and M7 start with their inner nodes at zero and kick the bank's inner nodes, which settle with about 3.6 ns at slow. The logic now holds the preset codes for six reference cycles before the loop closes instead of four, so the start has settled for 6.4 ns longer before the window. Run alone at slow after the change (`signoff sim signoff/blare.toml inlock --corner slow -j 1`), the inlock bench held the drift to 0.086 MHz, counted the lock (count_ok 1), gave a model error of 1.11 % and took 800 CPU-s. The whole configuration has not been run since.
+In the CI replica of commit c9de96f the inlock bench at slow stopped on its drift check before the loop closed, with 0.253 MHz (0.21 fine codes) across the 6.4 ns window, against 0.2 fine code. The fine gain at slow had fallen by 8 to 13 % with the fine cell of doc/notes/dco-fine-step-wire.md, so the same drift is a larger share of a fine code, and the kit inverters now on C4 and M7 start with their inner nodes at zero and kick the bank's inner nodes, which settle with about 3.6 ns at slow. The logic now holds the preset codes for six reference cycles before the loop closes instead of four, so the start has settled for 6.4 ns longer before the window. Run alone at slow after the change (`signoff sim signoff/blare.toml inlock --corner slow -j 1`), the inlock bench held the drift to 0.086 MHz, counted the lock (count_ok 1), gave a model error of 1.11 % and took 800 CPU-s. The whole configuration has not been run since. The settle bench at fast with the longer hold (`signoff sim signoff/blare.toml settle --corner fast -j 1`, beside other work) locked in 1739 CPU-s, against its budget of 1200.

@@ -25,7 +25,7 @@ BLOCK_FIGURES = [
     ("TDC offset pulse",        r"offset_pulse_lsb"),
     ("TDC zero-code width",     r"zero_code_lsb(_m40c|_p125c)?"),
     ("Divider errors at its clock", r"(ph|wrap|elapsed)_errors"),
-    ("Divider clock",           r"clock_ghz"),
+    ("Block bench clock",       r"clock_ghz"),
     ("Terminal-count delay",    r"tc_delay_(max|min)_ps"),
     ("Retime margin",           r"(setup|hold)_margin_ps"),
 ]

@@ -140,12 +140,12 @@ The table compares every block figure that the model's rows move with, for each 
 | Divider errors at its clock | block_divider | typical | elapsed_errors | 0 | 0 | +0 | none, the single figure is 0 |
 | Divider errors at its clock | block_divider | typical | ph_errors | 0 | 0 | +0 | none, the single figure is 0 |
 | Divider errors at its clock | block_divider | typical | wrap_errors | 0 | 0 | +0 | none, the single figure is 0 |
-| Divider clock | block_divider | fast | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
-| Divider clock | block_divider | slow | clock_ghz | 7.3 | 7.3 | +0 | +0 % |
-| Divider clock | block_divider | typical | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
-| Divider clock | block_retime | fast | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
-| Divider clock | block_retime | slow | clock_ghz | 7.3 | 7.3 | +0 | +0 % |
-| Divider clock | block_retime | typical | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
+| Block bench clock | block_divider | fast | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
+| Block bench clock | block_divider | slow | clock_ghz | 7.3 | 7.3 | +0 | +0 % |
+| Block bench clock | block_divider | typical | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
+| Block bench clock | block_retime | fast | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
+| Block bench clock | block_retime | slow | clock_ghz | 7.3 | 7.3 | +0 | +0 % |
+| Block bench clock | block_retime | typical | clock_ghz | 6.2 | 6.2 | +0 | +0 % |
 | Terminal-count delay | block_divider | fast | tc_delay_max_ps | 39.3697 | 47.0153 | +7.646 | +19.4 % |
 | Terminal-count delay | block_divider | fast | tc_delay_min_ps | 23.5835 | 24.9006 | +1.317 | +5.58 % |
 | Terminal-count delay | block_divider | slow | tc_delay_max_ps | 71.3123 | 92.9247 | +21.61 | +30.3 % |

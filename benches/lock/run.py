@@ -704,7 +704,7 @@ def trimmed_closed_loop(folder, env, name, codes, gains, offset, pins, vdd, cycl
         try:
             data = simulate(folder, env, name, presets, pins, delay, stop, trimmed, rerun_shorter=last)
         except StepShortened:
-            print(f"lock bench: the closed loop needs {step_in_use * 1e12:g} ps after its starts were trimmed at "
+            print(f"{name} bench: the closed loop needs {step_in_use * 1e12:g} ps after its starts were trimmed at "
                   f"{trimmed_at * 1e12:g} ps, so both are repeated at {step_in_use * 1e12:g} ps", file=sys.stderr)
             continue
         if step_in_use == trimmed_at:

@@ -60,80 +60,111 @@ class Capture:
         return KINDS.index(self.kind)
 
 
-def samples_for(raw):
-    """Sampler word of a conversion that ends at raw = 16 LAP + position.
+def _lap_value(samples, laps, source):
+    """3-bit lap counter whose first bit is the toggle flop at stage source (0 or 8)."""
+    high = (laps >> (0 if source == 0 else 2)) & 3
+    return (high << 1) | ((samples >> source) & 1)
 
-    The furthest sampler and the one behind it are set, as the line leaves
-    them, and raw 0 sets sampler 0 alone.
+
+def word_for(raw):
+    """Toggle word and counter bits of a conversion that ends at raw = 16 M + e.
+
+    Laps 3 to 6 give the words of a pulse that outlived full scale.
+
+    The pulse enters at stage 0 and passes stages 0 to e of lap M, so stage
+    k has been passed M + 1 times for k <= e and M times beyond. Every flop
+    and counter resets to ones, so a flop reads (passes + 1) mod 2 and a
+    counter (passes - 1) mod 8.
     """
-    raw = _integer("raw", raw, 0, STAGES * (LAP_LAST + 1) - 1)
-    position = raw % STAGES
-    word = 1 << position
-    if raw > 0:
-        word |= 1 << ((position - 1) % STAGES)
-    return word
+    raw = _integer("raw", raw, 0, STAGES * LAP_IDLE - 1)
+    lap, last = divmod(raw, STAGES)
+    samples = 0
+    for stage in range(STAGES):
+        passes = lap + 1 if stage <= last else lap
+        samples |= ((passes + 1) & 1) << stage
+    lap_a = lap % 8
+    lap_b = (lap if last >= 8 else lap - 1) % 8
+    return samples, (lap_a >> 1) | ((lap_b >> 1) << 2)
 
 
-def group_ends(samples):
-    """Set samplers whose next sampler is clear, wrapping from 15 to 0."""
-    return [i for i in range(STAGES) if (samples >> i) & 1 and not (samples >> ((i + 1) % STAGES)) & 1]
+def front(samples):
+    """Last stage of the leading run of flops equal to flop 0, or None if the word is no thermometer."""
+    first = samples & 1
+    last = 0
+    while last + 1 < STAGES and (samples >> (last + 1)) & 1 == first:
+        last += 1
+    rest = samples >> (last + 1)
+    expected = 0 if first else (1 << (STAGES - 1 - last)) - 1
+    return last if rest == expected else None
 
 
-def classify(sign, samples, lap, done, offset, minimum=None):
+def lap_of(samples, laps, last):
+    """Lap M of a conversion whose front follows stage last, from the counter far from the front.
+
+    Counter A counts passes of stage 0 and counter B of stage 8. The front
+    lies between stage last and last + 1, and A is read when stage 0 lies at
+    least four stages from it.
+    """
+    if 4 <= last + 1 <= 12:
+        return _lap_value(samples, laps, 0)
+    return (_lap_value(samples, laps, 8) + (1 if last < 8 else 0)) % 8
+
+
+def converted_raw(samples, laps, done):
+    """Raw code of a thermometer word in the first three laps with the line idle, else None.
+
+    The offset trim reads it whatever the offset register holds.
+    """
+    if not done:
+        return None
+    last = front(samples)
+    if last is None:
+        return None
+    lap = lap_of(samples, laps, last)
+    return STAGES * lap + last if lap <= LAP_LAST else None
+
+
+def classify(sign, samples, laps, done, offset, minimum=None):
     """Class, raw code and signed code of one TDC capture.
 
-    samples holds Q[i] in bit i and lap is LAP[2:0] as an integer. The raw
-    code is given for a valid capture only. With minimum given, the capture
-    is decoded as in the close step before the trim: minimum is the smaller
-    of the smallest raw code so far and the offset register plus 8, no raw
-    code is corrupt, and the code is sign max(raw - m, 1) with m the smaller
-    of minimum and raw.
+    samples holds the toggle flop of stage i in bit i, laps the upper two
+    bits of counter A in bits 0 and 1 and of counter B in bits 2 and 3, and
+    done is the captured line level inverted, low while the line holds a
+    pulse. The raw code is given for a valid capture only. With minimum
+    given, the capture is decoded as in the close step before the trim:
+    minimum is the smaller of the smallest raw code so far and the offset
+    register plus 8, no raw code is corrupt, and the code is
+    sign max(raw - m, 1) with m the smaller of minimum and raw.
     """
     sign = _integer("sign", sign, 0, 1)
     samples = _integer("samples", samples, 0, (1 << STAGES) - 1)
-    lap = _integer("lap", lap, 0, 7)
+    laps = _integer("laps", laps, 0, 15)
     done = _integer("done", done, 0, 1)
     offset = _integer("offset", offset, 0, OFFSET_MAX)
     if minimum is not None:
         minimum = _integer("minimum", minimum, 0, RAW_NONE)
     full_scale = FULL_SCALE if sign else -FULL_SCALE
 
-    # conversion state
+    # A pulse still on the line at capture, or a ring latched past full
+    # scale, is saturated whatever the flops hold.
+    if not done:
+        return Capture(SATURATED, None, full_scale)
+    last = front(samples)
+    if last is None:
+        return Capture(CORRUPT, None, 0)
+    lap = lap_of(samples, laps, last)
     if lap == LAP_IDLE:
-        return Capture(NONE, None, 0)
-    if done != (lap <= LAP_LAST):
-        return Capture(CORRUPT, None, 0)
-    if lap in (3, 4):
-        return Capture(SATURATED, None, full_scale)
+        return Capture(NONE, None, 0) if samples == (1 << STAGES) - 1 else Capture(CORRUPT, None, 0)
     if lap > LAP_LAST:
-        return Capture(CORRUPT, None, 0)
-
-    # A ring latched past full scale leaves every sampler clear.
-    if samples == 0:
         return Capture(SATURATED, None, full_scale)
 
-    # one group of set samplers
-    ends = group_ends(samples)
-    if len(ends) != 1:
-        return Capture(CORRUPT, None, 0)
-    raw = STAGES * lap + ends[0]
+    raw = STAGES * lap + last
     if minimum is not None:
         magnitude = max(raw - min(minimum, raw), 1)
         return Capture(VALID, raw, magnitude if sign else -magnitude)
     if raw < offset:
         return Capture(CORRUPT, None, 0)
     return Capture(VALID, raw, raw - offset if sign else offset - raw)
-
-
-def converted_raw(samples, lap, done):
-    """Raw code of a capture with one group in the first three laps, else None.
-
-    The offset trim reads it whatever the offset register holds.
-    """
-    if lap > LAP_LAST or not done:
-        return None
-    ends = group_ends(samples)
-    return STAGES * lap + ends[0] if len(ends) == 1 else None
 
 
 # ---------------------------------------------------------------------------

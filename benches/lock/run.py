@@ -69,8 +69,11 @@ STARTED  = "blare_cosim: presets "
 # inverter is its input capacitance, or its output resistance behind a bridge,
 # measured at the corner, and its inversion and delay move into digital gates.
 F_BITS      = [f"F{i}" for i in range(64)]
-TO_ANALOG   = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + F_BITS + ["S0", "S1", "S2", "RSTB"]
-FROM_ANALOG = ["REFB", "SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"] + [f"PH{i}" for i in range(5)]
+BANK        = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + F_BITS
+TRIM        = [f"T{i}" for i in range(6)]
+TO_ANALOG   = BANK + ["S0", "S1", "S2", "RSTB"] + TRIM
+TDC_OUT     = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAPA1", "LAPA2", "LAPB1", "LAPB2", "DONE"]
+FROM_ANALOG = ["REFB"] + TDC_OUT + [f"PH{i}" for i in range(5)]
 WRAP        = [f"W{i}" for i in range(4)]
 SENSED      = FROM_ANALOG + WRAP
 OBSERVED    = (["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)] + [f"FINE{i}" for i in range(7)]
@@ -236,8 +239,9 @@ def write_deck(path, env, presets, pins, ref_delay, stop, start_state, held, ste
         f"VRESET RESET_N 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 40e-12:.6e} {{vdd}})",
         "",
         "* analog top",
-        "XBLARE REF_IN REFB " + " ".join(TO_ANALOG[:-4]),
-        "+ S0 S1 S2 RSTB SIGN " + " ".join(f"Q{i}" for i in range(16)) + " LAP0 LAP1 LAP2 DONE",
+        "XBLARE REF_IN REFB " + " ".join(BANK),
+        "+ " + " ".join(TO_ANALOG[len(BANK):]),
+        "+ " + " ".join(TDC_OUT),
         "+ PH0 PH1 PH2 PH3 PH4 " + " ".join(WRAP) + " OUTP OUTN " + " ".join(SUPPLIES) + " 0 blare",
         "",
         "* kit inverters at the logic pins, as measured at this corner",

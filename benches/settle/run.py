@@ -83,11 +83,11 @@ SWEEP_SPAN_LSB  = 2.0
 WORD_READ       = 0.4
 
 SUPPLIES = ["VDD_REF", "VDD_DCO", "VDD_DIV", "VDD_TDC", "VDD_OUT"]
-TDC_OUT  = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
+TDC_OUT  = lock.TDC_OUT
 PH_BITS  = [f"PH{i}" for i in range(5)]
 WRAP_BITS = [f"WRAP{i}_N" for i in range(4)]
 SENSED   = ["REFB"] + TDC_OUT
-BANK     = lock.TO_ANALOG[:-4]
+BANK     = lock.BANK
 STARTED  = lock.STARTED
 
 
@@ -256,7 +256,8 @@ def write_deck(path, env, presets, pins, dco, point, fit, ref_delay, stop, step=
         "* reference path and phase detector",
         "Xrefbuf REF_IN REF REFB VDD_REF 0 refbuf",
         "Xreset  REFB RSTB RST RSTN VDD_TDC 0 tdc_reset",
-        "Xtdc    REF FB RST RSTN " + " ".join(TDC_OUT) + " VDD_TDC 0 tdc",
+        "Xtdc    REF FB RST RSTN " + " ".join(lock.TRIM),
+        "+       " + " ".join(TDC_OUT) + " VDD_TDC 0 tdc",
         "Xretime TC CKP FB VDD_DIV 0 retime",
         "",
         "* oscillator loads",
@@ -358,20 +359,20 @@ def capture_counts(classes):
 
 
 def tdc_words(data, times, vdd):
-    """SIGN, Q as an integer, LAP and DONE of the TDC outputs at each time."""
+    """SIGN, Q as an integer, the lap counter bits and DONE of the TDC outputs at each time."""
     missing = [name for name in TDC_OUT if name.lower() not in data]
     if missing:
         raise BenchError(f"the run saved no {', '.join(missing)}")
     sign = lock.bits(data, ["sign"], times, vdd)
     samples = lock.bits(data, [f"q{i}" for i in range(16)], times, vdd)
-    lap = lock.bits(data, ["lap0", "lap1", "lap2"], times, vdd)
+    laps = lock.bits(data, ["lapa1", "lapa2", "lapb1", "lapb2"], times, vdd)
     done = lock.bits(data, ["done"], times, vdd)
-    return [tuple(int(value) for value in word) for word in zip(sign, samples, lap, done)]
+    return [tuple(int(value) for value in word) for word in zip(sign, samples, laps, done)]
 
 
 def write_cycles(path, errors_ps, flag, words, offset, shown):
     """One row a conversion: error, lock flag, TDC word, its decode and the class the logic showed."""
-    rows = ["cycle,error_ps,lock,sign,samples,lap,done,raw,class,logic_class"]
+    rows = ["cycle,error_ps,lock,sign,samples,laps,done,raw,class,logic_class"]
     for cycle, (error, held, word) in enumerate(zip(errors_ps, flag, words)):
         capture = logic.classify(*word, offset)
         raw = "" if capture.raw is None else capture.raw
@@ -383,7 +384,7 @@ def write_cycles(path, errors_ps, flag, words, offset, shown):
 
 def smallest_raw(words):
     """Smallest raw code of the converted captures, which must hold both signs."""
-    converted = [(sign, logic.converted_raw(samples, lap, done)) for sign, samples, lap, done in words]
+    converted = [(sign, logic.converted_raw(samples, laps, done)) for sign, samples, laps, done in words]
     converted = [(sign, raw) for sign, raw in converted if raw is not None]
     if {sign for sign, _ in converted} != {0, 1}:
         raise BenchError(f"the sweep through zero converted {len(converted)} captures without both signs")

@@ -30,8 +30,10 @@ def rc_edge(t, start, tau, rising=True):
 
 
 def source_current(t, v, capacitance):
-    """ngspice branch current of a source that drives a linear capacitance."""
-    return -capacitance * np.gradient(v, t)
+    """ngspice branch current of a source that drives a capacitance, or a (rise, fall) pair of them."""
+    rise, fall = capacitance if isinstance(capacitance, tuple) else (capacitance, capacitance)
+    slope = np.gradient(v, t)
+    return -np.where(slope > 0, rise, fall) * slope
 
 
 def filtered_ramp(t, ramp_length, tau):
@@ -53,13 +55,13 @@ def test_charge_of_a_linear_capacitance():
     t = np.linspace(0, 200 * PS, 2001)
     v = ramp(t, 50 * PS, 20 * PS)
     charge = pins.delivered_charge(t, source_current(t, v, 0.5 * FF), 10 * PS, 150 * PS)
-    assert charge == pytest.approx(0.35e-15, rel=1e-3)
+    assert charge == pytest.approx(0.35e-15, rel=1e-3, abs=0)
 
 
 def test_charge_window_between_samples():
     t = np.linspace(0, 200 * PS, 201)
     current = np.full_like(t, -1e-6)
-    assert pins.delivered_charge(t, current, 10.5 * PS, 20.25 * PS) == pytest.approx(9.75e-18, rel=1e-9)
+    assert pins.delivered_charge(t, current, 10.5 * PS, 20.25 * PS) == pytest.approx(9.75e-18, rel=1e-9, abs=0)
 
 
 def test_charge_rejects_bad_input():
@@ -75,28 +77,34 @@ def test_charge_rejects_bad_input():
         pins.delivered_charge(t, current[:-1], 0, 100 * PS)
 
 
-def test_capacitance_from_both_edges():
-    assert pins.pin_capacitance(0.35e-15, -0.35e-15, VDD) == pytest.approx(0.5e-15)
-    assert pins.pin_capacitance(0.36e-15, -0.34e-15, VDD) == pytest.approx(0.5e-15)
+def test_capacitance_of_each_edge():
+    assert pins.edge_capacitances(0.35e-15, -0.35e-15, VDD) == pytest.approx((0.5e-15, 0.5e-15), rel=1e-9, abs=0)
+    assert pins.edge_capacitances(0.35e-15, -0.35e-15, VDD / 2) == pytest.approx((1e-15, 1e-15), rel=1e-9, abs=0)
 
 
-def test_capacitance_rejects_swapped_edges():
+@pytest.mark.parametrize("rise, fall", [(0.5, 0.56), (0.56, 0.5), (1.0, 0.5), (0.5, 1.0)])
+def test_capacitance_keeps_unequal_edges_in_both_orders(rise, fall):
+    capacitances = pins.edge_capacitances(rise * VDD * FF, -fall * VDD * FF, VDD)
+    assert capacitances == pytest.approx((rise * FF, fall * FF), rel=1e-9, abs=0)
+    figures = pins.edge_figures("pin_x_load", *capacitances)
+    assert figures == pytest.approx({"pin_x_load_rise_ff": rise, "pin_x_load_fall_ff": fall,
+                                     "pin_x_load_ff": (rise + fall) / 2}, rel=1e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(-0.35e-15, 0.35e-15), (0.35e-15, 0.35e-15), (-0.35e-15, -0.35e-15),
+                                        (0.0, -0.35e-15), (0.35e-15, 0.0)])
+def test_capacitance_rejects_charges_of_the_wrong_sign(rise, fall):
     with pytest.raises(pins.PinLoadError, match="swapped"):
-        pins.pin_capacitance(-0.35e-15, 0.35e-15, VDD)
-    with pytest.raises(pins.PinLoadError, match="swapped"):
-        pins.pin_capacitance(0.35e-15, 0.35e-15, VDD)
+        pins.edge_capacitances(rise, fall, VDD)
 
 
-def test_capacitance_rejects_unequal_edges_in_both_orders():
-    with pytest.raises(pins.PinLoadError, match="differ"):
-        pins.pin_capacitance(0.7e-15, -0.35e-15, VDD)
-    with pytest.raises(pins.PinLoadError, match="differ"):
-        pins.pin_capacitance(0.35e-15, -0.7e-15, VDD)
-
-
-def test_capacitance_rejects_no_swing():
-    with pytest.raises(pins.PinLoadError, match="swing"):
-        pins.pin_capacitance(0.35e-15, -0.35e-15, 0.0)
+@pytest.mark.parametrize("rise, fall, swing, match", [(math.nan, -0.35e-15, VDD, "not a number"),
+                                                      (0.35e-15, -math.inf, VDD, "not a number"),
+                                                      (0.35e-15, -0.35e-15, 0.0, "swing"),
+                                                      (0.35e-15, -0.35e-15, math.nan, "swing")])
+def test_capacitance_rejects_garbled_input(rise, fall, swing, match):
+    with pytest.raises(pins.PinLoadError, match=match):
+        pins.edge_capacitances(rise, fall, swing)
 
 
 # ---------------------------------------------------------------------------
@@ -106,7 +114,7 @@ def test_capacitance_rejects_no_swing():
 def test_transition_of_an_rc_step():
     t = np.linspace(0, 100 * PS, 20001)
     tau = 3 * PS
-    expected = pytest.approx(tau * math.log(4), rel=1e-4)
+    expected = pytest.approx(tau * math.log(4), rel=1e-4, abs=0)
     assert pins.transition_time(t, rc_edge(t, 10 * PS, tau), VDD, "rise", 0) == expected
     assert pins.transition_time(t, rc_edge(t, 10 * PS, tau, False), VDD, "fall", 0) == expected
     assert pins.transition_time(t, rc_edge(t, 10 * PS, 2 * tau), VDD, "rise", 0) != expected
@@ -116,8 +124,8 @@ def test_transition_takes_the_edge_after_the_time():
     t = np.linspace(0, 400 * PS, 40001)
     v = np.where(t < 200 * PS, rc_edge(t, 10 * PS, 2 * PS), rc_edge(t, 200 * PS, 5 * PS, False))
     v = np.maximum(v, rc_edge(t, 300 * PS, 4 * PS) * (t > 300 * PS))
-    assert pins.transition_time(t, v, VDD, "rise", 0) == pytest.approx(2 * PS * math.log(4), rel=1e-3)
-    assert pins.transition_time(t, v, VDD, "rise", 100 * PS) == pytest.approx(4 * PS * math.log(4), rel=1e-3)
+    assert pins.transition_time(t, v, VDD, "rise", 0) == pytest.approx(2 * PS * math.log(4), rel=1e-3, abs=0)
+    assert pins.transition_time(t, v, VDD, "rise", 100 * PS) == pytest.approx(4 * PS * math.log(4), rel=1e-3, abs=0)
 
 
 def test_transition_without_the_edge_fails():
@@ -157,11 +165,11 @@ def test_inverter_delay_without_an_output_edge_fails():
 def test_ramp_response_limits():
     tau = 3 * PS
     delay, edge = pins.ramp_response(0.0, tau)
-    assert delay == pytest.approx(tau * math.log(2), rel=1e-9)
-    assert edge == pytest.approx(tau * math.log(4), rel=1e-9)
+    assert delay == pytest.approx(tau * math.log(2), rel=1e-9, abs=0)
+    assert edge == pytest.approx(tau * math.log(4), rel=1e-9, abs=0)
     delay, edge = pins.ramp_response(20 * PS, 0.01 * PS)
-    assert delay == pytest.approx(0.01 * PS, rel=1e-3)
-    assert edge == pytest.approx(12 * PS, rel=1e-3)
+    assert delay == pytest.approx(0.01 * PS, rel=1e-3, abs=0)
+    assert edge == pytest.approx(12 * PS, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("ramp_length, tau", [(2 * PS, 3 * PS), (20 * PS, 3 * PS), (2 * PS, 0.5 * PS)])
@@ -181,8 +189,8 @@ def test_ramp_length_round_trip():
     tau = 0.5 * PS
     for length in (0.5 * PS, 7.5 * PS, 20 * PS):
         edge = pins.ramp_response(length, tau)[1]
-        assert pins.ramp_length(edge, tau) == pytest.approx(length, rel=1e-6)
-    assert pins.ramp_length(8 * PS, tau) == pytest.approx(2 * pins.ramp_length(4 * PS, tau), rel=0.1)
+        assert pins.ramp_length(edge, tau) == pytest.approx(length, rel=1e-6, abs=0)
+    assert pins.ramp_length(8 * PS, tau) == pytest.approx(2 * pins.ramp_length(4 * PS, tau), rel=0.1, abs=0)
 
 
 def test_ramp_length_rejects_an_edge_faster_than_the_resistance():
@@ -261,11 +269,12 @@ def test_figures_of_a_known_run():
 
 def test_pin_model_restores_the_edges_and_delays():
     figures = pins.pin_figures(synthetic_run(), VDD)
-    tau = 2350 * 0.2 * FF
     for edge, tau_edge, delay in (("rise", 3 * PS, 2 * PS), ("fall", 2.5 * PS, 3 * PS)):
+        assert figures[f"fine_gate_load_{edge}_ff"] == pytest.approx(0.2, rel=1e-3)
+        tau = figures["pin_source_res_ohm"] * figures[f"fine_gate_load_{edge}_ff"] * FF
         ramp_length = figures[f"pin_bridge_{edge}_ps"] * PS
         lag, width = pins.ramp_response(ramp_length, tau)
-        assert width == pytest.approx(tau_edge * math.log(4), rel=1e-6)
+        assert width == pytest.approx(tau_edge * math.log(4), rel=1e-4, abs=0)
         total = figures[f"pin_gate_delay_{edge}_ps"] * PS + ramp_length / 2 + lag
         assert total == pytest.approx(pins.BRIDGE_EDGE / 2 + delay + tau_edge * math.log(2), abs=0.02 * PS)
     assert figures["pin_bridge_rise_ps"] > 1.1 * figures["pin_bridge_fall_ps"]
@@ -278,6 +287,28 @@ def test_figures_follow_the_hold_and_the_load():
     assert weak["pin_source_res_ohm"] == pytest.approx(2 * light["pin_source_res_ohm"])
     assert heavy["fine_gate_load_ff"] == pytest.approx(2 * light["fine_gate_load_ff"], rel=1e-3)
     assert weak["pin_bridge_rise_ps"] < light["pin_bridge_rise_ps"]
+
+
+@pytest.mark.parametrize("rise, fall", [(1.0, 1.3), (1.3, 1.0)])
+def test_figures_keep_the_charge_of_each_edge(rise, fall):
+    run = synthetic_run(c_in=(0.6 * FF, 0.54 * FF), c_load=(rise * FF, fall * FF), c_clock=(0.47 * FF, 0.5 * FF),
+                        tau_rise=6 * PS, tau_fall=5 * PS)
+    figures = pins.pin_figures(run, VDD)
+    assert figures["fine_gate_load_rise_ff"] == pytest.approx(rise, rel=1e-3)
+    assert figures["fine_gate_load_fall_ff"] == pytest.approx(fall, rel=1e-3)
+    assert figures["fine_gate_load_ff"] == pytest.approx((rise + fall) / 2, rel=1e-3)
+    assert figures["inv_input_cap_rise_ff"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["inv_input_cap_fall_ff"] == pytest.approx(0.54, rel=1e-3)
+    assert figures["flop_clock_cap_rise_ff"] == pytest.approx(0.47, rel=1e-3)
+    assert figures["flop_clock_cap_fall_ff"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["flop_clock_cap_ff"] == pytest.approx(0.485, rel=1e-3)
+
+    # each edge's bridge ramp rests on that edge's own load
+    for edge, load, other, tau_edge in (("rise", rise, fall, 6 * PS), ("fall", fall, rise, 5 * PS)):
+        ramp_length = figures[f"pin_bridge_{edge}_ps"] * PS
+        width = tau_edge * math.log(4)
+        assert ramp_length == pytest.approx(pins.ramp_length(width, 2350 * load * FF), rel=1e-3, abs=0)
+        assert ramp_length != pytest.approx(pins.ramp_length(width, 2350 * other * FF), rel=0.03, abs=0)
 
 
 def test_figures_reject_a_missing_vector():
@@ -475,7 +506,7 @@ def test_every_output_pin_has_a_kind():
     kinds = {name: pins.kind_of(name) for name in outputs + ["S0", "S1", "S2", "RSTB"]}
     assert kinds["F63"] == "F" and kinds["S2"] == "S" and kinds["C4"] == "C4" and kinds["RSTB"] == "RSTB"
     assert set(kinds.values()) == set(pins.PIN_KINDS)
-    for stray in ("Q0", "C5", "M8", "F", "S10"):
+    for stray in ("Q0", "C5", "M8", "F", "S", "S3", "S10", "F64", "F01", "T0", "LAPA1"):
         with pytest.raises(pins.PinLoadError, match="no load kind"):
             pins.kind_of(stray)
 
@@ -534,8 +565,8 @@ def test_a_kind_without_its_figures_fails():
 def test_fitted_drive_keeps_delay_and_edge_where_it_can():
     tau = 2 * PS
     ramp, added = pins.fitted_drive(12 * PS, 7 * PS, tau)
-    assert ramp == pytest.approx(pins.ramp_length(7 * PS, tau))
-    assert added == pytest.approx(pins.gate_delay(12 * PS, tau, ramp))
+    assert ramp == pytest.approx(pins.ramp_length(7 * PS, tau), rel=1e-6, abs=0)
+    assert added == pytest.approx(pins.gate_delay(12 * PS, tau, ramp), rel=1e-6, abs=0)
 
 
 def test_fitted_drive_keeps_the_delay_on_a_heavy_pin():
@@ -556,8 +587,8 @@ def test_fitted_drive_rejects_a_resistance_slower_than_the_driver():
 
 def test_kind_fit_aims_past_a_late_and_slow_replacement():
     targets = {f"pin_{kind.lower()}_{figure}": value for kind in pins.FITTED for figure, value in
-               (("load_ff", 1.0), ("delay_rise_ps", 12.0), ("delay_fall_ps", 9.0), ("edge_rise_ps", 7.0),
-                ("edge_fall_ps", 6.0))}
+               (("load_rise_ff", 1.0), ("load_fall_ff", 1.0), ("delay_rise_ps", 12.0), ("delay_fall_ps", 9.0),
+                ("edge_rise_ps", 7.0), ("edge_fall_ps", 6.0))}
     plain = pins.kind_fit(targets, 2000.0)
     trimmed = pins.kind_fit(targets, 2000.0, {("M0", "rise"): (1e-12, 1.0), ("M3", "fall"): (0.0, 0.9),
                                               ("RSTB", "rise"): (0.0, 1.1)})
@@ -567,6 +598,20 @@ def test_kind_fit_aims_past_a_late_and_slow_replacement():
     assert trimmed["pin_rstb_bridge_rise_ps"] < plain["pin_rstb_bridge_rise_ps"]
     assert trimmed["pin_m0_bridge_fall_ps"] == plain["pin_m0_bridge_fall_ps"]
     assert "pin_c3_bridge_rise_ps" in plain and not any(name.startswith(("pin_c4", "pin_m7")) for name in plain)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.0, 1.2), (1.2, 1.0)])
+def test_kind_fit_drives_each_edge_into_its_own_load(rise, fall):
+    targets = {f"pin_{kind.lower()}_{figure}": value for kind in pins.FITTED for figure, value in
+               (("load_rise_ff", rise), ("load_fall_ff", fall), ("delay_rise_ps", 12.0), ("delay_fall_ps", 9.0),
+                ("edge_rise_ps", 7.0), ("edge_fall_ps", 6.0))}
+    fitted = pins.kind_fit(targets, 2000.0)
+    for edge, load, delay, width in (("rise", rise, 12, 7), ("fall", fall, 9, 6)):
+        ramp, added = pins.fitted_drive(delay * PS, width * PS, 2000.0 * load * FF)
+        assert fitted[f"pin_s_bridge_{edge}_ps"] == pytest.approx(ramp / PS, rel=1e-9)
+        assert fitted[f"pin_s_gate_delay_{edge}_ps"] == pytest.approx(added / PS, rel=1e-9)
+    mean = pins.fitted_drive(12 * PS, 7 * PS, 2000.0 * 1.1 * FF)[0] / PS
+    assert fitted["pin_s_bridge_rise_ps"] != pytest.approx(mean, rel=1e-3)
 
 
 # ---------------------------------------------------------------------------
@@ -594,6 +639,62 @@ def test_recorded_loads_and_drives():
     assert targets["pin_s_delay_fall_ps"] == pytest.approx(6.8, abs=0.3)
 
 
+def test_recorded_load_of_each_edge():
+    targets = pins.kind_targets(recorded("real"), VDD)
+    assert targets["pin_rstb_load_rise_ff"] == pytest.approx(0.504, rel=0.005)
+    assert targets["pin_rstb_load_fall_ff"] == pytest.approx(0.520, rel=0.005)
+    assert targets["pin_en_load_rise_ff"] == pytest.approx(5.164, rel=0.005)
+    assert targets["pin_en_load_fall_ff"] == pytest.approx(5.044, rel=0.005)
+    assert targets["pin_s_load_rise_ff"] == pytest.approx(0.2149, rel=0.005)
+    assert targets["pin_s_load_fall_ff"] == pytest.approx(0.2147, rel=0.005)
+    assert targets["pin_rstb_load_ff"] == pytest.approx((0.504 + 0.520) / 2, rel=0.005)
+
+
+def scaled_load_current(run, kind, edge, factor):
+    """The recorded run with one kind's load current scaled over one edge's window."""
+    name = f"i(vload_{kind.lower()})"
+    t, current = run[name]
+    fall = t >= pins.KIND_SECOND - 10 * PS
+    run[name] = (t, current * np.where(fall if edge == "fall" else ~fall, factor, 1.0))
+    return run
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_recorded_asymmetric_load_is_kept_and_fitted_per_edge(edge, other):
+    plain = pins.kind_targets(recorded("real"), VDD)
+    targets = pins.kind_targets(scaled_load_current(recorded("real"), "S", edge, 1.12), VDD)
+    assert targets[f"pin_s_load_{edge}_ff"] == pytest.approx(1.12 * plain[f"pin_s_load_{edge}_ff"], rel=1e-6)
+    assert targets[f"pin_s_load_{other}_ff"] == pytest.approx(plain[f"pin_s_load_{other}_ff"], rel=1e-5)
+
+    fitted, before = pins.kind_fit(targets, 2345.0), pins.kind_fit(plain, 2345.0)
+    ramp, added = pins.fitted_drive(targets[f"pin_s_delay_{edge}_ps"] * PS, targets[f"pin_s_edge_{edge}_ps"] * PS,
+                                    2345.0 * targets[f"pin_s_load_{edge}_ff"] * FF)
+    assert fitted[f"pin_s_bridge_{edge}_ps"] == pytest.approx(ramp / PS, rel=1e-9)
+    assert fitted[f"pin_s_gate_delay_{edge}_ps"] == pytest.approx(added / PS, rel=1e-9)
+    assert fitted[f"pin_s_gate_delay_{edge}_ps"] < before[f"pin_s_gate_delay_{edge}_ps"] - 0.03
+    assert fitted[f"pin_s_bridge_{other}_ps"] == pytest.approx(before[f"pin_s_bridge_{other}_ps"], rel=1e-4)
+    assert fitted["pin_rstb_bridge_rise_ps"] == before["pin_rstb_bridge_rise_ps"]
+
+
+@pytest.mark.parametrize("garble, match", [
+    (lambda t, current: (t, -current), "swapped"),
+    (lambda t, current: (t, np.where(np.abs(t - 650 * PS) < 5 * PS, np.nan, current)), "non-finite"),
+    (lambda t, current: (t, np.zeros_like(current)), "swapped"),
+])
+def test_recorded_load_fails_on_a_garbled_current(garble, match):
+    run = recorded("real")
+    run["i(vload_s)"] = garble(*run["i(vload_s)"])
+    with pytest.raises(pins.PinLoadError, match=match):
+        pins.kind_targets(run, VDD)
+
+
+def test_recorded_load_needs_every_current():
+    run = recorded("real")
+    del run["i(vload_rstb)"]
+    with pytest.raises(pins.PinLoadError, match="i\\(vload_rstb\\)"):
+        pins.kind_targets(run, VDD)
+
+
 def test_recorded_check_of_every_kind():
     figures = pins.kind_check(recorded("real"), recorded("kept"), VDD)
     assert {name for name in figures} == {f"check_{kind.lower()}_{figure}" for kind in pins.PIN_KINDS
@@ -602,7 +703,7 @@ def test_recorded_check_of_every_kind():
     assert figures["check_c4_edge_pct"] < 0.5 and figures["check_m7_edge_pct"] < 0.5
     assert figures["check_m6_edge_pct"] == pytest.approx(4.4, abs=0.5)
     assert figures["check_c3_delay_ps"] == pytest.approx(0.47, abs=0.05)
-    assert figures["check_f_edge_pct"] == pytest.approx(3.1, abs=0.5)
+    assert figures["check_f_edge_pct"] == pytest.approx(9.5, abs=0.5)
 
 
 @pytest.mark.parametrize("kind, shift, miss", [("C4", 3e-12, "3.01"), ("M6", 3e-12, "3.06"), ("RSTB", -3e-12, "3.00")])

@@ -35,7 +35,6 @@ STOP           = FIRST_EDGE + (CLOCK_SKIP + CLOCK_CYCLES) * CLOCK_PERIOD
 MAX_STEP       = 0.5e-12
 FLOPS_PER_SIDE = 4
 MIN_GATE_DELAY = 1e-12       # XSPICE gates need a positive delay
-CHARGE_SPREAD  = 0.1
 CHECK_DELAY    = 2e-12       # a doubled R or C misses these by far
 CHECK_EDGE     = 0.2
 KIND_SECOND    = 600e-12
@@ -71,18 +70,25 @@ def delivered_charge(t, current, start, stop):
     return -float(np.trapezoid(np.interp(times, t, current), times))
 
 
-def pin_capacitance(rise_charge, fall_charge, swing):
-    """Capacitance from the charges of a rising and a falling full swing."""
+def edge_capacitances(rise_charge, fall_charge, swing):
+    """Capacitance of a pin on its rising and on its falling full swing.
+
+    The two differ where a gate shares charge with a node of its block, so
+    each edge keeps its own and the replacement check judges the result.
+    """
+    if not (math.isfinite(rise_charge) and math.isfinite(fall_charge)):
+        raise PinLoadError(f"rise charge {rise_charge} C or fall charge {fall_charge} C is not a number")
     if not swing > 0:
         raise PinLoadError(f"swing {swing} V is not positive")
     if not (rise_charge > 0 and fall_charge < 0):
         raise PinLoadError(f"rise charge {rise_charge:.4g} C and fall charge {fall_charge:.4g} C do not have "
                            "the signs of a pin charged and discharged; edges swapped?")
-    size = (rise_charge - fall_charge) / 2
-    if abs(rise_charge + fall_charge) > CHARGE_SPREAD * size:
-        raise PinLoadError(f"rise charge {rise_charge:.4g} C and fall charge {fall_charge:.4g} C differ by more "
-                           f"than {CHARGE_SPREAD:.0%}")
-    return size / swing
+    return rise_charge / swing, -fall_charge / swing
+
+
+def edge_figures(name, rise, fall):
+    """Rise, fall and mean capacitance in fF; a linear capacitor in the decks takes the mean."""
+    return {f"{name}_rise_ff": rise * 1e15, f"{name}_fall_ff": fall * 1e15, f"{name}_ff": (rise + fall) / 2 * 1e15}
 
 
 def first_crossing(t, v, level, edge, after):
@@ -473,6 +479,10 @@ PIN_KINDS = {
              "XRESET_{copy} 0 {pin} RST_{copy} RSTN_{copy} VDD 0 tdc_reset"],
 }
 
+# A kind in BUSES serves the numbered pins of its name below its width
+# (F0 to F63). Every other kind is one pin of the same name.
+BUSES    = {"F": 64, "S": 3}
+
 # No ramp through the hold resistance gives both the delay and the edge of
 # C4 at slow, nor of M7 once its switches have 128 fins, so these two keep
 # the kit inverter. Every device costs its evaluation at every iteration of
@@ -487,11 +497,10 @@ KIND_KEPT_VECTORS = [f"v(pin_{kind.lower()}_kept)" for kind in PIN_KINDS]
 
 def kind_of(pin):
     """Load kind of an output pin of the logic."""
-    if re.fullmatch(r"F\d+", pin):
-        return "F"
-    if re.fullmatch(r"S\d", pin):
-        return "S"
-    if pin not in PIN_KINDS or pin in ("F", "S"):
+    bus = re.fullmatch(r"([A-Z]+)(0|[1-9]\d*)", pin)
+    if bus and int(bus[2]) < BUSES.get(bus[1], 0):
+        return bus[1]
+    if pin not in PIN_KINDS or pin in BUSES:
         raise PinLoadError(f"output pin {pin} has no load kind")
     return pin
 
@@ -634,10 +643,10 @@ def pin_figures(data, vdd):
     input_charges = [delivered_charge(t, traces["i(vin)"], *window) for window in windows]
     load_charges = [delivered_charge(t, traces["i(vload)"], *window) for window in windows]
     figures = {
-        "inv_input_cap_ff": pin_capacitance(*input_charges, vdd) * 1e15,
+        **edge_figures("inv_input_cap", *edge_capacitances(*input_charges, vdd)),
         "inv_input_delay_rise_ps": inverter_delay(t, traces["v(in)"], traces["v(in_y)"], vdd, "fall", 0) * 1e12,
         "inv_input_delay_fall_ps": inverter_delay(t, traces["v(in)"], traces["v(in_y)"], vdd, "rise", 0) * 1e12,
-        "fine_gate_load_ff": pin_capacitance(*load_charges, vdd) * 1e15,
+        **edge_figures("fine_gate_load", *edge_capacitances(*load_charges, vdd)),
     }
 
     # inverter output pin
@@ -652,9 +661,9 @@ def pin_figures(data, vdd):
         figures[f"inv_hold_{level}_ohm"] = hold_resistance(traces[f"v(hold_{level}_source)"][-1],
                                                            traces[f"v(hold_{level}_sink)"][-1])
     resistance = (figures["inv_hold_low_ohm"] + figures["inv_hold_high_ohm"]) / 2
-    tau = resistance * figures["fine_gate_load_ff"] * 1e-15
     figures["pin_source_res_ohm"] = resistance
     for edge in ("rise", "fall"):
+        tau = resistance * figures[f"fine_gate_load_{edge}_ff"] * 1e-15
         ramp = ramp_length(edges[edge], tau)
         figures[f"inv_output_delay_{edge}_ps"] = delays[edge] * 1e12
         figures[f"inv_output_edge_{edge}_ps"] = edges[edge] * 1e12
@@ -668,7 +677,7 @@ def pin_figures(data, vdd):
         edge = start + cycle * CLOCK_PERIOD
         rise.append(delivered_charge(t, traces["i(vclock)"], edge, edge + CLOCK_PERIOD / 2))
         fall.append(delivered_charge(t, traces["i(vclock)"], edge + CLOCK_PERIOD / 2, edge + CLOCK_PERIOD))
-    figures["flop_clock_cap_ff"] = pin_capacitance(float(np.mean(rise)), float(np.mean(fall)), vdd) * 1e15
+    figures |= edge_figures("flop_clock_cap", *edge_capacitances(float(np.mean(rise)), float(np.mean(fall)), vdd))
     return figures
 
 
@@ -715,8 +724,8 @@ def kind_targets(data, vdd):
     targets = {}
     for kind in MEASURED:
         name = kind.lower()
-        load = pin_capacitance(*[delivered_charge(t, traces[f"i(vload_{name})"], *window) for window in windows], vdd)
-        targets[f"pin_{name}_load_ff"] = load * 1e15
+        charges = [delivered_charge(t, traces[f"i(vload_{name})"], *window) for window in windows]
+        targets |= edge_figures(f"pin_{name}_load", *edge_capacitances(*charges, vdd))
         for edge, input_edge in (("rise", "fall"), ("fall", "rise")):
             pin = traces[f"v(pin_{name}_real)"]
             targets[f"pin_{name}_delay_{edge}_ps"] = inverter_delay(t, traces["v(drive_n)"], pin, vdd, input_edge,
@@ -731,8 +740,8 @@ def kind_fit(targets, resistance, trims=None):
     fitted = {}
     for kind in FITTED:
         name = kind.lower()
-        tau = resistance * targets[f"pin_{name}_load_ff"] * 1e-15
         for edge in ("rise", "fall"):
+            tau = resistance * targets[f"pin_{name}_load_{edge}_ff"] * 1e-15
             late, slow = trims.get((kind, edge), (0.0, 1.0))
             ramp, added = fitted_drive(targets[f"pin_{name}_delay_{edge}_ps"] * 1e-12 - late,
                                        targets[f"pin_{name}_edge_{edge}_ps"] * 1e-12 / slow, tau)

@@ -2,11 +2,11 @@
 
 ## 1 Loads
 
-The logic drives 82 output pins of the analog top, each through one kit INVx1_ASAP7_75t_R in the real deck. Their loads differ by a factor of about 60, so the lock deck replaces each kind of pin by its own fit, or keeps the kit inverter where no fit holds. The table lists the gates behind each kind and the load measured at typical (charge over a full swing from a 20 ps ramp, 0.15 fF of pin wire included).
+The logic drives 82 output pins of the analog top, each through one kit INVx1_ASAP7_75t_R in the real deck. Their loads differ by a factor of about 60, so the lock deck replaces each kind of pin by its own fit, or keeps the kit inverter where no fit holds. The table lists the gates behind each kind and the load measured at typical (the mean of the rising and the falling charge over a full swing from a 20 ps ramp, 0.15 fF of pin wire included).
 
 | Kind | Pins | Gates driven | Load |
 |---|---|---|---|
-| F | F0 to F63 | one 1-fin pMOS switch of dco_fine | 0.20 fF |
+| F | F0 to F63 | the 8-fin pMOS switch of one dco_fine unit | 0.53 fF |
 | C0 to C4 | one each | the bit's pMOS switch in each of the three dco_coarse banks, 8 to 127 fins a bank | 0.93 to 12.5 fF |
 | M0 to M7 | one each | the bit's pMOS switch in each of the three dco_medium banks, 1 to 62 fins a bank | 0.25 to 6.2 fF |
 | EN | EN | dco_stage_enable, 96-fin footer, 2-fin pull-up and its 4-fin inverter | 5.1 fF |
@@ -19,7 +19,7 @@ Until now every output pin used the replacement fitted on the fine switch gate, 
 
 ## 3 Fitted replacements
 
-`benches/lock/pin_loads.py` measures the kit inverter on the real load of every kind (deck pin_kinds.sp, the blocks of the analog top with their other inputs at held levels and the ring nodes grounded) and fits each kind its own digital delay and bridge ramp behind the same hold resistance. The ring nodes can be grounded because the banks reach them through capacitors only. The divider counter is held (HOLD high, RUN low), because with its state left free a stored node shared charge with S and the two swings differed by 13 %. The lock, settle and inlock decks take the kind from the pin name through `pin_cell_lines`, and the fine pins keep their models.
+`benches/lock/pin_loads.py` measures the kit inverter on the real load of every kind (deck pin_kinds.sp, the blocks of the analog top with their other inputs at held levels and the ring nodes grounded) and fits each kind its own digital delay and bridge ramp behind the same hold resistance. The ring nodes can be grounded because the banks reach them through capacitors only. The divider counter is held (HOLD high, RUN low), because with its state left free a stored node shared charge with S and the two swings differed by 13 %. Each edge is fitted on the capacitance that it charges, so a load that takes more charge on one edge than on the other is modelled and not refused (Pin loads with a charge for each edge). The lock, settle and inlock decks take the kind from the pin name through `pin_cell_lines`, and the fine pins keep their models. An output pin without a kind stops `pin_cell_lines`. A new kind is added to PIN_KINDS with the instance lines of its real load, and a numbered bus of pins (F0 to F63, S0 to S2) is also listed in BUSES with its width, after which the measurement, the fit and the check cover it at every corner.
 
 A linear ramp through the resistance does not follow a heavy bank gate, which is not a linear capacitance. The analytic fit missed C4 by 24 % in edge and C3 by 3.4 ps in delay. The replacements are therefore run once (pin_kind_fit.sp), the fit is aimed past the measured lateness and edge ratio of each kind, and a second run (pin_kind_check.sp) is the check. Where the inverter's edge needs a ramp longer than its delay allows, the ramp is shortened until the 1 ps minimum gate delay restores the 50 % delay, and the edge comes out faster than the cell's.
 
@@ -33,21 +33,21 @@ A pin that the lock bench holds until the logic starts is held at the inverter's
 
 ## 5 Results
 
-The table gives the largest 50 % delay difference and the largest relative 20 to 80 % edge difference of each kind, over both edges, from pin_loads.py on the schematic cells at each corner (tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V -40 °C), with the header and cell netlist that signoff writes for the lock bench. The limits are those of the fine switch check, 2 ps and 20 %.
+The table gives the largest 50 % delay difference and the largest relative 20 to 80 % edge difference of each kind, over both edges, from pin_loads.py run alone on commit 91797f5 on the schematic cells at each corner (tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V -40 °C). At slow with doubled wires the run used the header and cell netlist that signoff wrote for the lock bench, and the other five runs used the same lines written by hand. The limits are those of the fine switch check, 2 ps and 20 %.
 
-| Kind | Replacement | Typical | Slow | Fast |
-|---|---|---|---|---|
-| F | fitted | 0.02 ps, 3.2 % | 0.02 ps, 1.3 % | 0.02 ps, 4.4 % |
-| C0 to C2 | fitted | 0.26 ps, 4.3 % | 0.16 ps, 2.4 % | 0.34 ps, 7.6 % |
-| C3 | fitted | 0.47 ps, 2.0 % | 0.29 ps, 14.3 % | 0.66 ps, 8.2 % |
-| C4 | kit inverter | 0.01 ps, 0.2 % | 0.41 ps, 0.5 % | 0.01 ps, 0.0 % |
-| M0 to M6 | fitted | 0.26 ps, 4.4 % | 0.15 ps, 2.4 % | 0.32 ps, 7.6 % |
-| M7 | kit inverter | 0.01 ps, 0.0 % | 0.02 ps, 0.0 % | 0.01 ps, 0.1 % |
-| EN | fitted | 0.16 ps, 0.6 % | 0.15 ps, 12.5 % | 0.20 ps, 10.2 % |
-| S | fitted | 0.00 ps, 0.0 % | 0.00 ps, 0.1 % | 0.00 ps, 0.0 % |
-| RSTB | fitted | 0.00 ps, 0.1 % | 0.00 ps, 0.0 % | 0.00 ps, 0.7 % |
+| Kind | Replacement | Typical | Typical, double | Slow | Slow, double | Fast | Fast, double |
+|---|---|---|---|---|---|---|---|
+| F | fitted | 0.20 ps, 9.5 % | 0.21 ps, 10.0 % | 0.20 ps, 9.0 % | 0.20 ps, 9.1 % | 0.21 ps, 12.7 % | 0.22 ps, 12.6 % |
+| C0 to C2 | fitted | 0.27 ps, 4.4 % | 0.27 ps, 4.6 % | 0.16 ps, 2.4 % | 0.16 ps, 2.4 % | 0.35 ps, 7.9 % | 0.34 ps, 7.4 % |
+| C3 | fitted | 0.48 ps, 2.0 % | 0.47 ps, 2.0 % | 0.29 ps, 14.3 % | 0.29 ps, 14.3 % | 0.67 ps, 8.4 % | 0.67 ps, 8.5 % |
+| C4 | kit inverter | 0.01 ps, 0.1 % | 0.02 ps, 0.2 % | 0.44 ps, 0.6 % | 0.44 ps, 0.6 % | 0.02 ps, 0.0 % | 0.01 ps, 0.0 % |
+| M0 to M6 | fitted | 0.26 ps, 4.5 % | 0.26 ps, 4.3 % | 0.15 ps, 2.4 % | 0.15 ps, 2.4 % | 0.32 ps, 7.6 % | 0.33 ps, 7.8 % |
+| M7 | kit inverter | 0.02 ps, 0.0 % | 0.02 ps, 0.0 % | 0.02 ps, 0.0 % | 0.02 ps, 0.0 % | 0.02 ps, 0.1 % | 0.01 ps, 0.1 % |
+| EN | fitted | 0.16 ps, 0.4 % | 0.16 ps, 0.4 % | 0.15 ps, 12.5 % | 0.15 ps, 12.4 % | 0.20 ps, 10.2 % | 0.20 ps, 10.3 % |
+| S | fitted | 0.00 ps, 0.2 % | 0.00 ps, 0.0 % | 0.00 ps, 0.1 % | 0.00 ps, 0.0 % | 0.00 ps, 0.1 % | 0.01 ps, 0.1 % |
+| RSTB | fitted | 0.00 ps, 0.0 % | 0.00 ps, 0.6 % | 0.00 ps, 0.4 % | 0.00 ps, 0.2 % | 0.00 ps, 0.2 % | 0.00 ps, 0.6 % |
 
-Every kind passes at every corner. The closest are C3 and EN at slow, 5.7 and 7.5 points inside the edge limit.
+Every kind passes at every corner in both wire sets. The closest are C3 and EN at slow, 5.7 and 7.5 points inside the edge limit, and F at fast, 7.3 points inside. The F figures rose from 0.02 ps and 3.2 % at typical when the fine unit took its 8-fin switch (DCO fine step that followed its wire, section 2). The doubled wires move no check figure by more than 1.4 points or 0.06 ps.
 
 ## 6 Medium banks with 2^k fins
 
@@ -61,4 +61,4 @@ The five decks of pin_loads.py took 34 to 42 CPU-s a corner in the runs of secti
 
 ## 8 Tests
 
-tests/test_pin_loads.py reads a recorded case, the edge windows of pin_kinds.sp and pin_kind_check.sp at typical (tests/cases/pin_kinds_typical_real.csv.gz and _kept.csv.gz, written by `pin_loads.py --record`), because the decks need the kit cells that signoff supplies. It checks the loads and delays of that run, the check figures of every kind, and that a replacement shifted by 3 ps (C4, M6 or RSTB) or with its edge doubled (M6) fails. The kept record was written again with C4 and M7 on the kit inverter, and the real record came out identical. Further tests check the lock deck lines of kit pins, held or free, their initial levels, and that the check deck drives C4 and M7 as the lock deck does.
+tests/test_pin_loads.py reads a recorded case, the edge windows of pin_kinds.sp and pin_kind_check.sp at typical (tests/cases/pin_kinds_typical_real.csv.gz and _kept.csv.gz, written by `pin_loads.py --record` on commit 91797f5 with single wires), because the decks need the kit cells that signoff supplies. It checks the loads of each edge and the delays of that run, the check figures of every kind, and that a replacement shifted by 3 ps (C4, M6 or RSTB) or with its edge doubled (M6) fails. A load current scaled by 1.12 on one edge, in either order, must move that edge's capacitance and fit alone, and a load current negated, flattened, holding a non-finite value or missing must fail. Further tests check the lock deck lines of kit pins, held or free, their initial levels, and that the check deck drives C4 and M7 as the lock deck does.

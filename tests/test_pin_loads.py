@@ -86,7 +86,7 @@ def test_capacitance_of_each_edge():
 def test_capacitance_keeps_unequal_edges_in_both_orders(rise, fall):
     capacitances = pins.edge_capacitances(rise * VDD * FF, -fall * VDD * FF, VDD)
     assert capacitances == pytest.approx((rise * FF, fall * FF), rel=1e-9, abs=0)
-    figures = pins.edge_figures("pin_x_load", *capacitances)
+    figures = pins.edge_figures("pin_x_load", rise * VDD * FF, -fall * VDD * FF, VDD)
     assert figures == pytest.approx({"pin_x_load_rise_ff": rise, "pin_x_load_fall_ff": fall,
                                      "pin_x_load_ff": (rise + fall) / 2}, rel=1e-9)
 
@@ -105,6 +105,8 @@ def test_capacitance_rejects_charges_of_the_wrong_sign(rise, fall):
 def test_capacitance_rejects_garbled_input(rise, fall, swing, match):
     with pytest.raises(pins.PinLoadError, match=match):
         pins.edge_capacitances(rise, fall, swing)
+    with pytest.raises(pins.PinLoadError, match=f"^pin_x_load: .*{match}"):
+        pins.edge_figures("pin_x_load", rise, fall, swing)
 
 
 # ---------------------------------------------------------------------------
@@ -677,9 +679,9 @@ def test_recorded_asymmetric_load_is_kept_and_fitted_per_edge(edge, other):
 
 
 @pytest.mark.parametrize("garble, match", [
-    (lambda t, current: (t, -current), "swapped"),
+    (lambda t, current: (t, -current), "pin_s_load: .*swapped"),
     (lambda t, current: (t, np.where(np.abs(t - 650 * PS) < 5 * PS, np.nan, current)), "non-finite"),
-    (lambda t, current: (t, np.zeros_like(current)), "swapped"),
+    (lambda t, current: (t, np.zeros_like(current)), "pin_s_load: .*swapped"),
 ])
 def test_recorded_load_fails_on_a_garbled_current(garble, match):
     run = recorded("real")

@@ -86,8 +86,12 @@ def edge_capacitances(rise_charge, fall_charge, swing):
     return rise_charge / swing, -fall_charge / swing
 
 
-def edge_figures(name, rise, fall):
+def edge_figures(name, rise_charge, fall_charge, swing):
     """Rise, fall and mean capacitance in fF; a linear capacitor in the decks takes the mean."""
+    try:
+        rise, fall = edge_capacitances(rise_charge, fall_charge, swing)
+    except PinLoadError as error:
+        raise PinLoadError(f"{name}: {error}") from None
     return {f"{name}_rise_ff": rise * 1e15, f"{name}_fall_ff": fall * 1e15, f"{name}_ff": (rise + fall) / 2 * 1e15}
 
 
@@ -643,10 +647,10 @@ def pin_figures(data, vdd):
     input_charges = [delivered_charge(t, traces["i(vin)"], *window) for window in windows]
     load_charges = [delivered_charge(t, traces["i(vload)"], *window) for window in windows]
     figures = {
-        **edge_figures("inv_input_cap", *edge_capacitances(*input_charges, vdd)),
+        **edge_figures("inv_input_cap", *input_charges, vdd),
         "inv_input_delay_rise_ps": inverter_delay(t, traces["v(in)"], traces["v(in_y)"], vdd, "fall", 0) * 1e12,
         "inv_input_delay_fall_ps": inverter_delay(t, traces["v(in)"], traces["v(in_y)"], vdd, "rise", 0) * 1e12,
-        **edge_figures("fine_gate_load", *edge_capacitances(*load_charges, vdd)),
+        **edge_figures("fine_gate_load", *load_charges, vdd),
     }
 
     # inverter output pin
@@ -677,7 +681,7 @@ def pin_figures(data, vdd):
         edge = start + cycle * CLOCK_PERIOD
         rise.append(delivered_charge(t, traces["i(vclock)"], edge, edge + CLOCK_PERIOD / 2))
         fall.append(delivered_charge(t, traces["i(vclock)"], edge + CLOCK_PERIOD / 2, edge + CLOCK_PERIOD))
-    figures |= edge_figures("flop_clock_cap", *edge_capacitances(float(np.mean(rise)), float(np.mean(fall)), vdd))
+    figures |= edge_figures("flop_clock_cap", float(np.mean(rise)), float(np.mean(fall)), vdd)
     return figures
 
 
@@ -725,7 +729,7 @@ def kind_targets(data, vdd):
     for kind in MEASURED:
         name = kind.lower()
         charges = [delivered_charge(t, traces[f"i(vload_{name})"], *window) for window in windows]
-        targets |= edge_figures(f"pin_{name}_load", *edge_capacitances(*charges, vdd))
+        targets |= edge_figures(f"pin_{name}_load", *charges, vdd)
         for edge, input_edge in (("rise", "fall"), ("fall", "rise")):
             pin = traces[f"v(pin_{name}_real)"]
             targets[f"pin_{name}_delay_{edge}_ps"] = inverter_delay(t, traces["v(drive_n)"], pin, vdd, input_edge,

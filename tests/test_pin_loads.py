@@ -513,6 +513,14 @@ def test_every_output_pin_has_a_kind():
             pins.kind_of(stray)
 
 
+def test_a_new_bus_kind_takes_its_numbered_pins(monkeypatch):
+    monkeypatch.setitem(pins.PIN_KINDS, "T", ["XTRIM_{copy} {pin} VDD 0 trim_unit"])
+    monkeypatch.setitem(pins.BUSES, "T", 6)
+    assert [pins.kind_of(f"T{bit}") for bit in range(6)] == ["T"] * 6
+    with pytest.raises(pins.PinLoadError, match="no load kind"):
+        pins.kind_of("T6")
+
+
 def test_bank_loads_put_the_pin_on_its_own_bit_of_three_banks():
     loads = pins.PIN_KINDS["C4"]
     banks = [line.format(copy="C4_REAL", pin="PIN") for line in loads if "dco_coarse" in line]

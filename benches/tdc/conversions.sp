@@ -45,8 +45,11 @@ Cfb FB 0 {1f*cap_scale}
 Crst RST 0 {1f*cap_scale}
 Crstn RSTN 0 {1f*cap_scale}
 
-Xtdc REF FB RST RSTN SIGN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ LAP0 LAP1 LAP2 DONE vdd 0 tdc
+* offset trim at a fixed mid setting, three of six units in
+$trim
+
+Xtdc REF FB RST RSTN T0 T1 T2 T3 T4 T5 SIGN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ LAPA1 LAPA2 LAPB1 LAPB2 DONE vdd 0 tdc
 
 * logic input load on every output
 $loads
@@ -54,7 +57,7 @@ $loads
 .options method=trap $options
 .tran $step $stop 0 $step
 .save v(REF) v(REFB) v(FB) v(RST) v(RSTN) v(SIGN) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
-+ v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(LAP0) v(LAP1) v(LAP2) v(DONE)
++ v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(LAPA1) v(LAPA2) v(LAPB1) v(LAPB2) v(DONE)
 
 .control
 set filetype=binary

@@ -24,7 +24,8 @@ from blare.tdc_code import read_raw  # noqa: E402
 from blare.runtime import cpu_seconds  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-OUTPUTS = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
+LAPS = ["LAPA1", "LAPA2", "LAPB1", "LAPB2"]
+OUTPUTS = ["SIGN"] + [f"Q{i}" for i in range(16)] + LAPS + ["DONE"]
 
 # ---------------------------------------------------------------------------
 # Stimulus timing
@@ -58,6 +59,14 @@ WORKER_LIMIT      = 300
 # start node of the pulse generator down at once, and ngspice then stops on a
 # short step (it names node ref_in).
 CAREFUL = "chgtol=1e-17"
+
+# offset trim: three of six units in, and the settings the unit is measured between
+TRIM_UNITS     = 3
+TRIM_ALL       = 6
+TRIM_LOW       = 2
+TRIM_HIGH      = 4
+EDGE_STEPS     = 7
+EDGE_MARGIN    = 0.6
 
 
 # ---------------------------------------------------------------------------
@@ -120,7 +129,13 @@ def stop_time(count):
     return FIRST_REF + PERIOD * (count - 1) + 2.1e-9
 
 
-def conversion_deck(env, errors, raw):
+def trim_sources(units):
+    if not 0 <= units <= TRIM_ALL:
+        raise ValueError(f"{units} trim units of {TRIM_ALL}")
+    return "\n".join(f"Vtrim{k} T{k} 0 {{{'vdd' if k < units else 0}}}" for k in range(TRIM_ALL))
+
+
+def conversion_deck(env, errors, raw, units=TRIM_UNITS):
     """Back-to-back conversions, one a reference period, after a start-up hold."""
     refs = reference_edges(len(errors))
     hold = pwl([(0, "{vdd}"), (HOLD_RELEASE, "{vdd}"), (HOLD_RELEASE + EDGE, 0)])
@@ -133,7 +148,7 @@ def conversion_deck(env, errors, raw):
     return template.safe_substitute(
         header=env["header"], netlist=env["netlist"], folder=env["folder"],
         ref_pwl=pulses(refs, PERIOD / 2), fb_pwl=pulses(refs + np.asarray(errors), FB_HIGH), hold_pwl=hold,
-        loads="\n".join(loads), step=MAX_STEP, stop=f"{stop_time(len(errors)) * 1e9:.4f}n", raw=raw,
+        loads="\n".join(loads), trim=trim_sources(units), step=MAX_STEP, stop=f"{stop_time(len(errors)) * 1e9:.4f}n", raw=raw,
         refbuf_cell=env.get("refbuf_cell", "refbuf"), reset_cell=env.get("reset_cell", "tdc_reset"))
 
 
@@ -216,7 +231,7 @@ def capture(waves, errors, vdd, ramp):
             raise RuntimeError(f"{ramp} conversion {k}: no REF, FB or CKR edge")
 
         samples = sum(level(waves, f"Q{i}", clock, vdd) << i for i in range(16))
-        lap = sum(level(waves, f"LAP{i}", clock, vdd) << i for i in range(3))
+        lap = sum(level(waves, name, clock, vdd) << i for i, name in enumerate(LAPS))
         sign = level(waves, "SIGN", clock, vdd)
         done = level(waves, "DONE", clock, vdd)
         changed = last_change(waves, min(ref_edge, fb_edge), clock, vdd)
@@ -231,7 +246,7 @@ def capture(waves, errors, vdd, ramp):
         pulse = (t >= rst_up) & (t <= rst_down)
         full_rail = (waves["v(rst)"][pulse].max() > 0.9 * vdd and waves["v(rstn)"][pulse].min() < 0.1 * vdd)
         rested = [level(waves, name, release - 5e-12, vdd) for name in OUTPUTS]
-        clean = full_rail and rested == [1] + [0] * 16 + [1, 1, 1, 0]
+        clean = full_rail and rested == [1] * len(OUTPUTS)
 
         rows.append({"ramp": ramp, "error_ps": (fb_edge - ref_edge) * 1e12, "sign": sign, "samples": samples,
                      "lap": lap, "done": done, "conversion_ns": busy * 1e9, "reset_clean": clean,

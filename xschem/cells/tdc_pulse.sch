@@ -227,6 +227,8 @@ C {lab_wire.sym} 2600 0 0 0 {name=l109 lab=PB}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
 C {ipin.sym} -200 -80 0 0 {name=p2 lab=B}
 C {opin.sym} 3040 0 0 0 {name=p3 lab=P}
+C {opin.sym} 3040 80 0 0 {name=p6 lab=TRIM}
+T {trim units load TRIM, which falls through an nMOS as the step does} 1300 640 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -360 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -200 -320 0 1 {name=p5 lab=VSS}
 N 1420 0 1660 0 {lab=STOP}
@@ -249,25 +251,25 @@ C {lab_pin.sym} 1220 520 0 1 {name=l309 lab=VSS}
 C {blare/pfet.sym} 1360 420 0 0 {name=N32 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1340 420 0 0 {name=l310 lab=D1}
 C {lab_pin.sym} 1380 390 0 1 {name=l311 lab=VDD}
-C {lab_pin.sym} 1380 450 0 1 {name=l312 lab=D2}
+C {lab_pin.sym} 1380 450 0 1 {name=l312 lab=TRIM}
 C {lab_pin.sym} 1380 420 0 1 {name=l313 lab=VDD}
 T {as a line stage} 1385 440 0 0 0.2 0.2 {}
 C {blare/nfet.sym} 1360 560 0 0 {name=N33 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1340 560 0 0 {name=l314 lab=D1}
-C {lab_pin.sym} 1380 530 0 1 {name=l315 lab=D2}
+C {lab_pin.sym} 1380 530 0 1 {name=l315 lab=TRIM}
 C {lab_pin.sym} 1380 590 0 1 {name=l316 lab=VSS}
 C {lab_pin.sym} 1380 560 0 1 {name=l317 lab=VSS}
 T {as a line stage} 1385 580 0 0 0.2 0.2 {}
 C {blare/cap.sym} 1480 490 0 0 {name=C11 value=\{0.84f*cap_scale\}}
-C {lab_pin.sym} 1480 460 0 1 {name=l318 lab=D2}
+C {lab_pin.sym} 1480 460 0 1 {name=l318 lab=TRIM}
 C {lab_pin.sym} 1480 520 0 1 {name=l319 lab=VSS}
 C {blare/pfet.sym} 1620 420 0 0 {name=N34 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1600 420 0 0 {name=l320 lab=D2}
+C {lab_pin.sym} 1600 420 0 0 {name=l320 lab=TRIM}
 C {lab_pin.sym} 1640 390 0 1 {name=l321 lab=VDD}
 C {lab_pin.sym} 1640 450 0 1 {name=l322 lab=D3}
 C {lab_pin.sym} 1640 420 0 1 {name=l323 lab=VDD}
 C {blare/nfet.sym} 1620 560 0 0 {name=N35 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1600 560 0 0 {name=l324 lab=D2}
+C {lab_pin.sym} 1600 560 0 0 {name=l324 lab=TRIM}
 C {lab_pin.sym} 1640 530 0 1 {name=l325 lab=D3}
 C {lab_pin.sym} 1640 590 0 1 {name=l326 lab=VSS}
 C {lab_pin.sym} 1640 560 0 1 {name=l327 lab=VSS}

@@ -1,6 +1,6 @@
 * Reference netlist of tdc_pulse before the redraw, made by tests/test_schematic_netlists.py --reference tdc_pulse
-.subckt tdc_pulse A B P VDD VSS
-*.PININFO A:I B:I P:O VDD:B VSS:B
+.subckt tdc_pulse A B P TRIM VDD VSS
+*.PININFO A:I B:I P:O TRIM:O VDD:B VSS:B
 N1 Y1 A VDD VDD pmos_lvt l=20n nfin=1
 N2 SB B Y1 VDD pmos_lvt l=20n nfin=1
 N3 Y2 B VDD VDD pmos_lvt l=20n nfin=1
@@ -27,11 +27,11 @@ N22 P PB VDD VDD pmos_lvt l=20n nfin=6
 N30 D1 CB VDD VDD pmos_lvt l=20n nfin=8
 N31 D1 CB VSS VSS nmos_lvt l=20n nfin=4
 C10 D1 VSS {0.84f*cap_scale}
-N32 D2 D1 VDD VDD pmos_lvt l=20n nfin=8
-N33 D2 D1 VSS VSS nmos_lvt l=20n nfin=6
-C11 D2 VSS {0.84f*cap_scale}
-N34 D3 D2 VDD VDD pmos_lvt l=20n nfin=8
-N35 D3 D2 VSS VSS nmos_lvt l=20n nfin=4
+N32 TRIM D1 VDD VDD pmos_lvt l=20n nfin=8
+N33 TRIM D1 VSS VSS nmos_lvt l=20n nfin=6
+C11 TRIM VSS {0.84f*cap_scale}
+N34 D3 TRIM VDD VDD pmos_lvt l=20n nfin=8
+N35 D3 TRIM VSS VSS nmos_lvt l=20n nfin=4
 C12 D3 VSS {0.84f*cap_scale}
 N36 D4 D3 VDD VDD pmos_lvt l=20n nfin=8
 N37 D4 D3 VSS VSS nmos_lvt l=20n nfin=6

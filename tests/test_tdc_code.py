@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from blare.logic import samples_for
+from blare.logic import word_for
 from blare.tdc_code import read_raw
 from bench_module import load
 OFFSET = 7
@@ -55,18 +55,15 @@ def test_read_raw_rejects_short_and_missing_files(tmp_path):
 # ---------------------------------------------------------------------------
 
 def word(error_ps, raw=None, sign=None, samples=None, lap=None, done=None):
-    """A capture of a 2 ps TDC with offset 7: raw codes to 47, then LAP 3."""
+    """A capture of a 2 ps TDC with offset 7: raw codes to 47, then a pulse still on the line."""
     sign = int(error_ps > 0) if sign is None else sign
     if raw is None:
         raw = OFFSET + int(abs(error_ps) // STEP)
-    if raw < 48:
-        samples = samples_for(raw) if samples is None else samples
-        lap = raw // 16 if lap is None else lap
-        done = 1 if done is None else done
-    else:
-        samples = samples_for(raw % 16) if samples is None else samples
-        lap = 3 if lap is None else lap
-        done = 0 if done is None else done
+    toggles, laps = word_for(raw)
+    samples = toggles if samples is None else samples
+    lap = laps if lap is None else lap
+    if done is None:
+        done = 1 if raw < 48 else 0
     return {"ramp": "fine", "error_ps": error_ps, "sign": sign, "samples": samples, "lap": lap, "done": done,
             "reset_clean": True}
 
@@ -90,21 +87,22 @@ def test_judge_passes_a_clean_ramp():
 
 def test_judge_counts_corrupt_and_backward_codes_inside_the_range():
     rows = ramp()
-    rows[10]["samples"] = samples_for(20 % 16) | samples_for(9)
-    rows[20]["lap"] = 7
+    rows[10]["samples"] = 0x5555
+    rows[20]["samples"] = 0x00f0
     near = [row for row in rows if 30 < row["error_ps"] < 40]
-    near[1]["samples"] = samples_for(OFFSET + 2)
+    near[1]["samples"], near[1]["lap"] = word_for(OFFSET + 2)
     invalid, wrong, backward = bench().judge(rows, OFFSET, STEP)
     assert len(invalid) == 2
     assert wrong == []
-    assert [row["error_ps"] for row in backward] == [34.0]
+    assert [row["error_ps"] for row in backward] == [32.5]
 
 
 def test_judge_catches_a_wrong_sign_and_a_latched_ring_read_as_a_code():
     rows = ramp()
     far = [row for row in rows if row["error_ps"] > 120]
     far[0]["sign"] = 0
-    far[1].update(samples=samples_for(OFFSET), lap=0, done=1)
+    samples, laps = word_for(OFFSET)
+    far[1].update(samples=samples, lap=laps, done=1)
     invalid, wrong, backward = bench().judge(rows, OFFSET, STEP)
     assert invalid == [] and backward == []
     assert len(wrong) == 2
@@ -114,8 +112,16 @@ def test_judge_takes_a_latched_ring_as_saturated():
     rows = ramp()
     for row in rows:
         if abs(row["error_ps"]) > 120:
-            row.update(samples=0, lap=0, done=1)
+            row.update(samples=0, lap=0, done=0)
     assert bench().judge(rows, OFFSET, STEP) == ([], [], [])
+
+
+def test_judge_counts_a_latched_ring_without_the_line_level_as_wrong():
+    rows = ramp()
+    far = [row for row in rows if row["error_ps"] > 120]
+    far[0].update(samples=0, lap=0, done=1)
+    invalid, wrong, backward = bench().judge(rows, OFFSET, STEP)
+    assert invalid == [] and backward == [] and wrong == [far[0]]
 
 
 def test_reach_is_the_nearer_side_in_either_order():
@@ -175,9 +181,46 @@ def test_crossing_interpolates_the_chosen_edge():
     assert tdc.crossing(t, v, 0.35, 4.5) is None
 
 
-@pytest.mark.parametrize("bad", [{"samples": 1 << 16}, {"lap": 8}, {"sign": 2}])
+@pytest.mark.parametrize("bad", [{"samples": 1 << 16}, {"lap": 16}, {"sign": 2}, {"done": -1}])
 def test_judge_rejects_garbled_words(bad):
     rows = ramp()
     rows[3].update(bad)
     with pytest.raises(ValueError):
         bench().judge(rows, OFFSET, STEP)
+
+
+# ---------------------------------------------------------------------------
+# Trim unit
+# ---------------------------------------------------------------------------
+
+def test_trim_unit_known_answer_and_sign():
+    tdc = bench()
+    assert tdc.trim_unit_lsb(10.0, 9.0, 2, 4, 2.0) == pytest.approx(0.25)
+    assert tdc.trim_unit_lsb(9.0, 10.0, 2, 4, 2.0) == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("args", [(10.0, 9.0, 4, 2, 2.0), (10.0, 9.0, 2, 2, 2.0), (10.0, 9.0, 2, 4, 0.0)])
+def test_trim_unit_rejects_swapped_settings_and_no_step(args):
+    with pytest.raises(ValueError):
+        bench().trim_unit_lsb(*args)
+
+
+def test_code_edge_brackets_the_first_step_past_the_offset_in_either_order():
+    rows = [word(size) for size in np.arange(0.5, 12.0, 1.0)] + [word(-3.0)]
+    for ordered in (rows, rows[::-1]):
+        low, high, raw = bench().code_edge(ordered, OFFSET)
+        assert (low, high, raw) == (5.5, 6.5, OFFSET + 2)
+
+
+def test_code_edge_fails_without_a_step():
+    rows = [word(size, raw=OFFSET + 3) for size in (1.0, 2.0, 3.0)]
+    with pytest.raises(ValueError):
+        bench().code_edge(rows, OFFSET)
+
+
+def test_trim_sources_switch_in_the_first_units():
+    lines = bench().trim_sources(3).splitlines()
+    assert len(lines) == 6
+    assert lines[2] == "Vtrim2 T2 0 {vdd}" and lines[3] == "Vtrim3 T3 0 {0}"
+    with pytest.raises(ValueError):
+        bench().trim_sources(7)

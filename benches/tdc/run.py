@@ -65,7 +65,7 @@ TRIM_UNITS     = 3
 TRIM_ALL       = 6
 TRIM_LOW       = 2
 TRIM_HIGH      = 4
-EDGE_STEPS     = 7
+EDGE_STEPS     = 6
 EDGE_MARGIN    = 0.6
 
 
@@ -375,6 +375,57 @@ def sweep(env, runs, rng, step_ps, offset):
     return rows, reach * 1e12
 
 
+def code_edge(rows, offset, above=2):
+    """Errors on the late side that bracket the first raw step at least above codes past the offset."""
+    late = sorted((row for row in rows if row["error_ps"] > 0 and decoded(row, offset).kind == VALID),
+                  key=lambda row: row["error_ps"])
+    for before, after in zip(late, late[1:]):
+        raw = decoded(before, offset).raw
+        if raw >= offset + above and decoded(after, offset).raw == raw + 1:
+            return before["error_ps"], after["error_ps"], raw
+    raise ValueError(f"no single raw step on the late side {above} codes past the offset")
+
+
+def bisect_edge(env, low_ps, high_ps, raw, units, offset):
+    """Error in ps where raw steps to raw + 1 with units of trim in, by bisection."""
+    def reading(errors, tag):
+        waves = simulate(conversion_deck(env, np.asarray(errors) * 1e-12, f"{tag}.raw", units), env["dir"] / tag, tag)
+        kinds = [decoded(row, offset) for row in capture(waves, np.asarray(errors) * 1e-12, env["vdd"], tag)]
+        if any(kind.kind != VALID for kind in kinds):
+            raise RuntimeError(f"trim edge with {units} units: invalid conversion near {errors[0]:.2f} ps")
+        return [kind.raw for kind in kinds]
+
+    ends = reading([low_ps, high_ps], f"trim{units}_ends")
+    if not (ends[0] <= raw < ends[1]):
+        raise RuntimeError(f"trim edge with {units} units: raw {raw} not between {low_ps:.2f} and {high_ps:.2f} ps")
+    for step in range(EDGE_STEPS):
+        middle = (low_ps + high_ps) / 2
+        if reading([middle], f"trim{units}_{step}")[0] <= raw:
+            low_ps = middle
+        else:
+            high_ps = middle
+    return (low_ps + high_ps) / 2
+
+
+def trim_unit_lsb(edge_low_ps, edge_high_ps, units_low, units_high, step_ps):
+    """Offset pulse added by one trim unit, in LSB, from a code edge at two trim settings.
+
+    More units make the offset pulse longer, so a late-side code edge moves
+    to a smaller error.
+    """
+    if units_high <= units_low or step_ps <= 0:
+        raise ValueError("trim unit needs two settings in order and a positive step")
+    return (edge_low_ps - edge_high_ps) / ((units_high - units_low) * step_ps)
+
+
+def trim(env, rows, offset, step_ps):
+    """Trim unit size from one late-side code edge bisected with TRIM_LOW and TRIM_HIGH units."""
+    before, after, raw = code_edge(rows, offset)
+    margin = EDGE_MARGIN * step_ps
+    edges = [bisect_edge(env, before - margin, after + margin, raw, units, offset) for units in (TRIM_LOW, TRIM_HIGH)]
+    return trim_unit_lsb(edges[0], edges[1], TRIM_LOW, TRIM_HIGH, step_ps), raw
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -530,7 +581,8 @@ def main():
         zero_code = code_width_lsb(linearity, 0)
         pulse = offset_pulse_lsb([row["error_ps"] for row in dense], [decoded(row, offset).raw for row in dense],
                                  linearity.step_ps, offset)
-    except ValueError as error:
+        unit, trim_raw = trim(env, rows, offset, linearity.step_ps)
+    except (ValueError, RuntimeError) as error:
         print(f"tdc bench: {error}", file=sys.stderr)
         return 1
     unclean = [row for row in rows if not row["reset_clean"]]
@@ -547,6 +599,8 @@ def main():
     print(f"offset_code = {offset}")
     print(f"zero_code_lsb = {zero_code:.4f}")
     print(f"offset_pulse_lsb = {pulse:.4f}")
+    print(f"trim_units = {TRIM_UNITS}")
+    print(f"trim_unit_lsb = {unit:.4f}")
     print(f"range_lsb = {range_lsb:.2f}")
     print(f"saturation_ok = {int(not wrong)}")
     print(f"invalid_conversions = {len(invalid)}")
@@ -562,7 +616,7 @@ def main():
         print(f"tdc bench: {row['ramp']} conversion at {row['error_ps']:.2f} ps reads {capture.kind} {capture.code}{late}"
               f" (samples 0x{row['samples']:04x}, LAP {row['lap']}, DONE {row['done']}, reset clean"
               f" {int(row['reset_clean'])})", file=sys.stderr)
-    print(f"tdc bench: {len(rows)} conversions", file=sys.stderr)
+    print(f"tdc bench: {len(rows)} conversions, trim unit from the edge above raw {trim_raw}", file=sys.stderr)
     return 1 if invalid or wrong or unclean else 0
 
 

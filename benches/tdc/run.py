@@ -24,7 +24,8 @@ from blare.tdc_code import read_raw  # noqa: E402
 from blare.runtime import cpu_seconds  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-OUTPUTS = ["SIGN"] + [f"Q{i}" for i in range(16)] + ["LAP0", "LAP1", "LAP2", "DONE"]
+LAPS = ["LAPA1", "LAPA2", "LAPB1", "LAPB2"]
+OUTPUTS = ["SIGN"] + [f"Q{i}" for i in range(16)] + LAPS + ["DONE"]
 
 # ---------------------------------------------------------------------------
 # Stimulus timing
@@ -58,6 +59,14 @@ WORKER_LIMIT      = 300
 # start node of the pulse generator down at once, and ngspice then stops on a
 # short step (it names node ref_in).
 CAREFUL = "chgtol=1e-17"
+
+# offset trim: three of six units in, and the settings the unit is measured between
+TRIM_UNITS     = 3
+TRIM_ALL       = 6
+TRIM_LOW       = 2
+TRIM_HIGH      = 4
+EDGE_STEPS     = 6
+EDGE_MARGIN    = 0.6
 
 
 # ---------------------------------------------------------------------------
@@ -120,7 +129,13 @@ def stop_time(count):
     return FIRST_REF + PERIOD * (count - 1) + 2.1e-9
 
 
-def conversion_deck(env, errors, raw):
+def trim_sources(units):
+    if not 0 <= units <= TRIM_ALL:
+        raise ValueError(f"{units} trim units of {TRIM_ALL}")
+    return "\n".join(f"Vtrim{k} T{k} 0 {{{'vdd' if k < units else 0}}}" for k in range(TRIM_ALL))
+
+
+def conversion_deck(env, errors, raw, units=TRIM_UNITS):
     """Back-to-back conversions, one a reference period, after a start-up hold."""
     refs = reference_edges(len(errors))
     hold = pwl([(0, "{vdd}"), (HOLD_RELEASE, "{vdd}"), (HOLD_RELEASE + EDGE, 0)])
@@ -133,7 +148,7 @@ def conversion_deck(env, errors, raw):
     return template.safe_substitute(
         header=env["header"], netlist=env["netlist"], folder=env["folder"],
         ref_pwl=pulses(refs, PERIOD / 2), fb_pwl=pulses(refs + np.asarray(errors), FB_HIGH), hold_pwl=hold,
-        loads="\n".join(loads), step=MAX_STEP, stop=f"{stop_time(len(errors)) * 1e9:.4f}n", raw=raw,
+        loads="\n".join(loads), trim=trim_sources(units), step=MAX_STEP, stop=f"{stop_time(len(errors)) * 1e9:.4f}n", raw=raw,
         refbuf_cell=env.get("refbuf_cell", "refbuf"), reset_cell=env.get("reset_cell", "tdc_reset"))
 
 
@@ -216,7 +231,7 @@ def capture(waves, errors, vdd, ramp):
             raise RuntimeError(f"{ramp} conversion {k}: no REF, FB or CKR edge")
 
         samples = sum(level(waves, f"Q{i}", clock, vdd) << i for i in range(16))
-        lap = sum(level(waves, f"LAP{i}", clock, vdd) << i for i in range(3))
+        lap = sum(level(waves, name, clock, vdd) << i for i, name in enumerate(LAPS))
         sign = level(waves, "SIGN", clock, vdd)
         done = level(waves, "DONE", clock, vdd)
         changed = last_change(waves, min(ref_edge, fb_edge), clock, vdd)
@@ -231,7 +246,7 @@ def capture(waves, errors, vdd, ramp):
         pulse = (t >= rst_up) & (t <= rst_down)
         full_rail = (waves["v(rst)"][pulse].max() > 0.9 * vdd and waves["v(rstn)"][pulse].min() < 0.1 * vdd)
         rested = [level(waves, name, release - 5e-12, vdd) for name in OUTPUTS]
-        clean = full_rail and rested == [1] + [0] * 16 + [1, 1, 1, 0]
+        clean = full_rail and rested == [1] * len(OUTPUTS)
 
         rows.append({"ramp": ramp, "error_ps": (fb_edge - ref_edge) * 1e12, "sign": sign, "samples": samples,
                      "lap": lap, "done": done, "conversion_ns": busy * 1e9, "reset_clean": clean,
@@ -358,6 +373,57 @@ def sweep(env, runs, rng, step_ps, offset):
     for row, kind in zip(rows, kinds):
         row["ramp"] = kind
     return rows, reach * 1e12
+
+
+def code_edge(rows, offset, above=2):
+    """Errors on the late side that bracket the first raw step at least above codes past the offset."""
+    late = sorted((row for row in rows if row["error_ps"] > 0 and decoded(row, offset).kind == VALID),
+                  key=lambda row: row["error_ps"])
+    for before, after in zip(late, late[1:]):
+        raw = decoded(before, offset).raw
+        if raw >= offset + above and decoded(after, offset).raw == raw + 1:
+            return before["error_ps"], after["error_ps"], raw
+    raise ValueError(f"no single raw step on the late side {above} codes past the offset")
+
+
+def bisect_edge(env, low_ps, high_ps, raw, units, offset):
+    """Error in ps where raw steps to raw + 1 with units of trim in, by bisection."""
+    def reading(errors, tag):
+        waves = simulate(conversion_deck(env, np.asarray(errors) * 1e-12, f"{tag}.raw", units), env["dir"] / tag, tag)
+        kinds = [decoded(row, offset) for row in capture(waves, np.asarray(errors) * 1e-12, env["vdd"], tag)]
+        if any(kind.kind != VALID for kind in kinds):
+            raise RuntimeError(f"trim edge with {units} units: invalid conversion near {errors[0]:.2f} ps")
+        return [kind.raw for kind in kinds]
+
+    ends = reading([low_ps, high_ps], f"trim{units}_ends")
+    if not (ends[0] <= raw < ends[1]):
+        raise RuntimeError(f"trim edge with {units} units: raw {raw} not between {low_ps:.2f} and {high_ps:.2f} ps")
+    for step in range(EDGE_STEPS):
+        middle = (low_ps + high_ps) / 2
+        if reading([middle], f"trim{units}_{step}")[0] <= raw:
+            low_ps = middle
+        else:
+            high_ps = middle
+    return (low_ps + high_ps) / 2
+
+
+def trim_unit_lsb(edge_low_ps, edge_high_ps, units_low, units_high, step_ps):
+    """Offset pulse added by one trim unit, in LSB, from a code edge at two trim settings.
+
+    More units make the offset pulse longer, so a late-side code edge moves
+    to a smaller error.
+    """
+    if units_high <= units_low or step_ps <= 0:
+        raise ValueError("trim unit needs two settings in order and a positive step")
+    return (edge_low_ps - edge_high_ps) / ((units_high - units_low) * step_ps)
+
+
+def trim(env, rows, offset, step_ps):
+    """Trim unit size from one late-side code edge bisected with TRIM_LOW and TRIM_HIGH units."""
+    before, after, raw = code_edge(rows, offset)
+    margin = EDGE_MARGIN * step_ps
+    edges = [bisect_edge(env, before - margin, after + margin, raw, units, offset) for units in (TRIM_LOW, TRIM_HIGH)]
+    return trim_unit_lsb(edges[0], edges[1], TRIM_LOW, TRIM_HIGH, step_ps), raw
 
 
 # ---------------------------------------------------------------------------
@@ -515,7 +581,8 @@ def main():
         zero_code = code_width_lsb(linearity, 0)
         pulse = offset_pulse_lsb([row["error_ps"] for row in dense], [decoded(row, offset).raw for row in dense],
                                  linearity.step_ps, offset)
-    except ValueError as error:
+        unit, trim_raw = trim(env, rows, offset, linearity.step_ps)
+    except (ValueError, RuntimeError) as error:
         print(f"tdc bench: {error}", file=sys.stderr)
         return 1
     unclean = [row for row in rows if not row["reset_clean"]]
@@ -532,6 +599,8 @@ def main():
     print(f"offset_code = {offset}")
     print(f"zero_code_lsb = {zero_code:.4f}")
     print(f"offset_pulse_lsb = {pulse:.4f}")
+    print(f"trim_units = {TRIM_UNITS}")
+    print(f"trim_unit_lsb = {unit:.4f}")
     print(f"range_lsb = {range_lsb:.2f}")
     print(f"saturation_ok = {int(not wrong)}")
     print(f"invalid_conversions = {len(invalid)}")
@@ -547,7 +616,7 @@ def main():
         print(f"tdc bench: {row['ramp']} conversion at {row['error_ps']:.2f} ps reads {capture.kind} {capture.code}{late}"
               f" (samples 0x{row['samples']:04x}, LAP {row['lap']}, DONE {row['done']}, reset clean"
               f" {int(row['reset_clean'])})", file=sys.stderr)
-    print(f"tdc bench: {len(rows)} conversions", file=sys.stderr)
+    print(f"tdc bench: {len(rows)} conversions, trim unit from the edge above raw {trim_raw}", file=sys.stderr)
     return 1 if invalid or wrong or unclean else 0
 
 

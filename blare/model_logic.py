@@ -17,7 +17,7 @@ VALID, SATURATED, NONE, CORRUPT = range(4)
  TRIM_ENABLE, STEP_BOUND, START_DELAY) = range(15)
 
 # state slots
-(HELD_SIGN, HELD_SAMPLES, HELD_LAP, HELD_DONE, RUNNING, PRIMED, INTEGRAL, FILTER_MEDIUM, FILTER_FINE, COUNT, LOCK,
+(HELD_SIGN, HELD_SAMPLES, HELD_LAPS, HELD_DONE, RUNNING, PRIMED, INTEGRAL, FILTER_MEDIUM, FILTER_FINE, COUNT, LOCK,
  LOSS, CODE, KIND, CONTROL, CARRY, STEP, STEP_ARMED, STEP_UPWARD, STEP_SETTLED, STEP_BEFORE, LEVEL, ACCUMULATOR,
  TRIM_VALUE, TRIMMED, WINDOW_COUNT, BELOW, WINDOW_SIGNS, WINDOW_MINIMUM, ABOVE_WINDOWS, SYNC_FIRST, SYNC_SECOND,
  DELAY_COUNT, MISSED_SUM, MISSED_LENGTH, MISSED_HEAD) = range(36)
@@ -67,28 +67,39 @@ def new_state(registers):
 # Decode
 # ---------------------------------------------------------------------------
 @njit(cache=False)
-def classify(sign, samples, lap, done, offset):
+def front(samples):
+    """Last stage of the leading run of flops equal to flop 0, or -1 if the word is no thermometer."""
+    first = samples & 1
+    last = 0
+    while last + 1 < STAGES and (samples >> (last + 1)) & 1 == first:
+        last += 1
+    rest = samples >> (last + 1)
+    expected = 0 if first else (1 << (STAGES - 1 - last)) - 1
+    return last if rest == expected else -1
+
+
+@njit(cache=False)
+def lap_of(samples, laps, last):
+    if 4 <= last + 1 <= 12:
+        return ((laps & 3) << 1) | (samples & 1)
+    lap_b = (((laps >> 2) & 3) << 1) | ((samples >> 8) & 1)
+    return (lap_b + (1 if last < 8 else 0)) % 8
+
+
+@njit(cache=False)
+def classify(sign, samples, laps, done, offset):
     """Class, signed code and raw code (-1 unless valid)."""
     full_scale = FULL_SCALE if sign else -FULL_SCALE
+    if not done:
+        return SATURATED, full_scale, -1
+    last = front(samples)
+    if last < 0:
+        return CORRUPT, 0, -1
+    lap = lap_of(samples, laps, last)
     if lap == LAP_IDLE:
-        return NONE, 0, -1
-    if done != (1 if lap <= LAP_LAST else 0):
-        return CORRUPT, 0, -1
-    if lap == 3 or lap == 4:
-        return SATURATED, full_scale, -1
+        return (NONE if samples == (1 << STAGES) - 1 else CORRUPT), 0, -1
     if lap > LAP_LAST:
-        return CORRUPT, 0, -1
-    if samples == 0:
         return SATURATED, full_scale, -1
-
-    ends = 0
-    last = 0
-    for i in range(STAGES):
-        if (samples >> i) & 1 and not (samples >> ((i + 1) % STAGES)) & 1:
-            ends += 1
-            last = i
-    if ends != 1:
-        return CORRUPT, 0, -1
     raw = STAGES * lap + last
     if raw < offset:
         return CORRUPT, 0, -1
@@ -96,17 +107,15 @@ def classify(sign, samples, lap, done, offset):
 
 
 @njit(cache=False)
-def converted_raw(samples, lap, done):
-    """Raw code of one group in the first three laps whatever the offset, else -1."""
-    if lap > LAP_LAST or not done:
+def converted_raw(samples, laps, done):
+    """Raw code of a thermometer word in the first three laps with the line idle, else -1."""
+    if not done:
         return -1
-    ends = 0
-    last = 0
-    for i in range(STAGES):
-        if (samples >> i) & 1 and not (samples >> ((i + 1) % STAGES)) & 1:
-            ends += 1
-            last = i
-    return STAGES * lap + last if ends == 1 else -1
+    last = front(samples)
+    if last < 0:
+        return -1
+    lap = lap_of(samples, laps, last)
+    return STAGES * lap + last if lap <= LAP_LAST else -1
 
 
 # ---------------------------------------------------------------------------
@@ -307,11 +316,11 @@ def reset(state, registers):
 
 
 @njit(cache=False)
-def edge(state, registers, sign, samples, lap, done):
+def edge(state, registers, sign, samples, laps, done):
     """One rising CKR edge, as Logic.edge in the preset modes."""
-    kind, code, _ = classify(state[HELD_SIGN], state[HELD_SAMPLES], state[HELD_LAP], state[HELD_DONE],
+    kind, code, _ = classify(state[HELD_SIGN], state[HELD_SAMPLES], state[HELD_LAPS], state[HELD_DONE],
                              offset(state, registers))
-    raw = converted_raw(state[HELD_SAMPLES], state[HELD_LAP], state[HELD_DONE])
+    raw = converted_raw(state[HELD_SAMPLES], state[HELD_LAPS], state[HELD_DONE])
     go = state[SYNC_SECOND] == 1 and state[DELAY_COUNT] == registers[START_DELAY]
     running = state[RUNNING] == 1
     take = running and state[PRIMED] == 1
@@ -347,7 +356,7 @@ def edge(state, registers, sign, samples, lap, done):
 
     state[HELD_SIGN] = sign
     state[HELD_SAMPLES] = samples
-    state[HELD_LAP] = lap
+    state[HELD_LAPS] = laps
     state[HELD_DONE] = done
     state[SYNC_SECOND] = state[SYNC_FIRST]
     state[SYNC_FIRST] = registers[START]

@@ -5,18 +5,19 @@
 
 module blare_cosim (
   input  logic [31:0] sense,
+  input  logic        reset_sense,
 
-  // The 102 output elements leave through four ports of 17 to 32 bits. The
+  // The 108 output elements leave through four ports of 27 bits. The
   // ngspice co-simulation shims cannot carry a port wider than 32 bits, and
   // under Verilator the declared order holds only within one width class.
-  output logic [25:0] drive_0,
-  output logic [25:0] drive_1,
-  output logic [24:0] drive_2,
-  output logic [24:0] drive_3
+  output logic [26:0] drive_0,
+  output logic [26:0] drive_1,
+  output logic [26:0] drive_2,
+  output logic [26:0] drive_3
 );
 
   localparam int IN_LAST  = 31;
-  localparam int OUT_LAST = 101;
+  localparam int OUT_LAST = 107;
 
   // ---------------------------------------------------------------------------
   // Presets
@@ -137,14 +138,15 @@ module blare_cosim (
   // ---------------------------------------------------------------------------
   // Input vector
   // ---------------------------------------------------------------------------
-  // Element k of the d_cosim input list is sense[31 - k]. Every element but
-  // the reset arrives through a kit inverter and is inverted back here, so
-  // the logic clocks on the falling edge of element 0.
+  // Element k of the d_cosim input list is sense[31 - k] for k up to 31 and
+  // element 32 is reset_sense, since the 33 elements do not fit one port.
+  // Every element but the reset arrives through a kit inverter and is
+  // inverted back here, so the logic clocks on the falling edge of element 0.
   logic        ckr;
   logic        reset_n;
   logic        sign;
   logic [15:0] samples;
-  logic [2:0]  lap;
+  logic [3:0]  laps;
   logic        done;
   logic [4:0]  phase;
   logic [3:0]  wrap;
@@ -154,17 +156,17 @@ module blare_cosim (
   for (genvar i = 0; i < 16; i++) begin : g_samples
     assign samples[i] = ~sense[IN_LAST - 2 - i];
   end
-  for (genvar i = 0; i < 3; i++) begin : g_lap
-    assign lap[i] = ~sense[IN_LAST - 18 - i];
+  for (genvar i = 0; i < 4; i++) begin : g_laps
+    assign laps[i] = ~sense[IN_LAST - 18 - i];
   end
-  assign done = ~sense[IN_LAST - 21];
+  assign done = ~sense[IN_LAST - 22];
   for (genvar i = 0; i < 5; i++) begin : g_phase
-    assign phase[i] = ~sense[IN_LAST - 22 - i];
+    assign phase[i] = ~sense[IN_LAST - 23 - i];
   end
   for (genvar i = 0; i < 4; i++) begin : g_wrap
-    assign wrap[i] = ~sense[IN_LAST - 27 - i];
+    assign wrap[i] = ~sense[IN_LAST - 28 - i];
   end
-  assign reset_n = sense[IN_LAST - 31];
+  assign reset_n = reset_sense;
 
   // ---------------------------------------------------------------------------
   // Logic
@@ -175,6 +177,7 @@ module blare_cosim (
   logic [63:0]       fine_thermometer;
   logic [2:0]        select;
   logic              divider_reset_n;
+  logic [5:0]        trim_thermometer;
   logic signed [7:0] code;
   logic [1:0]        capture_class;
   logic [6:0]        fine_code;
@@ -204,7 +207,7 @@ module blare_cosim (
     .reset_n             (reset_n),
     .sign                (sign),
     .samples             (samples),
-    .lap                 (lap),
+    .laps                (laps),
     .done                (done),
     .phase               (phase),
     .wrap                (wrap),
@@ -220,6 +223,7 @@ module blare_cosim (
     .fine_thermometer    (fine_thermometer),
     .select              (select),
     .divider_reset_n     (divider_reset_n),
+    .trim_thermometer    (trim_thermometer),
     .code                (code),
     .capture_class       (capture_class),
     .fine_code           (fine_code),
@@ -243,8 +247,8 @@ module blare_cosim (
   // ---------------------------------------------------------------------------
   // Output vector
   // ---------------------------------------------------------------------------
-  // Element k of the d_cosim output list is drive[101 - k]. Elements 0 to
-  // 81 drive kit inverters and carry complements, elements 82 to 101 are
+  // Element k of the d_cosim output list is drive[107 - k]. Elements 0 to
+  // 87 drive kit inverters and carry complements, elements 88 to 107 are
   // observation bits in true polarity.
   logic [OUT_LAST:0] drive;
 
@@ -262,22 +266,25 @@ module blare_cosim (
     assign drive[OUT_LAST - 78 - i] = ~select[i];
   end
   assign drive[OUT_LAST - 81] = ~divider_reset_n;
-  assign drive[OUT_LAST - 82] = lock;
-  assign drive[OUT_LAST - 83] = loss_of_lock;
+  for (genvar i = 0; i < 6; i++) begin : g_trim
+    assign drive[OUT_LAST - 82 - i] = ~trim_thermometer[i];
+  end
+  assign drive[OUT_LAST - 88] = lock;
+  assign drive[OUT_LAST - 89] = loss_of_lock;
   for (genvar i = 0; i < 8; i++) begin : g_code
-    assign drive[OUT_LAST - 84 - i] = code[i];
+    assign drive[OUT_LAST - 90 - i] = code[i];
   end
   for (genvar i = 0; i < 7; i++) begin : g_fine_code
-    assign drive[OUT_LAST - 92 - i] = fine_code[i];
+    assign drive[OUT_LAST - 98 - i] = fine_code[i];
   end
   for (genvar i = 0; i < 2; i++) begin : g_class
-    assign drive[OUT_LAST - 99 - i] = capture_class[i];
+    assign drive[OUT_LAST - 105 - i] = capture_class[i];
   end
-  assign drive[OUT_LAST - 101] = rail;
+  assign drive[OUT_LAST - 107] = rail;
 
-  assign drive_0 = drive[101:76];
-  assign drive_1 = drive[75:50];
-  assign drive_2 = drive[49:25];
-  assign drive_3 = drive[24:0];
+  assign drive_0 = drive[107:81];
+  assign drive_1 = drive[80:54];
+  assign drive_2 = drive[53:27];
+  assign drive_3 = drive[26:0];
 
 endmodule

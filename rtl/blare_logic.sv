@@ -10,7 +10,7 @@ module blare_logic (
   // TDC and divider
   input  logic               sign,
   input  logic [15:0]        samples,
-  input  logic [2:0]         lap,
+  input  logic [3:0]         laps,
   input  logic               done,
   input  logic [4:0]         phase,
   input  logic [3:0]         wrap,
@@ -30,6 +30,7 @@ module blare_logic (
   output logic [63:0]        fine_thermometer,
   output logic [2:0]         select,
   output logic               divider_reset_n,
+  output logic [5:0]         trim_thermometer,
 
   // observation
   output logic signed [7:0]  code,
@@ -151,7 +152,7 @@ module blare_logic (
   // capture it takes is ignored, so the first update comes two edges later.
   logic              sign_held;
   logic [15:0]       samples_held;
-  logic [2:0]        lap_held;
+  logic [3:0]        laps_held;
   logic              done_held;
   logic [4:0]        phase_held;
   logic [3:0]        wrap_held;
@@ -180,7 +181,7 @@ module blare_logic (
     if (!reset_n) begin
       sign_held    <= 1'b0;
       samples_held <= '0;
-      lap_held     <= '0;
+      laps_held    <= '0;
       done_held    <= 1'b0;
       phase_held   <= '0;
       wrap_held    <= '0;
@@ -191,7 +192,7 @@ module blare_logic (
     end else begin
       sign_held    <= sign;
       samples_held <= samples;
-      lap_held     <= lap;
+      laps_held    <= laps;
       done_held    <= done;
       phase_held   <= phase;
       wrap_held    <= wrap;
@@ -210,7 +211,7 @@ module blare_logic (
   blare_tdc_decode decode (
     .sign          (sign_held),
     .samples       (samples_held),
-    .lap           (lap_held),
+    .laps          (laps_held),
     .done          (done_held),
     .offset        (decode_offset),
     .calibrate     (calibrating),
@@ -458,6 +459,7 @@ module blare_logic (
   assign enable          = reset_n && (sequenced ? sequencer_enable : dco_enable);
   assign divider_reset_n = reset_n && (sequenced ? sequencer_release : divider_release);
   assign select          = divider_select;
+  assign trim_thermometer = 6'b000111;
 
   // state, with the two modes that skip the sequencer
   assign state = sequenced ? sequencer_state :

@@ -8,7 +8,7 @@ module blare_tdc_decode #(
 ) (
   input  logic              sign,
   input  logic [15:0]       samples,
-  input  logic [2:0]        lap,
+  input  logic [3:0]        laps,
   input  logic              done,
   input  logic [5:0]        offset,
   input  logic              calibrate,
@@ -24,9 +24,14 @@ module blare_tdc_decode #(
   localparam logic [1:0] CLASS_NONE      = 2'd2;
   localparam logic [1:0] CLASS_CORRUPT   = 2'd3;
 
-  logic [15:0]       hot;
-  logic              one_group;
-  logic [3:0]        position;
+  logic [15:0]       passed;
+  logic              thermometer;
+  logic [15:0]       edge_at;
+  logic [3:0]        last;
+  logic              near_zero;
+  logic [2:0]        lap_a;
+  logic [2:0]        lap_b;
+  logic [2:0]        lap;
   logic              below_offset;
   logic signed [7:0] difference;
   logic signed [7:0] full_scale;
@@ -34,25 +39,31 @@ module blare_tdc_decode #(
   logic [6:0]        above_smallest;
   logic signed [7:0] provisional;
 
-  // one-of-N, end of each group of set samplers
-  for (genvar i = 0; i < 16; i++) begin : g_hot
-    assign hot[i] = samples[i] & ~samples[(i + 1) % 16];
-  end
+  // front of the toggle word
+  // Flops 0 to last equal flop 0 and the rest differ. Relative to flop 0 the
+  // word is then zeros up to last and ones above, so no zero lies above a one.
+  assign passed      = samples ^ {16{samples[0]}};
+  assign thermometer = ((passed << 1) & ~passed) == '0;
 
-  // Exactly one group ends. No sampler set and all sixteen set both give no
-  // end, and two or more groups give several.
-  assign one_group = (hot != '0) && ((hot & (hot - 16'd1)) == '0);
+  for (genvar i = 0; i < 15; i++) begin : g_edge
+    assign edge_at[i] = ~passed[i] & passed[i + 1];
+  end
+  assign edge_at[15] = passed == '0;
 
   // fat-tree encoder
-  assign position[0] = |(hot & 16'hAAAA);
-  assign position[1] = |(hot & 16'hCCCC);
-  assign position[2] = |(hot & 16'hF0F0);
-  assign position[3] = |(hot & 16'hFF00);
+  assign last[0] = |(edge_at & 16'hAAAA);
+  assign last[1] = |(edge_at & 16'hCCCC);
+  assign last[2] = |(edge_at & 16'hF0F0);
+  assign last[3] = |(edge_at & 16'hFF00);
 
-  assign raw          = {lap[2:0], position};
+  // lap from the counter whose first flop lies at least four stages from the front
+  assign lap_a     = {laps[1:0], samples[0]};
+  assign lap_b     = {laps[3:2], samples[8]};
+  assign near_zero = last >= 4'd3 && last <= 4'd11;
+  assign lap       = near_zero ? lap_a : lap_b + {2'b00, ~last[3]};
 
-  // one group in the first three laps, whatever the offset
-  assign converted    = one_group && lap <= 3'd2 && done;
+  assign raw       = {lap, last};
+  assign converted = done && thermometer && lap <= 3'd2;
 
   assign below_offset = raw < {1'b0, offset};
   assign difference   = $signed({1'b0, raw}) - $signed({2'b00, offset});
@@ -65,27 +76,25 @@ module blare_tdc_decode #(
   assign provisional    = sign ? $signed({1'b0, above_smallest}) : -$signed({1'b0, above_smallest});
 
   // capture classes
-  // A ring latched past full scale stops the line and leaves every sampler
-  // clear with DONE set, so that word is saturated, never a small code.
+  // DONE low means a pulse still on the line or a ring latched past full
+  // scale, which is saturated whatever the flops hold.
   always_comb begin
     capture_class = CLASS_CORRUPT;
     code          = '0;
-    if (lap == 3'd7) begin
-      capture_class = CLASS_NONE;
-    end else if (done != (lap <= 3'd2)) begin
-      capture_class = CLASS_CORRUPT;
-    end else if (lap == 3'd3 || lap == 3'd4) begin
+    if (!done) begin
       capture_class = CLASS_SATURATED;
       code          = full_scale;
+    end else if (!thermometer) begin
+      capture_class = CLASS_CORRUPT;
+    end else if (lap == 3'd7) begin
+      capture_class = (samples == '1) ? CLASS_NONE : CLASS_CORRUPT;
     end else if (lap > 3'd2) begin
-      capture_class = CLASS_CORRUPT;
-    end else if (samples == '0) begin
       capture_class = CLASS_SATURATED;
       code          = full_scale;
-    end else if (one_group && calibrate) begin
+    end else if (calibrate) begin
       capture_class = CLASS_VALID;
       code          = provisional;
-    end else if (one_group && !below_offset) begin
+    end else if (!below_offset) begin
       capture_class = CLASS_VALID;
       code          = sign ? difference : -difference;
     end

@@ -20,7 +20,7 @@ sys.path.insert(0, str(HERE))
 
 import closed_loop  # noqa: E402
 from bench_module import load  # noqa: E402
-from blare.logic import samples_for  # noqa: E402
+from blare.logic import SATURATED, classify, word_for  # noqa: E402
 from closed_loop import Fit, FitError, Plant  # noqa: E402
 
 bench = load("logic_bench", "benches", "logic", "run.py")
@@ -104,7 +104,7 @@ def test_plant_at_the_target_converts_zero_error():
     assert word == closed_loop.IDLE_WORD and error is None
     word, phase, wrap, frequency, error = plant.cycle(1, 0, 128, 32, 1)
     assert error == pytest.approx(0.0, abs=1e-18)
-    assert word == (1, samples_for(6), 0, 1)
+    assert word == (1, *word_for(6), 1)
     assert (phase, wrap) == (closed_loop.phase_table(2)[0], 1)
 
 
@@ -121,7 +121,7 @@ def test_plant_error_sign_and_size(scale, sign):
     expected = (16 - at_reference) / frequency
     assert error == pytest.approx(expected, rel=1e-9)
     raw = math.floor(abs(expected) / 2.5e-12 + 6.5)
-    assert word == (sign, samples_for(raw), raw // 16, 1)
+    assert word == (sign, *word_for(raw), 1)
 
 
 def test_divider_counts_at_its_top_frequency():
@@ -132,7 +132,7 @@ def test_divider_counts_at_its_top_frequency():
     word, _, _, frequency, error = plant.cycle(1, 0, 128, 32, 1)
     assert frequency == pytest.approx(5e9, rel=1e-12)
     assert error == pytest.approx((16 - 12.2) / 4e9, rel=1e-9)
-    assert word[1:] == (0, 3, 0)
+    assert classify(*word, 6).kind == SATURATED and word[3] == 0
 
     # a top above the DCO changes nothing
     plant = Plant(Fit.from_dict(round_fit()), 16, divider_top=5.1e9)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from bench_module import load
-from blare.logic import samples_for
+from blare.logic import word_for
 
 settle = load("settle_bench", "benches", "settle", "run.py")
 
@@ -66,15 +66,15 @@ def test_words_without_a_tdc_output_fail():
 # Cycle table
 # ---------------------------------------------------------------------------
 def test_cycle_rows_decode_each_word_at_the_offset(tmp_path):
-    words = [(1, samples_for(6), 0, 1), (1, samples_for(3), 0, 1), (0, samples_for(21), 1, 1)]
+    words = [(1, *word_for(6), 1), (1, *word_for(3), 1), (0, *word_for(21), 1)]
     path = tmp_path / "cycles.csv"
     settle.write_cycles(path, [3.25, 1.5, -9.0], [False, True, True], words, 4, ["valid", "corrupt"])
     rows = path.read_text().splitlines()
     assert rows == [
         "cycle,error_ps,lock,sign,samples,lap,done,raw,class,logic_class",
-        "0,3.2500,0,1,0x0060,0,1,6,valid,valid",
-        "1,1.5000,1,1,0x000c,0,1,,corrupt,corrupt",
-        "2,-9.0000,1,0,0x0030,1,1,21,valid,",
+        "0,3.2500,0,1,0xff80,12,1,6,valid,valid",
+        "1,1.5000,1,1,0xfff0,12,1,,corrupt,corrupt",
+        "2,-9.0000,1,0,0x003f,0,1,21,valid,",
     ]
 
 
@@ -82,7 +82,7 @@ def test_cycle_rows_decode_each_word_at_the_offset(tmp_path):
 # Sweep through zero
 # ---------------------------------------------------------------------------
 def conversion(sign, raw):
-    return (sign, samples_for(raw), raw // 16, 1)
+    return (sign, *word_for(raw), 1)
 
 
 def test_smallest_raw_of_either_sign_in_either_order():
@@ -95,11 +95,11 @@ def test_smallest_raw_of_either_sign_in_either_order():
 
 
 def test_smallest_raw_skips_captures_that_did_not_convert():
-    words = [conversion(1, 4), (1, 0, 7, 0), (0, samples_for(2), 0, 0), (1, 0x0101, 0, 1), conversion(0, 5)]
+    words = [conversion(1, 4), (1, 0xFFFF, 0xF, 1), (0, *word_for(2), 0), (1, 0x0F0F, 0, 1), conversion(0, 5)]
     assert settle.smallest_raw(words) == 4
 
 
-@pytest.mark.parametrize("words", [[], [conversion(1, 4), conversion(1, 3)], [conversion(0, 4), (1, 0, 7, 0)]])
+@pytest.mark.parametrize("words", [[], [conversion(1, 4), conversion(1, 3)], [conversion(0, 4), (1, 0xFFFF, 0xF, 1)]])
 def test_sweep_without_both_signs_fails(words):
     with pytest.raises(settle.BenchError):
         settle.smallest_raw(words)

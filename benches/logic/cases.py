@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from blare import logic
-from blare.logic import ONE, samples_for
+from blare.logic import ONE, word_for
 from closed_loop import DIVIDER_TOP, MEDIUM_HIGH, MEDIUM_LOW, T_REFERENCE, Fit, Plant
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -75,7 +75,7 @@ class Bench:
     async def reset(self):
         dut = self.dut
         for name in ("ckr", "register_clock", "register_write", "register_address", "register_write_data", "phase",
-                     "wrap", "sign", "samples", "lap", "done"):
+                     "wrap", "sign", "samples", "laps", "done"):
             getattr(dut, name).value = 0
 
         # Verilator starts every signal at 0, so the resets rise first to give
@@ -103,7 +103,7 @@ class Bench:
 
     async def edge(self, word, phase, wrap):
         dut = self.dut
-        dut.sign.value, dut.samples.value, dut.lap.value, dut.done.value = word
+        dut.sign.value, dut.samples.value, dut.laps.value, dut.done.value = word
         dut.phase.value = phase
         dut.wrap.value = wrap
         await Timer(1, unit="ns")
@@ -433,8 +433,8 @@ async def offset_trim_in_lock(dut):
     assert await bench.read("offset_used") == smallest and await bench.read("offset") == written
 
     # one code below is corrupt, the code itself reads zero
-    below = (1, samples_for(smallest - 1), (smallest - 1) // 16, 1)
-    at = (1, samples_for(smallest), smallest // 16, 1)
+    below = (1, *word_for(smallest - 1), 1)
+    at = (1, *word_for(smallest), 1)
     injected = {0: below, 1: at}
     probe = await close(bench, plant, 3, replace=lambda k, word: injected.get(k, word))
     assert probe[1]["capture_class"] == logic.KINDS.index(logic.CORRUPT), probe[1]

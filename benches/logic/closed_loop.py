@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from blare.dco import COARSE_CODES, FINE_CODES, MEDIUM_CODES
-from blare.model_loop import IDLE_WORD, T_REFERENCE, WholeDco
-from blare.model_plant import CoarseBank, TdcCurve, at_temperature, divider_capture, phase_table, tdc_convert
+from blare.logic import FULL_SCALE, LAP_IDLE, STAGES, word_for
+from blare.model_loop import T_REFERENCE, WholeDco
+from blare.model_plant import CoarseBank, TdcCurve, at_temperature, divider_capture, phase_table, tdc_raw
 
 MEDIUM_LOW  = 96
 MEDIUM_HIGH = 160
@@ -19,6 +20,9 @@ TDC_SHAPES  = ((3, 4), (3, 8))  # sharp V, or with the rounded tip and the band 
 COARSE_BITS = 5
 DIVIDER_TOP = 7.3e9  # fastest clock that the divider bench divides, at slow
 FIELDS      = ("generated", "corner", "vdd", "temperature", "bank", "bands", "choice", "tdc")
+TRIM_UNIT   = 0.25  # LSB a trim unit, until the plants are fitted with the trim
+TRIM_MID    = 3
+IDLE_WORD   = (1, 0xFFFF, 0xF, 1)
 
 
 class FitError(ValueError):
@@ -50,6 +54,7 @@ class Fit:
     bands: dict
     choice: dict
     tdc: TdcCurve
+    trim_unit: float = TRIM_UNIT
 
     @classmethod
     def from_dict(cls, data, fields=FIELDS):
@@ -94,7 +99,14 @@ class Fit:
         except FitError:
             coefficients = _array(data["tdc"], TDC_SHAPES[0], "the TDC curve")
         tdc = TdcCurve(*coefficients.T)
-        fit = cls(corner=corner, vdd=vdd, temperature=temperature, bank=bank, bands=bands, choice=choice, tdc=tdc)
+        try:
+            trim_unit = float(data.get("trim_unit", TRIM_UNIT))
+        except (TypeError, ValueError):
+            raise FitError("the trim unit does not parse") from None
+        if not 0 < trim_unit < 1:
+            raise FitError(f"a trim unit of {trim_unit} LSB is not a fraction of an LSB")
+        fit = cls(corner=corner, vdd=vdd, temperature=temperature, bank=bank, bands=bands, choice=choice, tdc=tdc,
+                  trim_unit=trim_unit)
 
         for ratio in choice:
             low, high = fit.frequency(ratio, 0, 0, 0), fit.frequency(ratio, COARSE_CODES - 1, MEDIUM_CODES - 1,
@@ -175,7 +187,28 @@ class Plant:
         self.origin = None
         self.released = False
 
-    def cycle(self, enable, coarse, medium, fine, release):
+    def convert(self, error, trim_units=TRIM_MID):
+        """TDC word of one conversion, error from the arbiter's zero.
+
+        The fitted offsets hold at the trim's reset level, and each trim unit
+        switched in beyond it lengthens both by the fit's trim unit.
+        """
+        temperature = self.fit.temperature
+        tdc = self.fit.tdc
+        error -= float(at_temperature(tdc.zero, temperature))
+        shift = (trim_units - TRIM_MID) * self.fit.trim_unit
+        late, early = (offset + shift for offset in tdc.offsets(temperature))
+        (round_late, round_early), (band_late, band_early) = tdc.roundings(temperature), tdc.bands(temperature)
+        sign = 1 if error >= 0 else 0
+        if sign:
+            raw = tdc_raw(error, self.fit.step, late, round_late, band_late)
+        else:
+            raw = tdc_raw(error, self.fit.step, early, round_early, band_early)
+        if raw >= FULL_SCALE:
+            return (sign, *word_for(STAGES * LAP_IDLE - 1), 0)
+        return (sign, *word_for(raw), 1)
+
+    def cycle(self, enable, coarse, medium, fine, release, trim_units=TRIM_MID):
         """TDC word, PH code and wrap count that the next CKR edge registers, the cycle's frequency and error."""
         temperature = self.fit.temperature
         frequency = self.scale * self.dco.frequency(coarse, medium, fine, temperature) if enable else 0.0
@@ -194,7 +227,7 @@ class Plant:
             nearest = self.ratio * round(at_reference / self.ratio)
             if nearest > 0:
                 error = (nearest - at_reference) / counted
-                word = tuple(int(value) for value in tdc_convert(error, self.tdc, temperature))
+                word = self.convert(error, trim_units)
             phase, wrap = (int(value) for value in divider_capture(max(math.ceil(at_reference), 0), self.ratio,
                                                                    self.table))
         self.theta += counted * T_REFERENCE

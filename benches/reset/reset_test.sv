@@ -10,7 +10,7 @@ module reset_test;
   localparam int ROUNDS        = 16;
   localparam int RESET_EDGES   = 4;
   localparam int RELEASE_EDGES = 4;
-  localparam int OUTPUTS       = 29;
+  localparam int OUTPUTS       = 30;
 
   // ---------------------------------------------------------------------------
   // Logic and wrapper
@@ -19,7 +19,7 @@ module reset_test;
   logic               reset_n;
   logic               sign;
   logic [15:0]        samples;
-  logic [2:0]         lap;
+  logic [3:0]         laps;
   logic               done;
   logic [4:0]         phase;
   logic [3:0]         wrap;
@@ -36,6 +36,7 @@ module reset_test;
   logic [63:0]        fine_thermometer;
   logic [2:0]         select;
   logic               divider_reset_n;
+  logic [5:0]         trim_thermometer;
   logic signed [7:0]  code;
   logic [1:0]         capture_class;
   logic [6:0]         fine_code;
@@ -56,15 +57,17 @@ module reset_test;
   logic [15:0]        count_corrupt;
 
   logic [31:0]        sense;
-  logic [25:0]        drive_0;
-  logic [25:0]        drive_1;
-  logic [24:0]        drive_2;
-  logic [24:0]        drive_3;
+  logic               reset_sense;
+  logic [26:0]        drive_0;
+  logic [26:0]        drive_1;
+  logic [26:0]        drive_2;
+  logic [26:0]        drive_3;
 
   blare_logic logic_top (.*);
 
   blare_cosim wrapper (
-    .sense   (sense),
+    .sense       (sense),
+    .reset_sense (reset_sense),
     .drive_0 (drive_0),
     .drive_1 (drive_1),
     .drive_2 (drive_2),
@@ -90,14 +93,15 @@ module reset_test;
   task automatic scramble(input bit allow_unknown);
     sign                = level(allow_unknown);
     samples             = level(allow_unknown);
-    lap                 = level(allow_unknown);
+    laps                = level(allow_unknown);
     done                = level(allow_unknown);
     phase               = level(allow_unknown);
     wrap                = level(allow_unknown);
     register_address    = level(allow_unknown);
     register_write_data = level(allow_unknown);
     register_write      = allow_unknown ? level(1) : 1'b0;
-    sense               = {level(allow_unknown)} & ~32'd1 | 32'(reset_n);
+    sense               = level(allow_unknown);
+    reset_sense         = reset_n;
   endtask
 
   task automatic flag(input int k, input string name, input string when);
@@ -138,6 +142,7 @@ module reset_test;
     `CHECK(26, drive_1)
     `CHECK(27, drive_2)
     `CHECK(28, drive_3)
+    `CHECK(29, trim_thermometer)
   endtask
 
   // ---------------------------------------------------------------------------
@@ -168,14 +173,13 @@ module reset_test;
       register_reset_n = 1'b1;
       #100;
       reset_n = 1'b1;
-      sense[0] = 1'b1;
+      reset_sense = 1'b1;
       #400;
       when = $sformatf("at release in round %0d", round);
       check(when);
 
       for (int k = 0; k < RELEASE_EDGES; k++) begin
         scramble(0);
-        sense[0] = 1'b1;
         ckr = 1'b1;
         sense[31] = 1'b0;
         #1600;

@@ -8,9 +8,11 @@ import cocotb
 
 from bench_decode import matches_copy
 
+LAP_BITS = ("lapa1", "lapa2", "lapb1", "lapb2")
+
 
 def captured_words(path):
-    """(sign, samples, lap, done) of every row of a TDC capture file, after its leading comment lines."""
+    """(sign, samples, laps, done) of every row of a TDC capture file, after its leading comment lines."""
     with open(path, newline="") as stream:
         lines = stream.read().splitlines()
     comments = 0
@@ -29,7 +31,7 @@ def captured_words(path):
 
 
 def capture_of(row):
-    """One row, with samples as an integer or as Q0..Q15, lap as an integer or LAP0..LAP2."""
+    """One row, with samples as an integer or as Q0..Q15, laps as an integer or LAPA1..LAPB2."""
     if None in row or None in row.values():
         raise ValueError("row length differs from the header")
     row = {name.strip().lower(): value.strip() for name, value in row.items()}
@@ -37,13 +39,13 @@ def capture_of(row):
         samples = int(row["samples"], 0)
     else:
         samples = sum(bit(row[f"q{i}"]) << i for i in range(16))
-    if "lap" in row:
-        lap = int(row["lap"], 0)
+    if "laps" in row:
+        laps = int(row["laps"], 0)
     else:
-        lap = sum(bit(row[f"lap{i}"]) << i for i in range(3))
-    if not 0 <= samples < 1 << 16 or not 0 <= lap < 8:
-        raise ValueError(f"samples {samples} or lap {lap} out of range")
-    return bit(row["sign"]), samples, lap, bit(row["done"])
+        laps = sum(bit(row[name]) << i for i, name in enumerate(LAP_BITS))
+    if not 0 <= samples < 1 << 16 or not 0 <= laps < 16:
+        raise ValueError(f"samples {samples} or laps {laps} out of range")
+    return bit(row["sign"]), samples, laps, bit(row["done"])
 
 
 def bit(text):
@@ -57,7 +59,7 @@ def bit(text):
 async def captured_words_match_the_copy(dut):
     path = os.environ["BLARE_CAPTURES"]
     words = captured_words(path)
-    for sign, samples, lap, done in words:
+    for sign, samples, laps, done in words:
         for offset in (0, 6):
-            await matches_copy(dut, sign, samples, lap, done, offset)
+            await matches_copy(dut, sign, samples, laps, done, offset)
     dut._log.info(f"{path}: {len(words)} captured words compared at two offsets")

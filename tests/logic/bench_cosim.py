@@ -7,7 +7,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 from blare import logic
-from blare.logic import ONE, samples_for
+from blare.logic import ONE, word_for
+from plant import IDLE, TWO_FRONTS, beyond, latched
 
 # Presets given as plusargs by the runner, in the wrapper's units
 PRESETS = {
@@ -29,12 +30,13 @@ PRESETS = {
 }
 PLUSARGS = [f"+{name}={value}" for name, value in PRESETS.items()]
 
-SENSE = (["CKR", "SIGN"] + [f"Q{i}" for i in range(16)] + [f"LAP{i}" for i in range(3)] + ["DONE"]
+LAP_BITS = ["LAPA1", "LAPA2", "LAPB1", "LAPB2"]
+SENSE = (["CKR", "SIGN"] + [f"Q{i}" for i in range(16)] + LAP_BITS + ["DONE"]
          + [f"PH{i}" for i in range(5)] + [f"WRAP{i}" for i in range(4)] + ["RESET_N"])
 DRIVE = (["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + [f"F{i}" for i in range(64)]
-         + ["S0", "S1", "S2", "RSTB", "LOCK", "LOL"] + [f"CODE{i}" for i in range(8)]
+         + ["S0", "S1", "S2", "RSTB"] + [f"T{i}" for i in range(6)] + ["LOCK", "LOL"] + [f"CODE{i}" for i in range(8)]
          + [f"FINE{i}" for i in range(7)] + ["CLASS0", "CLASS1", "RAIL"])
-OBSERVED = 82
+OBSERVED = 88
 HALF_PERIOD = 1600
 
 
@@ -53,22 +55,24 @@ class Interface:
             self.levels[name] = level
 
     def conversion(self, sign, raw):
-        self.capture(sign, samples_for(raw), raw // 16, 1)
+        self.capture(sign, *word_for(raw), 1)
 
-    def capture(self, sign, samples, lap, done):
+    def capture(self, sign, samples, laps, done):
         self.set(SIGN=sign, DONE=done)
         for i in range(16):
             self.levels[f"Q{i}"] = (samples >> i) & 1
-        for i in range(3):
-            self.levels[f"LAP{i}"] = (lap >> i) & 1
+        for i, name in enumerate(LAP_BITS):
+            self.levels[name] = (laps >> i) & 1
 
     def apply(self):
-        # every element but the reset arrives through an inverter
+        # every element but the reset arrives through an inverter, and the
+        # reset has a port of its own
         word = 0
-        for k, name in enumerate(SENSE):
-            element = self.levels[name] if name == "RESET_N" else 1 - self.levels[name]
-            word |= element << (len(SENSE) - 1 - k)
+        sensed = SENSE[:-1]
+        for k, name in enumerate(sensed):
+            word |= (1 - self.levels[name]) << (len(sensed) - 1 - k)
         self.dut.sense.value = word
+        self.dut.reset_sense.value = self.levels["RESET_N"]
 
     def elements(self):
         parts = [self.dut.drive_0.value, self.dut.drive_1.value, self.dut.drive_2.value, self.dut.drive_3.value]
@@ -127,6 +131,7 @@ def thermometer(fine):
 @cocotb.test()
 async def reset_leaves_no_unknown_output(dut):
     dut.sense.value = 0
+    dut.reset_sense.value = 0
     await Timer(1, unit="ps")
     pins = Interface(dut)
     pins.elements()
@@ -146,7 +151,7 @@ async def presets_reach_their_elements(dut):
     pins.set(CKR=1, RESET_N=0)
     await pins.settle()
     # reset stops the DCO and holds the divider
-    expected = {"EN": 0, "RSTB": 0, "LOCK": 0, "LOL": 0}
+    expected = {"EN": 0, "RSTB": 0, "LOCK": 0, "LOL": 0, **{f"T{i}": int(i < 3) for i in range(6)}}
     expected.update({f"C{i}": (21 >> i) & 1 for i in range(5)})
     expected.update({f"M{i}": (165 >> i) & 1 for i in range(8)})
     expected.update(thermometer(19))
@@ -206,7 +211,7 @@ async def latency_is_one_and_a_half_cycles(dut):
         assert pins.word("FINE", 7) == fine
         assert pins.word("M", 8) == medium
         assert {name: pins.pins()[name] for name in thermometer(fine)} == thermometer(fine)
-        previous = logic.classify(sign, samples_for(raw), raw // 16, 1, PRESETS["offset"]).code
+        previous = logic.classify(sign, *word_for(raw), 1, PRESETS["offset"]).code
 
 
 @cocotb.test()
@@ -217,14 +222,14 @@ async def sensed_elements_in_order(dut):
         for sign in (0, 1):
             pins.conversion(sign, raw)
             await pins.ckr_edge()
-            pins.capture(0, 0, 7, 0)
+            pins.capture(*IDLE)
             await pins.ckr_edge()
             expected = raw - 5 if sign else 5 - raw
             assert (pins.word("CODE", 8, signed=True), pins.word("CLASS", 2)) == (expected, 0), \
                 f"raw {raw} sign {sign}"
 
     # each class on its two elements
-    words = [((1, 0, 3, 0), 48, 1), ((0, 0, 0, 1), -48, 1), ((1, 0, 7, 0), 0, 2), ((1, 0b1001, 1, 1), 0, 3)]
+    words = [(beyond(1), 48, 1), (latched(0), -48, 1), (IDLE, 0, 2), (TWO_FRONTS, 0, 3)]
     for word, code, number in words:
         pins.capture(*word)
         await pins.ckr_edge()
@@ -239,10 +244,10 @@ async def random_captures_match_the_copy(dut):
     generator = random.Random(11)
     for k in range(600):
         raw = max(0, min(47, 5 + round(generator.gauss(0, 4))))
-        word = (generator.getrandbits(1), samples_for(raw), raw // 16, 1)
+        word = (generator.getrandbits(1), *word_for(raw), 1)
         if generator.random() < 0.15:
-            word = generator.choice([(1, 0, 3, 0), (0, 0, 4, 0), (1, 0, 7, 0), (0, 0, 0, 1),
-                                     (1, generator.getrandbits(16), generator.randrange(8), generator.getrandbits(1))])
+            word = generator.choice([beyond(1), beyond(0, 70), IDLE, latched(0),
+                                     (1, generator.getrandbits(16), generator.getrandbits(4), generator.getrandbits(1))])
         pins.capture(*word)
         await pins.ckr_edge()
         model.edge(*word)

@@ -5,6 +5,7 @@ import cocotb
 
 from bench_cosim import started
 from blare.logic import ONE
+from plant import beyond
 
 PRESETS = {
     "medium": 0,
@@ -26,7 +27,7 @@ async def rail_element_follows_the_banks(dut):
     assert pins.pins()["RAIL"] == 0
     seen = []
     for sign in [0] * 4 + [1] * 2:
-        pins.capture(sign, 0, 3, 0)
+        pins.capture(*beyond(sign))
         await pins.ckr_edge()
         seen.append((pins.word("M", 8), pins.word("FINE", 7), pins.pins()["RAIL"]))
     assert seen == [(0, 2, 0), (0, 0, 1), (0, 0, 1), (0, 0, 1), (0, 0, 1), (0, 13, 0)]

@@ -8,7 +8,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 from blare import logic
-from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, samples_for
+from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, word_for
+from plant import IDLE, TWO_FRONTS, beyond, conversion, latched
 
 COUNTS = {VALID: "count_valid", SATURATED: "count_saturated", NONE: "count_none", CORRUPT: "count_corrupt"}
 
@@ -20,13 +21,12 @@ GAINS = {"kp": ONE // 4, "ki": ONE // 64, "medium_step": 20 * ONE, "fine_start":
 # release closes on the third edge.
 START_EDGES = 2
 
-LATCHED = (1, 0, 0, 1)
-IDLE = (1, 0, 7, 0)
-TWO_GROUPS = (1, (1 << 3) | (0b11 << 9), 0, 1)
+LATCHED = latched(1)
+TWO_GROUPS = TWO_FRONTS
 
 
 def word(sign, raw):
-    return sign, samples_for(raw), raw // 16, 1
+    return conversion(sign, raw)
 
 
 class Bench:
@@ -80,10 +80,10 @@ class Bench:
         self.model.reset()
         self.check("reset")
 
-    def drive(self, sign, samples, lap, done):
+    def drive(self, sign, samples, laps, done):
         self.dut.sign.value = sign
         self.dut.samples.value = samples
-        self.dut.lap.value = lap
+        self.dut.laps.value = laps
         self.dut.done.value = done
 
     async def edge(self, capture, phase=0, wrap=0):
@@ -195,8 +195,8 @@ async def first_capture_after_enable_is_ignored(dut):
 @cocotb.test()
 async def filter_holds_on_none_and_corrupt(dut):
     # none, corrupt of every kind and raw below the offset
-    captures = [IDLE, TWO_GROUPS, (1, (0b11 << 8) | (0b11 << 2), 1, 1), (1, samples_for(3), 5, 0),
-                (1, samples_for(20), 1, 0), (0, samples_for(3), 3, 1), (1, 0xFFFF, 1, 1), word(1, 4)]
+    captures = [IDLE, TWO_GROUPS, (1, 0x00F0, 0, 1), (1, 0xFF7F, 0b0011, 1), (1, 0x0FFF, 0b1111, 1),
+                (0, 0x0001, 0b1111, 1), (1, *word_for(27)[:1], word_for(27)[1] ^ 0b1111, 1), word(1, 4)]
     bench = Bench(dut, **GAINS, loop_enable=1)
     await bench.reset()
     await bench.start()
@@ -220,12 +220,12 @@ async def filter_holds_on_none_and_corrupt(dut):
 
 @cocotb.test()
 async def saturated_captures_drive_the_filter(dut):
-    # the latched-ring word and LAP 3 both move fine by 48 / 64 + 12
+    # the latched-ring word and a pulse past full scale both move fine by 48 / 64 + 12
     bench = Bench(dut, **GAINS, loop_enable=1)
     await bench.reset()
     await bench.start()
     await bench.edges([LATCHED, LATCHED])
-    state = await bench.edge((0, 0, 3, 0))
+    state = await bench.edge(beyond(0))
     assert (state["kind"], state["code"], state["fine"]) == (SATURATED, 48, 44)
     state = await bench.edge(word(1, 5))
     assert (state["kind"], state["code"], state["fine"]) == (SATURATED, -48, 20)
@@ -287,9 +287,9 @@ async def random_stimulus_matches_the_copy(dut):
             raw = max(0, min(47, bench.model.registers.offset + round(generator.gauss(0, 6))))
             capture = word(generator.getrandbits(1), raw)
         elif roll < 0.9:
-            capture = generator.choice([LATCHED, IDLE, TWO_GROUPS, (1, 0, 3, 0), (0, 0, 4, 0), (0, 0, 0, 1)])
+            capture = generator.choice([LATCHED, IDLE, TWO_GROUPS, beyond(1), beyond(0, 70), (1, *word_for(50), 1)])
         else:
-            capture = (generator.getrandbits(1), generator.getrandbits(16), generator.randrange(8),
+            capture = (generator.getrandbits(1), generator.getrandbits(16), generator.getrandbits(4),
                        generator.getrandbits(1))
         await bench.edge(capture)
     dut._log.info(f"counts at the end: {bench.model.counts}, registers {dataclasses.asdict(bench.model.registers)}")

@@ -8,7 +8,7 @@ import cocotb
 from bench_logic import TWO_GROUPS, Bench, word
 from blare import logic
 from blare.logic import ONE
-from plant import T_REF, Plant
+from plant import IDLE, T_REF, Plant, beyond
 
 
 def plant_lsb():
@@ -143,7 +143,7 @@ async def conversions_never_valid(dut):
         bench = Bench(dut, **SEQUENCER, trim_enable=trim_enable)
         await bench.reset()
         plant = Plant(offset=5)
-        plant.capture = lambda frequency: (1, 0, 7, 0)
+        plant.capture = lambda frequency: IDLE
         seen = await run(bench, plant, 2 * LOCK_EDGES, until=lambda model: model.state == logic.FAILED)
         assert (bench.model.state, bench.model.failure) == (logic.FAILED, failure)
         assert sum(state == logic.CLOSE for state, *_ in seen) == logic.CLOSE_BOUND + 1
@@ -234,7 +234,7 @@ async def alternating_full_scale_moves_neither_medium_nor_r(dut):
     bench = Bench(dut, **{**CLOSED, "kp": 22938}, fine_start=42 * ONE)
     await bench.reset()
     await bench.start()
-    seen = await bench.edges([(sign, 0, 3, 0) for sign in (1, 0) * 40])
+    seen = await bench.edges([beyond(sign) for sign in (1, 0) * 40])
     assert {state["medium"] for state in seen} == {128}
     assert {state["r_measured"] for state in seen} == {20 * ONE}
     assert max(state["fine"] for state in seen) - min(state["fine"] for state in seen) >= 30
@@ -387,7 +387,7 @@ async def disturbed_starts_match_the_copy(dut):
 
         def capture(frequency):
             if generator.random() < rate:
-                return (generator.getrandbits(1), generator.getrandbits(16), generator.randrange(8),
+                return (generator.getrandbits(1), generator.getrandbits(16), generator.getrandbits(4),
                         generator.getrandbits(1))
             return real_capture(frequency)
 

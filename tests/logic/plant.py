@@ -6,9 +6,29 @@ import random
 from dataclasses import dataclass, field
 
 from blare import clocking
-from blare.logic import samples_for
+from blare.logic import word_for
 
 T_REF = 3.2e-9
+
+# TDC words
+IDLE = (1, 0xFFFF, 0xF, 1)
+TWO_FRONTS = (1, 0x0F0F, 0b0000, 1)
+
+
+def conversion(sign, raw):
+    """The word of a conversion that ends at raw with the line idle."""
+    return (sign, *word_for(raw), 1)
+
+
+def latched(sign):
+    """A ring latched past full scale raises every node once and holds the line."""
+    return (sign, *word_for(15), 0)
+
+
+def beyond(sign, raw=60):
+    """A pulse still on the line at capture, past full scale."""
+    return (sign, *word_for(raw), 0)
+
 
 
 @dataclass
@@ -92,16 +112,16 @@ class Plant:
     def capture(self, frequency):
         error = self.error(frequency)
         if error is None:
-            return 1, 0, 7, 0
+            return IDLE
         if self.jitter:
             error += self.noise.gauss(0.0, self.jitter)
         sign = 1 if error >= 0 else 0
         if abs(error) > self.latch_beyond:
-            return sign, 0, 0, 1
+            return latched(sign)
         raw = math.floor(abs(error) / self.lsb + self.offset + self.offset_fraction)
         if raw > 47:
-            return sign, 0, 3, 0
-        return sign, samples_for(raw), raw // 16, 1
+            return beyond(sign, min(raw, 16 * 7 - 1))
+        return conversion(sign, raw)
 
 
 def run(logic, plant, edges, on_edge=None):

@@ -6,80 +6,104 @@ import dataclasses
 import pytest
 
 from blare import clocking, logic
-from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, classify, samples_for
-from plant import Plant, run
+from blare.logic import CORRUPT, NONE, ONE, SATURATED, VALID, classify, word_for
+from plant import IDLE, TWO_FRONTS, Plant, beyond, latched, run
 
 
 # ---------------------------------------------------------------------------
 # Decode
 # ---------------------------------------------------------------------------
-def test_samples_for():
-    assert samples_for(21) == 0b0000_0000_0011_0000
-    assert samples_for(16) == (1 << 15) | 1
-    assert samples_for(0) == 1
-    assert samples_for(47) == 0b1100_0000_0000_0000
-    for bad in (-1, 48, 2.0, "5"):
+def test_word_for():
+    # raw 21 ends at stage 5 of lap 1: flops 0 to 5 passed twice, counter A reads 1 and B 0
+    assert word_for(21) == (0x003F, 0b0000)
+    assert word_for(16) == (0x0001, 0b0000)
+    assert word_for(0) == (0xFFFE, 0b1100)
+    assert word_for(31) == (0xFFFF, 0b0000)
+    assert word_for(47) == (0x0000, 0b0101)
+    for bad in (-1, 16 * logic.LAP_IDLE, 2.0, "5"):
         with pytest.raises(ValueError):
-            samples_for(bad)
+            word_for(bad)
 
 
-TWO_GROUPS_WORD = (1 << 3) | (0b11 << 9)
+def test_every_conversion_decodes_to_its_raw_code():
+    for raw in range(16 * (logic.LAP_LAST + 1)):
+        assert classify(1, *word_for(raw), 1, 0) == logic.Capture(VALID, raw, raw), raw
+        assert logic.converted_raw(*word_for(raw), 1) == raw
+    for raw in range(16 * (logic.LAP_LAST + 1), 16 * logic.LAP_IDLE):
+        assert classify(0, *word_for(raw), 1, 0) == logic.Capture(SATURATED, None, -48), raw
+        assert logic.converted_raw(*word_for(raw), 1) is None
+
+
+TWO_FRONTS_WORD = 0x0F0F
 
 
 def test_valid_known_answers():
-    assert classify(1, samples_for(21), 1, 1, 5) == logic.Capture(VALID, 21, 16)
-    assert classify(0, samples_for(21), 1, 1, 5) == logic.Capture(VALID, 21, -16)
-    assert classify(1, samples_for(5), 0, 1, 5) == logic.Capture(VALID, 5, 0)
-    assert classify(0, samples_for(6), 0, 1, 5).code == -1
-    assert classify(1, (1 << 15) | 1, 2, 1, 0) == logic.Capture(VALID, 32, 32)
-    assert classify(1, 0b0000_0011_1111_1000, 2, 1, 7).code == 32 + 9 - 7
+    assert classify(1, *word_for(21), 1, 5) == logic.Capture(VALID, 21, 16)
+    assert classify(0, *word_for(21), 1, 5) == logic.Capture(VALID, 21, -16)
+    assert classify(1, *word_for(5), 1, 5) == logic.Capture(VALID, 5, 0)
+    assert classify(0, *word_for(6), 1, 5).code == -1
+    assert classify(1, 0x0000, 0b0101, 1, 0) == logic.Capture(VALID, 47, 47)
+    assert classify(1, 0xFC00, 0b0101, 1, 7).code == 32 + 9 - 7
+
+
+def test_lap_comes_from_the_counter_away_from_the_front():
+    # raw 16: the front follows stage 0, so counter A is not read
+    samples, laps = word_for(16)
+    assert classify(1, samples, laps ^ 0b0011, 1, 0).raw == 16
+    assert classify(1, samples, laps ^ 0b1100, 1, 0).raw != 16
+    # raw 24: the front follows stage 8, so counter B is not read
+    samples, laps = word_for(24)
+    assert classify(1, samples, laps ^ 0b1100, 1, 0).raw == 24
+    assert classify(1, samples, laps ^ 0b0011, 1, 0).raw != 24
 
 
 def test_close_step_decode_known_answers():
     # sign max(raw - m, 1), m the smaller of the minimum so far and this raw
-    assert classify(1, samples_for(21), 1, 1, 6, minimum=9) == logic.Capture(VALID, 21, 12)
-    assert classify(0, samples_for(21), 1, 1, 6, minimum=9) == logic.Capture(VALID, 21, -12)
-    assert classify(1, samples_for(10), 0, 1, 6, minimum=9).code == 1
-    assert classify(0, samples_for(9), 0, 1, 6, minimum=9).code == -1
-    assert classify(0, samples_for(3), 0, 1, 6, minimum=9) == logic.Capture(VALID, 3, -1)
-    assert classify(1, samples_for(40), 2, 1, 6, minimum=logic.RAW_NONE).code == 1
+    assert classify(1, *word_for(21), 1, 6, minimum=9) == logic.Capture(VALID, 21, 12)
+    assert classify(0, *word_for(21), 1, 6, minimum=9) == logic.Capture(VALID, 21, -12)
+    assert classify(1, *word_for(10), 1, 6, minimum=9).code == 1
+    assert classify(0, *word_for(9), 1, 6, minimum=9).code == -1
+    assert classify(0, *word_for(3), 1, 6, minimum=9) == logic.Capture(VALID, 3, -1)
+    assert classify(1, *word_for(40), 1, 6, minimum=logic.RAW_NONE).code == 1
 
     # below the offset register, which is not used, nothing is corrupt
-    assert classify(1, samples_for(2), 0, 1, 6, minimum=2).kind == VALID
-    assert classify(1, samples_for(2), 0, 1, 6).kind == CORRUPT
+    assert classify(1, *word_for(2), 1, 6, minimum=2).kind == VALID
+    assert classify(1, *word_for(2), 1, 6).kind == CORRUPT
 
     # the classes other than valid keep their rules
-    assert classify(1, 0, 3, 0, 6, minimum=2) == logic.Capture(SATURATED, None, 48)
-    assert classify(1, TWO_GROUPS_WORD, 0, 1, 6, minimum=2).kind == CORRUPT
-    assert classify(1, 0, 7, 0, 6, minimum=2).kind == NONE
+    assert classify(1, *word_for(60), 0, 6, minimum=2) == logic.Capture(SATURATED, None, 48)
+    assert classify(1, TWO_FRONTS_WORD, 0, 1, 6, minimum=2).kind == CORRUPT
+    assert classify(1, 0xFFFF, 0xF, 1, 6, minimum=2).kind == NONE
     for bad in (-1, 128, None.__class__):
         with pytest.raises(ValueError):
-            classify(1, samples_for(9), 0, 1, 6, minimum=bad)
+            classify(1, *word_for(9), 1, 6, minimum=bad)
 
 
 def test_saturated_carries_the_sign():
-    for lap in (3, 4):
-        assert classify(1, 0b11 << 7, lap, 0, 5) == logic.Capture(SATURATED, None, 48)
-        assert classify(0, 0, lap, 0, 5) == logic.Capture(SATURATED, None, -48)
+    # a pulse still on the line at capture
+    for raw in (50, 70, 100):
+        assert classify(1, *word_for(raw), 0, 5) == logic.Capture(SATURATED, None, 48)
+        assert classify(0, *word_for(raw), 0, 5) == logic.Capture(SATURATED, None, -48)
 
-    # the latched-ring word is saturated, not -sign * offset
-    assert classify(1, 0, 0, 1, 7) == logic.Capture(SATURATED, None, 48)
-    assert classify(0, 0, 2, 1, 7) == logic.Capture(SATURATED, None, -48)
+    # The latched ring raises every node once, the word of raw 15 with the
+    # line high, and is saturated, not a small code.
+    assert classify(1, *word_for(15), 0, 7) == logic.Capture(SATURATED, None, 48)
+    assert classify(0, *word_for(15), 0, 7) == logic.Capture(SATURATED, None, -48)
+
+    # laps 3 to 6 with the line idle
+    assert classify(1, *word_for(50), 1, 5) == logic.Capture(SATURATED, None, 48)
 
 
 def test_none_and_corrupt():
-    assert classify(1, 0, 7, 0, 6) == logic.Capture(NONE, None, 0)
-    assert classify(1, samples_for(9), 7, 1, 6).kind == NONE
+    assert classify(1, 0xFFFF, 0xF, 1, 6) == logic.Capture(NONE, None, 0)
+    assert classify(0, 0xFFFF, 0xF, 1, 6) == logic.Capture(NONE, None, 0)
 
     cases = [
-        (1, (1 << 3) | (0b11 << 9), 0, 1, 7),     # two groups, formerly +4
-        (1, (0b11 << 8) | (0b11 << 2), 1, 1, 7),  # stale and new group, formerly +20
-        (1, samples_for(5), 5, 0, 5),
-        (1, samples_for(5), 6, 1, 5),
-        (1, samples_for(21), 1, 0, 5),            # DONE low at LAP 1
-        (0, samples_for(9), 3, 1, 5),             # DONE high at LAP 3
-        (1, 0xFFFF, 1, 1, 5),
-        (1, samples_for(4), 0, 1, 5),             # raw below the offset
+        (1, TWO_FRONTS_WORD, 0b0000, 1, 7),       # two fronts
+        (1, 0x0005, 0b0000, 1, 7),                # one flop out of its run
+        (1, 0xFEFF, 0b0000, 1, 7),
+        (1, 0x00FF, 0b1111, 1, 5),                # lap 7 with a front inside the word
+        (1, *word_for(4), 1, 5),                  # raw below the offset
     ]
     for case in cases:
         assert classify(*case) == logic.Capture(CORRUPT, None, 0), case
@@ -90,13 +114,13 @@ def test_class_numbers_match_the_rtl():
 
 
 def test_capture_is_frozen():
-    capture = classify(1, samples_for(21), 1, 1, 5)
+    capture = classify(1, *word_for(21), 1, 5)
     with pytest.raises(dataclasses.FrozenInstanceError):
         capture.code = 0
 
 
 @pytest.mark.parametrize("arguments", [
-    (2, 0, 0, 1, 5), (1, 1 << 16, 0, 1, 5), (1, -1, 0, 1, 5), (1, 0, 8, 1, 5), (1, 0, 0, 2, 5),
+    (2, 0, 0, 1, 5), (1, 1 << 16, 0, 1, 5), (1, -1, 0, 1, 5), (1, 0, 16, 1, 5), (1, 0, 0, 2, 5),
     (1, 0, 0, 1, 64), (1, 0, 0, 1, -1), (1, 1.0, 0, 1, 5), (True, 0, 0, 1, 5), (1, "3", 0, 1, 5), (1, 0, None, 1, 5),
 ])
 def test_garbled_capture_fails(arguments):
@@ -233,7 +257,7 @@ def test_lock_registers():
 # ---------------------------------------------------------------------------
 # Logic top
 # ---------------------------------------------------------------------------
-IDLE_WORD = (1, 0, 7, 0)
+IDLE_WORD = IDLE
 
 
 def started(top):
@@ -245,22 +269,22 @@ def started(top):
 
 def test_first_capture_is_ignored_after_start():
     top = started(logic.Logic(kp=ONE // 4, ki=ONE // 64, fine_start=32 * ONE, offset=5, loop_enable=1))
-    top.edge(1, samples_for(21), 1, 1)
+    top.edge(1, *word_for(21), 1)
     assert (top.code, top.fine, top.state) == (0, 32, logic.PRESETS)
-    top.edge(1, samples_for(9), 0, 1)
+    top.edge(1, *word_for(9), 1)
     assert (top.code, top.kind, top.fine, sum(top.counts.values())) == (16, VALID, 32, 0)
-    top.edge(1, samples_for(5), 0, 1)
+    top.edge(1, *word_for(5), 1)
     assert (top.code, top.fine, top.counts[VALID]) == (4, 33, 1)
 
     # and again after loop_enable falls and rises
     top.registers.loop_enable = 0
     started(top)
-    top.edge(1, samples_for(21), 1, 1)
+    top.edge(1, *word_for(21), 1)
     assert (top.fine, top.state) == (32, logic.OPEN)
     top.registers.loop_enable = 1
     started(top)
-    top.edge(1, samples_for(21), 1, 1)
-    top.edge(1, samples_for(5), 0, 1)
+    top.edge(1, *word_for(21), 1)
+    top.edge(1, *word_for(5), 1)
     assert (top.code, top.fine) == (16, 32)
 
 
@@ -271,14 +295,14 @@ def test_start_delay_counts_from_reset():
     top = logic.Logic(fine_start=30 * ONE, offset=4, kp=ONE // 2, ki=ONE // 64, loop_enable=1, start_delay=3)
     fine = []
     for _ in range(7):
-        top.edge(1, samples_for(12), 0, 1)
+        top.edge(1, *word_for(12), 1)
         fine.append(top.fine)
     assert fine == [30, 30, 30, 30, 30, 34, 34]
 
 
 def test_counts_every_class_and_saturate():
     top = started(logic.Logic(offset=5, loop_enable=1))
-    words = [(1, samples_for(9), 0, 1), (1, 0, 0, 1), (1, 0, 3, 0), (1, 0, 7, 0), (1, 0b1001, 0, 1), (1, 0, 5, 0)]
+    words = [(1, *word_for(9), 1), latched(1), beyond(1), IDLE, TWO_FRONTS, (1, 0x00FF, 0b1111, 1)]
     for word in [words[0]] + words + [words[0]]:
         top.edge(*word)
     assert top.counts == {VALID: 1, SATURATED: 2, NONE: 1, CORRUPT: 2}
@@ -290,7 +314,7 @@ def test_counts_every_class_and_saturate():
 def test_reset_values_leave_the_loop_stopped():
     top = logic.Logic()
     for _ in range(8):
-        top.edge(1, samples_for(21), 1, 1)
+        top.edge(1, *word_for(21), 1)
     assert (top.enable, top.divider_reset_n, top.state, top.failure) == (False, False, logic.IDLE, 0)
     assert (top.coarse, top.medium, top.fine, top.code, top.kind) == (16, 128, 32, 0, NONE)
 
@@ -451,8 +475,8 @@ def test_trim_steps_down_on_one_lower_code_until_lock():
     # is decoded on the lower offset on the same edge.
     trim = trimmed_at(9)
     assert trim.decode_offset(6, True, 8) == 8
-    assert classify(1, samples_for(8), 0, 1, 8) == logic.Capture(VALID, 8, 0)
-    assert classify(1, samples_for(8), 0, 1, 9).kind == CORRUPT
+    assert classify(1, *word_for(8), 1, 8) == logic.Capture(VALID, 8, 0)
+    assert classify(1, *word_for(8), 1, 9).kind == CORRUPT
     trim.step(True, True, False, True, False, 8, 1, 6, follow=True)
     assert trim.offset(6) == 8
 

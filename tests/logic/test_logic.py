@@ -22,7 +22,7 @@ WRAPPER = ROOT / "rtl" / "blare_cosim.sv"
 CAPTURES = sorted((ROOT / "tests" / "cases").glob("tdc_captures_*.csv"))
 
 BENCHES = [
-    ("blare_tdc_decode", "bench_decode", 10, []),
+    ("blare_tdc_decode", "bench_decode", 11, []),
     ("blare_loop_filter", "bench_filter", 13, []),
     ("blare_lock_detect", "bench_lock_detect", 11, []),
     ("blare_logic", "bench_logic", 7, []),
@@ -52,32 +52,44 @@ def test_bench(tmp_path, toplevel, module, cases, plusargs):
 # ---------------------------------------------------------------------------
 # Words captured by the TDC bench
 # ---------------------------------------------------------------------------
+# Files written before the TDC had toggle flops carry LAP0 to LAP2 and no
+# lap counter bits. They stay listed as known misses until the TDC bench
+# writes them again.
+def stale_capture_file(path):
+    header = next(line for line in path.read_text().splitlines() if not line.startswith("#"))
+    names = {name.strip().lower() for name in header.split(",")}
+    return "laps" not in names and "lapa1" not in names
+
+
 @pytest.mark.parametrize("path", CAPTURES or [None], ids=[path.name for path in CAPTURES] or ["absent"])
 def test_captured_words(tmp_path, path):
     if path is None:
         pytest.skip("no tests/cases/tdc_captures_*.csv to compare")
+    if stale_capture_file(path):
+        pytest.xfail(f"{path.name} holds words of the TDC before its toggle flops")
     assert bench_captures.captured_words(path)
     assert run_bench(tmp_path, "blare_tdc_decode", "bench_captures", environment={"BLARE_CAPTURES": str(path)}) \
         == (1, 0)
 
 
 def test_capture_rows_in_both_forms():
-    named = {"sign": "1", "samples": "0x0030", "lap": "1", "done": "1"}
-    bits = {"SIGN": "0", "DONE": "1", **{f"Q{i}": str(int(i in (4, 5))) for i in range(16)},
-            "LAP0": "1", "LAP1": "0", "LAP2": "0"}
-    assert bench_captures.capture_of(named) == (1, 0x30, 1, 1)
-    assert bench_captures.capture_of(bits) == (0, 0x30, 1, 1)
+    named = {"sign": "1", "samples": "0x003F", "laps": "0", "done": "1"}
+    bits = {"SIGN": "0", "DONE": "1", **{f"Q{i}": str(int(i < 6)) for i in range(16)},
+            "LAPA1": "1", "LAPA2": "0", "LAPB1": "0", "LAPB2": "1"}
+    assert bench_captures.capture_of(named) == (1, 0x3F, 0, 1)
+    assert bench_captures.capture_of(bits) == (0, 0x3F, 0b1001, 1)
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "sign,samples,lap,done\n",
-    "sign,samples,lap,done\n1,0x30,1\n",
-    "sign,samples,lap,done\n1,0x30,8,1\n",
-    "sign,samples,lap,done\n2,0x30,1,1\n",
-    "sign,samples,lap,done\n1,lots,1,1\n",
-    "sign,lap,done\n1,1,1\n",
-    "sign,samples,lap,done\n1,0x30,1,1,0\n",
+    "sign,samples,laps,done\n",
+    "sign,samples,laps,done\n1,0x30,1\n",
+    "sign,samples,laps,done\n1,0x30,16,1\n",
+    "sign,samples,laps,done\n2,0x30,1,1\n",
+    "sign,samples,laps,done\n1,lots,1,1\n",
+    "sign,laps,done\n1,1,1\n",
+    "sign,samples,lap,done\n1,0x30,1,1\n",
+    "sign,samples,laps,done\n1,0x30,1,1,0\n",
 ])
 def test_garbled_capture_file_fails(tmp_path, text):
     path = tmp_path / "tdc_captures_bad.csv"

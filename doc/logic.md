@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The loop logic turns each TDC conversion into new DCO codes once every reference cycle, and brings the loop from a stopped DCO to lock. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on CKR, the inverted reference. A register file, written through a simple register port, holds every preset and override. On every rising CKR edge an input register takes SIGN, Q[15:0], LAP[2:0], DONE, PH[4:0] and the divider's wrap count WRAP[3:0]. The decoder sorts the held capture into one of four classes and forms a signed code, the PI filter turns the code into a medium code and a fine level, a sigma-delta modulator turns the level into the fine code, and the codes are registered on the next CKR edge. A lock detector and an offset trim watch the same code and class, and four counters count the classes. The start-up sequencer drives the DCO enable, the divider reset and the codes through the band search, closes the loop, measures the loop gain g and the medium step r, and sets the gains. Two modes skip the sequencer: a loop closed from the preset codes and gains, as the transistor decks use, and an open loop.
+The loop logic turns each TDC conversion into new DCO codes once every reference cycle, and brings the loop from a stopped DCO to lock. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on CKR, the inverted reference. A register file, written through a simple register port, holds every preset and override. On every rising CKR edge an input register takes SIGN, Q[15:0], the lap counter bits LAPA1, LAPA2, LAPB1 and LAPB2, DONE, PH[4:0] and the divider's wrap count WRAP[3:0]. The decoder sorts the held capture into one of four classes and forms a signed code, the PI filter turns the code into a medium code and a fine level, a sigma-delta modulator turns the level into the fine code, and the codes are registered on the next CKR edge. A lock detector and an offset trim watch the same code and class, and four counters count the classes. The start-up sequencer drives the DCO enable, the divider reset and the codes through the band search, closes the loop, measures the loop gain g and the medium step r, and sets the gains. Two modes skip the sequencer: a loop closed from the preset codes and gains, as the transistor decks use, and an open loop.
 
 The table lists the modules.
 
@@ -11,7 +11,7 @@ The table lists the modules.
 | blare_registers     | control registers with their reset values, status read-back      |
 | blare_sequencer     | start-up steps, frequency reading from PH and the wrap count, g and r measurement, gain division, failure codes |
 | blare_phase_decode  | PH code to DCO-cycle count, the filter drive from PH                |
-| blare_tdc_decode    | one-of-N, group check, fat-tree encoder, capture class, offset, sign, close-step code |
+| blare_tdc_decode    | front of the toggle word, run check, lap counter choice, capture class, offset, sign, close-step code |
 | blare_loop_filter   | PI filter in fixed point, hold, medium carry, fine-code sigma-delta modulator, rail flag |
 | blare_medium_step   | r, re-estimated after every medium carry                          |
 | blare_lock_detect   | lock count, missed-conversion window, sticky loss-of-lock flag    |
@@ -137,31 +137,31 @@ The table lists the failure codes.
 
 ## 5 Decoder
 
-A sampler is set when the pulse passes its stage and cleared once the pulse has passed the next two stages (Granja, Time-to-Digital Converter with 0.82ps resolution in 130nm CMOS Technology, section 3.6). A good conversion therefore leaves one group of adjacent set samplers, wrapping from stage 15 to stage 0. The one-of-N stage marks the end of each group, Q[i] = 1 and Q[(i + 1) mod 16] = 0. When exactly one end is marked, the OR tree encodes it in 4 bits as pos and the decoder forms
+Each stage of the line clocks its own TSPC toggle flop, and no flop is ever cleared by a neighbour. Every flop and both lap counters reset to ones. The pulse enters at stage 0, the coupling stage that takes the offset pulse, and passes stages 0 to 15 in each lap. A conversion that ends after stage e of lap M (raw = 16 M + e) has passed stage k M + 1 times for k <= e and M times beyond, and flop k holds (passes + 1) mod 2. The word is therefore one run of flops equal to Q0 followed by one run of the other value, and the front follows the last flop of the first run. Two ripple counters extend flops 0 and 8 to three bits, {LAPA2, LAPA1, Q0} and {LAPB2, LAPB1, Q8}, each holding (passes of its stage - 1) mod 8. The decoder takes the lap from counter A when the front lies 4 to 12 stages after stage 0, and otherwise from counter B, adding one when the front lies before stage 8, so the counter that is read never had its source stage clocked near the capture. The decoder forms
 
 ```
-raw  = 16 LAP + pos
+raw  = 16 lap + e
 code = SIGN ? (raw - OFFSET) : (OFFSET - raw)
 ```
 
-with OFFSET an integer register equal to raw at zero input error. The offset pulse of about 6.5 LSB places zero error in the middle of a code, so every code, the zero code too, is one LSB wide. This mid-tread code is deliberate, because a mid-rise code with a mid-code offset halves the two centre codes and nearly doubles the small-signal gain. The code is 8-bit two's complement.
+with OFFSET an integer register equal to raw at zero input error. With the offset pulse half an LSB off a code edge, zero error lies in the middle of a code and every code, the zero code too, is one LSB wide. This mid-tread code is deliberate, because a mid-rise code with a mid-code offset halves the two centre codes and nearly doubles the small-signal gain. The code is 8-bit two's complement. Note that the all-equal word is the end-of-lap code e = 15 of every lap.
 
 Every capture is given a 2-bit class. The rules below are applied in order, and the first that matches decides.
 
 | Rule | Capture                                              | Class         | Code              |
 |------|------------------------------------------------------|---------------|-------------------|
-| 1    | LAP 7                                                | none (2)      | 0                 |
-| 2    | DONE high with LAP 3 to 6, or DONE low with LAP 0 to 2 | corrupt (3) | 0                 |
-| 3    | LAP 3 or 4                                           | saturated (1) | +48 or -48 with SIGN |
-| 4    | LAP 5 or 6                                           | corrupt (3)   | 0                 |
-| 5    | no sampler set                                       | saturated (1) | +48 or -48 with SIGN |
-| 6    | one group of set samplers, in the close step before the trim | valid (0) | close-step code |
-| 7    | one group of set samplers, raw >= OFFSET             | valid (0)     | as above          |
-| 8    | anything else                                        | corrupt (3)   | 0                 |
+| 1    | DONE low                                             | saturated (1) | +48 or -48 with SIGN |
+| 2    | not one run of each value                            | corrupt (3)   | 0                 |
+| 3    | lap 7, every flop set                                | none (2)      | 0                 |
+| 4    | lap 7, any other word                                | corrupt (3)   | 0                 |
+| 5    | lap 3 to 6                                           | saturated (1) | +48 or -48 with SIGN |
+| 6    | lap 0 to 2, in the close step before the trim        | valid (0)     | close-step code   |
+| 7    | lap 0 to 2, raw >= OFFSET                            | valid (0)     | as above          |
+| 8    | lap 0 to 2, raw < OFFSET                             | corrupt (3)   | 0                 |
 
-Rule 8 takes two or more groups, all 16 samplers set, and a single group whose raw code lies below OFFSET. The idle TDC holds LAP 7 with SIGN 1 and DONE low, which is why LAP 7 is no conversion rather than saturation. A pulse that outlives the line past full scale can latch the ring, which leaves every sampler clear with LAP 0 and DONE high. Rule 5 reads that word as saturated with the arbiter's sign, because the small code of the wrong sign that it would otherwise give pushes the loop away from lock. Full scale lies beyond the largest valid code, 47 - OFFSET, for every offset, so the transfer curve stays monotonic into saturation.
+DONE is the inverted level of one line node captured with the word, so it is low while the line still holds a pulse at capture. That covers a pulse alive past full scale and a ring latched past full scale, whose word (every flop toggled once) would otherwise read as the end of lap 0. The reset word, every flop and counter at one, is lap 7 and means that no conversion took place. Full scale lies beyond the largest valid code, 47 - OFFSET, for every offset, so the transfer curve stays monotonic into saturation.
 
-In the sequencer's close step, until the offset is trimmed, rule 6 decodes every single group as
+In the sequencer's close step, until the offset is trimmed, rule 6 decodes every conversion as
 
 ```
 m    = min(smallest raw code so far, OFFSET + 8, raw)
@@ -213,7 +213,7 @@ The counters count the captures of each class while the loop runs, the ignored f
 
 ### 7.1 Offset trim
 
-The offset trim runs while the loop runs, when the trim_enable bit is set, and acts on the converted captures, those with one group of samplers in the first three laps, whatever the offset register holds. Every raw code is at least the whole part of the offset pulse, so the smallest one seen while the phase sweeps or dithers through zero is the offset. The value in effect is read back as offset_used, and trimmed is set once the trim has acted, while the offset register keeps the written value. The trim clears when the loop stops or trim_enable is cleared. The table gives its thresholds.
+The offset trim runs while the loop runs, when the trim_enable bit is set, and acts on the converted captures, those with one front in the first three laps and DONE high, whatever the offset register holds. Every raw code is at least the whole part of the offset pulse, so the smallest one seen while the phase sweeps or dithers through zero is the offset. The value in effect is read back as offset_used, and trimmed is set once the trim has acted, while the offset register keeps the written value. The trim clears when the loop stops or trim_enable is cleared. The table gives its thresholds.
 
 | Quantity                                   | Value               |
 |--------------------------------------------|---------------------|
@@ -264,39 +264,40 @@ The table gives the ports of the synthesisable top.
 
 blare_cosim is the top that ngspice loads through d_cosim with simulation="ivlng". In the analog deck every bit between the logic and the analog blocks passes one kit INVx1_ASAP7_75t_R, so the wrapper inverts every sensed element except the reset, and drives complements on every element that feeds an inverter. The logic clocks on CKR rising, which is the falling edge of element 0. The d_cosim delay parameter sets the clock-to-output delay and should be 100p.
 
-The input vector has 32 elements, in the order below. In the SPICE instance, element 0 is the first node of the input list. The decks tie WRAP0 to WRAP3 to ground until the divider counts its own wraps, and the loop from the presets never reads them.
+The input vector has 33 elements, in the order below. In the SPICE instance, element 0 is the first node of the input list. The decks tie WRAP0 to WRAP3 to ground until the divider counts its own wraps, and the loop from the presets never reads them.
 
-| Element  | Signal        | Polarity                 |
-|----------|---------------|--------------------------|
-| 0        | CKR           | complement               |
-| 1        | SIGN          | complement               |
-| 2 to 17  | Q0 to Q15     | complement               |
-| 18 to 20 | LAP0 to LAP2  | complement               |
-| 21       | DONE          | complement               |
-| 22 to 26 | PH0 to PH4    | complement               |
-| 27 to 30 | WRAP0 to WRAP3| complement               |
-| 31       | reset         | true, active low         |
+| Element  | Signal          | Polarity                 |
+|----------|-----------------|--------------------------|
+| 0        | CKR             | complement               |
+| 1        | SIGN            | complement               |
+| 2 to 17  | Q0 to Q15       | complement               |
+| 18 to 21 | LAPA1, LAPA2, LAPB1, LAPB2 | complement    |
+| 22       | DONE            | complement               |
+| 23 to 27 | PH0 to PH4      | complement               |
+| 28 to 31 | WRAP0 to WRAP3  | complement               |
+| 32       | reset           | true, active low         |
 
-The output vector has 102 elements, in the order below. The instance must list all of them, since ngspice warns of mismatched output counts otherwise and the benches fail on that warning.
+The output vector has 108 elements, in the order below. The instance must list all of them, since ngspice warns of mismatched output counts otherwise and the benches fail on that warning.
 
-| Element   | Signal          | Polarity   |
-|-----------|-----------------|------------|
-| 0         | EN              | complement |
-| 1 to 5    | C0 to C4        | complement |
-| 6 to 13   | M0 to M7        | complement |
-| 14 to 77  | F0 to F63       | complement |
-| 78 to 80  | S0 to S2        | complement |
-| 81        | RSTB            | complement |
-| 82        | lock            | true       |
-| 83        | loss of lock    | true       |
-| 84 to 91  | CODE0 to CODE7  | true, two's complement |
-| 92 to 98  | FINE0 to FINE6  | true       |
-| 99, 100   | CLASS0, CLASS1  | true, class of the capture shown on CODE |
-| 101       | RAIL            | true       |
+| Element    | Signal          | Polarity   |
+|------------|-----------------|------------|
+| 0          | EN              | complement |
+| 1 to 5     | C0 to C4        | complement |
+| 6 to 13    | M0 to M7        | complement |
+| 14 to 77   | F0 to F63       | complement |
+| 78 to 80   | S0 to S2        | complement |
+| 81         | RSTB            | complement |
+| 82 to 87   | T0 to T5        | complement |
+| 88         | lock            | true       |
+| 89         | loss of lock    | true       |
+| 90 to 97   | CODE0 to CODE7  | true, two's complement |
+| 98 to 104  | FINE0 to FINE6  | true       |
+| 105, 106   | CLASS0, CLASS1  | true, class of the capture shown on CODE |
+| 107        | RAIL            | true       |
 
 The lock bench was run once at typical with this wrapper (`signoff sim signoff/blare.toml lock --corner typical`, schematic, 1700 CPU-seconds), on the build of commit 66e2c4f. Later commits changed only the sequencer, which the lock deck does not start. Every figure it printed, from the probes to the locked tail, matched the results record of the earlier wrapper to the printed digit, among them lock at cycle 25, a residual of 0.5759 ps and a static error of 3.9164 ps.
 
-In the Verilog source, element k of the input list is sense[31 - k] and element k of the output list is drive[101 - k]. The outputs leave through four ports, drive_0 to drive_3 of 26, 26, 25 and 25 bits, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
+In the Verilog source, elements 0 to 31 of the input list are sense[31 - k] and element 32 is reset_sense, a port of its own, because no port may be wider than 32 bits. A probe deck under ivlng with a 32-bit and a 1-bit input port passed each of 33 elements to its place. Element k of the output list is drive[107 - k]. The outputs leave through four ports, drive_0 to drive_3 of 27 bits each, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
 
 ## 10 Presets
 
@@ -353,7 +354,7 @@ blare/logic.py holds every block of the logic in Python, bit for bit. The table 
 |-------------------------------------------|--------------------------------------------------------------|
 | classify(sign, samples, lap, done, offset, minimum=None) | class, raw and code of one capture, samples with Q[i] in bit i and lap as an integer; with minimum, the close-step code of section 5 with m = min(minimum, raw) |
 | Capture                                   | frozen result: kind ("valid", "saturated", "none", "corrupt"), raw (valid only, else None), code (0 for none and corrupt), number (the 2-bit class) |
-| samples_for(raw)                          | sampler word of a conversion that ends at raw, furthest sampler and the one behind it set |
+| word_for(raw)                             | toggle word and lap counter bits of a conversion that ends at raw, laps 0 to 6 |
 | phase_count(phase, select)                | DCO-cycle count c of a PH code, None for a code the divider never gives |
 | modulated(accumulator, level)             | one edge of the fine-code modulator: the new accumulator and the fine code |
 | Filter, MediumStep, LockDetect, OffsetTrim, Sequencer | the blocks, each stepped once a CKR edge          |
@@ -370,7 +371,7 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 
 | Bench                  | Cases                                                                                 |
 |------------------------|---------------------------------------------------------------------------------------|
-| bench_decode           | every valid raw code of both signs at three offsets, known answers, wrap from 15 to 0, the latched-ring word, LAP 3 and 4, LAP 7 idle, two groups, a stale group plus a new one, LAP 5 and 6, DONE disagreeing with LAP, all samplers set, raw below the offset, offset sweep, 3000 random words, all 65536 sampler words at LAP 1 and every 97th at the other laps, each against the copy |
+| bench_decode           | every valid raw code of both signs at three offsets, known answers, the end-of-lap words, each lap counter garbled where it is not read, DONE low, laps 3 to 6, the reset word, lap 7 with a front, words with two fronts, raw below the offset, offset sweep, 3000 random words, all 65536 toggle words and every 97th at each counter value, each against the copy |
 | bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold with the modulator running, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes, the modulator's sum over 2^16 edges equal to its input for three fractions, u driven to -479 and +543 for 40 edges leaving the rail on the first edge back |
 | bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
 | bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |

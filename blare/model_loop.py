@@ -27,6 +27,9 @@ ACQUIRE       = 400
 MEDIUM_REACH  = 32
 START_EDGES   = 3
 
+# The logic drives no trim units yet, so every conversion holds this many.
+HELD_UNITS    = 3
+
 
 # ---------------------------------------------------------------------------
 # Plant
@@ -59,6 +62,17 @@ def wrapped(error):
 
 
 @njit(cache=False)
+def driven_units(state):
+    """Trim units that the compiled logic drove on its last CKR edge."""
+    return HELD_UNITS
+
+
+def python_units(unit):
+    """Trim units that blare.logic drove on its last CKR edge."""
+    return HELD_UNITS
+
+
+@njit(cache=False)
 def flicker_step(sections, poles, gains):
     total = 0.0
     for i in range(len(poles)):
@@ -78,7 +92,7 @@ def flicker_step(sections, poles, gains):
 @njit(cache=False)
 def kernel(band, tdc, ratio, divider_top, feedback_delay, white, poles, gains, reference_jitter,
            state, registers, cycles, temperatures, reference_offsets, start_error, seed, measure_from,
-           errors, outputs, mediums, fines, kinds, locks):
+           errors, outputs, mediums, fines, kinds, locks, trims):
     np.random.seed(seed)
     sections = np.zeros(len(poles))
     record = len(errors) > 0
@@ -104,7 +118,8 @@ def kernel(band, tdc, ratio, divider_top, feedback_delay, white, poles, gains, r
         offset = reference_offsets[k % len(reference_offsets)] + reference_jitter * np.random.normal()
         error = feedback_error(theta, counted, k, ratio, offset, feedback_delay)
         seen, turns = wrapped(error)
-        sign, samples, lap, done = tdc_convert(seen, tdc, temperature)
+        units = driven_units(state)
+        sign, samples, lap, done = tdc_convert(seen, tdc, temperature, units)
         compiled.edge(state, registers, sign, samples, lap, done)
         theta += counted * T_REFERENCE
 
@@ -126,6 +141,7 @@ def kernel(band, tdc, ratio, divider_top, feedback_delay, white, poles, gains, r
             fines[k] = fine
             kinds[k] = state[compiled.KIND]
             locks[k] = state[compiled.LOCK]
+            trims[k] = units
     return peak, slips, losses, carries
 
 
@@ -137,6 +153,7 @@ class Run:
     fine: np.ndarray
     kind: np.ndarray
     lock: np.ndarray
+    units: np.ndarray
     peak: float
     slips: int
     losses: int
@@ -151,14 +168,14 @@ def run(plant, registers, cycles, temperatures, reference_offsets=(0.0,), start_
     state = compiled.new_state(registers) if state is None else state
     length = cycles if record else 0
     errors, outputs = np.zeros(length), np.zeros(length)
-    mediums, fines, kinds, locks = (np.zeros(length, dtype=np.int64) for _ in range(4))
+    mediums, fines, kinds, locks, trims = (np.zeros(length, dtype=np.int64) for _ in range(5))
     peak, slips, losses, carries = kernel(
         plant.band, plant.tdc.coefficients(), plant.ratio, plant.divider_top, plant.feedback_delay,
         plant.noise.white, plant.noise.poles, plant.noise.gains, plant.reference_jitter,
         state, registers_array, int(cycles), np.atleast_1d(np.asarray(temperatures, dtype=float)),
         np.atleast_1d(np.asarray(reference_offsets, dtype=float)), float(start_error), int(seed), int(measure_from),
-        errors, outputs, mediums, fines, kinds, locks)
-    return Run(errors, outputs, mediums, fines, kinds, locks, peak, slips, losses, carries, state)
+        errors, outputs, mediums, fines, kinds, locks, trims)
+    return Run(errors, outputs, mediums, fines, kinds, locks, trims, peak, slips, losses, carries, state)
 
 
 # ---------------------------------------------------------------------------
@@ -170,7 +187,7 @@ def python_run(plant, registers, cycles, temperatures, start_error=0.0, referenc
     offsets = np.atleast_1d(np.asarray(reference_offsets, dtype=float))
     temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
     tdc = plant.tdc.coefficients()
-    errors, outputs, mediums, fines, kinds, locks = [], [], [], [], [], []
+    errors, outputs, mediums, fines, kinds, locks, trims = [], [], [], [], [], [], []
     theta = 0.0
     for k in range(cycles):
         temperature = temperatures[k % len(temperatures)]
@@ -180,7 +197,8 @@ def python_run(plant, registers, cycles, temperatures, start_error=0.0, referenc
             theta = -frequency * (0.5 * T_REFERENCE + start_error - plant.feedback_delay)
         error = feedback_error(theta, frequency, k, plant.ratio, offsets[k % len(offsets)], plant.feedback_delay)
         seen, _ = wrapped(error)
-        word = tdc_convert(seen, tdc, temperature)
+        units = python_units(unit)
+        word = tdc_convert(seen, tdc, temperature, units)
         unit.edge(*word)
         theta += frequency * T_REFERENCE
         errors.append(error)
@@ -189,8 +207,9 @@ def python_run(plant, registers, cycles, temperatures, start_error=0.0, referenc
         fines.append(fine)
         kinds.append(unit.capture_class)
         locks.append(int(unit.lock))
+        trims.append(units)
     return Run(np.array(errors), np.array(outputs), np.array(mediums), np.array(fines), np.array(kinds), np.array(locks),
-               float(np.max(np.abs(errors))), 0, 0, 0, None)
+               np.array(trims), float(np.max(np.abs(errors))), 0, 0, 0, None)
 
 
 # ---------------------------------------------------------------------------
@@ -237,7 +256,8 @@ def plant_step(plant, temperature):
 
 def words(plant, result, temperature):
     tdc = plant.tdc.coefficients()
-    return [tdc_convert(wrapped(error)[0], tdc, temperature) for error in result.errors]
+    return [tdc_convert(wrapped(error)[0], tdc, temperature, units)
+            for error, units in zip(result.errors, result.units)]
 
 
 def loop_registers(g, r, medium, fine_start, offset, **values):
@@ -371,7 +391,7 @@ class WholeDco:
         return 1.0 / (self.bank.period(coarse) * scale)
 
 
-IDLE_WORD = (1, 0, logic.LAP_IDLE, 0)
+IDLE_WORD = (1, (1 << logic.STAGES) - 1, 15, 1)
 
 
 def cold_start(dco, tdc, ratio, temperature, cycles, registers=None, divider_top=math.inf, unit=None):
@@ -412,7 +432,7 @@ def cold_start(dco, tdc, ratio, temperature, cycles, registers=None, divider_top
             at_reference = theta + counted * 0.5 * T_REFERENCE - origin
             nearest = ratio * round(at_reference / ratio)
             error = (nearest - at_reference) / counted
-            word = tdc_convert(error, coefficients, temperature) if nearest > 0 else IDLE_WORD
+            word = tdc_convert(error, coefficients, temperature, python_units(unit)) if nearest > 0 else IDLE_WORD
             count = max(math.ceil(at_reference), 0)
             phase, wrap = divider_capture(count, ratio, table)
         unit.edge(*word, phase=int(phase), wrap=int(wrap))

@@ -3,14 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from numba import njit
 
 from blare.clocking import phase_codes
 from blare.dco import COARSE_CODES, FINE_CODES, MEDIUM_CODES
-from blare.logic import FULL_SCALE, LAP_LAST, STAGES
+from blare.logic import LAP_LAST, STAGES
 
 MEDIUM_BITS = 8
 COARSE_BITS = 5
@@ -157,15 +157,19 @@ class CoarseBank:
 # A pulse of |error - zero| plus the offset pulse survives about
 # |error - zero|/step + offset stages, where zero is the error at which the
 # arbiter changes its decision. The offset pulses of a late and an early FB
-# edge take different paths, so each sign has its own. Near zero the tip of
-# the pulse-width V is rounded, which the hyperbola
+# edge start from different arbiter outputs, so each sign has its own. Near
+# zero the tip of the pulse-width V is rounded, which the hyperbola
 # offset + sqrt((|error - zero|/step)^2 + rounding^2) follows, with the
 # rounding in LSB. Within a narrow band next to the zero, where both edges
 # start the pulse generator almost together, the pulse is wider still and
 # reads at least one code above the tip. Rounding and band of zero give the
-# sharp V.
+# sharp V. Each trim unit switched in lengthens both offset pulses by the
+# same unit, in LSB, since the units load the node that both signs share.
 
-TDC_COLUMNS = 8
+TDC_COLUMNS = 9
+TRIM_UNITS  = 6
+LINE_HELD   = (LAP_LAST + 2) * STAGES
+RAW_TOP     = 7 * STAGES - 1
 
 
 @dataclass(frozen=True)
@@ -178,34 +182,46 @@ class TdcCurve:
     round_early: np.ndarray = field(default_factory=lambda: np.zeros(3))
     band_late: np.ndarray = field(default_factory=lambda: np.zeros(3))
     band_early: np.ndarray = field(default_factory=lambda: np.zeros(3))
+    unit: np.ndarray = field(default_factory=lambda: np.zeros(3))
 
     @classmethod
     def from_points(cls, temperatures, steps, lates, earlies, zeros, rounds_late=None, rounds_early=None,
-                    bands_late=None, bands_early=None):
+                    bands_late=None, bands_early=None, units=None):
+        """Curve through the fits at each temperature; lates and earlies are the offsets with no unit in."""
         steps = np.asarray(steps, dtype=float)
         if not np.all(steps > 0) or not np.all(np.asarray(lates) > 0) or not np.all(np.asarray(earlies) > 0):
             raise ValueError("TDC step and offset pulses must be positive")
         shapes = [np.zeros(len(steps)) if values is None else np.asarray(values, dtype=float)
-                  for values in (rounds_late, rounds_early, bands_late, bands_early)]
+                  for values in (rounds_late, rounds_early, bands_late, bands_early, units)]
         if any(np.any(values < 0) for values in shapes):
-            raise ValueError("the rounding and band of the tip must not be negative")
+            raise ValueError("the rounding and band of the tip and the trim unit must not be negative")
         return cls(step=temperature_fit(temperatures, steps), late=temperature_fit(temperatures, lates),
                    early=temperature_fit(temperatures, earlies), zero=temperature_fit(temperatures, zeros),
                    **{name: temperature_fit(temperatures, values) for name, values in
-                      zip(("round_late", "round_early", "band_late", "band_early"), shapes)})
+                      zip(("round_late", "round_early", "band_late", "band_early", "unit"), shapes)})
 
     @classmethod
     def constant(cls, step, late, early=None, zero=0.0, round_late=0.0, round_early=0.0, band_late=0.0,
-                 band_early=0.0):
+                 band_early=0.0, unit=0.0):
         return cls.from_points([25.0], [step], [late], [late if early is None else early], [zero], [round_late],
-                               [round_early], [band_late], [band_early])
+                               [round_early], [band_late], [band_early], [unit])
 
     def coefficients(self):
         return np.column_stack([self.step, self.late, self.early, self.zero, self.round_late, self.round_early,
-                                self.band_late, self.band_early])
+                                self.band_late, self.band_early, self.unit])
 
-    def offsets(self, temperature):
-        return float(at_temperature(self.late, temperature)), float(at_temperature(self.early, temperature))
+    def shifted(self, units):
+        """The curve with both offset pulses longer by units trim units at every temperature."""
+        return replace(self, late=self.late + units * self.unit, early=self.early + units * self.unit)
+
+    def trim_unit(self, temperature):
+        return max(0.0, float(at_temperature(self.unit, temperature)))
+
+    def offsets(self, temperature, level=0.0):
+        """Offset pulses of each sign, late then early, with level trim units in."""
+        trim = level * self.trim_unit(temperature)
+        return (float(at_temperature(self.late, temperature)) + trim,
+                float(at_temperature(self.early, temperature)) + trim)
 
     def roundings(self, temperature):
         return (max(0.0, float(at_temperature(self.round_late, temperature))),
@@ -215,86 +231,123 @@ class TdcCurve:
         return (max(0.0, float(at_temperature(self.band_late, temperature))),
                 max(0.0, float(at_temperature(self.band_early, temperature))))
 
-    def raw_of_size(self, sizes, temperature):
+    def raw_of_size(self, sizes, temperature, level=0.0):
         """Raw codes of each sign, late then early, at distances from the zero given in LSB."""
         sizes = np.asarray(sizes, dtype=float)
         codes = []
-        for offset, rounding, band in zip(self.offsets(temperature), self.roundings(temperature),
+        for offset, rounding, band in zip(self.offsets(temperature, level), self.roundings(temperature),
                                           self.bands(temperature)):
             raw = np.floor(offset + np.hypot(sizes, rounding))
             codes.append(np.where(sizes < band, np.maximum(raw, math.floor(offset + rounding) + 1), raw))
         return codes
 
-    def tips(self, temperature):
+    def tips(self, temperature, level=0.0):
         """Smallest raw code near zero of each sign, late then early: at the band's edge, or just inside it."""
         tips = []
-        for offset, rounding, band in zip(self.offsets(temperature), self.roundings(temperature),
+        for offset, rounding, band in zip(self.offsets(temperature, level), self.roundings(temperature),
                                           self.bands(temperature)):
             tip = math.floor(offset + math.hypot(band, rounding))
             tips.append(min(tip, math.floor(offset + rounding) + 1) if band > 0 else tip)
         return tuple(tips)
 
-    def register(self, temperature):
+    def register(self, temperature, level=0.0):
         """The offset register after trim, the smallest raw code near zero error."""
-        return min(self.tips(temperature))
+        return min(self.tips(temperature, level))
 
-    def zero_code_width(self, temperature):
-        """Width of code 0 in LSB with the register trimmed."""
-        register = self.register(temperature)
-        return float(sum(np.count_nonzero(codes == register) for codes in self.raw_of_size(SIZES, temperature))
+    def zero_code_width(self, temperature, level=0.0):
+        """Width of code 0 in LSB with the register trimmed and level trim units in."""
+        register = self.register(temperature, level)
+        return float(sum(np.count_nonzero(codes == register) for codes in self.raw_of_size(SIZES, temperature, level))
                      * SIZE_STEP)
+
+    def centring_level(self, temperature, width=1.0):
+        """Trim level, in units, at which code 0 is width LSB wide, the one nearest mid-trim.
+
+        Code 0 narrows as the offset pulses grow and widens again where the
+        register steps, so each crossing of the width from above is a
+        candidate. None when the trim never reaches the width.
+        """
+        levels = np.linspace(0.0, TRIM_UNITS, LEVEL_POINTS)
+        widths = np.array([self.zero_code_width(temperature, level) for level in levels])
+        crossings = np.flatnonzero((widths[:-1] >= width) & (widths[1:] < width))
+        if not len(crossings):
+            return None
+        found = []
+        for index in crossings:
+            low, high = levels[index], levels[index + 1]
+            for _ in range(LEVEL_BISECTIONS):
+                middle = 0.5 * (low + high)
+                low, high = (middle, high) if self.zero_code_width(temperature, middle) >= width else (low, middle)
+            found.append(0.5 * (low + high))
+        return min(found, key=lambda level: abs(level - 0.5 * TRIM_UNITS))
 
 
 SIZE_STEP = 1e-4
 SIZES = (np.arange(int(8 / SIZE_STEP)) + 0.5) * SIZE_STEP
+LEVEL_POINTS = 61
+LEVEL_BISECTIONS = 14
+
+
+@njit(cache=False)
+def word_of(raw):
+    """Toggle flops and counter bits of a conversion that ends at raw = 16 M + e, as blare.logic.word_for."""
+    lap = raw // STAGES
+    last = raw - lap * STAGES
+    samples = 0
+    for stage in range(STAGES):
+        passes = lap + 1 if stage <= last else lap
+        samples |= ((passes + 1) & 1) << stage
+    lap_a = lap % 8
+    lap_b = (lap if last >= 8 else lap - 1) % 8
+    return samples, (lap_a >> 1) | ((lap_b >> 1) << 2)
 
 
 @njit(cache=False)
 def tdc_raw(error, step, offset, rounding=0.0, band=0.0):
-    """Raw code of a conversion, FULL_SCALE or more when it saturates."""
+    """Raw code of a conversion, at most RAW_TOP."""
     size = abs(error) / step
+    if size > RAW_TOP:
+        return RAW_TOP
     raw = math.floor(offset + math.hypot(size, rounding))
     if size < band:
         raw = max(raw, math.floor(offset + rounding) + 1)
-    return min(raw, FULL_SCALE)
+    return min(raw, RAW_TOP)
 
 
 @njit(cache=False)
 def tdc_word(error, step, late, early, round_late=0.0, round_early=0.0, band_late=0.0, band_early=0.0):
-    """Arbiter sign, sampler word, LAP and DONE of one conversion, error measured from the arbiter's zero.
+    """Arbiter sign, toggle flops, lap counter bits and DONE of one conversion, error from the arbiter's zero.
 
-    The furthest sampler and the one behind it are set, as the line leaves
-    them. Past full scale the counter reaches LAP 3 and DONE stays low.
+    A pulse that dies in lap 3 leaves its lap-3 word with DONE high. A
+    longer one is still on the line, or has latched the ring, when CKR
+    captures, so DONE is low over the word of where it stands.
     """
     sign = 1 if error >= 0.0 else 0
     if sign:
         raw = tdc_raw(error, step, late, round_late, band_late)
     else:
         raw = tdc_raw(error, step, early, round_early, band_early)
-    if raw >= FULL_SCALE:
-        return sign, 0, LAP_LAST + 1, 0
-    position = raw % STAGES
-    samples = 1 << position
-    if raw > 0:
-        samples |= 1 << ((position - 1) % STAGES)
-    return sign, samples, raw // STAGES, 1
+    samples, laps = word_of(raw)
+    return sign, samples, laps, 0 if raw >= LINE_HELD else 1
 
 
 @njit(cache=False)
-def tdc_convert(error, tdc, temperature):
-    """The word of a conversion from the curve's coefficients at a temperature.
+def tdc_convert(error, tdc, temperature, units=0):
+    """The word of a conversion from the curve's coefficients at a temperature, units trim units in.
 
-    A curve of four columns has no rounding or band and converts as a sharp V.
+    A curve of four columns has no rounding, band or trim and converts as a
+    sharp V.
     """
+    trim = units * tip_shape(tdc, 8, temperature)
     return tdc_word(error - at_temperature(tdc[:, 3], temperature), at_temperature(tdc[:, 0], temperature),
-                    at_temperature(tdc[:, 1], temperature), at_temperature(tdc[:, 2], temperature),
+                    at_temperature(tdc[:, 1], temperature) + trim, at_temperature(tdc[:, 2], temperature) + trim,
                     tip_shape(tdc, 4, temperature), tip_shape(tdc, 5, temperature), tip_shape(tdc, 6, temperature),
                     tip_shape(tdc, 7, temperature))
 
 
 @njit(cache=False)
 def tip_shape(tdc, column, temperature):
-    if tdc.shape[1] < TDC_COLUMNS:
+    if tdc.shape[1] <= column:
         return 0.0
     return max(0.0, at_temperature(tdc[:, column], temperature))
 

@@ -505,20 +505,21 @@ def test_environment_needs_the_corner(monkeypatch, tmp_path):
 
 def test_every_output_pin_has_a_kind():
     outputs = ["EN", "C0", "C1", "C2", "C3", "C4"] + [f"M{i}" for i in range(8)] + [f"F{i}" for i in range(64)]
-    kinds = {name: pins.kind_of(name) for name in outputs + ["S0", "S1", "S2", "RSTB"]}
+    kinds = {name: pins.kind_of(name) for name in outputs + ["S0", "S1", "S2", "RSTB"] + [f"T{i}" for i in range(6)]}
     assert kinds["F63"] == "F" and kinds["S2"] == "S" and kinds["C4"] == "C4" and kinds["RSTB"] == "RSTB"
+    assert kinds["T5"] == "T"
     assert set(kinds.values()) == set(pins.PIN_KINDS)
-    for stray in ("Q0", "C5", "M8", "F", "S", "S3", "S10", "F64", "F01", "T0", "LAPA1"):
+    for stray in ("Q0", "C5", "M8", "F", "S", "S3", "S10", "F64", "F01", "T6", "T", "LAPA1"):
         with pytest.raises(pins.PinLoadError, match="no load kind"):
             pins.kind_of(stray)
 
 
 def test_a_new_bus_kind_takes_its_numbered_pins(monkeypatch):
-    monkeypatch.setitem(pins.PIN_KINDS, "T", ["XTRIM_{copy} {pin} VDD 0 trim_unit"])
-    monkeypatch.setitem(pins.BUSES, "T", 6)
-    assert [pins.kind_of(f"T{bit}") for bit in range(6)] == ["T"] * 6
+    monkeypatch.setitem(pins.PIN_KINDS, "U", ["XUNIT_{copy} {pin} VDD 0 unit_load"])
+    monkeypatch.setitem(pins.BUSES, "U", 4)
+    assert [pins.kind_of(f"U{bit}") for bit in range(4)] == ["U"] * 4
     with pytest.raises(pins.PinLoadError, match="no load kind"):
-        pins.kind_of("T6")
+        pins.kind_of("U4")
 
 
 def test_bank_loads_put_the_pin_on_its_own_bit_of_three_banks():

@@ -481,11 +481,12 @@ PIN_KINDS = {
     "S":    ["XCOUNTER_{copy} 0 {pin} 0 0 0 VDD Q0_{copy} Q1_{copy} Q2_{copy} MCB_{copy} TC_{copy} VDD 0 div_counter"],
     "RSTB": ["XSTART_{copy} {pin} 0 SAMPLED_{copy} RUN_{copy} HOLD_{copy} VDD 0 div_start",
              "XRESET_{copy} 0 {pin} RST_{copy} RSTN_{copy} VDD 0 tdc_reset"],
+    "T":    ["XTRIM_{copy} {pin} 0 VDD 0 tdc_trim"],
 }
 
 # A kind in BUSES serves the numbered pins of its name below its width
 # (F0 to F63). Every other kind is one pin of the same name.
-BUSES    = {"F": 64, "S": 3}
+BUSES    = {"F": 64, "S": 3, "T": 6}
 
 # No ramp through the hold resistance gives both the delay and the edge of
 # C4 at slow, nor of M7 once its switches have 128 fins, so these two keep

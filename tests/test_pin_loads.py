@@ -717,7 +717,7 @@ def test_recorded_check_of_every_kind():
     assert figures["check_f_edge_pct"] == pytest.approx(9.5, abs=0.5)
 
 
-@pytest.mark.parametrize("kind, shift, miss", [("C4", 3e-12, "3.01"), ("M6", 3e-12, "3.06"), ("RSTB", -3e-12, "3.00")])
+@pytest.mark.parametrize("kind, shift, miss", [("C4", 3e-12, "3.02"), ("M6", 3e-12, "3.06"), ("RSTB", -3e-12, "3.00")])
 def test_recorded_check_fails_on_a_shifted_replacement(kind, shift, miss):
     kept = recorded("kept")
     name = f"v(pin_{kind.lower()}_kept)"

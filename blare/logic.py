@@ -214,12 +214,14 @@ class Filter:
         self.control = 0
         self.carry = 0
 
-    def step(self, code, update=True, hold_offset=None):
+    def step(self, code, update=True, hold_offset=None, hold_fraction=None):
         """One CKR edge of the running filter; update low holds every state but the modulator.
 
         With hold_offset given, the modulator takes the integrator plus that
-        many fine codes instead of u. Afterwards carry is +1 or -1 when the
-        edge carried the medium code and control holds u before any carry.
+        many fine codes instead of u, and with hold_fraction the integrator
+        plus that many fine codes times 65536. Afterwards carry is +1 or -1
+        when the edge carried the medium code and control holds u before any
+        carry.
         """
         self.carry = 0
         if update:
@@ -243,7 +245,9 @@ class Filter:
                 self.integral = held
                 self.level = control
 
-        level = self.level if hold_offset is None else self.integral + (hold_offset << FRACTION)
+        if hold_offset is not None:
+            hold_fraction = hold_offset << FRACTION
+        level = self.level if hold_fraction is None else self.integral + hold_fraction
         self.accumulator, self.fine = modulated(self.accumulator, level)
         return self.medium, self.fine
 
@@ -383,13 +387,25 @@ class OffsetTrim:
         """Whether the decoder runs on the running minimum, before the trim."""
         return bool(run and enable and calibrate and not self.trimmed)
 
-    def step(self, run, enable, calibrate, take, lock, raw, sign, register, follow=False):
-        """One CKR edge; raw is the converted raw code or None, sign the held SIGN."""
+    def step(self, run, enable, calibrate, take, lock, raw, sign, register, follow=False, register_step=0,
+             crossing=False):
+        """One CKR edge; raw is the converted raw code or None, sign the held SIGN.
+
+        register_step is the step of the fractional trim at either end of its
+        range, which takes precedence over every rule below. While crossing
+        is high the tracking in lock holds.
+        """
         if not run or not enable:
             self.clear()
             return
         offset = self.offset(register)
         sign_bit = 1 << sign
+
+        if register_step:
+            self.offset_trimmed, self.trimmed = min(max(offset + register_step, 0), OFFSET_MAX), True
+            self.clear_window()
+            self.above_windows = 0
+            return
 
         # close step: trim once the running minimum has held
         if self.calibrating(run, enable, calibrate):
@@ -406,7 +422,9 @@ class OffsetTrim:
         # in lock: one code down on four lower codes in a window whose
         # conversions hold both signs, one code up after four windows
         # whose minimum lies above
-        if not take:
+        # A step during a crossing of code 0 would leave its counts on two
+        # offsets and move the level the wrong way, so the windows wait.
+        if not take or crossing:
             return
         if not lock:
             if self.lowering(follow, raw, offset):
@@ -433,6 +451,142 @@ class OffsetTrim:
         else:
             self.window_count += 1
             self.below, self.window_signs, self.window_minimum = below, window_signs, window_minimum
+
+
+# ---------------------------------------------------------------------------
+# Fractional trim of the offset pulse
+# ---------------------------------------------------------------------------
+TRIM_UNITS = 6
+TRIM_SHIFT = 4
+TRIM_LEVEL_MAX = TRIM_UNITS << TRIM_SHIFT
+TRIM_LEVEL_RESET = 3 << TRIM_SHIFT
+UNITS_PER_LSB = 4 << TRIM_SHIFT
+CROSSING_STEP = 25600
+CROSSING_CODE = 3
+CROSSING_REFERENCE = 2
+CROSSING_ABORT = 5
+CROSSING_LEG_LAST = 127
+CROSSING_FIRST = 32
+CROSSING_SHIFT = 7
+REFINE_INTERVAL = 1 << 8
+DRIFT_INTERVAL = 1 << 14
+SETTLED_STEP = 1
+
+
+def trim_thermometer(units):
+    return (1 << units) - 1
+
+
+@dataclass
+class TrimLevel:
+    """Trim level in sixteenths of a unit, its dither and the crossings of code 0."""
+    level: int = TRIM_LEVEL_RESET
+    accumulator: int = 0
+    units: int = TRIM_LEVEL_RESET >> TRIM_SHIFT
+    active: bool = False
+    leg: int = 0
+    index: int = 0
+    zero: int = 0
+    plus: int = 0
+    minus: int = 0
+    crossed: bool = False
+    settled: bool = False
+    wait: int = 0
+    error: int = 0
+
+    def clear(self, preset):
+        self.level, self.active, self.leg, self.index = min(preset, TRIM_LEVEL_MAX), False, 0, 0
+        self.zero, self.plus, self.minus = 0, 0, 0
+        self.crossed, self.settled, self.wait = False, False, 0
+
+    @property
+    def holding(self):
+        return self.active
+
+    def hold_fraction(self, step):
+        """Fine-code offset of the crossing on this edge: up, down through code 0, and up to it again."""
+        if not self.active:
+            return None
+        return -step if self.leg == 1 else step
+
+    def step(self, run, enable, preset, units_per_lsb, first, lock, take, capture):
+        """One CKR edge; the offset register step of this edge, -1, 0 or +1."""
+        total = self.accumulator + (self.level & ((1 << TRIM_SHIFT) - 1))
+        self.units = (self.level >> TRIM_SHIFT) + (total >> TRIM_SHIFT)
+        self.accumulator = total & ((1 << TRIM_SHIFT) - 1)
+
+        if not run or not enable:
+            self.clear(preset)
+            return 0
+
+        if self.active:
+            return self._cross(units_per_lsb, take and capture.kind == VALID, take and capture.kind == SATURATED,
+                               capture.code)
+
+        interval = DRIFT_INTERVAL if self.settled else REFINE_INTERVAL
+        if (not self.crossed and first) or (self.crossed and lock and self.wait == interval - 1):
+            self.active, self.leg, self.index, self.wait = True, 0, 0, 0
+            self.zero, self.plus, self.minus = 0, 0, 0
+        elif self.crossed and lock:
+            self.wait += 1
+        else:
+            self.wait = 0
+        return 0
+
+    def _cross(self, units_per_lsb, valid, saturated, code):
+        # Each leg ends on a code, not on a count, so a loop that still
+        # drifts by less than the crossing's own rate is crossed in full.
+        # The codes of the middle leg alone are counted, and codes +-2 give
+        # the rate, since the rounded tip widens codes +-1 by up to 0.6 LSB.
+        # A loop that drifts faster leaves the lock bound, and the crossing
+        # stops there.
+        timeout = self.index == CROSSING_LEG_LAST
+        if saturated or (valid and abs(code) >= CROSSING_ABORT):
+            self._stop()
+            return 0
+        if self.leg == 0:
+            if valid and code <= -CROSSING_CODE:
+                self.leg, self.index = 1, 0
+            elif timeout:
+                self._stop()
+            else:
+                self.index += 1
+            return 0
+        if self.leg == 1:
+            if valid and code >= CROSSING_CODE:
+                self.leg, self.index = 2, 0
+            elif timeout:
+                self._stop()
+            else:
+                self.zero += valid and code == 0
+                self.plus += valid and code == CROSSING_REFERENCE
+                self.minus += valid and code == -CROSSING_REFERENCE
+                self.index += 1
+            return 0
+        if not (valid and code <= 0) and not timeout:
+            self.index += 1
+            return 0
+
+        # Code 0 is 2 n0 / (n+2 + n-2) LSB wide, one LSB when the error
+        # below is zero. At 0.1 LSB a cycle n+2 + n-2 is about 20, so the
+        # offset moves by 0.16 of the width's error, and the rounded tip,
+        # where the width moves up to six times as fast as the offset,
+        # does not overshoot.
+        self.error = 2 * self.zero - self.plus - self.minus
+        change = (self.error * units_per_lsb + (1 << (CROSSING_SHIFT - 1))) >> CROSSING_SHIFT
+        level = self.level + change
+        register_step = 0
+        if level > TRIM_LEVEL_MAX:
+            level, register_step = level - units_per_lsb, -1
+        elif level < 0:
+            level, register_step = level + units_per_lsb, 1
+        self.level = min(max(level, 0), TRIM_LEVEL_MAX)
+        self._stop()
+        self.settled = abs(change) <= SETTLED_STEP
+        return register_step
+
+    def _stop(self):
+        self.active, self.leg, self.index, self.crossed, self.settled = False, 0, 0, True, False
 
 
 # ---------------------------------------------------------------------------
@@ -494,6 +648,7 @@ MEDIUM_LOW = 96
 FINE_STEP = 4
 KP_NUMERATOR = 1174405
 KI_NUMERATOR = 13701
+CROSSING_NUMERATOR = 1677722
 STEP_CORRECTION = 8 * ONE
 COUNT_WRAP = 1 << 10
 
@@ -540,6 +695,7 @@ class Sequencer:
     step_load: bool = False
     step_value: int = 0
     g_measured: int = 0
+    crossing_step: int = 0
 
     # state decodes
     @property
@@ -595,7 +751,7 @@ class Sequencer:
             self.state, self.failure, self.enable, self.divider_release = IDLE, 0, False, False
             self.coarse, self.medium, self.step_count = 0, 128, 0
             self.fine_offset, self.medium_offset, self.leading, self.returning = 0, 0, False, False
-            self.kp, self.ki, self.g_measured = kp_start, ki_start, 0
+            self.kp, self.ki, self.g_measured, self.crossing_step = kp_start, ki_start, 0, 0
             return
 
         state = self.state
@@ -746,6 +902,7 @@ class Sequencer:
         self.g_measured = self.g_sum
         self.kp = (self.quotient * KP_NUMERATOR) >> 30
         self.ki = (self.quotient * KI_NUMERATOR) >> 30
+        self.crossing_step = (self.quotient * CROSSING_NUMERATOR) >> 30
         change = (self.r_sum * self.quotient) >> 10
         whole = (medium_whole << FRACTION) + max(-STEP_CORRECTION, min(STEP_CORRECTION, change))
         self.step_load, self.step_value = True, min(max(whole, 0), STEP_MAX)
@@ -770,11 +927,11 @@ FINE_MID = 32 * ONE
 ADDRESSES = {
     "control": 0, "divider_select": 1, "coarse": 2, "medium": 3, "fine_start": 4, "kp": 5, "ki": 6,
     "medium_step": 7, "offset": 8, "lock_cycles": 9, "lock_bound": 10, "loss_bound": 11, "missed_limit": 12,
-    "start_delay": 13, "kp_start": 14, "ki_start": 15, "step_bound": 16,
-    "status": 20, "g_measured": 21, "r_measured": 22, "kp_used": 23, "ki_used": 24, "offset_used": 25,
-    "count_valid": 26, "count_saturated": 27, "count_none": 28, "count_corrupt": 29,
+    "start_delay": 13, "kp_start": 14, "ki_start": 15, "step_bound": 16, "trim_level": 17, "units_per_lsb": 18,
+    "crossing_step": 19, "status": 20, "g_measured": 21, "r_measured": 22, "kp_used": 23, "ki_used": 24, "offset_used": 25,
+    "count_valid": 26, "count_saturated": 27, "count_none": 28, "count_corrupt": 29, "trim_level_used": 30,
 }
-CONTROL_BITS = ("start", "mode", "dco_enable", "divider_release", "trim_enable")
+CONTROL_BITS = ("start", "mode", "dco_enable", "divider_release", "trim_enable", "crossing_enable")
 
 
 @dataclass
@@ -784,6 +941,7 @@ class Registers:
     dco_enable: int = 0
     divider_release: int = 0
     trim_enable: int = 1
+    crossing_enable: int = 1
     divider_select: int = 2
     coarse: int = 16
     medium: int = 128
@@ -800,16 +958,20 @@ class Registers:
     kp_start: int = 10000
     ki_start: int = 320
     step_bound: int = ONE
+    trim_level: int = TRIM_LEVEL_RESET
+    units_per_lsb: int = UNITS_PER_LSB
+    crossing_step: int = CROSSING_STEP
 
     @property
     def control(self):
         return (self.start | self.mode << 1 | self.dco_enable << 3 | self.divider_release << 4
-                | self.trim_enable << 5)
+                | self.trim_enable << 5 | self.crossing_enable << 6)
 
     @control.setter
     def control(self, word):
         self.start, self.mode = word & 1, (word >> 1) & 3
         self.dco_enable, self.divider_release, self.trim_enable = (word >> 3) & 1, (word >> 4) & 1, (word >> 5) & 1
+        self.crossing_enable = (word >> 6) & 1
 
     @property
     def loop_enable(self):
@@ -857,6 +1019,7 @@ class Logic:
         self.filter = self._loaded_filter()
         self.detect = LockDetect()
         self.trim = OffsetTrim()
+        self.level_trim = TrimLevel()
         self.medium_shift = 0
         self.code = 0
         self.kind = NONE
@@ -892,7 +1055,7 @@ class Logic:
         calibrate = sequenced and sequencer.state == CLOSE
         calibrating = self.trim.calibrating(self.running, r.trim_enable, calibrate)
         raw = converted_raw(*self.held[1:])
-        follow = sequenced and CLOSE <= sequencer.state <= ACQUIRE
+        follow = sequenced and CLOSE <= sequencer.state <= ACQUIRE and not self.level_trim.active
         offset = self.trim.decode_offset(r.offset, follow, raw)
         capture = classify(*self.held, offset, self.trim.subtrahend(r.offset) if calibrating else None)
         go = bool(self.start_sync[1]) and self.delay_count == r.start_delay
@@ -903,9 +1066,13 @@ class Logic:
         detecting = self.running and (not sequenced or sequencer.detect)
         kp, ki = self.kp, self.ki
 
+        # crossing of code 0, open loop on the held integrator
+        crossing_hold = self.level_trim.hold_fraction(self.crossing_step) if self.running else None
+        first = detecting and (self.detect.lock or self.detect.count == CROSSING_FIRST)
+
         # filter drive
         update, filter_code = False, capture.code
-        if take and not (sequenced and sequencer.hold):
+        if take and not (sequenced and sequencer.hold) and crossing_hold is None:
             usable, phase_code = Sequencer.phase_drive(self.phase_held, r.divider_select)
             if capture.kind == VALID:
                 update = True
@@ -925,7 +1092,8 @@ class Logic:
         else:
             self.filter.kp, self.filter.ki = kp, ki
             self.filter.medium_step = self.step_tracker.medium_step
-            self.filter.step(filter_code, update=update, hold_offset=sequencer.fine_offset if holding else None)
+            self.filter.step(filter_code, update=update, hold_offset=sequencer.fine_offset if holding else None,
+                             hold_fraction=None if holding else crossing_hold)
             carry, control = self.filter.carry, self.filter.control
         self.medium_shift = sequencer.medium_offset if holding else 0
         self.step_tracker.step(not self.running or step_load, step_value if step_load else r.medium_step,
@@ -937,7 +1105,11 @@ class Logic:
             self.detect.step(capture, take)
         else:
             self.detect.stop()
-        self.trim.step(self.running, r.trim_enable, calibrate, take, lock, raw, self.held[0], r.offset, follow)
+        crossing = self.level_trim.active
+        register_step = self.level_trim.step(self.running, r.trim_enable and r.crossing_enable, r.trim_level,
+                                             r.units_per_lsb, first, lock, take, capture)
+        self.trim.step(self.running, r.trim_enable, calibrate, take, lock, raw, self.held[0], r.offset, follow,
+                       register_step, crossing)
 
         sequencer.step(go and sequenced, r.divider_select, self.phase_held, self.wrap_held, take, capture.kind,
                        capture.code, lock, r.medium_step >> FRACTION, r.kp_start, r.ki_start, integral_fine,
@@ -1045,6 +1217,23 @@ class Logic:
     def trimmed(self):
         return self.trim.trimmed
 
+    @property
+    def crossing_step(self):
+        return self.sequencer.crossing_step if self.sequenced else self.registers.crossing_step
+
+    @property
+    def trim_units(self):
+        """Trim units switched in after this edge, 0 to 6."""
+        return self.level_trim.units
+
+    @property
+    def trim_thermometer(self):
+        return trim_thermometer(self.trim_units)
+
+    @property
+    def trim_level(self):
+        return self.level_trim.level
+
     def read(self, address):
         """Register port read-back."""
         r = self.registers
@@ -1054,7 +1243,7 @@ class Logic:
             "status": status, "g_measured": self.g_measured, "r_measured": self.r_measured, "kp_used": self.kp,
             "ki_used": self.ki, "offset_used": self.offset, "count_valid": self.counts[VALID],
             "count_saturated": self.counts[SATURATED], "count_none": self.counts[NONE],
-            "count_corrupt": self.counts[CORRUPT], "control": r.control,
+            "count_corrupt": self.counts[CORRUPT], "control": r.control, "trim_level_used": self.trim_level,
         }
         for name, where in ADDRESSES.items():
             if where == address:

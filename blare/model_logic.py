@@ -14,13 +14,14 @@ VALID, SATURATED, NONE, CORRUPT = range(4)
 
 # register slots
 (KP, KI, MEDIUM_STEP, OFFSET, LOCK_CYCLES, LOCK_BOUND, LOSS_BOUND, MISSED_LIMIT, MODE, START, FINE_START, MEDIUM,
- TRIM_ENABLE, STEP_BOUND, START_DELAY) = range(15)
+ TRIM_ENABLE, STEP_BOUND, START_DELAY, TRIM_LEVEL, UNITS_PER_LSB, CROSSING_STEP, CROSSING_ENABLE) = range(19)
 
 # state slots
 (HELD_SIGN, HELD_SAMPLES, HELD_LAPS, HELD_DONE, RUNNING, PRIMED, INTEGRAL, FILTER_MEDIUM, FILTER_FINE, COUNT, LOCK,
  LOSS, CODE, KIND, CONTROL, CARRY, STEP, STEP_ARMED, STEP_UPWARD, STEP_SETTLED, STEP_BEFORE, LEVEL, ACCUMULATOR,
  TRIM_VALUE, TRIMMED, WINDOW_COUNT, BELOW, WINDOW_SIGNS, WINDOW_MINIMUM, ABOVE_WINDOWS, SYNC_FIRST, SYNC_SECOND,
- DELAY_COUNT, MISSED_SUM, MISSED_LENGTH, MISSED_HEAD) = range(36)
+ DELAY_COUNT, LEVEL_TRIM, TRIM_ACCUMULATOR, TRIM_UNITS, CROSSING, CROSSING_LEG, CROSSING_INDEX, CROSSING_ZERO,
+ CROSSING_PLUS, CROSSING_MINUS, CROSSED, SETTLED, CROSSING_WAIT, MISSED_SUM, MISSED_LENGTH, MISSED_HEAD) = range(48)
 WINDOW_SLOTS = logic.WINDOW - 1
 TALLY = MISSED_HEAD + 1 + WINDOW_SLOTS
 STATE_SLOTS = TALLY + 4
@@ -46,6 +47,19 @@ FRACTION_MASK = logic.FRACTION_MASK
 TRACK_WINDOW = logic.TRACK_WINDOW
 TRACK_BELOW = logic.TRACK_BELOW
 TRACK_ABOVE = logic.TRACK_ABOVE
+TRIM_SHIFT = logic.TRIM_SHIFT
+TRIM_MASK = (1 << TRIM_SHIFT) - 1
+TRIM_LEVEL_MAX = logic.TRIM_LEVEL_MAX
+TRIM_LEVEL_RESET = logic.TRIM_LEVEL_RESET
+CROSSING_CODE = logic.CROSSING_CODE
+CROSSING_REFERENCE = logic.CROSSING_REFERENCE
+CROSSING_ABORT = logic.CROSSING_ABORT
+CROSSING_LEG_LAST = logic.CROSSING_LEG_LAST
+CROSSING_FIRST = logic.CROSSING_FIRST
+CROSSING_SHIFT = logic.CROSSING_SHIFT
+REFINE_INTERVAL = logic.REFINE_INTERVAL
+DRIFT_INTERVAL = logic.DRIFT_INTERVAL
+SETTLED_STEP = logic.SETTLED_STEP
 
 
 def registers_array(registers):
@@ -53,7 +67,8 @@ def registers_array(registers):
     if r.mode == logic.MODE_SEQUENCER:
         raise ValueError("the compiled logic runs from the preset registers only, not from the sequencer")
     values = [r.kp, r.ki, r.medium_step, r.offset, r.lock_cycles, r.lock_bound, r.loss_bound, r.missed_limit,
-              r.mode, r.start, r.fine_start, r.medium, r.trim_enable, r.step_bound, r.start_delay]
+              r.mode, r.start, r.fine_start, r.medium, r.trim_enable, r.step_bound, r.start_delay, r.trim_level,
+              r.units_per_lsb, r.crossing_step, r.crossing_enable]
     return np.array(values, dtype=np.int64)
 
 
@@ -152,8 +167,7 @@ def filter_step(state, registers, code, step):
 
 
 @njit(cache=False)
-def modulate(state):
-    level = state[LEVEL]
+def modulate(state, level):
     total = state[ACCUMULATOR] + (level & FRACTION_MASK)
     state[ACCUMULATOR] = total & FRACTION_MASK
     state[FILTER_FINE] = min(max((level >> FRACTION) + (total >> FRACTION), 0), FINE_MAX)
@@ -249,12 +263,18 @@ def trim_clear(state):
 
 
 @njit(cache=False)
-def trim_step(state, registers, run, enable, take, lock, raw, sign):
+def trim_step(state, registers, run, enable, take, lock, raw, sign, register_step, crossing):
     """The tracking trim in lock; the close-step trim needs the sequencer."""
     if not run or not enable:
         trim_clear(state)
         return
-    if not take:
+    if register_step != 0:
+        state[TRIM_VALUE] = min(max(offset(state, registers) + register_step, 0), OFFSET_MAX)
+        state[TRIMMED] = 1
+        window_clear(state)
+        state[ABOVE_WINDOWS] = 0
+        return
+    if not take or crossing:
         return
     if not lock:
         window_clear(state)
@@ -287,6 +307,125 @@ def trim_step(state, registers, run, enable, take, lock, raw, sign):
         state[WINDOW_MINIMUM] = window_minimum
 
 
+# ---------------------------------------------------------------------------
+# Fractional trim and crossings of code 0
+# ---------------------------------------------------------------------------
+@njit(cache=False)
+def crossing_hold(state):
+    return state[CROSSING] == 1
+
+
+@njit(cache=False)
+def crossing_fraction(state, registers):
+    step = registers[CROSSING_STEP]
+    return -step if state[CROSSING_LEG] == 1 else step
+
+
+@njit(cache=False)
+def crossing_stop(state):
+    state[CROSSING] = 0
+    state[CROSSING_LEG] = 0
+    state[CROSSING_INDEX] = 0
+    state[CROSSED] = 1
+    state[SETTLED] = 0
+
+
+@njit(cache=False)
+def level_clear(state, registers):
+    state[LEVEL_TRIM] = min(registers[TRIM_LEVEL], TRIM_LEVEL_MAX)
+    state[CROSSING] = 0
+    state[CROSSING_LEG] = 0
+    state[CROSSING_INDEX] = 0
+    state[CROSSING_ZERO] = 0
+    state[CROSSING_PLUS] = 0
+    state[CROSSING_MINUS] = 0
+    state[CROSSED] = 0
+    state[SETTLED] = 0
+    state[CROSSING_WAIT] = 0
+
+
+@njit(cache=False)
+def crossing_step(state, registers, valid, saturated, code):
+    timeout = state[CROSSING_INDEX] == CROSSING_LEG_LAST
+    if saturated or (valid and abs(code) >= CROSSING_ABORT):
+        crossing_stop(state)
+        return 0
+    leg = state[CROSSING_LEG]
+    if leg == 0:
+        if valid and code <= -CROSSING_CODE:
+            state[CROSSING_LEG] = 1
+            state[CROSSING_INDEX] = 0
+        elif timeout:
+            crossing_stop(state)
+        else:
+            state[CROSSING_INDEX] += 1
+        return 0
+    if leg == 1:
+        if valid and code >= CROSSING_CODE:
+            state[CROSSING_LEG] = 2
+            state[CROSSING_INDEX] = 0
+        elif timeout:
+            crossing_stop(state)
+        else:
+            if valid and code == 0:
+                state[CROSSING_ZERO] += 1
+            elif valid and code == CROSSING_REFERENCE:
+                state[CROSSING_PLUS] += 1
+            elif valid and code == -CROSSING_REFERENCE:
+                state[CROSSING_MINUS] += 1
+            state[CROSSING_INDEX] += 1
+        return 0
+    if not (valid and code <= 0) and not timeout:
+        state[CROSSING_INDEX] += 1
+        return 0
+
+    error = 2 * state[CROSSING_ZERO] - state[CROSSING_PLUS] - state[CROSSING_MINUS]
+    units_per_lsb = registers[UNITS_PER_LSB]
+    change = (error * units_per_lsb + (1 << (CROSSING_SHIFT - 1))) >> CROSSING_SHIFT
+    level = state[LEVEL_TRIM] + change
+    register_step = 0
+    if level > TRIM_LEVEL_MAX:
+        level -= units_per_lsb
+        register_step = -1
+    elif level < 0:
+        level += units_per_lsb
+        register_step = 1
+    state[LEVEL_TRIM] = min(max(level, 0), TRIM_LEVEL_MAX)
+    crossing_stop(state)
+    state[SETTLED] = 1 if abs(change) <= SETTLED_STEP else 0
+    return register_step
+
+
+@njit(cache=False)
+def level_step(state, registers, run, enable, first, lock, take, kind, code):
+    """One edge of the trim level and its dither; the offset register step, -1, 0 or +1."""
+    total = state[TRIM_ACCUMULATOR] + (state[LEVEL_TRIM] & TRIM_MASK)
+    state[TRIM_UNITS] = (state[LEVEL_TRIM] >> TRIM_SHIFT) + (total >> TRIM_SHIFT)
+    state[TRIM_ACCUMULATOR] = total & TRIM_MASK
+
+    if not run or not enable:
+        level_clear(state, registers)
+        return 0
+
+    if state[CROSSING] == 1:
+        return crossing_step(state, registers, take and kind == VALID, take and kind == SATURATED, code)
+
+    interval = DRIFT_INTERVAL if state[SETTLED] == 1 else REFINE_INTERVAL
+    if (state[CROSSED] == 0 and first) or (state[CROSSED] == 1 and lock and state[CROSSING_WAIT] == interval - 1):
+        state[CROSSING] = 1
+        state[CROSSING_LEG] = 0
+        state[CROSSING_INDEX] = 0
+        state[CROSSING_WAIT] = 0
+        state[CROSSING_ZERO] = 0
+        state[CROSSING_PLUS] = 0
+        state[CROSSING_MINUS] = 0
+    elif state[CROSSED] == 1 and lock:
+        state[CROSSING_WAIT] += 1
+    else:
+        state[CROSSING_WAIT] = 0
+    return 0
+
+
 @njit(cache=False)
 def offset(state, registers):
     return state[TRIM_VALUE] if state[TRIMMED] else registers[OFFSET]
@@ -311,6 +450,8 @@ def reset(state, registers):
     state[:] = 0
     state[STEP] = 20 << FRACTION
     state[WINDOW_MINIMUM] = RAW_NONE
+    state[LEVEL_TRIM] = TRIM_LEVEL_RESET
+    state[TRIM_UNITS] = TRIM_LEVEL_RESET >> TRIM_SHIFT
     load_filter(state, registers)
     state[KIND] = NONE
 
@@ -325,7 +466,9 @@ def edge(state, registers, sign, samples, laps, done):
     running = state[RUNNING] == 1
     take = running and state[PRIMED] == 1
     closing = registers[MODE] == CLOSED and go
-    update = take and (kind == VALID or kind == SATURATED)
+    holding = running and crossing_hold(state)
+    first = running and (state[LOCK] == 1 or state[COUNT] == CROSSING_FIRST)
+    update = take and (kind == VALID or kind == SATURATED) and not holding
     lock = state[LOCK]
 
     if not running:
@@ -335,7 +478,10 @@ def edge(state, registers, sign, samples, laps, done):
         state[CARRY] = 0
         if update:
             filter_step(state, registers, code, state[STEP])
-        modulate(state)
+        if holding:
+            modulate(state, state[INTEGRAL] + crossing_fraction(state, registers))
+        else:
+            modulate(state, state[LEVEL])
         carry, control = state[CARRY], state[CONTROL]
     step_track(state, not running, registers[MEDIUM_STEP], running, update, carry, control, registers[STEP_BOUND])
 
@@ -343,7 +489,11 @@ def edge(state, registers, sign, samples, laps, done):
         detect_step(state, registers, kind, code)
     elif not running:
         detect_stop(state)
-    trim_step(state, registers, running, registers[TRIM_ENABLE], take, lock, raw, state[HELD_SIGN])
+    crossing_enable = registers[TRIM_ENABLE] == 1 and registers[CROSSING_ENABLE] == 1
+    crossing = state[CROSSING] == 1
+    register_step = level_step(state, registers, running, crossing_enable, first, lock == 1, take, kind, code)
+    trim_step(state, registers, running, registers[TRIM_ENABLE], take, lock, raw, state[HELD_SIGN], register_step,
+              crossing)
 
     if not running:
         state[CODE] = 0

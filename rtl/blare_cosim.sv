@@ -46,6 +46,10 @@ module blare_cosim (
   logic [17:0] kp_start        = 18'd10000;
   logic [17:0] ki_start        = 18'd320;
   logic [21:0] step_bound      = 22'd65536;
+  logic [6:0]  trim_level      = 7'd48;
+  logic [6:0]  units_per_lsb   = 7'd64;
+  logic [16:0] crossing_step   = 17'd25600;
+  logic        crossing        = 1'b1;
 
   int unsigned failures = 0;
 
@@ -68,7 +72,7 @@ module blare_cosim (
   // The presets are written into the logic's registers at time zero, with
   // zero-delay pulses of the register clock, so the DCO sees the preset
   // codes before the first CKR edge, as it did when they were ports.
-  localparam int WRITES = 17;
+  localparam int WRITES = 20;
 
   logic        register_clock      = 1'b0;
   logic        register_reset_n    = 1'b1;
@@ -101,14 +105,19 @@ module blare_cosim (
     kp_start        = 18'(preset("kp_start", kp_start, (1 << 18) - 1));
     ki_start        = 18'(preset("ki_start", ki_start, (1 << 18) - 1));
     step_bound      = 22'(preset("step_bound", step_bound, (1 << 22) - 1));
+    trim_level      = 7'(preset("trim_level", trim_level, 96));
+    units_per_lsb   = 7'(preset("units_per_lsb", units_per_lsb, 127));
+    crossing_step   = 17'(preset("crossing_step", crossing_step, (1 << 17) - 1));
+    crossing        = 1'(preset("crossing", crossing, 1));
     $display({"blare_cosim: presets divider_select=%0d coarse=%0d medium=%0d fine_start=%0d",
               " kp=%0d ki=%0d medium_step=%0d offset=%0d lock_cycles=%0d loop_enable=%0d",
               " dco_enable=%0d divider_release=%0d lock_bound=%0d loss_bound=%0d missed_limit=%0d",
-              " loop_start=%0d sequencer=%0d trim=%0d kp_start=%0d ki_start=%0d step_bound=%0d"},
+              " loop_start=%0d sequencer=%0d trim=%0d kp_start=%0d ki_start=%0d step_bound=%0d",
+              " trim_level=%0d units_per_lsb=%0d crossing_step=%0d crossing=%0d"},
              divider_select, coarse_preset, medium_preset, fine_start, kp, ki,
              medium_step, offset, lock_cycles, loop_enable, dco_enable, divider_release,
              lock_bound, loss_bound, missed_limit, loop_start, sequencer, trim, kp_start,
-             ki_start, step_bound);
+             ki_start, step_bound, trim_level, units_per_lsb, crossing_step, crossing);
     if (failures != 0)
       $fatal(1, "blare_cosim: %0d bad presets", failures);
 
@@ -116,12 +125,13 @@ module blare_cosim (
     mode = sequencer ? 2'd0 : loop_enable ? 2'd1 : 2'd2;
 
     addresses = '{5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7, 5'd8, 5'd9, 5'd10, 5'd11, 5'd12,
-                  5'd13, 5'd14, 5'd15, 5'd16, 5'd0};
+                  5'd13, 5'd14, 5'd15, 5'd16, 5'd17, 5'd18, 5'd19, 5'd0};
     values    = '{32'(divider_select), 32'(coarse_preset), 32'(medium_preset), 32'(fine_start),
                   32'(kp), 32'(ki), 32'(medium_step), 32'(offset), 32'(lock_cycles),
                   32'(lock_bound), 32'(loss_bound), 32'(missed_limit), 32'(loop_start),
-                  32'(kp_start), 32'(ki_start), 32'(step_bound),
-                  32'({trim, divider_release, dco_enable, mode, sequencer | loop_enable})};
+                  32'(kp_start), 32'(ki_start), 32'(step_bound), 32'(trim_level), 32'(units_per_lsb),
+                  32'(crossing_step),
+                  32'({crossing, trim, divider_release, dco_enable, mode, sequencer | loop_enable})};
 
     register_reset_n = 1'b0;
     #0 register_reset_n = 1'b1;
@@ -196,6 +206,8 @@ module blare_cosim (
   logic [17:0]       ki_used;
   logic [5:0]        offset_used;
   logic              trimmed;
+  logic [6:0]        trim_level_used;
+  logic [2:0]        trim_units;
   logic [15:0]       count_valid;
   logic [15:0]       count_saturated;
   logic [15:0]       count_none;
@@ -238,6 +250,8 @@ module blare_cosim (
     .ki_used             (ki_used),
     .offset_used         (offset_used),
     .trimmed             (trimmed),
+    .trim_level          (trim_level_used),
+    .trim_units          (trim_units),
     .count_valid         (count_valid),
     .count_saturated     (count_saturated),
     .count_none          (count_none),

@@ -15,7 +15,8 @@ module blare_lock_detect (
   input  logic [5:0]        loss_bound,
   input  logic [4:0]        missed_limit,
   output logic              lock,
-  output logic              loss_of_lock
+  output logic              loss_of_lock,
+  output logic [9:0]        near_count
 );
 
   localparam logic [1:0] CLASS_VALID     = 2'd0;
@@ -34,6 +35,7 @@ module blare_lock_detect (
   logic [4:0]        missed_count;
   logic              lost;
 
+  assign near_count  = count;
   assign magnitude   = code[7] ? 8'(-code) : 8'(code);
   assign valid       = capture_class == CLASS_VALID;
   assign saturated   = capture_class == CLASS_SATURATED;

@@ -47,6 +47,8 @@ module blare_logic (
   output logic [17:0]        ki_used,
   output logic [5:0]         offset_used,
   output logic               trimmed,
+  output logic [6:0]         trim_level,
+  output logic [2:0]         trim_units,
 
   // capture counts
   output logic [15:0]        count_valid,
@@ -79,6 +81,7 @@ module blare_logic (
   logic        dco_enable;
   logic        divider_release;
   logic        trim_enable;
+  logic        crossing_enable;
   logic [2:0]  divider_select;
   logic [4:0]  coarse_preset;
   logic [7:0]  medium_preset;
@@ -95,6 +98,9 @@ module blare_logic (
   logic [17:0] kp_start;
   logic [17:0] ki_start;
   logic [21:0] step_bound;
+  logic [6:0]  trim_level_preset;
+  logic [6:0]  units_per_lsb;
+  logic [16:0] crossing_step_preset;
 
   blare_registers registers (
     .clock           (register_clock),
@@ -108,6 +114,7 @@ module blare_logic (
     .dco_enable      (dco_enable),
     .divider_release (divider_release),
     .trim_enable     (trim_enable),
+    .crossing_enable (crossing_enable),
     .divider_select  (divider_select),
     .coarse_preset   (coarse_preset),
     .medium_preset   (medium_preset),
@@ -124,6 +131,9 @@ module blare_logic (
     .kp_start        (kp_start),
     .ki_start        (ki_start),
     .step_bound      (step_bound),
+    .trim_level      (trim_level_preset),
+    .units_per_lsb   (units_per_lsb),
+    .crossing_step   (crossing_step_preset),
     .state           (state),
     .failure         (failure),
     .lock            (lock),
@@ -138,7 +148,8 @@ module blare_logic (
     .count_valid     (count_valid),
     .count_saturated (count_saturated),
     .count_none      (count_none),
-    .count_corrupt   (count_corrupt)
+    .count_corrupt   (count_corrupt),
+    .trim_level_used (trim_level)
   );
 
   // ---------------------------------------------------------------------------
@@ -244,6 +255,7 @@ module blare_logic (
   logic              step_load;
   logic [21:0]       step_value;
   logic [6:0]        integral_fine;
+  logic [16:0]       sequencer_crossing_step;
 
   assign sequenced = mode == MODE_SEQUENCER;
 
@@ -281,7 +293,8 @@ module blare_logic (
     .ki              (sequencer_ki),
     .step_load       (step_load),
     .step_value      (step_value),
-    .g_measured      (g_measured)
+    .g_measured      (g_measured),
+    .crossing_step   (sequencer_crossing_step)
   );
 
   // ---------------------------------------------------------------------------
@@ -297,6 +310,14 @@ module blare_logic (
   logic               carried_down;
   logic               holding;
   logic signed [1:0]  medium_shift;
+  logic               crossing_hold;
+  logic signed [17:0] crossing_fraction;
+  logic               crossing_first;
+  logic [9:0]         near_count;
+  logic               step_up;
+  logic               step_down;
+  logic [16:0]        crossing_step;
+  logic signed [23:0] hold_fraction;
 
   // The search codes drive the DCO from enable to the close step, and the
   // filter passes them on while it is stopped.
@@ -313,7 +334,7 @@ module blare_logic (
   always_comb begin
     update      = 1'b0;
     filter_code = 10'(code_now);
-    if (take && !holding) begin
+    if (take && !holding && !crossing_hold) begin
       if (class_now == CLASS_VALID) begin
         update = 1'b1;
       end else if (sequenced && use_phase && phase_usable) begin
@@ -344,8 +365,8 @@ module blare_logic (
     .reset_n      (reset_n),
     .run          (running),
     .update       (update),
-    .hold         (holding),
-    .hold_offset  (fine_offset),
+    .hold         (holding || crossing_hold),
+    .hold_fraction (hold_fraction),
     .code         (filter_code),
     .kp           (kp_used),
     .ki           (ki_used),
@@ -373,7 +394,8 @@ module blare_logic (
     .loss_bound    (loss_bound),
     .missed_limit  (missed_limit),
     .lock          (lock),
-    .loss_of_lock  (loss_of_lock)
+    .loss_of_lock  (loss_of_lock),
+    .near_count    (near_count)
   );
 
   blare_offset_trim trim (
@@ -382,18 +404,52 @@ module blare_logic (
     .run             (running),
     .enable          (trim_enable),
     .calibrate       (sequenced && sequencer_state == STATE_CLOSE),
-    .follow          (sequenced && sequencer_state >= STATE_CLOSE && sequencer_state <= STATE_ACQUIRE),
+    .follow          (sequenced && sequencer_state >= STATE_CLOSE && sequencer_state <= STATE_ACQUIRE && !crossing_hold),
     .take            (take),
     .lock            (lock),
     .converted       (converted),
     .raw             (raw),
     .sign            (sign_held),
     .offset_register (offset),
+    .step_up         (step_up),
+    .step_down       (step_down),
+    .crossing        (crossing_hold),
     .offset          (offset_used),
     .trimmed         (trimmed),
     .calibrating     (calibrating),
     .subtrahend      (subtrahend),
     .decode_offset   (decode_offset)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Fractional trim
+  // ---------------------------------------------------------------------------
+  // The first crossing of code 0 starts once the lock count reaches 32, so it
+  // runs inside the lock detector's window, and later ones in lock.
+  assign crossing_step  = sequenced ? sequencer_crossing_step : crossing_step_preset;
+  assign crossing_first = detecting && (lock || near_count == 10'd32);
+  assign hold_fraction  = holding ? 24'(fine_offset) <<< 16 : 24'(crossing_fraction);
+
+  blare_trim_level level_trim (
+    .clock         (ckr),
+    .reset_n       (reset_n),
+    .run           (running),
+    .enable        (trim_enable && crossing_enable),
+    .preset_level  (trim_level_preset),
+    .units_per_lsb (units_per_lsb),
+    .crossing_step (crossing_step),
+    .first         (crossing_first),
+    .lock          (lock),
+    .take          (take),
+    .capture_class (class_now),
+    .code          (code_now),
+    .level         (trim_level),
+    .units         (trim_units),
+    .thermometer   (trim_thermometer),
+    .hold          (crossing_hold),
+    .hold_fraction (crossing_fraction),
+    .step_up       (step_up),
+    .step_down     (step_down)
   );
 
   // observed code and class, aligned with the fine code they produced
@@ -459,7 +515,6 @@ module blare_logic (
   assign enable          = reset_n && (sequenced ? sequencer_enable : dco_enable);
   assign divider_reset_n = reset_n && (sequenced ? sequencer_release : divider_release);
   assign select          = divider_select;
-  assign trim_thermometer = 6'b000111;
 
   // state, with the two modes that skip the sequencer
   assign state = sequenced ? sequencer_state :

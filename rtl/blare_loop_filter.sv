@@ -9,7 +9,7 @@ module blare_loop_filter (
   input  logic              run,
   input  logic              update,
   input  logic              hold,
-  input  logic signed [6:0] hold_offset,
+  input  logic signed [23:0] hold_fraction,
   input  logic signed [9:0] code,
   input  logic [17:0]       kp,
   input  logic [17:0]       ki,
@@ -99,7 +99,7 @@ module blare_loop_filter (
   // comes after it, outside its feedback, so a u far beyond either end of
   // the bank, as PH drives in the close step, stores nothing. The
   // measurements drive it from the integrator and the sequencer's step.
-  assign modulator_in  = hold ? wide_t'({1'b0, integral}) + (wide_t'(hold_offset) <<< FRACTION) : level_next;
+  assign modulator_in  = hold ? wide_t'({1'b0, integral}) + wide_t'(hold_fraction) : level_next;
   assign modulator_sum = {1'b0, accumulator} + {1'b0, modulator_in[15:0]};
   assign fine_whole    = (modulator_in >>> FRACTION) + wide_t'({1'b0, modulator_sum[16]});
 

@@ -16,6 +16,9 @@ module blare_offset_trim (
   input  logic [6:0] raw,
   input  logic       sign,
   input  logic [5:0] offset_register,
+  input  logic       step_up,
+  input  logic       step_down,
+  input  logic       crossing,
   output logic [5:0] offset,
   output logic       trimmed,
   output logic       calibrating,
@@ -107,6 +110,18 @@ module blare_offset_trim (
       window_signs   <= '0;
       window_minimum <= RAW_NONE;
       above_windows  <= '0;
+    end else if (step_up || step_down) begin
+      // the fractional trim at either end of its range
+      if (step_up)
+        offset_trimmed <= (offset == 6'(OFFSET_MAX)) ? offset : offset + 6'd1;
+      else
+        offset_trimmed <= (offset == 6'd0) ? 6'd0 : offset - 6'd1;
+      trimmed        <= 1'b1;
+      window_count   <= '0;
+      below          <= '0;
+      window_signs   <= '0;
+      window_minimum <= RAW_NONE;
+      above_windows  <= '0;
     end else if (calibrating) begin
       // Trim once the minimum has held over 64 conversions with both signs
       // seen after it was set, so the phase has crossed zero since. A fast
@@ -124,7 +139,9 @@ module blare_offset_trim (
           held_signs <= held_signs | sign_bit;
         end
       end
-    end else if (take) begin
+    end else if (take && !crossing) begin
+      // A step during a crossing of code 0 would leave its counts on two
+      // offsets and move the level the wrong way, so the windows wait.
       // One code down on four lower codes in a window whose conversions
       // hold both signs, one code up after four windows in a row whose
       // minimum lies above. A single runt code therefore changes nothing.

@@ -20,6 +20,7 @@ module blare_registers (
   output logic        dco_enable,
   output logic        divider_release,
   output logic        trim_enable,
+  output logic        crossing_enable,
   output logic [2:0]  divider_select,
   output logic [4:0]  coarse_preset,
   output logic [7:0]  medium_preset,
@@ -36,6 +37,9 @@ module blare_registers (
   output logic [17:0] kp_start,
   output logic [17:0] ki_start,
   output logic [21:0] step_bound,
+  output logic [6:0]  trim_level,
+  output logic [6:0]  units_per_lsb,
+  output logic [16:0] crossing_step,
 
   // status
   input  logic [3:0]  state,
@@ -52,7 +56,8 @@ module blare_registers (
   input  logic [15:0] count_valid,
   input  logic [15:0] count_saturated,
   input  logic [15:0] count_none,
-  input  logic [15:0] count_corrupt
+  input  logic [15:0] count_corrupt,
+  input  logic [6:0]  trim_level_used
 );
 
   // ---------------------------------------------------------------------------
@@ -75,6 +80,9 @@ module blare_registers (
   localparam logic [4:0] KP_START        = 5'd14;
   localparam logic [4:0] KI_START        = 5'd15;
   localparam logic [4:0] STEP_BOUND      = 5'd16;
+  localparam logic [4:0] TRIM_LEVEL      = 5'd17;
+  localparam logic [4:0] UNITS_PER_LSB   = 5'd18;
+  localparam logic [4:0] CROSSING_STEP   = 5'd19;
   localparam logic [4:0] STATUS          = 5'd20;
   localparam logic [4:0] G_MEASURED      = 5'd21;
   localparam logic [4:0] R_MEASURED      = 5'd22;
@@ -85,6 +93,7 @@ module blare_registers (
   localparam logic [4:0] COUNT_SATURATED = 5'd27;
   localparam logic [4:0] COUNT_NONE      = 5'd28;
   localparam logic [4:0] COUNT_CORRUPT   = 5'd29;
+  localparam logic [4:0] TRIM_LEVEL_USED = 5'd30;
 
   // ---------------------------------------------------------------------------
   // Writable registers
@@ -98,6 +107,7 @@ module blare_registers (
       dco_enable      <= 1'b0;
       divider_release <= 1'b0;
       trim_enable     <= 1'b1;
+      crossing_enable <= 1'b1;
       divider_select  <= 3'd2;
       coarse_preset   <= 5'd16;
       medium_preset   <= 8'd128;
@@ -114,6 +124,9 @@ module blare_registers (
       kp_start        <= 18'd10000;
       ki_start        <= 18'd320;
       step_bound      <= 22'd65536;
+      trim_level      <= 7'd48;
+      units_per_lsb   <= 7'd64;
+      crossing_step   <= 17'd25600;
     end else if (write) begin
       case (address)
         CONTROL: begin
@@ -122,6 +135,7 @@ module blare_registers (
           dco_enable      <= write_data[3];
           divider_release <= write_data[4];
           trim_enable     <= write_data[5];
+          crossing_enable <= write_data[6];
         end
         DIVIDER_SELECT: divider_select <= write_data[2:0];
         COARSE:         coarse_preset  <= write_data[4:0];
@@ -139,6 +153,9 @@ module blare_registers (
         KP_START:       kp_start       <= write_data[17:0];
         KI_START:       ki_start       <= write_data[17:0];
         STEP_BOUND:     step_bound     <= write_data[21:0];
+        TRIM_LEVEL:     trim_level     <= write_data[6:0];
+        UNITS_PER_LSB:  units_per_lsb  <= write_data[6:0];
+        CROSSING_STEP:  crossing_step  <= write_data[16:0];
         default: ;
       endcase
     end
@@ -149,7 +166,7 @@ module blare_registers (
   // ---------------------------------------------------------------------------
   always_comb begin
     case (address)
-      CONTROL:         read_data = 32'({trim_enable, divider_release, dco_enable, mode, start});
+      CONTROL:         read_data = 32'({crossing_enable, trim_enable, divider_release, dco_enable, mode, start});
       DIVIDER_SELECT:  read_data = 32'(divider_select);
       COARSE:          read_data = 32'(coarse_preset);
       MEDIUM:          read_data = 32'(medium_preset);
@@ -166,6 +183,9 @@ module blare_registers (
       KP_START:        read_data = 32'(kp_start);
       KI_START:        read_data = 32'(ki_start);
       STEP_BOUND:      read_data = 32'(step_bound);
+      TRIM_LEVEL:      read_data = 32'(trim_level);
+      UNITS_PER_LSB:   read_data = 32'(units_per_lsb);
+      CROSSING_STEP:   read_data = 32'(crossing_step);
       STATUS:          read_data = 32'({trimmed, rail, loss_of_lock, lock, 1'b0, failure, state});
       G_MEASURED:      read_data = 32'(g_measured);
       R_MEASURED:      read_data = 32'(r_measured);
@@ -176,6 +196,7 @@ module blare_registers (
       COUNT_SATURATED: read_data = 32'(count_saturated);
       COUNT_NONE:      read_data = 32'(count_none);
       COUNT_CORRUPT:   read_data = 32'(count_corrupt);
+      TRIM_LEVEL_USED: read_data = 32'(trim_level_used);
       default:         read_data = '0;
     endcase
   end

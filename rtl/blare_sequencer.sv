@@ -39,7 +39,8 @@ module blare_sequencer (
   output logic [17:0]       ki,
   output logic              step_load,
   output logic [21:0]       step_value,
-  output logic [11:0]       g_measured
+  output logic [11:0]       g_measured,
+  output logic [16:0]       crossing_step
 );
 
   // ---------------------------------------------------------------------------
@@ -96,6 +97,9 @@ module blare_sequencer (
   // bits, as multiples of 2^30 / G.
   localparam logic [20:0] KP_NUMERATOR = 21'd1174405;
   localparam logic [20:0] KI_NUMERATOR = 21'd13701;
+
+  // fine-code offset of a crossing of code 0, 0.1 LSB a cycle: 0.1 x 2^16 / g
+  localparam logic [20:0] CROSSING_NUMERATOR = 21'd1677722;
 
   // ---------------------------------------------------------------------------
   // Frequency reading
@@ -249,6 +253,7 @@ module blare_sequencer (
       step_load       <= 1'b0;
       step_value      <= '0;
       g_measured      <= '0;
+      crossing_step   <= '0;
     end else begin
       count_before <= count_now;
       wrap_before  <= wrap;
@@ -270,6 +275,7 @@ module blare_sequencer (
         kp              <= kp_start;
         ki              <= ki_start;
         g_measured      <= '0;
+        crossing_step   <= '0;
       end else begin
         case (state)
 
@@ -480,6 +486,7 @@ module blare_sequencer (
               g_measured <= 12'(g_sum);
               kp         <= 18'((48'(quotient) * 48'(KP_NUMERATOR)) >> 30);
               ki         <= 18'((48'(quotient) * 48'(KI_NUMERATOR)) >> 30);
+              crossing_step <= 17'((48'(quotient) * 48'(CROSSING_NUMERATOR)) >> 30);
               step_load  <= 1'b1;
               step_value <= (step_whole < 0) ? '0 : (step_whole > 24'sd4194303) ? '1 : 22'(step_whole);
             end

@@ -252,7 +252,7 @@ def test_case_results_of_a_missing_or_garbled_file(tmp_path):
 
 
 def test_every_case_is_expected():
-    assert len(bench.CASES) == len(set(bench.CASES)) == 16
+    assert len(bench.CASES) == len(set(bench.CASES)) == 19
     assert set(bench.KNOWN_MISSES) <= set(bench.CASES)
 
 
@@ -315,5 +315,6 @@ def test_missing_plant_fails_its_cases(tmp_path):
         shutil.copy(ROOT / "tests" / "cases" / f"logic_plant_{corner}.json", plants)
     status, text = run_script("--plants", str(plants), "--work", str(tmp_path / "run"), "--simulator", "icarus")
     assert status == 0, text
-    assert figure(text, "failures") == 3
+    assert figure(text, "failures") == 4
     assert all(verdict(text, "icarus", f"cold_start_locks/corner=slow/ratio={ratio}") == "FAILED" for ratio in RATIOS)
+    assert verdict(text, "icarus", "trim_centres_code_zero/corner=slow") == "FAILED"

@@ -26,6 +26,9 @@ R_TOLERANCE    = 0.1
 TRIM_LIMIT     = 3000
 TRACK_SPACING  = logic.TRACK_ABOVE * logic.TRACK_WINDOW
 LOSS_LIMIT     = 16
+TRIM_EDGES     = 12000
+ZERO_LOW       = 0.75
+ZERO_HIGH      = 1.25
 
 # A failing search ends within the start synchroniser, the enable step,
 # every coarse trial, both medium searches, the check and its decision edge.
@@ -38,7 +41,7 @@ COUNTS = {logic.VALID: "count_valid", logic.SATURATED: "count_saturated", logic.
           logic.CORRUPT: "count_corrupt"}
 PORTS = ["enable", "coarse_code", "medium_code", "fine_code", "select", "divider_reset_n", "code", "capture_class",
          "rail", "lock", "loss_of_lock", "state", "failure", "g_measured", "r_measured", "kp_used", "ki_used",
-         "offset_used", "trimmed", "fine_thermometer", *COUNTS.values()]
+         "offset_used", "trimmed", "fine_thermometer", "trim_level", "trim_units", "trim_thermometer", *COUNTS.values()]
 
 
 def fit_of(corner):
@@ -122,7 +125,8 @@ class Bench:
             assert value.is_resolvable, f"{name} is {value}"
             values[name] = value.to_signed() if name == "code" else int(value)
         assert values["fine_thermometer"] == (1 << values["fine_code"]) - 1, "fine thermometer"
-        del values["fine_thermometer"]
+        assert values["trim_thermometer"] == (1 << values["trim_units"]) - 1, "trim thermometer"
+        del values["fine_thermometer"], values["trim_thermometer"]
         return values
 
     def expected(self):
@@ -134,6 +138,7 @@ class Bench:
             "lock": int(model.lock), "loss_of_lock": int(model.loss_of_lock), "state": model.state,
             "failure": model.failure, "g_measured": model.g_measured, "r_measured": model.r_measured,
             "kp_used": model.kp, "ki_used": model.ki, "offset_used": model.offset, "trimmed": int(model.trimmed),
+            "trim_level": model.trim_level, "trim_units": model.trim_units,
             **{port: model.counts[kind] for kind, port in COUNTS.items()},
         }
 
@@ -158,7 +163,7 @@ async def close(bench, plant, edges, until=None, replace=None):
     for k in range(edges):
         now = bench.check("cycle") if not seen else seen[-1]
         word, phase, wrap, frequency, error = plant.cycle(now["enable"], now["coarse_code"], now["medium_code"],
-                                                          now["fine_code"], now["divider_reset_n"])
+                                                          now["fine_code"], now["divider_reset_n"], now["trim_units"])
         if replace:
             word = replace(k, word)
         state = await bench.edge(word, phase, wrap)
@@ -446,3 +451,27 @@ async def offset_trim_in_lock(dut):
     assert all(record["lock"] and not record["loss_of_lock"] for record in tail), "lock lost after the trim"
     assert {record["offset_used"] for record in tail} == {smallest}, "the trim moved after one runt code"
     dut._log.info(f"offset written {written}, trimmed to {smallest} at edges {steps}, lock from edge {locked}")
+
+
+# ---------------------------------------------------------------------------
+# Fractional trim of code 0
+# ---------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def trim_centres_code_zero(dut, corner):
+    # From the cold start the crossings of code 0 must bring its width,
+    # found from the plant over the level's dither, within 0.75 to 1.25 LSB,
+    # with lock held and no capture beyond the loss bound.
+    fit = fit_of(corner)
+    bench, plant, seen = await cold_start(dut, fit, 16)
+    before = plant.zero_width(seen[-1]["trim_level"], seen[-1]["offset_used"])
+    tail = await close(bench, plant, TRIM_EDGES, until=lambda state: bench.model.level_trim.settled)
+    state = tail[-1]
+    width = plant.zero_width(state["trim_level"], state["offset_used"])
+    figures = tail_figures(tail, fit)
+    dut._log.info(f"{corner}: code 0 {before:.3f} LSB at lock, {width:.3f} LSB after {len(tail)} edges at level "
+                  f"{state['trim_level']} and offset {state['offset_used']}, largest error "
+                  f"{figures['largest_error_lsb']:.2f} LSB")
+    assert bench.model.level_trim.settled, f"the level did not settle within {TRIM_EDGES} edges"
+    assert ZERO_LOW <= width <= ZERO_HIGH, f"code 0 {width:.3f} LSB wide"
+    assert not figures["lock_lost"] and figures["largest_error_lsb"] < TAIL_ERROR_LSB, figures

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from blare.dco import COARSE_CODES, FINE_CODES, MEDIUM_CODES
-from blare.logic import FULL_SCALE, LAP_IDLE, STAGES, word_for
+from blare.logic import FULL_SCALE, LAP_IDLE, STAGES, classify, word_for
 from blare.model_loop import T_REFERENCE, WholeDco
 from blare.model_plant import CoarseBank, TdcCurve, at_temperature, divider_capture, phase_table, tdc_raw
 
@@ -207,6 +207,17 @@ class Plant:
         if raw >= FULL_SCALE:
             return (sign, *word_for(STAGES * LAP_IDLE - 1), 0)
         return (sign, *word_for(raw), 1)
+
+    def zero_width(self, level, offset, resolution=1e-3, span=4.0):
+        """Width of code 0 in LSB at a trim level in sixteenths of a unit, weighted over its dither."""
+        sizes = (np.arange(-round(span / resolution), round(span / resolution)) + 0.5) * resolution
+        whole, fraction = level >> 4, (level & 15) / 16
+        width = 0.0
+        for units, weight in ((whole, 1 - fraction), (whole + 1, fraction)):
+            if weight > 0:
+                zero = sum(1 for size in sizes if classify(*self.convert(size * self.fit.step, units), offset).code == 0)
+                width += weight * zero * resolution
+        return width
 
     def cycle(self, enable, coarse, medium, fine, release, trim_units=TRIM_MID):
         """TDC word, PH code and wrap count that the next CKR edge registers, the cycle's frequency and error."""

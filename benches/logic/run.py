@@ -23,7 +23,8 @@ RATIOS = (14, 16, 18)
 CASES = ([f"cold_start_locks/corner={corner}/ratio={ratio}" for corner in CORNERS for ratio in RATIOS]
          + ["band_search_fails/direction=slow", "band_search_fails/direction=fast",
             "band_search_fails/direction=beyond_top", "loss_of_lock_and_recovery",
-            "carry_with_wrong_r/error=-0.1", "carry_with_wrong_r/error=0.1", "offset_trim_in_lock"])
+            "carry_with_wrong_r/error=-0.1", "carry_with_wrong_r/error=0.1", "offset_trim_in_lock"]
+         + [f"trim_centres_code_zero/corner={corner}" for corner in CORNERS])
 
 # Cases that fail on a design miss of the logic, each with the start of the
 # failure message that it must give and the reason. Any other outcome of

@@ -10,7 +10,7 @@ module reset_test;
   localparam int ROUNDS        = 16;
   localparam int RESET_EDGES   = 4;
   localparam int RELEASE_EDGES = 4;
-  localparam int OUTPUTS       = 30;
+  localparam int OUTPUTS       = 32;
 
   // ---------------------------------------------------------------------------
   // Logic and wrapper
@@ -51,6 +51,8 @@ module reset_test;
   logic [17:0]        ki_used;
   logic [5:0]         offset_used;
   logic               trimmed;
+  logic [6:0]         trim_level;
+  logic [2:0]         trim_units;
   logic [15:0]        count_valid;
   logic [15:0]        count_saturated;
   logic [15:0]        count_none;
@@ -143,6 +145,8 @@ module reset_test;
     `CHECK(27, drive_2)
     `CHECK(28, drive_3)
     `CHECK(29, trim_thermometer)
+    `CHECK(30, trim_level)
+    `CHECK(31, trim_units)
   endtask
 
   // ---------------------------------------------------------------------------

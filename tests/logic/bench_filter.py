@@ -15,7 +15,7 @@ async def start(dut, *, kp, ki, step, fine_start, medium_start=128):
     dut.run.value = 0
     dut.update.value = 1
     dut.hold.value = 0
-    dut.hold_offset.value = 0
+    dut.hold_fraction.value = 0
     dut.code.value = 0
     dut.kp.value = kp
     dut.ki.value = ki
@@ -232,3 +232,24 @@ async def modulator_leaves_the_rail_at_once(dut):
         got = await apply(dut, 0)
         assert got == model.step(0) and got[1] in (32, 33), f"drive {drive}: fine {got[1]} after the return"
         await follow(dut, model, [0] * 8)
+
+
+@cocotb.test()
+async def held_integrator_takes_a_fractional_offset(dut):
+    # A crossing of code 0 holds the integrator at 30.25 and adds 0.39 fine
+    # codes up, then down, so the fine code averages 30.64 and 29.86.
+    model = await start(dut, kp=17920, ki=210, step=20 * ONE, fine_start=30 * ONE + ONE // 4)
+    dut.update.value = 0
+    await Timer(1, unit="ns")
+    for fraction in (25600, -25600):
+        dut.hold.value = 1
+        dut.hold_fraction.value = fraction
+        await Timer(1, unit="ns")
+        fine = []
+        for k in range(100):
+            got = await tick(dut)
+            expected = model.step(0, update=False, hold_fraction=fraction)
+            assert got == expected, f"edge {k} fraction {fraction}: {got}, expected {expected}"
+            fine.append(got[1])
+        assert abs(sum(fine) / len(fine) - (30.25 + fraction / ONE)) < 0.02, sum(fine) / len(fine)
+    dut.hold.value = 0

@@ -109,11 +109,14 @@ class Bench:
         dut = self.dut
         names = ["enable", "coarse_code", "medium_code", "fine_code", "select", "divider_reset_n", "code",
                  "capture_class", "rail", "lock", "loss_of_lock", "state", "failure", "g_measured", "r_measured",
-                 "kp_used", "ki_used", "offset_used", "trimmed", "fine_thermometer", *COUNTS.values()]
+                 "kp_used", "ki_used", "offset_used", "trimmed", "fine_thermometer", "trim_level", "trim_units",
+                 "trim_thermometer", *COUNTS.values()]
         for name in names:
             assert getattr(dut, name).value.is_resolvable, f"{name} is {getattr(dut, name).value}"
         fine = int(dut.fine_code.value)
         assert int(dut.fine_thermometer.value) == (1 << fine) - 1, f"thermometer {dut.fine_thermometer.value}"
+        units = int(dut.trim_units.value)
+        assert int(dut.trim_thermometer.value) == (1 << units) - 1, f"trim thermometer {dut.trim_thermometer.value}"
         return {
             "enable": bool(dut.enable.value), "coarse": int(dut.coarse_code.value),
             "medium": int(dut.medium_code.value), "fine": fine, "select": int(dut.select.value),
@@ -123,7 +126,7 @@ class Bench:
             "state": int(dut.state.value), "failure": int(dut.failure.value),
             "g_measured": int(dut.g_measured.value), "r_measured": int(dut.r_measured.value),
             "kp": int(dut.kp_used.value), "ki": int(dut.ki_used.value), "offset": int(dut.offset_used.value),
-            "trimmed": bool(dut.trimmed.value),
+            "trimmed": bool(dut.trimmed.value), "trim_level": int(dut.trim_level.value), "trim_units": units,
             **{kind: int(getattr(dut, port).value) for kind, port in COUNTS.items()},
         }
 
@@ -135,7 +138,8 @@ class Bench:
             "code": model.code, "kind": model.kind, "rail": model.rail, "lock": model.lock,
             "loss_of_lock": model.loss_of_lock, "state": model.state, "failure": model.failure,
             "g_measured": model.g_measured, "r_measured": model.r_measured, "kp": model.kp, "ki": model.ki,
-            "offset": model.offset, "trimmed": model.trimmed, **model.counts,
+            "offset": model.offset, "trimmed": model.trimmed, "trim_level": model.trim_level,
+            "trim_units": model.trim_units, **model.counts,
         }
 
     def check(self, context):

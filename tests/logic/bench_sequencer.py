@@ -26,7 +26,7 @@ async def run(bench, plant, edges, until=None):
         model = bench.model
         frequency = plant.frequency(model.enable, model.coarse, model.medium, model.fine)
         plant.to_ref(frequency, model.divider_reset_n)
-        capture = plant.capture(frequency)
+        capture = plant.capture(frequency, model.trim_units)
         phase, wrap = plant.phase()
         plant.to_ckr(frequency)
         await bench.edge(capture, phase, wrap)
@@ -143,7 +143,7 @@ async def conversions_never_valid(dut):
         bench = Bench(dut, **SEQUENCER, trim_enable=trim_enable)
         await bench.reset()
         plant = Plant(offset=5)
-        plant.capture = lambda frequency: IDLE
+        plant.capture = lambda frequency, units=3: IDLE
         seen = await run(bench, plant, 2 * LOCK_EDGES, until=lambda model: model.state == logic.FAILED)
         assert (bench.model.state, bench.model.failure) == (logic.FAILED, failure)
         assert sum(state == logic.CLOSE for state, *_ in seen) == logic.CLOSE_BOUND + 1
@@ -170,10 +170,10 @@ async def no_lock_within_bound(dut):
     real = plant.capture
     cycles = iter(range(10 ** 6))
 
-    def capture(frequency):
+    def capture(frequency, units=3):
         if bench.model.state == logic.ACQUIRE and next(cycles) % 40 == 0:
             return TWO_GROUPS
-        return real(frequency)
+        return real(frequency, units)
 
     plant.capture = capture
     seen = await run(bench, plant, 3000, until=lambda model: model.state == logic.FAILED)
@@ -306,7 +306,8 @@ async def offset_follows_in_lock(dut):
     # offset pulse of 5.5 LSB, with 0.4 LSB rms of noise at the TDC. Four
     # 256-capture windows above the register step it up once. A pulse that
     # drifts down to 4.5 LSB steps it back, and up again to 5.5 steps it up.
-    bench = Bench(dut, **{**CLOSED, "offset": 4})
+    # The crossings of code 0 are off, so that the integer rules act alone.
+    bench = Bench(dut, **{**CLOSED, "offset": 4, "crossing_enable": 0})
     await bench.reset()
     plant = Plant(offset=5, start_cycles=0.05, jitter=0.4 * plant_lsb())
     model = bench.model
@@ -343,8 +344,9 @@ async def offset_follows_in_lock(dut):
 @cocotb.test()
 async def one_runt_code_in_lock_changes_nothing(dut):
     # Single runt codes of both signs well below the offset, in lock, are
-    # corrupt captures and move the trim by nothing.
-    bench = Bench(dut, **CLOSED)
+    # corrupt captures and move the trim by nothing. The crossings of code 0
+    # are off, so that the integer rules act alone.
+    bench = Bench(dut, **CLOSED, crossing_enable=0)
     await bench.reset()
     plant = Plant(offset=5, start_cycles=0.05)
     await run(bench, plant, 300)
@@ -385,11 +387,11 @@ async def disturbed_starts_match_the_copy(dut):
         real_capture, real_phase = plant.capture, plant.phase
         rate = [0.0, 0.002, 0.01, 0.03][trial % 4]
 
-        def capture(frequency):
+        def capture(frequency, units=3):
             if generator.random() < rate:
                 return (generator.getrandbits(1), generator.getrandbits(16), generator.getrandbits(4),
                         generator.getrandbits(1))
-            return real_capture(frequency)
+            return real_capture(frequency, units)
 
         def phase():
             if generator.random() < rate / 4:

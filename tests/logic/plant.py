@@ -39,8 +39,10 @@ class Plant:
     fine codes add a fixed fraction and a fixed step to it. The divider counts DCO cycles from its release,
     and PH and the wrap count are read at the DCO edge nearest REF. The TDC
     converts the time from REF to the FB edge nearest it, with a 2.5 ps LSB
-    and an offset pulse of offset + offset_fraction LSB, and saturates past
-    47 raw. A fraction of 0.5 gives a zero code one LSB wide, and 0 two.
+    and an offset pulse of offset + offset_fraction LSB with the trim at its
+    reset level of three units, each trim unit beyond it adding trim_unit LSB,
+    and saturates past 47 raw. A fraction of 0.5 gives a zero code one LSB
+    wide, and 0 two.
     jitter adds seeded white noise of that rms in seconds to the TDC input.
     Above divider_limit the divider counts only every other DCO edge.
     """
@@ -52,6 +54,7 @@ class Plant:
     lsb: float = 2.5e-12
     offset: int = 5
     offset_fraction: float = 0.5
+    trim_unit: float = 0.25
     latch_beyond: float = 160e-12
     start_cycles: float = 0.0
     residue: float = 0.0
@@ -109,7 +112,7 @@ class Plant:
         nearest = round(self.cycles / self.ratio) * self.ratio
         return (nearest - self.cycles) / frequency
 
-    def capture(self, frequency):
+    def capture(self, frequency, units=3):
         error = self.error(frequency)
         if error is None:
             return IDLE
@@ -118,7 +121,7 @@ class Plant:
         sign = 1 if error >= 0 else 0
         if abs(error) > self.latch_beyond:
             return latched(sign)
-        raw = math.floor(abs(error) / self.lsb + self.offset + self.offset_fraction)
+        raw = math.floor(abs(error) / self.lsb + self.offset + self.offset_fraction + (units - 3) * self.trim_unit)
         if raw > 47:
             return beyond(sign, min(raw, 16 * 7 - 1))
         return conversion(sign, raw)
@@ -135,7 +138,7 @@ def run(logic, plant, edges, on_edge=None):
     for k in range(edges):
         frequency = plant.frequency(logic.enable, logic.coarse, logic.medium, logic.fine)
         plant.to_ref(frequency, logic.divider_reset_n)
-        capture = plant.capture(frequency)
+        capture = plant.capture(frequency, logic.trim_units)
         phase, wrap = plant.phase()
         plant.to_ckr(frequency)
         logic.edge(*capture, phase=phase, wrap=wrap)

@@ -321,14 +321,15 @@ def test_reset_values_leave_the_loop_stopped():
 
 def test_register_map_round_trip():
     registers = logic.Registers(start=1, mode=logic.MODE_CLOSED, dco_enable=1, divider_release=0, trim_enable=1,
-                                coarse=21, kp=1234)
+                                crossing_enable=0, coarse=21, kp=1234, trim_level=70)
     written = dict(registers.writes())
-    assert written[logic.ADDRESSES["control"]] == 0b101011
-    assert (written[2], written[5]) == (21, 1234)
+    assert written[logic.ADDRESSES["control"]] == 0b0101011
+    assert (written[2], written[5], written[17], written[18], written[19]) == (21, 1234, 70, 64, 25600)
     assert list(written) == sorted(written)[1:] + [0]
     copy = logic.Registers()
-    copy.control = written[0]
-    assert (copy.start, copy.mode, copy.dco_enable, copy.divider_release, copy.trim_enable) == (1, 1, 1, 0, 1)
+    copy.control = written[0] | 1 << 6
+    assert (copy.start, copy.mode, copy.dco_enable, copy.divider_release, copy.trim_enable,
+            copy.crossing_enable) == (1, 1, 1, 0, 1, 1)
     top = logic.Logic(registers)
     assert top.read(logic.ADDRESSES["coarse"]) == 21
     assert top.read(logic.ADDRESSES["status"]) == logic.IDLE

@@ -23,10 +23,11 @@ CAPTURES = sorted((ROOT / "tests" / "cases").glob("tdc_captures_*.csv"))
 
 BENCHES = [
     ("blare_tdc_decode", "bench_decode", 11, []),
-    ("blare_loop_filter", "bench_filter", 13, []),
+    ("blare_loop_filter", "bench_filter", 14, []),
     ("blare_lock_detect", "bench_lock_detect", 11, []),
     ("blare_logic", "bench_logic", 7, []),
     ("blare_logic", "bench_sequencer", 18, []),
+    ("blare_logic", "bench_trim", 3, []),
     ("blare_cosim", "bench_cosim", 6, bench_cosim.PLUSARGS),
     ("blare_cosim", "bench_cosim_rail", 1, bench_cosim_rail.PLUSARGS),
     ("blare_cosim", "bench_cosim_start", 1, bench_cosim_start.PLUSARGS),
@@ -126,7 +127,8 @@ def test_defaults_hold_the_loop_open_at_mid_codes(wrapper):
         "divider_select": 2, "coarse": 16, "medium": 128, "fine_start": 32 << 16, "kp": 17920, "ki": 210,
         "medium_step": 20 << 16, "offset": 6, "lock_cycles": 64, "loop_enable": 0, "dco_enable": 1,
         "divider_release": 1, "lock_bound": 4, "loss_bound": 24, "missed_limit": 4, "loop_start": 0,
-        "sequencer": 0, "trim": 1, "kp_start": 10000, "ki_start": 320, "step_bound": 1 << 16,
+        "sequencer": 0, "trim": 1, "kp_start": 10000, "ki_start": 320, "step_bound": 1 << 16, "trim_level": 48,
+        "units_per_lsb": 64, "crossing_step": 25600, "crossing": 1,
     }
 
 
@@ -142,7 +144,8 @@ def test_plusargs_replace_presets(wrapper):
 
 @pytest.mark.parametrize("plusarg", ["+coarse=32", "+fine_start=4194305", "+divider_select=5", "+loop_enable=2",
                                      "+lock_bound=64", "+loss_bound=64", "+missed_limit=17", "+sequencer=2",
-                                     "+trim=2", "+kp_start=262144", "+step_bound=4194304"])
+                                     "+trim=2", "+kp_start=262144", "+step_bound=4194304", "+trim_level=97",
+                                     "+units_per_lsb=128", "+crossing_step=131072", "+crossing=2"])
 def test_out_of_range_preset_stops_the_run(wrapper, plusarg):
     status, text = start(wrapper, plusarg)
     assert status != 0

@@ -62,4 +62,29 @@ def test_compiled_logic_is_bit_true(seed):
         assert state[compiled.KIND] == python.capture_class, cycle
         assert state[compiled.STEP] == python.r_measured, cycle
         assert compiled.offset(state, array) == python.offset, cycle
+        assert state[compiled.TRIM_UNITS] == python.trim_units, cycle
+        assert state[compiled.LEVEL_TRIM] == python.trim_level, cycle
     assert [state[compiled.TALLY + i] for i in range(4)] == [python.counts[kind] for kind in logic.KINDS]
+
+
+@pytest.mark.parametrize("level, zero_share, register_step", [(94, 0.6, -1), (2, 0.0, 1)])
+def test_compiled_trim_steps_the_register_at_either_end(level, zero_share, register_step):
+    # Code 0 often, or never, drives the level past its top or its bottom at
+    # the end of the first crossing. Codes up to 3 let its legs turn.
+    rng = np.random.default_rng(7)
+    registers = logic.Registers(kp=6000, ki=40, offset=6, lock_cycles=8, trim_level=level)
+    registers.loop_enable = 1
+    python = logic.Logic(registers)
+    array = compiled.registers_array(registers)
+    state = compiled.new_state(registers)
+    offsets = {6}
+    for cycle in range(1500):
+        raw = python.offset if rng.random() < zero_share else python.offset + int(rng.integers(1, 4))
+        word = (int(rng.integers(2)), *logic.word_for(raw), 1)
+        python.edge(*word)
+        compiled.edge(state, array, *word)
+        assert (compiled.offset(state, array), state[compiled.LEVEL_TRIM], state[compiled.TRIM_UNITS]) == \
+            (python.offset, python.trim_level, python.trim_units), cycle
+        assert state[compiled.CODE] == python.code, cycle
+        offsets.add(python.offset)
+    assert 6 + register_step in offsets

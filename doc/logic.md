@@ -35,7 +35,7 @@ The registers sit behind a port that maps directly onto an APB slave: register_c
 
 | Address | Register       | Bits | Reset value       | Meaning                                                     |
 |---------|----------------|------|-------------------|-------------------------------------------------------------|
-| 0       | control        | 6    | 0x20              | start (bit 0), mode (bits 2:1), dco_enable (3), divider_release (4), trim_enable (5) |
+| 0       | control        | 7    | 0x60              | start (bit 0), mode (bits 2:1), dco_enable (3), divider_release (4), trim_enable (5), crossing_enable (6) |
 | 1       | divider_select | 3    | 2                 | S, N = 14 + S, 0 to 4                                       |
 | 2       | coarse         | 5    | 16                | coarse preset code                                          |
 | 3       | medium         | 8    | 128               | medium preset code                                          |
@@ -52,6 +52,9 @@ The registers sit behind a port that maps directly onto an APB slave: register_c
 | 14      | kp_start       | 18   | 10000 (0.153)     | Kp of the close step, Kp g = 0.04 at g = 0.256              |
 | 15      | ki_start       | 18   | 320 (0.0049)      | Ki of the close step, Ki g = 0.00125 at g = 0.256           |
 | 16      | step_bound     | 22   | 65536 (1.0)       | largest change of r in one re-estimate                      |
+| 17      | trim_level     | 7    | 48 (3.0)          | fractional trim level while the loop is stopped, trim units with 4 fractional bits, 0 to 96 |
+| 18      | units_per_lsb  | 7    | 64 (4.0)          | trim units in one LSB, 4 fractional bits                    |
+| 19      | crossing_step  | 17   | 25600 (0.39)      | fine-code offset of a crossing of code 0 from the presets, fine codes with 16 fractional bits, 0.1 LSB a cycle at g = 0.256 |
 
 The mode field selects how start acts. The table gives the modes.
 
@@ -72,6 +75,7 @@ Clearing start stops the loop and returns the sequencer to idle. The read-only r
 | 24      | ki_used         | 18   | Ki in effect                                                          |
 | 25      | offset_used     | 6    | OFFSET in effect, the register's until the trim acts (section 7)      |
 | 26 to 29| count_valid, count_saturated, count_none, count_corrupt | 16 each | capture counts |
+| 30      | trim_level_used | 7   | fractional trim level in effect (section 7.2)                          |
 
 ## 4 Start-up sequencer
 
@@ -228,6 +232,35 @@ From the trim until lock, in the close step, both measurements, the gains step a
 
 In lock, in the sequencer's locked state and whenever the loop runs from the presets, the trim follows the offset slowly and against outliers, since the offset drifts only about 6e-5 LSB a µs (finding M4). The captures are counted in windows of 256 while lock is asserted, and a capture out of lock clears the window and the run of windows. Four converted raw codes below offset_used within one window, whose conversions hold both signs, step it down by one code at once and start a new window. The lower codes themselves may all come from one side, because the late and early offset pulses of the present TDC differ by 0.8 to 1.2 LSB and only the smaller one gives them. A window whose smallest raw code lies above offset_used, with at least one conversion, adds to a run, and the fourth such window in a row steps it up by one code. A single runt code, which the corrupt class exists to reject, therefore changes nothing. In the presets mode the tracking starts from the offset register, and nothing else in that mode depends on the trim.
 
+### 7.2 Fractional trim
+
+The offset pulse T is not an integer number of LSB, and with the mid-tread code and an integer OFFSET the zero code is 2 (1 - frac T) LSB wide. That width sets the loop's gain in lock, so the logic holds it near one LSB by lengthening T with six identical trim units T0 to T5, each about a quarter of an LSB. The trim level holds the number of units in effect with 4 fractional bits, 0 to 6 units, and a first-order sigma-delta turns it into a unit count of 0 to 6 on every CKR edge, driven as the thermometer T (T[i] = 1 for i < count). Over 16 edges the mean count equals the level exactly. While the loop is stopped, or with trim_enable or crossing_enable clear, the level is the trim_level register, so a run that starts in lock can preset it. The level in effect is read back as trim_level_used.
+
+The level is set by crossing code 0 slowly in open loop. The integrator is held and the modulator takes it plus a fractional fine-code offset of crossing_step, which the sequencer sets to 0.1 LSB a cycle from the measured g (0.1 x 2^16 x 256 / G fine codes), and which the crossing_step register sets in the presets mode. The crossing has three legs:
+
+1. Up by crossing_step until a valid code of -3 or below.
+2. Down by crossing_step until a valid code of +3 or above. Codes -2, 0 and +2 are counted as n-2, n0 and n+2.
+3. Up by crossing_step until a valid code of 0 or below, when the loop closes again.
+
+Each leg ends on a code rather than on a count of edges, so a loop that still drifts by less than 0.1 LSB a cycle is crossed in full, and a crossing usually takes about 120 edges. Code 0 is then about 2 n0 / (n+2 + n-2) LSB wide. Codes ±2 give the rate rather than codes ±1, because the rounded tip of the TDC widens codes ±1 by up to 0.6 LSB (logic-crossing-legs in doc/notes). The level moves by
+
+```
+E      = 2 n0 - n+2 - n-2
+change = (E units_per_lsb + 64) >> 7     sixteenths of a unit
+```
+
+so the offset grows when code 0 is wider than one LSB, and a crossing that sees no code 0 moves it down. At 0.1 LSB a cycle n+2 + n-2 is about 20, so the offset moves by about 0.16 of the width's error. Near one LSB the rounded tip moves the width three to six times as fast as the offset, and this gain does not overshoot there. A leg that runs 128 edges, a saturated capture or a valid code of magnitude 5 or more stops the crossing without a change, so a drifting loop does not stay outside the lock bound for long. When the new level would pass 6 units, OFFSET steps down by one and the level moves back by units_per_lsb on the same edge, and when it would pass 0 units, OFFSET steps up and the level moves forward. The step of OFFSET sets offset_used and trimmed as the tracking trim of section 7.1 does, and clears its window.
+
+The table gives when a crossing starts. The first starts inside the lock detector's window, so it costs no edges of the lock time as long as the phase stays within the lock bound, and later ones run in lock.
+
+| Crossing  | Starts when                                                         |
+|-----------|---------------------------------------------------------------------|
+| first     | the lock count reaches 32, or lock is asserted, in acquisition or from the presets |
+| refinement | 256 edges in lock after the last, while the last moved the level by more than 1 sixteenth or stopped |
+| drift     | 16384 edges in lock after the last, once the last moved it by 1 sixteenth or less |
+
+The crossings stop, and the level returns to the register, when the loop stops or either enable bit is cleared. The integer rules of section 7.1 stay, but the tracking in lock and the step down before lock hold while a crossing runs. A step of OFFSET inside a crossing would leave its counts on two offsets, and around the test plant such a step followed by the crossing's own move put the pulse below OFFSET and flagged loss of lock. Outside the crossings the two act in the same direction: the integer rules correct OFFSET when the pulse has moved a whole LSB from it, and the crossings centre code 0 on the code that results.
+
 ## 8 Ports of blare_logic
 
 The table gives the ports of the synthesisable top.
@@ -236,7 +269,7 @@ The table gives the ports of the synthesisable top.
 |---------------------------|-----|------|------------------------------------------------------------|
 | ckr                       | in  | 1    | logic clock, REF inverted, rising edge active              |
 | reset_n                   | in  | 1    | asynchronous reset of the loop, active low                 |
-| sign, samples, lap, done  | in  | 1, 16, 3, 1 | TDC outputs SIGN, Q, LAP, DONE                      |
+| sign, samples, laps, done | in  | 1, 16, 4, 1 | TDC outputs SIGN, Q, {LAPB2, LAPB1, LAPA2, LAPA1}, DONE |
 | phase                     | in  | 5    | divider PH                                                 |
 | wrap                      | in  | 4    | divider wrap count, captured with PH                       |
 | register_clock            | in  | 1    | register clock, rising edge active                         |
@@ -258,6 +291,8 @@ The table gives the ports of the synthesisable top.
 | g_measured, r_measured    | out | 12, 22 | G and r in effect, as read back                          |
 | kp_used, ki_used          | out | 18, 18 | gains in effect                                          |
 | offset_used, trimmed      | out | 6, 1 | OFFSET in effect, trim done                                |
+| trim_thermometer          | out | 6    | T, T[i] = 1 for i < trim_units                             |
+| trim_level, trim_units    | out | 7, 3 | fractional trim level in effect and the unit count driven  |
 | count_valid, count_saturated, count_none, count_corrupt | out | 16 each | saturating class counters     |
 
 ## 9 Co-simulation wrapper
@@ -326,13 +361,17 @@ The wrapper reads each preset at time zero from a plusarg in the sim_args of the
 | kp_start         | kp_start          | fine codes/LSB x 65536       | 10000 (0.153)      |
 | ki_start         | ki_start          | fine codes/LSB x 65536       | 320 (0.0049)       |
 | step_bound       | step_bound        | fine codes x 65536           | 65536 (1.0)        |
+| trim_level       | trim_level        | sixteenths of a unit, to 96  | 48 (3.0)           |
+| units_per_lsb    | units_per_lsb     | sixteenths of a unit, to 127 | 64 (4.0)           |
+| crossing_step    | crossing_step     | fine codes x 65536           | 25600 (0.39)       |
+| crossing         | control: crossing_enable | 0 or 1                | 1                  |
 
 sequencer takes precedence over loop_enable, and with neither the wrapper writes the open mode with start clear. With loop_start K of 2 or more the loop closes on edge K + 1 and the first update comes on edge K + 3, as before the start bit was synchronised; with K below 2 the loop closes on edge 3.
 
 The presets line names them in the order of the table, for example
 
 ```
-blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4 loop_start=0 sequencer=0 trim=1 kp_start=10000 ki_start=320 step_bound=65536
+blare_cosim: presets divider_select=2 coarse=16 medium=128 fine_start=2097152 kp=17920 ki=210 medium_step=1310720 offset=6 lock_cycles=64 loop_enable=0 dco_enable=1 divider_release=1 lock_bound=4 loss_bound=24 missed_limit=4 loop_start=0 sequencer=0 trim=1 kp_start=10000 ki_start=320 step_bound=65536 trim_level=48 units_per_lsb=64 crossing_step=25600 crossing=1
 ```
 
 The default gains suit a loop gain g of 0.26 LSB per fine code and cycle (1 MHz fine step, 2.5 ps LSB, N = 16), where Kp g = 0.07 and Ki g = (Kp g)^2 / 6. A bench that runs at a corner sets the gains from its own measured g. For example, the behavioural loop deck starts the loop at mid codes with a TDC offset of 5:
@@ -361,9 +400,9 @@ blare/logic.py holds every block of the logic in Python, bit for bit. The table 
 | Registers                                 | every writable register with its reset value, the control word, writes() in address order |
 | Logic(registers=None, **values)           | blare_logic edge by edge; loop_enable=1 is mode 1 with start set |
 
-blare/model_logic.py is a numba copy of the same logic for the model's long runs, line for line on integers, for the presets and open modes only, and refuses the sequencer mode. It holds the filter with its modulator, the lock detector, the medium-step tracker and the tracking trim. tests/test_model.py drives it and blare.logic with the same random words and compares every output on every edge.
+blare/model_logic.py is a numba copy of the same logic for the model's long runs, line for line on integers, for the presets and open modes only, and refuses the sequencer mode. It holds the filter with its modulator, the lock detector, the medium-step tracker, the tracking trim and the fractional trim with its crossings, whose unit count is the state slot TRIM_UNITS and whose level is LEVEL_TRIM, set from the trim_level register. tests/logic/test_model_logic.py drives it and blare.logic with the same random words, and with levels near either end of the trim, and compares every output on every edge, the unit count and the level included.
 
-Logic.edge(sign, samples, lap, done, phase=0, wrap=0) is one rising CKR edge, and Logic.reset() is the loop reset, which leaves the registers alone. The outputs are properties: enable, coarse, medium, fine, select, divider_reset_n, code, kind, capture_class, rail, lock, loss_of_lock, state, failure, g_measured, r_measured, kp, ki, offset, trimmed and counts, and read(address) gives the register port's read data. Register values are read at each edge, as the RTL's register port holds them between CKR edges. A cold start of 3000 edges around the test plant takes about 0.3 s. classify raises ValueError on an input outside its range, so a garbled capture is never classed.
+Logic.edge(sign, samples, laps, done, phase=0, wrap=0) is one rising CKR edge, and Logic.reset() is the loop reset, which leaves the registers alone. The outputs are properties: enable, coarse, medium, fine, select, divider_reset_n, code, kind, capture_class, rail, lock, loss_of_lock, state, failure, g_measured, r_measured, kp, ki, offset, trimmed, trim_level, trim_units (the unit count driven after the edge, 0 to 6), trim_thermometer and counts, and read(address) gives the register port's read data. Register values are read at each edge, as the RTL's register port holds them between CKR edges. A cold start of 3000 edges around the test plant takes about 0.3 s. classify raises ValueError on an input outside its range, so a garbled capture is never classed.
 
 ## 12 Verification
 
@@ -372,9 +411,10 @@ The cocotb benches in tests/logic/ run under Icarus from pytest (`pytest tests/l
 | Bench                  | Cases                                                                                 |
 |------------------------|---------------------------------------------------------------------------------------|
 | bench_decode           | every valid raw code of both signs at three offsets, known answers, the end-of-lap words, each lap counter garbled where it is not read, DONE low, laps 3 to 6, the reset word, lap 7 with a front, words with two fronts, raw below the offset, offset sweep, 3000 random words, all 65536 toggle words and every 97th at each counter value, each against the copy |
-| bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold with the modulator running, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes, the modulator's sum over 2^16 edges equal to its input for three fractions, u driven to -479 and +543 for 40 edges leaving the rail on the first edge back |
+| bench_filter           | first update of both signs, step responses, carry up and down with r, a proportional excursion that does not carry, alternating ±48 without chatter, hold with the modulator running, clipping at both ends of both banks, rail flag, preset hold, 1200 random codes, the modulator's sum over 2^16 edges equal to its input for three fractions, u driven to -479 and +543 for 40 edges leaving the rail on the first edge back, the held integrator plus a fractional offset of ±0.39 codes |
 | bench_lock_detect      | lock after exactly LOCK_CYCLES, the count of 64, only valid captures counting, hold up to 24, loss on 25 of both signs, loss on one saturated capture, loss on 4 misses in 16, misses spread over 17 captures, the three registers, a skipped capture, clearing |
 | bench_logic            | first capture ignored after reset and after each start, hold on none and every kind of corrupt capture, saturated captures driving the filter, saturating counters, lock registers, 4000 random edges against Logic with registers written through the port, mode and reset changed at random |
+| bench_trim             | the dither's mean over 64 edges equal to the level at seven levels, both ends included; the first crossing from the presets raising the level with code 0 two LSB wide, holding it within two sixteenths at one LSB and lowering it at 0.4 LSB; a crossing at level 94 with code 0 1.8 LSB wide and at level 2 with 0.4 LSB wide stepping OFFSET down and up on the edge that moves the level back; every output against the copy on every edge |
 | bench_sequencer        | normal start at N = 14, 16 and 18, a DCO 50 % fast with a divider that miscounts above 7.3 GHz, a 0.2 % search residue, 16 seeded divider phases after restart, target out of reach both ways, conversions never valid with the trim on (code 7) and off (code 3), an unknown PH code, no lock within the bound, carries with r 10 % low, 10 % high and right, alternating ±48 in the closed loop, cold starts from the reset value of the offset register against offset pulses of 3.5, 4.5, 9.5 and 10.5 LSB, a trim one code high stepped down before lock at offset pulses of 5.9 and 9.9 LSB, g within 10 % with code 0 two LSB wide at N = 14, 16 and 18, the offset followed in lock up by four windows, down and up again over a drift of the pulse, single runt codes changing nothing and four of one sign in a window of both signs stepping down, eight starts with random captures, PH codes and stops |
 | bench_cosim            | no unknown output through reset, presets and class at their elements, 1.5-cycle latency with the first capture skipped, sensed element order, each class on its elements, 600 random captures against Logic, active-low reset element |
 | bench_cosim_rail       | the RAIL element rising and falling with medium 0                                    |

@@ -517,6 +517,8 @@ class TrimLevel:
 
         if not run or not enable:
             self.clear(preset)
+            if not run:
+                self.accumulator = 0
             return 0
 
         if self.active:

@@ -405,6 +405,8 @@ def level_step(state, registers, run, enable, first, lock, take, kind, code):
 
     if not run or not enable:
         level_clear(state, registers)
+        if not run:
+            state[TRIM_ACCUMULATOR] = 0
         return 0
 
     if state[CROSSING] == 1:

@@ -71,7 +71,9 @@ module blare_trim_level (
   // Dither
   // ---------------------------------------------------------------------------
   // First-order sigma-delta of the level's four fractional bits onto the
-  // unit count, every CKR edge.
+  // unit count, every CKR edge. The accumulator is cleared while the loop
+  // is stopped, as the fine-code modulator's is, so a deck whose reset
+  // never falls still drives known units.
   assign dither_sum = {1'b0, accumulator} + {1'b0, level[3:0]};
 
   for (genvar i = 0; i < 6; i++) begin : g_thermometer
@@ -138,6 +140,8 @@ module blare_trim_level (
       units       <= level[6:4] + 3'(dither_sum[4]);
 
       if (!run || !enable) begin
+        if (!run)
+          accumulator <= '0;
         level      <= preset_clipped;
         active     <= 1'b0;
         leg        <= '0;

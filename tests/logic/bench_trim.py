@@ -28,10 +28,11 @@ async def first_crossing(bench, plant):
 
 @cocotb.test()
 async def dither_mean_follows_the_level(dut):
-    # The loop is stopped, so the level is the register's. Over 16 edges a
+    # With the crossings off the level is the register's. Over 16 edges a
     # first-order dither gives the fraction exactly.
-    bench = Bench(dut, **{**CLOSED, "start": 0})
+    bench = Bench(dut, **CLOSED, crossing_enable=0)
     await bench.reset()
+    await bench.edges([IDLE] * 4)
     for level in (53, 0, 96, 1, 95, 48, 70):
         await bench.write(trim_level=level)
         await bench.edges([IDLE] * 2)

@@ -234,7 +234,7 @@ In lock, in the sequencer's locked state and whenever the loop runs from the pre
 
 ### 7.2 Fractional trim
 
-The offset pulse T is not an integer number of LSB, and with the mid-tread code and an integer OFFSET the zero code is 2 (1 - frac T) LSB wide. That width sets the loop's gain in lock, so the logic holds it near one LSB by lengthening T with six identical trim units T0 to T5, each about a quarter of an LSB. The trim level holds the number of units in effect with 4 fractional bits, 0 to 6 units, and a first-order sigma-delta turns it into a unit count of 0 to 6 on every CKR edge, driven as the thermometer T (T[i] = 1 for i < count). Over 16 edges the mean count equals the level exactly. While the loop is stopped, or with trim_enable or crossing_enable clear, the level is the trim_level register, so a run that starts in lock can preset it. The level in effect is read back as trim_level_used.
+The offset pulse T is not an integer number of LSB, and with the mid-tread code and an integer OFFSET the zero code is 2 (1 - frac T) LSB wide. That width sets the loop's gain in lock, so the logic holds it near one LSB by lengthening T with six identical trim units T0 to T5, each about a quarter of an LSB. The trim level holds the number of units in effect with 4 fractional bits, 0 to 6 units, and while the loop runs a first-order sigma-delta turns it into a unit count of 0 to 6 on every CKR edge, driven as the thermometer T (T[i] = 1 for i < count). Over 16 edges the mean count equals the level exactly. While the loop is stopped the accumulator is cleared and the count is the whole part of the level. While the loop is stopped, or with trim_enable or crossing_enable clear, the level is the trim_level register, so a run that starts in lock can preset it. The level in effect is read back as trim_level_used.
 
 The level is set by crossing code 0 slowly in open loop. The integrator is held and the modulator takes it plus a fractional fine-code offset of crossing_step, which the sequencer sets to 0.1 LSB a cycle from the measured g (0.1 x 2^16 x 256 / G fine codes), and which the crossing_step register sets in the presets mode. The crossing has three legs:
 
@@ -332,7 +332,7 @@ The output vector has 108 elements, in the order below. The instance must list a
 
 The lock bench was run once at typical with this wrapper (`signoff sim signoff/blare.toml lock --corner typical`, schematic, 1700 CPU-seconds), on the build of commit 66e2c4f. Later commits changed only the sequencer, which the lock deck does not start. Every figure it printed, from the probes to the locked tail, matched the results record of the earlier wrapper to the printed digit, among them lock at cycle 25, a residual of 0.5759 ps and a static error of 3.9164 ps.
 
-In the Verilog source, elements 0 to 31 of the input list are sense[31 - k] and element 32 is reset_sense, a port of its own, because no port may be wider than 32 bits. A probe deck under ivlng with a 32-bit and a 1-bit input port passed each of 33 elements to its place. Element k of the output list is drive[107 - k]. The outputs leave through four ports, drive_0 to drive_3 of 27 bits each, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
+In the Verilog source, elements 0 to 31 of the input list are sense[31 - k] and element 32 is reset_sense, a port of its own, because no port may be wider than 32 bits. A probe deck under ivlng with a 32-bit and a 1-bit input port passed each of 33 elements to its place, and a deck of this wrapper with its 33 input and 108 output elements drove coarse 21 on C0 to C4 and five trim units on T0 to T5 from the plusargs +coarse=21 and +trim_level=80. Element k of the output list is drive[107 - k]. The outputs leave through four ports, drive_0 to drive_3 of 27 bits each, which the SPICE instance lists as one vector. The ngspice co-simulation shims cannot carry a port wider than 32 bits, and under Verilator the declared port order holds only among ports of one width class (17 to 32 bits here). The register read port, the state, the failure code and the class counters are not brought out of the wrapper.
 
 ## 10 Presets
 

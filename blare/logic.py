@@ -468,9 +468,10 @@ CROSSING_ABORT = 5
 CROSSING_LEG_LAST = 127
 CROSSING_FIRST = 32
 CROSSING_SHIFT = 7
+TRACKING_SHIFT = 9
 REFINE_INTERVAL = 1 << 8
 DRIFT_INTERVAL = 1 << 14
-SETTLED_STEP = 1
+SETTLED_STEP = 0
 
 
 def trim_thermometer(units):
@@ -486,18 +487,20 @@ class TrimLevel:
     active: bool = False
     leg: int = 0
     index: int = 0
+    beyond: bool = False
     zero: int = 0
     plus: int = 0
     minus: int = 0
     crossed: bool = False
     settled: bool = False
+    tracking: bool = False
     wait: int = 0
     error: int = 0
 
     def clear(self, preset):
         self.level, self.active, self.leg, self.index = min(preset, TRIM_LEVEL_MAX), False, 0, 0
-        self.zero, self.plus, self.minus = 0, 0, 0
-        self.crossed, self.settled, self.wait = False, False, 0
+        self.zero, self.plus, self.minus, self.beyond = 0, 0, 0, False
+        self.crossed, self.settled, self.tracking, self.wait = False, False, False, 0
 
     @property
     def holding(self):
@@ -528,7 +531,7 @@ class TrimLevel:
         interval = DRIFT_INTERVAL if self.settled else REFINE_INTERVAL
         if (not self.crossed and first) or (self.crossed and lock and self.wait == interval - 1):
             self.active, self.leg, self.index, self.wait = True, 0, 0, 0
-            self.zero, self.plus, self.minus = 0, 0, 0
+            self.zero, self.plus, self.minus, self.beyond = 0, 0, 0, False
         elif self.crossed and lock:
             self.wait += 1
         else:
@@ -541,22 +544,26 @@ class TrimLevel:
         # The codes of the middle leg alone are counted, and codes +-2 give
         # the rate, since the rounded tip widens codes +-1 by up to 0.6 LSB.
         # A loop that drifts faster leaves the lock bound, and the crossing
-        # stops there.
+        # stops there. A leg turns on the second code in a row beyond +-3,
+        # so that a noise spike does not cut codes +-2 short.
         timeout = self.index == CROSSING_LEG_LAST
         if saturated or (valid and abs(code) >= CROSSING_ABORT):
             self._stop()
             return 0
+        beyond = valid and (code <= -CROSSING_CODE if self.leg == 0 else code >= CROSSING_CODE)
+        turn = beyond and self.beyond and self.leg != 2
+        self.beyond = beyond
         if self.leg == 0:
-            if valid and code <= -CROSSING_CODE:
-                self.leg, self.index = 1, 0
+            if turn:
+                self.leg, self.index, self.beyond = 1, 0, False
             elif timeout:
                 self._stop()
             else:
                 self.index += 1
             return 0
         if self.leg == 1:
-            if valid and code >= CROSSING_CODE:
-                self.leg, self.index = 2, 0
+            if turn:
+                self.leg, self.index, self.beyond = 2, 0, False
             elif timeout:
                 self._stop()
             else:
@@ -574,8 +581,11 @@ class TrimLevel:
         # offset moves by 0.16 of the width's error, and the rounded tip,
         # where the width moves up to six times as fast as the offset,
         # does not overshoot.
+        # Once the level has settled, a quarter of that gain follows the
+        # drift, and the count noise of single crossings moves it less.
         self.error = 2 * self.zero - self.plus - self.minus
-        change = (self.error * units_per_lsb + (1 << (CROSSING_SHIFT - 1))) >> CROSSING_SHIFT
+        shift = TRACKING_SHIFT if self.tracking else CROSSING_SHIFT
+        change = (self.error * units_per_lsb + (1 << (shift - 1))) >> shift
         level = self.level + change
         register_step = 0
         if level > TRIM_LEVEL_MAX:
@@ -585,10 +595,12 @@ class TrimLevel:
         self.level = min(max(level, 0), TRIM_LEVEL_MAX)
         self._stop()
         self.settled = abs(change) <= SETTLED_STEP
+        self.tracking = self.tracking or self.settled
         return register_step
 
     def _stop(self):
         self.active, self.leg, self.index, self.crossed, self.settled = False, 0, 0, True, False
+        self.beyond = False
 
 
 # ---------------------------------------------------------------------------

@@ -20,8 +20,9 @@ VALID, SATURATED, NONE, CORRUPT = range(4)
 (HELD_SIGN, HELD_SAMPLES, HELD_LAPS, HELD_DONE, RUNNING, PRIMED, INTEGRAL, FILTER_MEDIUM, FILTER_FINE, COUNT, LOCK,
  LOSS, CODE, KIND, CONTROL, CARRY, STEP, STEP_ARMED, STEP_UPWARD, STEP_SETTLED, STEP_BEFORE, LEVEL, ACCUMULATOR,
  TRIM_VALUE, TRIMMED, WINDOW_COUNT, BELOW, WINDOW_SIGNS, WINDOW_MINIMUM, ABOVE_WINDOWS, SYNC_FIRST, SYNC_SECOND,
- DELAY_COUNT, LEVEL_TRIM, TRIM_ACCUMULATOR, TRIM_UNITS, CROSSING, CROSSING_LEG, CROSSING_INDEX, CROSSING_ZERO,
- CROSSING_PLUS, CROSSING_MINUS, CROSSED, SETTLED, CROSSING_WAIT, MISSED_SUM, MISSED_LENGTH, MISSED_HEAD) = range(48)
+ DELAY_COUNT, LEVEL_TRIM, TRIM_ACCUMULATOR, TRIM_UNITS, CROSSING, CROSSING_LEG, CROSSING_INDEX, CROSSING_BEYOND,
+ CROSSING_ZERO, CROSSING_PLUS, CROSSING_MINUS, CROSSED, SETTLED, TRACKING, CROSSING_WAIT, MISSED_SUM, MISSED_LENGTH,
+ MISSED_HEAD) = range(50)
 WINDOW_SLOTS = logic.WINDOW - 1
 TALLY = MISSED_HEAD + 1 + WINDOW_SLOTS
 STATE_SLOTS = TALLY + 4
@@ -57,6 +58,7 @@ CROSSING_ABORT = logic.CROSSING_ABORT
 CROSSING_LEG_LAST = logic.CROSSING_LEG_LAST
 CROSSING_FIRST = logic.CROSSING_FIRST
 CROSSING_SHIFT = logic.CROSSING_SHIFT
+TRACKING_SHIFT = logic.TRACKING_SHIFT
 REFINE_INTERVAL = logic.REFINE_INTERVAL
 DRIFT_INTERVAL = logic.DRIFT_INTERVAL
 SETTLED_STEP = logic.SETTLED_STEP
@@ -326,6 +328,7 @@ def crossing_stop(state):
     state[CROSSING] = 0
     state[CROSSING_LEG] = 0
     state[CROSSING_INDEX] = 0
+    state[CROSSING_BEYOND] = 0
     state[CROSSED] = 1
     state[SETTLED] = 0
 
@@ -336,11 +339,13 @@ def level_clear(state, registers):
     state[CROSSING] = 0
     state[CROSSING_LEG] = 0
     state[CROSSING_INDEX] = 0
+    state[CROSSING_BEYOND] = 0
     state[CROSSING_ZERO] = 0
     state[CROSSING_PLUS] = 0
     state[CROSSING_MINUS] = 0
     state[CROSSED] = 0
     state[SETTLED] = 0
+    state[TRACKING] = 0
     state[CROSSING_WAIT] = 0
 
 
@@ -351,19 +356,24 @@ def crossing_step(state, registers, valid, saturated, code):
         crossing_stop(state)
         return 0
     leg = state[CROSSING_LEG]
+    beyond = valid and ((code <= -CROSSING_CODE) if leg == 0 else (code >= CROSSING_CODE))
+    turn = beyond and state[CROSSING_BEYOND] == 1 and leg != 2
+    state[CROSSING_BEYOND] = 1 if beyond else 0
     if leg == 0:
-        if valid and code <= -CROSSING_CODE:
+        if turn:
             state[CROSSING_LEG] = 1
             state[CROSSING_INDEX] = 0
+            state[CROSSING_BEYOND] = 0
         elif timeout:
             crossing_stop(state)
         else:
             state[CROSSING_INDEX] += 1
         return 0
     if leg == 1:
-        if valid and code >= CROSSING_CODE:
+        if turn:
             state[CROSSING_LEG] = 2
             state[CROSSING_INDEX] = 0
+            state[CROSSING_BEYOND] = 0
         elif timeout:
             crossing_stop(state)
         else:
@@ -381,7 +391,8 @@ def crossing_step(state, registers, valid, saturated, code):
 
     error = 2 * state[CROSSING_ZERO] - state[CROSSING_PLUS] - state[CROSSING_MINUS]
     units_per_lsb = registers[UNITS_PER_LSB]
-    change = (error * units_per_lsb + (1 << (CROSSING_SHIFT - 1))) >> CROSSING_SHIFT
+    shift = TRACKING_SHIFT if state[TRACKING] == 1 else CROSSING_SHIFT
+    change = (error * units_per_lsb + (1 << (shift - 1))) >> shift
     level = state[LEVEL_TRIM] + change
     register_step = 0
     if level > TRIM_LEVEL_MAX:
@@ -393,6 +404,8 @@ def crossing_step(state, registers, valid, saturated, code):
     state[LEVEL_TRIM] = min(max(level, 0), TRIM_LEVEL_MAX)
     crossing_stop(state)
     state[SETTLED] = 1 if abs(change) <= SETTLED_STEP else 0
+    if state[SETTLED] == 1:
+        state[TRACKING] = 1
     return register_step
 
 
@@ -417,6 +430,7 @@ def level_step(state, registers, run, enable, first, lock, take, kind, code):
         state[CROSSING] = 1
         state[CROSSING_LEG] = 0
         state[CROSSING_INDEX] = 0
+        state[CROSSING_BEYOND] = 0
         state[CROSSING_WAIT] = 0
         state[CROSSING_ZERO] = 0
         state[CROSSING_PLUS] = 0

@@ -34,19 +34,22 @@ module blare_trim_level (
   localparam int         ABORT_CODE      = 5;
   localparam int         LEG_LAST        = 127;
   localparam int         SHIFT           = 7;
+  localparam int         TRACKING_SHIFT  = 9;
   localparam int         REFINE_LAST     = (1 << 8) - 1;
   localparam int         DRIFT_LAST      = (1 << 14) - 1;
-  localparam int         SETTLED_STEP    = 1;
+  localparam int         SETTLED_STEP    = 0;
 
   logic [3:0]  accumulator;
   logic        active;
   logic [1:0]  leg;
   logic [6:0]  index;
+  logic        beyond;
   logic [6:0]  zero;
   logic [6:0]  plus;
   logic [6:0]  minus;
   logic        crossed;
   logic        settled;
+  logic        tracking;
   logic [13:0] wait_count;
 
   logic [4:0]         dither_sum;
@@ -54,6 +57,7 @@ module blare_trim_level (
   logic [7:0]         magnitude;
   logic               abort;
   logic               timeout;
+  logic               beyond_now;
   logic               turn_down;
   logic               turn_up;
   logic               finish;
@@ -97,8 +101,11 @@ module blare_trim_level (
   assign abort     = active && ((take && capture_class == CLASS_SATURATED) ||
                                 (valid && magnitude >= 8'(ABORT_CODE)));
   assign timeout   = index == 7'(LEG_LAST);
-  assign turn_down = leg == 2'd0 && valid && code <= -8'(TURN_CODE);
-  assign turn_up   = leg == 2'd1 && valid && code >= 8'(TURN_CODE);
+  // A leg turns on the second code in a row beyond +-3, so that a noise
+  // spike does not cut codes +-2 short.
+  assign beyond_now = valid && ((leg == 2'd0) ? code <= -8'(TURN_CODE) : code >= 8'(TURN_CODE));
+  assign turn_down  = leg == 2'd0 && beyond_now && beyond;
+  assign turn_up    = leg == 2'd1 && beyond_now && beyond;
   assign finish    = active && !abort && leg == 2'd2 && ((valid && code <= 8'sd0) || timeout);
 
   // Code 0 is 2 n0 / (n+2 + n-2) LSB wide, one LSB when the error is zero.
@@ -106,8 +113,10 @@ module blare_trim_level (
   // of the width's error, and the rounded tip, where the width moves up to
   // six times as fast as the offset, does not overshoot.
   assign error  = $signed({1'b0, zero, 1'b0}) - $signed({2'b00, plus}) - $signed({2'b00, minus});
-  assign scaled = 17'(error) * $signed({10'd0, units_per_lsb}) + 17'sd64;
-  assign change = 9'(scaled >>> SHIFT);
+  // Once the level has settled, a quarter of that gain follows the drift,
+  // and the count noise of single crossings moves it less.
+  assign scaled = 17'(error) * $signed({10'd0, units_per_lsb}) + (tracking ? 17'sd256 : 17'sd64);
+  assign change = tracking ? 9'(scaled >>> TRACKING_SHIFT) : 9'(scaled >>> SHIFT);
   assign moved  = $signed({3'b000, level}) + 10'(change);
 
   // at either end the offset register steps and the level moves back one LSB
@@ -129,11 +138,13 @@ module blare_trim_level (
       active      <= 1'b0;
       leg         <= '0;
       index       <= '0;
+      beyond      <= 1'b0;
       zero        <= '0;
       plus        <= '0;
       minus       <= '0;
       crossed     <= 1'b0;
       settled     <= 1'b0;
+      tracking    <= 1'b0;
       wait_count  <= '0;
     end else begin
       accumulator <= dither_sum[3:0];
@@ -146,11 +157,13 @@ module blare_trim_level (
         active     <= 1'b0;
         leg        <= '0;
         index      <= '0;
+        beyond     <= 1'b0;
         zero       <= '0;
         plus       <= '0;
         minus      <= '0;
         crossed    <= 1'b0;
         settled    <= 1'b0;
+        tracking   <= 1'b0;
         wait_count <= '0;
       end else if (active) begin
         if (abort || finish || (timeout && leg != 2'd2 && !turn_down && !turn_up)) begin
@@ -159,13 +172,18 @@ module blare_trim_level (
           active  <= 1'b0;
           leg     <= '0;
           index   <= '0;
+          beyond  <= 1'b0;
           crossed <= 1'b1;
           settled <= finish && change >= -9'(SETTLED_STEP) && change <= 9'(SETTLED_STEP);
+          if (finish && change >= -9'(SETTLED_STEP) && change <= 9'(SETTLED_STEP))
+            tracking <= 1'b1;
         end else if (turn_down || turn_up) begin
-          leg   <= leg + 2'd1;
-          index <= '0;
+          leg    <= leg + 2'd1;
+          index  <= '0;
+          beyond <= 1'b0;
         end else begin
-          index <= index + 7'd1;
+          index  <= index + 7'd1;
+          beyond <= beyond_now;
           if (leg == 2'd1) begin
             zero  <= zero  + 7'(valid && code == 8'sd0);
             plus  <= plus  + 7'(valid && code == 8'(REFERENCE_CODE));
@@ -176,6 +194,7 @@ module blare_trim_level (
         active     <= 1'b1;
         leg        <= '0;
         index      <= '0;
+        beyond     <= 1'b0;
         wait_count <= '0;
         zero       <= '0;
         plus       <= '0;

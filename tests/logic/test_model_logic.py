@@ -6,6 +6,7 @@ import pytest
 
 from blare import logic
 from blare import model_logic as compiled
+from plant import Plant
 
 
 def random_word(rng):
@@ -67,24 +68,28 @@ def test_compiled_logic_is_bit_true(seed):
     assert [state[compiled.TALLY + i] for i in range(4)] == [python.counts[kind] for kind in logic.KINDS]
 
 
-@pytest.mark.parametrize("level, zero_share, register_step", [(94, 0.6, -1), (2, 0.0, 1)])
-def test_compiled_trim_steps_the_register_at_either_end(level, zero_share, register_step):
-    # Code 0 often, or never, drives the level past its top or its bottom at
-    # the end of the first crossing. Codes up to 3 let its legs turn.
-    rng = np.random.default_rng(7)
-    registers = logic.Registers(kp=6000, ki=40, offset=6, lock_cycles=8, trim_level=level)
-    registers.loop_enable = 1
+@pytest.mark.parametrize("level, pulse, register_step", [(94, 4.38, -1), (2, 6.52, 1)])
+def test_compiled_trim_steps_the_register_at_either_end(level, pulse, register_step):
+    # Around the test plant, level 94 with a pulse of 4.38 LSB leaves code 0
+    # 1.8 LSB wide and level 2 with 6.52 LSB 0.4 LSB wide, so the first
+    # crossing drives the level past its top or its bottom.
+    registers = logic.Registers(mode=logic.MODE_CLOSED, start=1, dco_enable=1, divider_release=1, offset=5,
+                                kp=17920, ki=210, lock_cycles=16, trim_level=level)
     python = logic.Logic(registers)
     array = compiled.registers_array(registers)
     state = compiled.new_state(registers)
-    offsets = {6}
+    plant = Plant(offset=int(pulse), offset_fraction=pulse - int(pulse), start_cycles=0.05)
+    offsets = {5}
     for cycle in range(1500):
-        raw = python.offset if rng.random() < zero_share else python.offset + int(rng.integers(1, 4))
-        word = (int(rng.integers(2)), *logic.word_for(raw), 1)
-        python.edge(*word)
+        frequency = plant.frequency(python.enable, python.coarse, python.medium, python.fine)
+        plant.to_ref(frequency, python.divider_reset_n)
+        word = plant.capture(frequency, python.trim_units)
+        phase, wrap = plant.phase()
+        plant.to_ckr(frequency)
+        python.edge(*word, phase=phase, wrap=wrap)
         compiled.edge(state, array, *word)
         assert (compiled.offset(state, array), state[compiled.LEVEL_TRIM], state[compiled.TRIM_UNITS]) == \
             (python.offset, python.trim_level, python.trim_units), cycle
-        assert state[compiled.CODE] == python.code, cycle
+        assert (compiled.fine(state, array), state[compiled.CODE]) == (python.fine, python.code), cycle
         offsets.add(python.offset)
-    assert 6 + register_step in offsets
+    assert 5 + register_step in offsets

@@ -40,31 +40,31 @@ Each case below runs under both simulators. The table gives what each must show.
 | loss_of_lock_and_recovery   | typical, N = 16, locked from reset values, then a frequency step of 1.5 times the fine bank's span        | loss of lock with lock cleared within 16 edges; after a stop and a new start, lock again with the loss flag cleared and a clean locked tail |
 | carry_with_wrong_r          | typical, N = 16, loop closed from the presets at fine 52 with r preset 10 % low or high, then a step of 6 fine codes downwards | exactly one carry up, no loss of lock, lock at the end, code within the loss bound, and r moved towards the plant's step by at most step_bound |
 | offset_trim_in_lock         | typical, N = 16, loop closed from the presets with the offset register two codes below the smallest raw code of lock, 3,000 edges and then 1,024 more | lock held from its first edge; offset_used rising one code at a time, each step at least four 256-capture windows after lock or the step before, and ending on the smallest raw code of every locked capture, with the register keeping its written value; a raw code one below it classed corrupt and the code at it reading zero; offset_used unchanged over the four windows after that one runt code |
-| trim_centres_code_zero      | every corner, N = 16, from reset values, then up to 12,000 edges until a crossing of code 0 moves the trim level by one sixteenth of a unit or less | code 0 within 0.75 to 1.25 LSB, found from the plant over 8 LSB in 0.001 LSB steps and weighted over the level's dither; lock held and the error within 8 LSB after lock |
+| trim_centres_code_zero      | every corner, N = 16, from reset values, then up to 12,000 edges until a crossing of code 0 leaves the trim level unchanged | code 0 within 0.75 to 1.25 LSB, found from the plant over 8 LSB in 0.001 LSB steps and weighted over the level's dither; lock held and the error within 8 LSB after lock |
 
 ## 4 Results
 
-The bench was run with `.venv/bin/python benches/logic/run.py` on the committed plants, with the logic of the branch that added the toggle-word decoder and the fractional trim. Both simulators gave the same figures. No case failed and none is a known miss, and the run took 62.1 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop, and the plants still hold the TDC of their characterisation with a trim unit of 0.25 LSB assumed. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
+The bench was run with `.venv/bin/python benches/logic/run.py` on the committed plants, with the logic of the branch that added the toggle-word decoder and the fractional trim. Both simulators gave the same figures. No case failed and none is a known miss, and the run took 68.1 CPU-seconds, builds included. The figures come from the model fitted to the schematic block benches, not from transistors in the loop, and the plants still hold the TDC of their characterisation with a trim unit of 0.25 LSB assumed. The table gives the cold starts, with g and r against the plant's at the locked codes and the largest error of the 300-cycle locked tail.
 
 | Corner  | N  | Edges to lock | Lock    | Coarse, medium | g read, plant | r read, plant | Tail error | Outcome |
 |---------|----|---------------|---------|----------------|---------------|---------------|------------|---------|
-| typical | 14 | 1401          | 4.48 µs | 19, 137        | 0.172, 0.184  | 21.45, 20.97  | 3.81 LSB   | passed |
-| typical | 16 | 1370          | 4.38 µs | 22, 129        | 0.211, 0.208  | 21.19, 21.10  | 3.74 LSB   | passed |
-| typical | 18 | 1275          | 4.08 µs | 24, 128        | 0.234, 0.232  | 20.80, 21.37  | 3.70 LSB   | passed |
-| slow    | 14 | 1416          | 4.53 µs | 26, 137        | 0.219, 0.219  | 20.29, 20.59  | 3.31 LSB   | passed |
+| typical | 14 | 1401          | 4.48 µs | 19, 137        | 0.172, 0.184  | 21.45, 20.97  | 3.89 LSB   | passed |
+| typical | 16 | 1370          | 4.38 µs | 22, 129        | 0.211, 0.208  | 21.19, 21.10  | 3.87 LSB   | passed |
+| typical | 18 | 1275          | 4.08 µs | 24, 128        | 0.234, 0.232  | 20.80, 21.37  | 3.85 LSB   | passed |
+| slow    | 14 | 1416          | 4.53 µs | 26, 137        | 0.219, 0.219  | 20.29, 20.59  | 3.42 LSB   | passed |
 | slow    | 16 | 1314          | 4.20 µs | 28, 128        | 0.242, 0.248  | 20.52, 20.51  | 3.14 LSB   | passed |
-| slow    | 18 | 1331          | 4.26 µs | 29, 132        | 0.273, 0.278  | 19.77, 20.42  | 3.12 LSB   | passed |
+| slow    | 18 | 1331          | 4.26 µs | 29, 132        | 0.273, 0.279  | 19.77, 20.42  | 3.21 LSB   | passed |
 | fast    | 14 | 1267          | 4.05 µs | 2, 122         | 0.148, 0.145  | 22.11, 22.57  | 4.25 LSB   | passed |
-| fast    | 16 | 1312          | 4.20 µs | 6, 138         | 0.164, 0.170  | 21.90, 22.05  | 4.31 LSB   | passed |
+| fast    | 16 | 1312          | 4.20 µs | 6, 138         | 0.164, 0.170  | 21.90, 22.05  | 4.40 LSB   | passed |
 | fast    | 18 | 1292          | 4.13 µs | 10, 135        | 0.203, 0.187  | 23.69, 23.63  | 6.32 LSB   | passed |
 
-Every start locked on the same edge as in the run before the crossings of code 0, so the first crossing, which starts when the lock count reaches 32, added no edges to the lock time. The crossings in the locked tail move the phase to about ±3 LSB, which raised the largest tail error from 0.58 to 3.38 LSB before to 3.12 to 6.32 LSB. The table gives code 0 at lock and once the trim level had settled.
+Every start locked on the same edge as in the run before the crossings of code 0, so the first crossing, which starts when the lock count reaches 32, added no edges to the lock time. The crossings in the locked tail move the phase to about ±3 LSB, which raised the largest tail error from 0.58 to 3.38 LSB before to 3.14 to 6.32 LSB. The table gives code 0 at lock and once the trim level had settled.
 
 | Corner  | Code 0 at lock | Code 0 settled | Edges after lock | Level, OFFSET | Largest error |
 |---------|----------------|----------------|------------------|---------------|---------------|
-| typical | 2.162 LSB      | 1.127 LSB      | 1671             | 76, 7         | 3.74 LSB      |
-| slow    | 1.232 LSB      | 1.164 LSB      | 466              | 51, 10        | 3.40 LSB      |
-| fast    | 3.290 LSB      | 1.116 LSB      | 2835             | 89, 4         | 4.35 LSB      |
+| typical | 2.162 LSB      | 1.160 LSB      | 2445             | 75, 7         | 3.87 LSB      |
+| slow    | 1.232 LSB      | 1.051 LSB      | 2353             | 56, 10        | 3.57 LSB      |
+| fast    | 3.290 LSB      | 1.116 LSB      | 3685             | 89, 4         | 4.42 LSB      |
 
 The other cases at typical gave the figures below.
 
@@ -76,7 +76,7 @@ The other cases at typical gave the figures below.
 | loss_of_lock_and_recovery      | step of 1.43 %, loss after 3 edges, lock 1380 edges after the new start at medium 124 against 129 |
 | carry_with_wrong_r, 10 % low   | r preset 18.99 against the plant's 21.10, 19.99 after the carry, largest code 14 LSB |
 | carry_with_wrong_r, 10 % high  | r preset 23.21 against 21.10, 22.29 after the carry, largest code 14 LSB      |
-| offset_trim_in_lock            | register written 5, lock from edge 67, trim stepped to 6 at edge 1173, then held through one runt code |
+| offset_trim_in_lock            | register written 5, lock from edge 67, trim stepped to 6 at edge 1357, then held through one runt code |
 
 ## 5 Planted fault
 
@@ -84,4 +84,4 @@ tests/faults/logic_coarse_window.patch ends the coarse search window one CKR edg
 
 ## 6 Limitations
 
-The plant is noiseless, and the phase of a noiseless loop can park where the lowest raw code never comes, so the close-step trim is judged without the dither that the circuit's noise would add. The frequency steps of the loss and carry cases scale the whole DCO. Loss of lock is recovered by a new start of the sequencer, as the bring-up code is to do it, and the loop's own return to lock without a new start is not checked. The cold start at each corner uses one supply end only.
+The plant is noiseless, and the phase of a noiseless loop can park where the lowest raw code never comes, so the close-step trim is judged without the dither that the circuit's noise would add. The frequency steps of the loss and carry cases scale the whole DCO. Loss of lock is recovered by a new start of the sequencer, as the bring-up code is to do it, and the loop's own return to lock without a new start is not checked. The cold start at each corner uses one supply end only. The crossings of code 0 are judged on noiseless plants whose trim unit of 0.25 LSB is assumed, not fitted. Around the test plant of tests/logic, with the Python copy, 0.3 LSB rms of noise at the TDC kept code 0 at 0.91 to 1.0 LSB over 300,000 edges, and an offset pulse that rose by 1 LSB and fell back as a half sine over 3,000,000 edges, about five times the drift of the temperature ramp, kept it at 0.62 to 1.25 LSB, lowest while the pulse rose fastest, with OFFSET stepped up and back down by the trim's ends and no loss of lock.

@@ -238,26 +238,26 @@ The offset pulse T is not an integer number of LSB, and with the mid-tread code 
 
 The level is set by crossing code 0 slowly in open loop. The integrator is held and the modulator takes it plus a fractional fine-code offset of crossing_step, which the sequencer sets to 0.1 LSB a cycle from the measured g (0.1 x 2^16 x 256 / G fine codes), and which the crossing_step register sets in the presets mode. The crossing has three legs:
 
-1. Up by crossing_step until a valid code of -3 or below.
-2. Down by crossing_step until a valid code of +3 or above. Codes -2, 0 and +2 are counted as n-2, n0 and n+2.
+1. Up by crossing_step until two valid codes in a row of -3 or below.
+2. Down by crossing_step until two valid codes in a row of +3 or above. Codes -2, 0 and +2 are counted as n-2, n0 and n+2.
 3. Up by crossing_step until a valid code of 0 or below, when the loop closes again.
 
-Each leg ends on a code rather than on a count of edges, so a loop that still drifts by less than 0.1 LSB a cycle is crossed in full, and a crossing usually takes about 120 edges. Code 0 is then about 2 n0 / (n+2 + n-2) LSB wide. Codes ±2 give the rate rather than codes ±1, because the rounded tip of the TDC widens codes ±1 by up to 0.6 LSB (logic-crossing-legs in doc/notes). The level moves by
+Each leg ends on codes rather than on a count of edges, so a loop that still drifts by less than 0.1 LSB a cycle is crossed in full, and a leg turns on two codes in a row so that a noise spike beyond ±3 does not cut codes ±2 short, and a crossing usually takes about 120 edges. Code 0 is then about 2 n0 / (n+2 + n-2) LSB wide. Codes ±2 give the rate rather than codes ±1, because the rounded tip of the TDC widens codes ±1 by up to 0.6 LSB (logic-crossing-legs in doc/notes). The level moves by
 
 ```
 E      = 2 n0 - n+2 - n-2
 change = (E units_per_lsb + 64) >> 7     sixteenths of a unit
 ```
 
-so the offset grows when code 0 is wider than one LSB, and a crossing that sees no code 0 moves it down. At 0.1 LSB a cycle n+2 + n-2 is about 20, so the offset moves by about 0.16 of the width's error. Near one LSB the rounded tip moves the width three to six times as fast as the offset, and this gain does not overshoot there. A leg that runs 128 edges, a saturated capture or a valid code of magnitude 5 or more stops the crossing without a change, so a drifting loop does not stay outside the lock bound for long. When the new level would pass 6 units, OFFSET steps down by one and the level moves back by units_per_lsb on the same edge, and when it would pass 0 units, OFFSET steps up and the level moves forward. The step of OFFSET sets offset_used and trimmed as the tracking trim of section 7.1 does, and clears its window.
+so the offset grows when code 0 is wider than one LSB, and a crossing that sees no code 0 moves it down. At 0.1 LSB a cycle n+2 + n-2 is about 20, so the offset moves by about 0.16 of the width's error. Near one LSB the rounded tip moves the width three to six times as fast as the offset, and this gain does not overshoot there. From the first crossing that leaves the level unchanged until the loop stops, the shift is 9 instead of 7, so a quarter of the gain follows the drift and the count noise of single crossings moves the level less. A leg that runs 128 edges, a saturated capture or a valid code of magnitude 5 or more stops the crossing without a change, so a drifting loop does not stay outside the lock bound for long. When the new level would pass 6 units, OFFSET steps down by one and the level moves back by units_per_lsb on the same edge, and when it would pass 0 units, OFFSET steps up and the level moves forward. The step of OFFSET sets offset_used and trimmed as the tracking trim of section 7.1 does, and clears its window.
 
 The table gives when a crossing starts. The first starts inside the lock detector's window, so it costs no edges of the lock time as long as the phase stays within the lock bound, and later ones run in lock.
 
 | Crossing  | Starts when                                                         |
 |-----------|---------------------------------------------------------------------|
 | first     | the lock count reaches 32, or lock is asserted, in acquisition or from the presets |
-| refinement | 256 edges in lock after the last, while the last moved the level by more than 1 sixteenth or stopped |
-| drift     | 16384 edges in lock after the last, once the last moved it by 1 sixteenth or less |
+| refinement | 256 edges in lock after the last, while the last moved the level or stopped early |
+| drift     | 16384 edges in lock after the last, once the last left the level unchanged |
 
 The crossings stop, and the level returns to the register, when the loop stops or either enable bit is cleared. The integer rules of section 7.1 stay, but the tracking in lock and the step down before lock hold while a crossing runs. A step of OFFSET inside a crossing would leave its counts on two offsets, and around the test plant such a step followed by the crossing's own move put the pulse below OFFSET and flagged loss of lock. Outside the crossings the two act in the same direction: the integer rules correct OFFSET when the pulse has moved a whole LSB from it, and the crossings centre code 0 on the code that results.
 

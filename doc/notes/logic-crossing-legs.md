@@ -8,4 +8,4 @@ Its estimate 2 n0 / (n+1 + n−1) also settled code 0 at 1.26 to 1.35 LSB, measu
 
 ## Fix
 
-Each leg now turns on code ∓3 and ends on code 0, with a bound of 128 edges, and the middle leg counts codes −2, 0 and +2, so E = 2 n0 − (n+2 + n−2). A saturated capture or a valid code of magnitude 5 or more stops the crossing without a change. The Python copy, the compiled copy and the RTL were changed together. Around the fitted plants with the Python copy, the level settles 470 to 2840 edges after lock with code 0 1.12 to 1.19 LSB wide at every corner and N, lock comes on the same edge as with the crossings off, and no start flags loss of lock.
+Each leg now turns on the second valid code in a row beyond ∓3 and the last ends on code 0, each within 128 edges, and the middle leg counts codes −2, 0 and +2, so E = 2 n0 − (n+2 + n−2). A saturated capture or a valid code of magnitude 5 or more stops the crossing without a change. With a single code beyond ±3 as the turn, 0.3 LSB rms of noise at the test plant's TDC cut the legs short on spikes, fewer codes ±2 were counted, and the level settled with code 0 at 0.63 LSB. The two codes in a row keep it at 0.91 to 1.0 LSB there. The level counts as settled only after a crossing that leaves it unchanged, since the widening of codes ±2 (up to 1.17 LSB at fast) still biases the estimate upwards. The Python copy, the compiled copy and the RTL were changed together. Around the fitted plants with the Python copy, the level settles 1245 to 3686 edges after lock with code 0 1.03 to 1.23 LSB wide at every corner and N, lock comes on the same edge as with the crossings off, and no start flags loss of lock.

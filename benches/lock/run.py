@@ -182,7 +182,8 @@ def model_step_errors(dco, tdc, codes, gains, step, cycles, frequency, fine):
     _, kp, ki = gains
     registers = logic.Registers(medium=int(codes["medium"]), fine_start=int(round(codes["fine"] * model_loop.SCALE)),
                                 kp=int(round(kp * model_loop.SCALE)), ki=max(1, int(round(ki * model_loop.SCALE))),
-                                medium_step=int(round(r * model_loop.SCALE)), offset=int(tdc["offset_code"]))
+                                medium_step=int(round(r * model_loop.SCALE)), offset=int(tdc["offset_code"]),
+                                crossing_enable=0)
 
     # The DCO runs free over the edges before the first capture that the
     # filter takes, so the start is moved until that capture sees the step.
@@ -571,6 +572,7 @@ def presets_for(codes, gains, offset, loop_enable):
         "loop_start": START_CYCLES,
         "dco_enable": 1,
         "divider_release": 1,
+        "crossing": 0,
     }
 
 

@@ -601,8 +601,8 @@ class FakeTdcBench:
     def environment(self):
         return {"vdd": 0.7}
 
-    def conversion_deck(self, local, requested, raw, trim):
-        return list(requested), list(trim)
+    def conversion_deck(self, local, requested, raw, units):
+        return list(requested), [units] * len(requested)
 
     def simulate(self, deck, folder, name, careful=False):
         self.decks.append(deck)
@@ -616,7 +616,7 @@ class FakeTdcBench:
             samples, laps = logic.word_for(int(raw))
             if len(self.decks) == self.corrupt_at:
                 samples ^= 0x0F0
-            rows.append({"error_ps": (error + self.skew) * 1e12, "sign": int(sign), "samples": samples, "laps": laps,
+            rows.append({"error_ps": (error + self.skew) * 1e12, "sign": int(sign), "samples": samples, "lap": laps,
                          "done": 1})
         return rows
 
@@ -657,7 +657,8 @@ def test_bench_tdc_run_through_the_deck_calls(tmp_path):
     assert fit.conversions == sum(len(deck[0]) for deck in fake.decks)
 
     assert fake.decks[0][1] == [1] * 10
-    assert {units for deck in fake.decks for units in deck[1]} == {1, 5}
+    assert all(len(set(deck[1])) == 1 for deck in fake.decks)
+    assert {deck[1][0] for deck in fake.decks} == {1, 5}
 
     # the skew of 0.3 ps that the first deck shows moves every later probe back
     assert fit.zero == pytest.approx(-1.74e-12, abs=0.2 * 2.42e-12)

@@ -552,38 +552,37 @@ def middle_of_best(values):
 
 
 def tdc_deck(tdc_bench, local, requested, units, name):
-    text = tdc_bench.conversion_deck(local, requested, f"{name}.raw", trim=units)
-    waves = tdc_bench.simulate(text, local["dir"] / name, name, careful=True)
+    text = tdc_bench.conversion_deck(local, requested, f"{name}.raw", units=units)
+    waves = tdc_bench.simulate(text, local["dir"] / name, name)
     return tdc_bench.capture(waves, requested, local["vdd"], name)
 
 
 def deck_converter(tdc_bench, local, temperature):
-    """convert() of bisect_tdc on the corner's TDC deck, one deck a call.
+    """convert() of bisect_tdc on the corner's TDC, one deck for each trim count asked for.
 
     Later probes are moved by the skew between the sources and the TDC pins
     that the first deck shows.
     """
-    decks = []
+    skews = []
 
     def convert(requests):
-        requested = np.array([error for error, _ in requests])
-        units = [count for _, count in requests]
-        skew = decks[0] if decks else 0.0
-        try:
-            found = tdc_deck(tdc_bench, local, requested - skew, units, f"deck{len(decks)}")
-        except RuntimeError as error:
-            raise BenchError(f"TDC at {temperature:g} C: {error}") from None
-        if not decks:
-            decks.append(float(np.mean([row["error_ps"] * 1e-12 for row in found] - requested)))
-        else:
-            decks.append(skew)
         rows = []
-        for row, count in zip(found, units):
-            capture = logic.classify(row["sign"], row["samples"], row["laps"], row["done"], 0)
-            if capture.kind != logic.VALID:
-                raise BenchError(f"TDC at {temperature:g} C: the conversion at {row['error_ps']:.3f} ps with "
-                                 f"{count} trim units is {capture.kind}")
-            rows.append((row["error_ps"] * 1e-12, row["sign"], capture.raw, count))
+        for units in sorted({count for _, count in requests}):
+            requested = np.array([error for error, count in requests if count == units])
+            skew = skews[0] if skews else 0.0
+            name = f"deck{len(skews)}_trim{units}"
+            try:
+                found = tdc_deck(tdc_bench, local, requested - skew, units, name)
+            except RuntimeError as error:
+                raise BenchError(f"TDC at {temperature:g} C: {error}") from None
+            skews.append(float(np.mean([row["error_ps"] * 1e-12 for row in found] - requested)) if not skews
+                         else skew)
+            for row in found:
+                capture = logic.classify(row["sign"], row["samples"], row["lap"], row["done"], 0)
+                if capture.kind != logic.VALID:
+                    raise BenchError(f"TDC at {temperature:g} C: the conversion at {row['error_ps']:.3f} ps with "
+                                     f"{units} trim units is {capture.kind}")
+                rows.append((row["error_ps"] * 1e-12, row["sign"], capture.raw, units))
         return rows
 
     return convert

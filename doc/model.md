@@ -14,7 +14,7 @@ The table gives the equations of each block.
 |---|---|---|
 | DCO | T = T0 + Σ_b m_b·ΔT_b + f·ΔT_f at each coarse code, with m_b the medium bits and f the fine code | the step of the carry into each medium bit nearest the lock code, each bit set so that the model's carry equals it, and fine 0 and 64 at the lock code, at -40, 25 and 125 °C, polynomial in temperature. The lock code is the mean, over the ratios that choose the coarse code, of the medium code of N·fref interpolated from medium 0, 128 and 255 |
 | Coarse bank | T = T0 + Σ_b c_b·ΔT_b at medium 128, fine 32, scaled by the characterised band for the other codes and temperatures | coarse 0 and each coarse bit alone at each calibration temperature (-40 and 125 °C at the supply ends) |
-| TDC | raw = floor(τ + √((\|e - e0\|/Δ)² + ρ²)), at least floor(τ + ρ) + 1 within β LSB of e0, sign of e - e0, τ, ρ and β of that sign, saturated at raw 48 | conversions placed by bisection at -40 and 125 °C through refbuf and tdc_reset, linear in temperature |
+| TDC | raw = floor(τ + n·u + √((\|e - e0\|/Δ)² + ρ²)), at least floor(τ + n·u + ρ) + 1 within β LSB of e0, sign of e - e0, τ, ρ and β of that sign, n the trim units that the logic drove on the CKR edge before, u the trim unit. The word is the toggle-flop word of the raw code, a lap-3 word from raw 48 and DONE low from raw 64 | conversions placed by bisection at -40 and 125 °C through refbuf and tdc_reset at one and five trim units, linear in temperature |
 | Divider | FB at θ = N·k, PH and the 4-bit wrap count from the count of the DCO edge after REF, counted frequency limited to its top frequency | phase_codes of blare/clocking.py |
 | Logic | blare.logic.Logic, or its compiled copy for long runs | the RTL, through the bit-true Python copy |
 | DCO noise | y(k) = white + flicker fractional frequency a reference cycle, L(f) = a/f² + b/f³ | the phase noise characterisation at typical and nominal supply, otherwise white noise at the plan's DCO budget of 1.2 ps |
@@ -22,9 +22,15 @@ The table gives the equations of each block.
 
 The ring's period is close to linear in its load, so the period of a medium code is the sum of its bits. A check at typical, 0.665 V and coarse 23 gave the steps 135 to 136 and 151 to 152 within 3 % of the sum and the step 143 to 144 within 11 %, against a 22 % spread of the steps themselves. The binary medium bank's step therefore changes with the code, as in the circuit, and the carries of the model see the step of the code that they cross.
 
-Both signs share one offset delay, a copy of four line stages, but the late (τ+) and early (τ-) pulses still start from different arbiter outputs, so their offsets differ by a fraction of an LSB, and neither is a whole number of LSB. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. Where both edges reach the pulse generator almost together the pulse is wider still, and at typical, 0.665 V and 125 °C a late conversion within 0.6 ps of e0 reads one code above the tip while the next ones read the tip. A band of β LSB next to e0, fitted for each sign and zero unless a conversion asks for it, holds the code at least one above the tip there. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
+Both signs share one offset delay, but the late (τ+) and early (τ-) pulses still start from different arbiter outputs, so their offsets differ by a fraction of an LSB, and neither is a whole number of LSB. Six identical trim units load the node that both signs share, and each unit switched in lengthens both pulses by the same u, about a quarter of an LSB, so τ± are the offsets with no unit in. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + n·u + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. Where both edges reach the pulse generator almost together the pulse is wider still, and at typical, 0.665 V and 125 °C a late conversion within 0.6 ps of e0 read one code above the tip while the next ones read the tip. A band of β LSB next to e0, fitted for each sign and zero unless a conversion asks for it, holds the code at least one above the tip there. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
 
-The conversions are placed by bisection, one deck after another. The first deck holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still wider than 0.2 of the guessed LSB: the arbiter's zero, and the two edges where each sign's tip code gives way to the next. Every bracket is read again from all conversions after each deck, and at most three decks run at a temperature, 13 to 16 conversions in all. The fit searches e0 within its bracket, Δ and each sign's ρ and β, keeps the tip code that the conversions show, and keeps the widest range of offsets that explains every conversion. Half that width is printed as `tdc_fit_margin_lsb`, the distance in LSB by which the worst conversion lies inside its code. A negative margin means that no rounded V explains the conversions, and the bench then stops with the figure printed. The widest remaining bracket is printed as `tdc_fit_resolution_lsb`.
+The model converts each error into the word that the TDC leaves: the toggle flops and the two lap counters of the raw code, as blare.logic.word_for builds them, with SIGN and DONE. A pulse that dies in lap 3 (raw 48 to 63) leaves its lap-3 word with DONE high. A longer one is still on the line or has latched the ring at CKR, so DONE is low. The compiled copy of the word is checked against word_for at every raw code from 0 to 111. The logic drives no trim units yet, so every conversion holds three units in, and the trim level of section 3 moves into the curve's offsets.
+
+The conversions are placed by bisection, one deck after another, and the TDC bench's deck takes one trim count a deck. The first deck, at one unit in, holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still open: the arbiter's zero until it is narrower than 0.2 LSB, and the edge where each sign's code passes the code above its tip until it is narrower than 0.05 LSB. Once the edge at one unit is known to 0.3 LSB, the same edge at five units starts from two probes 0.3 LSB either side of it. Four more units lengthen the pulse by about one LSB, so at five units the edge bisected is that of the next code up, or of the code above the tip at five units where that lies higher still. The pulse only grows with the trim, so a conversion at one unit that reads at or past a boundary also bounds the edge at five, and one at five that reads below it bounds the edge at one. The step of the LSB used for these bounds comes from the far conversions once each sign has two. At most nine decks run at a temperature, 33 to 39 conversions on the test transfers.
+
+The fit first searches e0 within its bracket, Δ and each sign's ρ and β on the conversions at one unit, keeps the tip code that the conversions show, and keeps the widest range of offsets that explains every conversion. It then moves each sign's curve through its two edges: for a trial unit u the edges at one and five units fix that sign's ρ and τ, and the u kept is the one under which every conversion within 3 LSB of e0, at both counts, lies deepest inside its code and no code falls below the tip that each count shows. The far conversions set Δ only. That depth is printed as `tdc_fit_margin_lsb`, the distance in LSB by which the worst conversion lies inside its code, and the widest remaining bracket as `tdc_fit_resolution_lsb`. A conversion that lies outside the curve by less than the resolution is accepted, since its edge is known no better. A margin below minus the resolution is reported on stderr and the bench goes on. Only a conversion that the decoder does not class valid stops the bench.
+
+The trim level that makes code 0 one LSB wide is found on the fitted curve at each temperature, as the crossing of one LSB nearest the middle of the six units, and the register and code 0 are printed at that level.
 
 The table lists the TDC figures that the bench prints for each characterised temperature (suffix m40c, p125c or p25c).
 
@@ -35,19 +41,22 @@ The table lists the TDC figures that the bench prints for each characterised tem
 | `tdc_rounding_late_lsb`, `tdc_rounding_early_lsb` | ρ of each sign |
 | `tdc_band_late_lsb`, `tdc_band_early_lsb` | β of each sign |
 | `tdc_zero_ps` | e0 at the TDC pins |
-| `offset_register` | register after the trim, the smaller tip code |
-| `zero_code_lsb` | width of code 0 with that register, to stand beside the tdc bench's own figure |
+| `tdc_trim_unit_lsb` | u, shared by both signs |
+| `zero_code_held_lsb` | width of code 0 at three units in, the count that the logic drives today |
+| `trim_level_units` | trim level in units that makes code 0 one LSB wide |
+| `offset_register` | register at that level, the smaller tip code |
+| `zero_code_lsb` | width of code 0 at that level after trim, on the fitted curve |
 | `tdc_fit_margin_lsb`, `tdc_fit_resolution_lsb`, `tdc_conversions` | quality and cost of the fit |
 
 ## 3 Runs
 
-The transfer and ramp runs start from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target in the coarse bank of the calibration temperature. The bands of every coarse code so chosen at either end are characterised at -40, 25 and 125 °C, and the transfer takes the codes of the calibration temperature nearer the corner's. The offset register is the fitted register at the calibration temperature. The gain g is measured from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, each hold starting 8 LSB from zero on the side it moves away from, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step. The cold starts need none of this, because they run the sequencer from the registers' reset values.
+The transfer and ramp runs start from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target in the coarse bank of the calibration temperature. The bands of every coarse code so chosen at either end are characterised at -40, 25 and 125 °C, and the transfer takes the codes of the calibration temperature nearer the corner's. The trim is set to the level that makes code 0 one LSB wide on the fitted curve at the calibration temperature, as the logic's crossing of code 0 would set it, and the offset register is the fitted register at that level. The logic drives three units, so the rest of the level moves into the curve's offsets. The gain g is measured from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, each hold starting 8 LSB from zero on the side it moves away from, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step. The cold starts need none of this, because they run the sequencer from the registers' reset values.
 
 The table lists the runs.
 
 | Run | Conditions | Figures |
 |---|---|---|
-| Jitter transfer | N = 16 at the corner temperature, noise on, REF phase-modulated by a tone of 1 ps amplitude at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, at four lock points a quarter of a fine code apart and two seeds | `bandwidth_mhz` and `peaking_db` once for each of the eight, so the worst is judged, the same under a name for each point, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
+| Jitter transfer | N = 16 at the corner temperature, noise on, REF phase-modulated by a tone of 1 ps amplitude at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, with the trim at the levels that make code 0 0.75, 1.0 and 1.25 LSB wide, at four lock points a quarter of a fine code apart and two seeds | `bandwidth_mhz` and `peaking_db` once for each of the 24, so the worst is judged, the same under a name for each (`code100_lock25_seed1` for instance), `zero_code_lsb_code075` to `_code125` at each level, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
 | Temperature ramp | N = 14, 16 and 18, calibrated at -40 °C and ramped to 125 °C and back, then calibrated at 125 °C and ramped to -40 °C and back, 5,000 cycles held before each, 10 °C/ms (10.3 million cycles), with the DCO noise at the plan's budget and the reference jitter on, as in the transfer | `ramp_slips`, `ramp_lol_flags`, `ramp_peak_error_ps`, each the worst of the six runs, and each run's figures under its own name |
 | Cold start | N = 14 and 18 at the corner temperature, through the start-up sequencer of blare.logic from the registers' reset values, at most 3,000 cycles | `lock_time_us`, the worse of the two, and each one's final state, coarse code and trimmed offset |
 | Jitter | typical corner and nominal supply, N = 16, 262,144 cycles after 3,000 | `jitter_ps` from 10 kHz to 100 MHz, and the phase noise by source |

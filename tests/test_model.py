@@ -593,31 +593,46 @@ def test_bench_tdc_fit_refuses_bad_conversions():
 
 
 class FakeTdcBench:
-    """The tdc bench's deck calls, answered by a TDC given as a function, with one conversion left corrupt."""
+    """The tdc bench's deck calls, answered by a TDC given as a function, with one deck left corrupt."""
 
     def __init__(self, convert, corrupt_at=None, skew=0.3e-12):
         self.convert, self.corrupt_at, self.skew, self.decks = convert, corrupt_at, skew, []
+        tdc = load("tdc_bench", "benches", "tdc", "run.py")
+        self.PERIOD, self.EDGE, self.pwl, self.reference_edges = tdc.PERIOD, tdc.EDGE, tdc.pwl, tdc.reference_edges
 
     def environment(self):
         return {"vdd": 0.7}
 
     def conversion_deck(self, local, requested, raw, units):
-        return list(requested), [units] * len(requested)
+        sources = [f"Vtrim{pin} T{pin} 0 {{{'vdd' if pin < units else 0}}}" for pin in range(6)]
+        return "\n".join(["* errors " + " ".join(repr(float(error)) for error in requested)] + sources)
 
-    def simulate(self, deck, folder, name, careful=False):
-        self.decks.append(deck)
-        return deck
+    def simulate(self, text, folder, name, careful=False):
+        errors = [float(value) for value in text.splitlines()[0].split()[2:]]
+        moments = self.reference_edges(len(errors))
+        units = np.zeros(len(errors), dtype=int)
+        for line in text.splitlines()[1:]:
+            if "PWL(" not in line:
+                units += line.endswith("{vdd}")
+                continue
+            values = line[line.index("PWL(") + 4:-1].split()
+            times = np.array([float(value[:-1]) * 1e-12 for value in values[::2]])
+            levels = np.array([value == "{vdd}" for value in values[1::2]])
+            units += [levels[np.flatnonzero(times <= moment)[-1]] for moment in moments]
+        self.decks.append((errors, list(units)))
+        return errors, units
 
     def capture(self, waves, requested, vdd, name):
         errors, units = waves
         signs, raws = self.convert(np.asarray(errors) + self.skew, units)
         rows = []
-        for error, sign, raw in zip(errors, signs, raws):
+        for sign, raw in zip(signs, raws):
             samples, laps = logic.word_for(int(raw))
             if len(self.decks) == self.corrupt_at:
                 samples ^= 0x0F0
-            rows.append({"error_ps": (error + self.skew) * 1e12, "sign": int(sign), "samples": samples, "lap": laps,
-                         "done": 1})
+            rows.append({"sign": int(sign), "samples": samples, "lap": laps, "done": 1})
+        for row, error in zip(rows, errors):
+            row["error_ps"] = (error + self.skew) * 1e12
         return rows
 
 
@@ -657,8 +672,8 @@ def test_bench_tdc_run_through_the_deck_calls(tmp_path):
     assert fit.conversions == sum(len(deck[0]) for deck in fake.decks)
 
     assert fake.decks[0][1] == [1] * 10
-    assert all(len(set(deck[1])) == 1 for deck in fake.decks)
-    assert {deck[1][0] for deck in fake.decks} == {1, 5}
+    assert {units for deck in fake.decks for units in deck[1]} == {1, 5}
+    assert any(len(set(deck[1])) == 2 for deck in fake.decks)
 
     # the skew of 0.3 ps that the first deck shows moves every later probe back
     assert fit.zero == pytest.approx(-1.74e-12, abs=0.2 * 2.42e-12)

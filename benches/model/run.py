@@ -6,6 +6,7 @@ import importlib.util
 import json
 import math
 import os
+import re
 import sys
 import time
 from contextlib import contextmanager
@@ -551,14 +552,39 @@ def middle_of_best(values):
     return int(best[len(best) // 2])
 
 
+def trimmed_deck(tdc_bench, text, units):
+    """The deck with each trim pin switched on the CKR edge before each conversion, as the logic drives it.
+
+    The tdc bench's deck holds every trim pin at a fixed level, so its
+    sources are replaced by steps.
+    """
+    pattern = re.compile(r"(?m)^Vtrim(\d+) T(\d+) 0 .*$")
+    found = pattern.findall(text)
+    if sorted(int(pin) for pin, node in found) != list(range(TRIM_UNITS)) or any(pin != node for pin, node in found):
+        raise BenchError(f"the TDC deck has no source on each of its {TRIM_UNITS} trim pins")
+    switches = tdc_bench.reference_edges(len(units)) - tdc_bench.PERIOD / 2
+    sources = {}
+    for pin in range(TRIM_UNITS):
+        levels = ["{vdd}" if pin < count else 0 for count in units]
+        points = [(0.0, levels[0])]
+        for moment, before, after in zip(switches[1:], levels, levels[1:]):
+            if after != before:
+                points += [(moment, before), (moment + tdc_bench.EDGE, after)]
+        if len(points) == 1:
+            sources[str(pin)] = f"Vtrim{pin} T{pin} 0 {levels[0]}"
+        else:
+            sources[str(pin)] = f"Vtrim{pin} T{pin} 0 PWL({tdc_bench.pwl(points)})"
+    return pattern.sub(lambda match: sources[match[1]], text)
+
+
 def tdc_deck(tdc_bench, local, requested, units, name):
-    text = tdc_bench.conversion_deck(local, requested, f"{name}.raw", units=units)
+    text = trimmed_deck(tdc_bench, tdc_bench.conversion_deck(local, requested, f"{name}.raw", units=0), units)
     waves = tdc_bench.simulate(text, local["dir"] / name, name)
     return tdc_bench.capture(waves, requested, local["vdd"], name)
 
 
 def deck_converter(tdc_bench, local, temperature):
-    """convert() of bisect_tdc on the corner's TDC, one deck for each trim count asked for.
+    """convert() of bisect_tdc on the corner's TDC, one deck a call.
 
     Later probes are moved by the skew between the sources and the TDC pins
     that the first deck shows.
@@ -566,23 +592,21 @@ def deck_converter(tdc_bench, local, temperature):
     skews = []
 
     def convert(requests):
+        requested = np.array([error for error, _ in requests])
+        units = [count for _, count in requests]
+        skew = skews[0] if skews else 0.0
+        try:
+            found = tdc_deck(tdc_bench, local, requested - skew, units, f"deck{len(skews)}")
+        except RuntimeError as error:
+            raise BenchError(f"TDC at {temperature:g} C: {error}") from None
+        skews.append(float(np.mean([row["error_ps"] * 1e-12 for row in found] - requested)) if not skews else skew)
         rows = []
-        for units in sorted({count for _, count in requests}):
-            requested = np.array([error for error, count in requests if count == units])
-            skew = skews[0] if skews else 0.0
-            name = f"deck{len(skews)}_trim{units}"
-            try:
-                found = tdc_deck(tdc_bench, local, requested - skew, units, name)
-            except RuntimeError as error:
-                raise BenchError(f"TDC at {temperature:g} C: {error}") from None
-            skews.append(float(np.mean([row["error_ps"] * 1e-12 for row in found] - requested)) if not skews
-                         else skew)
-            for row in found:
-                capture = logic.classify(row["sign"], row["samples"], row["lap"], row["done"], 0)
-                if capture.kind != logic.VALID:
-                    raise BenchError(f"TDC at {temperature:g} C: the conversion at {row['error_ps']:.3f} ps with "
-                                     f"{units} trim units is {capture.kind}")
-                rows.append((row["error_ps"] * 1e-12, row["sign"], capture.raw, units))
+        for row, count in zip(found, units):
+            capture = logic.classify(row["sign"], row["samples"], row["lap"], row["done"], 0)
+            if capture.kind != logic.VALID:
+                raise BenchError(f"TDC at {temperature:g} C: the conversion at {row['error_ps']:.3f} ps with "
+                                 f"{count} trim units is {capture.kind}")
+            rows.append((row["error_ps"] * 1e-12, row["sign"], capture.raw, count))
         return rows
 
     return convert

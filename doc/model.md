@@ -26,7 +26,7 @@ Both signs share one offset delay, but the late (τ+) and early (τ-) pulses sti
 
 The model converts each error into the word that the TDC leaves: the toggle flops and the two lap counters of the raw code, as blare.logic.word_for builds them, with SIGN and DONE. A pulse that dies in lap 3 (raw 48 to 63) leaves its lap-3 word with DONE high. A longer one is still on the line or has latched the ring at CKR, so DONE is low. The compiled copy of the word is checked against word_for at every raw code from 0 to 111. The logic drives no trim units yet, so every conversion holds three units in, and the trim level of section 3 moves into the curve's offsets.
 
-The conversions are placed by bisection, one deck after another, and the TDC bench's deck takes one trim count a deck. The first deck, at one unit in, holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still open: the arbiter's zero until it is narrower than 0.2 LSB, and the edge where each sign's code passes the code above its tip until it is narrower than 0.05 LSB. Once the edge at one unit is known to 0.3 LSB, the same edge at five units starts from two probes 0.3 LSB either side of it. Four more units lengthen the pulse by about one LSB, so at five units the edge bisected is that of the next code up, or of the code above the tip at five units where that lies higher still. The pulse only grows with the trim, so a conversion at one unit that reads at or past a boundary also bounds the edge at five, and one at five that reads below it bounds the edge at one. The step of the LSB used for these bounds comes from the far conversions once each sign has two. At most nine decks run at a temperature, 33 to 39 conversions on the test transfers.
+The conversions are placed by bisection, one deck after another. The bench takes the tdc bench's conversion deck and steps each trim pin on the CKR edge before each conversion, as the logic drives it, so conversions at both trim counts share a deck. The first deck, at one unit in, holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still open: the arbiter's zero until it is narrower than 0.2 LSB, and the edge where each sign's code passes the code above its tip until it is narrower than 0.05 LSB. Once the edge at one unit is known to 0.3 LSB, the same edge at five units starts from two probes 0.3 LSB either side of it. Four more units lengthen the pulse by about one LSB, so at five units the edge bisected is that of the next code up, or of the code above the tip at five units where that lies higher still. The pulse only grows with the trim, so a conversion at one unit that reads at or past a boundary also bounds the edge at five, and one at five that reads below it bounds the edge at one. The step of the LSB used for these bounds comes from the far conversions once each sign has two. At most nine decks run at a temperature, 33 to 39 conversions on the test transfers.
 
 The fit first searches e0 within its bracket, Δ and each sign's ρ and β on the conversions at one unit, keeps the tip code that the conversions show, and keeps the widest range of offsets that explains every conversion. It then moves each sign's curve through its two edges: for a trial unit u the edges at one and five units fix that sign's ρ and τ, and the u kept is the one under which every conversion within 3 LSB of e0, at both counts, lies deepest inside its code and no code falls below the tip that each count shows. The far conversions set Δ only. That depth is printed as `tdc_fit_margin_lsb`, the distance in LSB by which the worst conversion lies inside its code, and the widest remaining bracket as `tdc_fit_resolution_lsb`. A conversion that lies outside the curve by less than the resolution is accepted, since its edge is known no better. A margin below minus the resolution is reported on stderr and the bench goes on. Only a conversion that the decoder does not class valid stops the bench.
 

@@ -16,6 +16,7 @@ from blare.model_plant import (MEDIUM_BITS, DcoNoise, TdcCurve, at_temperature, 
 F_REFERENCE = 312.5e6
 T_REFERENCE = 1.0 / F_REFERENCE
 SCALE       = 1 << logic.FRACTION
+TRIM_STEPS  = 1 << logic.TRIM_SHIFT
 LOOP_GAIN   = 0.07
 
 # gain measurement
@@ -26,9 +27,6 @@ GAIN_START    = 8
 ACQUIRE       = 400
 MEDIUM_REACH  = 32
 START_EDGES   = 3
-
-# The logic drives no trim units yet, so every conversion holds this many.
-HELD_UNITS    = 3
 
 
 # ---------------------------------------------------------------------------
@@ -64,12 +62,12 @@ def wrapped(error):
 @njit(cache=False)
 def driven_units(state):
     """Trim units that the compiled logic drove on its last CKR edge."""
-    return HELD_UNITS
+    return state[compiled.TRIM_UNITS]
 
 
 def python_units(unit):
     """Trim units that blare.logic drove on its last CKR edge."""
-    return HELD_UNITS
+    return unit.trim_units
 
 
 @njit(cache=False)
@@ -222,7 +220,7 @@ def calibrated_codes(plant, temperature):
     return min(codes, key=lambda medium: abs(plant.frequency(medium, 32, temperature) - target))
 
 
-def measured_gain(plant, medium, temperature, offset, seed=1):
+def measured_gain(plant, medium, temperature, offset, seed=1, **trim):
     """g in LSB a cycle per fine code from the code slope after known fine steps.
 
     The loop first settles at the logic's default gains. Each repeat then
@@ -230,7 +228,7 @@ def measured_gain(plant, medium, temperature, offset, seed=1):
     GAIN_START LSB on the side that the step moves away from, and g is half
     the difference of the two slopes.
     """
-    start = closed(logic.Registers(medium=medium, fine_start=32 * SCALE, offset=offset))
+    start = closed(logic.Registers(medium=medium, fine_start=32 * SCALE, offset=offset, **trim))
     settled = run(plant, start, ACQUIRE, [temperature], seed=seed)
     fine = settled.state[compiled.INTEGRAL] / SCALE
     slopes = []
@@ -239,7 +237,7 @@ def measured_gain(plant, medium, temperature, offset, seed=1):
         for sign in (1, -1):
             held = closed(logic.Registers(medium=settled.medium[-1],
                                           fine_start=int(round((fine + sign * GAIN_STEP) * SCALE)), offset=offset,
-                                          kp=0, ki=0, trim_enable=0))
+                                          kp=0, ki=0, trim_enable=0, **trim))
             start = at_temperature(plant.tdc.zero, temperature) + sign * GAIN_START * plant_step(plant, temperature)
             stepped = run(plant, held, GAIN_CYCLES, [temperature], start_error=start, seed=seed + repeat)
             codes = np.array([logic.classify(*word, offset).code for word in words(plant, stepped, temperature)])
@@ -258,6 +256,14 @@ def words(plant, result, temperature):
     tdc = plant.tdc.coefficients()
     return [tdc_convert(wrapped(error)[0], tdc, temperature, units)
             for error, units in zip(result.errors, result.units)]
+
+
+def trim_registers(level, unit):
+    """Trim level and units per LSB registers of a level in units and a unit in LSB."""
+    if not unit > 0:
+        raise ValueError(f"the trim unit must be positive, not {unit!r}")
+    return {"trim_level": min(max(int(round(level * TRIM_STEPS)), 0), logic.TRIM_LEVEL_MAX),
+            "units_per_lsb": int(round(TRIM_STEPS / unit))}
 
 
 def loop_registers(g, r, medium, fine_start, offset, **values):

@@ -80,6 +80,30 @@ def test_compiled_logic_is_bit_true(seed):
     assert [state[compiled.TALLY + i] for i in range(4)] == [python.counts[kind] for kind in logic.KINDS]
 
 
+def test_trim_registers_known_answer():
+    assert model_loop.trim_registers(2.5, 0.25) == {"trim_level": 40, "units_per_lsb": 64}
+    assert model_loop.trim_registers(9.0, 0.2) == {"trim_level": logic.TRIM_LEVEL_MAX, "units_per_lsb": 80}
+    with pytest.raises(ValueError):
+        model_loop.trim_registers(2.5, 0.0)
+
+
+def test_loop_converts_with_the_units_that_the_logic_dithers():
+    plant = model_loop.replace(plant_for(2.3e-12, offset=6.9), tdc=TdcCurve.constant(2.3e-12, 6.9, unit=0.25))
+    registers = model_loop.loop_registers(nominal_g(2.3e-12), 22, 128, 32.3, 7, crossing_enable=0,
+                                          **model_loop.trim_registers(2.5, 0.25))
+    fast = model_loop.run(plant, registers, 600, [25.0], start_error=10e-12)
+    slow = model_loop.python_run(plant, registers, 600, [25.0], start_error=10e-12)
+    assert np.array_equal(fast.units, slow.units)
+    assert set(fast.units[10:]) == {2, 3}
+    assert np.mean(fast.units[10:]) == pytest.approx(2.5, abs=0.01)
+
+    # the dithered words are the ones that a conversion at those units gives
+    words = model_loop.words(plant, fast, 25.0)
+    curve = plant.tdc.coefficients()
+    for k in (100, 101, 102):
+        assert words[k] == tdc_convert(model_loop.wrapped(fast.errors[k])[0], curve, 25.0, fast.units[k])
+
+
 def test_compiled_logic_refuses_the_sequencer():
     with pytest.raises(ValueError):
         compiled.registers_array(logic.Registers())
@@ -446,7 +470,8 @@ def test_phase_step_errors_start_at_the_step_and_settle():
     assert len(errors) == 60
     assert errors[0] == pytest.approx(20e-12, abs=1e-15)
     assert np.all(np.diff(errors[:20]) <= 1e-15)
-    assert np.max(np.abs(errors[30:])) < 1.5 * 2.3e-12
+    # the crossing of code 0 starts after 32 captures near zero and moves the phase again
+    assert np.max(np.abs(errors[26:40])) < 1.5 * 2.3e-12
 
 
 # ---------------------------------------------------------------------------

@@ -58,6 +58,7 @@ ACQUIRE_CYCLES   = 3000
 
 LOCK_POINTS      = (0.0, 0.25, 0.5, 0.75)
 TRIM_WIDTHS      = (0.75, 1.0, 1.25)
+RESET_LEVEL      = logic.TRIM_LEVEL_RESET / (1 << logic.TRIM_SHIFT)
 TRANSFER_SEEDS   = (1, 2)
 
 RAMP_LOW         = -40.0
@@ -711,7 +712,7 @@ def print_tdc(temperatures, fits, tdc):
         print(f"tdc_fit_margin_lsb_{label(t)} = {fit.margin:.3f}")
         print(f"tdc_fit_resolution_lsb_{label(t)} = {fit.resolution:.3f}")
         print(f"tdc_trim_unit_lsb_{label(t)} = {fit.unit:.4f}")
-        print(f"zero_code_held_lsb_{label(t)} = {tdc.zero_code_width(t, model_loop.HELD_UNITS):.3f}")
+        print(f"zero_code_reset_lsb_{label(t)} = {tdc.zero_code_width(t, RESET_LEVEL):.3f}")
         level = trim_level(tdc, t)
         print(f"trim_level_units_{label(t)} = {level:.3f}")
         print(f"offset_register_{label(t)} = {tdc.register(t, level)}")
@@ -727,14 +728,10 @@ def trim_level(tdc, temperature, width=1.0):
     return float(min(grid, key=lambda level: abs(tdc.zero_code_width(temperature, level) - width)))
 
 
-def trimmed_tdc(tdc, temperature, width=1.0):
-    """The curve that the loop converts on, with the trim at the level that gives code 0 width LSB.
-
-    The logic drives a fixed count of units, so the rest of the level moves
-    into the curve's offsets.
-    """
+def trimmed(tdc, temperature, width=1.0):
+    """Offset register and trim registers that leave code 0 width LSB wide, and the level in units."""
     level = trim_level(tdc, temperature, width)
-    return tdc.shifted(level - model_loop.HELD_UNITS), level
+    return tdc.register(temperature, level), model_loop.trim_registers(level, tdc.trim_unit(temperature)), level
 
 
 # ---------------------------------------------------------------------------
@@ -788,17 +785,18 @@ def measured_noise(env, codes, frequency):
 def setup(bands, choice, tdc, ratio, temperature, noise=None):
     """Plant and the registers that the sequencer would leave after calibrating at this temperature.
 
-    tdc is the curve as the loop converts on it, with the logic's units in.
+    The trim starts at the level that makes code 0 one LSB wide, as the
+    logic's crossing of code 0 sets it, and the crossing runs on in lock.
     """
     band = bands[choice[ratio]]
     plant = model_loop.Plant(band=band.coefficients(), tdc=tdc, ratio=ratio, reference_jitter=REFERENCE_JITTER)
     if noise is not None:
         plant = model_loop.replace(plant, noise=noise)
     medium = model_loop.calibrated_codes(plant, temperature)
-    offset = tdc.register(temperature, model_loop.HELD_UNITS)
-    g = model_loop.measured_gain(plant, medium, temperature, offset, seed=SEED)
+    offset, trim, _ = trimmed(tdc, temperature)
+    g = model_loop.measured_gain(plant, medium, temperature, offset, seed=SEED, **trim)
     r = band.medium_step(medium, 32, temperature) / band.fine_gain(medium, 32, temperature)
-    registers = model_loop.loop_registers(g, r, medium, 32, offset)
+    registers = model_loop.loop_registers(g, r, medium, 32, offset, **trim)
     return plant, registers, g, r
 
 
@@ -920,9 +918,9 @@ def main():
     write_fit(env["dir"] / "model_fit.json", bank, bands, found.choice, tdc)
 
     # loop at the corner temperature, N = 16, code 0 trimmed to one LSB
-    loop_tdc, level = trimmed_tdc(tdc, temperature)
+    level = trim_level(tdc, temperature)
     with stage("gain measurement"):
-        plant, registers, g, r = setup(bands, found.choice_at(temperature), loop_tdc, TRANSFER_RATIO, temperature)
+        plant, registers, g, r = setup(bands, found.choice_at(temperature), tdc, TRANSFER_RATIO, temperature)
     f0 = TRANSFER_RATIO * model_loop.F_REFERENCE
     print(f"g_measured_lsb = {g:.5f}")
     print(f"r_fine_per_medium = {r:.3f}")
@@ -958,14 +956,13 @@ def main():
     print(f"tone_amplitude_ps = {TONE_AMPLITUDE * 1e12:.3f}")
     columns = []
     for width in TRIM_WIDTHS:
-        trimmed, level = trimmed_tdc(tdc, temperature, width)
+        offset, trim, level = trimmed(tdc, temperature, width)
         print(f"zero_code_lsb_code{round(width * 100):03d} = {tdc.zero_code_width(temperature, level):.3f}")
-        width_plant = model_loop.replace(plant, tdc=trimmed)
-        width_registers = replace(registers, offset=trimmed.register(temperature, model_loop.HELD_UNITS))
+        width_registers = replace(registers, offset=offset, **trim)
         for fraction in LOCK_POINTS:
             for seed in TRANSFER_SEEDS:
                 with stage(f"transfer {width:.2f} {fraction:.2f} seed {seed}"):
-                    tones, response, figures = transfer_figures(width_plant, width_registers, temperature, fraction,
+                    tones, response, figures = transfer_figures(plant, width_registers, temperature, fraction,
                                                                 seed)
                 tag = f"code{round(width * 100):03d}_lock{round(fraction * 100):02d}_seed{seed}"
                 print(f"bandwidth_mhz_{tag} = {figures.bandwidth / 1e6:.4f}")
@@ -988,7 +985,7 @@ def main():
     for start, turn in ((RAMP_LOW, RAMP_HIGH), (RAMP_HIGH, RAMP_LOW)):
         for ratio in RATIOS:
             with stage(f"ramp N = {ratio} from {start:+.0f} C"):
-                ramp = ramp_figures(bands, found.choice_at(start), trimmed_tdc(tdc, start)[0], ratio, start, turn)
+                ramp = ramp_figures(bands, found.choice_at(start), tdc, ratio, start, turn)
             tag = f"n{ratio}_from_{label(start)}"
             print(f"ramp_peak_error_ps_{tag} = {ramp.peak * 1e12:.3f}")
             print(f"ramp_carries_{tag} = {ramp.carries}")
@@ -1003,7 +1000,7 @@ def main():
     times = []
     for ratio in COLD_RATIOS:
         with stage(f"cold start N = {ratio}"):
-            cycles, unit = cold_start_cycles(bank, bands, found.choice, loop_tdc, ratio, temperature)
+            cycles, unit = cold_start_cycles(bank, bands, found.choice, tdc, ratio, temperature)
         print(f"cold_start_state_n{ratio} = {unit.state}")
         print(f"cold_start_coarse_n{ratio} = {unit.coarse}")
         print(f"cold_start_offset_n{ratio} = {unit.offset}")

@@ -970,6 +970,13 @@ def main():
                 print(f"bandwidth_mhz = {figures.bandwidth / 1e6:.4f}")
                 print(f"peaking_db = {figures.peaking_db:.4f}")
                 columns += [np.abs(response), np.angle(response)]
+
+                # the same point with the trim held where the crossing starts it, not judged
+                held = replace(width_registers, crossing_enable=0)
+                with stage(f"transfer {width:.2f} {fraction:.2f} seed {seed} held"):
+                    _, _, figures = transfer_figures(plant, held, temperature, fraction, seed)
+                print(f"bandwidth_held_trim_mhz_{tag} = {figures.bandwidth / 1e6:.4f}")
+                print(f"peaking_held_trim_db_{tag} = {figures.peaking_db:.4f}")
     np.savetxt(env["dir"] / "transfer.csv", np.column_stack([tones] + columns), delimiter=",", comments="",
                header="frequency_hz," + ",".join(f"magnitude_{i},phase_rad_{i}" for i in range(len(columns) // 2)))
     kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE

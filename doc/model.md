@@ -24,7 +24,7 @@ The ring's period is close to linear in its load, so the period of a medium code
 
 Both signs share one offset delay, but the late (τ+) and early (τ-) pulses still start from different arbiter outputs, so their offsets differ by a fraction of an LSB, and neither is a whole number of LSB. Six identical trim units load the node that both signs share, and each unit switched in lengthens both pulses by the same u, about a quarter of an LSB, so τ± are the offsets with no unit in. Near zero error the tip of the pulse-width V is rounded by about 1 ps, so the raw code of each sign never falls below its tip code, floor(τ + n·u + ρ), and the conversions just past the tip lie above the straight line through the far codes. Each sign therefore follows a hyperbola whose rounding ρ, in LSB, is fitted with its offset. Where both edges reach the pulse generator almost together the pulse is wider still, and at typical, 0.665 V and 125 °C a late conversion within 0.6 ps of e0 read one code above the tip while the next ones read the tip. A band of β LSB next to e0, fitted for each sign and zero unless a conversion asks for it, holds the code at least one above the tip there. The offset register is the smaller tip code, as the logic's trim leaves it, and code 0 covers the errors of both signs whose raw code equals the register. Its width sets the small-signal gain in lock. The arbiter's decision point e0 lies 1 to 3 ps before equal edges at the TDC pins, which moves only the locked phase.
 
-The model converts each error into the word that the TDC leaves: the toggle flops and the two lap counters of the raw code, as blare.logic.word_for builds them, with SIGN and DONE. A pulse that dies in lap 3 (raw 48 to 63) leaves its lap-3 word with DONE high. A longer one is still on the line or has latched the ring at CKR, so DONE is low. The compiled copy of the word is checked against word_for at every raw code from 0 to 111. The logic drives no trim units yet, so every conversion holds three units in, and the trim level of section 3 moves into the curve's offsets.
+The model converts each error into the word that the TDC leaves: the toggle flops and the two lap counters of the raw code, as blare.logic.word_for builds them, with SIGN and DONE. A pulse that dies in lap 3 (raw 48 to 63) leaves its lap-3 word with DONE high. A longer one is still on the line or has latched the ring at CKR, so DONE is low. The compiled copy of the word is checked against word_for at every raw code from 0 to 111. The logic dithers its trim level, in sixteenths of a unit, into a whole count of units with a first-order sigma-delta on every CKR edge, and each conversion takes the count that the logic drove on the edge before it.
 
 The conversions are placed by bisection, one deck after another. The bench takes the tdc bench's conversion deck and steps each trim pin on the CKR edge before each conversion, as the logic drives it, so conversions at both trim counts share a deck. The first deck, at one unit in, holds four far conversions (3.3, -5.6, 9.45 and -12.7 times the corner's guessed LSB) and six probes around zero. Each later deck holds one probe for each bracket still open: the arbiter's zero until it is narrower than 0.2 LSB, and the edge where each sign's code passes the code above its tip until it is narrower than 0.05 LSB. Once the edge at one unit is known to 0.3 LSB, the same edge at five units starts from two probes 0.3 LSB either side of it. Four more units lengthen the pulse by about one LSB, so at five units the edge bisected is that of the next code up, or of the code above the tip at five units where that lies higher still. The pulse only grows with the trim, so a conversion at one unit that reads at or past a boundary also bounds the edge at five, and one at five that reads below it bounds the edge at one. The step of the LSB used for these bounds comes from the far conversions once each sign has two. At most nine decks run at a temperature, 33 to 39 conversions on the test transfers.
 
@@ -42,7 +42,7 @@ The table lists the TDC figures that the bench prints for each characterised tem
 | `tdc_band_late_lsb`, `tdc_band_early_lsb` | β of each sign |
 | `tdc_zero_ps` | e0 at the TDC pins |
 | `tdc_trim_unit_lsb` | u, shared by both signs |
-| `zero_code_held_lsb` | width of code 0 at three units in, the count that the logic drives today |
+| `zero_code_reset_lsb` | width of code 0 at the trim level's reset value of three units, before any crossing |
 | `trim_level_units` | trim level in units that makes code 0 one LSB wide |
 | `offset_register` | register at that level, the smaller tip code |
 | `zero_code_lsb` | width of code 0 at that level after trim, on the fitted curve |
@@ -50,13 +50,13 @@ The table lists the TDC figures that the bench prints for each characterised tem
 
 ## 3 Runs
 
-The transfer and ramp runs start from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target in the coarse bank of the calibration temperature. The bands of every coarse code so chosen at either end are characterised at -40, 25 and 125 °C, and the transfer takes the codes of the calibration temperature nearer the corner's. The trim is set to the level that makes code 0 one LSB wide on the fitted curve at the calibration temperature, as the logic's crossing of code 0 would set it, and the offset register is the fitted register at that level. The logic drives three units, so the rest of the level moves into the curve's offsets. The gain g is measured from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, each hold starting 8 LSB from zero on the side it moves away from, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step. The cold starts need none of this, because they run the sequencer from the registers' reset values.
+The transfer and ramp runs start from the codes that calibration would leave. The medium code is the one within 32 of mid that puts fine code 32 nearest N times the reference, and the coarse code is the one whose mid point lies nearest the target in the coarse bank of the calibration temperature. The bands of every coarse code so chosen at either end are characterised at -40, 25 and 125 °C, and the transfer takes the codes of the calibration temperature nearer the corner's. The trim level register is preset to the level that makes code 0 one LSB wide on the fitted curve at the calibration temperature, as the logic's crossing of code 0 would set it, units_per_lsb to the fitted 1/u, and the offset register to the fitted register at that level. The logic's crossing of code 0 then runs in lock as it does in the circuit, and the ramps follow the offset with it. The gain g is measured from the slope of the TDC code while the fine code is held four codes above and below its settled value, four times, each hold starting 8 LSB from zero on the side it moves away from, and Kp = 0.07/g and Ki = Kp²·g/6 are loaded. r is the medium step at the calibrated code divided by the fine step. The cold starts need none of this, because they run the sequencer from the registers' reset values.
 
 The table lists the runs.
 
 | Run | Conditions | Figures |
 |---|---|---|
-| Jitter transfer | N = 16 at the corner temperature, noise on, REF phase-modulated by a tone of 1 ps amplitude at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, with the trim at the levels that make code 0 0.75, 1.0 and 1.25 LSB wide, at four lock points a quarter of a fine code apart and two seeds | `bandwidth_mhz` and `peaking_db` once for each of the 24, so the worst is judged, the same under a name for each (`code100_lock25_seed1` for instance), `zero_code_lsb_code075` to `_code125` at each level, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
+| Jitter transfer | N = 16 at the corner temperature, noise on, REF phase-modulated by a tone of 1 ps amplitude at 25 tones from 0.3 to 70 MHz, 32,768 cycles a tone after 3,000 cycles of settling, with the trim at the levels that make code 0 0.75, 1.0 and 1.25 LSB wide, at four lock points a quarter of a fine code apart and two seeds | `bandwidth_mhz` and `peaking_db` once for each of the 24, so the worst is judged, the same under a name for each (`code100_lock25_seed1` for instance), `zero_code_lsb_code075` to `_code125` at each level, the same transfer with the crossing held off as `bandwidth_held_trim_mhz` and `peaking_held_trim_db` under each name, not judged, and `linear_bandwidth_mhz`, `linear_peaking_db` of the linear loop at the mean TDC slope |
 | Temperature ramp | N = 14, 16 and 18, calibrated at -40 °C and ramped to 125 °C and back, then calibrated at 125 °C and ramped to -40 °C and back, 5,000 cycles held before each, 10 °C/ms (10.3 million cycles), with the DCO noise at the plan's budget and the reference jitter on, as in the transfer | `ramp_slips`, `ramp_lol_flags`, `ramp_peak_error_ps`, each the worst of the six runs, and each run's figures under its own name |
 | Cold start | N = 14 and 18 at the corner temperature, through the start-up sequencer of blare.logic from the registers' reset values, at most 3,000 cycles | `lock_time_us`, the worse of the two, and each one's final state, coarse code and trimmed offset |
 | Jitter | typical corner and nominal supply, N = 16, 262,144 cycles after 3,000 | `jitter_ps` from 10 kHz to 100 MHz, and the phase noise by source |

@@ -73,20 +73,38 @@ The bench runs one ngspice simulation at a time, so that it holds the one core t
 
 The retime and divider delays are constants, which move only the locked phase, and are set to zero. The divider's top frequency is not simulated by this bench, so the counted frequency is not limited. The coarse codes away from the characterised bands follow the bank's superposition and the band's scaling, so the band search of the cold start may end one coarse code from where the circuit would. The DCO noise of the transfer runs at the supply ends comes from the plan's budget, because the phase noise characterisation runs at typical and nominal supply only. Every noise figure is an estimate, since ngspice's devices are silent in transient.
 
-The TDC's edges near zero are known to the resolution of the bisection, 0.25 to 0.45 LSB at the widest bracket, and its step rests on four far conversions, so the fitted step can differ from the tdc bench's dense fit by several percent. The gain g of the transfer and ramp runs comes from the model's own open-loop holds, not from the sequencer's measurement, which the cold starts use.
+The edges of code 0 are known to 0.05 LSB and the arbiter's zero to 0.2 LSB, but the step rests on four far conversions, so the fitted step can differ from the tdc bench's dense fit by several percent (up to 10 % on the test transfers), and the rounding and offset of each sign are only as good as the step. On the test transfers code 0 measured 0.82 to 1.05 LSB at the level where the fitted curve gives one LSB. With the lifted band next to the zero the fit can show a code below the tip (note "TDC fit with the offset trim"). Two runs of the same corner gave code 0 widths at the reset level that differ by up to 2.4 LSB (table of section 5), which a shift of about 0.25 LSB in the fitted offsets explains near a register step. The runs differed in the charge tolerance of the TDC decks and in whether both trim counts shared a deck, and the cause was not isolated. The gain g of the transfer and ramp runs comes from the model's own open-loop holds, not from the sequencer's measurement, which the cold starts use.
 
 ## 5 Results
 
-The table gives the figures of the model fitted to the schematic blocks, from `signoff sim -j 1 signoff/blare.toml model --corner typical` on commit 79d2bc1 and `signoff sim -j 1 signoff/blare.toml model --corner slow --at vdd=0.735` on commit e978cd2, whose logic caps the close step's decode. The same slow run on 79d2bc1 gave the same figures but for the lock times (3.85 and 4.21 µs) and 729 CPU-s. The DCO noise of the supply-end runs is the plan's budget. Bandwidth and peaking are those of the time-domain model with its noise on, as the range over the four lock points and two seeds. The fast corner and slow at 0.665 V were not run on these commits. The CPU times were taken on a machine shared with other simulations, and the run at typical and 0.665 V came within 29 s of the 900 CPU-s budget.
+All figures below come from the model fitted to the schematic blocks of the typical corner with single wires, by `signoff sim -j 2 signoff/blare.toml model --corner typical --at vdd=...`. Run A ran on the tree of commit 21fd2fc with the TDC decks at the tighter charge tolerance and one trim count a deck, and run B on commit 8d73566, with the default tolerance and both trim counts in each deck. In both, the loop converted at three trim units with the rest of the trim level moved into the curve's offsets, so neither dithers the units nor runs the crossing. The slow and fast corners and the doubled wires were not run.
 
-| Corner | VDD (V) | Code 0 (LSB), −40 and 125 °C | Register, −40 and 125 °C | Fit margin (LSB) | Bandwidth (MHz) | Peaking (dB) | Ramp peak error (ps) | Slips | Loss-of-lock flags | Lock time (µs), N = 14, 18 | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.665 | 2.55, 1.32 | 7, 7 | 0.09 | 1.68 to 1.90 | 1.54 to 2.25 | 16.6 | 0 | 1 | 4.55, 4.01 | 871 |
-| typical | 0.735 | 2.75, 2.51 | 7, 7 | 0.06 | 1.53 to 1.78 | 2.22 to 2.88 | 16.2 | 0 | 0 | 4.33, 4.35 | 706 |
-| slow | 0.735 | 1.41, 2.40 | 9, 10 | 0.10 | 1.28 to 1.43 | 2.78 to 3.18 | 110.3 | 0 | 1 | 3.93, 4.42 | 714 |
+The table gives the TDC figures of each run at each temperature end.
 
-The fine-code modulator holds the transfer nearly the same at every lock point, where the integer fine code of the earlier logic gave 0.46 to 8.42 MHz and 0.36 to 7.00 dB over the same eight points at slow and 0.735 V (note "Loop bandwidth set by the zero-code width", fourth refit). The loop is now slow and peaks because code 0 is 1.4 to 2.7 LSB wide, so its gain around zero is a fraction of the mean slope, and the bandwidth and peaking rows stay missed until code 0 is held near one LSB (Review of the self-calibrating loop, finding M11). The loss-of-lock flags that the table's ramps raised came from a noiseless loop creeping through the rounded tip on one side of zero, where its lower raw codes were corrupt captures in bursts that reached the missed-conversion limit before the tracking trim could step (note "Temperature ramp calibrated at 125 °C"). The ramps now run with the noise sources on, as the loop in lock has them, and the ramp's peak errors from the medium bank's carries (note "Ramp phase error at the medium bank's binary carries"). Every cold start locks from the registers' reset values, and the sequencer trims the register to the fitted one.
+| Run | VDD (V) | Temperature (°C) | Conversions | Step (ps) | Unit (LSB) | Code 0 at reset level (LSB) | Trim level (units) | Register | Code 0 after trim (LSB) | Fit margin, resolution (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 0.665 | −40 | 33 | 2.234 | 0.265 | 0.448 | 2.716 | 9  | 1.000 | 0.011, 0.115 |
+| A | 0.665 | 125 | 35 | 2.602 | 0.270 | 2.774 | 2.129 | 9  | 1.000 | 0.009, 0.107 |
+| A | 0.735 | −40 | 35 | 2.184 | 0.305 | 0.372 | 1.857 | 9  | 1.000 | −0.098, 0.228 |
+| A | 0.735 | 125 | 36 | 2.507 | 0.265 | 2.955 | 1.488 | 9  | 1.000 | 0.003, 0.119 |
+| B | 0.665 | −40 | 34 | 2.422 | 0.255 | 2.872 | 1.633 | 9  | 1.000 | 0.010, 0.099 |
+| B | 0.665 | 125 | 35 | 2.791 | 0.270 | 2.337 | 4.759 | 10 | 1.000 | 0.003, 0.110 |
+| B | 0.700 | 25  | 35 | 2.419 | 0.220 | 2.534 | 5.082 | 10 | 1.000 | −0.295, 0.246 |
+| B | 0.735 | −40 | 36 | 2.041 | 0.275 | 1.735 | 3.592 | 10 | 1.000 | 0.005, 0.130 |
+| B | 0.735 | 125 | 37 | 2.391 | 0.260 | 2.264 | 4.427 | 10 | 1.000 | −0.003, 0.247 |
 
-The jitter at typical and nominal supply is 1.48 ps rms from 10 kHz to 100 MHz, against 0.73 ps in the CI run of 78f6f6c. The model run at nominal supply fitted code 0 at 1.82 LSB at 25 °C (register 7, margin 0.08 LSB), beside the 1.98 LSB that the tdc bench measures at typical, and took 527 CPU-s. It is an estimate from the DCO's simulated sensitivities and device noise, the reference buffer's estimate and the quantisation of the time-domain run. The wider code 0 of the rounded tip lowers the loop's gain in lock, so less of the DCO's noise is suppressed.
+The trim reaches one LSB at every temperature end, within 1.5 to 5.1 of its six units, and code 0 after trim is the fitted curve's own figure at that level. Without the trim, at the reset level of three units, code 0 is 0.37 to 2.96 LSB wide. At 25 °C and 0.70 V one conversion lies 0.295 LSB outside the curve, beyond the resolution of 0.246 LSB, where the early side shows the lifted band of note "TDC fit with the offset trim", and the bench went on with a note on stderr.
 
-Run alone on the quiet machine on commit 2b5f95e, the model bench took 304 CPU-s at typical and 0.70 V and 457 CPU-s at slow and 0.665 V, against 306 and 540 CPU-s on commit 7eb3a90, before the supply-end runs stopped drawing the unused samples of a flicker bank with no flicker (note "Model bench run cost"). The fit and every figure at nominal supply and every characterisation and cold start figure at slow and 0.665 V came out the same. The transfer and ramp runs now see another realisation of the same noise, so the transfer and ramp figures of the table above, taken before, would move by that realisation, at slow and 0.665 V by up to 0.3 MHz in bandwidth, 0.7 dB in peaking and 1.3 ps in peak ramp error.
+The table gives the loop figures. Bandwidth and peaking are the range over the three code 0 widths (0.75, 1.0 and 1.25 LSB), four lock points and two seeds, 24 runs, with the DCO noise at the plan's budget.
+
+| Run | VDD (V) | Bandwidth (MHz) | Peaking (dB) | Linear loop (MHz, dB) | Ramp peak error (ps) | Slips | Loss-of-lock flags | Lock time (µs), N = 14, 18 | Jitter (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 0.665 | 3.88 to 6.47 | 1.00 to 1.39 | 5.14, 0.93 | 13.15 | 0 | 0 | 4.40, 4.64 | | 1688.9 |
+| A | 0.735 | 3.90 to 6.39 | 1.06 to 1.52 | 5.10, 0.94 | 12.20 | 0 | 0 | 4.61, 4.54 | | 1715.6 |
+| B | 0.665 | 3.50 to 6.56 | 0.99 to 1.51 | 5.07, 0.94 | 12.87 | 0 | 0 | 4.46, 4.52 | | 1390.1 |
+| B | 0.700 | | | | | | | | 0.956 | 762.5 |
+| B | 0.735 | 3.87 to 6.02 | 0.96 to 1.42 | 5.36, 0.91 | 10.43 | 0 | 0 | 4.78, 4.65 | | 1453.7 |
+
+With code 0 trimmed the bandwidth and peaking rows are met at typical, where the untrimmed loop gave 1.57 to 1.70 MHz and 2.79 dB. The bandwidth falls as code 0 widens, from about 6.4 MHz at 0.75 LSB through 4.8 to 5.0 MHz at one LSB to 3.5 to 4.3 MHz at 1.25 LSB. Every cold start locks from the registers' reset values within 4.78 µs, and the ramps hold lock with the trim left where it was set at the start.
+
+The supply-end runs take 1390 to 1716 CPU-s against the budget of 900 CPU-s, since the TDC decks of the toggle-flop TDC take 14 to 22 CPU-s a conversion and each temperature needs 33 to 37 conversions (510 to 780 CPU-s). The run at nominal supply took 762.5 CPU-s.

@@ -105,6 +105,6 @@ The table gives the loop figures. Bandwidth and peaking are the range over the t
 | B | 0.700 | | | | | | | | 0.956 | 762.5 |
 | B | 0.735 | 3.87 to 6.02 | 0.96 to 1.42 | 5.36, 0.91 | 10.43 | 0 | 0 | 4.78, 4.65 | | 1453.7 |
 
-With code 0 trimmed the bandwidth and peaking rows are met at typical, where the untrimmed loop gave 1.57 to 1.70 MHz and 2.79 dB. The bandwidth falls as code 0 widens, from about 6.4 MHz at 0.75 LSB through 4.8 to 5.0 MHz at one LSB to 3.5 to 4.3 MHz at 1.25 LSB. Every cold start locks from the registers' reset values within 4.78 µs, and the ramps hold lock with the trim left where it was set at the start.
+With code 0 trimmed the bandwidth and peaking rows are met at typical, where the untrimmed loop gave 1.57 to 1.70 MHz and 2.79 dB. The bandwidth falls as code 0 widens, from 5.5 to 6.6 MHz at 0.75 LSB through 4.7 to 5.0 MHz at one LSB to 3.5 to 4.3 MHz at 1.25 LSB, and the peaking rises from 1.0 to 1.5 dB (run B). Every cold start locks from the registers' reset values within 4.78 µs, and the ramps hold lock with the trim left where it was set at the start.
 
 The supply-end runs take 1390 to 1716 CPU-s against the budget of 900 CPU-s, since the TDC decks of the toggle-flop TDC take 14 to 22 CPU-s a conversion and each temperature needs 33 to 37 conversions (510 to 780 CPU-s). The run at nominal supply took 762.5 CPU-s.

@@ -42,3 +42,9 @@ The realisation alone moves the bandwidth by about 0.2 MHz and the worst peaking
 ## 3 What was kept
 
 Every deck that remains feeds the fit once. The coarse bank runs at both calibration temperatures, because each ratio takes its code from the bank of its own calibration temperature. The bands of the five codes so chosen run at −40, 25 and 125 °C, since every one of them serves a ramp over the whole range and the band is quadratic in temperature. The TDC runs at both ends of the ramp. The phase noise and refbuf decks run only at typical and nominal supply, where the jitter row is judged, and no other run repeats them. A shorter DCO measurement, fewer TDC probes or a looser tolerance on the far conversions would each move the fit, so none was made. Each DCO deck begins with a pilot run at a 0.5 ps step that sizes its time step. It holds about a tenth of a band deck's time points, and it belongs to the DCO bench.
+
+## 4 Toggle-flop TDC and the trim
+
+With the toggle-flop TDC and its trim units, the supply-end runs at typical took 1390 to 1716 CPU-s against the budget of 900 CPU-s (Blare loop model, section 5). A TDC conversion now costs 14 to 22 CPU-s, against about 7.5 CPU-s before, and each temperature needs 33 to 37 conversions to close code 0's two edges to 0.05 LSB at one and at five trim units. The TDC stages took 510 to 780 CPU-s a temperature, and the DCO stages about 240 CPU-s a run.
+
+Two cuts were made. The decks run at the default charge tolerance, which ngspice tightens by itself on a deck that stops on a short step, and the trim pins are stepped on the CKR edge before each conversion, so that probes at both trim counts share a deck. Together they took the TDC from 650 to 780 CPU-s a temperature to 510 to 580. The budget is still missed by about half. Closing the edges at five units to 0.1 LSB instead of 0.05 saves two conversions a temperature and moved the unit by up to 0.045 LSB on the test transfers, so it was not made.

@@ -47,4 +47,4 @@ Every deck that remains feeds the fit once. The coarse bank runs at both calibra
 
 With the toggle-flop TDC and its trim units, the supply-end runs at typical took 1390 to 1716 CPU-s against the budget of 900 CPU-s (Blare loop model, section 5). A TDC conversion now costs 14 to 22 CPU-s, against about 7.5 CPU-s before, and each temperature needs 33 to 37 conversions to close code 0's two edges to 0.05 LSB at one and at five trim units. The TDC stages took 510 to 780 CPU-s a temperature, and the DCO stages about 240 CPU-s a run.
 
-Two cuts were made. The decks run at the default charge tolerance, which ngspice tightens by itself on a deck that stops on a short step, and the trim pins are stepped on the CKR edge before each conversion, so that probes at both trim counts share a deck. Together they took the TDC from 650 to 780 CPU-s a temperature to 510 to 580. The budget is still missed by about half. Closing the edges at five units to 0.1 LSB instead of 0.05 saves two conversions a temperature and moved the unit by up to 0.045 LSB on the test transfers, so it was not made.
+Two cuts were made. The decks run at the default charge tolerance, which ngspice tightens by itself on a deck that stops on a short step, and the trim pins are stepped on the CKR edge before each conversion, so that probes at both trim counts share a deck. Together they took the TDC from 650 to 780 CPU-s a temperature to 510 to 585. The budget is still missed by about half. Closing the edges at five units to 0.1 LSB instead of 0.05 saves two conversions a temperature and moved the unit by up to 0.045 LSB on the test transfers, so it was not made.

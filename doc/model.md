@@ -108,3 +108,12 @@ The table gives the loop figures. Bandwidth and peaking are the range over the t
 With code 0 trimmed the bandwidth and peaking rows are met at typical, where the untrimmed loop gave 1.57 to 1.70 MHz and 2.79 dB. The bandwidth falls as code 0 widens, from 5.5 to 6.6 MHz at 0.75 LSB through 4.7 to 5.0 MHz at one LSB to 3.5 to 4.3 MHz at 1.25 LSB, and the peaking rises from 1.0 to 1.5 dB (run B). Every cold start locks from the registers' reset values within 4.78 µs, and the ramps hold lock with the trim left where it was set at the start.
 
 The supply-end runs take 1390 to 1716 CPU-s against the budget of 900 CPU-s, since the TDC decks of the toggle-flop TDC take 14 to 22 CPU-s a conversion and each temperature needs 33 to 37 conversions (510 to 780 CPU-s). The run at nominal supply took 762.5 CPU-s.
+
+Run C, on commit deeb5fc, repeats run B with the logic's trim: the level register preset at the fitted level, the units dithered by the logic, and its crossing of code 0 left running in lock. Its TDC figures equal run B's. The table gives its loop figures, with the transfer of the same 24 points with the crossing held off beside the judged rows.
+
+| VDD (V) | Bandwidth (MHz) | Peaking (dB) | Bandwidth, trim held (MHz) | Peaking, trim held (dB) | Ramp peak error (ps) | Slips | Loss-of-lock flags | Lock time (µs), N = 14, 18 | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.665 | 2.12 to 4.99 | 0.65 to 2.43 | 4.06 to 7.00 | 1.00 to 1.54 | 15.30 | 0 | 1 (N = 14 from 125 °C) | 4.28, 4.54 | 1564.6 |
+| 0.735 | 2.27 to 5.28 | 0.77 to 2.24 | 4.51 to 5.42 | 1.06 to 1.35 | 14.29 | 0 | 0 | 4.56, 4.51 | 1603.9 |
+
+With the crossing running, the bandwidth and peaking rows are missed at both supply ends. Each crossing in lock sweeps the phase open loop to codes of ±3 and back, about ±7 ps, every 256 cycles until the level settles and every 16,384 after, so the 1 ps tone is demodulated against sweeps of several times its size. With the trim held where the crossing starts it, the same points meet both rows.

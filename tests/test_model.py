@@ -80,6 +80,30 @@ def test_compiled_logic_is_bit_true(seed):
     assert [state[compiled.TALLY + i] for i in range(4)] == [python.counts[kind] for kind in logic.KINDS]
 
 
+def test_trim_registers_known_answer():
+    assert model_loop.trim_registers(2.5, 0.25) == {"trim_level": 40, "units_per_lsb": 64}
+    assert model_loop.trim_registers(9.0, 0.2) == {"trim_level": logic.TRIM_LEVEL_MAX, "units_per_lsb": 80}
+    with pytest.raises(ValueError):
+        model_loop.trim_registers(2.5, 0.0)
+
+
+def test_loop_converts_with_the_units_that_the_logic_dithers():
+    plant = model_loop.replace(plant_for(2.3e-12, offset=6.9), tdc=TdcCurve.constant(2.3e-12, 6.9, unit=0.25))
+    registers = model_loop.loop_registers(nominal_g(2.3e-12), 22, 128, 32.3, 7, crossing_enable=0,
+                                          **model_loop.trim_registers(2.5, 0.25))
+    fast = model_loop.run(plant, registers, 600, [25.0], start_error=10e-12)
+    slow = model_loop.python_run(plant, registers, 600, [25.0], start_error=10e-12)
+    assert np.array_equal(fast.units, slow.units)
+    assert set(fast.units[10:]) == {2, 3}
+    assert np.mean(fast.units[10:]) == pytest.approx(2.5, abs=0.01)
+
+    # the dithered words are the ones that a conversion at those units gives
+    words = model_loop.words(plant, fast, 25.0)
+    curve = plant.tdc.coefficients()
+    for k in (100, 101, 102):
+        assert words[k] == tdc_convert(model_loop.wrapped(fast.errors[k])[0], curve, 25.0, fast.units[k])
+
+
 def test_compiled_logic_refuses_the_sequencer():
     with pytest.raises(ValueError):
         compiled.registers_array(logic.Registers())
@@ -446,7 +470,8 @@ def test_phase_step_errors_start_at_the_step_and_settle():
     assert len(errors) == 60
     assert errors[0] == pytest.approx(20e-12, abs=1e-15)
     assert np.all(np.diff(errors[:20]) <= 1e-15)
-    assert np.max(np.abs(errors[30:])) < 1.5 * 2.3e-12
+    # the crossing of code 0 starts after 32 captures near zero and moves the phase again
+    assert np.max(np.abs(errors[26:40])) < 1.5 * 2.3e-12
 
 
 # ---------------------------------------------------------------------------
@@ -593,31 +618,46 @@ def test_bench_tdc_fit_refuses_bad_conversions():
 
 
 class FakeTdcBench:
-    """The tdc bench's deck calls, answered by a TDC given as a function, with one conversion left corrupt."""
+    """The tdc bench's deck calls, answered by a TDC given as a function, with one deck left corrupt."""
 
     def __init__(self, convert, corrupt_at=None, skew=0.3e-12):
         self.convert, self.corrupt_at, self.skew, self.decks = convert, corrupt_at, skew, []
+        tdc = load("tdc_bench", "benches", "tdc", "run.py")
+        self.PERIOD, self.EDGE, self.pwl, self.reference_edges = tdc.PERIOD, tdc.EDGE, tdc.pwl, tdc.reference_edges
 
     def environment(self):
         return {"vdd": 0.7}
 
-    def conversion_deck(self, local, requested, raw, trim):
-        return list(requested), list(trim)
+    def conversion_deck(self, local, requested, raw, units):
+        sources = [f"Vtrim{pin} T{pin} 0 {{{'vdd' if pin < units else 0}}}" for pin in range(6)]
+        return "\n".join(["* errors " + " ".join(repr(float(error)) for error in requested)] + sources)
 
-    def simulate(self, deck, folder, name, careful=False):
-        self.decks.append(deck)
-        return deck
+    def simulate(self, text, folder, name, careful=False):
+        errors = [float(value) for value in text.splitlines()[0].split()[2:]]
+        moments = self.reference_edges(len(errors))
+        units = np.zeros(len(errors), dtype=int)
+        for line in text.splitlines()[1:]:
+            if "PWL(" not in line:
+                units += line.endswith("{vdd}")
+                continue
+            values = line[line.index("PWL(") + 4:-1].split()
+            times = np.array([float(value[:-1]) * 1e-12 for value in values[::2]])
+            levels = np.array([value == "{vdd}" for value in values[1::2]])
+            units += [levels[np.flatnonzero(times <= moment)[-1]] for moment in moments]
+        self.decks.append((errors, list(units)))
+        return errors, units
 
     def capture(self, waves, requested, vdd, name):
         errors, units = waves
         signs, raws = self.convert(np.asarray(errors) + self.skew, units)
         rows = []
-        for error, sign, raw in zip(errors, signs, raws):
+        for sign, raw in zip(signs, raws):
             samples, laps = logic.word_for(int(raw))
             if len(self.decks) == self.corrupt_at:
                 samples ^= 0x0F0
-            rows.append({"error_ps": (error + self.skew) * 1e12, "sign": int(sign), "samples": samples, "laps": laps,
-                         "done": 1})
+            rows.append({"sign": int(sign), "samples": samples, "lap": laps, "done": 1})
+        for row, error in zip(rows, errors):
+            row["error_ps"] = (error + self.skew) * 1e12
         return rows
 
 
@@ -658,6 +698,7 @@ def test_bench_tdc_run_through_the_deck_calls(tmp_path):
 
     assert fake.decks[0][1] == [1] * 10
     assert {units for deck in fake.decks for units in deck[1]} == {1, 5}
+    assert any(len(set(deck[1])) == 2 for deck in fake.decks)
 
     # the skew of 0.3 ps that the first deck shows moves every later probe back
     assert fit.zero == pytest.approx(-1.74e-12, abs=0.2 * 2.42e-12)

@@ -54,7 +54,7 @@ def test_read_raw_rejects_short_and_missing_files(tmp_path):
 # Captured words
 # ---------------------------------------------------------------------------
 
-def word(error_ps, raw=None, sign=None, samples=None, lap=None, done=None):
+def word(error_ps, raw=None, sign=None, samples=None, lap=None, done=None, skew=-2.0):
     """A capture of a 2 ps TDC with offset 7: raw codes to 47, then a pulse still on the line."""
     sign = int(error_ps > 0) if sign is None else sign
     if raw is None:
@@ -64,7 +64,7 @@ def word(error_ps, raw=None, sign=None, samples=None, lap=None, done=None):
     lap = laps if lap is None else lap
     if done is None:
         done = 1 if raw < 48 else 0
-    return {"ramp": "fine", "error_ps": error_ps, "sign": sign, "samples": samples, "lap": lap, "done": done,
+    return {"ramp": "fine", "error_ps": error_ps, "set_ps": error_ps - skew, "sign": sign, "samples": samples, "lap": lap, "done": done,
             "reset_clean": True}
 
 
@@ -209,7 +209,7 @@ def test_code_edge_brackets_the_first_step_past_the_offset_in_either_order():
     rows = [word(size) for size in np.arange(0.5, 12.0, 1.0)] + [word(-3.0)]
     for ordered in (rows, rows[::-1]):
         low, high, raw = bench().code_edge(ordered, OFFSET)
-        assert (low, high, raw) == (5.5, 6.5, OFFSET + 2)
+        assert (low, high, raw) == (7.5, 8.5, OFFSET + 2)
 
 
 def test_code_edge_fails_without_a_step():

@@ -248,7 +248,7 @@ def capture(waves, errors, vdd, ramp):
         rested = [level(waves, name, release - 5e-12, vdd) for name in OUTPUTS]
         clean = full_rail and rested == [1] * len(OUTPUTS)
 
-        rows.append({"ramp": ramp, "error_ps": (fb_edge - ref_edge) * 1e12, "sign": sign, "samples": samples,
+        rows.append({"ramp": ramp, "error_ps": (fb_edge - ref_edge) * 1e12, "set_ps": error * 1e12, "sign": sign, "samples": samples,
                      "lap": lap, "done": done, "conversion_ns": busy * 1e9, "reset_clean": clean,
                      "rst_start_ns": (rst_up - clock) * 1e9, "rst_end_ns": (rst_down - clock) * 1e9})
     return rows
@@ -376,13 +376,17 @@ def sweep(env, runs, rng, step_ps, offset):
 
 
 def code_edge(rows, offset, above=2):
-    """Errors on the late side that bracket the first raw step at least above codes past the offset."""
+    """Set errors on the late side that bracket the first raw step at least above codes past the offset.
+
+    The bisection sets FB edges, so the bracket is in the stimulus' errors,
+    which differ from those at the TDC pins by the input paths' skew.
+    """
     late = sorted((row for row in rows if row["error_ps"] > 0 and decoded(row, offset).kind == VALID),
                   key=lambda row: row["error_ps"])
     for before, after in zip(late, late[1:]):
         raw = decoded(before, offset).raw
         if raw >= offset + above and decoded(after, offset).raw == raw + 1:
-            return before["error_ps"], after["error_ps"], raw
+            return before["set_ps"], after["set_ps"], raw
     raise ValueError(f"no single raw step on the late side {above} codes past the offset")
 
 
@@ -581,8 +585,7 @@ def main():
         zero_code = code_width_lsb(linearity, 0)
         pulse = offset_pulse_lsb([row["error_ps"] for row in dense], [decoded(row, offset).raw for row in dense],
                                  linearity.step_ps, offset)
-        unit, trim_raw = trim(env, rows, offset, linearity.step_ps)
-    except (ValueError, RuntimeError) as error:
+    except ValueError as error:
         print(f"tdc bench: {error}", file=sys.stderr)
         return 1
     unclean = [row for row in rows if not row["reset_clean"]]
@@ -599,8 +602,6 @@ def main():
     print(f"offset_code = {offset}")
     print(f"zero_code_lsb = {zero_code:.4f}")
     print(f"offset_pulse_lsb = {pulse:.4f}")
-    print(f"trim_units = {TRIM_UNITS}")
-    print(f"trim_unit_lsb = {unit:.4f}")
     print(f"range_lsb = {range_lsb:.2f}")
     print(f"saturation_ok = {int(not wrong)}")
     print(f"invalid_conversions = {len(invalid)}")
@@ -609,6 +610,16 @@ def main():
     print(f"conversion_ns = {max(busy):.4f}")
     print(f"rst_start_ns = {min(row['rst_start_ns'] for row in rows):.4f}")
     print(f"rst_end_ns = {max(row['rst_end_ns'] for row in rows):.4f}")
+    print(f"trim_units = {TRIM_UNITS}")
+    sys.stdout.flush()
+
+    # the trim unit last, so that a failure there leaves the figures above
+    try:
+        unit, trim_raw = trim(env, rows, offset, linearity.step_ps)
+        print(f"trim_unit_lsb = {unit:.4f}")
+    except (ValueError, RuntimeError) as error:
+        print(f"tdc bench: {error}", file=sys.stderr)
+        unit = None
     print(f"cpu_s = {cpu_seconds():.1f}")
     for row in invalid + wrong + unclean + backward:
         capture = decoded(row, offset)
@@ -616,8 +627,9 @@ def main():
         print(f"tdc bench: {row['ramp']} conversion at {row['error_ps']:.2f} ps reads {capture.kind} {capture.code}{late}"
               f" (samples 0x{row['samples']:04x}, LAP {row['lap']}, DONE {row['done']}, reset clean"
               f" {int(row['reset_clean'])})", file=sys.stderr)
-    print(f"tdc bench: {len(rows)} conversions, trim unit from the edge above raw {trim_raw}", file=sys.stderr)
-    return 1 if invalid or wrong or unclean else 0
+    if unit is not None:
+        print(f"tdc bench: {len(rows)} conversions, trim unit from the edge above raw {trim_raw}", file=sys.stderr)
+    return 1 if invalid or wrong or unclean or unit is None else 0
 
 
 if __name__ == "__main__":

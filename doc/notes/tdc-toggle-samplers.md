@@ -41,7 +41,7 @@ The whole TDC then ran in the deck of the tdc bench (refbuf, tdc_reset, the reti
 | double | fast    | −48.34 to −11.73      | 65          | 15–18, 31–35     |
 | single | typical | TYPSCAN               | TYPCOUNT    | TYPRAW           |
 
-The old failing errors read right. With doubled wires at fast, −13.73 ps read raw 17 and −49.57 ps raw 37, and an error of −1.50 ns read saturated with sign 0. With single wires at typical, ±150 ps and +1.5 ns read saturated with DONE low and the sign of the error.
+The errors that failed before read right. With doubled wires, eleven conversions from −37.83 to −35.84 ps at typical all read raw 23, and eleven from −12.49 to −10.46 ps at fast read raw 15 down to −11.31 ps and raw 14 from −11.11 ps. The scan at fast covers −47.20 ps. With doubled wires at fast −1.50 ns read saturated with sign 0, and with single wires at typical ±150 ps and +1.5 ns read saturated with DONE low and the sign of the error, as did every conversion past full scale on the bench below.
 
 `signoff sim signoff/blare.toml tdc --corner typical` with single wires printed the following. Row tdc_step is met, and row tdc_dnl_nominal, a stretch row, is missed because code 0 is 3.17 LSB wide at three trim units.
 
@@ -60,6 +60,14 @@ The old failing errors read right. With doubled wires at fast, −13.73 ps read 
 | trim_unit_lsb      | 0.226                 |
 | cpu_s              | 2013                  |
 
+`signoff sim signoff/blare.toml tdc_mismatch --corner typical` (three draws, seeds 1201 to 1203) read every conversion valid but missed row tdc_dnl_mismatch. The worst DNL is code 0 of seed 1201, as the table shows. The run took 2621 CPU-seconds.
+
+| Seed | step_ps | dnl_lsb | zero_code_lsb | offset_code | offset_pulse_lsb | invalid |
+|------|---------|---------|---------------|-------------|------------------|---------|
+| 1201 | 2.591   | 2.396   | 3.396         | 10          | 10.061           | 0       |
+| 1202 | 2.333   | 0.879   | 0.633         | 10          | 10.336           | 0       |
+| 1203 | 2.413   | 0.827   | 1.827         | 9           | 9.290            | 0       |
+
 The trim unit on the bench is the move of the code edge above raw 12 between two and four units, each edge bisected to 0.03 LSB. In the probe deck the unit was the change of the offset pulse over six units against the shrink a stage of the line, with single wires.
 
 | Corner, temperature | Unit (ps) | Unit (LSB) |
@@ -73,5 +81,7 @@ The trim unit on the bench is the move of the code edge above raw 12 between two
 ## 5 Open items
 
 Code 0 at a fixed trim setting is still an accident of the offset fraction, because the tip of the pulse-width V is rounded. Probe decks at typical with single wires put the edge of code 0 near ±3.9 ps with three units, between 1.2 and 1.8 ps with four, within 0.3 ps of zero with five, and past the tip with six, so one unit moves code 0 by about 1 LSB. Near the edge at four units one conversion at 1.47 ps read raw 11 between two that read raw 10, which is the rounded tip of section 5 of "Offset delay built as a copy of the line" and not a fault of the samplers. The trim, set by the logic, is what holds code 0 near one LSB.
+
+Row tdc_dnl_mismatch, met before at 0.998 LSB, is now missed at 2.40 LSB, and it is the same accident. The draws move the offset pulse by 0.54 LSB sigma, so at a fixed trim code 0 of each draw falls anywhere from about 0.6 to 3.4 LSB. The bench drives the mid setting, as the logic's trim starts there, so the row passes or fails with the offset fraction of the draws and not with the samplers.
 
 The bench took 2013 CPU-seconds at typical, over its budget of 1800, on a machine shared with other runs. The trim bisection takes about 250 of them.

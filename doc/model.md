@@ -117,3 +117,4 @@ Run C, on commit deeb5fc, repeats run B with the logic's trim: the level registe
 | 0.735 | 2.27 to 5.28 | 0.77 to 2.24 | 4.51 to 5.42 | 1.06 to 1.35 | 14.29 | 0 | 0 | 4.56, 4.51 | 1603.9 |
 
 With the crossing running, the bandwidth and peaking rows are missed at both supply ends. Each crossing in lock sweeps the phase open loop to codes of ±3 and back, about ±7 ps, every 256 cycles until the level settles and every 16,384 after, so the 1 ps tone is demodulated against sweeps of several times its size. With the trim held where the crossing starts it, the same points meet both rows.
+At 0.70 V run C gives a jitter of 1.93 ps in 779.3 CPU-s, against 0.956 ps in run B, where the trim stood still, so the crossings in lock double the jitter estimate.

@@ -41,18 +41,21 @@ def stepped(level_before, level_after):
     return t, np.array([level_before, level_before, level_after, level_after]) * VDD
 
 
-def tdc_data(sign, samples, lap, done):
+LAP_NODES = ["lapa1", "lapa2", "lapb1", "lapb2"]
+
+
+def tdc_data(sign, samples, laps, done):
     """Outputs idle before 1 ns and holding the word after it."""
     data = {"sign": stepped(1, sign), "done": stepped(0, done)}
     data |= {f"q{i}": stepped(0, (samples >> i) & 1) for i in range(16)}
-    data |= {f"lap{i}": stepped(1, (lap >> i) & 1) for i in range(3)}
+    data |= {name: stepped(1, (laps >> i) & 1) for i, name in enumerate(LAP_NODES)}
     return data
 
 
 def test_words_read_each_bit_in_its_place():
-    data = tdc_data(0, 0x0030, 1, 1)
+    data = tdc_data(0, 0x0030, 0b0110, 1)
     words = settle.tdc_words(data, np.array([0.5e-9, 2.0e-9]), VDD)
-    assert words == [(1, 0x0000, 7, 0), (0, 0x0030, 1, 1)]
+    assert words == [(1, 0x0000, 0b1111, 0), (0, 0x0030, 0b0110, 1)]
 
 
 def test_words_without_a_tdc_output_fail():
@@ -71,7 +74,7 @@ def test_cycle_rows_decode_each_word_at_the_offset(tmp_path):
     settle.write_cycles(path, [3.25, 1.5, -9.0], [False, True, True], words, 4, ["valid", "corrupt"])
     rows = path.read_text().splitlines()
     assert rows == [
-        "cycle,error_ps,lock,sign,samples,lap,done,raw,class,logic_class",
+        "cycle,error_ps,lock,sign,samples,laps,done,raw,class,logic_class",
         "0,3.2500,0,1,0xff80,12,1,6,valid,valid",
         "1,1.5000,1,1,0xfff0,12,1,,corrupt,corrupt",
         "2,-9.0000,1,0,0x003f,0,1,21,valid,",

@@ -953,30 +953,24 @@ def main():
     print(f"reference_jitter_fs = {REFERENCE_JITTER * 1e15:.2f}")
 
     # jitter transfer at each trimmed width, lock point and seed, every one judged, and the linear loop
+    # A crossing of code 0 opens the loop for about 120 cycles, so the
+    # transfer is taken between crossings, with the trim held at each width.
     print(f"tone_amplitude_ps = {TONE_AMPLITUDE * 1e12:.3f}")
     columns = []
     for width in TRIM_WIDTHS:
         offset, trim, level = trimmed(tdc, temperature, width)
         print(f"zero_code_lsb_code{round(width * 100):03d} = {tdc.zero_code_width(temperature, level):.3f}")
-        width_registers = replace(registers, offset=offset, **trim)
+        held = replace(registers, offset=offset, **trim, crossing_enable=0)
         for fraction in LOCK_POINTS:
             for seed in TRANSFER_SEEDS:
                 with stage(f"transfer {width:.2f} {fraction:.2f} seed {seed}"):
-                    tones, response, figures = transfer_figures(plant, width_registers, temperature, fraction,
-                                                                seed)
+                    tones, response, figures = transfer_figures(plant, held, temperature, fraction, seed)
                 tag = f"code{round(width * 100):03d}_lock{round(fraction * 100):02d}_seed{seed}"
                 print(f"bandwidth_mhz_{tag} = {figures.bandwidth / 1e6:.4f}")
                 print(f"peaking_db_{tag} = {figures.peaking_db:.4f}")
                 print(f"bandwidth_mhz = {figures.bandwidth / 1e6:.4f}")
                 print(f"peaking_db = {figures.peaking_db:.4f}")
                 columns += [np.abs(response), np.angle(response)]
-
-                # the same point with the trim held where the crossing starts it, not judged
-                held = replace(width_registers, crossing_enable=0)
-                with stage(f"transfer {width:.2f} {fraction:.2f} seed {seed} held"):
-                    _, _, figures = transfer_figures(plant, held, temperature, fraction, seed)
-                print(f"bandwidth_held_trim_mhz_{tag} = {figures.bandwidth / 1e6:.4f}")
-                print(f"peaking_held_trim_db_{tag} = {figures.peaking_db:.4f}")
     np.savetxt(env["dir"] / "transfer.csv", np.column_stack([tones] + columns), delimiter=",", comments="",
                header="frequency_hz," + ",".join(f"magnitude_{i},phase_rad_{i}" for i in range(len(columns) // 2)))
     kp, ki = registers.kp / model_loop.SCALE, registers.ki / model_loop.SCALE

@@ -110,6 +110,12 @@ def lap_of(samples, laps, last):
     return (_lap_value(samples, laps, 8) + (1 if last < 8 else 0)) % 8
 
 
+def outlived(samples, laps):
+    """A lap counter at 3 to 6, a pulse past full scale; counter B counts only once stage 0 has been passed."""
+    lap_a, lap_b = _lap_value(samples, laps, 0), _lap_value(samples, laps, 8)
+    return LAP_LAST < lap_a < LAP_IDLE or (LAP_LAST < lap_b < LAP_IDLE and lap_a != LAP_IDLE)
+
+
 def converted_raw(samples, laps, done):
     """Raw code of a thermometer word in the first three laps with the line idle, else None.
 
@@ -149,9 +155,13 @@ def classify(sign, samples, laps, done, offset, minimum=None):
     # scale, is saturated whatever the flops hold.
     if not done:
         return Capture(SATURATED, None, full_scale)
+
+    # A pulse near the lap's length leaves some one-shots too short a gap to
+    # rearm, so its word is no thermometer, and then a counter at 3 to 6
+    # tells that it outlived full scale.
     last = front(samples)
     if last is None:
-        return Capture(CORRUPT, None, 0)
+        return Capture(SATURATED, None, full_scale) if outlived(samples, laps) else Capture(CORRUPT, None, 0)
     lap = lap_of(samples, laps, last)
     if lap == LAP_IDLE:
         return Capture(NONE, None, 0) if samples == (1 << STAGES) - 1 else Capture(CORRUPT, None, 0)

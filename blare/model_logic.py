@@ -104,6 +104,14 @@ def lap_of(samples, laps, last):
 
 
 @njit(cache=False)
+def outlived(samples, laps):
+    """A lap counter at 3 to 6, a pulse past full scale; counter B counts only once stage 0 has been passed."""
+    lap_a = ((laps & 3) << 1) | (samples & 1)
+    lap_b = (((laps >> 2) & 3) << 1) | ((samples >> 8) & 1)
+    return LAP_LAST < lap_a < LAP_IDLE or (LAP_LAST < lap_b < LAP_IDLE and lap_a != LAP_IDLE)
+
+
+@njit(cache=False)
 def classify(sign, samples, laps, done, offset):
     """Class, signed code and raw code (-1 unless valid)."""
     full_scale = FULL_SCALE if sign else -FULL_SCALE
@@ -111,7 +119,7 @@ def classify(sign, samples, laps, done, offset):
         return SATURATED, full_scale, -1
     last = front(samples)
     if last < 0:
-        return CORRUPT, 0, -1
+        return (SATURATED, full_scale, -1) if outlived(samples, laps) else (CORRUPT, 0, -1)
     lap = lap_of(samples, laps, last)
     if lap == LAP_IDLE:
         return (NONE if samples == (1 << STAGES) - 1 else CORRUPT), 0, -1

@@ -32,6 +32,7 @@ module blare_tdc_decode #(
   logic [2:0]        lap_a;
   logic [2:0]        lap_b;
   logic [2:0]        lap;
+  logic              outlived;
   logic              below_offset;
   logic signed [7:0] difference;
   logic signed [7:0] full_scale;
@@ -61,6 +62,7 @@ module blare_tdc_decode #(
   assign lap_b     = {laps[3:2], samples[8]};
   assign near_zero = last >= 4'd3 && last <= 4'd11;
   assign lap       = near_zero ? lap_a : lap_b + {2'b00, ~last[3]};
+  assign outlived  = (lap_a >= 3'd3 && lap_a <= 3'd6) || (lap_b >= 3'd3 && lap_b <= 3'd6 && lap_a != 3'd7);
 
   assign raw       = {lap, last};
   assign converted = done && thermometer && lap <= 3'd2;
@@ -77,7 +79,9 @@ module blare_tdc_decode #(
 
   // capture classes
   // DONE low means a pulse still on the line or a ring latched past full
-  // scale, which is saturated whatever the flops hold.
+  // scale, which is saturated whatever the flops hold. A pulse near the
+  // lap's length leaves some one-shots too short a gap to rearm, so its word
+  // is no thermometer, and a counter at 3 to 6 then marks it saturated.
   always_comb begin
     capture_class = CLASS_CORRUPT;
     code          = '0;
@@ -85,7 +89,8 @@ module blare_tdc_decode #(
       capture_class = CLASS_SATURATED;
       code          = full_scale;
     end else if (!thermometer) begin
-      capture_class = CLASS_CORRUPT;
+      capture_class = outlived ? CLASS_SATURATED : CLASS_CORRUPT;
+      code          = outlived ? full_scale : '0;
     end else if (lap == 3'd7) begin
       capture_class = (samples == '1) ? CLASS_NONE : CLASS_CORRUPT;
     end else if (lap > 3'd2) begin

@@ -93,6 +93,14 @@ def test_saturated_carries_the_sign():
     # laps 3 to 6 with the line idle
     assert classify(1, *word_for(50), 1, 5) == logic.Capture(SATURATED, None, 48)
 
+    # A pulse near the lap's length leaves some one-shots no time to rearm,
+    # so its word is no thermometer, but a counter at 3 to 6 makes it
+    # saturated (tdc bench at fast, +101.89 ps: counters at 3 and 4).
+    assert classify(1, 0xF80F, 0b1001, 1, 9) == logic.Capture(SATURATED, None, 48)
+    assert classify(0, 0xF80F, 0b0001, 1, 9) == logic.Capture(SATURATED, None, -48)
+    assert classify(1, 0xF80F, 0b1000, 1, 9) == logic.Capture(SATURATED, None, 48)
+    assert classify(1, 0xF80F, 0b0000, 1, 9) == logic.Capture(CORRUPT, None, 0)
+
 
 def test_none_and_corrupt():
     assert classify(1, 0xFFFF, 0xF, 1, 6) == logic.Capture(NONE, None, 0)

@@ -1,11 +1,11 @@
 # Blare
 
-Blare is a 5.0 GHz integer-N all-digital PLL that makes the half-rate transmit clock of a 10 Gb/s serializer from a 312.5 MHz reference. It is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5 % and −40 to 125 °C. Its phase detector is a bipolar, inverter-based pulse-shrinking TDC: an arbiter takes the sign of the reference-to-feedback error, an offset pulse of about 8 LSB, delayed through a copy of four line stages that both signs share, is added so that zero error still converts, and the pulse recirculates through 16 inhomogeneous stages a lap, each shrinking it by one LSB, while a 3-bit TSPC ripple counter counts the laps. Synthesised logic at the reference rate decodes and classes each conversion, filters it and drives the capacitor banks of a three-stage pseudo-differential ring DCO. A start-up sequencer searches the bands, restarts the divider on REF, measures the loop gain and the medium step in closed loop, sets the filter gains and watches lock. A TSPC 2/3 prescaler with program and swallow counters divides by N = 14 + S, reports its phase PH and its own wrap count W with every REF edge, and a TSPC retiming flop aligns the feedback edge to a DCO edge.
+Blare is a 5.0 GHz integer-N all-digital PLL that makes the half-rate transmit clock of a 10 Gb/s serializer from a 312.5 MHz reference. It is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5 % and −40 to 125 °C. Its phase detector is a bipolar, inverter-based pulse-shrinking TDC: an arbiter takes the sign of the reference-to-feedback error, an offset pulse of about 10 LSB, delayed through a copy of four line stages that both signs share and trimmed by six identical switched loads, is added so that zero error still converts, and the pulse recirculates through 16 inhomogeneous stages a lap, each shrinking it by one LSB. On every stage a one-shot clocks a TSPC toggle flop, so each flop holds the parity of its stage's passes, two TSPC ripple counters from stages 0 and 8 count the laps, and one line node's level tells a latched ring. Synthesised logic at the reference rate decodes and classes each conversion, filters it and drives the capacitor banks of a three-stage pseudo-differential ring DCO. A start-up sequencer searches the bands, restarts the divider on REF, measures the loop gain and the medium step in closed loop, sets the filter gains and watches lock, and a dithered trim of the offset, set by slow open-loop crossings of code 0, holds code 0 near one LSB. A TSPC 2/3 prescaler with program and swallow counters divides by N = 14 + S, reports its phase PH and its own wrap count W with every REF edge, and a TSPC retiming flop aligns the feedback edge to a DCO edge.
 
 ```
-REF_IN -> refbuf -REF-> +-------+  SIGN, Q[15:0], LAP[2:0], DONE
+REF_IN -> refbuf -REF-> +-------+  SIGN, Q[15:0], LAPA, LAPB, DONE
                         |  tdc  |----------------------------+
-            +--FB------>+-------+                            v
+            +--FB------>+-------+<-- T[5:0]                  v
             |                                     +---------------------+
          retime <-TC- divider(2/3, P=7, S) <-+    |  logic (SV, CKR)    |<-- registers
             ^                 | PH[4:0], W[3:0] -->  decode, PI filter, |

@@ -39,7 +39,8 @@ The whole TDC then ran in the deck of the tdc bench (refbuf, tdc_reset, the reti
 | double | typical | −62.60 to −12.57      | 107         | 13–17, 28–33     |
 | double | slow    | −36.80 to −17.94      | 130         | 13–18            |
 | double | fast    | −48.34 to −11.73      | 65          | 15–18, 31–35     |
-| single | typical | TYPSCAN               | TYPCOUNT    | TYPRAW           |
+| single | typical | 11.7 to 20.7, 50.7 to 59.7 | 92     | 14–18, 30–34     |
+| single | fast    | 5.8 to 11.8           | 31          | 12–16            |
 
 The errors that failed before read right. With doubled wires, eleven conversions from −37.83 to −35.84 ps at typical all read raw 23, and eleven from −12.49 to −10.46 ps at fast read raw 15 down to −11.31 ps and raw 14 from −11.11 ps. The scan at fast covers −47.20 ps. With doubled wires at fast −1.50 ns read saturated with sign 0, and with single wires at typical ±150 ps and +1.5 ns read saturated with DONE low and the sign of the error, as did every conversion past full scale on the bench below.
 

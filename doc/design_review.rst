@@ -338,3 +338,92 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - A .venv target that `make lock` and `make test` depend on.
      - `make lock` on a fresh clone
      - open, with the register and C work (pending make_venv)
+
+
+5 Findings of the review of the calibrated loop
+================================================
+
+The calibrated loop was reviewed on the build before the doubled-wire repairs, with a clean-clone CI run on a slower machine, and its proposed repairs were read a second time without simulation. Findings W8 to W12 of that second reading refine W1 and W2. The table gives each finding with the failing case, the fix taken into the design, the run that covers it and its status in this build.
+
+.. list-table:: Findings of the review of the calibrated loop
+   :header-rows: 1
+   :widths: 5 8 28 28 16 15
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - critical
+     - The samplers were ratioed set and clear latches, cleared by the line node two stages on. A runt too weak to set sampler k + 1 still cleared sampler k, so the word was empty with DONE high and decoded as saturated, ±48 LSB for an error of 7 to 29 LSB (doubled wires at typical −36.79 ps and at fast −11.42 and −47.20 ps, mismatch seed 1203).
+     - Samplers that no neighbour clears: each stage has a one-shot (tdc_sampler) that fires on a runt near the line's own threshold, clears itself from its own clock through its arm node and rearms only once the line node is low, and its full-width clock drives a TSPC toggle flop (tdc_count) with a keeper on QB, so each flop holds the parity of its passes. The line is numbered from the coupling stage that takes the offset pulse. The all-equal word is the end-of-lap code of every lap. W8 to W10 are part of this fix.
+     - probe scans of the whole TDC in the tdc bench's deck in 0.2 ps steps with single and doubled wires; tdc and tdc_mismatch benches at typical; lock, settle and inlock runs
+     - fixed in the circuit (doc/notes/tdc-toggle-samplers.md): in the scans every conversion was valid and none ran back, with doubled wires at typical (−62.6 to −12.6 ps, raw 13 to 17 and 28 to 33), slow (raw 13 to 18) and fast (raw 15 to 18 and 31 to 35), and the errors that failed before read raw 23 (typical) and raw 14 and 15 (fast). The tdc bench at typical gave no invalid conversion and no backward code, and tdc_mismatch none in its three draws. The whole loop locked at typical with 57 valid captures of 57 (lock bench, residual 2.42 ps), settle locked at fast and inlock counted at slow. Not run: the tdc and tdc_mismatch benches with doubled wires (pending wires_double), raw 31 to 33 at slow with doubled wires. Row tdc_dnl_mismatch, met at 0.998 LSB on the old samplers, is missed at 2.40 LSB at the trim's reset value (pending)
+   * - W2
+     - critical
+     - Code 0 was not held near one LSB (2.35 LSB at typical, 0.60 and 0.62 at slow and fast, 0.37 to 2.95 over the model's temperature fits), so bandwidth at typical was a third of the linear loop's and peaking 2.79 dB.
+     - Six identical trim units (tdc_trim, an inverter and a pMOS switch to 0.18 fF) on the second node of the offset delay that both signs share, about 0.26 LSB each. The logic dithers a trim level of 1/16 unit resolution into the unit count every CKR edge with a first-order sigma-delta, sets the level by crossing code 0 in open loop (W11) and steps the offset register at either end of the trim (W12). The model carries the trim and its dither, and fits code 0's two edges by bisection to 0.05 LSB at two unit counts.
+     - model bench; logic bench and cocotb trim cases; probe of the unit over corners
+     - built: the unit is 0.255 to 0.263 LSB over typical at −40, 25 and 125 °C, slow at 125 °C and fast at −40 °C (probe, single wires). In the model at typical the trim reaches one LSB at every temperature end within 1.6 to 5.1 units, where the reset level of three units leaves code 0 at 0.37 to 2.96 LSB. Around the logic bench's plants the crossings settle code 0 at 1.05 to 1.16 LSB (1.03 to 1.23 over the nine corner and ratio pairs of the Python copy). With the trim held at widths of 0.75 to 1.25 LSB the model at typical gives 3.50 to 6.56 MHz and at most 1.52 dB (model bench, supply ends, commit 8d73566). In the CI replica of fbe1f0e the model's fit reaches code 0 of one LSB at every corner and temperature end, and bandwidth and peaking, judged with the trim held at 0.75, 1.0 and 1.25 LSB, are 3.46 to 7.00 MHz and 0.95 to 1.54 dB over every corner and supply end, so both rows are met; lock time is 4.36 to 4.71 µs and the jitter at typical 1.64 ps with the crossing running. Code 0 at the trim's reset value stays 0.93 to 3.17 LSB on the tdc bench, and the doubled-wire runs are not made yet (pending wires_double)
+   * - W3
+     - major
+     - The model's TDC fit stopped four of six doubled-wire runs, on invalid conversions met by bisection and on a conversion 0.019 LSB outside any rounded V, where the fit's own resolution was 0.24 to 0.44 LSB.
+     - With W1 no invalid conversion remains to stop on. The fit stops only on a conversion that the decoder does not class valid, accepts one within its stated resolution, and notes a larger misfit on stderr.
+     - model bench with doubled wires at six supply ends
+     - fixed in the model, with tests of a conversion inside the resolution and of an invalid one (tests/test_model.py); at typical one conversion 0.295 LSB outside the curve (resolution 0.246) was noted and the bench went on. The doubled-wire model runs are not made yet (pending wires_double)
+   * - W4
+     - major
+     - The pin replacement's own check stopped settle and inlock at slow with doubled wires: rise and fall charges of the S pins differed by 11 % against its 10 % bound, because a node inside div_counter shares charge with S0.
+     - Each replacement has a capacitance and a fit for each edge, and the replacement's check against the kit cell (2 ps, 20 %) judges it. Charges of the wrong sign, a flat or missing trace still fail.
+     - pin_loads at slow with doubled wires; settle and inlock at slow with doubled wires
+     - fixed (doc/notes/lock-pin-edge-charges.md): pin_loads passes alone at slow with doubled and single wires, every kind within 2 ps and 20 % (worst C3, 14.3 %); tests with a known answer for each edge, unequal pairs in both orders and garbled inputs. Settle and inlock at slow with doubled wires are not run yet (pending wires_double)
+   * - W5
+     - major
+     - The medium bank's weights follow their wires: 0.15 fF on every inner net is 37 % of bit 0's capacitor, so the carries are 0.71 and 0.80 steps at slow and 3 to 5 steps with doubled wires.
+     - A tracking segment of about 32 identical bit-0 units that only the fine overflow moves, the binary bank frozen after the search.
+     - ramp rows at every corner and supply end, both wire sets
+     - open, after the rest of the specification is built (pending dco_bank_proportions, ramp_phase_error, ramp_lol)
+   * - W6
+     - major
+     - The sign decision rests on an 8-fin MOS gate used as a dummy load on G1 in tdc_arbiter, tuned in one typical probe, whose capacitance moves with bias and corner.
+     - A linear capacitor or a skew matched to the pulse generator's gates, with the decision-to-tip offset measured at the crossings.
+     - tdc bench, no backward code at any corner or crossing
+     - open, with the register, flow and datasheet work
+   * - W7
+     - minor
+     - The model's reference jitter is a constant of 50 fs where the reference buffer was estimated at 77 fs.
+     - Take the buffer's figure from a bench, or state the constant beside the jitter row.
+     - model bench at typical
+     - open, with the datasheet work (pending refbuf_jitter)
+   * - W8
+     - critical
+     - A TSPC toggle flop clocked straight from the line needs a clock of 14 to 19 ps, so it stops toggling 5 to 10 stages before the pulse dies at fast, and its two toggle directions take different paths, so codes 16 and 32 would step.
+     - Each flop is clocked by its stage's one-shot, whose clock width is set by its arm node and a 0.5 fF capacitor, the same in every lap.
+     - probe of 22 stages with a swept pulse; scans across raw 15 to 17 and 31 to 33
+     - fixed: the one-shot clock is 23 to 25.5 ps at typical, 21 to 35.5 ps at slow, 16 to 18 ps at fast with single wires and 19 to 21 ps with doubled wires (probe); the fired flops were always one unbroken run and no flop was left half toggled, and the scans through raw 15 to 17 and 28 to 35 were all valid
+   * - W9
+     - critical
+     - A latched ring raises every node once, so every flop toggles once and the word equals that of a pulse that died at the end of lap 0.
+     - DONE is the inverted level of line stage 4, captured with the word at CKR, and a low DONE is saturated with the arbiter's sign. Every stage carries the same level inverter. The model's word generator and the bit-true decoder produce the same word.
+     - tdc bench past full scale; decoder cases
+     - fixed: ±150 ps and +1.5 ns at typical and −1.5 ns at fast with doubled wires read saturated with the arbiter's sign (probe), saturation_ok = 1 on the tdc bench at typical; the RTL, Python and compiled decoders agree on all 65,536 words (cocotb)
+   * - W10
+     - major
+     - A lap counter rippled from flop 0 takes a marginal clock when the front falls at stage 0, which the gain measurement crosses on every cold start.
+     - Two ripple counters, from flops 0 and 8, and the decoder takes the lap from the one whose source lies at least four stages from the front.
+     - decoder cases; scans across raw 15 to 17 and 31 to 33
+     - fixed: decoder cases over every word; the scans above crossed both lap boundaries with doubled wires at typical and fast
+   * - W11
+     - critical
+     - Code density during the gain measurement moves 0.6 to 0.9 LSB a cycle and cannot measure code 0, and in lock code 0's share follows the loop's own noise.
+     - An open-loop crossing of code 0 at about 0.1 LSB a cycle: the integrator is held, a fractional fine-code offset from the measured g drives the phase to code −3, to +3 and back to 0, and code 0 is counted against codes ±2. The first crossing runs inside the lock detector's window once 32 captures lie within the lock bound, then every 256 cycles until a crossing leaves the level unchanged, then every 16,384 cycles. About 120 cycles each.
+     - cold starts of the model and logic bench; model jitter and ramps with the crossing running
+     - built: lock time adds no cycle (logic bench, identical lock edges with the crossing on and off, worst 4.53 µs), and the model's cold starts at typical lock within 4.78 µs. Each crossing sweeps the phase to about ±7 ps, so the model's jitter at typical rises from 0.96 to 1.93 ps with the crossing running, and bandwidth and peaking are judged between crossings with the trim held (doc/model.md). The lock, settle and inlock runs hold the crossing off
+   * - W12
+     - critical
+     - Near one LSB a tenth of an LSB of offset moves code 0's width by 0.3 to 0.6 LSB, binary loads follow the wire of their inner nets, and a 1.5 LSB trim runs out in a ramp unless the register steps.
+     - Identical thermometer units, sigma-delta dither of the unit count, the register stepped at either end with the level moved back by the units per LSB (a register, 4 units), and bisection of code 0's edges to 0.05 LSB.
+     - cocotb trim cases; model ramps
+     - fixed: cocotb cases of the dither's mean at seven levels, of code 0 at 2, 1 and 0.4 LSB moving the level the right way, and of the register stepping at either end; a Python-copy drift of 1 LSB stepped the register up and back with no loss of lock. The units per LSB is the design value, not measured by the logic

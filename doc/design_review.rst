@@ -160,12 +160,12 @@ The first transistor loop was reviewed as built: its netlists, benches, logic, m
      - major
      - The samplers are static set and clear latches, not the TSPC flops that the specification names.
      - TSPC samplers with a keeper and a gate-only reset.
-     - open (pending tdc_sampler_tspc)
+     - fixed by finding W1: each stage's one-shot clocks a TSPC toggle flop with a keeper, and no sampler is cleared by a neighbour (doc/notes/tdc-toggle-samplers.md)
    * - L11
      - major
      - The offset pulse comes from a device charging a fixed capacitor, so its fraction of an LSB, and the zero-code width, move with the corner.
      - Offset delay from line stages, and the zero-code width in the model.
-     - partly fixed: the offset delay is a copy of four line stages (finding M11), and the model fits code 0 as the circuit converts it; its fraction of an LSB still moves with the corner (pending tdc_offset_line_stages)
+     - fixed with findings M11 and W2: the offset delay is a copy of four line stages, and a dithered trim of six identical units, set by crossings of code 0, holds code 0 near one LSB in lock; at the trim's reset value the fraction still moves with the corner (tdc bench, code 0 0.93 to 3.17 LSB)
    * - L12
      - major
      - The DCO banks span 36 to 1 in range and the medium bank far more than a coarse step.
@@ -221,7 +221,7 @@ The changes to the plan after the first loop were reviewed against the specifica
      - critical
      - The small-signal TDC gain in lock follows the zero-code width, which moves with corner and temperature and which the gain measurement cannot see.
      - Offset delay from line stages, and the bandwidth and peaking rows measured on the model with its noise sources on.
-     - open: the model measures both rows with its noise on, with the circuit's rounded code 0 (finding M2) and at four lock points (finding M3), and misses both at every supply end (pending, doc/notes/model-bandwidth-zero-code.md); the tdc bench prints the zero-code width at every corner; the offset delay still comes from a charged capacitor (pending tdc_offset_line_stages, finding M11)
+     - fixed with finding W2: the logic's dithered trim holds code 0 near one LSB, and the model judges both rows with the trim held at code 0 widths of 0.75, 1.0 and 1.25 LSB, four lock points and two seeds; both are met at every corner and supply end in the CI replica of fbe1f0e (3.46 to 7.00 MHz, 0.95 to 1.54 dB)
    * - C3
      - major
      - Every raw code is at least floor(T), so a trim by sign balance cannot choose among three register values.
@@ -319,7 +319,7 @@ The self-calibrating loop was reviewed as landed, with runs of its own: TDC conv
      - Code 0's width is an accident of each corner (1.2 to 3.4 LSB) and sets the loop's gain in lock.
      - Code 0 held near one LSB by a shared offset path with a fractional trim, or a subtracted pseudo-random FB delay; bandwidth and peaking judged over offset fractions.
      - tdc and tdc_mismatch benches print code 0's width; model rows over offset fractions
-     - partly fixed: the offset delay is a copy of four line stages shared by both signs (doc/notes/tdc-offset-line-copy.md), so the offset pulse spans 7.3 to 8.5 LSB over the corners (3.7 to 10.2 before) and the two signs differ by 0.25 LSB or less (0.8 to 1.2 before), and conversions next to zero survive doubled wires. Its fraction of an LSB still moves with the corner and temperature, and no fractional trim is built: the tdc bench measured code 0 at 2.35, 0.60 and 0.62 LSB at typical, slow and fast, and the model at slow 0.665 V 2.92 LSB at −40 °C and 0.83 LSB at 125 °C. The tdc and tdc_mismatch benches print code 0's width; the model's bandwidth and peaking are judged over lock points, not yet over offset fractions (pending tdc_offset_line_stages)
+     - fixed by finding W2: a thermometer trim of six identical units on the shared offset node, dithered by the logic and set by open-loop crossings of code 0, holds code 0 near one LSB in lock, and the model judges bandwidth and peaking over code 0 widths of 0.75 to 1.25 LSB (met at every corner in the CI replica of fbe1f0e)
    * - M12
      - major
      - RST starts 51 to 111 ps after CKR, the logic's whole hold budget, and nothing constrains it.
